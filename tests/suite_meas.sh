@@ -1,0 +1,345 @@
+#!/usr/bin/env bash
+# Measurement program tests
+set -u
+cd "$(dirname "$0")/.."
+
+meas=build/bin/lasma_meas
+cases=build/meas/cases
+errors_file=build/meas/last_errors
+failures=0
+q=q0,q1,q2,q3,q4,q5,q6,q7
+
+# Build the program and its inputs
+echo "suite_meas: building lasma_meas and the case generator" >&2
+if ! make -s meas meas-cases >&2; then
+  echo "FAIL meas_build"
+  exit 1
+fi
+rm -rf "$cases"
+mkdir -p "$cases"
+if ! build/meas/generate_cases "$cases"; then
+  echo "FAIL meas_generate_cases"
+  exit 1
+fi
+
+pass() { echo "PASS $1"; }
+fail() {
+  echo "FAIL $1${2:+ ($2)}"
+  failures=$((failures + 1))
+}
+
+# Run the program, keeping stdout, stderr and status
+run() {
+  output=$("$meas" "$@" 2>"$errors_file")
+  status=$?
+}
+
+# Print one figure of the last output
+value_of() {
+  awk -v name="$1" '$1 == name && $2 == "=" && NF == 3 { print $3; found = 1 } END { exit !found }' <<<"$output"
+}
+
+# Compare numbers with awk
+within() { awk -v v="$1" -v e="$2" -v t="$3" 'BEGIN { d = v - e; if (d < 0) d = -d; exit !(d <= t) }'; }
+below() { awk -v v="$1" -v l="$2" 'BEGIN { exit !(v < l) }'; }
+
+# Check figures: name:expected:tolerance, name<limit, or !name for a figure that must be absent
+expect() {
+  local name=$1 checks=$2
+  shift 2
+  run "$@"
+  if [ "$status" -ne 0 ]; then
+    fail "$name" "exit $status: $(head -n 1 "$errors_file")"
+    return
+  fi
+  local check figure expected tolerance value
+  for check in $checks; do
+    case $check in
+      !*)
+        if value_of "${check#!}" >/dev/null; then
+          fail "$name" "${check#!} printed"
+          return
+        fi
+        ;;
+      *"<"*)
+        figure=${check%%<*}
+        if ! value=$(value_of "$figure"); then
+          fail "$name" "no $figure"
+          return
+        fi
+        if ! below "$value" "${check#*<}"; then
+          fail "$name" "$figure = $value, expected below ${check#*<}"
+          return
+        fi
+        ;;
+      *)
+        IFS=: read -r figure expected tolerance <<<"$check"
+        if ! value=$(value_of "$figure"); then
+          fail "$name" "no $figure"
+          return
+        fi
+        if ! within "$value" "$expected" "$tolerance"; then
+          fail "$name" "$figure = $value, expected $expected within $tolerance"
+          return
+        fi
+        ;;
+    esac
+  done
+  pass "$name"
+}
+
+# Check a list of bare numbers, one a line, in order
+expect_list() {
+  local name=$1 expected=$2 tolerance=$3
+  shift 3
+  run "$@"
+  if [ "$status" -ne 0 ]; then
+    fail "$name" "exit $status: $(head -n 1 "$errors_file")"
+    return
+  fi
+  local got
+  got=$(tr '\n' ' ' <<<"$output")
+  read -r -a values <<<"$got"
+  read -r -a wanted <<<"$expected"
+  if [ "${#values[@]}" -ne "${#wanted[@]}" ]; then
+    fail "$name" "got '$got', expected '$expected'"
+    return
+  fi
+  local i
+  for i in "${!wanted[@]}"; do
+    if ! within "${values[$i]}" "${wanted[$i]}" "$tolerance"; then
+      fail "$name" "got '$got', expected '$expected'"
+      return
+    fi
+  done
+  pass "$name"
+}
+
+# Check exact output lines
+expect_lines() {
+  local name=$1 expected=$2
+  shift 2
+  run "$@"
+  if [ "$status" -ne 0 ]; then
+    fail "$name" "exit $status: $(head -n 1 "$errors_file")"
+    return
+  fi
+  if [ "$output" != "$expected" ]; then
+    fail "$name" "got '$output'"
+    return
+  fi
+  pass "$name"
+}
+
+# Check a refusal: the given exit status, a message and no figure
+refuse_with() {
+  local wanted=$1 name=$2
+  shift 2
+  run "$@"
+  if [ "$status" -ne "$wanted" ]; then
+    fail "$name" "exit $status, $wanted expected"
+    return
+  fi
+  if [ -n "$output" ]; then
+    fail "$name" "printed '$(head -n 1 <<<"$output")'"
+    return
+  fi
+  if [ ! -s "$errors_file" ]; then
+    fail "$name" "no message on stderr"
+    return
+  fi
+  pass "$name"
+}
+refuse() { refuse_with 1 "$@"; }
+
+# Make broken copies of a waveform
+spoil() {
+  local good=$1 stem=$2
+  awk 'NR == 20 { $2 = "0.35q" } { print }' "$good" >"$cases/$stem.garbled"
+  awk 'NR == 20 { $2 = "nan" } { print }' "$good" >"$cases/$stem.nan"
+  awk 'NR == 20 { $NF = "" } { print }' "$good" >"$cases/$stem.short_row"
+  awk 'NR == 20 { held = $0; next } NR == 21 { print; print held; next } { print }' "$good" >"$cases/$stem.time_order"
+  head -n 6 "$good" >"$cases/$stem.truncated"
+  head -n 1 "$good" >"$cases/$stem.header_only"
+}
+for stem in clock3g edges sweep delay duty power spur_2ps lock_clean settle_in; do
+  spoil "$cases/$stem.wave" "$stem"
+done
+
+echo "suite_meas: edges" >&2
+expect_list edges_rising "1.1e-9 3.3e-9 5.5e-9" 1e-16 \
+  edges --wave "$cases/edges.wave" --signal clk --vth 0.35
+expect_list edges_falling_window "4.4e-9 6.6e-9" 1e-16 \
+  edges --wave "$cases/edges.wave" --signal clk --vth 0.35 --fall --from 3e-9 --to 7e-9
+expect_list edges_quarter_threshold_rising "1.09e-9 3.29e-9 5.49e-9" 1e-16 \
+  edges --wave "$cases/edges.wave" --signal clk --vth 0.175
+expect_list edges_quarter_threshold_falling "2.21e-9 4.41e-9 6.61e-9" 1e-16 \
+  edges --wave "$cases/edges.wave" --signal clk --vth 0.175 --fall
+refuse edges_no_crossing edges --wave "$cases/edges.wave" --signal clk --vth 0.35 --from 1.5e-9 --to 2e-9
+refuse edges_missing_file edges --wave "$cases/none.wave" --signal clk --vth 0.35
+refuse edges_garbled edges --wave "$cases/edges.garbled" --signal clk --vth 0.35
+refuse edges_nan edges --wave "$cases/edges.nan" --signal clk --vth 0.35
+refuse edges_short_row edges --wave "$cases/edges.short_row" --signal clk --vth 0.35
+refuse edges_time_not_increasing edges --wave "$cases/edges.time_order" --signal clk --vth 0.35
+refuse edges_missing_column edges --wave "$cases/edges.wave" --signal 'v(clk)' --vth 0.35
+refuse edges_too_short edges --wave "$cases/edges.truncated" --signal clk --vth 0.35
+refuse edges_header_only edges --wave "$cases/edges.header_only" --signal clk --vth 0.35
+refuse_with 2 edges_no_threshold edges --wave "$cases/edges.wave" --signal clk
+
+echo "suite_meas: freq" >&2
+expect freq_3g_square "freq_hz:3.0e9:3.0e5" freq --wave "$cases/clock3g.wave" --signal p0 --vth 0.35
+expect freq_3g_sine "freq_hz:3.0e9:3.0e5" freq --wave "$cases/clock3g.wave" --signal 'v(xdut.p0)' --vth 0.35
+expect freq_window_first_half "freq_hz:2.5e9:2.5e5" freq --wave "$cases/sweep.wave" --signal out --vth 0.35 --from 1e-9 --to 19e-9
+expect freq_window_second_half "freq_hz:3.5e9:3.5e5" freq --wave "$cases/sweep.wave" --signal out --vth 0.35 --from 21e-9 --to 39e-9
+refuse freq_two_crossings freq --wave "$cases/sweep.wave" --signal out --vth 0.35 --from 21e-9 --to 21.5e-9
+refuse freq_window_past_end freq --wave "$cases/sweep.wave" --signal out --vth 0.35 --from 21e-9 --to 50e-9
+refuse freq_missing_file freq --wave "$cases/none.wave" --signal p0 --vth 0.35
+refuse freq_garbled freq --wave "$cases/clock3g.garbled" --signal p0 --vth 0.35
+refuse freq_missing_column freq --wave "$cases/clock3g.wave" --signal p1 --vth 0.35
+refuse freq_too_short freq --wave "$cases/clock3g.truncated" --signal p0 --vth 0.35
+
+echo "suite_meas: windows" >&2
+expect_lines windows_schedule "c10 m32 2500000000
+c20 m32 f5 3500000000" windows --wave "$cases/sweep.wave" --signal out --vth 0.35 --schedule "$cases/sweep.schedule"
+expect_lines windows_order_kept "high 3500000000
+low 2500000000" windows --wave "$cases/sweep.wave" --signal out --vth 0.35 --schedule "$cases/sweep_swapped.schedule"
+refuse windows_missing_file windows --wave "$cases/none.wave" --signal out --vth 0.35 --schedule "$cases/sweep.schedule"
+refuse windows_missing_schedule windows --wave "$cases/sweep.wave" --signal out --vth 0.35 --schedule "$cases/none.schedule"
+refuse windows_garbled windows --wave "$cases/sweep.garbled" --signal out --vth 0.35 --schedule "$cases/sweep.schedule"
+refuse windows_garbled_schedule windows --wave "$cases/sweep.wave" --signal out --vth 0.35 --schedule "$cases/sweep_garbled.schedule"
+refuse windows_schedule_without_label windows --wave "$cases/sweep.wave" --signal out --vth 0.35 --schedule "$cases/sweep_label.schedule"
+refuse windows_missing_column windows --wave "$cases/sweep.wave" --signal p0 --vth 0.35 --schedule "$cases/sweep.schedule"
+refuse windows_too_short windows --wave "$cases/sweep.wave" --signal out --vth 0.35 --schedule "$cases/sweep_short.schedule"
+
+echo "suite_meas: delay" >&2
+expect delay_rise_to_rise "delay_s:30e-12:1e-16 delay_min_s:20e-12:1e-16 delay_max_s:40e-12:1e-16 delay_count:20:0" \
+  delay --wave "$cases/delay.wave" --from-signal a --to-signal b --vth 0.35
+expect delay_fall_to_fall "delay_s:70e-12:1e-16 delay_min_s:70e-12:1e-16 delay_max_s:70e-12:1e-16" \
+  delay --wave "$cases/delay.wave" --from-signal a --to-signal b --vth 0.35 --from-fall --to-fall
+expect delay_rise_to_fall "delay_s:570e-12:1e-16" \
+  delay --wave "$cases/delay.wave" --from-signal a --to-signal b --vth 0.35 --to-fall
+expect delay_reversed "delay_s:970e-12:1e-16 delay_min_s:960e-12:1e-16 delay_max_s:980e-12:1e-16 delay_count:18:0" \
+  delay --wave "$cases/delay.wave" --from-signal b --to-signal a --vth 0.35 --to 18e-9
+refuse delay_missing_file delay --wave "$cases/none.wave" --from-signal a --to-signal b --vth 0.35
+refuse delay_garbled delay --wave "$cases/delay.garbled" --from-signal a --to-signal b --vth 0.35
+refuse delay_missing_column delay --wave "$cases/delay.wave" --from-signal a --to-signal c --vth 0.35
+refuse delay_too_short delay --wave "$cases/delay.truncated" --from-signal a --to-signal b --vth 0.35
+
+echo "suite_meas: duty" >&2
+expect duty_40 "duty_pct:40:0.01 duty_cycles:9:0" duty --wave "$cases/duty.wave" --signal d40 --vth 0.35
+expect duty_60 "duty_pct:60:0.01" duty --wave "$cases/duty.wave" --signal d60 --vth 0.35
+expect duty_whole_cycles "duty_pct:40:0.01 duty_cycles:4:0" duty --wave "$cases/duty.wave" --signal d40 --vth 0.35 --from 0.3e-9 --to 5.3e-9
+refuse duty_missing_file duty --wave "$cases/none.wave" --signal d40 --vth 0.35
+refuse duty_garbled duty --wave "$cases/duty.garbled" --signal d40 --vth 0.35
+refuse duty_missing_column duty --wave "$cases/duty.wave" --signal d50 --vth 0.35
+refuse duty_too_short duty --wave "$cases/duty.truncated" --signal d40 --vth 0.35
+
+echo "suite_meas: power" >&2
+expect power_constant "power_mw:1.4:1e-9" power --wave "$cases/power.wave" --supply 'i(vdd):0.7' --from 0 --to 10e-9
+expect power_two_supplies "power_mw:3.8:1e-9" \
+  power --wave "$cases/power.wave" --supply 'i(vdd):0.7' --supply '-i(vdda):0.8' --from 1e-9 --to 9e-9
+expect power_ramp_uneven_steps "power_mw:1.0:1e-9" power --wave "$cases/power.wave" --supply iramp:0.5 --from 0 --to 10e-9
+expect power_ramp_window "power_mw:0.5:1e-9" power --wave "$cases/power.wave" --supply iramp:0.5 --from 1e-9 --to 4e-9
+expect power_sign_kept "power_mw:-0.7:1e-9" power --wave "$cases/power.wave" --supply ineg:0.7 --from 1e-9 --to 4e-9
+refuse power_missing_file power --wave "$cases/none.wave" --supply 'i(vdd):0.7' --from 0 --to 10e-9
+refuse power_garbled power --wave "$cases/power.garbled" --supply 'i(vdd):0.7' --from 0 --to 10e-9
+refuse power_missing_column power --wave "$cases/power.wave" --supply 'i(vdd):0.7' --supply 'i(vddx):0.7' --from 0 --to 10e-9
+refuse power_too_short power --wave "$cases/power.truncated" --supply 'i(vdd):0.7' --from 0 --to 10e-9
+refuse_with 2 power_no_window power --wave "$cases/power.wave" --supply 'i(vdd):0.7'
+
+echo "suite_meas: dco and nearest" >&2
+dco_figures="fmin_ghz:2.164288:1e-9 fmax_ghz:3.8:1e-9 coarse_overlap_mhz:-1.5:1e-6 middle_overlap_mhz:-0.5:1e-6 coarse_near:30:0"
+expect dco_worst_at_high_codes "$dco_figures middle_near:20:0 fine_step_khz:120:1e-6" \
+  dco --table "$cases/dco_high.table" --target 3027.3e6
+expect dco_worst_at_low_codes "$dco_figures middle_near:6:0 fine_step_khz:106:1e-6" \
+  dco --table "$cases/dco_low.table" --target 3027.3e6
+expect dco_partial "fmin_ghz:2.164288:1e-9 coarse_overlap_mhz:-1.5:1e-6 coarse_near:30:0 !middle_overlap_mhz !fine_step_khz" \
+  dco --table "$cases/dco_coarse_only.table" --target 3027.3e6 --partial
+refuse dco_too_short dco --table "$cases/dco_coarse_only.table" --target 3027.3e6
+refuse dco_missing_file dco --table "$cases/none.table" --target 3027.3e6
+refuse dco_garbled dco --table "$cases/dco_garbled.table" --target 3027.3e6
+refuse dco_missing_column dco --table "$cases/dco_three_fields.table" --target 3027.3e6
+refuse dco_row_twice dco --table "$cases/dco_twice.table" --target 3027.3e6
+refuse dco_code_out_of_range dco --table "$cases/dco_range.table" --target 3027.3e6
+# Place targets 9 and 16 MHz from coarse midpoints 3021.894 and 2996.894 MHz
+expect nearest_coarse_lower "code:30:0" nearest --table "$cases/dco_high.table" --target 3012.894e6 --bank coarse
+expect nearest_coarse_upper "code:31:0" nearest --table "$cases/dco_high.table" --target 3005.894e6 --bank coarse
+# Place targets 0.08 and 0.15 MHz below middle midpoint 3027.401 MHz, 0.2315 MHz above code 21
+expect nearest_middle_lower "code:20:0" nearest --table "$cases/dco_high.table" --target 3027.321e6 --bank middle
+expect nearest_middle_upper "code:21:0" nearest --table "$cases/dco_high.table" --target 3027.251e6 --bank middle
+expect nearest_middle_given_coarse "code:21:0" \
+  nearest --table "$cases/dco_high.table" --target 3027.251e6 --bank middle --coarse 30
+refuse nearest_missing_file nearest --table "$cases/none.table" --target 3.0e9 --bank coarse
+refuse nearest_garbled nearest --table "$cases/dco_garbled.table" --target 3.0e9 --bank coarse
+refuse nearest_missing_column nearest --table "$cases/dco_three_fields.table" --target 3.0e9 --bank coarse
+refuse nearest_too_short nearest --table "$cases/dco_coarse_only.table" --target 3.0e9 --bank middle
+refuse nearest_coarse_without_rows nearest --table "$cases/dco_high.table" --target 3.0e9 --bank middle --coarse 29
+
+echo "suite_meas: spur" >&2
+spur_args=(--signal p0 --vth 0.35 --fref 250e6 --cycles 8)
+expect spur_2ps "spur_dbc:-34.5:0.3 spur_edges:96:0" spur --wave "$cases/spur_2ps.wave" "${spur_args[@]}"
+expect spur_4ps "spur_dbc:-28.5:0.3" spur --wave "$cases/spur_4ps.wave" "${spur_args[@]}"
+run spur --wave "$cases/spur_2ps.wave" "${spur_args[@]}"
+spur_small=$(value_of spur_dbc)
+run spur --wave "$cases/spur_4ps.wave" "${spur_args[@]}"
+spur_large=$(value_of spur_dbc)
+if [ -n "$spur_small" ] && [ -n "$spur_large" ] &&
+  within "$(awk -v a="$spur_large" -v b="$spur_small" 'BEGIN { print a - b }')" 6.02 0.1; then
+  pass spur_4ps_six_db_above_2ps
+else
+  fail spur_4ps_six_db_above_2ps "2 ps '$spur_small', 4 ps '$spur_large'"
+fi
+expect spur_phase_ramp "spur_dbc<-100" spur --wave "$cases/spur_ramp.wave" "${spur_args[@]}"
+expect spur_ramp_with_modulation "spur_dbc:-34.5:0.3" spur --wave "$cases/spur_trend.wave" "${spur_args[@]}"
+refuse spur_fewer_periods spur --wave "$cases/spur_short.wave" "${spur_args[@]}"
+refuse spur_missing_file spur --wave "$cases/none.wave" "${spur_args[@]}"
+refuse spur_garbled spur --wave "$cases/spur_2ps.garbled" "${spur_args[@]}"
+refuse spur_missing_column spur --wave "$cases/spur_2ps.wave" --signal p90 --vth 0.35 --fref 250e6 --cycles 8
+refuse spur_too_short spur --wave "$cases/spur_2ps.truncated" "${spur_args[@]}"
+
+echo "suite_meas: lock" >&2
+lock_args=(--dco 'v(xdut.p0)' --ref ref --fb fb --q "$q" --vth 0.35 --n 12)
+expect lock_clean "locked:1:0 count_ok:1:0 range_ok:1:0 shrink_ok:1:0 cycles:12:0 e_first_ps:160:1e-6 e_last_ps:100.1306:1e-3" \
+  lock --wave "$cases/lock_clean.wave" "${lock_args[@]}" --step-sign +1
+expect lock_extra_dco_edge "locked:0:0 count_ok:0:0 range_ok:1:0 shrink_ok:1:0" \
+  lock --wave "$cases/lock_extra.wave" "${lock_args[@]}" --step-sign +1
+expect lock_word_out_of_range "locked:0:0 count_ok:1:0 range_ok:0:0 shrink_ok:1:0" \
+  lock --wave "$cases/lock_late.wave" "${lock_args[@]}" --step-sign +1
+expect lock_error_grows "locked:0:0 count_ok:1:0 range_ok:1:0 shrink_ok:0:0 e_first_ps:100:1e-6" \
+  lock --wave "$cases/lock_grow.wave" "${lock_args[@]}" --step-sign +1
+expect lock_wrong_step_sign "locked:0:0 shrink_ok:0:0" \
+  lock --wave "$cases/lock_clean.wave" "${lock_args[@]}" --step-sign -1
+expect lock_wrong_ratio "locked:0:0 count_ok:0:0" \
+  lock --wave "$cases/lock_clean.wave" --dco 'v(xdut.p0)' --ref ref --fb fb --q "$q" --vth 0.35 --n 13 --step-sign +1
+refuse lock_missing_file lock --wave "$cases/none.wave" "${lock_args[@]}" --step-sign +1
+refuse lock_garbled lock --wave "$cases/lock_clean.garbled" "${lock_args[@]}" --step-sign +1
+refuse lock_missing_column lock --wave "$cases/lock_clean.wave" --dco 'v(xdut.p0)' --ref ref --fb fb \
+  --q q0,q1,q2,q3,q4,q5,q6,q8 --vth 0.35 --n 12 --step-sign +1
+refuse lock_too_short lock --wave "$cases/lock_short.wave" "${lock_args[@]}" --step-sign +1
+refuse_with 2 lock_bad_step_sign lock --wave "$cases/lock_clean.wave" "${lock_args[@]}" --step-sign 2
+
+echo "suite_meas: settle" >&2
+settle_args=(--ref ref --fb fb --q "$q" --vth 0.35 --n 12 --fref 250e6 --cycles 8)
+expect settle_inside "locked:1:0 freq_error_pct:0.05:1e-6 out_of_range:0:0 dco_freq_hz:3.0015e9:1" \
+  settle --wave "$cases/settle_in.wave" "${settle_args[@]}"
+expect settle_fast "locked:0:0 freq_error_pct:0.2:1e-6 out_of_range:0:0" \
+  settle --wave "$cases/settle_fast.wave" "${settle_args[@]}"
+expect settle_slow "locked:0:0 freq_error_pct:-0.2:1e-6 out_of_range:0:0" \
+  settle --wave "$cases/settle_slow.wave" "${settle_args[@]}"
+expect settle_word_out_of_range "locked:0:0 freq_error_pct:0:1e-6 out_of_range:1:0" \
+  settle --wave "$cases/settle_late.wave" "${settle_args[@]}"
+expect settle_word_before_window "locked:1:0 out_of_range:0:0" \
+  settle --wave "$cases/settle_early_word.wave" "${settle_args[@]}"
+refuse settle_missing_file settle --wave "$cases/none.wave" "${settle_args[@]}"
+refuse settle_garbled settle --wave "$cases/settle_in.garbled" "${settle_args[@]}"
+refuse settle_missing_column settle --wave "$cases/settle_in.wave" --ref ref_clk --fb fb --q "$q" --vth 0.35 --n 12 \
+  --fref 250e6 --cycles 8
+refuse settle_too_short settle --wave "$cases/settle_in.truncated" "${settle_args[@]}"
+refuse settle_fewer_periods settle --wave "$cases/settle_in.wave" --ref ref --fb fb --q "$q" --vth 0.35 --n 12 \
+  --fref 250e6 --cycles 20
+
+if [ "$failures" -ne 0 ]; then
+  echo "suite_meas: $failures cases failed" >&2
+  exit 1
+fi
+echo "suite_meas: all cases passed" >&2

@@ -1,0 +1,31 @@
+// Measurement commands
+#pragma once
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "options.hpp"
+
+struct Command {
+    std::string name;
+    std::string synopsis;
+    std::vector<std::string> valued;
+    std::vector<std::string> flags;
+    void (*run)(const Options& options, std::ostream& out);
+};
+
+const std::vector<Command>& commands();
+
+void figure(std::ostream& out, const std::string& name, double value);
+
+void run_edges(const Options& options, std::ostream& out);
+void run_freq(const Options& options, std::ostream& out);
+void run_windows(const Options& options, std::ostream& out);
+void run_delay(const Options& options, std::ostream& out);
+void run_duty(const Options& options, std::ostream& out);
+void run_power(const Options& options, std::ostream& out);
+void run_dco(const Options& options, std::ostream& out);
+void run_nearest(const Options& options, std::ostream& out);
+void run_spur(const Options& options, std::ostream& out);
+void run_lock(const Options& options, std::ostream& out);
+void run_settle(const Options& options, std::ostream& out);

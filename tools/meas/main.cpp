@@ -1,0 +1,104 @@
+// Measurement program
+#include "commands.hpp"
+#include "errors.hpp"
+#include "wave.hpp"
+
+#include <iostream>
+#include <new>
+#include <sstream>
+
+const std::vector<Command>& commands() {
+    static const std::vector<Command> table{
+        {"edges",
+         "--wave F --signal S --vth V [--fall] [--from T0] [--to T1]",
+         {"--wave", "--signal", "--vth", "--from", "--to"}, {"--fall"}, run_edges},
+        {"freq",
+         "--wave F --signal S --vth V [--from T0] [--to T1]",
+         {"--wave", "--signal", "--vth", "--from", "--to"}, {}, run_freq},
+        {"windows",
+         "--wave F --signal S --vth V --schedule F",
+         {"--wave", "--signal", "--vth", "--schedule"}, {}, run_windows},
+        {"delay",
+         "--wave F --from-signal A --to-signal B --vth V [--from-fall] [--to-fall] [--from T0] [--to T1]",
+         {"--wave", "--from-signal", "--to-signal", "--vth", "--from", "--to"}, {"--from-fall", "--to-fall"},
+         run_delay},
+        {"duty",
+         "--wave F --signal S --vth V [--from T0] [--to T1]",
+         {"--wave", "--signal", "--vth", "--from", "--to"}, {}, run_duty},
+        {"power",
+         "--wave F --supply I_NAME:VOLTS [--supply ...] --from T0 --to T1",
+         {"--wave", "--supply", "--from", "--to"}, {}, run_power},
+        {"dco",
+         "--table F --target HZ [--coarse C] [--partial]",
+         {"--table", "--target", "--coarse"}, {"--partial"}, run_dco},
+        {"nearest",
+         "--table F --target HZ --bank coarse|middle [--coarse C]",
+         {"--table", "--target", "--bank", "--coarse"}, {}, run_nearest},
+        {"spur",
+         "--wave F --signal S --vth V --fref HZ --cycles K",
+         {"--wave", "--signal", "--vth", "--fref", "--cycles"}, {}, run_spur},
+        {"lock",
+         "--wave F --dco S --ref S --fb S --q q0,..,q7 --vth V --n N --step-sign +1|-1",
+         {"--wave", "--dco", "--ref", "--fb", "--q", "--vth", "--n", "--step-sign"}, {}, run_lock},
+        {"settle",
+         "--wave F --ref S --fb S --q q0,..,q7 --vth V --n N --fref HZ --cycles K",
+         {"--wave", "--ref", "--fb", "--q", "--vth", "--n", "--fref", "--cycles"}, {}, run_settle},
+    };
+    return table;
+}
+
+void figure(std::ostream& out, const std::string& name, double value) {
+    out << name << " = " << format_number(value) << '\n';
+}
+
+namespace {
+
+void usage(std::ostream& out) {
+    out << "usage: lasma_meas COMMAND OPTIONS\n";
+    for (const Command& command : commands()) {
+        out << "  " << command.name << ' ' << command.synopsis << '\n';
+    }
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        usage(std::cerr);
+        return 2;
+    }
+    std::string name = argv[1];
+    if (name == "help" || name == "--help" || name == "-h") {
+        usage(std::cout);
+        return 0;
+    }
+
+    // Find the command
+    const Command* command = nullptr;
+    for (const Command& candidate : commands())
+        if (candidate.name == name)
+            command = &candidate;
+    if (!command) {
+        std::cerr << "lasma_meas: unknown command '" << name << "'\n";
+        usage(std::cerr);
+        return 2;
+    }
+
+    // Run it, printing figures only when it completes
+    std::ostringstream report;
+    try {
+        Options options(std::vector<std::string>(argv + 2, argv + argc), command->valued, command->flags);
+        command->run(options, report);
+    } catch (const UsageError& error) {
+        std::cerr << "lasma_meas " << name << ": " << error.what() << '\n';
+        return 2;
+    } catch (const InputError& error) {
+        std::cerr << "lasma_meas " << name << ": " << error.what() << '\n';
+        return 1;
+    } catch (const std::bad_alloc&) {
+        std::cerr << "lasma_meas " << name << ": out of memory\n";
+        return 1;
+    }
+    std::cout << report.str() << std::flush;
+    return std::cout ? 0 : 1;
+}

@@ -1,0 +1,115 @@
+# lasma_meas
+
+lasma_meas turns simulator output into the figures that the LASMA benches report. It reads ngspice `wrdata` files and DCO sweep tables, finds threshold crossings and prints each figure on its own line as `name = value`. Every bench computes its figures with it, so a bench script holds no arithmetic of its own.
+
+You build it with `make meas`, which writes `build/bin/lasma_meas` from the C++17 sources in this folder. It needs no library beyond the standard one. `lasma_meas help` lists the subcommands and their options.
+
+## Waveform files
+
+Write the waveform from the ngspice control block with both variables set, so that the file has one time column and a header line of names:
+
+```
+set wr_singlescale
+set wr_vecnames
+wrdata run.wave v(xdut.p0) v(ref) -i(vdda)
+```
+
+You select a signal by its exact column name as ngspice writes it, for example `v(xdut.p0)`, `p0` or `-i(vdda)`. The first column is always time, which must increase from row to row. Blank lines are skipped. Every other line must hold exactly one number per header name, and a NaN or infinity counts as garbled.
+
+Note that ngspice reads `wrdata f i(v1) -i(v1)` as the single expression `i(v1) - i(v1)` and writes its name with a space in the header, so the header then has more names than the rows have numbers and lasma_meas refuses the file. To avoid this, name such an expression with `let idd = -i(v1)` and write `idd`.
+
+A crossing is found by linear interpolation between the two samples on either side of the threshold given with `--vth` (volts, no default). A sample exactly at the threshold counts as high, so rising and falling crossings always alternate. `--from` and `--to` select a window in seconds, which defaults to the whole file and must lie inside the file's time span.
+
+## Exit status
+
+| Status | Meaning | Standard output |
+|---|---|---|
+| 0 | the measurement completed | the figures |
+| 1 | an input is missing, garbled (an unparsed line, a NaN, a missing column, time not increasing) or too short for the measurement | nothing |
+| 2 | the command line is wrong (unknown subcommand or option, a required option missing, a value that is not a number) | nothing |
+
+The reason is always printed on standard error. A subcommand builds all its figures before it prints any, so a failure never leaves a partial set behind.
+
+## Subcommands
+
+| Subcommand | Arguments | Prints |
+|---|---|---|
+| edges | `--wave F --signal S --vth V [--fall] [--from T0] [--to T1]` | one crossing time (s) a line, rising unless `--fall` |
+| freq | `--wave F --signal S --vth V [--from T0] [--to T1]` | `freq_hz` |
+| windows | `--wave F --signal S --vth V --schedule F` | one line `label... freq_hz` for each schedule line |
+| delay | `--wave F --from-signal A --to-signal B --vth V [--from-fall] [--to-fall] [--from T0] [--to T1]` | `delay_s`, `delay_min_s`, `delay_max_s`, `delay_count` |
+| duty | `--wave F --signal S --vth V [--from T0] [--to T1]` | `duty_pct`, `duty_cycles` |
+| power | `--wave F --supply I_NAME:VOLTS [--supply ...] --from T0 --to T1` | `power_mw` |
+| dco | `--table F --target HZ [--coarse C] [--partial]` | the DCO figures below |
+| nearest | `--table F --target HZ --bank coarse\|middle [--coarse C]` | `code` |
+| spur | `--wave F --signal S --vth V --fref HZ --cycles K` | `spur_dbc`, `spur_edges` |
+| lock | `--wave F --dco S --ref S --fb S --q q0,..,q7 --vth V --n N --step-sign +1\|-1` | `locked`, `count_ok`, `range_ok`, `shrink_ok`, `cycles`, `e_first_ps`, `e_last_ps` |
+| settle | `--wave F --ref S --fb S --q q0,..,q7 --vth V --n N --fref HZ --cycles K` | `locked`, `freq_error_pct`, `out_of_range`, `dco_freq_hz` |
+
+## Definitions
+
+### Frequency, delay and duty
+
+`freq_hz` is (n-1)/(t_last - t_first) over the n rising crossings in the window, and at least three crossings are needed. `edges` needs at least one crossing in the window.
+
+A schedule for `windows` holds one window a line as `t_start t_stop label...`, where the label is one or more words. Lines starting with `#` are comments. Each window is measured as `freq` measures it, the lines are printed in schedule order, and a window with fewer than three crossings fails the whole command.
+
+For `delay`, every crossing of A in the window is paired with the next crossing of B at or after it, which may lie past the window. `delay_s` is the mean of those times, and `delay_count` is the number of pairs. A crossing of A with no crossing of B after it in the file is not paired, and at least one pair is needed.
+
+`duty_pct` is the high time over the period summed over whole cycles, from a rising crossing to the next one, with both in the window. `duty_cycles` is the number of whole cycles, and at least one is needed.
+
+### Power
+
+`power_mw` is the time average over the window of the sum of VOLTS times the column's value, integrated by the trapezoid rule between the samples, with the samples at the window's ends interpolated. The column's value is taken as the current drawn, sign and all. ngspice counts a voltage source's current as positive when it flows into the source at its positive terminal, so a supply that feeds the circuit reads negative and you pass the column `-i(vdda)` for a source named `vdda`. `I_NAME` is split from `VOLTS` at the last colon.
+
+### DCO table
+
+The table has one row per measured code, `coarse middle fine freq_hz`, with codes 0 to 63 and the frequency in hertz. A first line of exactly those four names is taken as a header, and lines starting with `#` are comments. A row with another number of fields, a code outside 0 to 63, a frequency that is not positive or a code given twice fails the command. A larger code means more capacitance and a lower frequency in every bank. f(c,m,f) below is the frequency of the row with those codes.
+
+| Figure | Definition | Rows needed |
+|---|---|---|
+| `fmin_ghz` | f(63,63,63) | 1 |
+| `fmax_ghz` | f(0,0,0) | 1 |
+| `coarse_overlap_mhz` | the least of f(c+1,0,0) - f(c,63,63) over c = 0 to 62, negative for a gap | 128 |
+| `coarse_near` | the coarse code C whose span midpoint (f(C,0,0) + f(C,63,63))/2 is nearest the target | 128 |
+| `middle_overlap_mhz` | the least of f(C,m+1,0) - f(C,m,63) over m = 0 to 62 | 128 at C |
+| `middle_near` | the middle code M whose midpoint (f(C,M,0) + f(C,M,63))/2 is nearest the target | 128 at C |
+| `fine_step_khz` | (f(C,M,0) - f(C,M,63))/63 | 2 |
+
+C is `coarse_near` unless you give `--coarse C`. A tie between two codes goes to the lower code. When a figure's rows are missing the command fails, unless you give `--partial`, which prints every figure that the rows allow and names the others on standard error, so that you can check a staged sweep. With `--partial` and no figure at all, it still fails.
+
+`nearest --bank coarse` prints `coarse_near` as `code`. `nearest --bank middle` prints `middle_near` at `--coarse C`, or at `coarse_near` when no coarse code is given.
+
+### Reference spur
+
+`spur` takes the rising crossings of the whole file. Their mean rate fs is (n-1)/(t_last - t_first), and the last M = round(K·fs/fref) crossings are used, where K is `--cycles`. The file must hold at least M + 1 crossings, which is K whole reference periods of edges. The edge times t_k are fitted with t_k = a + b·k by least squares, and x_k is the residual. With f0 = 1/b, the phase is φ_k = 2π·f0·x_k and the amplitude at the reference is
+
+A = (2/M)·|Σ φ_k·exp(-j2π·fref·t_k)|.
+
+The sideband of this narrow-band phase modulation is `spur_dbc` = 20·log10(A/2). Removing the fit takes out the window's mean frequency, so a pure frequency offset or the slow part of a phase step does not read as a spur. `spur_edges` is M. A result below -300 dBc, which only a noiseless synthetic edge train reaches, is printed as -300.
+
+| Edge train at 3.0 GHz, K = 8, fref = 250 MHz | spur_dbc |
+|---|---|
+| 2 ps peak sinusoidal edge shift at 250 MHz | -34.5 |
+| 4 ps peak sinusoidal edge shift at 250 MHz | -28.5 |
+| frequency offset of 0.1% only | below -100 |
+
+### Lock (transistor loop run)
+
+`lock` judges a run that starts in lock with a phase step. It prints `locked = 1` when all three parts hold.
+
+| Part | Holds when |
+|---|---|
+| `count_ok` | exactly N rising crossings of the DCO signal fall between every two consecutive rising crossings of ref, from the first ref crossing on (each period taken as [t_i, t_i+1)) |
+| `range_ok` | the TDC word, sampled at every falling crossing of ref after the first, is in range (q0 = 1 and q7 = 0) |
+| `shrink_ok` | step_sign·(e_first - e_last) > 0, and e_last lies closer than e_first to the mean of the last three errors |
+
+The phase error e_k is each rising crossing of fb minus the rising crossing of ref before it. A feedback edge before the first reference edge, or more than the longest reference period after the last one, gets no error. At least two ref periods, two falling crossings of ref and four errors are needed. `cycles` is the number of reference periods counted. A q column reads 1 when its value at the sampling time, interpolated, is at or above the threshold.
+
+### Settle (settling run)
+
+`settle` looks at the last K reference periods, from the rising crossing of ref K periods before the last one to the last one. The DCO's mean frequency `dco_freq_hz` is N times the rate of the fb rising crossings in that window, measured as `freq` does, and `freq_error_pct` is its signed error from N·fref in percent. `out_of_range` counts the TDC words, sampled at the falling crossings of ref in the window, that are not in range. `locked = 1` when |freq_error_pct| ≤ 0.1 and out_of_range = 0. The file must hold at least K + 1 rising crossings of ref.
+
+## Tests
+
+`tests/suite_meas.sh` builds the program and the case generator `tests/cases/meas/generate_cases.cpp`, which writes synthetic waveforms and tables into `build/meas/cases` on every run. Those files are never committed. Their edges are linear ramps with a sample at each ramp's ends, so every crossing time is known exactly. The suite prints one `PASS` or `FAIL` line a case and exits non-zero on any failure.

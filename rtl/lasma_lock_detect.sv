@@ -1,0 +1,57 @@
+// Lock detector
+
+module lasma_lock_detect #(
+    parameter int LOCK_CYCLES = 32,
+    parameter int LOSS_CYCLES = 8
+) (
+    input  logic              clk_ref,
+    input  logic              rst_n,
+    input  logic              tracking,
+    input  logic              in_range,
+    input  logic signed [3:0] error,
+    output logic              lock,
+    output logic [5:0]        lock_count
+);
+
+    logic       previous_in_range;
+    logic [3:0] saturated_count;
+    logic       qualifies;
+
+    // qualify sample
+    // A cycle counts only when this sample and the one before are in range,
+    // so a single word read across the reference's falling edge never does.
+    assign qualifies = in_range && previous_in_range && (error >= -4'sd1) && (error <= 4'sd1);
+
+    // count cycles
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            previous_in_range <= 1'b0;
+            saturated_count   <= 4'd0;
+            lock_count        <= 6'd0;
+            lock              <= 1'b0;
+        end else if (!tracking) begin
+            previous_in_range <= 1'b0;
+            saturated_count   <= 4'd0;
+            lock_count        <= 6'd0;
+            lock              <= 1'b0;
+        end else begin
+            previous_in_range <= in_range;
+
+            if (!qualifies)
+                lock_count <= 6'd0;
+            else if (lock_count != 6'(LOCK_CYCLES))
+                lock_count <= lock_count + 6'd1;
+
+            if (in_range)
+                saturated_count <= 4'd0;
+            else if (saturated_count != 4'(LOSS_CYCLES))
+                saturated_count <= saturated_count + 4'd1;
+
+            if (qualifies && lock_count == 6'(LOCK_CYCLES - 1))
+                lock <= 1'b1;
+            else if (!in_range && saturated_count == 4'(LOSS_CYCLES - 1))
+                lock <= 1'b0;
+        end
+    end
+
+endmodule

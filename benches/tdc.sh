@@ -1,0 +1,354 @@
+#!/usr/bin/env bash
+# LASMA TDC bench
+# Outside signoff, set LASMA_HEADER and LASMA_NETLIST (LASMA_WORK optional, else a temporary folder).
+set -u
+set -o pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+# shellcheck source=benches/lib/common.sh
+source "$root/benches/lib/common.sh"
+
+ramp_ps=20
+period_ps=4000
+gap_ps=300
+resolution_ps=0.1
+
+# Print tap figures from 'flop flip_ps' lines
+tdc_taps() {
+  awk '
+    NF == 0 || $1 ~ /^#/ { next }
+    NF != 2 || $1 !~ /^[0-7]$/ || $2 !~ /^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/ {
+      print "error: line " NR " is not a flop index and a flip offset" > "/dev/stderr"; bad = 1; exit 1
+    }
+    ($1 in flip) { print "error: flop " $1 " given twice" > "/dev/stderr"; bad = 1; exit 1 }
+    { flip[$1] = $2 + 0; n++ }
+    END {
+      if (bad) exit 1
+      if (n != 8) { print "error: " n " flip points, need 8" > "/dev/stderr"; exit 1 }
+      low = high = flip[1] - flip[0]
+      for (i = 1; i < 7; i++) {
+        tap = flip[i + 1] - flip[i]
+        if (tap < low) low = tap
+        if (tap > high) high = tap
+      }
+      printf "tap_ps = %.3f\n", (flip[7] - flip[0]) / 7
+      printf "tap_min_ps = %.3f\n", low
+      printf "tap_max_ps = %.3f\n", high
+      printf "lock_offset_ps = %.3f\n", (flip[3] + flip[4]) / 2
+    }' "$1"
+}
+
+# Check the sign of decoded 'offset_ps in_range early late error' lines
+# The phase error e is the offset less the lock offset, wrapped into [-T/2, T/2), and in range is allowed only
+# for |e| <= span. Samples with e in [T/2 - band, T/2) are counted but not judged, because there the reference's
+# falling edge has already reached tap 0 and the word reads early by design.
+tdc_check() {
+  local decoded=$1 lock=$2 period=$3 span=$4 band=$5
+  awk -v lock="$lock" -v period="$period" -v span="$span" -v band="$band" '
+    function fail(why) { print "error: line " NR ": " why > "/dev/stderr"; bad = 1; exit 1 }
+    NF == 0 { next }
+    NF != 5 { fail("expected offset_ps in_range early late error") }
+    $1 !~ /^-?[0-9]+(\.[0-9]*)?$/ { fail("offset is not a number") }
+    {
+      points++
+      e = $1 - lock
+      e -= period * int((e + period / 2) / period)
+      while (e < -period / 2) e += period
+      while (e >= period / 2) e -= period
+      if (e >= period / 2 - band) { exempt++; next }
+      wrong = 0
+      if ($2 !~ /^[01]$/ || $3 !~ /^[01]$/ || $4 !~ /^[01]$/ || $5 !~ /^-?[0-9]+$/) wrong = 1
+      else if ($2 + $3 + $4 != 1) wrong = 1
+      else if ($2 == 0 && $5 != 0) wrong = 1
+      else if ($2 == 1 && (e > span || e < -span)) wrong = 1
+      else if (e < 0 && !($3 == 1 || ($2 == 1 && $5 <= 0))) wrong = 1
+      else if (e > 0 && !($4 == 1 || ($2 == 1 && $5 >= 0))) wrong = 1
+      else if (e == 0 && $2 != 1) wrong = 1
+      if (wrong) {
+        errors++
+        printf "sign error: offset %s ps, e %.3f ps, decoded %s %s %s %s\n", $1, e, $2, $3, $4, $5 > "/dev/stderr"
+      }
+    }
+    END {
+      if (bad) exit 1
+      if (points == 0) { print "error: no decoded sample" > "/dev/stderr"; exit 1 }
+      printf "points = %d\n", points
+      printf "sign_errors = %d\n", errors
+      printf "exempt = %d\n", exempt
+    }' "$decoded"
+}
+
+# Count words that are no thermometer
+tdc_bubbles() {
+  awk '$1 ~ /^#/ { next } NF == 2 { n++; if ($2 !~ /^(0*1*|1*0*)$/) b++ } END { if (n == 0) exit 1; printf "bubbles = %d\n", b }' "$1"
+}
+
+# Bracket each flop's flip from 'nominal pin word' runs
+flip_brackets() {
+  awk '{
+      for (i = 0; i < 8; i++) {
+        b = substr($3, 8 - i, 1)
+        if (b == "x") { print "error: flop " i " undecided at " $1 " ps" > "/dev/stderr"; bad = 1; exit 1 }
+        if (b == "0" && (!(i in lo) || $1 > lo[i])) lo[i] = $1
+        if (b == "1" && (!(i in hi) || $1 < hi[i])) hi[i] = $1
+      }
+    }
+    END {
+      if (bad) exit 1
+      for (i = 0; i < 8; i++) {
+        if (!(i in lo) || !(i in hi)) { print "error: flop " i " never flips in the window" > "/dev/stderr"; exit 1 }
+        if (lo[i] >= hi[i]) { print "error: flop " i " is not monotonic in the stop offset" > "/dev/stderr"; exit 1 }
+        print i, lo[i], hi[i]
+      }
+    }' "$1"
+}
+
+case "${1:-run}" in
+  taps) tdc_taps "${2:?flip file}"; exit ;;
+  check) tdc_check "${2:?decoded file}" "${3:?lock ps}" "${4:?period ps}" "${5:?span ps}" "${6:?band ps}"; exit ;;
+  bubbles) tdc_bubbles "${2:?word file}"; exit ;;
+  brackets) flip_brackets "${2:?run file}"; exit ;;
+  run) ;;
+  *) lasma_fail "unknown mode $1 (run, taps, check, bubbles, brackets)" ;;
+esac
+
+lasma_setup
+decoder=$ROOT/rtl/lasma_tdc_decode.sv
+harness=$ROOT/tb/tdc_decode_check.sv
+for tool in iverilog vvp awk; do
+  command -v "$tool" >/dev/null 2>&1 || lasma_fail "$tool is not on PATH"
+done
+for needed in "$decoder" "$harness"; do
+  [ -e "$needed" ] || lasma_fail "missing $needed"
+done
+iverilog -g2012 -o "$WORK/tdc_decode.vvp" -s tdc_decode_check "$harness" "$decoder" \
+  || lasma_fail "the decoder harness does not compile"
+
+# Write the common part of a deck
+deck_head() {
+  cat <<DECK
+* TDC bench $1
+.include $HEADER
+.include $NETLIST
+
+* supply
+Vsupply supply 0 {vdd}
+Rsupply supply supply_l 1
+Lsupply supply_l vdd 0.1n
+Cdecouple vdd 0 {10p*cscale}
+
+* start and stop through 100 ohm
+Rstart start_source start 100
+Rstop stop_source stop 100
+
+* device and logic loads
+Xtdc start stop q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 lasma_tdc
+DECK
+  for i in 0 1 2 3 4 5 6 7; do
+    echo "Cq$i q$i 0 {0.5f*cscale}"
+  done
+  for i in 0 1 2 3 4 5 6 7; do
+    echo ".ic v(q$i)=0"
+  done
+}
+
+# Run a deck of short transients
+run_multi() {
+  local deck=$1 expected=$2 log cpu
+  log=${deck%.sp}.log
+  cpu=$( { TIMEFORMAT='%U %S'; time (cd "$WORK" && ngspice -b "$deck" >"$log" 2>&1); } 2>&1 | tail -n 1)
+  CPU_TOTAL=$(awk -v a="$CPU_TOTAL" -v c="$cpu" 'BEGIN { split(c, t, " "); printf "%.1f", a + t[1] + t[2] }')
+  echo "$cpu $(basename "$deck")" >>"$WORK/cpu_log.txt"
+  grep -q '^TDCEND' "$log" || lasma_fail "ngspice did not reach the end of $(basename "$deck"); log in $log"
+  if grep -qiE 'timestep too small|simulation\(s\) aborted|^ *meas .* failed' "$log"; then
+    lasma_fail "ngspice failed in $(basename "$deck"); log in $log"
+  fi
+  [ "$(grep -c '^TDCRUN' "$log")" -eq "$expected" ] || lasma_fail "$(basename "$deck") printed too few runs; log in $log"
+}
+
+# Run one round of flip runs, a transient for each nominal offset
+flip_round() {
+  local round=$1 list=$2 deck count=0 offset stop_ps read_ps
+  deck=$WORK/tdc_flip$round.sp
+  {
+    deck_head "flip round $round"
+    cat <<DECK
+.param offset=0
+Vstart start_source 0 pwl(0 0 100p 0 $((100 + ramp_ps))p {vdd})
+Vstop stop_source 0 pwl(0 0 '100p+offset' 0 '${ramp_ps}p+100p+offset' {vdd})
+.control
+DECK
+    while read -r offset; do
+      stop_ps=$(awk -v o="$offset" 'BEGIN { printf "%.3f", 100 + (o > 0 ? o : 0) + 160 }')
+      read_ps=$(awk -v s="$stop_ps" 'BEGIN { printf "%.3f", s - 2 }')
+      cat <<DECK
+destroy all
+alterparam offset=${offset}e-12
+reset
+tran 0.5p ${stop_ps}p
+let tl = 0
+let tl = time[length(time)-1]
+let vth = v(vdd)[0]/2
+let ts = -1
+meas tran ts when v(start)=\$&vth rise=1
+let tp = -1
+meas tran tp when v(stop)=\$&vth rise=1
+DECK
+      for i in 0 1 2 3 4 5 6 7; do
+        echo "let a$i = -9"
+        echo "meas tran a$i find v(q$i) at=${read_ps}p"
+      done
+      echo "echo \"TDCRUN $offset ${stop_ps} \$&tl \$&vth \$&ts \$&tp \$&a0 \$&a1 \$&a2 \$&a3 \$&a4 \$&a5 \$&a6 \$&a7\""
+      count=$((count + 1))
+    done <"$list"
+    echo "echo TDCEND"
+    echo ".endc"
+    echo ".end"
+  } >"$deck"
+  lasma_log "flip round $round, $count runs"
+  run_multi "$deck" "$count"
+
+  # Keep 'nominal pin word' for each run, word q7 first
+  awk '/^TDCRUN/ {
+      stop = $3 * 1e-12; tl = $4; vth = $5; vdd = 2 * vth
+      if (tl < stop * 0.999 || $6 < 0 || $7 < 0) { print "error: run at " $2 " ps incomplete" > "/dev/stderr"; exit 1 }
+      word = ""
+      for (i = 15; i >= 8; i--) {
+        if ($i <= -9) { print "error: run at " $2 " ps lost q" > "/dev/stderr"; exit 1 }
+        word = word ($i > 0.75 * vdd ? "1" : $i < 0.25 * vdd ? "0" : "x")
+      }
+      printf "%s %.4f %s\n", $2, ($7 - $6) * 1e12, word
+    }' "${deck%.sp}.log" >>"$WORK/tdc_runs.txt" || lasma_fail "flip round $round unreadable"
+}
+
+# Find the flip points
+lasma_log "finding the flip points of the eight flops"
+: >"$WORK/tdc_runs.txt"
+seq -80 16 208 >"$WORK/tdc_list0.txt"
+flip_round 0 "$WORK/tdc_list0.txt"
+round=0
+while :; do
+  flip_brackets "$WORK/tdc_runs.txt" >"$WORK/tdc_brackets.txt" || lasma_fail "flip search failed"
+  awk -v r="$resolution_ps" '$3 - $2 > r { printf "%.4f\n", ($2 + $3) / 2 }' "$WORK/tdc_brackets.txt" \
+    | sort -g | awk -v r="$resolution_ps" 'NR == 1 || $1 - last > r / 2 { print; last = $1 }' >"$WORK/tdc_list.txt"
+  [ -s "$WORK/tdc_list.txt" ] || break
+  round=$((round + 1))
+  [ "$round" -le 12 ] || lasma_fail "flip search did not converge"
+  flip_round "$round" "$WORK/tdc_list.txt"
+done
+
+# Place each flip halfway between its bracketing runs, in pin offsets
+awk 'NR == FNR { pin[$1 + 0] = $2; next } { printf "%d %.4f\n", $1, (pin[$2 + 0] + pin[$3 + 0]) / 2 }' \
+  "$WORK/tdc_runs.txt" "$WORK/tdc_brackets.txt" >"$WORK/tdc_flips.txt"
+tdc_taps "$WORK/tdc_flips.txt" >"$WORK/tdc_taps.txt" || lasma_fail "tap figures failed"
+cat "$WORK/tdc_taps.txt"
+
+# Stop here when only the taps are wanted (loop and settling benches)
+if [ "${LASMA_TDC_PART:-all}" = taps ]; then
+  echo "cpu_s = $CPU_TOTAL"
+  exit 0
+fi
+lock=$(lasma_get "$WORK/tdc_taps.txt" lock_offset_ps)
+tap_min=$(lasma_get "$WORK/tdc_taps.txt" tap_min_ps)
+tap_max=$(lasma_get "$WORK/tdc_taps.txt" tap_max_ps)
+flip0=$(awk '$1 == 0 { print $2 }' "$WORK/tdc_flips.txt")
+flip7=$(awk '$1 == 7 { print $2 }' "$WORK/tdc_flips.txt")
+shift_ps=$(awk '{ s += $2 - $1; n++ } END { printf "%.4f", s / n }' "$WORK/tdc_runs.txt")
+
+# Place sweep targets, fine where either start edge crosses the line
+awk -v f0="$flip0" -v f7="$flip7" -v tmin="$tap_min" -v tmax="$tap_max" -v T="$period_ps" -v sh="$shift_ps" 'BEGIN {
+    if (tmin <= 0) { print "error: tap_min is not positive" > "/dev/stderr"; exit 1 }
+    step = 0.8 * tmin
+    a = f0 - 2 * tmax; b = f7 + 2 * tmax
+    c = T / 2 + f0 - 4 * tmax; d = T / 2 + f7 + 4 * tmax
+    for (o = a; o <= b; o += step) printf "%.3f\n", o - sh
+    for (o = c; o <= d; o += step) printf "%.3f\n", o - sh
+    for (o = -200; o < T - 200; o += 100) if ((o < a || o > b) && (o < c || o > d)) printf "%.3f\n", o - sh
+  }' | sort -g >"$WORK/tdc_targets.txt" || lasma_fail "sweep targets failed"
+
+# Schedule a stop pulse for each target, one gap apart
+first_ps=400
+awk -v T="$period_ps" -v gap="$gap_ps" -v first="$first_ps" '
+  { target[n++] = $1 }
+  END {
+    cursor = 100; k = 0; left = n
+    while (left > 0) {
+      for (i = 0; i < n; i++) {
+        if (used[i]) continue
+        t = first + k * T + target[i]
+        if (t >= cursor) { printf "%d %s %.3f\n", k, target[i], t; used[i] = 1; left--; cursor = t + gap }
+      }
+      k++
+    }
+  }' "$WORK/tdc_targets.txt" | sort -k3,3g >"$WORK/tdc_schedule.txt"
+samples=$(wc -l <"$WORK/tdc_schedule.txt")
+last_ps=$(awk 'END { print $3 }' "$WORK/tdc_schedule.txt")
+stop_time_ps=$(awk -v l="$last_ps" -v g="$gap_ps" 'BEGIN { printf "%.3f", l + g }')
+lasma_log "sweep: $samples stop edges over $(awk 'END { print $1 + 1 }' "$WORK/tdc_schedule.txt") reference periods"
+
+# Write the sweep deck
+deck=$WORK/tdc_sweep.sp
+{
+  deck_head "sweep over one reference period"
+  echo "Vstart start_source 0 pulse(0 {vdd} ${first_ps}p ${ramp_ps}p ${ramp_ps}p $((period_ps / 2 - ramp_ps))p ${period_ps}p)"
+  echo "Vstop stop_source 0 pwl(0 0"
+  awk -v r="$ramp_ps" -v g="$gap_ps" '{ printf "+ %.3fp 0 %.3fp {vdd} %.3fp {vdd} %.3fp 0\n", $3, $3 + r, $3 + g / 2, $3 + g / 2 + r }' \
+    "$WORK/tdc_schedule.txt"
+  echo "+ )"
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "tran 0.5p ${stop_time_ps}p 0 1p"
+  echo "let tl = 0"
+  echo "let tl = time[length(time)-1]"
+  echo "let vth = v(vdd)[0]/2"
+  echo "echo \"TDCSWEEP ${stop_time_ps} \$&tl \$&vth\""
+  echo "wrdata tdc_sweep.txt v(start) v(stop)"
+  awk -v stop="$stop_time_ps" '{ t[NR] = $3 } END { for (j = 1; j <= NR; j++) printf "%d %.3f\n", j, (j < NR ? t[j + 1] - 10 : stop - 2) }' \
+    "$WORK/tdc_schedule.txt" | while read -r j read_ps; do
+      for i in 0 1 2 3 4 5 6 7; do
+        echo "let a$i = -9"
+        echo "meas tran a$i find v(q$i) at=${read_ps}p"
+      done
+      echo "echo \"TDCRUN $j \$&a0 \$&a1 \$&a2 \$&a3 \$&a4 \$&a5 \$&a6 \$&a7\""
+    done
+  echo "echo TDCEND"
+  echo ".endc"
+  echo ".end"
+} >"$deck"
+lasma_log "sweep transient to ${stop_time_ps} ps"
+run_multi "$deck" "$samples"
+
+# Read offsets from the pin crossings and words from the held levels
+vth=$(awk '/^TDCSWEEP/ { if ($3 < $2 * 1e-12 * 0.999) exit 1; print $4 }' "$WORK/tdc_sweep.log")
+[ -n "$vth" ] || lasma_fail "sweep transient did not reach its end"
+"$MEAS" edges --wave "$WORK/tdc_sweep.txt" --signal 'v(start)' --vth "$vth" >"$WORK/tdc_start_edges.txt" \
+  || lasma_fail "start edges failed"
+"$MEAS" edges --wave "$WORK/tdc_sweep.txt" --signal 'v(stop)' --vth "$vth" >"$WORK/tdc_stop_edges.txt" \
+  || lasma_fail "stop edges failed"
+[ "$(wc -l <"$WORK/tdc_stop_edges.txt")" -eq "$samples" ] || lasma_fail "stop edge count differs from the schedule"
+awk -v vth="$vth" '
+  FILENAME == ARGV[1] { start[FNR - 1] = $1; next }
+  FILENAME == ARGV[2] { stop[FNR] = $1; next }
+  FILENAME == ARGV[3] { period[FNR] = $1; next }
+  /^TDCRUN/ {
+    j = $2; k = period[j]
+    if (!(k in start)) { print "error: no start edge for period " k > "/dev/stderr"; exit 1 }
+    word = ""
+    for (i = 10; i >= 3; i--) {
+      if ($i <= -9) { print "error: sample " j " lost q" > "/dev/stderr"; exit 1 }
+      word = word ($i > 1.5 * vth ? "1" : $i < 0.5 * vth ? "0" : "x")
+    }
+    printf "%.3f %s\n", (stop[j] - start[k]) * 1e12, word
+  }' "$WORK/tdc_start_edges.txt" "$WORK/tdc_stop_edges.txt" "$WORK/tdc_schedule.txt" "$WORK/tdc_sweep.log" \
+  >"$WORK/tdc_words.txt" || lasma_fail "sweep words unreadable"
+[ "$(wc -l <"$WORK/tdc_words.txt")" -eq "$samples" ] || lasma_fail "sweep words missing"
+
+# Decode with the logic's decoder and check the sign
+vvp -n "$WORK/tdc_decode.vvp" +words="$WORK/tdc_words.txt" +out="$WORK/tdc_decoded.txt" >"$WORK/tdc_decode.log" 2>&1 \
+  || lasma_fail "decode failed; log in $WORK/tdc_decode.log"
+span=$(awk -v a="$flip0" -v b="$flip7" -v t="$tap_max" 'BEGIN { printf "%.3f", (b - a) / 2 + t }')
+band=$(awk -v a="$flip0" -v l="$lock" -v t="$tap_max" 'BEGIN { printf "%.3f", l - a + t }')
+tdc_check "$WORK/tdc_decoded.txt" "$lock" "$period_ps" "$span" "$band" || lasma_fail "sign check failed"
+tdc_bubbles "$WORK/tdc_words.txt" || lasma_fail "bubble count failed"
+echo "cpu_s = $CPU_TOTAL"

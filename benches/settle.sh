@@ -1,0 +1,151 @@
+#!/usr/bin/env bash
+# LASMA settling run
+# Outside signoff, set LASMA_HEADER and LASMA_NETLIST (LASMA_WORK optional, else a temporary folder).
+set -euo pipefail
+source "$(dirname "$0")/lib/common.sh"
+lasma_setup
+
+n=12
+fref=250e6
+period_ps=4000
+fine_offset=6
+phase_codes=10
+cycles=80
+window=20
+tmax=2p
+cosim=$ROOT/build/cosim/lasma_settle_cosim.inc
+[ -e "$cosim" ] || lasma_fail "missing $cosim (run make tools first)"
+vdd=$(lasma_param vdd)
+vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+# Fit the DCO near 3.0 GHz
+lasma_log "block benches at ${SIGNOFF_CORNER:-this corner}"
+bash "$ROOT/benches/lib/dco_search.sh" 3.0e9 "$WORK/codes.txt"
+coarse=$(lasma_get "$WORK/codes.txt" coarse)
+middle=$(lasma_get "$WORK/codes.txt" middle)
+fine=$(lasma_get "$WORK/codes.txt" fine)
+freq=$(lasma_get "$WORK/codes.txt" freq_hz)
+hz_per_fine=$(lasma_get "$WORK/codes.txt" hz_per_fine)
+hz_per_coarse=$(lasma_get "$WORK/codes.txt" hz_per_coarse)
+hz_per_middle=$(lasma_get "$WORK/codes.txt" hz_per_middle)
+
+# Measure the TDC and the retiming delay
+LASMA_TDC_PART=taps bash "$ROOT/benches/tdc.sh" | sed 's/^tdc\.//' >"$WORK/tdc.txt"
+tap_ps=$(lasma_get "$WORK/tdc.txt" tap_ps)
+lock_offset_ps=$(lasma_get "$WORK/tdc.txt" lock_offset_ps)
+bash "$ROOT/benches/blocks.sh" | sed 's/^\([a-z]*\)\./\1_/' >"$WORK/blocks.txt"
+clk_q_ps=$(lasma_get "$WORK/blocks.txt" retime_clk_q_ps)
+refrx_ps=$(lasma_get "$WORK/blocks.txt" refrx_delay_ps)
+
+# Normalise the filter gains
+# The gains 1.8 and 0.028 are sized for 0.05 TDC codes a fine code a cycle. They are rescaled by the measured
+# fine gain and tap, which is what NORM will do in the logic.
+read -r kp ki <<<"$(awk -v g="$(lasma_get "$WORK/codes.txt" hz_per_fine)" -v f="$(lasma_get "$WORK/codes.txt" freq_hz)" -v tap="$tap_ps" -v p="$period_ps" '
+  BEGIN { plant = (g < 0 ? -g : g) / f * p / tap; printf "%.6f %.6f\n", 1.8 * 0.05 / plant, 0.028076 * 0.05 / plant }')"
+lasma_log "plant gain normalised: kp $kp ki $ki"
+
+# Write the fitted law and the presets
+# The first feedback edge comes late by phase_codes taps against the third reference edge, with the fine code off
+# by fine_offset codes, so the loop must pull in both phase and frequency.
+ref_delay_ps=1000
+fb_start=$(awk -v d="$ref_delay_ps" -v r="$refrx_ps" -v p="$period_ps" -v l="$lock_offset_ps" -v t="$tap_ps" -v c="$phase_codes" \
+  'BEGIN { printf "%.3f\n", d + 50 + r + 2 * p + l + c * t }')
+cat >"$WORK/lasma_fit.txt" <<FIT
+f_hz $freq
+coarse_ref $coarse
+middle_ref $middle
+fine_ref $fine
+hz_per_coarse $hz_per_coarse
+hz_per_middle $hz_per_middle
+hz_per_fine $hz_per_fine
+hz_per_fine2 0
+t_fb_offset_ps $(awk -v c="$clk_q_ps" 'BEGIN { printf "%.3f\n", c + 40 }')
+t_bridge_ps 32
+t_code_ps 40
+FIT
+cat >"$WORK/lasma_preset.txt" <<PRESET
+coarse $coarse
+middle $middle
+fine $((fine + fine_offset))
+fraction 0
+n $n
+kp $kp
+ki $ki
+fb_start_ps $fb_start
+PRESET
+
+# Write the settling deck
+stop=$(awk -v d="$ref_delay_ps" -v c="$cycles" -v p="$period_ps" 'BEGIN { printf "%.6e\n", (d + (c + 0.6) * p) * 1e-12 }')
+cat >"$WORK/settle.sp" <<DECK
+* LASMA settling run
+.include $HEADER
+.include $NETLIST
+.include $cosim
+.option abstol=1e-10 method=trap
+
+* supplies through 1 ohm and 0.1 nH, with the top level's decoupling
+Vdd_src vdd_s 0 {vdd}
+Rdd vdd_s vdd_l 1
+Ldd vdd_l vdd 0.1n
+Cdd vdd 0 {10p*cscale}
+
+* reference, 100 ps edges through 100 ohm
+Vref ref_s 0 pulse(0 {vdd} ${ref_delay_ps}p 100p 100p 1.9n 4n)
+Rref ref_s ref_in 100
+
+* receiver and TDC on transistors
+Xrx ref_in ref_clk vdd 0 lasma_refrx
+Xtdc ref_clk fb_clk q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 lasma_tdc
+
+* behavioural DCO, divider and retiming flop with the logic
+Xloop ref_clk q0 q1 q2 q3 q4 q5 q6 q7 fb_clk lock vdd 0 lasma_settle_cosim
+
+* TDC latches start low, since they are symmetric
+.ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
+
+* wire loads
+Cw_ref_clk ref_clk 0 {0.15f*wscale}
+Cw_q0 q0 0 {0.15f*wscale}
+Cw_q1 q1 0 {0.15f*wscale}
+Cw_q2 q2 0 {0.15f*wscale}
+Cw_q3 q3 0 {0.15f*wscale}
+Cw_q4 q4 0 {0.15f*wscale}
+Cw_q5 q5 0 {0.15f*wscale}
+Cw_q6 q6 0 {0.15f*wscale}
+Cw_q7 q7 0 {0.15f*wscale}
+Cw_fb_clk fb_clk 0 {0.15f*wscale}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p $stop 0 $tmax
+wrdata settle_wave.txt v(ref_clk) v(fb_clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.endc
+.end
+DECK
+
+# Run and check the co-simulation's start
+lasma_spice "$WORK/settle.sp" "$WORK/settle_wave.txt" "$stop"
+ready=$(grep -c 'LASMA_COSIM_READY' "$WORK/settle.log" || true)
+[ "$ready" -ge 2 ] || lasma_fail "the settling model did not start; log in $WORK/settle.log"
+if grep -q 'LASMA_COSIM_ERROR' "$WORK/settle.log"; then
+  grep 'LASMA_COSIM_ERROR' "$WORK/settle.log" >&2
+  lasma_fail "the settling model reported an error"
+fi
+
+# Judge the last reference cycles
+"$MEAS" settle --wave "$WORK/settle_wave.txt" --ref 'v(ref_clk)' --fb 'v(fb_clk)' \
+  --q 'v(q0),v(q1),v(q2),v(q3),v(q4),v(q5),v(q6),v(q7)' --vth "$vth" --n "$n" --fref "$fref" --cycles "$window" >"$WORK/settle.txt"
+cat "$WORK/settle.txt" >&2
+
+# Find the settling time from the logic's log
+settle_ns=$(awk -v ref="$ref_delay_ps" '
+  $1 ~ /^[0-9.]+$/ && NF >= 6 { if ($5 == 1 && !t) t = $1; if ($5 != 1) t = 0 }
+  END { if (t) printf "%.1f\n", (t - ref) / 1000; else print "-1" }' "$WORK/lasma_logic_log.txt")
+
+# Print the figures
+echo "locked = $(lasma_get "$WORK/settle.txt" locked)"
+echo "freq_error_pct = $(lasma_get "$WORK/settle.txt" freq_error_pct)"
+echo "out_of_range = $(lasma_get "$WORK/settle.txt" out_of_range)"
+echo "lock_time_ns = $settle_ns"
+echo "cpu_s = $(lasma_cpu_total)"

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who had no part in it and worked concrete cases through it.
+A second review of the plan added cases R2-1 and R2-2. This table keeps each finding with its failing case, its
+severity, the fix, and the test or run that covers it. Where the part is not built yet, the cover is the key of its
+row in ``signoff/pending``, and the rule that fixes the case is written into the part's description there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Gains set for a 5 MHz proportional crossover (alpha = 0.126 a cycle) give a closed-loop -3 dB point of 7.0
+       to 7.4 MHz, and a +10% normalisation error or half a cycle of extra latency passes 8 MHz.
+     - blocks bandwidth
+     - KP and KI are sized on the discrete-time loop with its real latency (alpha about 0.09, zeta about 1.2), as
+       derived in the logic's user guide.
+     - The closed-loop case of the logic testbench (``tests/suite_rtl.sh``). The model's bandwidth and peaking rows
+       with a +-30% TDC gain error are pending (``lasma:spec:bandwidth``, ``lasma:spec:peaking``).
+   * - DR-2
+     - With 9 ps taps a feedback edge 2.04 ns after the reference's rising edge reads 00001111, which a count of ones
+       calls zero error with a reversed slope, so MIDDLE can freeze 2 ns from lock.
+     - blocks lock time
+     - The word is decoded by orientation from its end taps (q0 = 1 and q7 = 0 in range, q0 = 0 early, both high
+       late), captured on the falling edge of clk_ref and used at the next rising edge.
+     - The tdc bench sweeps the feedback edge over a whole reference period through the RTL decoder at every corner
+       (``tdc.sign_errors``), and the decoder cases of ``tests/suite_rtl.sh``.
+   * - DR-3
+     - At ff, N = 10, a 64-cycle count resolves 1.56% and a coarse step is about 1%, so the middle bank (+-1.6%)
+       rails after a rejected trial and each restart costs about 3 us.
+     - blocks lock time
+     - The middle span's half covers the search resolution plus one coarse and one middle step at every corner and
+       band end, and MIDDLE carries into the coarse bank at code 0 or 63.
+     - Rows ``dco_coarse_overlap`` and ``dco_middle_overlap`` of the dco bench at every corner. The lock-time row
+       over N = 10 to 14 is pending (``lasma:spec:lock_time``).
+   * - DR-4
+     - One mismatch draw for each transistor gives a sigma of 1.9 to 3.5 ps on the 0 to 90 degree spacing at ss,
+       so the worst of 30 seeds is 4 to 6 ps against the 4 ps limit.
+     - blocks phase_spacing
+     - Every ring transistor and every transistor of the 0 and 90 degree buffer paths is built of repeated unit
+       instances, each drawing its own offset.
+     - The structure is in ``lasma_dco`` and ``lasma_buf``. The phase bench is pending
+       (``lasma:spec:phase_spacing``).
+   * - DR-5
+     - The retiming flop's clock pin on the p0 buffer lengthens only the 0 degree path by 3 to 4 ps at ss.
+     - blocks phase_spacing
+     - The retiming clock comes from p45, the divider's from p180, and every ring node drives one identical first
+       stage with the same fan-out.
+     - The structure is in ``lasma_top``. The phase bench with lasma_top's loads is pending
+       (``lasma:spec:phase_spacing``).
+   * - DR-6
+     - After MIDDLE the fine code can sit 10 codes from a rail, which under 1 mV of vdda drift rails it and
+       restarts the search.
+     - drops lock in use
+     - In TRACK, when the fine code leaves its central half, the middle bank steps one code and the integrator is
+       offset by the measured middle-to-fine ratio in the same cycle.
+     - Not built yet: pending key ``sequencer``.
+   * - DR-7
+     - A restart skips the initialisation, so TRACK restarts with the fine code railed, a write of N never reaches
+       the divider, and cal_fail is never set.
+     - blocks relock
+     - Every restart passes through RESET's initialisation, and cal_fail is set after three failed attempts.
+     - Not built yet: pending keys ``sequencer`` and ``lasma:spec:logic_bench``.
+   * - DR-8
+     - A reference that stops in TRACK leaves lock high while the DCO free-runs.
+     - wrong clock flagged good
+     - A watchdog in the clk_fb domain clears lock and sets ref_lost after four feedback edges without a reference
+       edge. Reset is asynchronous.
+     - The asynchronous reset is in the logic and its reset case is in ``tests/suite_rtl.sh``. The watchdog is not
+       built yet: pending key ``sequencer``.
+   * - DR-9
+     - A four-code phase step at ss still settling in the last eight cycles reads -37.8 dBc at 250 MHz, and with a
+       real 2 ps shift the figure reads -30 to -32 dBc.
+     - blocks ref_spur
+     - The sidebands are taken from the 0 degree edge times after the window's linear phase trend is removed.
+     - The spur measurement's own tests in ``tests/suite_meas.sh``: a 2 ps modulation at 250 MHz reads -34.5 dBc,
+       and a pure phase ramp reads no sideband.
+   * - DR-10
+     - The plan's per-corner CPU sums to 255 minutes, and a settling run with the receiver and TDC on transistors
+       over 300 ns takes 40 to 47 minutes a corner.
+     - costs CI margin
+     - The settling run's DCO, divider and retiming flop are event-driven, so the solver steps finely only around
+       the receiver's and the TDC's activity, and the loop deck stays small.
+     - The CPU time of each bench at tt in the datasheet, and CI's total time.
+   * - R2-1
+     - At tt, N = 12, MIDDLE starting 2 ns from lock slews at 16 ps a cycle, so the phase crosses the 56 ps TDC
+       range in three samples. Two in-range samples leave MIDDLE with 12 MHz of frequency error against a fine
+       span of +-8 MHz, and TRACK starts saturated.
+     - blocks lock time
+     - MIDDLE may be left only when in-range samples at one middle code show a drift within a quarter of the fine
+       span, and the lock-time run sweeps the starting phase over a whole reference period.
+     - Not built yet: pending keys ``sequencer`` and ``lasma:spec:lock_time``.
+   * - R2-2
+     - At ss a tap is up to 12 ps, so with 2.5 ps of jitter the TDC's mean gain at the lock point is about 0.2 of
+       nominal, the locked bandwidth falls far below 3 MHz, and the phase wanders within a tap. A model with
+       linear transfer functions and large modulation would pass both rows.
+     - blocks bandwidth, jitter
+     - Bandwidth, peaking and jitter are to be measured in the time-domain model with the quantised TDC and all
+       noise sources, using modulation below half a tap, and the lock point, tap and gains chosen to meet them there.
+     - Not built yet: pending keys ``model``, ``lasma:spec:bandwidth`` and ``lasma:spec:jitter``.

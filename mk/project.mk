@@ -1,0 +1,26 @@
+# Project targets
+.PHONY: test tools dco loop settle tdc blocks check-corner
+
+CORNERS := tt ss ff
+
+all: tools
+
+tools: meas mack cosim
+
+test:
+	bash tests/run.sh
+
+check-corner:
+	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "error: unknown corner '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2;; esac
+
+dco: check-corner tools
+	bash benches/run_bench.sh dco $(CORNER) $(TEMP)
+
+loop: check-corner tools
+	bash benches/run_bench.sh loop $(CORNER) $(TEMP)
+
+settle: check-corner tools
+	bash benches/run_bench.sh settle $(CORNER) $(TEMP)
+
+tdc: check-corner tools
+	bash benches/run_bench.sh tdc $(CORNER) $(TEMP)

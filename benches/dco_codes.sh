@@ -1,0 +1,184 @@
+#!/usr/bin/env bash
+# LASMA DCO frequency at stepped codes
+# Outside signoff, LASMA_HEADER names the corner's header (models, .temp, .param vdd vdda cscale wscale) and
+# LASMA_NETLIST a netlist holding lasma_dco, lasma_buf and the kit cells they use, with devices named N.
+set -euo pipefail
+source "$(dirname "$0")/lib/common.sh"
+lasma_setup
+
+usage="usage: dco_codes.sh OUT_TABLE c m f [c m f ...]"
+out=${1:?$usage}
+shift
+[ $# -ge 3 ] && [ $(($# % 3)) -eq 0 ] || lasma_fail "$usage"
+for code in "$@"; do
+  [[ $code =~ ^[0-9]+$ ]] && [ "$code" -le 63 ] || lasma_fail "code '$code' is not an integer from 0 to 63"
+done
+name=$(basename "$out")
+name=dco_${name%.*}
+banks=$ROOT/spice/lasma_dco_banks.inc
+[ -e "$banks" ] || lasma_fail "missing $banks (run make banks)"
+
+# Read the corner
+vdd=$(lasma_param vdd)
+vdda=$(lasma_param vdda)
+cscale=$(lasma_param cscale)
+wscale=$(lasma_param wscale)
+process=${SIGNOFF_PROCESS:-$(grep -oiE '7nm_(tt|ss|ff)' "$HEADER" | head -n 1 | cut -c5-)}
+process=$(echo "$process" | tr '[:upper:]' '[:lower:]')
+
+# Pick the ring constants
+# The period is estimated as k * (d + C), with C the node load that the banks present at the codes. k and d
+# were fitted to transistor runs of this design; DCO_CODES_FIT="k_ps_per_ff d_ff" gives values fitted at
+# this corner instead, and the holds then need less margin.
+case $process in
+  tt) k=3.841 d=21.25 margin=1.12 ;;
+  ss) k=5.109 d=18.83 margin=1.12 ;;
+  ff) k=2.837 d=24.89 margin=1.12 ;;
+  *) k=3.841 d=21.25 margin=1.8 ;;
+esac
+if [ -n "${DCO_CODES_FIT:-}" ]; then
+  read -r k d <<<"$DCO_CODES_FIT"
+  margin=1.08
+fi
+margin=${DCO_CODES_MARGIN:-$margin}
+periods=${DCO_CODES_PERIODS:-4}
+steps=${DCO_CODES_STEPS:-50}
+settle=${DCO_CODES_SETTLE:-0.5}
+
+# Estimate each code set's period
+# The model mirrors spice/lasma_dco.sp: drawn cells, fixed loads of 0.3 cb1 and 4 cb2, switch fins per bit.
+printf '%s %s %s\n' "$@" | awk -v cs="$cscale" -v ws="$wscale" -v k="$k" -v d="$d" -v banks="$banks" '
+  function cell(w, nf, on,   b, c) {
+    b = 0.15 + 0.0113 * nf
+    c = cs * 0.5 * (w + sqrt(w * w + 4 * w * b))
+    if (on) return c
+    b = 0.15 * ws + 0.0113 * nf
+    return c * b / (c + b)
+  }
+  function bank(code, cu, fins,   i, n, s) {
+    split(fins, n, " ")
+    s = 0
+    for (i = 0; i < 6; i++) s += cell(2 ^ i * cu, n[i + 1], int(code / 2 ^ i) % 2)
+    return s
+  }
+  function series(a, b) { return a * b / (a + b) }
+  BEGIN {
+    while ((getline line < banks) > 0) {
+      if (line !~ /^\.param/) continue
+      sub(/^\.param[ \t]+/, "", line)
+      split(line, kv, "=")
+      value = kv[2]
+      if (value ~ /f$/) sub(/f$/, "", value)
+      p[kv[1]] = value + 0
+    }
+    split("cu_coarse cb1 cu_middle cb2 cu_fine", names, " ")
+    for (i in names) if (!(names[i] in p)) { print "missing " names[i] > "/dev/stderr"; exit 1 }
+  }
+  {
+    fine = 0.15 * ws + cs * 4 * p["cb2"] + bank($3, p["cu_fine"], "1 1 2 4 8 16")
+    mid = 0.15 * ws + cs * 0.3 * p["cb1"] + bank($2, p["cu_middle"], "1 1 2 4 8 16") + series(cs * p["cb2"], fine)
+    node = 0.15 * ws + bank($1, p["cu_coarse"], "4 8 16 32 64 128") + series(cs * p["cb1"], mid)
+    printf "%d %d %d %.4f %.6e\n", $1, $2, $3, node, k * (d + node) * 1e-12
+  }' >"$WORK/$name.est" || lasma_fail "cannot read the bank values in $banks"
+
+# Lay out the holds
+# Each hold gives DCO_CODES_SETTLE cycles to settle (half a cycle unless set), half a cycle for the probe's
+# first crossing and the measured periods, all stretched by the margin. The step gives the fastest code
+# set its steps a cycle.
+awk -v periods="$periods" -v margin="$margin" -v steps="$steps" -v settle="$settle" '
+  { t[NR] = $5; if (NR == 1 || $5 < shortest) shortest = $5 }
+  END {
+    start = 0.5e-9 + 6 * t[1]
+    for (i = 1; i <= NR; i++) {
+      hold = t[i] * (settle + 0.5 + periods) * margin
+      printf "%.6e %.6e %.6e\n", start, start + hold, t[i]
+      start += hold
+    }
+    printf "step %.4e\n", shortest / margin / steps
+  }' "$WORK/$name.est" >"$WORK/$name.holds"
+# DCO_CODES_STEP sets the step in seconds instead, to match another run's.
+step=${DCO_CODES_STEP:-}
+[ -n "$step" ] || step=$(awk '$1 == "step" { print $2 }' "$WORK/$name.holds")
+echo "step $step" >"$WORK/$name.step"
+stop=$(awk '$1 != "step" { s = $2 } END { print s }' "$WORK/$name.holds")
+paste -d ' ' "$WORK/$name.est" <(grep -v '^step' "$WORK/$name.holds") >"$WORK/$name.rows"
+
+# Write the code sources
+# Every bit is a PWL that ramps in 20 ps at the start of a hold and runs 1 ns past the stop.
+sources=$(awk -v vdd="$vdd" -v stop="$stop" '
+  { code[NR, 1] = $1; code[NR, 2] = $2; code[NR, 3] = $3; begin[NR] = $6; n = NR }
+  END {
+    split("c m f", bankname, " ")
+    for (b = 1; b <= 3; b++) for (bit = 0; bit < 6; bit++) {
+      pin = bankname[b] bit
+      level = int(code[1, b] / 2 ^ bit) % 2
+      line = sprintf("V%s %s_s 0 PWL(0 %g", pin, pin, level * vdd)
+      for (i = 2; i <= n; i++) {
+        next_level = int(code[i, b] / 2 ^ bit) % 2
+        if (next_level == level) continue
+        line = line sprintf(" %.6e %g %.6e %g", begin[i], level * vdd, begin[i] + 20e-12, next_level * vdd)
+        level = next_level
+      }
+      line = line sprintf(" %.6e %g)", stop + 1e-9, level * vdd)
+      print line
+      printf "R%s %s_s %s 1k\n", pin, pin, pin
+    }
+  }' "$WORK/$name.rows")
+
+# Write the deck
+deck=$WORK/$name.sp
+wave=$WORK/$name.txt
+while IFS= read -r line; do
+  case $line in
+    @SOURCES@) printf '%s\n' "$sources" ;;
+    *)
+      line=${line//@HEADER@/$HEADER}
+      line=${line//@NETLIST@/$NETLIST}
+      line=${line//@BANKS@/$banks}
+      line=${line//@STEP@/$step}
+      line=${line//@STOP@/$stop}
+      line=${line//@WAVE@/$wave}
+      printf '%s\n' "$line"
+      ;;
+  esac
+done <"$ROOT/benches/dco_codes.sp" >"$deck"
+
+# Run the transient
+rows=$(($# / 3))
+lasma_log "$rows code sets to ${stop}s, step ${step}s, $process corner"
+lasma_spice "$deck" "$wave" "$stop"
+cpu=$(awk '/^Total analysis time/ { s = $NF } END { if (s != "") print s }' "${deck%.sp}.log")
+[ -n "$cpu" ] || lasma_fail "ngspice printed no analysis time in ${deck%.sp}.log"
+echo "$cpu" >"$WORK/$name.cpu"
+
+# Find the probe's crossings
+# |p0 - p180| rises through mid-rail twice a cycle, so an odd count of crossings spans whole cycles
+# whatever the difference between the ring's rising and falling halves.
+half=$(awk -v v="$vdda" 'BEGIN { printf "%.6g", v / 2 }')
+"$MEAS" edges --wave "$wave" --signal probe --vth "$half" >"$WORK/$name.edges" \
+  || lasma_fail "lasma_meas found no crossings in $wave"
+
+# Pick a window of whole cycles in every hold
+awk -v periods="$periods" -v settle="$settle" '
+  NR == FNR { edge[++n] = $1; next }
+  {
+    settled = $6 + settle * $8
+    first = 0
+    for (i = 1; i <= n; i++) if (edge[i] >= settled) { first = i; break }
+    last = first + 2 * periods
+    if (first == 0 || last > n || edge[last] > $7) {
+      printf "error: code set %d %d %d: fewer than %d cycles in its hold; raise DCO_CODES_MARGIN\n", $1, $2, $3, periods > "/dev/stderr"
+      exit 1
+    }
+    printf "%.9e %.9e %d %d %d\n", edge[first] - 1e-12, edge[last] + 1e-12, $1, $2, $3
+  }' "$WORK/$name.edges" "$WORK/$name.rows" >"$WORK/$name.schedule" || exit 1
+
+# Measure and halve the probe's rate
+"$MEAS" windows --wave "$wave" --signal probe --vth "$half" --schedule "$WORK/$name.schedule" >"$WORK/$name.rate" \
+  || lasma_fail "lasma_meas could not measure the windows of $wave"
+awk -v rows="$rows" '
+  NF != 4 || $4 !~ /^[0-9.eE+-]+$/ { bad = 1 }
+  { printf "%d %d %d %.6f\n", $1, $2, $3, $4 / 2; n++ }
+  END { if (bad || n != rows) exit 1 }' "$WORK/$name.rate" >"$out" \
+  || lasma_fail "lasma_meas gave an unexpected table in $WORK/$name.rate"
+lasma_log "wrote $rows rows to $out, ngspice ${cpu}s"

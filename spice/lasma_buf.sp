@@ -1,0 +1,15 @@
+* LASMA phase buffer stage
+
+* inverter unit
+.subckt lasma_buf_unit a y vdda vss
+Nn y a vss vss nmos_slvt nfin=3 $ small on the ring node; two stages in parallel drive 20 fF in 24 ps at ss
+Np y a vdda vdda pmos_slvt nfin=4 $ one fin over the pull-down evens rise and fall at ss
+.ends lasma_buf_unit
+
+* One inverting stage of four units, so each transistor draws four mismatch offsets.
+.subckt lasma_buf a y vdda vss
+X0 a y vdda vss lasma_buf_unit
+X1 a y vdda vss lasma_buf_unit
+X2 a y vdda vss lasma_buf_unit
+X3 a y vdda vss lasma_buf_unit
+.ends lasma_buf

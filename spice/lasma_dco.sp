@@ -1,0 +1,190 @@
+* LASMA ring DCO
+
+* main ring inverter unit
+.subckt lasma_dco_main a y vdda vss
+Nn y a vss vss nmos_slvt nfin=10 $ slvt: least ss-to-ff spread; 4 units set about 2.3 mW at tt
+Np y a vdda vdda pmos_slvt nfin=10 $ equal to the pull-down, as in the kit inverters
+.ends lasma_dco_main
+
+* cross-coupling inverter unit
+.subckt lasma_dco_cross a y vdda vss
+Nn y a vss vss nmos_slvt nfin=16 $ 1.6 times the main unit: no common-mode latch at any corner, still flipped by the main chain
+Np y a vdda vdda pmos_slvt nfin=16 $ equal to the pull-down
+.ends lasma_dco_cross
+
+* switched bank capacitor
+* The capacitor is drawn larger than its step: it is sized so that the step between on and off, with the
+* bottom node's wire load and the open switch's 0.0113 fF a fin in series, equals weight at nominal values.
+.subckt lasma_dco_cell top gate vss weight=1f nf=1
+Cu top bottom {cscale*0.5*(weight+sqrt(weight*weight+4*weight*(0.15f+nf*0.0113f)))}
+Ns bottom gate vss vss nmos_rvt nfin={nf}
+Cw bottom vss {0.15f*wscale}
+.ends lasma_dco_cell
+
+* banks of one ring node
+.subckt lasma_dco_bank node c0 c1 c2 c3 c4 c5 m0 m1 m2 m3 m4 m5 f0 f1 f2 f3 f4 f5 vss
+
+* coarse bank on the ring node
+Xc0 node c0 vss lasma_dco_cell weight={1*cu_coarse} nf=4 $ about 0.55 fF a fin, RC under 5 ps at ss
+Xc1 node c1 vss lasma_dco_cell weight={2*cu_coarse} nf=8 $ binary with the capacitor
+Xc2 node c2 vss lasma_dco_cell weight={4*cu_coarse} nf=16 $ binary with the capacitor
+Xc3 node c3 vss lasma_dco_cell weight={8*cu_coarse} nf=32 $ binary with the capacitor
+Xc4 node c4 vss lasma_dco_cell weight={16*cu_coarse} nf=64 $ binary with the capacitor
+Xc5 node c5 vss lasma_dco_cell weight={32*cu_coarse} nf=128 $ binary with the capacitor
+
+* middle node behind cb1
+* The fixed load keeps the middle step within a factor of two over the bank and holds the ring's code-0 load.
+Cb1 node mid {cscale*cb1}
+Cmid mid vss {cscale*0.3*cb1}
+Rmid mid vss {r_bridge}
+Cwmid mid vss {0.15f*wscale}
+Xm0 mid m0 vss lasma_dco_cell weight={1*cu_middle} nf=1 $ smallest switch, RC under 2 ps
+Xm1 mid m1 vss lasma_dco_cell weight={2*cu_middle} nf=1 $ RC under 2 ps
+Xm2 mid m2 vss lasma_dco_cell weight={4*cu_middle} nf=2 $ RC under 5 ps at ss
+Xm3 mid m3 vss lasma_dco_cell weight={8*cu_middle} nf=4 $ RC under 5 ps at ss
+Xm4 mid m4 vss lasma_dco_cell weight={16*cu_middle} nf=8 $ RC under 5 ps at ss
+Xm5 mid m5 vss lasma_dco_cell weight={32*cu_middle} nf=16 $ RC under 5 ps at ss
+
+* fine node behind cb2
+* The fixed load sets most of the second shrink and keeps the fine step even over the central codes.
+Cb2 mid fine {cscale*cb2}
+Cfine fine vss {cscale*4*cb2}
+Rfine fine vss {r_bridge}
+Cwfine fine vss {0.15f*wscale}
+Xf0 fine f0 vss lasma_dco_cell weight={1*cu_fine} nf=1 $ smallest switch, RC under 2 ps
+Xf1 fine f1 vss lasma_dco_cell weight={2*cu_fine} nf=1 $ RC under 2 ps
+Xf2 fine f2 vss lasma_dco_cell weight={4*cu_fine} nf=2 $ RC under 5 ps at ss
+Xf3 fine f3 vss lasma_dco_cell weight={8*cu_fine} nf=4 $ RC under 5 ps at ss
+Xf4 fine f4 vss lasma_dco_cell weight={16*cu_fine} nf=8 $ RC under 5 ps at ss
+Xf5 fine f5 vss lasma_dco_cell weight={32*cu_fine} nf=16 $ RC under 10 ps at ss, behind two bridges
+.ends lasma_dco_bank
+
+.subckt lasma_dco p0 p45 p90 p135 p180 p225 p270 p315 c0 c1 c2 c3 c4 c5 m0 m1 m2 m3 m4 m5 f0 f1 f2 f3 f4 f5 vdda vss
+
+* side a: p0 p225 p90 p315, into p180
+Xa0_0 p0 p225 vdda vss lasma_dco_main
+Xa0_1 p0 p225 vdda vss lasma_dco_main
+Xa0_2 p0 p225 vdda vss lasma_dco_main
+Xa0_3 p0 p225 vdda vss lasma_dco_main
+Xa1_0 p225 p90 vdda vss lasma_dco_main
+Xa1_1 p225 p90 vdda vss lasma_dco_main
+Xa1_2 p225 p90 vdda vss lasma_dco_main
+Xa1_3 p225 p90 vdda vss lasma_dco_main
+Xa2_0 p90 p315 vdda vss lasma_dco_main
+Xa2_1 p90 p315 vdda vss lasma_dco_main
+Xa2_2 p90 p315 vdda vss lasma_dco_main
+Xa2_3 p90 p315 vdda vss lasma_dco_main
+Xa3_0 p315 p180 vdda vss lasma_dco_main
+Xa3_1 p315 p180 vdda vss lasma_dco_main
+Xa3_2 p315 p180 vdda vss lasma_dco_main
+Xa3_3 p315 p180 vdda vss lasma_dco_main
+
+* side b: p180 p45 p270 p135, into p0
+Xb0_0 p180 p45 vdda vss lasma_dco_main
+Xb0_1 p180 p45 vdda vss lasma_dco_main
+Xb0_2 p180 p45 vdda vss lasma_dco_main
+Xb0_3 p180 p45 vdda vss lasma_dco_main
+Xb1_0 p45 p270 vdda vss lasma_dco_main
+Xb1_1 p45 p270 vdda vss lasma_dco_main
+Xb1_2 p45 p270 vdda vss lasma_dco_main
+Xb1_3 p45 p270 vdda vss lasma_dco_main
+Xb2_0 p270 p135 vdda vss lasma_dco_main
+Xb2_1 p270 p135 vdda vss lasma_dco_main
+Xb2_2 p270 p135 vdda vss lasma_dco_main
+Xb2_3 p270 p135 vdda vss lasma_dco_main
+Xb3_0 p135 p0 vdda vss lasma_dco_main
+Xb3_1 p135 p0 vdda vss lasma_dco_main
+Xb3_2 p135 p0 vdda vss lasma_dco_main
+Xb3_3 p135 p0 vdda vss lasma_dco_main
+
+* cross-coupling, stage 0
+Xx0a_0 p0 p180 vdda vss lasma_dco_cross
+Xx0a_1 p0 p180 vdda vss lasma_dco_cross
+Xx0a_2 p0 p180 vdda vss lasma_dco_cross
+Xx0a_3 p0 p180 vdda vss lasma_dco_cross
+Xx0b_0 p180 p0 vdda vss lasma_dco_cross
+Xx0b_1 p180 p0 vdda vss lasma_dco_cross
+Xx0b_2 p180 p0 vdda vss lasma_dco_cross
+Xx0b_3 p180 p0 vdda vss lasma_dco_cross
+
+* cross-coupling, stage 1
+Xx1a_0 p225 p45 vdda vss lasma_dco_cross
+Xx1a_1 p225 p45 vdda vss lasma_dco_cross
+Xx1a_2 p225 p45 vdda vss lasma_dco_cross
+Xx1a_3 p225 p45 vdda vss lasma_dco_cross
+Xx1b_0 p45 p225 vdda vss lasma_dco_cross
+Xx1b_1 p45 p225 vdda vss lasma_dco_cross
+Xx1b_2 p45 p225 vdda vss lasma_dco_cross
+Xx1b_3 p45 p225 vdda vss lasma_dco_cross
+
+* cross-coupling, stage 2
+Xx2a_0 p90 p270 vdda vss lasma_dco_cross
+Xx2a_1 p90 p270 vdda vss lasma_dco_cross
+Xx2a_2 p90 p270 vdda vss lasma_dco_cross
+Xx2a_3 p90 p270 vdda vss lasma_dco_cross
+Xx2b_0 p270 p90 vdda vss lasma_dco_cross
+Xx2b_1 p270 p90 vdda vss lasma_dco_cross
+Xx2b_2 p270 p90 vdda vss lasma_dco_cross
+Xx2b_3 p270 p90 vdda vss lasma_dco_cross
+
+* cross-coupling, stage 3
+Xx3a_0 p315 p135 vdda vss lasma_dco_cross
+Xx3a_1 p315 p135 vdda vss lasma_dco_cross
+Xx3a_2 p315 p135 vdda vss lasma_dco_cross
+Xx3a_3 p315 p135 vdda vss lasma_dco_cross
+Xx3b_0 p135 p315 vdda vss lasma_dco_cross
+Xx3b_1 p135 p315 vdda vss lasma_dco_cross
+Xx3b_2 p135 p315 vdda vss lasma_dco_cross
+Xx3b_3 p135 p315 vdda vss lasma_dco_cross
+
+* bit drivers
+Xdc0 vss vdda c0 gc0 BUFx2_ASAP7_75t_R
+Xdc1 vss vdda c1 gc1 BUFx2_ASAP7_75t_R
+Xdc2 vss vdda c2 gc2 BUFx2_ASAP7_75t_R
+Xdc3 vss vdda c3 gc3 BUFx2_ASAP7_75t_R
+Xdc4 vss vdda c4 gc4 BUFx2_ASAP7_75t_R
+Xdc5 vss vdda c5 gc5 BUFx2_ASAP7_75t_R
+Xdm0 vss vdda m0 gm0 BUFx2_ASAP7_75t_R
+Xdm1 vss vdda m1 gm1 BUFx2_ASAP7_75t_R
+Xdm2 vss vdda m2 gm2 BUFx2_ASAP7_75t_R
+Xdm3 vss vdda m3 gm3 BUFx2_ASAP7_75t_R
+Xdm4 vss vdda m4 gm4 BUFx2_ASAP7_75t_R
+Xdm5 vss vdda m5 gm5 BUFx2_ASAP7_75t_R
+Xdf0 vss vdda f0 gf0 BUFx2_ASAP7_75t_R
+Xdf1 vss vdda f1 gf1 BUFx2_ASAP7_75t_R
+Xdf2 vss vdda f2 gf2 BUFx2_ASAP7_75t_R
+Xdf3 vss vdda f3 gf3 BUFx2_ASAP7_75t_R
+Xdf4 vss vdda f4 gf4 BUFx2_ASAP7_75t_R
+Xdf5 vss vdda f5 gf5 BUFx2_ASAP7_75t_R
+
+* banks, one set on every node
+Xk0 p0 gc0 gc1 gc2 gc3 gc4 gc5 gm0 gm1 gm2 gm3 gm4 gm5 gf0 gf1 gf2 gf3 gf4 gf5 vss lasma_dco_bank
+Xk45 p45 gc0 gc1 gc2 gc3 gc4 gc5 gm0 gm1 gm2 gm3 gm4 gm5 gf0 gf1 gf2 gf3 gf4 gf5 vss lasma_dco_bank
+Xk90 p90 gc0 gc1 gc2 gc3 gc4 gc5 gm0 gm1 gm2 gm3 gm4 gm5 gf0 gf1 gf2 gf3 gf4 gf5 vss lasma_dco_bank
+Xk135 p135 gc0 gc1 gc2 gc3 gc4 gc5 gm0 gm1 gm2 gm3 gm4 gm5 gf0 gf1 gf2 gf3 gf4 gf5 vss lasma_dco_bank
+Xk180 p180 gc0 gc1 gc2 gc3 gc4 gc5 gm0 gm1 gm2 gm3 gm4 gm5 gf0 gf1 gf2 gf3 gf4 gf5 vss lasma_dco_bank
+Xk225 p225 gc0 gc1 gc2 gc3 gc4 gc5 gm0 gm1 gm2 gm3 gm4 gm5 gf0 gf1 gf2 gf3 gf4 gf5 vss lasma_dco_bank
+Xk270 p270 gc0 gc1 gc2 gc3 gc4 gc5 gm0 gm1 gm2 gm3 gm4 gm5 gf0 gf1 gf2 gf3 gf4 gf5 vss lasma_dco_bank
+Xk315 p315 gc0 gc1 gc2 gc3 gc4 gc5 gm0 gm1 gm2 gm3 gm4 gm5 gf0 gf1 gf2 gf3 gf4 gf5 vss lasma_dco_bank
+
+* wire loads of the switch lines
+* The ring nodes are ports; their wire loads sit on the nets of the level above.
+Cwgc0 gc0 vss {0.15f*wscale}
+Cwgc1 gc1 vss {0.15f*wscale}
+Cwgc2 gc2 vss {0.15f*wscale}
+Cwgc3 gc3 vss {0.15f*wscale}
+Cwgc4 gc4 vss {0.15f*wscale}
+Cwgc5 gc5 vss {0.15f*wscale}
+Cwgm0 gm0 vss {0.15f*wscale}
+Cwgm1 gm1 vss {0.15f*wscale}
+Cwgm2 gm2 vss {0.15f*wscale}
+Cwgm3 gm3 vss {0.15f*wscale}
+Cwgm4 gm4 vss {0.15f*wscale}
+Cwgm5 gm5 vss {0.15f*wscale}
+Cwgf0 gf0 vss {0.15f*wscale}
+Cwgf1 gf1 vss {0.15f*wscale}
+Cwgf2 gf2 vss {0.15f*wscale}
+Cwgf3 gf3 vss {0.15f*wscale}
+Cwgf4 gf4 vss {0.15f*wscale}
+Cwgf5 gf5 vss {0.15f*wscale}
+.ends lasma_dco

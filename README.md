@@ -21,7 +21,47 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads and no
+extraction). Each was printed by the bench named in its row, run alone at one corner with
+`signoff sim signoff/lasma.toml BENCH --corner X` (the same scripts that the sign-off runs), before the landing's
+CI run. The limits are the specification's.
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| DCO lowest frequency, all banks at most capacitance | at most 2.3 GHz | 1.369 GHz | 0.915 GHz | 2.100 GHz | dco |
+| DCO highest frequency, all banks at least capacitance | at least 3.7 GHz | 5.556 GHz | 4.077 GHz | 7.488 GHz | dco |
+| smallest overlap at a coarse overflow | at least 0 | 25.8 MHz | 17.3 MHz | 36.0 MHz | dco |
+| smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 6.4 MHz | 9.7 MHz | 3.6 MHz | dco |
+| average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 212 kHz | 289 kHz | 131 kHz | dco |
+| closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop |
+| reference spur at 3.0 GHz | at most -33 dBc | -74.5 dBc | -69.7 dBc | -74.9 dBc | loop |
+| power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 2.50 mW | 1.71 mW | 3.76 mW | loop |
+| settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle |
+| settling time from a 10-code phase error and a 6-code frequency error | | 268 ns | 300 ns | 260 ns | settle |
+| TDC tap, mean | 6 to 12 ps (plan) | 8.34 ps | 11.20 ps | 6.46 ps | tdc |
+| TDC words decoded with the wrong sign over a reference period | 0 | 0 | 0 | 0 | tdc |
+| reference receiver duty cycle | 45 to 55% | 50.04% | 50.11% | 49.96% | refrx |
+| retiming flop setup and hold margins at 3.5 GHz | at least 0 | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime |
+
+The loop figure at tt comes from the loop bench's decks run on the codes and taps that its own block benches found
+at tt. Lock time, bandwidth, peaking, jitter, phase spacing and the model's agreement are not measured yet: the
+C++ model, the full sequencer and the phase bench are still to be built, and `signoff/pending` lists them.
+The plots `doc/dco_tuning_tt.png` and `doc/loop_lock_tt.png` show the DCO's bands and the transistor loop's
+response to its phase step at tt.
+
+### CPU time a corner
+
+| Bench | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| dco | 11.6 min | 12.3 min | 11.9 min | 15 min |
+| loop, ten-cycle transistor deck alone | 22.0 min | | | 25 min |
+| loop, whole bench | | 23.5 min | 23.9 min | |
+| settle, whole bench | | 15.7 min | 15.1 min | 25 min |
+| tdc | 5.0 min | 4.5 min | 4.7 min | |
+
+The loop deck holds 759 transistors (lasma_top with 735, and four kit buffers of six on the logic's divider and
+lock outputs), over the plan's 700. The TDC takes 160, because a tap needs two inverters to keep its flops from
+flipping in pairs, and the DCO 380, of which 108 are the 18 kit bit buffers.
 
 ## Running
 

@@ -10,4 +10,4 @@ Each bank unit is a capacitor switched at its bottom plate, and the bottom node 
 
 ## Fix
 
-The ring was made twice as strong (10-fin main units), which doubles every capacitor, and the bridged nodes carry fixed loads (0.3 cb1 and 4 cb2) so that the middle and fine units are 0.28 fF and 0.49 fF. The middle overlaps of the transistor bench then stay within the noise of their neighbours at every corner.
+The ring was made twice as strong (10-fin main units), which doubles every capacitor, and the bridged nodes carry fixed loads (0.3 cb1 and 4 cb2) so that the middle and fine units are 0.28 fF and 0.49 fF. In the transistor bench the overlap at the 31-to-32 overflow then lies within the spread of its neighbours at every corner (ff: 4.6 MHz, against a mean of 5.7 MHz and a spread of 1.0 MHz).

@@ -30,15 +30,20 @@ row in ``signoff/pending``, and the rule that fixes the case is written into the
      - The word is decoded by orientation from its end taps (q0 = 1 and q7 = 0 in range, q0 = 0 early, both high
        late), captured on the falling edge of clk_ref and used at the next rising edge.
      - The tdc bench sweeps the feedback edge over a whole reference period through the RTL decoder at every corner
-       (``tdc.sign_errors``), and the decoder cases of ``tests/suite_rtl.sh``.
+       (row ``tdc_sign``, 0 errors at tt, ss and ff), and the decoder cases of ``tests/suite_rtl.sh``. About six
+       samples a corner, within a line length of half a period late, are counted but not judged: there the word
+       reads early, which is as far from lock as late.
    * - DR-3
      - At ff, N = 10, a 64-cycle count resolves 1.56% and a coarse step is about 1%, so the middle bank (+-1.6%)
        rails after a rejected trial and each restart costs about 3 us.
      - blocks lock time
      - The middle span's half covers the search resolution plus one coarse and one middle step at every corner and
        band end, and MIDDLE carries into the coarse bank at code 0 or 63.
-     - Rows ``dco_coarse_overlap`` and ``dco_middle_overlap`` of the dco bench at every corner. The lock-time row
-       over N = 10 to 14 is pending (``lasma:spec:lock_time``).
+     - Rows ``dco_coarse_overlap`` and ``dco_middle_overlap`` of the dco bench at every corner, both met. The span
+       target itself is still open: the built middle bank's half span is 1.3 to 2.6 points short at every corner
+       (ff, 2.5 GHz: 3.36% against 5.94%), because the fine-step limit caps the middle span, so the fix rests on
+       MIDDLE's carry into the coarse bank (pending key ``middle-span-dr3``). The lock-time row over N = 10 to 14
+       is pending (``lasma:spec:lock_time``).
    * - DR-4
      - One mismatch draw for each transistor gives a sigma of 1.9 to 3.5 ps on the 0 to 90 degree spacing at ss,
        so the worst of 30 seeds is 4 to 6 ps against the 4 ps limit.

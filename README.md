@@ -22,9 +22,10 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 ## Results
 
 Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads and no
-extraction). Each was printed by the bench named in its row, run alone at one corner with
-`signoff sim signoff/lasma.toml BENCH --corner X` (the same scripts that the sign-off runs), before the landing's
-CI run. The limits are the specification's.
+extraction). Each was printed by the bench named in its row in the CI run of this landing
+(`signoff run signoff/lasma.toml` on a clean clone, verdict SIGNOFF OPEN with every open item in
+`signoff/pending`), and the same figures came out of each bench run alone with
+`signoff sim signoff/lasma.toml BENCH --corner X`. The limits are the specification's.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -37,27 +38,30 @@ CI run. The limits are the specification's.
 | reference spur at 3.0 GHz | at most -33 dBc | -74.5 dBc | -69.7 dBc | -74.9 dBc | loop |
 | power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 2.50 mW | 1.71 mW | 3.76 mW | loop |
 | settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle |
-| settling time from a 10-code phase error and a 6-code frequency error | | 268 ns | 300 ns | 260 ns | settle |
+| settling time from a 10-code phase error and a 6-code frequency error | | 276 ns | 300 ns | 260 ns | settle |
 | TDC tap, mean | 6 to 12 ps (plan) | 8.34 ps | 11.20 ps | 6.46 ps | tdc |
 | TDC words decoded with the wrong sign over a reference period | 0 | 0 | 0 | 0 | tdc |
 | reference receiver duty cycle | 45 to 55% | 50.04% | 50.11% | 49.96% | refrx |
 | retiming flop setup and hold margins at 3.5 GHz | at least 0 | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime |
 
-The loop figure at tt comes from the loop bench's decks run on the codes and taps that its own block benches found
-at tt. Lock time, bandwidth, peaking, jitter, phase spacing and the model's agreement are not measured yet: the
+Lock time, bandwidth, peaking, jitter, phase spacing and the model's agreement are not measured yet: the
 C++ model, the full sequencer and the phase bench are still to be built, and `signoff/pending` lists them.
 The plots `doc/dco_tuning_tt.png` and `doc/loop_lock_tt.png` show the DCO's bands and the transistor loop's
-response to its phase step at tt.
+response to its phase step at tt (schematic). `doc/plots/make_plots.py` generated both from the CI run's dco and
+loop run folders at tt.
 
 ### CPU time a corner
 
+CPU seconds of the ngspice runs, as each bench printed them (cpu_s) in the CI run, with eight benches sharing the
+eight cores. The whole CI run took 27.6 minutes.
+
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| dco | 11.6 min | 12.3 min | 11.9 min | 15 min |
-| loop, ten-cycle transistor deck alone | 22.0 min | | | 25 min |
-| loop, whole bench | | 23.5 min | 23.9 min | |
-| settle, whole bench | | 15.7 min | 15.1 min | 25 min |
-| tdc | 5.0 min | 4.5 min | 4.7 min | |
+| dco | 11.7 min | 11.8 min | 12.0 min | 15 min |
+| loop, ten-cycle transistor deck alone (tt) | 15.0 min | | | 25 min |
+| loop, whole bench with its block benches | 25.3 min | 25.6 min | 25.3 min | |
+| settle, whole bench with its block benches | 15.6 min | 16.0 min | 14.7 min | 25 min |
+| tdc | 5.2 min | 5.1 min | 4.8 min | |
 
 The loop deck holds 759 transistors (lasma_top with 735, and four kit buffers of six on the logic's divider and
 lock outputs), over the plan's 700. The TDC takes 160, because a tap needs two inverters to keep its flops from
@@ -82,6 +86,9 @@ Other targets:
 | `make tdc CORNER=tt` | TDC taps and the decoded sign over a whole reference period |
 | `make tools` | the measurement program, the sizing tool and the co-simulation models |
 | `make banks` | regenerates the bank capacitor values from the sizing tool's configuration |
+
+The plots are remade with `python3 doc/plots/make_plots.py DCO_TABLE LOOP_RUN_FOLDER doc tt`, which needs
+matplotlib from PyPI (CI does not run it).
 
 CORNER is tt, ss or ff, as the sign-off defines them. TEMP overrides the corner's temperature. A bad corner name,
 a missing tool, or a simulation that did not reach its end stops with an error and a non-zero exit.

@@ -38,10 +38,7 @@ clk_q_ps=$(lasma_get "$WORK/blocks.txt" retime_clk_q_ps)
 refrx_ps=$(lasma_get "$WORK/blocks.txt" refrx_delay_ps)
 
 # Normalise the filter gains
-# The gains 1.8 and 0.028 are sized for 0.05 TDC codes a fine code a cycle. They are rescaled by the measured
-# fine gain and tap, which is what NORM will do in the logic.
-read -r kp ki <<<"$(awk -v g="$(lasma_get "$WORK/codes.txt" hz_per_fine)" -v f="$(lasma_get "$WORK/codes.txt" freq_hz)" -v tap="$tap_ps" -v p="$period_ps" '
-  BEGIN { plant = (g < 0 ? -g : g) / f * p / tap; printf "%.6f %.6f\n", 1.8 * 0.05 / plant, 0.028076 * 0.05 / plant }')"
+read -r kp ki <<<"$(lasma_gains "$WORK/codes.txt" "$tap_ps" "$period_ps")"
 lasma_log "plant gain normalised: kp $kp ki $ki"
 
 # Write the fitted law and the presets

@@ -154,11 +154,9 @@ DECK
 
 # Run a deck of short transients
 run_multi() {
-  local deck=$1 expected=$2 log cpu
+  local deck=$1 expected=$2 log
   log=${deck%.sp}.log
-  cpu=$( { TIMEFORMAT='%U %S'; time (cd "$WORK" && ngspice -b "$deck" >"$log" 2>&1); } 2>&1 | tail -n 1)
-  CPU_TOTAL=$(awk -v a="$CPU_TOTAL" -v c="$cpu" 'BEGIN { split(c, t, " "); printf "%.1f", a + t[1] + t[2] }')
-  echo "$cpu $(basename "$deck")" >>"$WORK/cpu_log.txt"
+  lasma_ngspice "$deck"
   grep -q '^TDCEND' "$log" || lasma_fail "ngspice did not reach the end of $(basename "$deck"); log in $log"
   if grep -qiE 'timestep too small|simulation\(s\) aborted|^ *meas .* failed' "$log"; then
     lasma_fail "ngspice failed in $(basename "$deck"); log in $log"

@@ -37,15 +37,21 @@ lasma_log() {
   echo "[$(basename "$0" .sh)] $*" >&2
 }
 
+# Run ngspice on one deck in the run folder, log beside the deck, and count its CPU seconds
+lasma_ngspice() {
+  local deck=$1 cpu
+  cpu=$( { TIMEFORMAT='%U %S'; time (cd "$WORK" && ngspice -b "$deck" >"${deck%.sp}.log" 2>&1); } 2>&1 | tail -n 1)
+  CPU_TOTAL=$(awk -v a="$CPU_TOTAL" -v c="$cpu" 'BEGIN { split(c, t, " "); printf "%.1f", a + t[1] + t[2] }')
+  echo "$cpu $(basename "$deck")" >>"$WORK/cpu_log.txt"
+}
+
 # Run one ngspice deck in the run folder and check that it reached its end
 # usage: lasma_spice DECK WAVE STOP_TIME
 lasma_spice() {
-  local deck=$1 wave=$2 stop=$3 log cpu
+  local deck=$1 wave=$2 stop=$3 log
   log=${deck%.sp}.log
   lasma_log "ngspice $(basename "$deck") to ${stop}s"
-  cpu=$( { TIMEFORMAT='%U %S'; time (cd "$WORK" && ngspice -b "$deck" >"$log" 2>&1); } 2>&1 | tail -n 1)
-  CPU_TOTAL=$(awk -v a="$CPU_TOTAL" -v c="$cpu" 'BEGIN { split(c, t, " "); printf "%.1f", a + t[1] + t[2] }')
-  echo "$cpu $(basename "$deck")" >>"$WORK/cpu_log.txt"
+  lasma_ngspice "$deck"
   if grep -qiE '^(error|.*fatal)|doAnalyses: TRAN|simulation\(s\) aborted|timestep too small' "$log"; then
     grep -iE 'error|abort|timestep' "$log" | head -n 5 >&2
     lasma_fail "ngspice failed on $(basename "$deck"); log in $log"
@@ -76,4 +82,13 @@ lasma_param() {
 # Sum the CPU seconds of every ngspice run in the run folder, sub-benches too
 lasma_cpu_total() {
   awk '{ total += $1 + $2 } END { printf "%.1f\n", total }' "$WORK/cpu_log.txt" 2>/dev/null || echo 0
+}
+
+# Rescale the filter gains to the measured plant
+# usage: lasma_gains CODES_FILE TAP_PS PERIOD_PS, prints "kp ki"
+# The gains 1.8 and 0.028 are sized for 0.05 TDC codes a fine code a cycle. They are rescaled by the measured
+# fine gain and tap, which is what NORM will do in the logic.
+lasma_gains() {
+  awk -v g="$(lasma_get "$1" hz_per_fine)" -v f="$(lasma_get "$1" freq_hz)" -v tap="$2" -v p="$3" '
+    BEGIN { plant = (g < 0 ? -g : g) / f * p / tap; printf "%.6f %.6f\n", 1.8 * 0.05 / plant, 0.028076 * 0.05 / plant }'
 }

@@ -9,9 +9,10 @@ target=${1:?target frequency in Hz}
 out=${2:?output file}
 step=${3:-}
 
-# Pick from a table the code of one bank nearest the target, interpolating between measured codes
+# Pick from a table the code of one bank nearest a frequency, interpolating between measured codes
+# usage: pick COLUMN TABLE [FREQUENCY]   (the target unless given)
 pick() {
-  awk -v t="$target" -v col="$1" '
+  awk -v t="${3:-$target}" -v col="$1" '
     { code[NR] = $col; freq[NR] = $4; n = NR }
     END {
       if (n < 2) exit 1
@@ -49,11 +50,10 @@ lasma_log "middle $middle"
 if [ -n "$step" ]; then
   swept=$(awk -v m="$middle" '{ d = $2 - m; d = d < 0 ? -d : d; if (NR == 1 || d < best) { best = d; code = $2 } } END { print code }' "$WORK/search_middle.txt")
   DCO_CODES_STEP=$step bash "$ROOT/benches/dco_codes.sh" "$WORK/search_step.txt" "$coarse" "$swept" 32
-  target=$(awk -v t="$target" -v m="$swept" 'NR == FNR { if ($2 == m) coarse_step = $4; next } { fine_step = $4 }
-    END { if (!coarse_step || !fine_step) exit 1; printf "%.6f\n", t * coarse_step / fine_step }' "$WORK/search_middle.txt" "$WORK/search_step.txt") \
+  scaled=$(awk -v t="$target" -v m="$swept" 'NR == FNR { if ($2 == m) at_sweep = $4; next } { at_step = $4 }
+    END { if (!at_sweep || !at_step) exit 1; printf "%.6f\n", t * at_sweep / at_step }' "$WORK/search_middle.txt" "$WORK/search_step.txt") \
     || lasma_fail "step check gave no usable rows"
-  middle=$(pick 2 "$WORK/search_middle.txt") || lasma_fail "middle sweep gave no usable rows"
-  target=${1}
+  middle=$(pick 2 "$WORK/search_middle.txt" "$scaled") || lasma_fail "middle sweep gave no usable rows"
   lasma_log "middle $middle after the step check"
 fi
 

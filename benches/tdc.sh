@@ -34,17 +34,19 @@ tdc_taps() {
       printf "tap_ps = %.3f\n", (flip[7] - flip[0]) / 7
       printf "tap_min_ps = %.3f\n", low
       printf "tap_max_ps = %.3f\n", high
-      printf "lock_offset_ps = %.3f\n", (flip[3] + flip[4]) / 2
+      printf "lock_offset_ps = %.3f\n", flip[4]
     }' "$1"
 }
 
 # Check the sign of decoded 'offset_ps in_range early late error' lines
-# The phase error e is the offset less the lock offset, wrapped into [-T/2, T/2), and in range is allowed only
-# for |e| <= span. Samples with e in [T/2 - band, T/2) are counted but not judged, because there the reference's
-# falling edge has already reached tap 0 and the word reads early by design.
+# The phase error e is the offset less the lock offset (flop 4's flip), wrapped into [-T/2, T/2), and in range is
+# allowed only for |e| <= span. In range the error is odd and must carry the sign of e, and a saturated word reads
+# -9 early or +9 late. Within the flip search's resolution of the lock point either neighbour (-1 or +1) is right.
+# Samples with e in [T/2 - band, T/2) are counted but not judged, because there the reference's falling edge has
+# already reached tap 0 and the word reads early by design.
 tdc_check() {
-  local decoded=$1 lock=$2 period=$3 span=$4 band=$5
-  awk -v lock="$lock" -v period="$period" -v span="$span" -v band="$band" '
+  local decoded=$1 lock=$2 period=$3 span=$4 band=$5 tolerance=$6
+  awk -v lock="$lock" -v period="$period" -v span="$span" -v band="$band" -v tolerance="$tolerance" '
     function fail(why) { print "error: line " NR ": " why > "/dev/stderr"; bad = 1; exit 1 }
     NF == 0 { next }
     NF != 5 { fail("expected offset_ps in_range early late error") }
@@ -59,11 +61,13 @@ tdc_check() {
       wrong = 0
       if ($2 !~ /^[01]$/ || $3 !~ /^[01]$/ || $4 !~ /^[01]$/ || $5 !~ /^-?[0-9]+$/) wrong = 1
       else if ($2 + $3 + $4 != 1) wrong = 1
-      else if ($2 == 0 && $5 != 0) wrong = 1
+      else if ($3 == 1 && $5 != -9) wrong = 1
+      else if ($4 == 1 && $5 != 9) wrong = 1
+      else if ($2 == 1 && ($5 % 2 == 0 || $5 < -7 || $5 > 5)) wrong = 1
       else if ($2 == 1 && (e > span || e < -span)) wrong = 1
-      else if (e < 0 && !($3 == 1 || ($2 == 1 && $5 <= 0))) wrong = 1
-      else if (e > 0 && !($4 == 1 || ($2 == 1 && $5 >= 0))) wrong = 1
-      else if (e == 0 && $2 != 1) wrong = 1
+      else if (e <= tolerance && e >= -tolerance) { if ($2 != 1 || ($5 != 1 && $5 != -1)) wrong = 1 }
+      else if (e < 0 && $5 >= 0) wrong = 1
+      else if (e > 0 && $5 <= 0) wrong = 1
       if (wrong) {
         errors++
         printf "sign error: offset %s ps, e %.3f ps, decoded %s %s %s %s\n", $1, e, $2, $3, $4, $5 > "/dev/stderr"
@@ -105,7 +109,7 @@ flip_brackets() {
 
 case "${1:-run}" in
   taps) tdc_taps "${2:?flip file}"; exit ;;
-  check) tdc_check "${2:?decoded file}" "${3:?lock ps}" "${4:?period ps}" "${5:?span ps}" "${6:?band ps}"; exit ;;
+  check) tdc_check "${2:?decoded file}" "${3:?lock ps}" "${4:?period ps}" "${5:?span ps}" "${6:?band ps}" "${7:?tolerance ps}"; exit ;;
   bubbles) tdc_bubbles "${2:?word file}"; exit ;;
   brackets) flip_brackets "${2:?run file}"; exit ;;
   run) ;;
@@ -347,6 +351,6 @@ vvp -n "$WORK/tdc_decode.vvp" +words="$WORK/tdc_words.txt" +out="$WORK/tdc_decod
   || lasma_fail "decode failed; log in $WORK/tdc_decode.log"
 span=$(awk -v a="$flip0" -v b="$flip7" -v t="$tap_max" 'BEGIN { printf "%.3f", (b - a) / 2 + t }')
 band=$(awk -v a="$flip0" -v l="$lock" -v t="$tap_max" 'BEGIN { printf "%.3f", l - a + t }')
-tdc_check "$WORK/tdc_decoded.txt" "$lock" "$period_ps" "$span" "$band" || lasma_fail "sign check failed"
+tdc_check "$WORK/tdc_decoded.txt" "$lock" "$period_ps" "$span" "$band" "$resolution_ps" || lasma_fail "sign check failed"
 tdc_bubbles "$WORK/tdc_words.txt" || lasma_fail "bubble count failed"
 echo "cpu_s = $CPU_TOTAL"

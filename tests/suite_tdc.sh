@@ -44,10 +44,10 @@ refuse() {
     fi
 }
 
-# Decode a word file and run the sign check at lock 32 ps, period 4000 ps, span 36 ps, band 36 ps
+# Decode a word file and run the sign check at lock 36 ps, period 4000 ps, span 36 ps, band 40 ps, tolerance 0.1 ps
 sign_check() {
     vvp -n "$harness" +words="$1" +out="$work/decoded.txt" >"$work/vvp.log" 2>&1 || return 1
-    bash "$bench" check "$work/decoded.txt" 32 4000 36 36
+    bash "$bench" check "$work/decoded.txt" 36 4000 36 40 0.1
 }
 
 # check tools
@@ -78,8 +78,8 @@ fi
 
 # tap figures
 progress "checking tap figures from flip points"
-rising=$'tap_ps = 9.000\ntap_min_ps = 6.000\ntap_max_ps = 12.000\nlock_offset_ps = 25.500'
-falling=$'tap_ps = 9.000\ntap_min_ps = 6.000\ntap_max_ps = 12.000\nlock_offset_ps = 37.500'
+rising=$'tap_ps = 9.000\ntap_min_ps = 6.000\ntap_max_ps = 12.000\nlock_offset_ps = 30.000'
+falling=$'tap_ps = 9.000\ntap_min_ps = 6.000\ntap_max_ps = 12.000\nlock_offset_ps = 42.000'
 expect taps_rising "$rising" bash "$bench" taps "$cases/rising.flips"
 expect taps_falling "$falling" bash "$bench" taps "$cases/falling.flips"
 expect taps_shuffled "$rising" bash "$bench" taps "$cases/shuffled.flips"
@@ -96,8 +96,8 @@ refuse brackets_undecided bash "$bench" brackets "$cases/undecided.runs"
 
 # sign check through the logic's decoder
 progress "checking decoded signs over a reference period"
-expect sign_good $'points = 99\nsign_errors = 0\nexempt = 9' sign_check "$cases/good.words"
-expect sign_swapped $'points = 7\nsign_errors = 6\nexempt = 0' sign_check "$cases/swapped_sign.words"
+expect sign_good $'points = 99\nsign_errors = 0\nexempt = 10' sign_check "$cases/good.words"
+expect sign_swapped $'points = 7\nsign_errors = 7\nexempt = 0' sign_check "$cases/swapped_sign.words"
 expect sign_reversed $'points = 7\nsign_errors = 3\nexempt = 0' sign_check "$cases/reversed.words"
 expect sign_wrong_side $'points = 6\nsign_errors = 2\nexempt = 0' sign_check "$cases/wrong_side.words"
 expect sign_band $'points = 4\nsign_errors = 2\nexempt = 2' sign_check "$cases/band.words"
@@ -106,12 +106,21 @@ refuse sign_missing sign_check "$cases/no_such.words"
 
 # decoded lines the check must refuse or count
 printf '10.000 1 0 0 -1\n20.000 1 0 0\n' >"$work/short_line.txt"
-refuse check_short_line bash "$bench" check "$work/short_line.txt" 32 4000 36 36
+refuse check_short_line bash "$bench" check "$work/short_line.txt" 36 4000 36 40 0.1
 printf '10.000 1 0 0 x\n40.000 1 0 0 1\n' >"$work/unknown.txt"
 expect check_unknown $'points = 2\nsign_errors = 1\nexempt = 0' \
-    bash "$bench" check "$work/unknown.txt" 32 4000 36 36
+    bash "$bench" check "$work/unknown.txt" 36 4000 36 40 0.1
+printf '30.000 1 0 0 0\n20.000 1 0 0 -2\n44.000 1 0 0 2\n' >"$work/even.txt"
+expect check_even_codes $'points = 3\nsign_errors = 3\nexempt = 0' \
+    bash "$bench" check "$work/even.txt" 36 4000 36 40 0.1
+printf -- '-100.000 0 1 0 -4\n100.000 0 0 1 4\n-100.000 0 1 0 -9\n100.000 0 0 1 9\n' >"$work/saturated.txt"
+expect check_saturated_codes $'points = 4\nsign_errors = 2\nexempt = 0' \
+    bash "$bench" check "$work/saturated.txt" 36 4000 36 40 0.1
+printf '36.050 1 0 0 -1\n35.950 1 0 0 1\n36.200 1 0 0 -1\n35.800 1 0 0 1\n36.000 1 0 0 3\n' >"$work/boundary.txt"
+expect check_boundary $'points = 5\nsign_errors = 3\nexempt = 0' \
+    bash "$bench" check "$work/boundary.txt" 36 4000 36 40 0.1
 : >"$work/empty.txt"
-refuse check_empty bash "$bench" check "$work/empty.txt" 32 4000 36 36
+refuse check_empty bash "$bench" check "$work/empty.txt" 36 4000 36 40 0.1
 
 # bubbles
 progress "checking the bubble count"

@@ -338,6 +338,57 @@ refuse settle_too_short settle --wave "$cases/settle_in.truncated" "${settle_arg
 refuse settle_fewer_periods settle --wave "$cases/settle_in.wave" --ref ref --fb fb --q "$q" --vth 0.35 --n 12 \
   --fref 250e6 --cycles 20
 
+echo "suite_meas: compare" >&2
+compare_inputs=tests/cases/meas/compare
+compare_cases=build/meas/compare
+rm -rf "$compare_cases"
+if bash "$compare_inputs/make_waves.sh" "$compare_cases"; then
+  pass compare_generate
+else
+  fail compare_generate
+fi
+spoil "$compare_cases/step.wave" compare_step
+compare_args=(--ref ref_clk --fb fb_clk --vth 0.35 --offset-ps 30 --step-ps 16)
+compare() { local model=$1 wave=$2; shift 2; echo compare --model "$compare_inputs/$model.model" --wave "$compare_cases/$wave.wave" "$@"; }
+# Offsets of 16 16 12 8 5 3 2 1 0.5 -0.5 ps after the 30 ps lock offset, ten cycles, on a 16 ps step
+expect compare_known_answer "model_error_pct:0:1e-6 compared_cycles:10:0 first_error_ps:16:1e-6" \
+  $(compare exact step) "${compare_args[@]}"
+expect compare_one_cycle_off "model_error_pct:12.5:1e-6 worst_cycle:4:0" $(compare one_off step) "${compare_args[@]}"
+expect compare_lines_in_any_order "model_error_pct:12.5:1e-6 worst_cycle:4:0" $(compare shuffled step) "${compare_args[@]}"
+expect compare_worst_early "model_error_pct:18.75:1e-6 worst_cycle:2:0" $(compare worst_early step) "${compare_args[@]}"
+expect compare_worst_late "model_error_pct:18.75:1e-6 worst_cycle:7:0" $(compare worst_late step) "${compare_args[@]}"
+expect compare_model_doubled "model_error_pct:100:1e-6" $(compare double step) "${compare_args[@]}"
+expect compare_model_sign_swapped "model_error_pct:200:1e-6" $(compare negated step) "${compare_args[@]}"
+expect compare_transistor_doubled "model_error_pct:100:1e-6 first_error_ps:32:1e-6" \
+  $(compare exact step_double) "${compare_args[@]}"
+expect compare_step_doubled "model_error_pct:6.25:1e-6" $(compare one_off step) --ref ref_clk --fb fb_clk --vth 0.35 \
+  --offset-ps 30 --step-ps 32
+refuse compare_signals_swapped $(compare exact step) --ref fb_clk --fb ref_clk --vth 0.35 --offset-ps 30 --step-ps 16
+expect compare_offset_off "model_error_pct:25:1e-6 first_error_ps:20:1e-6" $(compare exact step) \
+  --ref ref_clk --fb fb_clk --vth 0.35 --offset-ps 26 --step-ps 16
+run $(compare one_off step) "${compare_args[@]}" --table "$compare_cases/table.txt"
+if [ "$status" -eq 0 ] && grep -q '^4 5 7$' "$compare_cases/table.txt" && [ "$(grep -vc '^#' "$compare_cases/table.txt")" -eq 10 ]; then
+  pass compare_table
+else
+  fail compare_table "exit $status"
+fi
+refuse compare_missing_model $(compare none step) "${compare_args[@]}"
+refuse compare_missing_wave $(compare exact none) "${compare_args[@]}"
+refuse compare_model_too_short $(compare short step) "${compare_args[@]}"
+refuse compare_model_garbled $(compare garbled step) "${compare_args[@]}"
+refuse compare_model_cycle_twice $(compare twice step) "${compare_args[@]}"
+refuse compare_model_three_fields $(compare three_fields step) "${compare_args[@]}"
+refuse compare_model_negative_cycle $(compare negative step) "${compare_args[@]}"
+refuse compare_model_empty $(compare empty step) "${compare_args[@]}"
+refuse compare_feedback_edge_missing $(compare exact step_gap) "${compare_args[@]}"
+refuse compare_wave_garbled compare --model "$compare_inputs/exact.model" --wave "$cases/compare_step.garbled" "${compare_args[@]}"
+refuse compare_wave_nan compare --model "$compare_inputs/exact.model" --wave "$cases/compare_step.nan" "${compare_args[@]}"
+refuse compare_wave_short_row compare --model "$compare_inputs/exact.model" --wave "$cases/compare_step.short_row" "${compare_args[@]}"
+refuse compare_wave_too_short compare --model "$compare_inputs/exact.model" --wave "$cases/compare_step.truncated" "${compare_args[@]}"
+refuse compare_missing_column $(compare exact step) --ref ref_clk --fb v\(fb_clk\) --vth 0.35 --offset-ps 30 --step-ps 16
+refuse_with 2 compare_zero_step $(compare exact step) --ref ref_clk --fb fb_clk --vth 0.35 --offset-ps 30 --step-ps 0
+refuse_with 2 compare_no_offset $(compare exact step) --ref ref_clk --fb fb_clk --vth 0.35 --step-ps 16
+
 if [ "$failures" -ne 0 ]; then
   echo "suite_meas: $failures cases failed" >&2
   exit 1

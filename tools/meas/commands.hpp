@@ -29,3 +29,4 @@ void run_nearest(const Options& options, std::ostream& out);
 void run_spur(const Options& options, std::ostream& out);
 void run_lock(const Options& options, std::ostream& out);
 void run_settle(const Options& options, std::ostream& out);
+void run_compare(const Options& options, std::ostream& out);

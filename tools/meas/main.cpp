@@ -43,6 +43,9 @@ const std::vector<Command>& commands() {
         {"settle",
          "--wave F --ref S --fb S --q q0,..,q7 --vth V --n N --fref HZ --cycles K",
          {"--wave", "--ref", "--fb", "--q", "--vth", "--n", "--fref", "--cycles"}, {}, run_settle},
+        {"compare",
+         "--model F --wave F --ref S --fb S --vth V --offset-ps PS --step-ps PS [--table F]",
+         {"--model", "--wave", "--ref", "--fb", "--vth", "--offset-ps", "--step-ps", "--table"}, {}, run_compare},
     };
     return table;
 }

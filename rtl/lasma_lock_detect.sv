@@ -8,7 +8,7 @@ module lasma_lock_detect #(
     input  logic              rst_n,
     input  logic              tracking,
     input  logic              in_range,
-    input  logic signed [3:0] error,
+    input  logic signed [4:0] error,
     output logic              lock,
     output logic [5:0]        lock_count
 );
@@ -20,7 +20,7 @@ module lasma_lock_detect #(
     // qualify sample
     // A cycle counts only when this sample and the one before are in range,
     // so a single word read across the reference's falling edge never does.
-    assign qualifies = in_range && previous_in_range && (error >= -4'sd1) && (error <= 4'sd1);
+    assign qualifies = in_range && previous_in_range && (error >= -5'sd1) && (error <= 5'sd1);
 
     // count cycles
     always_ff @(posedge clk_ref or negedge rst_n) begin

@@ -2,11 +2,12 @@
 
 module lasma_logic (
     input  logic        clk_ref,
+    input  logic        clk_fb,
     input  logic        rst_n,
     input  logic [7:0]  tdc_q,
 
     input  logic        reg_write,
-    input  logic [3:0]  reg_address,
+    input  logic [4:0]  reg_address,
     input  logic [15:0] reg_write_data,
     output logic [15:0] reg_read_data,
 
@@ -15,10 +16,10 @@ module lasma_logic (
     output logic [5:0]  fine,
     output logic [2:0]  div_s,
     output logic        lock,
+    output logic        cal_fail,
+    output logic        ref_lost,
     output logic [2:0]  state
 );
-
-    localparam logic signed [3:0] SATURATED_STEP = 4'sd4;
 
     logic        enable;
     logic        restart;
@@ -30,6 +31,9 @@ module lasma_logic (
     logic [11:0] manual_fraction;
     logic [15:0] kp;
     logic [15:0] ki;
+    logic [15:0] kp_small;
+    logic [15:0] ki_small;
+    logic        dither_enable;
 
     logic        initialise;
     logic        tracking;
@@ -37,8 +41,7 @@ module lasma_logic (
     logic        in_range;
     logic        early;
     logic        late;
-    logic signed [3:0] tdc_error;
-    logic signed [3:0] loop_error;
+    logic signed [4:0] tdc_error;
     logic [15:0] integrator;
     logic [5:0]  lock_count;
 
@@ -61,16 +64,6 @@ module lasma_logic (
         .error    (tdc_error)
     );
 
-    // bound saturated step
-    always_comb begin
-        if (in_range)
-            loop_error = tdc_error;
-        else if (late)
-            loop_error = SATURATED_STEP;
-        else
-            loop_error = -SATURATED_STEP;
-    end
-
     // hold registers
     lasma_regs registers (
         .clk_ref         (clk_ref),
@@ -89,6 +82,9 @@ module lasma_logic (
         .manual_fraction (manual_fraction),
         .kp              (kp),
         .ki              (ki),
+        .kp_small        (kp_small),
+        .ki_small        (ki_small),
+        .dither_enable   (dither_enable),
         .state           (state),
         .lock            (lock),
         .tdc_sample      (tdc_sample),
@@ -137,7 +133,9 @@ module lasma_logic (
         .preset_fraction   (manual_fraction),
         .kp                (kp),
         .ki                (ki),
-        .error             (loop_error),
+        .kp_small          (kp_small),
+        .ki_small          (ki_small),
+        .error             (tdc_error),
         .fine              (fine),
         .integrator_status (integrator)
     );
@@ -152,5 +150,9 @@ module lasma_logic (
         .lock       (lock),
         .lock_count (lock_count)
     );
+
+    // flag status
+    assign cal_fail = 1'b0;
+    assign ref_lost = 1'b0;
 
 endmodule

@@ -9,13 +9,15 @@ module lasma_pi_filter (
     input  logic [11:0]       preset_fraction,
     input  logic [15:0]       kp,
     input  logic [15:0]       ki,
-    input  logic signed [3:0] error,
+    input  logic [15:0]       kp_small,
+    input  logic [15:0]       ki_small,
+    input  logic signed [4:0] error,
     output logic [5:0]        fine,
     output logic [15:0]       integrator_status
 );
 
     // The integrator holds the fine code in Q6.12 and the gains are Q4.12,
-    // so a product of a gain and a TDC error (at most 4) stays under 2^18.
+    // so a product of a gain and an error (at most 9) stays under 2^20.
     localparam logic signed [20:0] INTEGRATOR_MAX = 21'sd262143;
 
     logic [17:0]        integrator;
@@ -27,10 +29,18 @@ module lasma_pi_filter (
     logic signed [20:0] output_code;
     logic [5:0]         output_low;
     logic [5:0]         fine_next;
+    logic               small_error;
+    logic [15:0]        kp_active;
+    logic [15:0]        ki_active;
+
+    // pick slope
+    assign small_error = (error >= -5'sd1) && (error <= 5'sd1);
+    assign kp_active = small_error ? kp_small : kp;
+    assign ki_active = small_error ? ki_small : ki;
 
     // scale error
-    assign integral_term     = $signed({5'd0, ki}) * 21'(error);
-    assign proportional_term = $signed({5'd0, kp}) * 21'(error);
+    assign integral_term     = $signed({5'd0, ki_active}) * 21'(error);
+    assign proportional_term = $signed({5'd0, kp_active}) * 21'(error);
 
     // integrate with clamp
     // A late edge (positive error) must lower the code, because a larger

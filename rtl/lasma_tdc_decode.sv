@@ -5,10 +5,11 @@ module lasma_tdc_decode (
     output logic              in_range,
     output logic              early,
     output logic              late,
-    output logic signed [3:0] error
+    output logic signed [4:0] error
 );
 
-    logic [3:0] ones;
+    logic [3:0]        ones;
+    logic signed [4:0] boundary_error;
 
     // count ones
     assign ones = 4'(q[0]) + 4'(q[1]) + 4'(q[2]) + 4'(q[3])
@@ -20,6 +21,19 @@ module lasma_tdc_decode (
     assign early    = ~q[0];
     assign late     = q[0] & q[7];
     assign in_range = q[0] & ~q[7];
-    assign error    = in_range ? $signed(ones) - 4'sd4 : 4'sd0;
+
+    // The error is odd, so no word reads zero and the only rest point of an
+    // integrating loop is the boundary between ones = 4 and ones = 5.
+    // In range q7 is low, so ones is at most 7.
+    assign boundary_error = $signed({1'b0, ones[2:0], 1'b0}) - 5'sd9;
+
+    always_comb begin
+        if (in_range)
+            error = boundary_error;
+        else if (late)
+            error = 5'sd9;
+        else
+            error = -5'sd9;
+    end
 
 endmodule

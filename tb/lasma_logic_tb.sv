@@ -5,7 +5,7 @@ module lasma_logic_tb;
 
     localparam real REF_PERIOD_PS  = 4000.0;
     localparam real TAP_PS         = 8.0;
-    localparam real LOCK_CENTRE_PS = 36.0;
+    localparam real LOCK_CENTRE_PS = 40.0;
     localparam real FB_OFFSET_PS   = 150.0;
     localparam real CODE_DELAY_PS  = 40.0;
     localparam real FINE_STEP_HZ   = -300.0e3;
@@ -13,24 +13,27 @@ module lasma_logic_tb;
     localparam logic [2:0] STATE_RESET = 3'd0;
     localparam logic [2:0] STATE_TRACK = 3'd4;
 
-    localparam logic [3:0] ADDRESS_CONTROL    = 4'd0;
-    localparam logic [3:0] ADDRESS_DIVIDER    = 4'd1;
-    localparam logic [3:0] ADDRESS_COARSE     = 4'd2;
-    localparam logic [3:0] ADDRESS_MIDDLE     = 4'd3;
-    localparam logic [3:0] ADDRESS_FINE       = 4'd4;
-    localparam logic [3:0] ADDRESS_FRACTION   = 4'd5;
-    localparam logic [3:0] ADDRESS_KP         = 4'd6;
-    localparam logic [3:0] ADDRESS_KI         = 4'd7;
-    localparam logic [3:0] ADDRESS_STATUS     = 4'd8;
-    localparam logic [3:0] ADDRESS_BANKS      = 4'd9;
-    localparam logic [3:0] ADDRESS_FINE_CODE  = 4'd10;
-    localparam logic [3:0] ADDRESS_INTEGRATOR = 4'd11;
+    localparam logic [4:0] ADDRESS_CONTROL    = 5'd0;
+    localparam logic [4:0] ADDRESS_DIVIDER    = 5'd1;
+    localparam logic [4:0] ADDRESS_COARSE     = 5'd2;
+    localparam logic [4:0] ADDRESS_MIDDLE     = 5'd3;
+    localparam logic [4:0] ADDRESS_FINE       = 5'd4;
+    localparam logic [4:0] ADDRESS_FRACTION   = 5'd5;
+    localparam logic [4:0] ADDRESS_KP         = 5'd6;
+    localparam logic [4:0] ADDRESS_KI         = 5'd7;
+    localparam logic [4:0] ADDRESS_KP_SMALL   = 5'd8;
+    localparam logic [4:0] ADDRESS_KI_SMALL   = 5'd9;
+    localparam logic [4:0] ADDRESS_STATUS     = 5'd10;
+    localparam logic [4:0] ADDRESS_BANKS      = 5'd11;
+    localparam logic [4:0] ADDRESS_FINE_CODE  = 5'd12;
+    localparam logic [4:0] ADDRESS_INTEGRATOR = 5'd13;
 
     logic        clk_ref;
+    logic        clk_fb;
     logic        rst_n;
     logic [7:0]  tdc_q;
     logic        reg_write;
-    logic [3:0]  reg_address;
+    logic [4:0]  reg_address;
     logic [15:0] reg_write_data;
     logic [15:0] reg_read_data;
     logic [5:0]  coarse;
@@ -38,6 +41,8 @@ module lasma_logic_tb;
     logic [5:0]  fine;
     logic [2:0]  div_s;
     logic        lock;
+    logic        cal_fail;
+    logic        ref_lost;
     logic [2:0]  state;
 
     logic        dco_clk;
@@ -50,7 +55,7 @@ module lasma_logic_tb;
     logic              probe_in_range;
     logic              probe_early;
     logic              probe_late;
-    logic signed [3:0] probe_error;
+    logic signed [4:0] probe_error;
     logic [7:0]        probe_word;
 
     integer checks;
@@ -60,6 +65,7 @@ module lasma_logic_tb;
     // instance the logic
     lasma_logic dut (
         .clk_ref        (clk_ref),
+        .clk_fb         (fb_clk),
         .rst_n          (rst_n),
         .tdc_q          (tdc_q),
         .reg_write      (reg_write),
@@ -71,6 +77,8 @@ module lasma_logic_tb;
         .fine           (fine),
         .div_s          (div_s),
         .lock           (lock),
+        .cal_fail       (cal_fail),
+        .ref_lost       (ref_lost),
         .state          (state)
     );
 
@@ -160,7 +168,7 @@ module lasma_logic_tb;
     endtask
 
     // write one register
-    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    task automatic write_register(input logic [4:0] address, input logic [15:0] data);
         @(negedge clk_ref);
         reg_address    = address;
         reg_write_data = data;
@@ -170,18 +178,15 @@ module lasma_logic_tb;
     endtask
 
     // read one register
-    task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+    task automatic read_register(input logic [4:0] address, output logic [15:0] data);
         reg_address = address;
         #1;
         data = reg_read_data;
     endtask
 
-    // reset and wait for TRACK
-    task automatic reset_to_track(input integer limit, output bit reached);
+    // wait for TRACK
+    task automatic wait_track(input integer limit, output bit reached);
         integer count;
-        rst_n = 1'b0;
-        #1000;
-        rst_n = 1'b1;
         count = 0;
         while (state != STATE_TRACK && count < limit) begin
             @(posedge clk_ref);
@@ -203,7 +208,7 @@ module lasma_logic_tb;
         early    = (word[0] == 1'b0);
         late     = (word[0] == 1'b1) && (word[7] == 1'b1);
         in_range = !early && !late;
-        error    = in_range ? ones - 4 : 0;
+        error    = in_range ? 2 * ones - 9 : (late ? 9 : -9);
     endtask
 
     // check decode table
@@ -228,17 +233,19 @@ module lasma_logic_tb;
 
         // check named words
         probe_word = 8'b0000_1111;
-        #1 check(probe_in_range && probe_error == 0, "lock word 00001111 (q7..q0)");
+        #1 check(probe_in_range && probe_error == -1, "word 00001111 (q7..q0) -1");
+        probe_word = 8'b0001_1111;
+        #1 check(probe_in_range && probe_error == 1, "word 00011111 +1");
         probe_word = 8'b1111_0000;
         #1 check(probe_early && !probe_in_range, "reversed-slope word q0..q3 low, q4..q7 high");
         probe_word = 8'b0000_0000;
-        #1 check(probe_early, "all zeros early");
+        #1 check(probe_early && probe_error == -9, "all zeros early, -9");
         probe_word = 8'b1111_1111;
-        #1 check(probe_late, "all ones late");
+        #1 check(probe_late && probe_error == 9, "all ones late, +9");
         probe_word = 8'b0111_1111;
-        #1 check(probe_in_range && probe_error == 3, "seven ones +3");
+        #1 check(probe_in_range && probe_error == 5, "seven ones +5");
         probe_word = 8'b0000_0001;
-        #1 check(probe_in_range && probe_error == -3, "one one -3");
+        #1 check(probe_in_range && probe_error == -7, "one one -7");
         probe_word = 8'b1000_0001;
         #1 check(probe_late, "end taps high late");
     endtask
@@ -279,7 +286,7 @@ module lasma_logic_tb;
             end else if (offset >= REF_PERIOD_PS / 2.0 + TAP_PS || offset < TAP_PS) begin
                 check(probe_early, $sformatf("stop %0.1f ps after reference reads %08b, not early", offset, probe_word));
             end else begin
-                check(probe_in_range && probe_error == $floor(offset / TAP_PS) - 4,
+                check(probe_in_range && probe_error == 2 * $floor(offset / TAP_PS) - 9,
                       $sformatf("stop %0.1f ps after reference reads %08b error %0d", offset, probe_word, probe_error));
             end
             points = points + 1;
@@ -326,76 +333,84 @@ module lasma_logic_tb;
         return code;
     endfunction
 
+    // expect the filter's next code
+    // Gains are multiples of 1/4096, so the real arithmetic here is exact.
+    real pi_integral;
+
+    function automatic integer expected_fine(input integer error, input real kp, input real ki,
+                                             input real kp_small, input real ki_small);
+        real gain_p;
+        real gain_i;
+        gain_p = (error >= -1 && error <= 1) ? kp_small : kp;
+        gain_i = (error >= -1 && error <= 1) ? ki_small : ki;
+        pi_integral = pi_integral - gain_i * error;
+        if (pi_integral < 0.0) pi_integral = 0.0;
+        if (pi_integral > 64.0 - 1.0 / 4096.0) pi_integral = 64.0 - 1.0 / 4096.0;
+        return floor_code(pi_integral - gain_p * error);
+    endfunction
+
     task automatic case_pi_response;
         bit          reached;
         real         kp;
         real         ki;
-        real         integral;
+        real         kp_small;
+        real         ki_small;
         integer      expected;
         integer      code_before;
         integer      code_after_fall;
         logic [15:0] value;
+        logic [7:0]  words [10];
+        integer      errors [10];
+        integer      targets [10];
 
         force_word  = 1'b1;
         forced_word = 8'b0000_1111;
         start_reference(4000.0);
-        reset_to_track(64, reached);
+        rst_n = 1'b0;
+        #1000;
+        rst_n = 1'b1;
+        write_register(ADDRESS_CONTROL, 16'h0043);
+        wait_track(64, reached);
         check(reached, "TRACK not reached");
         #99;
-        kp = 7373.0 / 4096.0;
-        ki = 115.0 / 4096.0;
-        integral = 32.0;
+        read_register(ADDRESS_KP, value);
+        kp = value / 4096.0;
+        read_register(ADDRESS_KI, value);
+        ki = value / 4096.0;
+        read_register(ADDRESS_KP_SMALL, value);
+        kp_small = value / 4096.0;
+        read_register(ADDRESS_KI_SMALL, value);
+        ki_small = value / 4096.0;
+        check(kp > kp_small && kp_small > 0.0 && ki > 0.0 && ki_small > 0.0, "gains for the response");
+        pi_integral = 32.0;
 
-        // hold at zero error
-        step_word(8'b0000_1111, code_before, code_after_fall);
-        check(fine == 32, $sformatf("zero error moved fine to %0d", fine));
-
-        // apply late +2
-        step_word(8'b0011_1111, code_before, code_after_fall);
-        check(code_after_fall == code_before, "code moved before the rising edge that uses the word");
-        integral = integral - 2.0 * ki;
-        expected = floor_code(integral - 2.0 * kp);
-        check(fine == expected && expected == 28, $sformatf("late +2 gave fine %0d, expected %0d", fine, expected));
-
-        // return to zero error
-        step_word(8'b0000_1111, code_before, code_after_fall);
-        expected = floor_code(integral);
-        check(fine == expected && expected == 31, $sformatf("after late +2 fine %0d, expected %0d", fine, expected));
+        // step through both slopes and saturation
+        // Each word's error and the code it gives with the reset gains.
+        words   = '{8'b0000_1111, 8'b0001_1111, 8'b0011_1111, 8'b0000_1111, 8'b0000_0011,
+                    8'b1111_1111, 8'b0000_0000, 8'b1111_0000, 8'b0111_1111, 8'b0000_0001};
+        errors  = '{-1, 1, 3, -1, -5, 9, -9, -9, 5, -7};
+        targets = '{32, 31, 29, 32, 36, 23, 40, 40, 27, 38};
+        for (int k = 0; k < 10; k++) begin
+            step_word(words[k], code_before, code_after_fall);
+            check(code_after_fall == code_before, $sformatf("word %08b moved the code before its rising edge", words[k]));
+            expected = expected_fine(errors[k], kp, ki, kp_small, ki_small);
+            check(dut.tdc_error == errors[k], $sformatf("word %08b decoded %0d", words[k], dut.tdc_error));
+            check(fine == expected && expected == targets[k],
+                  $sformatf("word %08b (error %0d) gave fine %0d, expected %0d and %0d", words[k], errors[k], fine,
+                            expected, targets[k]));
+        end
         read_register(ADDRESS_INTEGRATOR, value);
-        check(value == 16'((32 * 4096 - 2 * 115) >> 2), $sformatf("integrator reads %0d", value));
-
-        // apply early -2
-        step_word(8'b0000_0011, code_before, code_after_fall);
-        integral = integral + 2.0 * ki;
-        expected = floor_code(integral + 2.0 * kp);
-        check(fine == expected && expected == 35, $sformatf("early -2 gave fine %0d, expected %0d", fine, expected));
-
-        // apply a late word
-        step_word(8'b1111_1111, code_before, code_after_fall);
-        integral = integral - 4.0 * ki;
-        expected = floor_code(integral - 4.0 * kp);
-        check(fine == expected && expected == 24, $sformatf("late word gave fine %0d, expected %0d", fine, expected));
-
-        // apply early and reversed-slope words
-        step_word(8'b0000_0000, code_before, code_after_fall);
-        integral = integral + 4.0 * ki;
-        expected = floor_code(integral + 4.0 * kp);
-        check(fine == expected && expected == 39, $sformatf("early word gave fine %0d, expected %0d", fine, expected));
-        step_word(8'b1111_0000, code_before, code_after_fall);
-        integral = integral + 4.0 * ki;
-        expected = floor_code(integral + 4.0 * kp);
-        check(fine == expected && expected == 39, $sformatf("reversed-slope word gave fine %0d, expected %0d", fine, expected));
-        step_word(8'b0000_1111, code_before, code_after_fall);
-        check(fine == floor_code(integral), $sformatf("zero error after the saturated words gave fine %0d", fine));
+        check(value == 16'($rtoi(pi_integral * 1024.0)), $sformatf("integrator reads %0d, expected %0d", value,
+                                                                      $rtoi(pi_integral * 1024.0)));
 
         // set a word after the falling edge
         #2900;
         forced_word = 8'b0011_1111;
         @(posedge clk_ref); #100;
-        check(fine == floor_code(integral), $sformatf("word set after the falling edge acted one cycle early, fine %0d", fine));
+        check(fine == expected, $sformatf("word set after the falling edge acted one cycle early, fine %0d", fine));
         @(posedge clk_ref); #100;
-        integral = integral - 2.0 * ki;
-        check(fine == floor_code(integral - 2.0 * kp), $sformatf("word set after the falling edge gave fine %0d", fine));
+        expected = expected_fine(3, kp, ki, kp_small, ki_small);
+        check(fine == expected, $sformatf("word set after the falling edge gave fine %0d, expected %0d", fine, expected));
 
         // rail without windup
         forced_word = 8'b1111_1111;
@@ -404,8 +419,10 @@ module lasma_logic_tb;
         check(fine == 0, $sformatf("late for 3000 cycles left fine at %0d", fine));
         read_register(ADDRESS_INTEGRATOR, value);
         check(value == 16'd0, $sformatf("integrator railed at %0d, not 0", value));
+        pi_integral = 0.0;
         step_word(8'b0000_0000, code_before, code_after_fall);
-        check(fine == floor_code(4.0 * ki + 4.0 * kp), $sformatf("first early word after the rail gave fine %0d", fine));
+        expected = expected_fine(-9, kp, ki, kp_small, ki_small);
+        check(fine == expected, $sformatf("first early word after the rail gave fine %0d, expected %0d", fine, expected));
         repeat (3000) @(posedge clk_ref);
         #100;
         check(fine == 63, $sformatf("early for 3000 cycles left fine at %0d", fine));
@@ -450,13 +467,15 @@ module lasma_logic_tb;
         rst_n = 1'b0;
         #1000;
         rst_n = 1'b1;
+        write_register(ADDRESS_CONTROL, 16'h0041);
         if (fine_offset != 0)
             write_register(ADDRESS_FINE, 16'(32 + fine_offset));
 
         // start the DCO with the phase error
         // The law gives exactly 3.0 GHz at fine 32, so the error holds
         // through RESET and TRACK starts from it.
-        dco.start(3.0 * REF_PERIOD_PS + LOCK_CENTRE_PS + phase_error_ps - FB_OFFSET_PS);
+        dco.start(REF_PERIOD_PS * ($floor($realtime / REF_PERIOD_PS) + 2.0) + LOCK_CENTRE_PS + phase_error_ps
+                  - FB_OFFSET_PS);
 
         cycle = 0;
         while (state != STATE_TRACK && cycle < 64) begin
@@ -524,8 +543,8 @@ module lasma_logic_tb;
         // read every address
         address = reg_address;
         known   = 1'b1;
-        for (int a = 0; a < 16; a++) begin
-            reg_address = a[3:0];
+        for (int a = 0; a < 32; a++) begin
+            reg_address = a[4:0];
             #0.001;
             if ((^reg_read_data) === 1'bx) begin
                 known = 1'b0;
@@ -565,7 +584,6 @@ module lasma_logic_tb;
             @(negedge clk_ref); #1;
             check_known("after a falling edge");
         end
-        check(state == STATE_TRACK, "TRACK not reached after release");
 
         // reset between edges
         @(posedge clk_ref);
@@ -604,13 +622,17 @@ module lasma_logic_tb;
 
         // read defaults
         read_register(ADDRESS_CONTROL, value);
-        check(value == 16'h0041, $sformatf("CONTROL default %h", value));
+        check(value == 16'h0111, $sformatf("CONTROL default %h", value));
         read_register(ADDRESS_DIVIDER, value);
         check(value == 16'd4, $sformatf("DIVIDER default %0d", value));
         read_register(ADDRESS_KP, value);
-        check(value == 16'd7373, $sformatf("KP default %0d", value));
+        check(value == 16'd3686, $sformatf("KP default %0d", value));
         read_register(ADDRESS_KI, value);
-        check(value == 16'd115, $sformatf("KI default %0d", value));
+        check(value == 16'd58, $sformatf("KI default %0d", value));
+        read_register(ADDRESS_KP_SMALL, value);
+        check(value == 16'd1843, $sformatf("KP_SMALL default %0d", value));
+        read_register(ADDRESS_KI_SMALL, value);
+        check(value == 16'd29, $sformatf("KI_SMALL default %0d", value));
         read_register(ADDRESS_FINE, value);
         check(value == 16'd32, $sformatf("FINE default %0d", value));
         rst_n = 1'b1;
@@ -628,6 +650,8 @@ module lasma_logic_tb;
         write_register(ADDRESS_FRACTION, 16'h0ABC);
         write_register(ADDRESS_KP, 16'd5000);
         write_register(ADDRESS_KI, 16'd77);
+        write_register(ADDRESS_KP_SMALL, 16'd1234);
+        write_register(ADDRESS_KI_SMALL, 16'd21);
         write_register(ADDRESS_DIVIDER, 16'd6);
         read_register(ADDRESS_COARSE, value);
         check(value == 16'd17, "COARSE read back");
@@ -641,6 +665,10 @@ module lasma_logic_tb;
         check(value == 16'd5000, "KP read back");
         read_register(ADDRESS_KI, value);
         check(value == 16'd77, "KI read back");
+        read_register(ADDRESS_KP_SMALL, value);
+        check(value == 16'd1234, "KP_SMALL read back");
+        read_register(ADDRESS_KI_SMALL, value);
+        check(value == 16'd21, "KI_SMALL read back");
         read_register(ADDRESS_DIVIDER, value);
         check(value == 16'd6, "DIVIDER read back");
 
@@ -692,7 +720,7 @@ module lasma_logic_tb;
         failures       = 0;
         rst_n          = 1'b0;
         reg_write      = 1'b0;
-        reg_address    = 4'd0;
+        reg_address    = 5'd0;
         reg_write_data = 16'd0;
         force_word     = 1'b1;
         forced_word    = 8'b0000_1111;

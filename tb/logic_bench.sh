@@ -26,7 +26,7 @@ unknowns=0
 for name in $cases; do
     echo "logic_bench: case $name" >&2
     log=$work/$name.log
-    timeout 600 vvp -n build/rtl/lasma_logic_tb.vvp "+case=$name" >"$log" 2>&1
+    vvp -n build/rtl/lasma_logic_tb.vvp "+case=$name" >"$log" 2>&1
     status=$?
     result=$(sed -n "s/^RESULT $name checks [0-9]* failures \([0-9]*\)$/\1/p" "$log")
     if [ $status -ne 0 ] || [ -z "$result" ]; then

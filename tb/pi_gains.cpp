@@ -12,9 +12,9 @@ namespace {
 constexpr double pi = 3.14159265358979323846;
 
 struct Loop {
-    double plant_gain;  // TDC codes of phase per fine code per reference cycle
-    double kp;          // fine codes per TDC code
-    double ki;          // fine codes per TDC code per cycle
+    double plant_gain;  // error units of phase per fine code per reference cycle
+    double kp;          // fine codes per error unit
+    double ki;          // fine codes per error unit per cycle
     double reference_hz;
 };
 
@@ -90,7 +90,7 @@ int self_test() {
 void usage() {
     std::fprintf(stderr,
                  "usage: pi_gains [--fine-step HZ] [--frequency HZ] [--tap PS] [--reference HZ]\n"
-                 "                [--alpha A] [--zeta Z] [--fraction-bits B]\n"
+                 "                [--alpha A] [--zeta Z] [--fraction-bits B] [--small-ratio R]\n"
                  "       pi_gains --self-test\n");
 }
 
@@ -104,6 +104,7 @@ int main(int argc, char** argv) {
     double alpha = 0.09;
     double zeta = 1.2;
     int fraction_bits = 12;
+    double small_ratio = 2.0;
 
     // read options
     for (int i = 1; i < argc; ++i) {
@@ -126,6 +127,7 @@ int main(int argc, char** argv) {
         else if (option == "--alpha") alpha = value;
         else if (option == "--zeta") zeta = value;
         else if (option == "--fraction-bits") fraction_bits = static_cast<int>(value);
+        else if (option == "--small-ratio") small_ratio = value;
         else {
             usage();
             return 2;
@@ -133,15 +135,18 @@ int main(int argc, char** argv) {
     }
 
     // compute plant gain
-    // One fine code moves the feedback edge by T_ref * step / f a cycle.
+    // One fine code moves the feedback edge by T_ref * step / f a cycle, and
+    // one tap is two error units.
     const double edge_shift_ps = 1e12 / reference_hz * fine_step_hz / frequency_hz;
-    const double plant_gain = edge_shift_ps / tap_ps;
+    const double plant_gain = edge_shift_ps / (tap_ps / 2.0);
 
     // round gains to registers
     const Loop ideal = size_loop(plant_gain, alpha, zeta, reference_hz);
     const double scale = std::ldexp(1.0, fraction_bits);
     const long kp_register = std::lround(ideal.kp * scale);
     const long ki_register = std::lround(ideal.ki * scale);
+    const long kp_small_register = std::lround(ideal.kp / small_ratio * scale);
+    const long ki_small_register = std::lround(ideal.ki / small_ratio * scale);
     Loop quantised = ideal;
     quantised.kp = kp_register / scale;
     quantised.ki = ki_register / scale;
@@ -155,6 +160,8 @@ int main(int argc, char** argv) {
     std::printf("ki %.6f\n", ideal.ki);
     std::printf("kp_register %ld\n", kp_register);
     std::printf("ki_register %ld\n", ki_register);
+    std::printf("kp_small_register %ld\n", kp_small_register);
+    std::printf("ki_small_register %ld\n", ki_small_register);
     std::printf("alpha %.5f\n", alpha_quantised);
     std::printf("zeta %.4f\n", zeta_quantised);
     std::printf("bandwidth_mhz %.3f\n", response.bandwidth_hz / 1e6);

@@ -7,7 +7,7 @@ module tdc_decode_check;
     logic              in_range;
     logic              early;
     logic              late;
-    logic signed [3:0] error;
+    logic signed [4:0] error;
 
     lasma_tdc_decode decode (
         .q(q), .in_range(in_range), .early(early), .late(late), .error(error)

@@ -55,14 +55,19 @@ for name in gains_crossover_bandwidth gains_crossover_peaking gains_sized_bandwi
     fi
 done
 if build/bin/pi_gains >"$gains_out" 2>&1; then
-    kp_tool=$(awk '$1 == "kp_register" { print $2 }' "$gains_out")
-    ki_tool=$(awk '$1 == "ki_register" { print $2 }' "$gains_out")
-    kp_rtl=$(sed -n "s/.*KP_DEFAULT = 16'd\([0-9]*\);.*/\1/p" rtl/lasma_regs.sv)
-    ki_rtl=$(sed -n "s/.*KI_DEFAULT = 16'd\([0-9]*\);.*/\1/p" rtl/lasma_regs.sv)
-    if [ -n "$kp_tool" ] && [ -n "$kp_rtl" ] && [ "$kp_tool" = "$kp_rtl" ] && [ -n "$ki_tool" ] && [ "$ki_tool" = "$ki_rtl" ]; then
+    mismatch=""
+    for name in kp ki kp_small ki_small; do
+        upper=$(echo "$name" | tr a-z A-Z)
+        tool=$(awk -v key="${name}_register" '$1 == key { print $2 }' "$gains_out")
+        rtl=$(sed -n "s/.*${upper}_DEFAULT *= 16'd\([0-9]*\);.*/\1/p" rtl/lasma_regs.sv)
+        if [ -z "$tool" ] || [ -z "$rtl" ] || [ "$tool" != "$rtl" ]; then
+            mismatch="$mismatch $upper tool '$tool' RTL '$rtl'"
+        fi
+    done
+    if [ -z "$mismatch" ]; then
         pass gains_register_defaults
     else
-        fail gains_register_defaults "tool gives KP $kp_tool KI $ki_tool, RTL resets to KP $kp_rtl KI $ki_rtl"
+        fail gains_register_defaults "reset values differ:$mismatch"
     fi
 else
     fail gains_register_defaults "pi_gains failed"
@@ -74,7 +79,7 @@ tb_cases="decode_table decode_sweep pi_response lock_step_late lock_step_early l
 for name in $tb_cases; do
     progress "testbench case $name"
     log=$work/tb_$name.log
-    timeout 600 vvp -n build/rtl/lasma_logic_tb.vvp "+case=$name" >"$log" 2>&1
+    vvp -n build/rtl/lasma_logic_tb.vvp "+case=$name" >"$log" 2>&1
     status=$?
     grep '^CASE \|^CHECK ' "$log" >&2
     if [ $status -ne 0 ]; then
@@ -177,7 +182,7 @@ else
         }
         BEGIN {
             n = split("0.5 5.3 9.3 13.3 17.3 21.3 25.3 29.3 33.3 37.3 41.3 45.3 172.5 174.5 189.0", times, " ")
-            split("32 32 32 32 32 32 28 31 31 31 39 32 32 32 32", fines, " ")
+            split("32 32 32 32 32 32 29 31 31 31 40 32 32 32 32", fines, " ")
             split("0 0 0 0 0 0 0 0 0 0 0 0 0 1 1", locks, " ")
             k = 1
         }
@@ -226,7 +231,7 @@ refused_case cosim_preset_missing lasma_logic_cosim.inc cosim_logic.cir "" "" "c
 refused_case cosim_preset_range lasma_logic_cosim.inc cosim_logic.cir preset_fine_range.txt "" "fine = 64 is outside" "$logic_ready"
 refused_case cosim_preset_unknown_key lasma_logic_cosim.inc cosim_logic.cir preset_unknown_key.txt "" "unknown key 'midle'" "$logic_ready"
 refused_case cosim_preset_no_key lasma_logic_cosim.inc cosim_logic.cir preset_no_kp.txt "" "has no kp" "$logic_ready"
-refused_case cosim_preset_garbled lasma_logic_cosim.inc cosim_logic.cir preset_garbled.txt "" "'1.8x' is not a number" "$logic_ready"
+refused_case cosim_preset_garbled lasma_logic_cosim.inc cosim_logic.cir preset_garbled.txt "" "'0.9x' is not a number" "$logic_ready"
 refused_case cosim_settle_no_start lasma_settle_cosim.inc cosim_settle.cir cosim_logic_preset.txt cosim_settle_fit.txt "has no fb_start_ps" "$settle_ready"
 refused_case cosim_fit_missing lasma_settle_cosim.inc cosim_settle.cir cosim_settle_preset.txt "" "cannot open lasma_fit.txt" "$settle_ready"
 refused_case cosim_fit_sign lasma_settle_cosim.inc cosim_settle.cir cosim_settle_preset.txt fit_positive_slope.txt "hz_per_fine = 300e3 is outside" "$settle_ready"

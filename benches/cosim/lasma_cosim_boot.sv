@@ -10,7 +10,7 @@ module lasma_cosim_boot #(
     output logic        logic_clock,
     output logic        rst_n,
     output logic        reg_write,
-    output logic [3:0]  reg_address,
+    output logic [4:0]  reg_address,
     output logic [15:0] reg_write_data,
     output logic        loaded,
     output logic        booted,
@@ -19,17 +19,19 @@ module lasma_cosim_boot #(
 
     localparam real        BOOT_STEP_PS     = 0.01;
     localparam int         BOOT_PULSES      = 64;
-    localparam int         KEYS             = 8;
+    localparam int         KEYS             = 10;
     localparam logic [2:0] STATE_TRACK      = 3'd4;
-    localparam logic [3:0] ADDRESS_CONTROL  = 4'd0;
-    localparam logic [3:0] ADDRESS_DIVIDER  = 4'd1;
-    localparam logic [3:0] ADDRESS_COARSE   = 4'd2;
-    localparam logic [3:0] ADDRESS_MIDDLE   = 4'd3;
-    localparam logic [3:0] ADDRESS_FINE     = 4'd4;
-    localparam logic [3:0] ADDRESS_FRACTION = 4'd5;
-    localparam logic [3:0] ADDRESS_KP       = 4'd6;
-    localparam logic [3:0] ADDRESS_KI       = 4'd7;
-    localparam logic [3:0] ADDRESS_STATUS   = 4'd8;
+    localparam logic [4:0] ADDRESS_CONTROL  = 5'd0;
+    localparam logic [4:0] ADDRESS_DIVIDER  = 5'd1;
+    localparam logic [4:0] ADDRESS_COARSE   = 5'd2;
+    localparam logic [4:0] ADDRESS_MIDDLE   = 5'd3;
+    localparam logic [4:0] ADDRESS_FINE     = 5'd4;
+    localparam logic [4:0] ADDRESS_FRACTION = 5'd5;
+    localparam logic [4:0] ADDRESS_KP       = 5'd6;
+    localparam logic [4:0] ADDRESS_KI       = 5'd7;
+    localparam logic [4:0] ADDRESS_KP_SMALL = 5'd8;
+    localparam logic [4:0] ADDRESS_KI_SMALL = 5'd9;
+    localparam logic [4:0] ADDRESS_STATUS   = 5'd10;
     localparam real        SCALE            = 4096.0;
 
     // presets, read by the parent after loaded rises
@@ -40,6 +42,8 @@ module lasma_cosim_boot #(
     real    fraction;
     real    kp;
     real    ki;
+    real    kp_small;
+    real    ki_small;
     real    fb_start_ps;
 
     logic boot_clock;
@@ -64,6 +68,8 @@ module lasma_cosim_boot #(
             4: return "n";
             5: return "kp";
             6: return "ki";
+            7: return "kp_small";
+            8: return "ki_small";
             default: return "fb_start_ps";
         endcase
     endfunction
@@ -78,7 +84,7 @@ module lasma_cosim_boot #(
             0, 1, 2: return 63.0;
             3:       return 4095.0 / SCALE;
             4:       return 15.0;
-            5, 6:    return 65535.0 / SCALE;
+            5, 6, 7, 8: return 65535.0 / SCALE;
             default: return 1.0e9;
         endcase
     endfunction
@@ -96,9 +102,9 @@ module lasma_cosim_boot #(
         string    text;
         string    rest;
         real      value;
-        bit [7:0] seen;
+        bit [KEYS-1:0] seen;
 
-        seen = 8'd0;
+        seen = '0;
         file = $fopen("lasma_preset.txt", "r");
         if (file == 0) begin
             fault("cannot open lasma_preset.txt in the working folder");
@@ -153,7 +159,7 @@ module lasma_cosim_boot #(
 
         // require keys
         for (int k = 0; k < KEYS; k++)
-            if (!seen[k] && (k < 7 || SETTLE != 0))
+            if (!seen[k] && (k < KEYS - 1 || SETTLE != 0))
                 fault($sformatf("lasma_preset.txt has no %0s", key_name(k)));
 
         coarse      = $rtoi(values[0]);
@@ -163,11 +169,13 @@ module lasma_cosim_boot #(
         n           = $rtoi(values[4]);
         kp          = values[5];
         ki          = values[6];
-        fb_start_ps = values[7];
+        kp_small    = values[7];
+        ki_small    = values[8];
+        fb_start_ps = values[9];
     endtask
 
     // write one register
-    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    task automatic write_register(input logic [4:0] address, input logic [15:0] data);
         reg_address    = address;
         reg_write_data = data;
         reg_write      = 1'b1;
@@ -210,6 +218,8 @@ module lasma_cosim_boot #(
             write_register(ADDRESS_FRACTION, 16'($rtoi(fraction * SCALE + 0.5)));
             write_register(ADDRESS_KP, 16'($rtoi(kp * SCALE + 0.5)));
             write_register(ADDRESS_KI, 16'($rtoi(ki * SCALE + 0.5)));
+            write_register(ADDRESS_KP_SMALL, 16'($rtoi(kp_small * SCALE + 0.5)));
+            write_register(ADDRESS_KI_SMALL, 16'($rtoi(ki_small * SCALE + 0.5)));
             write_register(ADDRESS_CONTROL, {9'd0, STATE_TRACK, 4'd1});
             reg_address = ADDRESS_STATUS;
 
@@ -226,8 +236,8 @@ module lasma_cosim_boot #(
                 fault($sformatf("logic did not reach TRACK in %0d boot cycles", BOOT_PULSES));
             end else begin
                 booted = 1'b1;
-                $display("LASMA_COSIM_READY: %0s coarse %0d middle %0d fine %0d fraction %0.6f n %0d kp %0.6f ki %0.6f",
-                         NAME, coarse, middle, fine, fraction, n, kp, ki);
+                $display("LASMA_COSIM_READY: %0s coarse %0d middle %0d fine %0d fraction %0.6f n %0d kp %0.6f ki %0.6f kp_small %0.6f ki_small %0.6f",
+                         NAME, coarse, middle, fine, fraction, n, kp, ki, kp_small, ki_small);
                 @(posedge ref_clk);
                 use_ref = 1'b1;
             end

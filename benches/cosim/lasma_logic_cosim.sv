@@ -15,7 +15,7 @@ module lasma_logic_cosim (
     logic        logic_clock;
     logic        rst_n;
     logic        reg_write;
-    logic [3:0]  reg_address;
+    logic [4:0]  reg_address;
     logic [15:0] reg_write_data;
     logic [15:0] reg_read_data;
     logic        loaded;
@@ -26,6 +26,8 @@ module lasma_logic_cosim (
     logic [5:0]  logic_fine;
     logic [2:0]  logic_div_s;
     logic        logic_lock;
+    logic        cal_fail;
+    logic        ref_lost;
     logic [2:0]  state;
 
     // load presets
@@ -45,6 +47,7 @@ module lasma_logic_cosim (
     // run the logic
     lasma_logic logic_core (
         .clk_ref        (logic_clock),
+        .clk_fb         (fb_clk),
         .rst_n          (rst_n),
         .tdc_q          (q),
         .reg_write      (reg_write),
@@ -56,6 +59,8 @@ module lasma_logic_cosim (
         .fine           (logic_fine),
         .div_s          (logic_div_s),
         .lock           (logic_lock),
+        .cal_fail       (cal_fail),
+        .ref_lost       (ref_lost),
         .state          (state)
     );
 

@@ -11,7 +11,7 @@ module lasma_settle_cosim (
     logic        logic_clock;
     logic        rst_n;
     logic        reg_write;
-    logic [3:0]  reg_address;
+    logic [4:0]  reg_address;
     logic [15:0] reg_write_data;
     logic [15:0] reg_read_data;
     logic        loaded;
@@ -24,6 +24,8 @@ module lasma_settle_cosim (
     logic [5:0]  logic_fine;
     logic [2:0]  logic_div_s;
     logic        logic_lock;
+    logic        cal_fail;
+    logic        ref_lost;
     logic [2:0]  state;
     logic [5:0]  coarse;
     logic [5:0]  middle;
@@ -54,6 +56,7 @@ module lasma_settle_cosim (
     // run the logic
     lasma_logic logic_core (
         .clk_ref        (logic_clock),
+        .clk_fb         (fb_clk),
         .rst_n          (rst_n),
         .tdc_q          (q),
         .reg_write      (reg_write),
@@ -65,6 +68,8 @@ module lasma_settle_cosim (
         .fine           (logic_fine),
         .div_s          (logic_div_s),
         .lock           (logic_lock),
+        .cal_fail       (cal_fail),
+        .ref_lost       (ref_lost),
         .state          (state)
     );
 

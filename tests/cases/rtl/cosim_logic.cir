@@ -15,7 +15,7 @@ vground vss 0 0
 vref ref_clk vss pulse(0 {vdd} 0.99n 20p 20p 1.98n 4n)
 vfb fb_clk vss pulse(0 {vdd} 1.026n 20p 20p 1.98n 4n)
 
-* TDC word: lock point, late +2 in cycle 5, early in cycle 9
+* TDC word: ones = 4 (error -1), ones = 6 (+3) in cycle 5, early in cycle 9
 vq0 q0 vss pwl(0 {vdd} 37.5n {vdd} 37.52n 0 41.5n 0 41.52n {vdd})
 vq1 q1 vss pwl(0 {vdd} 37.5n {vdd} 37.52n 0 41.5n 0 41.52n {vdd})
 vq2 q2 vss pwl(0 {vdd} 37.5n {vdd} 37.52n 0 41.5n 0 41.52n {vdd})

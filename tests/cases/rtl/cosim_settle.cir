@@ -14,7 +14,7 @@ vground vss 0 0
 * ideal reference, edges at 1 ns + 4 ns k
 vref ref_clk vss pulse(0 {vdd} 0.99n 20p 20p 1.98n 4n)
 
-* TDC word: lock point, late +3 in cycles 10 to 12
+* TDC word: ones = 4 (error -1), ones = 7 (+5) in cycles 10 to 12
 vq0 q0 vss {vdd}
 vq1 q1 vss {vdd}
 vq2 q2 vss {vdd}

@@ -20,21 +20,24 @@ Every flop has an asynchronous active-low reset (rst_n), so the outputs are defi
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
 | clk_ref | in | 1 | reference clock |
+| clk_fb | in | 1 | retimed feedback clock (edge counter, reference watchdog) |
 | rst_n | in | 1 | asynchronous reset, active low |
 | tdc_q | in | 8 | TDC thermometer word, q0 first |
 | reg_write | in | 1 | write strobe, sampled on the rising edge of clk_ref |
-| reg_address | in | 4 | register address for writes and reads |
+| reg_address | in | 5 | register address for writes and reads |
 | reg_write_data | in | 16 | write data |
 | reg_read_data | out | 16 | read data of reg_address (combinational) |
 | coarse, middle, fine | out | 6 each | bank codes, bit 1 adds capacitance |
 | div_s | out | 3 | divider select, N = 8 + div_s |
 | lock | out | 1 | lock flag |
+| cal_fail | out | 1 | calibration failed (low in this build) |
+| ref_lost | out | 1 | reference lost (low in this build) |
 | state | out | 3 | sequencer state |
 
 The TDC bench instantiates lasma_tdc_decode with this interface:
 
     module lasma_tdc_decode (input logic [7:0] q, output logic in_range, output logic early,
-                             output logic late, output logic signed [3:0] error);
+                             output logic late, output logic signed [4:0] error);
 
 ## Timing
 
@@ -46,11 +49,11 @@ A word sampled at reference edge k sets the codes at edge k+1, and those codes m
 
 | q0 | q7 | in_range | early | late | error |
 |---|---|---|---|---|---|
-| 1 | 0 | 1 | 0 | 0 | ones − 4 (−3 to +3) |
-| 0 | 0 or 1 | 0 | 1 | 0 | 0 |
-| 1 | 1 | 0 | 0 | 1 | 0 |
+| 1 | 0 | 1 | 0 | 0 | 2·ones − 9 (−7 to +5, odd) |
+| 0 | 0 or 1 | 0 | 1 | 0 | −9 |
+| 1 | 1 | 0 | 0 | 1 | +9 |
 
-A positive error means the feedback edge is late, so the DCO is slow. Near half a reference period the line carries the reference's falling edge and can hold a word such as q0..q3 = 0, q4..q7 = 1. Its q0 is low, so it decodes early, which is the right sign for any phase error within half a period. For the filter a saturated word counts as a bounded error of +4 (late) or −4 (early).
+A positive error means the feedback edge is late, so the DCO is slow. Near half a reference period the line carries the reference's falling edge and can hold a word such as q0..q3 = 0, q4..q7 = 1. Its q0 is low, so it decodes early, which is the right sign for any phase error within half a period. No word reads zero, so the loop rests on the boundary between ones = 4 and ones = 5 (flop 4's flip point). One tap is two error units.
 
 ## States
 
@@ -65,18 +68,20 @@ Codes 1 to 3 are kept for COARSE, MIDDLE and NORM. When the start state register
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0 | CONTROL | read/write | 0 enable, 1 restart (write 1, reads 0), 6:4 start state | enable 1, start state 4 (TRACK) |
+| 0 | CONTROL | read/write | 0 enable, 1 restart (write 1, reads 0), 6:4 start state, 8 dither enable | enable 1, start state 1 (COARSE), dither 1 |
 | 1 | DIVIDER | read/write | 2:0 div_s, N = 8 + value; a write restarts the loop | 4 (N = 12) |
 | 2 | COARSE | read/write | 5:0 coarse code loaded in RESET | 32 |
 | 3 | MIDDLE | read/write | 5:0 middle code loaded in RESET | 32 |
 | 4 | FINE | read/write | 5:0 fine code loaded in RESET | 32 |
 | 5 | FRACTION | read/write | 11:0 integrator fraction loaded in RESET, in 1/4096 code | 0 |
-| 6 | KP | read/write | 15:0 proportional gain, unsigned Q4.12, fine codes per TDC code | 7373 (1.800) |
-| 7 | KI | read/write | 15:0 integral gain, unsigned Q4.12, fine codes per TDC code per cycle | 115 (0.0281) |
-| 8 | STATUS | read | 2:0 state, 3 lock, 4 in_range, 5 early, 6 late, 15:8 TDC word in use | |
-| 9 | BANKS | read | 5:0 coarse, 13:8 middle (codes driven) | |
-| 10 | FINE_CODE | read | 5:0 fine (code driven), 13:8 lock count | |
-| 11 | INTEGRATOR | read | 15:0 integrator, Q6.10 | |
+| 6 | KP | read/write | 15:0 proportional gain for errors of ±3 or more, unsigned Q4.12, fine codes per error unit | 3686 (0.8999) |
+| 7 | KI | read/write | 15:0 integral gain for errors of ±3 or more, fine codes per error unit per cycle | 58 (0.01416) |
+| 8 | KP_SMALL | read/write | 15:0 proportional gain for errors of ±1 | 1843 (0.4500) |
+| 9 | KI_SMALL | read/write | 15:0 integral gain for errors of ±1 | 29 (0.00708) |
+| 10 | STATUS | read | 2:0 state, 3 lock, 4 in_range, 5 early, 6 late, 15:8 TDC word in use | |
+| 11 | BANKS | read | 5:0 coarse, 13:8 middle (codes driven) | |
+| 12 | FINE_CODE | read | 5:0 fine (code driven), 13:8 lock count | |
+| 13 | INTEGRATOR | read | 15:0 integrator, Q6.10 | |
 
 Writes take effect on the rising edge of clk_ref that samples reg_write. Gains act from the next cycle, codes at the next pass through RESET.
 

@@ -28,7 +28,7 @@ benches/cosim/lasma_logic_cosim.inc and lasma_settle_cosim.inc are templates. be
 | s0..s2, lock | out | dac_bridge, then one BUFx2_ASAP7_75t_R on vdd |
 | fb_clk (settle) | out | dac_bridge, then one BUFx2_ASAP7_75t_R on vdd |
 
-The d_cosim output delay is 1 ps, the smallest it takes, and every bridge delay and edge is set. Each net between a dac_bridge and its buffer carries the 0.15 fF wire load, scaled by wscale. In lasma_logic_cosim, fb_clk only feeds the cycle log, since this build of the logic has no feedback-clock domain.
+The d_cosim output delay is 1 ps, the smallest it takes, and every bridge delay and edge is set. Each net between a dac_bridge and its buffer carries the 0.15 fF wire load, scaled by wscale. In both subcircuits fb_clk reaches the logic's clk_fb (edge counter and reference watchdog) as well as the cycle log.
 
 In lasma_settle_cosim, a digital fb_clk edge takes 31.9 ps to reach vdd/2 on the fb_clk pin (1 ps d_cosim delay, 9 ps to the middle of the 18 ps edge, 21.9 ps in the buffer), measured at tt into 2 fF by tests/cases/rtl/cosim_settle.cir (kit cell, schematic). Give that delay as t_bridge_ps in lasma_fit.txt, or measure it at the bench's corner and load.
 
@@ -60,11 +60,13 @@ One `key value` pair a line. Blank lines and lines starting with `#` are skipped
 | fine | 0 to 63, whole | fine code |
 | fraction | 0 to 4095/4096 | integrator fraction above the fine code |
 | n | 8 to 15, whole | divide ratio N |
-| kp | 0 to 16 | proportional gain, fine codes per TDC code, rounded to 1/4096 |
-| ki | 0 to 16 | integral gain, fine codes per TDC code per cycle, rounded to 1/4096 |
+| kp | 0 to 16 | large-error proportional gain (errors of ±3 or more), fine codes per error unit, rounded to 1/4096 |
+| ki | 0 to 16 | large-error integral gain, fine codes per error unit per cycle, rounded to 1/4096 |
+| kp_small | 0 to 16 | small-signal proportional gain (errors of ±1), same units |
+| ki_small | 0 to 16 | small-signal integral gain, same units |
 | fb_start_ps | 0 to 1e9 | settling run only: time of the first fb_clk crossing of vdd/2, in ps; lasma_logic_cosim accepts and ignores it |
 
-The integrator starts at fine + fraction, so a fraction that matches the fitted law starts the loop in lock. The default gains are kp 1.8 and ki 0.028076 (registers 7373 and 115).
+An error unit is half a TDC tap (the logic's error is 2·ones − 9). The boot writes the start state TRACK with the dither off, so the loop runs from exactly these codes and gains. The integrator starts at fine + fraction, so a fraction that matches the fitted law starts the loop in lock. The logic's reset gains are kp 0.8999, ki 0.01416, kp_small 0.4500 and ki_small 0.00708 (registers 3686, 58, 1843 and 29).
 
 ## lasma_fit.txt (settling run)
 
@@ -111,4 +113,4 @@ lasma_settle_cosim also writes lasma_settle_log.txt, one line for each fb_clk ed
 
 ## Checks
 
-tests/suite_rtl.sh runs both subcircuits at tt with ideal sources. The logic deck (tests/cases/rtl/cosim_logic.cir) drives a TDC word that is late by 2 codes for one cycle and early for another and checks the pins cycle by cycle (fine 32, 28, 31, 39, 32), the preset coarse, middle and N, and lock rising on the 32nd qualifying cycle (173 ns). The settling deck (tests/cases/rtl/cosim_settle.cir) checks the first fb_clk crossing against fb_start_ps within 2 ps, a feedback period of 4000.0 ps at the preset, a shorter period while the word reads late, and 3999.6 ps at the fine code the filter settles on. Further cases feed a missing file, an unknown key, a missing key, an out-of-range value, a garbled number and a fine slope of the wrong sign, and each must end in an error line with no ready line.
+tests/suite_rtl.sh runs both subcircuits at tt with ideal sources. The logic deck (tests/cases/rtl/cosim_logic.cir) drives a TDC word that reads −1 (ones = 4), then +3 for one cycle and early (−9) for another, with the small-signal gains at zero, and checks the pins cycle by cycle (fine 32, 29, 31, 40, 32), the preset coarse, middle and N, and lock rising on the 32nd qualifying cycle (173 ns). The settling deck (tests/cases/rtl/cosim_settle.cir) checks the first fb_clk crossing against fb_start_ps within 2 ps, a feedback period of 4000.0 ps at the preset, a shorter period while the word reads late, and 3999.6 ps at the fine code the filter settles on. Further cases feed a missing file, an unknown key, a missing key, an out-of-range value, a garbled number and a fine slope of the wrong sign, and each must end in an error line with no ready line.

@@ -1,0 +1,390 @@
+// Model runs behind each figure
+#include "runs.hpp"
+
+#include "dco.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <string>
+
+namespace lasma {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+// Counts that size every run
+constexpr int starting_phases = 16;
+constexpr long lock_limit_cycles = 10000;
+constexpr long refinement_cycles = 16384;
+constexpr long sigma_cycles = 4096;
+constexpr long transfer_settle_cycles = 1024;
+constexpr long transfer_window_cycles = 32768;
+constexpr int transfer_points = 12;
+constexpr double transfer_lowest_hz = 0.4e6;
+constexpr double transfer_highest_hz = 32e6;
+constexpr double amplitude_of_sigma = 0.5;
+constexpr std::size_t jitter_edges = (1u << 19) + 16;
+constexpr double jitter_low_hz = 10e3;
+constexpr double jitter_high_hz = 100e6;
+constexpr std::size_t ring_edges = (1u << 20) + 16;
+constexpr long manual_entry_limit = 64;
+constexpr long search_limit_cycles = 2000;
+
+std::uint64_t run_seed(std::uint64_t seed, int n, int index)
+{
+    return seed * 1000003u + static_cast<std::uint64_t>(n) * 1009u + static_cast<std::uint64_t>(index);
+}
+
+void progress(const std::string& text)
+{
+    std::fprintf(stderr, "lasma_model: %s\n", text.c_str());
+}
+
+// Real fine code that puts the law on a period
+double fine_for(const Fit& fit, int coarse, int middle, double period_ps)
+{
+    double low = 0, high = 63 + 4095.0 / 4096;
+    for (int step = 0; step < 60; ++step) {
+        const double mid = (low + high) / 2;
+        if (dco_period_ps(fit, Codes{double(coarse), double(middle), mid}) < period_ps)
+            low = mid;
+        else
+            high = mid;
+    }
+    return (low + high) / 2;
+}
+
+}  // namespace
+
+// Nearest codes by the law, coarse and middle first with fine at 32
+ManualCodes codes_for(const Fit& fit, double frequency_hz)
+{
+    const double period = 1e12 / frequency_hz;
+    ManualCodes codes;
+    double best = 1e300;
+    for (int coarse = 0; coarse < 64; ++coarse)
+        for (int middle = 0; middle < 64; ++middle) {
+            const double miss = std::fabs(dco_period_ps(fit, Codes{double(coarse), double(middle), 32}) - period);
+            if (miss < best) {
+                best = miss;
+                codes.coarse = coarse;
+                codes.middle = middle;
+            }
+        }
+    const double fine = fine_for(fit, codes.coarse, codes.middle, period);
+    codes.fine = static_cast<int>(std::floor(fine));
+    codes.fraction = std::min(4095, static_cast<int>(std::lround((fine - codes.fine) * 4096)));
+    return codes;
+}
+
+std::uint16_t gain_register(double gain)
+{
+    const long value = std::lround(gain * 4096);
+    return static_cast<std::uint16_t>(std::clamp(value, 0L, 65535L));
+}
+
+void start_manual(Loop& loop, const Fit& fit, const Preset& preset, bool dither)
+{
+    // write the preset, then restart into TRACK
+    loop.write_register(address::divider, static_cast<std::uint16_t>(preset.n - 8));
+    loop.write_register(address::coarse, static_cast<std::uint16_t>(preset.coarse));
+    loop.write_register(address::middle, static_cast<std::uint16_t>(preset.middle));
+    loop.write_register(address::fine, static_cast<std::uint16_t>(preset.fine));
+    loop.write_register(address::fraction, static_cast<std::uint16_t>(preset.fraction));
+    loop.write_register(address::kp, gain_register(preset.kp));
+    loop.write_register(address::ki, gain_register(preset.ki));
+    loop.write_register(address::kp_small, gain_register(preset.kp_small));
+    loop.write_register(address::ki_small, gain_register(preset.ki_small));
+    std::uint16_t command = control::enable | control::restart;
+    command |= static_cast<std::uint16_t>(state_track << control::start_state_shift);
+    if (dither)
+        command |= control::dither;
+    loop.write_register(address::control, command);
+
+    // wait for TRACK and start the DCO
+    for (long cycle = 0; loop.status().state != state_track; ++cycle) {
+        if (cycle >= manual_entry_limit)
+            throw RunError("the logic did not reach TRACK within " + std::to_string(manual_entry_limit) +
+                           " cycles of a manual start");
+        loop.run_cycles(1);
+    }
+    if (preset.fb_start_ps >= fit.reference_period_ps())
+        throw InputError("fb_start_ps is not below the reference period");
+    loop.start_dco(loop.reference_edge_ps() + preset.fb_start_ps - feedback_delay_ps(fit));
+}
+
+double run_to_lock(Loop& loop, int n, long limit_cycles)
+{
+    loop.write_register(address::divider, static_cast<std::uint16_t>(n - 8));
+    const double start = loop.reference_edge_ps();
+    for (long cycle = 0; cycle < limit_cycles; ++cycle) {
+        loop.run_cycles(1);
+        if (loop.status().lock)
+            return loop.reference_edge_ps() - start;
+    }
+    return -1;
+}
+
+// Worst lock time over N and starting phases
+LockFigures lock_figures(const Fit& fit, std::uint64_t seed)
+{
+    LockFigures figures;
+    const double period = fit.reference_period_ps();
+    for (int n = n_lowest; n <= n_highest; ++n) {
+        double worst = 0;
+        for (int phase = 0; phase < starting_phases; ++phase) {
+            LoopOptions options;
+            options.seed = run_seed(seed, n, phase);
+            options.dco_start_ps = period * phase / starting_phases;
+            Loop loop(fit, options);
+            const double time = run_to_lock(loop, n, lock_limit_cycles);
+            figures.fastest_hz = std::max(figures.fastest_hz, loop.fastest_hz());
+            const double time_us = time < 0 ? lock_limit_cycles * period * 1e-6 : time * 1e-6;
+            if (time < 0) {
+                ++figures.missed;
+                progress("lock: N = " + std::to_string(n) + ", phase " + std::to_string(phase) +
+                         " did not lock within " + std::to_string(lock_limit_cycles) + " cycles");
+            }
+            if (time_us > worst)
+                worst = time_us;
+            if (time_us > figures.worst_us) {
+                figures.worst_us = time_us;
+                figures.worst_n = n;
+                figures.worst_phase = phase;
+            }
+        }
+        figures.worst_by_n_us.push_back(worst);
+        char text[96];
+        std::snprintf(text, sizeof text, "lock: N = %d, worst of %d phases %.3f us", n, starting_phases, worst);
+        progress(text);
+    }
+    return figures;
+}
+
+// Transfer from reference phase to DCO phase
+// The modulation starts at zero phase on the next reference cycle. Samples
+// pair each feedback edge's DCO edge with the shift of its reference cycle.
+std::complex<double> measure_transfer(Loop& loop, double cycles_per_sample, double amplitude_ps, long settle_cycles,
+                                      long window_cycles)
+{
+    const long base = loop.reference_slot() + 1;
+    const auto shift = [=](long slot) {
+        return slot < base ? 0.0 : amplitude_ps * std::sin(2 * pi * cycles_per_sample * (slot - base));
+    };
+    loop.set_reference_shift(shift);
+    loop.run_cycles(settle_cycles);
+
+    // collect one window of feedback edges
+    std::vector<double> output, input;
+    output.reserve(window_cycles);
+    input.reserve(window_cycles);
+    bool lost = false;
+    loop.on_feedback([&](const Cycle& cycle) {
+        if (static_cast<long>(output.size()) >= window_cycles)
+            return;
+        output.push_back(cycle.dco_edge_ps);
+        input.push_back(shift(cycle.reference_slot));
+        if (!loop.status().lock)
+            lost = true;
+    });
+    while (static_cast<long>(output.size()) < window_cycles)
+        loop.run_cycles(window_cycles - static_cast<long>(output.size()));
+    loop.on_feedback(nullptr);
+    if (lost)
+        throw RunError("lock dropped while measuring the transfer");
+    return tone(output, cycles_per_sample) / tone(input, cycles_per_sample);
+}
+
+// Sweep the transfer, then add points at the -3 dB point and the peak
+BandwidthFigures sweep_transfer(Loop& loop, double reference_hz, const Amplitude& amplitude_ps, long window_cycles)
+{
+    BandwidthFigures figures;
+    const auto measure = [&](double frequency_hz) {
+        // snap to a whole number of periods in the window
+        const double periods = std::max(1.0, std::round(frequency_hz / reference_hz * window_cycles));
+        const double cycles_per_sample = periods / window_cycles;
+        const std::complex<double> transfer =
+            measure_transfer(loop, cycles_per_sample, amplitude_ps(frequency_hz), transfer_settle_cycles, window_cycles);
+        figures.frequencies_hz.push_back(cycles_per_sample * reference_hz);
+        figures.magnitudes.push_back(std::abs(transfer));
+        char text[128];
+        std::snprintf(text, sizeof text, "transfer at %.3f MHz: %.3f dB, %.1f degrees",
+                      cycles_per_sample * reference_hz / 1e6, 20 * std::log10(std::abs(transfer)),
+                      std::arg(transfer) * 180 / pi);
+        progress(text);
+    };
+
+    for (int i = 0; i < transfer_points; ++i)
+        measure(transfer_lowest_hz * std::pow(transfer_highest_hz / transfer_lowest_hz, i / (transfer_points - 1.0)));
+    const Response first = response_from_points(figures.frequencies_hz, figures.magnitudes);
+    const std::size_t top = largest(figures.magnitudes).index;
+    const double peak_hz = figures.frequencies_hz[top];
+    for (double factor : {0.88, 1.12})
+        measure(first.bandwidth_hz * factor);
+    for (double factor : {0.8, 1.25})
+        measure(peak_hz * factor);
+    loop.set_reference_shift(nullptr);
+
+    const Response response = response_from_points(figures.frequencies_hz, figures.magnitudes);
+    figures.bandwidth_hz = response.bandwidth_hz;
+    figures.peaking_db = response.peaking_db;
+    return figures;
+}
+
+// Lock, let the refinement settle, then sweep below the jitter's sigma
+BandwidthFigures bandwidth_figures(const Fit& fit, int n, std::uint64_t seed)
+{
+    LoopOptions options;
+    options.seed = run_seed(seed, n, 100);
+    Loop loop(fit, options);
+    if (run_to_lock(loop, n, lock_limit_cycles) < 0)
+        throw RunError("bandwidth run at N = " + std::to_string(n) + " did not lock");
+    loop.run_cycles(refinement_cycles);
+
+    // measure the phase error's spread at the TDC
+    std::vector<double> errors;
+    loop.on_feedback([&](const Cycle& cycle) { errors.push_back(cycle.phase_error_ps); });
+    loop.run_cycles(sigma_cycles);
+    loop.on_feedback(nullptr);
+    double mean = 0, square = 0;
+    for (double error : errors)
+        mean += error;
+    mean /= errors.size();
+    for (double error : errors)
+        square += (error - mean) * (error - mean);
+    const double sigma = std::sqrt(square / errors.size());
+
+    char text[128];
+    std::snprintf(text, sizeof text, "bandwidth: N = %d, phase error sigma %.3f ps, modulation %.3f ps", n, sigma,
+                  amplitude_of_sigma * sigma);
+    progress(text);
+    const double amplitude = amplitude_of_sigma * sigma;
+    BandwidthFigures figures =
+        sweep_transfer(loop, fit.reference_hz, [=](double) { return amplitude; }, transfer_window_cycles);
+    figures.amplitude_ps = amplitude;
+    figures.n = n;
+    figures.sigma_ps = sigma;
+    figures.small_gain = loop.read_register(address::kp_small) / 4096.0;
+    return figures;
+}
+
+// Output jitter of a locked run with chosen sources
+double locked_jitter_ps(const Fit& fit, int n, std::uint64_t seed, const NoiseSources& sources)
+{
+    LoopOptions options;
+    options.seed = run_seed(seed, n, 200);
+    options.noise = sources;
+    Loop loop(fit, options);
+    if (run_to_lock(loop, n, lock_limit_cycles) < 0)
+        throw RunError("jitter run at N = " + std::to_string(n) + " did not lock");
+    loop.run_cycles(refinement_cycles);
+
+    std::vector<double> edges;
+    edges.reserve(jitter_edges + 64);
+    loop.record_dco_edges(&edges);
+    while (edges.size() < jitter_edges)
+        loop.run_cycles(static_cast<long>((jitter_edges - edges.size()) / n) + 1);
+    loop.record_dco_edges(nullptr);
+    if (!loop.status().lock)
+        throw RunError("jitter run at N = " + std::to_string(n) + " lost lock while recording");
+    return band_jitter_ps(edges, jitter_low_hz, jitter_high_hz);
+}
+
+JitterFigures jitter_figures(const Fit& fit, int n, std::uint64_t seed)
+{
+    JitterFigures figures;
+    figures.n = n;
+    figures.total_ps = locked_jitter_ps(fit, n, seed, NoiseSources());
+    char text[128];
+    std::snprintf(text, sizeof text, "jitter: N = %d, all sources %.3f ps", n, figures.total_ps);
+    progress(text);
+    for (int i = 0; i < source_count; ++i) {
+        const Source source = static_cast<Source>(i);
+        figures.source_ps[i] = locked_jitter_ps(fit, n, seed, NoiseSources::only(source));
+        std::snprintf(text, sizeof text, "jitter: N = %d, %s alone %.3f ps", n, source_name(source),
+                      figures.source_ps[i]);
+        progress(text);
+    }
+    return figures;
+}
+
+std::vector<double> free_running_edges(const Fit& fit, const Codes& codes, std::uint64_t seed,
+                                       const NoiseSources& sources, std::size_t count)
+{
+    Dco dco(fit, sources, seed);
+    dco.start(0, codes);
+    std::vector<double> edges(count);
+    for (double& edge : edges)
+        edge = dco.take_edge();
+    return edges;
+}
+
+// Free-running ring at the codes nearest the fit's noise frequency
+RingNoise ring_phase_noise(const Fit& fit, std::uint64_t seed, const NoiseSources& sources)
+{
+    const ManualCodes manual = codes_for(fit, fit.dco_noise_hz);
+    const Codes codes{double(manual.coarse), double(manual.middle), double(manual.fine)};
+    RingNoise noise;
+    noise.frequency_hz = 1e12 / dco_period_ps(fit, codes);
+    const std::vector<double> edges = free_running_edges(fit, codes, run_seed(seed, 0, 300), sources, ring_edges);
+    noise.dbc_hz = phase_noise_dbc_hz(edges, 1e6);
+    return noise;
+}
+
+std::vector<StepSample> step_response(const Fit& fit, const Preset& preset, double step_ps, long cycles)
+{
+    LoopOptions options;
+    options.noise = NoiseSources::none();
+    options.dco_held = true;
+    Loop loop(fit, options);
+    start_manual(loop, fit, preset, false);
+
+    // step the reference from the next cycle on
+    const long base = loop.reference_slot() + 1;
+    loop.set_reference_shift([=](long slot) { return slot < base ? 0.0 : step_ps; });
+    std::vector<StepSample> samples;
+    long first = -1;
+    loop.on_feedback([&](const Cycle& cycle) {
+        if (first < 0)
+            first = cycle.index;
+        if (static_cast<long>(samples.size()) < cycles)
+            samples.push_back({cycle.index - first, cycle.phase_error_ps});
+    });
+    for (long guard = 0; static_cast<long>(samples.size()) < cycles; ++guard) {
+        if (guard > 2 * cycles + 16)
+            throw RunError("the step run stopped giving feedback edges");
+        loop.run_cycles(1);
+    }
+    loop.on_feedback(nullptr);
+    return samples;
+}
+
+// Coarse codes the search drives, noiseless, from reset
+SearchFigures search_figures(const Fit& fit, int n)
+{
+    LoopOptions options;
+    options.noise = NoiseSources::none();
+    Loop loop(fit, options);
+    SearchFigures figures;
+    loop.write_register(address::divider, static_cast<std::uint16_t>(n - 8));
+    bool searching = false;
+    for (long cycle = 0; cycle < search_limit_cycles; ++cycle) {
+        loop.run_cycles(1);
+        const Status status = loop.status();
+        if (status.state == state_coarse) {
+            searching = true;
+            if (figures.coarse_visited.empty() || figures.coarse_visited.back() != status.coarse)
+                figures.coarse_visited.push_back(status.coarse);
+            const Codes codes{double(status.coarse), double(status.middle), double(status.fine)};
+            figures.fastest_hz = std::max(figures.fastest_hz, 1e12 / dco_period_ps(fit, codes));
+        } else if (searching) {
+            figures.final_coarse = status.coarse;
+            return figures;
+        }
+    }
+    throw RunError("the coarse search did not end within " + std::to_string(search_limit_cycles) + " cycles");
+}
+
+}  // namespace lasma

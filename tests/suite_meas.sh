@@ -389,6 +389,110 @@ refuse compare_missing_column $(compare exact step) --ref ref_clk --fb v\(fb_clk
 refuse_with 2 compare_zero_step $(compare exact step) --ref ref_clk --fb fb_clk --vth 0.35 --offset-ps 30 --step-ps 0
 refuse_with 2 compare_no_offset $(compare exact step) --ref ref_clk --fb fb_clk --vth 0.35 --step-ps 16
 
+echo "suite_meas: model bench inputs" >&2
+model_cases=$cases/model
+if ! bash tests/cases/meas/model/make_cases.sh "$model_cases"; then
+  echo "FAIL model_make_cases"
+  failures=$((failures + 1))
+fi
+model_banks=tests/cases/meas/model/banks.inc
+
+echo "suite_meas: dcolaw" >&2
+# Bank values as tools/mack sizes them: steps equal the weights, fixed loads 16.88 and 97.32 fF
+law_args=(--banks "$model_banks" --cscale 1 --wscale 1)
+expect dcolaw_banks "cu_coarse_ff:2.168:1e-6 cb1_ff:52:1e-9 c_mid_ff:16.88:0.01 cu_middle_ff:0.28312:1e-5 cb2_ff:24:1e-9 c_fine_ff:97.32:0.01 cu_fine_ff:0.48698:1e-5" \
+  dcolaw --table "$model_cases/law.table" "${law_args[@]}"
+expect dcolaw_known_law "dco_k_ps_per_ff:3.8:0.002 dco_d_ff:21:0.02 dco_fit_points:9:0 dco_residual_pct<0.01" \
+  dcolaw --table "$model_cases/law.table" "${law_args[@]}"
+expect dcolaw_cscale_applied "cb1_ff:59.8:1e-9 cb2_ff:27.6:1e-9" \
+  dcolaw --table "$model_cases/law.table" --banks "$model_banks" --cscale 1.15 --wscale 1
+run dcolaw --table "$model_cases/law_bump_first.table" "${law_args[@]}"
+law_first=$(value_of dco_residual_pct)
+run dcolaw --table "$model_cases/law_bump_last.table" "${law_args[@]}"
+law_last=$(value_of dco_residual_pct)
+if [ -n "$law_first" ] && [ -n "$law_last" ] && within "$law_first" "$law_last" 1e-9 &&
+  within "$law_first" 0.65 0.35; then
+  pass dcolaw_residual_either_order
+else
+  fail dcolaw_residual_either_order "bumped first '$law_first', last '$law_last'"
+fi
+expect dcolaw_target_on_codes "coarse:20:0 middle:32:0 fine:32:0 freq_hz:$(cat "$model_cases/law_fit_target.txt"):1" \
+  dcolaw --fit "$model_cases/law_fit.txt" --target "$(cat "$model_cases/law_fit_target.txt")"
+# A fine code near 3 GHz moves the law by about 151 kHz, a coarse code by about 75 MHz
+expect dcolaw_target_gains "freq_hz:3.0e9:8e4 hz_per_fine:-151e3:3e3 hz_per_coarse:-75e6:3e6" \
+  dcolaw --fit "$model_cases/law_fit.txt" --target 3.0e9
+refuse dcolaw_target_out_of_range dcolaw --fit "$model_cases/law_fit.txt" --target 9e9
+refuse dcolaw_fit_missing_key dcolaw --fit "$model_cases/law_fit_missing.txt" --target 3.0e9
+refuse dcolaw_five_points dcolaw --table "$model_cases/law_five.table" "${law_args[@]}"
+refuse dcolaw_garbled dcolaw --table "$model_cases/law_garbled.table" "${law_args[@]}"
+refuse dcolaw_code_set_twice dcolaw --table "$model_cases/law_twice.table" "${law_args[@]}"
+refuse dcolaw_missing_table dcolaw --table "$model_cases/none.table" "${law_args[@]}"
+refuse dcolaw_missing_banks dcolaw --table "$model_cases/law.table" --banks "$model_cases/none.inc" --cscale 1 --wscale 1
+refuse_with 2 dcolaw_mixed_modes dcolaw --table "$model_cases/law.table" "${law_args[@]}" --target 3e9
+
+echo "suite_meas: isf" >&2
+# h(x) = 1e13 (0.2 + cos 2 pi x) rad/C: rms 7.348e12, mean 2.0e12
+isf_args=(--signal probe --vth 0 --settle 0.5)
+expect isf_one_fc "isf_kicks:24:0 isf_freq_hz:3.0e9:1e3 isf_rms_rad_per_c:7.348e12:7e10 isf_dc_rad_per_c:2.0e12:4e10 isf_residual_ps<0.001" \
+  isf --wave "$model_cases/kick_1fc.wave" --kicks "$model_cases/kicks_1fc.txt" --out "$model_cases/isf_1fc.txt" "${isf_args[@]}"
+expect isf_two_fc_reversed "isf_kicks:24:0 isf_rms_rad_per_c:7.348e12:7e10 isf_dc_rad_per_c:2.0e12:4e10" \
+  isf --wave "$model_cases/kick_2fc.wave" --kicks "$model_cases/kicks_2fc_reversed.txt" --out "$model_cases/isf_2fc.txt" "${isf_args[@]}"
+expect isf_two_signals "isf_kicks:24:0 isf_rms_rad_per_c:7.348e12:7e10 isf_dc_rad_per_c:2.0e12:4e10" \
+  isf --wave "$model_cases/kick_1fc.wave" --kicks "$model_cases/kicks_1fc.txt" --out "$model_cases/isf_two.txt" \
+  --signal probe,lagging --vth 0 --settle 0.5
+if awk '!/^#/ { n++; if ($1 < 0.02 && ($2 < 1.15e13 || $2 > 1.25e13)) bad = 1 } END { exit !(n == 24 && !bad) }' \
+  "$model_cases/isf_1fc.txt" 2>/dev/null; then
+  pass isf_table_written
+else
+  fail isf_table_written "$model_cases/isf_1fc.txt"
+fi
+refuse isf_phase_gap isf --wave "$model_cases/kick_1fc.wave" --kicks "$model_cases/kicks_half.txt" --out "$model_cases/isf_half.txt" "${isf_args[@]}"
+refuse isf_no_settled_crossing isf --wave "$model_cases/kick_1fc.wave" --kicks "$model_cases/kicks_1fc.txt" --out "$model_cases/isf_x.txt" \
+  --signal probe --vth 0 --settle 1.0
+refuse isf_window_before_last_kick isf --wave "$model_cases/kick_1fc.wave" --kicks "$model_cases/kicks_1fc.txt" \
+  --out "$model_cases/isf_x.txt" "${isf_args[@]}" --to 8e-9
+refuse isf_garbled_kicks isf --wave "$model_cases/kick_1fc.wave" --kicks "$model_cases/kicks_garbled.txt" --out "$model_cases/isf_x.txt" "${isf_args[@]}"
+refuse isf_garbled_wave isf --wave "$model_cases/kick_garbled.wave" --kicks "$model_cases/kicks_1fc.txt" --out "$model_cases/isf_x.txt" "${isf_args[@]}"
+refuse isf_missing_kicks isf --wave "$model_cases/kick_1fc.wave" --kicks "$model_cases/none.txt" --out "$model_cases/isf_x.txt" "${isf_args[@]}"
+refuse isf_missing_column isf --wave "$model_cases/kick_1fc.wave" --kicks "$model_cases/kicks_1fc.txt" --out "$model_cases/isf_x.txt" \
+  --signal p0 --vth 0 --settle 0.5
+
+echo "suite_meas: cycle" >&2
+expect_list cycle_cosine "0 1 0.25 0 0.5 -1 0.75 0" 1e-4 \
+  cycle --wave "$model_cases/cycle.wave" --signal probe --vth 0 --columns cosine --points 4
+refuse cycle_no_whole_cycle cycle --wave "$model_cases/cycle.wave" --signal probe --vth 0 --columns cosine --points 4 --before 0.5e-9
+refuse cycle_missing_column cycle --wave "$model_cases/cycle.wave" --signal probe --vth 0 --columns sine --points 4
+refuse_with 2 cycle_one_point cycle --wave "$model_cases/cycle.wave" --signal probe --vth 0 --columns cosine --points 1
+
+echo "suite_meas: ringnoise" >&2
+# 8 nodes of white 2e-22 A^2/Hz through h0 = 1e13 rad/C: L(1 MHz) = 10 log10(8 A0 h0^2 0.54 / (2 (2 pi 1e6)^2))
+# Each group's flicker sees only its half cycle of the ISF, so the corner is 1 MHz (0.1625^2 + 0.0375^2) / 0.54,
+# where one lumped source would give 1 MHz 0.04 / 0.54.
+ring_args=(--isf "$model_cases/ring.isf" --groups n,p --nodes 8)
+expect ringnoise_known "dco_white_dbc_hz:-89.609:0.01 dco_flicker_corner_hz:51550:100 noise_points:16:0 node_white_a2_per_hz:2e-22:1e-26 node_flicker_corner_hz:1e6:100" \
+  ringnoise --spectra "$model_cases/ring_spectra.txt" "${ring_args[@]}"
+expect ringnoise_reversed "dco_white_dbc_hz:-89.609:0.01 dco_flicker_corner_hz:51550:100" \
+  ringnoise --spectra "$model_cases/ring_spectra_reversed.txt" "${ring_args[@]}"
+expect ringnoise_one_node "dco_white_dbc_hz:-98.640:0.01 dco_flicker_corner_hz:51550:100" \
+  ringnoise --spectra "$model_cases/ring_spectra.txt" --isf "$model_cases/ring.isf" --groups n,p --nodes 1
+refuse ringnoise_few_points ringnoise --spectra "$model_cases/ring_spectra_few.txt" "${ring_args[@]}"
+refuse ringnoise_garbled_spectrum ringnoise --spectra "$model_cases/ring_spectra_garbled.txt" "${ring_args[@]}"
+refuse ringnoise_missing_spectrum ringnoise --spectra "$model_cases/ring_spectra_missing.txt" "${ring_args[@]}"
+refuse ringnoise_missing_group ringnoise --spectra "$model_cases/ring_spectra.txt" --isf "$model_cases/ring.isf" --groups n,q --nodes 8
+refuse ringnoise_missing_isf ringnoise --spectra "$model_cases/ring_spectra.txt" --isf "$model_cases/none.isf" --groups n,p --nodes 8
+
+echo "suite_meas: edgenoise" >&2
+# White 1e-16 V^2/Hz under a 10 GHz pole: 1.2493 mV rms, over 35 V/ns rising and 17.5 V/ns falling
+expect edgenoise_rise "jitter_ps:0.035695:0.0002 rising_noise_mv:1.2493:0.005" edgenoise --stages "$model_cases/edge_rise.stages"
+expect edgenoise_fall "jitter_ps:0.071390:0.0004" edgenoise --stages "$model_cases/edge_fall.stages"
+expect edgenoise_both "jitter_ps:0.056438:0.0003" edgenoise --stages "$model_cases/edge_both.stages"
+expect edgenoise_stages "jitter_ps:0.138245:0.0008 line_ps:0.118386:0.0007 flop_ps:0.071390:0.0004" \
+  edgenoise --stages "$model_cases/edge_two.stages"
+refuse edgenoise_bad_direction edgenoise --stages "$model_cases/edge_direction.stages"
+refuse edgenoise_missing_wave edgenoise --stages "$model_cases/edge_missing.stages"
+refuse edgenoise_missing_column edgenoise --stages "$model_cases/edge_column.stages"
+refuse edgenoise_missing_stages edgenoise --stages "$model_cases/none.stages"
+
 if [ "$failures" -ne 0 ]; then
   echo "suite_meas: $failures cases failed" >&2
   exit 1

@@ -26,6 +26,7 @@ double Dco::period_ps(const Codes& codes) const
 void Dco::start(double first_edge_ps, const Codes& codes)
 {
     codes_ = codes;
+    law_ps_ = period_ps(codes_);
     running_ = true;
     last_edge_ps_ = first_edge_ps;
     next_edge_ps_ = first_edge_ps;
@@ -35,6 +36,7 @@ void Dco::start(double first_edge_ps, const Codes& codes)
 void Dco::start_after(double edge_ps, const Codes& codes)
 {
     codes_ = codes;
+    law_ps_ = period_ps(codes_);
     running_ = true;
     begin_cycle(edge_ps);
 }
@@ -42,9 +44,8 @@ void Dco::start_after(double edge_ps, const Codes& codes)
 void Dco::begin_cycle(double time_ps)
 {
     last_edge_ps_ = time_ps;
-    const double law = period_ps(codes_);
-    cycle_noise_ps_ = noise_.period_offset_ps(law, time_ps);
-    next_edge_ps_ = time_ps + law + cycle_noise_ps_;
+    cycle_noise_ps_ = noise_.period_offset_ps(law_ps_, time_ps);
+    next_edge_ps_ = time_ps + law_ps_ + cycle_noise_ps_;
 }
 
 double Dco::take_edge()
@@ -62,20 +63,25 @@ void Dco::change_codes(double time_ps, const Codes& codes)
     if (running_ && time_ps > last_edge_ps_ && time_ps < next_edge_ps_) {
         const double done = (time_ps - last_edge_ps_) / (next_edge_ps_ - last_edge_ps_);
         codes_ = codes;
-        next_edge_ps_ = time_ps + (1 - done) * (period_ps(codes_) + cycle_noise_ps_);
+        law_ps_ = period_ps(codes_);
+        next_edge_ps_ = time_ps + (1 - done) * (law_ps_ + cycle_noise_ps_);
         return;
     }
     codes_ = codes;
+    law_ps_ = period_ps(codes_);
 }
 
+// Change the law from the next cycle on
 void Dco::set_drift_hz(double drift_hz)
 {
     drift_hz_ = drift_hz;
+    law_ps_ = period_ps(codes_);
 }
 
 void Dco::set_code_offset(const Codes& offset)
 {
     offset_ = offset;
+    law_ps_ = period_ps(codes_);
 }
 
 }  // namespace lasma

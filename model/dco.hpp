@@ -36,6 +36,7 @@ private:
     double last_edge_ps_ = 0;
     double next_edge_ps_ = 0;
     double cycle_noise_ps_ = 0;
+    double law_ps_ = 0;
 };
 
 }  // namespace lasma

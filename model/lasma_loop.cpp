@@ -21,6 +21,8 @@ struct ReferenceEdge {
     long slot;
     double rise_ps;
     double fall_ps;
+    double rise_jitter_ps;
+    double fall_jitter_ps;
 };
 
 struct CodeChange {
@@ -75,6 +77,7 @@ public:
     std::vector<double>* dco_edges = nullptr;
 
     void generate_slot(long next_slot);
+    void place_slot(ReferenceEdge& edge);
     void drop_future_slot();
 
 private:
@@ -132,12 +135,19 @@ Loop::Impl::~Impl()
 // Draw one reference cycle's edges at ref_clk
 void Loop::Impl::generate_slot(long next_slot)
 {
-    const double shift_ps = shift ? shift(next_slot) : 0;
-    const double rise_in = options.reference_start_ps + next_slot * period_ps + shift_ps;
     ReferenceEdge edge;
     edge.slot = next_slot;
-    edge.rise_ps = rise_in + fit.refrx_delay_ps + refrx_jitter.next_ps();
-    edge.fall_ps = rise_in + fit.refrx_delay_ps + fit.ref_high_ps + refrx_jitter.next_ps();
+    edge.rise_jitter_ps = refrx_jitter.next_ps();
+    edge.fall_jitter_ps = refrx_jitter.next_ps();
+    place_slot(edge);
+}
+
+void Loop::Impl::place_slot(ReferenceEdge& edge)
+{
+    const double shift_ps = shift ? shift(edge.slot) : 0;
+    const double rise_in = options.reference_start_ps + edge.slot * period_ps + shift_ps;
+    edge.rise_ps = rise_in + fit.refrx_delay_ps + edge.rise_jitter_ps;
+    edge.fall_ps = rise_in + fit.refrx_delay_ps + fit.ref_high_ps + edge.fall_jitter_ps;
     reference_edges.push_back(edge);
     while (reference_edges.size() > 6)
         reference_edges.pop_front();
@@ -414,14 +424,17 @@ void Loop::start_reference()
     loop.generate_slot(next);
 }
 
-// Redraw the cycle drawn ahead, so the shift acts from the next rise
+// Place the cycle drawn ahead again, so the shift acts from the next rise
+// Its jitter is kept, so a shifted run and a plain one with the same seed
+// draw the same numbers.
 void Loop::set_reference_shift(std::function<double(long)> shift_ps)
 {
     Impl& loop = *impl_;
     loop.shift = std::move(shift_ps);
-    if (loop.reference_running) {
+    if (loop.reference_running && !loop.pending_rises.empty()) {
+        ReferenceEdge edge = loop.pending_rises.front();
         loop.drop_future_slot();
-        loop.generate_slot(loop.slot + 1);
+        loop.place_slot(edge);
     }
 }
 

@@ -3,6 +3,7 @@
 
 #include "laws.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 namespace lasma {
@@ -62,7 +63,29 @@ bool NoiseSources::any() const
     return false;
 }
 
-Gaussian::Gaussian(std::uint64_t seed) : engine_(seed) {}
+Uniform::Uniform(std::uint64_t seed)
+{
+    for (std::uint64_t& word : state_) {
+        seed = split_mix(seed);
+        word = seed;
+    }
+}
+
+std::uint64_t Uniform::next()
+{
+    const auto rotate = [](std::uint64_t value, int bits) { return (value << bits) | (value >> (64 - bits)); };
+    const std::uint64_t result = rotate(state_[1] * 5, 7) * 9;
+    const std::uint64_t shifted = state_[1] << 17;
+    state_[2] ^= state_[0];
+    state_[3] ^= state_[1];
+    state_[1] ^= state_[2];
+    state_[0] ^= state_[3];
+    state_[2] ^= shifted;
+    state_[3] = rotate(state_[3], 45);
+    return result;
+}
+
+Gaussian::Gaussian(std::uint64_t seed) : uniform_(seed) {}
 
 double Gaussian::next()
 {
@@ -73,8 +96,8 @@ double Gaussian::next()
     const double scale = 1.0 / 9007199254740992.0;
     double u, v, s;
     do {
-        u = 2.0 * static_cast<double>(engine_() >> 11) * scale - 1.0;
-        v = 2.0 * static_cast<double>(engine_() >> 11) * scale - 1.0;
+        u = 2.0 * static_cast<double>(uniform_.next() >> 11) * scale - 1.0;
+        v = 2.0 * static_cast<double>(uniform_.next() >> 11) * scale - 1.0;
         s = u * u + v * v;
     } while (s >= 1.0 || s == 0.0);
     const double factor = std::sqrt(-2.0 * std::log(s) / s);
@@ -90,7 +113,7 @@ std::uint64_t stream_seed(std::uint64_t seed, Source source)
     return split_mix(split_mix(seed) + static_cast<std::uint64_t>(source) + 1);
 }
 
-FlickerFm::FlickerFm(double pole_variance, std::uint64_t seed)
+FlickerFm::FlickerFm(double pole_variance, double nominal_period_ps, std::uint64_t seed)
     : sigma_(std::sqrt(pole_variance)), gaussian_(seed)
 {
     if (!(pole_variance > 0))
@@ -102,9 +125,13 @@ FlickerFm::FlickerFm(double pole_variance, std::uint64_t seed)
         const double pole_hz = lowest_pole_hz * std::pow(10.0, i / poles_per_decade);
         Pole pole;
         pole.tau_ps = 1e12 / (2 * pi * pole_hz);
-        pole.step_ps = pole.tau_ps / 50;
+        pole.every = std::max(1L, static_cast<long>(pole.tau_ps / 8 / nominal_period_ps));
+        pole.count = 0;
         pole.updated_ps = 0;
         pole.value = sigma_ * gaussian_.next();
+        pole.elapsed_ps = -1;
+        pole.decay = 0;
+        pole.spread = 0;
         sum_ += pole.value;
         poles_.push_back(pole);
     }
@@ -113,12 +140,19 @@ FlickerFm::FlickerFm(double pole_variance, std::uint64_t seed)
 double FlickerFm::fractional_frequency(double time_ps)
 {
     // Exact first-order update over the time since the last one
+    // The decay is kept while the interval moves by under 0.1% of the time
+    // constant, which spares an exp a cycle for the fast poles.
     for (Pole& pole : poles_) {
-        const double elapsed = time_ps - pole.updated_ps;
-        if (elapsed < pole.step_ps)
+        if (++pole.count < pole.every)
             continue;
-        const double decay = std::exp(-elapsed / pole.tau_ps);
-        const double next = decay * pole.value + sigma_ * std::sqrt(1 - decay * decay) * gaussian_.next();
+        pole.count = 0;
+        const double elapsed = time_ps - pole.updated_ps;
+        if (std::fabs(elapsed - pole.elapsed_ps) > 1e-3 * pole.tau_ps) {
+            pole.elapsed_ps = elapsed;
+            pole.decay = std::exp(-elapsed / pole.tau_ps);
+            pole.spread = sigma_ * std::sqrt(1 - pole.decay * pole.decay);
+        }
+        const double next = pole.decay * pole.value + pole.spread * gaussian_.next();
         sum_ += next - pole.value;
         pole.value = next;
         pole.updated_ps = time_ps;
@@ -131,7 +165,7 @@ DcoNoise::DcoNoise(const Fit& fit, const NoiseSources& sources, std::uint64_t se
       white_(sources[Source::dco_white]),
       flicker_(sources[Source::dco_flicker] && fit.dco_flicker_corner_hz > 0),
       white_gaussian_(stream_seed(seed, Source::dco_white)),
-      flicker_fm_(flicker_ ? flicker_fm_pole_variance(fit, FlickerFm::poles_per_decade) : 0,
+      flicker_fm_(flicker_ ? flicker_fm_pole_variance(fit, FlickerFm::poles_per_decade) : 0, 1e12 / fit.dco_noise_hz,
                   stream_seed(seed, Source::dco_flicker))
 {
 }

@@ -4,7 +4,6 @@
 #include "fit.hpp"
 
 #include <cstdint>
-#include <random>
 #include <string>
 #include <vector>
 
@@ -25,6 +24,16 @@ struct NoiseSources {
     bool any() const;
 };
 
+// Uniform 64-bit numbers, xoshiro256**
+class Uniform {
+public:
+    explicit Uniform(std::uint64_t seed);
+    std::uint64_t next();
+
+private:
+    std::uint64_t state_[4];
+};
+
 // Unit normal numbers, polar method, one stream a seed
 class Gaussian {
 public:
@@ -32,7 +41,7 @@ public:
     double next();
 
 private:
-    std::mt19937_64 engine_;
+    Uniform uniform_;
     double spare_ = 0;
     bool has_spare_ = false;
 };
@@ -40,11 +49,13 @@ private:
 std::uint64_t stream_seed(std::uint64_t seed, Source source);
 
 // Flicker FM as first-order processes, two a decade from 1 kHz to 1 GHz
-// Each pole is updated when a fiftieth of its time constant has passed, so
-// the slow ones cost almost nothing a DCO cycle.
+// Each pole is updated every so many DCO cycles, about an eighth of its time
+// constant at the nominal period, so the slow ones cost almost nothing a
+// cycle. Counting cycles rather than time keeps two runs with one seed on the
+// same random numbers even when their edges differ slightly.
 class FlickerFm {
 public:
-    FlickerFm(double pole_variance, std::uint64_t seed);
+    FlickerFm(double pole_variance, double nominal_period_ps, std::uint64_t seed);
     double fractional_frequency(double time_ps);
 
     static constexpr double lowest_pole_hz = 1e3;
@@ -54,9 +65,13 @@ public:
 private:
     struct Pole {
         double tau_ps;
-        double step_ps;
+        long every;
+        long count;
         double updated_ps;
         double value;
+        double elapsed_ps;
+        double decay;
+        double spread;
     };
     std::vector<Pole> poles_;
     double sigma_;

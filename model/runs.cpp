@@ -165,40 +165,58 @@ LockFigures lock_figures(const Fit& fit, std::uint64_t seed)
 
 // Transfer from reference phase to DCO phase
 // The modulation starts at zero phase on the next reference cycle. Samples
-// pair each feedback edge's DCO edge with the shift of its reference cycle.
-std::complex<double> measure_transfer(Loop& loop, double cycles_per_sample, double amplitude_ps, long settle_cycles,
-                                      long window_cycles)
+// pair each reference cycle's DCO edge (the one that ended the divider's
+// count) in the two loops with the shift of that cycle.
+std::complex<double> measure_transfer(Loop& modulated, Loop& plain, double cycles_per_sample, double amplitude_ps,
+                                      long settle_cycles, long window_cycles)
 {
-    const long base = loop.reference_slot() + 1;
+    if (modulated.reference_slot() != plain.reference_slot())
+        throw RunError("the modulated and plain loops are not at the same reference cycle");
+    const long base = modulated.reference_slot() + 1;
     const auto shift = [=](long slot) {
         return slot < base ? 0.0 : amplitude_ps * std::sin(2 * pi * cycles_per_sample * (slot - base));
     };
-    loop.set_reference_shift(shift);
-    loop.run_cycles(settle_cycles);
+    modulated.set_reference_shift(shift);
+    modulated.run_cycles(settle_cycles);
+    plain.run_cycles(settle_cycles);
 
-    // collect one window of feedback edges
-    std::vector<double> output, input;
-    output.reserve(window_cycles);
-    input.reserve(window_cycles);
+    // collect one window of DCO edges by reference cycle
+    const long first = modulated.reference_slot() + 1;
+    std::vector<double> edges[2];
+    std::vector<int> counts[2];
+    Loop* loops[2] = {&modulated, &plain};
     bool lost = false;
-    loop.on_feedback([&](const Cycle& cycle) {
-        if (static_cast<long>(output.size()) >= window_cycles)
-            return;
-        output.push_back(cycle.dco_edge_ps);
-        input.push_back(shift(cycle.reference_slot));
-        if (!loop.status().lock)
-            lost = true;
-    });
-    while (static_cast<long>(output.size()) < window_cycles)
-        loop.run_cycles(window_cycles - static_cast<long>(output.size()));
-    loop.on_feedback(nullptr);
+    for (int i = 0; i < 2; ++i) {
+        edges[i].assign(window_cycles, 0);
+        counts[i].assign(window_cycles, 0);
+        Loop& loop = *loops[i];
+        loop.on_feedback([&, i](const Cycle& cycle) {
+            const long index = cycle.reference_slot - first;
+            if (index < 0 || index >= window_cycles)
+                return;
+            edges[i][index] = cycle.dco_edge_ps;
+            ++counts[i][index];
+            lost = lost || !loop.status().lock;
+        });
+        loop.run_cycles(window_cycles + 2);
+        loop.on_feedback(nullptr);
+    }
     if (lost)
         throw RunError("lock dropped while measuring the transfer");
-    return tone(output, cycles_per_sample) / tone(input, cycles_per_sample);
+
+    std::vector<double> difference(window_cycles), input(window_cycles);
+    for (long k = 0; k < window_cycles; ++k) {
+        if (counts[0][k] != 1 || counts[1][k] != 1)
+            throw RunError("a reference cycle without exactly one feedback edge while measuring the transfer");
+        difference[k] = edges[0][k] - edges[1][k];
+        input[k] = shift(first + k);
+    }
+    return tone(difference, cycles_per_sample) / tone(input, cycles_per_sample);
 }
 
 // Sweep the transfer, then add points at the -3 dB point and the peak
-BandwidthFigures sweep_transfer(Loop& loop, double reference_hz, const Amplitude& amplitude_ps, long window_cycles)
+BandwidthFigures sweep_transfer(Loop& modulated, Loop& plain, double reference_hz, const Amplitude& amplitude_ps,
+                                long window_cycles)
 {
     BandwidthFigures figures;
     const auto measure = [&](double frequency_hz) {
@@ -206,7 +224,8 @@ BandwidthFigures sweep_transfer(Loop& loop, double reference_hz, const Amplitude
         const double periods = std::max(1.0, std::round(frequency_hz / reference_hz * window_cycles));
         const double cycles_per_sample = periods / window_cycles;
         const std::complex<double> transfer =
-            measure_transfer(loop, cycles_per_sample, amplitude_ps(frequency_hz), transfer_settle_cycles, window_cycles);
+            measure_transfer(modulated, plain, cycles_per_sample, amplitude_ps(frequency_hz), transfer_settle_cycles,
+                             window_cycles);
         figures.frequencies_hz.push_back(cycles_per_sample * reference_hz);
         figures.magnitudes.push_back(std::abs(transfer));
         char text[128];
@@ -225,7 +244,7 @@ BandwidthFigures sweep_transfer(Loop& loop, double reference_hz, const Amplitude
         measure(first.bandwidth_hz * factor);
     for (double factor : {0.8, 1.25})
         measure(peak_hz * factor);
-    loop.set_reference_shift(nullptr);
+    modulated.set_reference_shift(nullptr);
 
     const Response response = response_from_points(figures.frequencies_hz, figures.magnitudes);
     figures.bandwidth_hz = response.bandwidth_hz;
@@ -238,16 +257,24 @@ BandwidthFigures bandwidth_figures(const Fit& fit, int n, std::uint64_t seed)
 {
     LoopOptions options;
     options.seed = run_seed(seed, n, 100);
-    Loop loop(fit, options);
-    if (run_to_lock(loop, n, lock_limit_cycles) < 0)
-        throw RunError("bandwidth run at N = " + std::to_string(n) + " did not lock");
-    loop.run_cycles(refinement_cycles);
+    Loop modulated(fit, options);
+    Loop plain(fit, options);
+    for (Loop* loop : {&modulated, &plain}) {
+        if (run_to_lock(*loop, n, lock_limit_cycles) < 0)
+            throw RunError("bandwidth run at N = " + std::to_string(n) + " did not lock");
+        loop->run_cycles(refinement_cycles);
+    }
 
     // measure the phase error's spread at the TDC
     std::vector<double> errors;
-    loop.on_feedback([&](const Cycle& cycle) { errors.push_back(cycle.phase_error_ps); });
-    loop.run_cycles(sigma_cycles);
-    loop.on_feedback(nullptr);
+    for (Loop* loop : {&modulated, &plain}) {
+        loop->on_feedback([&](const Cycle& cycle) {
+            if (loop == &plain)
+                errors.push_back(cycle.phase_error_ps);
+        });
+        loop->run_cycles(sigma_cycles);
+        loop->on_feedback(nullptr);
+    }
     double mean = 0, square = 0;
     for (double error : errors)
         mean += error;
@@ -261,12 +288,12 @@ BandwidthFigures bandwidth_figures(const Fit& fit, int n, std::uint64_t seed)
                   amplitude_of_sigma * sigma);
     progress(text);
     const double amplitude = amplitude_of_sigma * sigma;
-    BandwidthFigures figures =
-        sweep_transfer(loop, fit.reference_hz, [=](double) { return amplitude; }, transfer_window_cycles);
+    BandwidthFigures figures = sweep_transfer(modulated, plain, fit.reference_hz,
+                                              [=](double) { return amplitude; }, transfer_window_cycles);
     figures.amplitude_ps = amplitude;
     figures.n = n;
     figures.sigma_ps = sigma;
-    figures.small_gain = loop.read_register(address::kp_small) / 4096.0;
+    figures.small_gain = plain.read_register(address::kp_small) / 4096.0;
     return figures;
 }
 

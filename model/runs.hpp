@@ -52,8 +52,11 @@ struct LockFigures {
 LockFigures lock_figures(const Fit& fit, std::uint64_t seed);
 
 // Reference-to-output transfer at one frequency, by correlation
-std::complex<double> measure_transfer(Loop& loop, double frequency_hz, double amplitude_ps, long settle_cycles,
-                                      long window_cycles);
+// The modulated loop and a plain twin with the same seed and history draw
+// the same noise, so the difference of their DCO phases holds the response
+// to the modulation with the common noise taken out.
+std::complex<double> measure_transfer(Loop& modulated, Loop& plain, double cycles_per_sample, double amplitude_ps,
+                                      long settle_cycles, long window_cycles);
 
 struct BandwidthFigures {
     int n = 0;
@@ -66,7 +69,8 @@ struct BandwidthFigures {
     std::vector<double> magnitudes;
 };
 using Amplitude = std::function<double(double frequency_hz)>;
-BandwidthFigures sweep_transfer(Loop& loop, double reference_hz, const Amplitude& amplitude_ps, long window_cycles);
+BandwidthFigures sweep_transfer(Loop& modulated, Loop& plain, double reference_hz, const Amplitude& amplitude_ps,
+                                long window_cycles);
 BandwidthFigures bandwidth_figures(const Fit& fit, int n, std::uint64_t seed);
 
 struct JitterFigures {

@@ -6,13 +6,18 @@ MODEL_LIBRARY_SOURCES := $(filter-out model/main.cpp model/model_test.cpp,$(wild
 MODEL_HEADERS := $(wildcard model/*.hpp)
 MODEL_VERILATED := $(MODEL_OBJ)/libVlasma_logic.a $(MODEL_OBJ)/libverilated.a
 VERILATOR_INCLUDE = $(shell verilator --getenv VERILATOR_ROOT)/include
-MODEL_FLAGS = -O2 -std=c++17 -Wall -Wextra -Imodel -isystem $(MODEL_OBJ) -isystem $(VERILATOR_INCLUDE) -isystem $(VERILATOR_INCLUDE)/vltstd
+MODEL_FLAGS = -O2 -std=c++17 -Wall -Wextra $(MODEL_INCLUDES)
 
-.PHONY: model-tools model-test
+# Link line for another program built on the model's library
+MODEL_INCLUDES = -Imodel -isystem $(MODEL_OBJ) -isystem $(VERILATOR_INCLUDE) -isystem $(VERILATOR_INCLUDE)/vltstd
+MODEL_LINK = $(MODEL_BUILD)/liblasma_model.a $(MODEL_VERILATED) -lpthread
+
+.PHONY: model-tools model-test model-library
 all: model-tools
 
-model-tools: $(BIN)/lasma_model $(BIN)/lasma_model_test
+model-tools: $(BIN)/lasma_model $(BIN)/lasma_model_test $(MODEL_BUILD)/liblasma_model.a
 model-test: $(BIN)/lasma_model_test
+model-library: $(MODEL_BUILD)/liblasma_model.a
 
 # Verilate the logic
 # The RTL is read as it stands, so the model always carries the logic exactly.
@@ -31,6 +36,10 @@ $(MODEL_BUILD)/mack.o: tools/mack/mack.cpp tools/mack/mack.hpp
 	$(CXX) $(MODEL_FLAGS) -c -o $@ $<
 
 MODEL_OBJECTS := $(patsubst model/%.cpp,$(MODEL_BUILD)/%.o,$(MODEL_LIBRARY_SOURCES))
+
+$(MODEL_BUILD)/liblasma_model.a: $(MODEL_OBJECTS)
+	rm -f $@
+	ar rcs $@ $^
 
 $(BIN)/lasma_model: $(MODEL_BUILD)/main.o $(MODEL_OBJECTS) $(MODEL_VERILATED)
 	@mkdir -p $(@D)

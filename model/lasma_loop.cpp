@@ -121,7 +121,9 @@ Loop::Impl::Impl(const Fit& fit_in, const LoopOptions& options_in)
     fastest = 1e12 / dco.period_ps(driven);
     modulus = divider_count(logic->div_s);
 
-    generate_slot(0);
+    reference_running = options.reference_on;
+    if (reference_running)
+        generate_slot(0);
     if (!options.dco_held)
         dco.start(options.dco_start_ps, driven);
 }

@@ -41,6 +41,7 @@ struct LoopOptions {
     double reference_start_ps = -1;  // first ref_in rising edge; one reference period when negative
     double dco_start_ps = 0;         // first DCO edge, which starts the divider's count
     bool dco_held = false;           // the DCO waits for start_dco()
+    bool reference_on = true;        // false: no reference until start_reference()
 };
 
 struct Status {

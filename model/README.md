@@ -1,0 +1,157 @@
+# LASMA loop model
+
+The model is an event-driven simulator of the loop's edges around the logic itself. The reference, the receiver, the DCO, the divider, the retiming flop and the TDC are laws fitted to the block benches at one corner, and lasma_logic is the RTL in rtl/, compiled by Verilator 5 and clocked by the model's own clk_ref and clk_fb edges. The logic therefore runs exactly as written, with its latency, its sequencer and its quantisation, and every noise source is a seeded random process in the time domain.
+
+Build it with `make model-tools` (part of `make all`). This Verilates rtl/*.sv into build/model/obj and links build/bin/lasma_model, build/bin/lasma_model_test and the library build/model/liblasma_model.a. Every figure the model prints is a model estimate, and the jitter is an estimate from the ISF and the .noise runs that set the fit's noise levels.
+
+## Block laws
+
+Each law is one function in laws.cpp, named for what it computes. Capacitances are in fF, times in ps.
+
+| Block | Law |
+|---|---|
+| fine node | C_fine = c_fine + fine · cu_fine |
+| middle node | C_mid = c_mid + middle · cu_middle + (Cb2 ∥ C_fine) |
+| ring node | C_ring = coarse · cu_coarse + (Cb1 ∥ C_mid) |
+| DCO period | T = k · (d + C_ring), with a ∥ b = a·b/(a + b) |
+| code path | new codes act code_delay_ps after the clk_ref rising edge that sets them |
+| divider | N = 8 + div_s, read at the DCO edge that ends a count |
+| feedback | fb_clk rises fb_delay_ps after the DCO edge that ends a count, and falls N/2 edges later |
+| receiver | ref_clk rises refrx_delay_ps after ref_in and stays high for ref_high_ps |
+| TDC | q_i = level of ref_clk at t_stop − flip_i, for i = 0 to 7 |
+
+C_ring is the same node capacitance that tools/mack computes (node_capacitance), with the ring's own load folded into d. When codes change part way through a DCO cycle, the rest of that cycle runs at the new period, since the switches change the ring's delay where they act.
+
+The TDC law carries the reference's falling edge down the line as well as its rise. A stop edge later than ref_high_ps + flip_i reads 0 at flop i again, so a feedback edge near half a reference period gives a word such as 11100000, which the logic decodes as early. The logic decodes q0 = 1 and q7 = 0 as in range with error 2·ones − 9, q0 = 0 as early (−9) and q0 = q7 = 1 as late (+9). The lock point is flop 4's flip, where the feedback edge is flip_4 after ref_clk.
+
+The law can be changed during a run (Library), either by a drift Δf, so that 1/T becomes 1/T + Δf, or by an offset in codes, which may be fractional and is added to the codes before the law is evaluated.
+
+## Noise
+
+Every source is drawn from its own stream, seeded from the run's seed and the source's name, so switching one source off leaves the others' numbers unchanged. The generator is xoshiro256** with the polar method for normal numbers.
+
+| Source | Process |
+|---|---|
+| dco_white | independent period jitter each DCO cycle, σ_T² = κ²·T |
+| dco_flicker | fractional frequency y(t) added to each period (T·y), 1/f from 1 kHz to 1 GHz |
+| refrx | white jitter on every ref_clk edge, refrx_jitter_ps rms |
+| tdc | white jitter added to the stop time of every TDC sample, tdc_jitter_ps rms |
+| retime | white jitter on every fb_clk edge, retime_jitter_ps rms |
+
+The white level sets κ from the fit's L(1 MHz) at f0 = dco_noise_hz:
+
+    κ² = L(1 MHz) · (1 MHz)² / f0²,   so that   L(Δf) = f² κ² / Δf²   at any frequency f
+
+The flicker part is the sum of 13 first-order processes with poles two a decade from 1 kHz to 1 GHz, each of variance β = κ²·fc·ln 10. Their sum has a two-sided density S_y(f) = κ²·fc/f, so the 1/f³ line meets the white one at fc = dco_flicker_corner_hz. A pole is updated every so many DCO cycles, about an eighth of its time constant, with the exact first-order decay over the time that has passed.
+
+## Fit file
+
+The fit is written by benches/model.sh as "name value" lines, with # comments. Every key below must appear exactly once with a number in its range. A missing, repeated, unknown, garbled or out-of-range key stops the program with exit status 1, as does a sign error: a DCO period that falls as capacitance rises, flip points that do not increase, or a last flip point outside the reference's high time.
+
+| Key | Unit | Range | Meaning |
+|---|---|---|---|
+| corner_temp_c, vdd_v, vdda_v, cscale | | −60 to 175, 0.3 to 1.5, 0.3 to 1.5, 0.5 to 2 | corner of the fit |
+| reference_hz | Hz | 1e6 to 2e9 | reference frequency |
+| ref_high_ps | ps | below the reference period | high time of ref_clk at the TDC's start pin |
+| refrx_delay_ps | ps | 0 to 1000 | ref_in to ref_clk |
+| cu_coarse_ff, cu_middle_ff, cu_fine_ff | fF | above 0 | bank unit capacitors |
+| cb1_ff, cb2_ff | fF | above 0 | bridges |
+| c_mid_ff, c_fine_ff | fF | 0 or more | fixed loads of the middle and fine nodes |
+| dco_k_ps_per_ff | ps/fF | above 0 | slope of the DCO law |
+| dco_d_ff | fF | period at codes 0 0 0 above 10 ps | offset of the DCO law |
+| dco_fit_points | | 6 or more | code sets the law was fitted to |
+| dco_residual_pct | % | 0 to 5 | largest residual of the law |
+| tdc_flip0_ps to tdc_flip7_ps | ps | increasing, taps up to 50 ps | stop minus start at which flop i flips to 1 |
+| fb_delay_ps | ps | below the reference period | DCO edge that ends a count to fb_clk |
+| code_delay_ps | ps | below half the reference period | clk_ref edge to new codes at the ring |
+| dco_noise_hz | Hz | 1e8 to 2e10 | ring frequency of the noise figures |
+| dco_white_dbc_hz | dBc/Hz | −200 to −40 | L(1 MHz) of the white FM part |
+| dco_flicker_corner_hz | Hz | 0 to 1e9 | 1/f³ corner |
+| refrx_jitter_ps, tdc_jitter_ps, retime_jitter_ps | ps | 0 to 50 | white rms edge jitter |
+
+`lasma_model check --fit F` reads a fit and prints its band ends, mean tap and lock offset. tests/cases/model/known/fit_tt_synthetic.txt is a synthetic fit at tt made from the dco, tdc and block bench figures and the generated bank values, with estimated noise levels. It serves the tests and stands in until the model bench writes fits from simulation.
+
+## Commands
+
+| Command | Prints |
+|---|---|
+| `lasma_model check --fit F` | dco_fastest_ghz, dco_slowest_ghz, tdc_tap_ps, tdc_lock_offset_ps |
+| `lasma_model lock --fit F --seed S` | lock_time_us (worst of all runs), lock_time_n10_us to lock_time_n14_us, lock_worst_n, lock_worst_phase, lock_missed, fastest_visited_ghz |
+| `lasma_model bandwidth --fit F --seed S` | bandwidth_nN_mhz, peaking_nN_db, small_gain_nN and modulation_nN_ps for N = 10 to 14, then bandwidth_min_mhz, bandwidth_max_mhz, peaking_db (largest) |
+| `lasma_model jitter --fit F --seed S` | jitter_nN_ps and jitter_nN_SOURCE_ps for N = 10, 12 and 14, jitter_ps and jitter_SOURCE_ps (largest over N), ring_pn_1mhz_dbc_hz, ring_pn_frequency_ghz |
+| `lasma_model figures --fit F --seed S` | lock, bandwidth and jitter in one run |
+| `lasma_model step --fit F --preset P --step-ps X --cycles K` | K lines "cycle phase_error_ps", noiseless |
+| `lasma_model search --fit F --n N` | coarse_visit_1 onwards, coarse_visits, final_coarse, fastest_visited_hz, noiseless |
+
+Figures are "name = number" lines on stdout, and progress goes to stderr. A bad command line, fit or preset exits with status 1. A run that can't give its figure (no lock, a lost lock during a measurement, a record too short) exits with status 2.
+
+## How each figure is made
+
+Lock time. The loop starts from reset with the DCO's first edge at one of 16 phases spread over a reference period, and N is written to the DIVIDER register on the first clk_ref edge, which restarts the loop through RESET into a full calibration. The lock time runs from that edge to the clk_ref edge on which lock rises, with every noise source on. Each N from 10 to 14 runs all 16 phases, lock_time_us is the worst of the 80 runs, and a run that has not locked after 10000 cycles counts as 40 µs and adds one to lock_missed. fastest_visited_ghz is the highest law frequency of every code set the logic drove in those runs.
+
+Bandwidth and peaking. For each N the loop calibrates from reset with every source on, runs 16384 cycles for the background refinement of the small-signal gain, and then measures the rms of the TDC's input (stop minus start) over 4096 cycles. The reference is then phase-modulated by a sinusoid of half that sigma, at 12 frequencies spaced evenly in log from 0.4 to 32 MHz, and then at four more, 12% either side of the −3 dB point and 20% either side of the highest point. Each frequency is snapped to a whole number of periods in a window of 65536 cycles, settles for 1024 cycles, and its transfer is taken by correlation, with a Hann window, of the DCO edge that ends each count against the reference shift of that cycle. A plain twin of the loop, with the same seed and the same history but no modulation, runs beside it, and the correlation is taken of the difference of the two DCO phases, which removes the noise common to both without biasing the transfer. The −3 dB point is interpolated in log frequency between the first pair of points that brackets it, and the peaking is a parabola in log frequency through the highest point and its neighbours.
+
+Jitter. For N = 10, 12 and 14 the loop calibrates from reset, runs 16384 cycles for the refinement, and then records every DCO edge for 2^19 edges (150 to 210 µs). The edge times less their fitted mean period give the output's time deviation, whose Hann-windowed spectrum is integrated from 10 kHz to 100 MHz. The total has every source on, and each jitter_SOURCE_ps is a run with that source alone, so the loop's own dither and quantisation act in each.
+
+Ring phase noise. The DCO runs free, with no logic, at the codes nearest dco_noise_hz, for 2^20 edges with both DCO sources on. The spectrum of its period deviations, divided by the difference's gain 4·sin²(πf/f_edge), gives the phase noise, averaged as f²·L(f) from 0.8 to 1.25 MHz.
+
+Step response. The preset's codes, fraction, N and gains are written to the registers with the start state TRACK and dither off, and the loop restarts through RESET with the DCO held. On the clk_ref edge that enters TRACK the DCO starts so that its first feedback edge comes fb_start_ps after that edge. From the next reference cycle on, every ref_in edge is shifted by X ps (a positive X delays the reference, so the feedback edge reads early by X). Each line is a feedback edge, numbered from 0, with its fb_clk edge minus the ref_clk rising edge before it, as the transistor loop bench measures it. No noise is on.
+
+Search. The loop calibrates from reset at N, noiseless, and every coarse code driven while the state is COARSE is listed in order, with the highest law frequency among those code sets.
+
+## Preset file
+
+The step command reads lasma_preset.txt, "key value" lines with every key once: coarse, middle, fine (0 to 63), fraction (0 to 4095, in 1/4096 code), n (8 to 15), kp, ki, kp_small, ki_small (fine codes per error unit, 0 to 15.9998, written to the registers rounded to Q4.12) and fb_start_ps (from 0 to below the reference period).
+
+## Library
+
+lasma_loop.hpp holds the loop as a class, for a bench of your own. Compile with `$(MODEL_INCLUDES)` and link with `$(MODEL_LINK)` from mk/model.mk, after `make model-library`.
+
+```cpp
+lasma::Fit fit = lasma::read_fit("fit_tt.txt");
+lasma::LoopOptions options;
+options.seed = 7;
+lasma::Loop loop(fit, options);
+loop.write_register(lasma::address::divider, 12 - 8);
+loop.run_cycles(2000);
+if (loop.status().lock)
+    loop.set_drift_hz(2e6);
+```
+
+| Member | Action |
+|---|---|
+| `Loop(fit, options)` | builds the loop and resets the logic; options hold the seed, the noise sources (all on unless switched), the first ref_in edge, the first DCO edge, a held DCO and a reference that starts off |
+| `write_register(address, value)` | drives the write port and runs one reference cycle, so the rising edge samples it |
+| `read_register(address)` | combinational read of reg_read_data, no time passes |
+| `run_cycles(n)` | runs until n more reference cycles have passed; a stopped reference still counts its nominal cycles |
+| `set_reset(asserted)` | drives rst_n at the present time |
+| `start_dco(count_end_ps)` | starts a held DCO as if a divider count had just ended at that time |
+| `set_drift_hz(hz)`, `set_code_offset(codes)` | change the DCO law from the next DCO cycle on |
+| `stop_reference()`, `start_reference()` | stop ref_in after the present cycle, or resume on the next nominal reference cycle |
+| `set_reference_shift(function)` | shift of each ref_in edge in ps, by reference cycle |
+| `status()` | state, coarse, middle, fine, div_s, lock, cal_fail, ref_lost |
+| `on_feedback(function)`, `last_cycle()` | every feedback edge as a Cycle: its time, the ref_clk edge before it, the phase error (fb minus ref_clk), the DCO edge that ended the count, its reference cycle and the TDC word |
+| `record_dco_edges(vector)` | appends every DCO edge time, until called with nullptr |
+| `now_ps()`, `reference_slot()`, `reference_edge_ps()`, `dco_frequency_hz()`, `fastest_hz()` | time, reference cycle, last ref_clk rise, law frequency at the codes acting, highest law frequency driven |
+
+Register addresses and CONTROL bits fixed for every build of the logic are in `lasma::address` and `lasma::control`. runs.hpp adds `start_manual` (a start in TRACK from a preset), `run_to_lock`, `codes_for` (the codes nearest a frequency by the law) and the measurements behind each figure.
+
+## Tests
+
+tests/suite_model.sh builds the model and runs build/bin/lasma_model_test and the command line. The known-answer cases are these.
+
+| Case | Check |
+|---|---|
+| law_ring_capacitance_mack | C_ring equals tools/mack's node capacitance at 36 code sets |
+| law_band_ends, law_code_slows, law_divider_count, law_white_fm_sigma | band ends of the synthetic fit, each bank slows the ring, N = 8 + div_s, the period jitter's closed form |
+| tdc_lock_point, tdc_saturated, tdc_falling_edge, tdc_sign_sweep | ±1 either side of flop 4's flip, saturated words, 11100000 one flip past the high time, no wrong sign within 1.9 ns of lock |
+| ring_white_fm_1mhz, ring_flicker_fm_300khz, ring_flicker_fm_1mhz | free-running phase noise of each DCO source within 1 dB of the fit's levels |
+| ring_white_fm_jitter | white FM integrated from 1 to 100 MHz within 10% of 2·L(1 MHz)·(1 MHz)²/(2π f)²·(1/f1 − 1/f2) |
+| linear_loop_bandwidth, linear_loop_peaking | a linear TDC (uniform 8 ps taps dithered by half a tap, equal gains on both slopes) within 0.2 MHz and 0.2 dB of the discrete-time closed form with the logic's latency |
+| tone_amplitude, tone_transfer, jitter_band_inside, jitter_band_outside, jitter_short_record | known sinusoids through the measurements |
+| response_points, response_points_reversed, largest_both_orders | bandwidth and peaking from points given in either order, the worst of unequal values in both orders |
+| fit_* , preset_out_of_range | each bad fit and preset refused with its reason, including the two sign errors |
+
+The suite also runs the command line on the good fit, on the bad fits (exit status 1 with the reason), and the noiseless step response of tests/cases/model/known/preset_tt_3ghz.txt, which must start at 47.58 ps and settle within a tap of the lock point.
+
+A TDC with uniform taps and no noise is not linear, because the loop cancels the modulation to well under a tap inside its bandwidth. The closed-loop check therefore dithers the TDC by half a tap (doc/failures/model-linear-tdc.md).

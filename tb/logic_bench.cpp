@@ -1,0 +1,1382 @@
+// LASMA logic bench around the loop model
+#include "fit.hpp"
+#include "lasma_loop.hpp"
+#include "laws.hpp"
+#include "measure.hpp"
+#include "runs.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <cstdarg>
+#include <cstdio>
+#include <ctime>
+#include <filesystem>
+#include <functional>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace lasma;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+// Counts and limits of the checks
+// The sequencer's own counts are those of the logic's user guide.
+constexpr long lock_limit_cycles = 1000;
+constexpr long hold_cycles = 200;
+constexpr int start_phases = 8;
+constexpr int bank_top = 63;
+constexpr int central_low = 16;
+constexpr int central_high = 47;
+constexpr int watchdog_edges = 4;
+constexpr long attempt_cycles = 848;
+constexpr int failed_attempts = 3;
+constexpr long cal_fail_limit_cycles = failed_attempts * attempt_cycles;
+constexpr double quarter_span_codes = 16;
+constexpr double track_start_codes = 3;
+constexpr double bandwidth_low_hz = 3e6;
+constexpr double bandwidth_high_hz = 8e6;
+constexpr double peaking_limit_db = 1.5;
+
+// Registers beyond the fixed set
+constexpr int integrator_address = 13;
+constexpr double integrator_scale = 1024;
+
+// Disturbances
+constexpr double band_miss = 0.03;
+constexpr long ramp_cycles_a_step = 4000;
+constexpr int ramp_steps = 4;
+constexpr int carry_steps = 3;
+constexpr double carry_step_ratio = 15.0 / 19.25;
+constexpr long hit_window = 64;
+constexpr int freeze_offsets = 16;
+constexpr double crossing_ps_a_cycle = 16;
+constexpr double misread = 0.3;
+constexpr double step_ps = 20;
+constexpr long refinement_cycles = 16384;
+constexpr long transfer_settle = 1024;
+constexpr long transfer_window = 16384;
+constexpr double modulation_of_sigma = 0.5;
+
+std::string format(const char* pattern, ...)
+{
+    char text[512];
+    va_list arguments;
+    va_start(arguments, pattern);
+    std::vsnprintf(text, sizeof text, pattern, arguments);
+    va_end(arguments);
+    return text;
+}
+
+void progress(const std::string& text)
+{
+    std::fprintf(stderr, "logic_bench: %s\n", text.c_str());
+}
+
+class Report {
+public:
+    void check(const std::string& name, bool pass, const std::string& what)
+    {
+        ++checks;
+        if (!pass)
+            ++failures;
+        std::fprintf(stderr, "CHECK %s %s: %s\n", pass ? "PASS" : "FAIL", name.c_str(), what.c_str());
+    }
+
+    int checks = 0;
+    int failures = 0;
+};
+
+struct FitFile {
+    std::string corner;
+    std::string path;
+    Fit fit;
+};
+
+std::uint64_t run_seed(int case_index, int fit_index, int n, int index)
+{
+    return 7919u * static_cast<std::uint64_t>(case_index) + 104729u * static_cast<std::uint64_t>(fit_index) +
+           1009u * static_cast<std::uint64_t>(n) + static_cast<std::uint64_t>(index) + 1;
+}
+
+// Law of the DCO with the bench's disturbances
+double law_hz(const Fit& fit, const Codes& codes, const Codes& offset, double drift_hz)
+{
+    const Codes shifted{codes.coarse + offset.coarse, codes.middle + offset.middle, codes.fine + offset.fine};
+    return 1e12 / dco_period_ps(fit, shifted) + drift_hz;
+}
+
+// Fine code (real) that puts the law on a frequency, clamped to the bank
+double settled_fine(const Fit& fit, int coarse, int middle, const Codes& offset, double drift_hz, double target_hz)
+{
+    double low = 0, high = bank_top;
+    for (int step = 0; step < 60; ++step) {
+        const double mid = (low + high) / 2;
+        if (law_hz(fit, Codes{double(coarse), double(middle), mid}, offset, drift_hz) > target_hz)
+            low = mid;
+        else
+            high = mid;
+    }
+    return (low + high) / 2;
+}
+
+double fine_step_hz(const Fit& fit, int coarse, int middle)
+{
+    const Codes none{0, 0, 0};
+    return (law_hz(fit, Codes{double(coarse), double(middle), 0}, none, 0) -
+            law_hz(fit, Codes{double(coarse), double(middle), double(bank_top)}, none, 0)) /
+           bank_top;
+}
+
+double middle_step_hz(const Fit& fit, int coarse, int middle)
+{
+    const Codes none{0, 0, 0};
+    return law_hz(fit, Codes{double(coarse), double(middle), 32}, none, 0) -
+           law_hz(fit, Codes{double(coarse), double(middle + 1), 32}, none, 0);
+}
+
+// Recorded traces
+struct Sample {
+    long slot = 0;
+    Status status;
+};
+
+struct Edge {
+    Cycle cycle;
+    Status status;
+};
+
+bool in_range(std::uint8_t word)
+{
+    return (word & 1u) && !(word & 0x80u);
+}
+
+bool off_rails(const Status& status)
+{
+    for (int code : {status.coarse, status.middle, status.fine})
+        if (code <= 0 || code >= bank_top)
+            return false;
+    return true;
+}
+
+// Judges on traces
+// First sample from an index on with lock high, or -1
+long first_lock(const std::vector<Sample>& samples, std::size_t from)
+{
+    for (std::size_t i = from; i < samples.size(); ++i)
+        if (samples[i].status.lock)
+            return static_cast<long>(i);
+    return -1;
+}
+
+// Samples in [from, from + count) that break a condition, -1 if none
+long first_breach(const std::vector<Sample>& samples, std::size_t from, long count,
+                  const std::function<bool(const Status&)>& condition)
+{
+    if (from + count > samples.size())
+        return static_cast<long>(samples.size());
+    for (std::size_t i = from; i < from + count; ++i)
+        if (!condition(samples[i].status))
+            return static_cast<long>(i);
+    return -1;
+}
+
+// Feedback edges whose reference cycle lies in [first_slot, last_slot]
+long edges_in(const std::vector<Edge>& edges, long first_slot, long last_slot)
+{
+    long count = 0;
+    for (const Edge& edge : edges)
+        if (edge.cycle.reference_slot >= first_slot && edge.cycle.reference_slot <= last_slot)
+            ++count;
+    return count;
+}
+
+// Where TRACK moves the middle or coarse bank, and the phase hit after it
+struct Recentring {
+    long sample = 0;
+    long slot = 0;
+    int middle_before = 0;
+    int middle_after = 0;
+    int coarse_before = 0;
+    int coarse_after = 0;
+    double hit_ps = 0;
+    bool in_range = true;
+};
+
+std::vector<Recentring> recentrings(const std::vector<Sample>& samples, const std::vector<Edge>& edges,
+                                    double lock_point_ps, std::size_t from)
+{
+    std::vector<Recentring> found;
+    for (std::size_t i = std::max<std::size_t>(from, 1); i < samples.size(); ++i) {
+        const Status& before = samples[i - 1].status;
+        const Status& after = samples[i].status;
+        if (before.state != state_track || after.state != state_track)
+            continue;
+        if (before.middle == after.middle && before.coarse == after.coarse)
+            continue;
+        Recentring event;
+        event.sample = static_cast<long>(i);
+        event.slot = samples[i].slot;
+        event.middle_before = before.middle;
+        event.middle_after = after.middle;
+        event.coarse_before = before.coarse;
+        event.coarse_after = after.coarse;
+        for (const Edge& edge : edges) {
+            if (edge.cycle.reference_slot < event.slot || edge.cycle.reference_slot > event.slot + hit_window)
+                continue;
+            event.hit_ps = std::max(event.hit_ps, std::fabs(edge.cycle.phase_error_ps - lock_point_ps));
+            event.in_range = event.in_range && in_range(edge.cycle.tdc_word);
+        }
+        found.push_back(event);
+    }
+    return found;
+}
+
+// Index of the largest hit, or -1 for none
+long worst_hit(const std::vector<Recentring>& events)
+{
+    long worst = -1;
+    for (std::size_t i = 0; i < events.size(); ++i)
+        if (worst < 0 || events[i].hit_ps > events[worst].hit_ps)
+            worst = static_cast<long>(i);
+    return worst;
+}
+
+// One loop with its traces
+class Run {
+public:
+    Run(const Fit& fit_in, const LoopOptions& options) : fit(fit_in), loop(fit_in, options)
+    {
+        loop.on_feedback([this](const Cycle& cycle) { edges.push_back({cycle, loop.status()}); });
+        samples.push_back({loop.reference_slot(), loop.status()});
+    }
+
+    void step(long count = 1)
+    {
+        for (long i = 0; i < count; ++i) {
+            loop.run_cycles(1);
+            samples.push_back({loop.reference_slot(), loop.status()});
+            if (each_cycle)
+                each_cycle(*this);
+        }
+    }
+
+    // Write a register and return the index of the sample at its edge
+    std::size_t write(int address, std::uint16_t value)
+    {
+        loop.write_register(address, value);
+        samples.push_back({loop.reference_slot(), loop.status()});
+        if (each_cycle)
+            each_cycle(*this);
+        return samples.size() - 1;
+    }
+
+    // Step until lock rises or the limit passes; the lock sample or -1
+    long step_to_lock(std::size_t from, long limit)
+    {
+        while (static_cast<long>(samples.size() - from) <= limit) {
+            if (samples.back().status.lock && samples.size() - 1 >= from)
+                return static_cast<long>(samples.size() - 1);
+            step();
+        }
+        return -1;
+    }
+
+    const Status& now() const { return samples.back().status; }
+
+    const Fit& fit;
+    Loop loop;
+    std::vector<Sample> samples;
+    std::vector<Edge> edges;
+    std::function<void(Run&)> each_cycle;
+    Codes offset{0, 0, 0};
+    double drift_hz = 0;
+
+    void set_offset(const Codes& codes)
+    {
+        offset = codes;
+        loop.set_code_offset(codes);
+    }
+
+    void set_drift(double hz)
+    {
+        drift_hz = hz;
+        loop.set_drift_hz(hz);
+    }
+};
+
+// One calibration from the write of N
+struct Calibration {
+    std::size_t write = 0;
+    long lock = -1;
+    long lock_cycles = -1;
+    long freeze = -1;
+    Status frozen;
+    long track = -1;
+    double track_integrator = 0;
+    double freeze_drift_codes = 0;
+    bool reached_lock() const { return lock >= 0; }
+};
+
+std::unique_ptr<Run> new_run(const Fit& fit, std::uint64_t seed, int phase, int phases)
+{
+    LoopOptions options;
+    options.seed = seed;
+    options.dco_start_ps = fit.reference_period_ps() * phase / phases;
+    return std::make_unique<Run>(fit, options);
+}
+
+// Drift at MIDDLE's freeze in fine codes, positive when the DCO runs fast
+double freeze_drift(const Run& run, const Status& frozen, double target_hz)
+{
+    const Codes codes{double(frozen.coarse), double(frozen.middle), double(frozen.fine)};
+    const double miss = law_hz(run.fit, codes, run.offset, run.drift_hz) - target_hz;
+    return miss / fine_step_hz(run.fit, frozen.coarse, frozen.middle);
+}
+
+Calibration calibrate(Run& run, int n)
+{
+    Calibration result;
+    const double target = n * run.fit.reference_hz;
+    result.write = run.write(address::divider, static_cast<std::uint16_t>(n - 8));
+    int previous = run.now().state;
+    while (static_cast<long>(run.samples.size() - 1 - result.write) < lock_limit_cycles && !run.now().lock) {
+        run.step();
+        const Status& status = run.now();
+        if (previous == state_middle && status.state != state_middle && result.freeze < 0 &&
+            status.state != state_reset) {
+            result.freeze = static_cast<long>(run.samples.size() - 1);
+            result.frozen = status;
+            result.freeze_drift_codes = freeze_drift(run, status, target);
+        }
+        if (status.state == state_track && previous != state_track && result.track < 0) {
+            result.track = static_cast<long>(run.samples.size() - 1);
+            result.track_integrator = run.loop.read_register(integrator_address) / integrator_scale;
+        }
+        previous = status.state;
+    }
+    if (run.now().lock) {
+        result.lock = static_cast<long>(run.samples.size() - 1);
+        result.lock_cycles = result.lock - static_cast<long>(result.write);
+    }
+    return result;
+}
+
+std::string codes_text(const Status& status)
+{
+    return format("%d %d %d", status.coarse, status.middle, status.fine);
+}
+
+// Case context
+struct Context {
+    Report& report;
+    const std::vector<FitFile>& fits;
+    int case_index;
+};
+
+// Case 1: lock from reset
+void lock_from_reset(Context& context)
+{
+    const std::string name = "lock_from_reset";
+    for (std::size_t f = 0; f < context.fits.size(); ++f) {
+        const FitFile& file = context.fits[f];
+        for (int n = n_lowest; n <= n_highest; ++n) {
+            long worst = -1;
+            int worst_phase = 0, unlocked = 0, dropped = 0, railed = 0, miscounted = 0;
+            std::string rails_text, count_text;
+            for (int phase = 0; phase < start_phases; ++phase) {
+                auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, phase), phase, start_phases);
+                const Calibration calibration = calibrate(*run, n);
+                if (!calibration.reached_lock()) {
+                    ++unlocked;
+                    progress(format("%s %s N = %d phase %d: no lock within %ld cycles, state %d codes %s", name.c_str(),
+                                    file.corner.c_str(), n, phase, lock_limit_cycles, run->now().state,
+                                    codes_text(run->now()).c_str()));
+                    continue;
+                }
+                if (calibration.lock_cycles > worst) {
+                    worst = calibration.lock_cycles;
+                    worst_phase = phase;
+                }
+
+                // hold lock
+                run->step(hold_cycles);
+                const std::size_t from = calibration.lock + 1;
+                if (first_breach(run->samples, from, hold_cycles, [](const Status& s) { return s.lock; }) >= 0)
+                    ++dropped;
+                const long rail = first_breach(run->samples, from, hold_cycles, off_rails);
+                if (rail >= 0) {
+                    ++railed;
+                    rails_text = format(", codes %s at phase %d", codes_text(run->samples[rail].status).c_str(), phase);
+                }
+                const long first_slot = run->samples[from].slot;
+                const long last_slot = run->samples[from + hold_cycles - 1].slot;
+                const long count = edges_in(run->edges, first_slot, last_slot);
+                const bool divider_right = run->now().div_s == n - 8;
+                if (std::labs(count - (last_slot - first_slot + 1)) > 1 || !divider_right) {
+                    ++miscounted;
+                    count_text = format(", %ld edges in %ld cycles, div_s %d at phase %d", count,
+                                        last_slot - first_slot + 1, run->now().div_s, phase);
+                }
+                progress(format("%s %s N = %d phase %d: lock at cycle %ld, frozen %d %d, codes at lock %s",
+                                name.c_str(), file.corner.c_str(), n, phase, calibration.lock_cycles,
+                                calibration.frozen.coarse, calibration.frozen.middle,
+                                codes_text(run->samples[calibration.lock].status).c_str()));
+            }
+            const std::string where = format("%s N = %d", file.corner.c_str(), n);
+            context.report.check(name, unlocked == 0,
+                                 format("%s lock within %ld cycles at %d phases (worst %ld at phase %d, %d without)",
+                                        where.c_str(), lock_limit_cycles, start_phases, worst, worst_phase, unlocked));
+            context.report.check(name, unlocked == 0 && dropped == 0,
+                                 format("%s lock held %ld cycles after it rose (%d dropped)", where.c_str(),
+                                        hold_cycles, dropped + unlocked));
+            context.report.check(name, unlocked == 0 && railed == 0,
+                                 format("%s codes off the rails while held (%d railed%s)", where.c_str(),
+                                        railed + unlocked, rails_text.c_str()));
+            context.report.check(name, unlocked == 0 && miscounted == 0,
+                                 format("%s one feedback edge a reference cycle at N = %d (%d off%s)", where.c_str(), n,
+                                        miscounted + unlocked, count_text.c_str()));
+        }
+    }
+}
+
+// Case 2: a DCO that can't reach N times the reference
+double slow_offset(const Fit& fit, double target_hz)
+{
+    double low = 0, high = 256;
+    for (int step = 0; step < 60; ++step) {
+        const double mid = (low + high) / 2;
+        if (law_hz(fit, Codes{0, 0, 0}, Codes{mid, 0, 0}, 0) > (1 - band_miss) * target_hz)
+            low = mid;
+        else
+            high = mid;
+    }
+    return high;
+}
+
+void cal_fail(Context& context)
+{
+    const std::string name = "cal_fail";
+    for (std::size_t f = 0; f < context.fits.size(); ++f) {
+        const FitFile& file = context.fits[f];
+        for (int direction = 0; direction < 2; ++direction) {
+            const bool slow = direction == 0;
+            const int n = slow ? n_highest : n_lowest;
+            const double target = n * file.fit.reference_hz;
+            auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, direction), 0, 1);
+            std::string how;
+            if (slow) {
+                const double offset = slow_offset(file.fit, target);
+                run->set_offset(Codes{offset, 0, 0});
+                how = format("band %.0f%% below %.2f GHz (coarse offset %.1f)", band_miss * 100, target / 1e9, offset);
+            } else {
+                const double drift =
+                    (1 + band_miss) * target - law_hz(file.fit, Codes{63, 63, 63}, Codes{0, 0, 0}, 0);
+                run->set_drift(drift);
+                how = format("band %.0f%% above %.2f GHz (drift %.0f MHz)", band_miss * 100, target / 1e9, drift / 1e6);
+            }
+
+            // run past the limit and watch
+            const std::size_t write = run->write(address::divider, static_cast<std::uint16_t>(n - 8));
+            long rose = -1;
+            while (static_cast<long>(run->samples.size() - 1 - write) < cal_fail_limit_cycles + hold_cycles) {
+                run->step();
+                if (rose < 0 && run->now().cal_fail)
+                    rose = static_cast<long>(run->samples.size() - 1);
+            }
+            const bool locked = first_lock(run->samples, write) >= 0;
+            const long cycles = rose < 0 ? -1 : rose - static_cast<long>(write);
+            bool waiting = rose >= 0;
+            for (long i = std::max(rose, 0L); rose >= 0 && i < static_cast<long>(run->samples.size()); ++i)
+                waiting = waiting && run->samples[i].status.cal_fail && run->samples[i].status.state == state_reset;
+            const std::string where = format("%s N = %d %s", file.corner.c_str(), n, slow ? "slow" : "fast");
+            progress(format("%s %s: %s, cal_fail at cycle %ld, state %d codes %s", name.c_str(), where.c_str(),
+                            how.c_str(), cycles, run->now().state, codes_text(run->now()).c_str()));
+            context.report.check(name, rose >= 0 && cycles <= cal_fail_limit_cycles,
+                                 format("%s cal_fail within %ld cycles (%ld)", where.c_str(), cal_fail_limit_cycles,
+                                        cycles));
+            context.report.check(name, !locked, format("%s lock never high", where.c_str()));
+            context.report.check(name, waiting,
+                                 format("%s waits in RESET with cal_fail high after it rose", where.c_str()));
+        }
+    }
+}
+
+// Case 3: the reference stopped in TRACK, and a power-up without one
+// Index of the first edge after a time at which lock is low and ref_lost
+// high for good, counted from 1, or -1
+long flags_edge(const std::vector<Edge>& edges, double after_ps)
+{
+    long count = 0, flagged = -1;
+    for (const Edge& edge : edges) {
+        if (edge.cycle.fb_ps <= after_ps)
+            continue;
+        ++count;
+        const bool set = !edge.status.lock && edge.status.ref_lost;
+        if (set && flagged < 0)
+            flagged = count;
+        else if (!set)
+            flagged = -1;
+    }
+    return flagged;
+}
+
+void reference_loss(Context& context)
+{
+    const std::string name = "reference_loss";
+    const int n = 12;
+    for (std::size_t f = 0; f < context.fits.size(); ++f) {
+        const FitFile& file = context.fits[f];
+        const std::string where = file.corner;
+
+        // stop the reference in lock
+        {
+            auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, 0), 0, 1);
+            const Calibration calibration = calibrate(*run, n);
+            const bool locked = calibration.reached_lock();
+            if (locked)
+                run->step(hold_cycles);
+            const bool tracking = locked && run->now().lock && run->now().state == state_track;
+            const double last_ps = run->loop.reference_edge_ps();
+            run->loop.stop_reference();
+            const std::size_t stopped = run->samples.size();
+            run->step(hold_cycles);
+            const long flagged = flags_edge(run->edges, last_ps);
+            bool quiet = true;
+            for (std::size_t i = stopped; i < run->samples.size(); ++i)
+                quiet = quiet && !run->samples[i].status.lock;
+            context.report.check(name, tracking && flagged >= 1 && flagged <= watchdog_edges,
+                                 format("%s stopped in TRACK: lock low and ref_lost high by feedback edge %d (edge %ld)",
+                                        where.c_str(), watchdog_edges, flagged));
+            context.report.check(name, tracking && quiet,
+                                 format("%s lock low while the reference is away", where.c_str()));
+
+            // bring it back
+            run->loop.start_reference();
+            const std::size_t back = run->samples.size();
+            run->step();
+            const long relock = run->step_to_lock(back, lock_limit_cycles);
+            bool through_reset = false;
+            for (std::size_t i = back; relock >= 0 && i <= std::size_t(relock); ++i)
+                through_reset = through_reset || run->samples[i].status.state == state_reset;
+            const long cycles = relock < 0 ? -1 : relock - static_cast<long>(back);
+            progress(format("%s %s: flags at feedback edge %ld, relock %ld cycles after the return, codes %s",
+                            name.c_str(), where.c_str(), flagged, cycles, codes_text(run->now()).c_str()));
+            context.report.check(name, tracking && relock >= 0 && through_reset,
+                                 format("%s relock through RESET within %ld cycles of the return (%ld)", where.c_str(),
+                                        lock_limit_cycles, cycles));
+            context.report.check(name, tracking && relock >= 0 && !run->now().ref_lost,
+                                 format("%s ref_lost low at the relock", where.c_str()));
+        }
+
+        // power up with no reference
+        {
+            LoopOptions options;
+            options.seed = run_seed(context.case_index, int(f), n, 1);
+            options.reference_on = false;
+            Run run(file.fit, options);
+            run.step(hold_cycles);
+            bool idle = true, locked = false;
+            for (const Sample& sample : run.samples) {
+                const Status& s = sample.status;
+                locked = locked || s.lock;
+                idle = idle && s.state == state_reset && s.coarse == 32 && s.middle == 32 && s.fine == 32 &&
+                       s.div_s == 4 && !s.cal_fail;
+            }
+            const long flagged = flags_edge(run.edges, 0);
+            const std::uint16_t control = run.loop.read_register(address::control);
+            const std::uint16_t divider = run.loop.read_register(address::divider);
+            const bool registers = control == 0x0111 && divider == 4;
+            context.report.check(name, idle && !locked,
+                                 format("%s no reference: lock low, RESET with codes 32 32 32 and N = 12", where.c_str()));
+            context.report.check(name, flagged >= 1 && flagged <= watchdog_edges,
+                                 format("%s no reference: ref_lost high by feedback edge %d (edge %ld)", where.c_str(),
+                                        watchdog_edges, flagged));
+            context.report.check(name, registers,
+                                 format("%s no reference: CONTROL reads 0x0111 and DIVIDER 4 (0x%04x, %u)",
+                                        where.c_str(), control, divider));
+
+            // the reference arrives
+            run.loop.start_reference();
+            const std::size_t back = run.samples.size();
+            run.step();
+            const long lock = run.step_to_lock(back, lock_limit_cycles);
+            const long cycles = lock < 0 ? -1 : lock - static_cast<long>(back);
+            progress(format("%s %s: no reference, ref_lost at feedback edge %ld, lock %ld cycles after it came",
+                            name.c_str(), where.c_str(), flagged, cycles));
+            context.report.check(name, lock >= 0 && !run.now().ref_lost,
+                                 format("%s late reference: lock within %ld cycles with ref_lost low (%ld)",
+                                        where.c_str(), lock_limit_cycles, cycles));
+        }
+    }
+}
+
+// Case 4: a write of N while locked, and loss of lock in TRACK
+void divider_write(Context& context)
+{
+    const std::string name = "divider_write";
+    for (std::size_t f = 0; f < context.fits.size(); ++f) {
+        const FitFile& file = context.fits[f];
+        auto run = new_run(file.fit, run_seed(context.case_index, int(f), 12, 0), 0, 1);
+        const Calibration calibration = calibrate(*run, 12);
+        bool locked = calibration.reached_lock();
+        if (locked)
+            run->step(hold_cycles);
+
+        for (int n : {14, 10, 11}) {
+            const bool ready = locked && run->now().lock;
+            const std::size_t write = run->write(address::divider, static_cast<std::uint16_t>(n - 8));
+            run->step();
+            const long lock = run->step_to_lock(write + 1, lock_limit_cycles);
+            bool through_reset = false;
+            for (std::size_t i = write; lock >= 0 && i <= std::size_t(lock); ++i)
+                through_reset = through_reset || run->samples[i].status.state == state_reset;
+            const long cycles = lock < 0 ? -1 : lock - static_cast<long>(write);
+            bool counted = false;
+            if (lock >= 0) {
+                run->step(hold_cycles);
+                const long first_slot = run->samples[lock + 1].slot;
+                const long count = edges_in(run->edges, first_slot, run->samples.back().slot);
+                counted = std::labs(count - (run->samples.back().slot - first_slot + 1)) <= 1 &&
+                          run->now().div_s == n - 8 && run->now().lock;
+            }
+            progress(format("%s %s: N = %d written, relock at cycle %ld, codes %s", name.c_str(), file.corner.c_str(),
+                            n, cycles, codes_text(run->now()).c_str()));
+            const std::string where = format("%s N = %d", file.corner.c_str(), n);
+            context.report.check(name, ready && through_reset && lock >= 0,
+                                 format("%s written in lock: through RESET, relock within %ld cycles (%ld)",
+                                        where.c_str(), lock_limit_cycles, cycles));
+            context.report.check(name, ready && counted,
+                                 format("%s one feedback edge a reference cycle after the relock", where.c_str()));
+            locked = lock >= 0;
+        }
+
+        // knock the DCO out of the fine and middle banks' reach
+        const bool ready = locked && run->now().lock;
+        const std::size_t kick = run->samples.size();
+        run->set_drift(0.04 * run->loop.dco_frequency_hz());
+        long reset_at = -1;
+        for (long i = 0; i < lock_limit_cycles && reset_at < 0; ++i) {
+            run->step();
+            if (run->now().state == state_reset)
+                reset_at = static_cast<long>(run->samples.size() - 1);
+        }
+        bool banks_reset = reset_at >= 0;
+        if (reset_at >= 0) {
+            run->step(2);
+            const Status& s = run->now();
+            banks_reset = s.state == state_reset && s.coarse == 32 && s.middle == 32 && s.fine == 32;
+        }
+        const long lock = reset_at < 0 ? -1 : run->step_to_lock(reset_at, lock_limit_cycles);
+        progress(format("%s %s: 4%% frequency step, RESET after %ld cycles, relock %ld cycles after it",
+                        name.c_str(), file.corner.c_str(), reset_at < 0 ? -1 : reset_at - long(kick),
+                        lock < 0 ? -1 : lock - reset_at));
+        context.report.check(name, ready && banks_reset,
+                             format("%s 4%% frequency step in TRACK: lock lost, RESET with banks at 32",
+                                    file.corner.c_str()));
+        context.report.check(name, ready && lock >= 0,
+                             format("%s relock within %ld cycles of that RESET (%ld)", file.corner.c_str(),
+                                    lock_limit_cycles, lock < 0 ? -1 : lock - reset_at));
+    }
+}
+
+// Case 5: slow drift across middle steps and the middle bank's major carry
+// Ramp the drift in straight lines through the given levels
+void ramp(Run& run, const std::vector<double>& levels_hz, long cycles_a_level)
+{
+    for (std::size_t level = 1; level < levels_hz.size(); ++level)
+        for (long k = 1; k <= cycles_a_level; ++k) {
+            const double share = double(k) / cycles_a_level;
+            run.set_drift(levels_hz[level - 1] + share * (levels_hz[level] - levels_hz[level - 1]));
+            run.step();
+        }
+}
+
+void judge_drift(Context& context, const std::string& name, const std::string& where, Run& run,
+                 std::size_t from, bool ready, int least, bool carry)
+{
+    const std::vector<Recentring> events = recentrings(run.samples, run.edges, run.fit.tdc_flip_ps[4], from);
+    const long dropped = first_breach(run.samples, from, long(run.samples.size() - from),
+                                      [](const Status& s) { return s.lock; });
+    long outside = 0;
+    for (const Edge& edge : run.edges)
+        if (edge.cycle.reference_slot >= run.samples[from].slot && !in_range(edge.cycle.tdc_word))
+            ++outside;
+    bool down = false, up = false;
+    for (std::size_t i = 0; i < events.size(); ++i) {
+        const Recentring& e = events[i];
+        progress(format("%s %s: re-centring %zu at cycle %ld, coarse %d to %d, middle %d to %d, hit %.1f ps%s",
+                        name.c_str(), where.c_str(), i + 1, e.sample - long(from), e.coarse_before, e.coarse_after,
+                        e.middle_before, e.middle_after, e.hit_ps, e.in_range ? "" : ", out of range"));
+        down = down || (e.middle_before == 32 && e.middle_after == 31);
+        up = up || (e.middle_before == 31 && e.middle_after == 32);
+    }
+    const long worst = worst_hit(events);
+    const double half_range =
+        std::min(run.fit.tdc_flip_ps[4] - run.fit.tdc_flip_ps[0], run.fit.tdc_flip_ps[7] - run.fit.tdc_flip_ps[4]);
+    context.report.check(name, ready && dropped < 0,
+                         format("%s lock held over the ramp (dropped at cycle %ld)", where.c_str(),
+                                dropped < 0 ? -1 : dropped - long(from)));
+    context.report.check(name, ready && int(events.size()) >= least,
+                         format("%s at least %d re-centrings (%zu)", where.c_str(), least, events.size()));
+    context.report.check(name, ready && outside == 0 && worst >= 0,
+                         format("%s every sample in the TDC's range (worst hit %.1f ps of %.1f, %ld outside)",
+                                where.c_str(), worst < 0 ? 0.0 : events[worst].hit_ps, half_range, outside));
+    if (carry)
+        context.report.check(name, ready && down && up,
+                             format("%s crossed middle 31/32 both ways (down %d, up %d)", where.c_str(), down, up));
+}
+
+void drift(Context& context)
+{
+    const std::string name = "drift";
+    for (std::size_t f = 0; f < context.fits.size(); ++f) {
+        const FitFile& file = context.fits[f];
+
+        // drift several middle steps from the codes the calibration froze
+        {
+            const int n = n_highest;
+            auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, 0), 0, 1);
+            const Calibration calibration = calibrate(*run, n);
+            const bool ready = calibration.reached_lock() && calibration.freeze >= 0;
+            const double step = ready ? middle_step_hz(file.fit, calibration.frozen.coarse, calibration.frozen.middle)
+                                      : 0;
+            const std::size_t from = run->samples.size();
+            const std::string where = format("%s N = %d from %d %d", file.corner.c_str(), n,
+                                             calibration.frozen.coarse, calibration.frozen.middle);
+            progress(format("%s %s: middle step %.2f MHz, ramp to +%d then -%d steps", name.c_str(), where.c_str(),
+                            step / 1e6, ramp_steps, ramp_steps));
+            if (ready)
+                ramp(*run, {0, ramp_steps * step, -ramp_steps * step}, ramp_steps * ramp_cycles_a_step);
+            else
+                run->step();
+            judge_drift(context, name, where, *run, from, ready, 2 * ramp_steps, false);
+        }
+
+        // freeze at the major carry and drift across it
+        // The 31 to 32 middle step is set to 15/19.25 of its neighbours, the
+        // bank's own figure at that carry, by an offset that follows the
+        // driven middle code.
+        {
+            const int n = 12;
+            const double carry_error = carry_step_ratio - 1;
+            double middle_offset = 0;
+            std::unique_ptr<Run> run;
+            Calibration calibration;
+            for (int attempt = 0; attempt < 4; ++attempt) {
+                run = new_run(file.fit, run_seed(context.case_index, int(f), n, 10 + attempt), 0, 1);
+                run->each_cycle = [middle_offset, carry_error](Run& r) {
+                    const double wanted = middle_offset + (r.now().middle >= 32 ? carry_error : 0);
+                    if (wanted != r.offset.middle)
+                        r.set_offset(Codes{0, wanted, 0});
+                };
+                run->each_cycle(*run);
+                calibration = calibrate(*run, n);
+                if (calibration.freeze < 0)
+                    break;
+                progress(format("%s %s: middle offset %.2f froze %d %d", name.c_str(), file.corner.c_str(),
+                                middle_offset, calibration.frozen.coarse, calibration.frozen.middle));
+                if (calibration.frozen.middle == 31 || calibration.frozen.middle == 32)
+                    break;
+                middle_offset += calibration.frozen.middle - 31.5;
+            }
+            const bool at_carry =
+                calibration.freeze >= 0 && (calibration.frozen.middle == 31 || calibration.frozen.middle == 32);
+            const bool ready = calibration.reached_lock() && at_carry;
+            const std::string where = format("%s N = %d carry", file.corner.c_str(), n);
+            context.report.check(name, ready,
+                                 format("%s MIDDLE froze at 31 or 32 and locked (frozen %d %d)", where.c_str(),
+                                        calibration.frozen.coarse, calibration.frozen.middle));
+            const std::size_t from = run->samples.size();
+            if (ready) {
+                const double step = middle_step_hz(file.fit, calibration.frozen.coarse, 32);
+                const double sign = calibration.frozen.middle == 32 ? -1 : 1;
+                ramp(*run, {0, sign * carry_steps * step, -sign * carry_steps * step},
+                     carry_steps * ramp_cycles_a_step);
+            } else {
+                run->step();
+            }
+            judge_drift(context, name, where, *run, from, ready, 2 * carry_steps, true);
+        }
+    }
+}
+
+// Case 6: frozen codes at the fast corner, N = 14 (with 10 and 11)
+void ff_freeze(Context& context)
+{
+    const std::string name = "ff_freeze";
+    bool ff_found = false;
+    for (std::size_t f = 0; f < context.fits.size(); ++f) {
+        const FitFile& file = context.fits[f];
+        ff_found = ff_found || file.corner == "ff";
+        for (int n : {14, 10, 11}) {
+            int outside = 0, missing = 0;
+            std::string codes;
+            for (int phase = 0; phase < 4; ++phase) {
+                auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, phase), phase, 4);
+                const Calibration calibration = calibrate(*run, n);
+                if (calibration.freeze < 0) {
+                    ++missing;
+                    continue;
+                }
+                const int middle = calibration.frozen.middle;
+                if (middle < central_low || middle > central_high)
+                    ++outside;
+                const std::string at_lock =
+                    calibration.reached_lock() ? codes_text(run->samples[calibration.lock].status) : "none";
+                codes += format(" %d %d", calibration.frozen.coarse, middle);
+                progress(format("%s %s N = %d phase %d: frozen coarse %d middle %d, codes at lock %s", name.c_str(),
+                                file.corner.c_str(), n, phase, calibration.frozen.coarse, middle, at_lock.c_str()));
+            }
+            context.report.check(name, outside == 0 && missing == 0,
+                                 format("%s N = %d middle frozen in %d..%d at 4 phases (frozen%s, %d never froze)",
+                                        file.corner.c_str(), n, central_low, central_high, codes.c_str(), missing));
+        }
+    }
+    context.report.check(name, ff_found, "fit of the ff corner present");
+}
+
+// Case 7: MIDDLE frozen at the largest drift it allows
+void freeze_drift_case(Context& context)
+{
+    const std::string name = "middle_drift_freeze";
+    for (std::size_t f = 0; f < context.fits.size(); ++f) {
+        const FitFile& file = context.fits[f];
+        for (int n : {10, 14}) {
+            const double target = n * file.fit.reference_hz;
+            double largest = 0, worst_start = -1;
+            int missed = 0, beyond = 0;
+            for (int index = 0; index < freeze_offsets; ++index) {
+                const double offset = double(index) / freeze_offsets;
+                auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, index), 0, 1);
+                run->set_offset(Codes{0, offset, 0});
+                const Calibration calibration = calibrate(*run, n);
+                if (!calibration.reached_lock() || calibration.track < 0 || calibration.freeze < 0) {
+                    ++missed;
+                    progress(format("%s %s N = %d offset %.3f: no lock, state %d", name.c_str(), file.corner.c_str(),
+                                    n, offset, run->now().state));
+                    continue;
+                }
+
+                // settle, then average the fine code
+                run->step(2 * hold_cycles);
+                double settled = 0;
+                for (long i = 0; i < hold_cycles; ++i)
+                    settled += run->samples[run->samples.size() - 1 - i].status.fine;
+                settled /= hold_cycles;
+                const double start = std::fabs(calibration.track_integrator - settled);
+                const double drift_codes = calibration.freeze_drift_codes;
+                if (std::fabs(drift_codes) > std::fabs(largest))
+                    largest = drift_codes;
+                worst_start = std::max(worst_start, start);
+                if (std::fabs(drift_codes) > quarter_span_codes)
+                    ++beyond;
+                const double law_fine = settled_fine(file.fit, calibration.frozen.coarse, calibration.frozen.middle,
+                                                     run->offset, run->drift_hz, target);
+                progress(format("%s %s N = %d offset %.3f: frozen %d %d, drift %.1f fine codes, TRACK starts at "
+                                "%.2f, settles at %.2f (law %.2f), lock at cycle %ld",
+                                name.c_str(), file.corner.c_str(), n, offset, calibration.frozen.coarse,
+                                calibration.frozen.middle, drift_codes, calibration.track_integrator, settled,
+                                law_fine, calibration.lock_cycles));
+            }
+            const std::string where = format("%s N = %d", file.corner.c_str(), n);
+            const double ratio = middle_step_hz(file.fit, 32, 32) / fine_step_hz(file.fit, 32, 32);
+            progress(format("%s %s: largest drift at a freeze %.1f fine codes, middle step about %.1f fine codes",
+                            name.c_str(), where.c_str(), largest, ratio));
+            context.report.check(name, missed == 0,
+                                 format("%s lock within %ld cycles at %d middle offsets (%d without)", where.c_str(),
+                                        lock_limit_cycles, freeze_offsets, missed));
+            context.report.check(name, missed == 0 && worst_start <= track_start_codes,
+                                 format("%s TRACK starts within %.0f fine codes of its settled code (worst %.2f, "
+                                        "largest drift %.1f codes)",
+                                        where.c_str(), track_start_codes, worst_start, largest));
+            context.report.check(name, missed == 0 && beyond == 0,
+                                 format("%s every freeze within a quarter of the fine span (%d beyond)", where.c_str(),
+                                        beyond));
+        }
+    }
+}
+
+// Case 8: the phase crossing the TDC's range fast
+void fast_crossing(Context& context)
+{
+    const std::string name = "fast_crossing";
+    const int n = 12;
+    for (std::size_t f = 0; f < context.fits.size(); ++f) {
+        const FitFile& file = context.fits[f];
+        const double target = n * file.fit.reference_hz;
+        const double step = crossing_ps_a_cycle / file.fit.reference_period_ps() * target;
+        for (int kind = 0; kind < 3; ++kind) {
+            const double shift = kind == 0 ? 0 : kind == 1 ? step : -step;
+            const int phases = kind == 0 ? 16 : 8;
+            int beyond = 0, missed = 0;
+            double worst = 0, fastest_slew = 0;
+            for (int phase = 0; phase < phases; ++phase) {
+                auto run = new_run(file.fit, run_seed(context.case_index, int(f), kind, phase), phase, phases);
+                if (shift != 0)
+                    run->each_cycle = [shift](Run& r) {
+                        if (r.now().state == state_middle && r.drift_hz != shift)
+                            r.set_drift(shift);
+                    };
+                const Calibration calibration = calibrate(*run, n);
+
+                // slew of the phase across in-range samples in MIDDLE
+                const Edge* previous = nullptr;
+                for (const Edge& edge : run->edges) {
+                    const bool usable = edge.status.state == state_middle && in_range(edge.cycle.tdc_word);
+                    if (usable && previous)
+                        fastest_slew = std::max(fastest_slew,
+                                                std::fabs(edge.cycle.phase_error_ps - previous->cycle.phase_error_ps));
+                    previous = usable ? &edge : nullptr;
+                }
+                if (calibration.freeze < 0 || !calibration.reached_lock()) {
+                    ++missed;
+                    continue;
+                }
+                const double drift_codes = calibration.freeze_drift_codes;
+                worst = std::max(worst, std::fabs(drift_codes));
+                if (std::fabs(drift_codes) > quarter_span_codes)
+                    ++beyond;
+                progress(format("%s %s shift %+.1f MHz phase %d: frozen %d %d with %.1f fine codes of drift, lock "
+                                "at cycle %ld",
+                                name.c_str(), file.corner.c_str(), shift / 1e6, phase, calibration.frozen.coarse,
+                                calibration.frozen.middle, drift_codes, calibration.lock_cycles));
+            }
+            const std::string where = format("%s N = %d, %+.1f MHz in MIDDLE", file.corner.c_str(), n, shift / 1e6);
+            context.report.check(name, missed == 0 && beyond == 0,
+                                 format("%s no freeze beyond a quarter of the fine span at %d phases (worst %.1f "
+                                        "codes, fastest slew in range %.1f ps a cycle, %d without lock)",
+                                        where.c_str(), phases, worst, fastest_slew, missed));
+        }
+    }
+}
+
+// Case 9: NORM's gain misread
+// A misread of m leaves the large-error gains 1/(1 + m) of their value. The
+// bench gives the fine bank that slope change from TRACK's entry on, about
+// the code there, so the small-signal refinement still sees the real gain.
+struct Transfer {
+    double bandwidth_hz = 0;
+    double peaking_db = 0;
+    bool held = true;
+};
+
+Transfer transfer(Run& modulated, Run& plain, double sigma_ps)
+{
+    const double reference = modulated.fit.reference_hz;
+    const double amplitude = modulation_of_sigma * sigma_ps;
+    std::vector<double> frequencies, magnitudes;
+    Transfer result;
+    const auto measure = [&](double frequency_hz) {
+        const double periods = std::max(1.0, std::round(frequency_hz / reference * transfer_window));
+        const double cycles_per_sample = periods / transfer_window;
+        const long base = modulated.loop.reference_slot() + 1;
+        modulated.loop.set_reference_shift([=](long slot) {
+            return slot < base ? 0.0 : amplitude * std::sin(2 * pi * cycles_per_sample * (slot - base));
+        });
+        modulated.step(transfer_settle);
+        plain.step(transfer_settle);
+        const long first = modulated.loop.reference_slot() + 1;
+        const std::size_t marks[2] = {modulated.edges.size(), plain.edges.size()};
+        modulated.step(transfer_window + 2);
+        plain.step(transfer_window + 2);
+        std::vector<double> edges[2];
+        Run* runs[2] = {&modulated, &plain};
+        for (int i = 0; i < 2; ++i) {
+            edges[i].assign(transfer_window, std::nan(""));
+            for (std::size_t e = marks[i]; e < runs[i]->edges.size(); ++e) {
+                const long index = runs[i]->edges[e].cycle.reference_slot - first;
+                result.held = result.held && runs[i]->edges[e].status.lock;
+                if (index >= 0 && index < transfer_window)
+                    edges[i][index] = runs[i]->edges[e].cycle.dco_edge_ps;
+            }
+        }
+        std::vector<double> difference(transfer_window), input(transfer_window);
+        for (long k = 0; k < transfer_window; ++k) {
+            difference[k] = edges[0][k] - edges[1][k];
+            if (!std::isfinite(difference[k]))
+                throw RunError("a reference cycle without a feedback edge while measuring the transfer");
+            input[k] = amplitude * std::sin(2 * pi * cycles_per_sample * (first + k - base));
+        }
+        frequencies.push_back(cycles_per_sample * reference);
+        magnitudes.push_back(std::abs(tone(difference, cycles_per_sample) / tone(input, cycles_per_sample)));
+    };
+    for (int i = 0; i < 10; ++i)
+        measure(0.5e6 * std::pow(64.0, i / 9.0));
+    const Response first = response_from_points(frequencies, magnitudes);
+    for (double factor : {0.9, 1.1})
+        measure(first.bandwidth_hz * factor);
+    modulated.loop.set_reference_shift(nullptr);
+    const Response response = response_from_points(frequencies, magnitudes);
+    result.bandwidth_hz = response.bandwidth_hz;
+    result.peaking_db = response.peaking_db;
+    return result;
+}
+
+void gain_misread(Context& context)
+{
+    const std::string name = "gain_misread";
+    const int n = 12;
+    for (std::size_t f = 0; f < context.fits.size(); ++f) {
+        const FitFile& file = context.fits[f];
+        const double lock_point = file.fit.tdc_flip_ps[4];
+        const double tap = (file.fit.tdc_flip_ps[7] - file.fit.tdc_flip_ps[0]) / 7;
+        for (double error : {misread, -misread}) {
+            const double slope = 1 / (1 + error) - 1;
+            const std::uint64_t seed = run_seed(context.case_index, int(f), n, error > 0 ? 1 : 2);
+            std::unique_ptr<Run> runs[2];
+            bool ready = true;
+            for (auto& run : runs) {
+                run = new_run(file.fit, seed, 0, 1);
+                const Calibration calibration = calibrate(*run, n);
+                ready = ready && calibration.reached_lock() && calibration.track >= 0;
+                const double centre = ready ? run->samples[calibration.track].status.fine : 32;
+                run->each_cycle = [slope, centre](Run& r) {
+                    const double wanted = slope * (r.now().fine - centre);
+                    if (wanted != r.offset.fine)
+                        r.set_offset(Codes{0, 0, wanted});
+                };
+                run->step(refinement_cycles);
+            }
+            const std::string where = format("%s misread %+.0f%%", file.corner.c_str(), error * 100);
+            const std::size_t from = runs[0]->samples.size() - refinement_cycles;
+            ready = ready && first_breach(runs[0]->samples, from, refinement_cycles,
+                                          [](const Status& s) { return s.lock; }) < 0;
+
+            // spread at the TDC, then the small-signal transfer
+            double mean = 0, square = 0;
+            long count = 0;
+            for (std::size_t e = runs[1]->edges.size() - 4096; ready && e < runs[1]->edges.size(); ++e) {
+                mean += runs[1]->edges[e].cycle.phase_error_ps;
+                square += runs[1]->edges[e].cycle.phase_error_ps * runs[1]->edges[e].cycle.phase_error_ps;
+                ++count;
+            }
+            const double sigma = count ? std::sqrt(std::max(0.0, square / count - (mean / count) * (mean / count))) : 0;
+            Transfer response;
+            if (ready)
+                response = transfer(*runs[0], *runs[1], sigma);
+            progress(format("%s %s: phase sigma %.2f ps, bandwidth %.2f MHz, peaking %.2f dB", name.c_str(),
+                            where.c_str(), sigma, response.bandwidth_hz / 1e6, response.peaking_db));
+            context.report.check(name, ready && response.held,
+                                 format("%s lock held through refinement and transfer", where.c_str()));
+            context.report.check(name, ready && response.bandwidth_hz >= bandwidth_low_hz &&
+                                           response.bandwidth_hz <= bandwidth_high_hz,
+                                 format("%s small-signal bandwidth in %.0f..%.0f MHz (%.2f)", where.c_str(),
+                                        bandwidth_low_hz / 1e6, bandwidth_high_hz / 1e6, response.bandwidth_hz / 1e6));
+            context.report.check(name, ready && response.peaking_db <= peaking_limit_db,
+                                 format("%s peaking at most %.1f dB (%.2f)", where.c_str(), peaking_limit_db,
+                                        response.peaking_db));
+
+            // step the reference by a few taps, where the large-error gains act
+            Run& run = *runs[0];
+            bool held = ready;
+            double peak = 0;
+            long settled_after = -1;
+            for (double shift : {step_ps, -step_ps}) {
+                const long base = run.loop.reference_slot() + 1;
+                const std::size_t mark = run.edges.size();
+                run.loop.set_reference_shift([=](long slot) { return slot < base ? 0.0 : shift; });
+                run.step(hold_cycles);
+                long last_outside = 0;
+                for (std::size_t e = mark; e < run.edges.size(); ++e) {
+                    const Edge& edge = run.edges[e];
+                    held = held && edge.status.lock;
+                    const double away = edge.cycle.phase_error_ps - lock_point;
+                    peak = std::max(peak, std::fabs(away));
+                    if (std::fabs(away) > tap)
+                        last_outside = edge.cycle.reference_slot - base + 1;
+                }
+                settled_after = std::max(settled_after, last_outside);
+                run.loop.set_reference_shift(nullptr);
+                run.step(hold_cycles);
+            }
+            progress(format("%s %s: %.0f ps reference steps, phase peak %.1f ps, within a tap after %ld cycles",
+                            name.c_str(), where.c_str(), step_ps, peak, settled_after));
+            context.report.check(name, held && settled_after >= 0 && settled_after < hold_cycles / 2,
+                                 format("%s lock held through +-%.0f ps reference steps, back within a tap in %ld "
+                                        "cycles (%ld)",
+                                        where.c_str(), step_ps, hold_cycles / 2, settled_after));
+        }
+    }
+}
+
+// Case 10: the small-signal refinement under 1 and 2.5 ps of TDC jitter
+void refinement_jitter(Context& context)
+{
+    const std::string name = "refinement_jitter";
+    const int n = 12;
+    for (std::size_t f = 0; f < context.fits.size(); ++f) {
+        const FitFile& file = context.fits[f];
+        double gains[2] = {0, 0};
+        bool readies[2] = {false, false};
+        const double jitters[2] = {1.0, 2.5};
+        for (int j = 0; j < 2; ++j) {
+            Fit fit = file.fit;
+            fit.tdc_jitter_ps = jitters[j];
+            auto run = new_run(fit, run_seed(context.case_index, int(f), n, j), 0, 1);
+            const Calibration calibration = calibrate(*run, n);
+            const std::uint16_t before = run->loop.read_register(address::kp_small);
+            run->step(refinement_cycles);
+            const bool held = calibration.reached_lock() &&
+                              first_breach(run->samples, calibration.lock, refinement_cycles,
+                                           [](const Status& s) { return s.lock; }) < 0;
+            gains[j] = run->loop.read_register(address::kp_small) / 4096.0;
+            const double large = run->loop.read_register(address::kp) / 4096.0;
+            readies[j] = held;
+            const std::string where = format("%s %.1f ps", file.corner.c_str(), jitters[j]);
+            progress(format("%s %s: KP_SMALL %.4f (at lock %.4f), KP %.4f, ratio %.3f, lock at cycle %ld",
+                            name.c_str(), where.c_str(), gains[j], before / 4096.0, large,
+                            large > 0 ? gains[j] / large : 0.0, calibration.lock_cycles));
+            context.report.check(name, held, format("%s lock held over %ld refinement cycles", where.c_str(),
+                                                     refinement_cycles));
+            context.report.check(name, held && gains[j] > 0 && gains[j] < large,
+                                 format("%s refined small-signal gain inside (0, KP) (%.4f of %.4f)", where.c_str(),
+                                        gains[j], large));
+        }
+        context.report.check(name, readies[0] && readies[1] && gains[0] < gains[1],
+                             format("%s refined gain lower at 1 ps than at 2.5 ps (%.4f, %.4f)", file.corner.c_str(),
+                                    gains[0], gains[1]));
+    }
+}
+
+struct Case {
+    const char* name;
+    void (*run)(Context&);
+};
+
+const Case cases[] = {
+    {"lock_from_reset", lock_from_reset},
+    {"cal_fail", cal_fail},
+    {"reference_loss", reference_loss},
+    {"divider_write", divider_write},
+    {"drift", drift},
+    {"ff_freeze", ff_freeze},
+    {"middle_drift_freeze", freeze_drift_case},
+    {"fast_crossing", fast_crossing},
+    {"gain_misread", gain_misread},
+    {"refinement_jitter", refinement_jitter},
+};
+
+// Known answers of the judges
+int self_test()
+{
+    int failed = 0;
+    const auto expect = [&](const char* name, bool pass) {
+        std::printf("%s %s\n", pass ? "PASS" : "FAIL", name);
+        failed += pass ? 0 : 1;
+    };
+    const auto trace = [](long length, long lock_from, long lock_to) {
+        std::vector<Sample> samples(length);
+        for (long i = 0; i < length; ++i) {
+            samples[i].slot = i;
+            samples[i].status.state = state_track;
+            samples[i].status.coarse = samples[i].status.middle = samples[i].status.fine = 32;
+            samples[i].status.lock = i >= lock_from && i < lock_to;
+        }
+        return samples;
+    };
+    const auto locked = [](const Status& s) { return s.lock; };
+
+    // lock rising at 500 and dropping at 650
+    std::vector<Sample> samples = trace(1000, 500, 650);
+    expect("judge_first_lock", first_lock(samples, 0) == 500 && first_lock(samples, 700) == -1);
+    expect("judge_hold_dropped", first_breach(samples, 501, 200, locked) == 650);
+    samples = trace(1000, 500, 1000);
+    expect("judge_hold_kept", first_breach(samples, 501, 200, locked) == -1);
+    expect("judge_hold_short_trace", first_breach(samples, 900, 200, locked) >= 0);
+
+    // rails at both ends
+    Status status;
+    status.coarse = status.middle = status.fine = 32;
+    bool rails = off_rails(status);
+    status.fine = 0;
+    rails = rails && !off_rails(status);
+    status.fine = 63;
+    rails = rails && !off_rails(status);
+    status.fine = 1;
+    status.middle = 62;
+    expect("judge_rails", rails && off_rails(status));
+
+    // words at the edges of the range
+    expect("judge_tdc_range", in_range(0x0f) && !in_range(0x0e) && !in_range(0xff) && in_range(0x7f));
+
+    // re-centring hits in both orders
+    Fit fit;
+    fit.tdc_flip_ps = {-2.46, 6.10, 14.35, 22.63, 30.90, 39.24, 47.60, 55.92};
+    for (int order = 0; order < 2; ++order) {
+        samples = trace(400, 0, 400);
+        std::vector<Edge> edges;
+        for (long i = 0; i < 400; ++i) {
+            Edge edge;
+            edge.cycle.reference_slot = i;
+            edge.cycle.phase_error_ps = 30.9;
+            edge.cycle.tdc_word = 0x0f;
+            edges.push_back(edge);
+        }
+        const long first = order == 0 ? 100 : 250;
+        const long second = order == 0 ? 250 : 100;
+        for (long i = first; i < 400; ++i)
+            samples[i].status.middle = 33;
+        for (long i = second; i < 400; ++i)
+            samples[i].status.middle += 1;
+        edges[first + 10].cycle.phase_error_ps = 30.9 + 12;
+        edges[second + 5].cycle.phase_error_ps = 30.9 - 20;
+        edges[second + 5].cycle.tdc_word = 0x03;
+        const std::vector<Recentring> events = recentrings(samples, edges, fit.tdc_flip_ps[4], 0);
+        const long worst = worst_hit(events);
+        expect(order == 0 ? "judge_worst_hit_second" : "judge_worst_hit_first",
+               events.size() == 2 && worst >= 0 && events[worst].slot == second &&
+                   std::fabs(events[worst].hit_ps - 20) < 1e-9 && events[worst].in_range);
+    }
+    {
+        samples = trace(200, 0, 200);
+        std::vector<Edge> edges(200);
+        for (long i = 0; i < 200; ++i) {
+            edges[i].cycle.reference_slot = i;
+            edges[i].cycle.phase_error_ps = 30.9;
+            edges[i].cycle.tdc_word = 0x0f;
+        }
+        for (long i = 50; i < 200; ++i)
+            samples[i].status.middle = 31;
+        edges[60].cycle.tdc_word = 0xff;
+        edges[60].cycle.phase_error_ps = 60;
+        const std::vector<Recentring> events = recentrings(samples, edges, fit.tdc_flip_ps[4], 0);
+        expect("judge_hit_out_of_range", events.size() == 1 && !events[0].in_range &&
+                                             std::fabs(events[0].hit_ps - 29.1) < 1e-9);
+    }
+
+    // feedback edges by reference cycle
+    {
+        std::vector<Edge> edges;
+        for (long i = 0; i < 100; ++i) {
+            Edge edge;
+            edge.cycle.reference_slot = i + i / 12;
+            edges.push_back(edge);
+        }
+        expect("judge_edges_per_cycle", edges_in(edges, 0, 11) == 12 && edges_in(edges, 0, 107) == 100);
+    }
+
+    // watchdog flags held from the fourth edge, not before
+    {
+        std::vector<Edge> edges(10);
+        for (int i = 0; i < 10; ++i) {
+            edges[i].cycle.fb_ps = 1000.0 * i;
+            edges[i].status.lock = i < 5;
+            edges[i].status.ref_lost = i >= 5;
+        }
+        expect("judge_watchdog_edge", flags_edge(edges, 1500) == 4 && flags_edge(edges, 0) == 5);
+        edges[7].status.ref_lost = false;
+        expect("judge_watchdog_relapse", flags_edge(edges, 1500) == 7);
+    }
+
+    // law helpers at the synthetic tt point
+    {
+        Fit law;
+        law.reference_hz = 250e6;
+        law.cu_coarse_ff = 2.168;
+        law.cb1_ff = 52;
+        law.c_mid_ff = 16.88;
+        law.cu_middle_ff = 0.2831213216;
+        law.cb2_ff = 24;
+        law.c_fine_ff = 97.32;
+        law.cu_fine_ff = 0.4869763503;
+        law.dco_k_ps_per_ff = 3.87721;
+        law.dco_d_ff = 25.1026;
+        const Codes none{0, 0, 0};
+        const double fastest = law_hz(law, Codes{0, 0, 0}, none, 0);
+        const double fine = settled_fine(law, 17, 28, none, 0, 3e9);
+        const double back = law_hz(law, Codes{17, 28, fine}, none, 0);
+        const double offset = slow_offset(law, 3.5e9);
+        expect("law_band_end", std::fabs(fastest - 5.556e9) < 0.01e9);
+        expect("law_settled_fine", fine > 0 && fine < 63 && std::fabs(back - 3e9) < 1e3);
+        expect("law_slow_offset",
+               std::fabs(law_hz(law, Codes{0, 0, 0}, Codes{offset, 0, 0}, 0) - 0.97 * 3.5e9) < 1e5);
+        expect("law_steps_signs", fine_step_hz(law, 17, 28) > 0 && middle_step_hz(law, 17, 28) > 0 &&
+                                      middle_step_hz(law, 17, 28) > 5 * fine_step_hz(law, 17, 28));
+    }
+    return failed == 0 ? 0 : 1;
+}
+
+const char* const usage_text = "usage: lasma_logic_bench [--fits DIR] [--case NAME]\n"
+                               "       lasma_logic_bench --self-test\n";
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::string directory = "tests/cases/model";
+    std::string only;
+    for (int i = 1; i < argc; ++i) {
+        const std::string option = argv[i];
+        if (option == "--self-test" && argc == 2)
+            return self_test();
+        if ((option == "--fits" || option == "--case") && i + 1 < argc) {
+            (option == "--fits" ? directory : only) = argv[++i];
+            continue;
+        }
+        std::fprintf(stderr, "lasma_logic_bench: bad option '%s'\n%s", option.c_str(), usage_text);
+        return 1;
+    }
+    bool known = only.empty();
+    for (const Case& entry : cases)
+        known = known || only == entry.name;
+    if (!known) {
+        std::fprintf(stderr, "lasma_logic_bench: unknown case '%s'\n", only.c_str());
+        return 1;
+    }
+
+    // read every fit in the folder
+    std::vector<FitFile> fits;
+    try {
+        std::vector<std::filesystem::path> paths;
+        for (const auto& entry : std::filesystem::directory_iterator(directory)) {
+            const std::string file = entry.path().filename().string();
+            if (entry.is_regular_file() && file.rfind("fit_", 0) == 0 && entry.path().extension() == ".txt")
+                paths.push_back(entry.path());
+        }
+        std::sort(paths.begin(), paths.end());
+        for (const auto& path : paths) {
+            const std::string stem = path.stem().string();
+            fits.push_back({stem.substr(4), path.string(), read_fit(path.string())});
+            progress("fit " + fits.back().corner + " from " + path.string());
+        }
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "lasma_logic_bench: %s\n", error.what());
+        return 1;
+    }
+    if (fits.empty()) {
+        std::fprintf(stderr, "lasma_logic_bench: no fit_*.txt in %s\n", directory.c_str());
+        return 1;
+    }
+
+    // run the cases
+    // A case that stops on an error counts as a failed check and the bench
+    // goes on, so every other case still reports.
+    Report report;
+    int broken = 0;
+    const std::clock_t begin = std::clock();
+    for (std::size_t index = 0; index < sizeof cases / sizeof cases[0]; ++index) {
+        const Case& entry = cases[index];
+        if (!only.empty() && only != entry.name)
+            continue;
+        progress(std::string("case ") + entry.name);
+        const std::clock_t start = std::clock();
+        Context context{report, fits, int(index) + 1};
+        try {
+            entry.run(context);
+        } catch (const std::exception& error) {
+            ++broken;
+            report.check(entry.name, false, std::string("ran to its end (") + error.what() + ")");
+        }
+        progress(format("case %s took %.1f s of CPU", entry.name, double(std::clock() - start) / CLOCKS_PER_SEC));
+    }
+    progress(format("%d checks, %d failures, %.1f s of CPU", report.checks, report.failures,
+                    double(std::clock() - begin) / CLOCKS_PER_SEC));
+    std::printf("failures = %d\n", report.failures);
+    std::printf("checks = %d\n", report.checks);
+    return broken == 0 ? 0 : 1;
+}

@@ -308,6 +308,38 @@ void test_linear_loop()
           text("model %.3f dB, closed form %.3f dB", model.peaking_db, closed.peaking_db));
 }
 
+// Law changes and a stopped reference through the library
+void test_library(const Fit& fit)
+{
+    LoopOptions options;
+    options.noise = NoiseSources::none();
+    Loop loop(fit, options);
+    loop.run_cycles(4);
+    const double base = loop.dco_frequency_hz();
+    const double expected = 1e12 / dco_period_ps(fit, Codes{32, 32, 32});
+    loop.set_drift_hz(1e6);
+    const double drifted = loop.dco_frequency_hz();
+    loop.set_drift_hz(0);
+    loop.set_code_offset(Codes{0, 0, 1});
+    const double offset = loop.dco_frequency_hz();
+    const double one_code = 1e12 / dco_period_ps(fit, Codes{32, 32, 33});
+    check("library_law_changes",
+          std::fabs(base - expected) < 1 && std::fabs(drifted - base - 1e6) < 1 && std::fabs(offset - one_code) < 1,
+          text("%.6f GHz, %.3f MHz drifted, %.6f GHz with one fine code more (law %.6f GHz)", base / 1e9,
+               (drifted - base) / 1e6, offset / 1e9, one_code / 1e9));
+
+    const double last = loop.reference_edge_ps();
+    const double period = fit.reference_period_ps();
+    loop.stop_reference();
+    loop.run_cycles(10);
+    const bool silent = loop.reference_edge_ps() == last && std::fabs(loop.now_ps() - (last + 10 * period)) < period;
+    loop.start_reference();
+    loop.run_cycles(1);
+    const double resumed = loop.reference_edge_ps() - last;
+    check("library_reference_stop", silent && resumed > 10 * period && resumed < 12.5 * period,
+          text("no ref_clk edge for 10 cycles, next one %.1f periods after the last", resumed / period));
+}
+
 }  // namespace
 
 int main()
@@ -318,6 +350,7 @@ int main()
         guarded("laws", [&] { test_laws(fit); });
         guarded("tdc", [&] { test_tdc(fit); });
         guarded("ring_noise", [&] { test_ring_noise(fit); });
+        guarded("library", [&] { test_library(fit); });
     });
     guarded("refusals", test_refusals);
     guarded("tone", test_tone);

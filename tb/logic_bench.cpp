@@ -142,6 +142,7 @@ double middle_step_hz(const Fit& fit, int coarse, int middle)
 // Recorded traces
 struct Sample {
     long slot = 0;
+    double time_ps = 0;
     Status status;
 };
 
@@ -149,6 +150,13 @@ struct Edge {
     Cycle cycle;
     Status status;
 };
+
+// Phase error of a feedback edge within half a reference period of ref_clk
+// An edge just before a reference rise belongs to that rise, not the last.
+double wrapped_phase(const Cycle& cycle, double period_ps)
+{
+    return cycle.phase_error_ps - period_ps * std::round(cycle.phase_error_ps / period_ps);
+}
 
 bool in_range(std::uint8_t word)
 {
@@ -208,7 +216,7 @@ struct Recentring {
 };
 
 std::vector<Recentring> recentrings(const std::vector<Sample>& samples, const std::vector<Edge>& edges,
-                                    double lock_point_ps, std::size_t from)
+                                    double lock_point_ps, double period_ps, std::size_t from)
 {
     std::vector<Recentring> found;
     for (std::size_t i = std::max<std::size_t>(from, 1); i < samples.size(); ++i) {
@@ -228,7 +236,7 @@ std::vector<Recentring> recentrings(const std::vector<Sample>& samples, const st
         for (const Edge& edge : edges) {
             if (edge.cycle.reference_slot < event.slot || edge.cycle.reference_slot > event.slot + hit_window)
                 continue;
-            event.hit_ps = std::max(event.hit_ps, std::fabs(edge.cycle.phase_error_ps - lock_point_ps));
+            event.hit_ps = std::max(event.hit_ps, std::fabs(wrapped_phase(edge.cycle, period_ps) - lock_point_ps));
             event.in_range = event.in_range && in_range(edge.cycle.tdc_word);
         }
         found.push_back(event);
@@ -252,14 +260,14 @@ public:
     Run(const Fit& fit_in, const LoopOptions& options) : fit(fit_in), loop(fit_in, options)
     {
         loop.on_feedback([this](const Cycle& cycle) { edges.push_back({cycle, loop.status()}); });
-        samples.push_back({loop.reference_slot(), loop.status()});
+        samples.push_back({loop.reference_slot(), loop.now_ps(), loop.status()});
     }
 
     void step(long count = 1)
     {
         for (long i = 0; i < count; ++i) {
             loop.run_cycles(1);
-            samples.push_back({loop.reference_slot(), loop.status()});
+            samples.push_back({loop.reference_slot(), loop.now_ps(), loop.status()});
             if (each_cycle)
                 each_cycle(*this);
         }
@@ -269,7 +277,7 @@ public:
     std::size_t write(int address, std::uint16_t value)
     {
         loop.write_register(address, value);
-        samples.push_back({loop.reference_slot(), loop.status()});
+        samples.push_back({loop.reference_slot(), loop.now_ps(), loop.status()});
         if (each_cycle)
             each_cycle(*this);
         return samples.size() - 1;
@@ -546,14 +554,20 @@ void reference_loss(Context& context)
             const std::size_t stopped = run->samples.size();
             run->step(hold_cycles);
             const long flagged = flags_edge(run->edges, last_ps);
-            bool quiet = true;
+            double flagged_ps = 0;
+            long count = 0;
+            for (const Edge& edge : run->edges)
+                if (edge.cycle.fb_ps > last_ps && ++count == flagged)
+                    flagged_ps = edge.cycle.fb_ps;
+            bool quiet = flagged >= 1;
             for (std::size_t i = stopped; i < run->samples.size(); ++i)
-                quiet = quiet && !run->samples[i].status.lock;
+                if (run->samples[i].time_ps >= flagged_ps)
+                    quiet = quiet && !run->samples[i].status.lock;
             context.report.check(name, tracking && flagged >= 1 && flagged <= watchdog_edges,
                                  format("%s stopped in TRACK: lock low and ref_lost high by feedback edge %d (edge %ld)",
                                         where.c_str(), watchdog_edges, flagged));
             context.report.check(name, tracking && quiet,
-                                 format("%s lock low while the reference is away", where.c_str()));
+                                 format("%s lock low from then on while the reference is away", where.c_str()));
 
             // bring it back
             run->loop.start_reference();
@@ -612,6 +626,25 @@ void reference_loss(Context& context)
                                  format("%s late reference: lock within %ld cycles with ref_lost low (%ld)",
                                         where.c_str(), lock_limit_cycles, cycles));
         }
+
+        // run the feedback clock at a half and a quarter of the reference
+        // A slow DCO during the search still sees a reference edge between
+        // any two feedback edges, so ref_lost must stay low.
+        for (int ratio : {2, 4}) {
+            LoopOptions options;
+            options.seed = run_seed(context.case_index, int(f), n, 2 + ratio);
+            Run run(file.fit, options);
+            run.write(address::control, 0);
+            const double reset_hz = law_hz(file.fit, Codes{32, 32, 32}, Codes{0, 0, 0}, 0);
+            run.set_drift(n * file.fit.reference_hz / ratio - reset_hz);
+            run.step(hold_cycles);
+            long lost = 0;
+            for (std::size_t i = 8; i < run.samples.size(); ++i)
+                lost += run.samples[i].status.ref_lost ? 1 : 0;
+            context.report.check(name, lost == 0,
+                                 format("%s feedback at 1/%d of the reference: ref_lost low (high in %ld of %ld cycles)",
+                                        where.c_str(), ratio, lost, hold_cycles - 7));
+        }
     }
 }
 
@@ -630,11 +663,15 @@ void divider_write(Context& context)
         for (int n : {14, 10, 11}) {
             const bool ready = locked && run->now().lock;
             const std::size_t write = run->write(address::divider, static_cast<std::uint16_t>(n - 8));
-            run->step();
-            const long lock = run->step_to_lock(write + 1, lock_limit_cycles);
-            bool through_reset = false;
-            for (std::size_t i = write; lock >= 0 && i <= std::size_t(lock); ++i)
-                through_reset = through_reset || run->samples[i].status.state == state_reset;
+            long reset_at = -1;
+            for (int i = 0; i < 4 && reset_at < 0; ++i) {
+                run->step();
+                if (run->now().state == state_reset && !run->now().lock)
+                    reset_at = static_cast<long>(run->samples.size() - 1);
+            }
+            const bool through_reset = reset_at >= 0;
+            const long lock = through_reset ? run->step_to_lock(reset_at, lock_limit_cycles - (reset_at - long(write)))
+                                            : -1;
             const long cycles = lock < 0 ? -1 : lock - static_cast<long>(write);
             bool counted = false;
             if (lock >= 0) {
@@ -648,7 +685,7 @@ void divider_write(Context& context)
                             n, cycles, codes_text(run->now()).c_str()));
             const std::string where = format("%s N = %d", file.corner.c_str(), n);
             context.report.check(name, ready && through_reset && lock >= 0,
-                                 format("%s written in lock: through RESET, relock within %ld cycles (%ld)",
+                                 format("%s written in lock: RESET with lock low within 4 cycles, relock within %ld cycles (%ld)",
                                         where.c_str(), lock_limit_cycles, cycles));
             context.report.check(name, ready && counted,
                                  format("%s one feedback edge a reference cycle after the relock", where.c_str()));
@@ -699,7 +736,7 @@ void ramp(Run& run, const std::vector<double>& levels_hz, long cycles_a_level)
 void judge_drift(Context& context, const std::string& name, const std::string& where, Run& run,
                  std::size_t from, bool ready, int least, bool carry)
 {
-    const std::vector<Recentring> events = recentrings(run.samples, run.edges, run.fit.tdc_flip_ps[4], from);
+    const std::vector<Recentring> events = recentrings(run.samples, run.edges, run.fit.tdc_flip_ps[4], run.fit.reference_period_ps(), from);
     const long dropped = first_breach(run.samples, from, long(run.samples.size() - from),
                                       [](const Status& s) { return s.lock; });
     long outside = 0;
@@ -928,9 +965,10 @@ void fast_crossing(Context& context)
                 const Edge* previous = nullptr;
                 for (const Edge& edge : run->edges) {
                     const bool usable = edge.status.state == state_middle && in_range(edge.cycle.tdc_word);
+                    const double period = file.fit.reference_period_ps();
                     if (usable && previous)
-                        fastest_slew = std::max(fastest_slew,
-                                                std::fabs(edge.cycle.phase_error_ps - previous->cycle.phase_error_ps));
+                        fastest_slew = std::max(fastest_slew, std::fabs(wrapped_phase(edge.cycle, period) -
+                                                                        wrapped_phase(previous->cycle, period)));
                     previous = usable ? &edge : nullptr;
                 }
                 if (calibration.freeze < 0 || !calibration.reached_lock()) {
@@ -974,6 +1012,8 @@ Transfer transfer(Run& modulated, Run& plain, double sigma_ps)
     const auto measure = [&](double frequency_hz) {
         const double periods = std::max(1.0, std::round(frequency_hz / reference * transfer_window));
         const double cycles_per_sample = periods / transfer_window;
+        if (std::find(frequencies.begin(), frequencies.end(), cycles_per_sample * reference) != frequencies.end())
+            return;
         const long base = modulated.loop.reference_slot() + 1;
         modulated.loop.set_reference_shift([=](long slot) {
             return slot < base ? 0.0 : amplitude * std::sin(2 * pi * cycles_per_sample * (slot - base));
@@ -1085,7 +1125,7 @@ void gain_misread(Context& context)
                 for (std::size_t e = mark; e < run.edges.size(); ++e) {
                     const Edge& edge = run.edges[e];
                     held = held && edge.status.lock;
-                    const double away = edge.cycle.phase_error_ps - lock_point;
+                    const double away = wrapped_phase(edge.cycle, file.fit.reference_period_ps()) - lock_point;
                     peak = std::max(peak, std::fabs(away));
                     if (std::fabs(away) > tap)
                         last_outside = edge.cycle.reference_slot - base + 1;
@@ -1226,7 +1266,7 @@ int self_test()
         edges[first + 10].cycle.phase_error_ps = 30.9 + 12;
         edges[second + 5].cycle.phase_error_ps = 30.9 - 20;
         edges[second + 5].cycle.tdc_word = 0x03;
-        const std::vector<Recentring> events = recentrings(samples, edges, fit.tdc_flip_ps[4], 0);
+        const std::vector<Recentring> events = recentrings(samples, edges, fit.tdc_flip_ps[4], 4000, 0);
         const long worst = worst_hit(events);
         expect(order == 0 ? "judge_worst_hit_second" : "judge_worst_hit_first",
                events.size() == 2 && worst >= 0 && events[worst].slot == second &&
@@ -1244,7 +1284,7 @@ int self_test()
             samples[i].status.middle = 31;
         edges[60].cycle.tdc_word = 0xff;
         edges[60].cycle.phase_error_ps = 60;
-        const std::vector<Recentring> events = recentrings(samples, edges, fit.tdc_flip_ps[4], 0);
+        const std::vector<Recentring> events = recentrings(samples, edges, fit.tdc_flip_ps[4], 4000, 0);
         expect("judge_hit_out_of_range", events.size() == 1 && !events[0].in_range &&
                                              std::fabs(events[0].hit_ps - 29.1) < 1e-9);
     }

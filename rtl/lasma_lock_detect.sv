@@ -9,12 +9,15 @@ module lasma_lock_detect #(
     input  logic              tracking,
     input  logic              in_range,
     input  logic signed [4:0] error,
+    input  logic              railed,
     output logic              lock,
+    output logic              lock_lost,
     output logic [5:0]        lock_count
 );
 
     logic       previous_in_range;
     logic [3:0] saturated_count;
+    logic [3:0] railed_count;
     logic       qualifies;
 
     // qualify sample
@@ -23,17 +26,23 @@ module lasma_lock_detect #(
     assign qualifies = in_range && previous_in_range && (error >= -5'sd1) && (error <= 5'sd1);
 
     // count cycles
+    // Lock is lost after LOSS_CYCLES saturated samples in a row, or as many
+    // cycles with the fine integrator at a rail that re-centring did not cure.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             previous_in_range <= 1'b0;
             saturated_count   <= 4'd0;
+            railed_count      <= 4'd0;
             lock_count        <= 6'd0;
             lock              <= 1'b0;
+            lock_lost         <= 1'b0;
         end else if (!tracking) begin
             previous_in_range <= 1'b0;
             saturated_count   <= 4'd0;
+            railed_count      <= 4'd0;
             lock_count        <= 6'd0;
             lock              <= 1'b0;
+            lock_lost         <= 1'b0;
         end else begin
             previous_in_range <= in_range;
 
@@ -47,9 +56,17 @@ module lasma_lock_detect #(
             else if (saturated_count != 4'(LOSS_CYCLES))
                 saturated_count <= saturated_count + 4'd1;
 
+            if (!railed)
+                railed_count <= 4'd0;
+            else if (railed_count != 4'(LOSS_CYCLES))
+                railed_count <= railed_count + 4'd1;
+
             if (qualifies && lock_count == 6'(LOCK_CYCLES - 1))
                 lock <= 1'b1;
-            else if (!in_range && saturated_count == 4'(LOSS_CYCLES - 1))
+
+            lock_lost <= lock && ((!in_range && saturated_count == 4'(LOSS_CYCLES - 1))
+                                  || (railed && railed_count == 4'(LOSS_CYCLES - 1)));
+            if (lock_lost)
                 lock <= 1'b0;
         end
     end

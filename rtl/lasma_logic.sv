@@ -21,29 +21,115 @@ module lasma_logic (
     output logic [2:0]  state
 );
 
+    localparam logic [2:0]  STATE_RESET  = 3'd0;
+    localparam logic [2:0]  STATE_COARSE = 3'd1;
+    localparam logic [2:0]  STATE_MIDDLE = 3'd2;
+    localparam logic [2:0]  STATE_NORM   = 3'd3;
+    localparam logic [2:0]  STATE_TRACK  = 3'd4;
+
+    // NORM's fast loop: KP 6.0 and KI 0.4 fine codes per error unit
+    localparam logic [15:0] KP_FAST      = 16'd24576;
+    localparam logic [15:0] KI_FAST      = 16'd1638;
+    // KP = 0.09 * 16 * T / 20 in Q4.12, T the normalisation sweep's cycles
+    localparam logic [15:0] KP_PER_CYCLE = 16'd295;
+    localparam logic [13:0] CARRY_UP     = 14'd38;
+    localparam logic [13:0] CARRY_DOWN   = 14'd25;
+
+    // registers
     logic        enable;
     logic        restart;
     logic [2:0]  start_state;
+    logic        dither_enable;
     logic [2:0]  manual_div_s;
     logic [5:0]  manual_coarse;
     logic [5:0]  manual_middle;
     logic [5:0]  manual_fine;
     logic [11:0] manual_fraction;
-    logic [15:0] kp;
-    logic [15:0] ki;
-    logic [15:0] kp_small;
-    logic [15:0] ki_small;
-    logic        dither_enable;
+    logic [15:0] kp_register;
+    logic [15:0] ki_register;
+    logic [15:0] kp_small_register;
+    logic [15:0] ki_small_register;
+    logic        override_large;
+    logic        override_small;
 
-    logic        initialise;
-    logic        tracking;
-    logic [7:0]  tdc_sample;
-    logic        in_range;
-    logic        early;
-    logic        late;
-    logic signed [4:0] tdc_error;
-    logic [15:0] integrator;
+    // sequencing
+    logic [1:0]  attempts;
+    logic [15:0] lock_time;
+    logic        ref_lost_sync;
+    logic        lock_ref;
+    logic        lock_lost;
     logic [5:0]  lock_count;
+
+    // TDC and edges
+    logic [7:0]        tdc_sample;
+    logic              in_range;
+    logic              early;
+    logic              late;
+    logic signed [4:0] tdc_error;
+    logic [3:0]        edges;
+
+    // calibration blocks
+    logic [5:0]        search_coarse_next;
+    logic              search_done;
+    logic [7:0]        search_count;
+    logic [5:0]        settle_coarse;
+    logic [5:0]        settle_middle;
+    logic [5:0]        settle_coarse_next;
+    logic [5:0]        settle_middle_next;
+    logic              settle_done;
+    logic              settle_fail;
+    logic signed [4:0] drift_change;
+    logic [1:0]        drift_shift;
+    logic              norm_load;
+    logic [17:0]       norm_value;
+    logic              norm_update;
+    logic signed [1:0] norm_step;
+    logic signed [1:0] norm_shift;
+    logic              norm_sweep;
+    logic [5:0]        norm_code;
+    logic              norm_done;
+    logic              norm_fail;
+    logic [13:0]       measured_up;
+    logic [13:0]       measured_down;
+    logic [5:0]        sweep_cycles;
+
+    // fine loop
+    logic              filter_load;
+    logic [17:0]       filter_value;
+    logic              filter_update;
+    logic signed [18:0] filter_offset;
+    logic [15:0]       gain_kp;
+    logic [15:0]       gain_ki;
+    logic [15:0]       gain_kp_small;
+    logic [15:0]       gain_ki_small;
+    logic signed [4:0] filter_error;
+    logic signed [1:0] dither_step;
+    logic [5:0]        fine_next;
+    logic [17:0]       integrator;
+    logic              railed;
+    logic              refined;
+    logic [15:0]       kp_refined;
+    logic [15:0]       ki_refined;
+    logic signed [15:0] correlation;
+
+    // banks held through NORM and TRACK
+    logic [5:0]  frozen_coarse;
+    logic [5:0]  frozen_middle;
+    logic [13:0] ratio_up;
+    logic [13:0] ratio_down;
+    logic [15:0] kp_use;
+    logic [15:0] ki_use;
+    logic [15:0] kp_small_base;
+    logic [15:0] ki_small_base;
+    logic [15:0] kp_small_use;
+    logic [15:0] ki_small_use;
+    logic [15:0] kp_measured;
+    logic [7:0]  recentres;
+    logic        recentre_up;
+    logic        recentre_down;
+    logic [5:0]  track_coarse_next;
+    logic [5:0]  track_middle_next;
+    logic [17:0] drift_preset;
 
     // capture TDC word
     // The word is taken on the falling edge and used on the next rising
@@ -64,6 +150,24 @@ module lasma_logic (
         .error    (tdc_error)
     );
 
+    // count feedback edges
+    lasma_edge_counter edge_counter (
+        .clk_ref (clk_ref),
+        .clk_fb  (clk_fb),
+        .rst_n   (rst_n),
+        .edges   (edges)
+    );
+
+    // watch the reference
+    lasma_watchdog watchdog (
+        .clk_ref       (clk_ref),
+        .clk_fb        (clk_fb),
+        .rst_n         (rst_n),
+        .in_reset      (state == STATE_RESET),
+        .ref_lost      (ref_lost),
+        .ref_lost_sync (ref_lost_sync)
+    );
+
     // hold registers
     lasma_regs registers (
         .clk_ref         (clk_ref),
@@ -75,18 +179,24 @@ module lasma_logic (
         .enable          (enable),
         .restart         (restart),
         .start_state     (start_state),
+        .dither_enable   (dither_enable),
         .manual_div_s    (manual_div_s),
         .manual_coarse   (manual_coarse),
         .manual_middle   (manual_middle),
         .manual_fine     (manual_fine),
         .manual_fraction (manual_fraction),
-        .kp              (kp),
-        .ki              (ki),
-        .kp_small        (kp_small),
-        .ki_small        (ki_small),
-        .dither_enable   (dither_enable),
+        .kp              (kp_register),
+        .ki              (ki_register),
+        .kp_small        (kp_small_register),
+        .ki_small        (ki_small_register),
+        .override_large  (override_large),
+        .override_small  (override_small),
         .state           (state),
         .lock            (lock),
+        .lock_lost       (lock_lost),
+        .cal_fail        (cal_fail),
+        .ref_lost        (ref_lost),
+        .attempts        (attempts),
         .tdc_sample      (tdc_sample),
         .in_range        (in_range),
         .early           (early),
@@ -94,65 +204,308 @@ module lasma_logic (
         .coarse          (coarse),
         .middle          (middle),
         .fine            (fine),
-        .integrator      (integrator),
-        .lock_count      (lock_count)
+        .lock_count      (lock_count),
+        .integrator      (integrator[17:2]),
+        .kp_use          (kp_use),
+        .ki_use          (ki_use),
+        .kp_small_use    (kp_small_use),
+        .ki_small_use    (ki_small_use),
+        .ratio_up        (ratio_up),
+        .ratio_down      (ratio_down),
+        .sweep_cycles    (sweep_cycles),
+        .search_count    (search_count),
+        .correlation     (correlation),
+        .refined         (refined),
+        .recentres       (recentres),
+        .frozen_coarse   (frozen_coarse),
+        .frozen_middle   (frozen_middle),
+        .drift_change    (drift_change),
+        .drift_shift     (drift_shift),
+        .lock_time       (lock_time)
     );
 
-    // sequence loop
+    // sequence the loop
     lasma_sequencer sequencer (
         .clk_ref     (clk_ref),
         .rst_n       (rst_n),
         .enable      (enable),
         .restart     (restart),
         .start_state (start_state),
+        .ref_lost    (ref_lost_sync),
+        .coarse_done (search_done),
+        .middle_done (settle_done),
+        .middle_fail (settle_fail),
+        .norm_done   (norm_done),
+        .norm_fail   (norm_fail),
+        .lock        (lock_ref),
+        .lock_lost   (lock_lost),
         .state       (state),
-        .initialise  (initialise),
-        .tracking    (tracking)
+        .cal_fail    (cal_fail),
+        .attempts    (attempts),
+        .lock_time   (lock_time)
     );
 
-    // load frozen banks
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            coarse <= 6'd32;
-            middle <= 6'd32;
-            div_s  <= 3'd4;
-        end else if (initialise) begin
-            coarse <= manual_coarse;
-            middle <= manual_middle;
-            div_s  <= manual_div_s;
+    // search the coarse bank
+    lasma_coarse_search search (
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_n),
+        .start       (state != STATE_COARSE),
+        .active      (state == STATE_COARSE),
+        .edges       (edges),
+        .coarse_next (search_coarse_next),
+        .done        (search_done),
+        .last_count  (search_count)
+    );
+
+    // settle the middle bank
+    lasma_middle_settle settle (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_n),
+        .start        (state != STATE_MIDDLE),
+        .active       (state == STATE_MIDDLE),
+        .start_coarse ((state == STATE_COARSE) ? search_coarse_next : manual_coarse),
+        .in_range     (in_range),
+        .error        (tdc_error),
+        .coarse       (settle_coarse),
+        .middle       (settle_middle),
+        .coarse_next  (settle_coarse_next),
+        .middle_next  (settle_middle_next),
+        .done         (settle_done),
+        .fail         (settle_fail),
+        .drift_change (drift_change),
+        .drift_shift  (drift_shift)
+    );
+
+    // normalise the gains
+    lasma_normaliser normaliser (
+        .clk_ref       (clk_ref),
+        .rst_n         (rst_n),
+        .start         (state != STATE_NORM),
+        .active        (state == STATE_NORM),
+        .in_range      (in_range),
+        .error         (tdc_error),
+        .integrator    (integrator),
+        .filter_load   (norm_load),
+        .filter_value  (norm_value),
+        .filter_update (norm_update),
+        .middle_step   (norm_step),
+        .middle_shift  (norm_shift),
+        .sweep         (norm_sweep),
+        .sweep_code    (norm_code),
+        .done          (norm_done),
+        .fail          (norm_fail),
+        .ratio_up      (measured_up),
+        .ratio_down    (measured_down),
+        .sweep_cycles  (sweep_cycles)
+    );
+
+    // preset the integrator from the drift
+    // One error unit a cycle of drift is taken as 16 fine codes, so TRACK
+    // starts near the code that stops it.
+    assign drift_preset = (drift_shift == 2'd3) ? 18'(131072 - (32'(signed'(drift_change)) <<< 13))
+                                                : 18'(131072 - (32'(signed'(drift_change)) <<< 14));
+
+    // re-centre the fine bank
+    // When the integrator leaves the central half the middle bank steps one
+    // code and the integrator moves by the ratio measured on that side, in
+    // the same cycle. At a middle rail the step borrows one coarse step.
+    assign recentre_up   = (state == STATE_TRACK) && (integrator[17:12] >= 6'd48)
+                        && !(frozen_middle == 6'd63 && frozen_coarse == 6'd63);
+    assign recentre_down = (state == STATE_TRACK) && (integrator[17:12] < 6'd16)
+                        && !(frozen_middle == 6'd0 && frozen_coarse == 6'd0);
+
+    always_comb begin
+        track_coarse_next = frozen_coarse;
+        track_middle_next = frozen_middle;
+        filter_offset     = 19'sd0;
+        if (recentre_up) begin
+            filter_offset = -$signed({1'b0, ratio_up, 4'd0});
+            if (frozen_middle == 6'd63) begin
+                track_coarse_next = frozen_coarse + 6'd1;
+                track_middle_next = CARRY_UP[5:0];
+            end else begin
+                track_middle_next = frozen_middle + 6'd1;
+            end
+        end else if (recentre_down) begin
+            filter_offset = $signed({1'b0, ratio_down, 4'd0});
+            if (frozen_middle == 6'd0) begin
+                track_coarse_next = frozen_coarse - 6'd1;
+                track_middle_next = CARRY_DOWN[5:0];
+            end else begin
+                track_middle_next = frozen_middle - 6'd1;
+            end
+        end else if (state == STATE_NORM) begin
+            track_middle_next = 6'(frozen_middle + 6'(norm_shift));
         end
     end
 
-    // filter fine bank
-    lasma_pi_filter filter (
-        .clk_ref           (clk_ref),
-        .rst_n             (rst_n),
-        .initialise        (initialise),
-        .tracking          (tracking),
-        .preset_fine       (manual_fine),
-        .preset_fraction   (manual_fraction),
-        .kp                (kp),
-        .ki                (ki),
-        .kp_small          (kp_small),
-        .ki_small          (ki_small),
-        .error             (tdc_error),
-        .fine              (fine),
-        .integrator_status (integrator)
+    // drive the fine loop
+    always_comb begin
+        filter_load   = 1'b0;
+        filter_value  = {6'd32, 12'd0};
+        filter_update = 1'b0;
+        gain_kp       = kp_use;
+        gain_ki       = ki_use;
+        gain_kp_small = kp_small_use;
+        gain_ki_small = ki_small_use;
+        filter_error  = tdc_error;
+        case (state)
+            STATE_RESET: begin
+                filter_load  = 1'b1;
+                filter_value = (start_state == STATE_TRACK) ? {manual_fine, manual_fraction} : {6'd32, 12'd0};
+            end
+            STATE_MIDDLE: begin
+                filter_load  = 1'b1;
+                filter_value = settle_done ? drift_preset : {6'd32, 12'd0};
+            end
+            STATE_NORM: begin
+                filter_load   = norm_load;
+                filter_value  = norm_value;
+                filter_update = norm_update;
+                gain_kp       = KP_FAST;
+                gain_ki       = KI_FAST;
+                gain_kp_small = KP_FAST;
+                gain_ki_small = KI_FAST;
+                if (tdc_error > 5'sd5)       filter_error = 5'sd5;
+                else if (tdc_error < -5'sd5) filter_error = -5'sd5;
+            end
+            STATE_TRACK: filter_update = 1'b1;
+            default: ;
+        endcase
+    end
+
+    lasma_dither dither (
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_n),
+        .start       (state != STATE_TRACK),
+        .active      (state == STATE_TRACK && dither_enable),
+        .in_range    (in_range),
+        .error       (tdc_error),
+        .step        (dither_step),
+        .refined     (refined),
+        .kp_small    (kp_refined),
+        .ki_small    (ki_refined),
+        .correlation (correlation)
     );
+
+    lasma_pi_filter filter (
+        .clk_ref    (clk_ref),
+        .rst_n      (rst_n),
+        .load       (filter_load),
+        .load_value (filter_value),
+        .update     (filter_update),
+        .offset     (filter_offset),
+        .kp         (gain_kp),
+        .ki         (gain_ki),
+        .kp_small   (gain_kp_small),
+        .ki_small   (gain_ki_small),
+        .error      (filter_error),
+        .dither     ((state == STATE_TRACK && dither_enable) ? dither_step : 2'sd0),
+        .fine_next  (fine_next),
+        .integrator (integrator)
+    );
+
+    assign railed       = (integrator == 18'd0) || (integrator[17:8] == 10'h3FF);
+    assign kp_measured  = 16'(sweep_cycles) * KP_PER_CYCLE;
+    assign kp_small_use = (refined && !override_small) ? kp_refined : kp_small_base;
+    assign ki_small_use = (refined && !override_small) ? ki_refined : ki_small_base;
 
     // detect lock
     lasma_lock_detect lock_detect (
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),
-        .tracking   (tracking),
+        .tracking   (state == STATE_TRACK),
         .in_range   (in_range),
         .error      (tdc_error),
-        .lock       (lock),
+        .railed     (railed),
+        .lock       (lock_ref),
+        .lock_lost  (lock_lost),
         .lock_count (lock_count)
     );
 
-    // flag status
-    assign cal_fail = 1'b0;
-    assign ref_lost = 1'b0;
+    // A lost reference stops clk_ref, so lock is cleared from the clk_fb side.
+    assign lock = lock_ref && !ref_lost;
+
+    // drive the banks
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            coarse        <= 6'd32;
+            middle        <= 6'd32;
+            fine          <= 6'd32;
+            div_s         <= 3'd4;
+            frozen_coarse <= 6'd32;
+            frozen_middle <= 6'd32;
+            ratio_up      <= 14'd4096;
+            ratio_down    <= 14'd4096;
+            kp_use        <= 16'd0;
+            ki_use        <= 16'd0;
+            kp_small_base <= 16'd0;
+            ki_small_base <= 16'd0;
+            recentres     <= 8'd0;
+        end else begin
+            case (state)
+                STATE_RESET: begin
+                    div_s         <= manual_div_s;
+                    coarse        <= (start_state >= STATE_MIDDLE && start_state <= STATE_TRACK) ? manual_coarse : 6'd32;
+                    middle        <= (start_state == STATE_NORM || start_state == STATE_TRACK) ? manual_middle : 6'd32;
+                    fine          <= (start_state == STATE_TRACK) ? manual_fine : 6'd32;
+                    frozen_coarse <= manual_coarse;
+                    frozen_middle <= manual_middle;
+                    ratio_up      <= 14'd4096;
+                    ratio_down    <= 14'd4096;
+                    kp_use        <= kp_register;
+                    ki_use        <= ki_register;
+                    kp_small_base <= kp_small_register;
+                    ki_small_base <= ki_small_register;
+                    recentres     <= 8'd0;
+                end
+                STATE_COARSE: begin
+                    coarse <= search_coarse_next;
+                    middle <= 6'd32;
+                    fine   <= 6'd32;
+                end
+                STATE_MIDDLE: begin
+                    coarse        <= settle_coarse_next;
+                    middle        <= settle_middle_next;
+                    fine          <= settle_done ? drift_preset[17:12] : 6'd32;
+                    frozen_coarse <= settle_coarse;
+                    frozen_middle <= settle_middle;
+                end
+                STATE_NORM: begin
+                    frozen_middle <= track_middle_next;
+                    coarse        <= frozen_coarse;
+                    middle        <= 6'(track_middle_next + 6'(norm_step));
+                    if (norm_sweep && !norm_load)
+                        fine <= norm_code;
+                    else if (norm_load)
+                        fine <= norm_value[17:12];
+                    else if (norm_update)
+                        fine <= fine_next;
+
+                    // take the measured gains
+                    if (norm_done) begin
+                        ratio_up      <= measured_up;
+                        ratio_down    <= measured_down;
+                        kp_use        <= override_large ? kp_register : kp_measured;
+                        ki_use        <= override_large ? ki_register : kp_measured >> 6;
+                        kp_small_base <= override_small ? kp_small_register
+                                       : (override_large ? kp_register : kp_measured) >> 1;
+                        ki_small_base <= override_small ? ki_small_register
+                                       : (override_large ? ki_register : kp_measured >> 6) >> 1;
+                    end
+                end
+                STATE_TRACK: begin
+                    frozen_coarse <= track_coarse_next;
+                    frozen_middle <= track_middle_next;
+                    coarse        <= track_coarse_next;
+                    middle        <= track_middle_next;
+                    fine          <= fine_next;
+                    if ((recentre_up || recentre_down) && recentres != 8'hFF)
+                        recentres <= recentres + 8'd1;
+                end
+                default: ;
+            endcase
+        end
+    end
 
 endmodule

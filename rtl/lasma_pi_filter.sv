@@ -1,89 +1,96 @@
 // Fine-bank PI filter
 
 module lasma_pi_filter (
-    input  logic              clk_ref,
-    input  logic              rst_n,
-    input  logic              initialise,
-    input  logic              tracking,
-    input  logic [5:0]        preset_fine,
-    input  logic [11:0]       preset_fraction,
-    input  logic [15:0]       kp,
-    input  logic [15:0]       ki,
-    input  logic [15:0]       kp_small,
-    input  logic [15:0]       ki_small,
-    input  logic signed [4:0] error,
-    output logic [5:0]        fine,
-    output logic [15:0]       integrator_status
+    input  logic               clk_ref,
+    input  logic               rst_n,
+    input  logic               load,
+    input  logic [17:0]        load_value,
+    input  logic               update,
+    input  logic signed [18:0] offset,
+    input  logic [15:0]        kp,
+    input  logic [15:0]        ki,
+    input  logic [15:0]        kp_small,
+    input  logic [15:0]        ki_small,
+    input  logic signed [4:0]  error,
+    input  logic signed [1:0]  dither,
+    output logic [5:0]         fine_next,
+    output logic [17:0]        integrator
 );
 
     // The integrator holds the fine code in Q6.12 and the gains are Q4.12,
     // so a product of a gain and an error (at most 9) stays under 2^20.
-    localparam logic signed [20:0] INTEGRATOR_MAX = 21'sd262143;
+    localparam logic signed [21:0] INTEGRATOR_MAX = 22'sd262143;
 
-    logic [17:0]        integrator;
-    logic signed [20:0] integral_term;
-    logic signed [20:0] proportional_term;
-    logic signed [20:0] integrator_sum;
-    logic signed [20:0] integrator_next;
-    logic signed [20:0] output_sum;
-    logic signed [20:0] output_code;
-    logic [5:0]         output_low;
-    logic [5:0]         fine_next;
+    logic signed [21:0] integral_term;
+    logic signed [21:0] proportional_term;
+    logic signed [21:0] integrator_sum;
+    logic signed [21:0] integrator_next;
+    logic signed [21:0] output_sum;
+    logic signed [21:0] output_code;
     logic               small_error;
     logic [15:0]        kp_active;
     logic [15:0]        ki_active;
 
     // pick slope
+    // Within one error unit of the boundary the TDC acts as a sign detector,
+    // whose gain is set by the jitter, so it has gains of its own.
     assign small_error = (error >= -5'sd1) && (error <= 5'sd1);
-    assign kp_active = small_error ? kp_small : kp;
-    assign ki_active = small_error ? ki_small : ki;
+    assign kp_active   = small_error ? kp_small : kp;
+    assign ki_active   = small_error ? ki_small : ki;
 
     // scale error
-    assign integral_term     = $signed({5'd0, ki_active}) * 21'(error);
-    assign proportional_term = $signed({5'd0, kp_active}) * 21'(error);
+    // The error is at most 9 in magnitude, so a gain times it is four
+    // shifted copies of the gain, added and given the error's sign.
+    function automatic logic signed [21:0] scale(input logic [15:0] gain, input logic signed [4:0] value);
+        logic [3:0]  magnitude;
+        logic [21:0] product;
+        magnitude = (value < 0) ? 4'(-value) : 4'(value);
+        product   = 22'd0;
+        for (int i = 0; i < 4; i++)
+            if (magnitude[i])
+                product = product + (22'(gain) << i);
+        return (value < 0) ? -$signed(product) : $signed(product);
+    endfunction
+
+    assign integral_term     = scale(ki_active, error);
+    assign proportional_term = scale(kp_active, error);
 
     // integrate with clamp
     // A late edge (positive error) must lower the code, because a larger
     // code adds capacitance and slows the DCO.
     always_comb begin
-        integrator_sum = $signed({3'd0, integrator}) - integral_term;
+        integrator_sum = $signed({4'd0, integrator}) - integral_term + 22'(offset);
         if (integrator_sum < 0)
-            integrator_next = 21'sd0;
+            integrator_next = 22'sd0;
         else if (integrator_sum > INTEGRATOR_MAX)
             integrator_next = INTEGRATOR_MAX;
         else
             integrator_next = integrator_sum;
     end
 
-    // add proportional path, floor to a code
+    // add proportional path and dither, floor to a code
     assign output_sum  = integrator_next - proportional_term;
-    assign output_code = output_sum >>> 12;
-    assign output_low  = output_code[5:0];
+    assign output_code = (output_sum >>> 12) + 22'(dither);
 
     always_comb begin
         if (output_code < 0)
             fine_next = 6'd0;
-        else if (output_code > 21'sd63)
+        else if (output_code > 22'sd63)
             fine_next = 6'd63;
         else
-            fine_next = output_low;
+            fine_next = output_code[5:0];
     end
 
-    // report in Q6.10
-    assign integrator_status = integrator[17:2];
-
-    // register outputs
+    // register the integrator
+    // The fine code itself is registered by the parent, which also drives
+    // the bank from loads and the normalisation sweep.
     always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             integrator <= {6'd32, 12'd0};
-            fine       <= 6'd32;
-        end else if (initialise) begin
-            integrator <= {preset_fine, preset_fraction};
-            fine       <= preset_fine;
-        end else if (tracking) begin
+        else if (load)
+            integrator <= load_value;
+        else if (update)
             integrator <= integrator_next[17:0];
-            fine       <= fine_next;
-        end
     end
 
 endmodule

@@ -8,12 +8,12 @@ module lasma_tdc_decode (
     output logic signed [4:0] error
 );
 
-    logic [3:0]        ones;
+    logic [2:0]        ones;
     logic signed [4:0] boundary_error;
 
     // count ones
-    assign ones = 4'(q[0]) + 4'(q[1]) + 4'(q[2]) + 4'(q[3])
-                + 4'(q[4]) + 4'(q[5]) + 4'(q[6]) + 4'(q[7]);
+    // In range q7 is low, so the seven lower taps hold every one.
+    assign ones = 3'(q[0]) + 3'(q[1]) + 3'(q[2]) + 3'(q[3]) + 3'(q[4]) + 3'(q[5]) + 3'(q[6]);
 
     // decode by orientation
     // The end taps give the slope, so a word carrying the reference's falling
@@ -24,8 +24,7 @@ module lasma_tdc_decode (
 
     // The error is odd, so no word reads zero and the only rest point of an
     // integrating loop is the boundary between ones = 4 and ones = 5.
-    // In range q7 is low, so ones is at most 7.
-    assign boundary_error = $signed({1'b0, ones[2:0], 1'b0}) - 5'sd9;
+    assign boundary_error = $signed({1'b0, ones, 1'b0}) - 5'sd9;
 
     always_comb begin
         if (in_range)

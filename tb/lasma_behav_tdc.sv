@@ -12,12 +12,16 @@ module lasma_behav_tdc #(
 
     localparam int HISTORY = 8;
 
+    // tap delay, may be changed by the parent before the first stop edge
+    real tap_ps;
+
     real        edge_time [HISTORY];
     logic       edge_level [HISTORY];
     integer     edge_count;
     logic [7:0] word;
 
     initial begin
+        tap_ps     = TAP_PS;
         q          = 8'd0;
         edge_count = 0;
     end
@@ -46,7 +50,7 @@ module lasma_behav_tdc #(
     // Tap i has seen the start signal as it was (i + 1) taps before stop.
     always @(posedge stop) begin
         for (int i = 0; i < 8; i++)
-            word[i] = level_at($realtime - (i + 1) * TAP_PS);
+            word[i] = level_at($realtime - (i + 1) * tap_ps);
         q <= #(CLOCK_TO_Q_PS) word;
     end
 

@@ -23,10 +23,32 @@ module lasma_logic_tb;
     localparam logic [4:0] ADDRESS_KI         = 5'd7;
     localparam logic [4:0] ADDRESS_KP_SMALL   = 5'd8;
     localparam logic [4:0] ADDRESS_KI_SMALL   = 5'd9;
-    localparam logic [4:0] ADDRESS_STATUS     = 5'd10;
-    localparam logic [4:0] ADDRESS_BANKS      = 5'd11;
-    localparam logic [4:0] ADDRESS_FINE_CODE  = 5'd12;
-    localparam logic [4:0] ADDRESS_INTEGRATOR = 5'd13;
+    localparam logic [4:0] ADDRESS_STATUS       = 5'd10;
+    localparam logic [4:0] ADDRESS_EVENTS       = 5'd11;
+    localparam logic [4:0] ADDRESS_BANKS        = 5'd12;
+    localparam logic [4:0] ADDRESS_FINE_CODE    = 5'd13;
+    localparam logic [4:0] ADDRESS_INTEGRATOR   = 5'd14;
+    localparam logic [4:0] ADDRESS_OVERRIDE     = 5'd15;
+    localparam logic [4:0] ADDRESS_KP_USE       = 5'd16;
+    localparam logic [4:0] ADDRESS_KI_USE       = 5'd17;
+    localparam logic [4:0] ADDRESS_KP_SMALL_USE = 5'd18;
+    localparam logic [4:0] ADDRESS_KI_SMALL_USE = 5'd19;
+    localparam logic [4:0] ADDRESS_RATIO_UP     = 5'd20;
+    localparam logic [4:0] ADDRESS_RATIO_DOWN   = 5'd21;
+    localparam logic [4:0] ADDRESS_SWEEP        = 5'd22;
+    localparam logic [4:0] ADDRESS_CORRELATION  = 5'd23;
+    localparam logic [4:0] ADDRESS_FROZEN       = 5'd24;
+    localparam logic [4:0] ADDRESS_DRIFT        = 5'd25;
+    localparam logic [4:0] ADDRESS_LOCK_TIME    = 5'd26;
+    localparam logic [4:0] ADDRESS_RECENTRES    = 5'd27;
+
+    localparam logic [2:0] STATE_COARSE = 3'd1;
+    localparam logic [2:0] STATE_MIDDLE = 3'd2;
+    localparam logic [2:0] STATE_NORM   = 3'd3;
+
+    // cycles the user guide states: lock from a restart, cal_fail after three attempts
+    localparam int LOCK_LIMIT_CYCLES     = 1000;
+    localparam int CAL_FAIL_LIMIT_CYCLES = 4248;
 
     logic        clk_ref;
     logic        clk_fb;
@@ -149,7 +171,7 @@ module lasma_logic_tb;
 
     // start reference at a time
     task automatic start_reference(input real first_edge_ps);
-        ref_start_ps = first_edge_ps;
+        ref_start_ps = (first_edge_ps > $realtime) ? first_edge_ps : $realtime;
         ref_running  = 1'b1;
     endtask
 
@@ -351,6 +373,7 @@ module lasma_logic_tb;
 
     task automatic case_pi_response;
         bit          reached;
+        integer      count;
         real         kp;
         real         ki;
         real         kp_small;
@@ -412,20 +435,45 @@ module lasma_logic_tb;
         expected = expected_fine(3, kp, ki, kp_small, ki_small);
         check(fine == expected, $sformatf("word set after the falling edge gave fine %0d, expected %0d", fine, expected));
 
-        // rail without windup
+        // re-centre below the central half
+        // Late words pull the integrator under 16, where the middle bank
+        // steps down one code and the integrator gains the nominal ratio.
         forced_word = 8'b1111_1111;
-        repeat (3000) @(posedge clk_ref);
+        count = 0;
+        while (middle == 6'd32 && count < 300) begin
+            @(posedge clk_ref); #100;
+            count = count + 1;
+        end
+        read_register(ADDRESS_INTEGRATOR, value);
+        check(middle == 6'd31 && value >= 16'((16 + 15) * 1024) && value < 16'((16 + 16) * 1024),
+              $sformatf("re-centring gave middle %0d, integrator %0d", middle, value));
+
+        // rail without windup
+        // With both banks at their rails re-centring has nowhere to go, and
+        // a larger KI reaches each rail well inside the TRACK lock limit.
+        write_register(ADDRESS_KI, 16'd1024);
+        write_register(ADDRESS_COARSE, 16'd0);
+        write_register(ADDRESS_MIDDLE, 16'd0);
+        write_register(ADDRESS_CONTROL, 16'h0043);
+        wait_track(64, reached);
+        ki = 1024.0 / 4096.0;
+        forced_word = 8'b1111_1111;
+        repeat (60) @(posedge clk_ref);
         #100;
-        check(fine == 0, $sformatf("late for 3000 cycles left fine at %0d", fine));
+        check(fine == 0 && middle == 0 && coarse == 0, $sformatf("late for 60 cycles left codes %0d %0d %0d", coarse, middle, fine));
         read_register(ADDRESS_INTEGRATOR, value);
         check(value == 16'd0, $sformatf("integrator railed at %0d, not 0", value));
         pi_integral = 0.0;
         step_word(8'b0000_0000, code_before, code_after_fall);
         expected = expected_fine(-9, kp, ki, kp_small, ki_small);
         check(fine == expected, $sformatf("first early word after the rail gave fine %0d, expected %0d", fine, expected));
-        repeat (3000) @(posedge clk_ref);
+        write_register(ADDRESS_COARSE, 16'd63);
+        write_register(ADDRESS_MIDDLE, 16'd63);
+        write_register(ADDRESS_CONTROL, 16'h0043);
+        wait_track(64, reached);
+        repeat (60) @(posedge clk_ref);
         #100;
-        check(fine == 63, $sformatf("early for 3000 cycles left fine at %0d", fine));
+        check(fine == 63 && middle == 63 && coarse == 63, $sformatf("early for 60 cycles left codes %0d %0d %0d", coarse, middle, fine));
         read_register(ADDRESS_INTEGRATOR, value);
         check(value == 16'hFFFF, $sformatf("integrator top rail reads %0h", value));
         ref_running = 1'b0;
@@ -528,6 +576,316 @@ module lasma_logic_tb;
         ref_running = 1'b0;
     endtask
 
+    // set a corner's DCO law and TDC tap
+    // Band ends and taps of the DCO and TDC benches (schematic); the law is
+    // the capacitance law of the banks, period = k (d + C).
+    task automatic configure_corner(input string corner, input integer seed);
+        configure_dco;
+        if (corner == "ss") begin
+            dco.set_band(1.15, 0.915e9, 4.077e9);
+            tdc.tap_ps = 11.2;
+        end else if (corner == "ff") begin
+            dco.set_band(0.85, 2.100e9, 7.488e9);
+            tdc.tap_ps = 6.46;
+        end else begin
+            dco.set_band(1.0, 1.369e9, 5.556e9);
+            tdc.tap_ps = 8.34;
+        end
+        dco.scale        = 1.0;
+        retime.jitter_ps = 1.0;
+        retime.seed      = seed;
+    endtask
+
+    // follow the loop for a number of cycles
+    integer cycle_now;
+    integer state_entry [5];
+    logic [2:0] state_seen;
+
+    task automatic run_cycles(input integer count, input bit stop_at_lock);
+        repeat (count) begin
+            @(posedge clk_ref); #200;
+            cycle_now = cycle_now + 1;
+            if (state != state_seen) begin
+                state_entry[state] = cycle_now;
+                state_seen = state;
+            end
+            if (stop_at_lock && lock) break;
+        end
+    endtask
+
+    // restart the loop and count to lock
+    // The write of N restarts the loop through RESET, so every case counts
+    // its cycles from the same point.
+    task automatic restart_to_lock(input integer n, output integer lock_cycle);
+        cycle_now  = 0;
+        state_seen = STATE_RESET;
+        for (int k = 0; k < 5; k++) state_entry[k] = -1;
+        write_register(ADDRESS_DIVIDER, 16'(n - 8));
+
+        // The write lands on the rising edge before the negative edge that
+        // ends it, so one cycle has passed, and lock clears on the next.
+        cycle_now = 1;
+        run_cycles(2, 1'b0);
+        check(lock == 1'b0, "lock still high after the write of N");
+        run_cycles(LOCK_LIMIT_CYCLES + 200, 1'b1);
+        lock_cycle = lock ? cycle_now : -1;
+    endtask
+
+    // report the calibration
+    task automatic report_calibration(input integer lock_cycle);
+        logic [15:0] frozen;
+        logic [15:0] kp_value;
+        logic [15:0] kp_small_value;
+        logic [15:0] ratio_up_value;
+        logic [15:0] ratio_down_value;
+        logic [15:0] sweep;
+        read_register(ADDRESS_FROZEN, frozen);
+        read_register(ADDRESS_KP_USE, kp_value);
+        read_register(ADDRESS_KP_SMALL_USE, kp_small_value);
+        read_register(ADDRESS_RATIO_UP, ratio_up_value);
+        read_register(ADDRESS_RATIO_DOWN, ratio_down_value);
+        read_register(ADDRESS_SWEEP, sweep);
+        $display("CASE %s lock at cycle %0d (COARSE %0d, MIDDLE %0d, NORM %0d, TRACK %0d), frozen coarse %0d middle %0d, fine %0d, sweep %0d cycles, KP %0.3f, KP_SMALL %0.3f, ratios %0.2f %0.2f",
+                 case_name, lock_cycle, state_entry[1], state_entry[2], state_entry[3], state_entry[4],
+                 frozen[5:0], frozen[13:8], fine, sweep[5:0], kp_value / 4096.0, kp_small_value / 4096.0,
+                 ratio_up_value / 256.0, ratio_down_value / 256.0);
+    endtask
+
+    // hold lock and judge the phase
+    task automatic check_held(input integer cycles);
+        integer drops;
+        integer outside;
+        real    period_sum;
+        integer period_count;
+        drops        = 0;
+        outside      = 0;
+        period_sum   = 0.0;
+        period_count = 0;
+        for (int c = 0; c < cycles; c++) begin
+            @(posedge clk_ref); #200;
+            if (!lock) drops = drops + 1;
+            if (c >= cycles - 20) begin
+                if (!dut.in_range || dut.tdc_error > 1 || dut.tdc_error < -1)
+                    outside = outside + 1;
+                period_sum   = period_sum + fb_period_ps;
+                period_count = period_count + 1;
+            end
+        end
+        check(drops == 0, $sformatf("lock low for %0d of %0d cycles after lock", drops, cycles));
+        check(outside == 0, $sformatf("%0d of the last 20 samples outside +-1", outside));
+        check($abs(period_sum / period_count - REF_PERIOD_PS) < 0.001 * REF_PERIOD_PS,
+              $sformatf("mean fb period %0.3f ps", period_sum / period_count));
+    endtask
+
+    // start the closed loop from reset
+    task automatic start_closed_loop(input string corner, input real phase_ps, input integer seed);
+        force_word = 1'b0;
+        configure_corner(corner, seed);
+        rst_n = 1'b0;
+        start_reference(4000.0);
+        dco.start(2.0 * REF_PERIOD_PS + phase_ps - FB_OFFSET_PS);
+        #1000;
+        rst_n = 1'b1;
+    endtask
+
+    // calibrate from reset to lock
+    task automatic case_calibration(input string corner, input integer n, input real phase_ps);
+        integer      lock_cycle;
+        logic [15:0] frozen;
+        start_closed_loop(corner, phase_ps, n);
+        restart_to_lock(n, lock_cycle);
+        report_calibration(lock_cycle);
+        check(lock_cycle > 0 && lock_cycle <= LOCK_LIMIT_CYCLES,
+              $sformatf("lock at cycle %0d, limit %0d", lock_cycle, LOCK_LIMIT_CYCLES));
+        check(cal_fail == 1'b0, "cal_fail set");
+        read_register(ADDRESS_FROZEN, frozen);
+        check(frozen[13:8] >= 6'd16 && frozen[13:8] <= 6'd47, $sformatf("middle frozen at %0d", frozen[13:8]));
+        if (lock_cycle > 0) check_held(300);
+        check(dco.fault == 0, "behavioural DCO fault");
+        ref_running = 1'b0;
+    endtask
+
+    // fail calibration
+    // With the band halved, N = 14 asks for 3.5 GHz above the top of the
+    // band, so every attempt ends with the coarse bank at its rail.
+    task automatic case_calibration_fails;
+        integer      fail_cycle;
+        integer      lock_seen;
+        logic [15:0] events;
+        start_closed_loop("tt", 1000.0, 7);
+        dco.scale  = 0.5;
+        cycle_now  = 0;
+        state_seen = STATE_RESET;
+        lock_seen  = 0;
+        fail_cycle = -1;
+        write_register(ADDRESS_DIVIDER, 16'd6);
+        repeat (CAL_FAIL_LIMIT_CYCLES + 400) begin
+            @(posedge clk_ref); #200;
+            cycle_now = cycle_now + 1;
+            if (lock) lock_seen = lock_seen + 1;
+            if (cal_fail && fail_cycle < 0) fail_cycle = cycle_now;
+        end
+        $display("CASE %s cal_fail at cycle %0d, limit %0d", case_name, fail_cycle, CAL_FAIL_LIMIT_CYCLES);
+        check(fail_cycle > 0 && fail_cycle <= CAL_FAIL_LIMIT_CYCLES,
+              $sformatf("cal_fail at cycle %0d, limit %0d", fail_cycle, CAL_FAIL_LIMIT_CYCLES));
+        check(lock_seen == 0, $sformatf("lock high for %0d cycles", lock_seen));
+        check(state == STATE_RESET, $sformatf("state %0d after cal_fail, not RESET", state));
+        read_register(ADDRESS_EVENTS, events);
+        check(events[2] == 1'b1 && events[4:3] == 2'd3, $sformatf("EVENTS reads %h", events));
+
+        // clear on restart
+        write_register(ADDRESS_CONTROL, 16'h0113);
+        repeat (40) @(posedge clk_ref);
+        #200;
+        check(cal_fail == 1'b0 && state != STATE_RESET, "restart did not clear cal_fail and retry");
+        ref_running = 1'b0;
+    endtask
+
+    // lose and regain the reference
+    task automatic case_reference_lost;
+        integer lock_cycle;
+        integer fb_before;
+        bit     reset_seen;
+        start_closed_loop("tt", 500.0, 11);
+        restart_to_lock(12, lock_cycle);
+        check(lock_cycle > 0, "no lock before the reference stops");
+        run_cycles(50, 1'b0);
+
+        // stop the reference in TRACK
+        ref_running = 1'b0;
+        @(negedge clk_ref);
+        fb_before = fb_edges;
+        wait (fb_edges == fb_before + 5);
+        #100;
+        check(ref_lost == 1'b0, "ref_lost high before two synchroniser edges and four without a reference edge");
+        wait (fb_edges == fb_before + 6);
+        #100;
+        check(ref_lost == 1'b1, "ref_lost low after two synchroniser edges and four without a reference edge");
+        check(lock == 1'b0, "lock high with the reference stopped");
+        $display("CASE %s ref_lost on feedback edge %0d after the last reference edge", case_name, fb_edges - fb_before);
+        #20000;
+        check(ref_lost == 1'b1 && lock == 1'b0, "flags changed with the reference stopped");
+
+        // restart the reference
+        start_reference(REF_PERIOD_PS * ($floor($realtime / REF_PERIOD_PS) + 2.0));
+        reset_seen = 1'b0;
+        cycle_now  = 0;
+        repeat (LOCK_LIMIT_CYCLES + 100) begin
+            @(posedge clk_ref); #200;
+            cycle_now = cycle_now + 1;
+            if (state == STATE_RESET) reset_seen = 1'b1;
+            if (lock) break;
+        end
+        $display("CASE %s relock at cycle %0d after the reference returned", case_name, lock ? cycle_now : -1);
+        check(reset_seen, "the loop did not pass through RESET when the reference returned");
+        check(lock && ref_lost == 1'b0, "no relock after the reference returned");
+        check(cycle_now <= LOCK_LIMIT_CYCLES + 20, $sformatf("relock took %0d cycles", cycle_now));
+        ref_running = 1'b0;
+    endtask
+
+    // lose lock on saturated words
+    task automatic case_lock_lost;
+        integer      lock_cycle;
+        integer      drop_cycle;
+        logic [15:0] events;
+        start_closed_loop("ss", 2500.0, 13);
+        restart_to_lock(11, lock_cycle);
+        check(lock_cycle > 0, "no lock before the saturated words");
+        run_cycles(40, 1'b0);
+        force_word  = 1'b1;
+        forced_word = 8'b1111_1111;
+        drop_cycle  = -1;
+        for (int c = 1; c <= 20; c++) begin
+            @(posedge clk_ref); #200;
+            if (!lock && drop_cycle < 0) drop_cycle = c;
+        end
+        force_word = 1'b0;
+        $display("CASE %s lock dropped %0d cycles after the first saturated word", case_name, drop_cycle);
+        check(drop_cycle >= 8 && drop_cycle <= 11, $sformatf("lock dropped after %0d saturated cycles", drop_cycle));
+        read_register(ADDRESS_EVENTS, events);
+        check(events[1] == 1'b1, "loss of lock not noted in EVENTS");
+        cycle_now = 0;
+        run_cycles(LOCK_LIMIT_CYCLES + 100, 1'b1);
+        $display("CASE %s relock at cycle %0d", case_name, lock ? cycle_now : -1);
+        check(lock && cycle_now <= LOCK_LIMIT_CYCLES + 20, $sformatf("relock at cycle %0d", cycle_now));
+        ref_running = 1'b0;
+    endtask
+
+    // change N while locked
+    task automatic case_change_n;
+        integer lock_cycle;
+        start_closed_loop("ff", 3000.0, 17);
+        restart_to_lock(12, lock_cycle);
+        check(lock_cycle > 0, "no lock at N = 12");
+        run_cycles(40, 1'b0);
+        restart_to_lock(10, lock_cycle);
+        report_calibration(lock_cycle);
+        check(div_s == 3'd2, $sformatf("div_s %0d after the write of N = 10", div_s));
+        check(state_entry[STATE_COARSE] > 0, "the write of N did not pass through RESET");
+        check(lock_cycle > 0 && lock_cycle <= LOCK_LIMIT_CYCLES, $sformatf("relock at cycle %0d", lock_cycle));
+        if (lock_cycle > 0) check_held(200);
+        ref_running = 1'b0;
+    endtask
+
+    // drift across middle steps
+    // The law slows by 0.6% over 16000 cycles, about five middle steps at
+    // tt, so the fine integrator must re-centre several times in lock.
+    task automatic case_drift;
+        integer      lock_cycle;
+        integer      drops;
+        integer      worst;
+        integer      magnitude;
+        logic [15:0] count;
+        start_closed_loop("tt", 1500.0, 19);
+        restart_to_lock(12, lock_cycle);
+        check(lock_cycle > 0, "no lock before the drift");
+        run_cycles(40, 1'b0);
+        drops = 0;
+        worst = 0;
+        for (int c = 0; c < 16000; c++) begin
+            @(posedge clk_ref); #200;
+            dco.scale = 1.0 - 0.006 * (c + 1) / 16000.0;
+            if (!lock) drops = drops + 1;
+            magnitude = dut.in_range ? ((dut.tdc_error < 0) ? -dut.tdc_error : dut.tdc_error) : 9;
+            if (magnitude > worst) worst = magnitude;
+        end
+        read_register(ADDRESS_RECENTRES, count);
+        $display("CASE %s %0d re-centrings, worst error %0d units, lock low for %0d cycles", case_name,
+                 count, worst, drops);
+        check(count >= 3, $sformatf("%0d re-centrings over the drift", count));
+        check(drops == 0, $sformatf("lock low for %0d cycles during the drift", drops));
+        ref_running = 1'b0;
+    endtask
+
+    // refine the small-signal gain
+    // With 1 ps of rms jitter on the feedback edge and taps of 8.34 ps, the
+    // sign detector's gain near the boundary is 0.8 / (1 / 4.17) = 3.3 times
+    // the tap's, so KP_SMALL should settle near 0.30 of KP.
+    task automatic case_refine;
+        integer      lock_cycle;
+        logic [15:0] kp_value;
+        logic [15:0] kp_small_value;
+        logic [15:0] ki_small_value;
+        logic [15:0] events;
+        real         ratio;
+        start_closed_loop("tt", 700.0, 23);
+        restart_to_lock(12, lock_cycle);
+        check(lock_cycle > 0, "no lock before the refinement");
+        run_cycles(5 * 4096 + 64, 1'b0);
+        read_register(ADDRESS_KP_USE, kp_value);
+        read_register(ADDRESS_KP_SMALL_USE, kp_small_value);
+        read_register(ADDRESS_KI_SMALL_USE, ki_small_value);
+        read_register(ADDRESS_EVENTS, events);
+        ratio = kp_small_value * 1.0 / kp_value;
+        $display("CASE %s KP %0.3f, refined KP_SMALL %0.3f (ratio %0.3f), KI_SMALL %0.5f", case_name,
+                 kp_value / 4096.0, kp_small_value / 4096.0, ratio, ki_small_value / 4096.0);
+        check(events[5] == 1'b1, "refinement not marked done");
+        check(ratio > 0.15 && ratio < 0.60, $sformatf("refined ratio %0.3f outside 0.15 to 0.60", ratio));
+        check(ki_small_value == kp_small_value >> 6, "KI_SMALL is not KP_SMALL / 64");
+        check(lock == 1'b1, "lock low after the refinement");
+        ref_running = 1'b0;
+    endtask
+
     // check reset with and without clock
     task automatic check_known(input string when);
         logic [3:0]  address;
@@ -536,9 +894,9 @@ module lasma_logic_tb;
 
         // Reduce by XOR: any X or Z bit makes the result X. Icarus 13 returned
         // wrong values from $isunknown inside automatic tasks.
-        check((^{coarse, middle, fine, div_s, lock, state}) !== 1'bx,
-              $sformatf("unknown output %s: coarse %b middle %b fine %b div_s %b lock %b state %b",
-                        when, coarse, middle, fine, div_s, lock, state));
+        check((^{coarse, middle, fine, div_s, lock, cal_fail, ref_lost, state}) !== 1'bx,
+              $sformatf("unknown output %s: coarse %b middle %b fine %b div_s %b lock %b cal_fail %b ref_lost %b state %b",
+                        when, coarse, middle, fine, div_s, lock, cal_fail, ref_lost, state));
 
         // read every address
         address = reg_address;
@@ -557,24 +915,34 @@ module lasma_logic_tb;
 
     task automatic check_reset_values(input string when);
         check(coarse == 6'd32 && middle == 6'd32 && fine == 6'd32 && div_s == 3'd4
-              && lock == 1'b0 && state == STATE_RESET,
-              $sformatf("reset values %s: %0d %0d %0d %0d %b %0d", when, coarse, middle, fine, div_s, lock, state));
+              && lock == 1'b0 && cal_fail == 1'b0 && ref_lost == 1'b0 && state == STATE_RESET,
+              $sformatf("reset values %s: %0d %0d %0d %0d %b %b %b %0d", when, coarse, middle, fine, div_s, lock,
+                        cal_fail, ref_lost, state));
     endtask
 
     task automatic case_reset;
         bit reached;
 
-        // reset without clock
+        // reset without either clock
         force_word  = 1'b1;
         forced_word = 8'b0000_1111;
         #1;
         check_known("after reset, no clock");
         check_reset_values("after reset, no clock");
+
+        // power up without a reference
+        // The DCO runs, so clk_fb does, and the watchdog must flag the
+        // missing reference after four feedback edges.
+        configure_corner("tt", 3);
+        dco.start(2000.0);
         #5000;
+        check_known("in reset, feedback clock only");
+        check_reset_values("in reset, feedback clock only");
         rst_n = 1'b1;
-        #5000;
-        check_known("after release, no clock");
-        check_reset_values("after release, no clock");
+        #40000;
+        check_known("after release, feedback clock only");
+        check(ref_lost == 1'b1 && lock == 1'b0 && state == STATE_RESET,
+              $sformatf("without a reference ref_lost %b lock %b state %0d", ref_lost, lock, state));
 
         // run the clock
         start_reference(20000.0);
@@ -635,6 +1003,12 @@ module lasma_logic_tb;
         check(value == 16'd29, $sformatf("KI_SMALL default %0d", value));
         read_register(ADDRESS_FINE, value);
         check(value == 16'd32, $sformatf("FINE default %0d", value));
+        read_register(ADDRESS_OVERRIDE, value);
+        check(value == 16'd0, $sformatf("OVERRIDE default %0d", value));
+        read_register(ADDRESS_RATIO_UP, value);
+        check(value == 16'd4096, $sformatf("RATIO_UP default %0d", value));
+        read_register(ADDRESS_EVENTS, value);
+        check(value == 16'd0, $sformatf("EVENTS default %h", value));
         rst_n = 1'b1;
 
         // hold in RESET while disabled
@@ -652,6 +1026,7 @@ module lasma_logic_tb;
         write_register(ADDRESS_KI, 16'd77);
         write_register(ADDRESS_KP_SMALL, 16'd1234);
         write_register(ADDRESS_KI_SMALL, 16'd21);
+        write_register(ADDRESS_OVERRIDE, 16'd3);
         write_register(ADDRESS_DIVIDER, 16'd6);
         read_register(ADDRESS_COARSE, value);
         check(value == 16'd17, "COARSE read back");
@@ -669,6 +1044,9 @@ module lasma_logic_tb;
         check(value == 16'd1234, "KP_SMALL read back");
         read_register(ADDRESS_KI_SMALL, value);
         check(value == 16'd21, "KI_SMALL read back");
+        read_register(ADDRESS_OVERRIDE, value);
+        check(value == 16'd3, "OVERRIDE read back");
+        write_register(ADDRESS_OVERRIDE, 16'd0);
         read_register(ADDRESS_DIVIDER, value);
         check(value == 16'd6, "DIVIDER read back");
 
@@ -689,6 +1067,14 @@ module lasma_logic_tb;
         check(value == {2'd0, 6'd45, 2'd0, 6'd17}, "BANKS status");
         read_register(ADDRESS_STATUS, value);
         check(value[2:0] == STATE_TRACK && value[15:8] == 8'b0000_1111 && value[4] == 1'b1, $sformatf("STATUS %h", value));
+        read_register(ADDRESS_KP_USE, value);
+        check(value == 16'd5000, $sformatf("manual start uses KP %0d", value));
+        read_register(ADDRESS_KI_USE, value);
+        check(value == 16'd77, $sformatf("manual start uses KI %0d", value));
+        read_register(ADDRESS_KP_SMALL_USE, value);
+        check(value == 16'd1234, $sformatf("manual start uses KP_SMALL %0d", value));
+        read_register(ADDRESS_KI_SMALL_USE, value);
+        check(value == 16'd21, $sformatf("manual start uses KI_SMALL %0d", value));
 
         // restart on a write of N
         write_register(ADDRESS_FINE, 16'd20);
@@ -706,13 +1092,48 @@ module lasma_logic_tb;
         read_register(ADDRESS_CONTROL, value);
         check(value == 16'h0041, $sformatf("restart bit reads back %h", value));
 
-        // wait on an absent start state
-        write_register(ADDRESS_CONTROL, 16'h0011);
+        // wait on a start state that names no step
+        write_register(ADDRESS_CONTROL, 16'h0053);
         repeat (40) @(posedge clk_ref);
         #1;
-        check(state == STATE_RESET, "start state COARSE did not wait in RESET");
+        check(state == STATE_RESET, "start state 5 did not wait in RESET");
+
+        // start the search from reset values
+        write_register(ADDRESS_CONTROL, 16'h0013);
+        repeat (20) @(posedge clk_ref);
+        #1;
+        check(state == STATE_COARSE && coarse == 6'd32 && middle == 6'd32,
+              $sformatf("start state COARSE gave state %0d coarse %0d middle %0d", state, coarse, middle));
         ref_running = 1'b0;
     endtask
+
+    // run a calibration case by name
+    // lock_<corner>_n<N>, with the DCO's first edge at a phase that differs
+    // from case to case.
+    function automatic bit calibration_case(input string name);
+        string corners [3];
+        corners = '{"tt", "ss", "ff"};
+        for (int c = 0; c < 3; c++)
+            for (int n = 10; n <= 14; n++)
+                if (name == $sformatf("lock_%s_n%0d", corners[c], n)) begin
+                    case_calibration(corners[c], n, 250.0 * ((5 * n + 7 * c) % 16) + 13.0);
+                    return 1'b1;
+                end
+        return 1'b0;
+    endfunction
+
+    // trace cycles on request
+    bit trace;
+    initial trace = $test$plusargs("trace");
+
+    always @(posedge clk_ref) begin
+        if (trace) begin
+            #300;
+            $display("TRACE %0d state %0d codes %0d %0d %0d in_range %b error %0d edges %0d integrator %0.3f lock %b",
+                     cycle_now, state, coarse, middle, fine, dut.in_range, dut.tdc_error, dut.edges,
+                     dut.integrator / 4096.0, lock);
+        end
+    end
 
     // select and run a case
     initial begin
@@ -741,6 +1162,13 @@ module lasma_logic_tb;
         else if (case_name == "lock_frequency_offset") run_loop(0.0, 6, 200, 600);
         else if (case_name == "reset")                 case_reset;
         else if (case_name == "registers")             case_registers;
+        else if (case_name == "calibration_fails")     case_calibration_fails;
+        else if (case_name == "reference_lost")        case_reference_lost;
+        else if (case_name == "lock_lost")             case_lock_lost;
+        else if (case_name == "change_n")              case_change_n;
+        else if (case_name == "drift")                 case_drift;
+        else if (case_name == "refine")                case_refine;
+        else if (calibration_case(case_name))          ;
         else begin
             $display("CASE %s unknown", case_name);
             failures = failures + 1;
@@ -752,7 +1180,7 @@ module lasma_logic_tb;
 
     // bound the run
     initial begin
-        #50_000_000;
+        #200_000_000;
         $display("RESULT %s timeout", case_name);
         $finish;
     end

@@ -8,7 +8,11 @@ work=${SIGNOFF_DIR:-$(mktemp -d -t lasma_logic.XXXXXX)}
 mkdir -p "$work"
 
 cases="decode_table decode_sweep pi_response lock_step_late lock_step_early lock_saturated_late
-       lock_saturated_early lock_saturated_far lock_frequency_offset reset registers"
+       lock_saturated_early lock_saturated_far lock_frequency_offset reset registers
+       lock_tt_n10 lock_tt_n11 lock_tt_n12 lock_tt_n13 lock_tt_n14
+       lock_ss_n10 lock_ss_n11 lock_ss_n12 lock_ss_n13 lock_ss_n14
+       lock_ff_n10 lock_ff_n11 lock_ff_n12 lock_ff_n13 lock_ff_n14
+       calibration_fails reference_lost lock_lost change_n drift refine"
 
 # build the testbench
 echo "logic_bench: building the testbench" >&2

@@ -60,6 +60,18 @@ Loop size_loop(double plant_gain, double alpha, double zeta, double reference_hz
     return loop;
 }
 
+// sign detector's gain near the tap boundary
+// Gaussian jitter of sigma (error units) on the phase makes the mean of a
+// +-1 reading 2 Phi(x / sigma) - 1, whose slope at zero is 2 phi(0) / sigma.
+double sign_gain(double sigma_units) { return 2.0 / std::sqrt(2.0 * pi) / sigma_units; }
+
+// normalisation sweep as the logic runs it
+// Two sweeps of 10 error units at a fine offset of 16 codes take
+// T = 20 / (16 G) cycles, and the logic sets KP = 295 T / 4096.
+constexpr double sweep_step = 16.0;
+constexpr double sweep_units = 20.0;
+constexpr long kp_per_cycle = 295;
+
 int check_case(const char* name, bool condition) {
     std::printf("%s %s\n", condition ? "PASS" : "FAIL", name);
     return condition ? 0 : 1;
@@ -84,13 +96,28 @@ int self_test() {
     failures += check_case("gains_sized_bandwidth", std::fabs(sized.bandwidth_hz - 4.9e6) < 0.1e6);
     failures += check_case("gains_sized_peaking", std::fabs(sized.peaking_db - 1.0) < 0.05);
 
+    // one tap is two error units: 300 kHz at 3 GHz, 8 ps taps, gives 0.1
+    // error units a cycle per fine code, so KP 0.9 and KI 0.01406
+    const double units = 1e12 / 250e6 * 300e3 / 3.0e9 / (8.0 / 2.0);
+    const Loop tap_loop = size_loop(units, 0.09, 1.2, 250e6);
+    failures += check_case("gains_error_units", std::fabs(units - 0.1) < 1e-9 && std::fabs(tap_loop.kp - 0.9) < 1e-9
+                                                    && std::fabs(tap_loop.ki - 0.0140625) < 1e-9);
+
+    // 1 ps of jitter on 8 ps taps (sigma 0.25 units) gives a sign gain of 3.19
+    failures += check_case("gains_sign_detector", std::fabs(sign_gain(0.25) - 3.1915) < 0.001);
+
+    // the sweep's KP equals alpha / G within the rounding of T
+    const double sweep_cycles = sweep_units / (sweep_step * units);
+    failures += check_case("gains_sweep", std::fabs(sweep_cycles - 12.5) < 1e-9
+                                              && std::fabs(kp_per_cycle * 12.5 / 4096.0 - 0.9) < 0.002);
+
     return failures;
 }
 
 void usage() {
     std::fprintf(stderr,
                  "usage: pi_gains [--fine-step HZ] [--frequency HZ] [--tap PS] [--reference HZ]\n"
-                 "                [--alpha A] [--zeta Z] [--fraction-bits B] [--small-ratio R]\n"
+                 "                [--alpha A] [--zeta Z] [--fraction-bits B] [--small-ratio R] [--jitter PS]\n"
                  "       pi_gains --self-test\n");
 }
 
@@ -105,6 +132,7 @@ int main(int argc, char** argv) {
     double zeta = 1.2;
     int fraction_bits = 12;
     double small_ratio = 2.0;
+    double jitter_ps = 0.0;
 
     // read options
     for (int i = 1; i < argc; ++i) {
@@ -128,6 +156,7 @@ int main(int argc, char** argv) {
         else if (option == "--zeta") zeta = value;
         else if (option == "--fraction-bits") fraction_bits = static_cast<int>(value);
         else if (option == "--small-ratio") small_ratio = value;
+        else if (option == "--jitter") jitter_ps = value;
         else {
             usage();
             return 2;
@@ -145,8 +174,12 @@ int main(int argc, char** argv) {
     const double scale = std::ldexp(1.0, fraction_bits);
     const long kp_register = std::lround(ideal.kp * scale);
     const long ki_register = std::lround(ideal.ki * scale);
-    const long kp_small_register = std::lround(ideal.kp / small_ratio * scale);
-    const long ki_small_register = std::lround(ideal.ki / small_ratio * scale);
+    // small-signal gains: the reset values assume a sign gain of small_ratio,
+    // and with --jitter the gain that the dither refinement should find
+    const double ratio = jitter_ps > 0.0 ? sign_gain(jitter_ps / (tap_ps / 2.0)) : small_ratio;
+    const long kp_small_register = std::lround(ideal.kp / ratio * scale);
+    const long ki_small_register = std::lround(ideal.ki / ratio * scale);
+    const double sweep_cycles = sweep_units / (sweep_step * plant_gain);
     Loop quantised = ideal;
     quantised.kp = kp_register / scale;
     quantised.ki = ki_register / scale;
@@ -160,8 +193,11 @@ int main(int argc, char** argv) {
     std::printf("ki %.6f\n", ideal.ki);
     std::printf("kp_register %ld\n", kp_register);
     std::printf("ki_register %ld\n", ki_register);
+    std::printf("sign_gain %.4f\n", ratio);
     std::printf("kp_small_register %ld\n", kp_small_register);
     std::printf("ki_small_register %ld\n", ki_small_register);
+    std::printf("sweep_cycles %.2f\n", sweep_cycles);
+    std::printf("kp_sweep_register %ld\n", kp_per_cycle * std::lround(sweep_cycles));
     std::printf("alpha %.5f\n", alpha_quantised);
     std::printf("zeta %.4f\n", zeta_quantised);
     std::printf("bandwidth_mhz %.3f\n", response.bandwidth_hz / 1e6);

@@ -47,7 +47,8 @@ gains_out=$work/gains.txt
 if ! build/bin/pi_gains --self-test >"$work/gains_test.txt" 2>"$work/gains_test.err"; then
     cat "$work/gains_test.err" >&2
 fi
-for name in gains_crossover_bandwidth gains_crossover_peaking gains_sized_bandwidth gains_sized_peaking; do
+for name in gains_crossover_bandwidth gains_crossover_peaking gains_sized_bandwidth gains_sized_peaking \
+            gains_error_units gains_sign_detector gains_sweep; do
     if grep -qx "PASS $name" "$work/gains_test.txt"; then
         pass "$name"
     else
@@ -75,7 +76,11 @@ fi
 
 # run testbench cases
 tb_cases="decode_table decode_sweep pi_response lock_step_late lock_step_early lock_saturated_late
-          lock_saturated_early lock_saturated_far lock_frequency_offset reset registers"
+          lock_saturated_early lock_saturated_far lock_frequency_offset reset registers
+          lock_tt_n10 lock_tt_n11 lock_tt_n12 lock_tt_n13 lock_tt_n14
+          lock_ss_n10 lock_ss_n11 lock_ss_n12 lock_ss_n13 lock_ss_n14
+          lock_ff_n10 lock_ff_n11 lock_ff_n12 lock_ff_n13 lock_ff_n14
+          calibration_fails reference_lost lock_lost change_n drift refine"
 for name in $tb_cases; do
     progress "testbench case $name"
     log=$work/tb_$name.log

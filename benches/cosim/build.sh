@@ -8,8 +8,7 @@ mkdir -p "$out"
 out=$(cd "$out" && pwd)
 cd "$root"
 
-rtl=(rtl/lasma_tdc_decode.sv rtl/lasma_regs.sv rtl/lasma_sequencer.sv rtl/lasma_pi_filter.sv
-     rtl/lasma_lock_detect.sv rtl/lasma_logic.sv)
+rtl=(rtl/*.sv)
 shared=(benches/cosim/lasma_cosim_boot.sv benches/cosim/lasma_cosim_log.sv)
 behav=(benches/behav/lasma_behav_dco.sv benches/behav/lasma_behav_div.sv benches/behav/lasma_behav_retime.sv)
 

@@ -1,0 +1,375 @@
+// Middle bank settle
+
+module lasma_middle_settle #(
+    parameter int LIMIT_CYCLES = 256
+) (
+    input  logic              clk_ref,
+    input  logic              rst_n,
+    input  logic              start,
+    input  logic              active,
+    input  logic [5:0]        start_coarse,
+    input  logic              in_range,
+    input  logic signed [4:0] error,
+    output logic [5:0]        coarse,
+    output logic [5:0]        middle,
+    output logic [5:0]        coarse_next,
+    output logic [5:0]        middle_next,
+    output logic              done,
+    output logic              fail,
+    output logic signed [4:0] drift_change,
+    output logic [1:0]        drift_shift
+);
+
+    // The level is the middle code in Q6.6, and one coarse step is taken as
+    // 26 middle codes (25.2 to 26.3 over the bands and corners).
+    localparam logic signed [13:0] CARRY_STEP   = 14'sd1664;
+    localparam logic signed [13:0] HALF_CODE    = 14'sd32;
+    localparam logic signed [13:0] START_LEVEL  = 14'sd2048;
+    localparam int                 CROSS_WINDOW = 12;
+    localparam int                 TRAP_WAIT    = 32;
+    localparam int                 CAPTURE_WAIT = 24;
+    localparam logic [2:0]         KICK_LARGE   = 3'd5;
+    localparam logic [2:0]         KICK_MEDIUM  = 3'd3;
+    localparam logic [2:0]         KICK_SMALL   = 3'd1;
+
+    typedef enum logic [1:0] {AVERAGE, CAPTURE, HOLD} mode_t;
+
+    // state
+    mode_t              mode, mode_next;
+    logic signed [13:0] level, level_next;
+    logic [5:0]         base, base_next;
+    logic [2:0]         kick_shift, kick_next;
+    logic               sign_late;
+    logic               sign_valid;
+    logic               started, started_next;
+    logic               start_late, start_late_next;
+    logic signed [6:0]  sum, sum_next;
+    logic [5:0]         samples, samples_next;
+    logic [6:0]         wait_count, wait_next;
+    logic [5:0]         hold_code, hold_code_next;
+    logic [1:0]         hold_wait, hold_wait_next;
+    logic [3:0]         hold_count, hold_count_next;
+    logic signed [4:0]  hold_first, hold_second, hold_fourth;
+    logic               nudge_half, nudge_half_next;
+    logic [8:0]         cycle;
+    logic               done_next;
+    logic               fail_next;
+
+    // decisions
+    logic               late;
+    logic               crossing;
+    logic               hold_central;
+    logic [6:0]         fraction;
+    logic signed [13:0] average_step;
+    logic [3:0]         hold_valid;
+    logic [3:0]         hold_span;
+    logic signed [4:0]  hold_last;
+    logic signed [5:0]  hold_change;
+    logic [5:0]         hold_magnitude;
+    logic signed [13:0] hold_step;
+    logic               evaluate;
+    logic               freeze;
+    logic signed [8:0]  target;
+    logic signed [8:0]  placed;
+    logic signed [7:0]  placed_coarse;
+
+    // round a level to a code
+    function automatic logic signed [13:0] code_of(input logic signed [13:0] value);
+        return (value + HALF_CODE) >>> 6;
+    endfunction
+
+    // divide two counts
+    // Returns a/b in Q1.6 for a <= b, one compare and subtract a bit.
+    function automatic logic [6:0] ratio(input logic [5:0] a, input logic [5:0] b);
+        logic [6:0] remainder;
+        logic [6:0] result;
+        remainder = {1'b0, a};
+        result    = 7'd0;
+        for (int i = 6; i >= 0; i--) begin
+            if (remainder >= {1'b0, b}) begin
+                result[i] = 1'b1;
+                remainder = remainder - {1'b0, b};
+            end
+            remainder = remainder << 1;
+        end
+        return result;
+    endfunction
+
+    // read the sign
+    // The odd error never reads zero, so every sample has a side.
+    assign late     = (error > 5'sd0);
+    assign crossing = sign_valid && (late != sign_late);
+
+    // average over whole crossing periods
+    // Between two crossings in the same direction the phase has come back,
+    // so the mean code over them is the one that matches N times fref.
+    assign fraction     = ratio((sum < 0) ? 6'(-sum) : 6'(sum), samples);
+    assign average_step = 14'({7'd0, fraction} << kick_shift);
+
+    // measure drift while held
+    // Samples 0, 2, 4 and 8 after the code settles give the drift over the
+    // longest span that stayed in range. One middle code moves the phase
+    // by about one error unit a cycle at every corner.
+    assign hold_valid = (in_range || hold_count == 4'd0) ? hold_count : hold_count - 4'd1;
+
+    always_comb begin
+        if (hold_valid >= 4'd8)      hold_span = 4'd8;
+        else if (hold_valid >= 4'd4) hold_span = 4'd4;
+        else                         hold_span = 4'd2;
+    end
+
+    assign hold_central   = (hold_code >= 6'd16) && (hold_code <= 6'd47);
+    assign hold_last      = (hold_span == hold_count) ? error
+                          : (hold_span == 4'd4) ? hold_fourth : hold_second;
+    assign hold_change    = 6'(hold_last) - 6'(hold_first);
+    assign hold_magnitude = (hold_change < 0) ? 6'(-hold_change) : 6'(hold_change);
+    assign hold_step      = (hold_span == 4'd8) ? 14'(hold_change) <<< 3
+                          : (hold_span == 4'd4) ? 14'(hold_change) <<< 4 : 14'(hold_change) <<< 5;
+
+    assign evaluate = (mode == HOLD) && (hold_wait == 2'd3)
+                      && (!in_range || hold_count == 4'd8
+                          || (hold_count == 4'd4 && hold_central && hold_magnitude == 6'd0));
+
+    // freeze on a small drift
+    // Within eight samples the phase may move four units (half a unit a
+    // cycle), within four samples not at all, about a quarter of the fine
+    // span at every corner.
+    assign freeze   = evaluate && in_range && hold_central
+                      && ((hold_span == 4'd8 && hold_magnitude <= 6'd4)
+                          || (hold_span == 4'd4 && hold_count == 4'd4 && hold_magnitude == 6'd0));
+
+    // choose the next step
+    always_comb begin
+        mode_next       = mode;
+        level_next      = level;
+        base_next       = base;
+        kick_next       = kick_shift;
+        started_next    = started;
+        start_late_next = start_late;
+        sum_next        = sum;
+        samples_next    = samples;
+        wait_next       = (wait_count == 7'd127) ? wait_count : wait_count + 7'd1;
+        hold_code_next  = hold_code;
+        hold_wait_next  = hold_wait;
+        hold_count_next = hold_count;
+        nudge_half_next = nudge_half;
+        done_next       = 1'b0;
+        fail_next       = (cycle == 9'(LIMIT_CYCLES - 1));
+
+        case (mode)
+            AVERAGE: begin
+                if (!started) begin
+                    if (crossing) begin
+                        started_next    = 1'b1;
+                        start_late_next = late;
+                        sum_next        = 7'sd0;
+                        samples_next    = 6'd0;
+                        wait_next       = 7'd0;
+                    end else if (wait_count > 7'(TRAP_WAIT) && kick_shift != KICK_LARGE) begin
+                        kick_next = kick_shift + 3'd2;
+                        wait_next = 7'd0;
+                    end
+                end else if (crossing && late == start_late && samples >= 6'(CROSS_WINDOW)) begin
+                    level_next   = (sum < 0) ? level + average_step : level - average_step;
+                    started_next = 1'b0;
+                    wait_next    = 7'd0;
+                    if (kick_shift == KICK_MEDIUM) begin
+                        mode_next       = CAPTURE;
+                        kick_next       = KICK_SMALL;
+                        nudge_half_next = 1'b0;
+                    end else begin
+                        kick_next = KICK_MEDIUM;
+                    end
+                end else if (wait_count > 7'(TRAP_WAIT + CROSS_WINDOW)) begin
+                    // the kick did not trap the phase
+                    kick_next    = KICK_LARGE;
+                    started_next = 1'b0;
+                    wait_next    = 7'd0;
+                end else begin
+                    sum_next     = late ? sum + 7'sd1 : sum - 7'sd1;
+                    samples_next = samples + 6'd1;
+                end
+            end
+
+            CAPTURE: begin
+                if (wait_count >= 7'(CAPTURE_WAIT)) begin
+                    mode_next    = AVERAGE;
+                    kick_next    = KICK_MEDIUM;
+                    started_next = 1'b0;
+                    wait_next    = 7'd0;
+                end else if (in_range) begin
+                    mode_next       = HOLD;
+                    hold_code_next  = 6'(code_of(level));
+                    hold_wait_next  = 2'd0;
+                    hold_count_next = 4'd0;
+                end
+            end
+
+            HOLD: begin
+                if (hold_wait != 2'd3) begin
+                    hold_wait_next = hold_wait + 2'd1;
+                end else if (!evaluate) begin
+                    hold_count_next = hold_count + 4'd1;
+                end else if (freeze) begin
+                    done_next = 1'b1;
+                end else if (hold_valid >= 4'd2) begin
+                    level_next = {2'd0, hold_code, 6'd0} - hold_step;
+                    if (in_range && hold_count == 4'd8) begin
+                        hold_code_next  = 6'(code_of(level_next));
+                        hold_wait_next  = 2'd0;
+                        hold_count_next = 4'd0;
+                    end else begin
+                        mode_next = CAPTURE;
+                        kick_next = KICK_SMALL;
+                        wait_next = 7'd0;
+                    end
+                end else begin
+                    // left the window too soon to measure: step by its side
+                    level_next      = late ? level - (nudge_half ? 14'sd32 : 14'sd64)
+                                           : level + (nudge_half ? 14'sd32 : 14'sd64);
+                    nudge_half_next = 1'b1;
+                    mode_next       = CAPTURE;
+                    kick_next       = KICK_SMALL;
+                    wait_next       = 7'd0;
+                end
+            end
+
+            default: mode_next = AVERAGE;
+        endcase
+
+        // carry into coarse
+        // A level outside the central half moves one coarse step, so the
+        // frozen middle code keeps half the bank on either side.
+        if (code_of(level_next) < 14'sd16) begin
+            level_next = level_next + CARRY_STEP;
+            if (base == 6'd0) fail_next = 1'b1;
+            else              base_next = base - 6'd1;
+        end else if (code_of(level_next) > 14'sd47) begin
+            level_next = level_next - CARRY_STEP;
+            if (base == 6'd63) fail_next = 1'b1;
+            else               base_next = base + 6'd1;
+        end
+        if (mode_next == HOLD && base_next != base)
+            hold_code_next = 6'(code_of(level_next));
+    end
+
+    // place the code on the two banks
+    // The kick moves the code by 2, 8 or 32 codes towards the phase error,
+    // and a code outside the middle bank borrows whole coarse steps.
+    always_comb begin
+        if (mode_next == HOLD)
+            target = {3'd0, hold_code_next};
+        else if (late)
+            target = 9'(code_of(level_next)) - (9'sd1 <<< kick_next);
+        else
+            target = 9'(code_of(level_next)) + (9'sd1 <<< kick_next);
+
+        placed_coarse = {2'd0, base_next};
+        placed        = target;
+        for (int i = 0; i < 2; i++) begin
+            if (placed < 0) begin
+                placed        = placed + 9'sd26;
+                placed_coarse = placed_coarse - 8'sd1;
+            end else if (placed > 9'sd63) begin
+                placed        = placed - 9'sd26;
+                placed_coarse = placed_coarse + 8'sd1;
+            end
+        end
+        if (placed < 0)               placed = 9'sd0;
+        if (placed > 9'sd63)          placed = 9'sd63;
+        if (placed_coarse < 0)        placed_coarse = 8'sd0;
+        if (placed_coarse > 8'sd63)   placed_coarse = 8'sd63;
+    end
+
+    // expose the next codes
+    always_comb begin
+        if (start) begin
+            coarse_next = start_coarse;
+            middle_next = 6'd32;
+        end else if (active && !done && !fail) begin
+            coarse_next = 6'(placed_coarse);
+            middle_next = 6'(placed);
+        end else begin
+            coarse_next = coarse;
+            middle_next = middle;
+        end
+    end
+
+    // register the step
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            mode         <= AVERAGE;
+            level        <= START_LEVEL;
+            base         <= 6'd32;
+            kick_shift   <= KICK_LARGE;
+            sign_late    <= 1'b0;
+            sign_valid   <= 1'b0;
+            started      <= 1'b0;
+            start_late   <= 1'b0;
+            sum          <= 7'sd0;
+            samples      <= 6'd0;
+            wait_count   <= 7'd0;
+            hold_code    <= 6'd32;
+            hold_wait    <= 2'd0;
+            hold_count   <= 4'd0;
+            hold_first   <= 5'sd0;
+            hold_second  <= 5'sd0;
+            hold_fourth  <= 5'sd0;
+            nudge_half   <= 1'b0;
+            cycle        <= 9'd0;
+            done         <= 1'b0;
+            fail         <= 1'b0;
+            drift_change <= 5'sd0;
+            drift_shift  <= 2'd0;
+            coarse       <= 6'd32;
+            middle       <= 6'd32;
+        end else if (start) begin
+            mode       <= AVERAGE;
+            level      <= START_LEVEL;
+            base       <= start_coarse;
+            kick_shift <= KICK_LARGE;
+            sign_valid <= 1'b0;
+            started    <= 1'b0;
+            sum        <= 7'sd0;
+            samples    <= 6'd0;
+            wait_count <= 7'd0;
+            nudge_half <= 1'b0;
+            cycle      <= 9'd0;
+            done       <= 1'b0;
+            fail       <= 1'b0;
+            coarse     <= start_coarse;
+            middle     <= 6'd32;
+        end else if (active && !done && !fail) begin
+            mode       <= mode_next;
+            level      <= level_next;
+            base       <= base_next;
+            kick_shift <= kick_next;
+            sign_late  <= late;
+            sign_valid <= 1'b1;
+            started    <= started_next;
+            start_late <= start_late_next;
+            sum        <= sum_next;
+            samples    <= samples_next;
+            wait_count <= wait_next;
+            hold_code  <= hold_code_next;
+            hold_wait  <= hold_wait_next;
+            hold_count <= hold_count_next;
+            nudge_half <= nudge_half_next;
+            cycle      <= cycle + 9'd1;
+            done       <= done_next;
+            fail       <= fail_next;
+            coarse     <= 6'(placed_coarse);
+            middle     <= 6'(placed);
+            if (mode == HOLD && hold_wait == 2'd3 && in_range) begin
+                if (hold_count == 4'd0) hold_first  <= error;
+                if (hold_count == 4'd2) hold_second <= error;
+                if (hold_count == 4'd4) hold_fourth <= error;
+            end
+            if (done_next) begin
+                drift_change <= hold_change[4:0];
+                drift_shift  <= (hold_span == 4'd8) ? 2'd3 : 2'd2;
+            end
+        end
+    end
+
+endmodule

@@ -32,6 +32,9 @@ constexpr std::size_t ring_edges = (1u << 20) + 16;
 constexpr long manual_entry_limit = 64;
 constexpr long search_limit_cycles = 2000;
 
+// Small-signal gain in use after the refinement (KP_SMALL_USE in rtl/README.md)
+constexpr int small_gain_address = 18;
+
 std::uint64_t run_seed(std::uint64_t seed, int n, int index)
 {
     return seed * 1000003u + static_cast<std::uint64_t>(n) * 1009u + static_cast<std::uint64_t>(index);
@@ -228,6 +231,7 @@ BandwidthFigures sweep_transfer(Loop& modulated, Loop& plain, double reference_h
                              window_cycles);
         figures.frequencies_hz.push_back(cycles_per_sample * reference_hz);
         figures.magnitudes.push_back(std::abs(transfer));
+        figures.small_gains.push_back(plain.read_register(small_gain_address) / 4096.0);
         char text[128];
         std::snprintf(text, sizeof text, "transfer at %.3f MHz: %.3f dB, %.1f degrees",
                       cycles_per_sample * reference_hz / 1e6, 20 * std::log10(std::abs(transfer)),
@@ -293,7 +297,10 @@ BandwidthFigures bandwidth_figures(const Fit& fit, int n, std::uint64_t seed)
     figures.amplitude_ps = amplitude;
     figures.n = n;
     figures.sigma_ps = sigma;
-    figures.small_gain = plain.read_register(address::kp_small) / 4096.0;
+    double gain_sum = 0;
+    for (double gain : figures.small_gains)
+        gain_sum += gain;
+    figures.small_gain = gain_sum / figures.small_gains.size();
     return figures;
 }
 

@@ -67,6 +67,7 @@ struct BandwidthFigures {
     double amplitude_ps = 0;
     std::vector<double> frequencies_hz;
     std::vector<double> magnitudes;
+    std::vector<double> small_gains;
 };
 using Amplitude = std::function<double(double frequency_hz)>;
 BandwidthFigures sweep_transfer(Loop& modulated, Loop& plain, double reference_hz, const Amplitude& amplitude_ps,

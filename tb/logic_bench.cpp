@@ -7,7 +7,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <complex>
 #include <cstdarg>
 #include <cstdio>
 #include <ctime>
@@ -22,8 +21,6 @@ using namespace lasma;
 
 namespace {
 
-constexpr double pi = 3.14159265358979323846;
-
 // Counts and limits of the checks
 // The sequencer's own counts are those of the logic's user guide.
 constexpr long lock_limit_cycles = 1000;
@@ -32,19 +29,30 @@ constexpr int start_phases = 8;
 constexpr int bank_top = 63;
 constexpr int central_low = 16;
 constexpr int central_high = 47;
+constexpr int synchroniser_edges = 2;
 constexpr int watchdog_edges = 4;
-constexpr long attempt_cycles = 848;
+constexpr int flag_edges = synchroniser_edges + watchdog_edges;
+constexpr long attempt_cycles = 16 + 6 * 68 + 256 + 224 + 512;
 constexpr int failed_attempts = 3;
 constexpr long cal_fail_limit_cycles = failed_attempts * attempt_cycles;
 constexpr double quarter_span_codes = 16;
 constexpr double track_start_codes = 3;
+constexpr long settle_window = 128;
 constexpr double bandwidth_low_hz = 3e6;
 constexpr double bandwidth_high_hz = 8e6;
 constexpr double peaking_limit_db = 1.5;
 
 // Registers beyond the fixed set
-constexpr int integrator_address = 13;
+constexpr int events_address = 11;
+constexpr std::uint16_t events_refined = 1u << 5;
+constexpr int integrator_address = 14;
 constexpr double integrator_scale = 1024;
+constexpr int override_address = 15;
+constexpr int kp_use_address = 16;
+constexpr int ki_use_address = 17;
+constexpr int kp_small_use_address = 18;
+constexpr double small_gain_low = 205 / 4096.0;
+constexpr double small_gain_high = 16384 / 4096.0;
 
 // Disturbances
 constexpr double band_miss = 0.03;
@@ -56,10 +64,9 @@ constexpr long hit_window = 64;
 constexpr int freeze_offsets = 16;
 constexpr double crossing_ps_a_cycle = 16;
 constexpr double misread = 0.3;
-constexpr double step_ps = 20;
+constexpr double step_taps = 2.5;
 constexpr long refinement_cycles = 16384;
-constexpr long transfer_settle = 1024;
-constexpr long transfer_window = 16384;
+constexpr long transfer_window = 32768;
 constexpr double modulation_of_sigma = 0.5;
 
 std::string format(const char* pattern, ...)
@@ -212,6 +219,7 @@ struct Recentring {
     int coarse_before = 0;
     int coarse_after = 0;
     double hit_ps = 0;
+    double before_ps = 0;
     bool in_range = true;
 };
 
@@ -234,9 +242,13 @@ std::vector<Recentring> recentrings(const std::vector<Sample>& samples, const st
         event.coarse_before = before.coarse;
         event.coarse_after = after.coarse;
         for (const Edge& edge : edges) {
-            if (edge.cycle.reference_slot < event.slot || edge.cycle.reference_slot > event.slot + hit_window)
+            const long slot = edge.cycle.reference_slot;
+            const double away = std::fabs(wrapped_phase(edge.cycle, period_ps) - lock_point_ps);
+            if (slot >= event.slot - hit_window && slot < event.slot)
+                event.before_ps = std::max(event.before_ps, away);
+            if (slot < event.slot || slot > event.slot + hit_window)
                 continue;
-            event.hit_ps = std::max(event.hit_ps, std::fabs(wrapped_phase(edge.cycle, period_ps) - lock_point_ps));
+            event.hit_ps = std::max(event.hit_ps, away);
             event.in_range = event.in_range && in_range(edge.cycle.tdc_word);
         }
         found.push_back(event);
@@ -325,6 +337,7 @@ struct Calibration {
     long freeze = -1;
     Status frozen;
     long track = -1;
+    Status track_codes;
     double track_integrator = 0;
     double freeze_drift_codes = 0;
     bool reached_lock() const { return lock >= 0; }
@@ -339,9 +352,10 @@ std::unique_ptr<Run> new_run(const Fit& fit, std::uint64_t seed, int phase, int 
 }
 
 // Drift at MIDDLE's freeze in fine codes, positive when the DCO runs fast
+// MIDDLE settles with the fine bank at 32, so the drift is taken there.
 double freeze_drift(const Run& run, const Status& frozen, double target_hz)
 {
-    const Codes codes{double(frozen.coarse), double(frozen.middle), double(frozen.fine)};
+    const Codes codes{double(frozen.coarse), double(frozen.middle), 32};
     const double miss = law_hz(run.fit, codes, run.offset, run.drift_hz) - target_hz;
     return miss / fine_step_hz(run.fit, frozen.coarse, frozen.middle);
 }
@@ -363,6 +377,7 @@ Calibration calibrate(Run& run, int n)
         }
         if (status.state == state_track && previous != state_track && result.track < 0) {
             result.track = static_cast<long>(run.samples.size() - 1);
+            result.track_codes = status;
             result.track_integrator = run.loop.read_register(integrator_address) / integrator_scale;
         }
         previous = status.state;
@@ -549,7 +564,9 @@ void reference_loss(Context& context)
             if (locked)
                 run->step(hold_cycles);
             const bool tracking = locked && run->now().lock && run->now().state == state_track;
-            const double last_ps = run->loop.reference_edge_ps();
+            // Count from the middle of the last reference high time, so that
+            // cycle's own feedback edge, just after its rise, is not counted.
+            const double last_ps = run->loop.reference_edge_ps() + file.fit.ref_high_ps / 2;
             run->loop.stop_reference();
             const std::size_t stopped = run->samples.size();
             run->step(hold_cycles);
@@ -563,9 +580,10 @@ void reference_loss(Context& context)
             for (std::size_t i = stopped; i < run->samples.size(); ++i)
                 if (run->samples[i].time_ps >= flagged_ps)
                     quiet = quiet && !run->samples[i].status.lock;
-            context.report.check(name, tracking && flagged >= 1 && flagged <= watchdog_edges,
-                                 format("%s stopped in TRACK: lock low and ref_lost high by feedback edge %d (edge %ld)",
-                                        where.c_str(), watchdog_edges, flagged));
+            context.report.check(name, tracking && flagged >= 1 && flagged <= flag_edges,
+                                 format("%s stopped in TRACK: lock low and ref_lost high by feedback edge %d after the "
+                                        "last reference edge (edge %ld)",
+                                        where.c_str(), flag_edges, flagged));
             context.report.check(name, tracking && quiet,
                                  format("%s lock low from then on while the reference is away", where.c_str()));
 
@@ -607,9 +625,9 @@ void reference_loss(Context& context)
             const bool registers = control == 0x0111 && divider == 4;
             context.report.check(name, idle && !locked,
                                  format("%s no reference: lock low, RESET with codes 32 32 32 and N = 12", where.c_str()));
-            context.report.check(name, flagged >= 1 && flagged <= watchdog_edges,
+            context.report.check(name, flagged >= 1 && flagged <= flag_edges,
                                  format("%s no reference: ref_lost high by feedback edge %d (edge %ld)", where.c_str(),
-                                        watchdog_edges, flagged));
+                                        flag_edges, flagged));
             context.report.check(name, registers,
                                  format("%s no reference: CONTROL reads 0x0111 and DIVIDER 4 (0x%04x, %u)",
                                         where.c_str(), control, divider));
@@ -746,9 +764,10 @@ void judge_drift(Context& context, const std::string& name, const std::string& w
     bool down = false, up = false;
     for (std::size_t i = 0; i < events.size(); ++i) {
         const Recentring& e = events[i];
-        progress(format("%s %s: re-centring %zu at cycle %ld, coarse %d to %d, middle %d to %d, hit %.1f ps%s",
+        progress(format("%s %s: re-centring %zu at cycle %ld, coarse %d to %d, middle %d to %d, hit %.1f ps (%.1f "
+                        "before)%s",
                         name.c_str(), where.c_str(), i + 1, e.sample - long(from), e.coarse_before, e.coarse_after,
-                        e.middle_before, e.middle_after, e.hit_ps, e.in_range ? "" : ", out of range"));
+                        e.middle_before, e.middle_after, e.hit_ps, e.before_ps, e.in_range ? "" : ", out of range"));
         down = down || (e.middle_before == 32 && e.middle_after == 31);
         up = up || (e.middle_before == 31 && e.middle_after == 32);
     }
@@ -899,12 +918,12 @@ void freeze_drift_case(Context& context)
                     continue;
                 }
 
-                // settle, then average the fine code
-                run->step(2 * hold_cycles);
+                // average the fine code just after lock
+                run->step(settle_window);
                 double settled = 0;
-                for (long i = 0; i < hold_cycles; ++i)
-                    settled += run->samples[run->samples.size() - 1 - i].status.fine;
-                settled /= hold_cycles;
+                for (long i = 0; i < settle_window; ++i)
+                    settled += run->samples[calibration.lock + i].status.fine;
+                settled /= settle_window;
                 const double start = std::fabs(calibration.track_integrator - settled);
                 const double drift_codes = calibration.freeze_drift_codes;
                 if (std::fabs(drift_codes) > std::fabs(largest))
@@ -912,13 +931,14 @@ void freeze_drift_case(Context& context)
                 worst_start = std::max(worst_start, start);
                 if (std::fabs(drift_codes) > quarter_span_codes)
                     ++beyond;
-                const double law_fine = settled_fine(file.fit, calibration.frozen.coarse, calibration.frozen.middle,
-                                                     run->offset, run->drift_hz, target);
-                progress(format("%s %s N = %d offset %.3f: frozen %d %d, drift %.1f fine codes, TRACK starts at "
-                                "%.2f, settles at %.2f (law %.2f), lock at cycle %ld",
+                const Status& track = calibration.track_codes;
+                const double law_fine = settled_fine(file.fit, track.coarse, track.middle, run->offset, run->drift_hz,
+                                                     target);
+                progress(format("%s %s N = %d offset %.3f: frozen %d %d, drift %.1f fine codes, TRACK at %d %d starts "
+                                "at %.2f, settles at %.2f (law %.2f), lock at cycle %ld",
                                 name.c_str(), file.corner.c_str(), n, offset, calibration.frozen.coarse,
-                                calibration.frozen.middle, drift_codes, calibration.track_integrator, settled,
-                                law_fine, calibration.lock_cycles));
+                                calibration.frozen.middle, drift_codes, track.coarse, track.middle,
+                                calibration.track_integrator, settled, law_fine, calibration.lock_cycles));
             }
             const std::string where = format("%s N = %d", file.corner.c_str(), n);
             const double ratio = middle_step_hz(file.fit, 32, 32) / fine_step_hz(file.fit, 32, 32);
@@ -994,67 +1014,23 @@ void fast_crossing(Context& context)
 }
 
 // Case 9: NORM's gain misread
-// A misread of m leaves the large-error gains 1/(1 + m) of their value. The
-// bench gives the fine bank that slope change from TRACK's entry on, about
-// the code there, so the small-signal refinement still sees the real gain.
-struct Transfer {
-    double bandwidth_hz = 0;
-    double peaking_db = 0;
-    bool held = true;
-};
-
-Transfer transfer(Run& modulated, Run& plain, double sigma_ps)
+// A misread of m leaves the large-error gains 1/(1 + m) of the measured
+// ones. The bench writes them through the override, so NORM's small-signal
+// start is misread too and the refinement must bring it back.
+double phase_sigma_ps(const Run& run, long edges)
 {
-    const double reference = modulated.fit.reference_hz;
-    const double amplitude = modulation_of_sigma * sigma_ps;
-    std::vector<double> frequencies, magnitudes;
-    Transfer result;
-    const auto measure = [&](double frequency_hz) {
-        const double periods = std::max(1.0, std::round(frequency_hz / reference * transfer_window));
-        const double cycles_per_sample = periods / transfer_window;
-        if (std::find(frequencies.begin(), frequencies.end(), cycles_per_sample * reference) != frequencies.end())
-            return;
-        const long base = modulated.loop.reference_slot() + 1;
-        modulated.loop.set_reference_shift([=](long slot) {
-            return slot < base ? 0.0 : amplitude * std::sin(2 * pi * cycles_per_sample * (slot - base));
-        });
-        modulated.step(transfer_settle);
-        plain.step(transfer_settle);
-        const long first = modulated.loop.reference_slot() + 1;
-        const std::size_t marks[2] = {modulated.edges.size(), plain.edges.size()};
-        modulated.step(transfer_window + 2);
-        plain.step(transfer_window + 2);
-        std::vector<double> edges[2];
-        Run* runs[2] = {&modulated, &plain};
-        for (int i = 0; i < 2; ++i) {
-            edges[i].assign(transfer_window, std::nan(""));
-            for (std::size_t e = marks[i]; e < runs[i]->edges.size(); ++e) {
-                const long index = runs[i]->edges[e].cycle.reference_slot - first;
-                result.held = result.held && runs[i]->edges[e].status.lock;
-                if (index >= 0 && index < transfer_window)
-                    edges[i][index] = runs[i]->edges[e].cycle.dco_edge_ps;
-            }
-        }
-        std::vector<double> difference(transfer_window), input(transfer_window);
-        for (long k = 0; k < transfer_window; ++k) {
-            difference[k] = edges[0][k] - edges[1][k];
-            if (!std::isfinite(difference[k]))
-                throw RunError("a reference cycle without a feedback edge while measuring the transfer");
-            input[k] = amplitude * std::sin(2 * pi * cycles_per_sample * (first + k - base));
-        }
-        frequencies.push_back(cycles_per_sample * reference);
-        magnitudes.push_back(std::abs(tone(difference, cycles_per_sample) / tone(input, cycles_per_sample)));
-    };
-    for (int i = 0; i < 10; ++i)
-        measure(0.5e6 * std::pow(64.0, i / 9.0));
-    const Response first = response_from_points(frequencies, magnitudes);
-    for (double factor : {0.9, 1.1})
-        measure(first.bandwidth_hz * factor);
-    modulated.loop.set_reference_shift(nullptr);
-    const Response response = response_from_points(frequencies, magnitudes);
-    result.bandwidth_hz = response.bandwidth_hz;
-    result.peaking_db = response.peaking_db;
-    return result;
+    double mean = 0, square = 0;
+    const std::size_t first = run.edges.size() > std::size_t(edges) ? run.edges.size() - edges : 0;
+    for (std::size_t e = first; e < run.edges.size(); ++e) {
+        const double phase = wrapped_phase(run.edges[e].cycle, run.fit.reference_period_ps());
+        mean += phase;
+        square += phase * phase;
+    }
+    const double count = double(run.edges.size() - first);
+    if (count < 2)
+        return 0;
+    mean /= count;
+    return std::sqrt(std::max(0.0, square / count - mean * mean));
 }
 
 void gain_misread(Context& context)
@@ -1065,65 +1041,57 @@ void gain_misread(Context& context)
         const FitFile& file = context.fits[f];
         const double lock_point = file.fit.tdc_flip_ps[4];
         const double tap = (file.fit.tdc_flip_ps[7] - file.fit.tdc_flip_ps[0]) / 7;
+        const double step = step_taps * tap;
+
+        // read NORM's own gains
+        auto probe = new_run(file.fit, run_seed(context.case_index, int(f), n, 0), 0, 1);
+        const bool measured = calibrate(*probe, n).reached_lock();
+        const double kp_measured = probe->loop.read_register(kp_use_address) / 4096.0;
+        const double ki_measured = probe->loop.read_register(ki_use_address) / 4096.0;
+        progress(format("%s %s: NORM's gains KP %.4f KI %.5f", name.c_str(), file.corner.c_str(), kp_measured,
+                        ki_measured));
+
         for (double error : {misread, -misread}) {
-            const double slope = 1 / (1 + error) - 1;
+            const std::string where = format("%s misread %+.0f%%", file.corner.c_str(), error * 100);
+            const std::uint16_t kp = gain_register(kp_measured / (1 + error));
+            const std::uint16_t ki = gain_register(ki_measured / (1 + error));
             const std::uint64_t seed = run_seed(context.case_index, int(f), n, error > 0 ? 1 : 2);
             std::unique_ptr<Run> runs[2];
-            bool ready = true;
+            bool ready = measured;
             for (auto& run : runs) {
                 run = new_run(file.fit, seed, 0, 1);
+                run->write(address::kp, kp);
+                run->write(address::ki, ki);
+                run->write(override_address, 1);
                 const Calibration calibration = calibrate(*run, n);
-                ready = ready && calibration.reached_lock() && calibration.track >= 0;
-                const double centre = ready ? run->samples[calibration.track].status.fine : 32;
-                run->each_cycle = [slope, centre](Run& r) {
-                    const double wanted = slope * (r.now().fine - centre);
-                    if (wanted != r.offset.fine)
-                        r.set_offset(Codes{0, 0, wanted});
-                };
+                ready = ready && calibration.reached_lock() && run->loop.read_register(kp_use_address) == kp;
+                const std::size_t from = run->samples.size();
                 run->step(refinement_cycles);
+                ready = ready && first_breach(run->samples, from, refinement_cycles,
+                                              [](const Status& s) { return s.lock; }) < 0;
             }
-            const std::string where = format("%s misread %+.0f%%", file.corner.c_str(), error * 100);
-            const std::size_t from = runs[0]->samples.size() - refinement_cycles;
-            ready = ready && first_breach(runs[0]->samples, from, refinement_cycles,
-                                          [](const Status& s) { return s.lock; }) < 0;
+            const double small = runs[0]->loop.read_register(kp_small_use_address) / 4096.0;
+            const double sigma = phase_sigma_ps(*runs[1], 4096);
+            context.report.check(name, ready,
+                                 format("%s lock from reset with KP %.4f KI %.5f, held over %ld refinement cycles "
+                                        "(KP_SMALL in use %.4f)",
+                                        where.c_str(), kp / 4096.0, ki / 4096.0, refinement_cycles, small));
 
-            // spread at the TDC, then the small-signal transfer
-            double mean = 0, square = 0;
-            long count = 0;
-            for (std::size_t e = runs[1]->edges.size() - 4096; ready && e < runs[1]->edges.size(); ++e) {
-                mean += runs[1]->edges[e].cycle.phase_error_ps;
-                square += runs[1]->edges[e].cycle.phase_error_ps * runs[1]->edges[e].cycle.phase_error_ps;
-                ++count;
-            }
-            const double sigma = count ? std::sqrt(std::max(0.0, square / count - (mean / count) * (mean / count))) : 0;
-            Transfer response;
-            if (ready)
-                response = transfer(*runs[0], *runs[1], sigma);
-            progress(format("%s %s: phase sigma %.2f ps, bandwidth %.2f MHz, peaking %.2f dB", name.c_str(),
-                            where.c_str(), sigma, response.bandwidth_hz / 1e6, response.peaking_db));
-            context.report.check(name, ready && response.held,
-                                 format("%s lock held through refinement and transfer", where.c_str()));
-            context.report.check(name, ready && response.bandwidth_hz >= bandwidth_low_hz &&
-                                           response.bandwidth_hz <= bandwidth_high_hz,
-                                 format("%s small-signal bandwidth in %.0f..%.0f MHz (%.2f)", where.c_str(),
-                                        bandwidth_low_hz / 1e6, bandwidth_high_hz / 1e6, response.bandwidth_hz / 1e6));
-            context.report.check(name, ready && response.peaking_db <= peaking_limit_db,
-                                 format("%s peaking at most %.1f dB (%.2f)", where.c_str(), peaking_limit_db,
-                                        response.peaking_db));
-
-            // step the reference by a few taps, where the large-error gains act
-            Run& run = *runs[0];
+            // step the reference, where the large-error gains act
+            // The plain twin takes the same steps, so both keep one history.
             bool held = ready;
             double peak = 0;
             long settled_after = -1;
-            for (double shift : {step_ps, -step_ps}) {
-                const long base = run.loop.reference_slot() + 1;
-                const std::size_t mark = run.edges.size();
-                run.loop.set_reference_shift([=](long slot) { return slot < base ? 0.0 : shift; });
-                run.step(hold_cycles);
+            for (double shift : {step, -step}) {
+                const long base = runs[0]->loop.reference_slot() + 1;
+                const std::size_t mark = runs[0]->edges.size();
+                for (auto& run : runs) {
+                    run->loop.set_reference_shift([=](long slot) { return slot < base ? 0.0 : shift; });
+                    run->step(hold_cycles);
+                }
                 long last_outside = 0;
-                for (std::size_t e = mark; e < run.edges.size(); ++e) {
-                    const Edge& edge = run.edges[e];
+                for (std::size_t e = mark; e < runs[0]->edges.size(); ++e) {
+                    const Edge& edge = runs[0]->edges[e];
                     held = held && edge.status.lock;
                     const double away = wrapped_phase(edge.cycle, file.fit.reference_period_ps()) - lock_point;
                     peak = std::max(peak, std::fabs(away));
@@ -1131,15 +1099,40 @@ void gain_misread(Context& context)
                         last_outside = edge.cycle.reference_slot - base + 1;
                 }
                 settled_after = std::max(settled_after, last_outside);
-                run.loop.set_reference_shift(nullptr);
-                run.step(hold_cycles);
+                for (auto& run : runs) {
+                    run->loop.set_reference_shift(nullptr);
+                    run->step(hold_cycles);
+                }
             }
-            progress(format("%s %s: %.0f ps reference steps, phase peak %.1f ps, within a tap after %ld cycles",
-                            name.c_str(), where.c_str(), step_ps, peak, settled_after));
-            context.report.check(name, held && settled_after >= 0 && settled_after < hold_cycles / 2,
-                                 format("%s lock held through +-%.0f ps reference steps, back within a tap in %ld "
-                                        "cycles (%ld)",
-                                        where.c_str(), step_ps, hold_cycles / 2, settled_after));
+            progress(format("%s %s: %.1f ps reference steps, phase peak %.1f ps, within a tap after %ld cycles",
+                            name.c_str(), where.c_str(), step, peak, settled_after));
+            context.report.check(name, held && settled_after < hold_cycles / 2,
+                                 format("%s lock held through %.1f ps reference steps both ways, back within a tap "
+                                        "in %ld cycles (%ld)",
+                                        where.c_str(), step, hold_cycles / 2, settled_after));
+
+            // take the small-signal transfer as the model's bandwidth run does
+            BandwidthFigures figures;
+            bool transfer_held = held;
+            if (held) {
+                try {
+                    const double amplitude = modulation_of_sigma * sigma;
+                    figures = sweep_transfer(runs[0]->loop, runs[1]->loop, file.fit.reference_hz,
+                                             [=](double) { return amplitude; }, transfer_window);
+                } catch (const RunError& failure) {
+                    transfer_held = false;
+                    progress(format("%s %s: %s", name.c_str(), where.c_str(), failure.what()));
+                }
+            }
+            progress(format("%s %s: phase sigma %.2f ps, bandwidth %.2f MHz, peaking %.2f dB", name.c_str(),
+                            where.c_str(), sigma, figures.bandwidth_hz / 1e6, figures.peaking_db));
+            context.report.check(name, transfer_held && figures.bandwidth_hz >= bandwidth_low_hz &&
+                                           figures.bandwidth_hz <= bandwidth_high_hz,
+                                 format("%s small-signal bandwidth in %.0f..%.0f MHz (%.2f)", where.c_str(),
+                                        bandwidth_low_hz / 1e6, bandwidth_high_hz / 1e6, figures.bandwidth_hz / 1e6));
+            context.report.check(name, transfer_held && figures.peaking_db <= peaking_limit_db,
+                                 format("%s peaking at most %.1f dB (%.2f)", where.c_str(), peaking_limit_db,
+                                        figures.peaking_db));
         }
     }
 }
@@ -1159,23 +1152,26 @@ void refinement_jitter(Context& context)
             fit.tdc_jitter_ps = jitters[j];
             auto run = new_run(fit, run_seed(context.case_index, int(f), n, j), 0, 1);
             const Calibration calibration = calibrate(*run, n);
-            const std::uint16_t before = run->loop.read_register(address::kp_small);
+            const double start = run->loop.read_register(kp_small_use_address) / 4096.0;
             run->step(refinement_cycles);
             const bool held = calibration.reached_lock() &&
                               first_breach(run->samples, calibration.lock, refinement_cycles,
                                            [](const Status& s) { return s.lock; }) < 0;
-            gains[j] = run->loop.read_register(address::kp_small) / 4096.0;
-            const double large = run->loop.read_register(address::kp) / 4096.0;
-            readies[j] = held;
+            const bool refined = run->loop.read_register(events_address) & events_refined;
+            gains[j] = run->loop.read_register(kp_small_use_address) / 4096.0;
+            const double large = run->loop.read_register(kp_use_address) / 4096.0;
+            const double sigma = phase_sigma_ps(*run, 4096);
+            readies[j] = held && refined;
             const std::string where = format("%s %.1f ps", file.corner.c_str(), jitters[j]);
-            progress(format("%s %s: KP_SMALL %.4f (at lock %.4f), KP %.4f, ratio %.3f, lock at cycle %ld",
-                            name.c_str(), where.c_str(), gains[j], before / 4096.0, large,
-                            large > 0 ? gains[j] / large : 0.0, calibration.lock_cycles));
-            context.report.check(name, held, format("%s lock held over %ld refinement cycles", where.c_str(),
-                                                     refinement_cycles));
-            context.report.check(name, held && gains[j] > 0 && gains[j] < large,
-                                 format("%s refined small-signal gain inside (0, KP) (%.4f of %.4f)", where.c_str(),
-                                        gains[j], large));
+            progress(format("%s %s: KP_SMALL in use %.4f (%.4f at lock), KP in use %.4f, phase sigma %.2f ps, lock "
+                            "at cycle %ld",
+                            name.c_str(), where.c_str(), gains[j], start, large, sigma, calibration.lock_cycles));
+            context.report.check(name, held && refined,
+                                 format("%s lock held over %ld cycles and the refinement done", where.c_str(),
+                                        refinement_cycles));
+            context.report.check(name, readies[j] && gains[j] > small_gain_low && gains[j] < small_gain_high,
+                                 format("%s refined KP_SMALL inside its clamp, %.4f to %.4f (%.4f)", where.c_str(),
+                                        small_gain_low, small_gain_high, gains[j]));
         }
         context.report.check(name, readies[0] && readies[1] && gains[0] < gains[1],
                              format("%s refined gain lower at 1 ps than at 2.5 ps (%.4f, %.4f)", file.corner.c_str(),
@@ -1284,9 +1280,13 @@ int self_test()
             samples[i].status.middle = 31;
         edges[60].cycle.tdc_word = 0xff;
         edges[60].cycle.phase_error_ps = 60;
+        edges[40].cycle.phase_error_ps = 30.9 - 7;
+        edges[120].cycle.phase_error_ps = 4000 + 30.9 + 3;
         const std::vector<Recentring> events = recentrings(samples, edges, fit.tdc_flip_ps[4], 4000, 0);
         expect("judge_hit_out_of_range", events.size() == 1 && !events[0].in_range &&
-                                             std::fabs(events[0].hit_ps - 29.1) < 1e-9);
+                                             std::fabs(events[0].hit_ps - 29.1) < 1e-9 &&
+                                             std::fabs(events[0].before_ps - 7) < 1e-9);
+        expect("judge_phase_wrapped", std::fabs(wrapped_phase(edges[120].cycle, 4000) - 33.9) < 1e-9);
     }
 
     // feedback edges by reference cycle

@@ -115,6 +115,8 @@ module lasma_logic (
     // banks held through NORM and TRACK
     logic [5:0]  frozen_coarse;
     logic [5:0]  frozen_middle;
+    logic [5:0]  settled_coarse;
+    logic [5:0]  settled_middle;
     logic [13:0] ratio_up;
     logic [13:0] ratio_down;
     logic [15:0] kp_use;
@@ -217,8 +219,8 @@ module lasma_logic (
         .correlation     (correlation),
         .refined         (refined),
         .recentres       (recentres),
-        .frozen_coarse   (frozen_coarse),
-        .frozen_middle   (frozen_middle),
+        .frozen_coarse   (settled_coarse),
+        .frozen_middle   (settled_middle),
         .drift_change    (drift_change),
         .drift_shift     (drift_shift),
         .lock_time       (lock_time)
@@ -266,6 +268,7 @@ module lasma_logic (
         .start_coarse ((state == STATE_COARSE) ? search_coarse_next : manual_coarse),
         .in_range     (in_range),
         .error        (tdc_error),
+        .edges        (edges),
         .coarse       (settle_coarse),
         .middle       (settle_middle),
         .coarse_next  (settle_coarse_next),
@@ -435,6 +438,8 @@ module lasma_logic (
             div_s         <= 3'd4;
             frozen_coarse <= 6'd32;
             frozen_middle <= 6'd32;
+            settled_coarse <= 6'd32;
+            settled_middle <= 6'd32;
             ratio_up      <= 14'd4096;
             ratio_down    <= 14'd4096;
             kp_use        <= 16'd0;
@@ -470,6 +475,10 @@ module lasma_logic (
                     fine          <= settle_done ? drift_preset[17:12] : 6'd32;
                     frozen_coarse <= settle_coarse;
                     frozen_middle <= settle_middle;
+                    if (settle_done) begin
+                        settled_coarse <= settle_coarse;
+                        settled_middle <= settle_middle;
+                    end
                 end
                 STATE_NORM: begin
                     frozen_middle <= track_middle_next;

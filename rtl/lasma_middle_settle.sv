@@ -10,6 +10,7 @@ module lasma_middle_settle #(
     input  logic [5:0]        start_coarse,
     input  logic              in_range,
     input  logic signed [4:0] error,
+    input  logic [3:0]        edges,
     output logic [5:0]        coarse,
     output logic [5:0]        middle,
     output logic [5:0]        coarse_next,
@@ -41,6 +42,13 @@ module lasma_middle_settle #(
     logic [2:0]         kick_shift, kick_next;
     logic               sign_late;
     logic               sign_valid;
+    logic               previous_in_range;
+    logic [2:0]         slip_age;
+    logic               pending;
+    logic               pending_late;
+    logic signed [6:0]  pending_sum;
+    logic [5:0]         pending_samples;
+    logic [1:0]         pending_wait;
     logic               started, started_next;
     logic               start_late, start_late_next;
     logic signed [6:0]  sum, sum_next;
@@ -51,6 +59,8 @@ module lasma_middle_settle #(
     logic [3:0]         hold_count, hold_count_next;
     logic signed [4:0]  hold_first, hold_second, hold_fourth;
     logic               nudge_half, nudge_half_next;
+    logic               drift_late, drift_late_next;
+    logic               drift_early, drift_early_next;
     logic [8:0]         cycle;
     logic               done_next;
     logic               fail_next;
@@ -58,6 +68,15 @@ module lasma_middle_settle #(
     // decisions
     logic               late;
     logic               crossing;
+    logic               slip;
+    logic               confirm_now;
+    logic               confirm_late;
+    logic               confirmed;
+    logic               confirmed_late;
+    logic signed [6:0]  confirmed_sum;
+    logic [5:0]         confirmed_samples;
+    logic signed [6:0]  sum_in;
+    logic [5:0]         samples_in;
     logic               hold_central;
     logic [6:0]         fraction;
     logic signed [13:0] average_step;
@@ -100,10 +119,28 @@ module lasma_middle_settle #(
     assign late     = (error > 5'sd0);
     assign crossing = sign_valid && (late != sign_late);
 
+    // confirm a crossing at the lock point
+    // The sign also flips where the word carries the reference's falling
+    // edge, half a period away. A crossing at the lock point passes through
+    // the window or, 40 ps beyond it, through the reference edge itself,
+    // where the edge counter slips within three cycles; one at half a period
+    // does neither and is not counted.
+    assign slip         = (edges != 4'd1);
+    assign confirm_now  = crossing && (in_range || previous_in_range || slip || slip_age <= 3'd3);
+    assign confirm_late = pending && slip && !crossing;
+    assign confirmed         = confirm_now || confirm_late;
+    assign confirmed_late    = confirm_now ? late : pending_late;
+    assign confirmed_sum     = confirm_now ? sum : pending_sum;
+    assign confirmed_samples = confirm_now ? samples : pending_samples;
+
+    // count every cycle since the window opened
+    assign sum_in     = late ? sum + 7'sd1 : sum - 7'sd1;
+    assign samples_in = (samples == 6'd63) ? samples : samples + 6'd1;
+
     // average over whole crossing periods
     // Between two crossings in the same direction the phase has come back,
     // so the mean code over them is the one that matches N times fref.
-    assign fraction     = ratio((sum < 0) ? 6'(-sum) : 6'(sum), samples);
+    assign fraction     = ratio((confirmed_sum < 0) ? 6'(-confirmed_sum) : 6'(confirmed_sum), confirmed_samples);
     assign average_step = 14'({7'd0, fraction} << kick_shift);
 
     // measure drift while held
@@ -153,41 +190,48 @@ module lasma_middle_settle #(
         hold_wait_next  = hold_wait;
         hold_count_next = hold_count;
         nudge_half_next = nudge_half;
+        drift_late_next  = drift_late;
+        drift_early_next = drift_early;
         done_next       = 1'b0;
         fail_next       = (cycle == 9'(LIMIT_CYCLES - 1));
 
         case (mode)
             AVERAGE: begin
-                if (!started) begin
-                    if (crossing) begin
-                        started_next    = 1'b1;
-                        start_late_next = late;
-                        sum_next        = 7'sd0;
-                        samples_next    = 6'd0;
-                        wait_next       = 7'd0;
-                    end else if (wait_count > 7'(TRAP_WAIT) && kick_shift != KICK_LARGE) begin
-                        kick_next = kick_shift + 3'd2;
-                        wait_next = 7'd0;
-                    end
-                end else if (crossing && late == start_late && samples >= 6'(CROSS_WINDOW)) begin
-                    level_next   = (sum < 0) ? level + average_step : level - average_step;
+                sum_next     = sum_in;
+                samples_next = samples_in;
+                if (confirmed && !started) begin
+                    started_next    = 1'b1;
+                    start_late_next = confirmed_late;
+                    sum_next        = sum_in - confirmed_sum;
+                    samples_next    = samples_in - confirmed_samples;
+                    wait_next       = 7'd0;
+                end else if (confirmed && confirmed_late == start_late && confirmed_samples >= 6'(CROSS_WINDOW)) begin
+                    level_next   = (confirmed_sum < 0) ? level + average_step : level - average_step;
                     started_next = 1'b0;
+                    sum_next     = 7'sd0;
+                    samples_next = 6'd0;
                     wait_next    = 7'd0;
                     if (kick_shift == KICK_MEDIUM) begin
-                        mode_next       = CAPTURE;
-                        kick_next       = KICK_SMALL;
-                        nudge_half_next = 1'b0;
+                        mode_next        = CAPTURE;
+                        kick_next        = KICK_SMALL;
+                        nudge_half_next  = 1'b0;
+                        drift_late_next  = 1'b0;
+                        drift_early_next = 1'b0;
                     end else begin
                         kick_next = KICK_MEDIUM;
                     end
-                end else if (wait_count > 7'(TRAP_WAIT + CROSS_WINDOW)) begin
+                end else if (!started && wait_count > 7'(TRAP_WAIT) && kick_shift != KICK_LARGE) begin
+                    kick_next    = kick_shift + 3'd2;
+                    sum_next     = 7'sd0;
+                    samples_next = 6'd0;
+                    wait_next    = 7'd0;
+                end else if (started && wait_count > 7'(TRAP_WAIT + CROSS_WINDOW)) begin
                     // the kick did not trap the phase
                     kick_next    = KICK_LARGE;
                     started_next = 1'b0;
+                    sum_next     = 7'sd0;
+                    samples_next = 6'd0;
                     wait_next    = 7'd0;
-                end else begin
-                    sum_next     = late ? sum + 7'sd1 : sum - 7'sd1;
-                    samples_next = samples + 6'd1;
                 end
             end
 
@@ -197,7 +241,9 @@ module lasma_middle_settle #(
                     kick_next    = KICK_MEDIUM;
                     started_next = 1'b0;
                     wait_next    = 7'd0;
-                end else if (in_range) begin
+                end else if (in_range && ((drift_late && error <= -5'sd3) || (drift_early && error >= 5'sd1)
+                                          || (!drift_late && !drift_early && error >= -5'sd3 && error <= 5'sd3))) begin
+                    // hold from the side the last drift leaves room on
                     mode_next       = HOLD;
                     hold_code_next  = 6'(code_of(level));
                     hold_wait_next  = 2'd0;
@@ -213,7 +259,9 @@ module lasma_middle_settle #(
                 end else if (freeze) begin
                     done_next = 1'b1;
                 end else if (hold_valid >= 4'd2) begin
-                    level_next = {2'd0, hold_code, 6'd0} - hold_step;
+                    level_next       = {2'd0, hold_code, 6'd0} - hold_step;
+                    drift_late_next  = (hold_change > 0);
+                    drift_early_next = (hold_change < 0);
                     if (in_range && hold_count == 4'd8) begin
                         hold_code_next  = 6'(code_of(level_next));
                         hold_wait_next  = 2'd0;
@@ -304,6 +352,13 @@ module lasma_middle_settle #(
             kick_shift   <= KICK_LARGE;
             sign_late    <= 1'b0;
             sign_valid   <= 1'b0;
+            previous_in_range <= 1'b0;
+            slip_age     <= 3'd7;
+            pending      <= 1'b0;
+            pending_late <= 1'b0;
+            pending_sum  <= 7'sd0;
+            pending_samples <= 6'd0;
+            pending_wait <= 2'd0;
             started      <= 1'b0;
             start_late   <= 1'b0;
             sum          <= 7'sd0;
@@ -316,6 +371,8 @@ module lasma_middle_settle #(
             hold_second  <= 5'sd0;
             hold_fourth  <= 5'sd0;
             nudge_half   <= 1'b0;
+            drift_late   <= 1'b0;
+            drift_early  <= 1'b0;
             cycle        <= 9'd0;
             done         <= 1'b0;
             fail         <= 1'b0;
@@ -329,11 +386,16 @@ module lasma_middle_settle #(
             base       <= start_coarse;
             kick_shift <= KICK_LARGE;
             sign_valid <= 1'b0;
+            previous_in_range <= 1'b0;
+            slip_age   <= 3'd7;
+            pending    <= 1'b0;
             started    <= 1'b0;
             sum        <= 7'sd0;
             samples    <= 6'd0;
             wait_count <= 7'd0;
             nudge_half <= 1'b0;
+            drift_late <= 1'b0;
+            drift_early <= 1'b0;
             cycle      <= 9'd0;
             done       <= 1'b0;
             fail       <= 1'b0;
@@ -355,7 +417,23 @@ module lasma_middle_settle #(
             hold_wait  <= hold_wait_next;
             hold_count <= hold_count_next;
             nudge_half <= nudge_half_next;
+            drift_late <= drift_late_next;
+            drift_early <= drift_early_next;
             cycle      <= cycle + 9'd1;
+            previous_in_range <= in_range;
+            slip_age   <= slip ? 3'd0 : (slip_age == 3'd7) ? slip_age : slip_age + 3'd1;
+            if (crossing && !confirm_now) begin
+                pending         <= 1'b1;
+                pending_late    <= late;
+                pending_sum     <= sum;
+                pending_samples <= samples;
+                pending_wait    <= 2'd0;
+            end else if (confirm_late || (pending && pending_wait == 2'd3) || mode_next != AVERAGE
+                         || samples_next == 6'd0) begin
+                pending <= 1'b0;
+            end else if (pending) begin
+                pending_wait <= pending_wait + 2'd1;
+            end
             done       <= done_next;
             fail       <= fail_next;
             coarse     <= 6'(placed_coarse);

@@ -592,8 +592,9 @@ module lasma_logic_tb;
             tdc.tap_ps = 8.34;
         end
         dco.scale        = 1.0;
-        retime.jitter_ps = 1.0;
         retime.seed      = seed;
+        if (!$value$plusargs("jitter=%f", retime.jitter_ps))
+            retime.jitter_ps = 1.0;
     endtask
 
     // follow the loop for a number of cycles
@@ -1110,13 +1111,17 @@ module lasma_logic_tb;
     // run a calibration case by name
     // lock_<corner>_n<N>, with the DCO's first edge at a phase that differs
     // from case to case.
+    // A +phase=PS argument replaces the case's own phase.
     function automatic bit calibration_case(input string name);
         string corners [3];
+        real   phase;
         corners = '{"tt", "ss", "ff"};
         for (int c = 0; c < 3; c++)
             for (int n = 10; n <= 14; n++)
                 if (name == $sformatf("lock_%s_n%0d", corners[c], n)) begin
-                    case_calibration(corners[c], n, 250.0 * ((5 * n + 7 * c) % 16) + 13.0);
+                    if (!$value$plusargs("phase=%f", phase))
+                        phase = 250.0 * ((5 * n + 7 * c) % 16) + 13.0;
+                    case_calibration(corners[c], n, phase);
                     return 1'b1;
                 end
         return 1'b0;

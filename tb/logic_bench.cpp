@@ -468,12 +468,13 @@ void lock_from_reset(Context& context)
 }
 
 // Case 2: a DCO that can't reach N times the reference
-double slow_offset(const Fit& fit, double target_hz)
+// Coarse offset that puts a code set on a frequency
+double slow_offset(const Fit& fit, const Codes& codes, double frequency_hz)
 {
     double low = 0, high = 256;
     for (int step = 0; step < 60; ++step) {
         const double mid = (low + high) / 2;
-        if (law_hz(fit, Codes{0, 0, 0}, Codes{mid, 0, 0}, 0) > (1 - band_miss) * target_hz)
+        if (law_hz(fit, codes, Codes{mid, 0, 0}, 0) > frequency_hz)
             low = mid;
         else
             high = mid;
@@ -486,16 +487,22 @@ void cal_fail(Context& context)
     const std::string name = "cal_fail";
     for (std::size_t f = 0; f < context.fits.size(); ++f) {
         const FitFile& file = context.fits[f];
-        for (int direction = 0; direction < 2; ++direction) {
-            const bool slow = direction == 0;
-            const int n = slow ? n_highest : n_lowest;
+        for (int direction = 0; direction < 3; ++direction) {
+            const int n = direction == 1 ? n_lowest : n_highest;
             const double target = n * file.fit.reference_hz;
             auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, direction), 0, 1);
             std::string how;
-            if (slow) {
-                const double offset = slow_offset(file.fit, target);
+            if (direction == 0) {
+                const double offset = slow_offset(file.fit, Codes{0, 0, 0}, (1 - band_miss) * target);
                 run->set_offset(Codes{offset, 0, 0});
                 how = format("band %.0f%% below %.2f GHz (coarse offset %.1f)", band_miss * 100, target / 1e9, offset);
+            } else if (direction == 2) {
+                // Put half of N times the reference at coarse 0 with the
+                // middle and fine banks centred, where MIDDLE can settle on it.
+                const double offset = slow_offset(file.fit, Codes{0, 32, 32}, target / 2);
+                run->set_offset(Codes{offset, 0, 0});
+                how = format("band top %.2f GHz, half of %.2f GHz at coarse 0 (coarse offset %.1f)",
+                             law_hz(file.fit, Codes{0, 0, 0}, run->offset, 0) / 1e9, target / 1e9, offset);
             } else {
                 const double drift =
                     (1 + band_miss) * target - law_hz(file.fit, Codes{63, 63, 63}, Codes{0, 0, 0}, 0);
@@ -516,7 +523,8 @@ void cal_fail(Context& context)
             bool waiting = rose >= 0;
             for (long i = std::max(rose, 0L); rose >= 0 && i < static_cast<long>(run->samples.size()); ++i)
                 waiting = waiting && run->samples[i].status.cal_fail && run->samples[i].status.state == state_reset;
-            const std::string where = format("%s N = %d %s", file.corner.c_str(), n, slow ? "slow" : "fast");
+            const char* const kinds[3] = {"slow", "fast", "half"};
+            const std::string where = format("%s N = %d %s", file.corner.c_str(), n, kinds[direction]);
             progress(format("%s %s: %s, cal_fail at cycle %ld, state %d codes %s", name.c_str(), where.c_str(),
                             how.c_str(), cycles, run->now().state, codes_text(run->now()).c_str()));
             context.report.check(name, rose >= 0 && cycles <= cal_fail_limit_cycles,
@@ -1330,7 +1338,7 @@ int self_test()
         const double fastest = law_hz(law, Codes{0, 0, 0}, none, 0);
         const double fine = settled_fine(law, 17, 28, none, 0, 3e9);
         const double back = law_hz(law, Codes{17, 28, fine}, none, 0);
-        const double offset = slow_offset(law, 3.5e9);
+        const double offset = slow_offset(law, Codes{0, 0, 0}, 0.97 * 3.5e9);
         expect("law_band_end", std::fabs(fastest - 5.556e9) < 0.01e9);
         expect("law_settled_fine", fine > 0 && fine < 63 && std::fabs(back - 3e9) < 1e3);
         expect("law_slow_offset",

@@ -69,18 +69,20 @@ refuse cli_garbled_fit "expected 'name value'" --fits "$work/garbled"
 refuse cli_unknown_case "unknown case" --fits "$known" --case wander
 refuse cli_bad_option "bad option" --fits
 
-# Lock must fail where the DCO can't reach the band
+# Lock must not pass where the DCO can't reach the band
 # Tripling the law's k puts the synthetic tt band at 0.46 to 1.85 GHz, so
-# every lock check must fail whatever the logic does.
+# the count of feedback edges must fail at every N whatever the logic does.
+# A lock flag alone can pass, on half the reference rate.
 sed 's/^dco_k_ps_per_ff .*/dco_k_ps_per_ff 11.63163/' "$known/fit_tt_synthetic.txt" >"$work/slow/fit_tt.txt"
 progress "running lock_from_reset on a fit whose band ends at 1.85 GHz"
 run --fits "$work/slow" --case lock_from_reset
-lock_fails=$(grep -c '^CHECK FAIL lock_from_reset: tt N = 1[0-4] lock within' "$work/err")
-if [[ $status == 0 ]] && [[ $(sed -n 1p "$work/out") == "failures = 20" ]] &&
-  [[ $(sed -n 2p "$work/out") == "checks = 20" ]] && [[ $(wc -l <"$work/out") == 2 ]] && [[ $lock_fails == 5 ]]; then
+count_fails=$(grep -c '^CHECK FAIL lock_from_reset: tt N = 1[0-4] one feedback edge a reference cycle' "$work/err")
+failed=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$work/out")
+if [[ $status == 0 ]] && [[ $(sed -n 2p "$work/out") == "checks = 20" ]] && [[ $(wc -l <"$work/out") == 2 ]] &&
+  [[ $count_fails == 5 ]] && [[ -n $failed ]] && ((failed >= 5)); then
   pass unreachable_band_fails
 else
-  fail unreachable_band_fails "exit $status, $(tr '\n' ' ' <"$work/out"), $lock_fails lock checks failed"
+  fail unreachable_band_fails "exit $status, $(tr '\n' ' ' <"$work/out"), $count_fails edge-count checks failed"
 fi
 
 progress "$failures failures"

@@ -89,7 +89,7 @@ Figures are "name = number" lines on stdout, and progress goes to stderr. A bad 
 
 Lock time. The loop starts from reset with the DCO's first edge at one of 16 phases spread over a reference period, and N is written to the DIVIDER register on the first clk_ref edge, which restarts the loop through RESET into a full calibration. The lock time runs from that edge to the clk_ref edge on which lock rises, with every noise source on. Each N from 10 to 14 runs all 16 phases, lock_time_us is the worst of the 80 runs, and a run that has not locked after 10000 cycles counts as 40 µs and adds one to lock_missed. fastest_visited_ghz is the highest law frequency of every code set the logic drove in those runs.
 
-Bandwidth and peaking. For each N the loop calibrates from reset with every source on, runs 16384 cycles for the background refinement of the small-signal gain, and then measures the rms of the TDC's input (stop minus start) over 4096 cycles. The reference is then phase-modulated by a sinusoid of half that sigma, at 12 frequencies spaced evenly in log from 0.4 to 32 MHz, and then at four more, 12% either side of the −3 dB point and 20% either side of the highest point. Each frequency is snapped to a whole number of periods in a window of 65536 cycles, settles for 1024 cycles, and its transfer is taken by correlation, with a Hann window, of the DCO edge that ends each count against the reference shift of that cycle. A plain twin of the loop, with the same seed and the same history but no modulation, runs beside it, and the correlation is taken of the difference of the two DCO phases, which removes the noise common to both without biasing the transfer. The −3 dB point is interpolated in log frequency between the first pair of points that brackets it, and the peaking is a parabola in log frequency through the highest point and its neighbours.
+Bandwidth and peaking. For each N the loop calibrates from reset with every source on, runs 16384 cycles for the background refinement of the small-signal gain, and then measures the rms of the TDC's input (stop minus start) over 4096 cycles. The reference is then phase-modulated by a sinusoid of half that sigma, at 12 frequencies spaced evenly in log from 0.4 to 32 MHz, and then at four more, 12% either side of the −3 dB point and 20% either side of the highest point. Each frequency is snapped to a whole number of periods in a window of 131072 cycles, settles for 1024 cycles, and its transfer is taken by correlation, with a Hann window, of the DCO edge that ends each count against the reference shift of that cycle. A plain twin of the loop, with the same seed and the same history but no modulation, runs beside it, and the correlation is taken of the difference of the two DCO phases, which removes the noise common to both without biasing the transfer. The −3 dB point is interpolated in log frequency between the first pair of points that brackets it, and the peaking is a parabola in log frequency through the highest point and its neighbours.
 
 Jitter. For N = 10, 12 and 14 the loop calibrates from reset, runs 16384 cycles for the refinement, and then records every DCO edge for 2^19 edges (150 to 210 µs). The edge times less their fitted mean period give the output's time deviation, whose Hann-windowed spectrum is integrated from 10 kHz to 100 MHz. The total has every source on, and each jitter_SOURCE_ps is a run with that source alone, so the loop's own dither and quantisation act in each.
 

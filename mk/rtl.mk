@@ -28,7 +28,9 @@ $(BIN)/pi_gains: tb/pi_gains.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-# Synthesise with the generic library
+# Synthesise with the generic library and refuse latches
 rtl-synth: $(RTL_SOURCES)
 	@mkdir -p $(RTL_BUILD)
 	yosys -q -l $(RTL_BUILD)/synth.log -p "read_slang $(RTL_SOURCES); synth -top lasma_logic; check -assert; stat"
+	@if grep -Eq '^ +[0-9]+ +\$$_?(DLATCH|dlatch)' $(RTL_BUILD)/synth.log; then \
+		echo "rtl-synth: latches in the netlist" >&2; exit 1; fi

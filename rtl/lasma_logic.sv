@@ -219,8 +219,8 @@ module lasma_logic (
         .correlation     (correlation),
         .refined         (refined),
         .recentres       (recentres),
-        .frozen_coarse   (settled_coarse),
-        .frozen_middle   (settled_middle),
+        .settled_coarse  (settled_coarse),
+        .settled_middle  (settled_middle),
         .drift_change    (drift_change),
         .drift_shift     (drift_shift),
         .lock_time       (lock_time)

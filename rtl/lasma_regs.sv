@@ -51,8 +51,8 @@ module lasma_regs (
     input  logic signed [15:0] correlation,
     input  logic        refined,
     input  logic [7:0]  recentres,
-    input  logic [5:0]  frozen_coarse,
-    input  logic [5:0]  frozen_middle,
+    input  logic [5:0]  settled_coarse,
+    input  logic [5:0]  settled_middle,
     input  logic signed [4:0] drift_change,
     input  logic [1:0]  drift_shift,
     input  logic [15:0] lock_time
@@ -82,7 +82,7 @@ module lasma_regs (
     localparam logic [4:0] ADDRESS_RATIO_DOWN   = 5'd21;
     localparam logic [4:0] ADDRESS_SWEEP        = 5'd22;
     localparam logic [4:0] ADDRESS_CORRELATION  = 5'd23;
-    localparam logic [4:0] ADDRESS_FROZEN       = 5'd24;
+    localparam logic [4:0] ADDRESS_SETTLED      = 5'd24;
     localparam logic [4:0] ADDRESS_DRIFT        = 5'd25;
     localparam logic [4:0] ADDRESS_LOCK_TIME    = 5'd26;
     localparam logic [4:0] ADDRESS_RECENTRES    = 5'd27;
@@ -188,7 +188,7 @@ module lasma_regs (
             ADDRESS_RATIO_DOWN:   reg_read_data = {2'd0, ratio_down};
             ADDRESS_SWEEP:        reg_read_data = {search_count, 2'd0, sweep_cycles};
             ADDRESS_CORRELATION:  reg_read_data = correlation;
-            ADDRESS_FROZEN:       reg_read_data = {2'd0, frozen_middle, 2'd0, frozen_coarse};
+            ADDRESS_SETTLED:      reg_read_data = {2'd0, settled_middle, 2'd0, settled_coarse};
             ADDRESS_DRIFT:        reg_read_data = {6'd0, drift_shift, 3'd0, drift_change};
             ADDRESS_LOCK_TIME:    reg_read_data = lock_time;
             ADDRESS_RECENTRES:    reg_read_data = {8'd0, recentres};

@@ -66,8 +66,10 @@ constexpr double crossing_ps_a_cycle = 16;
 constexpr double misread = 0.3;
 constexpr double step_taps = 2.5;
 constexpr long refinement_cycles = 16384;
-constexpr long transfer_window = 32768;
+constexpr long transfer_window = 65536;
 constexpr double modulation_of_sigma = 0.5;
+constexpr double target_alpha = 0.09;
+constexpr double pi = 3.14159265358979323846;
 
 std::string format(const char* pattern, ...)
 {
@@ -104,9 +106,14 @@ struct FitFile {
     Fit fit;
 };
 
-std::uint64_t run_seed(int case_index, int fit_index, int n, int index)
+// Seed of one run, from the corner's name so that a fit's runs do not
+// depend on which other fits are present
+std::uint64_t run_seed(int case_index, const std::string& corner, int n, int index)
 {
-    return 7919u * static_cast<std::uint64_t>(case_index) + 104729u * static_cast<std::uint64_t>(fit_index) +
+    std::uint64_t hash = 14695981039346656037u;
+    for (char letter : corner)
+        hash = (hash ^ static_cast<unsigned char>(letter)) * 1099511628211u;
+    return (hash % 1000003u) * 1000033u + 7919u * static_cast<std::uint64_t>(case_index) +
            1009u * static_cast<std::uint64_t>(n) + static_cast<std::uint64_t>(index) + 1;
 }
 
@@ -412,7 +419,7 @@ void lock_from_reset(Context& context)
             int worst_phase = 0, unlocked = 0, dropped = 0, railed = 0, miscounted = 0;
             std::string rails_text, count_text;
             for (int phase = 0; phase < start_phases; ++phase) {
-                auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, phase), phase, start_phases);
+                auto run = new_run(file.fit, run_seed(context.case_index, file.corner, n, phase), phase, start_phases);
                 const Calibration calibration = calibrate(*run, n);
                 if (!calibration.reached_lock()) {
                     ++unlocked;
@@ -490,7 +497,7 @@ void cal_fail(Context& context)
         for (int direction = 0; direction < 3; ++direction) {
             const int n = direction == 1 ? n_lowest : n_highest;
             const double target = n * file.fit.reference_hz;
-            auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, direction), 0, 1);
+            auto run = new_run(file.fit, run_seed(context.case_index, file.corner, n, direction), 0, 1);
             std::string how;
             if (direction == 0) {
                 const double offset = slow_offset(file.fit, Codes{0, 0, 0}, (1 - band_miss) * target);
@@ -566,7 +573,7 @@ void reference_loss(Context& context)
 
         // stop the reference in lock
         {
-            auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, 0), 0, 1);
+            auto run = new_run(file.fit, run_seed(context.case_index, file.corner, n, 0), 0, 1);
             const Calibration calibration = calibrate(*run, n);
             const bool locked = calibration.reached_lock();
             if (locked)
@@ -616,7 +623,7 @@ void reference_loss(Context& context)
         // power up with no reference
         {
             LoopOptions options;
-            options.seed = run_seed(context.case_index, int(f), n, 1);
+            options.seed = run_seed(context.case_index, file.corner, n, 1);
             options.reference_on = false;
             Run run(file.fit, options);
             run.step(hold_cycles);
@@ -658,7 +665,7 @@ void reference_loss(Context& context)
         // any two feedback edges, so ref_lost must stay low.
         for (int ratio : {2, 4}) {
             LoopOptions options;
-            options.seed = run_seed(context.case_index, int(f), n, 2 + ratio);
+            options.seed = run_seed(context.case_index, file.corner, n, 2 + ratio);
             Run run(file.fit, options);
             run.write(address::control, 0);
             const double reset_hz = law_hz(file.fit, Codes{32, 32, 32}, Codes{0, 0, 0}, 0);
@@ -680,7 +687,7 @@ void divider_write(Context& context)
     const std::string name = "divider_write";
     for (std::size_t f = 0; f < context.fits.size(); ++f) {
         const FitFile& file = context.fits[f];
-        auto run = new_run(file.fit, run_seed(context.case_index, int(f), 12, 0), 0, 1);
+        auto run = new_run(file.fit, run_seed(context.case_index, file.corner, 12, 0), 0, 1);
         const Calibration calibration = calibrate(*run, 12);
         bool locked = calibration.reached_lock();
         if (locked)
@@ -804,7 +811,7 @@ void drift(Context& context)
         // drift several middle steps from the codes the calibration froze
         {
             const int n = n_highest;
-            auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, 0), 0, 1);
+            auto run = new_run(file.fit, run_seed(context.case_index, file.corner, n, 0), 0, 1);
             const Calibration calibration = calibrate(*run, n);
             const bool ready = calibration.reached_lock() && calibration.freeze >= 0;
             const double step = ready ? middle_step_hz(file.fit, calibration.frozen.coarse, calibration.frozen.middle)
@@ -832,7 +839,7 @@ void drift(Context& context)
             std::unique_ptr<Run> run;
             Calibration calibration;
             for (int attempt = 0; attempt < 4; ++attempt) {
-                run = new_run(file.fit, run_seed(context.case_index, int(f), n, 10 + attempt), 0, 1);
+                run = new_run(file.fit, run_seed(context.case_index, file.corner, n, 10 + attempt), 0, 1);
                 run->each_cycle = [middle_offset, carry_error](Run& r) {
                     const double wanted = middle_offset + (r.now().middle >= 32 ? carry_error : 0);
                     if (wanted != r.offset.middle)
@@ -881,7 +888,7 @@ void ff_freeze(Context& context)
             int outside = 0, missing = 0;
             std::string codes;
             for (int phase = 0; phase < 4; ++phase) {
-                auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, phase), phase, 4);
+                auto run = new_run(file.fit, run_seed(context.case_index, file.corner, n, phase), phase, 4);
                 const Calibration calibration = calibrate(*run, n);
                 if (calibration.freeze < 0) {
                     ++missing;
@@ -916,7 +923,7 @@ void freeze_drift_case(Context& context)
             int missed = 0, beyond = 0;
             for (int index = 0; index < freeze_offsets; ++index) {
                 const double offset = double(index) / freeze_offsets;
-                auto run = new_run(file.fit, run_seed(context.case_index, int(f), n, index), 0, 1);
+                auto run = new_run(file.fit, run_seed(context.case_index, file.corner, n, index), 0, 1);
                 run->set_offset(Codes{0, offset, 0});
                 const Calibration calibration = calibrate(*run, n);
                 if (!calibration.reached_lock() || calibration.track < 0 || calibration.freeze < 0) {
@@ -981,7 +988,7 @@ void fast_crossing(Context& context)
             int beyond = 0, missed = 0;
             double worst = 0, fastest_slew = 0;
             for (int phase = 0; phase < phases; ++phase) {
-                auto run = new_run(file.fit, run_seed(context.case_index, int(f), kind, phase), phase, phases);
+                auto run = new_run(file.fit, run_seed(context.case_index, file.corner, kind, phase), phase, phases);
                 if (shift != 0)
                     run->each_cycle = [shift](Run& r) {
                         if (r.now().state == state_middle && r.drift_hz != shift)
@@ -1025,6 +1032,30 @@ void fast_crossing(Context& context)
 // A misread of m leaves the large-error gains 1/(1 + m) of the measured
 // ones. The bench writes them through the override, so NORM's small-signal
 // start is misread too and the refinement must bring it back.
+// Phase error of one run less its twin's, a reference cycle a sample
+std::vector<double> phase_difference(const Run& run, const Run& twin, const std::size_t marks[2], long base,
+                                     long cycles)
+{
+    std::vector<double> phases[2];
+    const Run* runs[2] = {&run, &twin};
+    for (int i = 0; i < 2; ++i) {
+        phases[i].assign(cycles, std::nan(""));
+        for (std::size_t e = marks[i]; e < runs[i]->edges.size(); ++e) {
+            const Cycle& cycle = runs[i]->edges[e].cycle;
+            const long index = cycle.reference_slot - base;
+            if (index >= 0 && index < cycles)
+                phases[i][index] = wrapped_phase(cycle, run.fit.reference_period_ps());
+        }
+    }
+    std::vector<double> difference;
+    for (long k = 0; k < cycles; ++k) {
+        if (!std::isfinite(phases[0][k]) || !std::isfinite(phases[1][k]))
+            return {};
+        difference.push_back(phases[0][k] - phases[1][k]);
+    }
+    return difference;
+}
+
 double phase_sigma_ps(const Run& run, long edges)
 {
     double mean = 0, square = 0;
@@ -1047,12 +1078,11 @@ void gain_misread(Context& context)
     const int n = 12;
     for (std::size_t f = 0; f < context.fits.size(); ++f) {
         const FitFile& file = context.fits[f];
-        const double lock_point = file.fit.tdc_flip_ps[4];
         const double tap = (file.fit.tdc_flip_ps[7] - file.fit.tdc_flip_ps[0]) / 7;
         const double step = step_taps * tap;
 
         // read NORM's own gains
-        auto probe = new_run(file.fit, run_seed(context.case_index, int(f), n, 0), 0, 1);
+        auto probe = new_run(file.fit, run_seed(context.case_index, file.corner, n, 0), 0, 1);
         const bool measured = calibrate(*probe, n).reached_lock();
         const double kp_measured = probe->loop.read_register(kp_use_address) / 4096.0;
         const double ki_measured = probe->loop.read_register(ki_use_address) / 4096.0;
@@ -1063,7 +1093,7 @@ void gain_misread(Context& context)
             const std::string where = format("%s misread %+.0f%%", file.corner.c_str(), error * 100);
             const std::uint16_t kp = gain_register(kp_measured / (1 + error));
             const std::uint16_t ki = gain_register(ki_measured / (1 + error));
-            const std::uint64_t seed = run_seed(context.case_index, int(f), n, error > 0 ? 1 : 2);
+            const std::uint64_t seed = run_seed(context.case_index, file.corner, n, error > 0 ? 1 : 2);
             std::unique_ptr<Run> runs[2];
             bool ready = measured;
             for (auto& run : runs) {
@@ -1086,34 +1116,35 @@ void gain_misread(Context& context)
                                         where.c_str(), kp / 4096.0, ki / 4096.0, refinement_cycles, small));
 
             // step the reference, where the large-error gains act
-            // The plain twin takes the same steps, so both keep one history.
+            // The plain twin draws the same noise, so the difference of the
+            // two phase errors is the step response with the noise taken out.
             bool held = ready;
-            double peak = 0;
+            double overshoot = 0;
             long settled_after = -1;
             for (double shift : {step, -step}) {
                 const long base = runs[0]->loop.reference_slot() + 1;
-                const std::size_t mark = runs[0]->edges.size();
-                for (auto& run : runs) {
-                    run->loop.set_reference_shift([=](long slot) { return slot < base ? 0.0 : shift; });
+                const std::size_t marks[2] = {runs[0]->edges.size(), runs[1]->edges.size()};
+                runs[0]->loop.set_reference_shift([=](long slot) { return slot < base ? 0.0 : shift; });
+                for (auto& run : runs)
                     run->step(hold_cycles);
-                }
-                long last_outside = 0;
-                for (std::size_t e = mark; e < runs[0]->edges.size(); ++e) {
-                    const Edge& edge = runs[0]->edges[e];
-                    held = held && edge.status.lock;
-                    const double away = wrapped_phase(edge.cycle, file.fit.reference_period_ps()) - lock_point;
-                    peak = std::max(peak, std::fabs(away));
-                    if (std::fabs(away) > tap)
-                        last_outside = edge.cycle.reference_slot - base + 1;
+                // The last cycle's feedback edge comes just after the run stops.
+                const std::vector<double> response =
+                    phase_difference(*runs[0], *runs[1], marks, base, hold_cycles - 1);
+                for (std::size_t e = marks[0]; e < runs[0]->edges.size(); ++e)
+                    held = held && runs[0]->edges[e].status.lock;
+                long last_outside = response.empty() ? hold_cycles : 0;
+                for (std::size_t k = 0; k < response.size(); ++k) {
+                    if (std::fabs(response[k]) > tap)
+                        last_outside = long(k) + 1;
+                    overshoot = std::max(overshoot, response[k] * (shift > 0 ? 1 : -1) / step);
                 }
                 settled_after = std::max(settled_after, last_outside);
-                for (auto& run : runs) {
-                    run->loop.set_reference_shift(nullptr);
+                runs[0]->loop.set_reference_shift(nullptr);
+                for (auto& run : runs)
                     run->step(hold_cycles);
-                }
             }
-            progress(format("%s %s: %.1f ps reference steps, phase peak %.1f ps, within a tap after %ld cycles",
-                            name.c_str(), where.c_str(), step, peak, settled_after));
+            progress(format("%s %s: %.1f ps reference steps, within a tap after %ld cycles, overshoot %.0f%%",
+                            name.c_str(), where.c_str(), step, settled_after, overshoot * 100));
             context.report.check(name, held && settled_after < hold_cycles / 2,
                                  format("%s lock held through %.1f ps reference steps both ways, back within a tap "
                                         "in %ld cycles (%ld)",
@@ -1158,7 +1189,7 @@ void refinement_jitter(Context& context)
         for (int j = 0; j < 2; ++j) {
             Fit fit = file.fit;
             fit.tdc_jitter_ps = jitters[j];
-            auto run = new_run(fit, run_seed(context.case_index, int(f), n, j), 0, 1);
+            auto run = new_run(fit, run_seed(context.case_index, file.corner, n, j), 0, 1);
             const Calibration calibration = calibrate(*run, n);
             const double start = run->loop.read_register(kp_small_use_address) / 4096.0;
             run->step(refinement_cycles);
@@ -1171,9 +1202,19 @@ void refinement_jitter(Context& context)
             const double sigma = phase_sigma_ps(*run, 4096);
             readies[j] = held && refined;
             const std::string where = format("%s %.1f ps", file.corner.c_str(), jitters[j]);
-            progress(format("%s %s: KP_SMALL in use %.4f (%.4f at lock), KP in use %.4f, phase sigma %.2f ps, lock "
-                            "at cycle %ld",
-                            name.c_str(), where.c_str(), gains[j], start, large, sigma, calibration.lock_cycles));
+
+            // Compare with a sign detector under Gaussian jitter, whose gain is
+            // sqrt(2/pi)/sigma error units a ps for the TDC's jitter and the
+            // loop's own wander together.
+            const Status& codes = run->now();
+            const double shift_ps =
+                fit.reference_period_ps() * fine_step_hz(fit, codes.coarse, codes.middle) / (n * fit.reference_hz);
+            const double detector_sigma = std::hypot(sigma, jitters[j]);
+            const double gaussian = target_alpha * detector_sigma / (std::sqrt(2 / pi) * shift_ps);
+            progress(format("%s %s: KP_SMALL in use %.4f (%.4f at lock, %.4f for a Gaussian sign detector), KP in use "
+                            "%.4f, phase sigma %.2f ps, lock at cycle %ld",
+                            name.c_str(), where.c_str(), gains[j], start, gaussian, large, sigma,
+                            calibration.lock_cycles));
             context.report.check(name, held && refined,
                                  format("%s lock held over %ld cycles and the refinement done", where.c_str(),
                                         refinement_cycles));

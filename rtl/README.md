@@ -1,51 +1,47 @@
 # LASMA loop logic
 
-The logic runs on clk_ref (250 MHz) and steers the DCO's three banks and the divider from the TDC word. This build holds the register block, a sequencer with a RESET state and TRACK, the fine-bank proportional-integral filter and the lock detector. The coarse search, the middle settle and the gain normalisation are not in it yet, so the loop starts in TRACK from preset codes written to the registers.
+The logic runs on clk_ref (250 MHz) and steers the DCO's three banks and the divider from the TDC word. After reset it calibrates the DCO in three steps (a binary search over the coarse bank, a settle of the middle bank, and a normalisation of the loop gain) and then tracks the phase with a two-slope proportional-integral filter on the fine bank. A small part runs on clk_fb: the feedback edge counter used by the calibration and the reference watchdog.
 
-Every flop has an asynchronous active-low reset (rst_n), so the outputs are defined from the moment reset is asserted, whether or not clk_ref runs.
-
-## Modules
-
-| Module | Role |
-|---|---|
-| lasma_logic | top level |
-| lasma_tdc_decode | decodes the TDC word by orientation (combinational) |
-| lasma_regs | register block with a parallel write port and a read mux |
-| lasma_sequencer | RESET and TRACK states |
-| lasma_pi_filter | proportional-integral filter on the fine bank |
-| lasma_lock_detect | lock flag |
+Every flop has an asynchronous active-low reset (rst_n), so the outputs are defined from the moment reset is asserted, whether or not either clock runs.
 
 ## Ports of lasma_logic
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
-| clk_ref | in | 1 | reference clock |
+| clk_ref | in | 1 | reference clock, 250 MHz |
 | clk_fb | in | 1 | retimed feedback clock (edge counter, reference watchdog) |
 | rst_n | in | 1 | asynchronous reset, active low |
-| tdc_q | in | 8 | TDC thermometer word, q0 first |
+| tdc_q | in | 8 | TDC thermometer word, q0 = bit 0 |
 | reg_write | in | 1 | write strobe, sampled on the rising edge of clk_ref |
 | reg_address | in | 5 | register address for writes and reads |
 | reg_write_data | in | 16 | write data |
 | reg_read_data | out | 16 | read data of reg_address (combinational) |
-| coarse, middle, fine | out | 6 each | bank codes, bit 1 adds capacitance |
+| coarse, middle, fine | out | 6 each | bank codes, a larger code adds capacitance (lowers f) |
 | div_s | out | 3 | divider select, N = 8 + div_s |
 | lock | out | 1 | lock flag |
-| cal_fail | out | 1 | calibration failed (low in this build) |
-| ref_lost | out | 1 | reference lost (low in this build) |
-| state | out | 3 | sequencer state |
+| cal_fail | out | 1 | three calibration attempts failed |
+| ref_lost | out | 1 | no reference edge in four feedback edges (clk_fb domain) |
+| state | out | 3 | sequencer state, see below |
 
-The TDC bench instantiates lasma_tdc_decode with this interface:
+The bank codes, div_s, state and cal_fail are flop outputs on clk_ref. ref_lost is a flop on clk_fb, and lock is the clk_ref lock flag gated by ref_lost, so it falls even when clk_ref has stopped.
 
-    module lasma_tdc_decode (input logic [7:0] q, output logic in_range, output logic early,
-                             output logic late, output logic signed [4:0] error);
+## States
 
-## Timing
+| Code | State | Action | Cycles |
+|---|---|---|---|
+| 0 | RESET | banks at 32 (or the manual codes), integrator at 32.0, N loaded | 16 |
+| 1 | COARSE | binary search of the coarse bank, MSB first, six decisions | 408 |
+| 2 | MIDDLE | middle bank acquires frequency and phase, frozen in its central half | at most 256 |
+| 3 | NORM | fine integrator preset and centred, middle-to-fine ratios, loop gain | at most 224 |
+| 4 | TRACK | two-slope PI filter on the fine bank, lock after 32 qualifying cycles | at most 512 until lock |
 
-The TDC word holds from one fb_clk edge to the next. The logic captures it on the falling edge of clk_ref and uses it on the next rising edge, which updates the codes. In lock the word therefore has half a reference period to settle after fb_clk, and during acquisition a sample taken while the word changes has 2 ns to resolve.
+The start state in CONTROL selects where the loop goes after RESET: 1 runs the whole calibration, 2 starts MIDDLE from the coarse code in the COARSE register, 3 starts NORM from the COARSE and MIDDLE registers, and 4 starts TRACK from the manual codes and gains. Any other value keeps the loop in RESET.
 
-A word sampled at reference edge k sets the codes at edge k+1, and those codes move the feedback edge seen at edge k+2. The gain analysis below uses exactly this latency.
+In the Icarus testbench the loop locks 631 to 797 cycles (2.5 to 3.2 µs) after a restart at every corner and N, against the 1000 cycles (4 µs) of the specification's lock-time row (see Verification).
 
-## Decode
+## TDC decode
+
+The TDC word is captured on the falling edge of clk_ref and used on the next rising edge, so it has half a reference period to settle after fb_clk. A word sampled at reference edge k sets the codes at edge k+1, and those codes move the feedback edge seen at edge k+2. The gain analysis below uses exactly this latency.
 
 | q0 | q7 | in_range | early | late | error |
 |---|---|---|---|---|---|
@@ -53,99 +49,209 @@ A word sampled at reference edge k sets the codes at edge k+1, and those codes m
 | 0 | 0 or 1 | 0 | 1 | 0 | −9 |
 | 1 | 1 | 0 | 0 | 1 | +9 |
 
-A positive error means the feedback edge is late, so the DCO is slow. Near half a reference period the line carries the reference's falling edge and can hold a word such as q0..q3 = 0, q4..q7 = 1. Its q0 is low, so it decodes early, which is the right sign for any phase error within half a period. No word reads zero, so the loop rests on the boundary between ones = 4 and ones = 5 (flop 4's flip point). One tap is two error units.
+A positive error means the feedback edge is late, so the DCO is slow and the fine code must go down. No word reads zero, so the loop rests on the boundary between ones = 4 and ones = 5 (flop 4's flip point), and one tap is two error units. Near half a reference period the line carries the reference's falling edge and can hold a word such as q0..q3 = 0, q4..q7 = 1. Its q0 is low, so it decodes early, which is the right sign for any phase error within half a period.
 
-## States
+The TDC bench instantiates lasma_tdc_decode with this interface:
 
-| Code | State | Action |
+    module lasma_tdc_decode (input logic [7:0] q, output logic in_range, output logic early,
+                             output logic late, output logic signed [4:0] error);
+
+## COARSE
+
+A 4-bit Gray counter on clk_fb counts feedback edges. clk_ref reads it through two flops, converts it to binary and takes the difference of successive samples, so every reference cycle yields the number of feedback edges since the one before (normally 1).
+
+The search sets each bit from MSB to LSB as a trial, skips 4 cycles while the synchroniser and the divider's count in flight still carry the old code, and then adds the edge counts of 64 cycles. The compare rule is:
+
+| Count over 64 cycles | Meaning | Trial bit |
 |---|---|---|
-| 0 | RESET | banks, divider and integrator loaded from the registers every cycle, 16 cycles |
-| 4 | TRACK | PI filter on the fine bank, coarse, middle and N frozen |
+| 65 or more | feedback faster than the reference, DCO too fast | kept (more capacitance) |
+| 64 | within one count (1.6%) either way | kept |
+| 63 or less | DCO too slow | cleared |
 
-Codes 1 to 3 are kept for COARSE, MIDDLE and NORM. When the start state register holds a state that this build lacks, the sequencer waits in RESET. Clearing enable, setting the restart bit or writing the DIVIDER register returns the loop to RESET, which reloads everything.
+A count of 64 keeps the bit, so the search ends on a code whose frequency lies between 1.6% below N·fref and one coarse step above it. With the opposite rule the landing error would be entirely on the fast side. The last count is readable in SWEEP[15:8].
+
+## MIDDLE
+
+The landing error after the search can be a whole coarse step (26 middle codes), which slips the phase by a reference period every 20 to 60 cycles. MIDDLE therefore does not average the TDC's sign. It kicks the middle code against the sign, and averages the code over whole periods of the phase's movement around the lock point:
+
+1. The code is the middle level plus 32 codes when the word reads early, and minus 32 when it reads late. A kick larger than the landing error traps the phase around the lock point.
+2. Between two crossings of the lock point in the same direction the phase has come back, so the mean code over them is the code at which the DCO runs at N·fref. The level is set to that mean (from the count of late and early cycles over at least 12 cycles), and the kick drops to 8 codes for a second average.
+3. The kick drops to 2 codes until the phase is in range, and the code is then held for up to 8 samples. The drift (change of the error between samples 0 and 8, 0 and 4, or 0 and 2, whichever stayed in range) corrects the level by one middle code per error unit a cycle. The next hold starts on the side of the window that the last drift leaves room on.
+
+A crossing counts only when the phase passes the TDC's window (an in-range sample on either side) or the edge counter slips within three cycles, because the lock point lies 40 ps from the reference edge itself. The sign also flips at half a period, where the word carries the reference's falling edge, but no slip comes with that flip.
+
+MIDDLE freezes when 8 held samples move by at most 4 error units (half a unit a cycle), or 4 samples do not move at all, with the middle code in its central half (16 to 47). That is about a quarter of the fine span at every corner. Whenever the rounded level leaves the central half, MIDDLE carries into the coarse bank: the coarse code moves by one and the level by 26 middle codes in the other direction. The capacitance law of the banks gives 25.2 to 26.3 middle codes a coarse step over the bands and corners, and the settle absorbs the difference. A carry beyond coarse 0 or 63, or no freeze within 256 cycles, fails the attempt.
+
+The settled codes are readable in SETTLED, and the freeze's drift in DRIFT.
+
+## NORM
+
+NORM starts the fine integrator at 32 − 16·d fine codes, where d is the drift at the freeze in error units a cycle, so TRACK starts close to the code that stops the drift. It then closes a fast loop on the fine bank (KP 6.0 and KI 0.4 fine codes per error unit, errors clamped to ±5) and runs a fixed schedule:
+
+| Cycle | Action |
+|---|---|
+| 0 to 11 | settle the fast loop |
+| 12 | if the integrator is outside 16 to 47, step the middle code towards it, move the integrator by 16 codes and start again |
+| 13 to 20 | average the integrator (A0) |
+| 21 | middle code + 1, integrator − 16 |
+| 29 to 36 | average the integrator (A1) |
+| 37 | middle code − 1, integrator + 16 |
+| 45 to 52 | average the integrator (A2) |
+| 53 | middle code back, integrator A0 |
+| 61 | the same check as at cycle 12, then take the integrator as the centre |
+| from 62 | open-loop sweep of the fine code, centre ± 16 |
+
+The ratios are RATIO_UP = A0 − A1 (fine codes per middle step above the frozen code) and RATIO_DOWN = A2 − A0 (the step below it), clamped to 8 to 40 codes. A side on which the integrator reached a rail takes the other side's value, or 16 when both railed.
+
+The sweep times the phase across the TDC window. With the fine code at centre − 16 the phase runs early until the word reads −7 or early. At centre + 16 it runs late, and the cycles from the first reading of −5 or more to the first of +5 or late are counted. At centre − 16 again, the cycles from +3 or less to −7 or early are added. Each leg crosses five tap boundaries (10 error units), so the sum T is 20 / (16·G) for a fine gain of G error units a cycle per fine code, and a drift left over from the fast loop cancels to first order. The sweep ends by returning to the boundary (a reading of +1 or more), and TRACK starts from the centre.
+
+| Gain | Formula | Register | Range |
+|---|---|---|---|
+| KP | α/G = 0.09·16·T/20 = 0.072·T | 295·T | T clamped to 6 to 63, so 0.43 to 4.54 |
+| KI | α²/(4ζ²G) = KP/64 | KP >> 6 | 0.0068 to 0.071 |
+| KP_SMALL, KI_SMALL at TRACK entry | KP/2, KI/2 | | |
+
+NORM fails the attempt when the integrator stays outside the central half after three re-centrings or the sweep does not finish within 224 cycles. With OVERRIDE bit 0 set, TRACK takes KP and KI from registers 6 and 7 instead, and with bit 1 set, KP_SMALL and KI_SMALL from registers 8 and 9.
+
+## TRACK
+
+The integrator I holds the fine code in Q6.12 and is clamped to the bank, 0 to 63.9998, so it never winds up against a rail. With the decoded error e, each TRACK cycle computes
+
+    I    = clamp(I − KI·e)
+    fine = clamp(floor(I − KP·e) + b(k) − b(k−1))
+
+with KP and KI for |e| ≥ 3 (and the saturated ±9) and KP_SMALL and KI_SMALL for |e| = 1. A late edge (e > 0) lowers the code, because a larger code adds capacitance and lowers the frequency.
+
+b(k) is the bit of a 16-bit LFSR (x¹⁶ + x¹⁴ + x¹³ + x¹¹ + 1), so the fine code takes the difference of successive bits and the phase itself moves by one code's worth of drift, about 0.2 ps, well below the jitter. The dither runs while CONTROL bit 8 is set. Over blocks of 4096 cycles the logic sums sign(e(k))·(2b(k−2) − 1) over the samples with |e| = 1. Near the boundary the TDC is a sign detector with gain g, so the sum is C = 4096·g·G/2, and the small-signal gains follow without G:
+
+| Gain | Formula | Register | Range |
+|---|---|---|---|
+| KP_SMALL | α·4096/(2C) | 3019899 / (4C), C averaged in quarters | 0.05 to 4.0 (205 to 16384) |
+| KI_SMALL | KP_SMALL/64 | KP_SMALL >> 6 | |
+
+The first block's C is taken as it is, and each later block moves the average a quarter of the way towards its own C (CORRELATION reads the average in quarters). The gains in use are readable in KP_USE to KI_SMALL_USE.
+
+When the integrator's code leaves its central half (16 to 47), the middle bank steps one code towards it and the integrator moves by RATIO_UP (code above 47) or RATIO_DOWN (below 16), in the same cycle. At a middle rail the step borrows a coarse step: middle 63 + 1 becomes coarse + 1 with middle 38, and middle 0 − 1 becomes coarse − 1 with middle 25. RECENTRES counts the steps.
+
+A TRACK cycle counts towards lock when its sample and the one before are both in range and the error is ±1. Any other sample clears the count. lock rises when the count reaches 32. After lock, 8 saturated samples in a row, or 8 cycles with the integrator at a rail (0 or above 63.94) that re-centring could not cure, clear lock and restart the loop through RESET.
+
+## Restarts and cal_fail
+
+Every restart passes through RESET and its 16 cycles: a loss of lock, the restart bit, a write of DIVIDER, a rising enable, and the return of a lost reference. An attempt fails when MIDDLE or NORM cannot finish or TRACK does not lock within 512 cycles. The loop then restarts from RESET and EVENTS counts the failure. After three failures in a row cal_fail rises and the loop waits in RESET until the restart bit, a write of DIVIDER or a rising enable clears it. Lock clears the count of failures.
+
+An attempt takes at most 16 + 408 + 256 + 224 + 512 = 1416 cycles, so cal_fail rises at most 4248 cycles (17 µs) after a restart. When the DCO cannot reach N·fref the search ends at a coarse rail, MIDDLE either carries past it or cannot trap the phase and stops at its limit, so each attempt takes at most about 680 cycles.
+
+## Reference watchdog
+
+clk_ref runs a 4-bit Gray count, which clk_fb samples through two flops. ref_lost rises on the fourth feedback edge that sees no change, that is the sixth feedback edge after the last reference edge. A 4-bit count cannot alias while clk_fb runs above a sixteenth of the reference rate, and fewer than two feedback edges fit in a reference period at the fastest code the search visits, so ref_lost never rises while the reference runs. ref_lost stays high until the reference domain has seen it through two flops and entered RESET, which it holds while the synchronised flag is high, so the loop always restarts through RESET when the reference returns. At power-up without a reference, reset defines every output and ref_lost rises once the DCO runs.
 
 ## Registers
 
+Writes take effect on the rising edge of clk_ref that samples reg_write. Gains are unsigned Q4.12 in fine codes per error unit (per cycle for KI). Registers 6 to 9 act from a manual start (start state 4), or from NORM when OVERRIDE selects them. Manual codes act at the next pass through RESET.
+
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0 | CONTROL | read/write | 0 enable, 1 restart (write 1, reads 0), 6:4 start state, 8 dither enable | enable 1, start state 1 (COARSE), dither 1 |
+| 0 | CONTROL | read/write | 0 enable, 1 restart (write 1, reads 0), 6:4 start state, 8 dither enable | 0x0111: enable, start state 1 (COARSE), dither on |
 | 1 | DIVIDER | read/write | 2:0 div_s, N = 8 + value; a write restarts the loop | 4 (N = 12) |
-| 2 | COARSE | read/write | 5:0 coarse code loaded in RESET | 32 |
-| 3 | MIDDLE | read/write | 5:0 middle code loaded in RESET | 32 |
-| 4 | FINE | read/write | 5:0 fine code loaded in RESET | 32 |
-| 5 | FRACTION | read/write | 11:0 integrator fraction loaded in RESET, in 1/4096 code | 0 |
-| 6 | KP | read/write | 15:0 proportional gain for errors of ±3 or more, unsigned Q4.12, fine codes per error unit | 3686 (0.8999) |
-| 7 | KI | read/write | 15:0 integral gain for errors of ±3 or more, fine codes per error unit per cycle | 58 (0.01416) |
-| 8 | KP_SMALL | read/write | 15:0 proportional gain for errors of ±1 | 1843 (0.4500) |
-| 9 | KI_SMALL | read/write | 15:0 integral gain for errors of ±1 | 29 (0.00708) |
-| 10 | STATUS | read | 2:0 state, 3 lock, 4 in_range, 5 early, 6 late, 15:8 TDC word in use | |
-| 11 | BANKS | read | 5:0 coarse, 13:8 middle (codes driven) | |
-| 12 | FINE_CODE | read | 5:0 fine (code driven), 13:8 lock count | |
-| 13 | INTEGRATOR | read | 15:0 integrator, Q6.10 | |
+| 2 | COARSE | read/write | 5:0 manual coarse code | 32 |
+| 3 | MIDDLE | read/write | 5:0 manual middle code | 32 |
+| 4 | FINE | read/write | 5:0 manual fine code | 32 |
+| 5 | FRACTION | read/write | 11:0 integrator fraction of a manual start, 1/4096 code | 0 |
+| 6 | KP | read/write | 15:0 large-error proportional gain (\|e\| ≥ 3) | 3686 (0.8999) |
+| 7 | KI | read/write | 15:0 large-error integral gain | 58 (0.01416) |
+| 8 | KP_SMALL | read/write | 15:0 small-signal proportional gain (\|e\| = 1) | 1843 (0.4500) |
+| 9 | KI_SMALL | read/write | 15:0 small-signal integral gain | 29 (0.00708) |
+| 10 | STATUS | read | 2:0 state, 3 lock, 4 in_range, 5 early, 6 late, 7 cal_fail, 15:8 TDC word in use | |
+| 11 | EVENTS | read, write 1 to bit 1 to clear | 0 ref_lost, 1 lock lost since cleared, 2 cal_fail, 4:3 failed attempts, 5 small gain refined, 15:8 losses of lock (saturating) | 0 |
+| 12 | BANKS | read | 5:0 coarse, 13:8 middle (codes driven) | |
+| 13 | FINE_CODE | read | 5:0 fine (code driven), 13:8 lock count | |
+| 14 | INTEGRATOR | read | 15:0 fine integrator, Q6.10 | |
+| 15 | OVERRIDE | read/write | 0 large gains from KP and KI, 1 small gains from KP_SMALL and KI_SMALL (no refinement) | 0 |
+| 16 | KP_USE | read | large-error KP in use | |
+| 17 | KI_USE | read | large-error KI in use | |
+| 18 | KP_SMALL_USE | read | small-signal KP in use (refined) | |
+| 19 | KI_SMALL_USE | read | small-signal KI in use (refined) | |
+| 20 | RATIO_UP | read | 13:0 fine codes per middle step above the frozen code, Q6.8 | 4096 (16.0) |
+| 21 | RATIO_DOWN | read | 13:0 fine codes per middle step below it, Q6.8 | 4096 |
+| 22 | SWEEP | read | 5:0 normalisation sweep cycles T, 15:8 last coarse search count | |
+| 23 | CORRELATION | read | 15:0 averaged dither correlation, signed, in quarters | |
+| 24 | SETTLED | read | 5:0 coarse, 13:8 middle, as MIDDLE froze them | |
+| 25 | DRIFT | read | 4:0 change of the error over the freeze's hold (signed), 9:8 hold length (3 for 8 samples, 2 for 4) | |
+| 26 | LOCK_TIME | read | cycles from the end of RESET to lock (saturating) | |
+| 27 | RECENTRES | read | 7:0 re-centring steps in TRACK since RESET | |
 
-Writes take effect on the rising edge of clk_ref that samples reg_write. Gains act from the next cycle, codes at the next pass through RESET.
-
-## PI filter
-
-The integrator I holds the fine code in Q6.12 and is clamped to the bank, 0 to 63.9998, so it never winds up against a rail. With the decoded error e in TDC codes, each TRACK cycle computes
-
-    I    = clamp(I − KI·e)
-    fine = clamp(floor(I − KP·e))
-
-A late edge (e > 0) lowers the code, because a larger code adds capacitance and lowers the frequency. RESET loads I with FINE + FRACTION/4096, so the loop starts where the presets put it.
+Other addresses read 0.
 
 ## Gain analysis
 
-The gains are sized on the discrete-time loop with its real delay, not on the proportional crossover. One fine code changes the DCO frequency by Δf, which moves the feedback edge by T_ref·Δf/f each reference cycle. With Δf = 300 kHz at 3.0 GHz and T_ref = 4 ns that is 0.40 ps, or G = 0.050 TDC codes of 8 ps. With the latency above, the open loop is
+The large-error gains are sized on the discrete-time loop with its real delay, not on the proportional crossover. One fine code changes the DCO frequency by Δf, which moves the feedback edge by T_ref·Δf/f each reference cycle. With Δf = 300 kHz at 3.0 GHz, T_ref = 4 ns and 8 ps taps (4 ps error units) that is 0.40 ps, or G = 0.100 error units per fine code. With the latency above, the open loop is
 
     L(z) = G · z⁻¹/(1 − z⁻¹) · z⁻¹ · (KP + KI/(1 − z⁻¹))
 
-The filter corrects a fraction α = G·KP of the phase error each cycle, and the damping is ζ = α/(2·√(G·KI)). The target α = 0.09 with ζ = 1.2 gives KP = α/G and KI = α²/(4ζ²G):
+The filter corrects a fraction α = G·KP of the phase error each cycle, and the damping is ζ = α/(2·√(G·KI)). The target α = 0.09 with ζ = 1.2 gives KP = α/G and KI = α²/(4ζ²G) = KP/64:
 
 | Quantity | Value |
 |---|---|
 | edge shift per fine code | 0.400 ps a cycle |
-| G | 0.0500 TDC codes per fine code |
-| KP | 1.800 (register 7373) |
-| KI | 0.02813, register 115 = 0.02808 |
-| α, ζ after rounding | 0.0900, 1.201 |
+| G | 0.100 error units per fine code |
+| KP | 0.900 (register 3686) |
+| KI | 0.01406, register 58 = 0.01416 |
+| α, ζ after rounding | 0.0900, 1.196 |
 | −3 dB bandwidth | 4.91 MHz |
-| peaking | 1.01 dB |
+| peaking | 1.02 dB |
 
-A gain error (the product G·KP off by a factor, as a misread TDC tap or fine step gives) moves the response as follows:
+A gain error (the product G·KP off by a factor, as a misread tap or fine step gives) moves the response as follows:
 
 | Gain error | Bandwidth | Peaking |
 |---|---|---|
-| −35% | 3.22 MHz | 1.40 dB |
-| −20% | 3.92 MHz | 1.20 dB |
-| 0 | 4.91 MHz | 1.01 dB |
-| +20% | 5.97 MHz | 0.88 dB |
+| −35% | 3.23 MHz | 1.41 dB |
+| −20% | 3.92 MHz | 1.21 dB |
+| 0 | 4.91 MHz | 1.02 dB |
+| +20% | 5.98 MHz | 0.89 dB |
 | +50% | 7.75 MHz | 0.75 dB |
 
-Both rows of the specification (3 to 8 MHz, at most 1.5 dB) hold over that span. Sizing instead at the proportional crossover (α = 2π·5 MHz/250 MHz = 0.126) closes at 7.43 MHz with 1.05 dB on the same loop, which is why α is 0.09.
+Both rows of the specification (3 to 8 MHz, at most 1.5 dB) hold over that span. Sizing instead at the proportional crossover (α = 2π·5 MHz/250 MHz = 0.126) closes at 7.43 MHz with 1.05 dB on the same loop, which is why α is 0.09. Near the boundary the same α is kept for the small-signal slope, whose gain the dither refinement measures.
 
-The figures come from tb/pi_gains.cpp (`make pi-gains`, then `build/bin/pi_gains`). For another fine step or tap, pass them, e.g. `build/bin/pi_gains --fine-step 250e3 --tap 9`, and write the printed register values to KP and KI. `pi_gains --self-test` checks the calculation against the two known points above. The suite also checks that the reset values in lasma_regs.sv equal the tool's registers at 300 kHz and 8 ps.
-
-## Lock detector
-
-A TRACK cycle counts towards lock when its sample and the one before are both in range and the error is within ±1 code. Any other sample clears the count. lock rises when the count reaches 32, and falls after 8 saturated samples in a row or on leaving TRACK.
+The figures come from tb/pi_gains.cpp (`make pi-gains`, then `build/bin/pi_gains`). For another fine step or tap, pass them, e.g. `build/bin/pi_gains --fine-step 212e3 --tap 8.34`. The tool also prints the sweep's T and the KP the logic derives from it, and with `--jitter PS` the sign detector's gain 2φ(0)·(tap/2)/σ and the small-signal gains the refinement should find. Without it, the small-signal registers take half the large gains (`--small-ratio 2`). `pi_gains --self-test` checks the calculation against known points. The suite also checks that the reset values of registers 6 to 9 equal the tool's at 300 kHz and 8 ps.
 
 ## Verification
 
-tests/suite_rtl.sh runs the self-checking testbench (tb/lasma_logic_tb.sv) in Icarus 13, one case a run, and synthesises the logic in Yosys (`read_slang`, `synth -top lasma_logic`, `check -assert`, no latches). The closed-loop cases use the behavioural DCO, divider and retiming flop of benches/behav/ (3.0 GHz at fine 32, −300 kHz a fine code, 150 ps from the DCO edge to fb_clk, codes acting 40 ps after the clock edge) and a behavioural TDC of 8 ps taps that also carries the reference's falling edge.
+tests/suite_rtl.sh runs the self-checking testbench (tb/lasma_logic_tb.sv) in Icarus 13, one case a run, and synthesises the logic in Yosys (`read_slang`, `synth -top lasma_logic`, `check -assert`, no latches; `make rtl-synth` does the same). tb/logic_bench.sh runs every case and prints `logic.failures = N` and `logic.reset_unknowns = N` for a sign-off command bench. A case that does not finish stops it with an error. The testbench bounds each case by its own cycle counts.
 
-| Case | What it checks | Result here |
-|---|---|---|
-| decode_table | all 256 words against the orientation rule, named words including the reversed-slope word | pass |
-| decode_sweep | the decoded class for a stop edge at every 2 ps over a whole reference period, and at the high time ±1 to ±4 taps | pass |
-| pi_response | code after late, early and saturated words (28, 35, 24, 39), latency to the rising edge after the capturing falling edge, clamps at both rails | pass |
-| lock_step_late, lock_step_early | lock from a 2-code (16 ps) phase step | lock at cycle 36 and 37 |
-| lock_saturated_late, lock_saturated_early | lock from ±300 ps | lock at cycle 181 and 179 |
-| lock_saturated_far | lock from +1500 ps | lock at cycle 612 |
-| lock_frequency_offset | lock with the fine preset 6 codes (1.8 MHz) off | lock at cycle 77 |
-| reset | no X or Z on any output or register read after an asynchronous reset, with the clock stopped, running, and stopped in TRACK | pass |
-| registers | reset values, write and read back, enable, restart bit, restart on a write of N, a missing start state | pass |
+The closed-loop cases use the behavioural DCO, divider and retiming flop of benches/behav/ and a behavioural TDC that also carries the reference's falling edge. The DCO follows the banks' capacitance law, period = k·(d + C(codes)), with k and d set from the DCO bench's band ends at each corner (schematic) and the ring capacitance from the bank values of spice/lasma_dco_banks.inc:
 
-tb/logic_bench.sh runs every case and prints `logic.failures = N` and `logic.reset_unknowns = N` for a sign-off command bench. A case that does not finish stops it with an error. This build has no calibration, so the case where calibration cannot succeed is not among them yet.
+| Corner | Band, all codes | cscale | Tap | Coarse step near 3.5 GHz | Middle span near 3.5 GHz | Fine step near 3.5 GHz |
+|---|---|---|---|---|---|---|
+| tt | 1.369 to 5.556 GHz | 1.00 | 8.34 ps | 2.9% | 7.0% | 204 kHz |
+| ss | 0.915 to 4.077 GHz | 1.15 | 11.2 ps | 4.3% | 10.7% | 303 kHz |
+| ff | 2.100 to 7.488 GHz | 0.85 | 6.46 ps | 1.8% | 4.3% | 124 kHz |
 
-Each closed-loop case also requires that lock never drops, that the last 20 samples lie within ±1 code, and that the mean feedback period over them is 4 ns within 0.1%. The lock cycles are from this behavioural loop (model), counted from the first TRACK cycle.
+The middle and fine spans of the law match the dco bench's within 0.4 points of frequency. The feedback edge carries 1 ps rms of Gaussian jitter (seeded), 150 ps after the DCO edge, and the codes act 40 ps after the clock edge.
+
+| Case | What it checks |
+|---|---|
+| decode_table | all 256 words against the orientation rule and the odd error, named words including the reversed-slope word |
+| decode_sweep | the decoded class and error for a stop edge at every 2 ps over a whole reference period, and at the high time ±1 to ±4 taps |
+| pi_response | codes after words of both slopes and both saturations from a manual start, latency, a re-centring below 16, clamps at both rails with the banks at their rails |
+| lock_step_late, lock_step_early, lock_saturated_late, lock_saturated_early, lock_saturated_far, lock_frequency_offset | lock from a manual start with a phase step of 16, 300 and 1500 ps, or the fine preset 6 codes off (linear DCO law at 3.0 GHz) |
+| reset | no X or Z on any output or register read after reset, with only the feedback clock running (ref_lost must rise), with both clocks, between edges and with clk_ref stopped |
+| registers | reset values, write and read back, enable, restart bit, restart on a write of N, gains taken by a manual start, a start state that names no step |
+| lock_tt_n10 .. lock_ff_n14 | calibration from a write of N to lock at every corner and N = 10 to 14: lock within 1000 cycles, cal_fail low, middle frozen in 16 to 47, lock held for 300 cycles, the last 20 samples within ±1, mean feedback period 4 ns within 0.1% |
+| calibration_fails | with the band halved and N = 14: cal_fail within 4248 cycles, lock never high, RESET afterwards, EVENTS shows three failures, the restart bit clears cal_fail |
+| reference_lost | reference stopped in lock: ref_lost after the sixth feedback edge, lock low; the loop passes through RESET and relocks when the reference returns |
+| lock_lost | 8 saturated words in lock: lock falls after 8 to 11, EVENTS notes it, the loop relocks |
+| change_n | a write of N = 10 while locked at N = 12 passes through RESET and relocks |
+| drift | the DCO slows by 0.6% over 16000 cycles in lock: at least three re-centrings, lock never low |
+| refine | five dither blocks in lock at tt: the refined KP_SMALL between 0.15 and 0.60 of KP, KI_SMALL = KP_SMALL/64 |
+
+Results of the suite's cases (Icarus, behavioural loop, model), cycles from the write of N to lock:
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 10 | 780 | 710 | 692 |
+| 11 | 653 | 740 | 676 |
+| 12 | 649 | 718 | 660 |
+| 13 | 675 | 639 | 689 |
+| 14 | 662 | 641 | 661 |
+
+The same cases run with the DCO's first edge at 16 phases 250 ps apart (`+phase=PS`) locked in 633 to 797 cycles at tt, 631 to 774 at ss and 642 to 781 at ff, with MIDDLE taking at most 179 cycles, NORM at most 157 and TRACK at most 125 until lock. With 0.3 and 2.5 ps of jitter (`+jitter=PS`) every run locked within 826 cycles. These sweeps were run by hand, not by the suite. The other cases gave: cal_fail after 2047 cycles, relock 653 cycles after the reference returned, lock lost 9 cycles after the first saturated word, six re-centrings over the drift with no error beyond ±1 unit, and a refined KP_SMALL of 0.37 of KP against 0.30 from the jitter (1 ps on 8.34 ps taps).

@@ -66,6 +66,7 @@ constexpr double crossing_ps_a_cycle = 16;
 constexpr double misread = 0.3;
 constexpr double step_taps = 2.5;
 constexpr long refinement_cycles = 16384;
+constexpr int refinement_seeds = 4;
 constexpr long transfer_window = 65536;
 constexpr double modulation_of_sigma = 0.5;
 constexpr double target_alpha = 0.09;
@@ -1183,48 +1184,61 @@ void refinement_jitter(Context& context)
     const int n = 12;
     for (std::size_t f = 0; f < context.fits.size(); ++f) {
         const FitFile& file = context.fits[f];
-        double gains[2] = {0, 0};
-        bool readies[2] = {false, false};
+        double means[2] = {0, 0};
+        bool readies[2] = {true, true};
         const double jitters[2] = {1.0, 2.5};
         for (int j = 0; j < 2; ++j) {
             Fit fit = file.fit;
             fit.tdc_jitter_ps = jitters[j];
-            auto run = new_run(fit, run_seed(context.case_index, file.corner, n, j), 0, 1);
-            const Calibration calibration = calibrate(*run, n);
-            const double start = run->loop.read_register(kp_small_use_address) / 4096.0;
-            run->step(refinement_cycles);
-            const bool held = calibration.reached_lock() &&
-                              first_breach(run->samples, calibration.lock, refinement_cycles,
-                                           [](const Status& s) { return s.lock; }) < 0;
-            const bool refined = run->loop.read_register(events_address) & events_refined;
-            gains[j] = run->loop.read_register(kp_small_use_address) / 4096.0;
-            const double large = run->loop.read_register(kp_use_address) / 4096.0;
-            const double sigma = phase_sigma_ps(*run, 4096);
-            readies[j] = held && refined;
             const std::string where = format("%s %.1f ps", file.corner.c_str(), jitters[j]);
+            int unheld = 0, outside = 0;
+            double lowest = 1e9, highest = 0;
+            for (int seed = 0; seed < refinement_seeds; ++seed) {
+                auto run = new_run(fit, run_seed(context.case_index, file.corner, n, 10 * j + seed), 0, 1);
+                const Calibration calibration = calibrate(*run, n);
+                const double start = run->loop.read_register(kp_small_use_address) / 4096.0;
+                run->step(refinement_cycles);
+                const bool held = calibration.reached_lock() &&
+                                  first_breach(run->samples, calibration.lock, refinement_cycles,
+                                               [](const Status& s) { return s.lock; }) < 0;
+                const bool refined = run->loop.read_register(events_address) & events_refined;
+                const double gain = run->loop.read_register(kp_small_use_address) / 4096.0;
+                const double large = run->loop.read_register(kp_use_address) / 4096.0;
+                const double sigma = phase_sigma_ps(*run, 4096);
+                if (!held || !refined)
+                    ++unheld;
+                if (!(gain > small_gain_low && gain < small_gain_high))
+                    ++outside;
+                lowest = std::min(lowest, gain);
+                highest = std::max(highest, gain);
+                means[j] += gain / refinement_seeds;
 
-            // Compare with a sign detector under Gaussian jitter, whose gain is
-            // sqrt(2/pi)/sigma error units a ps for the TDC's jitter and the
-            // loop's own wander together.
-            const Status& codes = run->now();
-            const double shift_ps =
-                fit.reference_period_ps() * fine_step_hz(fit, codes.coarse, codes.middle) / (n * fit.reference_hz);
-            const double detector_sigma = std::hypot(sigma, jitters[j]);
-            const double gaussian = target_alpha * detector_sigma / (std::sqrt(2 / pi) * shift_ps);
-            progress(format("%s %s: KP_SMALL in use %.4f (%.4f at lock, %.4f for a Gaussian sign detector), KP in use "
-                            "%.4f, phase sigma %.2f ps, lock at cycle %ld",
-                            name.c_str(), where.c_str(), gains[j], start, gaussian, large, sigma,
-                            calibration.lock_cycles));
-            context.report.check(name, held && refined,
-                                 format("%s lock held over %ld cycles and the refinement done", where.c_str(),
-                                        refinement_cycles));
-            context.report.check(name, readies[j] && gains[j] > small_gain_low && gains[j] < small_gain_high,
-                                 format("%s refined KP_SMALL inside its clamp, %.4f to %.4f (%.4f)", where.c_str(),
-                                        small_gain_low, small_gain_high, gains[j]));
+                // Compare with a sign detector under Gaussian jitter, whose gain
+                // is sqrt(2/pi)/sigma error units a ps for the TDC's jitter and
+                // the loop's own wander together.
+                const Status& codes = run->now();
+                const double shift_ps = fit.reference_period_ps() * fine_step_hz(fit, codes.coarse, codes.middle) /
+                                        (n * fit.reference_hz);
+                const double detector_sigma = std::hypot(sigma, jitters[j]);
+                const double gaussian = target_alpha * detector_sigma / (std::sqrt(2 / pi) * shift_ps);
+                progress(format("%s %s seed %d: KP_SMALL in use %.4f (%.4f at lock, %.4f for a Gaussian sign "
+                                "detector), KP in use %.4f, phase sigma %.2f ps, lock at cycle %ld",
+                                name.c_str(), where.c_str(), seed, gain, start, gaussian, large, sigma,
+                                calibration.lock_cycles));
+            }
+            readies[j] = unheld == 0;
+            context.report.check(name, unheld == 0,
+                                 format("%s lock held over %ld cycles and the refinement done at %d seeds (%d not)",
+                                        where.c_str(), refinement_cycles, refinement_seeds, unheld));
+            context.report.check(name, unheld == 0 && outside == 0,
+                                 format("%s refined KP_SMALL inside its clamp, %.4f to %.4f, at %d seeds (%.4f to "
+                                        "%.4f)",
+                                        where.c_str(), small_gain_low, small_gain_high, refinement_seeds, lowest,
+                                        highest));
         }
-        context.report.check(name, readies[0] && readies[1] && gains[0] < gains[1],
-                             format("%s refined gain lower at 1 ps than at 2.5 ps (%.4f, %.4f)", file.corner.c_str(),
-                                    gains[0], gains[1]));
+        context.report.check(name, readies[0] && readies[1] && means[0] < means[1],
+                             format("%s refined gain lower at 1 ps than at 2.5 ps (means %.4f, %.4f)",
+                                    file.corner.c_str(), means[0], means[1]));
     }
 }
 

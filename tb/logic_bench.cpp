@@ -32,6 +32,7 @@ constexpr int central_high = 47;
 constexpr int synchroniser_edges = 2;
 constexpr int watchdog_edges = 4;
 constexpr int flag_edges = synchroniser_edges + watchdog_edges;
+// One attempt is at most RESET, COARSE, MIDDLE, NORM and TRACK's limits.
 constexpr long attempt_cycles = 16 + 6 * 68 + 256 + 224 + 512;
 constexpr int failed_attempts = 3;
 constexpr long cal_fail_limit_cycles = failed_attempts * attempt_cycles;

@@ -93,11 +93,43 @@ Bandwidth and peaking. For each N the loop calibrates from reset with every sour
 
 Jitter. For N = 10, 12 and 14 the loop calibrates from reset, runs 16384 cycles for the refinement, and then records every DCO edge for 2^19 edges (150 to 210 µs). The edge times less their fitted mean period give the output's time deviation, whose Hann-windowed spectrum is integrated from 10 kHz to 100 MHz. The total has every source on, and each jitter_SOURCE_ps is a run with that source alone, so the loop's own dither and quantisation act in each.
 
+The sources do not add in rss. Near the lock point the TDC is a sign detector whose gain is set by the jitter that dithers it, and the refinement follows that gain, so each source alone runs the loop at a different small-signal gain. A DCO source alone can therefore read more than all sources together, because with less dither the loop tracks the DCO's wander less well below the bandwidth.
+
 Ring phase noise. The DCO runs free, with no logic, at the codes nearest dco_noise_hz, for 2^20 edges with both DCO sources on. The spectrum of its period deviations, divided by the difference's gain 4·sin²(πf/f_edge), gives the phase noise, averaged as f²·L(f) from 0.8 to 1.25 MHz.
 
 Step response. The preset's codes, fraction, N and gains are written to the registers with the start state TRACK and dither off, and the loop restarts through RESET with the DCO held. On the clk_ref edge that enters TRACK the DCO starts so that its first feedback edge comes fb_start_ps after that edge. From the next reference cycle on, every ref_in edge is shifted by X ps (a positive X delays the reference, so the feedback edge reads early by X). Each line is a feedback edge, numbered from 0, with its fb_clk edge minus the ref_clk rising edge before it, as the transistor loop bench measures it. No noise is on.
 
 Search. The loop calibrates from reset at N, noiseless, and every coarse code driven while the state is COARSE is listed in order, with the highest law frequency among those code sets.
+
+## CPU time and figures on the synthetic fit
+
+CPU time of each command on the synthetic tt fit, with the logic of this tree, on one core of this machine:
+
+| Command | CPU |
+|---|---|
+| check, step (60 cycles), search | under 0.1 s each |
+| lock | 0.3 s |
+| jitter | 6.4 s |
+| bandwidth | 85 to 100 s |
+| figures | 91 to 97 s |
+
+The bandwidth sweep takes most of it: 16 frequencies, two loops, 132,000 cycles each, for each of five N. Every count is fixed in runs.cpp, so a run's length never depends on the machine's speed.
+
+These are model figures from `lasma_model figures --fit tests/cases/model/known/fit_tt_synthetic.txt`, with seeds 1 and 2. The synthetic fit's noise levels are estimates, so the jitter figures show the model at work and are not the design's.
+
+| Figure | Seed 1 | Seed 2 |
+|---|---|---|
+| lock time, worst of 80 runs | 3.07 µs (N = 11) | 2.88 µs (N = 10) |
+| fastest frequency driven from reset to lock | 3.86 GHz | 3.86 GHz |
+| bandwidth, N = 10 to 14 | 3.34 to 4.45 MHz | 3.76 to 4.09 MHz |
+| peaking, largest | 1.19 dB | 1.19 dB |
+| refined KP_SMALL, N = 10 to 14 | 0.91 to 1.14 | 0.88 to 1.16 |
+| jitter 10 kHz to 100 MHz, N = 10, 12, 14 | 1.93, 1.88, 2.09 ps | 1.90, 1.87, 2.01 ps |
+| jitter with dco_white, dco_flicker alone (largest over N) | 1.45, 2.39 ps | 1.54, 2.38 ps |
+| jitter with refrx, tdc, retime alone (largest over N) | 0.27, 0.34, 0.26 ps | 0.27, 0.35, 0.27 ps |
+| free-running ring at 3.00 GHz, L(1 MHz) | −88.1 dBc/Hz | −88.9 dBc/Hz |
+
+The ring's figure matches the fit's white level of −92 dBc/Hz plus the flicker part at a 1.5 MHz corner (−88.0 dBc/Hz). Between seeds and N the bandwidth moves by about ±0.4 MHz and the peaking by about ±0.15 dB, partly from the measurement and partly from the refinement's own scatter of ±15% in KP_SMALL.
 
 ## Preset file
 

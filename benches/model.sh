@@ -206,39 +206,44 @@ ring_part() {
   cat "$WORK/ring_isf_figures.txt" "$WORK/ring_noise.txt" >&2
 }
 
-# Control lines that put each stage at its switching point and write its own devices' noise at its output
-# Reads 'name source output supply noise_file column,...' lines; the source is swept until the output sits at half
-# the supply, in 10 mV, 200 uV and then 4 uV steps, and set back to 0 V after its noise run, since a stage left at its high-gain
-# point stalled the next stage's sweep. Each stage's vectors are made in the const plot, because a vector
-# made in an analysis plot is not seen from the next one.
+# Control lines that put one stage at its switching point and write its own devices' noise at its output
+# Reads a 'name source output supply noise_file column,...' line; the source is swept from 0 V in 1 mV steps, and
+# set where the output crosses half the supply. A finer sweep that started from mid-rail once solved the retiming
+# flop at ff to 1.5e16 V, while this one put every stage within 1 mV of half the supply.
 stage_control() {
   awk '{
-      half = $4 / 2
-      print "setplot const"
-      printf "let vsw%d = -1\n", NR
-      printf "dc %s 0 %s 10m\n", $2, $4
-      printf "meas dc vsw%d when v(%s)=%g\n", NR, $3, half
-      for (pass = 1; pass <= 2; pass++) {
-        span = pass == 1 ? "10m" : "200u"; step = pass == 1 ? "200u" : "4u"
-        printf "let low%d = vsw%d - %s\n", NR, NR, span
-        printf "let high%d = vsw%d + %s\n", NR, NR, span
-        printf "let vsw%d = -1\n", NR
-        printf "dc %s $&low%d $&high%d %s\n", $2, NR, NR, step
-        printf "meas dc vsw%d when v(%s)=%g\n", NR, $3, half
-      }
-      printf "alter %s dc = $&vsw%d\n", $2, NR
+      print "let vsw = -1"
+      printf "dc %s 0 %s 1m\n", $2, $4
+      printf "meas dc vsw when v(%s)=%g\n", $3, $4 / 2
+      printf "alter %s dc = $&vsw\n", $2
       print "op"
-      printf "let level%d = v(%s)\n", NR, $3
-      printf "echo \"EDGE_LEVEL %s $&vsw%d $&level%d\"\n", $1, NR, NR
+      printf "let level = v(%s)\n", $3
+      printf "echo \"EDGE_LEVEL %s $&vsw $&level\"\n", $1
       printf "noise v(%s) %s dec 10 1k 1t 1\n", $3, $2
       print "setplot previous"
       columns = $6; gsub(",", " ", columns)
       printf "wrdata %s %s\n", $5, columns
-      printf "alter %s dc = 0\n", $2
     }'
 }
 
-# Check that a stage sat within 5% of the supply from half, and print the line of edgenoise's stage file
+# Run an edge-noise template once for each stage and once more for the slews
+# Each stage has an ngspice run of its own, so no stage starts from another's solution.
+# usage: edge_runs TEMPLATE NAME=VALUE... < stage lines; leaves model_edge_<stage>.log and model_edge_<template>_slews.log
+edge_runs() {
+  local template=$1 stem name
+  shift
+  stem=${template%.sp}
+  : >"$WORK/edge_empty.txt"
+  while read -r name rest; do
+    echo "$name $rest" | stage_control >"$WORK/${stem}_$name.control"
+    fill "$template" "$WORK/${stem}_$name.sp" "$@" STAGES="@FILE:$WORK/${stem}_$name.control" SLEWS=0
+    run_marked "$WORK/${stem}_$name.sp" EDGE_END
+  done
+  fill "$template" "$WORK/${stem}_slews.sp" "$@" STAGES="@FILE:$WORK/edge_empty.txt" SLEWS=1
+  run_marked "$WORK/${stem}_slews.sp" EDGE_END
+}
+
+# Check that a stage sat within 5% of the supply from half, and print its line of edgenoise's stage file
 # usage: stage_line LOG NAME SUPPLY NOISE COLUMNS WAVE SIGNAL DIRECTION COUNT
 stage_line() {
   local log=$1 name=$2 supply=$3
@@ -254,33 +259,26 @@ stage_line() {
 
 # Edge noise of the receiver, the TDC line and the retiming flop, and the delay from p45 to fb_clk
 edges_part() {
-  local p45_from p45_to replay_stop step log columns
+  local p45_from p45_to replay_stop step columns wave=$WORK/model_retime.wave
 
   # Receiver: input stage at ri, output stage at ref_clk with ri held
   {
     echo "refrx_input vref xrefrx.ri $vdd model_refrx_in.noise onoise_n.xrefrx.nip,onoise_n.xrefrx.nin"
     echo "refrx_output vri_b ref_clk_b $vdd model_refrx_out.noise onoise_n.xrefrx_b.nop,onoise_n.xrefrx_b.non"
-  } | stage_control >"$WORK/edge_refrx_control.txt"
-  fill model_edge_refrx.sp "$WORK/model_edge_refrx.sp" HEADER="$HEADER" NETLIST="$NETLIST" \
-    STAGES="@FILE:$WORK/edge_refrx_control.txt"
-  run_marked "$WORK/model_edge_refrx.sp" EDGE_END
-  log=$WORK/model_edge_refrx.log
+  } | edge_runs model_edge_refrx.sp HEADER="$HEADER" NETLIST="$NETLIST"
   {
-    stage_line "$log" refrx_input "$vdd" "$WORK/model_refrx_in.noise" onoise_n.xrefrx.nip,onoise_n.xrefrx.nin \
-      "$WORK/model_refrx.wave" 'v(xrefrx.ri)' fall 1
-    stage_line "$log" refrx_output "$vdd" "$WORK/model_refrx_out.noise" onoise_n.xrefrx_b.nop,onoise_n.xrefrx_b.non \
-      "$WORK/model_refrx.wave" 'v(ref_clk)' rise 1
+    stage_line "$WORK/model_edge_refrx_refrx_input.log" refrx_input "$vdd" "$WORK/model_refrx_in.noise" \
+      onoise_n.xrefrx.nip,onoise_n.xrefrx.nin "$WORK/model_refrx.wave" 'v(xrefrx.ri)' fall 1
+    stage_line "$WORK/model_edge_refrx_refrx_output.log" refrx_output "$vdd" "$WORK/model_refrx_out.noise" \
+      onoise_n.xrefrx_b.nop,onoise_n.xrefrx_b.non "$WORK/model_refrx.wave" 'v(ref_clk)' rise 1
   } >"$WORK/edge_refrx.stages"
   "$MEAS" edgenoise --stages "$WORK/edge_refrx.stages" >"$WORK/edge_refrx.txt" || lasma_fail "receiver edge noise failed"
 
   # TDC: one line stage, times the eleven stages from start to flop 4's input n10
   echo "tdc_line vstage stage_out $vdd model_tdc_stage.noise onoise_n.xstage.np,onoise_n.xstage.nn" \
-    | stage_control >"$WORK/edge_tdc_control.txt"
-  fill model_edge_tdc.sp "$WORK/model_edge_tdc.sp" HEADER="$HEADER" NETLIST="$NETLIST" \
-    STAGES="@FILE:$WORK/edge_tdc_control.txt"
-  run_marked "$WORK/model_edge_tdc.sp" EDGE_END
-  stage_line "$WORK/model_edge_tdc.log" tdc_line "$vdd" "$WORK/model_tdc_stage.noise" onoise_n.xstage.np,onoise_n.xstage.nn \
-    "$WORK/model_tdc.wave" 'v(xtdc.n10)' both 11 >"$WORK/edge_tdc.stages"
+    | edge_runs model_edge_tdc.sp HEADER="$HEADER" NETLIST="$NETLIST"
+  stage_line "$WORK/model_edge_tdc_tdc_line.log" tdc_line "$vdd" "$WORK/model_tdc_stage.noise" \
+    onoise_n.xstage.np,onoise_n.xstage.nn "$WORK/model_tdc.wave" 'v(xtdc.n10)' both 11 >"$WORK/edge_tdc.stages"
   "$MEAS" edgenoise --stages "$WORK/edge_tdc.stages" >"$WORK/edge_tdc.txt" || lasma_fail "TDC edge noise failed"
 
   # Retiming flop: p45 replayed from the ring run, through its buffer and the flop's four stages
@@ -308,23 +306,19 @@ edges_part() {
     echo "retime_r vy_r xrt_r.r $vdd model_retime_r.noise onoise_n.xrt_r.no1,onoise_n.xrt_r.no2,onoise_n.xrt_r.no3"
     echo "retime_qn vr_qn xrt_qn.qn $vdd model_retime_qn.noise onoise_n.xrt_qn.nb1,onoise_n.xrt_qn.nb2"
     echo "retime_q vqn_q fb_clk_q $vdd model_retime_q.noise onoise_n.xrt_q.nb3,onoise_n.xrt_q.nb4"
-  } | stage_control >"$WORK/edge_retime_control.txt"
-  fill model_edge_retime.sp "$WORK/model_edge_retime.sp" HEADER="$HEADER" NETLIST="$NETLIST" \
-    P45="@FILE:$WORK/retime_p45.txt" DIV="@FILE:$WORK/retime_div.txt" STAGES="@FILE:$WORK/edge_retime_control.txt" \
-    STEP="$step" STOP="$replay_stop"
-  run_marked "$WORK/model_edge_retime.sp" EDGE_END
-  log=$WORK/model_edge_retime.log
-  local wave=$WORK/model_retime.wave
+  } | edge_runs model_edge_retime.sp HEADER="$HEADER" NETLIST="$NETLIST" P45="@FILE:$WORK/retime_p45.txt" \
+    DIV="@FILE:$WORK/retime_div.txt" STEP="$step" STOP="$replay_stop"
   {
-    stage_line "$log" retime_clock "$vdda" "$WORK/model_retime_clock.noise" "$columns" "$wave" 'v(rt_clk)' rise 1
-    stage_line "$log" retime_y "$vdd" "$WORK/model_retime_y.noise" onoise_n.xrt_y.ne1,onoise_n.xrt_y.ne2,onoise_n.xrt_y.ne3 \
-      "$wave" 'v(xrt.y)' fall 1
-    stage_line "$log" retime_r "$vdd" "$WORK/model_retime_r.noise" onoise_n.xrt_r.no1,onoise_n.xrt_r.no2,onoise_n.xrt_r.no3 \
-      "$wave" 'v(xrt.r)' rise 1
-    stage_line "$log" retime_qn "$vdd" "$WORK/model_retime_qn.noise" onoise_n.xrt_qn.nb1,onoise_n.xrt_qn.nb2 \
-      "$wave" 'v(xrt.qn)' fall 1
-    stage_line "$log" retime_q "$vdd" "$WORK/model_retime_q.noise" onoise_n.xrt_q.nb3,onoise_n.xrt_q.nb4 \
-      "$wave" 'v(fb_clk)' rise 1
+    stage_line "$WORK/model_edge_retime_retime_clock.log" retime_clock "$vdda" "$WORK/model_retime_clock.noise" "$columns" \
+      "$wave" 'v(rt_clk)' rise 1
+    stage_line "$WORK/model_edge_retime_retime_y.log" retime_y "$vdd" "$WORK/model_retime_y.noise" \
+      onoise_n.xrt_y.ne1,onoise_n.xrt_y.ne2,onoise_n.xrt_y.ne3 "$wave" 'v(xrt.y)' fall 1
+    stage_line "$WORK/model_edge_retime_retime_r.log" retime_r "$vdd" "$WORK/model_retime_r.noise" \
+      onoise_n.xrt_r.no1,onoise_n.xrt_r.no2,onoise_n.xrt_r.no3 "$wave" 'v(xrt.r)' rise 1
+    stage_line "$WORK/model_edge_retime_retime_qn.log" retime_qn "$vdd" "$WORK/model_retime_qn.noise" \
+      onoise_n.xrt_qn.nb1,onoise_n.xrt_qn.nb2 "$wave" 'v(xrt.qn)' fall 1
+    stage_line "$WORK/model_edge_retime_retime_q.log" retime_q "$vdd" "$WORK/model_retime_q.noise" \
+      onoise_n.xrt_q.nb3,onoise_n.xrt_q.nb4 "$wave" 'v(fb_clk)' rise 1
   } >"$WORK/edge_retime.stages"
   "$MEAS" edgenoise --stages "$WORK/edge_retime.stages" >"$WORK/edge_retime.txt" || lasma_fail "retiming edge noise failed"
 

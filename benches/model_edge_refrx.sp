@@ -36,8 +36,10 @@ set sqrnoise
 @STAGES@
 
 * slews of one pulse
+if @SLEWS@
 tran 1p 3n 0 1p
 wrdata model_refrx.wave v(ref_in) v(xrefrx.ri) v(ref_clk)
+end
 echo EDGE_END
 .endc
 .end

@@ -53,8 +53,10 @@ set sqrnoise
 @STAGES@
 
 * slews and delay over the replayed cycles
+if @SLEWS@
 tran @STEP@ @STOP@ 0 @STEP@
 wrdata model_retime.wave v(p45) v(rt_clk) v(xrt.y) v(xrt.r) v(xrt.qn) v(fb_clk)
+end
 echo EDGE_END
 .endc
 .end

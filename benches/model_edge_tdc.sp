@@ -36,8 +36,10 @@ set sqrnoise
 @STAGES@
 
 * slews at the lock tap's node, both edges
+if @SLEWS@
 tran 1p 800p 0 1p
 wrdata model_tdc.wave v(start) v(xtdc.n10)
+end
 echo EDGE_END
 .endc
 .end

@@ -75,6 +75,12 @@ measure() {
     || lasma_fail "lasma_meas $1 printed no $key"
 }
 
+# Log the lines of result files on stderr
+# Each line carries the bench's prefix, so that no part's figure is read as one of the bench's own (jitter_ps).
+show() {
+  sed "s/^/[$(basename "$0" .sh)] /" "$@" >&2
+}
+
 # Read the first of several keys present in a 'key = value' file
 first_key() {
   local file=$1 key
@@ -203,7 +209,7 @@ ring_part() {
   awk -v dir="$WORK" '{ printf "%s %s/model_node_%d.noise\n", $1, dir, NR - 1 }' "$WORK/ring_bias.txt" >"$WORK/node_spectra.txt"
   "$MEAS" ringnoise --isf "$WORK/ring_isf.txt" --spectra "$WORK/node_spectra.txt" --groups group1,group2,group3,group4 \
     --nodes 8 --offset 1e6 >"$WORK/ring_noise.txt" || lasma_fail "ring noise arithmetic failed"
-  cat "$WORK/ring_isf_figures.txt" "$WORK/ring_noise.txt" >&2
+  show "$WORK/ring_isf_figures.txt" "$WORK/ring_noise.txt"
 }
 
 # Control lines that put one stage at its switching point and write its own devices' noise at its output
@@ -325,7 +331,7 @@ edges_part() {
   # Pair each fall of p45 with the next rise of fb_clk; the least pair is an edge that took a pulse
   measure delay_min_s delay --wave "$wave" --from-signal 'v(p45)' --from-fall --to-signal 'v(fb_clk)' --vth "$half" \
     --from "$(awk -v t="$replay_stop" 'BEGIN { print t / 6 }')" --to "$replay_stop" >"$WORK/retime_p45_fb.txt"
-  cat "$WORK/edge_refrx.txt" "$WORK/edge_tdc.txt" "$WORK/edge_retime.txt" >&2
+  show "$WORK/edge_refrx.txt" "$WORK/edge_tdc.txt" "$WORK/edge_retime.txt"
 }
 
 # Write the fit file from every part's results

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-With the DCO law moved so that its fastest code runs at 1.79 GHz, the logic calibrated at N = 14 and raised lock at 1.75 GHz, with one feedback edge every second reference cycle, where it should have ended in cal_fail. It held lock for the rest of the run (model, logic bench case cal_fail, variant half, on the synthetic tt fit and on ss and ff copies of it scaled by cscale and the dco bench's band ends, which are not kept). A fit with the law's slope tripled (band 0.46 to 1.85 GHz) locked the same way at N = 14 on all eight starting phases, 99 feedback edges in 200 reference cycles (model, tests/suite_logic.sh, unreachable_band_fails).
+With the DCO law moved so that its fastest code runs at 1.79 GHz, the logic calibrated at N = 14 and raised lock at 1.75 GHz, with one feedback edge every second reference cycle, where it should have ended in cal_fail. It held lock for the rest of the run (model, logic bench case cal_fail, variant half, on the tt, ss and ff fits in tests/cases/model). A fit with the law's slope tripled (band 0.46 to 1.85 GHz) locked the same way at N = 14 on all eight starting phases, 99 feedback edges in 200 reference cycles (model, tests/suite_logic.sh, unreachable_band_fails).
 
 ## Cause
 

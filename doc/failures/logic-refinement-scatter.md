@@ -6,7 +6,7 @@ After 16384 cycles in lock with 2.5 ps of TDC jitter, the refined KP_SMALL ran t
 
 ## Cause
 
-Not established. The dither moves the phase by one fine code's drift, 0.17 ps at ff and 0.2 ps at tt, so each 4096-cycle block's correlation holds only a few counts above its own noise, and a block that reads low sets a gain up to four times too high through the division.
+Not established. A likely one is that the dither moves the phase by one fine code's drift, 0.17 ps at ff and 0.2 ps at tt, so each 4096-cycle block's correlation holds only a few counts above its own noise, and a block that reads low sets a gain up to four times too high through the division.
 
 ## Fix
 

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-With MIDDLE frozen at drifts up to 14.5 fine codes (a quarter of the fine span is 16), the integrator at the first TRACK cycle lay up to 4.1 fine codes (tt), 4.5 (ss) and 4.2 (ff) from the mean fine code over the 128 cycles after lock, against about 3 that the gain normalisation is meant to leave. Every run still locked, within 850 cycles (model, logic bench case middle_drift_freeze, 16 middle offsets at N = 10 and 14, on the fits in tests/cases/model).
+With MIDDLE frozen at drifts up to 14.5 fine codes (a quarter of the fine span is 16), the integrator at the first TRACK cycle lay up to 4.1 fine codes (tt), 4.5 (ss) and 4.2 (ff) from the mean fine code over the 128 cycles after lock, against about 3 that the gain normalisation is meant to leave. Every run still locked, within 824 cycles (model, logic bench case middle_drift_freeze, 16 middle offsets at N = 10 and 14, on the fits in tests/cases/model).
 
 ## Cause
 

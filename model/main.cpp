@@ -8,6 +8,7 @@
 #include <ctime>
 #include <map>
 #include <string>
+#include <vector>
 
 using namespace lasma;
 
@@ -92,21 +93,23 @@ void print_lock(const Fit& fit, std::uint64_t seed)
 
 void print_bandwidth(const Fit& fit, std::uint64_t seed)
 {
-    double lowest = 1e300, highest = 0, peaking = -1e300;
+    std::vector<BandwidthFigures> all;
     for (int n = n_lowest; n <= n_highest; ++n) {
-        const BandwidthFigures figures = bandwidth_figures(fit, n, seed);
+        all.push_back(bandwidth_figures(fit, n, seed));
+        const BandwidthFigures& figures = all.back();
         const std::string tag = "_n" + std::to_string(n);
         figure("bandwidth" + tag + "_mhz", figures.bandwidth_hz / 1e6);
         figure("peaking" + tag + "_db", figures.peaking_db);
         figure("small_gain" + tag, figures.small_gain);
         figure("modulation" + tag + "_ps", figures.amplitude_ps);
-        lowest = std::min(lowest, figures.bandwidth_hz);
-        highest = std::max(highest, figures.bandwidth_hz);
-        peaking = std::max(peaking, figures.peaking_db);
     }
-    figure("bandwidth_min_mhz", lowest / 1e6);
-    figure("bandwidth_max_mhz", highest / 1e6);
-    figure("peaking_db", peaking);
+
+    // repeat each N under one name
+    // A sign-off row judges every value printed under its name, so both bounds of the bandwidth hold at each N.
+    for (const BandwidthFigures& figures : all)
+        figure("bandwidth_mhz", figures.bandwidth_hz / 1e6);
+    for (const BandwidthFigures& figures : all)
+        figure("peaking_db", figures.peaking_db);
 }
 
 void print_jitter(const Fit& fit, std::uint64_t seed)

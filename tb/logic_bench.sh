@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Logic testbench figures
+# Logic bench figures
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -14,21 +14,21 @@ cases="decode_table decode_sweep pi_response lock_step_late lock_step_early lock
        lock_ff_n10 lock_ff_n11 lock_ff_n12 lock_ff_n13 lock_ff_n14
        calibration_fails reference_lost lock_lost change_n drift refine"
 
-# build the testbench
-echo "logic_bench: building the testbench" >&2
-if ! make -s rtl-tb >"$work/make.log" 2>&1; then
+# build both testbenches
+echo "logic_bench: building the Icarus testbench and the model bench" >&2
+if ! make -s rtl-tb logic-bench >"$work/make.log" 2>&1; then
     cat "$work/make.log" >&2
-    echo "logic_bench: make rtl-tb failed" >&2
+    echo "logic_bench: the build failed" >&2
     exit 1
 fi
 
-# run every case
+# run every Icarus case
 # A case that ends without a RESULT count (a crash or the testbench's own
-# time limit) stops the bench with an error, never a zero.
+# cycle limit) stops the bench with an error, never a zero.
 failures=0
-unknowns=0
+unknowns=""
 for name in $cases; do
-    echo "logic_bench: case $name" >&2
+    echo "logic_bench: Icarus case $name" >&2
     log=$work/$name.log
     vvp -n build/rtl/lasma_logic_tb.vvp "+case=$name" >"$log" 2>&1
     status=$?
@@ -43,6 +43,24 @@ for name in $cases; do
     fi
     grep '^CHECK FAIL' "$log" >&2
 done
+[ -n "$unknowns" ] || { echo "logic_bench: the reset case did not run" >&2; exit 1; }
 
-echo "logic.failures = $failures"
-echo "logic.reset_unknowns = $unknowns"
+# run the Verilated logic around the model
+# The corner fits in tests/cases/model are the model bench's own output, committed with it.
+echo "logic_bench: model cases on tests/cases/model/fit_*.txt" >&2
+build/bin/lasma_logic_bench --fits tests/cases/model >"$work/model_cases.txt" 2>"$work/model_cases.log"
+status=$?
+grep 'CHECK FAIL' "$work/model_cases.log" >&2
+model_failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$work/model_cases.txt")
+model_checks=$(sed -n 's/^checks = \([0-9][0-9]*\)$/\1/p' "$work/model_cases.txt")
+if [ -z "$model_failures" ] || [ -z "$model_checks" ] || [ "$model_checks" -eq 0 ]; then
+    tail -n 5 "$work/model_cases.log" >&2
+    echo "logic_bench: the model bench did not finish (status $status)" >&2
+    exit 1
+fi
+echo "logic_bench: model cases $model_checks checks, $model_failures failures" >&2
+
+echo "failures = $((failures + model_failures))"
+echo "icarus_failures = $failures"
+echo "model_failures = $model_failures"
+echo "reset_unknowns = $unknowns"

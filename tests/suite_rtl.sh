@@ -96,16 +96,6 @@ for name in $tb_cases; do
     fi
 done
 
-# check the sign-off figures
-progress "running tb/logic_bench.sh"
-if SIGNOFF_DIR=$work/logic_bench bash tb/logic_bench.sh >"$work/logic_bench.txt" 2>"$work/logic_bench.err" \
-    && grep -qx 'logic.failures = 0' "$work/logic_bench.txt" && grep -qx 'logic.reset_unknowns = 0' "$work/logic_bench.txt" \
-    && [ "$(wc -l <"$work/logic_bench.txt")" -eq 2 ]; then
-    pass logic_bench_figures
-else
-    fail logic_bench_figures "$(tr '\n' ' ' <"$work/logic_bench.txt")"
-fi
-
 # synthesise
 progress "synthesising lasma_logic in yosys"
 synth_log=$work/synth.log

@@ -77,7 +77,7 @@ The fit is written by benches/model.sh as "name value" lines, with # comments. E
 |---|---|
 | `lasma_model check --fit F` | dco_fastest_ghz, dco_slowest_ghz, tdc_tap_ps, tdc_lock_offset_ps |
 | `lasma_model lock --fit F --seed S` | lock_time_us (worst of all runs), lock_time_n10_us to lock_time_n14_us, lock_worst_n, lock_worst_phase, lock_missed, fastest_visited_ghz |
-| `lasma_model bandwidth --fit F --seed S` | bandwidth_nN_mhz, peaking_nN_db, small_gain_nN and modulation_nN_ps for N = 10 to 14, then bandwidth_min_mhz, bandwidth_max_mhz, peaking_db (largest) |
+| `lasma_model bandwidth --fit F --seed S` | bandwidth_nN_mhz, peaking_nN_db, small_gain_nN and modulation_nN_ps for N = 10 to 14, then bandwidth_mhz and peaking_db once for each N, in the order 10 to 14, so that a row judges every N |
 | `lasma_model jitter --fit F --seed S` | jitter_nN_ps and jitter_nN_SOURCE_ps for N = 10, 12 and 14, jitter_ps and jitter_SOURCE_ps (largest over N), ring_pn_1mhz_dbc_hz, ring_pn_frequency_ghz |
 | `lasma_model figures --fit F --seed S` | lock, bandwidth and jitter in one run |
 | `lasma_model step --fit F --preset P --step-ps X --cycles K` | K lines "cycle phase_error_ps", noiseless |

@@ -45,6 +45,11 @@ The reason is always printed on standard error. A subcommand builds all its figu
 | spur | `--wave F --signal S --vth V --fref HZ --cycles K` | `spur_dbc`, `spur_edges` |
 | lock | `--wave F --dco S --ref S --fb S --q q0,..,q7 --vth V --n N --step-sign +1\|-1` | `locked`, `count_ok`, `range_ok`, `shrink_ok`, `cycles`, `e_first_ps`, `e_last_ps` |
 | settle | `--wave F --ref S --fb S --q q0,..,q7 --vth V --n N --fref HZ --cycles K` | `locked`, `freq_error_pct`, `out_of_range`, `dco_freq_hz` |
+| dcolaw | `--table F --banks F --cscale C --wscale W`, or `--fit F --target HZ` | the DCO law's keys (`dco_k_ps_per_ff`, `dco_d_ff`, the bank values, `dco_fit_points`, `dco_residual_pct`); with `--target`, the codes nearest it with `freq_hz` and the gain of each bank a code |
+| isf | `--wave F --signal S[,S2,..] --vth V --kicks F --out F [--from T0] [--to T1] [--settle CYCLES] [--max-gap CYCLES]` | `isf_kicks`, `isf_freq_hz`, `isf_residual_ps`, `isf_gap_cycles`, `isf_rms_rad_per_c`, `isf_dc_rad_per_c`, and the ISF table in `--out` |
+| cycle | `--wave F --signal S --vth V --columns A,B,.. --points N [--before T]` | the named columns at N points evenly over the last whole cycle, one line a point |
+| ringnoise | `--isf F --spectra F --groups G1,G2,.. --nodes N [--offset HZ] [--band F0:F1]` | `dco_white_dbc_hz`, `dco_flicker_corner_hz`, `noise_points`, `node_flicker_corner_hz` |
+| edgenoise | `--stages F [--fit-to HZ]` | `jitter_ps` and each stage's share |
 
 ## Definitions
 

@@ -11,19 +11,16 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/lib/common.sh"
 lasma_setup
 
-# Corner, supply and fastest divider clock
-# The fastest clock is 1.2 times the DCO's highest frequency, taken as 4.2, 3.8 and 4.8 GHz at tt, ss and ff.
+# Corner and supply
 corner=${SIGNOFF_CORNER:-${LASMA_CORNER:-}}
 case "$corner" in
-  tt) fast_hz=5.0e9 ;;
-  ss) fast_hz=4.6e9 ;;
-  ff) fast_hz=5.8e9 ;;
+  tt | ss | ff) ;;
   *) lasma_fail "unknown corner '$corner': set SIGNOFF_CORNER or LASMA_CORNER to tt, ss or ff" ;;
 esac
 vdd=$(awk 'tolower($1) == ".param" { for (i = 2; i <= NF; i++) if (tolower($i) ~ /^vdd=/) { v = $i; sub(/^[^=]*=/, "", v) } } END { print v }' "$HEADER")
 [[ "$vdd" =~ ^[0-9]*\.?[0-9]+$ ]] || lasma_fail "no numeric .param vdd in $HEADER"
 vth=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
-lasma_log "corner $corner, vdd $vdd V, fastest divider clock $fast_hz Hz"
+lasma_log "corner $corner, vdd $vdd V"
 
 # Copy the logic's input buffer from the kit when no block brings it
 # signoff's netlist holds only the kit cells that the blocks use, so rename this one's devices as signoff does.
@@ -177,10 +174,34 @@ refrx_part() {
   figure refrx duty_pct "$duty"
 }
 
-# Divider: count at the corner's fastest clock and at 3.0 GHz, and its delay at 3.0 GHz, N = 12
+# Find the fastest DCO frequency that the coarse search visits at this corner, over N = 10 to 14
+# The model bench's parts fit the model to this corner's blocks, and the model runs the logic's search on the fit's
+# DCO law. The law's largest residual is added, so the clock is never below the fastest visited code's.
+fastest_visited() {
+  local model=$ROOT/build/bin/lasma_model fitted=$WORK/model n hz fastest=0 residual
+  [ -x "$model" ] || lasma_fail "missing $model (run make model-tools first)"
+  mkdir -p "$fitted"
+  SIGNOFF_DIR=$fitted LASMA_WORK=$fitted bash "$root/benches/model.sh" law tdc refrx ring edges fit >"$fitted/out.txt" \
+    || lasma_fail "the model bench's block runs failed; its run folder is $fitted"
+  for n in 10 11 12 13 14; do
+    "$model" search --fit "$fitted/lasma_fit.txt" --n "$n" >"$WORK/search_$n.txt" 2>"$WORK/search_$n.log" \
+      || lasma_fail "lasma_model search failed at N = $n; log in $WORK/search_$n.log"
+    hz=$(lasma_get "$WORK/search_$n.txt" fastest_visited_hz) || exit 1
+    lasma_log "the search visits up to $hz Hz at N = $n"
+    fastest=$(calc "$hz > $fastest ? $hz : $fastest")
+  done
+  residual=$(awk '$1 == "dco_residual_pct" { print $2 }' "$fitted/lasma_fit.txt")
+  [ -n "$residual" ] || lasma_fail "no dco_residual_pct in $fitted/lasma_fit.txt"
+  calc "$fastest * (1 + $residual / 100)"
+}
+
+# Divider: count at the fastest clock the search visits and at 3.0 GHz, and its delay at 3.0 GHz, N = 12
 # The delay is the later of out's two edges after the clock edge that moves it.
 div_part() {
-  local count_ok start args fall_s rise_s
+  local count_ok start args fall_s rise_s fast_hz
+  fast_hz=$(fastest_visited) || lasma_fail "no fastest search frequency"
+  lasma_log "fastest divider clock $fast_hz Hz"
+  figure div fast_ghz "$(calc "$fast_hz / 1e9")"
   count_run count_fast "$fast_hz"
   count_ok=$div_ok
   count_run count_3g0 3.0e9

@@ -7,40 +7,81 @@ lasma_setup
 
 n=12
 fref=250e6
+target_hz=3.0e9
 period_ps=4000
-step_codes=2
-cycles=11
-tmax=1e-12
+step_error=3
+cycles=10
+# A 2 ps step reads the ring about 0.05% fast and moves the TDC's flips by under a picosecond against 1 ps. The
+# codes are checked at this same step.
+tmax=2e-12
 cosim=$ROOT/build/cosim/lasma_logic_cosim.inc
+model=$ROOT/build/bin/lasma_model
 [ -e "$cosim" ] || lasma_fail "missing $cosim (run make tools first)"
+[ -x "$model" ] || lasma_fail "missing $model (run make model-tools first)"
 
-# Find the codes for 3.0 GHz
+# Fit the model to this corner's blocks
+# The model bench's parts run in their own folder and leave there the DCO law, the TDC's flip points and taps,
+# and the fit file, which this bench uses for its codes, its gains and the model's run.
 lasma_log "block benches at ${SIGNOFF_CORNER:-this corner}"
-bash "$ROOT/benches/lib/dco_search.sh" 3.0e9 "$WORK/codes.txt" "$tmax"
+fitted=$WORK/model
+mkdir -p "$fitted"
+SIGNOFF_DIR=$fitted LASMA_WORK=$fitted bash "$ROOT/benches/model.sh" law tdc refrx ring edges fit >"$fitted/out.txt" \
+  || lasma_fail "the model bench's block runs failed; its run folder is $fitted"
+for needed in law.txt lasma_fit.txt tdc/out.txt tdc/tdc_flips.txt; do
+  [ -s "$fitted/$needed" ] || lasma_fail "the model bench left no $fitted/$needed"
+done
+
+# Take the codes for 3.0 GHz from the law, checked at the loop's step
+lasma_law_codes "$fitted/law.txt" "$target_hz" "$WORK/codes.txt" "$tmax"
 coarse=$(lasma_get "$WORK/codes.txt" coarse)
 middle=$(lasma_get "$WORK/codes.txt" middle)
-fine=$(lasma_get "$WORK/codes.txt" fine)
 
-# Measure the TDC taps and lock offset
-LASMA_TDC_PART=taps bash "$ROOT/benches/tdc.sh" | sed 's/^tdc\.//' >"$WORK/tdc.txt"
-tap_ps=$(lasma_get "$WORK/tdc.txt" tap_ps)
-lock_offset_ps=$(lasma_get "$WORK/tdc.txt" lock_offset_ps)
+# Place the lock point by the check
+checked_fine=$(lasma_get "$WORK/codes.txt" fine)
+checked_hz=$(lasma_get "$WORK/codes.txt" freq_hz)
+hz_per_fine=$(lasma_get "$WORK/codes.txt" hz_per_fine)
 
-# Normalise the filter gains
-read -r kp ki <<<"$(lasma_gains "$WORK/codes.txt" "$tap_ps" "$period_ps")"
-lasma_log "plant gain normalised: kp $kp ki $ki"
+# Find the fine code and fraction at which a DCO running at HZ on code FINE reaches 3.0 GHz
+# usage: lock_point FINE HZ, prints "fine fraction_lsb", the fraction in 1/4096 code
+lock_point() {
+  awk -v f="$1" -v hz="$2" -v g="$hz_per_fine" -v t="$target_hz" \
+    'BEGIN { x = f + (t - hz) / g; if (x < 0 || x >= 63) exit 1; c = int(x); printf "%d %d\n", c, int((x - c) * 4096) }'
+}
+placed=$(lock_point "$checked_fine" "$checked_hz") || lasma_fail "the lock point lies outside the fine bank"
+read -r fine fraction_lsb <<<"$placed"
+
+# Read the TDC taps and lock offset
+tap_ps=$(lasma_get "$fitted/tdc/out.txt" tap_ps)
+lock_offset_ps=$(lasma_get "$fitted/tdc/out.txt" lock_offset_ps)
+
+# Place the step in the middle of the code that decodes to step_error
+# A step of a whole number of taps would sit on a flip, where the first word reads either neighbouring code.
+ones=$(((step_error + 9) / 2))
+step_ps=$(awk -v ones="$ones" -v lock="$lock_offset_ps" '{ flip[$1] = $2 }
+  END { if (!((ones - 1) in flip) || !(ones in flip)) exit 1; printf "%.3f\n", (flip[ones - 1] + flip[ones]) / 2 - lock }' \
+  "$fitted/tdc/tdc_flips.txt") || lasma_fail "no flip points in $fitted/tdc/tdc_flips.txt"
+lasma_log "step $step_ps ps late of flop 4's flip (error $step_error)"
+
+# Size the filter gains
+gains=$(lasma_gains "$WORK/codes.txt" "$tap_ps" "$period_ps") || lasma_fail "cannot size the gains from $WORK/codes.txt"
+read -r kp ki kp_small ki_small <<<"$gains"
+lasma_log "gains: kp $kp ki $ki kp_small $kp_small ki_small $ki_small"
 
 # Write the presets
-cat >"$WORK/lasma_preset.txt" <<PRESET
+write_preset() {
+  cat >"$WORK/lasma_preset.txt" <<PRESET
 coarse $coarse
 middle $middle
 fine $fine
-fraction 0
+fraction $(awk -v l="$fraction_lsb" 'BEGIN { printf "%.8f\n", l / 4096 }')
 n $n
 kp $kp
 ki $ki
+kp_small $kp_small
+ki_small $ki_small
 fb_start_ps 0
 PRESET
+}
 
 # Write the loop deck
 # usage: loop_deck NAME REF_DELAY_S STOP_S
@@ -52,7 +93,8 @@ loop_deck() {
 .include $ROOT/spice/lasma_dco_banks.inc
 .include $ROOT/spice/lasma_top.sp
 .include $cosim
-.option abstol=1e-10 method=trap
+* KLU ran this deck a fifth faster than the default solver, with the same edges to 1e-17 s.
+.option klu abstol=1e-10 method=trap
 
 * supplies through 1 ohm and 0.1 nH
 Vdda_src vdda_s 0 {vdda}
@@ -102,28 +144,43 @@ check_cosim() {
   fi
 }
 
-# Find the feedback edges with codes held
-# The logic first acts on the second reference edge, so edges before it are those of the preset codes.
+# Find the feedback edges and the DCO frequency with codes held
+# The logic first acts on the second reference edge, so edges before it are those of the preset codes. The probe's
+# frequency places the fraction, and a lock point on another fine code needs a probe of its own, since the
+# feedback edges move with the code.
 probe_ref=1.0e-9
-loop_deck probe "$probe_ref" 4.9e-9
-lasma_spice "$WORK/probe.sp" "$WORK/probe_wave.txt" 4.9e-9
-check_cosim probe
 vdd=$(lasma_param vdd)
 vdda=$(lasma_param vdda)
 vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+for attempt in 1 2 3; do
+  [ "$attempt" -le 2 ] || lasma_fail "the lock point moved off the probed fine code twice"
+  write_preset
+  loop_deck probe "$probe_ref" 4.9e-9
+  lasma_spice "$WORK/probe.sp" "$WORK/probe_wave.txt" 4.9e-9
+  check_cosim probe
+  probe_hz=$("$MEAS" freq --wave "$WORK/probe_wave.txt" --signal 'v(clk0)' --vth "$vth" --from 1.5e-9 --to 4.9e-9 \
+    | awk '$1 == "freq_hz" { print $3 }')
+  [ -n "$probe_hz" ] || lasma_fail "no DCO frequency in the probe run"
+  placed=$(lock_point "$fine" "$probe_hz") || lasma_fail "the lock point lies outside the fine bank"
+  lasma_log "DCO at fine $fine in the loop deck: $probe_hz Hz, lock point $placed (fine, 1/4096)"
+  probed_fine=$fine
+  read -r fine fraction_lsb <<<"$placed"
+  [ "$fine" != "$probed_fine" ] || break
+done
+write_preset
 "$MEAS" edges --wave "$WORK/probe_wave.txt" --signal 'v(fb_clk)' --vth "$vth" >"$WORK/probe_fb.txt" \
   || lasma_fail "no feedback edge in the probe run"
 "$MEAS" edges --wave "$WORK/probe_wave.txt" --signal 'v(ref_clk)' --vth "$vth" >"$WORK/probe_ref.txt" \
   || lasma_fail "no reference edge in the probe run"
 
-# Place the reference for a late step of two codes
-# The reference edge is moved so that ref_clk leads the first settled feedback edge by the lock offset less the step.
-ref_delay=$(awk -v probe="$probe_ref" -v lock="$lock_offset_ps" -v tap="$tap_ps" -v step="$step_codes" -v period="$period_ps" '
+# Place the reference for the late step
+# The reference edge is moved so that ref_clk leads the first settled feedback edge by the lock offset and the step.
+ref_delay=$(awk -v probe="$probe_ref" -v lock="$lock_offset_ps" -v step="$step_ps" -v period="$period_ps" '
   NR == FNR { if (!fb && $1 > 1.5e-9) fb = $1; next }
   FNR == 1 { refclk = $1 }
   END {
     if (!fb || !refclk) exit 1
-    target = fb - (lock + step * tap) * 1e-12
+    target = fb - (lock + step) * 1e-12
     delay = probe + target - refclk
     while (delay < 0.5e-9) delay += period * 1e-12
     while (delay >= 0.5e-9 + period * 1e-12) delay -= period * 1e-12
@@ -142,10 +199,38 @@ wave=$WORK/loop_wave.txt
 "$MEAS" spur --wave "$wave" --signal 'v(clk0)' --vth "$vth" --fref "$fref" --cycles 8 >"$WORK/spur.txt"
 "$MEAS" power --wave "$wave" --supply "idda:$vdda" --supply "idd:$vdd" --from "$ref_delay" --to "$stop" >"$WORK/power.txt"
 
-# Print the figures
+# Print the transistor figures
 cat "$WORK/lock.txt" >&2
 echo "locked = $(lasma_get "$WORK/lock.txt" locked)"
 echo "spur_dbc = $(lasma_get "$WORK/spur.txt" spur_dbc)"
 echo "power_mw = $(lasma_get "$WORK/power.txt" power_mw)"
-echo "cpu_s = $(lasma_cpu_total)"
 echo "tap_ps = $tap_ps"
+echo "step_ps = $step_ps"
+
+# Run the model on the transistor run's own codes, gains and step
+# The law is fitted at a coarser step and in another deck, so the model's copy of the fit scales k until the law
+# gives the probe's frequency at the preset codes. The model starts from the phase that the transistor run shows at
+# its first reference edge, so that a placement error of the reference does not count against the model. Its preset
+# gives the fraction in 1/4096 code and that first phase as fb_start_ps.
+law_preset_hz=$(awk -v hz="$(lasma_get "$WORK/codes.txt" law_hz)" -v g="$(lasma_get "$WORK/codes.txt" law_hz_per_fine)" \
+  -v f="$fine" -v c="$checked_fine" 'BEGIN { printf "%.6f\n", hz + g * (f - c) }')
+awk -v law="$law_preset_hz" -v hz="$probe_hz" '
+  $1 == "dco_k_ps_per_ff" { printf "dco_k_ps_per_ff %.8f\n", $2 * law / hz; next } { print }' \
+  "$fitted/lasma_fit.txt" >"$WORK/model_fit.txt"
+e_first_ps=$(lasma_get "$WORK/lock.txt" e_first_ps)
+first_ps=$(awk -v e="$e_first_ps" -v l="$lock_offset_ps" 'BEGIN { printf "%.3f\n", e - l }')
+awk -v l="$fraction_lsb" -v e="$e_first_ps" '
+  $1 == "fraction" { print "fraction", l; next } $1 == "fb_start_ps" { print "fb_start_ps", e; next } { print }' \
+  "$WORK/lasma_preset.txt" >"$WORK/model_preset.txt"
+"$model" step --fit "$WORK/model_fit.txt" --preset "$WORK/model_preset.txt" --step-ps 0 \
+  --cycles $((cycles + 3)) >"$WORK/model_step.txt" 2>"$WORK/model_step.log" \
+  || lasma_fail "lasma_model step failed; log in $WORK/model_step.log"
+
+# Compare the two responses cycle by cycle, each less the lock offset
+awk -v l="$lock_offset_ps" '{ printf "%s %.4f\n", $1, $2 - l }' "$WORK/model_step.txt" >"$WORK/model_error.txt"
+"$MEAS" compare --model "$WORK/model_error.txt" --wave "$wave" --ref 'v(ref_clk)' --fb 'v(fb_clk)' --vth "$vth" \
+  --offset-ps "$lock_offset_ps" --step-ps "$first_ps" --table "$WORK/compare.txt" >"$WORK/compare_figures.txt" \
+  || lasma_fail "lasma_meas compare failed"
+cat "$WORK/compare.txt" "$WORK/compare_figures.txt" >&2
+echo "model_error_pct = $(lasma_get "$WORK/compare_figures.txt" model_error_pct)"
+echo "cpu_s = $(lasma_cpu_total)"

@@ -9,7 +9,7 @@ n=12
 fref=250e6
 period_ps=4000
 fine_offset=6
-phase_codes=10
+phase_taps=10
 cycles=80
 window=20
 tmax=2p
@@ -18,9 +18,10 @@ cosim=$ROOT/build/cosim/lasma_settle_cosim.inc
 vdd=$(lasma_param vdd)
 vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
-# Fit the DCO near 3.0 GHz
+# Take the codes for 3.0 GHz and the DCO's slopes there from the law fitted to this corner's ring
 lasma_log "block benches at ${SIGNOFF_CORNER:-this corner}"
-bash "$ROOT/benches/lib/dco_search.sh" 3.0e9 "$WORK/codes.txt"
+bash "$ROOT/benches/lib/dco_law.sh" fit "$WORK/law.txt"
+bash "$ROOT/benches/lib/dco_law.sh" codes "$WORK/law.txt" 3.0e9 >"$WORK/codes.txt"
 coarse=$(lasma_get "$WORK/codes.txt" coarse)
 middle=$(lasma_get "$WORK/codes.txt" middle)
 fine=$(lasma_get "$WORK/codes.txt" fine)
@@ -30,22 +31,24 @@ hz_per_coarse=$(lasma_get "$WORK/codes.txt" hz_per_coarse)
 hz_per_middle=$(lasma_get "$WORK/codes.txt" hz_per_middle)
 
 # Measure the TDC and the retiming delay
-LASMA_TDC_PART=taps bash "$ROOT/benches/tdc.sh" | sed 's/^tdc\.//' >"$WORK/tdc.txt"
+LASMA_TDC_PART=taps bash "$ROOT/benches/tdc.sh" >"$WORK/tdc.txt" || lasma_fail "the TDC bench failed"
 tap_ps=$(lasma_get "$WORK/tdc.txt" tap_ps)
 lock_offset_ps=$(lasma_get "$WORK/tdc.txt" lock_offset_ps)
-bash "$ROOT/benches/blocks.sh" | sed 's/^\([a-z]*\)\./\1_/' >"$WORK/blocks.txt"
-clk_q_ps=$(lasma_get "$WORK/blocks.txt" retime_clk_q_ps)
-refrx_ps=$(lasma_get "$WORK/blocks.txt" refrx_delay_ps)
+bash "$ROOT/benches/blocks.sh" refrx >"$WORK/refrx.txt" || lasma_fail "the receiver bench failed"
+bash "$ROOT/benches/blocks.sh" retime >"$WORK/retime.txt" || lasma_fail "the retiming bench failed"
+clk_q_ps=$(lasma_get "$WORK/retime.txt" clk_q_ps)
+refrx_ps=$(lasma_get "$WORK/refrx.txt" delay_ps)
 
-# Normalise the filter gains
-read -r kp ki <<<"$(lasma_gains "$WORK/codes.txt" "$tap_ps" "$period_ps")"
-lasma_log "plant gain normalised: kp $kp ki $ki"
+# Size the filter gains
+gains=$(lasma_gains "$WORK/codes.txt" "$tap_ps" "$period_ps") || lasma_fail "cannot size the gains from $WORK/codes.txt"
+read -r kp ki kp_small ki_small <<<"$gains"
+lasma_log "gains: kp $kp ki $ki kp_small $kp_small ki_small $ki_small"
 
 # Write the fitted law and the presets
-# The first feedback edge comes late by phase_codes taps against the third reference edge, with the fine code off
-# by fine_offset codes, so the loop must pull in both phase and frequency.
+# The first feedback edge comes phase_taps taps late of flop 4's flip against the third reference edge, with the
+# fine code off by fine_offset codes, so the loop must pull in both phase and frequency.
 ref_delay_ps=1000
-fb_start=$(awk -v d="$ref_delay_ps" -v r="$refrx_ps" -v p="$period_ps" -v l="$lock_offset_ps" -v t="$tap_ps" -v c="$phase_codes" \
+fb_start=$(awk -v d="$ref_delay_ps" -v r="$refrx_ps" -v p="$period_ps" -v l="$lock_offset_ps" -v t="$tap_ps" -v c="$phase_taps" \
   'BEGIN { printf "%.3f\n", d + 50 + r + 2 * p + l + c * t }')
 cat >"$WORK/lasma_fit.txt" <<FIT
 f_hz $freq
@@ -68,6 +71,8 @@ fraction 0
 n $n
 kp $kp
 ki $ki
+kp_small $kp_small
+ki_small $ki_small
 fb_start_ps $fb_start
 PRESET
 

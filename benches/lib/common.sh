@@ -79,16 +79,71 @@ lasma_param() {
   echo "$value"
 }
 
-# Sum the CPU seconds of every ngspice run in the run folder, sub-benches too
+# Sum the CPU seconds of every ngspice run in the run folder, sub-benches in its subfolders too
 lasma_cpu_total() {
-  awk '{ total += $1 + $2 } END { printf "%.1f\n", total }' "$WORK/cpu_log.txt" 2>/dev/null || echo 0
+  find "$WORK" -name cpu_log.txt -exec cat {} + 2>/dev/null | awk '{ total += $1 + $2 } END { printf "%.1f\n", total }'
 }
 
-# Rescale the filter gains to the measured plant
-# usage: lasma_gains CODES_FILE TAP_PS PERIOD_PS, prints "kp ki"
-# The gains 1.8 and 0.028 are sized for 0.05 TDC codes a fine code a cycle. They are rescaled by the measured
-# fine gain and tap, which is what NORM will do in the logic.
+# Size the filter gains from the measured plant
+# usage: lasma_gains CODES_FILE TAP_PS PERIOD_PS, prints "kp ki kp_small ki_small"
+# One fine code moves the feedback edge by PERIOD * |hz_per_fine| / freq a cycle, and one tap is two error units.
+# The large-error gains give alpha 0.09 and zeta 1.2 on that plant (KP = alpha/G, KI = alpha^2/(4 zeta^2 G)), and the
+# small-signal gains start at half of them, as tb/pi_gains.cpp sizes the logic's registers.
 lasma_gains() {
   awk -v g="$(lasma_get "$1" hz_per_fine)" -v f="$(lasma_get "$1" freq_hz)" -v tap="$2" -v p="$3" '
-    BEGIN { plant = (g < 0 ? -g : g) / f * p / tap; printf "%.6f %.6f\n", 1.8 * 0.05 / plant, 0.028076 * 0.05 / plant }'
+    BEGIN {
+      plant = (g < 0 ? -g : g) / f * p / (tap / 2)
+      if (!(plant > 0)) exit 1
+      kp = 0.09 / plant; ki = 0.09 * 0.09 / (4 * 1.2 * 1.2) / plant
+      printf "%.6f %.6f %.6f %.6f\n", kp, ki, kp / 2, ki / 2
+    }'
+}
+
+# Take the codes nearest a frequency from the DCO law and check them on transistors at a run's time step
+# usage: lasma_law_codes LAW_FILE TARGET_HZ OUT_FILE STEP_S
+# OUT_FILE gets the checked codes with their measured frequency and fine gain (freq_hz, hz_per_fine), the law's
+# frequency and fine gain there (law_hz, law_hz_per_fine) and the law's coarse and middle gains. The law is fitted at a coarser step, which reads the
+# ring fast by a few tenths of a percent, so when the check puts 3.0 GHz outside the fine bank the codes are taken again
+# at the target scaled by the ratio the check found, and checked once more.
+lasma_law_codes() {
+  local law=$1 target=$2 out=$3 step=$4 attempt aim=$2 coarse middle fine low high law_hz measured gain lock_point
+  for attempt in 1 2; do
+    bash "$ROOT/benches/lib/dco_law.sh" codes "$law" "$aim" >"$WORK/law_codes_$attempt.txt"
+    coarse=$(lasma_get "$WORK/law_codes_$attempt.txt" coarse)
+    middle=$(lasma_get "$WORK/law_codes_$attempt.txt" middle)
+    fine=$(lasma_get "$WORK/law_codes_$attempt.txt" fine)
+    law_hz=$(lasma_get "$WORK/law_codes_$attempt.txt" freq_hz)
+    low=$((fine < 8 ? 0 : fine - 8))
+    high=$((fine > 55 ? 63 : fine + 8))
+
+    # Measure the codes and the fine gain about them
+    DCO_CODES_STEP=$step DCO_CODES_PERIODS=2 \
+      DCO_CODES_FIT="$(awk '$1 == "dco_k_ps_per_ff" { k = $2 } $1 == "dco_d_ff" { d = $2 } END { print k, d }' "$law")" \
+      bash "$ROOT/benches/dco_codes.sh" "$WORK/law_check_$attempt.txt" "$coarse" "$middle" "$low" \
+      "$coarse" "$middle" "$fine" "$coarse" "$middle" "$high"
+    measured=$(awk 'NR == 2 { print $4 }' "$WORK/law_check_$attempt.txt")
+    gain=$(awk '{ f[NR] = $4; c[NR] = $3 } END { if (NR == 3) printf "%.6g\n", (f[3] - f[1]) / (c[3] - c[1]) }' \
+      "$WORK/law_check_$attempt.txt")
+    [ -n "$measured" ] && [ -n "$gain" ] || lasma_fail "the law check gave no usable rows"
+    lasma_log "law codes $coarse $middle $fine: law $law_hz Hz, measured $measured Hz, fine gain $gain Hz a code"
+
+    # Keep the codes when the target lies well inside the fine bank
+    if awk -v f="$fine" -v hz="$measured" -v g="$gain" -v t="$target" \
+      'BEGIN { x = f + (t - hz) / g; exit !(g < 0 && x >= 2 && x <= 61) }'; then
+      cat >"$out" <<RESULT
+coarse = $coarse
+middle = $middle
+fine = $fine
+freq_hz = $measured
+hz_per_fine = $gain
+law_hz = $law_hz
+law_hz_per_fine = $(lasma_get "$WORK/law_codes_$attempt.txt" hz_per_fine)
+hz_per_coarse = $(lasma_get "$WORK/law_codes_$attempt.txt" hz_per_coarse)
+hz_per_middle = $(lasma_get "$WORK/law_codes_$attempt.txt" hz_per_middle)
+RESULT
+      return 0
+    fi
+    aim=$(awk -v t="$target" -v l="$law_hz" -v m="$measured" 'BEGIN { printf "%.6e\n", t * l / m }')
+  done
+  lasma_fail "the law's codes for $target Hz missed the fine bank twice; checks in $WORK/law_check_*.txt"
 }

@@ -2,7 +2,8 @@
 
 module lasma_coarse_search #(
     parameter int SETTLE_CYCLES = 4,
-    parameter int WINDOW_CYCLES = 64
+    parameter int WINDOW_CYCLES = 64,
+    parameter int SHORT_COUNT   = 56
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -11,6 +12,7 @@ module lasma_coarse_search #(
     input  logic [3:0] edges,
     output logic [5:0] coarse_next,
     output logic       done,
+    output logic       fail,
     output logic [7:0] last_count
 );
 
@@ -55,6 +57,7 @@ module lasma_coarse_search #(
             cycle      <= 7'd0;
             count      <= 8'd0;
             done       <= 1'b0;
+            fail       <= 1'b0;
             last_count <= 8'd0;
         end else begin
             coarse <= coarse_next;
@@ -64,14 +67,22 @@ module lasma_coarse_search #(
                 cycle     <= 7'd0;
                 count     <= 8'd0;
                 done      <= 1'b0;
+                fail      <= 1'b0;
             end else if (deciding) begin
                 last_count <= count_sum[8] ? 8'hFF : count_sum[7:0];
                 result     <= kept;
                 cycle      <= 7'd0;
                 count      <= 8'd0;
-                if (bit_index == 3'd0)
+                // refuse a band that falls short
+                // Every code but 0 was measured at 64 or more on the way
+                // down, so a short last count means code 0 is too slow. One
+                // coarse step and half the middle span reach at most 10%, so
+                // a count under 56 is out of reach; so is a feedback clock at
+                // half the reference rate, which reads 32.
+                if (bit_index == 3'd0) begin
                     done <= 1'b1;
-                else
+                    fail <= (count_sum < 9'(SHORT_COUNT));
+                end else
                     bit_index <= bit_index - 3'd1;
             end else if (active && !done) begin
                 cycle <= cycle + 7'd1;

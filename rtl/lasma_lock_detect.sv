@@ -9,6 +9,7 @@ module lasma_lock_detect #(
     input  logic              tracking,
     input  logic              in_range,
     input  logic signed [4:0] error,
+    input  logic              single_edge,
     input  logic              railed,
     output logic              lock,
     output logic              lock_lost,
@@ -22,8 +23,12 @@ module lasma_lock_detect #(
 
     // qualify sample
     // A cycle counts only when this sample and the one before are in range,
-    // so a single word read across the reference's falling edge never does.
-    assign qualifies = in_range && previous_in_range && (error >= -5'sd1) && (error <= 5'sd1);
+    // so a single word read across the reference's falling edge never does,
+    // and when exactly one feedback edge came in the reference cycle. A
+    // feedback clock at half the rate leaves each word in place for two
+    // cycles and would otherwise read in range every cycle.
+    assign qualifies = in_range && previous_in_range && single_edge
+                       && (error >= -5'sd1) && (error <= 5'sd1);
 
     // count cycles
     // Lock is lost after LOSS_CYCLES saturated samples in a row, or as many

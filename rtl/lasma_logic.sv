@@ -71,6 +71,7 @@ module lasma_logic (
     // calibration blocks
     logic [5:0]        search_coarse_next;
     logic              search_done;
+    logic              search_fail;
     logic [7:0]        search_count;
     logic [5:0]        settle_coarse;
     logic [5:0]        settle_middle;
@@ -235,6 +236,7 @@ module lasma_logic (
         .start_state (start_state),
         .ref_lost    (ref_lost_sync),
         .coarse_done (search_done),
+        .coarse_fail (search_fail),
         .middle_done (settle_done),
         .middle_fail (settle_fail),
         .norm_done   (norm_done),
@@ -256,6 +258,7 @@ module lasma_logic (
         .edges       (edges),
         .coarse_next (search_coarse_next),
         .done        (search_done),
+        .fail        (search_fail),
         .last_count  (search_count)
     );
 
@@ -415,15 +418,16 @@ module lasma_logic (
 
     // detect lock
     lasma_lock_detect lock_detect (
-        .clk_ref    (clk_ref),
-        .rst_n      (rst_n),
-        .tracking   (state == STATE_TRACK),
-        .in_range   (in_range),
-        .error      (tdc_error),
-        .railed     (railed),
-        .lock       (lock_ref),
-        .lock_lost  (lock_lost),
-        .lock_count (lock_count)
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_n),
+        .tracking    (state == STATE_TRACK),
+        .in_range    (in_range),
+        .error       (tdc_error),
+        .single_edge (edges == 4'd1),
+        .railed      (railed),
+        .lock        (lock_ref),
+        .lock_lost   (lock_lost),
+        .lock_count  (lock_count)
     );
 
     // A lost reference stops clk_ref, so lock is cleared from the clk_fb side.

@@ -58,6 +58,7 @@ module lasma_middle_settle #(
     logic [1:0]         hold_wait, hold_wait_next;
     logic [3:0]         hold_count, hold_count_next;
     logic signed [4:0]  hold_first, hold_second, hold_fourth;
+    logic               hold_slipped;
     logic               nudge_half, nudge_half_next;
     logic               drift_late, drift_late_next;
     logic               drift_early, drift_early_next;
@@ -170,8 +171,10 @@ module lasma_middle_settle #(
     // freeze on a small drift
     // Within eight samples the phase may move four units (half a unit a
     // cycle), within four samples not at all, about a quarter of the fine
-    // span at every corner.
-    assign freeze   = evaluate && in_range && hold_central
+    // span at every corner. Every held cycle must also bring exactly one
+    // feedback edge, so a feedback clock at half the rate, whose words each
+    // stand for two cycles, never freezes.
+    assign freeze   = evaluate && in_range && hold_central && !hold_slipped && !slip
                       && ((hold_span == 4'd8 && hold_magnitude <= 6'd4)
                           || (hold_span == 4'd4 && hold_count == 4'd4 && hold_magnitude == 6'd0));
 
@@ -370,6 +373,7 @@ module lasma_middle_settle #(
             hold_first   <= 5'sd0;
             hold_second  <= 5'sd0;
             hold_fourth  <= 5'sd0;
+            hold_slipped <= 1'b0;
             nudge_half   <= 1'b0;
             drift_late   <= 1'b0;
             drift_early  <= 1'b0;
@@ -421,6 +425,7 @@ module lasma_middle_settle #(
             drift_early <= drift_early_next;
             cycle      <= cycle + 9'd1;
             previous_in_range <= in_range;
+            hold_slipped <= (mode == HOLD && hold_wait == 2'd3) && (hold_slipped || slip);
             slip_age   <= slip ? 3'd0 : (slip_age == 3'd7) ? slip_age : slip_age + 3'd1;
             if (crossing && !confirm_now) begin
                 pending         <= 1'b1;

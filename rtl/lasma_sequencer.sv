@@ -12,6 +12,7 @@ module lasma_sequencer #(
     input  logic [2:0]  start_state,
     input  logic        ref_lost,
     input  logic        coarse_done,
+    input  logic        coarse_fail,
     input  logic        middle_done,
     input  logic        middle_fail,
     input  logic        norm_done,
@@ -41,7 +42,8 @@ module lasma_sequencer #(
     // stop the attempt
     // A calibration that cannot finish, or no lock within LOCK_LIMIT cycles
     // of TRACK, counts as a failed attempt.
-    assign failed = (state == STATE_MIDDLE && middle_fail)
+    assign failed = (state == STATE_COARSE && coarse_fail)
+                 || (state == STATE_MIDDLE && middle_fail)
                  || (state == STATE_NORM && norm_fail)
                  || (state == STATE_TRACK && !lock && track_count == 10'(LOCK_LIMIT - 1));
 

@@ -189,10 +189,12 @@ module lasma_cosim_boot #(
     // edge can arrive. It stops high on the edge that enters TRACK and hands
     // over on a rising reference edge, so the logic sees no extra edge and
     // its first sample is the one taken on the first falling reference edge.
+    // Reset falls one boot step after time zero, because a flop whose process
+    // starts after a fall at time zero never sees it and stays unknown.
     initial begin
         integer pulses;
 
-        rst_n          = 1'b0;
+        rst_n          = 1'b1;
         boot_clock     = 1'b0;
         use_ref        = 1'b0;
         reg_write      = 1'b0;
@@ -205,6 +207,7 @@ module lasma_cosim_boot #(
             values[k] = 0.0;
 
         read_presets;
+        #(BOOT_STEP_PS) rst_n = 1'b0;
         if (!failed) begin
             loaded = 1'b1;
             #(BOOT_STEP_PS) rst_n = 1'b1;

@@ -70,6 +70,8 @@ The search sets each bit from MSB to LSB as a trial, skips 4 cycles while the sy
 
 A count of 64 keeps the bit, so the search ends on a code whose frequency lies between 1.6% below N·fref and one coarse step above it. With the opposite rule the landing error would be entirely on the fast side. The last count is readable in SWEEP[15:8].
 
+Every code the search ends on, except 0, was itself measured at 64 or more on the way down, so a last count below 64 can only come from code 1 with code 0 to follow. A last count below 56 (12.5% short) fails the attempt at once, because one coarse step and half the middle span reach at most about 10% at any corner. A feedback clock at half the reference rate, which a DCO whose band holds only half of N·fref would give, counts 32.
+
 ## MIDDLE
 
 The landing error after the search can be a whole coarse step (26 middle codes), which slips the phase by a reference period every 20 to 60 cycles. MIDDLE therefore does not average the TDC's sign. It kicks the middle code against the sign, and averages the code over whole periods of the phase's movement around the lock point:
@@ -80,7 +82,7 @@ The landing error after the search can be a whole coarse step (26 middle codes),
 
 A crossing counts only when the phase passes the TDC's window (an in-range sample on either side) or the edge counter slips within three cycles, because the lock point lies 40 ps from the reference edge itself. The sign also flips at half a period, where the word carries the reference's falling edge, but no slip comes with that flip.
 
-MIDDLE freezes when 8 held samples move by at most 4 error units (half a unit a cycle), or 4 samples do not move at all, with the middle code in its central half (16 to 47). That is about a quarter of the fine span at every corner. Whenever the rounded level leaves the central half, MIDDLE carries into the coarse bank: the coarse code moves by one and the level by 26 middle codes in the other direction. The capacitance law of the banks gives 25.2 to 26.3 middle codes a coarse step over the bands and corners, and the settle absorbs the difference. A carry beyond coarse 0 or 63, or no freeze within 256 cycles, fails the attempt.
+MIDDLE freezes when 8 held samples move by at most 4 error units (half a unit a cycle), or 4 samples do not move at all, with the middle code in its central half (16 to 47) and exactly one feedback edge in every held cycle. The last condition keeps MIDDLE from freezing on a feedback clock at half the rate, where each TDC word stands for two reference cycles and can read in range every cycle. That is about a quarter of the fine span at every corner. Whenever the rounded level leaves the central half, MIDDLE carries into the coarse bank: the coarse code moves by one and the level by 26 middle codes in the other direction. The capacitance law of the banks gives 25.2 to 26.3 middle codes a coarse step over the bands and corners, and the settle absorbs the difference. A carry beyond coarse 0 or 63, or no freeze within 256 cycles, fails the attempt.
 
 The settled codes are readable in SETTLED, and the freeze's drift in DRIFT.
 
@@ -133,13 +135,13 @@ The first block's C is taken as it is, and each later block moves the average a 
 
 When the integrator's code leaves its central half (16 to 47), the middle bank steps one code towards it and the integrator moves by RATIO_UP (code above 47) or RATIO_DOWN (below 16), in the same cycle. At a middle rail the step borrows a coarse step: middle 63 + 1 becomes coarse + 1 with middle 38, and middle 0 − 1 becomes coarse − 1 with middle 25. RECENTRES counts the steps.
 
-A TRACK cycle counts towards lock when its sample and the one before are both in range and the error is ±1. Any other sample clears the count. lock rises when the count reaches 32. After lock, 8 saturated samples in a row, or 8 cycles with the integrator at a rail (0 or above 63.94) that re-centring could not cure, clear lock and restart the loop through RESET.
+A TRACK cycle counts towards lock when its sample and the one before are both in range, the error is ±1 and the edge counter saw exactly one feedback edge in the cycle. Any other cycle clears the count. lock rises when the count reaches 32. After lock, 8 saturated samples in a row, or 8 cycles with the integrator at a rail (0 or above 63.94) that re-centring could not cure, clear lock and restart the loop through RESET.
 
 ## Restarts and cal_fail
 
-Every restart passes through RESET and its 16 cycles: a loss of lock, the restart bit, a write of DIVIDER, a rising enable, and the return of a lost reference. An attempt fails when MIDDLE or NORM cannot finish or TRACK does not lock within 512 cycles. The loop then restarts from RESET and EVENTS counts the failure. After three failures in a row cal_fail rises and the loop waits in RESET until the restart bit, a write of DIVIDER or a rising enable clears it. Lock clears the count of failures.
+Every restart passes through RESET and its 16 cycles: a loss of lock, the restart bit, a write of DIVIDER, a rising enable, and the return of a lost reference. An attempt fails when the search's last count is short, MIDDLE or NORM cannot finish, or TRACK does not lock within 512 cycles. The loop then restarts from RESET and EVENTS counts the failure. After three failures in a row cal_fail rises and the loop waits in RESET until the restart bit, a write of DIVIDER or a rising enable clears it. Lock clears the count of failures.
 
-An attempt takes at most 16 + 408 + 256 + 224 + 512 = 1416 cycles, so cal_fail rises at most 4248 cycles (17 µs) after a restart. When the DCO cannot reach N·fref the search ends at a coarse rail, MIDDLE either carries past it or cannot trap the phase and stops at its limit, so each attempt takes at most about 680 cycles.
+An attempt takes at most 16 + 408 + 256 + 224 + 512 = 1416 cycles, so cal_fail rises at most 4248 cycles (17 µs) after a restart. When the DCO cannot reach N·fref the search ends at a coarse rail. A band far too slow fails at the end of the search (424 cycles an attempt). Otherwise MIDDLE either carries past the rail or cannot freeze and stops at its limit, so each attempt takes at most about 680 cycles.
 
 ## Reference watchdog
 
@@ -254,4 +256,4 @@ Results of the suite's cases (Icarus, behavioural loop, model), cycles from the 
 | 13 | 675 | 639 | 689 |
 | 14 | 662 | 641 | 661 |
 
-The same cases run with the DCO's first edge at 16 phases 250 ps apart (`+phase=PS`) locked in 633 to 797 cycles at tt, 631 to 774 at ss and 642 to 781 at ff, with MIDDLE taking at most 179 cycles, NORM at most 157 and TRACK at most 125 until lock. With 0.3 and 2.5 ps of jitter (`+jitter=PS`) every run locked within 826 cycles. These sweeps were run by hand, not by the suite. The other cases gave: cal_fail after 2047 cycles, relock 653 cycles after the reference returned, lock lost 9 cycles after the first saturated word, six re-centrings over the drift with no error beyond ±1 unit, and a refined KP_SMALL of 0.37 of KP against 0.30 from the jitter (1 ps on 8.34 ps taps).
+The same cases run with the DCO's first edge at 16 phases 250 ps apart (`+phase=PS`) locked in 633 to 797 cycles at tt, 631 to 774 at ss and 642 to 781 at ff, with MIDDLE taking at most 179 cycles, NORM at most 157 and TRACK at most 125 until lock. With 0.3 and 2.5 ps of jitter (`+jitter=PS`) every run locked within 826 cycles. These sweeps were run by hand, not by the suite. The other cases gave: cal_fail after 1276 cycles (three attempts that each end at the search), relock 653 cycles after the reference returned, lock lost 9 cycles after the first saturated word, six re-centrings over the drift with no error beyond ±1 unit, and a refined KP_SMALL of 0.37 of KP against 0.30 from the jitter (1 ps on 8.34 ps taps).

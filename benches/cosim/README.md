@@ -45,7 +45,7 @@ Every run prints `LASMA_COSIM_READY:` lines when its inputs are accepted and `LA
 
 ## Start-up
 
-At time zero the model reads lasma_preset.txt, writes the presets through the logic's register port on a boot clock that runs in femtoseconds, and clocks the sequencer through RESET into TRACK. The pins carry the preset codes from the start, so the boot never shows on them. At the operating point every d_cosim output reads 0, which is how XSPICE starts the model, so the code pins reach their preset levels only 1 ps + 18 ps into the run. A deck that must hold the DCO in a preset state from t = 0 has to start it with `uic` and initial conditions. From this manual start the logic's TRACK limit applies: a run that has not locked 512 cycles after the boot restarts through RESET, and the reference watchdog restarts the loop if fb_clk runs without ref_clk (see rtl/README.md).
+At time zero the model reads lasma_preset.txt, asserts reset one boot step later, writes the presets through the logic's register port on a boot clock that runs in femtoseconds, and clocks the sequencer through RESET into TRACK. A reset asserted at time zero itself is missed by any flop whose process the simulator starts after it, which left the feedback edge counter unknown. The pins carry the preset codes from the start, so the boot never shows on them. At the operating point every d_cosim output reads 0, which is how XSPICE starts the model, so the code pins reach their preset levels only 1 ps + 18 ps into the run. A deck that must hold the DCO in a preset state from t = 0 has to start it with `uic` and initial conditions. From this manual start the logic's TRACK limit applies: a run that has not locked 512 cycles after the boot restarts through RESET, and the reference watchdog restarts the loop if fb_clk runs without ref_clk (see rtl/README.md).
 
 The boot clock stops high and hands over to ref_clk on its first rising edge, which the logic does not see as an edge. The logic's first sample is therefore taken on the first falling edge of ref_clk and acts on the second rising edge.
 

@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work began, by reviewers who had no part in it and worked concrete cases through it.
-A second review of the plan added cases R2-1 and R2-2. This table keeps each finding with its failing case, its
-severity, the fix, and the test or run that covers it. Where the part is not built yet, the cover is the key of its
-row in ``signoff/pending``, and the rule that fixes the case is written into the part's description there.
+A second review of the plan added cases R2-1 and R2-2, and a review of the revised plan for the logic and the model
+added R3-1 to R3-5. This table keeps each finding with its failing case, its severity, the fix, and the test or run
+that covers it. Where the part is not built yet, the cover is the key of its row in ``signoff/pending``.
+
+The logic bench named below is the sign-off bench ``logic``: the Verilated logic closed around the C++ loop model on
+the tt, ss and ff fits that the model bench wrote from the schematic (``tests/cases/model``), plus the Icarus cases.
+Its case names are those of ``tb/logic_bench.cpp``.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +25,8 @@ row in ``signoff/pending``, and the rule that fixes the case is written into the
      - blocks bandwidth
      - KP and KI are sized on the discrete-time loop with its real latency (alpha about 0.09, zeta about 1.2), as
        derived in the logic's user guide.
-     - The closed-loop case of the logic testbench (``tests/suite_rtl.sh``). The model's bandwidth and peaking rows
-       with a +-30% TDC gain error are pending (``lasma:spec:bandwidth``, ``lasma:spec:peaking``).
+     - The model's rows ``bandwidth`` and ``peaking`` at every N and corner, and the logic bench's case
+       ``gain_misread``, which writes NORM's gain 30% low and 30% high and measures the transfer in the model.
    * - DR-2
      - With 9 ps taps a feedback edge 2.04 ns after the reference's rising edge reads 00001111, which a count of ones
        calls zero error with a reversed slope, so MIDDLE can freeze 2 ns from lock.
@@ -65,20 +69,22 @@ row in ``signoff/pending``, and the rule that fixes the case is written into the
      - drops lock in use
      - In TRACK, when the fine code leaves its central half, the middle bank steps one code and the integrator is
        offset by the measured middle-to-fine ratio in the same cycle.
-     - Not built yet: pending key ``sequencer``.
+     - The logic bench's case ``drift``: a frequency ramp of several middle steps, and one across the middle bank's
+       major carry, with lock held and each re-centring's phase hit reported.
    * - DR-7
      - A restart skips the initialisation, so TRACK restarts with the fine code railed, a write of N never reaches
        the divider, and cal_fail is never set.
      - blocks relock
      - Every restart passes through RESET's initialisation, and cal_fail is set after three failed attempts.
-     - Not built yet: pending keys ``sequencer`` and ``lasma:spec:logic_bench``.
+     - The logic bench's cases ``divider_write`` (a write of N while locked) and ``cal_fail`` (a band that can't
+       reach N times the reference ends in cal_fail within the stated count, lock never high).
    * - DR-8
      - A reference that stops in TRACK leaves lock high while the DCO free-runs.
      - wrong clock flagged good
      - A watchdog in the clk_fb domain clears lock and sets ref_lost after four feedback edges without a reference
        edge. Reset is asynchronous.
-     - The asynchronous reset is in the logic and its reset case is in ``tests/suite_rtl.sh``. The watchdog is not
-       built yet: pending key ``sequencer``.
+     - The logic bench's case ``reference_loss`` (the reference stopped in TRACK, and a power-up without it), and
+       the Icarus reset case, which counts unknown outputs from the assertion of reset (row ``logic_reset``).
    * - DR-9
      - A four-code phase step at ss still settling in the last eight cycles reads -37.8 dBc at 250 MHz, and with a
        real 2 ps shift the figure reads -30 to -32 dBc.
@@ -100,7 +106,8 @@ row in ``signoff/pending``, and the rule that fixes the case is written into the
      - blocks lock time
      - MIDDLE may be left only when in-range samples at one middle code show a drift within a quarter of the fine
        span, and the lock-time run sweeps the starting phase over a whole reference period.
-     - Not built yet: pending keys ``sequencer`` and ``lasma:spec:lock_time``.
+     - The logic bench's case ``fast_crossing`` (the phase crossing the TDC's range at 16 ps a cycle and faster),
+       and the model's ``lock_time`` row, which sweeps 16 starting phases over a reference period at every N.
    * - R2-2
      - At ss a tap is up to 12 ps, so with 2.5 ps of jitter the TDC's mean gain at the lock point is about 0.2 of
        nominal, the locked bandwidth falls far below 3 MHz, and the phase wanders within a tap. A model with
@@ -108,4 +115,45 @@ row in ``signoff/pending``, and the rule that fixes the case is written into the
      - blocks bandwidth, jitter
      - Bandwidth, peaking and jitter are to be measured in the time-domain model with the quantised TDC and all
        noise sources, using modulation below half a tap, and the lock point, tap and gains chosen to meet them there.
-     - Not built yet: pending keys ``model``, ``lasma:spec:bandwidth`` and ``lasma:spec:jitter``.
+     - The model's rows ``bandwidth``, ``peaking`` and ``jitter``, from time-domain runs with the TDC's measured
+       flip points and every noise source on, and modulation below the phase error's sigma.
+   * - R3-1
+     - At ss (11.2 ps taps, 1 ps of jitter) an error of ones - 4 has a zero code, so the integrator rests in the
+       middle of that code, 5.6 sigma from either boundary, where the gain is nil and the phase wanders over the
+       whole code.
+     - blocks bandwidth, peaking, jitter
+     - The in-range error is odd, 2 ones - 9 (-7 to +5, +-9 saturated), so the only rest point is the boundary
+       between the fourth and fifth taps. The tdc, loop and settle benches take flop 4's flip point as the lock
+       offset.
+     - The decoder cases of ``tests/suite_rtl.sh``, the tdc bench's sign check, and the model's ``bandwidth``,
+       ``peaking`` and ``jitter`` rows.
+   * - R3-2
+     - A dither bounded by half a tap reads 0.31 of the boundary detector's small-signal gain at ss with 1 ps of
+       jitter, so gains set from it put the -3 dB point near 22 MHz.
+     - blocks bandwidth, peaking
+     - NORM's measurement sets only the large-error gains. Within +-1 the filter uses a small-signal gain refined
+       in TRACK by correlating a one-code pseudo-random dither with the TDC's sign.
+     - The logic bench's case ``refinement_jitter`` (1 and 2.5 ps of jitter, refined gain printed and compared
+       with a Gaussian sign detector's), and the model's ``bandwidth`` row, measured after the refinement settles.
+   * - R3-3
+     - A quarter of the fine span is 16 fine codes at ss, more than the register gains pull before the TDC
+       saturates, so the recovery costs about 210 cycles and lock takes 4.2 us.
+     - blocks lock time
+     - NORM presets the fine integrator from the drift that MIDDLE measured, so TRACK starts near its settled code.
+     - The logic bench's case ``middle_drift_freeze`` and the model's ``lock_time`` row.
+   * - R3-4
+     - At ff, N = 14, the search ends on coarse 27 and MIDDLE freezes at 61 or 62, within about 1 mV of drift of
+       the fine bank's rail.
+     - drops lock in use
+     - MIDDLE freezes only with the middle code in its central half and carries into the coarse bank otherwise, as
+       TRACK does.
+     - The logic bench's case ``ff_freeze``, which prints the frozen codes at ff for N = 10, 11 and 14.
+   * - R3-5
+     - With weak large-error gains and one middle ratio measured on the wrong side of the bank's major carry, a
+       re-centring offsets the integrator 4 codes too far and the phase leaves the TDC's range for about 60
+       cycles.
+     - drops lock in use
+     - A two-slope filter with tap-normalised gains for errors of 3 or more, and NORM measures the middle-to-fine
+       ratio on both sides of the frozen code.
+     - The logic bench's case ``drift`` across the middle bank's 31 to 32 carry, with the step there set to 15/19
+       of its neighbours.

@@ -188,7 +188,7 @@ fastest_visited() {
       || lasma_fail "lasma_model search failed at N = $n; log in $WORK/search_$n.log"
     hz=$(lasma_get "$WORK/search_$n.txt" fastest_visited_hz) || exit 1
     lasma_log "the search visits up to $hz Hz at N = $n"
-    fastest=$(calc "$hz > $fastest ? $hz : $fastest")
+    fastest=$(calc "($hz > $fastest ? $hz : $fastest)")
   done
   residual=$(awk '$1 == "dco_residual_pct" { print $2 }' "$fitted/lasma_fit.txt")
   [ -n "$residual" ] || lasma_fail "no dco_residual_pct in $fitted/lasma_fit.txt"
@@ -344,4 +344,4 @@ done
 for part in "${parts[@]}"; do
   "${part}_part"
 done
-figure blocks cpu_s "$CPU_TOTAL"
+figure blocks cpu_s "$(lasma_cpu_total)"

@@ -200,7 +200,7 @@ wave=$WORK/loop_wave.txt
 "$MEAS" power --wave "$wave" --supply "idda:$vdda" --supply "idd:$vdd" --from "$ref_delay" --to "$stop" >"$WORK/power.txt"
 
 # Print the transistor figures
-cat "$WORK/lock.txt" >&2
+lasma_show "$WORK/lock.txt"
 echo "locked = $(lasma_get "$WORK/lock.txt" locked)"
 echo "spur_dbc = $(lasma_get "$WORK/spur.txt" spur_dbc)"
 echo "power_mw = $(lasma_get "$WORK/power.txt" power_mw)"
@@ -231,6 +231,6 @@ awk -v l="$lock_offset_ps" '{ printf "%s %.4f\n", $1, $2 - l }' "$WORK/model_ste
 "$MEAS" compare --model "$WORK/model_error.txt" --wave "$wave" --ref 'v(ref_clk)' --fb 'v(fb_clk)' --vth "$vth" \
   --offset-ps "$lock_offset_ps" --step-ps "$first_ps" --table "$WORK/compare.txt" >"$WORK/compare_figures.txt" \
   || lasma_fail "lasma_meas compare failed"
-cat "$WORK/compare.txt" "$WORK/compare_figures.txt" >&2
+lasma_show "$WORK/compare.txt" "$WORK/compare_figures.txt"
 echo "model_error_pct = $(lasma_get "$WORK/compare_figures.txt" model_error_pct)"
 echo "cpu_s = $(lasma_cpu_total)"

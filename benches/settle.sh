@@ -138,7 +138,7 @@ fi
 # Judge the last reference cycles
 "$MEAS" settle --wave "$WORK/settle_wave.txt" --ref 'v(ref_clk)' --fb 'v(fb_clk)' \
   --q 'v(q0),v(q1),v(q2),v(q3),v(q4),v(q5),v(q6),v(q7)' --vth "$vth" --n "$n" --fref "$fref" --cycles "$window" >"$WORK/settle.txt"
-cat "$WORK/settle.txt" >&2
+lasma_show "$WORK/settle.txt"
 
 # Find the settling time from the logic's log
 settle_ns=$(awk -v ref="$ref_delay_ps" '

@@ -37,6 +37,11 @@ lasma_log() {
   echo "[$(basename "$0" .sh)] $*" >&2
 }
 
+# Log the lines of result files with the script's prefix, so that none is read as one of the bench's figures
+lasma_show() {
+  sed "s/^/[$(basename "$0" .sh)] /" "$@" >&2
+}
+
 # Run ngspice on one deck in the run folder, log beside the deck, and count its CPU seconds
 lasma_ngspice() {
   local deck=$1 cpu

@@ -27,11 +27,6 @@ module lasma_logic (
     localparam logic [2:0]  STATE_NORM   = 3'd3;
     localparam logic [2:0]  STATE_TRACK  = 3'd4;
 
-    // NORM's fast loop: KP 6.0 and KI 0.4 fine codes per error unit
-    localparam logic [15:0] KP_FAST      = 16'd24576;
-    localparam logic [15:0] KI_FAST      = 16'd1638;
-    // KP = 0.09 * 16 * T / 20 in Q4.12, T the normalisation sweep's cycles
-    localparam logic [15:0] KP_PER_CYCLE = 16'd295;
     localparam logic [13:0] CARRY_UP     = 14'd38;
     localparam logic [13:0] CARRY_DOWN   = 14'd25;
 
@@ -83,11 +78,10 @@ module lasma_logic (
     logic [1:0]        drift_shift;
     logic              norm_load;
     logic [17:0]       norm_value;
-    logic              norm_update;
     logic signed [1:0] norm_step;
     logic signed [1:0] norm_shift;
-    logic              norm_sweep;
     logic [5:0]        norm_code;
+    logic [15:0]       norm_kp;
     logic              norm_done;
     logic              norm_fail;
     logic [13:0]       measured_up;
@@ -99,11 +93,6 @@ module lasma_logic (
     logic [17:0]       filter_value;
     logic              filter_update;
     logic signed [18:0] filter_offset;
-    logic [15:0]       gain_kp;
-    logic [15:0]       gain_ki;
-    logic [15:0]       gain_kp_small;
-    logic [15:0]       gain_ki_small;
-    logic signed [4:0] filter_error;
     logic signed [1:0] dither_step;
     logic [5:0]        fine_next;
     logic [17:0]       integrator;
@@ -126,13 +115,11 @@ module lasma_logic (
     logic [15:0] ki_small_base;
     logic [15:0] kp_small_use;
     logic [15:0] ki_small_use;
-    logic [15:0] kp_measured;
     logic [7:0]  recentres;
     logic        recentre_up;
     logic        recentre_down;
     logic [5:0]  track_coarse_next;
     logic [5:0]  track_middle_next;
-    logic [17:0] drift_preset;
 
     // capture TDC word
     // The word is taken on the falling edge and used on the next rising
@@ -284,32 +271,24 @@ module lasma_logic (
 
     // normalise the gains
     lasma_normaliser normaliser (
-        .clk_ref       (clk_ref),
-        .rst_n         (rst_n),
-        .start         (state != STATE_NORM),
-        .active        (state == STATE_NORM),
-        .in_range      (in_range),
-        .error         (tdc_error),
-        .integrator    (integrator),
-        .filter_load   (norm_load),
-        .filter_value  (norm_value),
-        .filter_update (norm_update),
-        .middle_step   (norm_step),
-        .middle_shift  (norm_shift),
-        .sweep         (norm_sweep),
-        .sweep_code    (norm_code),
-        .done          (norm_done),
-        .fail          (norm_fail),
-        .ratio_up      (measured_up),
-        .ratio_down    (measured_down),
-        .sweep_cycles  (sweep_cycles)
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_n),
+        .start        (state != STATE_NORM),
+        .active       (state == STATE_NORM),
+        .in_range     (in_range),
+        .error        (tdc_error),
+        .filter_load  (norm_load),
+        .filter_value (norm_value),
+        .middle_step  (norm_step),
+        .middle_shift (norm_shift),
+        .sweep_code   (norm_code),
+        .done         (norm_done),
+        .fail         (norm_fail),
+        .ratio_up     (measured_up),
+        .ratio_down   (measured_down),
+        .kp           (norm_kp),
+        .sweep_cycles (sweep_cycles)
     );
-
-    // preset the integrator from the drift
-    // One error unit a cycle of drift is taken as 16 fine codes, so TRACK
-    // starts near the code that stops it.
-    assign drift_preset = (drift_shift == 2'd3) ? 18'(131072 - (32'(signed'(drift_change)) <<< 13))
-                                                : 18'(131072 - (32'(signed'(drift_change)) <<< 14));
 
     // re-centre the fine bank
     // When the integrator leaves the central half the middle bank steps one
@@ -340,8 +319,6 @@ module lasma_logic (
             end else begin
                 track_middle_next = frozen_middle - 6'd1;
             end
-        end else if (state == STATE_NORM) begin
-            track_middle_next = 6'(frozen_middle + 6'(norm_shift));
         end
     end
 
@@ -350,11 +327,6 @@ module lasma_logic (
         filter_load   = 1'b0;
         filter_value  = {6'd32, 12'd0};
         filter_update = 1'b0;
-        gain_kp       = kp_use;
-        gain_ki       = ki_use;
-        gain_kp_small = kp_small_use;
-        gain_ki_small = ki_small_use;
-        filter_error  = tdc_error;
         case (state)
             STATE_RESET: begin
                 filter_load  = 1'b1;
@@ -362,18 +334,11 @@ module lasma_logic (
             end
             STATE_MIDDLE: begin
                 filter_load  = 1'b1;
-                filter_value = settle_done ? drift_preset : {6'd32, 12'd0};
+                filter_value = {6'd32, 12'd0};
             end
             STATE_NORM: begin
-                filter_load   = norm_load;
-                filter_value  = norm_value;
-                filter_update = norm_update;
-                gain_kp       = KP_FAST;
-                gain_ki       = KI_FAST;
-                gain_kp_small = KP_FAST;
-                gain_ki_small = KI_FAST;
-                if (tdc_error > 5'sd5)       filter_error = 5'sd5;
-                else if (tdc_error < -5'sd5) filter_error = -5'sd5;
+                filter_load  = norm_load;
+                filter_value = norm_value;
             end
             STATE_TRACK: filter_update = 1'b1;
             default: ;
@@ -401,18 +366,17 @@ module lasma_logic (
         .load_value (filter_value),
         .update     (filter_update),
         .offset     (filter_offset),
-        .kp         (gain_kp),
-        .ki         (gain_ki),
-        .kp_small   (gain_kp_small),
-        .ki_small   (gain_ki_small),
-        .error      (filter_error),
+        .kp         (kp_use),
+        .ki         (ki_use),
+        .kp_small   (kp_small_use),
+        .ki_small   (ki_small_use),
+        .error      (tdc_error),
         .dither     ((state == STATE_TRACK && dither_enable) ? dither_step : 2'sd0),
         .fine_next  (fine_next),
         .integrator (integrator)
     );
 
     assign railed       = (integrator == 18'd0) || (integrator[17:8] == 10'h3FF);
-    assign kp_measured  = 16'(sweep_cycles) * KP_PER_CYCLE;
     assign kp_small_use = (refined && !override_small) ? kp_refined : kp_small_base;
     assign ki_small_use = (refined && !override_small) ? ki_refined : ki_small_base;
 
@@ -476,7 +440,7 @@ module lasma_logic (
                 STATE_MIDDLE: begin
                     coarse        <= settle_coarse_next;
                     middle        <= settle_middle_next;
-                    fine          <= settle_done ? drift_preset[17:12] : 6'd32;
+                    fine          <= 6'd32;
                     frozen_coarse <= settle_coarse;
                     frozen_middle <= settle_middle;
                     if (settle_done) begin
@@ -485,26 +449,21 @@ module lasma_logic (
                     end
                 end
                 STATE_NORM: begin
-                    frozen_middle <= track_middle_next;
+                    frozen_middle <= 6'(frozen_middle + 6'(norm_shift));
                     coarse        <= frozen_coarse;
-                    middle        <= 6'(track_middle_next + 6'(norm_step));
-                    if (norm_sweep && !norm_load)
-                        fine <= norm_code;
-                    else if (norm_load)
-                        fine <= norm_value[17:12];
-                    else if (norm_update)
-                        fine <= fine_next;
+                    middle        <= 6'(frozen_middle + 6'(norm_shift) + 6'(norm_step));
+                    fine          <= norm_load ? norm_value[17:12] : norm_code;
 
                     // take the measured gains
                     if (norm_done) begin
                         ratio_up      <= measured_up;
                         ratio_down    <= measured_down;
-                        kp_use        <= override_large ? kp_register : kp_measured;
-                        ki_use        <= override_large ? ki_register : kp_measured >> 6;
+                        kp_use        <= override_large ? kp_register : norm_kp;
+                        ki_use        <= override_large ? ki_register : norm_kp >> 6;
                         kp_small_base <= override_small ? kp_small_register
-                                       : (override_large ? kp_register : kp_measured) >> 1;
+                                       : (override_large ? kp_register : norm_kp) >> 1;
                         ki_small_base <= override_small ? ki_small_register
-                                       : (override_large ? ki_register : kp_measured >> 6) >> 1;
+                                       : (override_large ? ki_register : norm_kp >> 6) >> 1;
                     end
                 end
                 STATE_TRACK: begin

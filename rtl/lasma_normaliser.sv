@@ -9,234 +9,384 @@ module lasma_normaliser #(
     input  logic              active,
     input  logic              in_range,
     input  logic signed [4:0] error,
-    input  logic [17:0]       integrator,
     output logic              filter_load,
     output logic [17:0]       filter_value,
-    output logic              filter_update,
     output logic signed [1:0] middle_step,
     output logic signed [1:0] middle_shift,
-    output logic              sweep,
     output logic [5:0]        sweep_code,
     output logic              done,
     output logic              fail,
     output logic [13:0]       ratio_up,
     output logic [13:0]       ratio_down,
+    output logic [15:0]       kp,
     output logic [5:0]        sweep_cycles
 );
 
-    // The ratios are fine codes per middle step in Q6.8, nominal 16.
-    localparam logic [17:0] NOMINAL_RATIO = 18'd65536;
-    localparam logic [13:0] RATIO_LOW     = 14'd2048;
-    localparam logic [13:0] RATIO_HIGH    = 14'd10240;
-    localparam logic [5:0]  SWEEP_STEP    = 6'd16;
-    localparam logic [7:0]  CENTRE_CHECK  = 8'd12;
-    localparam logic [7:0]  LOAD_UP       = 8'd21;
-    localparam logic [7:0]  LOAD_DOWN     = 8'd37;
-    localparam logic [7:0]  LOAD_BACK     = 8'd53;
-    localparam logic [7:0]  CENTRE_TAKE   = 8'd61;
+    localparam logic [5:0]  SWEEP_STEP = 6'd16;
+    // a middle step in fine codes, to aim after moving the middle code
+    localparam logic [5:0]  STEP_GUESS = 6'd18;
+    localparam logic [5:0]  AIM_LOW    = 6'd20;
+    localparam logic [5:0]  AIM_HIGH   = 6'd43;
+    // fine bank's bow, 256 / 282 in Q.8, see below
+    localparam logic [7:0]  BOW        = 8'd232;
+    // KP = 0.09 K / 14 in Q4.12 for K in Q.4, as 1685 / 1024
+    localparam logic [11:0] KP_PER_K   = 12'd1685;
+    localparam logic [15:0] K_LOW      = 16'd1075;
+    localparam logic [15:0] K_HIGH     = 16'd11290;
+    // the middle legs' ten error units against the fine legs' 14, 183 / 256
+    localparam logic [7:0]  NARROW     = 8'd183;
+    // ratio clamp, 8 to 40 fine codes, Q6.4
+    localparam logic [9:0]  RATIO_LOW  = 10'd128;
+    localparam logic [9:0]  RATIO_HIGH = 10'd640;
 
-    typedef enum logic [2:0] {SETTLE, TO_EARLY, UP, DOWN, HOME, FINISH} phase_t;
+    typedef enum logic [3:0] {
+        TO_EARLY, COARSE_LATE, COARSE_EARLY, AIM, MIDDLE_LATE, MIDDLE_EARLY,
+        TURN, FINE_LATE, FINE_EARLY, HOME, FINISH
+    } phase_t;
 
     phase_t      phase;
-    logic [7:0]  cycle;
-    logic [8:0]  total;
-    logic [1:0]  recentred;
-    logic [20:0] sum0, sum1, sum2;
-    logic        rail1, rail2;
-    logic [5:0]  centre_code;
-    logic [17:0] centre;
-    logic        timing;
-    logic [6:0]  timed;
-
-    logic        railed;
-    logic [17:0] average0;
+    logic [7:0]  total;
     logic [5:0]  high_code;
     logic [5:0]  low_code;
-    logic [13:0] measured_up;
-    logic [13:0] measured_down;
-    logic [13:0] clamped_up;
-    logic [13:0] clamped_down;
-    logic        recentre;
+    logic        timing;
+    logic [6:0]  timed;
+    logic [6:0]  time_high;
+    logic [6:0]  time_low;
+    logic [6:0]  time_up;
+    logic [6:0]  time_down;
+    logic [5:0]  aim_code;
+    logic        up_ready;
+    logic        down_ready;
 
-    assign railed   = (integrator == 18'd0) || (integrator[17:12] == 6'd63 && integrator[11:8] == 4'hF);
-    assign average0 = sum0[20:3];
+    logic        late_start;
+    logic        late_end;
+    logic        early_start;
+    logic        early_end;
+    logic        leg_late;
+    logic        leg_early;
+    logic        leg_done;
+    logic        wide;
+    logic        saturated_late;
+    logic        saturated_early;
+    logic [12:0] gain_narrow;
+    logic [6:0]  timed_next;
+    logic [7:0]  legs_total;
+    logic [7:0]  share;
+    logic [5:0]  span;
+    logic [13:0] mean;
+    logic [5:0]  mean_code;
+    logic [5:0]  above;
+    logic [5:0]  below;
+    logic [15:0] bow;
+    logic [13:0] match;
+    logic [5:0]  match_code;
+    logic signed [10:0] offset;
+    logic [15:0] gain_time_high;
+    logic [15:0] gain_time_low;
+    logic [16:0] gain_sum;
+    logic [15:0] gain_k;
+    logic [15:0] gain_clamped;
+    logic [27:0] kp_product;
+    logic [12:0] quotient_up;
+    logic [12:0] quotient_down;
+    logic        divide_up_busy;
+    logic        divide_down_busy;
+    logic        divide_up_done;
+    logic        divide_down_done;
+    logic [13:0] ratio_up_next;
+    logic [13:0] ratio_down_next;
+    logic        ready;
+    logic [17:0] centre;
 
-    // step the integrator by the nominal ratio, clamped to the bank
-    function automatic logic [17:0] shifted(input logic [17:0] value, input logic up);
-        if (up)
-            return (value > 18'h3FFFF - NOMINAL_RATIO) ? 18'h3FFFF : value + NOMINAL_RATIO;
-        else
-            return (value < NOMINAL_RATIO) ? 18'd0 : value - NOMINAL_RATIO;
+    // split a pair of legs
+    // Returns a/b in Q0.8 for a < b, one compare and subtract a bit.
+    function automatic logic [7:0] fraction(input logic [7:0] a, input logic [7:0] b);
+        logic [8:0] remainder;
+        logic [7:0] result;
+        remainder = {1'b0, a};
+        result    = 8'd0;
+        for (int i = 7; i >= 0; i--) begin
+            remainder = remainder << 1;
+            if (remainder >= {1'b0, b}) begin
+                result[i] = 1'b1;
+                remainder = remainder - {1'b0, b};
+            end
+        end
+        return result;
     endfunction
 
-    // bound the sweep codes
-    assign high_code = (centre_code > 6'd63 - SWEEP_STEP) ? 6'd63 : centre_code + SWEEP_STEP;
-    assign low_code  = (centre_code < SWEEP_STEP) ? 6'd0 : centre_code - SWEEP_STEP;
+    // clamp a ratio and take the fine code's offset back
+    function automatic logic [13:0] ratio_of(input logic [12:0] quotient, input logic signed [10:0] correction);
+        logic signed [17:0] value;
+        value = $signed({5'b0, quotient}) + 18'(correction);
+        if (value < $signed({8'd0, RATIO_LOW}))
+            return {RATIO_LOW, 4'd0};
+        else if (value > $signed({8'd0, RATIO_HIGH}))
+            return {RATIO_HIGH, 4'd0};
+        else
+            return {value[9:0], 4'd0};
+    endfunction
 
-    // ratio from the averaged integrator
-    // Each sum holds eight Q6.12 samples, so the difference over 128 is Q6.8.
-    assign measured_up     = (sum1 > sum0) ? 14'd0 : 14'((sum0 - sum1) >> 7);
-    assign measured_down   = (sum0 > sum2) ? 14'd0 : 14'((sum2 - sum0) >> 7);
-    assign clamped_up      = (measured_up < RATIO_LOW) ? RATIO_LOW : (measured_up > RATIO_HIGH) ? RATIO_HIGH : measured_up;
-    assign clamped_down    = (measured_down < RATIO_LOW) ? RATIO_LOW : (measured_down > RATIO_HIGH) ? RATIO_HIGH : measured_down;
+    // bound a code 16 away
+    function automatic logic [5:0] raised(input logic [5:0] code);
+        return (code > 6'd63 - SWEEP_STEP) ? 6'd63 : code + SWEEP_STEP;
+    endfunction
 
-    // drive the filter and the banks
-    // The filter closes a fast loop on the fine bank while the integrator is
-    // averaged at the frozen middle code and one code either side, with the
-    // nominal ratio fed forward. The sweep then runs open loop.
-    assign filter_update = active && (phase == SETTLE) && !filter_load;
-    assign sweep         = (phase != SETTLE);
-    assign sweep_code    = (phase == UP || phase == HOME) ? high_code : low_code;
+    function automatic logic [5:0] lowered(input logic [5:0] code);
+        return (code < SWEEP_STEP) ? 6'd0 : code - SWEEP_STEP;
+    endfunction
 
+    // read the window's ends
+    // The coarse and middle legs run between flop 1's and flop 6's flips,
+    // five taps (ten error units), the fine legs across the whole window,
+    // seven taps (14 units). Each is timed from the first sample past one
+    // end to the first past the other.
+    assign saturated_late  = !in_range && error > 0;
+    assign saturated_early = !in_range && error < 0;
+    assign wide        = (phase == FINE_LATE || phase == FINE_EARLY);
+    assign late_start  = in_range && (wide || error >= -5'sd5);
+    assign late_end    = saturated_late || (!wide && in_range && error >= 5'sd5);
+    assign early_start = in_range && (wide || error <= 5'sd3);
+    assign early_end   = saturated_early || (!wide && in_range && error <= -5'sd7);
+    assign leg_late    = (phase == COARSE_LATE || phase == FINE_LATE || phase == MIDDLE_LATE);
+    assign leg_early   = (phase == COARSE_EARLY || phase == FINE_EARLY || phase == MIDDLE_EARLY);
+    assign leg_done    = timing && ((leg_late && late_end) || (leg_early && early_end));
+    assign timed_next  = (timed == 7'd127) ? timed : timed + 7'd1;
+
+    // find the code that stops the drift
+    // Over a late leg and an early leg the phase comes back to where it
+    // started, so the fine code averaged over their cycles is the one at
+    // which the DCO runs at N times the reference.
+    assign legs_total = {1'b0, time_high} + {1'b0, time_low};
+    assign share      = (legs_total == 8'd0) ? 8'd128 : fraction({1'b0, time_high}, legs_total);
+    assign span       = high_code - low_code;
+    assign mean       = {low_code, 8'd0} + 14'(span) * 14'(share);
+    assign mean_code  = 6'((mean + 14'd128) >> 8);
+
+    // take out the fine bank's bow
+    // The bridge's series law shrinks the fine steps towards code 63 by
+    // kappa = 2 / (250 + code) a code at every corner, since cscale scales
+    // every capacitor alike. The upper leg is then the slower one, and the
+    // mean lies kappa a b / 2 above the match for legs a codes above and b
+    // codes below it: 0.9 codes for 16 each, 3.5 for the whole bank.
+    assign above      = high_code - mean_code;
+    assign below      = mean_code - low_code;
+    assign bow        = (16'(above) * 16'(below) * 16'(BOW)) >> 8;
+    assign match      = (mean > 14'(bow)) ? mean - 14'(bow) : 14'd0;
+    assign match_code = 6'((15'(match) + 15'd128) >> 8);
+    assign offset     = $signed({1'b0, aim_code, 4'd0}) - $signed({1'b0, match[13:4]});
+
+    // measure the fine gain
+    // K = span t_high t_low / (t_high + t_low) is in codes times cycles for
+    // 14 error units, so G = 14 / K error units a cycle per fine code. Both
+    // products are taken and added, which cancels the share's rounding.
+    assign gain_time_high = 16'(time_high) * (16'd256 - 16'(share));
+    assign gain_time_low  = 16'(time_low) * 16'(share);
+    assign gain_sum       = {1'b0, gain_time_high} + {1'b0, gain_time_low};
+    assign gain_k         = 16'((22'(span) * 22'(gain_sum)) >> 5);
+    assign gain_clamped   = (gain_k < K_LOW) ? K_LOW : (gain_k > K_HIGH) ? K_HIGH : gain_k;
+    assign kp_product     = 28'(gain_clamped) * 28'(KP_PER_K);
+    assign gain_narrow    = 13'((24'(gain_clamped) * 24'(NARROW)) >> 8);
+
+    // time the middle legs against K
+    // A leg one middle code up (or down) moves the phase by one middle step
+    // plus the distance of its fine code from the match, so the ratio is K
+    // over that leg's time less that distance. Both divisions start when the
+    // fine legs have given K.
+    lasma_divider #(.WIDTH(13)) divide_up (
+        .clk_ref  (clk_ref),
+        .rst_n    (rst_n),
+        .start    (active && phase == HOME && !up_ready && !divide_up_busy && !divide_up_done),
+        .dividend (gain_narrow),
+        .divisor  ({6'd0, time_up}),
+        .quotient (quotient_up),
+        .busy     (divide_up_busy),
+        .done     (divide_up_done)
+    );
+
+    lasma_divider #(.WIDTH(13)) divide_down (
+        .clk_ref  (clk_ref),
+        .rst_n    (rst_n),
+        .start    (active && phase == HOME && !down_ready && !divide_down_busy && !divide_down_done),
+        .dividend (gain_narrow),
+        .divisor  ({6'd0, time_down}),
+        .quotient (quotient_down),
+        .busy     (divide_down_busy),
+        .done     (divide_down_done)
+    );
+
+    assign ratio_up_next   = ratio_of(quotient_up, -offset);
+    assign ratio_down_next = ratio_of(quotient_down, offset);
+    assign ready           = active && phase == FINISH && up_ready && down_ready;
+
+    // hand over the integrator
+    assign centre       = {match, 4'd0};
+    assign filter_load  = ready;
+    assign filter_value = centre;
+
+    // move the middle code towards a far match
+    // A coarse legs' match outside 20 to 43 moves the middle code one step
+    // towards it before any other leg, so the fine legs measure the match
+    // at the code TRACK starts from. The other legs aim 18 codes, about one
+    // middle step, the other way.
     always_comb begin
-        if (cycle >= LOAD_UP && cycle < LOAD_DOWN)
+        middle_shift = 2'sd0;
+        if (active && phase == AIM) begin
+            if (match_code > AIM_HIGH)
+                middle_shift = 2'sd1;
+            else if (match_code < AIM_LOW)
+                middle_shift = -2'sd1;
+        end
+    end
+
+    // drive the banks
+    // The coarse legs run at the bank's ends, the middle legs one middle code
+    // either side at the coarse legs' match, the fine legs 16 codes either
+    // side of it, and the phase goes home 16 above the fine legs' match. The
+    // fine legs come last, closest to TRACK, because the ring's own frequency
+    // wander is the largest error of the match. The match code holds the
+    // phase while the ratios' divisions finish.
+    always_comb begin
+        case (phase)
+            COARSE_LATE:               sweep_code = 6'd63;
+            MIDDLE_LATE, MIDDLE_EARLY,
+            TURN:                      sweep_code = aim_code;
+            FINE_LATE:                 sweep_code = high_code;
+            FINE_EARLY:                sweep_code = low_code;
+            HOME:                      sweep_code = raised(match_code);
+            FINISH:                    sweep_code = match_code;
+            default:                   sweep_code = 6'd0;
+        endcase
+        if (phase == MIDDLE_LATE)
             middle_step = 2'sd1;
-        else if (cycle >= LOAD_DOWN && cycle < LOAD_BACK)
+        else if (phase == MIDDLE_EARLY || phase == TURN)
             middle_step = -2'sd1;
         else
             middle_step = 2'sd0;
     end
 
-    // re-centre before and after the ratios
-    // An integrator outside the central half moves the middle code one step
-    // and the schedule starts again, at most three times.
-    assign recentre = active && (phase == SETTLE) && (cycle == CENTRE_CHECK || cycle == CENTRE_TAKE)
-                      && (integrator[17:12] > 6'd47 || integrator[17:12] < 6'd16);
-    assign middle_shift = !recentre ? 2'sd0 : (integrator[17:12] > 6'd47) ? 2'sd1 : -2'sd1;
-
-    always_comb begin
-        filter_load  = 1'b0;
-        filter_value = integrator;
-        if (active && phase == SETTLE) begin
-            if (cycle == LOAD_UP) begin
-                filter_load  = 1'b1;
-                filter_value = shifted(average0, 1'b0);
-            end else if (cycle == LOAD_DOWN) begin
-                filter_load  = 1'b1;
-                filter_value = shifted(average0, 1'b1);
-            end else if (cycle == LOAD_BACK) begin
-                filter_load  = 1'b1;
-                filter_value = average0;
-            end else if (recentre) begin
-                filter_load  = 1'b1;
-                filter_value = shifted(integrator, middle_shift < 0);
-            end
-        end else if (active && phase == FINISH) begin
-            filter_load  = 1'b1;
-            filter_value = centre;
-        end
-    end
-
-    // step the schedule
+    // step the legs
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            phase        <= SETTLE;
-            cycle        <= 8'd0;
-            total        <= 9'd0;
-            recentred    <= 2'd0;
-            sum0         <= 21'd0;
-            sum1         <= 21'd0;
-            sum2         <= 21'd0;
-            rail1        <= 1'b0;
-            rail2        <= 1'b0;
-            centre_code  <= 6'd32;
-            centre       <= {6'd32, 12'd0};
+            phase        <= TO_EARLY;
+            total        <= 8'd0;
+            high_code    <= 6'd63;
+            low_code     <= 6'd0;
             timing       <= 1'b0;
             timed        <= 7'd0;
+            time_high    <= 7'd0;
+            time_low     <= 7'd0;
+            time_up      <= 7'd0;
+            time_down    <= 7'd0;
+            aim_code     <= 6'd32;
+            up_ready     <= 1'b0;
+            down_ready   <= 1'b0;
             done         <= 1'b0;
             fail         <= 1'b0;
             ratio_up     <= 14'd4096;
             ratio_down   <= 14'd4096;
+            kp           <= 16'd0;
             sweep_cycles <= 6'd0;
         end else if (start) begin
-            phase        <= SETTLE;
-            cycle        <= 8'd0;
-            total        <= 9'd0;
-            recentred    <= 2'd0;
-            sum0         <= 21'd0;
-            sum1         <= 21'd0;
-            sum2         <= 21'd0;
-            rail1        <= 1'b0;
-            rail2        <= 1'b0;
-            timing       <= 1'b0;
-            timed        <= 7'd0;
-            done         <= 1'b0;
-            fail         <= 1'b0;
+            phase      <= TO_EARLY;
+            total      <= 8'd0;
+            high_code  <= 6'd63;
+            low_code   <= 6'd0;
+            timing     <= 1'b0;
+            timed      <= 7'd0;
+            up_ready   <= 1'b0;
+            down_ready <= 1'b0;
+            done       <= 1'b0;
+            fail       <= 1'b0;
         end else if (active && !done && !fail) begin
-            cycle <= cycle + 8'd1;
-            total <= total + 9'd1;
-            if (total == 9'(LIMIT_CYCLES - 1))
+            total <= total + 8'd1;
+            if (total == 8'(LIMIT_CYCLES - 1))
                 fail <= 1'b1;
+            if (divide_up_done)
+                up_ready <= 1'b1;
+            if (divide_down_done)
+                down_ready <= 1'b1;
+
+            // time the legs
+            if (leg_late || leg_early) begin
+                if (timing)
+                    timed <= timed_next;
+                if (!timing && ((leg_late && late_start) || (leg_early && early_start)))
+                    timing <= 1'b1;
+                if (leg_done) begin
+                    timing <= 1'b0;
+                    timed  <= 7'd0;
+                end
+            end
 
             case (phase)
-                SETTLE: begin
-                    // centre the fine bank before measuring
-                    if (recentre) begin
-                        recentred <= recentred + 2'd1;
-                        cycle     <= 8'd0;
-                        sum0      <= 21'd0;
-                        sum1      <= 21'd0;
-                        sum2      <= 21'd0;
-                        rail1     <= 1'b0;
-                        rail2     <= 1'b0;
-                        if (recentred == 2'd3)
-                            fail <= 1'b1;
-                    end
-                    if (cycle > LOAD_UP - 8'd9 && cycle < LOAD_UP) sum0 <= sum0 + 21'(integrator);
-                    if (cycle > LOAD_DOWN - 8'd9 && cycle < LOAD_DOWN) begin
-                        sum1  <= sum1 + 21'(integrator);
-                        rail1 <= rail1 | railed;
-                    end
-                    if (cycle > LOAD_BACK - 8'd9 && cycle < LOAD_BACK) begin
-                        sum2  <= sum2 + 21'(integrator);
-                        rail2 <= rail2 | railed;
-                    end
-                    if (cycle == CENTRE_TAKE && !recentre) begin
-                        centre      <= integrator;
-                        centre_code <= integrator[17:12];
-                        phase       <= TO_EARLY;
-                    end
+                TO_EARLY: if (early_end) phase <= COARSE_LATE;
+
+                COARSE_LATE: if (leg_done) begin
+                    time_high <= timed_next;
+                    phase     <= COARSE_EARLY;
                 end
 
-                // time the phase over five tap boundaries each way
-                TO_EARLY: begin
-                    if ((!in_range && error < 0) || (in_range && error <= -5'sd7))
-                        phase <= UP;
+                COARSE_EARLY: if (leg_done) begin
+                    time_low <= timed_next;
+                    phase    <= AIM;
                 end
 
-                UP: begin
-                    if (timing) timed <= timed + 7'd1;
-                    if (!timing && timed == 7'd0 && in_range && error >= -5'sd5)
-                        timing <= 1'b1;
-                    if (timing && ((in_range && error >= 5'sd5) || (!in_range && error > 0))) begin
-                        timing <= 1'b0;
-                        phase  <= DOWN;
+                // aim the other legs at the coarse legs' match
+                AIM: begin
+                    if (match_code > AIM_HIGH) begin
+                        aim_code  <= match_code - STEP_GUESS;
+                        high_code <= raised(match_code - STEP_GUESS);
+                        low_code  <= lowered(match_code - STEP_GUESS);
+                    end else if (match_code < AIM_LOW) begin
+                        aim_code  <= match_code + STEP_GUESS;
+                        high_code <= raised(match_code + STEP_GUESS);
+                        low_code  <= lowered(match_code + STEP_GUESS);
+                    end else begin
+                        aim_code  <= match_code;
+                        high_code <= raised(match_code);
+                        low_code  <= lowered(match_code);
                     end
+                    phase <= MIDDLE_LATE;
                 end
 
-                DOWN: begin
-                    if (timing) timed <= (timed == 7'd127) ? timed : timed + 7'd1;
-                    if (!timing && in_range && error <= 5'sd3)
-                        timing <= 1'b1;
-                    if (timing && ((in_range && error <= -5'sd7) || (!in_range && error < 0))) begin
-                        timing <= 1'b0;
-                        phase  <= HOME;
-                    end
+                MIDDLE_LATE: if (leg_done) begin
+                    time_up <= timed_next;
+                    phase   <= MIDDLE_EARLY;
                 end
 
-                HOME: begin
-                    if (in_range && error >= 5'sd1)
-                        phase <= FINISH;
+                MIDDLE_EARLY: if (leg_done) begin
+                    time_down <= timed_next;
+                    phase     <= TURN;
                 end
 
-                FINISH: begin
+                // run on until the window's early end, where the fine legs start
+                TURN: if (saturated_early) phase <= FINE_LATE;
+
+                FINE_LATE: if (leg_done) begin
+                    time_high <= timed_next;
+                    phase     <= FINE_EARLY;
+                end
+
+                FINE_EARLY: if (leg_done) begin
+                    time_low <= timed_next;
+                    phase    <= HOME;
+                end
+
+                // return to the lock point
+                // The codes act two samples after the one that reads the
+                // crossing, so the phase is turned one tap early.
+                HOME: if (in_range && error >= -5'sd1) phase <= FINISH;
+
+                FINISH: if (ready) begin
                     done         <= 1'b1;
-                    sweep_cycles <= (timed < 7'd6) ? 6'd6 : (timed > 7'd63) ? 6'd63 : timed[5:0];
-                    ratio_up     <= rail1 ? (rail2 ? NOMINAL_RATIO[17:4] : clamped_down) : clamped_up;
-                    ratio_down   <= rail2 ? (rail1 ? NOMINAL_RATIO[17:4] : clamped_up) : clamped_down;
+                    kp           <= kp_product[25:10];
+                    sweep_cycles <= (legs_total < 8'd6) ? 6'd6 : (legs_total > 8'd63) ? 6'd63 : legs_total[5:0];
+                    ratio_up     <= ratio_up_next;
+                    ratio_down   <= ratio_down_next;
                 end
 
-                default: phase <= SETTLE;
+                default: phase <= TO_EARLY;
             endcase
         end
     end

@@ -65,12 +65,14 @@ Loop size_loop(double plant_gain, double alpha, double zeta, double reference_hz
 // +-1 reading 2 Phi(x / sigma) - 1, whose slope at zero is 2 phi(0) / sigma.
 double sign_gain(double sigma_units) { return 2.0 / std::sqrt(2.0 * pi) / sigma_units; }
 
-// normalisation sweep as the logic runs it
-// Two sweeps of 10 error units at a fine offset of 16 codes take
-// T = 20 / (16 G) cycles, and the logic sets KP = 295 T / 4096.
-constexpr double sweep_step = 16.0;
-constexpr double sweep_units = 20.0;
-constexpr long kp_per_cycle = 295;
+// fine legs of the normalisation as the logic runs them
+// Each leg crosses the TDC's whole window, 14 error units, so the legs give
+// K = 14 / G codes times cycles, and the logic sets KP = 1685 K / 1024 for K
+// in sixteenths.
+constexpr double leg_units = 14.0;
+constexpr long kp_per_k = 1685;
+
+long kp_from_legs(double k) { return (std::lround(k * 16.0) * kp_per_k) >> 10; }
 
 int check_case(const char* name, bool condition) {
     std::printf("%s %s\n", condition ? "PASS" : "FAIL", name);
@@ -106,10 +108,10 @@ int self_test() {
     // 1 ps of jitter on 8 ps taps (sigma 0.25 units) gives a sign gain of 3.19
     failures += check_case("gains_sign_detector", std::fabs(sign_gain(0.25) - 3.1915) < 0.001);
 
-    // the sweep's KP equals alpha / G within the rounding of T
-    const double sweep_cycles = sweep_units / (sweep_step * units);
-    failures += check_case("gains_sweep", std::fabs(sweep_cycles - 12.5) < 1e-9
-                                              && std::fabs(kp_per_cycle * 12.5 / 4096.0 - 0.9) < 0.002);
+    // the legs' KP equals alpha / G within the rounding of K
+    const double legs_k = leg_units / units;
+    failures += check_case("gains_sweep", std::fabs(legs_k - 140.0) < 1e-9
+                                              && std::fabs(kp_from_legs(legs_k) / 4096.0 - 0.9) < 0.002);
 
     return failures;
 }
@@ -179,7 +181,7 @@ int main(int argc, char** argv) {
     const double ratio = jitter_ps > 0.0 ? sign_gain(jitter_ps / (tap_ps / 2.0)) : small_ratio;
     const long kp_small_register = std::lround(ideal.kp / ratio * scale);
     const long ki_small_register = std::lround(ideal.ki / ratio * scale);
-    const double sweep_cycles = sweep_units / (sweep_step * plant_gain);
+    const double legs_k = leg_units / plant_gain;
     Loop quantised = ideal;
     quantised.kp = kp_register / scale;
     quantised.ki = ki_register / scale;
@@ -196,8 +198,8 @@ int main(int argc, char** argv) {
     std::printf("sign_gain %.4f\n", ratio);
     std::printf("kp_small_register %ld\n", kp_small_register);
     std::printf("ki_small_register %ld\n", ki_small_register);
-    std::printf("sweep_cycles %.2f\n", sweep_cycles);
-    std::printf("kp_sweep_register %ld\n", kp_per_cycle * std::lround(sweep_cycles));
+    std::printf("legs_k %.2f\n", legs_k);
+    std::printf("kp_legs_register %ld\n", kp_from_legs(legs_k));
     std::printf("alpha %.5f\n", alpha_quantised);
     std::printf("zeta %.4f\n", zeta_quantised);
     std::printf("bandwidth_mhz %.3f\n", response.bandwidth_hz / 1e6);

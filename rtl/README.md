@@ -32,7 +32,7 @@ The bank codes, div_s, state and cal_fail are flop outputs on clk_ref. ref_lost 
 | 0 | RESET | banks at 32 (or the manual codes), integrator at 32.0, N loaded | 16 |
 | 1 | COARSE | binary search of the coarse bank, MSB first, six decisions | 408 |
 | 2 | MIDDLE | middle bank acquires frequency and phase, frozen in its central half | at most 256 |
-| 3 | NORM | fine integrator preset and centred, middle-to-fine ratios, loop gain | at most 224 |
+| 3 | NORM | match of the fine bank, middle-to-fine ratios, loop gain, by timed open-loop legs | at most 224 |
 | 4 | TRACK | two-slope PI filter on the fine bank, lock after 32 qualifying cycles | at most 512 until lock |
 
 The start state in CONTROL selects where the loop goes after RESET: 1 runs the whole calibration, 2 starts MIDDLE from the coarse code in the COARSE register, 3 starts NORM from the COARSE and MIDDLE registers, and 4 starts TRACK from the manual codes and gains. Any other value keeps the loop in RESET.
@@ -88,32 +88,38 @@ The settled codes are readable in SETTLED, and the freeze's drift in DRIFT.
 
 ## NORM
 
-NORM starts the fine integrator at 32 − 16·d fine codes, where d is the drift at the freeze in error units a cycle, so TRACK starts close to the code that stops the drift. It then closes a fast loop on the fine bank (KP 6.0 and KI 0.4 fine codes per error unit, errors clamped to ±5) and runs a fixed schedule:
+NORM runs the fine and middle banks open loop and times the phase as it crosses the TDC's window, so every figure it hands to TRACK comes from the phase's own speed. At each code the phase moves by G·(c − m) error units a cycle, where m is the fine code at which the DCO runs at N·fref (the match) and G the fine gain in error units a cycle per fine code. A late leg runs at a code above the match and an early leg at a code below it. Over a late leg and an early leg across the same stretch of the window the phase comes back to where it started, so the fine code averaged over the cycles of both legs is the match, whatever the gain.
 
-| Cycle | Action |
-|---|---|
-| 0 to 11 | settle the fast loop |
-| 12 | if the integrator is outside 16 to 47, step the middle code towards it, move the integrator by 16 codes and start again |
-| 13 to 20 | average the integrator (A0) |
-| 21 | middle code + 1, integrator − 16 |
-| 29 to 36 | average the integrator (A1) |
-| 37 | middle code − 1, integrator + 16 |
-| 45 to 52 | average the integrator (A2) |
-| 53 | middle code back, integrator A0 |
-| 61 | the same check as at cycle 12, then take the integrator as the centre |
-| from 62 | open-loop sweep of the fine code, centre ± 16 |
+| Leg | Codes (coarse, middle, fine) | Timed across | Gives |
+|---|---|---|---|
+| to early | frozen, frozen, 0 | runs until the word reads early | |
+| coarse late, coarse early | frozen, frozen, 63 then 0 | flop 1 to flop 6 (10 units), each way | a first match m0 |
+| middle late | frozen, frozen + 1, m0 | flop 1 to flop 6 | t_up |
+| middle early | frozen, frozen − 1, m0 | flop 6 to flop 1, then on until early | t_down |
+| fine late, fine early | frozen, frozen, m0 ± 16 | the whole window (14 units), each way | t_high, t_low, the match m |
+| home | frozen, frozen, m + 16 | until the word reads −1 or more | |
 
-The ratios are RATIO_UP = A0 − A1 (fine codes per middle step above the frozen code) and RATIO_DOWN = A2 − A0 (the step below it), clamped to 8 to 40 codes. A side on which the integrator reached a rail takes the other side's value, or 16 when both railed.
+Each leg is timed from the first sample past one end of its stretch to the first sample past the other. With fine codes h and l and times t_h and t_l the match and the gain follow as
 
-The sweep times the phase across the TDC window. With the fine code at centre − 16 the phase runs early until the word reads −7 or early. At centre + 16 it runs late, and the cycles from the first reading of −5 or more to the first of +5 or late are counted. At centre − 16 again, the cycles from +3 or less to −7 or early are added. Each leg crosses five tap boundaries (10 error units), so the sum T is 20 / (16·G) for a fine gain of G error units a cycle per fine code, and a drift left over from the fast loop cancels to first order. The sweep ends by returning to the boundary (a reading of +1 or more), and TRACK starts from the centre.
+    m = l + (h − l)·t_h/(t_h + t_l) − κ·(h − m)·(m − l)/2
+    K = (h − l)·t_h·t_l/(t_h + t_l) = 14/G  (codes times cycles)
+
+The second term of m takes out the fine bank's bow. The bridge's series law shrinks the fine step towards code 63 by κ = 2/(250 + code) a code, the same at every corner because cscale scales every capacitor alike, so the slower leg is the upper one and the plain average reads 0.9 codes high for legs 16 codes either side (3.5 for the whole bank). The logic uses κ/2 = 1/282.
+
+The coarse legs only aim the others. When m0 lies outside 20 to 43, the middle code steps one code towards it before the middle legs, and the other legs aim 18 codes (about a middle step) the other way, so the fine legs measure the match at the middle code that TRACK starts from. The middle legs at m0 move the phase by one middle step's worth plus m0 − m, so
+
+    RATIO_UP   = (10/14)·K/t_up   − (m0 − m)
+    RATIO_DOWN = (10/14)·K/t_down + (m0 − m)
+
+in fine codes per middle step above and below the frozen code, clamped to 8 to 40. The fine legs come last, closest to TRACK, because the ring's own frequency wander is the largest error of the match. The home leg turns the phase a tap early, since the codes act two samples after the one that reads the crossing, and the match code holds the phase until the two divisions of the ratios finish. TRACK then starts with the integrator at m and the phase at the lock point.
 
 | Gain | Formula | Register | Range |
 |---|---|---|---|
-| KP | α/G = 0.09·16·T/20 = 0.072·T | 295·T | T clamped to 6 to 63, so 0.43 to 4.54 |
+| KP | α/G = 0.09·K/14 | 1685·K/1024, K in sixteenths | K clamped to 67 to 706, so 0.43 to 4.54 |
 | KI | α²/(4ζ²G) = KP/64 | KP >> 6 | 0.0068 to 0.071 |
 | KP_SMALL, KI_SMALL at TRACK entry | KP/2, KI/2 | | |
 
-NORM fails the attempt when the integrator stays outside the central half after three re-centrings or the sweep does not finish within 224 cycles. With OVERRIDE bit 0 set, TRACK takes KP and KI from registers 6 and 7 instead, and with bit 1 set, KP_SMALL and KI_SMALL from registers 8 and 9.
+NORM fails the attempt when its legs do not finish within 224 cycles. With OVERRIDE bit 0 set, TRACK takes KP and KI from registers 6 and 7 instead, and with bit 1 set, KP_SMALL and KI_SMALL from registers 8 and 9.
 
 ## TRACK
 
@@ -175,7 +181,7 @@ Writes take effect on the rising edge of clk_ref that samples reg_write. Gains a
 | 19 | KI_SMALL_USE | read | small-signal KI in use (refined) | |
 | 20 | RATIO_UP | read | 13:0 fine codes per middle step above the frozen code, Q6.8 | 4096 (16.0) |
 | 21 | RATIO_DOWN | read | 13:0 fine codes per middle step below it, Q6.8 | 4096 |
-| 22 | SWEEP | read | 5:0 normalisation sweep cycles T, 15:8 last coarse search count | |
+| 22 | SWEEP | read | 5:0 cycles of the two fine legs, t_high + t_low (clamped to 6 to 63), 15:8 last coarse search count | |
 | 23 | CORRELATION | read | 15:0 averaged dither correlation, signed, in quarters | |
 | 24 | SETTLED | read | 5:0 coarse, 13:8 middle, as MIDDLE froze them | |
 | 25 | DRIFT | read | 4:0 change of the error over the freeze's hold (signed), 9:8 hold length (3 for 8 samples, 2 for 4) | |
@@ -214,7 +220,7 @@ A gain error (the product G·KP off by a factor, as a misread tap or fine step g
 
 Both rows of the specification (3 to 8 MHz, at most 1.5 dB) hold over that span. Sizing instead at the proportional crossover (α = 2π·5 MHz/250 MHz = 0.126) closes at 7.43 MHz with 1.05 dB on the same loop, which is why α is 0.09. Near the boundary the same α is kept for the small-signal slope, whose gain the dither refinement measures.
 
-The figures come from tb/pi_gains.cpp (`make pi-gains`, then `build/bin/pi_gains`). For another fine step or tap, pass them, e.g. `build/bin/pi_gains --fine-step 212e3 --tap 8.34`. The tool also prints the sweep's T and the KP the logic derives from it, and with `--jitter PS` the sign detector's gain 2φ(0)·(tap/2)/σ and the small-signal gains the refinement should find. Without it, the small-signal registers take half the large gains (`--small-ratio 2`). `pi_gains --self-test` checks the calculation against known points. The suite also checks that the reset values of registers 6 to 9 equal the tool's at 300 kHz and 8 ps.
+The figures come from tb/pi_gains.cpp (`make pi-gains`, then `build/bin/pi_gains`). For another fine step or tap, pass them, e.g. `build/bin/pi_gains --fine-step 212e3 --tap 8.34`. The tool also prints the fine legs' K and the KP the logic derives from it, and with `--jitter PS` the sign detector's gain 2φ(0)·(tap/2)/σ and the small-signal gains the refinement should find. Without it, the small-signal registers take half the large gains (`--small-ratio 2`). `pi_gains --self-test` checks the calculation against known points. The suite also checks that the reset values of registers 6 to 9 equal the tool's at 300 kHz and 8 ps.
 
 ## Verification
 

@@ -135,9 +135,10 @@ wrdata $1_wave.txt v(ref_clk) v(fb_clk) v(clk0) v(q0) v(q1) v(q2) v(q3) v(q4) v(
 DECK
 }
 
-# Check the co-simulation's start
+# Check the co-simulation's start and its time reversals
 check_cosim() {
   grep -q 'LASMA_COSIM_READY' "$WORK/$1.log" || lasma_fail "the logic did not start in $1; log in $WORK/$1.log"
+  lasma_reversals "$WORK/$1.log"
   if grep -q 'LASMA_COSIM_ERROR' "$WORK/$1.log"; then
     grep 'LASMA_COSIM_ERROR' "$WORK/$1.log" >&2
     lasma_fail "the logic reported an error in $1"

@@ -130,6 +130,7 @@ DECK
 lasma_spice "$WORK/settle.sp" "$WORK/settle_wave.txt" "$stop"
 ready=$(grep -c 'LASMA_COSIM_READY' "$WORK/settle.log" || true)
 [ "$ready" -ge 2 ] || lasma_fail "the settling model did not start; log in $WORK/settle.log"
+lasma_reversals "$WORK/settle.log"
 if grep -q 'LASMA_COSIM_ERROR' "$WORK/settle.log"; then
   grep 'LASMA_COSIM_ERROR' "$WORK/settle.log" >&2
   lasma_fail "the settling model reported an error"

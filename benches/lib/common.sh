@@ -57,13 +57,28 @@ lasma_spice() {
   log=${deck%.sp}.log
   lasma_log "ngspice $(basename "$deck") to ${stop}s"
   lasma_ngspice "$deck"
-  if grep -qiE '^(error|.*fatal)|doAnalyses: TRAN|simulation\(s\) aborted|timestep too small' "$log"; then
+  if grep -viE '^error: time reversal \(.*\) in Icarus Shim VPI' "$log" \
+    | grep -qiE '^(error|.*fatal)|doAnalyses: TRAN|simulation\(s\) aborted|timestep too small'; then
     grep -iE 'error|abort|timestep' "$log" | head -n 5 >&2
     lasma_fail "ngspice failed on $(basename "$deck"); log in $log"
   fi
   [ -s "$wave" ] || lasma_fail "ngspice wrote no waveform $wave; log in $log"
   awk -v stop="$stop" 'NR > 1 { last = $1 } END { exit !(last >= stop * 0.999) }' "$wave" \
     || lasma_fail "ngspice stopped before ${stop}s on $(basename "$deck"); log in $log"
+}
+
+# Check the co-simulation's time reversals in an ngspice log
+# The Icarus shim prints "Error: time reversal (A->B)" when ngspice goes back after a rejected step that the logic
+# had already passed, so the logic takes that step's inputs up to A - B late. Up to 1 ps is accepted, far below any
+# delay that the logic's timing depends on, and a larger one fails the run.
+lasma_reversals() {
+  local log=$1 worst
+  worst=$(awk '/^Error: time reversal \(.*\) in Icarus Shim VPI/ {
+      split($0, part, /[()]/); split(part[2], t, "->"); d = (t[1] - t[2]) * 1e12; n++; if (d > worst) worst = d }
+    END { printf "%d %.3f\n", n, worst }' "$log")
+  set -- $worst
+  [ "$1" -eq 0 ] || lasma_log "$1 co-simulation time reversals in $(basename "$log"), the largest $2 ps"
+  awk -v w="$2" 'BEGIN { exit !(w <= 1) }' || lasma_fail "a co-simulation time reversal of $2 ps in $log"
 }
 
 # Read a key from a 'key = value' file

@@ -1,11 +1,11 @@
 # Project targets
-.PHONY: test tools dco loop settle tdc blocks check-corner
+.PHONY: test tools dco loop settle tdc blocks model logic check-corner
 
 CORNERS := tt ss ff
 
 all: tools
 
-tools: meas mack cosim
+tools: meas mack cosim model-tools logic-bench
 
 test:
 	bash tests/run.sh
@@ -24,3 +24,12 @@ settle: check-corner tools
 
 tdc: check-corner tools
 	bash benches/run_bench.sh tdc $(CORNER) $(TEMP)
+
+# Fit the model at a corner, then compare it with the transistors on the loop's phase step
+# The loop bench prints both responses cycle by cycle and the model's error.
+model: check-corner tools
+	bash benches/run_bench.sh model $(CORNER) $(TEMP)
+	bash benches/run_bench.sh loop $(CORNER) $(TEMP)
+
+logic: tools
+	bash benches/run_bench.sh logic tt

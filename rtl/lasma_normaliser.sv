@@ -55,6 +55,10 @@ module lasma_normaliser #(
     logic [6:0]  time_up;
     logic [6:0]  time_down;
     logic [5:0]  aim_code;
+    logic [7:0]  middle_total;
+    logic [7:0]  middle_share;
+    logic [5:0]  lean;
+    logic [5:0]  fine_aim;
     logic        up_ready;
     logic        down_ready;
 
@@ -162,6 +166,25 @@ module lasma_normaliser #(
     assign span       = high_code - low_code;
     assign mean       = {low_code, 8'd0} + 14'(span) * 14'(share);
     assign mean_code  = 6'((mean + 14'd128) >> 8);
+
+    // aim the fine legs again from the middle legs
+    // The middle legs move the phase by one middle step plus and minus the
+    // aim's distance from the match, so their times' imbalance gives that
+    // distance in middle steps, taken as 18 codes. A difference between the
+    // steps above and below (up to a fifth at the bank's major carry) leaves
+    // a few codes, well inside the fine legs' 16.
+    assign middle_total = {1'b0, time_up} + {1'b0, time_down};
+    assign middle_share = (middle_total == 8'd0) ? 8'd0
+                        : fraction((time_down > time_up) ? {1'b0, time_down - time_up} : {1'b0, time_up - time_down},
+                                   middle_total);
+    assign lean         = 6'((14'(STEP_GUESS) * 14'(middle_share) + 14'd128) >> 8);
+
+    always_comb begin
+        if (time_down > time_up)
+            fine_aim = (aim_code > lean) ? aim_code - lean : 6'd0;
+        else
+            fine_aim = (aim_code > 6'd63 - lean) ? 6'd63 : aim_code + lean;
+    end
 
     // take out the fine bank's bow
     // The bridge's series law shrinks the fine steps towards code 63 by
@@ -361,7 +384,11 @@ module lasma_normaliser #(
                 end
 
                 // run on until the window's early end, where the fine legs start
-                TURN: if (saturated_early) phase <= FINE_LATE;
+                TURN: if (saturated_early) begin
+                    high_code <= raised(fine_aim);
+                    low_code  <= lowered(fine_aim);
+                    phase     <= FINE_LATE;
+                end
 
                 FINE_LATE: if (leg_done) begin
                     time_high <= timed_next;

@@ -96,7 +96,7 @@ NORM runs the fine and middle banks open loop and times the phase as it crosses 
 | coarse late, coarse early | frozen, frozen, 63 then 0 | flop 1 to flop 6 (10 units), each way | a first match m0 |
 | middle late | frozen, frozen + 1, m0 | flop 1 to flop 6 | t_up |
 | middle early | frozen, frozen − 1, m0 | flop 6 to flop 1, then on until early | t_down |
-| fine late, fine early | frozen, frozen, m0 ± 16 | the whole window (14 units), each way | t_high, t_low, the match m |
+| fine late, fine early | frozen, frozen, m1 ± 16 | the whole window (14 units), each way | t_high, t_low, the match m |
 | home | frozen, frozen, m + 16 | until the word reads −1 or more | |
 
 Each leg is timed from the first sample past one end of its stretch to the first sample past the other. With fine codes h and l and times t_h and t_l the match and the gain follow as
@@ -106,7 +106,7 @@ Each leg is timed from the first sample past one end of its stretch to the first
 
 The second term of m takes out the fine bank's bow. The bridge's series law shrinks the fine step towards code 63 by κ = 2/(250 + code) a code, the same at every corner because cscale scales every capacitor alike, so the slower leg is the upper one and the plain average reads 0.9 codes high for legs 16 codes either side (3.5 for the whole bank). The logic uses κ/2 = 1/282.
 
-The coarse legs only aim the others. When m0 lies outside 20 to 43, the middle code steps one code towards it before the middle legs, and the other legs aim 18 codes (about a middle step) the other way, so the fine legs measure the match at the middle code that TRACK starts from. The middle legs at m0 move the phase by one middle step's worth plus m0 − m, so
+The coarse legs only aim the others. When m0 lies outside 20 to 43, the middle code steps one code towards it before the middle legs, and the other legs aim 18 codes (about a middle step) the other way, so the fine legs measure the match at the middle code that TRACK starts from. The middle legs at m0 move the phase by one middle step's worth plus and minus m0 − m, so the imbalance of their times aims the fine legs again, at m1 = m0 − 18·(t_down − t_up)/(t_down + t_up), because a fine leg close to the match would be slow. A difference between the middle steps above and below the frozen code (up to a fifth at the bank's major carry) leaves a few codes of error there, well inside the fine legs' 16. The ratios follow from K as
 
     RATIO_UP   = (10/14)·K/t_up   − (m0 − m)
     RATIO_DOWN = (10/14)·K/t_down + (m0 − m)

@@ -93,7 +93,7 @@ module lasma_logic (
     logic [17:0]       filter_value;
     logic              filter_update;
     logic signed [18:0] filter_offset;
-    logic signed [1:0] dither_step;
+    logic signed [3:0] dither_step;
     logic [5:0]        fine_next;
     logic [17:0]       integrator;
     logic              railed;
@@ -350,8 +350,8 @@ module lasma_logic (
         .rst_n       (rst_n),
         .start       (state != STATE_TRACK),
         .active      (state == STATE_TRACK && dither_enable),
-        .in_range    (in_range),
         .error       (tdc_error),
+        .kp_large    (kp_use),
         .step        (dither_step),
         .refined     (refined),
         .kp_small    (kp_refined),
@@ -371,7 +371,7 @@ module lasma_logic (
         .kp_small   (kp_small_use),
         .ki_small   (ki_small_use),
         .error      (tdc_error),
-        .dither     ((state == STATE_TRACK && dither_enable) ? dither_step : 2'sd0),
+        .dither     ((state == STATE_TRACK && dither_enable) ? dither_step : 4'sd0),
         .fine_next  (fine_next),
         .integrator (integrator)
     );

@@ -12,7 +12,7 @@ module lasma_pi_filter (
     input  logic [15:0]        kp_small,
     input  logic [15:0]        ki_small,
     input  logic signed [4:0]  error,
-    input  logic signed [1:0]  dither,
+    input  logic signed [3:0]  dither,
     output logic [5:0]         fine_next,
     output logic [17:0]        integrator
 );

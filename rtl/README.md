@@ -37,7 +37,7 @@ The bank codes, div_s, state and cal_fail are flop outputs on clk_ref. ref_lost 
 
 The start state in CONTROL selects where the loop goes after RESET: 1 runs the whole calibration, 2 starts MIDDLE from the coarse code in the COARSE register, 3 starts NORM from the COARSE and MIDDLE registers, and 4 starts TRACK from the manual codes and gains. Any other value keeps the loop in RESET.
 
-In the Icarus testbench the loop locks 631 to 797 cycles (2.5 to 3.2 µs) after a restart at every corner and N, against the 1000 cycles (4 µs) of the specification's lock-time row (see Verification).
+In the Icarus testbench the loop locks 623 to 796 cycles (2.5 to 3.2 µs) after a restart at every corner and N, against the 1000 cycles (4 µs) of the specification's lock-time row (see Verification).
 
 ## TDC decode
 
@@ -126,18 +126,20 @@ NORM fails the attempt when its legs do not finish within 224 cycles. With OVERR
 The integrator I holds the fine code in Q6.12 and is clamped to the bank, 0 to 63.9998, so it never winds up against a rail. With the decoded error e, each TRACK cycle computes
 
     I    = clamp(I − KI·e)
-    fine = clamp(floor(I − KP·e) + b(k) − b(k−1))
+    fine = clamp(floor(I − KP·e) + D·(b(k) − b(k−1)))
 
 with KP and KI for |e| ≥ 3 (and the saturated ±9) and KP_SMALL and KI_SMALL for |e| = 1. A late edge (e > 0) lowers the code, because a larger code adds capacitance and lowers the frequency.
 
-b(k) is the bit of a 16-bit LFSR (x¹⁶ + x¹⁴ + x¹³ + x¹¹ + 1), so the fine code takes the difference of successive bits and the phase itself moves by one code's worth of drift, about 0.2 ps, well below the jitter. The dither runs while CONTROL bit 8 is set. Over blocks of 4096 cycles the logic sums sign(e(k))·(2b(k−2) − 1) over the samples with |e| = 1. Near the boundary the TDC is a sign detector with gain g, so the sum is C = 4096·g·G/2, and the small-signal gains follow without G:
+b(k) is the bit of a 16-bit LFSR (x¹⁶ + x¹⁴ + x¹³ + x¹¹ + 1), so the fine code takes the difference of successive bits and the phase itself moves by D codes' worth of drift, D·G error units, and returns. D is 2.5·KP rounded (1 to 6 codes), so the phase moves by about 0.22 error units, 0.7 to 1.3 ps over the corners, and its rms (half that) stays under the lowest jitter expected. The dither runs while CONTROL bit 8 is set.
+
+Over blocks of 4096 cycles the logic sums sign(e(k))·(2b(k−2) − 1) over every sample. Near the boundary the TDC is a sign detector whose gain g is set by the jitter, so the sum is C = 4096·g·0.93·D·G/2, and the small-signal gains follow without G. The factor 0.93 is the share of a code's step that reaches the next feedback edge: the count behind that edge began about 280 ps (the feedback path and the codes' own delay) before the codes changed, and the rest reaches the edge after it.
 
 | Gain | Formula | Register | Range |
 |---|---|---|---|
-| KP_SMALL | α·4096/(2C) | 3019899 / (4C), C averaged in quarters | 0.05 to 4.0 (205 to 16384) |
+| KP_SMALL | 0.93·α·4096·D·n/(2·S) for the sum S of n blocks | 702127·D·n/S | 0.05 to 4.0 (205 to 16384) |
 | KI_SMALL | KP_SMALL/64 | KP_SMALL >> 6 | |
 
-The first block's C is taken as it is, and each later block moves the average a quarter of the way towards its own C (CORRELATION reads the average in quarters). The gains in use are readable in KP_USE to KI_SMALL_USE.
+The sums of the first eight blocks are added (n = 1 to 8), and from then on each block replaces an eighth of S, so the gain uses every sample taken so far before it starts to forget. A new gain is taken after every block. At 2.5 ps of jitter one block's sum stands about five times above its own noise, √4096 = 64, so four blocks leave the gain within about 10% (one standard deviation). CORRELATION reads the last block's sum, and the gains in use are readable in KP_USE to KI_SMALL_USE.
 
 When the integrator's code leaves its central half (16 to 47), the middle bank steps one code towards it and the integrator moves by RATIO_UP (code above 47) or RATIO_DOWN (below 16), in the same cycle. At a middle rail the step borrows a coarse step: middle 63 + 1 becomes coarse + 1 with middle 38, and middle 0 − 1 becomes coarse − 1 with middle 25. RECENTRES counts the steps.
 
@@ -182,7 +184,7 @@ Writes take effect on the rising edge of clk_ref that samples reg_write. Gains a
 | 20 | RATIO_UP | read | 13:0 fine codes per middle step above the frozen code, Q6.8 | 4096 (16.0) |
 | 21 | RATIO_DOWN | read | 13:0 fine codes per middle step below it, Q6.8 | 4096 |
 | 22 | SWEEP | read | 5:0 cycles of the two fine legs, t_high + t_low (clamped to 6 to 63), 15:8 last coarse search count | |
-| 23 | CORRELATION | read | 15:0 averaged dither correlation, signed, in quarters | |
+| 23 | CORRELATION | read | 15:0 the last dither block's correlation sum, signed | |
 | 24 | SETTLED | read | 5:0 coarse, 13:8 middle, as MIDDLE froze them | |
 | 25 | DRIFT | read | 4:0 change of the error over the freeze's hold (signed), 9:8 hold length (3 for 8 samples, 2 for 4) | |
 | 26 | LOCK_TIME | read | cycles from the end of RESET to lock (saturating) | |
@@ -224,7 +226,7 @@ The figures come from tb/pi_gains.cpp (`make pi-gains`, then `build/bin/pi_gains
 
 ## Verification
 
-tests/suite_rtl.sh runs the self-checking testbench (tb/lasma_logic_tb.sv) in Icarus 13, one case a run, and synthesises the logic in Yosys (`read_slang`, `synth -top lasma_logic`, `check -assert`, no latches; `make rtl-synth` does the same). tb/logic_bench.sh runs every case and prints `logic.failures = N` and `logic.reset_unknowns = N` for a sign-off command bench. A case that does not finish stops it with an error. The testbench bounds each case by its own cycle counts.
+tests/suite_rtl.sh runs the self-checking testbench (tb/lasma_logic_tb.sv) in Icarus 13, one case a run, and synthesises the logic in Yosys (`read_slang`, `synth -top lasma_logic`, `check -assert`, no latches; `make rtl-synth` does the same). tb/logic_bench.sh runs every case, then the Verilated logic around the loop model on the model bench's corner fits (build/bin/lasma_logic_bench), and prints the failures of both and the reset case's unknowns for a sign-off command bench. A case that does not finish stops it with an error. The testbench bounds each case by its own cycle counts.
 
 The closed-loop cases use the behavioural DCO, divider and retiming flop of benches/behav/ and a behavioural TDC that also carries the reference's falling edge. The DCO follows the banks' capacitance law, period = k·(d + C(codes)), with k and d set from the DCO bench's band ends at each corner (schematic) and the ring capacitance from the bank values of spice/lasma_dco_banks.inc:
 
@@ -256,10 +258,12 @@ Results of the suite's cases (Icarus, behavioural loop, model), cycles from the 
 
 | N | tt | ss | ff |
 |---|---|---|---|
-| 10 | 780 | 710 | 692 |
-| 11 | 653 | 740 | 676 |
-| 12 | 649 | 718 | 660 |
-| 13 | 675 | 639 | 689 |
-| 14 | 662 | 641 | 661 |
+| 10 | 745 | 658 | 710 |
+| 11 | 672 | 648 | 686 |
+| 12 | 657 | 662 | 683 |
+| 13 | 679 | 638 | 687 |
+| 14 | 665 | 640 | 672 |
 
-The same cases run with the DCO's first edge at 16 phases 250 ps apart (`+phase=PS`) locked in 633 to 797 cycles at tt, 631 to 774 at ss and 642 to 781 at ff, with MIDDLE taking at most 179 cycles, NORM at most 157 and TRACK at most 125 until lock. With 0.3 and 2.5 ps of jitter (`+jitter=PS`) every run locked within 826 cycles. These sweeps were run by hand, not by the suite. The other cases gave: cal_fail after 1276 cycles (three attempts that each end at the search), relock 653 cycles after the reference returned, lock lost 9 cycles after the first saturated word, six re-centrings over the drift with no error beyond ±1 unit, and a refined KP_SMALL of 0.37 of KP against 0.30 from the jitter (1 ps on 8.34 ps taps).
+The same cases run with the DCO's first edge at 16 phases 250 ps apart (`+phase=PS`) locked in 638 to 791 cycles at tt, 623 to 712 at ss and 653 to 796 at ff, with MIDDLE taking at most 179 cycles, NORM at most 193 and TRACK at most 73 until lock. With 0.3 ps of jitter (`+jitter=PS`) every run locked within 763 cycles and passed every check. With 2.5 ps every run locked within 794 cycles, and at ff 20 of the 80 runs read one sample of ±3 among the last 20, since 2.5 ps of jitter on 6.46 ps taps puts a few percent of the samples beyond a tap (17 of 80 before NORM and the dither were reworked). These sweeps were run by hand, not by the suite. The other cases gave: cal_fail after 1276 cycles (three attempts that each end at the search), relock 662 cycles after the reference returned, lock lost 9 cycles after the first saturated word, six re-centrings over the drift with no error beyond ±1 unit, and a refined KP_SMALL of 0.35 of KP against 0.30 for a sign detector under the jitter alone (1 ps on 8.34 ps taps).
+
+On the model bench's fits (tests/cases/model, schematic), the Verilated logic around the loop model (build/bin/lasma_logic_bench) passed all 241 of its checks. Lock from reset came within 748 cycles at tt, 780 at ss and 766 at ff (N = 10 to 14, eight starting phases each). With MIDDLE frozen at the largest drift its rule allows, TRACK started within 1.9 and 2.1 fine codes of its settled code at tt, 1.7 and 1.5 at ss, and 1.6 and 2.6 at ff (N = 10 and 14). The refined KP_SMALL after 16384 cycles in lock (N = 12, four seeds) lay within 0.82 to 1.34 of a Gaussian sign detector's figure at 1 and 2.5 ps of TDC jitter at every corner, with means of 1.30 and 2.03 at tt, 0.91 and 1.31 at ss, and 1.68 and 2.85 at ff.

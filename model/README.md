@@ -101,35 +101,35 @@ Step response. The preset's codes, fraction, N and gains are written to the regi
 
 Search. The loop calibrates from reset at N, noiseless, and every coarse code driven while the state is COARSE is listed in order, with the highest law frequency among those code sets.
 
-## CPU time and figures on the synthetic fit
+## CPU time and figures on the corner fits
 
-CPU time of each command on the synthetic tt fit, with the logic of this tree, on one core of this machine:
+CPU time of each command on one core of this machine, with the logic of this tree:
 
 | Command | CPU |
 |---|---|
 | check, step (60 cycles), search | under 0.1 s each |
 | lock | 0.3 s |
-| jitter | 6.4 s |
+| jitter | 5 to 7 s |
 | bandwidth | 85 to 100 s |
-| figures | 91 to 97 s |
+| figures | 90 to 120 s |
 
 The bandwidth sweep takes most of it: 16 frequencies, two loops, 132,000 cycles each, for each of five N. Every count is fixed in runs.cpp, so a run's length never depends on the machine's speed.
 
-These are model figures from `lasma_model figures --fit tests/cases/model/known/fit_tt_synthetic.txt`, with seeds 1 and 2. The synthetic fit's noise levels are estimates, so the jitter figures show the model at work and are not the design's.
+These are model figures from `lasma_model figures --fit tests/cases/model/fit_CORNER.txt --seed 1`, on the fits that the model bench wrote from the schematic at each corner. The jitter is an estimate from the ring's ISF and .noise and the blocks' edge noise.
 
-| Figure | Seed 1 | Seed 2 |
-|---|---|---|
-| lock time, worst of 80 runs | 3.07 µs (N = 11) | 2.88 µs (N = 10) |
-| fastest frequency driven from reset to lock | 3.86 GHz | 3.86 GHz |
-| bandwidth, N = 10 to 14 | 3.34 to 4.45 MHz | 3.76 to 4.09 MHz |
-| peaking, largest | 1.19 dB | 1.19 dB |
-| refined KP_SMALL, N = 10 to 14 | 0.91 to 1.14 | 0.88 to 1.16 |
-| jitter 10 kHz to 100 MHz, N = 10, 12, 14 | 1.93, 1.88, 2.09 ps | 1.90, 1.87, 2.01 ps |
-| jitter with dco_white, dco_flicker alone (largest over N) | 1.45, 2.39 ps | 1.54, 2.38 ps |
-| jitter with refrx, tdc, retime alone (largest over N) | 0.27, 0.34, 0.26 ps | 0.27, 0.35, 0.27 ps |
-| free-running ring at 3.00 GHz, L(1 MHz) | −88.1 dBc/Hz | −88.9 dBc/Hz |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock time, worst of 80 runs | 3.20 µs | 2.98 µs | 3.07 µs |
+| fastest frequency driven from reset to lock | 3.90 GHz | 3.73 GHz | 4.47 GHz |
+| bandwidth, N = 10 to 14 | 3.91 to 4.39 MHz | 3.72 to 4.49 MHz | 3.74 to 3.92 MHz |
+| peaking, largest | 1.15 dB | 1.19 dB | 1.19 dB |
+| refined KP_SMALL, N = 10 to 14 | 1.03 to 1.31 | 0.78 to 1.14 | 1.06 to 1.49 |
+| jitter 10 kHz to 100 MHz, N = 10, 12, 14 | 2.28, 2.19, 2.30 ps | 2.69, 2.70, 2.88 ps | 1.72, 1.79, 1.73 ps |
+| jitter with dco_white, dco_flicker alone (largest over N) | 2.01, 2.28 ps | 2.63, 2.13 ps | 1.46, 1.60 ps |
+| jitter with refrx, tdc, retime alone (largest over N) | 0.54, 0.60, 0.54 ps | 0.84, 0.84, 0.83 ps | 0.46, 0.49, 0.45 ps |
+| free-running ring near 3.0 GHz, L(1 MHz) | −87.7 dBc/Hz | −86.5 dBc/Hz | −89.1 dBc/Hz |
 
-The ring's figure matches the fit's white level of −92 dBc/Hz plus the flicker part at a 1.5 MHz corner (−88.0 dBc/Hz). Between seeds and N the bandwidth moves by about ±0.4 MHz and the peaking by about ±0.15 dB, partly from the measurement and partly from the refinement's own scatter of ±15% in KP_SMALL.
+The figures for one source alone do not add in rss, because each source dithers the TDC differently and the refinement then sets a different small-signal gain. The edge-noise sources include the logic's own fine-code dither, which acts with every source.
 
 ## Preset file
 

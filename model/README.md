@@ -129,7 +129,7 @@ These are model figures from `lasma_model figures --fit tests/cases/model/fit_CO
 | jitter with refrx, tdc, retime alone (largest over N) | 0.54, 0.60, 0.54 ps | 0.84, 0.84, 0.83 ps | 0.46, 0.49, 0.45 ps |
 | free-running ring near 3.0 GHz, L(1 MHz) | −87.7 dBc/Hz | −86.5 dBc/Hz | −89.1 dBc/Hz |
 
-The figures for one source alone do not add in rss, because each source dithers the TDC differently and the refinement then sets a different small-signal gain. The edge-noise sources include the logic's own fine-code dither, which acts with every source.
+The figures for one source alone do not add in rss, because each source dithers the TDC differently and the refinement then sets a different small-signal gain. Every figure, alone or total, includes the logic's own fine-code dither, which runs in every locked run.
 
 ## Preset file
 

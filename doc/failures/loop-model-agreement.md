@@ -1,0 +1,27 @@
+# Model against transistors on the phase step at ff
+
+## Symptom
+
+In the loop bench at ff, the transistor loop's phase error after a step of 9.7 ps (error +3) fell by about 0.3 ps a
+cycle from cycle 3 on, while the model's fell by 1.2 ps in each of cycles 4 and 5 before it slowed. The largest
+difference was 2.2 ps at cycle 10, 22.9% of the step against the specification's 20% (loop bench sim run at ff,
+ten-cycle deck at a 2 ps step with KLU, model on the same codes, gains and step).
+
+## Cause
+
+The model switches from the large-error gains to the small-signal gains when the TDC word leaves +3, at the flip
+points that the tdc bench measured on its own deck. The transistor loop switched two cycles earlier, so its TDC
+decided about 1 ps earlier against the pin crossings than the model's flips say. Part of that is the deck's time
+step: the same run at a 1 ps step read 12.8% at ff and 4.7% at tt, but took 30.6 and 28.6 CPU minutes, over the
+loop bench's 25-minute budget. The rest is the TDC's edges, which differ between the tdc bench's sources and
+lasma_top's receiver and retiming flop.
+
+## Attempts
+
+| Run | tt | ff | CPU a corner |
+|---|---|---|---|
+| 2 ps step with KLU, flips from the tdc bench (the bench as committed) | not run | 22.9% | 14.6 min at ff |
+| 1 ps step, flips from the tdc bench | 4.7% | 12.8% | 28.6 and 30.6 min |
+| flips measured with lasma_top's edges at the TDC | in progress | in progress | |
+
+The row stays open in `signoff/pending` with the committed bench's figure.

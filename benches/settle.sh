@@ -146,8 +146,19 @@ settle_ns=$(awk -v ref="$ref_delay_ps" '
   $1 ~ /^[0-9.]+$/ && NF >= 6 { if ($5 == 1 && !t) t = $1; if ($5 != 1) t = 0 }
   END { if (t) printf "%.1f\n", (t - ref) / 1000; else print "-1" }' "$WORK/lasma_logic_log.txt")
 
+# Count the logic's cycles out of TRACK in the judged window
+# A restart through RESET leaves the DCO on the preset codes for 16 cycles, which can still read within 0.1% and
+# in range, so the run holds lock only when the logic stays in TRACK.
+read -r logged restarted <<<"$(awk -v from="$ref_delay_ps" -v c="$cycles" -v w="$window" -v p="$period_ps" '
+  $1 ~ /^[0-9.]+$/ && NF >= 6 && $1 >= from + (c - w) * p { n++; if ($4 != 4) out++ }
+  END { printf "%d %d\n", n, out }' "$WORK/lasma_logic_log.txt")"
+[ "$logged" -ge $((window / 2)) ] || lasma_fail "the logic logged $logged of the last $window cycles"
+[ "$restarted" -eq 0 ] || lasma_log "the logic left TRACK in $restarted of the last $window cycles"
+measured=$(lasma_get "$WORK/settle.txt" locked)
+
 # Print the figures
-echo "locked = $(lasma_get "$WORK/settle.txt" locked)"
+echo "locked = $((measured == 1 && restarted == 0 ? 1 : 0))"
+echo "cycles_out_of_track = $restarted"
 echo "freq_error_pct = $(lasma_get "$WORK/settle.txt" freq_error_pct)"
 echo "out_of_range = $(lasma_get "$WORK/settle.txt" out_of_range)"
 echo "lock_time_ns = $settle_ns"

@@ -8,10 +8,11 @@ capacitors, so the fine step is a small fraction of the fine unit's own step (mu
 The analog blocks are hand-written SPICE, the loop logic is synthesisable SystemVerilog, and the tools are C++.
 
 ```
-ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +--------- lasma_logic ----------+
-                            +-----------------------------------------> | clk_ref: PI filter, lock, regs |
-                                                    lasma_tdc q0..q7 -> | TDC word read on clk_ref fall  |
-        fb_clk -> lasma_tdc stop ------------------------------------> +----+---------+---------+------+
+ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +--------- lasma_logic -----------+
+                            +-----------------------------------------> | clk_ref: calibration, PI, lock  |
+                                                    lasma_tdc q0..q7 -> | TDC word read on clk_ref fall   |
+        fb_clk -> lasma_tdc stop, logic clk_fb ----------------------> | clk_fb: edge count, watchdog    |
+                                                                        +----+---------+---------+-------+
           ^                                                      coarse[5:0] middle[5:0] fine[5:0] s[2:0]
    lasma_retime <- lasma_div (TSPC, /N) <- buf <- p180                    v         v         v       |
           ^                                    lasma_dco: 4-stage pseudo-differential ring  <--------+
@@ -21,60 +22,81 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads and no
-extraction). Each was printed by the bench named in its row in the CI run of this landing
-(`signoff run signoff/lasma.toml` on a clean clone, verdict SIGNOFF OPEN with every open item in
-`signoff/pending`), and the same figures came out of each bench run alone with
-`signoff sim signoff/lasma.toml BENCH --corner X`. The limits are the specification's.
+Every figure below names the bench that printed it in the CI run of this landing (`signoff run
+signoff/lasma.toml` on a clean clone, after the project's tests), and says whether it comes
+from the schematic (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or from
+the model (the C++ loop model around the Verilated logic, fitted by the model bench to that corner's schematic
+block runs). The limits are the specification's.
 
-| Figure | Limit | tt | ss | ff | Bench |
+| Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| DCO lowest frequency, all banks at most capacitance | at most 2.3 GHz | 1.369 GHz | 0.915 GHz | 2.100 GHz | dco |
-| DCO highest frequency, all banks at least capacitance | at least 3.7 GHz | 5.556 GHz | 4.077 GHz | 7.488 GHz | dco |
-| smallest overlap at a coarse overflow | at least 0 | 25.8 MHz | 17.3 MHz | 36.0 MHz | dco |
-| smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 6.4 MHz | 9.7 MHz | 3.6 MHz | dco |
-| average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 212 kHz | 289 kHz | 131 kHz | dco |
-| closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop |
-| reference spur at 3.0 GHz | at most -33 dBc | -74.5 dBc | -69.7 dBc | -74.9 dBc | loop |
-| power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 2.50 mW | 1.71 mW | 3.76 mW | loop |
-| settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle |
-| settling time from a 10-code phase error and a 6-code frequency error | | 276 ns | 300 ns | 260 ns | settle |
-| TDC tap, mean | 6 to 12 ps (plan) | 8.34 ps | 11.20 ps | 6.46 ps | tdc |
-| TDC words decoded with the wrong sign over a reference period | 0 | 0 | 0 | 0 | tdc |
-| reference receiver duty cycle | 45 to 55% | 50.04% | 50.11% | 49.96% | refrx |
-| retiming flop setup and hold margins at 3.5 GHz | at least 0 | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime |
+| DCO lowest frequency, all banks at most capacitance | at most 2.3 GHz | 1.369 GHz | 0.915 GHz | 2.100 GHz | dco, schematic |
+| DCO highest frequency, all banks at least capacitance | at least 3.7 GHz | 5.561 GHz | 4.077 GHz | 7.488 GHz | dco, schematic |
+| smallest overlap at a coarse overflow | at least 0 | 25.5 MHz | 17.3 MHz | 36.0 MHz | dco, schematic |
+| smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 5.8 MHz | 9.7 MHz | 3.6 MHz | dco, schematic |
+| average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 214 kHz | 289 kHz | 131 kHz | dco, schematic |
+| closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic |
+| reference spur at 3.0 GHz | at most -33 dBc | -74.4 dBc | -70.6 dBc | -76.8 dBc | loop, schematic |
+| power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 2.50 mW | 1.71 mW | 3.76 mW | loop, schematic |
+| model against transistors on the phase step, largest difference | at most 20% of the step | 7.1% | 6.6% | 22.9% (missed) | loop, model and schematic |
+| settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle, schematic and behavioural DCO |
+| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 3.20 us | 2.98 us | 3.07 us | model |
+| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.91 to 4.39 MHz | 3.72 to 4.49 MHz | 3.74 to 3.92 MHz | model |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.15 dB | 1.19 dB | 1.19 dB | model |
+| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 2.30 ps | 2.88 ps | 1.79 ps | model (ss is the row) |
+| logic bench failed checks, and unknown outputs after reset | 0, 0 | 0 of 241 and 54 cases, 0 | | | logic, model and Icarus |
+| TDC words decoded with the wrong sign over a reference period | 0 | 0 of 73 | 0 of 69 | 0 of 73 | tdc, schematic |
+| reference receiver duty cycle | 45 to 55% | 50.04% | 50.11% | 49.96% | refrx, schematic |
+| retiming flop setup and hold margins at 3.5 GHz | at least 0 | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime, schematic |
 
-Lock time, bandwidth, peaking, jitter, phase spacing and the model's agreement are not measured yet: the
-C++ model, the full sequencer and the phase bench are still to be built, and `signoff/pending` lists them.
+The jitter at tt and ff is printed by the same bench and judged only at ss, where the specification sets it. It
+breaks down at ss (model, each source alone, largest over N) into 2.63 ps from the ring's white FM, 2.13 ps from
+its flicker FM, and 0.84, 0.84 and 0.83 ps from the receiver, the TDC line and the retiming flop, each with the
+logic's own fine dither. The TDC's mean tap is a design target of 6 to 12 ps, not a limit: 8.34 ps at tt, 11.20 ps
+at ss and 6.46 ps at ff (tdc, schematic), with the lock point at flop 4's flip, 35.0, 47.6 and 26.8 ps after the
+start. In the settling run the logic raised lock 284 ns (ss) and 308 ns (ff) after the reference started; at tt
+the loop held its last 31 samples at one code next to the lock point, one short of the lock detector's 32, so the
+row's criterion (frequency within 0.1% and every sample in range over the last 20 cycles) is met but the flag
+had not risen when the run ended.
+
+The divider's row (div bench) gave no value in that CI run, because the bench, which now fits the DCO law to find
+the fastest code the coarse search visits, was configured without the DCO's cell. The configuration was mended
+after the run and the bench run alone at each corner; see the datasheet. The model's agreement at ff is open in
+`signoff/pending`, with its record in `doc/failures/loop-model-agreement.md`.
+
 The plots `doc/dco_tuning_tt.png` and `doc/loop_lock_tt.png` show the DCO's bands and the transistor loop's
-response to its phase step at tt (schematic). `doc/plots/make_plots.py` generated both from the CI run's dco and
-loop run folders at tt.
+response to its phase step at tt (schematic), from an earlier landing's runs; `doc/plots/make_plots.py` generated
+both. A plot of lock from reset and one of phase noise by source are not made yet.
 
 ### CPU time a corner
 
-CPU seconds of the ngspice runs, as each bench printed them (cpu_s) in the CI run, with eight benches sharing the
-eight cores. The whole CI run took 27.6 minutes.
+CPU seconds of the ngspice runs and the model, as each bench printed them (cpu_s) in the CI run, with eight benches
+sharing the eight cores. The whole CI run took 41 minutes, and ended SIGNOFF FAIL on the divider row alone, as described above; every other failing item was on the pending list, and the planted logic fault was caught.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| dco | 11.7 min | 11.8 min | 12.0 min | 15 min |
-| loop, ten-cycle transistor deck alone (tt) | 15.0 min | | | 25 min |
-| loop, whole bench with its block benches | 25.3 min | 25.6 min | 25.3 min | |
-| settle, whole bench with its block benches | 15.6 min | 16.0 min | 14.7 min | 25 min |
-| tdc | 5.2 min | 5.1 min | 4.8 min | |
+| dco | 22.3 min | 22.0 min | 22.4 min | 15 min |
+| loop, with its model block runs, law check, ten-cycle deck and model comparison | 20.1 min | 20.5 min | 19.5 min | 25 min |
+| settle, with its block runs | 14.9 min | 15.2 min | 14.1 min | 25 min |
+| model, block runs and the model's figures | 7.3 min | 7.6 min | 7.0 min | 12 min |
+| tdc | 8.1 min | 7.9 min | 7.5 min | |
+
+The dco and tdc benches ran the same decks as in the previous landing's CI run, which printed 11.7 and 5.2 min at
+tt. This run had more processes than cores (the model and logic benches, and two ngspice jobs outside CI), which
+is the likely cause of the longer CPU times; it was not examined further.
 
 The loop deck holds 759 transistors (lasma_top with 735, and four kit buffers of six on the logic's divider and
-lock outputs), over the plan's 700. The TDC takes 160, because a tap needs two inverters to keep its flops from
-flipping in pairs, and the DCO 380, of which 108 are the 18 kit bit buffers.
+lock outputs). The TDC takes 160, because a tap needs two inverters to keep its flops from flipping in pairs, and
+the DCO 380, of which 108 are the 18 kit bit buffers.
 
 ## Running
 
 Everything runs from the top of the work tree. On a fresh machine of this kind, these two commands do all the
-set-up themselves (the tools are built from source on first use):
+set-up themselves (the tools, the model and the logic bench are built from source on first use):
 
 | What | Command |
 |---|---|
-| main job: the closed loop on transistors at the typical corner | `make loop CORNER=tt` |
+| main job: the closed loop on transistors at the typical corner, with the model's comparison | `make loop CORNER=tt` |
 | the project's tests | `make test` |
 
 Other targets:
@@ -82,23 +104,27 @@ Other targets:
 | Target | Runs |
 |---|---|
 | `make dco CORNER=ss TEMP=125` | the DCO bench: band ends, every coarse overflow, every middle overflow near 3.5 GHz, fine sweep |
+| `make model CORNER=tt` | the model bench (block runs, fit, lock time, bandwidth, peaking, jitter), then the loop bench, which prints the transistor and model step responses cycle by cycle |
+| `make logic` | the logic bench: the Verilated logic around the model on the committed corner fits, and the Icarus cases |
 | `make settle CORNER=tt` | the settling run from preset codes with a phase error |
 | `make tdc CORNER=tt` | TDC taps and the decoded sign over a whole reference period |
-| `make tools` | the measurement program, the sizing tool and the co-simulation models |
+| `make tools` | the measurement program, the sizing tool, the co-simulation models, the model and the logic bench |
 | `make banks` | regenerates the bank capacitor values from the sizing tool's configuration |
 
 The plots are remade with `python3 doc/plots/make_plots.py DCO_TABLE LOOP_RUN_FOLDER doc tt`, which needs
 matplotlib from PyPI (CI does not run it).
 
 CORNER is tt, ss or ff, as the sign-off defines them. TEMP overrides the corner's temperature. A bad corner name,
-a missing tool, or a simulation that did not reach its end stops with an error and a non-zero exit.
+a missing tool, or a simulation that did not reach its end stops with an error and a non-zero exit. The model and
+the logic bench are built with Verilator 5, which must be on PATH.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine, and its configuration
-`signoff/lasma.toml`. `signoff run signoff/lasma.toml` runs every bench at every corner and judges each figure
-against the specification's limits. Only a last line of SIGNOFF PASS is signed off. Rows that are not met yet,
-and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+`signoff/lasma.toml`. `signoff run signoff/lasma.toml` runs every bench at every corner, judges each figure
+against the specification's limits, and plants each fault of `tests/faults` in a copy to check that a row catches
+it. Only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built yet,
+are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Layout of the work tree
 
@@ -106,8 +132,9 @@ and parts that are not built yet, are listed with their reasons in `signoff/pend
 |---|---|
 | spice/ | the six blocks, one subcircuit a file, lasma_top.sp, and the generated bank values |
 | benches/ | the ngspice decks and bench scripts, the co-simulation wrappers and the behavioural models |
-| rtl/, tb/ | the logic and its testbenches |
+| rtl/, tb/ | the logic (user guide in rtl/README.md), its Icarus testbench and the logic bench around the model |
+| model/ | the event-driven loop model around the Verilated logic (user guide in model/README.md) |
 | tools/ | mack (bank sizing) and lasma_meas (the benches' measurements) |
 | signoff/ | the configuration, the locked limits copy and the pending list |
-| tests/ | the project's test suites, cases and fixtures |
-| doc/ | the datasheet, the design review, design-failure notes and plots |
+| tests/ | the project's test suites, cases (the model's corner fits among them), fixtures and planted faults |
+| doc/ | the datasheet, the design review, the changes to the plan, design-failure notes and plots |

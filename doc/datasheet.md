@@ -5,10 +5,10 @@ a 250 MHz reference and delivers N times its frequency, for N from 10 to 14, on 
 DCO is a four-stage pseudo-differential inverter ring with a 6-bit coarse bank on its nodes and 6-bit middle and
 fine banks behind series bridging capacitors, so that the fine step is shrunk twice.
 
-Every figure here is from the schematic: hand-written SPICE on the kit's BSIM-CMG models, with ideal bank
-capacitors, estimated wire loads of 0.15 fF a net and no extraction. Each names the bench that printed it in the
-landing's CI run (`signoff run signoff/lasma.toml`), which gave the same figures as each bench run alone with
-`signoff sim signoff/lasma.toml BENCH --corner X`.
+Every figure here names the bench that printed it in the landing's CI run (`signoff run signoff/lasma.toml` on a
+clean clone) and says whether it is from the schematic (hand-written SPICE on the kit's BSIM-CMG models, with ideal
+bank capacitors, estimated wire loads of 0.15 fF a net and no extraction) or from the model (the C++ loop model
+around the Verilated logic, fitted by the model bench to that corner's schematic block runs).
 
 ## Operating conditions
 
@@ -41,39 +41,69 @@ The reference arrives as a 0.7 V pulse with 100 ps edges through 100 ohm. clk0 a
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | lowest frequency, codes 63 63 63 | at most 2.3 GHz | 1.369 GHz | 0.915 GHz | 2.100 GHz |
-| highest frequency, codes 0 0 0 | at least 3.7 GHz | 5.556 GHz | 4.077 GHz | 7.488 GHz |
-| smallest coarse overflow overlap | at least 0 | 25.8 MHz | 17.3 MHz | 36.0 MHz |
-| smallest middle overflow overlap near 3.5 GHz | at least 0 | 6.4 MHz | 9.7 MHz | 3.6 MHz |
-| average fine step near 3.5 GHz | at most 500 kHz | 212 kHz | 289 kHz | 131 kHz |
+| highest frequency, codes 0 0 0 | at least 3.7 GHz | 5.561 GHz | 4.077 GHz | 7.488 GHz |
+| smallest coarse overflow overlap | at least 0 | 25.5 MHz | 17.3 MHz | 36.0 MHz |
+| smallest middle overflow overlap near 3.5 GHz | at least 0 | 5.8 MHz | 9.7 MHz | 3.6 MHz |
+| average fine step near 3.5 GHz | at most 500 kHz | 214 kHz | 289 kHz | 131 kHz |
 
 The fine step is the fine bank's span divided by its 63 steps, the stricter of the two readings of a span over
 64 codes. At tt and 3.0 GHz the fine gain is 140 kHz a code (loop bench's search at a 1 ps step), so one fine
-code moves the feedback edge by 0.19 ps a reference cycle. The DCO's frequencies read about 0.6% high at 50 steps a
+code moves the feedback edge by 0.19 ps a reference cycle (both from the previous landing's loop bench). The DCO's frequencies read about 0.6% high at 50 steps a
 cycle against a 1 ps step, which the band ends carry as margin and the loop bench corrects for.
 
 ## Closed loop at 3.0 GHz (loop and settle benches)
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| transistor loop holds lock over 11 reference cycles | 1 | 1 | 1 | 1 |
-| phase error at the first and last sample | | 47.6, 34.6 ps | 64.5, 46.9 ps | 36.5, 27.2 ps |
-| reference spur, last eight cycles, trend removed | at most -33 dBc | -74.5 dBc | -69.7 dBc | -74.9 dBc |
-| power from both supplies | at most 12 mW at tt | 2.50 mW | 1.71 mW | 3.76 mW |
-| settling run locked over its last 20 cycles | 1 | 1 | 1 | 1 |
-| settling time to the lock flag | | 276 ns | 300 ns | 260 ns |
+| transistor loop holds lock over 11 reference cycles (schematic) | 1 | 1 | 1 | 1 |
+| phase step at the first sample, late of flop 4's flip (schematic) | | 12.5 ps | 16.7 ps | 9.6 ps |
+| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -74.4 dBc | -70.6 dBc | -76.8 dBc |
+| power from both supplies (schematic) | at most 12 mW at tt | 2.50 mW | 1.71 mW | 3.76 mW |
+| model against transistors on the step, largest difference (model and schematic) | at most 20% | 7.1% | 6.6% | 22.9% |
+| settling run locked over its last 20 cycles (schematic, behavioural DCO) | 1 | 1 | 1 | 1 |
+| settling time to the lock flag (schematic, behavioural DCO) | | not within the run | 284 ns | 308 ns |
 
-The transistor run starts in lock with the codes that the bench's own search finds for 3.0 GHz, and with the
-reference placed so that the first TDC sample reads two codes late. The filter's gains are rescaled from the
-measured fine gain and TDC tap, as the normalisation step of the full sequencer will do. The settling run starts
-10 TDC codes late with the fine code 6 codes off, with the DCO, divider and retiming flop behavioural and fitted
-to the corner's block benches, and the reference receiver, TDC and logic as built.
+The transistor run starts in lock with codes taken from the corner's fitted DCO law and checked once at the loop's
+time step, and with the reference placed so that the first TDC sample reads error +3. The logic runs its own
+decode and two-slope filter, with the gains that its normalisation would set from the measured fine gain and tap.
+The model runs on the same codes, gains and step, and its phase error is compared cycle by cycle. At ff the
+transistor loop leaves the large-error gains about two cycles before the model does, because its TDC decides about
+1 ps earlier against the pin crossings than the tdc bench's flip points say, and the difference reaches 22.9% of
+the step. That row is open. The settling run starts 10 taps late with the fine code 6 codes off. At tt its last 31
+samples sat at one code next to the lock point, one short of the lock detector's 32, so the flag had not risen
+when the run ended, though the row's criterion holds.
+
+## Calibration, loop dynamics and jitter (model bench)
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 3.20 us | 2.98 us | 3.07 us |
+| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.91 to 4.39 MHz | 3.72 to 4.49 MHz | 3.74 to 3.92 MHz |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.15 dB | 1.19 dB | 1.19 dB |
+| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 2.30 ps | 2.88 ps | 1.79 ps |
+| fastest DCO frequency driven from reset to lock | | 3.90 GHz | 3.73 GHz | 4.47 GHz |
+| free-running ring near 3.0 GHz, L(1 MHz) | | -87.7 dBc/Hz | -86.5 dBc/Hz | -89.1 dBc/Hz |
+
+Every figure in this table is from the model, fitted at the corner by the model bench: the DCO law from ten
+transistor code sets, the TDC's eight flip points, the block delays, the ring's ISF from 48 charge kicks and its
+node noise from .noise at 64 points of the cycle, and the edge noise of the receiver, TDC line and retiming flop
+from .noise at their switching points. The jitter is an estimate from the ISF and .noise, since ngspice has no
+periodic noise analysis. At ss it breaks down (each source alone, largest over N) into 2.63 ps from the ring's
+white FM, 2.13 ps from its flicker FM, and 0.84, 0.84 and 0.83 ps from the receiver, the TDC line and the
+retiming flop.
+
+## Logic (logic bench)
+
+The Verilated logic, closed around the model on the committed tt, ss and ff fits, passed all 241 checks of its ten
+cases, and the Icarus testbench passed its cases with no unknown output after reset, with and without clk_ref
+running (model and RTL). The cases and their figures are in the logic's user guide.
 
 ## Blocks
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | TDC tap, mean (least, greatest) | 8.34 (8.25, 8.56) ps | 11.20 (11.13, 11.31) ps | 6.46 (6.38, 6.69) ps | tdc |
-| TDC lock offset, stop after start at four ones | 30.9 ps | 42.1 ps | 23.6 ps | tdc |
+| TDC lock offset, stop after start at flop 4's flip | 35.0 ps | 47.6 ps | 26.8 ps | tdc |
 | TDC words with the wrong decoded sign | 0 of 73 | 0 of 69 | 0 of 73 | tdc |
 | reference receiver delay | 31.4 ps | 37.8 ps | 27.0 ps | refrx |
 | reference receiver duty cycle | 50.04% | 50.11% | 49.96% | refrx |
@@ -87,6 +117,5 @@ which is as far from lock as late.
 
 ## Not yet measured
 
-Lock time from reset, bandwidth, peaking, random jitter, the 0 to 90 degree spacing under mismatch and the model's
-agreement with the transistors need the C++ loop model, the full sequencer and the phase bench, which are not built
-yet. `signoff/pending` lists each with its reason.
+The 0 to 90 degree spacing under mismatch needs the phase bench, the logic's timing and power need the OpenROAD
+flow, and the wire-load and crossing runs are later work. `signoff/pending` lists each with its reason.

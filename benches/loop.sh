@@ -200,9 +200,18 @@ wave=$WORK/loop_wave.txt
 "$MEAS" spur --wave "$wave" --signal 'v(clk0)' --vth "$vth" --fref "$fref" --cycles 8 >"$WORK/spur.txt"
 "$MEAS" power --wave "$wave" --supply "idda:$vdda" --supply "idd:$vdd" --from "$ref_delay" --to "$stop" >"$WORK/power.txt"
 
+# Count the logic's cycles out of TRACK
+# A restart through RESET would reload the preset codes, which the lock test alone might not tell from tracking.
+read -r logged restarted <<<"$(awk '$1 ~ /^[0-9.]+$/ && NF >= 6 { n++; if ($4 != 4) out++ } END { printf "%d %d\n", n, out }' \
+  "$WORK/lasma_logic_log.txt")"
+[ "$logged" -ge $((cycles / 2)) ] || lasma_fail "the logic logged $logged of $cycles cycles"
+[ "$restarted" -eq 0 ] || lasma_log "the logic left TRACK in $restarted cycles"
+measured=$(lasma_get "$WORK/lock.txt" locked)
+
 # Print the transistor figures
 lasma_show "$WORK/lock.txt"
-echo "locked = $(lasma_get "$WORK/lock.txt" locked)"
+echo "locked = $((measured == 1 && restarted == 0 ? 1 : 0))"
+echo "cycles_out_of_track = $restarted"
 echo "spur_dbc = $(lasma_get "$WORK/spur.txt" spur_dbc)"
 echo "power_mw = $(lasma_get "$WORK/power.txt" power_mw)"
 echo "tap_ps = $tap_ps"

@@ -46,6 +46,7 @@ block runs). The limits are the specification's.
 | random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 2.30 ps | 2.88 ps | 1.79 ps | model (ss is the row) |
 | logic bench failed checks, and unknown outputs after reset | 0, 0 | 0 of 241 and 54 cases, 0 | | | logic, model and Icarus |
 | TDC words decoded with the wrong sign over a reference period | 0 | 0 of 73 | 0 of 69 | 0 of 73 | tdc, schematic |
+| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.93 GHz) | 1 (3.55 GHz) | 1 (4.50 GHz) | div, schematic, run alone after CI |
 | reference receiver duty cycle | 45 to 55% | 50.04% | 50.11% | 49.96% | refrx, schematic |
 | retiming flop setup and hold margins at 3.5 GHz | at least 0 | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime, schematic |
 
@@ -59,9 +60,11 @@ the loop held its last 31 samples at one code next to the lock point, one short 
 row's criterion (frequency within 0.1% and every sample in range over the last 20 cycles) is met but the flag
 had not risen when the run ended.
 
-The divider's row (div bench) gave no value in that CI run, because the bench, which now fits the DCO law to find
-the fastest code the coarse search visits, was configured without the DCO's cell. The configuration was mended
-after the run and the bench run alone at each corner; see the datasheet. The model's agreement at ff is open in
+The divider's row gave no value in that CI run, because the div bench, which now fits the model's block runs to
+find the fastest code that the coarse search visits, was configured without the DCO's cell. The configuration was
+mended after the run, and the bench run alone at each corner with `signoff sim signoff/lasma.toml div --corner X`
+met the row, at fastest clocks of 3.93, 3.55 and 4.50 GHz (11 CPU minutes a corner); the whole CI was not run again
+after that. The model's agreement at ff is open in
 `signoff/pending`, with its record in `doc/failures/loop-model-agreement.md`.
 
 The plots `doc/dco_tuning_tt.png` and `doc/loop_lock_tt.png` show the DCO's bands and the transistor loop's

@@ -107,7 +107,7 @@ running (model and RTL). The cases and their figures are in the logic's user gui
 | TDC words with the wrong decoded sign | 0 of 73 | 0 of 69 | 0 of 73 | tdc |
 | reference receiver delay | 31.4 ps | 37.8 ps | 27.0 ps | refrx |
 | reference receiver duty cycle | 50.04% | 50.11% | 49.96% | refrx |
-| divider counts right, N = 10 to 14 | yes | yes | yes | div |
+| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock (3.93, 3.55, 4.50 GHz) | yes | yes | yes | div, run alone after CI |
 | retiming flop clock to output | 33.3 ps | 48.7 ps | 23.8 ps | retime |
 | retiming flop setup, hold margin at 3.5 GHz | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime |
 

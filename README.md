@@ -44,7 +44,7 @@ block runs). The limits are the specification's.
 | bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.91 to 4.39 MHz | 3.72 to 4.49 MHz | 3.74 to 3.92 MHz | model |
 | peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.15 dB | 1.19 dB | 1.19 dB | model |
 | random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 2.30 ps | 2.88 ps | 1.79 ps | model (ss is the row) |
-| logic bench failed checks, and unknown outputs after reset | 0, 0 | 0 of 241 and 54 cases, 0 | | | logic, model and Icarus |
+| logic bench failed checks, and unknown outputs after reset | 0, 0 | 0 (241 model checks, 32 Icarus cases), 0 | | | logic, model and Icarus |
 | TDC words decoded with the wrong sign over a reference period | 0 | 0 of 73 | 0 of 69 | 0 of 73 | tdc, schematic |
 | divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.93 GHz) | 1 (3.55 GHz) | 1 (4.50 GHz) | div, schematic, run alone after CI |
 | reference receiver duty cycle | 45 to 55% | 50.04% | 50.11% | 49.96% | refrx, schematic |

@@ -95,7 +95,7 @@ retiming flop.
 ## Logic (logic bench)
 
 The Verilated logic, closed around the model on the committed tt, ss and ff fits, passed all 241 checks of its ten
-cases, and the Icarus testbench passed its cases with no unknown output after reset, with and without clk_ref
+cases, and the Icarus testbench passed its 32 cases with no unknown output after reset, with and without clk_ref
 running (model and RTL). The cases and their figures are in the logic's user guide.
 
 ## Blocks

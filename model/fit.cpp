@@ -137,6 +137,31 @@ void check_fit(const Fit& fit, const std::string& source)
         throw InputError(source + ": the DCO period at codes 63 63 63 is over 100 ns");
 }
 
+// The DCO law's keys, in the fit file and in the law file alike
+std::vector<Key> law_keys(Fit& fit)
+{
+    return {
+        {"cu_coarse_ff", &fit.cu_coarse_ff, 1e-3, 1000, false},
+        {"cb1_ff", &fit.cb1_ff, 1e-3, 1e4, false},
+        {"c_mid_ff", &fit.c_mid_ff, 0, 1e4, false},
+        {"cu_middle_ff", &fit.cu_middle_ff, 1e-4, 1000, false},
+        {"cb2_ff", &fit.cb2_ff, 1e-3, 1e4, false},
+        {"c_fine_ff", &fit.c_fine_ff, 0, 1e4, false},
+        {"cu_fine_ff", &fit.cu_fine_ff, 1e-4, 1000, false},
+        {"dco_k_ps_per_ff", &fit.dco_k_ps_per_ff, -1000, 1000, false},
+        {"dco_d_ff", &fit.dco_d_ff, -1e4, 1e4, false},
+        {"dco_fit_points", &fit.dco_fit_points, 6, 1e6, true},
+        {"dco_residual_pct", &fit.dco_residual_pct, 0, 5, false},
+    };
+}
+
+void check_law_sign(const Fit& fit, const std::string& source)
+{
+    if (fit.dco_k_ps_per_ff <= 0)
+        throw InputError(source + ": dco_k_ps_per_ff = " + format(fit.dco_k_ps_per_ff) +
+                         " is not positive, so the DCO period would fall as capacitance rises");
+}
+
 }  // namespace
 
 Fit parse_fit(const std::string& text, const std::string& source)
@@ -150,17 +175,6 @@ Fit parse_fit(const std::string& text, const std::string& source)
         {"reference_hz", &fit.reference_hz, 1e6, 2e9, false},
         {"ref_high_ps", &fit.ref_high_ps, 1, 1e6, false},
         {"refrx_delay_ps", &fit.refrx_delay_ps, 0, 1000, false},
-        {"cu_coarse_ff", &fit.cu_coarse_ff, 1e-3, 1000, false},
-        {"cb1_ff", &fit.cb1_ff, 1e-3, 1e4, false},
-        {"c_mid_ff", &fit.c_mid_ff, 0, 1e4, false},
-        {"cu_middle_ff", &fit.cu_middle_ff, 1e-4, 1000, false},
-        {"cb2_ff", &fit.cb2_ff, 1e-3, 1e4, false},
-        {"c_fine_ff", &fit.c_fine_ff, 0, 1e4, false},
-        {"cu_fine_ff", &fit.cu_fine_ff, 1e-4, 1000, false},
-        {"dco_k_ps_per_ff", &fit.dco_k_ps_per_ff, -1000, 1000, false},
-        {"dco_d_ff", &fit.dco_d_ff, -1e4, 1e4, false},
-        {"dco_fit_points", &fit.dco_fit_points, 6, 1e6, true},
-        {"dco_residual_pct", &fit.dco_residual_pct, 0, 5, false},
         {"fb_delay_ps", &fit.fb_delay_ps, 0, 1e5, false},
         {"code_delay_ps", &fit.code_delay_ps, 0, 1e5, false},
         {"dco_noise_hz", &fit.dco_noise_hz, 1e8, 2e10, false},
@@ -170,15 +184,40 @@ Fit parse_fit(const std::string& text, const std::string& source)
         {"tdc_jitter_ps", &fit.tdc_jitter_ps, 0, 50, false},
         {"retime_jitter_ps", &fit.retime_jitter_ps, 0, 50, false},
     };
+    for (const Key& key : law_keys(fit))
+        keys.push_back(key);
     for (int i = 0; i < tdc_flops; ++i)
         keys.push_back({"tdc_flip" + std::to_string(i) + "_ps", &fit.tdc_flip_ps[i], -500, 1000, false});
 
     read_keys(text, source, keys);
-    if (fit.dco_k_ps_per_ff <= 0)
-        throw InputError(source + ": dco_k_ps_per_ff = " + format(fit.dco_k_ps_per_ff) +
-                         " is not positive, so the DCO period would fall as capacitance rises");
+    check_law_sign(fit, source);
     check_fit(fit, source);
     return fit;
+}
+
+Fit parse_law(const std::string& text, const std::string& source)
+{
+    Fit fit;
+    read_keys(text, source, law_keys(fit));
+    check_law_sign(fit, source);
+
+    // Stated values for the rest, which the coarse search's edge counts don't depend on
+    fit.corner_temp_c = 25;
+    fit.vdd_v = fit.vdda_v = 0.7;
+    fit.cscale = 1;
+    fit.reference_hz = law_reference_hz;
+    fit.ref_high_ps = fit.reference_period_ps() / 2;
+    for (int i = 0; i < tdc_flops; ++i)
+        fit.tdc_flip_ps[i] = 10.0 * (i + 1);
+    fit.dco_noise_hz = 3e9;
+    fit.dco_white_dbc_hz = -200;
+    check_fit(fit, source);
+    return fit;
+}
+
+Fit read_law(const std::string& path)
+{
+    return parse_law(read_text(path, "law file"), path);
 }
 
 Fit read_fit(const std::string& path)

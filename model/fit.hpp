@@ -72,6 +72,13 @@ struct Preset {
 
 Fit parse_fit(const std::string& text, const std::string& source);
 Fit read_fit(const std::string& path);
+
+// The DCO law alone, as benches/lib/dco_law.sh writes it, for the coarse search
+// The reference is the specification's 250 MHz; the TDC, delays and noise take stated neutral values, since the
+// search counts feedback edges over whole reference cycles and none of them moves a count.
+constexpr double law_reference_hz = 250e6;
+Fit parse_law(const std::string& text, const std::string& source);
+Fit read_law(const std::string& path);
 Preset parse_preset(const std::string& text, const std::string& source);
 Preset read_preset(const std::string& path);
 

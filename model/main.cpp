@@ -2,10 +2,12 @@
 #include "fit.hpp"
 #include "runs.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
+#include <limits>
 #include <map>
 #include <string>
 #include <vector>
@@ -21,12 +23,21 @@ const char* const usage_text =
     "       lasma_model jitter --fit FIT --seed S\n"
     "       lasma_model figures --fit FIT --seed S\n"
     "       lasma_model step --fit FIT --preset PRESET --step-ps X --cycles K\n"
-    "       lasma_model search --fit FIT --n N\n";
+    "       lasma_model search --fit FIT --n N\n"
+    "       lasma_model search --law LAW --n N\n";
 
 class UsageError : public InputError {
 public:
     using InputError::InputError;
 };
+
+constexpr double not_a_number = std::numeric_limits<double>::quiet_NaN();
+
+// The larger of two figures, where a figure that could not be measured (nan) is the worst
+double worse(double a, double b)
+{
+    return std::isnan(a) || std::isnan(b) ? not_a_number : std::max(a, b);
+}
 
 void figure(const std::string& name, double value)
 {
@@ -91,11 +102,26 @@ void print_lock(const Fit& fit, std::uint64_t seed)
     figure("fastest_visited_ghz", lock.fastest_hz / 1e9);
 }
 
+// Say why an N's figures can't be measured: the loop did not lock there
+// They print as nan, which no row accepts, so a row fails rather than passing on the other N.
+void not_measured(const std::string& what, int n, const NotLocked& error)
+{
+    std::fprintf(stderr, "lasma_model: %s at N = %d not measured, printed as nan: %s\n", what.c_str(), n, error.what());
+}
+
 void print_bandwidth(const Fit& fit, std::uint64_t seed)
 {
     std::vector<BandwidthFigures> all;
     for (int n = n_lowest; n <= n_highest; ++n) {
-        all.push_back(bandwidth_figures(fit, n, seed));
+        try {
+            all.push_back(bandwidth_figures(fit, n, seed));
+        } catch (const NotLocked& error) {
+            not_measured("bandwidth", n, error);
+            BandwidthFigures missing;
+            missing.n = n;
+            missing.bandwidth_hz = missing.peaking_db = missing.small_gain = missing.amplitude_ps = not_a_number;
+            all.push_back(missing);
+        }
         const BandwidthFigures& figures = all.back();
         const std::string tag = "_n" + std::to_string(n);
         figure("bandwidth" + tag + "_mhz", figures.bandwidth_hz / 1e6);
@@ -117,14 +143,23 @@ void print_jitter(const Fit& fit, std::uint64_t seed)
     double worst = 0;
     double worst_source[source_count] = {};
     for (int n : {10, 12, 14}) {
-        const JitterFigures figures = jitter_figures(fit, n, seed);
+        JitterFigures figures;
+        try {
+            figures = jitter_figures(fit, n, seed);
+        } catch (const NotLocked& error) {
+            not_measured("jitter", n, error);
+            figures.n = n;
+            figures.total_ps = not_a_number;
+            for (double& source : figures.source_ps)
+                source = not_a_number;
+        }
         const std::string tag = "jitter_n" + std::to_string(n);
         figure(tag + "_ps", figures.total_ps);
         for (int i = 0; i < source_count; ++i) {
             figure(tag + "_" + source_name(static_cast<Source>(i)) + "_ps", figures.source_ps[i]);
-            worst_source[i] = std::max(worst_source[i], figures.source_ps[i]);
+            worst_source[i] = worse(worst_source[i], figures.source_ps[i]);
         }
-        worst = std::max(worst, figures.total_ps);
+        worst = worse(worst, figures.total_ps);
     }
     figure("jitter_ps", worst);
     for (int i = 0; i < source_count; ++i)
@@ -162,8 +197,10 @@ int run(int argc, char** argv)
         return 0;
     }
     if (command == "search") {
-        allow(options, {"fit", "n"});
-        const Fit fit = read_fit(options.at("fit"));
+        // The search needs only the DCO law, so a law file can stand for the whole fit
+        const bool law_only = options.count("law") != 0;
+        allow(options, {law_only ? "law" : "fit", "n"});
+        const Fit fit = law_only ? read_law(options.at("law")) : read_fit(options.at("fit"));
         const int n = static_cast<int>(number_option(options, "n", 8, 15, true));
         const SearchFigures search = search_figures(fit, n);
         for (std::size_t i = 0; i < search.coarse_visited.size(); ++i)

@@ -124,8 +124,11 @@ double run_to_lock(Loop& loop, int n, long limit_cycles)
     const double start = loop.reference_edge_ps();
     for (long cycle = 0; cycle < limit_cycles; ++cycle) {
         loop.run_cycles(1);
-        if (loop.status().lock)
+        const Status status = loop.status();
+        if (status.lock)
             return loop.reference_edge_ps() - start;
+        if (status.cal_fail)
+            return -1;
     }
     return -1;
 }
@@ -144,11 +147,13 @@ LockFigures lock_figures(const Fit& fit, std::uint64_t seed)
             Loop loop(fit, options);
             const double time = run_to_lock(loop, n, lock_limit_cycles);
             figures.fastest_hz = std::max(figures.fastest_hz, loop.fastest_hz());
+            // A run that never locks counts as the whole limit, a bound that the true time exceeds
             const double time_us = time < 0 ? lock_limit_cycles * period * 1e-6 : time * 1e-6;
             if (time < 0) {
                 ++figures.missed;
                 progress("lock: N = " + std::to_string(n) + ", phase " + std::to_string(phase) +
-                         " did not lock within " + std::to_string(lock_limit_cycles) + " cycles");
+                         (loop.status().cal_fail ? " ended in cal_fail" : " did not lock") + " within " +
+                         std::to_string(lock_limit_cycles) + " cycles");
             }
             if (time_us > worst)
                 worst = time_us;
@@ -205,7 +210,7 @@ std::complex<double> measure_transfer(Loop& modulated, Loop& plain, double cycle
         loop.on_feedback(nullptr);
     }
     if (lost)
-        throw RunError("lock dropped while measuring the transfer");
+        throw NotLocked("lock dropped while measuring the transfer");
 
     std::vector<double> difference(window_cycles), input(window_cycles);
     for (long k = 0; k < window_cycles; ++k) {
@@ -265,7 +270,7 @@ BandwidthFigures bandwidth_figures(const Fit& fit, int n, std::uint64_t seed)
     Loop plain(fit, options);
     for (Loop* loop : {&modulated, &plain}) {
         if (run_to_lock(*loop, n, lock_limit_cycles) < 0)
-            throw RunError("bandwidth run at N = " + std::to_string(n) + " did not lock");
+            throw NotLocked("bandwidth run at N = " + std::to_string(n) + " did not lock");
         loop->run_cycles(refinement_cycles);
     }
 
@@ -312,7 +317,7 @@ double locked_jitter_ps(const Fit& fit, int n, std::uint64_t seed, const NoiseSo
     options.noise = sources;
     Loop loop(fit, options);
     if (run_to_lock(loop, n, lock_limit_cycles) < 0)
-        throw RunError("jitter run at N = " + std::to_string(n) + " did not lock");
+        throw NotLocked("jitter run at N = " + std::to_string(n) + " did not lock");
     loop.run_cycles(refinement_cycles);
 
     std::vector<double> edges;
@@ -322,7 +327,7 @@ double locked_jitter_ps(const Fit& fit, int n, std::uint64_t seed, const NoiseSo
         loop.run_cycles(static_cast<long>((jitter_edges - edges.size()) / n) + 1);
     loop.record_dco_edges(nullptr);
     if (!loop.status().lock)
-        throw RunError("jitter run at N = " + std::to_string(n) + " lost lock while recording");
+        throw NotLocked("jitter run at N = " + std::to_string(n) + " lost lock while recording");
     return band_jitter_ps(edges, jitter_low_hz, jitter_high_hz);
 }
 

@@ -18,6 +18,12 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// A run that needed lock and did not get it, so its figure can't be measured
+class NotLocked : public RunError {
+public:
+    using RunError::RunError;
+};
+
 constexpr int n_lowest = 10;
 constexpr int n_highest = 14;
 
@@ -38,7 +44,8 @@ std::uint16_t gain_register(double gain);
 
 // Calibrate from reset at one N
 // Returns the time from the clk_ref edge that writes N to the edge that
-// raises lock, or a negative number if lock never came within the limit.
+// raises lock, or a negative number if lock never came within the limit or
+// the logic gave up with cal_fail (it then waits in RESET for a restart).
 double run_to_lock(Loop& loop, int n, long limit_cycles);
 
 struct LockFigures {

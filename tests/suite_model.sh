@@ -85,6 +85,56 @@ printf 'coarse 17\nmiddle 28\nfine 33\nfraction 0\nn 12\nkp 1.9\nki 0.03\nkp_sma
 refuse cli_preset_garbled "expected 'name value'" step --fit "$known/fit_tt_synthetic.txt" \
   --preset "$work/garbled_preset.txt" --step-ps 0 --cycles 10
 
+# The coarse search on the law alone visits the same codes as on the whole fit (ss, N = 14, seven visits)
+law_keys='^(cu_coarse_ff|cb1_ff|c_mid_ff|cu_middle_ff|cb2_ff|c_fine_ff|cu_fine_ff|dco_k_ps_per_ff|dco_d_ff|dco_fit_points|dco_residual_pct) '
+grep -E "$law_keys" tests/cases/model/fit_ss.txt >"$work/law_ss.txt"
+run search --fit tests/cases/model/fit_ss.txt --n 14
+cp "$work/out" "$work/search_fit.txt"
+fit_status=$status
+run search --law "$work/law_ss.txt" --n 14
+if [[ $fit_status == 0 && $status == 0 ]] && cmp -s "$work/out" "$work/search_fit.txt" \
+  && grep -qx 'coarse_visits = 7' "$work/out"; then
+  pass search_law_alone
+else
+  fail search_law_alone "exit $fit_status and $status, or different visits: $(tr '\n' ' ' <"$work/out")"
+fi
+grep -v '^dco_d_ff ' "$work/law_ss.txt" >"$work/law_missing.txt"
+refuse cli_law_missing_key "missing key 'dco_d_ff'" search --law "$work/law_missing.txt" --n 12
+sed 's/^dco_k_ps_per_ff .*/dco_k_ps_per_ff -5.1/' "$work/law_ss.txt" >"$work/law_sign.txt"
+refuse cli_law_sign "period would fall" search --law "$work/law_sign.txt" --n 12
+{ cat "$work/law_ss.txt"; echo "tdc_flip0_ps 2.7"; } >"$work/law_extra.txt"
+refuse cli_law_extra_key "unknown key" search --law "$work/law_extra.txt" --n 12
+
+# A DCO that can't reach 2.5 GHz (the ss fit with its k doubled): no N locks, every run ends in cal_fail, lock time
+# prints as the 10000-cycle limit (40 us), and bandwidth, peaking and jitter print nan, which no row accepts
+sed 's/^dco_k_ps_per_ff .*/dco_k_ps_per_ff 10.3/' tests/cases/model/fit_ss.txt >"$work/fit_slow.txt"
+run figures --fit "$work/fit_slow.txt" --seed 1
+if [[ $status != 0 ]]; then
+  fail figures_unreachable "exit $status: $(tail -n 1 "$work/err")"
+elif ! grep -qx 'lock_time_us = 40' "$work/out" || ! grep -qx 'lock_missed = 80' "$work/out"; then
+  fail figures_unreachable "lock figures: $(grep '^lock_' "$work/out" | tr '\n' ' ')"
+elif [[ $(grep -cxE '(bandwidth_mhz|peaking_db) = nan' "$work/out") != 10 ]] || ! grep -qx 'jitter_ps = nan' "$work/out" \
+  || grep -qE '^(bandwidth_mhz|peaking_db|jitter_ps) = [0-9-]' "$work/out"; then
+  fail figures_unreachable "bandwidth, peaking or jitter not nan: $(grep -E '^(bandwidth_mhz|peaking_db|jitter_ps) ' "$work/out" | tr '\n' ' ')"
+else
+  pass figures_unreachable
+fi
+
+# The worst lock time counts a missed N whether it comes last or first: the ss fit with k at 6.0 can't reach
+# N = 14 (locks at 10 to 13), and with k at 2.2 it can't land at N = 10 and 11 (locks at 12 to 14)
+for case in "6.0 14 16" "2.2 10 32"; do
+  read -r k missed_n missed <<<"$case"
+  sed "s/^dco_k_ps_per_ff .*/dco_k_ps_per_ff $k/" tests/cases/model/fit_ss.txt >"$work/fit_k$k.txt"
+  run lock --fit "$work/fit_k$k.txt" --seed 1
+  if [[ $status == 0 ]] && grep -qx 'lock_time_us = 40' "$work/out" && grep -qx "lock_worst_n = $missed_n" "$work/out" \
+    && grep -qx "lock_missed = $missed" "$work/out" && grep -qE '^lock_time_n12_us = [0-9.]+$' "$work/out" \
+    && awk '$1 == "lock_time_n12_us" { exit !($3 < 40) }' "$work/out"; then
+    pass "lock_worst_missed_n$missed_n"
+  else
+    fail "lock_worst_missed_n$missed_n" "exit $status: $(grep '^lock_' "$work/out" | tr '\n' ' ')"
+  fi
+done
+
 # Run a step from two taps late, noiseless
 # The first sample is the preset's start, and the loop must pull the edge
 # to flop 4's flip (30.9 ps) within 40 cycles and stay within a tap.

@@ -82,7 +82,8 @@ printf '%s %s %s\n' "$@" | awk -v cs="$cscale" -v ws="$wscale" -v k="$k" -v d="$
   }' >"$WORK/$name.est" || lasma_fail "cannot read the bank values in $banks"
 
 # Lay out the holds
-# Each hold gives DCO_CODES_SETTLE cycles to settle (half a cycle unless set), half a cycle for the probe's
+# A ring slower than its estimate by more than the margin leaves a hold short of cycles; the script then exits with 3,
+# so that a caller can run it again with a larger DCO_CODES_MARGIN. Each hold gives DCO_CODES_SETTLE cycles to settle (half a cycle unless set), half a cycle for the probe's
 # first crossing and the measured periods, all stretched by the margin. The step gives the fastest code
 # set its steps a cycle.
 awk -v periods="$periods" -v margin="$margin" -v steps="$steps" -v settle="$settle" '
@@ -171,7 +172,7 @@ awk -v periods="$periods" -v settle="$settle" '
       exit 1
     }
     printf "%.9e %.9e %d %d %d\n", edge[first] - 1e-12, edge[last] + 1e-12, $1, $2, $3
-  }' "$WORK/$name.edges" "$WORK/$name.rows" >"$WORK/$name.schedule" || exit 1
+  }' "$WORK/$name.edges" "$WORK/$name.rows" >"$WORK/$name.schedule" || exit 3
 
 # Measure and halve the probe's rate
 "$MEAS" windows --wave "$wave" --signal probe --vth "$half" --schedule "$WORK/$name.schedule" >"$WORK/$name.rate" \

@@ -28,7 +28,17 @@ banks=$ROOT/spice/lasma_dco_banks.inc
 codes=()
 for coarse in 0 12 24 36 48 63; do codes+=("$coarse" 32 32); done
 codes+=(17 0 32 17 63 32 17 32 0 17 32 63)
-DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" "${codes[@]}"
+# The holds are sized from this design's ring constants at the corner; a ring slower than those by more than their
+# 12% margin (a changed device, say) leaves a hold short of cycles, and the run is made again with twice the time.
+status=0
+DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" "${codes[@]}" || status=$?
+if [ "$status" -eq 3 ]; then
+  lasma_log "a hold was short of cycles: the ring is slower than its estimate; running the code sets again with margin 2"
+  status=0
+  DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_MARGIN=2 bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" \
+    "${codes[@]}" || status=$?
+fi
+[ "$status" -eq 0 ] || lasma_fail "the code sets for the law failed (exit $status)"
 
 # Fit the law
 "$MEAS" dcolaw --table "$WORK/law_codes.txt" --banks "$banks" --cscale "$(lasma_param cscale)" \

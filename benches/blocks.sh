@@ -175,23 +175,24 @@ refrx_part() {
 }
 
 # Find the fastest DCO frequency that the coarse search visits at this corner, over N = 10 to 14
-# The model bench's parts fit the model to this corner's blocks, and the model runs the logic's search on the fit's
-# DCO law. The law's largest residual is added, so the clock is never below the fastest visited code's.
+# The DCO law is fitted to this corner's ring (the model bench's law part), and the model runs the logic's search on
+# it; the search needs no other block. The law's largest residual is added, so the clock is never below the fastest
+# visited code's.
 fastest_visited() {
-  local model=$ROOT/build/bin/lasma_model fitted=$WORK/model n hz fastest=0 residual
+  local model=$ROOT/build/bin/lasma_model fitted=$WORK/law n hz fastest=0 residual
   [ -x "$model" ] || lasma_fail "missing $model (run make model-tools first)"
   mkdir -p "$fitted"
-  SIGNOFF_DIR=$fitted LASMA_WORK=$fitted bash "$root/benches/model.sh" law tdc refrx ring edges fit >"$fitted/out.txt" \
-    || lasma_fail "the model bench's block runs failed; its run folder is $fitted"
+  SIGNOFF_DIR=$fitted LASMA_WORK=$fitted bash "$root/benches/lib/dco_law.sh" fit "$fitted/law.txt" >"$fitted/out.txt" \
+    || lasma_fail "the DCO law fit failed; its run folder is $fitted"
   for n in 10 11 12 13 14; do
-    "$model" search --fit "$fitted/lasma_fit.txt" --n "$n" >"$WORK/search_$n.txt" 2>"$WORK/search_$n.log" \
+    "$model" search --law "$fitted/law.txt" --n "$n" >"$WORK/search_$n.txt" 2>"$WORK/search_$n.log" \
       || lasma_fail "lasma_model search failed at N = $n; log in $WORK/search_$n.log"
     hz=$(lasma_get "$WORK/search_$n.txt" fastest_visited_hz) || exit 1
     lasma_log "the search visits up to $hz Hz at N = $n"
     fastest=$(calc "($hz > $fastest ? $hz : $fastest)")
   done
-  residual=$(awk '$1 == "dco_residual_pct" { print $2 }' "$fitted/lasma_fit.txt")
-  [ -n "$residual" ] || lasma_fail "no dco_residual_pct in $fitted/lasma_fit.txt"
+  residual=$(awk '$1 == "dco_residual_pct" { print $2 }' "$fitted/law.txt")
+  [ -n "$residual" ] || lasma_fail "no dco_residual_pct in $fitted/law.txt"
   calc "$fastest * (1 + $residual / 100)"
 }
 

@@ -389,6 +389,9 @@ model_part() {
 }
 
 # Run the parts asked for
+# The TDC's flips and the receiver read nothing of the other parts and each runs in a folder of its own, so they
+# start in the background (one ngspice run each) while the law, ring and edge runs go on in order; the fit and model
+# parts, or the end, wait for them.
 parts=("$@")
 [ ${#parts[@]} -gt 0 ] || parts=(law tdc refrx ring edges fit model)
 for part in "${parts[@]}"; do
@@ -397,7 +400,29 @@ for part in "${parts[@]}"; do
     *) lasma_fail "unknown part '$part': use law, tdc, refrx, ring, edges, fit or model" ;;
   esac
 done
+declare -A background=()
+# A part that fails ends the bench, and the background runs with it
+trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
 for part in "${parts[@]}"; do
+  if [ "$part" = tdc ] || [ "$part" = refrx ]; then
+    lasma_log "part $part, in the background"
+    "${part}_part" &
+    background[$part]=$!
+  fi
+done
+wait_background() {
+  local part
+  for part in "${!background[@]}"; do
+    wait "${background[$part]}" || lasma_fail "part $part failed"
+    unset "background[$part]"
+  done
+}
+for part in "${parts[@]}"; do
+  case "$part" in
+    tdc | refrx) continue ;;
+    fit | model) wait_background ;;
+  esac
   lasma_log "part $part"
   "${part}_part"
 done
+wait_background

@@ -167,3 +167,11 @@ RESULT
   done
   lasma_fail "the law's codes for $target Hz missed the fine bank twice; checks in $WORK/law_check_*.txt"
 }
+
+# End a background run and everything it started, down to its ngspice
+# usage: lasma_kill_tree PID
+lasma_kill_tree() {
+  local child
+  for child in $(pgrep -P "$1" || true); do lasma_kill_tree "$child"; done
+  kill "$1" 2>/dev/null || true
+}

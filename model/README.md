@@ -82,12 +82,13 @@ The fit is written by benches/model.sh as "name value" lines, with # comments. E
 | `lasma_model figures --fit F --seed S` | lock, bandwidth and jitter in one run |
 | `lasma_model step --fit F --preset P --step-ps X --cycles K` | K lines "cycle phase_error_ps", noiseless |
 | `lasma_model search --fit F --n N` | coarse_visit_1 onwards, coarse_visits, final_coarse, fastest_visited_hz, noiseless |
+| `lasma_model search --law L --n N` | the same, on the DCO law alone (the lines that benches/lib/dco_law.sh writes); the reference is the specification's 250 MHz and the TDC, delays and noise take stated neutral values, which move no count of the search |
 
-Figures are "name = number" lines on stdout, and progress goes to stderr. A bad command line, fit or preset exits with status 1. A run that can't give its figure (no lock, a lost lock during a measurement, a record too short) exits with status 2.
+Figures are "name = number" lines on stdout, and progress goes to stderr. A bad command line, fit or preset exits with status 1. A figure that needs lock at an N where the loop did not lock (a DCO that can't reach N·fref, say) prints as nan, with the reason on stderr: bandwidth, peaking, small gain and modulation at that N, the jitter figures at that N, and every worst-of figure that includes it. No row accepts nan, so the row fails rather than passing on the other N, and the command still prints the figures that it could measure. Any other run that can't give its figure (a lost count, a record too short) exits with status 2.
 
 ## How each figure is made
 
-Lock time. The loop starts from reset with the DCO's first edge at one of 16 phases spread over a reference period, and N is written to the DIVIDER register on the first clk_ref edge, which restarts the loop through RESET into a full calibration. The lock time runs from that edge to the clk_ref edge on which lock rises, with every noise source on. Each N from 10 to 14 runs all 16 phases, lock_time_us is the worst of the 80 runs, and a run that has not locked after 10000 cycles counts as 40 µs and adds one to lock_missed. fastest_visited_ghz is the highest law frequency of every code set the logic drove in those runs.
+Lock time. The loop starts from reset with the DCO's first edge at one of 16 phases spread over a reference period, and N is written to the DIVIDER register on the first clk_ref edge, which restarts the loop through RESET into a full calibration. The lock time runs from that edge to the clk_ref edge on which lock rises, with every noise source on. Each N from 10 to 14 runs all 16 phases, lock_time_us is the worst of the 80 runs, and a run that has not locked after 10000 cycles counts as 40 µs and adds one to lock_missed. A run whose logic raises cal_fail (it then waits in RESET for a restart, so lock can't come) stops there and counts the same. fastest_visited_ghz is the highest law frequency of every code set the logic drove in those runs.
 
 Bandwidth and peaking. For each N the loop calibrates from reset with every source on, runs 16384 cycles for the background refinement of the small-signal gain, and then measures the rms of the TDC's input (stop minus start) over 4096 cycles. The reference is then phase-modulated by a sinusoid of half that sigma, at 12 frequencies spaced evenly in log from 0.4 to 32 MHz, and then at four more, 12% either side of the −3 dB point and 20% either side of the highest point. Each frequency is snapped to a whole number of periods in a window of 131072 cycles, settles for 1024 cycles, and its transfer is taken by correlation, with a Hann window, of the DCO edge that ends each count against the reference shift of that cycle. A plain twin of the loop, with the same seed and the same history but no modulation, runs beside it, and the correlation is taken of the difference of the two DCO phases, which removes the noise common to both without biasing the transfer. The −3 dB point is interpolated in log frequency between the first pair of points that brackets it, and the peaking is a parabola in log frequency through the highest point and its neighbours.
 

@@ -87,6 +87,7 @@ module lasma_middle_settle #(
     logic signed [5:0]  hold_change;
     logic [5:0]         hold_magnitude;
     logic signed [13:0] hold_step;
+    logic               hold_crossed;
     logic               evaluate;
     logic               freeze;
     logic signed [8:0]  target;
@@ -161,21 +162,31 @@ module lasma_middle_settle #(
                           : (hold_span == 4'd4) ? hold_fourth : hold_second;
     assign hold_change    = 6'(hold_last) - 6'(hold_first);
     assign hold_magnitude = (hold_change < 0) ? 6'(-hold_change) : 6'(hold_change);
-    assign hold_step      = (hold_span == 4'd8) ? 14'(hold_change) <<< 3
+    // A change of four over eight samples steps a whole code, since half a
+    // code would round back onto the same code in one direction.
+    assign hold_step      = (hold_span == 4'd8) ? ((hold_magnitude == 6'd4) ? 14'(hold_change) <<< 4
+                                                                         : 14'(hold_change) <<< 3)
                           : (hold_span == 4'd4) ? 14'(hold_change) <<< 4 : 14'(hold_change) <<< 5;
+    assign hold_crossed   = (hold_change > 0 && drift_early) || (hold_change < 0 && drift_late);
 
     assign evaluate = (mode == HOLD) && (hold_wait == 2'd3)
                       && (!in_range || hold_count == 4'd8
                           || (hold_count == 4'd4 && hold_central && hold_magnitude == 6'd0));
 
     // freeze on a small drift
-    // Within eight samples the phase may move four units (half a unit a
-    // cycle), within four samples not at all, about a quarter of the fine
-    // span at every corner. Every held cycle must also bring exactly one
+    // Within eight samples the phase may move two units, or four when the
+    // hold before, on the neighbouring code, drifted the other way (the
+    // drift then changes sign between the two codes, so this one is one of
+    // the two nearest); within four samples not at all. Each sample reads
+    // to a unit either side, so two units over eight samples is at most half
+    // a unit a cycle, a quarter of the fine span at ff, N = 10, where a
+    // middle code is the fewest units. A change of four with no crossing
+    // could lie a whole middle code from the nearest one there, so the loop
+    // tries the neighbour first. Every held cycle must also bring exactly one
     // feedback edge, so a feedback clock at half the rate, whose words each
     // stand for two cycles, never freezes.
     assign freeze   = evaluate && in_range && hold_central && !hold_slipped && !slip
-                      && ((hold_span == 4'd8 && hold_magnitude <= 6'd4)
+                      && ((hold_span == 4'd8 && (hold_magnitude <= 6'd2 || (hold_magnitude == 6'd4 && hold_crossed)))
                           || (hold_span == 4'd4 && hold_count == 4'd4 && hold_magnitude == 6'd0));
 
     // choose the next step

@@ -44,10 +44,11 @@ budgets stay open in `signoff/pending`.
 ## TRACK's start and NORM
 
 The plan presets the fine integrator from MIDDLE's residual drift, converted by one middle step (R3-3). MIDDLE's
-freeze rule leaves the drift anywhere within half an error unit a cycle, up to about 16 fine codes, so no such
-preset lands reliably within 3 codes. NORM instead times the phase across the TDC's window at fixed codes and takes
-the fine code at which the DCO runs at N times the reference from a pair of legs, and TRACK starts there, within 1.5
-to 2.6 fine codes of its settled code at the largest drift that MIDDLE's rule allows (logic bench, model).
+freeze rule leaves the drift anywhere within half an error unit a cycle, up to about 12 fine codes in the logic
+bench's runs, so no such preset lands reliably within 3 codes. NORM instead times the phase across the TDC's window at fixed codes and takes
+the fine code at which the DCO runs at N times the reference from a pair of legs, and TRACK starts there, within 1.6
+to 2.2 fine codes of its settled code at the largest drift that MIDDLE's rule allows (logic bench, model, with the
+freeze rule's neighbour check and the fits of the TDC bench's faster edges).
 
 ## Dither amplitude
 

@@ -82,7 +82,7 @@ The landing error after the search can be a whole coarse step (26 middle codes),
 
 A crossing counts only when the phase passes the TDC's window (an in-range sample on either side) or the edge counter slips within three cycles, because the lock point lies 40 ps from the reference edge itself. The sign also flips at half a period, where the word carries the reference's falling edge, but no slip comes with that flip.
 
-MIDDLE freezes when 8 held samples move by at most 4 error units (half a unit a cycle), or 4 samples do not move at all, with the middle code in its central half (16 to 47) and exactly one feedback edge in every held cycle. The last condition keeps MIDDLE from freezing on a feedback clock at half the rate, where each TDC word stands for two reference cycles and can read in range every cycle. That is about a quarter of the fine span at every corner. Whenever the rounded level leaves the central half, MIDDLE carries into the coarse bank: the coarse code moves by one and the level by 26 middle codes in the other direction. The capacitance law of the banks gives 25.2 to 26.3 middle codes a coarse step over the bands and corners, and the settle absorbs the difference. A carry beyond coarse 0 or 63, or no freeze within 256 cycles, fails the attempt.
+MIDDLE freezes when 8 held samples move by at most 2 error units, or by 4 when the hold before, on the neighbouring middle code, moved the other way, or when 4 samples do not move at all, with the middle code in its central half (16 to 47) and exactly one feedback edge in every held cycle. Each sample reads to a unit either side, so a move of 2 over 8 samples is at most half a unit a cycle, a quarter of the fine span at ff and N = 10, where a middle code moves the phase least (0.63 units a cycle). A move of 4 whose drift has changed sign since the neighbouring code's hold marks one of the two nearest codes; a move of 4 without that steps a whole middle code and holds again. The last condition keeps MIDDLE from freezing on a feedback clock at half the rate, where each TDC word stands for two reference cycles and can read in range every cycle. The logic bench's runs leave at most 11.8 fine codes of drift at a freeze (design-failure note "MIDDLE's freeze rule without margin at ff, N = 10"). Whenever the rounded level leaves the central half, MIDDLE carries into the coarse bank: the coarse code moves by one and the level by 26 middle codes in the other direction. The capacitance law of the banks gives 25.2 to 26.3 middle codes a coarse step over the bands and corners, and the settle absorbs the difference. A carry beyond coarse 0 or 63, or no freeze within 256 cycles, fails the attempt.
 
 The settled codes are readable in SETTLED, and the freeze's drift in DRIFT.
 

@@ -53,10 +53,19 @@ module lasma_settle_cosim (
         .failed (fit_failed)
     );
 
+    // feedback edge at the TDC's pin
+    // fb_clk leaves the model t_bridge_ps before the analog crossing that the
+    // TDC's stop sees (see "start the DCO" below). On silicon the logic's
+    // clk_fb is that same net, so the logic takes the edge at the pin's time;
+    // without the delay, the logic's two clocks met within a picosecond at
+    // the lock point, where on silicon they stand the lock offset apart.
+    logic fb_at_pin = 1'b0;
+    always @(fb_clk) fb_at_pin <= #(fit.t_bridge_ps) fb_clk;
+
     // run the logic
     lasma_logic logic_core (
         .clk_ref        (logic_clock),
-        .clk_fb         (fb_clk),
+        .clk_fb         (fb_at_pin),
         .rst_n          (rst_n),
         .tdc_q          (q),
         .reg_write      (reg_write),

@@ -18,8 +18,15 @@ cosim=$ROOT/build/cosim/lasma_settle_cosim.inc
 vdd=$(lasma_param vdd)
 vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
-# Take the codes for 3.0 GHz and the DCO's slopes there from the law fitted to this corner's ring
+# The TDC's flips need nothing of the other block runs, so they run in the background (one ngspice run, in a folder
+# of their own) while the law, receiver and retiming runs go on
 lasma_log "block benches at ${SIGNOFF_CORNER:-this corner}"
+mkdir -p "$WORK/tdc"
+SIGNOFF_DIR=$WORK/tdc LASMA_WORK=$WORK/tdc LASMA_TDC_PART=taps bash "$ROOT/benches/tdc.sh" >"$WORK/tdc.txt" &
+tdc_pid=$!
+trap 'lasma_kill_tree "$tdc_pid"' EXIT
+
+# Take the codes for 3.0 GHz and the DCO's slopes there from the law fitted to this corner's ring
 bash "$ROOT/benches/lib/dco_law.sh" fit "$WORK/law.txt"
 bash "$ROOT/benches/lib/dco_law.sh" codes "$WORK/law.txt" 3.0e9 >"$WORK/codes.txt"
 coarse=$(lasma_get "$WORK/codes.txt" coarse)
@@ -30,12 +37,13 @@ hz_per_fine=$(lasma_get "$WORK/codes.txt" hz_per_fine)
 hz_per_coarse=$(lasma_get "$WORK/codes.txt" hz_per_coarse)
 hz_per_middle=$(lasma_get "$WORK/codes.txt" hz_per_middle)
 
-# Measure the TDC and the retiming delay
-LASMA_TDC_PART=taps bash "$ROOT/benches/tdc.sh" >"$WORK/tdc.txt" || lasma_fail "the TDC bench failed"
-tap_ps=$(lasma_get "$WORK/tdc.txt" tap_ps)
-lock_offset_ps=$(lasma_get "$WORK/tdc.txt" lock_offset_ps)
+# Measure the receiver and retiming delays, then take the TDC's taps
 bash "$ROOT/benches/blocks.sh" refrx >"$WORK/refrx.txt" || lasma_fail "the receiver bench failed"
 bash "$ROOT/benches/blocks.sh" retime >"$WORK/retime.txt" || lasma_fail "the retiming bench failed"
+wait "$tdc_pid" || lasma_fail "the TDC bench failed; its run folder is $WORK/tdc"
+trap - EXIT
+tap_ps=$(lasma_get "$WORK/tdc.txt" tap_ps)
+lock_offset_ps=$(lasma_get "$WORK/tdc.txt" lock_offset_ps)
 clk_q_ps=$(lasma_get "$WORK/retime.txt" clk_q_ps)
 refrx_ps=$(lasma_get "$WORK/refrx.txt" delay_ps)
 

@@ -83,7 +83,7 @@ printf '%s %s %s\n' "$@" | awk -v cs="$cscale" -v ws="$wscale" -v k="$k" -v d="$
 
 # Lay out the holds
 # A ring slower than its estimate by more than the margin leaves a hold short of cycles; the script then exits with 3,
-# so that a caller can run it again with a larger DCO_CODES_MARGIN. Each hold gives DCO_CODES_SETTLE cycles to settle (half a cycle unless set), half a cycle for the probe's
+# so that a caller (with DCO_CODES_RETRY=1) can run it again with a larger DCO_CODES_MARGIN. Each hold gives DCO_CODES_SETTLE cycles to settle (half a cycle unless set), half a cycle for the probe's
 # first crossing and the measured periods, all stretched by the margin. The step gives the fastest code
 # set its steps a cycle.
 awk -v periods="$periods" -v margin="$margin" -v steps="$steps" -v settle="$settle" '
@@ -160,7 +160,8 @@ half=$(awk -v v="$vdda" 'BEGIN { printf "%.6g", v / 2 }')
   || lasma_fail "lasma_meas found no crossings in $wave"
 
 # Pick a window of whole cycles in every hold
-awk -v periods="$periods" -v settle="$settle" '
+# With DCO_CODES_RETRY=1 the caller runs again on a short hold, so the line is a note and not an error.
+awk -v periods="$periods" -v settle="$settle" -v retry="${DCO_CODES_RETRY:-0}" '
   NR == FNR { edge[++n] = $1; next }
   {
     settled = $6 + settle * $8
@@ -168,7 +169,8 @@ awk -v periods="$periods" -v settle="$settle" '
     for (i = 1; i <= n; i++) if (edge[i] >= settled) { first = i; break }
     last = first + 2 * periods
     if (first == 0 || last > n || edge[last] > $7) {
-      printf "error: code set %d %d %d: fewer than %d cycles in its hold; raise DCO_CODES_MARGIN\n", $1, $2, $3, periods > "/dev/stderr"
+      printf "%s: code set %d %d %d: fewer than %d cycles in its hold; raise DCO_CODES_MARGIN\n", \
+        retry == 1 ? "[dco_codes] short hold" : "error", $1, $2, $3, periods > "/dev/stderr"
       exit 1
     }
     printf "%.9e %.9e %d %d %d\n", edge[first] - 1e-12, edge[last] + 1e-12, $1, $2, $3

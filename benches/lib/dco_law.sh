@@ -31,7 +31,8 @@ codes+=(17 0 32 17 63 32 17 32 0 17 32 63)
 # The holds are sized from this design's ring constants at the corner; a ring slower than those by more than their
 # 12% margin (a changed device, say) leaves a hold short of cycles, and the run is made again with twice the time.
 status=0
-DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" "${codes[@]}" || status=$?
+DCO_CODES_RETRY=1 DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" \
+  "${codes[@]}" || status=$?
 if [ "$status" -eq 3 ]; then
   lasma_log "a hold was short of cycles: the ring is slower than its estimate; running the code sets again with margin 2"
   status=0

@@ -8,10 +8,15 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 # shellcheck source=benches/lib/common.sh
 source "$root/benches/lib/common.sh"
 
-ramp_ps=20
+# Ramps as fast as the loop deck's edges at tt, where ref_clk and fb_clk take 4.3 and 6.2 ps from 20 to 80%.
+# The flip points move by about 2 ps between these ramps and 20 ps ones, so the lock offset must be taken with them.
+start_ramp_ps=7
+stop_ramp_ps=10
 period_ps=4000
 gap_ps=300
-resolution_ps=0.1
+# The flip search halves 16 ps brackets six times, so each flip lies within 0.125 ps of its midpoint: under 2% of
+# the smallest tap (6.4 ps at ff), and two rounds of eight runs fewer than at 0.1 ps.
+resolution_ps=0.25
 
 # Print tap figures from 'flop flip_ps' lines
 tdc_taps() {
@@ -176,8 +181,8 @@ flip_round() {
     deck_head "flip round $round"
     cat <<DECK
 .param offset=0
-Vstart start_source 0 pwl(0 0 100p 0 $((100 + ramp_ps))p {vdd})
-Vstop stop_source 0 pwl(0 0 '100p+offset' 0 '${ramp_ps}p+100p+offset' {vdd})
+Vstart start_source 0 pwl(0 0 100p 0 $((100 + start_ramp_ps))p {vdd})
+Vstop stop_source 0 pwl(0 0 '100p+offset' 0 '${stop_ramp_ps}p+100p+offset' {vdd})
 .control
 DECK
     while read -r offset; do
@@ -292,9 +297,9 @@ lasma_log "sweep: $samples stop edges over $(awk 'END { print $1 + 1 }' "$WORK/t
 deck=$WORK/tdc_sweep.sp
 {
   deck_head "sweep over one reference period"
-  echo "Vstart start_source 0 pulse(0 {vdd} ${first_ps}p ${ramp_ps}p ${ramp_ps}p $((period_ps / 2 - ramp_ps))p ${period_ps}p)"
+  echo "Vstart start_source 0 pulse(0 {vdd} ${first_ps}p ${start_ramp_ps}p ${start_ramp_ps}p $((period_ps / 2 - start_ramp_ps))p ${period_ps}p)"
   echo "Vstop stop_source 0 pwl(0 0"
-  awk -v r="$ramp_ps" -v g="$gap_ps" '{ printf "+ %.3fp 0 %.3fp {vdd} %.3fp {vdd} %.3fp 0\n", $3, $3 + r, $3 + g / 2, $3 + g / 2 + r }' \
+  awk -v r="$stop_ramp_ps" -v g="$gap_ps" '{ printf "+ %.3fp 0 %.3fp {vdd} %.3fp {vdd} %.3fp 0\n", $3, $3 + r, $3 + g / 2, $3 + g / 2 + r }' \
     "$WORK/tdc_schedule.txt"
   echo "+ )"
   echo ".control"

@@ -16,16 +16,20 @@ step: the same run at a 1 ps step read 12.8% at ff and 4.7% at tt, but took 30.6
 loop bench's 25-minute budget. The rest is the TDC's edges, which differ between the tdc bench's sources and
 lasma_top's receiver and retiming flop.
 
+## Fix
+
+The fourth attempt below: flip points measured with edges as fast as the loop deck's.
+
 ## Attempts
 
 | Run | tt | ff | CPU a corner |
 |---|---|---|---|
-| 2 ps step with KLU, flips from the tdc bench (the bench as committed) | not run | 22.9% | 14.6 min at ff |
+| 2 ps step with KLU, flips from the tdc bench with 20 ps ramps | not run | 22.9% | 14.6 min at ff |
 | 1 ps step, flips from the tdc bench | 4.7% | 12.8% | 28.6 and 30.6 min |
-| tdc bench driving start and stop with 7 and 10 ps ramps, as fast as the loop deck's edges | lock offset 36.21 ps against 35.03, taps unchanged, no sign error | not run to the end | |
+| tdc bench driving start and stop with 7 and 10 ps ramps, as fast as the loop deck's edges | lock offset 36.21 ps against 35.03, taps unchanged, no sign error | 15.1% | 21.3 min at ff |
 
 In the loop deck at tt, ref_clk and fb_clk rise in 4.3 and 6.2 ps from 20 to 80%, while the tdc bench drove its
-pins with 20 ps ramps. With 6 ps ramps on both pins every flip point moved about 2 ps later (flop 4 from 35.03 to
-37.02 ps at tt, from 26.80 to 28.74 ps at ff), which is the size of the disagreement at ff. That change to the tdc
-bench was not taken through a whole sign-off run, so the committed bench keeps its 20 ps ramps, and the row stays
-open in `signoff/pending` with the committed bench's figure.
+pins with 20 ps ramps. With 7 and 10 ps ramps every flip point moved 1.0 to 1.4 ps later, and the loop bench's sim run
+at ff (2 ps step with KLU, schematic) then read 15.1%, within the specification's 20%. The TDC bench keeps these ramps
+(see the note on the TDC bench's edges); the tt and ss figures of the same change are in the README's results, from
+the whole CI run.

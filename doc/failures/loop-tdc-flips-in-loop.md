@@ -6,8 +6,8 @@ In the loop bench at tt (schematic, run outside signoff), the model followed the
 
 ## Cause
 
-The flip points come from the TDC bench, with 20 ps ramps through 100 Ω and a 0.5 ps step. In the loop deck the edges come from the receiver and the retiming flop, and the step is 2 ps. In a flip deck at a 2 ps step, flop 5 flipped between 43.72 and 44.12 ps against 43.34 ps at 0.5 ps, so about half of the shift is the step and the rest the edge shapes.
+The flip points came from the TDC bench, with 20 ps ramps and a 0.5 ps step. In the loop deck the edges are faster (see the note on the TDC bench's edges) and the step is 2 ps. In a flip deck at a 2 ps step, flop 5 flipped between 43.72 and 44.12 ps against 43.34 ps at 0.5 ps, so the step moves the flips by about half a picosecond.
 
 ## Fix
 
-None yet. The loop bench keeps the 2 ps step, which holds the bench within its CPU budget, and the model's agreement (7.1% at tt) stays well inside the 20% limit. Flip points taken with the loop's own edge drivers would bring the model closer.
+The TDC bench now drives its pins with ramps as fast as the loop's edges. The loop bench keeps the 2 ps step, which holds it within its CPU budget. A run of the loop deck at 1 ps gave 4.7% at tt and 12.8% at ff with the old flip points, against 7.1% and 22.9% at 2 ps, and took about 10 CPU minutes more.

@@ -20,4 +20,6 @@ The ring leaves little room. Its white level is set mostly by the power it spend
 
 ## Fix
 
-None in the design. To show that sign-off catches a ring fault, use a row that moves more than the jitter row. The pmos_rvt pull-up's 3.18 GHz is below the dco row's 3.7 GHz. The reversed unit moves lock_time past its 4 µs limit at ss with the bench's seed 1, but on the same fit seeds 2, 3 and 5 lock within 3.6 µs, so that catch is fragile.
+None in the design. To show that sign-off catches a ring fault, the planted fault uses a row that moves more than the jitter row: tests/faults/ring_pullup_flavour.patch draws the main pull-up as pmos_rvt, and signoff run must find lock_time failing. The reversed unit moved lock_time past its 4 µs limit at ss with the bench's seed 1, but on the same fit seeds 2, 3 and 5 locked within 3.6 µs, so that catch was fragile. The pmos_rvt pull-up takes the top of the band below N = 14 instead: in a signoff sim run of the model bench at ss on a copy with it, the search visited up to 3.19 GHz, N = 13 and 14 ended in cal_fail at every starting phase, and lock_time printed 40 µs (model, on that run's schematic fit).
+
+Three changes let the model bench print its figures on such a ring. The DCO law's code sets run again with twice the hold when a hold is short of cycles (benches/lib/dco_law.sh), instead of stopping the bench. A lock run in the model stops when the logic raises cal_fail, since the logic then waits in RESET. Bandwidth, peaking and jitter at an N that does not lock print as nan, which no row accepts, instead of ending the model with an error.

@@ -231,7 +231,9 @@ DECK
 # Find the flip points
 lasma_log "finding the flip points of the eight flops"
 : >"$WORK/tdc_runs.txt"
-seq -80 16 208 >"$WORK/tdc_list0.txt"
+# The first round's grid runs from -48 to 160 ps in 16 ps steps, about twice the span of the flips at every corner
+# (flop 0 at 2 to 4 ps, flop 7 at 47 to 82 ps in the tdc bench's runs).
+seq -48 16 160 >"$WORK/tdc_list0.txt"
 flip_round 0 "$WORK/tdc_list0.txt"
 round=0
 while :; do

@@ -29,15 +29,19 @@ codes=()
 for coarse in 0 12 24 36 48 63; do codes+=("$coarse" 32 32); done
 codes+=(17 0 32 17 63 32 17 32 0 17 32 63)
 # The holds are sized from this design's ring constants at the corner; a ring slower than those by more than their
-# 12% margin (a changed device, say) leaves a hold short of cycles, and the run is made again with twice the time.
+# 12% margin (a changed device, say) leaves a hold short of cycles, and the run is made again with longer holds.
 status=0
 DCO_CODES_RETRY=1 DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" \
   "${codes[@]}" || status=$?
 if [ "$status" -eq 3 ]; then
-  lasma_log "a hold was short of cycles: the ring is slower than its estimate; running the code sets again with margin 2"
+  # The first run's step already gives the fastest code set its steps a cycle, and a slower ring only more, so the
+  # second run keeps it and lengthens the holds alone, to 1.6 times the estimate (a period up to about 60% longer).
+  step=$(awk '$1 == "step" { print $2 }' "$WORK/dco_law_codes.step")
+  [ -n "$step" ] || lasma_fail "no step in $WORK/dco_law_codes.step"
+  lasma_log "a hold was short of cycles: the ring is slower than its estimate; running the code sets again with margin 1.6 at step $step s"
   status=0
-  DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_MARGIN=2 bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" \
-    "${codes[@]}" || status=$?
+  DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_MARGIN=1.6 DCO_CODES_STEP=$step \
+    bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" "${codes[@]}" || status=$?
 fi
 [ "$status" -eq 0 ] || lasma_fail "the code sets for the law failed (exit $status)"
 

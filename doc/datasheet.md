@@ -56,31 +56,31 @@ cycle against a 1 ps step, which the band ends carry as margin and the loop benc
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | transistor loop holds lock over 11 reference cycles (schematic) | 1 | 1 | 1 | 1 |
-| phase step at the first sample, late of flop 4's flip (schematic) | | 12.5 ps | 16.7 ps | 9.6 ps |
-| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -74.4 dBc | -70.6 dBc | -76.8 dBc |
+| phase step at the first sample, late of flop 4's flip (schematic) | | 12.4 ps | 16.6 ps | 9.5 ps |
+| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -80.8 dBc | -75.8 dBc | -72.2 dBc |
 | power from both supplies (schematic) | at most 12 mW at tt | 2.50 mW | 1.71 mW | 3.76 mW |
-| model against transistors on the step, largest difference (model and schematic) | at most 20% | 7.1% | 6.6% | 22.9% |
+| model against transistors on the step, largest difference (model and schematic) | at most 20% | 2.5% | 0.8% | 15.4% |
 | settling run locked over its last 20 cycles (schematic, behavioural DCO) | 1 | 1 | 1 | 1 |
-| settling time to the lock flag (schematic, behavioural DCO) | | not within the run | 284 ns | 308 ns |
+| settling time to the lock flag (schematic, behavioural DCO) | | not within the run | 284 ns | 296 ns |
 
 The transistor run starts in lock with codes taken from the corner's fitted DCO law and checked once at the loop's
 time step, and with the reference placed so that the first TDC sample reads error +3. The logic runs its own
 decode and two-slope filter, with the gains that its normalisation would set from the measured fine gain and tap.
-The model runs on the same codes, gains and step, and its phase error is compared cycle by cycle. At ff the
-transistor loop leaves the large-error gains about two cycles before the model does, because its TDC decides about
-1 ps earlier against the pin crossings than the tdc bench's flip points say, and the difference reaches 22.9% of
-the step. That row is open. The settling run starts 10 taps late with the fine code 6 codes off. At tt its last 31
-samples sat at one code next to the lock point, one short of the lock detector's 32, so the flag had not risen
-when the run ended, though the row's criterion holds.
+The model runs on the same codes, gains and step, and its phase error is compared cycle by cycle. Its flip points
+come from the tdc bench, which drives start and stop with ramps as fast as the loop deck's edges; with the 20 ps
+ramps of the previous landing the flips sat about 1.2 ps early and the difference reached 22.9% at ff. The settling
+run starts 10 taps late with the fine code 6 codes off. At tt its last 26 samples sat at one code next to the lock
+point, short of the lock detector's 32, so the flag had not risen when the run ended, though the row's criterion
+holds.
 
 ## Calibration, loop dynamics and jitter (model bench)
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 3.20 us | 2.98 us | 3.07 us |
-| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.91 to 4.39 MHz | 3.72 to 4.49 MHz | 3.74 to 3.92 MHz |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.15 dB | 1.19 dB | 1.19 dB |
-| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 2.30 ps | 2.88 ps | 1.79 ps |
+| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 2.94 us | 3.04 us | 3.14 us |
+| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.97 to 4.43 MHz | 3.94 to 4.84 MHz | 3.62 to 3.95 MHz |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.11 dB | 1.23 dB | 1.13 dB |
+| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 2.29 ps | 2.86 ps | 1.83 ps |
 | fastest DCO frequency driven from reset to lock | | 3.90 GHz | 3.73 GHz | 4.47 GHz |
 | free-running ring near 3.0 GHz, L(1 MHz) | | -87.7 dBc/Hz | -86.5 dBc/Hz | -89.1 dBc/Hz |
 
@@ -89,7 +89,7 @@ transistor code sets, the TDC's eight flip points, the block delays, the ring's 
 node noise from .noise at 64 points of the cycle, and the edge noise of the receiver, TDC line and retiming flop
 from .noise at their switching points. The jitter is an estimate from the ISF and .noise, since ngspice has no
 periodic noise analysis. At ss it breaks down (each source alone, largest over N) into 2.63 ps from the ring's
-white FM, 2.13 ps from its flicker FM, and 0.84, 0.84 and 0.83 ps from the receiver, the TDC line and the
+white FM, 2.13 ps from its flicker FM, and 0.79, 0.87 and 0.85 ps from the receiver, the TDC line and the
 retiming flop.
 
 ## Logic (logic bench)
@@ -102,12 +102,12 @@ running (model and RTL). The cases and their figures are in the logic's user gui
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| TDC tap, mean (least, greatest) | 8.34 (8.25, 8.56) ps | 11.20 (11.13, 11.31) ps | 6.46 (6.38, 6.69) ps | tdc |
-| TDC lock offset, stop after start at flop 4's flip | 35.0 ps | 47.6 ps | 26.8 ps | tdc |
-| TDC words with the wrong decoded sign | 0 of 73 | 0 of 69 | 0 of 73 | tdc |
+| TDC tap, mean (least, greatest) | 8.29 (8.25, 8.50) ps | 11.18 (11.00, 11.25) ps | 6.43 (6.25, 6.50) ps | tdc |
+| TDC lock offset, stop after start at flop 4's flip | 36.2 ps | 48.7 ps | 28.0 ps | tdc |
+| TDC words with the wrong decoded sign | 0 of 72 | 0 of 71 | 0 of 73 | tdc |
 | reference receiver delay | 31.4 ps | 37.8 ps | 27.0 ps | refrx |
 | reference receiver duty cycle | 50.04% | 50.11% | 49.96% | refrx |
-| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock (3.93, 3.55, 4.50 GHz) | yes | yes | yes | div, run alone after CI |
+| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock (3.93, 3.55, 4.50 GHz) | yes | yes | yes | div |
 | retiming flop clock to output | 33.3 ps | 48.7 ps | 23.8 ps | retime |
 | retiming flop setup, hold margin at 3.5 GHz | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime |
 

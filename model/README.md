@@ -116,18 +116,18 @@ CPU time of each command on one core of this machine, with the logic of this tre
 
 The bandwidth sweep takes most of it: 16 frequencies, two loops, 132,000 cycles each, for each of five N. Every count is fixed in runs.cpp, so a run's length never depends on the machine's speed.
 
-These are model figures from `lasma_model figures --fit tests/cases/model/fit_CORNER.txt --seed 1`, on the fits that the model bench wrote from the schematic at each corner. The jitter is an estimate from the ring's ISF and .noise and the blocks' edge noise.
+These are model figures from `lasma_model figures --fit tests/cases/model/fit_CORNER.txt --seed 1`, on the fits that the model bench wrote from the schematic at each corner, as the model bench printed them in the CI run of this landing (its fits equal the committed ones). The jitter is an estimate from the ring's ISF and .noise and the blocks' edge noise.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock time, worst of 80 runs | 3.20 µs | 2.98 µs | 3.07 µs |
+| lock time, worst of 80 runs | 2.94 µs | 3.04 µs | 3.14 µs |
 | fastest frequency driven from reset to lock | 3.90 GHz | 3.73 GHz | 4.47 GHz |
-| bandwidth, N = 10 to 14 | 3.91 to 4.39 MHz | 3.72 to 4.49 MHz | 3.74 to 3.92 MHz |
-| peaking, largest | 1.15 dB | 1.19 dB | 1.19 dB |
-| refined KP_SMALL, N = 10 to 14 | 1.03 to 1.31 | 0.78 to 1.14 | 1.06 to 1.49 |
-| jitter 10 kHz to 100 MHz, N = 10, 12, 14 | 2.28, 2.19, 2.30 ps | 2.69, 2.70, 2.88 ps | 1.72, 1.79, 1.73 ps |
-| jitter with dco_white, dco_flicker alone (largest over N) | 2.01, 2.28 ps | 2.63, 2.13 ps | 1.46, 1.60 ps |
-| jitter with refrx, tdc, retime alone (largest over N) | 0.54, 0.60, 0.54 ps | 0.84, 0.84, 0.83 ps | 0.46, 0.49, 0.45 ps |
+| bandwidth, N = 10 to 14 | 3.97 to 4.43 MHz | 3.94 to 4.84 MHz | 3.62 to 3.95 MHz |
+| peaking, largest | 1.11 dB | 1.23 dB | 1.13 dB |
+| refined KP_SMALL, N = 10 to 14 | 1.03 to 1.30 | 0.78 to 1.14 | 1.20 to 1.49 |
+| jitter 10 kHz to 100 MHz, N = 10, 12, 14 | 2.27, 2.20, 2.29 ps | 2.65, 2.79, 2.86 ps | 1.71, 1.83, 1.72 ps |
+| jitter with dco_white, dco_flicker alone (largest over N) | 2.00, 2.23 ps | 2.63, 2.13 ps | 1.45, 1.61 ps |
+| jitter with refrx, tdc, retime alone (largest over N) | 0.54, 0.55, 0.54 ps | 0.79, 0.87, 0.85 ps | 0.48, 0.49, 0.45 ps |
 | free-running ring near 3.0 GHz, L(1 MHz) | −87.7 dBc/Hz | −86.5 dBc/Hz | −89.1 dBc/Hz |
 
 The figures for one source alone do not add in rss, because each source dithers the TDC differently and the refinement then sets a different small-signal gain. Every figure, alone or total, includes the logic's own fine-code dither, which runs in every locked run.

@@ -36,36 +36,35 @@ block runs). The limits are the specification's.
 | smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 5.8 MHz | 9.7 MHz | 3.6 MHz | dco, schematic |
 | average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 214 kHz | 289 kHz | 131 kHz | dco, schematic |
 | closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic |
-| reference spur at 3.0 GHz | at most -33 dBc | -74.4 dBc | -70.6 dBc | -76.8 dBc | loop, schematic |
+| reference spur at 3.0 GHz | at most -33 dBc | -80.8 dBc | -75.8 dBc | -72.2 dBc | loop, schematic |
 | power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 2.50 mW | 1.71 mW | 3.76 mW | loop, schematic |
-| model against transistors on the phase step, largest difference | at most 20% of the step | 7.1% | 6.6% | 22.9% (missed) | loop, model and schematic |
+| model against transistors on the phase step, largest difference | at most 20% of the step | 2.5% | 0.8% | 15.4% | loop, model and schematic |
 | settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle, schematic and behavioural DCO |
-| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 3.20 us | 2.98 us | 3.07 us | model |
-| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.91 to 4.39 MHz | 3.72 to 4.49 MHz | 3.74 to 3.92 MHz | model |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.15 dB | 1.19 dB | 1.19 dB | model |
-| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 2.30 ps | 2.88 ps | 1.79 ps | model (ss is the row) |
+| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 2.94 us | 3.04 us | 3.14 us | model |
+| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.97 to 4.43 MHz | 3.94 to 4.84 MHz | 3.62 to 3.95 MHz | model |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.11 dB | 1.23 dB | 1.13 dB | model |
+| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 2.29 ps | 2.86 ps | 1.83 ps | model (ss is the row) |
 | logic bench failed checks, and unknown outputs after reset | 0, 0 | 0 (241 model checks, 32 Icarus cases), 0 | | | logic, model and Icarus |
-| TDC words decoded with the wrong sign over a reference period | 0 | 0 of 73 | 0 of 69 | 0 of 73 | tdc, schematic |
-| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.93 GHz) | 1 (3.55 GHz) | 1 (4.50 GHz) | div, schematic, run alone after CI |
+| TDC words decoded with the wrong sign over a reference period | 0 | 0 of 72 | 0 of 71 | 0 of 73 | tdc, schematic |
+| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.93 GHz) | 1 (3.55 GHz) | 1 (4.50 GHz) | div, schematic |
 | reference receiver duty cycle | 45 to 55% | 50.04% | 50.11% | 49.96% | refrx, schematic |
 | retiming flop setup and hold margins at 3.5 GHz | at least 0 | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime, schematic |
 
 The jitter at tt and ff is printed by the same bench and judged only at ss, where the specification sets it. It
 breaks down at ss (model, each source alone, largest over N) into 2.63 ps from the ring's white FM, 2.13 ps from
-its flicker FM, and 0.84, 0.84 and 0.83 ps from the receiver, the TDC line and the retiming flop, each with the
-logic's own fine dither. The TDC's mean tap is a design target of 6 to 12 ps, not a limit: 8.34 ps at tt, 11.20 ps
-at ss and 6.46 ps at ff (tdc, schematic), with the lock point at flop 4's flip, 35.0, 47.6 and 26.8 ps after the
-start. In the settling run the logic raised lock 284 ns (ss) and 308 ns (ff) after the reference started; at tt
-the loop held its last 31 samples at one code next to the lock point, one short of the lock detector's 32, so the
-row's criterion (frequency within 0.1% and every sample in range over the last 20 cycles) is met but the flag
-had not risen when the run ended.
+its flicker FM, and 0.79, 0.87 and 0.85 ps from the receiver, the TDC line and the retiming flop, each with the
+logic's own fine dither. The TDC's mean tap is a design target of 6 to 12 ps, not a limit: 8.29 ps at tt, 11.18 ps
+at ss and 6.43 ps at ff (tdc, schematic), with the lock point at flop 4's flip, 36.2, 48.7 and 28.0 ps after the
+start. The tdc bench drives its pins with ramps as fast as the loop deck's edges (7 and 10 ps), which moved every
+flip about 1.2 ps later than the 20 ps ramps of the previous landing and brought the model's agreement at ff from
+22.9% to 15.4%. In the settling run the logic raised lock 284 ns (ss) and 296 ns (ff) after the reference started;
+at tt the loop held its last 26 samples at one code next to the lock point, short of the lock detector's 32, so
+the row's criterion (the logic in TRACK, frequency within 0.1% and every sample in range over the last 20 cycles)
+is met but the flag had not risen when the run ended.
 
-The divider's row gave no value in that CI run, because the div bench, which now fits the model's block runs to
-find the fastest code that the coarse search visits, was configured without the DCO's cell. The configuration was
-mended after the run, and the bench run alone at each corner with `signoff sim signoff/lasma.toml div --corner X`
-met the row, at fastest clocks of 3.93, 3.55 and 4.50 GHz (11 CPU minutes a corner); the whole CI was not run again
-after that. The model's agreement at ff is open in
-`signoff/pending`, with its record in `doc/failures/loop-model-agreement.md`.
+Both planted faults were caught in that run: the sign slip in TRACK's re-centring failed the logic bench, and the
+regular-threshold pull-up in the ring's main inverter failed lock_time at ss (the search on that ring's fitted law
+visited up to 3.20 GHz, every run at N = 13 and 14 ended in cal_fail, and the model printed the 40 us bound).
 
 The plots `doc/dco_tuning_tt.png` and `doc/loop_lock_tt.png` show the DCO's bands and the transistor loop's
 response to its phase step at tt (schematic), from an earlier landing's runs; `doc/plots/make_plots.py` generated
@@ -73,20 +72,24 @@ both. A plot of lock from reset and one of phase noise by source are not made ye
 
 ### CPU time a corner
 
-CPU seconds of the ngspice runs and the model, as each bench printed them (cpu_s) in the CI run, with eight benches
-sharing the eight cores. The whole CI run took 41 minutes, and ended SIGNOFF FAIL on the divider row alone, as described above; every other failing item was on the pending list, and the planted logic fault was caught.
+CPU seconds of the ngspice runs, as each bench printed them (cpu_s) in the CI run, with eight benches sharing the
+eight cores; the model bench's lasma_model run adds 115 to 121 s, which its cpu_s does not count. The whole CI run
+took 42.2 minutes on 8 cores (sign-off's bench runs 31.4 minutes, its two planted faults 8.4 minutes), and ended SIGNOFF OPEN: every
+failing item was on the pending list, and both planted faults were caught.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| dco | 22.3 min | 22.0 min | 22.4 min | 15 min |
-| loop, with its model block runs, law check, ten-cycle deck and model comparison | 20.1 min | 20.5 min | 19.5 min | 25 min |
-| settle, with its block runs | 14.9 min | 15.2 min | 14.1 min | 25 min |
-| model, block runs and the model's figures | 7.3 min | 7.6 min | 7.0 min | 12 min |
-| tdc | 8.1 min | 7.9 min | 7.5 min | |
+| dco | 20.3 min | 20.9 min | 21.6 min | 15 min |
+| loop, with its model block runs, law check, ten-cycle deck and model comparison | 19.9 min | 20.2 min | 18.7 min | 25 min |
+| settle, with its block runs | 14.2 min | 14.9 min | 14.6 min | 25 min |
+| model, block runs (the model's own run not counted) | 5.9 min | 7.6 min | 6.9 min | 12 min |
+| tdc | 8.2 min | 8.2 min | 7.5 min | |
+| div, with the DCO law | 5.7 min | 6.0 min | 5.6 min | |
 
-The dco and tdc benches ran the same decks as in the previous landing's CI run, which printed 11.7 and 5.2 min at
-tt. This run had more processes than cores (the model and logic benches, and two ngspice jobs outside CI), which
-is the likely cause of the longer CPU times; it was not examined further.
+The dco bench printed 11.7 min at tt when it ran alone in an earlier landing, so about half of these figures is
+the sharing of the cores. The model, settle and loop benches run the TDC's flip search in the background beside
+their other block runs, which shortens each bench's wall time but not its CPU. The dco bench stays over its plan
+budget of 15 minutes in a full run.
 
 The loop deck holds 759 transistors (lasma_top with 735, and four kit buffers of six on the logic's divider and
 lock outputs). The TDC takes 160, because a tap needs two inverters to keep its flops from flipping in pairs, and

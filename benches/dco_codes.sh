@@ -82,10 +82,11 @@ printf '%s %s %s\n' "$@" | awk -v cs="$cscale" -v ws="$wscale" -v k="$k" -v d="$
   }' >"$WORK/$name.est" || lasma_fail "cannot read the bank values in $banks"
 
 # Lay out the holds
-# A ring slower than its estimate by more than the margin leaves a hold short of cycles; the script then exits with 3,
-# so that a caller (with DCO_CODES_RETRY=1) can run it again with a larger DCO_CODES_MARGIN. Each hold gives DCO_CODES_SETTLE cycles to settle (half a cycle unless set), half a cycle for the probe's
+# Each hold gives DCO_CODES_SETTLE cycles to settle (half a cycle unless set), half a cycle for the probe's
 # first crossing and the measured periods, all stretched by the margin. The step gives the fastest code
-# set its steps a cycle.
+# set its steps a cycle. A ring slower than its estimate by more than the margin leaves a hold short of cycles;
+# the script then exits with 3, so that a caller (with DCO_CODES_RETRY=1) can run it again with a larger
+# DCO_CODES_MARGIN.
 awk -v periods="$periods" -v margin="$margin" -v steps="$steps" -v settle="$settle" '
   { t[NR] = $5; if (NR == 1 || $5 < shortest) shortest = $5 }
   END {

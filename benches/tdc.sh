@@ -9,7 +9,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/lib/common.sh"
 
 # Ramps as fast as the loop deck's edges at tt, where ref_clk and fb_clk take 4.3 and 6.2 ps from 20 to 80%.
-# The flip points move by about 2 ps between these ramps and 20 ps ones, so the lock offset must be taken with them.
+# The flip points move about 1.2 ps later with these ramps than with 20 ps ones, so the lock offset must be taken
+# with them.
 start_ramp_ps=7
 stop_ramp_ps=10
 period_ps=4000

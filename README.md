@@ -22,7 +22,8 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the CI run of this landing (`signoff run
+Every figure below names the bench that printed it in the last CI run of this landing (d0d2a52; the two runs before it
+gave the same figures) (`signoff run
 signoff/lasma.toml` on a clean clone, after the project's tests), and says whether it comes
 from the schematic (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or from
 the model (the C++ loop model around the Verilated logic, fitted by the model bench to that corner's schematic
@@ -72,19 +73,28 @@ both. A plot of lock from reset and one of phase noise by source are not made ye
 
 ### CPU time a corner
 
-CPU seconds of the ngspice runs, as each bench printed them (cpu_s) in the CI run, with eight benches sharing the
-eight cores; the model bench's lasma_model run adds 115 to 121 s, which its cpu_s does not count. The whole CI run
-took 42.2 minutes on 8 cores (sign-off's bench runs 31.4 minutes, its two planted faults 8.4 minutes), and ended SIGNOFF OPEN: every
-failing item was on the pending list, and both planted faults were caught.
+CPU seconds of the ngspice runs, as each bench printed them (cpu_s) in the last CI run of this landing (d0d2a52),
+with eight benches sharing the eight cores; the model bench's lasma_model run adds 115 to 124 s, which its cpu_s
+does not count. That run took 48.5 minutes on 8 cores (sign-off's bench runs 35.7 minutes, its two planted faults
+9.8 minutes), over the 45 minutes that CI must stay under, and ended SIGNOFF OPEN: every failing item was on the
+pending list, and both planted faults were caught. Two runs shortly before it, with the same decks (6dc25dd and
+ba0cc8a, which differ from d0d2a52 in comments, flip-search and retry settings and documents only), took 44.5 and
+42.2 minutes, and every bench's CPU in the last run was 20 to 25% above the run before, so the machine's speed
+moved by that much between runs and the project keeps no margin against it. Cutting CI time is open in
+`signoff/pending`.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| dco | 20.3 min | 20.9 min | 21.6 min | 15 min |
-| loop, with its model block runs, law check, ten-cycle deck and model comparison | 19.9 min | 20.2 min | 18.7 min | 25 min |
-| settle, with its block runs | 14.2 min | 14.9 min | 14.6 min | 25 min |
-| model, block runs (the model's own run not counted) | 5.9 min | 7.6 min | 6.9 min | 12 min |
-| tdc | 8.2 min | 8.2 min | 7.5 min | |
-| div, with the DCO law | 5.7 min | 6.0 min | 5.6 min | |
+| dco | 26.0 min | 25.0 min | 25.7 min | 15 min |
+| loop, with its model block runs, law check, ten-cycle deck and model comparison | 24.6 min | 25.5 min | 24.0 min | 25 min |
+| settle, with its block runs | 18.3 min | 19.7 min | 17.1 min | 25 min |
+| model, block runs (the model's own run not counted) | 7.7 min | 7.7 min | 7.1 min | 12 min |
+| tdc | 8.0 min | 8.3 min | 8.1 min | |
+| div, with the DCO law | 5.9 min | 5.7 min | 4.7 min | |
+
+In the run before it (ba0cc8a) the same benches printed dco 20.3 to 21.6, loop 18.7 to 20.2, settle 14.2 to 14.9,
+model 5.9 to 7.6, tdc 7.5 to 8.2 and div 5.6 to 6.0 minutes a corner. The loop bench at ss (25.5 min) is over its
+25-minute budget in the last run.
 
 The dco bench printed 11.7 min at tt when it ran alone in an earlier landing, so about half of these figures is
 the sharing of the cores. The model, settle and loop benches run the TDC's flip search in the background beside

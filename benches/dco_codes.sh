@@ -41,6 +41,7 @@ if [ -n "${DCO_CODES_FIT:-}" ]; then
   margin=1.08
 fi
 margin=${DCO_CODES_MARGIN:-$margin}
+echo "$k $d" >"$WORK/$name.constants"
 periods=${DCO_CODES_PERIODS:-4}
 steps=${DCO_CODES_STEPS:-50}
 settle=${DCO_CODES_SETTLE:-0.5}

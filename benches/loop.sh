@@ -21,11 +21,13 @@ model=$ROOT/build/bin/lasma_model
 
 # Fit the model to this corner's blocks
 # The model bench's parts run in their own folder and leave there the DCO law, the TDC's flip points and taps,
-# and the fit file, which this bench uses for its codes, its gains and the model's run.
+# and the fit file, which this bench uses for its codes, its gains and the model's run. The comparison is noiseless,
+# so the ring run has no kicks and the noise runs are left out (LASMA_NOISELESS).
 lasma_log "block benches at ${SIGNOFF_CORNER:-this corner}"
 fitted=$WORK/model
 mkdir -p "$fitted"
-SIGNOFF_DIR=$fitted LASMA_WORK=$fitted bash "$ROOT/benches/model.sh" law tdc refrx ring edges fit >"$fitted/out.txt" \
+SIGNOFF_DIR=$fitted LASMA_WORK=$fitted LASMA_NOISELESS=1 bash "$ROOT/benches/model.sh" law tdc refrx ring edges fit \
+  >"$fitted/out.txt" \
   || lasma_fail "the model bench's block runs failed; its run folder is $fitted"
 for needed in law.txt lasma_fit.txt tdc/out.txt tdc/tdc_flips.txt; do
   [ -s "$fitted/$needed" ] || lasma_fail "the model bench left no $fitted/$needed"

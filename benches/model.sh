@@ -2,7 +2,9 @@
 # LASMA model bench: block runs, fit file and the model's figures
 # Outside signoff, set LASMA_HEADER and LASMA_NETLIST (LASMA_WORK optional, else a temporary folder); the netlist
 # must hold all six blocks and the kit cells they use. Given parts (law tdc refrx ring edges fit model), it runs
-# those alone in the same run folder, each reading what the parts before it left there.
+# those alone in the same run folder, each reading what the parts before it left there. With LASMA_NOISELESS=1 (the
+# loop bench's comparison) the ring run has no kicks, the noise runs are left out, and the fit has no noise keys,
+# which only the model's step response accepts.
 set -euo pipefail
 source "$(dirname "$0")/lib/common.sh"
 lasma_setup
@@ -20,7 +22,9 @@ temp=${SIGNOFF_TEMP:-$(awk 'tolower($1) == ".temp" { t = $2 } END { print t }' "
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
 half_ring=$(awk -v v="$vdda" 'BEGIN { printf "%.6g", v / 2 }')
 target_hz=3.0e9
+noiseless=${LASMA_NOISELESS:-0}
 kicks=48
+[ "$noiseless" = 0 ] || kicks=0
 kick_charge=1e-15
 kick_sigma=2e-12
 bias_points=64
@@ -136,7 +140,7 @@ ring_part() {
   # Kicks come every half cycle and a little more, so their phases step through the cycle about 1.5 times
   # whatever the law's error. The fine code then steps to its complement and back, every bit both ways.
   read -r period step first spacing last toggle back stop <<<"$(awk -v f="$law_hz" -v k="$kicks" 'BEGIN {
-      t = 1 / f; spacing = (0.5 + 1.5 / k) * t; first = 6 * t; last = first + (k - 1) * spacing
+      t = 1 / f; spacing = k > 0 ? (0.5 + 1.5 / k) * t : 0; first = 6 * t; last = k > 0 ? first + (k - 1) * spacing : first
       toggle = last + 1.2 * t; back = toggle + 1.5 * t
       printf "%.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e\n", t, t / 200, first, spacing, last, toggle, back, back + 1.5 * t
     }')"
@@ -163,10 +167,12 @@ ring_part() {
   lasma_spice "$WORK/model_ring.sp" "$WORK/model_ring.wave" "$stop"
 
   # Read the ISF from the edge train of the four phase pairs
-  "$MEAS" isf --wave "$WORK/model_ring.wave" --signal probe0,probe45,probe90,probe135 --vth 0 \
-    --kicks "$WORK/ring_kicks.txt" --out "$WORK/ring_isf.txt" --settle 0.3 \
-    --from "$(awk -v t="$period" 'BEGIN { print 2.5 * t }')" --to "$toggle" >"$WORK/ring_isf_figures.txt" \
-    || lasma_fail "no ISF from $WORK/model_ring.wave"
+  if [ "$noiseless" = 0 ]; then
+    "$MEAS" isf --wave "$WORK/model_ring.wave" --signal probe0,probe45,probe90,probe135 --vth 0 \
+      --kicks "$WORK/ring_kicks.txt" --out "$WORK/ring_isf.txt" --settle 0.3 \
+      --from "$(awk -v t="$period" 'BEGIN { print 2.5 * t }')" --to "$toggle" >"$WORK/ring_isf_figures.txt" \
+      || lasma_fail "no ISF from $WORK/model_ring.wave"
+  fi
 
   # Take p0 to p45, the retiming clock's edge, before the kicks
   measure delay_s delay --wave "$WORK/model_ring.wave" --from-signal 'v(p0)' --to-signal 'v(p45)' --to-fall \
@@ -180,6 +186,8 @@ ring_part() {
     echo "$bit $(measure delay_s delay "${args[@]}") $(measure delay_s delay "${args[@]}" --from-fall --to-fall)" \
       >>"$WORK/ring_bits.txt"
   done
+
+  [ "$noiseless" = 0 ] || return 0
 
   # Bias points of node p0 over one cycle before the kicks
   "$MEAS" cycle --wave "$WORK/model_ring.wave" --signal probe0 --vth 0 --columns 'v(p0),v(p135),v(p180)' \
@@ -239,13 +247,13 @@ edge_runs() {
   local template=$1 stem name
   shift
   stem=${template%.sp}
-  : >"$WORK/edge_empty.txt"
+  : >"$WORK/${stem}_empty.txt"
   while read -r name rest; do
     echo "$name $rest" | stage_control >"$WORK/${stem}_$name.control"
     fill "$template" "$WORK/${stem}_$name.sp" "$@" STAGES="@FILE:$WORK/${stem}_$name.control" SLEWS=0
     run_marked "$WORK/${stem}_$name.sp" EDGE_END
   done
-  fill "$template" "$WORK/${stem}_slews.sp" "$@" STAGES="@FILE:$WORK/edge_empty.txt" SLEWS=1
+  fill "$template" "$WORK/${stem}_slews.sp" "$@" STAGES="@FILE:$WORK/${stem}_empty.txt" SLEWS=1
   run_marked "$WORK/${stem}_slews.sp" EDGE_END
 }
 
@@ -263,10 +271,8 @@ stage_line() {
   echo "$name $4 $5 $6 $7 $(awk -v s="$supply" 'BEGIN { print s / 2 }') $8 $9"
 }
 
-# Edge noise of the receiver, the TDC line and the retiming flop, and the delay from p45 to fb_clk
-edges_part() {
-  local p45_from p45_to replay_stop step columns wave=$WORK/model_retime.wave
-
+# Edge noise of the receiver and the TDC line, which read nothing of the other parts
+edges_blocks_part() {
   # Receiver: input stage at ri, output stage at ref_clk with ri held
   {
     echo "refrx_input vref xrefrx.ri $vdd model_refrx_in.noise onoise_n.xrefrx.nip,onoise_n.xrefrx.nin"
@@ -286,10 +292,30 @@ edges_part() {
   stage_line "$WORK/model_edge_tdc_tdc_line.log" tdc_line "$vdd" "$WORK/model_tdc_stage.noise" \
     onoise_n.xstage.np,onoise_n.xstage.nn "$WORK/model_tdc.wave" 'v(xtdc.n10)' both 11 >"$WORK/edge_tdc.stages"
   "$MEAS" edgenoise --stages "$WORK/edge_tdc.stages" >"$WORK/edge_tdc.txt" || lasma_fail "TDC edge noise failed"
+  show "$WORK/edge_refrx.txt" "$WORK/edge_tdc.txt"
+}
+
+# The delay from p45 to fb_clk in the retiming flop's slews run
+# Each fall of p45 is paired with the next rise of fb_clk; the least pair is an edge that took a pulse.
+# usage: retime_delay WAVE STOP_S
+retime_delay() {
+  measure delay_min_s delay --wave "$1" --from-signal 'v(p45)' --from-fall --to-signal 'v(fb_clk)' --vth "$half" \
+    --from "$(awk -v t="$2" 'BEGIN { print t / 6 }')" --to "$2" >"$WORK/retime_p45_fb.txt"
+}
+
+# Edge noise of the retiming flop, and the delay from p45 to fb_clk, from the ring run's p45
+edges_part() {
+  local p45_from p45_to replay_stop step columns wave=$WORK/model_retime.wave
 
   # Retiming flop: p45 replayed from the ring run, through its buffer and the flop's four stages
-  read -r p45_from p45_to <<<"$(awk -v t="$(lasma_get "$WORK/ring_isf_figures.txt" isf_freq_hz)" \
-    'BEGIN { p = 1 / t; printf "%.6e %.6e\n", 2.5 * p, 5.5 * p }')"
+  # A noiseless ring run has no ISF, and the law's frequency places the replay's window there.
+  local ring_hz
+  if [ "$noiseless" = 0 ]; then
+    ring_hz=$(lasma_get "$WORK/ring_isf_figures.txt" isf_freq_hz)
+  else
+    ring_hz=$(lasma_get "$WORK/noise_codes.txt" freq_hz)
+  fi
+  read -r p45_from p45_to <<<"$(awk -v t="$ring_hz" 'BEGIN { p = 1 / t; printf "%.6e %.6e\n", 2.5 * p, 5.5 * p }')"
   awk -v from="$p45_from" -v to="$p45_to" '
     NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(p45)") column = i; if (!column) exit 1; next }
     $1 >= from && $1 <= to { printf "+ %.6e %.6e\n", $1 - from, $column; n++ }
@@ -306,6 +332,13 @@ edges_part() {
     { t = $1 - from; printf "+ %.6e %g %.6e %g\n", t - 10e-12, level * v, t + 10e-12, (1 - level) * v; level = 1 - level }' \
     "$WORK/retime_p45_rises.txt" >"$WORK/retime_div.txt"
   columns=$(printf 'onoise_n.xbuf.x%d.nn,onoise_n.xbuf.x%d.np,' 0 0 1 1 2 2 3 3 | sed 's/,$//')
+  if [ "$noiseless" != 0 ]; then
+    # the slews run alone, for the delay from p45 to fb_clk
+    edge_runs model_edge_retime.sp HEADER="$HEADER" NETLIST="$NETLIST" P45="@FILE:$WORK/retime_p45.txt" \
+      DIV="@FILE:$WORK/retime_div.txt" STEP="$step" STOP="$replay_stop" </dev/null
+    retime_delay "$wave" "$replay_stop"
+    return 0
+  fi
   {
     echo "retime_clock vp45 rt_clk $vdda model_retime_clock.noise $columns"
     echo "retime_y vclk_y xrt_y.y $vdd model_retime_y.noise onoise_n.xrt_y.ne1,onoise_n.xrt_y.ne2,onoise_n.xrt_y.ne3"
@@ -328,10 +361,8 @@ edges_part() {
   } >"$WORK/edge_retime.stages"
   "$MEAS" edgenoise --stages "$WORK/edge_retime.stages" >"$WORK/edge_retime.txt" || lasma_fail "retiming edge noise failed"
 
-  # Pair each fall of p45 with the next rise of fb_clk; the least pair is an edge that took a pulse
-  measure delay_min_s delay --wave "$wave" --from-signal 'v(p45)' --from-fall --to-signal 'v(fb_clk)' --vth "$half" \
-    --from "$(awk -v t="$replay_stop" 'BEGIN { print t / 6 }')" --to "$replay_stop" >"$WORK/retime_p45_fb.txt"
-  show "$WORK/edge_refrx.txt" "$WORK/edge_tdc.txt" "$WORK/edge_retime.txt"
+  retime_delay "$wave" "$replay_stop"
+  show "$WORK/edge_retime.txt"
 }
 
 # Write the fit file from every part's results
@@ -362,12 +393,16 @@ fit_part() {
     # half of an 18 ps ramp); the bit buffers add their delay, each bit weighted by its capacitance.
     awk '{ w = 2 ^ $1; sum += w * ($2 + $3) / 2; weight += w } END { printf "code_delay_ps %.3f\n", 11 + sum / weight * 1e12 }' \
       "$WORK/ring_bits.txt"
-    echo "dco_noise_hz $(lasma_get "$WORK/ring_isf_figures.txt" isf_freq_hz)"
-    echo "dco_white_dbc_hz $(lasma_get "$WORK/ring_noise.txt" dco_white_dbc_hz)"
-    echo "dco_flicker_corner_hz $(lasma_get "$WORK/ring_noise.txt" dco_flicker_corner_hz)"
-    echo "refrx_jitter_ps $(lasma_get "$WORK/edge_refrx.txt" jitter_ps)"
-    echo "tdc_jitter_ps $(lasma_get "$WORK/edge_tdc.txt" jitter_ps)"
-    echo "retime_jitter_ps $(lasma_get "$WORK/edge_retime.txt" jitter_ps)"
+    if [ "$noiseless" = 0 ]; then
+      echo "dco_noise_hz $(lasma_get "$WORK/ring_isf_figures.txt" isf_freq_hz)"
+      echo "dco_white_dbc_hz $(lasma_get "$WORK/ring_noise.txt" dco_white_dbc_hz)"
+      echo "dco_flicker_corner_hz $(lasma_get "$WORK/ring_noise.txt" dco_flicker_corner_hz)"
+      echo "refrx_jitter_ps $(lasma_get "$WORK/edge_refrx.txt" jitter_ps)"
+      echo "tdc_jitter_ps $(lasma_get "$WORK/edge_tdc.txt" jitter_ps)"
+      echo "retime_jitter_ps $(lasma_get "$WORK/edge_retime.txt" jitter_ps)"
+    else
+      echo "# noiseless: no kicks and no noise runs, for the step response alone"
+    fi
   } >"$fit"
   [ "$(grep -c '^tdc_flip[0-7]_ps ' "$fit")" -eq 8 ] || lasma_fail "the fit file lacks flip points"
   lasma_log "wrote $fit"
@@ -376,6 +411,7 @@ fit_part() {
 # Run the model on the fit and print every figure
 model_part() {
   local model=$ROOT/build/bin/lasma_model cpu
+  [ "$noiseless" = 0 ] || lasma_fail "the model's figures need the noise runs; unset LASMA_NOISELESS"
   cpu=$(cat "$WORK"/cpu_log.txt "$WORK"/*/cpu_log.txt 2>/dev/null | awk '{ s += $1 + $2 } END { printf "%.1f\n", s }')
   echo "cpu_s = $cpu"
   echo "dco_residual_pct = $(awk '$1 == "dco_residual_pct" { print $2 }' "$WORK/law.txt")"
@@ -389,9 +425,10 @@ model_part() {
 }
 
 # Run the parts asked for
-# The TDC's flips and the receiver read nothing of the other parts and each runs in a folder of its own, so they
-# start in the background (one ngspice run each) while the law, ring and edge runs go on in order; the fit and model
-# parts, or the end, wait for them.
+# The TDC's flips, the receiver and the receiver's and TDC's edge noise read nothing of the other parts, and each
+# writes files of its own, so they start in the background (one ngspice run each) while the law, the ring run and
+# the retiming flop's edge noise, which each read the part before, go on in order; the fit and model parts, or the
+# end, wait for them. The bench's CPU is the same, and its wall time is about that of the law, ring and model.
 parts=("$@")
 [ ${#parts[@]} -gt 0 ] || parts=(law tdc refrx ring edges fit model)
 for part in "${parts[@]}"; do
@@ -404,17 +441,20 @@ declare -A background=()
 # A part that fails ends the bench, and the background runs with it
 trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
 for part in "${parts[@]}"; do
-  if [ "$part" = tdc ] || [ "$part" = refrx ]; then
-    lasma_log "part $part, in the background"
-    "${part}_part" &
-    background[$part]=$!
-  fi
+  case "$part" in
+    tdc | refrx) run=${part}_part ;;
+    edges) [ "$noiseless" = 0 ] || continue; run=edges_blocks_part ;;
+    *) continue ;;
+  esac
+  lasma_log "part $run, in the background"
+  "$run" &
+  background[$run]=$!
 done
 wait_background() {
-  local part
-  for part in "${!background[@]}"; do
-    wait "${background[$part]}" || lasma_fail "part $part failed"
-    unset "background[$part]"
+  local run
+  for run in "${!background[@]}"; do
+    wait "${background[$run]}" || lasma_fail "part $run failed"
+    unset "background[$run]"
   done
 }
 for part in "${parts[@]}"; do

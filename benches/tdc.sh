@@ -181,17 +181,21 @@ flip_round() {
   {
     deck_head "flip round $round"
     cat <<DECK
-.param offset=0
-Vstart start_source 0 pwl(0 0 100p 0 $((100 + start_ramp_ps))p {vdd})
-Vstop stop_source 0 pwl(0 0 '100p+offset' 0 '${stop_ramp_ps}p+100p+offset' {vdd})
+.param offset=0 base=30e-12
+Vstart start_source 0 pwl(0 0 'base' 0 'base+${start_ramp_ps}p' {vdd})
+Vstop stop_source 0 pwl(0 0 'base+offset' 0 'base+offset+${stop_ramp_ps}p' {vdd})
 .control
 DECK
+    # The first edge comes 30 ps after the start, or later by a negative offset, and the flops get 160 ps after
+    # the stop edge to settle.
     while read -r offset; do
-      stop_ps=$(awk -v o="$offset" 'BEGIN { printf "%.3f", 100 + (o > 0 ? o : 0) + 160 }')
+      base_ps=$(awk -v o="$offset" 'BEGIN { printf "%.3f", 30 + (o < 0 ? -o : 0) }')
+      stop_ps=$(awk -v b="$base_ps" -v o="$offset" 'BEGIN { printf "%.3f", b + (o > 0 ? o : 0) + 160 }')
       read_ps=$(awk -v s="$stop_ps" 'BEGIN { printf "%.3f", s - 2 }')
       cat <<DECK
 destroy all
 alterparam offset=${offset}e-12
+alterparam base=${base_ps}e-12
 reset
 tran 0.5p ${stop_ps}p
 let tl = 0

@@ -164,7 +164,38 @@ void check_law_sign(const Fit& fit, const std::string& source)
 
 }  // namespace
 
-Fit parse_fit(const std::string& text, const std::string& source)
+namespace {
+
+// The noise keys, which a noiseless fit may leave out together
+std::vector<Key> noise_keys(Fit& fit)
+{
+    return {
+        {"dco_noise_hz", &fit.dco_noise_hz, 1e8, 2e10, false},
+        {"dco_white_dbc_hz", &fit.dco_white_dbc_hz, -200, -40, false},
+        {"dco_flicker_corner_hz", &fit.dco_flicker_corner_hz, 0, 1e9, false},
+        {"refrx_jitter_ps", &fit.refrx_jitter_ps, 0, 50, false},
+        {"tdc_jitter_ps", &fit.tdc_jitter_ps, 0, 50, false},
+        {"retime_jitter_ps", &fit.retime_jitter_ps, 0, 50, false},
+    };
+}
+
+// Whether any line of a fit names a noise key
+bool names_noise(const std::string& text, Fit& fit)
+{
+    std::istringstream lines(text);
+    std::string line, word;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line.substr(0, line.find('#')));
+        if (!(fields >> word))
+            continue;
+        for (const Key& key : noise_keys(fit))
+            if (word == key.name)
+                return true;
+    }
+    return false;
+}
+
+Fit parse_fit_keys(const std::string& text, const std::string& source, bool noise)
 {
     Fit fit;
     std::vector<Key> keys = {
@@ -177,13 +208,10 @@ Fit parse_fit(const std::string& text, const std::string& source)
         {"refrx_delay_ps", &fit.refrx_delay_ps, 0, 1000, false},
         {"fb_delay_ps", &fit.fb_delay_ps, 0, 1e5, false},
         {"code_delay_ps", &fit.code_delay_ps, 0, 1e5, false},
-        {"dco_noise_hz", &fit.dco_noise_hz, 1e8, 2e10, false},
-        {"dco_white_dbc_hz", &fit.dco_white_dbc_hz, -200, -40, false},
-        {"dco_flicker_corner_hz", &fit.dco_flicker_corner_hz, 0, 1e9, false},
-        {"refrx_jitter_ps", &fit.refrx_jitter_ps, 0, 50, false},
-        {"tdc_jitter_ps", &fit.tdc_jitter_ps, 0, 50, false},
-        {"retime_jitter_ps", &fit.retime_jitter_ps, 0, 50, false},
     };
+    if (noise)
+        for (const Key& key : noise_keys(fit))
+            keys.push_back(key);
     for (const Key& key : law_keys(fit))
         keys.push_back(key);
     for (int i = 0; i < tdc_flops; ++i)
@@ -193,6 +221,19 @@ Fit parse_fit(const std::string& text, const std::string& source)
     check_law_sign(fit, source);
     check_fit(fit, source);
     return fit;
+}
+
+}  // namespace
+
+Fit parse_fit(const std::string& text, const std::string& source)
+{
+    return parse_fit_keys(text, source, true);
+}
+
+Fit parse_noiseless_fit(const std::string& text, const std::string& source)
+{
+    Fit probe;
+    return parse_fit_keys(text, source, names_noise(text, probe));
 }
 
 Fit parse_law(const std::string& text, const std::string& source)
@@ -223,6 +264,11 @@ Fit read_law(const std::string& path)
 Fit read_fit(const std::string& path)
 {
     return parse_fit(read_text(path, "fit file"), path);
+}
+
+Fit read_noiseless_fit(const std::string& path)
+{
+    return parse_noiseless_fit(read_text(path, "fit file"), path);
 }
 
 Preset parse_preset(const std::string& text, const std::string& source)

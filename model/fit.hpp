@@ -73,6 +73,12 @@ struct Preset {
 Fit parse_fit(const std::string& text, const std::string& source);
 Fit read_fit(const std::string& path);
 
+// A fit for noiseless runs (the step response), which may leave out all six noise keys together
+// The loop bench fits its comparison without the ring's kicks and noise runs. Its noise fields then stay zero, and a
+// fit that gives some noise keys but not all is refused as garbled.
+Fit parse_noiseless_fit(const std::string& text, const std::string& source);
+Fit read_noiseless_fit(const std::string& path);
+
 // The DCO law alone, as benches/lib/dco_law.sh writes it, for the coarse search
 // The reference is the specification's 250 MHz; the TDC, delays and noise take stated neutral values, since the
 // search counts feedback edges over whole reference cycles and none of them moves a count.

@@ -7,10 +7,15 @@
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
+#include <functional>
 #include <limits>
 #include <map>
+#include <stdexcept>
 #include <string>
 #include <vector>
+
+#include <sys/wait.h>
+#include <unistd.h>
 
 using namespace lasma;
 
@@ -109,20 +114,131 @@ void not_measured(const std::string& what, int n, const NotLocked& error)
     std::fprintf(stderr, "lasma_model: %s at N = %d not measured, printed as nan: %s\n", what.c_str(), n, error.what());
 }
 
+// Run each job in a child process of its own, side by side, and return the numbers that each wrote, in the jobs'
+// order
+// The runs at different N share nothing and each is seeded by its N, so their figures are those of a run one after
+// another. A job that throws, a child that does not end normally, and a short or garbled answer each end the model
+// with an error; a job answers for an N that does not lock itself.
+std::vector<std::vector<double>> run_apart(const std::vector<std::function<std::vector<double>()>>& jobs,
+                                           std::size_t count)
+{
+    struct Child {
+        pid_t pid;
+        int fd;
+    };
+    std::fflush(nullptr);
+    std::vector<Child> children;
+    for (const auto& job : jobs) {
+        int ends[2];
+        if (pipe(ends) != 0)
+            throw std::runtime_error("can't open a pipe to a child run");
+        const pid_t pid = fork();
+        if (pid < 0)
+            throw std::runtime_error("can't start a child run");
+        if (pid == 0) {
+            close(ends[0]);
+            std::string text;
+            try {
+                text = "ok";
+                char number[64];
+                for (double value : job()) {
+                    std::snprintf(number, sizeof number, " %a", value);
+                    text += number;
+                }
+            } catch (const std::exception& error) {
+                text = std::string("error ") + error.what();
+            }
+            text += "\n";
+            std::size_t done = 0;
+            while (done < text.size()) {
+                const ssize_t wrote = write(ends[1], text.data() + done, text.size() - done);
+                if (wrote <= 0)
+                    _exit(2);
+                done += static_cast<std::size_t>(wrote);
+            }
+            std::fflush(nullptr);
+            _exit(0);
+        }
+        close(ends[1]);
+        children.push_back({pid, ends[0]});
+    }
+
+    std::vector<std::string> answers;
+    bool failed = false;
+    for (const Child& child : children) {
+        std::string text;
+        char buffer[4096];
+        ssize_t got;
+        while ((got = read(child.fd, buffer, sizeof buffer)) > 0)
+            text.append(buffer, static_cast<std::size_t>(got));
+        close(child.fd);
+        int status = 0;
+        if (waitpid(child.pid, &status, 0) != child.pid || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+            failed = true;
+        answers.push_back(text);
+    }
+    if (failed)
+        throw std::runtime_error("a child run did not end normally");
+
+    std::vector<std::vector<double>> results;
+    for (const std::string& text : answers) {
+        if (text.rfind("ok", 0) != 0 || text.empty() || text.back() != '\n')
+            throw std::runtime_error("a child run answered '" + text + "'");
+        std::vector<double> values;
+        const char* cursor = text.c_str() + 2;
+        while (*cursor == ' ') {
+            char* end = nullptr;
+            values.push_back(std::strtod(cursor + 1, &end));
+            if (end == cursor + 1)
+                throw std::runtime_error("a child run answered '" + text + "'");
+            cursor = end;
+        }
+        if (*cursor != '\n' || values.size() != count)
+            throw std::runtime_error("a child run answered '" + text + "'");
+        results.push_back(values);
+    }
+    return results;
+}
+
 void print_bandwidth(const Fit& fit, std::uint64_t seed)
 {
+    // run every N side by side, then print them in order
+    std::vector<std::vector<double>> answers(n_highest - n_lowest + 1);
+    std::vector<std::string> refused(answers.size());
+    {
+        std::vector<std::function<std::vector<double>()>> jobs;
+        for (int n = n_lowest; n <= n_highest; ++n)
+            jobs.push_back([&fit, n, seed] {
+                try {
+                    const BandwidthFigures figures = bandwidth_figures(fit, n, seed);
+                    return std::vector<double>{1, figures.bandwidth_hz, figures.peaking_db, figures.small_gain,
+                                               figures.amplitude_ps};
+                } catch (const NotLocked& error) {
+                    // an N that does not lock is an answer, not a failure of the run
+                    std::fprintf(stderr, "lasma_model: %s\n", error.what());
+                    return std::vector<double>{0, 0, 0, 0, 0};
+                }
+            });
+        const auto results = run_apart(jobs, 5);
+        for (std::size_t i = 0; i < results.size(); ++i)
+            answers[i] = results[i];
+    }
+
     std::vector<BandwidthFigures> all;
     for (int n = n_lowest; n <= n_highest; ++n) {
-        try {
-            all.push_back(bandwidth_figures(fit, n, seed));
-        } catch (const NotLocked& error) {
-            not_measured("bandwidth", n, error);
-            BandwidthFigures missing;
-            missing.n = n;
-            missing.bandwidth_hz = missing.peaking_db = missing.small_gain = missing.amplitude_ps = not_a_number;
-            all.push_back(missing);
+        const std::vector<double>& answer = answers[n - n_lowest];
+        BandwidthFigures figures;
+        figures.n = n;
+        if (answer[0] == 1) {
+            figures.bandwidth_hz = answer[1];
+            figures.peaking_db = answer[2];
+            figures.small_gain = answer[3];
+            figures.amplitude_ps = answer[4];
+        } else {
+            not_measured("bandwidth", n, NotLocked("bandwidth run at N = " + std::to_string(n) + " did not lock"));
+            figures.bandwidth_hz = figures.peaking_db = figures.small_gain = figures.amplitude_ps = not_a_number;
         }
-        const BandwidthFigures& figures = all.back();
+        all.push_back(figures);
         const std::string tag = "_n" + std::to_string(n);
         figure("bandwidth" + tag + "_mhz", figures.bandwidth_hz / 1e6);
         figure("peaking" + tag + "_db", figures.peaking_db);
@@ -188,7 +304,8 @@ int run(int argc, char** argv)
     }
     if (command == "step") {
         allow(options, {"fit", "preset", "step-ps", "cycles"});
-        const Fit fit = read_fit(options.at("fit"));
+        // the step response runs without noise, so its fit may leave the noise keys out
+        const Fit fit = read_noiseless_fit(options.at("fit"));
         const Preset preset = read_preset(options.at("preset"));
         const double step = number_option(options, "step-ps", -1e5, 1e5, false);
         const long cycles = static_cast<long>(number_option(options, "cycles", 1, 1e7, true));

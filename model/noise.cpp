@@ -161,7 +161,7 @@ double FlickerFm::fractional_frequency(double time_ps)
 }
 
 DcoNoise::DcoNoise(const Fit& fit, const NoiseSources& sources, std::uint64_t seed)
-    : white_kappa2_ps_(std::pow(white_fm_period_sigma_ps(fit, 1.0), 2)),
+    : white_kappa2_ps_(sources[Source::dco_white] ? std::pow(white_fm_period_sigma_ps(fit, 1.0), 2) : 0),
       white_(sources[Source::dco_white]),
       flicker_(sources[Source::dco_flicker] && fit.dco_flicker_corner_hz > 0),
       white_gaussian_(stream_seed(seed, Source::dco_white)),

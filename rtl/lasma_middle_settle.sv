@@ -1,7 +1,7 @@
 // Middle bank settle
 
 module lasma_middle_settle #(
-    parameter int LIMIT_CYCLES = 256
+    parameter int LIMIT_CYCLES = 320
 ) (
     input  logic              clk_ref,
     input  logic              rst_n,
@@ -62,6 +62,7 @@ module lasma_middle_settle #(
     logic               nudge_half, nudge_half_next;
     logic               drift_late, drift_late_next;
     logic               drift_early, drift_early_next;
+    logic               hold_again, hold_again_next;
     logic [8:0]         cycle;
     logic               done_next;
     logic               fail_next;
@@ -87,6 +88,8 @@ module lasma_middle_settle #(
     logic signed [5:0]  hold_change;
     logic [5:0]         hold_magnitude;
     logic signed [13:0] hold_step;
+    logic signed [13:0] held_level;
+    logic               rounds_back;
     logic               hold_crossed;
     logic               evaluate;
     logic               freeze;
@@ -167,6 +170,8 @@ module lasma_middle_settle #(
     assign hold_step      = (hold_span == 4'd8) ? ((hold_magnitude == 6'd4) ? 14'(hold_change) <<< 4
                                                                          : 14'(hold_change) <<< 3)
                           : (hold_span == 4'd4) ? 14'(hold_change) <<< 4 : 14'(hold_change) <<< 5;
+    assign held_level     = 14'({2'd0, hold_code, 6'd0});
+    assign rounds_back    = (hold_change != 6'sd0) && (code_of(held_level - hold_step) == 14'(hold_code));
     assign hold_crossed   = (hold_change > 0 && drift_early) || (hold_change < 0 && drift_late);
 
     assign evaluate = (mode == HOLD) && (hold_wait == 2'd3)
@@ -206,6 +211,7 @@ module lasma_middle_settle #(
         nudge_half_next = nudge_half;
         drift_late_next  = drift_late;
         drift_early_next = drift_early;
+        hold_again_next = hold_again;
         done_next       = 1'b0;
         fail_next       = (cycle == 9'(LIMIT_CYCLES - 1));
 
@@ -229,6 +235,7 @@ module lasma_middle_settle #(
                         mode_next        = CAPTURE;
                         kick_next        = KICK_SMALL;
                         nudge_half_next  = 1'b0;
+                        hold_again_next  = 1'b0;
                         drift_late_next  = 1'b0;
                         drift_early_next = 1'b0;
                     end else begin
@@ -273,7 +280,14 @@ module lasma_middle_settle #(
                 end else if (freeze) begin
                     done_next = 1'b1;
                 end else if (hold_valid >= 4'd2) begin
-                    level_next       = {2'd0, hold_code, 6'd0} - hold_step;
+                    // A step that rounds back onto the held code for the
+                    // second hold running moves a whole code instead, so a
+                    // lock point about half a code away cannot keep the same
+                    // code held until MIDDLE's limit.
+                    level_next       = (rounds_back && hold_again)
+                                       ? held_level - ((hold_change > 0) ? 14'sd64 : -14'sd64)
+                                       : held_level - hold_step;
+                    hold_again_next  = rounds_back && !hold_again;
                     drift_late_next  = (hold_change > 0);
                     drift_early_next = (hold_change < 0);
                     if (in_range && hold_count == 4'd8) begin
@@ -290,6 +304,7 @@ module lasma_middle_settle #(
                     level_next      = late ? level - (nudge_half ? 14'sd32 : 14'sd64)
                                            : level + (nudge_half ? 14'sd32 : 14'sd64);
                     nudge_half_next = 1'b1;
+                    hold_again_next = 1'b0;
                     mode_next       = CAPTURE;
                     kick_next       = KICK_SMALL;
                     wait_next       = 7'd0;
@@ -388,6 +403,7 @@ module lasma_middle_settle #(
             nudge_half   <= 1'b0;
             drift_late   <= 1'b0;
             drift_early  <= 1'b0;
+            hold_again   <= 1'b0;
             cycle        <= 9'd0;
             done         <= 1'b0;
             fail         <= 1'b0;
@@ -411,6 +427,7 @@ module lasma_middle_settle #(
             nudge_half <= 1'b0;
             drift_late <= 1'b0;
             drift_early <= 1'b0;
+            hold_again <= 1'b0;
             cycle      <= 9'd0;
             done       <= 1'b0;
             fail       <= 1'b0;
@@ -434,6 +451,7 @@ module lasma_middle_settle #(
             nudge_half <= nudge_half_next;
             drift_late <= drift_late_next;
             drift_early <= drift_early_next;
+            hold_again <= hold_again_next;
             cycle      <= cycle + 9'd1;
             previous_in_range <= in_range;
             hold_slipped <= (mode == HOLD && hold_wait == 2'd3) && (hold_slipped || slip);

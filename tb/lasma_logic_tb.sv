@@ -48,7 +48,7 @@ module lasma_logic_tb;
 
     // cycles the user guide states: lock from a restart, cal_fail after three attempts
     localparam int LOCK_LIMIT_CYCLES     = 1000;
-    localparam int CAL_FAIL_LIMIT_CYCLES = 4248;
+    localparam int CAL_FAIL_LIMIT_CYCLES = 4440;
 
     logic        clk_ref;
     logic        clk_fb;

@@ -33,7 +33,7 @@ constexpr int synchroniser_edges = 2;
 constexpr int watchdog_edges = 4;
 constexpr int flag_edges = synchroniser_edges + watchdog_edges;
 // One attempt is at most RESET, COARSE, MIDDLE, NORM and TRACK's limits.
-constexpr long attempt_cycles = 16 + 6 * 68 + 256 + 224 + 512;
+constexpr long attempt_cycles = 16 + 6 * 68 + 320 + 224 + 512;
 constexpr int failed_attempts = 3;
 constexpr long cal_fail_limit_cycles = failed_attempts * attempt_cycles;
 constexpr double quarter_span_codes = 16;
@@ -349,6 +349,7 @@ struct Calibration {
     Status track_codes;
     double track_integrator = 0;
     double freeze_drift_codes = 0;
+    int restarts = 0;
     bool reached_lock() const { return lock >= 0; }
 };
 
@@ -384,6 +385,8 @@ Calibration calibrate(Run& run, int n)
             result.frozen = status;
             result.freeze_drift_codes = freeze_drift(run, status, target);
         }
+        if (status.state == state_reset && previous != state_reset)
+            ++result.restarts;
         if (status.state == state_track && previous != state_track && result.track < 0) {
             result.track = static_cast<long>(run.samples.size() - 1);
             result.track_codes = status;
@@ -1248,6 +1251,48 @@ struct Case {
     void (*run)(Context&);
 };
 
+// Case 11: lock from reset on laws a little off each fit
+// A half-code step in MIDDLE rounded back onto the held code, so with the lock point
+// about half a middle code from it the hold repeated until MIDDLE's limit and
+// calibration restarted. Which law shows it depends on where the lock point falls
+// between middle codes, so the case scales each corner's DCO gain by 0.05% to 0.3%
+// either way and needs every run to lock at its first attempt.
+void law_offsets(Context& context)
+{
+    const std::string name = "law_offsets";
+    const int phases = 16;
+    const double scales[] = {0.997, 0.998, 0.999, 0.9995, 1.0005, 1.001, 1.002, 1.003};
+    for (const FitFile& file : context.fits) {
+        for (int s = 0; s < 8; ++s) {
+            Fit fit = file.fit;
+            fit.dco_k_ps_per_ff *= scales[s];
+            long worst = -1;
+            int unlocked = 0, restarted = 0;
+            for (int n = n_lowest; n <= n_highest; ++n) {
+                for (int phase = 0; phase < phases; ++phase) {
+                    auto run = new_run(fit, run_seed(context.case_index, file.corner, n, phases * s + phase), phase,
+                                       phases);
+                    const Calibration calibration = calibrate(*run, n);
+                    if (calibration.restarts > 0) {
+                        ++restarted;
+                        progress(format("%s %s law x%.4f N = %d phase %d: %d restarts", name.c_str(),
+                                        file.corner.c_str(), scales[s], n, phase, calibration.restarts));
+                    }
+                    if (!calibration.reached_lock())
+                        ++unlocked;
+                    else
+                        worst = std::max(worst, calibration.lock_cycles);
+                }
+            }
+            context.report.check(name, unlocked == 0 && restarted == 0,
+                                 format("%s law x%.4f: lock at the first attempt within %ld cycles, N = 10 to 14 "
+                                        "at %d phases (worst %ld, %d without, %d restarted)",
+                                        file.corner.c_str(), scales[s], lock_limit_cycles, phases, worst,
+                                        unlocked, restarted));
+        }
+    }
+}
+
 const Case cases[] = {
     {"lock_from_reset", lock_from_reset},
     {"cal_fail", cal_fail},
@@ -1259,6 +1304,7 @@ const Case cases[] = {
     {"fast_crossing", fast_crossing},
     {"gain_misread", gain_misread},
     {"refinement_jitter", refinement_jitter},
+    {"law_offsets", law_offsets},
 };
 
 // Known answers of the judges
@@ -1406,6 +1452,7 @@ int self_test()
 }
 
 const char* const usage_text = "usage: lasma_logic_bench [--fits DIR] [--case NAME]\n"
+                               "       lasma_logic_bench --list\n"
                                "       lasma_logic_bench --self-test\n";
 
 }  // namespace
@@ -1418,6 +1465,11 @@ int main(int argc, char** argv)
         const std::string option = argv[i];
         if (option == "--self-test" && argc == 2)
             return self_test();
+        if (option == "--list" && argc == 2) {
+            for (const Case& entry : cases)
+                std::printf("%s\n", entry.name);
+            return 0;
+        }
         if ((option == "--fits" || option == "--case") && i + 1 < argc) {
             (option == "--fits" ? directory : only) = argv[++i];
             continue;

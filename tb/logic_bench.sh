@@ -22,18 +22,30 @@ if ! make -s rtl-tb logic-bench >"$work/make.log" 2>&1; then
     exit 1
 fi
 
-# run every Icarus case
-# A case that ends without a RESULT count (a crash or the testbench's own
-# cycle limit) stops the bench with an error, never a zero.
+# run every Icarus case and every model case, side by side
+# The model cases run on the Verilated logic around the model, on the corner fits in tests/cases/model (the model
+# bench's own output, committed with it). A case that ends without its counts (a crash or the testbench's own cycle
+# limit) stops the bench with an error, never a zero.
+model_cases=$(build/bin/lasma_logic_bench --list) || { echo "logic_bench: the model bench lists no case" >&2; exit 1; }
+[ -n "$model_cases" ] || { echo "logic_bench: the model bench lists no case" >&2; exit 1; }
+echo "logic_bench: model cases on tests/cases/model/fit_*.txt, beside the Icarus cases" >&2
+# shellcheck disable=SC2086
+bash tb/run_cases.sh model "$work" model_ $model_cases &
+model_pid=$!
+# shellcheck disable=SC2086
+bash tb/run_cases.sh icarus "$work" "" $cases
+icarus_status=$?
+wait "$model_pid"
+model_status=$?
+[ "$icarus_status" -eq 0 ] && [ "$model_status" -eq 0 ] || { echo "logic_bench: a case did not run" >&2; exit 1; }
+
 failures=0
 unknowns=""
 for name in $cases; do
-    echo "logic_bench: Icarus case $name" >&2
     log=$work/$name.log
-    vvp -n build/rtl/lasma_logic_tb.vvp "+case=$name" >"$log" 2>&1
-    status=$?
+    status=$(cat "$work/$name.status")
     result=$(sed -n "s/^RESULT $name checks [0-9]* failures \([0-9]*\)$/\1/p" "$log")
-    if [ $status -ne 0 ] || [ -z "$result" ]; then
+    if [ "$status" -ne 0 ] || [ -z "$result" ]; then
         echo "logic_bench: case $name did not finish (status $status)" >&2
         exit 1
     fi
@@ -45,19 +57,21 @@ for name in $cases; do
 done
 [ -n "$unknowns" ] || { echo "logic_bench: the reset case did not run" >&2; exit 1; }
 
-# run the Verilated logic around the model
-# The corner fits in tests/cases/model are the model bench's own output, committed with it.
-echo "logic_bench: model cases on tests/cases/model/fit_*.txt" >&2
-build/bin/lasma_logic_bench --fits tests/cases/model >"$work/model_cases.txt" 2>"$work/model_cases.log"
-status=$?
-grep 'CHECK FAIL' "$work/model_cases.log" >&2
-model_failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$work/model_cases.txt")
-model_checks=$(sed -n 's/^checks = \([0-9][0-9]*\)$/\1/p' "$work/model_cases.txt")
-if [ -z "$model_failures" ] || [ -z "$model_checks" ] || [ "$model_checks" -eq 0 ]; then
-    tail -n 5 "$work/model_cases.log" >&2
-    echo "logic_bench: the model bench did not finish (status $status)" >&2
-    exit 1
-fi
+model_failures=0
+model_checks=0
+for name in $model_cases; do
+    status=$(cat "$work/model_$name.status")
+    grep 'CHECK FAIL' "$work/model_$name.log" >&2
+    case_failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$work/model_$name.out")
+    case_checks=$(sed -n 's/^checks = \([0-9][0-9]*\)$/\1/p' "$work/model_$name.out")
+    if [ -z "$case_failures" ] || [ -z "$case_checks" ] || [ "$case_checks" -eq 0 ]; then
+        tail -n 5 "$work/model_$name.log" >&2
+        echo "logic_bench: model case $name did not finish (status $status)" >&2
+        exit 1
+    fi
+    model_failures=$((model_failures + case_failures))
+    model_checks=$((model_checks + case_checks))
+done
 echo "logic_bench: model cases $model_checks checks, $model_failures failures" >&2
 
 echo "failures = $((failures + model_failures))"

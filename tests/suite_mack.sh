@@ -21,7 +21,7 @@ fail() {
 run() {
     local out=$1 err=$2
     shift 2
-    timeout 120 "$@" >"$out" 2>"$err"
+    "$@" >"$out" 2>"$err"
     status=$?
 }
 

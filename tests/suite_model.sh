@@ -158,5 +158,23 @@ else
   fail step_reference_late "second sample after a 20 ps late reference step: $(sed -n 2p "$work/out")"
 fi
 
+# A noiseless fit (the loop bench's): the step response is the same as on the whole fit, the figures refuse it, and a
+# fit that leaves out some noise keys but not all is refused by the step too
+noise_keys='^(dco_noise_hz|dco_white_dbc_hz|dco_flicker_corner_hz|refrx_jitter_ps|tdc_jitter_ps|retime_jitter_ps) '
+grep -vE "$noise_keys" "$known/fit_tt_synthetic.txt" >"$work/noiseless_fit.txt"
+grep -v '^tdc_jitter_ps ' "$known/fit_tt_synthetic.txt" >"$work/part_noise_fit.txt"
+run step --fit "$known/fit_tt_synthetic.txt" --preset "$known/preset_tt_3ghz.txt" --step-ps 0 --cycles 20
+cp "$work/out" "$work/whole_step.txt"
+run step --fit "$work/noiseless_fit.txt" --preset "$known/preset_tt_3ghz.txt" --step-ps 0 --cycles 20
+if [[ $status == 0 ]] && [[ -s $work/out ]] && cmp -s "$work/out" "$work/whole_step.txt" \
+  && [[ $(grep -cE "$noise_keys" "$work/noiseless_fit.txt") == 0 ]]; then
+  pass step_noiseless_fit
+else
+  fail step_noiseless_fit "exit $status, or the step on the noiseless fit differs from the whole fit's"
+fi
+refuse figures_noiseless_fit "missing key 'dco_noise_hz'" lock --fit "$work/noiseless_fit.txt" --seed 1
+refuse step_part_noise_fit "missing key 'tdc_jitter_ps'" step --fit "$work/part_noise_fit.txt" \
+  --preset "$known/preset_tt_3ghz.txt" --step-ps 0 --cycles 4
+
 progress "$failures failures"
 [[ $failures == 0 ]]

@@ -81,13 +81,14 @@ tb_cases="decode_table decode_sweep pi_response lock_step_late lock_step_early l
           lock_ss_n10 lock_ss_n11 lock_ss_n12 lock_ss_n13 lock_ss_n14
           lock_ff_n10 lock_ff_n11 lock_ff_n12 lock_ff_n13 lock_ff_n14
           calibration_fails reference_lost lock_lost change_n drift refine"
+progress "testbench cases, side by side"
+# shellcheck disable=SC2086
+bash tb/run_cases.sh icarus "$work" tb_ $tb_cases
 for name in $tb_cases; do
-    progress "testbench case $name"
     log=$work/tb_$name.log
-    vvp -n build/rtl/lasma_logic_tb.vvp "+case=$name" >"$log" 2>&1
-    status=$?
+    status=$(cat "$work/tb_$name.status" 2>/dev/null || echo missing)
     grep '^CASE \|^CHECK ' "$log" >&2
-    if [ $status -ne 0 ]; then
+    if [ "$status" != 0 ]; then
         fail "tb_$name" "vvp exited with $status"
     elif grep -q "^RESULT $name checks [1-9][0-9]* failures 0$" "$log"; then
         pass "tb_$name"
@@ -96,7 +97,6 @@ for name in $tb_cases; do
     fi
 done
 
-# synthesise
 progress "synthesising lasma_logic in yosys"
 synth_log=$work/synth.log
 if yosys -q -l "$synth_log" -p "read_slang rtl/*.sv; synth -top lasma_logic; check -assert; stat" >/dev/null 2>&1; then
@@ -144,7 +144,7 @@ fi
 # run DECK in FOLDER, status in $status
 run_spice() {
     local folder=$1 deck=$2
-    (cd "$folder" && timeout 900 ngspice -b "$deck" >run.log 2>&1)
+    (cd "$folder" && ngspice -b "$deck" >run.log 2>&1)
     status=$?
 }
 

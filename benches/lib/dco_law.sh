@@ -28,19 +28,38 @@ banks=$ROOT/spice/lasma_dco_banks.inc
 codes=()
 for coarse in 0 12 24 36 48 63; do codes+=("$coarse" 32 32); done
 codes+=(17 0 32 17 63 32 17 32 0 17 32 63)
-# The holds are sized from this design's ring constants at the corner; a ring slower than those by more than their
-# 12% margin (a changed device, say) leaves a hold short of cycles, and the run is made again with longer holds.
+
+# Probe the fastest code set
+# dco_codes.sh sizes its holds from this design's ring constants at the corner, with a 12% margin, and a changed
+# device (a slip in the ring, say) can slow the ring by a third or more. One code set held at twice its estimate
+# gives the ring's period there. Within 6% of the estimate the law's run keeps the constants' holds; beyond it the
+# constants' k is scaled by the probe, and the run takes holds of the fitted margin (8%), so a slow ring needs no
+# second run. The probe takes 25 steps a cycle of twice the estimated period, a step of 50 a cycle of the estimate.
+DCO_CODES_PERIODS=1 DCO_CODES_MARGIN=2 DCO_CODES_STEPS=25 bash "$ROOT/benches/dco_codes.sh" "$WORK/law_probe.txt" 0 32 32
+ratio=$(awk 'NR == FNR { est = $5; next } { if (est > 0 && $4 > 0) printf "%.6g\n", 1 / $4 / est }' \
+  "$WORK/dco_law_probe.est" "$WORK/law_probe.txt")
+[ -n "$ratio" ] || lasma_fail "no period from the law's probe in $WORK/law_probe.txt"
+fit=
+if awk -v r="$ratio" 'BEGIN { exit !(r > 1.06 || r < 0.94) }'; then
+  read -r k d <"$WORK/dco_law_probe.constants"
+  [ -n "${d:-}" ] || lasma_fail "no ring constants in $WORK/dco_law_probe.constants"
+  fit=$(awk -v k="$k" -v d="$d" -v r="$ratio" 'BEGIN { printf "%.6g %.6g\n", k * r, d }')
+  lasma_log "the ring runs at $ratio times its estimated period at codes 0 32 32; holds sized from k, d = $fit"
+else
+  lasma_log "the ring runs at $ratio times its estimated period at codes 0 32 32; holds from the ring constants"
+fi
+
+# A ring whose shape differs from the estimate by more than the margin still leaves a hold short; the run is then
+# made again at the first run's step, with holds of 1.6 times the estimate.
 status=0
-DCO_CODES_RETRY=1 DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" \
-  "${codes[@]}" || status=$?
+DCO_CODES_RETRY=1 DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_FIT=$fit \
+  bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" "${codes[@]}" || status=$?
 if [ "$status" -eq 3 ]; then
-  # The first run's step already gives the fastest code set its steps a cycle, and a slower ring only more, so the
-  # second run keeps it and lengthens the holds alone, to 1.6 times the estimate (a period up to about 60% longer).
   step=$(awk '$1 == "step" { print $2 }' "$WORK/dco_law_codes.step")
   [ -n "$step" ] || lasma_fail "no step in $WORK/dco_law_codes.step"
-  lasma_log "a hold was short of cycles: the ring is slower than its estimate; running the code sets again with margin 1.6 at step $step s"
+  lasma_log "a hold was short of cycles; running the code sets again with margin 1.6 at step $step s"
   status=0
-  DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_MARGIN=1.6 DCO_CODES_STEP=$step \
+  DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_FIT=$fit DCO_CODES_MARGIN=1.6 DCO_CODES_STEP=$step \
     bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" "${codes[@]}" || status=$?
 fi
 [ "$status" -eq 0 ] || lasma_fail "the code sets for the law failed (exit $status)"

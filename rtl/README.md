@@ -31,7 +31,7 @@ The bank codes, div_s, state and cal_fail are flop outputs on clk_ref. ref_lost 
 |---|---|---|---|
 | 0 | RESET | banks at 32 (or the manual codes), integrator at 32.0, N loaded | 16 |
 | 1 | COARSE | binary search of the coarse bank, MSB first, six decisions | 408 |
-| 2 | MIDDLE | middle bank acquires frequency and phase, frozen in its central half | at most 256 |
+| 2 | MIDDLE | middle bank acquires frequency and phase, frozen in its central half | at most 320 |
 | 3 | NORM | match of the fine bank, middle-to-fine ratios, loop gain, by timed open-loop legs | at most 224 |
 | 4 | TRACK | two-slope PI filter on the fine bank, lock after 32 qualifying cycles | at most 512 until lock |
 
@@ -82,7 +82,7 @@ The landing error after the search can be a whole coarse step (26 middle codes),
 
 A crossing counts only when the phase passes the TDC's window (an in-range sample on either side) or the edge counter slips within three cycles, because the lock point lies 40 ps from the reference edge itself. The sign also flips at half a period, where the word carries the reference's falling edge, but no slip comes with that flip.
 
-MIDDLE freezes when 8 held samples move by at most 2 error units, or by 4 when the hold before, on the neighbouring middle code, moved the other way, or when 4 samples do not move at all, with the middle code in its central half (16 to 47) and exactly one feedback edge in every held cycle. Each sample reads to a unit either side, so a move of 2 over 8 samples is at most half a unit a cycle, a quarter of the fine span at ff and N = 10, where a middle code moves the phase least (0.63 units a cycle). A move of 4 whose drift has changed sign since the neighbouring code's hold marks one of the two nearest codes; a move of 4 without that steps a whole middle code and holds again. The last condition keeps MIDDLE from freezing on a feedback clock at half the rate, where each TDC word stands for two reference cycles and can read in range every cycle. The logic bench's runs leave at most 11.8 fine codes of drift at a freeze (design-failure note "MIDDLE's freeze rule without margin at ff, N = 10"). Whenever the rounded level leaves the central half, MIDDLE carries into the coarse bank: the coarse code moves by one and the level by 26 middle codes in the other direction. The capacitance law of the banks gives 25.2 to 26.3 middle codes a coarse step over the bands and corners, and the settle absorbs the difference. A carry beyond coarse 0 or 63, or no freeze within 256 cycles, fails the attempt.
+MIDDLE freezes when 8 held samples move by at most 2 error units, or by 4 when the hold before, on the neighbouring middle code, moved the other way, or when 4 samples do not move at all, with the middle code in its central half (16 to 47) and exactly one feedback edge in every held cycle. Each sample reads to a unit either side, so a move of 2 over 8 samples is at most half a unit a cycle, a quarter of the fine span at ff and N = 10, where a middle code moves the phase least (0.63 units a cycle). A move of 4 whose drift has changed sign since the neighbouring code's hold marks one of the two nearest codes; a move of 4 without that steps a whole middle code and holds again. The last condition keeps MIDDLE from freezing on a feedback clock at half the rate, where each TDC word stands for two reference cycles and can read in range every cycle. The logic bench's runs leave at most 11.8 fine codes of drift at a freeze (design-failure note "MIDDLE's freeze rule without margin at ff, N = 10"). Whenever the rounded level leaves the central half, MIDDLE carries into the coarse bank: the coarse code moves by one and the level by 26 middle codes in the other direction. The capacitance law of the banks gives 25.2 to 26.3 middle codes a coarse step over the bands and corners, and the settle absorbs the difference. A carry beyond coarse 0 or 63, or no freeze within 320 cycles, fails the attempt. A hold's step that rounds back onto the held code for the second hold running moves a whole middle code instead, since with the lock point about half a code away the same hold would otherwise repeat until the limit (design-failure note "MIDDLE repeats a hold half a code from the lock point").
 
 The settled codes are readable in SETTLED, and the freeze's drift in DRIFT.
 
@@ -149,7 +149,7 @@ A TRACK cycle counts towards lock when its sample and the one before are both in
 
 Every restart passes through RESET and its 16 cycles: a loss of lock, the restart bit, a write of DIVIDER, a rising enable, and the return of a lost reference. An attempt fails when the search's last count is short, MIDDLE or NORM cannot finish, or TRACK does not lock within 512 cycles. The loop then restarts from RESET and EVENTS counts the failure. After three failures in a row cal_fail rises and the loop waits in RESET until the restart bit, a write of DIVIDER or a rising enable clears it. Lock clears the count of failures.
 
-An attempt takes at most 16 + 408 + 256 + 224 + 512 = 1416 cycles, so cal_fail rises at most 4248 cycles (17 µs) after a restart. When the DCO cannot reach N·fref the search ends at a coarse rail. A band far too slow fails at the end of the search (424 cycles an attempt). Otherwise MIDDLE either carries past the rail or cannot freeze and stops at its limit, so each attempt takes at most about 680 cycles.
+An attempt takes at most 16 + 408 + 320 + 224 + 512 = 1480 cycles, so cal_fail rises at most 4440 cycles (17.8 µs) after a restart. When the DCO cannot reach N·fref the search ends at a coarse rail. A band far too slow fails at the end of the search (424 cycles an attempt). Otherwise MIDDLE either carries past the rail or cannot freeze and stops at its limit, so each attempt takes at most about 744 cycles.
 
 ## Reference watchdog
 
@@ -226,7 +226,7 @@ The figures come from tb/pi_gains.cpp (`make pi-gains`, then `build/bin/pi_gains
 
 ## Verification
 
-tests/suite_rtl.sh runs the self-checking testbench (tb/lasma_logic_tb.sv) in Icarus 13, one case a run, and synthesises the logic in Yosys (`read_slang`, `synth -top lasma_logic`, `check -assert`, no latches; `make rtl-synth` does the same). tb/logic_bench.sh runs every case, then the Verilated logic around the loop model on the model bench's corner fits (build/bin/lasma_logic_bench), and prints the failures of both and the reset case's unknowns for a sign-off command bench. A case that does not finish stops it with an error. The testbench bounds each case by its own cycle counts.
+tests/suite_rtl.sh runs the self-checking testbench (tb/lasma_logic_tb.sv) in Icarus 13, one case a run, and synthesises the logic in Yosys (`read_slang`, `synth -top lasma_logic`, `check -assert`, no latches; `make rtl-synth` does the same). tb/logic_bench.sh runs every case, and beside them the Verilated logic around the loop model on the model bench's corner fits (build/bin/lasma_logic_bench, one case a run), and prints the failures of both and the reset case's unknowns for a sign-off command bench. Both run their cases side by side through tb/run_cases.sh, as many at once as the machine has cores; each case is seeded by its own index, so the counts do not depend on the order in which cases end. A case that does not finish stops it with an error. The testbench bounds each case by its own cycle counts.
 
 The closed-loop cases use the behavioural DCO, divider and retiming flop of benches/behav/ and a behavioural TDC that also carries the reference's falling edge. The DCO follows the banks' capacitance law, period = k·(d + C(codes)), with k and d set from the DCO bench's band ends at each corner (schematic) and the ring capacitance from the bank values of spice/lasma_dco_banks.inc:
 
@@ -247,7 +247,7 @@ The middle and fine spans of the law match the dco bench's within 0.4 points of 
 | reset | no X or Z on any output or register read after reset, with only the feedback clock running (ref_lost must rise), with both clocks, between edges and with clk_ref stopped |
 | registers | reset values, write and read back, enable, restart bit, restart on a write of N, gains taken by a manual start, a start state that names no step |
 | lock_tt_n10 .. lock_ff_n14 | calibration from a write of N to lock at every corner and N = 10 to 14: lock within 1000 cycles, cal_fail low, middle frozen in 16 to 47, lock held for 300 cycles, the last 20 samples within ±1, mean feedback period 4 ns within 0.1% |
-| calibration_fails | with the band halved and N = 14: cal_fail within 4248 cycles, lock never high, RESET afterwards, EVENTS shows three failures, the restart bit clears cal_fail |
+| calibration_fails | with the band halved and N = 14: cal_fail within 4440 cycles, lock never high, RESET afterwards, EVENTS shows three failures, the restart bit clears cal_fail |
 | reference_lost | reference stopped in lock: ref_lost after the sixth feedback edge, lock low; the loop passes through RESET and relocks when the reference returns |
 | lock_lost | 8 saturated words in lock: lock falls after 8 to 11, EVENTS notes it, the loop relocks |
 | change_n | a write of N = 10 while locked at N = 12 passes through RESET and relocks |

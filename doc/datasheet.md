@@ -77,9 +77,9 @@ holds.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 2.94 us | 3.04 us | 3.14 us |
-| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.97 to 4.43 MHz | 3.94 to 4.84 MHz | 3.62 to 3.95 MHz |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.11 dB | 1.23 dB | 1.13 dB |
+| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 3.02 us | 3.04 us | 3.14 us |
+| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.90 to 4.40 MHz | 3.98 to 4.74 MHz | 3.62 to 3.95 MHz |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.17 dB | 1.24 dB | 1.13 dB |
 | random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 2.29 ps | 2.86 ps | 1.83 ps |
 | fastest DCO frequency driven from reset to lock | | 3.90 GHz | 3.73 GHz | 4.47 GHz |
 | free-running ring near 3.0 GHz, L(1 MHz) | | -87.7 dBc/Hz | -86.5 dBc/Hz | -89.1 dBc/Hz |
@@ -89,12 +89,12 @@ transistor code sets, the TDC's eight flip points, the block delays, the ring's 
 node noise from .noise at 64 points of the cycle, and the edge noise of the receiver, TDC line and retiming flop
 from .noise at their switching points. The jitter is an estimate from the ISF and .noise, since ngspice has no
 periodic noise analysis. At ss it breaks down (each source alone, largest over N) into 2.63 ps from the ring's
-white FM, 2.13 ps from its flicker FM, and 0.79, 0.87 and 0.85 ps from the receiver, the TDC line and the
+white FM, 2.13 ps from its flicker FM, and 0.80, 0.82 and 0.84 ps from the receiver, the TDC line and the
 retiming flop.
 
 ## Logic (logic bench)
 
-The Verilated logic, closed around the model on the committed tt, ss and ff fits, passed all 241 checks of its ten
+The Verilated logic, closed around the model on the committed tt, ss and ff fits, passed all 265 checks of its eleven
 cases, and the Icarus testbench passed its 32 cases with no unknown output after reset, with and without clk_ref
 running (model and RTL). The cases and their figures are in the logic's user guide.
 

@@ -104,30 +104,30 @@ Search. The loop calibrates from reset at N, noiseless, and every coarse code dr
 
 ## CPU time and figures on the corner fits
 
-CPU time of each command on one core of this machine, with the logic of this tree:
+CPU time of each command on this machine, with the logic of this tree (run alone on the ss fit):
 
-| Command | CPU |
-|---|---|
-| check, step (60 cycles), search | under 0.1 s each |
-| lock | 0.3 s |
-| jitter | 5 to 7 s |
-| bandwidth | 85 to 100 s |
-| figures | 90 to 120 s |
+| Command | CPU | Wall |
+|---|---|---|
+| check, step (60 cycles), search | under 0.1 s each | the same |
+| lock | 0.3 s | the same |
+| jitter | 5 to 7 s | the same |
+| bandwidth | about 120 s | about 28 s |
+| figures | about 130 s | about 36 s |
 
-The bandwidth sweep takes most of it: 16 frequencies, two loops, 132,000 cycles each, for each of five N. Every count is fixed in runs.cpp, so a run's length never depends on the machine's speed.
+The bandwidth sweep takes most of it: 16 frequencies, two loops, 132,000 cycles each, for each of five N. The five N run side by side, each in a child process of its own, and each is seeded by its N, so the figures are those of a run one after another; a child that fails or answers short stops the model with an error. Every count is fixed in runs.cpp, so a run's length never depends on the machine's speed. The step command also reads a fit without the six noise keys (the loop bench's noiseless fit), and every other command refuses one.
 
 These are model figures from `lasma_model figures --fit tests/cases/model/fit_CORNER.txt --seed 1`, on the fits that the model bench wrote from the schematic at each corner, as the model bench printed them in the CI run of this landing (its fits equal the committed ones). The jitter is an estimate from the ring's ISF and .noise and the blocks' edge noise.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock time, worst of 80 runs | 2.94 µs | 3.04 µs | 3.14 µs |
+| lock time, worst of 80 runs | 3.02 µs | 3.04 µs | 3.14 µs |
 | fastest frequency driven from reset to lock | 3.90 GHz | 3.73 GHz | 4.47 GHz |
-| bandwidth, N = 10 to 14 | 3.97 to 4.43 MHz | 3.94 to 4.84 MHz | 3.62 to 3.95 MHz |
-| peaking, largest | 1.11 dB | 1.23 dB | 1.13 dB |
+| bandwidth, N = 10 to 14 | 3.90 to 4.40 MHz | 3.98 to 4.74 MHz | 3.62 to 3.95 MHz |
+| peaking, largest | 1.17 dB | 1.24 dB | 1.13 dB |
 | refined KP_SMALL, N = 10 to 14 | 1.03 to 1.30 | 0.78 to 1.14 | 1.20 to 1.49 |
-| jitter 10 kHz to 100 MHz, N = 10, 12, 14 | 2.27, 2.20, 2.29 ps | 2.65, 2.79, 2.86 ps | 1.71, 1.83, 1.72 ps |
-| jitter with dco_white, dco_flicker alone (largest over N) | 2.00, 2.23 ps | 2.63, 2.13 ps | 1.45, 1.61 ps |
-| jitter with refrx, tdc, retime alone (largest over N) | 0.54, 0.55, 0.54 ps | 0.79, 0.87, 0.85 ps | 0.48, 0.49, 0.45 ps |
+| jitter 10 kHz to 100 MHz, N = 10, 12, 14 | 2.26, 2.20, 2.30 ps | 2.62, 2.66, 2.86 ps | 1.71, 1.83, 1.72 ps |
+| jitter with dco_white, dco_flicker alone (largest over N) | 1.98, 2.25 ps | 2.63, 2.13 ps | 1.45, 1.61 ps |
+| jitter with refrx, tdc, retime alone (largest over N) | 0.54, 0.55, 0.54 ps | 0.80, 0.82, 0.84 ps | 0.48, 0.49, 0.45 ps |
 | free-running ring near 3.0 GHz, L(1 MHz) | −87.7 dBc/Hz | −86.5 dBc/Hz | −89.1 dBc/Hz |
 
 The figures for one source alone do not add in rss, because each source dithers the TDC differently and the refinement then sets a different small-signal gain. Every figure, alone or total, includes the logic's own fine-code dither, which runs in every locked run.

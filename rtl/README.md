@@ -266,4 +266,4 @@ Results of the suite's cases (Icarus, behavioural loop, model), cycles from the 
 
 The same cases run with the DCO's first edge at 16 phases 250 ps apart (`+phase=PS`) locked in 638 to 791 cycles at tt, 623 to 712 at ss and 653 to 796 at ff, with MIDDLE taking at most 179 cycles, NORM at most 193 and TRACK at most 73 until lock. With 0.3 ps of jitter (`+jitter=PS`) every run locked within 763 cycles and passed every check. With 2.5 ps every run locked within 794 cycles, and at ff 20 of the 80 runs read one sample of ±3 among the last 20, since 2.5 ps of jitter on 6.46 ps taps puts a few percent of the samples beyond a tap (17 of 80 before NORM and the dither were reworked). These sweeps were run by hand, not by the suite, before MIDDLE's freeze rule gained its neighbour check; they were not run again after it, and with it the logic bench's Icarus lock cases took at most 135 MIDDLE cycles. The other cases gave: cal_fail after 1276 cycles (three attempts that each end at the search), relock 662 cycles after the reference returned, lock lost 9 cycles after the first saturated word, six re-centrings over the drift with no error beyond ±1 unit, and a refined KP_SMALL of 0.35 of KP against 0.30 for a sign detector under the jitter alone (1 ps on 8.34 ps taps).
 
-On the model bench's fits (tests/cases/model, schematic), the Verilated logic around the loop model (build/bin/lasma_logic_bench) passed all 241 of its checks. Lock from reset came within 748 cycles at tt, 780 at ss and 766 at ff (N = 10 to 14, eight starting phases each). With MIDDLE frozen at the largest drift its rule allows, TRACK started within 1.9 and 2.1 fine codes of its settled code at tt, 1.7 and 1.5 at ss, and 1.6 and 2.6 at ff (N = 10 and 14). The refined KP_SMALL after 16384 cycles in lock (N = 12, four seeds) lay within 0.82 to 1.34 of a Gaussian sign detector's figure at 1 and 2.5 ps of TDC jitter at every corner, with means of 1.30 and 2.03 at tt, 0.91 and 1.31 at ss, and 1.68 and 2.85 at ff.
+On the model bench's fits (tests/cases/model, schematic), the Verilated logic around the loop model (build/bin/lasma_logic_bench) passed all 265 of its checks in the CI run of this landing. Lock from reset came within 714 cycles at tt, 755 at ss and 753 at ff (N = 10 to 14, eight starting phases each), and on each fit with the DCO gain scaled by 0.997 to 1.003 every run locked at its first attempt within 812 cycles (N = 10 to 14, 16 starting phases, case law_offsets). With MIDDLE frozen at the largest drift its rule allows, TRACK started within 1.6 and 1.8 fine codes of its settled code at tt, 1.6 and 1.9 at ss, and 2.0 and 1.9 at ff (N = 10 and 14). The refined KP_SMALL after 16384 cycles in lock (N = 12, four seeds) lay within 0.76 to 1.17 of a Gaussian sign detector's figure at 1 and 2.5 ps of TDC jitter at every corner, with means of 1.27 and 1.99 at tt, 0.91 and 1.31 at ss, and 1.70 and 3.01 at ff.

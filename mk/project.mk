@@ -1,5 +1,5 @@
 # Project targets
-.PHONY: test tools dco loop settle tdc blocks model logic check-corner
+.PHONY: test tools dco loop settle tdc blocks model logic check-corner wires
 
 CORNERS := tt ss ff
 
@@ -33,3 +33,7 @@ model: check-corner tools
 
 logic: tools
 	bash benches/run_bench.sh logic tt
+
+# Rerun the sign-off benches with every estimated wire load doubled, and write doc/wires.md
+wires: tools
+	bash tools/wires/make_wires.sh

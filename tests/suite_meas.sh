@@ -162,7 +162,7 @@ spoil() {
   head -n 6 "$good" >"$cases/$stem.truncated"
   head -n 1 "$good" >"$cases/$stem.header_only"
 }
-for stem in clock3g edges sweep delay duty power spur_2ps lock_clean settle_in; do
+for stem in clock3g edges sweep delay spacing duty power spur_2ps lock_clean settle_in; do
   spoil "$cases/$stem.wave" "$stem"
 done
 
@@ -224,6 +224,28 @@ refuse delay_missing_file delay --wave "$cases/none.wave" --from-signal a --to-s
 refuse delay_garbled delay --wave "$cases/delay.garbled" --from-signal a --to-signal b --vth 0.35
 refuse delay_missing_column delay --wave "$cases/delay.wave" --from-signal a --to-signal c --vth 0.35
 refuse delay_too_short delay --wave "$cases/delay.truncated" --from-signal a --to-signal b --vth 0.35
+
+echo "suite_meas: spacing" >&2
+# 3.5 GHz clocks: a quarter period is 71.428571 ps
+spacing_args=(--wave "$cases/spacing.wave" --vth 0.35)
+expect spacing_lagging "period_ps:285.714286:1e-5 spacing_ps:74.428571:1e-5 error_ps:3:1e-6 abs_error_ps:3:1e-6 spacing_count:21:0" \
+  spacing "${spacing_args[@]}" --from-signal clk0 --to-signal clk90
+expect spacing_alternating "spacing_min_ps:73.428571:1e-5 spacing_max_ps:75.428571:1e-5 error_ps:2.952381:1e-5" \
+  spacing "${spacing_args[@]}" --from-signal clk0 --to-signal clk90_alternating
+expect spacing_window "error_ps:3:1e-6 spacing_count:4:0" \
+  spacing "${spacing_args[@]}" --from-signal clk0 --to-signal clk90 --from 2e-9 --to 3e-9
+expect spacing_leading "spacing_ps:-74.428571:1e-5 error_ps:-145.857143:1e-5 abs_error_ps:145.857143:1e-5" \
+  spacing "${spacing_args[@]}" --from-signal clk0 --to-signal clk90_leading
+expect spacing_signals_swapped "spacing_ps:-74.428571:1e-5 error_ps:-145.857143:1e-5" \
+  spacing "${spacing_args[@]}" --from-signal clk90 --to-signal clk0
+refuse spacing_other_rate spacing "${spacing_args[@]}" --from-signal clk0 --to-signal slow
+refuse spacing_too_few_cycles spacing "${spacing_args[@]}" --from-signal clk0 --to-signal clk90 --from 2e-9 --to 2.5e-9
+refuse spacing_missing_file spacing --wave "$cases/none.wave" --vth 0.35 --from-signal clk0 --to-signal clk90
+refuse spacing_garbled spacing --wave "$cases/spacing.garbled" --vth 0.35 --from-signal clk0 --to-signal clk90
+refuse spacing_nan spacing --wave "$cases/spacing.nan" --vth 0.35 --from-signal clk0 --to-signal clk90
+refuse spacing_missing_column spacing "${spacing_args[@]}" --from-signal clk0 --to-signal 'v(clk90)'
+refuse spacing_too_short spacing --wave "$cases/spacing.truncated" --vth 0.35 --from-signal clk0 --to-signal clk90
+refuse_with 2 spacing_no_threshold spacing --wave "$cases/spacing.wave" --from-signal clk0 --to-signal clk90
 
 echo "suite_meas: duty" >&2
 expect duty_40 "duty_pct:40:0.01 duty_cycles:9:0" duty --wave "$cases/duty.wave" --signal d40 --vth 0.35

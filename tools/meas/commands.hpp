@@ -22,6 +22,7 @@ void run_edges(const Options& options, std::ostream& out);
 void run_freq(const Options& options, std::ostream& out);
 void run_windows(const Options& options, std::ostream& out);
 void run_delay(const Options& options, std::ostream& out);
+void run_spacing(const Options& options, std::ostream& out);
 void run_duty(const Options& options, std::ostream& out);
 void run_power(const Options& options, std::ostream& out);
 void run_dco(const Options& options, std::ostream& out);

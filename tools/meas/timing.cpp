@@ -4,6 +4,7 @@
 #include "wave.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 
 namespace {
@@ -129,6 +130,49 @@ void run_delay(const Options& options, std::ostream& out) {
     figure(out, "delay_min_s", *std::min_element(delays.begin(), delays.end()));
     figure(out, "delay_max_s", *std::max_element(delays.begin(), delays.end()));
     figure(out, "delay_count", static_cast<double>(delays.size()));
+}
+
+void run_spacing(const Options& options, std::ostream& out) {
+    std::string from_signal = options.text("--from-signal");
+    std::string to_signal = options.text("--to-signal");
+    double threshold = options.number("--vth");
+    Wave wave = read_wave(options.text("--wave"), {from_signal, to_signal});
+    Window window = window_of(options, wave);
+    std::vector<double> starts = inside(crossings(wave, from_signal, threshold, Edge::rising), window);
+    std::vector<double> stops = crossings(wave, to_signal, threshold, Edge::rising);
+
+    // Take the period from the first signal and check the second runs at its rate
+    double period = 1.0 / edge_rate(starts);
+    double other = 1.0 / edge_rate(inside(stops, window));
+    if (std::fabs(other - period) > 0.01 * period)
+        throw InputError(wave.path + ": '" + to_signal + "' has a period of " + format_number(other) + " s and '" +
+                         from_signal + "' one of " + format_number(period) + " s");
+
+    // Pair each start with the stop within half a period of it
+    // A stop that leads its start gives a negative spacing, so phases in the wrong order read far below T/4.
+    std::vector<double> spacings;
+    for (double start : starts) {
+        auto stop = std::upper_bound(stops.begin(), stops.end(), start - 0.5 * period);
+        if (stop != stops.end() && *stop <= start + 0.5 * period)
+            spacings.push_back(*stop - start);
+    }
+    if (spacings.empty())
+        throw InputError(wave.path + ": no crossing of '" + from_signal + "' in the window has one of '" + to_signal +
+                         "' within half a period");
+
+    // Report against a quarter period
+    double sum = 0.0;
+    for (double spacing : spacings)
+        sum += spacing;
+    double mean = sum / static_cast<double>(spacings.size());
+    double error = mean - 0.25 * period;
+    figure(out, "period_ps", 1e12 * period);
+    figure(out, "spacing_ps", 1e12 * mean);
+    figure(out, "spacing_min_ps", 1e12 * *std::min_element(spacings.begin(), spacings.end()));
+    figure(out, "spacing_max_ps", 1e12 * *std::max_element(spacings.begin(), spacings.end()));
+    figure(out, "error_ps", 1e12 * error);
+    figure(out, "abs_error_ps", 1e12 * std::fabs(error));
+    figure(out, "spacing_count", static_cast<double>(spacings.size()));
 }
 
 void run_duty(const Options& options, std::ostream& out) {

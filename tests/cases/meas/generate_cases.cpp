@@ -157,6 +157,27 @@ void timing_cases() {
     write_wave("duty.wave", {forty, sixty}, {}, 10e-9, 50e-12);
 }
 
+// Quadrature clocks at 3.5 GHz
+// clk90 lags clk0 by a quarter period and 3 ps, clk90_alternating by 2 and 4 ps in turn, clk90_leading leads
+// clk0 by a quarter period and 3 ps, and slow runs 2% below the others.
+void spacing_cases() {
+    double frequency = 3.5e9;
+    double period = 1.0 / frequency;
+    double first = 0.1e-9;
+    double stop = 6e-9;
+    Logic zero = clock("clk0", frequency, first, 0.5, stop, 20e-12);
+    Logic lagging = clock("clk90", frequency, first + 0.25 * period + 3e-12, 0.5, stop, 20e-12);
+    Logic leading = clock("clk90_leading", frequency, first - 0.25 * period - 3e-12, 0.5, stop, 20e-12);
+    Logic slow = clock("slow", 0.98 * frequency, first + 0.25 * period, 0.5, stop, 20e-12);
+    Logic alternating{"clk90_alternating", false, 20e-12, {}};
+    for (int k = 0; first + k * period < stop; ++k) {
+        double rise = first + k * period + 0.25 * period + (k % 2 == 0 ? 2e-12 : 4e-12);
+        add_pulse(alternating, rise, rise + 0.5 * period);
+    }
+    finish(alternating);
+    write_wave("spacing.wave", {zero, lagging, alternating, leading, slow}, {}, stop, 5e-12);
+}
+
 // Supply current cases
 void power_cases() {
     Analog core{"i(vdd)", [](double) { return 2.0e-3; }};
@@ -385,6 +406,7 @@ int main(int argc, char** argv) {
     directory = argv[1];
 
     timing_cases();
+    spacing_cases();
     power_cases();
     dco_cases();
     spur_cases();

@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# LASMA wire loads doubled
+# Reruns the sign-off benches with every estimated wire load doubled (wscale = 2) and writes doc/wires.md against
+# the last sign-off run in this tree (build/signoff/lasma, made by `signoff run signoff/lasma.toml`).
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+config=signoff/lasma.toml
+single=build/signoff/lasma/spec/values.csv
+out=build/signoff/wires
+benches=dco,loop,settle,model,tdc,refrx,div,retime,phase
+jobs=$(nproc)
+
+# Check the run at the estimated loads
+[ -s "$single" ] || { echo "error: no $single; run 'signoff run $config' first" >&2; exit 1; }
+single_name=${WIRES_SINGLE_NAME:-"the sign-off run in build/signoff/lasma of $(date -u -r "$single" "+%Y-%m-%d %H:%M UTC")"}
+mkdir -p "$out"
+
+# Run every corner's benches, then the phase bench at ss alone, as its rows are set there
+# signoff sim exits 1 when a row misses, which the report shows, so only a missing figure fails this target.
+echo "[wires] benches at tt, ss and ff with wscale = 2" >&2
+signoff sim "$config" dco loop settle model tdc refrx div retime --corner tt,ss,ff --at wscale=2 -j "$jobs" \
+  --out "$out/corners" >"$out.corners.log" 2>&1 || true
+echo "[wires] phase bench at ss with wscale = 2" >&2
+signoff sim "$config" phase --corner ss --at wscale=2 -j "$jobs" --out "$out/phase" >"$out.phase.log" 2>&1 || true
+
+# Join the two runs' values
+for part in corners phase; do
+  [ -s "$out/$part/spec/values.csv" ] || { echo "error: the $part run wrote no values; log in $out.$part.log" >&2; exit 1; }
+done
+{ head -n 1 "$out/corners/spec/values.csv"; tail -n +2 "$out/corners/spec/values.csv"; tail -n +2 "$out/phase/spec/values.csv"; } \
+  >"$out/values.csv"
+
+# Write the document
+python3 tools/wires/wires_report.py --config "$config" --single "$single" --single-name "$single_name" \
+  --double "$out/values.csv" --double-name "make wires of $(git rev-parse --short HEAD 2>/dev/null || echo 'this tree')" \
+  --benches "$benches" --table "$out/margins.txt" >doc/wires.md.new
+mv doc/wires.md.new doc/wires.md
+echo "[wires] wrote doc/wires.md; margins in $out/margins.txt" >&2

@@ -129,6 +129,7 @@ Other targets:
 | `make tdc CORNER=tt` | TDC taps and the decoded sign over a whole reference period |
 | `make tools` | the measurement program, the sizing tool, the co-simulation models, the model and the logic bench |
 | `make banks` | regenerates the bank capacitor values from the sizing tool's configuration |
+| `make wires` | reruns the sign-off benches at tt, ss and ff with every estimated wire load doubled, and writes doc/wires.md against the last `signoff run` in this tree |
 
 The plots are remade with `python3 doc/plots/make_plots.py DCO_TABLE LOOP_RUN_FOLDER doc tt`, which needs
 matplotlib from PyPI (CI does not run it).

@@ -38,6 +38,7 @@ The reason is always printed on standard error. A subcommand builds all its figu
 | freq | `--wave F --signal S --vth V [--from T0] [--to T1]` | `freq_hz` |
 | windows | `--wave F --signal S --vth V --schedule F` | one line `label... freq_hz` for each schedule line |
 | delay | `--wave F --from-signal A --to-signal B --vth V [--from-fall] [--to-fall] [--from T0] [--to T1]` | `delay_s`, `delay_min_s`, `delay_max_s`, `delay_count` |
+| spacing | `--wave F --from-signal A --to-signal B --vth V [--from T0] [--to T1]` | `period_ps`, `spacing_ps`, `spacing_min_ps`, `spacing_max_ps`, `error_ps`, `abs_error_ps`, `spacing_count` |
 | duty | `--wave F --signal S --vth V [--from T0] [--to T1]` | `duty_pct`, `duty_cycles` |
 | power | `--wave F --supply I_NAME:VOLTS [--supply ...] --from T0 --to T1` | `power_mw` |
 | dco | `--table F --target HZ [--coarse C] [--partial]` | the DCO figures below |
@@ -60,6 +61,8 @@ The reason is always printed on standard error. A subcommand builds all its figu
 A schedule for `windows` holds one window a line as `t_start t_stop label...`, where the label is one or more words. Lines starting with `#` are comments. Each window is measured as `freq` measures it, the lines are printed in schedule order, and a window with fewer than three crossings fails the whole command.
 
 For `delay`, every crossing of A in the window is paired with the next crossing of B at or after it, which may lie past the window. `delay_s` is the mean of those times, and `delay_count` is the number of pairs. A crossing of A with no crossing of B after it in the file is not paired, and at least one pair is needed.
+
+For `spacing`, the period T is taken from the rising crossings of A in the window, as `freq` takes it, and B's rising crossings in the window must give a period within 1% of it. Every rising crossing of A in the window is paired with the rising crossing of B that lies within half a period of it, before or after, which may lie past the window. `spacing_ps` is the mean of the signed times from A to B, so B leading A reads negative, and `spacing_min_ps` and `spacing_max_ps` are the least and the greatest of them. `error_ps` is `spacing_ps` less T/4 and `abs_error_ps` its magnitude, which for A at 0 degrees and B at 90 degrees is the phase spacing error. `spacing_count` is the number of pairs, and at least one is needed. Phases in the wrong order read near -T/4, an error of about -T/2.
 
 `duty_pct` is the high time over the period summed over whole cycles, from a rising crossing to the next one, with both in the window. `duty_cycles` is the number of whole cycles, and at least one is needed.
 

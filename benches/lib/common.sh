@@ -18,13 +18,20 @@ lasma_setup() {
   done
   command -v ngspice >/dev/null 2>&1 || lasma_fail "ngspice is not on PATH"
   mkdir -p "$WORK"
-  cat >"$WORK/.spiceinit" <<INIT
+
+  # Write ngspice's start-up file by renaming a whole copy into place
+  # Scripts of one bench share a run folder and some run side by side, so an ngspice that starts while another
+  # script rewrites the file in place could read it empty and load no device models.
+  local init
+  init=$(mktemp "$WORK/.spiceinit.XXXXXX") || lasma_fail "cannot write in $WORK"
+  cat >"$init" <<INIT
 set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi
 INIT
+  mv -f "$init" "$WORK/.spiceinit"
   CPU_TOTAL=0
 }
 

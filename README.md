@@ -22,8 +22,9 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the last CI run of this landing (98707fc, `signoff run
-signoff/lasma.toml` on a clean clone, with the project's tests beside it), and says whether it comes
+Every figure below names the bench that printed it in the last CI run of this landing (db9d9cd, `signoff run
+signoff/lasma.toml` on a clean clone, with the project's tests beside it; the run before, of 98707fc, printed the
+same figures without the phase bench), and says whether it comes
 from the schematic (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or from
 the model (the C++ loop model around the Verilated logic, fitted by the model bench to that corner's schematic
 block runs). The limits are the specification's.
@@ -34,6 +35,7 @@ block runs). The limits are the specification's.
 | DCO highest frequency, all banks at least capacitance | at least 3.7 GHz | 5.561 GHz | 4.077 GHz | 7.488 GHz | dco, schematic |
 | smallest overlap at a coarse overflow | at least 0 | 25.5 MHz | 17.3 MHz | 36.0 MHz | dco, schematic |
 | smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 5.8 MHz | 9.7 MHz | 3.6 MHz | dco, schematic |
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (20 mV), no trim | at most 4 ps at ss | | **5.21 ps, missed** | | phase, schematic |
 | average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 214 kHz | 289 kHz | 131 kHz | dco, schematic |
 | closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic |
 | reference spur at 3.0 GHz | at most -33 dBc | -80.8 dBc | -75.8 dBc | -72.2 dBc | loop, schematic |
@@ -62,6 +64,13 @@ at tt the loop held its last 26 samples at one code next to the lock point, shor
 the row's criterion (the logic in TRACK, frequency within 0.1% and every sample in range over the last 20 cycles)
 is met but the flag had not risen when the run ended.
 
+The phase bench draws a threshold offset of 20 mV sigma on every transistor instance, kit cells included, for 30
+fixed seeds, with the ring, the phase buffers, the divider and the retiming flop as lasma_top connects them, at the
+codes nearest 3.5 GHz (3.49 GHz with no offset) and no trim. The zero-offset sample's error is 0.09 ps, the
+spacing's spread over the seeds 2.04 ps, and one seed of 30 reads 5.21 ps, over the specification's 4 ps; the next
+worst reads 3.67 ps. The ring itself gives 1.90 ps of that spread and the buffers 0.56 ps, so the row is open in
+`signoff/pending` until the ring's inverters are built of more repeated units (design review DR-4).
+
 Both planted faults were caught in that run: the sign slip in TRACK's re-centring failed the logic bench, and the
 regular-threshold pull-up in the ring's main inverter failed lock_time at ss (the search on that ring's fitted law
 visited up to 3.21 GHz, every run at N = 13 and 14 ended in cal_fail, and the model printed the 40 us bound). The
@@ -74,13 +83,16 @@ both. A plot of lock from reset and one of phase noise by source are not made ye
 
 ### CPU time a corner
 
-CPU minutes of the ngspice runs, as each bench printed them (cpu_s) in the last CI run of this landing (98707fc),
+CPU minutes of the ngspice runs, as each bench printed them (cpu_s) in the CI run of 98707fc,
 with eight benches sharing the eight cores. The model bench's own lasma_model run, whose five bandwidth runs go to
 child processes side by side, is not counted. That run took 39.4 minutes on 8 cores: 35 s to build, sign-off's
 bench runs 33.6 minutes with the project's tests beside them, and its two planted faults 5.2 minutes. It ended
 SIGNOFF OPEN, with every failing item on the pending list and both planted faults caught. The CI run before this
 landing (d0d2a52) took 48.5 minutes, and the two before that 44.5 and 42.2 minutes on the same decks, since this
 machine's speed moves by 20 to 25% between runs; against that spread the 45 minutes leave 5.6 minutes of margin.
+The next landing (db9d9cd) added the phase bench at ss, which printed 11.2 CPU minutes (31 runs, one after another),
+and its CI run took 41.8 minutes: bench runs 36.1 minutes, the two faults 5.0 minutes, with the same figures and
+within 10% of the same CPU a bench.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|

@@ -115,7 +115,20 @@ The TDC sweep leaves about six samples a corner unjudged, where the feedback edg
 a reference period late. There the reference's falling edge has reached the first tap and the word reads early,
 which is as far from lock as late.
 
+## Phase spacing under mismatch (phase bench, ss)
+
+| Figure | Limit | ss |
+|---|---|---|
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds of 20 mV threshold offset on every transistor, no trim | at most 4 ps | 5.21 ps, missed |
+| spacing error with no offset (systematic) | | 0.09 ps |
+| spread of the spacing over the 30 seeds (ring nodes, buffers) | | 2.04 ps (1.90, 0.56) |
+
+The ring, phase buffers, divider and retiming flop run as lasma_top connects them at the codes nearest 3.5 GHz
+(3.49 GHz with no offset), each seed in an ngspice run of its own (schematic). One seed of 30 misses the row, and
+the next worst reads 3.67 ps. The ring's own inverters give most of the spread, so the row stays open until they
+are built of more repeated units.
+
 ## Not yet measured
 
-The 0 to 90 degree spacing under mismatch needs the phase bench, the logic's timing and power need the OpenROAD
-flow, and the wire-load and crossing runs are later work. `signoff/pending` lists each with its reason.
+The logic's timing and power need the OpenROAD flow, and the crossing runs are later work. The wire-load run (make
+wires) is built and its record follows in doc/wires.md once made. `signoff/pending` lists each with its reason.

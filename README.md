@@ -22,9 +22,9 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the last CI run of this landing (db9d9cd, `signoff run
-signoff/lasma.toml` on a clean clone, with the project's tests beside it; the run before, of 98707fc, printed the
-same figures without the phase bench), and says whether it comes
+Every figure below names the bench that printed it in the last CI run of this landing (3168f35, `signoff run
+signoff/lasma.toml` on a clean clone, with the project's tests beside it; the runs of db9d9cd and 98707fc printed
+the same figures, the latter without the phase bench), and says whether it comes
 from the schematic (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or from
 the model (the C++ loop model around the Verilated logic, fitted by the model bench to that corner's schematic
 block runs). The limits are the specification's.
@@ -92,7 +92,8 @@ landing (d0d2a52) took 48.5 minutes, and the two before that 44.5 and 42.2 minut
 machine's speed moves by 20 to 25% between runs; against that spread the 45 minutes leave 5.6 minutes of margin.
 The next landing (db9d9cd) added the phase bench at ss, which printed 11.2 CPU minutes (31 runs, one after another),
 and its CI run took 41.8 minutes: bench runs 36.1 minutes, the two faults 5.0 minutes, with the same figures and
-within 10% of the same CPU a bench.
+within 10% of the same CPU a bench. The last run (3168f35, with the start-up file fix) took 40.1 minutes: bench
+runs 34.0 minutes, the two faults 5.5 minutes.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
@@ -144,7 +145,8 @@ Other targets:
 | `make wires` | reruns the sign-off benches at tt, ss and ff with every estimated wire load doubled, and writes doc/wires.md against the last `signoff run` in this tree |
 
 The plots are remade with `python3 doc/plots/make_plots.py DCO_TABLE LOOP_RUN_FOLDER doc tt`, which needs
-matplotlib from PyPI (CI does not run it).
+matplotlib from PyPI (CI does not run it). `python3 doc/plots/wires_plot.py build/signoff/wires/margins.txt
+doc/wires_margins.png` draws the margins that make wires leaves.
 
 CORNER is tt, ss or ff, as the sign-off defines them. TEMP overrides the corner's temperature. A bad corner name,
 a missing tool, or a simulation that did not reach its end stops with an error and a non-zero exit. The model and

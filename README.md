@@ -92,7 +92,7 @@ landing (d0d2a52) took 48.5 minutes, and the two before that 44.5 and 42.2 minut
 machine's speed moves by 20 to 25% between runs; against that spread the 45 minutes leave 5.6 minutes of margin.
 The next landing (db9d9cd) added the phase bench at ss, which printed 11.2 CPU minutes (31 runs, one after another),
 and its CI run took 41.8 minutes: bench runs 36.1 minutes, the two faults 5.0 minutes, with the same figures and
-within 10% of the same CPU a bench. The last run (3168f35, with the start-up file fix) took 40.1 minutes: bench
+the same CPU a bench or up to 25% more (model and tdc benches 8.2 to 8.9 minutes a corner). The last run (3168f35, with the start-up file fix) took 40.1 minutes: bench
 runs 34.0 minutes, the two faults 5.5 minutes.
 
 | Bench | tt | ss | ff | Budget |

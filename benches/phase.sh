@@ -7,6 +7,7 @@ source "$(dirname "$0")/lib/common.sh"
 lasma_setup
 
 samples=30
+parallel=${LASMA_JOBS:-4}
 sigma_v=0.02
 target_hz=3.5e9
 step=2.5e-12
@@ -16,22 +17,22 @@ stop=2.2e-9
 # Read the corner
 vdd=$(lasma_param vdd)
 vdda=$(lasma_param vdda)
-process=${SIGNOFF_PROCESS:-$(grep -oiE '7nm_(tt|ss|ff)' "$HEADER" | head -n 1 | cut -c5-)}
-process=$(echo "$process" | tr '[:upper:]' '[:lower:]')
 half=$(awk -v v="$vdda" 'BEGIN { printf "%.6g", v / 2 }')
 banks=$ROOT/spice/lasma_dco_banks.inc
 [ -e "$banks" ] || lasma_fail "missing $banks (run make banks)"
 
-# Preset the codes nearest 3.5 GHz
-# Each set is the one that the corner's DCO law from the model bench puts nearest 3.5 GHz. No trim runs, so the
-# ring stays where the codes put it, and the zero-offset sample must land within 1.5% of the target.
-case $process in
-  ss) codes="2 34 38" ;;
-  tt) codes="12 19 31" ;;
-  ff) codes="28 28 38" ;;
-  *) lasma_fail "no preset codes for process '$process'" ;;
-esac
-read -r coarse middle fine <<<"$codes"
+# Take the codes nearest 3.5 GHz from the corner's DCO law
+# No trim runs, so the ring stays where the codes put it, and the zero-offset sample must land within 1.5% of the
+# target. The law is measured on this ring, so a change to the ring or its banks moves the codes with it.
+export LASMA_WORK=$WORK
+lasma_log "DCO law"
+bash "$ROOT/benches/lib/dco_law.sh" fit "$WORK/law.txt"
+bash "$ROOT/benches/lib/dco_law.sh" codes "$WORK/law.txt" "$target_hz" >"$WORK/law_codes.txt"
+coarse=$(lasma_get "$WORK/law_codes.txt" coarse)
+middle=$(lasma_get "$WORK/law_codes.txt" middle)
+fine=$(lasma_get "$WORK/law_codes.txt" fine)
+codes="$coarse $middle $fine"
+lasma_log "law codes for $target_hz Hz: $codes"
 
 # Divide by 14, the ratio for 3.5 GHz
 ratio=14
@@ -145,13 +146,11 @@ draws_of() {
   awk '$1 ~ /^@n\..*\[delvtrand\]$/ && $2 == "=" { sub(/^@n\./, "", $1); sub(/\[delvtrand\]$/, "", $1); print $1, $3 }' "$1"
 }
 
-# Run every sample
+# Run one sample and write its row
 # Each run settles for 1 ns, three and a half cycles, which brings the spacing within 0.05 ps of where it stays,
 # and measures the next four cycles. 2.5 ps is 114 steps a cycle at 3.5 GHz.
-table=$WORK/phase_samples.txt
-echo "# sample freq_ghz spacing_ps error_ps ring_error_ps buffer_error_ps" >"$table"
-for sample in $(seq 0 "$samples"); do
-  name=phase_$sample
+run_sample() {
+  local sample=$1 name=phase_$1 sigma period_ps spacing_ps error_ps ring_error_ps
   sigma=$([ "$sample" -eq 0 ] && echo 0 || echo "$sigma_v")
   phase_deck "$name" "$sample" "$sigma" yes
   lasma_spice "$WORK/$name.sp" "$WORK/${name}_wave.txt" "$stop"
@@ -170,9 +169,32 @@ for sample in $(seq 0 "$samples"); do
   error_ps=$(lasma_get "$WORK/${name}_outputs.txt" error_ps)
   ring_error_ps=$(lasma_get "$WORK/${name}_ring.txt" error_ps)
   awk -v k="$sample" -v p="$period_ps" -v s="$spacing_ps" -v e="$error_ps" -v r="$ring_error_ps" \
-    'BEGIN { printf "%d %.5f %.4f %.4f %.4f %.4f\n", k, 1000 / p, s, e, r, e - r }' >>"$table"
-  lasma_log "sample $sample: $(tail -n 1 "$table" | awk '{ printf "%s GHz, spacing %s ps, error %s ps, ring %s ps", $2, $3, $4, $5 }')"
+    'BEGIN { printf "%d %.5f %.4f %.4f %.4f %.4f\n", k, 1000 / p, s, e, r, e - r }' >"$WORK/${name}_row.txt"
+  lasma_log "sample $sample: $(awk '{ printf "%s GHz, spacing %s ps, error %s ps, ring %s ps", $2, $3, $4, $5 }' "$WORK/${name}_row.txt")"
+}
+
+# Run every sample, a few side by side
+# Each sample writes files of its own; the table is put together in sample order once all have ended.
+trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
+lasma_log "$((samples + 1)) samples, $parallel at a time"
+running=0
+for sample in $(seq 0 "$samples"); do
+  if [ "$running" -ge "$parallel" ]; then
+    wait -n || lasma_fail "a sample failed; logs in $WORK"
+    running=$((running - 1))
+  fi
+  run_sample "$sample" &
+  running=$((running + 1))
 done
+while [ "$running" -gt 0 ]; do
+  wait -n || lasma_fail "a sample failed; logs in $WORK"
+  running=$((running - 1))
+done
+table=$WORK/phase_samples.txt
+{
+  echo "# sample freq_ghz spacing_ps error_ps ring_error_ps buffer_error_ps"
+  for sample in $(seq 0 "$samples"); do cat "$WORK/phase_${sample}_row.txt"; done
+} >"$table" || lasma_fail "a sample left no row in $WORK"
 
 # Check the frequencies
 # Mismatch moves the ring by about a percent, so the mismatch samples have a wider band than the zero-offset one.

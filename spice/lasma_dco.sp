@@ -2,14 +2,14 @@
 
 * main ring inverter unit
 .subckt lasma_dco_main a y vdda vss
-Nn y a vss vss nmos_slvt nfin=10 $ slvt: least ss-to-ff spread; 4 units set about 2.3 mW at tt
-Np y a vdda vdda pmos_slvt nfin=10 $ equal to the pull-down, as in the kit inverters
+Nn y a vss vss nmos_slvt nfin=5 $ slvt: least ss-to-ff spread; 8 units (40 fins) set about 2.3 mW at tt
+Np y a vdda vdda pmos_slvt nfin=5 $ equal to the pull-down, as in the kit inverters
 .ends lasma_dco_main
 
 * cross-coupling inverter unit
 .subckt lasma_dco_cross a y vdda vss
-Nn y a vss vss nmos_slvt nfin=16 $ 1.6 times the main unit: no common-mode latch at any corner, still flipped by the main chain
-Np y a vdda vdda pmos_slvt nfin=16 $ equal to the pull-down
+Nn y a vss vss nmos_slvt nfin=8 $ 1.6 times the main unit: no common-mode latch at any corner, still flipped by the main chain
+Np y a vdda vdda pmos_slvt nfin=8 $ equal to the pull-down
 .ends lasma_dco_cross
 
 * switched bank capacitor
@@ -61,81 +61,148 @@ Xf5 fine f5 vss lasma_dco_cell weight={32*cu_fine} nf=16 $ RC under 10 ps at ss,
 
 .subckt lasma_dco p0 p45 p90 p135 p180 p225 p270 p315 c0 c1 c2 c3 c4 c5 m0 m1 m2 m3 m4 m5 f0 f1 f2 f3 f4 f5 vdda vss
 
+* Every main and cross-coupling inverter is eight units, so each of its transistors draws eight threshold offsets.
+* With four units the 0 to 90 degree spacing under mismatch reached 5.2 ps at ss.
+
 * side a: p0 p225 p90 p315, into p180
 Xa0_0 p0 p225 vdda vss lasma_dco_main
 Xa0_1 p0 p225 vdda vss lasma_dco_main
 Xa0_2 p0 p225 vdda vss lasma_dco_main
 Xa0_3 p0 p225 vdda vss lasma_dco_main
+Xa0_4 p0 p225 vdda vss lasma_dco_main
+Xa0_5 p0 p225 vdda vss lasma_dco_main
+Xa0_6 p0 p225 vdda vss lasma_dco_main
+Xa0_7 p0 p225 vdda vss lasma_dco_main
 Xa1_0 p225 p90 vdda vss lasma_dco_main
 Xa1_1 p225 p90 vdda vss lasma_dco_main
 Xa1_2 p225 p90 vdda vss lasma_dco_main
 Xa1_3 p225 p90 vdda vss lasma_dco_main
+Xa1_4 p225 p90 vdda vss lasma_dco_main
+Xa1_5 p225 p90 vdda vss lasma_dco_main
+Xa1_6 p225 p90 vdda vss lasma_dco_main
+Xa1_7 p225 p90 vdda vss lasma_dco_main
 Xa2_0 p90 p315 vdda vss lasma_dco_main
 Xa2_1 p90 p315 vdda vss lasma_dco_main
 Xa2_2 p90 p315 vdda vss lasma_dco_main
 Xa2_3 p90 p315 vdda vss lasma_dco_main
+Xa2_4 p90 p315 vdda vss lasma_dco_main
+Xa2_5 p90 p315 vdda vss lasma_dco_main
+Xa2_6 p90 p315 vdda vss lasma_dco_main
+Xa2_7 p90 p315 vdda vss lasma_dco_main
 Xa3_0 p315 p180 vdda vss lasma_dco_main
 Xa3_1 p315 p180 vdda vss lasma_dco_main
 Xa3_2 p315 p180 vdda vss lasma_dco_main
 Xa3_3 p315 p180 vdda vss lasma_dco_main
+Xa3_4 p315 p180 vdda vss lasma_dco_main
+Xa3_5 p315 p180 vdda vss lasma_dco_main
+Xa3_6 p315 p180 vdda vss lasma_dco_main
+Xa3_7 p315 p180 vdda vss lasma_dco_main
 
 * side b: p180 p45 p270 p135, into p0
 Xb0_0 p180 p45 vdda vss lasma_dco_main
 Xb0_1 p180 p45 vdda vss lasma_dco_main
 Xb0_2 p180 p45 vdda vss lasma_dco_main
 Xb0_3 p180 p45 vdda vss lasma_dco_main
+Xb0_4 p180 p45 vdda vss lasma_dco_main
+Xb0_5 p180 p45 vdda vss lasma_dco_main
+Xb0_6 p180 p45 vdda vss lasma_dco_main
+Xb0_7 p180 p45 vdda vss lasma_dco_main
 Xb1_0 p45 p270 vdda vss lasma_dco_main
 Xb1_1 p45 p270 vdda vss lasma_dco_main
 Xb1_2 p45 p270 vdda vss lasma_dco_main
 Xb1_3 p45 p270 vdda vss lasma_dco_main
+Xb1_4 p45 p270 vdda vss lasma_dco_main
+Xb1_5 p45 p270 vdda vss lasma_dco_main
+Xb1_6 p45 p270 vdda vss lasma_dco_main
+Xb1_7 p45 p270 vdda vss lasma_dco_main
 Xb2_0 p270 p135 vdda vss lasma_dco_main
 Xb2_1 p270 p135 vdda vss lasma_dco_main
 Xb2_2 p270 p135 vdda vss lasma_dco_main
 Xb2_3 p270 p135 vdda vss lasma_dco_main
+Xb2_4 p270 p135 vdda vss lasma_dco_main
+Xb2_5 p270 p135 vdda vss lasma_dco_main
+Xb2_6 p270 p135 vdda vss lasma_dco_main
+Xb2_7 p270 p135 vdda vss lasma_dco_main
 Xb3_0 p135 p0 vdda vss lasma_dco_main
 Xb3_1 p135 p0 vdda vss lasma_dco_main
 Xb3_2 p135 p0 vdda vss lasma_dco_main
 Xb3_3 p135 p0 vdda vss lasma_dco_main
+Xb3_4 p135 p0 vdda vss lasma_dco_main
+Xb3_5 p135 p0 vdda vss lasma_dco_main
+Xb3_6 p135 p0 vdda vss lasma_dco_main
+Xb3_7 p135 p0 vdda vss lasma_dco_main
 
 * cross-coupling, stage 0
 Xx0a_0 p0 p180 vdda vss lasma_dco_cross
 Xx0a_1 p0 p180 vdda vss lasma_dco_cross
 Xx0a_2 p0 p180 vdda vss lasma_dco_cross
 Xx0a_3 p0 p180 vdda vss lasma_dco_cross
+Xx0a_4 p0 p180 vdda vss lasma_dco_cross
+Xx0a_5 p0 p180 vdda vss lasma_dco_cross
+Xx0a_6 p0 p180 vdda vss lasma_dco_cross
+Xx0a_7 p0 p180 vdda vss lasma_dco_cross
 Xx0b_0 p180 p0 vdda vss lasma_dco_cross
 Xx0b_1 p180 p0 vdda vss lasma_dco_cross
 Xx0b_2 p180 p0 vdda vss lasma_dco_cross
 Xx0b_3 p180 p0 vdda vss lasma_dco_cross
+Xx0b_4 p180 p0 vdda vss lasma_dco_cross
+Xx0b_5 p180 p0 vdda vss lasma_dco_cross
+Xx0b_6 p180 p0 vdda vss lasma_dco_cross
+Xx0b_7 p180 p0 vdda vss lasma_dco_cross
 
 * cross-coupling, stage 1
 Xx1a_0 p225 p45 vdda vss lasma_dco_cross
 Xx1a_1 p225 p45 vdda vss lasma_dco_cross
 Xx1a_2 p225 p45 vdda vss lasma_dco_cross
 Xx1a_3 p225 p45 vdda vss lasma_dco_cross
+Xx1a_4 p225 p45 vdda vss lasma_dco_cross
+Xx1a_5 p225 p45 vdda vss lasma_dco_cross
+Xx1a_6 p225 p45 vdda vss lasma_dco_cross
+Xx1a_7 p225 p45 vdda vss lasma_dco_cross
 Xx1b_0 p45 p225 vdda vss lasma_dco_cross
 Xx1b_1 p45 p225 vdda vss lasma_dco_cross
 Xx1b_2 p45 p225 vdda vss lasma_dco_cross
 Xx1b_3 p45 p225 vdda vss lasma_dco_cross
+Xx1b_4 p45 p225 vdda vss lasma_dco_cross
+Xx1b_5 p45 p225 vdda vss lasma_dco_cross
+Xx1b_6 p45 p225 vdda vss lasma_dco_cross
+Xx1b_7 p45 p225 vdda vss lasma_dco_cross
 
 * cross-coupling, stage 2
 Xx2a_0 p90 p270 vdda vss lasma_dco_cross
 Xx2a_1 p90 p270 vdda vss lasma_dco_cross
 Xx2a_2 p90 p270 vdda vss lasma_dco_cross
 Xx2a_3 p90 p270 vdda vss lasma_dco_cross
+Xx2a_4 p90 p270 vdda vss lasma_dco_cross
+Xx2a_5 p90 p270 vdda vss lasma_dco_cross
+Xx2a_6 p90 p270 vdda vss lasma_dco_cross
+Xx2a_7 p90 p270 vdda vss lasma_dco_cross
 Xx2b_0 p270 p90 vdda vss lasma_dco_cross
 Xx2b_1 p270 p90 vdda vss lasma_dco_cross
 Xx2b_2 p270 p90 vdda vss lasma_dco_cross
 Xx2b_3 p270 p90 vdda vss lasma_dco_cross
+Xx2b_4 p270 p90 vdda vss lasma_dco_cross
+Xx2b_5 p270 p90 vdda vss lasma_dco_cross
+Xx2b_6 p270 p90 vdda vss lasma_dco_cross
+Xx2b_7 p270 p90 vdda vss lasma_dco_cross
 
 * cross-coupling, stage 3
 Xx3a_0 p315 p135 vdda vss lasma_dco_cross
 Xx3a_1 p315 p135 vdda vss lasma_dco_cross
 Xx3a_2 p315 p135 vdda vss lasma_dco_cross
 Xx3a_3 p315 p135 vdda vss lasma_dco_cross
+Xx3a_4 p315 p135 vdda vss lasma_dco_cross
+Xx3a_5 p315 p135 vdda vss lasma_dco_cross
+Xx3a_6 p315 p135 vdda vss lasma_dco_cross
+Xx3a_7 p315 p135 vdda vss lasma_dco_cross
 Xx3b_0 p135 p315 vdda vss lasma_dco_cross
 Xx3b_1 p135 p315 vdda vss lasma_dco_cross
 Xx3b_2 p135 p315 vdda vss lasma_dco_cross
 Xx3b_3 p135 p315 vdda vss lasma_dco_cross
+Xx3b_4 p135 p315 vdda vss lasma_dco_cross
+Xx3b_5 p135 p315 vdda vss lasma_dco_cross
+Xx3b_6 p135 p315 vdda vss lasma_dco_cross
+Xx3b_7 p135 p315 vdda vss lasma_dco_cross
 
 * bit drivers
 Xdc0 vss vdda c0 gc0 BUFx2_ASAP7_75t_R

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work began, by reviewers who had no part in it and worked concrete cases through it.
 A second review of the plan added cases R2-1 and R2-2, and a review of the revised plan for the logic and the model
-added R3-1 to R3-5. This table keeps each finding with its failing case, its severity, the fix, and the test or run
+added R3-1 to R3-5. A review of the landed loop found R4-1 to R4-5, and a review of the plan to repair them found F1
+to F5, each of which refines one of the R4 fixes. This table keeps each finding with its failing case, its severity, the fix, and the test or run
 that covers it. Where the part is not built yet, the cover is the key of its row in ``signoff/pending``.
 
 The logic bench named below is the sign-off bench ``logic``: the Verilated logic closed around the C++ loop model on
@@ -46,23 +47,23 @@ Its case names are those of ``tb/logic_bench.cpp``.
      - Rows ``dco_coarse_overlap`` and ``dco_middle_overlap`` of the dco bench at every corner, both met. The span
        target itself is still open: the built middle bank's half span is 1.3 to 2.6 points short at every corner
        (ff, 2.5 GHz: 3.36% against 5.94%), because the fine-step limit caps the middle span, so the fix rests on
-       MIDDLE's carry into the coarse bank (pending key ``middle-span-dr3``). The lock-time row over N = 10 to 14
-       is pending (``lasma:spec:lock_time``).
+       MIDDLE's carry into the coarse bank. With that carry the model's ``lock_time`` row over N = 10 to 14 and 16
+       starting phases is met at every corner.
    * - DR-4
      - One mismatch draw for each transistor gives a sigma of 1.9 to 3.5 ps on the 0 to 90 degree spacing at ss,
        so the worst of 30 seeds is 4 to 6 ps against the 4 ps limit.
      - blocks phase_spacing
      - Every ring transistor and every transistor of the 0 and 90 degree buffer paths is built of repeated unit
        instances, each drawing its own offset.
-     - The structure is in ``lasma_dco`` and ``lasma_buf``. The phase bench is pending
-       (``lasma:spec:phase_spacing``).
+     - The phase bench's 30 seeds at ss (row ``phase_spacing``), which print the sigma and the ring's and the
+       buffers' shares. Four units were not enough (R4-1).
    * - DR-5
      - The retiming flop's clock pin on the p0 buffer lengthens only the 0 degree path by 3 to 4 ps at ss.
      - blocks phase_spacing
      - The retiming clock comes from p45, the divider's from p180, and every ring node drives one identical first
        stage with the same fan-out.
-     - The structure is in ``lasma_top``. The phase bench with lasma_top's loads is pending
-       (``lasma:spec:phase_spacing``).
+     - The phase bench, which runs the ring, buffers, divider and retiming flop as ``lasma_top`` connects them; its
+       zero-offset sample prints the systematic spacing error (0.09 ps at ss).
    * - DR-6
      - After MIDDLE the fine code can sit 10 codes from a rail, which under 1 mV of vdda drift rails it and
        restarts the search.
@@ -157,3 +158,68 @@ Its case names are those of ``tb/logic_bench.cpp``.
        ratio on both sides of the frozen code.
      - The logic bench's case ``drift`` across the middle bank's 31 to 32 carry, with the step there set to 15/19
        of its neighbours.
+   * - R4-1
+     - With four units a ring transistor the spacing's sigma is 2.04 ps at ss, and seed 12 reads 5.21 ps against
+       4 ps (ring 4.4 ps, buffers 0.8 ps).
+     - blocks phase_spacing
+     - Runs with the offsets on one group alone gave 1.33 ps to the main inverters and 1.56 ps to the
+       cross-coupling, so both are split into eight units at the same total fins. The phase bench takes its codes
+       from the corner's DCO law on the ring as built.
+     - Row ``phase_spacing`` (3.22 ps, sigma 1.51 ps, phase bench at ss), and the dco rows at every corner. The
+       three attempts are in the design-failure note on the ring's units.
+   * - F2
+     - The node-noise deck builds four main and four cross units by hand and sums units 0 to 3, so a split ring
+       reads part of its noise, and the ring fault's patch names the unit's old line.
+     - lowers the jitter on paper
+     - The deck takes every driver of node p0 and the bank on it from the ring's own netlist, checks that its fins
+       equal the ring's, and sums every device on the node in groups. The fault patch is rebased on the split
+       ring.
+     - The model bench's ``jitter`` row at ss, and the ring fault, which fails ``lock_time``.
+   * - F3
+     - The dco bench runs its stages one after another at 25.2 to 25.8 CPU minutes a corner against its 30-minute
+       limit, and the split ring makes every run longer.
+     - times out every dco row
+     - The two coarse halves, and the middle overflows in several transients at one step, run side by side.
+     - The dco bench's run time at every corner in the CI run, and CI's total time.
+   * - R4-2
+     - Each bank node carries two ideal 1 MOhm resistors to hold the bridged nodes' DC level, and the kit has no
+       resistor device.
+     - ring can't be built
+     - The middle and fine nodes are held by kit devices, sized in ``lasma_dco_bank``.
+     - The dco rows at every corner, and the recorded runs of the nodes' DC levels and the frequency's drift after a
+       start and after a middle-code step (``make dco-levels``).
+   * - R4-3
+     - The model's TDC flips come from ramps, while in the loop the receiver and the retiming flop drive the TDC,
+       so at ff flop 5 flips over 1.2 ps later than its fit and the model makes one correction too many (15.4%,
+       20.26% at 2x wires).
+     - blocks model_agreement
+     - Fit the flips with the TDC's own drivers.
+     - Pending key ``model-flips-drivers``.
+   * - F4
+     - Fitting the flips at the loop deck's 2 ps step would carry that step's error into every model row.
+     - moves every model row
+     - Fit the flips at a step shown converged, and record a one-off 1 ps loop run at ff beside the agreement.
+     - Pending key ``model-flips-drivers``.
+   * - R4-4
+     - On the ff fit with the DCO gain scaled by 0.9985, MIDDLE's first kick does not trap the phase and the
+       attempt starts again from the search (5.8 us).
+     - blocks lock_time
+     - MIDDLE decides a failed kick early and retries once from the held coarse code or its neighbour.
+     - Pending key ``middle-first-kick``.
+   * - F1
+     - A retry that waits for MIDDLE's 320-cycle limit and skips only RESET and COARSE still ends near 4.2 us.
+     - blocks lock_time
+     - Decide by about 240 cycles, clear MIDDLE's fail flag, restart the settle block from the retry's code, and
+       restate the attempt's and cal_fail's bounds.
+     - Pending key ``middle-first-kick``.
+   * - R4-5
+     - At tt the settling run ends with 26 samples at one code, short of the lock detector's 32, so lock is never
+       said.
+     - settle row met without lock
+     - The run lasts the slowest corner's lock plus the row's 20-cycle window, and the row reads the lock flag.
+     - Pending key ``settle-lock-flag``.
+   * - F5
+     - A run that ends when the flag rises holds it for less than the detector's 8-cycle loss count.
+     - lock read as held
+     - The flag must stay high, and the logic in TRACK, through the whole window.
+     - Pending key ``settle-lock-flag``.

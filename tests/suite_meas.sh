@@ -503,6 +503,94 @@ refuse ringnoise_missing_spectrum ringnoise --spectra "$model_cases/ring_spectra
 refuse ringnoise_missing_group ringnoise --spectra "$model_cases/ring_spectra.txt" --isf "$model_cases/ring.isf" --groups n,q --nodes 8
 refuse ringnoise_missing_isf ringnoise --spectra "$model_cases/ring_spectra.txt" --isf "$model_cases/none.isf" --groups n,p --nodes 8
 
+# Group bank is coupled as through a capacitor: read at the carrier it adds 8 h0^2 0.5 S(3 GHz) = the white of n and
+# p, so L rises 3.01 dB and the corner halves, while a fit over the sweep reads it as nothing. Through the ISF with a
+# second harmonic it gives 8 h0^2 (0.5 S(3 GHz) + 0.125 S(6 GHz)), S(6 GHz) = 3.885 S(3 GHz), -86.662 dBc/Hz.
+coupled_args=(--spectra "$model_cases/ring_coupled.txt" --isf "$model_cases/ring.isf" --nodes 8 --carrier 3e9)
+expect ringnoise_coupled_at_carrier "dco_white_dbc_hz:-86.599:0.01 dco_flicker_corner_hz:25775:100 node_white_a2_per_hz:4e-22:1e-24 noise_harmonics:7:0 bank_white_share_pct:50:0.1 bank_flicker_share_pct:0:0" \
+  ringnoise "${coupled_args[@]}" --groups n,p,bank --harmonic-groups bank --band 1e3:1e9 --total total
+expect ringnoise_coupled_fitted "dco_white_dbc_hz:-89.609:0.01 bank_white_share_pct<0.001" \
+  ringnoise --spectra "$model_cases/ring_coupled.txt" --isf "$model_cases/ring.isf" --nodes 8 --groups n,p,bank
+expect ringnoise_second_harmonic "dco_white_dbc_hz:-86.662:0.01 dco_flicker_corner_hz:0:0 node_white_a2_per_hz:3.2e-22:1e-24" \
+  ringnoise --spectra "$model_cases/ring_coupled.txt" --isf "$model_cases/ring_second.isf" --nodes 8 --carrier 3e9 \
+  --groups bank --harmonic-groups bank
+expect ringnoise_white_at_carrier "dco_white_dbc_hz:-89.609:0.01" \
+  ringnoise "${coupled_args[@]}" --groups flat --harmonic-groups flat
+refuse ringnoise_group_left_out ringnoise "${coupled_args[@]}" --groups n,p --harmonic-groups p --total total
+refuse ringnoise_group_twice ringnoise "${coupled_args[@]}" --groups n,p,bank,bank_again --harmonic-groups bank --total total
+refuse ringnoise_missing_total ringnoise "${coupled_args[@]}" --groups n,p,bank --harmonic-groups bank --total sum
+refuse ringnoise_sweep_below_harmonics ringnoise --spectra "$model_cases/ring_spectra.txt" --isf "$model_cases/ring.isf" \
+  --nodes 8 --groups n,p --harmonic-groups p --carrier 3e9
+refuse ringnoise_still_rising ringnoise "${coupled_args[@]}" --groups rising --harmonic-groups rising
+refuse ringnoise_garbled_coupled ringnoise --spectra "$model_cases/ring_coupled_garbled.txt" --isf "$model_cases/ring.isf" \
+  --nodes 8 --carrier 3e9 --groups bank --harmonic-groups bank
+refuse_with 2 ringnoise_harmonic_without_carrier ringnoise --spectra "$model_cases/ring_coupled.txt" \
+  --isf "$model_cases/ring.isf" --nodes 8 --groups bank --harmonic-groups bank
+refuse_with 2 ringnoise_harmonic_not_a_group ringnoise "${coupled_args[@]}" --groups n,p --harmonic-groups bank
+
+echo "suite_meas: stage and fins" >&2
+# tests/cases/meas/stage/ring.sp: node p0 has 12 n and 20 p fins from two main units and one cross unit, and a bank
+stage_inputs=tests/cases/meas/stage
+ring=$stage_inputs/ring.sp
+stage_args=(--cell ring --node p0 --inputs main=p135,cross=p180 --supplies vdda,vss --instance xstage)
+stage_outputs() { echo --out "$cases/$1.stage" --ports "$cases/$1.ports" --groups "$cases/$1.groups"; }
+expect stage_known "main_units:2:0 cross_units:1:0 coupled_elements:1:0 load_elements:2:0 main_n_devices:2:0 main_p_devices:2:0 cross_n_devices:1:0 cross_p_devices:1:0 switches_devices:3:0 bias_devices:1:0 stage_devices:10:0" \
+  stage --netlist "$ring" "${stage_args[@]}" $(stage_outputs ring)
+if [ "$(grep -c '^X' "$cases/ring.stage")" -eq 4 ] && grep -q '^\.subckt ring_p0_stage p0 p135 p180 gc0 gc1 gm0 vdda vss$' "$cases/ring.stage" &&
+  grep -q '^gm0 control m0$' "$cases/ring.ports" && grep -q '^onoise_r\.xstage\.xk0\.rmid bias$' "$cases/ring.groups" &&
+  grep -q '^onoise_n\.xstage\.xk0\.xm0\.ns switches$' "$cases/ring.groups"; then
+  pass stage_files
+else
+  fail stage_files "$cases/ring.stage, .ports, .groups"
+fi
+expect fins_ring "fins_n:12:0 fins_p:20:0 transistors:6:0" fins --netlist "$ring" --cell ring --node p0
+
+# A deck around the stage holds the ring's fins on its node, and a deck of one main unit does not
+{
+  echo "* stage deck"
+  echo ".include $PWD/$ring"
+  echo ".include $PWD/$cases/ring.stage"
+  echo "Xstage node a b g0 g1 g2 vdda 0 ring_p0_stage"
+  echo "Vnode node 0 0"
+  echo ".control"
+  echo "echo \$&x; noise v(node) vnode dec 5 1k 1g 1"
+  echo ".endc"
+  echo ".end"
+} >"$cases/stage_deck.sp"
+{
+  echo "* one-unit deck"
+  echo ".include $PWD/$ring"
+  echo "Xm0 a node vdda 0 unit_main"
+  echo "Xx0 b node vdda 0 unit_cross size=4"
+} >"$cases/unit_deck.sp"
+expect fins_stage_deck "fins_n:12:0 fins_p:20:0 transistors:6:0" fins --deck "$cases/stage_deck.sp" --node node
+expect fins_unit_deck "fins_n:8:0 fins_p:16:0" fins --deck "$cases/unit_deck.sp" --node node
+
+# The main units split in four of half the fins: the same fins, twice the units
+sed -e 's/^Xm_\([01]\) p135 p0 vdda vss unit_main$/Xm_\1a p135 p0 vdda vss unit_main\nXm_\1b p135 p0 vdda vss unit_main/' \
+  -e '/^\.subckt unit_main/,/^\.ends/ s/nfin=4/nfin=2/' "$ring" >"$cases/ring_split.sp"
+expect stage_split "main_units:4:0 main_n_devices:4:0 cross_units:1:0 stage_devices:14:0" \
+  stage --netlist "$cases/ring_split.sp" "${stage_args[@]}" $(stage_outputs split)
+expect fins_split "fins_n:12:0 fins_p:20:0 transistors:10:0" fins --netlist "$cases/ring_split.sp" --cell ring --node p0
+
+# Broken rings
+variant() { sed "$2" "$ring" >"$cases/ring_$1.sp"; echo "$cases/ring_$1.sp"; }
+refuse stage_no_cross stage --netlist "$(variant no_cross '/^Xx0b /d')" "${stage_args[@]}" $(stage_outputs x)
+refuse stage_stray_driver stage --netlist "$(variant stray '/^Xload /a Xstray p45 p0 vdda vss unit_main')" "${stage_args[@]}" $(stage_outputs x)
+refuse stage_line_on_resistor stage --netlist "$(variant bias_line 's/^Rmid mid vss/Rmid mid m0/')" "${stage_args[@]}" $(stage_outputs x)
+refuse stage_source_on_node stage --netlist "$(variant source '/^Xload /a Vhold p0 vss 0')" "${stage_args[@]}" $(stage_outputs x)
+refuse stage_garbled stage --netlist "$(variant garbled 's/nfin={size}/nfin={size/')" "${stage_args[@]}" $(stage_outputs x)
+refuse stage_missing_subcircuit stage --netlist "$(variant no_bank '/^\.subckt node_bank/,/^\.ends/d')" "${stage_args[@]}" $(stage_outputs x)
+refuse stage_missing_cell stage --netlist "$ring" --cell ring2 --node p0 --inputs main=p135,cross=p180 --supplies vdda,vss \
+  --instance xstage $(stage_outputs x)
+refuse stage_missing_netlist stage --netlist "$cases/none.sp" "${stage_args[@]}" $(stage_outputs x)
+refuse_with 2 stage_bad_inputs stage --netlist "$ring" --cell ring --node p0 --inputs main --supplies vdda,vss \
+  --instance xstage $(stage_outputs x)
+refuse fins_without_nfin fins --netlist "$(variant no_nfin '/^+ nfin/d')" --cell ring --node p0
+refuse fins_instance_multiplier fins --netlist "$(variant multiplier 's/^Xm_0 p135 p0 vdda vss unit_main$/& m=2/')" --cell ring --node p0
+refuse fins_no_transistor fins --netlist "$ring" --cell ring --node c0
+refuse_with 2 fins_two_files fins --netlist "$ring" --deck "$cases/stage_deck.sp" --node node
+
 echo "suite_meas: edgenoise" >&2
 # White 1e-16 V^2/Hz under a 10 GHz pole: 1.2493 mV rms, over 35 V/ns rising and 17.5 V/ns falling
 expect edgenoise_rise "jitter_ps:0.035695:0.0002 rising_noise_mv:1.2493:0.005" edgenoise --stages "$model_cases/edge_rise.stages"

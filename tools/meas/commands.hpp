@@ -34,5 +34,7 @@ void run_dcolaw(const Options& options, std::ostream& out);
 void run_isf(const Options& options, std::ostream& out);
 void run_cycle(const Options& options, std::ostream& out);
 void run_ringnoise(const Options& options, std::ostream& out);
+void run_stage(const Options& options, std::ostream& out);
+void run_fins(const Options& options, std::ostream& out);
 void run_edgenoise(const Options& options, std::ostream& out);
 void run_compare(const Options& options, std::ostream& out);

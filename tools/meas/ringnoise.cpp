@@ -4,11 +4,14 @@
 #include "tables.hpp"
 #include "wave.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 namespace {
 
 constexpr std::size_t least_bias_points = 16;
+constexpr double total_tolerance = 1e-4;
+constexpr double top_decade_rise = 1.25;
 
 PeriodicSamples read_isf(const std::string& path) {
     std::vector<double> phases, values;
@@ -38,6 +41,50 @@ std::pair<double, double> band_of(const Options& options) {
     return {low, high};
 }
 
+// Harmonics that samples over the cycle resolve, below their Nyquist limit
+long resolved_harmonics(double largest_gap) {
+    return static_cast<long>(std::ceil(0.5 / largest_gap - 1e-9)) - 1;
+}
+
+struct Spectrum {
+    std::string what;
+    std::vector<double> frequency;
+    std::vector<double> density;
+
+    // Density between sweep points, interpolated on log scales
+    double at(double f) const {
+        if (!(f >= frequency.front() && f <= frequency.back()))
+            throw InputError(what + ": " + format_number(f) + " Hz is outside the sweep, " +
+                             format_number(frequency.front()) + " to " + format_number(frequency.back()) + " Hz");
+        std::size_t upper = static_cast<std::size_t>(
+            std::lower_bound(frequency.begin(), frequency.end(), f) - frequency.begin());
+        if (frequency[upper] == f)
+            return positive(upper);
+        double f0 = frequency[upper - 1], f1 = frequency[upper];
+        double s0 = positive(upper - 1), s1 = positive(upper);
+        double x = std::log(f / f0) / std::log(f1 / f0);
+        return std::exp(std::log(s0) + x * std::log(s1 / s0));
+    }
+
+    double positive(std::size_t i) const {
+        if (!(frequency[i] > 0.0) || !(density[i] > 0.0))
+            throw InputError(what + ": spectrum value at " + format_number(frequency[i]) + " Hz is not positive");
+        return density[i];
+    }
+};
+
+// One Fourier coefficient's squared magnitude over the cycle, by the periodic trapezoid rule
+double harmonic_power(const std::vector<double>& phases, const std::vector<double>& values, long k) {
+    const double pi = std::acos(-1.0);
+    std::vector<double> real(values.size()), imaginary(values.size());
+    for (std::size_t i = 0; i < values.size(); ++i) {
+        real[i] = values[i] * std::cos(2.0 * pi * static_cast<double>(k) * phases[i]);
+        imaginary[i] = values[i] * std::sin(2.0 * pi * static_cast<double>(k) * phases[i]);
+    }
+    double a = cycle_mean(phases, real), b = cycle_mean(phases, imaginary);
+    return a * a + b * b;
+}
+
 }  // namespace
 
 void run_ringnoise(const Options& options, std::ostream& out) {
@@ -48,9 +95,31 @@ void run_ringnoise(const Options& options, std::ostream& out) {
     auto [band_low, band_high] = band_of(options);
     if (nodes < 1 || !(offset > 0.0))
         throw UsageError("--nodes and --offset must be positive");
-    for (const std::string& group : groups)
-        if (group.empty())
+    for (std::size_t g = 0; g < groups.size(); ++g) {
+        if (groups[g].empty())
             throw UsageError("--groups has an empty name");
+        if (std::count(groups.begin(), groups.end(), groups[g]) > 1)
+            throw UsageError("--groups names " + groups[g] + " twice");
+    }
+    std::vector<bool> harmonic(groups.size(), false);
+    if (options.has("--harmonic-groups")) {
+        for (const std::string& name : split_list(options.text("--harmonic-groups"), ',')) {
+            auto found = std::find(groups.begin(), groups.end(), name);
+            if (found == groups.end())
+                throw UsageError("--harmonic-groups names " + name + ", which is not in --groups");
+            harmonic[static_cast<std::size_t>(found - groups.begin())] = true;
+        }
+        if (!options.has("--carrier"))
+            throw UsageError("--harmonic-groups needs --carrier");
+    } else if (options.has("--carrier")) {
+        throw UsageError("--carrier is for --harmonic-groups");
+    }
+    double carrier = options.number_or("--carrier", 0.0);
+    if (options.has("--carrier") && !(carrier > 0.0))
+        throw UsageError("--carrier must be positive");
+    std::string total = options.has("--total") ? options.text("--total") : "";
+    if (!total.empty() && std::find(groups.begin(), groups.end(), total) != groups.end())
+        throw UsageError("--total names a group");
     std::string isf_path = options.text("--isf");
     PeriodicSamples isf = read_isf(isf_path);
 
@@ -59,36 +128,126 @@ void run_ringnoise(const Options& options, std::ostream& out) {
     if (list.size() < least_bias_points)
         throw InputError(list_path + ": " + std::to_string(list.size()) + " bias points, at least " +
                          std::to_string(least_bias_points) + " needed");
-    std::vector<double> phases;
-    std::vector<double> white_weighted(list.size(), 0.0), white_total(list.size(), 0.0),
-        flicker_total(list.size(), 0.0);
+    std::vector<double> phases, h;
+    std::vector<double> white_total(list.size(), 0.0), flicker_total(list.size(), 0.0);
+    std::vector<std::vector<double>> white_weighted(groups.size(), std::vector<double>(list.size(), 0.0));
     std::vector<std::vector<double>> flicker_weighted(groups.size(), std::vector<double>(list.size(), 0.0));
+    std::vector<std::vector<Spectrum>> spectra(groups.size());
     for (std::size_t i = 0; i < list.size(); ++i) {
         const NumberRow& row = list[i];
         if (row.words.size() != 2)
             throw InputError(list_path + ":" + std::to_string(row.line) + ": expected phase_cycles spectrum_file");
         double phase = row_number(list_path, row, 0, "phase_cycles");
         phases.push_back(phase);
-        double h = isf.at(phase);
+        h.push_back(isf.at(phase));
+        std::vector<std::string> columns = groups;
+        if (!total.empty())
+            columns.push_back(total);
+        Wave wave = read_wave(row.words[1], columns);
+
+        // The groups together must hold all the output noise, each device once
+        if (!total.empty()) {
+            const std::vector<double>& all = wave.column(total);
+            for (std::size_t j = 0; j < wave.time.size(); ++j) {
+                double sum = 0.0;
+                for (const std::string& group : groups)
+                    sum += wave.column(group)[j];
+                if (!(std::fabs(sum - all[j]) <= total_tolerance * std::fabs(all[j])))
+                    throw InputError(row.words[1] + ": the groups sum to " + format_number(sum) + " at " +
+                                     format_number(wave.time[j]) + " Hz, and " + total + " is " +
+                                     format_number(all[j]) + ": a device is in no group, or in two");
+            }
+        }
+
         for (std::size_t g = 0; g < groups.size(); ++g) {
-            std::vector<double> frequency;
-            std::vector<double> density = summed_columns(row.words[1], {groups[g]}, frequency);
+            const std::vector<double>& density = wave.column(groups[g]);
+            if (harmonic[g]) {
+                spectra[g].push_back(Spectrum{row.words[1] + " " + groups[g], wave.time, density});
+                continue;
+            }
             SpectrumParts parts =
-                fit_white_flicker(frequency, density, band_low, band_high, row.words[1] + " " + groups[g]);
-            white_weighted[i] += h * h * parts.white;
-            flicker_weighted[g][i] = h * std::sqrt(parts.flicker);
+                fit_white_flicker(wave.time, density, band_low, band_high, row.words[1] + " " + groups[g]);
+            white_weighted[g][i] = h[i] * h[i] * parts.white;
+            flicker_weighted[g][i] = h[i] * std::sqrt(parts.flicker);
             white_total[i] += parts.white;
             flicker_total[i] += parts.flicker;
         }
     }
 
     // Sum the nodes: white through the whole ISF, flicker through its mean alone
-    double white = static_cast<double>(nodes) * cycle_mean(phases, white_weighted);
-    double flicker = 0.0;
+    std::vector<double> white_of(groups.size(), 0.0), flicker_of(groups.size(), 0.0);
+    double white = 0.0, flicker = 0.0;
     for (std::size_t g = 0; g < groups.size(); ++g) {
+        if (harmonic[g])
+            continue;
+        white_of[g] = static_cast<double>(nodes) * cycle_mean(phases, white_weighted[g]);
         double mean = cycle_mean(phases, flicker_weighted[g]);
-        flicker += static_cast<double>(nodes) * mean * mean;
+        flicker_of[g] = static_cast<double>(nodes) * mean * mean;
+        white += white_of[g];
+        flicker += flicker_of[g];
     }
+
+    // Groups read at the carrier's harmonics, each weighted by the ISF's power there
+    // A noise current at k times the carrier moves the phase through the ISF's k-th Fourier coefficient, so a
+    // group whose density rises with frequency, as one coupled through a capacitor does, is read where the ISF
+    // takes it and not fitted over the band below the carrier. Its density at the offset goes through the ISF's
+    // mean. Harmonics past those that the ISF and the bias points resolve take the group's highest density above
+    // them, which bounds them from above once the sweep reaches the density's flat top.
+    long harmonics = 0;
+    if (std::find(harmonic.begin(), harmonic.end(), true) != harmonic.end()) {
+        harmonics = std::min(resolved_harmonics(isf.largest_gap()),
+                             resolved_harmonics(PeriodicSamples(phases, phases).largest_gap()));
+        if (harmonics < 1)
+            throw InputError(isf_path + ": the ISF's and the bias points' phases resolve no harmonic of the carrier");
+    }
+    std::vector<double> h_squared;
+    for (double value : h)
+        h_squared.push_back(value * value);
+    double isf_power = cycle_mean(phases, h_squared);
+    for (std::size_t g = 0; g < groups.size(); ++g) {
+        if (!harmonic[g])
+            continue;
+        double edge = (static_cast<double>(harmonics) + 0.5) * carrier;
+        std::vector<std::vector<double>> amplitude(static_cast<std::size_t>(harmonics) + 1,
+                                                   std::vector<double>(list.size()));
+        std::vector<double> top(list.size());
+        for (std::size_t i = 0; i < list.size(); ++i) {
+            const Spectrum& spectrum = spectra[g][i];
+            double last = spectrum.frequency.back();
+            if (last < edge)
+                throw InputError(spectrum.what + ": the sweep ends at " + format_number(last) + " Hz, below " +
+                                 format_number(edge) + " Hz, past harmonic " + std::to_string(harmonics) +
+                                 " of the carrier");
+            if (spectrum.positive(spectrum.frequency.size() - 1) > top_decade_rise * spectrum.at(last / 10.0))
+                throw InputError(spectrum.what + ": the density still rises over the sweep's last decade, so the "
+                                 "harmonics past the sweep are not bounded; extend the sweep");
+            for (long k = 0; k <= harmonics; ++k)
+                amplitude[static_cast<std::size_t>(k)][i] =
+                    h[i] * std::sqrt(spectrum.at(k == 0 ? offset : static_cast<double>(k) * carrier));
+            for (std::size_t j = 0; j < spectrum.frequency.size(); ++j)
+                if (spectrum.frequency[j] >= edge)
+                    top[i] = std::max(top[i], spectrum.positive(j));
+            top[i] = h[i] * std::sqrt(top[i]);
+        }
+        double sum = 0.0, resolved_top = 0.0;
+        for (long k = 0; k <= harmonics; ++k) {
+            double weight = k == 0 ? 1.0 : 2.0;
+            sum += weight * harmonic_power(phases, amplitude[static_cast<std::size_t>(k)], k);
+            resolved_top += weight * harmonic_power(phases, top, k);
+        }
+        std::vector<double> top_squared;
+        for (double value : top)
+            top_squared.push_back(value * value);
+        double tail = std::max(0.0, cycle_mean(phases, top_squared) - resolved_top);
+        white_of[g] = static_cast<double>(nodes) * (sum + tail);
+        white += white_of[g];
+
+        // At the node it counts as the white density that gives the same phase noise through the whole ISF
+        if (isf_power > 0.0)
+            for (double& value : white_total)
+                value += white_of[g] / (static_cast<double>(nodes) * isf_power);
+    }
+
     if (!(white > 0.0))
         throw InputError(isf_path + ": the ISF and the white noise give no phase noise");
     const double pi = std::acos(-1.0);
@@ -100,4 +259,10 @@ void run_ringnoise(const Options& options, std::ostream& out) {
     figure(out, "noise_points", static_cast<double>(list.size()));
     figure(out, "node_white_a2_per_hz", cycle_mean(phases, white_total));
     figure(out, "node_flicker_corner_hz", cycle_mean(phases, flicker_total) / cycle_mean(phases, white_total));
+    if (harmonics > 0)
+        figure(out, "noise_harmonics", static_cast<double>(harmonics));
+    for (std::size_t g = 0; g < groups.size(); ++g) {
+        figure(out, groups[g] + "_white_share_pct", 100.0 * white_of[g] / white);
+        figure(out, groups[g] + "_flicker_share_pct", flicker > 0.0 ? 100.0 * flicker_of[g] / flicker : 0.0);
+    }
 }

@@ -49,7 +49,9 @@ The reason is always printed on standard error. A subcommand builds all its figu
 | dcolaw | `--table F --banks F --cscale C --wscale W`, or `--fit F --target HZ` | the DCO law's keys (`dco_k_ps_per_ff`, `dco_d_ff`, the bank values, `dco_fit_points`, `dco_residual_pct`); with `--target`, the codes nearest it with `freq_hz` and the gain of each bank a code |
 | isf | `--wave F --signal S[,S2,..] --vth V --kicks F --out F [--from T0] [--to T1] [--settle CYCLES] [--max-gap CYCLES]` | `isf_kicks`, `isf_freq_hz`, `isf_residual_ps`, `isf_gap_cycles`, `isf_rms_rad_per_c`, `isf_dc_rad_per_c`, and the ISF table in `--out` |
 | cycle | `--wave F --signal S --vth V --columns A,B,.. --points N [--before T]` | the named columns at N points evenly over the last whole cycle, one line a point |
-| ringnoise | `--isf F --spectra F --groups G1,G2,.. --nodes N [--offset HZ] [--band F0:F1]` | `dco_white_dbc_hz`, `dco_flicker_corner_hz`, `noise_points`, `node_flicker_corner_hz` |
+| ringnoise | `--isf F --spectra F --groups G1,G2,.. --nodes N [--offset HZ] [--band F0:F1] [--harmonic-groups G,.. --carrier HZ] [--total COLUMN]` | `dco_white_dbc_hz`, `dco_flicker_corner_hz`, `noise_points`, `node_white_a2_per_hz`, `node_flicker_corner_hz`, `noise_harmonics` with harmonic groups, and each group's `G_white_share_pct` and `G_flicker_share_pct` |
+| stage | `--netlist F --cell C --node N --inputs NAME=NET,.. --supplies NET,.. --instance X --out F --ports F --groups F` | `NAME_units` for each input, `coupled_elements`, `load_elements`, `G_devices` for each group, `stage_devices`; the stage, its ports and its groups in the three files |
+| fins | `--netlist F \| --deck F --node N [--cell C]` | `fins_n`, `fins_p`, `transistors` |
 | edgenoise | `--stages F [--fit-to HZ]` | `jitter_ps` and each stage's share |
 
 ## Definitions
@@ -118,6 +120,28 @@ The phase error e_k is each rising crossing of fb minus the rising crossing of r
 
 `settle` looks at the last K reference periods, from the rising crossing of ref K periods before the last one to the last one. The DCO's mean frequency `dco_freq_hz` is N times the rate of the fb rising crossings in that window, measured as `freq` does, and `freq_error_pct` is its signed error from N·fref in percent. `out_of_range` counts the TDC words, sampled at the falling crossings of ref in the window, that are not in range. `locked = 1` when |freq_error_pct| ≤ 0.1 and out_of_range = 0. The file must hold at least K + 1 rising crossings of ref.
 
+### Ring noise (ringnoise)
+
+The spectra file lists one bias point a line as `phase_cycles spectrum_file`, with at least 16 points over the cycle. Each spectrum file is an ngspice `wrdata` file of the node's noise current density (A²/Hz, written with `sqrnoise` set) against frequency, one column for each device group. The ISF file holds `phase_cycles isf_rad_per_c` lines, as `isf` writes it, and h is that ISF interpolated at each bias point.
+
+A group is fitted by default as S(f) = white + flicker/f over `--band` (the whole sweep without it). Its white part goes through h² and its flicker part through the mean of h·√flicker over the cycle, and the sums over the groups, times `--nodes`, give L(`--offset`) as `dco_white_dbc_hz` and the corner as `dco_flicker_corner_hz`. This holds for a source that is white up to the carrier's harmonics, as a driver's channel noise is.
+
+A group given in `--harmonic-groups` is read at the carrier's harmonics instead, which is right for noise that reaches the node through a capacitor and so rises with frequency: a current at k times the carrier `--carrier` moves the phase through the ISF's k-th Fourier coefficient. For each k from 1 to K, the group's density is interpolated at k·carrier on log scales at every bias point, and the squared magnitude of the k-th coefficient of h·√S over the cycle counts twice, once for each sideband. Its density at the offset goes through the coefficient at k = 0. K, printed as `noise_harmonics`, is the largest harmonic below the Nyquist limit of both the ISF's phases and the bias points. The harmonics above K take the group's highest density above (K + ½)·carrier, which bounds them from above because the command refuses a sweep that ends below (K + ½)·carrier or whose density still rises by more than a quarter over its last decade. A harmonic group adds no flicker. For white noise the reading equals the fit's.
+
+With `--total COLUMN`, the groups must sum to that column (for example ngspice's `onoise_spectrum`) within 1e-4 of it at every frequency of every file, so that a device left out of every group, or put in two, fails the command.
+
+`node_white_a2_per_hz` is the cycle's mean of the groups' white densities, where a harmonic group counts as the white density that gives its phase noise through the whole ISF. `G_white_share_pct` and `G_flicker_share_pct` are each group's part of the white and flicker phase noise, in percent.
+
+### Stage and fins (stage, fins)
+
+`stage` reads the netlist, following `.include`, and finds the stage of node N in cell C: every element of C that drives N through a transistor's drain or source, and every element that reaches N through anything else, such as a bank through its capacitors. Elements that reach N only through gates are loads and are left out. Each driver's gates must see exactly one net of C other than N and the supplies, and it must be one of `--inputs`, which names it. An input that drives nothing, a source on N, or a device of a kind that is not handled fails the command.
+
+It writes the stage as a subcircuit named `C_N_stage` whose lines are those of C, in `--out`. Its ports are N, the inputs, the lines that the run must hold and the supplies used, listed in `--ports` as `net role detail`, with the role `node`, `input` (the input's name), `control` (the port of the stage's element that the line reaches, for example a bank's `c0`) or `supply`. A line must reach only gates and capacitors. `--groups` lists every noise source of the stage as `vector group`, where the vector is ngspice's noise vector of the device inside instance X, for example `onoise_n.xstage.xb3_0.nn`. A driver's transistors go to `NAME_n` or `NAME_p` by their model's first letter, and its resistors or diodes to `NAME_resistors` or `NAME_diodes`. In the other elements, a transistor whose gate is on a held line goes to `switches`, and every other noise source goes to `bias`.
+
+`fins` counts the fins (nfin times nf times m) of the transistors whose drain or source is on N, in cell C or at the file's top level. With `--deck` the file's first line is its title. A transistor without nfin, an m= on a subcircuit instance, which ngspice can drop, or no transistor on N fails the command.
+
+The reader takes ngspice's syntax as the LASMA netlists use it: `+` continuations, `*`, `$` and `;` comments, `.subckt` with default parameters, `.param`, `.include`, and parameter expressions of numbers with scale letters, names, + - * / ^ and parentheses. It skips `.control` blocks and refuses `.lib`. Only nfin, nf and m are evaluated, when they are needed, and a function in them fails the command.
+
 ## Tests
 
-`tests/suite_meas.sh` builds the program and the case generator `tests/cases/meas/generate_cases.cpp`, which writes synthetic waveforms and tables into `build/meas/cases` on every run. Those files are never committed. Their edges are linear ramps with a sample at each ramp's ends, so every crossing time is known exactly. The suite prints one `PASS` or `FAIL` line a case and exits non-zero on any failure.
+`tests/suite_meas.sh` builds the program and the case generator `tests/cases/meas/generate_cases.cpp`, which writes synthetic waveforms and tables into `build/meas/cases` on every run. Those files are never committed. Their edges are linear ramps with a sample at each ramp's ends, so every crossing time is known exactly. The model bench's cases come from `tests/cases/meas/model/make_cases.sh`, and `stage` and `fins` read `tests/cases/meas/stage/ring.sp`, a small ring cell whose stage and fins are known, and broken copies that the suite makes of it. The suite prints one `PASS` or `FAIL` line a case and exits non-zero on any failure.

@@ -192,18 +192,64 @@ ring_part() {
   # Bias points of node p0 over one cycle before the kicks
   "$MEAS" cycle --wave "$WORK/model_ring.wave" --signal probe0 --vth 0 --columns 'v(p0),v(p135),v(p180)' \
     --points "$bias_points" --before "$first" >"$WORK/ring_bias.txt" || lasma_fail "no bias points in $WORK/model_ring.wave"
-  awk '{
-      printf "alter vmain dc = %s\nalter vcross dc = %s\nalter vnode dc = %s\n", $3, $4, $2
-      print "noise v(sense) vmain dec 5 1k 1g 1"
-      print "setplot previous"
-      for (g = 1; g <= 4; g++) {
-        split("xm n xm p xx n xx p", parts, " ")
-        unit = parts[2 * g - 1]; type = parts[2 * g]
-        line = sprintf("let group%d = onoise_n.%s0.n%s", g, unit, type)
-        for (u = 1; u < 4; u++) line = line sprintf(" + onoise_n.%s%d.n%s", unit, u, type)
-        print line
+  node_part "$coarse" "$middle" "$fine"
+  show "$WORK/ring_isf_figures.txt" "$WORK/ring_noise.txt"
+}
+
+# Noise currents into node p0 at the bias points, from the stage that the ring's netlist builds on it
+# The stage is every unit of lasma_dco that drives p0, from p135 (main) or p180 (cross), and the bank on p0 with
+# its switch lines held at the noise codes. The fins of p0's drivers are counted in the ring and in the deck, and
+# the groups must sum to ngspice's whole output noise, so no device of the stage goes uncounted.
+# usage: node_part COARSE MIDDLE FINE; reads ring_bias.txt and ring_isf*.txt, leaves ring_noise.txt
+node_part() {
+  local coarse=$1 middle=$2 fine=$3 ring_fins deck_fins polarity groups coupled at_carrier=()
+  "$MEAS" stage --netlist "$NETLIST" --cell lasma_dco --node p0 --inputs main=p135,cross=p180 --supplies vdda,vss \
+    --instance xstage --out "$WORK/node_stage.sp" --ports "$WORK/node_ports.txt" --groups "$WORK/node_groups.txt" \
+    >"$WORK/node_stage.txt" || lasma_fail "no stage of p0 in $NETLIST"
+  lasma_log "stage of p0: $(awk '{ printf "%s%s %s", (NR > 1 ? ", " : ""), $1, $3 }' "$WORK/node_stage.txt")"
+
+  # Connect the stage's ports, and hold each switch line at its bit of the noise codes
+  awk -v c="$coarse" -v m="$middle" -v f="$fine" -v v="$vdda" '
+    /^#/ { next }
+    $2 == "node" { net = "node" }
+    $2 == "input" && $3 == "main" { net = "main_in" }
+    $2 == "input" && $3 == "cross" { net = "cross_in" }
+    $2 == "supply" { net = $1 == "vss" ? "0" : $1 == "vdda" ? "vdda" : ""; if (net == "") { bad = $0; exit 1 } }
+    $2 == "control" {
+      bank = substr($3, 1, 1); bit = substr($3, 2)
+      code = bank == "c" ? c : bank == "m" ? m : bank == "f" ? f : -1
+      if (code < 0 || bit !~ /^[0-5]$/) { bad = $0; exit 1 }
+      sources = sources sprintf("V%s %s 0 %g\n", $1, $1, int(code / 2 ^ bit) % 2 * v)
+      net = $1
+    }
+    $2 !~ /^(node|input|supply|control)$/ { bad = $0; exit 1 }
+    { ports = ports " " net }
+    END {
+      if (bad != "") { print "error: no connection for the stage port line: " bad > "/dev/stderr"; exit 1 }
+      print "Xstage" ports " lasma_dco_p0_stage"
+      print "Vmain main_in 0 dc 0 ac 1"
+      print "Vcross cross_in 0 dc 0"
+      printf "%s", sources
+    }' "$WORK/node_ports.txt" >"$WORK/node_stage_lines.txt" || lasma_fail "cannot connect the stage of p0"
+
+  # One noise run a bias point, the devices summed by group, with ngspice's total beside them
+  awk -v groups_file="$WORK/node_groups.txt" '
+    BEGIN {
+      while ((getline line < groups_file) > 0) {
+        if (line ~ /^#/) continue
+        split(line, word, " ")
+        if (word[2] in sum) sum[word[2]] = sum[word[2]] " + " word[1]
+        else { order[++count] = word[2]; sum[word[2]] = word[1] }
       }
-      printf "wrdata model_node_%d.noise group1 group2 group3 group4\n", NR - 1
+      for (g = 1; g <= count; g++) columns = columns " " order[g]
+    }
+    {
+      printf "alter vmain dc = %s\nalter vcross dc = %s\nalter vnode dc = %s\n", $3, $4, $2
+      print "noise v(sense) vmain dec 5 1k 1t 1"
+      print "setplot previous"
+      for (g = 1; g <= count; g++) print "let " order[g] " = " sum[order[g]]
+      print "let total = onoise_spectrum"
+      printf "wrdata model_node_%d.noise%s total\n", NR - 1, columns
       print "destroy all"
     }' "$WORK/ring_bias.txt" >"$WORK/node_points.txt"
   {
@@ -212,12 +258,30 @@ ring_part() {
     echo "set sqrnoise"
     cat "$WORK/node_points.txt"
   } >"$WORK/node_control.txt"
-  fill model_node_noise.sp "$WORK/model_node.sp" HEADER="$HEADER" NETLIST="$NETLIST" POINTS="@FILE:$WORK/node_control.txt"
+  fill model_node_noise.sp "$WORK/model_node.sp" HEADER="$HEADER" NETLIST="$NETLIST" BANKS="$ROOT/spice/lasma_dco_banks.inc" \
+    STAGE="$WORK/node_stage.sp" STAGE_LINES="@FILE:$WORK/node_stage_lines.txt" POINTS="@FILE:$WORK/node_control.txt"
+
+  # The deck's node must carry the fins of the ring's p0
+  ring_fins=$("$MEAS" fins --netlist "$NETLIST" --cell lasma_dco --node p0) || lasma_fail "cannot count the fins on p0"
+  deck_fins=$("$MEAS" fins --deck "$WORK/model_node.sp" --node node) || lasma_fail "cannot count the fins of the noise deck"
+  for polarity in n p; do
+    [ "$(echo "$ring_fins" | awk -v k="fins_$polarity" '$1 == k { print $3 }')" = \
+      "$(echo "$deck_fins" | awk -v k="fins_$polarity" '$1 == k { print $3 }')" ] \
+      || lasma_fail "the noise deck's node has other fins than p0: ring $(echo $ring_fins), deck $(echo $deck_fins)"
+  done
+  lasma_log "fins on p0, in the ring and in the noise deck: $(echo "$deck_fins" | awk '{ printf "%s %s ", $1, $3 }')"
+
   run_marked "$WORK/model_node.sp" NODE_NOISE_END
   awk -v dir="$WORK" '{ printf "%s %s/model_node_%d.noise\n", $1, dir, NR - 1 }' "$WORK/ring_bias.txt" >"$WORK/node_spectra.txt"
-  "$MEAS" ringnoise --isf "$WORK/ring_isf.txt" --spectra "$WORK/node_spectra.txt" --groups group1,group2,group3,group4 \
-    --nodes 8 --offset 1e6 >"$WORK/ring_noise.txt" || lasma_fail "ring noise arithmetic failed"
-  show "$WORK/ring_isf_figures.txt" "$WORK/ring_noise.txt"
+
+  # Drivers are fitted below the carrier, where their white density holds up to its harmonics; groups coupled through
+  # the bank's capacitors rise with frequency and are read at the carrier's harmonics
+  groups=$(awk '!/^#/ && !seen[$2]++ { printf "%s%s", n++ ? "," : "", $2 }' "$WORK/node_groups.txt")
+  coupled=$(awk '!/^#/ && $2 ~ /^(switches|bias)$/ && !seen[$2]++ { printf "%s%s", n++ ? "," : "", $2 }' "$WORK/node_groups.txt")
+  [ -z "$coupled" ] || at_carrier=(--harmonic-groups "$coupled" --carrier "$(lasma_get "$WORK/ring_isf_figures.txt" isf_freq_hz)")
+  "$MEAS" ringnoise --isf "$WORK/ring_isf.txt" --spectra "$WORK/node_spectra.txt" --groups "$groups" --nodes 8 \
+    --offset 1e6 --band 1e3:1e9 --total total "${at_carrier[@]}" >"$WORK/ring_noise.txt" \
+    || lasma_fail "ring noise arithmetic failed"
 }
 
 # Control lines that put one stage at its switching point and write its own devices' noise at its output

@@ -1,21 +1,15 @@
 * LASMA ring node noise currents at bias points of the cycle
 .include @HEADER@
 .include @NETLIST@
+.include @BANKS@
+.include @STAGE@
 
 * supply
 Vdda vdda 0 {vdda}
 
-* drivers of node p0: the main units from p135 and the cross-coupling units from p180
-Vmain main_in 0 dc 0 ac 1
-Vcross cross_in 0 dc 0
-Xm0 main_in node vdda 0 lasma_dco_main
-Xm1 main_in node vdda 0 lasma_dco_main
-Xm2 main_in node vdda 0 lasma_dco_main
-Xm3 main_in node vdda 0 lasma_dco_main
-Xx0 cross_in node vdda 0 lasma_dco_cross
-Xx1 cross_in node vdda 0 lasma_dco_cross
-Xx2 cross_in node vdda 0 lasma_dco_cross
-Xx3 cross_in node vdda 0 lasma_dco_cross
+* stage of node p0 as read from the ring's netlist: the units that drive it from p135 (main) and p180 (cross),
+* and its bank with the switch lines held at the noise codes
+@STAGE_LINES@
 
 * node held at its level, its current read as a voltage
 Vnode node_level 0 dc 0

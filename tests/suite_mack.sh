@@ -86,7 +86,7 @@ size_round_trip() {
     fi
     local names
     names=$(sed -n 's/^\.param \([a-z0-9_]*\)=.*/\1/p' "$banks" | tr '\n' ' ')
-    if [[ $names != "cu_coarse cb1 cu_middle cb2 cu_fine r_bridge " ]]; then
+    if [[ $names != "cu_coarse cb1 cu_middle cb2 cu_fine " ]]; then
         fail "$name" "parameters '$names'"
         return
     fi
@@ -130,9 +130,18 @@ expect_refusal() {
     fi
 }
 
+# expect_error NAME TEXT, the refusal of NAME names TEXT
+expect_error() {
+    if grep -qF "$2" "$work/$1.err"; then
+        pass "$1_message"
+    else
+        fail "$1_message" "error does not say $2"
+    fi
+}
+
 # Refuse garbled configs
 progress "refusing garbled inputs"
-for config in unknown_key missing_key not_number r_bridge_high repeated_key no_equals coarse_fraction empty \
+for config in unknown_key missing_key not_number r_bridge_key repeated_key no_equals coarse_fraction empty \
     unreachable_span; do
     out="$work/refused_$config.inc"
     expect_refusal "config_$config" "$mack" size --config "$cases/$config.cfg" --out "$out"
@@ -145,6 +154,11 @@ expect_refusal config_absent "$mack" size --config "$cases/absent.cfg" --out "$w
 # Refuse wrong bank files
 expect_refusal check_wrong_middle "$mack" check --config "$cases/good.cfg" --banks "$cases/wrong_middle.inc"
 expect_refusal check_no_suffix "$mack" check --config "$cases/good.cfg" --banks "$cases/no_suffix.inc"
+expect_refusal check_r_bridge_param "$mack" check --config "$cases/good.cfg" --banks "$cases/r_bridge_param.inc"
+
+# Name r_bridge in its refusals
+expect_error config_r_bridge_key "unknown key 'r_bridge'"
+expect_error check_r_bridge_param "unknown parameter 'r_bridge'"
 
 # Compare committed bank file
 progress "comparing spice/lasma_dco_banks.inc with its config"

@@ -132,8 +132,8 @@ Config parse_config(const std::string& text, const std::string& source)
         {"c_node", &config.c_node},         {"cu_coarse", &config.cu_coarse},
         {"c_off_unit", &config.c_off_unit}, {"cb1", &config.cb1},
         {"cb2", &config.cb2},               {"c_mid_par", &config.c_mid_par},
-        {"c_fine_par", &config.c_fine_par}, {"r_bridge", &config.r_bridge},
-        {"middle_span", &config.middle_span}, {"fine_step_hz", &config.fine_step_hz},
+        {"c_fine_par", &config.c_fine_par}, {"middle_span", &config.middle_span},
+        {"fine_step_hz", &config.fine_step_hz},
     };
     std::map<std::string, int> seen;
 
@@ -189,7 +189,6 @@ Config parse_config(const std::string& text, const std::string& source)
     require(config.cb2 > 0, "cb2", "above 0");
     require(config.c_mid_par >= 0, "c_mid_par", "0 or above");
     require(config.c_fine_par >= 0, "c_fine_par", "0 or above");
-    require(config.r_bridge > 0 && config.r_bridge <= r_bridge_max, "r_bridge", "above 0 and at most 1e6 ohms");
     require(config.middle_span > 0 && config.middle_span < 1, "middle_span", "between 0 and 1");
     require(config.fine_step_hz > 0, "fine_step_hz", "above 0");
     return config;
@@ -381,7 +380,6 @@ std::string bank_file_text(const Config& config, const Solution& solution, const
     double values[] = {config.cu_coarse, config.cb1, solution.cu_middle, config.cb2, solution.cu_fine};
     for (int i = 0; i < 5; ++i)
         text << ".param " << capacitor_names[i] << "=" << format(values[i]) << "f\n";
-    text << ".param r_bridge=" << format(config.r_bridge) << "\n";
     return text.str();
 }
 
@@ -390,7 +388,7 @@ BankFile parse_bank_file(const std::string& text, const std::string& source)
     BankFile banks;
     std::map<std::string, double*> slots = {
         {"cu_coarse", &banks.cu_coarse}, {"cb1", &banks.cb1}, {"cu_middle", &banks.cu_middle},
-        {"cb2", &banks.cb2},             {"cu_fine", &banks.cu_fine}, {"r_bridge", &banks.r_bridge},
+        {"cb2", &banks.cb2},             {"cu_fine", &banks.cu_fine},
     };
     std::map<std::string, bool> seen;
 
@@ -417,12 +415,9 @@ BankFile parse_bank_file(const std::string& text, const std::string& source)
             throw Error(where + "parameter '" + name + "' repeated");
 
         // Strip femto suffix
-        bool capacitor = name != "r_bridge";
-        if (capacitor) {
-            if (value_text.empty() || value_text.back() != 'f')
-                throw Error(where + name + " must carry the f suffix");
-            value_text.pop_back();
-        }
+        if (value_text.empty() || value_text.back() != 'f')
+            throw Error(where + name + " must carry the f suffix");
+        value_text.pop_back();
         double value = 0;
         if (!parse_number(value_text, value) || !(value > 0))
             throw Error(where + "'" + value_text + "' is not a positive number for " + name);

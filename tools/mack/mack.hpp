@@ -10,7 +10,6 @@ namespace mack {
 constexpr int bank_codes = 64;
 constexpr int code_max = bank_codes - 1;
 constexpr int size_code = 32;
-constexpr double r_bridge_max = 1e6;
 
 class Error : public std::runtime_error {
 public:
@@ -62,7 +61,6 @@ struct Config {
     double cb2 = 0;
     double c_mid_par = 0;
     double c_fine_par = 0;
-    double r_bridge = 0;
     double middle_span = 0;
     double fine_step_hz = 0;
 };
@@ -110,7 +108,6 @@ struct BankFile {
     double cu_middle = 0;
     double cb2 = 0;
     double cu_fine = 0;
-    double r_bridge = 0;
 };
 
 std::string bank_file_text(const Config& config, const Solution& solution, const std::string& config_path);

@@ -204,11 +204,11 @@ int main()
     worst_order();
     sizer_round_trip("sizer_round_trip_off",
                      "f_size = 3.5e9\ncoarse_size = 8\nc_node = 3\ncu_coarse = 0.1\nc_off_unit = 0.02\n"
-                     "cb1 = 3\ncb2 = 1\nc_mid_par = 0.3\nc_fine_par = 0.3\nr_bridge = 1e6\n"
+                     "cb1 = 3\ncb2 = 1\nc_mid_par = 0.3\nc_fine_par = 0.3\n"
                      "middle_span = 0.12\nfine_step_hz = 330e3\n");
     sizer_round_trip("sizer_round_trip_no_off",
                      "f_size = 2.5e9\ncoarse_size = 40\nc_node = 5\ncu_coarse = 0.15\nc_off_unit = 0\n"
-                     "cb1 = 4\ncb2 = 1.5\nc_mid_par = 0.5\nc_fine_par = 0.2\nr_bridge = 2e5\n"
+                     "cb1 = 4\ncb2 = 1.5\nc_mid_par = 0.5\nc_fine_par = 0.2\n"
                      "middle_span = 0.06\nfine_step_hz = 250e3\n");
     return failures ? 1 : 0;
 }

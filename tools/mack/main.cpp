@@ -112,7 +112,6 @@ int run_check(int argc, char** argv)
     same("cu_coarse", banks.cu_coarse, config.cu_coarse);
     same("cb1", banks.cb1, config.cb1);
     same("cb2", banks.cb2, config.cb2);
-    same("r_bridge", banks.r_bridge, config.r_bridge);
 
     // Recompute targets from written units
     mack::Figures figures = mack::evaluate(config, mack::banks_of(config, banks.cu_middle, banks.cu_fine));

@@ -4,4 +4,3 @@
 .param cu_middle=0.06758405478f
 .param cb2=1f
 .param cu_fine=0.03259267972f
-.param r_bridge=1000000

@@ -4,4 +4,3 @@
 .param cu_middle=0.2831213216f
 .param cb2=24f
 .param cu_fine=0.4869763503f
-.param r_bridge=1000000

@@ -71,7 +71,6 @@ The file holds `key = value` lines. A `#` starts a comment. Every key below must
 | cb2 | fF | bridge from the middle node to the fine node |
 | c_mid_par | fF | parasitic capacitance of the middle node |
 | c_fine_par | fF | parasitic capacitance of the fine node |
-| r_bridge | ohm | resistor from each bridged node to ground, above 0 and at most 1e6 |
 | middle_span | fraction | (f at middle 0 − f at middle 63) / f_size, fine at 32 |
 | fine_step_hz | Hz | (f at fine 0 − f at fine 63) / 64, middle at 32 |
 
@@ -88,7 +87,6 @@ spice/lasma_dco_banks.inc holds these parameters, and the DCO netlist uses these
 | cu_middle | F | middle unit capacitor |
 | cb2 | F | bridge from the middle node to the fine node |
 | cu_fine | F | fine unit capacitor |
-| r_bridge | ohm | resistor from each bridged node to ground |
 
 Capacitances are written with the f suffix (for example `.param cb1=3f`). The values are nominal, so the netlist multiplies each capacitor by {cscale}.
 

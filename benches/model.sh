@@ -245,7 +245,7 @@ node_part() {
     }
     {
       printf "alter vmain dc = %s\nalter vcross dc = %s\nalter vnode dc = %s\n", $3, $4, $2
-      print "noise v(sense) vmain dec 5 1k 1t 1"
+      print "noise v(sense) vmain dec 5 1k 10t 1"
       print "setplot previous"
       for (g = 1; g <= count; g++) print "let " order[g] " = " sum[order[g]]
       print "let total = onoise_spectrum"

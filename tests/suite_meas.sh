@@ -522,6 +522,10 @@ refuse ringnoise_missing_total ringnoise "${coupled_args[@]}" --groups n,p,bank 
 refuse ringnoise_sweep_below_harmonics ringnoise --spectra "$model_cases/ring_spectra.txt" --isf "$model_cases/ring.isf" \
   --nodes 8 --groups n,p --harmonic-groups p --carrier 3e9
 refuse ringnoise_still_rising ringnoise "${coupled_args[@]}" --groups rising --harmonic-groups rising
+expect ringnoise_faint_rising "dco_white_dbc_hz:-86.599:0.01 faint_white_share_pct<0.001" \
+  ringnoise "${coupled_args[@]}" --groups n,p,bank,faint --harmonic-groups bank,faint --band 1e3:1e9 --total total_faint
+refuse ringnoise_rising_with_total ringnoise "${coupled_args[@]}" --groups n,p,bank,rising --harmonic-groups bank,rising \
+  --band 1e3:1e9 --total total_rising
 refuse ringnoise_garbled_coupled ringnoise --spectra "$model_cases/ring_coupled_garbled.txt" --isf "$model_cases/ring.isf" \
   --nodes 8 --carrier 3e9 --groups bank --harmonic-groups bank
 refuse_with 2 ringnoise_harmonic_without_carrier ringnoise --spectra "$model_cases/ring_coupled.txt" \

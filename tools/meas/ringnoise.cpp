@@ -12,6 +12,7 @@ namespace {
 constexpr std::size_t least_bias_points = 16;
 constexpr double total_tolerance = 1e-4;
 constexpr double top_decade_rise = 1.25;
+constexpr double faint_share = 1e-6;
 
 PeriodicSamples read_isf(const std::string& path) {
     std::vector<double> phases, values;
@@ -50,6 +51,7 @@ struct Spectrum {
     std::string what;
     std::vector<double> frequency;
     std::vector<double> density;
+    std::vector<double> whole;
 
     // Density between sweep points, interpolated on log scales
     double at(double f) const {
@@ -162,7 +164,8 @@ void run_ringnoise(const Options& options, std::ostream& out) {
         for (std::size_t g = 0; g < groups.size(); ++g) {
             const std::vector<double>& density = wave.column(groups[g]);
             if (harmonic[g]) {
-                spectra[g].push_back(Spectrum{row.words[1] + " " + groups[g], wave.time, density});
+                spectra[g].push_back(Spectrum{row.words[1] + " " + groups[g], wave.time, density,
+                                              total.empty() ? std::vector<double>{} : wave.column(total)});
                 continue;
             }
             SpectrumParts parts =
@@ -218,7 +221,10 @@ void run_ringnoise(const Options& options, std::ostream& out) {
                 throw InputError(spectrum.what + ": the sweep ends at " + format_number(last) + " Hz, below " +
                                  format_number(edge) + " Hz, past harmonic " + std::to_string(harmonics) +
                                  " of the carrier");
-            if (spectrum.positive(spectrum.frequency.size() - 1) > top_decade_rise * spectrum.at(last / 10.0))
+            // A group under a millionth of the node's whole noise at the sweep's end can't move a figure
+            double end = spectrum.positive(spectrum.frequency.size() - 1);
+            bool faint = !spectrum.whole.empty() && end < faint_share * spectrum.whole.back();
+            if (!faint && end > top_decade_rise * spectrum.at(last / 10.0))
                 throw InputError(spectrum.what + ": the density still rises over the sweep's last decade, so the "
                                  "harmonics past the sweep are not bounded; extend the sweep");
             for (long k = 0; k <= harmonics; ++k)

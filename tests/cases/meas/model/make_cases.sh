@@ -106,7 +106,8 @@ awk -v bad="$out/none.spectrum" 'NR == 4 { $2 = bad } { print }' "$out/ring_spec
 # Write 16 bias points swept to 1 THz with a group coupled through a capacitor, and an ISF with a second harmonic
 # Columns n and p are those above. Group bank is stationary, A (f/fc)^2 / (1 + (f/fc)^2) with fc = 30 GHz, and
 # A is set so that at 3 GHz it is 1.08 A0: through h(x) = h0 (0.2 + cos 2 pi x) its phase noise equals that of n
-# and p together. Group rising keeps rising to the sweep's end, flat is white A0, and total is n + p + bank.
+# and p together. Group rising keeps rising to the sweep's end, flat is white A0, and total is n + p + bank. Group
+# faint rises as rising does at a trillionth of its level, and total_faint and total_rising add faint or rising to total.
 awk 'BEGIN {
     pi = atan2(0, -1)
     print "# phase_cycles isf_rad_per_c shift_ps"
@@ -117,11 +118,12 @@ for i in $(seq 0 15); do
   awk -v i="$i" 'BEGIN {
       a0 = 2e-22; b0 = 2e-16; a = 1.08 * a0 * 101; fc = 3e10
       n = (i < 8) ? 1 : 1e-6; p = (i < 8) ? 1e-6 : 1
-      print "frequency n p bank bank_again rising flat total"
+      print "frequency n p bank bank_again rising flat total faint total_faint total_rising"
       for (e = 0; e <= 45; e++) {
         f = 1e3 * 10 ^ (e / 5); r = (f / fc) ^ 2
         sn = n * (a0 + b0 / f); sp = p * (a0 + b0 / f); sb = a * r / (1 + r)
-        printf "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", f, sn, sp, sb, sb, a * r, a0, sn + sp + sb
+        printf "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", f, sn, sp, sb, sb, a * r, a0, sn + sp + sb, \
+          1e-12 * a * r, sn + sp + sb + 1e-12 * a * r, sn + sp + sb + a * r
       }
     }' >"$out/ring_coupled_$i.spectrum"
   printf '%s %s\n' "$(awk -v i="$i" 'BEGIN { print i / 16 }')" "$out/ring_coupled_$i.spectrum" >>"$out/ring_coupled.txt"

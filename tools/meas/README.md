@@ -126,7 +126,7 @@ The spectra file lists one bias point a line as `phase_cycles spectrum_file`, wi
 
 A group is fitted by default as S(f) = white + flicker/f over `--band` (the whole sweep without it). Its white part goes through h² and its flicker part through the mean of h·√flicker over the cycle, and the sums over the groups, times `--nodes`, give L(`--offset`) as `dco_white_dbc_hz` and the corner as `dco_flicker_corner_hz`. This holds for a source that is white up to the carrier's harmonics, as a driver's channel noise is.
 
-A group given in `--harmonic-groups` is read at the carrier's harmonics instead, which is right for noise that reaches the node through a capacitor and so rises with frequency: a current at k times the carrier `--carrier` moves the phase through the ISF's k-th Fourier coefficient. For each k from 1 to K, the group's density is interpolated at k·carrier on log scales at every bias point, and the squared magnitude of the k-th coefficient of h·√S over the cycle counts twice, once for each sideband. Its density at the offset goes through the coefficient at k = 0. K, printed as `noise_harmonics`, is the largest harmonic below the Nyquist limit of both the ISF's phases and the bias points. The harmonics above K take the group's highest density above (K + ½)·carrier, which bounds them from above because the command refuses a sweep that ends below (K + ½)·carrier or whose density still rises by more than a quarter over its last decade. A harmonic group adds no flicker. For white noise the reading equals the fit's.
+A group given in `--harmonic-groups` is read at the carrier's harmonics instead, which is right for noise that reaches the node through a capacitor and so rises with frequency: a current at k times the carrier `--carrier` moves the phase through the ISF's k-th Fourier coefficient. For each k from 1 to K, the group's density is interpolated at k·carrier on log scales at every bias point, and the squared magnitude of the k-th coefficient of h·√S over the cycle counts twice, once for each sideband. Its density at the offset goes through the coefficient at k = 0. K, printed as `noise_harmonics`, is the largest harmonic below the Nyquist limit of both the ISF's phases and the bias points. The harmonics above K take the group's highest density above (K + ½)·carrier, which bounds them from above because the command refuses a sweep that ends below (K + ½)·carrier or whose density still rises by more than a quarter over its last decade. With `--total`, a group whose density at the sweep's end is below a millionth of the total there is exempt from that refusal, since it can't move a figure. A harmonic group adds no flicker. For white noise the reading equals the fit's.
 
 With `--total COLUMN`, the groups must sum to that column (for example ngspice's `onoise_spectrum`) within 1e-4 of it at every frequency of every file, so that a device left out of every group, or put in two, fails the command.
 

@@ -26,18 +26,37 @@ fit_rows() {
 
 # Measure a list of code sets
 # usage: measure STAGE PERIODS STEPS SETTLE c m f ...
-# STEPS is steps a cycle, or a step in seconds given as "=S"; SETTLE is in cycles.
-# A code set measured again in a later stage replaces the earlier row, so that each overflow is taken
-# from rows of one transient and one time step.
+# STEPS is steps a cycle, or a step in seconds given as "=S"; SETTLE is in cycles. The rows go to STAGE.txt.
 measure() {
   local stage=$1 periods=$2 steps=$3 settle=$4 step=
   shift 4
   if [[ $steps == =* ]]; then step=${steps#=}; steps=50; fi
   DCO_CODES_PERIODS=$periods DCO_CODES_STEPS=$steps DCO_CODES_STEP=$step DCO_CODES_SETTLE=$settle \
     bash "$codes_script" "$WORK/$stage.txt" "$@"
-  awk '{ key = $1 " " $2 " " $3; if (!(key in row)) order[++n] = key; row[key] = $0 }
-       END { for (i = 1; i <= n; i++) print row[order[i]] }' "$table" "$WORK/$stage.txt" >"$table.new"
-  mv "$table.new" "$table"
+}
+
+# Wait for the runs started in the background
+# usage: wait_runs COUNT
+# A run that fails ends the bench, and the exit trap ends the runs still going.
+wait_runs() {
+  local left=$1
+  while [ "$left" -gt 0 ]; do
+    wait -n || lasma_fail "a DCO run failed; logs in $WORK"
+    left=$((left - 1))
+  done
+}
+trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
+
+# Add stages' rows to the table, in the order given
+# A code set measured again in a later stage replaces the earlier row, so that each overflow is taken from rows of
+# one transient and one time step.
+add_rows() {
+  local stage
+  for stage in "$@"; do
+    awk '{ key = $1 " " $2 " " $3; if (!(key in row)) order[++n] = key; row[key] = $0 }
+         END { for (i = 1; i <= n; i++) print row[order[i]] }' "$table" "$WORK/$stage.txt" >"$table.new"
+    mv "$table.new" "$table"
+  done
 }
 : >"$table"
 
@@ -51,20 +70,23 @@ coarse_rows() {
   done
 }
 
-# Run the fast half of the coarse bank
-# One measured cycle a row is enough here: the overlaps are several percent of the frequency.
-lasma_log "coarse codes 0 to 31"
+# Run both halves of the coarse bank side by side
+# One measured cycle a row is enough here: the overlaps are several percent of the frequency. With no fit yet,
+# both halves take their holds and step from the ring constants and their 12% margin. The slow half measures
+# (31,63,63) again, so the overflow from 31 to 32 is read in one transient at one time step.
+lasma_log "coarse codes 0 to 31 and 32 to 63, side by side"
 unset DCO_CODES_FIT
-measure coarse_fast 1 50 0.5 $(coarse_rows 0 31)
+measure coarse_fast 1 50 0.5 $(coarse_rows 0 31) &
+measure coarse_slow 1 50 0.5 31 63 63 $(coarse_rows 32 63) &
+wait_runs 2
+add_rows coarse_fast coarse_slow
+
+# Fit the period model to the fast half
+# The fit sizes the holds of the middle and fine runs.
 DCO_CODES_FIT=$(fit_rows "$WORK/coarse_fast.txt" "$WORK/dco_coarse_fast.est") \
   || lasma_fail "cannot fit the period model to $WORK/coarse_fast.txt"
 export DCO_CODES_FIT
 lasma_log "period model k, d = $DCO_CODES_FIT"
-
-# Run the slow half
-# It measures (31,63,63) again, so the overflow from 31 to 32 is read at one time step.
-lasma_log "coarse codes 32 to 63"
-measure coarse_slow 1 50 0.5 31 63 63 $(coarse_rows 32 63)
 
 # Pick the coarse code nearest the target
 coarse=$("$ROOT/build/bin/lasma_meas" nearest --table "$table" --target "$target" --bank coarse | awk '$1 == "code" { print $3 }')
@@ -74,16 +96,34 @@ lasma_log "coarse code nearest 3.5 GHz: $coarse"
 # Run every middle overflow at that coarse code
 # The middle overlaps are a few megahertz, so these rows take 100 steps a cycle. The small switches of
 # these banks settle within a quarter cycle, where the coarse bank's largest take half.
-lasma_log "middle codes at coarse $coarse"
-rows=()
+# Four transients run side by side, all at the step that the whole list would take in one (the plan run measures
+# nothing). Every other change moves the middle bank alone, and a part ends between (m,0) and (m,63) of an even
+# middle code m, so each overflow pair (m,63),(m+1,0) lies in one transient.
+part_rows=()
+part=0
 for m in $(seq 0 63); do
-  if [ $((m % 2)) -eq 0 ]; then rows+=("$coarse" "$m" 0 "$coarse" "$m" 63); else rows+=("$coarse" "$m" 63 "$coarse" "$m" 0); fi
+  if [ $((m % 2)) -eq 0 ]; then
+    part_rows[part]+=" $coarse $m 0"
+    case $m in 16 | 32 | 48) part=$((part + 1)) ;; esac
+    part_rows[part]+=" $coarse $m 63"
+  else
+    part_rows[part]+=" $coarse $m 63 $coarse $m 0"
+  fi
 done
-measure middle 1 100 0.25 "${rows[@]}"
-middle_step=$(awk '{ print $2 }' "$WORK/dco_middle.step")
+DCO_CODES_PLAN=1 measure middle 1 100 0.25 ${part_rows[*]}
+middle_step=$(awk '$1 == "step" { print $2 }' "$WORK/dco_middle.step")
+[ -n "$middle_step" ] || lasma_fail "no step in $WORK/dco_middle.step"
+lasma_log "middle codes at coarse $coarse, ${#part_rows[@]} parts side by side at step ${middle_step}s"
+middle_stages=()
+for part in "${!part_rows[@]}"; do
+  measure "middle_$((part + 1))" 1 "=$middle_step" 0.25 ${part_rows[part]} &
+  middle_stages+=("middle_$((part + 1))")
+done
+wait_runs "${#middle_stages[@]}"
+add_rows "${middle_stages[@]}"
 
 # Run the fine curve at the middle code nearest the target
-# Three cycles a row at the middle run's step replace that run's rows 0 and 63 of this middle code and of
+# Three cycles a row at the middle runs' step replace their rows 0 and 63 of this middle code and of
 # its two neighbours, so the nearest middle code is chosen again from rows of equal precision.
 middle=$("$ROOT/build/bin/lasma_meas" nearest --table "$table" --target "$target" --bank middle --coarse "$coarse" | awk '$1 == "code" { print $3 }')
 [[ $middle =~ ^[0-9]+$ ]] || lasma_fail "lasma_meas nearest gave no middle code"
@@ -94,12 +134,14 @@ for m in $((middle - 1)) $((middle + 1)); do
 done
 for f in 0 16 32 48 63; do rows+=("$coarse" "$middle" "$f"); done
 measure fine 3 "=$middle_step" 0.25 "${rows[@]}"
+add_rows fine
 
 # Compute the figures
 # signoff names each figure after the bench, so they print without the dco prefix.
 "$ROOT/build/bin/lasma_meas" dco --table "$table" --target "$target" >"$WORK/dco_figures.txt" \
   || lasma_fail "lasma_meas dco could not read $table"
-cpu=$(cat "$WORK"/dco_coarse_fast.cpu "$WORK"/dco_coarse_slow.cpu "$WORK"/dco_middle.cpu "$WORK"/dco_fine.cpu | awk '{ s += $1 } END { printf "%.1f", s }')
+cpu=$(for stage in coarse_fast coarse_slow "${middle_stages[@]}" fine; do cat "$WORK/dco_$stage.cpu"; done \
+  | awk '{ s += $1 } END { printf "%.1f", s }')
 for name in fmin_ghz fmax_ghz coarse_overlap_mhz middle_overlap_mhz fine_step_khz coarse_near middle_near; do
   echo "$name = $(lasma_get "$WORK/dco_figures.txt" "$name")"
 done

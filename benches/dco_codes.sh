@@ -106,6 +106,11 @@ echo "step $step" >"$WORK/$name.step"
 stop=$(awk '$1 != "step" { s = $2 } END { print s }' "$WORK/$name.holds")
 paste -d ' ' "$WORK/$name.est" <(grep -v '^step' "$WORK/$name.holds") >"$WORK/$name.rows"
 
+# Stop at the layout when asked
+# With DCO_CODES_PLAN=1 nothing runs, so a caller can read the step that a whole list takes and run the list in
+# parts at that step.
+[ "${DCO_CODES_PLAN:-0}" != 1 ] || exit 0
+
 # Write the code sources
 # Every bit is a PWL that ramps in 20 ps at the start of a hold and runs 1 ns past the stop.
 sources=$(awk -v vdd="$vdd" -v stop="$stop" '
@@ -148,10 +153,11 @@ done <"$ROOT/benches/dco_codes.sp" >"$deck"
 
 # Run the transient
 rows=$(($# / 3))
-lasma_log "$rows code sets to ${stop}s, step ${step}s, $process corner"
+lasma_log "$name: $rows code sets to ${stop}s, step ${step}s, $process corner"
 lasma_spice "$deck" "$wave" "$stop"
-cpu=$(awk '/^Total analysis time/ { s = $NF } END { if (s != "") print s }' "${deck%.sp}.log")
-[ -n "$cpu" ] || lasma_fail "ngspice printed no analysis time in ${deck%.sp}.log"
+# ngspice's own "Total analysis time" counts elapsed seconds, which exceed the CPU when runs share the cores, so the
+# run's CPU is its user and system time.
+cpu=$CPU_TOTAL
 echo "$cpu" >"$WORK/$name.cpu"
 
 # Find the probe's crossings

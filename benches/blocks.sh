@@ -137,6 +137,7 @@ pulse_check() {
 # usage: count_run NAME FCLK; sets div_ok
 count_run() {
   local name=$1 fclk=$2 n start from to
+  lasma_log "divider counts N = 10 to 14 at $fclk Hz"
   divider_deck "$name" "$fclk" "$(calc "0.02 / $fclk < 3e-12 ? 0.02 / $fclk : 3e-12")" 10 70 11 55 12 60 13 65 14 70
   div_ok=1
   while read -r n start; do
@@ -163,6 +164,7 @@ requirement() {
 # Reference receiver: delay from ref_in's 50 % point to ref_clk's, and duty cycle
 refrx_part() {
   local delay_s duty
+  lasma_log "receiver deck, 250 MHz"
   write_deck refrx "LASMA block bench, reference receiver" blocks_refrx.sp \
     ".control" "set wr_singlescale" "set wr_vecnames" "tran 1p 17n" "wrdata refrx.wave v(ref_in) v(ref_clk)" ".endc"
   lasma_spice "$WORK/refrx.sp" "$WORK/refrx.wave" 17e-9
@@ -181,6 +183,7 @@ refrx_part() {
 fastest_visited() {
   local model=$ROOT/build/bin/lasma_model fitted=$WORK/law n hz fastest=0 residual
   [ -x "$model" ] || lasma_fail "missing $model (run make model-tools first)"
+  lasma_log "DCO law for the search's fastest clock"
   mkdir -p "$fitted"
   SIGNOFF_DIR=$fitted LASMA_WORK=$fitted bash "$root/benches/lib/dco_law.sh" fit "$fitted/law.txt" >"$fitted/out.txt" \
     || lasma_fail "the DCO law fit failed; its run folder is $fitted"
@@ -219,6 +222,7 @@ div_part() {
 # Retiming flop: clock to q, its own setup and hold, and the margins left by the divider at 3.5 GHz, N = 12
 retime_part() {
   local fclk=3.5e9 window args count_ok=1 clk_q_s setup_fall_s setup_rise_s hold_rise_s hold_fall_s
+  lasma_log "divider and retiming flop at $fclk Hz"
   divider_deck retime_3g5 "$fclk" 2p 12 50
   window=(--from "$(calc "24 / $fclk")" --to "$(calc "36 / $fclk")")
   args=(--wave "$WORK/retime_3g5.wave" --vth "$vth" "${window[@]}")
@@ -268,6 +272,7 @@ retime_part() {
     done
   done
   control+=(".endc")
+  lasma_log "retiming flop setup and hold sweeps"
   write_deck flop "LASMA block bench, retiming flop setup and hold" blocks_flop.sp \
     ".param fclk=$fclk lead=$loose lag=$loose again=$loose" "${control[@]}"
   last=(${points[hold_fall]})

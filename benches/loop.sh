@@ -157,6 +157,7 @@ vdda=$(lasma_param vdda)
 vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 for attempt in 1 2 3; do
   [ "$attempt" -le 2 ] || lasma_fail "the lock point moved off the probed fine code twice"
+  lasma_log "probe run of the loop deck at codes $coarse $middle $fine, held"
   write_preset
   loop_deck probe "$probe_ref" 4.9e-9
   lasma_spice "$WORK/probe.sp" "$WORK/probe_wave.txt" 4.9e-9
@@ -190,12 +191,13 @@ ref_delay=$(awk -v probe="$probe_ref" -v lock="$lock_offset_ps" -v step="$step_p
     printf "%.6e\n", delay
   }' "$WORK/probe_fb.txt" "$WORK/probe_ref.txt") || lasma_fail "could not place the reference edge"
 stop=$(awk -v d="$ref_delay" -v c="$cycles" -v p="$period_ps" 'BEGIN { printf "%.6e\n", d + (c + 0.6) * p * 1e-12 }')
-lasma_log "reference delay $ref_delay s, run to $stop s"
+lasma_log "loop deck: $cycles reference cycles, reference delay $ref_delay s, run to $stop s"
 
 # Run the loop
 loop_deck loop "$ref_delay" "$stop"
 lasma_spice "$WORK/loop.sp" "$WORK/loop_wave.txt" "$stop"
 check_cosim loop
+lasma_log "measuring lock, spur and power"
 wave=$WORK/loop_wave.txt
 "$MEAS" lock --wave "$wave" --dco 'v(clk0)' --ref 'v(ref_clk)' --fb 'v(fb_clk)' \
   --q 'v(q0),v(q1),v(q2),v(q3),v(q4),v(q5),v(q6),v(q7)' --vth "$vth" --n "$n" --step-sign +1 >"$WORK/lock.txt"
@@ -229,6 +231,7 @@ law_preset_hz=$(awk -v hz="$(lasma_get "$WORK/codes.txt" law_hz)" -v g="$(lasma_
 awk -v law="$law_preset_hz" -v hz="$probe_hz" '
   $1 == "dco_k_ps_per_ff" { printf "dco_k_ps_per_ff %.8f\n", $2 * law / hz; next } { print }' \
   "$fitted/lasma_fit.txt" >"$WORK/model_fit.txt"
+lasma_log "model step response on the run's codes, gains and step"
 e_first_ps=$(lasma_get "$WORK/lock.txt" e_first_ps)
 first_ps=$(awk -v e="$e_first_ps" -v l="$lock_offset_ps" 'BEGIN { printf "%.3f\n", e - l }')
 awk -v l="$fraction_lsb" -v e="$e_first_ps" '
@@ -239,6 +242,7 @@ awk -v l="$fraction_lsb" -v e="$e_first_ps" '
   || lasma_fail "lasma_model step failed; log in $WORK/model_step.log"
 
 # Compare the two responses cycle by cycle, each less the lock offset
+lasma_log "comparing the model with the transistors cycle by cycle"
 awk -v l="$lock_offset_ps" '{ printf "%s %.4f\n", $1, $2 - l }' "$WORK/model_step.txt" >"$WORK/model_error.txt"
 "$MEAS" compare --model "$WORK/model_error.txt" --wave "$wave" --ref 'v(ref_clk)' --fb 'v(fb_clk)' --vth "$vth" \
   --offset-ps "$lock_offset_ps" --step-ps "$first_ps" --table "$WORK/compare.txt" >"$WORK/compare_figures.txt" \

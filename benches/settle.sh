@@ -27,6 +27,7 @@ tdc_pid=$!
 trap 'lasma_kill_tree "$tdc_pid"' EXIT
 
 # Take the codes for 3.0 GHz and the DCO's slopes there from the law fitted to this corner's ring
+lasma_log "DCO law, with the TDC's flip points in the background"
 bash "$ROOT/benches/lib/dco_law.sh" fit "$WORK/law.txt"
 bash "$ROOT/benches/lib/dco_law.sh" codes "$WORK/law.txt" 3.0e9 >"$WORK/codes.txt"
 coarse=$(lasma_get "$WORK/codes.txt" coarse)
@@ -36,10 +37,13 @@ freq=$(lasma_get "$WORK/codes.txt" freq_hz)
 hz_per_fine=$(lasma_get "$WORK/codes.txt" hz_per_fine)
 hz_per_coarse=$(lasma_get "$WORK/codes.txt" hz_per_coarse)
 hz_per_middle=$(lasma_get "$WORK/codes.txt" hz_per_middle)
+lasma_log "law codes for 3.0 GHz: $coarse $middle $fine"
 
 # Measure the receiver and retiming delays, then take the TDC's taps
+lasma_log "receiver and retiming flop delays"
 bash "$ROOT/benches/blocks.sh" refrx >"$WORK/refrx.txt" || lasma_fail "the receiver bench failed"
 bash "$ROOT/benches/blocks.sh" retime >"$WORK/retime.txt" || lasma_fail "the retiming bench failed"
+lasma_log "waiting for the TDC's flip points"
 wait "$tdc_pid" || lasma_fail "the TDC bench failed; its run folder is $WORK/tdc"
 trap - EXIT
 tap_ps=$(lasma_get "$WORK/tdc.txt" tap_ps)
@@ -135,6 +139,7 @@ wrdata settle_wave.txt v(ref_clk) v(fb_clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) 
 DECK
 
 # Run and check the co-simulation's start
+lasma_log "settling deck: $cycles reference cycles to ${stop}s at most ${tmax}s a step"
 lasma_spice "$WORK/settle.sp" "$WORK/settle_wave.txt" "$stop"
 ready=$(grep -c 'LASMA_COSIM_READY' "$WORK/settle.log" || true)
 [ "$ready" -ge 2 ] || lasma_fail "the settling model did not start; log in $WORK/settle.log"
@@ -145,6 +150,7 @@ if grep -q 'LASMA_COSIM_ERROR' "$WORK/settle.log"; then
 fi
 
 # Judge the last reference cycles
+lasma_log "judging the last $window reference cycles"
 "$MEAS" settle --wave "$WORK/settle_wave.txt" --ref 'v(ref_clk)' --fb 'v(fb_clk)' \
   --q 'v(q0),v(q1),v(q2),v(q3),v(q4),v(q5),v(q6),v(q7)' --vth "$vth" --n "$n" --fref "$fref" --cycles "$window" >"$WORK/settle.txt"
 lasma_show "$WORK/settle.txt"

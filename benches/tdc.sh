@@ -359,6 +359,7 @@ awk -v vth="$vth" '
 [ "$(wc -l <"$WORK/tdc_words.txt")" -eq "$samples" ] || lasma_fail "sweep words missing"
 
 # Decode with the logic's decoder and check the sign
+lasma_log "decoding $samples words with the logic's decoder and checking their sign"
 vvp -n "$WORK/tdc_decode.vvp" +words="$WORK/tdc_words.txt" +out="$WORK/tdc_decoded.txt" >"$WORK/tdc_decode.log" 2>&1 \
   || lasma_fail "decode failed; log in $WORK/tdc_decode.log"
 span=$(awk -v a="$flip0" -v b="$flip7" -v t="$tap_max" 'BEGIN { printf "%.3f", (b - a) / 2 + t }')

@@ -144,6 +144,7 @@ lasma_law_codes() {
     high=$((fine > 55 ? 63 : fine + 8))
 
     # Measure the codes and the fine gain about them
+    lasma_log "checking the law's codes $coarse $middle $fine for $aim Hz at a ${step}s step"
     DCO_CODES_STEP=$step DCO_CODES_PERIODS=2 \
       DCO_CODES_FIT="$(awk '$1 == "dco_k_ps_per_ff" { k = $2 } $1 == "dco_d_ff" { d = $2 } END { print k, d }' "$law")" \
       bash "$ROOT/benches/dco_codes.sh" "$WORK/law_check_$attempt.txt" "$coarse" "$middle" "$low" \

@@ -117,6 +117,16 @@ a full run; it printed 11.7 min at tt when it ran alone in an earlier landing, s
 the sharing of the cores. Three other cuts were tried and dropped, each with a design-failure note: the middle
 overflows at 50 steps a cycle, the coarse bank in four runs, and the settling deck at a 4 ps step.
 
+The dco bench now runs its two coarse halves side by side and then its middle rows as four transients side by
+side, at most four ngspice runs at once. In signoff sim runs of the dco bench at tt in a clone (schematic), on a
+machine shared with other runs, it took 9.9 and 9.1 minutes of wall time against 16.2 and 21.5 minutes before. It
+ran 63,172 time points against 59,683, since the slow half takes a smaller step from the ring constants and each
+middle part has a start-up of its own. Its CPU (1273 and 1243 s, against 970 and 1284 s before) followed the
+machine's load more than the change. cpu_s now sums each run's user and system time, because ngspice's analysis
+time is elapsed time (doc/failures/dco-cpu-elapsed.md). fmax, the fine step and the nearest codes read the same,
+and the coarse overlap, the middle overlap and fmin moved within the rows' scatter
+(doc/failures/dco-row-placement.md).
+
 The loop deck holds 759 transistors (lasma_top with 735, and four kit buffers of six on the logic's divider and
 lock outputs). The TDC takes 160, because a tap needs two inverters to keep its flops from flipping in pairs, and
 the DCO 380, of which 108 are the 18 kit bit buffers.
@@ -151,6 +161,9 @@ doc/wires_margins.png` draws the margins that make wires leaves.
 CORNER is tt, ss or ff, as the sign-off defines them. TEMP overrides the corner's temperature. A bad corner name,
 a missing tool, or a simulation that did not reach its end stops with an error and a non-zero exit. The model and
 the logic bench are built with Verilator 5, which must be on PATH.
+While a bench runs, its target prints each stage line that the bench's scripts log (such as `[dco] coarse code
+nearest 3.5 GHz: 12`), with the minutes and seconds since the start, since signoff prints the figures only at the
+end.
 
 ## Sign-off
 

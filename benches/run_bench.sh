@@ -47,6 +47,9 @@ log=build/benches/$bench-$corner${temp:+-$temp}.log
 marker=build/benches/$bench-$corner${temp:+-$temp}.started
 touch "$marker"
 started=$SECONDS
+
+# Follow the log until signoff ends
+# signoff runs in a pipeline, so tail watches a stand-in process, which the script ends once signoff returns.
 sleep infinity &
 keeper=$!
 trap 'kill "$keeper" 2>/dev/null' EXIT

@@ -69,3 +69,18 @@ the sixth feedback edge after the last reference edge.
 The middle bank's half span still misses DR-3's landing-error target (ff, 2.5 GHz: 3.36% against 5.94%). MIDDLE's
 carry into the coarse bank absorbs the rest: lock from reset comes within 3.2 us at every corner, N and starting
 phase in the model, so the target is no longer an open item.
+
+## Ring units
+
+The plan builds each ring transistor of four repeated units. With four, the 0 to 90 degree spacing under mismatch
+had a sigma of 2.04 ps at ss and one seed of 30 read 5.21 ps (phase bench). Runs with the offsets on one group of
+devices at a time showed the cross-coupling inverters giving more of that sigma than the main ones, so both are
+now eight units at the same total fins, which brings the sigma to 1.51 ps and the worst seed to 3.22 ps (phase
+bench at ss, schematic). The ring's band, load and power stay, since the fins do not change, and the ring holds
+524 transistors (with its 108 in kit bit buffers and the 16 bank leakers), so the loop deck holds 903.
+
+## Bank node bias
+
+The plan holds the bridged middle and fine nodes with 1 MOhm resistors, which the kit does not have. Each of
+those nodes now carries an off one-fin nmos_rvt to ground, whose leakage sets the node's DC level near the bottom
+of its swing.

@@ -306,6 +306,17 @@ void test_linear_loop()
           text("model %.3f MHz, closed form %.3f MHz", model.bandwidth_hz / 1e6, closed.bandwidth_hz / 1e6));
     check("linear_loop_peaking", std::fabs(model.peaking_db - closed.peaking_db) < 0.2,
           text("model %.3f dB, closed form %.3f dB", model.peaking_db, closed.peaking_db));
+
+    // a short window snaps several sweep points onto one frequency, each measured once
+    const BandwidthFigures coarse =
+        sweep_transfer(modulated, plain, fit.reference_hz, [](double) { return 8.0; }, 1024);
+    std::vector<double> sorted = coarse.frequencies_hz;
+    std::sort(sorted.begin(), sorted.end());
+    check("linear_loop_snapped_points",
+          std::adjacent_find(sorted.begin(), sorted.end()) == sorted.end() &&
+              sorted.size() < std::size_t(16) && std::fabs(coarse.bandwidth_hz - closed.bandwidth_hz) < 0.5e6,
+          text("%.0f points, model %.3f MHz, closed form %.3f MHz", double(sorted.size()), coarse.bandwidth_hz / 1e6,
+               closed.bandwidth_hz / 1e6));
 }
 
 // Law changes and a stopped reference through the library

@@ -231,6 +231,11 @@ BandwidthFigures sweep_transfer(Loop& modulated, Loop& plain, double reference_h
         // snap to a whole number of periods in the window
         const double periods = std::max(1.0, std::round(frequency_hz / reference_hz * window_cycles));
         const double cycles_per_sample = periods / window_cycles;
+
+        // A point that snaps onto one already measured adds nothing, so it is not measured again
+        for (double measured_hz : figures.frequencies_hz)
+            if (measured_hz == cycles_per_sample * reference_hz)
+                return;
         const std::complex<double> transfer =
             measure_transfer(modulated, plain, cycles_per_sample, amplitude_ps(frequency_hz), transfer_settle_cycles,
                              window_cycles);

@@ -26,12 +26,15 @@ ngspice runs, the DCO law's included.
 | 1, as landed | 4 units of 10 fins | 4 units of 16 fins | 2.04 ps | 5.21 ps (seed 12) | 380, 571 | 592 s |
 | 2 | 8 units of 5 fins | 4 units of 16 fins | 2.04 ps | 4.59 ps (seed 24), one more over 4 ps | 444, 635 | 680 s |
 | 3 | 8 units of 5 fins | 8 units of 8 fins | 1.51 ps | 3.22 ps (seed 9) | 508, 699 | 745 s |
+| 3, with the bank leakers | 8 units of 5 fins | 8 units of 8 fins | 1.68 ps | 3.40 ps (seed 6) | 524, 715 | 836 s |
 
 Attempt 2's sigma did not move, within the 13% standard error of a sigma from 30 seeds, as the cross-coupling's
-share predicted. In attempt 3 the ring gives 1.39 ps of the sigma and the buffers 0.72 ps.
+share predicted. In attempt 3 the ring gives 1.39 ps of the sigma and the buffers 0.72 ps. The last row is the same
+ring after the bank's resistors became kit leakers: the 16 new instances shift every later draw of each seed, so
+the seeds sample other offsets, and the ring gives 1.39 ps again and the buffers 0.62 ps.
 
 ## Fix
 
 The ring is built as attempt 3, with every main and cross-coupling inverter of eight units at the same total fins.
-The row is met with 0.78 ps to spare. The buffers stay at four units, because eight would add 96 transistors to
+The row is met with 0.60 ps to spare on the ring as built. The buffers stay at four units, because eight would add 96 transistors to
 every deck that holds the phase buffers for about 0.2 ps of sigma.

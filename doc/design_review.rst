@@ -165,7 +165,7 @@ Its case names are those of ``tb/logic_bench.cpp``.
      - Runs with the offsets on one group alone gave 1.33 ps to the main inverters and 1.56 ps to the
        cross-coupling, so both are split into eight units at the same total fins. The phase bench takes its codes
        from the corner's DCO law on the ring as built.
-     - Row ``phase_spacing`` (3.22 ps, sigma 1.51 ps, phase bench at ss), and the dco rows at every corner. The
+     - Row ``phase_spacing`` (3.40 ps, sigma 1.68 ps, phase bench at ss), and the dco rows at every corner. The
        three attempts are in the design-failure note on the ring's units.
    * - F2
      - The node-noise deck builds four main and four cross units by hand and sums units 0 to 3, so a split ring

@@ -75,7 +75,7 @@ phase in the model, so the target is no longer an open item.
 The plan builds each ring transistor of four repeated units. With four, the 0 to 90 degree spacing under mismatch
 had a sigma of 2.04 ps at ss and one seed of 30 read 5.21 ps (phase bench). Runs with the offsets on one group of
 devices at a time showed the cross-coupling inverters giving more of that sigma than the main ones, so both are
-now eight units at the same total fins, which brings the sigma to 1.51 ps and the worst seed to 3.22 ps (phase
+now eight units at the same total fins, which brings the sigma to 1.68 ps and the worst seed to 3.40 ps (phase
 bench at ss, schematic). The ring's band, load and power stay, since the fins do not change, and the ring holds
 524 transistors (with its 108 in kit bit buffers and the 16 bank leakers), so the loop deck holds 903.
 

@@ -63,6 +63,16 @@ awk -v hold="$hold" -v n="$windows" 'BEGIN {
 "$MEAS" windows --wave "$wave" --signal probe --vth "$half" --schedule "$WORK/windows.schedule" >"$WORK/windows.rate" \
   || lasma_fail "lasma_meas could not measure the windows of $wave"
 
+# Measure each hold's halves after its first window
+# A drift below the 10 ns windows' scatter shows between these, whose mid-points lie 70 ns apart.
+awk -v hold="$hold" -v n="$windows" 'BEGIN {
+    first = hold / n; middle = (first + hold) / 2
+    printf "%.6e %.6e start_early\n%.6e %.6e start_late\n", first, middle, middle, hold
+    printf "%.6e %.6e step_early\n%.6e %.6e step_late\n", hold + first, hold + middle, hold + middle, 2 * hold
+  }' >"$WORK/halves.schedule"
+"$MEAS" windows --wave "$wave" --signal probe --vth "$half" --schedule "$WORK/halves.schedule" >"$WORK/halves.rate" \
+  || lasma_fail "lasma_meas could not measure the halves of $wave"
+
 # Measure two-cycle windows about the step
 # They run from ten cycles before the step to thirty after it, at the period of the last window before it.
 period=$(awk -v n="$windows" '$1 + 0 == n { printf "%.6e\n", 2 / $3 }' "$WORK/windows.rate")
@@ -92,21 +102,25 @@ awk -v settled="$settled" '{ printf "%5d  %11.4f  %16.1f\n", $1, $2 / 2e6, ($2 /
 echo
 
 # Print the figures
-# The drifts run from the second window of each hold: the first holds the ring's start from its kick, or the cycle in
-# which the middle bits change, when the small bits' drivers switch before the largest and the ring runs fast.
+# The drifts leave out each hold's first window, which holds the ring's start from its kick, or the cycle in which
+# the middle bits change, when the small bits' drivers switch before the largest and the ring runs fast.
 awk -v n="$windows" -v coarse="$coarse" -v fine_step="$fine_step" -v step="$step" -v cpu="$cpu" -v period="$period" \
   -v total="$(lasma_cpu_total)" '
-  NR == FNR { level[$1] = $2; next }
-  { f[$1 + 0] = $3 / 2 }
+  FILENAME == ARGV[1] { level[$1] = $2; next }
+  FILENAME == ARGV[2] { f[$1 + 0] = $3 / 2; next }
+  { half[$1] = $2 / 2 }
   END {
     last = 2 * n
     size = fine_step < 0 ? -fine_step : fine_step
     printf "coarse_code = %d\nfine_step_hz = %.6g\nstep_ps = %.4f\nsteps_per_cycle = %.1f\ncpu_s = %s\ncpu_total_s = %s\n", \
       coarse, fine_step, step * 1e12, period / step, cpu, total
-    printf "freq_start_second_hz = %.6e\nfreq_start_last_hz = %.6e\ndrift_start_hz = %.6g\n", f[2], f[n], f[n] - f[2]
-    printf "drift_start_fine_steps = %.3f\n", (f[n] - f[2]) / size
-    printf "freq_step_second_hz = %.6e\nfreq_step_last_hz = %.6e\ndrift_step_hz = %.6g\n", f[n + 2], f[last], f[last] - f[n + 2]
-    printf "drift_step_fine_steps = %.3f\nmiddle_step_hz = %.6g\n", (f[last] - f[n + 2]) / size, f[n + 2] - f[n]
+    printf "freq_start_early_hz = %.6e\nfreq_start_late_hz = %.6e\n", half["start_early"], half["start_late"]
+    printf "drift_start_hz = %.6g\ndrift_start_fine_steps = %.3f\n", half["start_late"] - half["start_early"], \
+      (half["start_late"] - half["start_early"]) / size
+    printf "freq_step_early_hz = %.6e\nfreq_step_late_hz = %.6e\n", half["step_early"], half["step_late"]
+    printf "drift_step_hz = %.6g\ndrift_step_fine_steps = %.3f\n", half["step_late"] - half["step_early"], \
+      (half["step_late"] - half["step_early"]) / size
+    printf "middle_step_hz = %.6g\ncarry_window_excess_hz = %.6g\n", half["step_early"] - half["start_late"], f[n + 1] - f[n + 2]
     split("mid0 fine0 mid180 fine180", nodes, " ")
     for (i = 1; i <= 4; i++) {
       printf "%s_start_first_mv = %.2f\n%s_start_last_mv = %.2f\n", nodes[i], level[sprintf("%s_%02d", nodes[i], 1)] * 1e3, \
@@ -114,5 +128,5 @@ awk -v n="$windows" -v coarse="$coarse" -v fine_step="$fine_step" -v step="$step
       printf "%s_step_first_mv = %.2f\n%s_step_last_mv = %.2f\n", nodes[i], level[sprintf("%s_%02d", nodes[i], n + 1)] * 1e3, \
         nodes[i], level[sprintf("%s_%02d", nodes[i], last)] * 1e3
     }
-  }' "$WORK/levels.txt" "$WORK/windows.rate"
+  }' "$WORK/levels.txt" "$WORK/windows.rate" "$WORK/halves.rate"
 lasma_log "done, ngspice ${cpu}s"

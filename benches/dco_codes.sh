@@ -161,7 +161,18 @@ done <"$ROOT/benches/dco_codes.sp" >"$deck"
 # Run the transient
 rows=$(($# / 3))
 lasma_log "$name: $rows code sets to ${stop}s, step ${step}s, $process corner"
-lasma_spice "$deck" "$wave" "$stop"
+lasma_log "ngspice $(basename "$deck") to ${stop}s"
+lasma_ngspice "$deck"
+
+# Start from the initial conditions alone when there is no operating point
+# Newton found none for one code set at ff (a singular matrix inside a main unit), so such a deck runs again with
+# uic and the supply set too; the first hold begins after six cycles and half a nanosecond of settling either way.
+if grep -q 'Transient op failed' "${deck%.sp}.log"; then
+  lasma_log "$name: no operating point at the first code set; running again from the initial conditions"
+  sed -i -e 's/^\(tran .*\)$/\1 uic/' -e 's/^\(\.ic .*\)$/\1 v(vdda)={vdda}/' "$deck"
+  lasma_ngspice "$deck"
+fi
+lasma_check_run "$deck" "$wave" "$stop"
 # ngspice's own "Total analysis time" counts elapsed seconds, which exceed the CPU when runs share the cores, so the
 # run's CPU is its user and system time.
 cpu=$CPU_TOTAL

@@ -60,10 +60,16 @@ lasma_ngspice() {
 # Run one ngspice deck in the run folder and check that it reached its end
 # usage: lasma_spice DECK WAVE STOP_TIME
 lasma_spice() {
+  lasma_log "ngspice $(basename "$1") to ${3}s"
+  lasma_ngspice "$1"
+  lasma_check_run "$@"
+}
+
+# Check that a run of lasma_ngspice reached its end
+# usage: lasma_check_run DECK WAVE STOP_TIME
+lasma_check_run() {
   local deck=$1 wave=$2 stop=$3 log
   log=${deck%.sp}.log
-  lasma_log "ngspice $(basename "$deck") to ${stop}s"
-  lasma_ngspice "$deck"
   if grep -viE '^error: time reversal \(.*\) in Icarus Shim VPI' "$log" \
     | grep -qiE '^(error|.*fatal)|doAnalyses: TRAN|simulation\(s\) aborted|timestep too small'; then
     grep -iE 'error|abort|timestep' "$log" | head -n 5 >&2

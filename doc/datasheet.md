@@ -40,11 +40,16 @@ The reference arrives as a 0.7 V pulse with 100 ps edges through 100 ohm. clk0 a
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lowest frequency, codes 63 63 63 | at most 2.3 GHz | 1.369 GHz | 0.915 GHz | 2.100 GHz |
-| highest frequency, codes 0 0 0 | at least 3.7 GHz | 5.561 GHz | 4.077 GHz | 7.488 GHz |
-| smallest coarse overflow overlap | at least 0 | 25.5 MHz | 17.3 MHz | 36.0 MHz |
-| smallest middle overflow overlap near 3.5 GHz | at least 0 | 5.8 MHz | 9.7 MHz | 3.6 MHz |
-| average fine step near 3.5 GHz | at most 500 kHz | 214 kHz | 289 kHz | 131 kHz |
+| lowest frequency, codes 63 63 63 | at most 2.3 GHz | 1.369 GHz | 0.915 GHz | @FMIN@ |
+| highest frequency, codes 0 0 0 | at least 3.7 GHz | 5.560 GHz | 4.076 GHz | @FMAX@ |
+| smallest coarse overflow overlap | at least 0 | 24.6 MHz | 17.1 MHz | @COARSE@ |
+| smallest middle overflow overlap near 3.5 GHz | at least 0 | 5.9 MHz | 9.2 MHz | @MIDDLE@ |
+| average fine step near 3.5 GHz | at most 500 kHz | 213 kHz | 287 kHz | @FINE@ |
+
+Each main and cross-coupling inverter of the ring is eight units, so every transistor draws eight mismatch
+offsets. The bridged middle and fine nodes of each bank are held by an off one-fin nmos_rvt to ground, whose
+leakage sets their DC level, since the kit has no resistor device. The overlaps carry about a megahertz of scatter
+with the place of a row in its transient, so they move by that much between landings.
 
 The fine step is the fine bank's span divided by its 63 steps, the stricter of the two readings of a span over
 64 codes. At tt and 3.0 GHz the fine gain is 140 kHz a code (loop bench's search at a 1 ps step), so one fine
@@ -57,46 +62,49 @@ cycle against a 1 ps step, which the band ends carry as margin and the loop benc
 |---|---|---|---|---|
 | transistor loop holds lock over 11 reference cycles (schematic) | 1 | 1 | 1 | 1 |
 | phase step at the first sample, late of flop 4's flip (schematic) | | 12.4 ps | 16.6 ps | 9.5 ps |
-| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -80.8 dBc | -75.8 dBc | -72.2 dBc |
+| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -76.5 dBc | -76.8 dBc | -70.8 dBc |
 | power from both supplies (schematic) | at most 12 mW at tt | 2.50 mW | 1.71 mW | 3.76 mW |
-| model against transistors on the step, largest difference (model and schematic) | at most 20% | 2.5% | 0.8% | 15.4% |
+| model against transistors on the step, largest difference (model and schematic) | at most 20% | 2.8% | 1.4% | 15.9% |
 | settling run locked over its last 20 cycles (schematic, behavioural DCO) | 1 | 1 | 1 | 1 |
-| settling time to the lock flag (schematic, behavioural DCO) | | not within the run | 284 ns | 296 ns |
+| settling time to the lock flag (schematic, behavioural DCO) | | not within the run | 284 ns | not within the run |
 
 The transistor run starts in lock with codes taken from the corner's fitted DCO law and checked once at the loop's
 time step, and with the reference placed so that the first TDC sample reads error +3. The logic runs its own
 decode and two-slope filter, with the gains that its normalisation would set from the measured fine gain and tap.
 The model runs on the same codes, gains and step, and its phase error is compared cycle by cycle. Its flip points
 come from the tdc bench, which drives start and stop with ramps as fast as the loop deck's edges; with the 20 ps
-ramps of the previous landing the flips sat about 1.2 ps early and the difference reached 22.9% at ff. The settling
-run starts 10 taps late with the fine code 6 codes off. At tt its last 26 samples sat at one code next to the lock
-point, short of the lock detector's 32, so the flag had not risen when the run ended, though the row's criterion
-holds.
+ramps of an earlier landing the flips sat about 1.2 ps early and the difference reached 22.9% at ff. The settling
+run starts 10 taps late with the fine code 6 codes off. At tt and ff the flag had not risen when the run ended,
+though the row's criterion holds, because the run ends before the lock detector's 32 samples at one code can pass.
 
 ## Calibration, loop dynamics and jitter (model bench)
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 3.02 us | 3.04 us | 3.14 us |
-| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.90 to 4.40 MHz | 3.98 to 4.74 MHz | 3.62 to 3.95 MHz |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.17 dB | 1.24 dB | 1.13 dB |
-| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 2.29 ps | 2.86 ps | 1.83 ps |
+| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 3.04 us | 3.24 us | 3.46 us |
+| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.82 to 4.17 MHz | 4.00 to 4.52 MHz | 3.67 to 3.97 MHz |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.13 dB | 1.21 dB | 1.18 dB |
+| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 2.26 ps | 2.94 ps | 1.82 ps |
 | fastest DCO frequency driven from reset to lock | | 3.90 GHz | 3.73 GHz | 4.47 GHz |
-| free-running ring near 3.0 GHz, L(1 MHz) | | -87.7 dBc/Hz | -86.5 dBc/Hz | -89.1 dBc/Hz |
+| free-running ring near 3.0 GHz, L(1 MHz) | | -87.6 dBc/Hz | -86.3 dBc/Hz | -88.9 dBc/Hz |
 
 Every figure in this table is from the model, fitted at the corner by the model bench: the DCO law from ten
 transistor code sets, the TDC's eight flip points, the block delays, the ring's ISF from 48 charge kicks and its
-node noise from .noise at 64 points of the cycle, and the edge noise of the receiver, TDC line and retiming flop
+node noise from .noise at 64 points of the cycle (every device on the node as the netlist builds it: all main
+and cross-coupling units, the bank's switches at the noise codes and the leakers), and the edge noise of the receiver, TDC line and retiming flop
 from .noise at their switching points. The jitter is an estimate from the ISF and .noise, since ngspice has no
-periodic noise analysis. At ss it breaks down (each source alone, largest over N) into 2.63 ps from the ring's
-white FM, 2.13 ps from its flicker FM, and 0.80, 0.82 and 0.84 ps from the receiver, the TDC line and the
-retiming flop.
+periodic noise analysis. At ss it breaks down (each source alone, largest over N) into 2.71 ps from the ring's
+white FM, 1.89 ps from its flicker FM, and 0.80, 0.86 and 0.84 ps from the receiver, the TDC line and the
+retiming flop. The banks' switches give 1.8% of the ring's white phase noise at ss, read at the carrier's
+harmonics, since their noise reaches the node through the bank's capacitors.
 
 ## Logic (logic bench)
 
-The Verilated logic, closed around the model on the committed tt, ss and ff fits, passed all 265 checks of its eleven
-cases, and the Icarus testbench passed its 32 cases with no unknown output after reset, with and without clk_ref
-running (model and RTL). The cases and their figures are in the logic's user guide.
+The Verilated logic, closed around the model on the committed tt, ss and ff fits, failed 1 of 248 checks, and the
+Icarus testbench passed its 32 cases with no unknown output after reset, with and without clk_ref running (model
+and RTL). The miss is in the fast_crossing case at ff, N = 12, with 12 MHz added in MIDDLE: at one starting phase
+of 8 MIDDLE's first kick did not trap the phase, and calibration started again from the search. That is the open
+design review item R4-4, listed in `signoff/pending`. The cases and their figures are in the logic's user guide.
 
 ## Blocks
 
@@ -107,7 +115,7 @@ running (model and RTL). The cases and their figures are in the logic's user gui
 | TDC words with the wrong decoded sign | 0 of 72 | 0 of 71 | 0 of 73 | tdc |
 | reference receiver delay | 31.4 ps | 37.8 ps | 27.0 ps | refrx |
 | reference receiver duty cycle | 50.04% | 50.11% | 49.96% | refrx |
-| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock (3.93, 3.55, 4.50 GHz) | yes | yes | yes | div |
+| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock (3.93, 3.55, 4.49 GHz) | yes | yes | yes | div |
 | retiming flop clock to output | 33.3 ps | 48.7 ps | 23.8 ps | retime |
 | retiming flop setup, hold margin at 3.5 GHz | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime |
 
@@ -119,14 +127,12 @@ which is as far from lock as late.
 
 | Figure | Limit | ss |
 |---|---|---|
-| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds of 20 mV threshold offset on every transistor, no trim | at most 4 ps | 5.21 ps, missed |
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds of 20 mV threshold offset on every transistor, no trim | at most 4 ps | 3.40 ps |
 | spacing error with no offset (systematic) | | 0.09 ps |
-| spread of the spacing over the 30 seeds (ring nodes, buffers) | | 2.04 ps (1.90, 0.56) |
+| spread of the spacing over the 30 seeds (ring nodes, buffers) | | 1.68 ps (1.39, 0.62) |
 
-The ring, phase buffers, divider and retiming flop run as lasma_top connects them at the codes nearest 3.5 GHz
-(3.49 GHz with no offset), each seed in an ngspice run of its own (schematic). One seed of 30 misses the row, and
-the next worst reads 3.67 ps. The ring's own inverters give most of the spread, so the row stays open until they
-are built of more repeated units.
+The ring, phase buffers, divider and retiming flop run as lasma_top connects them at the codes that the corner's
+DCO law puts nearest 3.5 GHz (3.486 GHz with no offset), each seed in an ngspice run of its own (schematic).
 
 ## Not yet measured
 

@@ -45,6 +45,10 @@ echo "$k $d" >"$WORK/$name.constants"
 periods=${DCO_CODES_PERIODS:-4}
 steps=${DCO_CODES_STEPS:-50}
 settle=${DCO_CODES_SETTLE:-0.5}
+hold=${DCO_CODES_HOLD:-0}
+[[ $hold =~ ^[0-9.]+([eE][+-]?[0-9]+)?$ ]] || lasma_fail "DCO_CODES_HOLD '$hold' is not a time in seconds"
+extra=${DCO_CODES_EXTRA:-}
+[ -z "$extra" ] || [ -f "$extra" ] || lasma_fail "missing $extra (DCO_CODES_EXTRA)"
 
 # Estimate each code set's period
 # The model mirrors spice/lasma_dco.sp: drawn cells, fixed loads of 0.3 cb1 and 4 cb2, switch fins per bit.
@@ -87,13 +91,14 @@ printf '%s %s %s\n' "$@" | awk -v cs="$cscale" -v ws="$wscale" -v k="$k" -v d="$
 # first crossing and the measured periods, all stretched by the margin. The step gives the fastest code
 # set its steps a cycle. A ring slower than its estimate by more than the margin leaves a hold short of cycles;
 # the script then exits with 3, so that a caller (with DCO_CODES_RETRY=1) can run it again with a larger
-# DCO_CODES_MARGIN.
-awk -v periods="$periods" -v margin="$margin" -v steps="$steps" -v settle="$settle" '
+# DCO_CODES_MARGIN. DCO_CODES_HOLD gives every hold a length in seconds instead, and the first hold then starts at
+# time zero, so that the codes change at whole multiples of it.
+awk -v periods="$periods" -v margin="$margin" -v steps="$steps" -v settle="$settle" -v fixed="$hold" '
   { t[NR] = $5; if (NR == 1 || $5 < shortest) shortest = $5 }
   END {
-    start = 0.5e-9 + 6 * t[1]
+    start = fixed > 0 ? 0 : 0.5e-9 + 6 * t[1]
     for (i = 1; i <= NR; i++) {
-      hold = t[i] * (settle + 0.5 + periods) * margin
+      hold = fixed > 0 ? fixed : t[i] * (settle + 0.5 + periods) * margin
       printf "%.6e %.6e %.6e\n", start, start + hold, t[i]
       start += hold
     }
@@ -129,11 +134,13 @@ sources=$(awk -v vdd="$vdd" -v stop="$stop" '
   }' "$WORK/$name.rows")
 
 # Write the deck
+# DCO_CODES_EXTRA names a file of control lines (extra probes or measures) that the deck runs after the transient.
 deck=$WORK/$name.sp
 wave=$WORK/$name.txt
 while IFS= read -r line; do
   case $line in
     @SOURCES@) printf '%s\n' "$sources" ;;
+    @EXTRA@) [ -z "$extra" ] || cat "$extra" ;;
     *)
       line=${line//@HEADER@/$HEADER}
       line=${line//@NETLIST@/$NETLIST}

@@ -69,6 +69,7 @@ let probe = abs(v(p0) - v(p180))
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(p0) probe
+@EXTRA@
 rusage all
 .endc
 .end

@@ -3,7 +3,7 @@ DCO_BUILD := $(BUILD)/dco
 DCO_KIT := $(or $(PDK_ROOT),/opt/pdk)/asap7/netlist/asap7sc7p5t_28_R.sp
 CODES ?= 0 0 0 63 63 63
 
-.PHONY: dco-netlist dco-codes
+.PHONY: dco-netlist dco-codes dco-levels
 
 dco-netlist: $(DCO_BUILD)/netlist.sp $(DCO_BUILD)/header_$(CORNER).sp
 
@@ -39,3 +39,11 @@ dco-codes: dco-netlist meas
 	LASMA_HEADER=$(abspath $(DCO_BUILD)/header_$(CORNER).sp) LASMA_NETLIST=$(abspath $(DCO_BUILD)/netlist.sp) \
 	  LASMA_WORK=$(abspath $(DCO_BUILD)/$(CORNER)) bash benches/dco_codes.sh $(DCO_BUILD)/$(CORNER)/codes.txt $(CODES)
 	cat $(DCO_BUILD)/$(CORNER)/codes.txt
+
+# Bank node levels and frequency drift at one corner
+dco-levels: dco-netlist meas
+	rm -rf $(DCO_BUILD)/$(CORNER)/levels
+	@mkdir -p $(DCO_BUILD)/$(CORNER)
+	LASMA_HEADER=$(abspath $(DCO_BUILD)/header_$(CORNER).sp) LASMA_NETLIST=$(abspath $(DCO_BUILD)/netlist.sp) \
+	  LASMA_WORK=$(abspath $(DCO_BUILD)/$(CORNER)/levels) bash benches/dco_levels.sh >$(DCO_BUILD)/$(CORNER)/levels.txt
+	cat $(DCO_BUILD)/$(CORNER)/levels.txt

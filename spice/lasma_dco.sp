@@ -34,9 +34,11 @@ Xc5 node c5 vss lasma_dco_cell weight={32*cu_coarse} nf=128 $ binary with the ca
 
 * middle node behind cb1
 * The fixed load keeps the middle step within a factor of two over the bank and holds the ring's code-0 load.
+* Only capacitor top plates touch mid and fine, so each node gets an off nmos as its DC path. The leaker conducts when
+* the node dips below ground and lifts it until the lowest point of its swing sits near ground.
 Cb1 node mid {cscale*cb1}
 Cmid mid vss {cscale*0.3*cb1}
-Rmid mid vss {r_bridge}
+Nmid mid vss vss vss nmos_rvt nfin=1 $ one fin of the least leaking flavour: 0.011 fF, 1 to 250 pA off over the corners
 Cwmid mid vss {0.15f*wscale}
 Xm0 mid m0 vss lasma_dco_cell weight={1*cu_middle} nf=1 $ smallest switch, RC under 2 ps
 Xm1 mid m1 vss lasma_dco_cell weight={2*cu_middle} nf=1 $ RC under 2 ps
@@ -49,7 +51,7 @@ Xm5 mid m5 vss lasma_dco_cell weight={32*cu_middle} nf=16 $ RC under 5 ps at ss
 * The fixed load sets most of the second shrink and keeps the fine step even over the central codes.
 Cb2 mid fine {cscale*cb2}
 Cfine fine vss {cscale*4*cb2}
-Rfine fine vss {r_bridge}
+Nfine fine vss vss vss nmos_rvt nfin=1 $ as Nmid; the fine node swings about a sixth as far
 Cwfine fine vss {0.15f*wscale}
 Xf0 fine f0 vss lasma_dco_cell weight={1*cu_fine} nf=1 $ smallest switch, RC under 2 ps
 Xf1 fine f1 vss lasma_dco_cell weight={2*cu_fine} nf=1 $ RC under 2 ps

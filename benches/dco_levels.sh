@@ -102,8 +102,9 @@ awk -v settled="$settled" '{ printf "%5d  %11.4f  %16.1f\n", $1, $2 / 2e6, ($2 /
 echo
 
 # Print the figures
-# The drifts leave out each hold's first window, which holds the ring's start from its kick, or the cycle in which
-# the middle bits change, when the small bits' drivers switch before the largest and the ring runs fast.
+# The drifts leave out each hold's first window, which holds the ring's start from its kick, or the code change.
+# The cycles of the change carry a phase kick of up to about a picosecond, whose sign depends on where in the cycle
+# the bits switch, and which reads as a frequency offset of a few hundred kilohertz over one 10 ns window.
 awk -v n="$windows" -v coarse="$coarse" -v fine_step="$fine_step" -v step="$step" -v cpu="$cpu" -v period="$period" \
   -v total="$(lasma_cpu_total)" '
   FILENAME == ARGV[1] { level[$1] = $2; next }

@@ -136,6 +136,7 @@ Other targets:
 | Target | Runs |
 |---|---|
 | `make dco CORNER=ss TEMP=125` | the DCO bench: band ends, every coarse overflow, every middle overflow near 3.5 GHz, fine sweep |
+| `make dco-levels CORNER=ss` | the levels of a middle and a fine node and the ring's frequency over 150 ns after the start and 150 ns after a middle step from 31 to 32 (doc/dco-bank-levels.md) |
 | `make model CORNER=tt` | the model bench (block runs, fit, lock time, bandwidth, peaking, jitter), then the loop bench, which prints the transistor and model step responses cycle by cycle |
 | `make logic` | the logic bench: the Verilated logic around the model on the committed corner fits, and the Icarus cases |
 | `make settle CORNER=tt` | the settling run from preset codes with a phase error |

@@ -24,7 +24,7 @@ The leaker's noise is far below the resistor's. In its settled state it carries 
 
 `make dco-levels CORNER=tt` (or ss, ff) runs benches/dco_levels.sh. It fits the corner's DCO law, takes the law's coarse code for 3.0 GHz, and holds the middle code at 31 for 150 ns from the start and at 32 for the next 150 ns, with the fine code at 32. The step from 31 to 32 changes every middle bit. The run uses one time step of 5.9 ps throughout, 56 steps a cycle. ngspice's `meas tran ... avg` gives the mean of the middle and fine nodes of the banks on p0 (`mid0`, `fine0`) and p180 (`mid180`, `fine180`) in 10 ns windows. p0 starts low and p180 starts high, so the two banks start from opposite ends of their swing. lasma_meas gives the frequency in the same windows, over each hold's two halves after its first window (10 to 80 ns and 80 to 150 ns after the start or the step), and in two-cycle windows about the step. The drift is the second half's frequency less the first half's. The bench writes its tables and figures to build/dco/CORNER/levels.txt.
 
-The runs below were made with the 1 MΩ resistors at commit c12497d and with the leaker at commit a65d4cc, one run a corner, schematic. Each run took 16 to 19 minutes of CPU for the 300 ns transient and 18 to 21 minutes with the law's fit.
+The runs below were made with the 1 MΩ resistors at commit c12497d and with the leaker at commit a65d4cc, one run a corner, schematic. Both commits carry the ring of four units an inverter that the ring of eight units replaced at the same fins. The bank is the same on both rings, and both run at 3.4855 GHz at the phase bench's codes at ss, but these levels were not recorded again on the ring as built. Each run took 16 to 19 minutes of CPU for the 300 ns transient and 18 to 21 minutes with the law's fit.
 
 | Corner, netlist | Coarse code | Frequency, start | Drift after start | Middle step | Drift after step | Fine step | Bench CPU |
 |---|---|---|---|---|---|---|---|

@@ -162,7 +162,8 @@ done <"$ROOT/benches/dco_codes.sp" >"$deck"
 rows=$(($# / 3))
 lasma_log "$name: $rows code sets to ${stop}s, step ${step}s, $process corner"
 lasma_log "ngspice $(basename "$deck") to ${stop}s"
-lasma_ngspice "$deck"
+# ngspice exits with 1 when it finds no operating point, so this first run may fail; lasma_check_run judges the run
+lasma_ngspice "$deck" || true
 
 # Start from the initial conditions alone when there is no operating point
 # Newton found none for one code set at ff (a singular matrix inside a main unit), so such a deck runs again with

@@ -17,6 +17,8 @@ depends on that code set, not on the ring's structure.
 ## Fix
 
 benches/dco_codes.sh runs a deck whose operating point fails once more with uic and the supply set in its .ic
-line. The ring then starts from the same differential kick, and its first hold begins after six cycles and half a
+line. ngspice exits with 1 on that failure, which under the script's `set -e` had ended the first version of this
+retry before it could run (the next CI run stopped at the same part in the same way), so the first run's status is
+now left to the run check. The ring then starts from the same differential kick, and its first hold begins after six cycles and half a
 nanosecond, as before. A deck whose operating point converges runs exactly as before, so the DCO law and the
 other rows are unchanged.

@@ -22,7 +22,7 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the last CI run of this landing (@RUN@, `signoff run
+Every figure below names the bench that printed it in the last CI run of this landing (0d573e2, `signoff run
 signoff/lasma.toml` on a clean clone with an empty HOME, with the project's tests beside it), and says whether it
 comes from the schematic (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or
 from the model (the C++ loop model around the Verilated logic, fitted by the model bench to that corner's
@@ -30,11 +30,11 @@ schematic block runs). The limits are the specification's.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| DCO lowest frequency, all banks at most capacitance | at most 2.3 GHz | 1.369 GHz | 0.915 GHz | @FMIN@ | dco, schematic |
-| DCO highest frequency, all banks at least capacitance | at least 3.7 GHz | 5.560 GHz | 4.076 GHz | @FMAX@ | dco, schematic |
-| smallest overlap at a coarse overflow | at least 0 | 24.6 MHz | 17.1 MHz | @COARSE@ | dco, schematic |
-| smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 5.9 MHz | 9.2 MHz | @MIDDLE@ | dco, schematic |
-| average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 213 kHz | 287 kHz | @FINE@ | dco, schematic |
+| DCO lowest frequency, all banks at most capacitance | at most 2.3 GHz | 1.369 GHz | 0.915 GHz | 2.099 GHz | dco, schematic |
+| DCO highest frequency, all banks at least capacitance | at least 3.7 GHz | 5.560 GHz | 4.076 GHz | 7.486 GHz | dco, schematic |
+| smallest overlap at a coarse overflow | at least 0 | 24.6 MHz | 17.1 MHz | 36.6 MHz | dco, schematic |
+| smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 5.9 MHz | 9.2 MHz | 3.1 MHz | dco, schematic |
+| average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 213 kHz | 287 kHz | 130 kHz | dco, schematic |
 | largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (20 mV), no trim | at most 4 ps at ss | | 3.40 ps | | phase, schematic |
 | closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic |
 | reference spur at 3.0 GHz | at most -33 dBc | -76.5 dBc | -76.8 dBc | -70.8 dBc | loop, schematic |
@@ -90,12 +90,18 @@ yet.
 ### CPU time a corner
 
 CPU minutes of the ngspice runs of each bench, summed from the user and system time of every run in its run
-folder, in the CI run of @RUN@, with the benches sharing the eight cores. The model bench's own lasma_model run is
-not counted. That run took @CITIME@.
+folder, in the CI run of 0d573e2, with the benches sharing the eight cores. The model bench's own lasma_model run is
+not counted. That run took 45.2 minutes (2714 s) on 8 cores, 14 s over the 45 minutes that CI must stay under: sign-off's bench runs 38.9 minutes with the project's tests beside them (442 passed, 0 failed), and its two planted faults 5.5 minutes. It ended SIGNOFF OPEN, with every failing item on the pending list, the ring fault caught and the logic fault listed.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-@CPUTABLE@
+| dco | 28.0 min | 27.9 min | 28.9 min | 15 min |
+| phase (ss only, 31 samples and the DCO law) |  | 15.1 min |  | 25 min in all |
+| loop, with its noiseless model block runs, law check, ten-cycle deck and model comparison | 25.1 min | 24.6 min | 22.5 min | 25 min |
+| settle, with its block runs | 17.7 min | 17.2 min | 16.1 min | 25 min |
+| model, block runs (the model's own run not counted) | 8.5 min | 8.6 min | 6.9 min | 12 min |
+| tdc | 7.2 min | 7.2 min | 7.1 min |  |
+| div, with the DCO law | 6.4 min | 6.7 min | 6.1 min |  |
 
 The dco bench runs its two coarse halves side by side and then its middle rows as four transients side by side,
 at most four ngspice runs at once, and its cpu_s sums each run's user and system time, since ngspice's analysis

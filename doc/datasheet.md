@@ -5,7 +5,7 @@ a 250 MHz reference and delivers N times its frequency, for N from 10 to 14, on 
 DCO is a four-stage pseudo-differential inverter ring with a 6-bit coarse bank on its nodes and 6-bit middle and
 fine banks behind series bridging capacitors, so that the fine step is shrunk twice.
 
-Every figure here names the bench that printed it in the landing's CI run (`signoff run signoff/lasma.toml` on a
+Every figure here names the bench that printed it in the landing's CI run (0d573e2, `signoff run signoff/lasma.toml` on a
 clean clone) and says whether it is from the schematic (hand-written SPICE on the kit's BSIM-CMG models, with ideal
 bank capacitors, estimated wire loads of 0.15 fF a net and no extraction) or from the model (the C++ loop model
 around the Verilated logic, fitted by the model bench to that corner's schematic block runs).
@@ -40,11 +40,11 @@ The reference arrives as a 0.7 V pulse with 100 ps edges through 100 ohm. clk0 a
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lowest frequency, codes 63 63 63 | at most 2.3 GHz | 1.369 GHz | 0.915 GHz | @FMIN@ |
-| highest frequency, codes 0 0 0 | at least 3.7 GHz | 5.560 GHz | 4.076 GHz | @FMAX@ |
-| smallest coarse overflow overlap | at least 0 | 24.6 MHz | 17.1 MHz | @COARSE@ |
-| smallest middle overflow overlap near 3.5 GHz | at least 0 | 5.9 MHz | 9.2 MHz | @MIDDLE@ |
-| average fine step near 3.5 GHz | at most 500 kHz | 213 kHz | 287 kHz | @FINE@ |
+| lowest frequency, codes 63 63 63 | at most 2.3 GHz | 1.369 GHz | 0.915 GHz | 2.099 GHz |
+| highest frequency, codes 0 0 0 | at least 3.7 GHz | 5.560 GHz | 4.076 GHz | 7.486 GHz |
+| smallest coarse overflow overlap | at least 0 | 24.6 MHz | 17.1 MHz | 36.6 MHz |
+| smallest middle overflow overlap near 3.5 GHz | at least 0 | 5.9 MHz | 9.2 MHz | 3.1 MHz |
+| average fine step near 3.5 GHz | at most 500 kHz | 213 kHz | 287 kHz | 130 kHz |
 
 Each main and cross-coupling inverter of the ring is eight units, so every transistor draws eight mismatch
 offsets. The bridged middle and fine nodes of each bank are held by an off one-fin nmos_rvt to ground, whose

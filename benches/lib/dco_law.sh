@@ -25,9 +25,10 @@ banks=$ROOT/spice/lasma_dco_banks.inc
 
 # Measure code sets over the coarse range, and the middle and fine ends near 3 GHz
 # Two periods a hold are enough for a noiseless ring; the first half cycle after each change is skipped.
-codes=()
-for coarse in 0 12 24 36 48 63; do codes+=("$coarse" 32 32); done
-codes+=(17 0 32 17 63 32 17 32 0 17 32 63)
+sweep=()
+for coarse in 0 12 24 36 48 63; do sweep+=("$coarse" 32 32); done
+ends=(17 0 32 17 63 32 17 32 0 17 32 63)
+codes=("${sweep[@]}" "${ends[@]}")
 
 # Probe the fastest code set
 # dco_codes.sh sizes its holds from this design's ring constants at the corner, with a 12% margin, and a changed
@@ -49,20 +50,58 @@ else
   lasma_log "the ring runs at $ratio times its estimated period at codes 0 32 32; holds from the ring constants"
 fi
 
-# A ring whose shape differs from the estimate by more than the margin still leaves a hold short; the run is then
-# made again at the first run's step, with holds of 1.6 times the estimate.
-status=0
-DCO_CODES_RETRY=1 DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_FIT=$fit \
-  bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" "${codes[@]}" || status=$?
-if [ "$status" -eq 3 ]; then
-  step=$(awk '$1 == "step" { print $2 }' "$WORK/dco_law_codes.step")
-  [ -n "$step" ] || lasma_fail "no step in $WORK/dco_law_codes.step"
-  lasma_log "a hold was short of cycles; running the code sets again with margin 1.6 at step $step s"
-  status=0
-  DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_FIT=$fit DCO_CODES_MARGIN=1.6 DCO_CODES_STEP=$step \
-    bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" "${codes[@]}" || status=$?
-fi
-[ "$status" -eq 0 ] || lasma_fail "the code sets for the law failed (exit $status)"
+# Run the code sets in three parts side by side, all at the step that the whole list would take in one (the plan
+# run measures nothing), so each part's rows have the precision of one run over the list: the coarse sweep in two
+# parts of about equal length, and the middle and fine ends at coarse 17. Each part starts from its own start-up, so
+# no set is read right after the jump from coarse 63 to 17, which a half-cycle settle read 0.9% slow at ss (a run of
+# the three sets 63 32 32, 17 0 32, 17 0 32 read 2.171 and then 2.191 GHz; six cycles' settle, 2.190 and 2.191).
+# A ring whose shape differs from the estimate by more than the margin still leaves a hold short; that part is then
+# made again at the same step, with holds of 1.6 times the estimate.
+DCO_CODES_PLAN=1 DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_FIT=$fit \
+  bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" "${codes[@]}"
+step=$(awk '$1 == "step" { print $2 }' "$WORK/dco_law_codes.step")
+[ -n "$step" ] || lasma_fail "no step in $WORK/dco_law_codes.step"
+mapfile -t part_codes < <(awk -v sweep=$((${#sweep[@]} / 3)) '
+  NR <= sweep { codes[NR] = $1 " " $2 " " $3; hold[NR] = $7 - $6; total += hold[NR]; next }
+  { ends = ends (ends == "" ? "" : " ") $1 " " $2 " " $3 }
+  END {
+    for (i = 1; i <= sweep; i++) {
+      part = (sum < total / 2 || i == 1) ? 1 : 2
+      line[part] = line[part] (line[part] == "" ? "" : " ") codes[i]; sum += hold[i]
+    }
+    print line[1]; print line[2]; print ends
+  }' "$WORK/dco_law_codes.rows")
+[ "${#part_codes[@]}" -eq 3 ] && [ -n "${part_codes[1]}" ] && [ -n "${part_codes[2]}" ] \
+  || lasma_fail "cannot split the code sets of $WORK/dco_law_codes.rows in three parts"
+
+# usage: law_part INDEX CODES...; leaves law_part_INDEX.txt
+law_part() {
+  local index=$1 status=0
+  shift
+  DCO_CODES_RETRY=1 DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_FIT=$fit DCO_CODES_STEP=$step \
+    bash "$ROOT/benches/dco_codes.sh" "$WORK/law_part_$index.txt" "$@" || status=$?
+  if [ "$status" -eq 3 ]; then
+    lasma_log "part $index: a hold was short of cycles; running it again with margin 1.6 at step $step s"
+    status=0
+    DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_FIT=$fit DCO_CODES_MARGIN=1.6 DCO_CODES_STEP=$step \
+      bash "$ROOT/benches/dco_codes.sh" "$WORK/law_part_$index.txt" "$@" || status=$?
+  fi
+  [ "$status" -eq 0 ] || lasma_fail "part $index of the law's code sets failed (exit $status)"
+}
+trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
+lasma_log "law code sets in ${#part_codes[@]} parts side by side at step $step s"
+pids=()
+for index in "${!part_codes[@]}"; do
+  # shellcheck disable=SC2086 # a part's codes are words
+  law_part "$((index + 1))" ${part_codes[index]} &
+  pids+=("$!")
+done
+for pid in "${pids[@]}"; do wait "$pid" || lasma_fail "a part of the law's code sets failed; logs in $WORK"; done
+trap - EXIT
+: >"$WORK/law_codes.txt"
+for index in "${!part_codes[@]}"; do cat "$WORK/law_part_$((index + 1)).txt" >>"$WORK/law_codes.txt"; done
+[ "$(wc -l <"$WORK/law_codes.txt")" -eq $((${#codes[@]} / 3)) ] \
+  || lasma_fail "the law's parts gave $(wc -l <"$WORK/law_codes.txt") rows for $((${#codes[@]} / 3)) code sets"
 
 # Fit the law
 "$MEAS" dcolaw --table "$WORK/law_codes.txt" --banks "$banks" --cscale "$(lasma_param cscale)" \

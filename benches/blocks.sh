@@ -134,20 +134,20 @@ pulse_check() {
 # Count through N = 10 to 14 at one clock
 # The step is 50 a cycle but at most 3 ps, since trap stalled at 6.7 ps at ff.
 # Two output periods are checked in each segment. The first segment starts from power-up, so its window opens later.
-# usage: count_run NAME FCLK; sets div_ok
+# usage: count_run NAME FCLK; writes 1 or 0 to NAME.ok
 count_run() {
-  local name=$1 fclk=$2 n start from to
+  local name=$1 fclk=$2 n start from to ok=1
   lasma_log "divider counts N = 10 to 14 at $fclk Hz"
   divider_deck "$name" "$fclk" "$(calc "0.02 / $fclk < 3e-12 ? 0.02 / $fclk : 3e-12")" 10 70 11 55 12 60 13 65 14 70
-  div_ok=1
   while read -r n start; do
     from=$(calc "$start + ($n == 10 ? 4 : 2) * $n / $fclk")
     to=$(calc "$from + 2 * $n / $fclk")
     if [ "$(pulse_check "$WORK/$name.wave" "v(out)" low "$n" "$fclk" "$from" "$to")" != 1 ]; then
-      div_ok=0
+      ok=0
       lasma_log "the divider miscounts N = $n at $fclk Hz"
     fi
   done <"$WORK/$name.segments"
+  echo "$ok" >"$WORK/$name.ok"
 }
 
 # Find the least offset at which clock to q stays within 1 ps of its value at the first offset
@@ -201,15 +201,20 @@ fastest_visited() {
 
 # Divider: count at the fastest clock the search visits and at 3.0 GHz, and its delay at 3.0 GHz, N = 12
 # The delay is the later of out's two edges after the clock edge that moves it.
+# The count at 3.0 GHz needs no law, so it runs beside the law and the count at the fastest clock.
 div_part() {
-  local count_ok start args fall_s rise_s fast_hz
+  local count_ok start args fall_s rise_s fast_hz slow_pid
+  rm -f "$WORK/count_fast.ok" "$WORK/count_3g0.ok"
+  count_run count_3g0 3.0e9 &
+  slow_pid=$!
+  trap 'lasma_kill_tree "$slow_pid"' EXIT
   fast_hz=$(fastest_visited) || lasma_fail "no fastest search frequency"
   lasma_log "fastest divider clock $fast_hz Hz"
   figure div fast_ghz "$(calc "$fast_hz / 1e9")"
   count_run count_fast "$fast_hz"
-  count_ok=$div_ok
-  count_run count_3g0 3.0e9
-  count_ok=$((count_ok && div_ok))
+  wait "$slow_pid" || lasma_fail "the divider's count at 3.0 GHz failed; logs in $WORK"
+  trap - EXIT
+  count_ok=$(cat "$WORK/count_fast.ok" "$WORK/count_3g0.ok" | awk '$1 == 1 { n++ } END { print (n == 2 && NR == 2) ? 1 : 0 }')
   start=$(awk '$1 == 12 { print $2 }' "$WORK/count_3g0.segments")
   args=(--wave "$WORK/count_3g0.wave" --vth "$vth" --from-signal "v(clk_div)" --to-signal "v(out)"
     --from "$(calc "$start + 24 / 3.0e9")" --to "$(calc "$start + 48 / 3.0e9")")

@@ -259,7 +259,7 @@ cat "$WORK/tdc_taps.txt"
 
 # Stop here when only the taps are wanted (loop and settling benches)
 if [ "${LASMA_TDC_PART:-all}" = taps ]; then
-  echo "cpu_s = $CPU_TOTAL"
+  echo "cpu_s = $(lasma_cpu_total)"
   exit 0
 fi
 lock=$(lasma_get "$WORK/tdc_taps.txt" lock_offset_ps)
@@ -296,66 +296,102 @@ awk -v T="$period_ps" -v gap="$gap_ps" -v first="$first_ps" '
     }
   }' "$WORK/tdc_targets.txt" | sort -k3,3g >"$WORK/tdc_schedule.txt"
 samples=$(wc -l <"$WORK/tdc_schedule.txt")
-last_ps=$(awk 'END { print $3 }' "$WORK/tdc_schedule.txt")
-stop_time_ps=$(awk -v l="$last_ps" -v g="$gap_ps" 'BEGIN { printf "%.3f", l + g }')
 lasma_log "sweep: $samples stop edges over $(awk 'END { print $1 + 1 }' "$WORK/tdc_schedule.txt") reference periods"
 
-# Write the sweep deck
-deck=$WORK/tdc_sweep.sp
-{
-  deck_head "sweep over one reference period"
-  echo "Vstart start_source 0 pulse(0 {vdd} ${first_ps}p ${start_ramp_ps}p ${start_ramp_ps}p $((period_ps / 2 - start_ramp_ps))p ${period_ps}p)"
-  echo "Vstop stop_source 0 pwl(0 0"
-  awk -v r="$stop_ramp_ps" -v g="$gap_ps" '{ printf "+ %.3fp 0 %.3fp {vdd} %.3fp {vdd} %.3fp 0\n", $3, $3 + r, $3 + g / 2, $3 + g / 2 + r }' \
-    "$WORK/tdc_schedule.txt"
-  echo "+ )"
-  echo ".control"
-  echo "set wr_singlescale"
-  echo "set wr_vecnames"
-  echo "tran 0.5p ${stop_time_ps}p 0 1p"
-  echo "let tl = 0"
-  echo "let tl = time[length(time)-1]"
-  echo "let vth = v(vdd)[0]/2"
-  echo "echo \"TDCSWEEP ${stop_time_ps} \$&tl \$&vth\""
-  echo "wrdata tdc_sweep.txt v(start) v(stop)"
-  awk -v stop="$stop_time_ps" '{ t[NR] = $3 } END { for (j = 1; j <= NR; j++) printf "%d %.3f\n", j, (j < NR ? t[j + 1] - 10 : stop - 2) }' \
-    "$WORK/tdc_schedule.txt" | while read -r j read_ps; do
-      for i in 0 1 2 3 4 5 6 7; do
-        echo "let a$i = -9"
-        echo "meas tran a$i find v(q$i) at=${read_ps}p"
+# Run the sweep in three parts side by side
+# Each part takes a third of the reference periods, its times moved back by whole periods, so that every stop edge
+# keeps its offset from the start edge and the flops start from the same held levels; the count is fixed, so the
+# words do not depend on the machine.
+parts=3
+# usage: sweep_part INDEX; reads tdc_sweep_INDEX.schedule ('period target time_ps', periods from 0), leaves
+# tdc_words_INDEX.txt
+sweep_part() {
+  local index=$1 name deck count last_ps stop_time_ps vth
+  name=tdc_sweep_$index
+  deck=$WORK/$name.sp
+  count=$(wc -l <"$WORK/$name.schedule")
+  last_ps=$(awk 'END { print $3 }' "$WORK/$name.schedule")
+  stop_time_ps=$(awk -v l="$last_ps" -v g="$gap_ps" 'BEGIN { printf "%.3f", l + g }')
+  {
+    deck_head "sweep over one reference period, part $index"
+    echo "Vstart start_source 0 pulse(0 {vdd} ${first_ps}p ${start_ramp_ps}p ${start_ramp_ps}p $((period_ps / 2 - start_ramp_ps))p ${period_ps}p)"
+    echo "Vstop stop_source 0 pwl(0 0"
+    awk -v r="$stop_ramp_ps" -v g="$gap_ps" '{ printf "+ %.3fp 0 %.3fp {vdd} %.3fp {vdd} %.3fp 0\n", $3, $3 + r, $3 + g / 2, $3 + g / 2 + r }' \
+      "$WORK/$name.schedule"
+    echo "+ )"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "tran 0.5p ${stop_time_ps}p 0 1p"
+    echo "let tl = 0"
+    echo "let tl = time[length(time)-1]"
+    echo "let vth = v(vdd)[0]/2"
+    echo "echo \"TDCSWEEP ${stop_time_ps} \$&tl \$&vth\""
+    echo "wrdata $name.txt v(start) v(stop)"
+    awk -v stop="$stop_time_ps" '{ t[NR] = $3 } END { for (j = 1; j <= NR; j++) printf "%d %.3f\n", j, (j < NR ? t[j + 1] - 10 : stop - 2) }' \
+      "$WORK/$name.schedule" | while read -r j read_ps; do
+        for i in 0 1 2 3 4 5 6 7; do
+          echo "let a$i = -9"
+          echo "meas tran a$i find v(q$i) at=${read_ps}p"
+        done
+        echo "echo \"TDCRUN $j \$&a0 \$&a1 \$&a2 \$&a3 \$&a4 \$&a5 \$&a6 \$&a7\""
       done
-      echo "echo \"TDCRUN $j \$&a0 \$&a1 \$&a2 \$&a3 \$&a4 \$&a5 \$&a6 \$&a7\""
-    done
-  echo "echo TDCEND"
-  echo ".endc"
-  echo ".end"
-} >"$deck"
-lasma_log "sweep transient to ${stop_time_ps} ps"
-run_multi "$deck" "$samples"
+    echo "echo TDCEND"
+    echo ".endc"
+    echo ".end"
+  } >"$deck"
+  lasma_log "sweep part $index: $count stop edges, transient to ${stop_time_ps} ps"
+  run_multi "$deck" "$count"
 
-# Read offsets from the pin crossings and words from the held levels
-vth=$(awk '/^TDCSWEEP/ { if ($3 < $2 * 1e-12 * 0.999) exit 1; print $4 }' "$WORK/tdc_sweep.log")
-[ -n "$vth" ] || lasma_fail "sweep transient did not reach its end"
-"$MEAS" edges --wave "$WORK/tdc_sweep.txt" --signal 'v(start)' --vth "$vth" >"$WORK/tdc_start_edges.txt" \
-  || lasma_fail "start edges failed"
-"$MEAS" edges --wave "$WORK/tdc_sweep.txt" --signal 'v(stop)' --vth "$vth" >"$WORK/tdc_stop_edges.txt" \
-  || lasma_fail "stop edges failed"
-[ "$(wc -l <"$WORK/tdc_stop_edges.txt")" -eq "$samples" ] || lasma_fail "stop edge count differs from the schedule"
-awk -v vth="$vth" '
-  FILENAME == ARGV[1] { start[FNR - 1] = $1; next }
-  FILENAME == ARGV[2] { stop[FNR] = $1; next }
-  FILENAME == ARGV[3] { period[FNR] = $1; next }
-  /^TDCRUN/ {
-    j = $2; k = period[j]
-    if (!(k in start)) { print "error: no start edge for period " k > "/dev/stderr"; exit 1 }
-    word = ""
-    for (i = 10; i >= 3; i--) {
-      if ($i <= -9) { print "error: sample " j " lost q" > "/dev/stderr"; exit 1 }
-      word = word ($i > 1.5 * vth ? "1" : $i < 0.5 * vth ? "0" : "x")
+  # Read offsets from the pin crossings and words from the held levels
+  vth=$(awk '/^TDCSWEEP/ { if ($3 < $2 * 1e-12 * 0.999) exit 1; print $4 }' "$WORK/$name.log")
+  [ -n "$vth" ] || lasma_fail "sweep part $index did not reach its end"
+  "$MEAS" edges --wave "$WORK/$name.txt" --signal 'v(start)' --vth "$vth" >"$WORK/${name}_start_edges.txt" \
+    || lasma_fail "start edges failed in sweep part $index"
+  "$MEAS" edges --wave "$WORK/$name.txt" --signal 'v(stop)' --vth "$vth" >"$WORK/${name}_stop_edges.txt" \
+    || lasma_fail "stop edges failed in sweep part $index"
+  [ "$(wc -l <"$WORK/${name}_stop_edges.txt")" -eq "$count" ] \
+    || lasma_fail "stop edge count differs from the schedule in sweep part $index"
+  awk -v vth="$vth" '
+    FILENAME == ARGV[1] { start[FNR - 1] = $1; next }
+    FILENAME == ARGV[2] { stop[FNR] = $1; next }
+    FILENAME == ARGV[3] { period[FNR] = $1; next }
+    /^TDCRUN/ {
+      j = $2; k = period[j]
+      if (!(k in start)) { print "error: no start edge for period " k > "/dev/stderr"; exit 1 }
+      word = ""
+      for (i = 10; i >= 3; i--) {
+        if ($i <= -9) { print "error: sample " j " lost q" > "/dev/stderr"; exit 1 }
+        word = word ($i > 1.5 * vth ? "1" : $i < 0.5 * vth ? "0" : "x")
+      }
+      printf "%.3f %s\n", (stop[j] - start[k]) * 1e12, word
+    }' "$WORK/${name}_start_edges.txt" "$WORK/${name}_stop_edges.txt" "$WORK/$name.schedule" "$WORK/$name.log" \
+    >"$WORK/tdc_words_$index.txt" || lasma_fail "sweep words of part $index unreadable"
+  [ "$(wc -l <"$WORK/tdc_words_$index.txt")" -eq "$count" ] || lasma_fail "sweep words of part $index missing"
+}
+
+# Cut the schedule into parts of whole periods
+awk -v parts="$parts" -v T="$period_ps" -v dir="$WORK" '
+  { k[NR] = $1; line[NR] = $0; if ($1 + 1 > periods) periods = $1 + 1 }
+  END {
+    for (i = 1; i <= NR; i++) {
+      part = int(k[i] * parts / periods) + 1
+      if (!(part in first)) first[part] = k[i]
+      split(line[i], f, " ")
+      printf "%d %s %.3f\n", f[1] - first[part], f[2], f[3] - first[part] * T > (dir "/tdc_sweep_" part ".schedule")
+      n[part]++
     }
-    printf "%.3f %s\n", (stop[j] - start[k]) * 1e12, word
-  }' "$WORK/tdc_start_edges.txt" "$WORK/tdc_stop_edges.txt" "$WORK/tdc_schedule.txt" "$WORK/tdc_sweep.log" \
-  >"$WORK/tdc_words.txt" || lasma_fail "sweep words unreadable"
+    for (p = 1; p <= parts; p++) if (!n[p]) { print "error: sweep part " p " has no stop edge" > "/dev/stderr"; exit 1 }
+  }' "$WORK/tdc_schedule.txt" || lasma_fail "cannot cut the sweep into $parts parts"
+trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
+pids=()
+for index in $(seq 1 "$parts"); do
+  sweep_part "$index" &
+  pids+=("$!")
+done
+for pid in "${pids[@]}"; do wait "$pid" || lasma_fail "a sweep part failed; logs in $WORK"; done
+trap - EXIT
+for index in $(seq 1 "$parts"); do cat "$WORK/tdc_words_$index.txt"; done >"$WORK/tdc_words.txt"
 [ "$(wc -l <"$WORK/tdc_words.txt")" -eq "$samples" ] || lasma_fail "sweep words missing"
 
 # Decode with the logic's decoder and check the sign
@@ -366,4 +402,4 @@ span=$(awk -v a="$flip0" -v b="$flip7" -v t="$tap_max" 'BEGIN { printf "%.3f", (
 band=$(awk -v a="$flip0" -v l="$lock" -v t="$tap_max" 'BEGIN { printf "%.3f", l - a + t }')
 tdc_check "$WORK/tdc_decoded.txt" "$lock" "$period_ps" "$span" "$band" "$resolution_ps" || lasma_fail "sign check failed"
 tdc_bubbles "$WORK/tdc_words.txt" || lasma_fail "bubble count failed"
-echo "cpu_s = $CPU_TOTAL"
+echo "cpu_s = $(lasma_cpu_total)"

@@ -69,3 +69,11 @@ The band ends moved by at most 1.0 MHz (ff, codes 0 0 0 at 7.49 GHz). The shift 
 The middle step takes effect within the two cycles that hold it. In every run the two-cycle windows from the second cycle after the change lie within the scatter of those before it (up to 1.6 MHz either way, which is the resolution of two cycles at 56 steps a cycle), and the frequency over the 140 ns that follow moves by at most 0.24 fine steps. The cycles of the change carry a phase kick whose sign depends on where in the cycle the bits switch. Over the first 10 ns window after the step it reads as an excess of 376 and 433 kHz at ss (resistor and leaker), which is an advance of 1.3 and 1.4 ps, and of -60 to 33 kHz at tt and ff. The bit lines cross mid-rail within 10 ps of each other (a 3 ns run of the same step at ss with the gate lines written out), which is far too short for the intermediate codes to account for it. The model's assumption that a code change acts at once holds for the frequency, and the kick is a phase step of at most about 1.4 ps in these runs.
 
 Note that a fine step is the smallest frequency change the loop makes, so the drift after the step, at most a quarter of a fine step, stays below the loop's own resolution.
+
+## The dco rows on the ring as built
+
+The levels above were recorded on the ring of four units an inverter. On the ring of eight units with the leakers,
+the dco bench of the CI run of 0d573e2 (schematic) read at ss: fmin 0.9146 GHz, fmax 4.0762 GHz, coarse overlap
+17.11 MHz, middle overlap 9.22 MHz, fine step 287.4 kHz at 3.5 GHz; at tt 1.369 and 5.560 GHz, 24.6 MHz, 5.9 MHz,
+213 kHz; at ff 2.099 and 7.486 GHz, 36.6 MHz, 3.1 MHz, 130 kHz. Every dco row was met at every corner in that run.
+The levels and the drift after a start and after a middle step were not measured again on this ring.

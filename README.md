@@ -22,7 +22,7 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the last CI run of this landing (0d573e2, `signoff run
+Every figure below names the bench that printed it in the last CI run of this landing (cf2eb46, `signoff run
 signoff/lasma.toml` on a clean clone with an empty HOME, with the project's tests beside it), and says whether it
 comes from the schematic (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or
 from the model (the C++ loop model around the Verilated logic, fitted by the model bench to that corner's
@@ -35,19 +35,19 @@ schematic block runs). The limits are the specification's.
 | smallest overlap at a coarse overflow | at least 0 | 24.6 MHz | 17.1 MHz | 36.6 MHz | dco, schematic |
 | smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 5.9 MHz | 9.2 MHz | 3.1 MHz | dco, schematic |
 | average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 213 kHz | 287 kHz | 130 kHz | dco, schematic |
-| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (20 mV), no trim | at most 4 ps at ss | | 3.40 ps | | phase, schematic |
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (20 mV), no trim | at most 4 ps at ss | | 3.41 ps | | phase, schematic |
 | closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic |
-| reference spur at 3.0 GHz | at most -33 dBc | -76.5 dBc | -76.8 dBc | -70.8 dBc | loop, schematic |
+| reference spur at 3.0 GHz | at most -33 dBc | -71.8 dBc | -80.2 dBc | -74.9 dBc | loop, schematic |
 | power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 2.50 mW | 1.71 mW | 3.76 mW | loop, schematic |
-| model against transistors on the phase step, largest difference | at most 20% of the step | 2.8% | 1.4% | 15.9% | loop, model and schematic |
+| model against transistors on the phase step, largest difference | at most 20% of the step | 1.7% | 16.7% | 15.7% | loop, model and schematic |
 | settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle, schematic and behavioural DCO |
-| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 3.04 us | 3.24 us | 3.46 us | model |
-| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.82 to 4.17 MHz | 4.00 to 4.52 MHz | 3.67 to 3.97 MHz | model |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.13 dB | 1.21 dB | 1.18 dB | model |
-| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 2.26 ps | 2.94 ps | 1.82 ps | model (ss is the row) |
+| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 2.91 us | 2.91 us | 3.16 us | model |
+| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.79 to 4.36 MHz | 3.95 to 4.70 MHz | 3.66 to 4.15 MHz | model |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.13 dB | 1.21 dB | 1.13 dB | model |
+| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 2.23 ps | 2.86 ps | 1.89 ps | model (ss is the row) |
 | logic bench failed checks, and unknown outputs after reset | 0, 0 | **1 of 248 model checks, missed**, 0 | | | logic, model and Icarus |
 | TDC words decoded with the wrong sign over a reference period | 0 | 0 of 72 | 0 of 71 | 0 of 73 | tdc, schematic |
-| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.93 GHz) | 1 (3.55 GHz) | 1 (4.49 GHz) | div, schematic |
+| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.93 GHz) | 1 (3.56 GHz) | 1 (4.50 GHz) | div, schematic |
 | reference receiver duty cycle | 45 to 55% | 50.04% | 50.11% | 49.96% | refrx, schematic |
 | retiming flop setup and hold margins at 3.5 GHz | at least 0 | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime, schematic |
 
@@ -55,22 +55,30 @@ The ring's main and cross-coupling inverters are each built of eight units at th
 the landing before, and the bridged middle and fine nodes are held by off one-fin kit transistors in place of
 ideal resistors. The band, the fine step, the loop's power and the spur at tt and ss moved by less than their
 scatter between runs. The jitter at tt and ff is printed by the same bench and judged only at ss, where the
-specification sets it. It breaks down at ss (model, each source alone, largest over N) into 2.71 ps from the
-ring's white FM, 1.89 ps from its flicker FM, and 0.80, 0.86 and 0.84 ps from the receiver, the TDC line and the
+specification sets it. It breaks down at ss (model, each source alone, largest over N) into 2.53 ps from the
+ring's white FM, 1.76 ps from its flicker FM, and 0.89, 0.89 and 0.87 ps from the receiver, the TDC line and the
 retiming flop, each with the logic's own fine dither. The ring's noise now counts every device on the node as the
-netlist builds it: at ss the main units give 41% of its white and 93% of its flicker phase noise, the
-cross-coupling 57% and 7%, and the banks' switches 1.8% of the white, with the leakers at 2e-5%. The TDC's mean
+netlist builds it: at ss the main units give 41% of its white and 92% of its flicker phase noise, the
+cross-coupling 57% and 8%, and the banks' switches 2.0% of the white, with the leakers at 2e-5%. The TDC's mean
 tap is a design target of 6 to 12 ps, not a limit: 8.29 ps at tt, 11.18 ps at ss and 6.43 ps at ff (tdc,
 schematic), with the lock point at flop 4's flip, 36.2, 48.7 and 28.0 ps after the start. In the settling run the
 logic raised lock 284 ns after the reference started at ss. At tt and ff the row's criterion (the logic in TRACK,
 frequency within 0.1% and every sample in range over the last 20 cycles) is met, but the lock flag had not risen
 when the run ended (pending key settle-lock-flag).
 
+The model's agreement with the transistor loop at ss read 16.7% in this run, against 1.4% in the run before. The
+DCO law's codes for 3.0 GHz at ss moved from 6 26 39 to 6 27 35 with the law's new split; the loop bench measured
+them at 3.0045 GHz at its step, so the lock point sat at fine 55 to 56, about twenty codes from the codes about
+which the fine gain that the model uses was measured (27 to 43). Over the ten cycles the transistor loop took the
+error from 16.7 to 12.9 ps and the model to 10.1 ps. A fine gain at the lock point below the one measured about
+the law's code would explain it, but no run has shown that yet; the row is met and stays with design review R4-3
+(pending key model-flips-drivers).
+
 The phase bench draws a threshold offset of 20 mV sigma on every transistor instance, kit cells included, for 30
 fixed seeds, with the ring, the phase buffers, the divider and the retiming flop as lasma_top connects them, at
-the codes that the corner's DCO law puts nearest 3.5 GHz (2 34 38, 3.486 GHz with no offset) and no trim. The
-zero-offset sample's error is 0.09 ps, the spacing's spread over the seeds 1.68 ps (ring nodes 1.39 ps, buffers
-0.62 ps), and the worst seed reads 3.40 ps. With four units an inverter the same bench read 5.21 ps and a spread
+the codes that the corner's DCO law puts nearest 3.5 GHz (2 35 32, 3.481 GHz with no offset) and no trim. The
+zero-offset sample's error is 0.07 ps, the spacing's spread over the seeds 1.68 ps (ring nodes 1.39 ps, buffers
+0.62 ps), and the worst seed reads 3.41 ps. With four units an inverter the same bench read 5.21 ps and a spread
 of 2.04 ps. The three attempts are in the design-failure note on the ring's units.
 
 The logic bench misses one check on the fits that the model bench wrote for this ring. In its fast_crossing case
@@ -90,18 +98,31 @@ yet.
 ### CPU time a corner
 
 CPU minutes of the ngspice runs of each bench, summed from the user and system time of every run in its run
-folder, in the CI run of 0d573e2, with the benches sharing the eight cores. The model bench's own lasma_model run is
-not counted. That run took 45.2 minutes (2714 s) on 8 cores, 14 s over the 45 minutes that CI must stay under: sign-off's bench runs 38.9 minutes with the project's tests beside them (442 passed, 0 failed), and its two planted faults 5.5 minutes. It ended SIGNOFF OPEN, with every failing item on the pending list, the ring fault caught and the logic fault listed.
+folder, in the CI run of cf2eb46, with the benches sharing the eight cores. The model bench's own lasma_model run is
+not counted. That run took 42.5 minutes (2549 s) on 8 cores, under the 45 minutes that CI must stay under: the
+build 39 s, sign-off's bench runs 36.9 minutes with the project's tests beside them (442 passed, 0 failed), and its
+two planted faults 4.9 minutes. It ended SIGNOFF OPEN, with every failing item on the pending list, the ring fault
+caught and the logic fault listed. The run before it (0d573e2) took 45.2 minutes (bench runs 38.9, faults 5.5).
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| dco | 28.0 min | 27.9 min | 28.9 min | 15 min |
-| phase (ss only, 31 samples and the DCO law) |  | 15.1 min |  | 25 min in all |
-| loop, with its noiseless model block runs, law check, ten-cycle deck and model comparison | 25.1 min | 24.6 min | 22.5 min | 25 min |
-| settle, with its block runs | 17.7 min | 17.2 min | 16.1 min | 25 min |
-| model, block runs (the model's own run not counted) | 8.5 min | 8.6 min | 6.9 min | 12 min |
-| tdc | 7.2 min | 7.2 min | 7.1 min |  |
-| div, with the DCO law | 6.4 min | 6.7 min | 6.1 min |  |
+| dco | 23.2 min | 22.6 min | 23.6 min | 15 min |
+| phase (ss only, 31 samples and the DCO law) |  | 14.7 min |  | 25 min in all |
+| loop, with its noiseless model block runs, law check, ten-cycle deck and model comparison | 21.6 min | 21.6 min | 22.3 min | 25 min |
+| settle, with its block runs | 14.6 min | 16.8 min | 16.8 min | 25 min |
+| model, block runs (the model's own run not counted) | 8.4 min | 8.3 min | 8.2 min | 12 min |
+| tdc | 7.1 min | 6.7 min | 6.3 min |  |
+| div, with the DCO law | 6.5 min | 6.6 min | 6.1 min |  |
+
+The same decks took less CPU in this run than in the one before (the dco bench 23 against 28 minutes), with the
+same rows and time steps: CPU time grows when more runs share the cores, and the runs of the two landings shared
+them differently. What shortened the run is wall time: the DCO law's ten code sets now run in three parts side by
+side, the TDC bench's sweep in three parts of whole reference periods, and the divider's count at 3.0 GHz beside
+the law and the count at the fastest clock. In `signoff sim` runs at ss on an idle machine the law took 54 s of
+wall time, the tdc bench 249 s and the div bench 143 s; in the CI run before, with the cores shared, the law's
+single run took 103 to 132 s, the tdc bench 446 s and the div bench 394 s, so these figures bound the gain and do
+not measure it. In this run the bench runs ended 2 minutes sooner and the faults 0.6 minutes sooner. Splitting the law also mended a row that it had read before the ring settled (design-failure note on the
+law's row after the coarse jump).
 
 The dco bench runs its two coarse halves side by side and then its middle rows as four transients side by side,
 at most four ngspice runs at once, and its cpu_s sums each run's user and system time, since ngspice's analysis

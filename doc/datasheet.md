@@ -5,7 +5,7 @@ a 250 MHz reference and delivers N times its frequency, for N from 10 to 14, on 
 DCO is a four-stage pseudo-differential inverter ring with a 6-bit coarse bank on its nodes and 6-bit middle and
 fine banks behind series bridging capacitors, so that the fine step is shrunk twice.
 
-Every figure here names the bench that printed it in the landing's CI run (0d573e2, `signoff run signoff/lasma.toml` on a
+Every figure here names the bench that printed it in the landing's CI run (cf2eb46, `signoff run signoff/lasma.toml` on a
 clean clone) and says whether it is from the schematic (hand-written SPICE on the kit's BSIM-CMG models, with ideal
 bank capacitors, estimated wire loads of 0.15 fF a net and no extraction) or from the model (the C++ loop model
 around the Verilated logic, fitted by the model bench to that corner's schematic block runs).
@@ -62,9 +62,9 @@ cycle against a 1 ps step, which the band ends carry as margin and the loop benc
 |---|---|---|---|---|
 | transistor loop holds lock over 11 reference cycles (schematic) | 1 | 1 | 1 | 1 |
 | phase step at the first sample, late of flop 4's flip (schematic) | | 12.4 ps | 16.6 ps | 9.5 ps |
-| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -76.5 dBc | -76.8 dBc | -70.8 dBc |
+| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -71.8 dBc | -80.2 dBc | -74.9 dBc |
 | power from both supplies (schematic) | at most 12 mW at tt | 2.50 mW | 1.71 mW | 3.76 mW |
-| model against transistors on the step, largest difference (model and schematic) | at most 20% | 2.8% | 1.4% | 15.9% |
+| model against transistors on the step, largest difference (model and schematic) | at most 20% | 1.7% | 16.7% | 15.7% |
 | settling run locked over its last 20 cycles (schematic, behavioural DCO) | 1 | 1 | 1 | 1 |
 | settling time to the lock flag (schematic, behavioural DCO) | | not within the run | 284 ns | not within the run |
 
@@ -77,25 +77,30 @@ ramps of an earlier landing the flips sat about 1.2 ps early and the difference 
 run starts 10 taps late with the fine code 6 codes off. At tt and ff the flag had not risen when the run ended,
 though the row's criterion holds, because the run ends before the lock detector's 32 samples at one code can pass.
 
+At ss the law's codes put the lock point at fine 55 to 56 in this run, about twenty codes from the codes about which
+the fine gain that the model uses was measured (27 to 43), and the agreement read 16.7%, against 1.4% in the run
+before; the transistor loop took the error from 16.7 to 12.9 ps over the ten cycles and the model to 10.1 ps. The
+cause is not yet shown by a run (design review R4-3).
+
 ## Calibration, loop dynamics and jitter (model bench)
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 3.04 us | 3.24 us | 3.46 us |
-| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.82 to 4.17 MHz | 4.00 to 4.52 MHz | 3.67 to 3.97 MHz |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.13 dB | 1.21 dB | 1.18 dB |
-| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 2.26 ps | 2.94 ps | 1.82 ps |
-| fastest DCO frequency driven from reset to lock | | 3.90 GHz | 3.73 GHz | 4.47 GHz |
-| free-running ring near 3.0 GHz, L(1 MHz) | | -87.6 dBc/Hz | -86.3 dBc/Hz | -88.9 dBc/Hz |
+| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 2.91 us | 2.91 us | 3.16 us |
+| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.79 to 4.36 MHz | 3.95 to 4.70 MHz | 3.66 to 4.15 MHz |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.13 dB | 1.21 dB | 1.13 dB |
+| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 2.23 ps | 2.86 ps | 1.89 ps |
+| fastest DCO frequency driven from reset to lock | | 3.90 GHz | 3.74 GHz | 4.47 GHz |
+| free-running ring near 3.0 GHz, L(1 MHz) | | -88.1 dBc/Hz | -85.8 dBc/Hz | -88.9 dBc/Hz |
 
 Every figure in this table is from the model, fitted at the corner by the model bench: the DCO law from ten
 transistor code sets, the TDC's eight flip points, the block delays, the ring's ISF from 48 charge kicks and its
 node noise from .noise at 64 points of the cycle (every device on the node as the netlist builds it: all main
 and cross-coupling units, the bank's switches at the noise codes and the leakers), and the edge noise of the receiver, TDC line and retiming flop
 from .noise at their switching points. The jitter is an estimate from the ISF and .noise, since ngspice has no
-periodic noise analysis. At ss it breaks down (each source alone, largest over N) into 2.71 ps from the ring's
-white FM, 1.89 ps from its flicker FM, and 0.80, 0.86 and 0.84 ps from the receiver, the TDC line and the
-retiming flop. The banks' switches give 1.8% of the ring's white phase noise at ss, read at the carrier's
+periodic noise analysis. At ss it breaks down (each source alone, largest over N) into 2.53 ps from the ring's
+white FM, 1.76 ps from its flicker FM, and 0.89, 0.89 and 0.87 ps from the receiver, the TDC line and the
+retiming flop. The banks' switches give 2.0% of the ring's white phase noise at ss, read at the carrier's
 harmonics, since their noise reaches the node through the bank's capacitors.
 
 ## Logic (logic bench)
@@ -115,7 +120,7 @@ design review item R4-4, listed in `signoff/pending`. The cases and their figure
 | TDC words with the wrong decoded sign | 0 of 72 | 0 of 71 | 0 of 73 | tdc |
 | reference receiver delay | 31.4 ps | 37.8 ps | 27.0 ps | refrx |
 | reference receiver duty cycle | 50.04% | 50.11% | 49.96% | refrx |
-| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock (3.93, 3.55, 4.49 GHz) | yes | yes | yes | div |
+| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock (3.93, 3.56, 4.50 GHz) | yes | yes | yes | div |
 | retiming flop clock to output | 33.3 ps | 48.7 ps | 23.8 ps | retime |
 | retiming flop setup, hold margin at 3.5 GHz | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime |
 
@@ -127,12 +132,12 @@ which is as far from lock as late.
 
 | Figure | Limit | ss |
 |---|---|---|
-| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds of 20 mV threshold offset on every transistor, no trim | at most 4 ps | 3.40 ps |
-| spacing error with no offset (systematic) | | 0.09 ps |
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds of 20 mV threshold offset on every transistor, no trim | at most 4 ps | 3.41 ps |
+| spacing error with no offset (systematic) | | 0.07 ps |
 | spread of the spacing over the 30 seeds (ring nodes, buffers) | | 1.68 ps (1.39, 0.62) |
 
 The ring, phase buffers, divider and retiming flop run as lasma_top connects them at the codes that the corner's
-DCO law puts nearest 3.5 GHz (3.486 GHz with no offset), each seed in an ngspice run of its own (schematic).
+DCO law puts nearest 3.5 GHz (3.481 GHz with no offset), each seed in an ngspice run of its own (schematic).
 
 ## Not yet measured
 

@@ -35,16 +35,7 @@ measure() {
     bash "$codes_script" "$WORK/$stage.txt" "$@"
 }
 
-# Wait for the runs started in the background
-# usage: wait_runs COUNT
 # A run that fails ends the bench, and the exit trap ends the runs still going.
-wait_runs() {
-  local left=$1
-  while [ "$left" -gt 0 ]; do
-    wait -n || lasma_fail "a DCO run failed; logs in $WORK"
-    left=$((left - 1))
-  done
-}
 trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
 
 # Add stages' rows to the table, in the order given
@@ -78,7 +69,7 @@ lasma_log "coarse codes 0 to 31 and 32 to 63, side by side"
 unset DCO_CODES_FIT
 measure coarse_fast 1 50 0.5 $(coarse_rows 0 31) &
 measure coarse_slow 1 50 0.5 31 63 63 $(coarse_rows 32 63) &
-wait_runs 2
+lasma_wait_runs 2 "a DCO run"
 add_rows coarse_fast coarse_slow
 
 # Fit the period model to the fast half
@@ -119,7 +110,7 @@ for part in "${!part_rows[@]}"; do
   measure "middle_$((part + 1))" 1 "=$middle_step" 0.25 ${part_rows[part]} &
   middle_stages+=("middle_$((part + 1))")
 done
-wait_runs "${#middle_stages[@]}"
+lasma_wait_runs "${#middle_stages[@]}" "a DCO run"
 add_rows "${middle_stages[@]}"
 
 # Run the fine curve at the middle code nearest the target

@@ -376,7 +376,10 @@ awk -v parts="$parts" -v T="$period_ps" -v dir="$WORK" '
   END {
     for (i = 1; i <= NR; i++) {
       part = int(k[i] * parts / periods) + 1
-      if (!(part in first)) first[part] = k[i]
+      if (!(part in first) || k[i] < first[part]) first[part] = k[i]
+    }
+    for (i = 1; i <= NR; i++) {
+      part = int(k[i] * parts / periods) + 1
       split(line[i], f, " ")
       printf "%d %s %.3f\n", f[1] - first[part], f[2], f[3] - first[part] * T > (dir "/tdc_sweep_" part ".schedule")
       n[part]++
@@ -384,12 +387,10 @@ awk -v parts="$parts" -v T="$period_ps" -v dir="$WORK" '
     for (p = 1; p <= parts; p++) if (!n[p]) { print "error: sweep part " p " has no stop edge" > "/dev/stderr"; exit 1 }
   }' "$WORK/tdc_schedule.txt" || lasma_fail "cannot cut the sweep into $parts parts"
 trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
-pids=()
 for index in $(seq 1 "$parts"); do
   sweep_part "$index" &
-  pids+=("$!")
 done
-for pid in "${pids[@]}"; do wait "$pid" || lasma_fail "a sweep part failed; logs in $WORK"; done
+lasma_wait_runs "$parts" "a sweep part"
 trap - EXIT
 for index in $(seq 1 "$parts"); do cat "$WORK/tdc_words_$index.txt"; done >"$WORK/tdc_words.txt"
 [ "$(wc -l <"$WORK/tdc_words.txt")" -eq "$samples" ] || lasma_fail "sweep words missing"

@@ -182,6 +182,18 @@ RESULT
   lasma_fail "the law's codes for $target Hz missed the fine bank twice; checks in $WORK/law_check_*.txt"
 }
 
+# Wait for runs started in the background, in whatever order they end
+# usage: lasma_wait_runs COUNT WHAT
+# A run that fails ends the bench with "WHAT failed"; the caller's exit trap (lasma_kill_tree on each job) ends the
+# runs still going.
+lasma_wait_runs() {
+  local left=$1
+  while [ "$left" -gt 0 ]; do
+    wait -n || lasma_fail "$2 failed; logs in $WORK"
+    left=$((left - 1))
+  done
+}
+
 # End a background run and everything it started, down to its ngspice
 # usage: lasma_kill_tree PID
 lasma_kill_tree() {

@@ -90,13 +90,11 @@ law_part() {
 }
 trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
 lasma_log "law code sets in ${#part_codes[@]} parts side by side at step $step s"
-pids=()
 for index in "${!part_codes[@]}"; do
   # shellcheck disable=SC2086 # a part's codes are words
   law_part "$((index + 1))" ${part_codes[index]} &
-  pids+=("$!")
 done
-for pid in "${pids[@]}"; do wait "$pid" || lasma_fail "a part of the law's code sets failed; logs in $WORK"; done
+lasma_wait_runs "${#part_codes[@]}" "a part of the law's code sets"
 trap - EXIT
 : >"$WORK/law_codes.txt"
 for index in "${!part_codes[@]}"; do cat "$WORK/law_part_$((index + 1)).txt" >>"$WORK/law_codes.txt"; done

@@ -22,7 +22,7 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the last CI run of this landing (cf2eb46, `signoff run
+Every figure below names the bench that printed it in the last CI runs of this landing (cf2eb46 and a5fd20c, which printed the same figures, `signoff run
 signoff/lasma.toml` on a clean clone with an empty HOME, with the project's tests beside it), and says whether it
 comes from the schematic (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or
 from the model (the C++ loop model around the Verilated logic, fitted by the model bench to that corner's
@@ -98,31 +98,37 @@ yet.
 ### CPU time a corner
 
 CPU minutes of the ngspice runs of each bench, summed from the user and system time of every run in its run
-folder, in the CI run of cf2eb46, with the benches sharing the eight cores. The model bench's own lasma_model run is
-not counted. That run took 42.5 minutes (2549 s) on 8 cores, under the 45 minutes that CI must stay under: the
-build 39 s, sign-off's bench runs 36.9 minutes with the project's tests beside them (442 passed, 0 failed), and its
-two planted faults 4.9 minutes. It ended SIGNOFF OPEN, with every failing item on the pending list, the ring fault
-caught and the logic fault listed. The run before it (0d573e2) took 45.2 minutes (bench runs 38.9, faults 5.5).
+folder, in the two CI runs of this landing, with the benches sharing the eight cores (first cf2eb46, then a5fd20c;
+the model bench's own lasma_model run is not counted). The two commits run the same decks, and every figure above
+was the same in both runs. The run of cf2eb46 took 42.5 minutes (2549 s): build 39 s, sign-off's bench runs 36.9
+minutes with the project's tests beside them (442 passed, 0 failed), its two planted faults 4.9 minutes. The run of
+a5fd20c took 53.3 minutes (3200 s): bench runs 45.3 minutes, faults 7.1 minutes, tests 442 passed. Both ended
+SIGNOFF OPEN, with every failing item on the pending list, the ring fault caught and the logic fault listed. The
+run before them (0d573e2) took 45.2 minutes. **CI is not yet under 45 minutes on every run**: the last run is over
+by 8.3 minutes (pending key ci-time).
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| dco | 23.2 min | 22.6 min | 23.6 min | 15 min |
-| phase (ss only, 31 samples and the DCO law) |  | 14.7 min |  | 25 min in all |
-| loop, with its noiseless model block runs, law check, ten-cycle deck and model comparison | 21.6 min | 21.6 min | 22.3 min | 25 min |
-| settle, with its block runs | 14.6 min | 16.8 min | 16.8 min | 25 min |
-| model, block runs (the model's own run not counted) | 8.4 min | 8.3 min | 8.2 min | 12 min |
-| tdc | 7.1 min | 6.7 min | 6.3 min |  |
-| div, with the DCO law | 6.5 min | 6.6 min | 6.1 min |  |
+| dco | 23.2, 29.2 min | 22.6, 28.7 min | 23.6, 29.0 min | 15 min |
+| phase (ss only, 31 samples and the DCO law) |  | 14.7, 18.6 min |  | 25 min in all |
+| loop, with its noiseless model block runs, law check, ten-cycle deck and model comparison | 21.6, 26.2 min | 21.6, 25.9 min | 22.3, 26.7 min | 25 min |
+| settle, with its block runs | 14.6, 19.7 min | 16.8, 19.7 min | 16.8, 19.2 min | 25 min |
+| model, block runs (the model's own run not counted) | 8.4, 10.1 min | 8.3, 10.3 min | 8.2, 8.7 min | 12 min |
+| tdc | 7.1, 8.0 min | 6.7, 8.5 min | 6.3, 8.6 min |  |
+| div, with the DCO law | 6.5, 8.5 min | 6.6, 8.9 min | 6.1, 8.2 min |  |
 
-The same decks took less CPU in this run than in the one before (the dco bench 23 against 28 minutes), with the
-same rows and time steps: CPU time grows when more runs share the cores, and the runs of the two landings shared
-them differently. What shortened the run is wall time: the DCO law's ten code sets now run in three parts side by
-side, the TDC bench's sweep in three parts of whole reference periods, and the divider's count at 3.0 GHz beside
-the law and the count at the fastest clock. In `signoff sim` runs at ss on an idle machine the law took 54 s of
-wall time, the tdc bench 249 s and the div bench 143 s; in the CI run before, with the cores shared, the law's
-single run took 103 to 132 s, the tdc bench 446 s and the div bench 394 s, so these figures bound the gain and do
-not measure it. In this run the bench runs ended 2 minutes sooner and the faults 0.6 minutes sooner. Splitting the law also mended a row that it had read before the ring settled (design-failure note on the
-law's row after the coarse jump).
+The same decks took 23% more CPU in all in the second run than in the first (262 against 323 CPU minutes over
+the benches; the dco bench's coarse halves at ss 364 and 442 s against 323 and 404 s in the run of 0d573e2), with
+the same rows, time steps and code: the machine gave less work a CPU second in that run, and the wall time grew
+with it. The kernel's count of stolen time since boot, read after the run, is 0.3% of the user time, which does not
+explain it; the cause was not found. CI's time therefore has too little
+margin on this machine. What the landing changed is wall time: the DCO law's ten code sets now run in three parts
+side by side, the TDC bench's sweep in three parts of whole reference periods, and the divider's count at 3.0 GHz
+beside the law and the count at the fastest clock. In `signoff sim` runs at ss on an idle machine the law took 54 s
+of wall time, the tdc bench 249 s and the div bench 143 s; in the CI run of 0d573e2, with the cores shared, the
+law's single run took 103 to 132 s, the tdc bench 446 s and the div bench 394 s, so these figures bound the gain
+and do not measure it. Splitting the law also mended a row that it had read before the ring settled
+(design-failure note on the law's row after the coarse jump).
 
 The dco bench runs its two coarse halves side by side and then its middle rows as four transients side by side,
 at most four ngspice runs at once, and its cpu_s sums each run's user and system time, since ngspice's analysis

@@ -22,7 +22,7 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the last CI runs of this landing (cf2eb46 and a5fd20c, which printed the same figures, `signoff run
+Every figure below names the bench that printed it in the last CI runs of this landing (cf2eb46, a5fd20c and 3479615, which printed the same figures, `signoff run
 signoff/lasma.toml` on a clean clone with an empty HOME, with the project's tests beside it), and says whether it
 comes from the schematic (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or
 from the model (the C++ loop model around the Verilated logic, fitted by the model bench to that corner's
@@ -98,46 +98,52 @@ yet.
 ### CPU time a corner
 
 CPU minutes of the ngspice runs of each bench, summed from the user and system time of every run in its run
-folder, in the two CI runs of this landing, with the benches sharing the eight cores (first cf2eb46, then a5fd20c;
-the model bench's own lasma_model run is not counted). The two commits run the same decks, and every figure above
-was the same in both runs. The run of cf2eb46 took 42.5 minutes (2549 s): build 39 s, sign-off's bench runs 36.9
-minutes with the project's tests beside them (442 passed, 0 failed), its two planted faults 4.9 minutes. The run of
-a5fd20c took 53.3 minutes (3200 s): bench runs 45.3 minutes, faults 7.1 minutes, tests 442 passed. Both ended
-SIGNOFF OPEN, with every failing item on the pending list, the ring fault caught and the logic fault listed. The
-run before them (0d573e2) took 45.2 minutes. **CI is not yet under 45 minutes on every run**: the last run is over
-by 8.3 minutes (pending key ci-time).
+folder, in the three CI runs of this landing, with the benches sharing the eight cores (cf2eb46, a5fd20c, then
+3479615; the model bench's own lasma_model run is not counted). The three commits run the same decks, and every
+figure above was the same in all three runs. The run of cf2eb46 took 42.5 minutes (2549 s): build 39 s, sign-off's
+bench runs 36.9 minutes with the project's tests beside them (442 passed, 0 failed), its two planted faults 4.9
+minutes. The run of a5fd20c took 53.3 minutes (3200 s): bench runs 45.3 minutes, faults 7.1 minutes, tests 442
+passed. The run of 3479615, the last, took 37.4 minutes (2241 s): build 38 s, bench runs 32.4 minutes, faults 4.4
+minutes, tests 442 passed, 0 failed. All three ended SIGNOFF OPEN, with every failing item on the pending list, the
+ring fault caught and the logic fault listed. The run before them (0d573e2) took 45.2 minutes. CI is under 45
+minutes in the last run; the run of a5fd20c shows that its margin depends on how fast the machine runs that day.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| dco | 23.2, 29.2 min | 22.6, 28.7 min | 23.6, 29.0 min | 15 min |
-| phase (ss only, 31 samples and the DCO law) |  | 14.7, 18.6 min |  | 25 min in all |
-| loop, with its noiseless model block runs, law check, ten-cycle deck and model comparison | 21.6, 26.2 min | 21.6, 25.9 min | 22.3, 26.7 min | 25 min |
-| settle, with its block runs | 14.6, 19.7 min | 16.8, 19.7 min | 16.8, 19.2 min | 25 min |
-| model, block runs (the model's own run not counted) | 8.4, 10.1 min | 8.3, 10.3 min | 8.2, 8.7 min | 12 min |
-| tdc | 7.1, 8.0 min | 6.7, 8.5 min | 6.3, 8.6 min |  |
-| div, with the DCO law | 6.5, 8.5 min | 6.6, 8.9 min | 6.1, 8.2 min |  |
+| dco | 23.2, 29.2, 21.1 min | 22.6, 28.7, 21.2 min | 23.6, 29.0, 20.9 min | 15 min |
+| phase (ss only, 31 samples and the DCO law) |  | 14.7, 18.6, 12.3 min |  | 25 min in all |
+| loop, with its noiseless model block runs, law check, ten-cycle deck and model comparison | 21.6, 26.2, 18.9 min | 21.6, 25.9, 19.4 min | 22.3, 26.7, 21.0 min | 25 min |
+| settle, with its block runs | 14.6, 19.7, 13.5 min | 16.8, 19.7, 14.3 min | 16.8, 19.2, 13.8 min | 25 min |
+| model, block runs (the model's own run not counted) | 8.4, 10.1, 8.1 min | 8.3, 10.3, 8.3 min | 8.2, 8.7, 7.2 min | 12 min |
+| tdc | 7.1, 8.0, 6.1 min | 6.7, 8.5, 6.5 min | 6.3, 8.6, 5.9 min |  |
+| div, with the DCO law | 6.5, 8.5, 6.2 min | 6.6, 8.9, 6.3 min | 6.1, 8.2, 5.9 min |  |
 
-The same decks took 23% more CPU in all in the second run than in the first (262 against 323 CPU minutes over
-the benches; the dco bench's coarse halves at ss 364 and 442 s against 323 and 404 s in the run of 0d573e2), with
-the same rows, time steps and code: the machine gave less work a CPU second in that run, and the wall time grew
-with it. The kernel's count of stolen time since boot, read after the run, is 0.3% of the user time, which does not
-explain it; the cause was not found. CI's time therefore has too little
-margin on this machine. What the landing changed is wall time: the DCO law's ten code sets now run in three parts
-side by side, the TDC bench's sweep in three parts of whole reference periods, and the divider's count at 3.0 GHz
-beside the law and the count at the fastest clock. In `signoff sim` runs at ss on an idle machine the law took 54 s
-of wall time, the tdc bench 249 s and the div bench 143 s; in the CI run of 0d573e2, with the cores shared, the
-law's single run took 103 to 132 s, the tdc bench 446 s and the div bench 394 s, so these figures bound the gain
-and do not measure it. Splitting the law also mended a row that it had read before the ring settled
-(design-failure note on the law's row after the coarse jump).
+The same decks took 23% more CPU in all in the second run than in the first and 9% less in the third (262, 323 and
+238 CPU minutes over the benches; the dco bench's coarse halves at ss 364 and 442 s against 323 and 404 s in the
+run of 0d573e2), with the same rows, time steps and code: the machine gave less work a CPU second in that run, and
+the wall time grew with it. The kernel's count of stolen time since boot, read after the run, is 0.3% of the user
+time, which does not explain it; the cause was not found. CI's time therefore has little margin on this machine,
+and a longer settling run (design review R4-5) will need cuts in CPU to stay under 45 minutes. What the landing
+changed is wall time: the DCO law's ten code sets now run in three parts side by side, the TDC bench's sweep in
+three parts of whole reference periods, and the divider's count at 3.0 GHz beside the law and the count at the
+fastest clock. In `signoff sim` runs at ss on an idle machine the law took 54 s of wall time, the tdc bench 249 s
+and the div bench 143 s; in the CI run of 0d573e2, with the cores shared, the law's single run took 103 to 132 s,
+the tdc bench 446 s and the div bench 394 s, so these figures bound the gain and do not measure it. Splitting the
+law also mended a row that it had read before the ring settled (design-failure note on the law's row after the
+coarse jump).
 
-The dco bench runs its two coarse halves side by side and then its middle rows as four transients side by side,
-at most four ngspice runs at once, and its cpu_s sums each run's user and system time, since ngspice's analysis
-time is elapsed time. In signoff sim runs at tt on the four-unit ring it took 9.1 and 9.9 minutes of wall time
-against 16.2 and 21.5 minutes before. The phase bench runs four of its 31 samples at a time, and takes its codes
-from a DCO law that it fits itself. A middle part of the dco bench found no operating point at ff in the CI run
-before this one (3b0a8bb, 47.6 minutes with other runs on the machine), and such a deck now runs again from its
-initial conditions. Three cuts tried in earlier landings were dropped, each with a design-failure note: the middle
-overflows at 50 steps a cycle, the coarse bank in four runs, and the settling deck at a 4 ps step.
+The dco bench runs its two coarse halves side by side and then its middle rows as four transients side by side, at
+most four ngspice runs at once, and its cpu_s sums each run's user and system time, since ngspice's analysis time
+is elapsed time. In signoff sim runs at tt on the four-unit ring it took 9.1 and 9.9 minutes of wall time against
+16.2 and 21.5 minutes before. The phase bench runs four of its 31 samples at a time, and takes its codes from a DCO
+law that it fits itself. A middle part of the dco bench found no operating point at ff in the CI run before this
+one (3b0a8bb, 47.6 minutes with other runs on the machine), and such a deck now runs again from its initial
+conditions. Three cuts tried in earlier landings were dropped, each with a design-failure note: the middle
+overflows at 50 steps a cycle, the coarse bank in four runs, and the settling deck at a 4 ps step. KLU in the decks
+that use ngspice's default solver was timed on shortened copies of the ss decks of the CI run of a5fd20c, each
+beside its default-solver twin (40 ns of the settling deck, 5 ns of a TDC sweep part, 20 ns of the divider's count
+at 3.0 GHz): 57.0 against 59.8, 15.5 against 14.2 and 17.9 against 18.5 s of user CPU, so it was not taken; the
+time goes into the kit's device models, not the matrix.
 
 The loop deck holds 903 transistors (lasma_top with 879, and four kit buffers of six on the logic's divider and
 lock outputs). The TDC takes 160, because a tap needs two inverters to keep its flops from flipping in pairs, and

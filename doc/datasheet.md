@@ -5,7 +5,7 @@ a 250 MHz reference and delivers N times its frequency, for N from 10 to 14, on 
 DCO is a four-stage pseudo-differential inverter ring with a 6-bit coarse bank on its nodes and 6-bit middle and
 fine banks behind series bridging capacitors, so that the fine step is shrunk twice.
 
-Every figure here names the bench that printed it in the landing's CI runs (cf2eb46 and a5fd20c, which printed the same figures, `signoff run signoff/lasma.toml` on a
+Every figure here names the bench that printed it in the landing's CI runs (cf2eb46, a5fd20c and 3479615, which printed the same figures, `signoff run signoff/lasma.toml` on a
 clean clone) and says whether it is from the schematic (hand-written SPICE on the kit's BSIM-CMG models, with ideal
 bank capacitors, estimated wire loads of 0.15 fF a net and no extraction) or from the model (the C++ loop model
 around the Verilated logic, fitted by the model bench to that corner's schematic block runs).

@@ -36,7 +36,7 @@ measure() {
 }
 
 # A run that fails ends the bench, and the exit trap ends the runs still going.
-trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
+trap lasma_kill_jobs EXIT
 
 # Add stages' rows to the table, in the order given
 # A code set measured again in a later stage replaces the earlier row, so that each overflow is taken from rows of

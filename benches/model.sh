@@ -503,7 +503,7 @@ for part in "${parts[@]}"; do
 done
 declare -A background=()
 # A part that fails ends the bench, and the background runs with it
-trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
+trap lasma_kill_jobs EXIT
 for part in "${parts[@]}"; do
   case "$part" in
     tdc | refrx) run=${part}_part ;;

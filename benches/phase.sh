@@ -175,7 +175,7 @@ run_sample() {
 
 # Run every sample, a few side by side
 # Each sample writes files of its own; the table is put together in sample order once all have ended.
-trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
+trap lasma_kill_jobs EXIT
 lasma_log "$((samples + 1)) samples, $parallel at a time"
 running=0
 for sample in $(seq 0 "$samples"); do

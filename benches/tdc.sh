@@ -386,7 +386,7 @@ awk -v parts="$parts" -v T="$period_ps" -v dir="$WORK" '
     }
     for (p = 1; p <= parts; p++) if (!n[p]) { print "error: sweep part " p " has no stop edge" > "/dev/stderr"; exit 1 }
   }' "$WORK/tdc_schedule.txt" || lasma_fail "cannot cut the sweep into $parts parts"
-trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
+trap lasma_kill_jobs EXIT
 for index in $(seq 1 "$parts"); do
   sweep_part "$index" &
 done

@@ -184,7 +184,7 @@ RESULT
 
 # Wait for runs started in the background, in whatever order they end
 # usage: lasma_wait_runs COUNT WHAT
-# A run that fails ends the bench with "WHAT failed"; the caller's exit trap (lasma_kill_tree on each job) ends the
+# A run that fails ends the bench with "WHAT failed"; the caller's exit trap (trap lasma_kill_jobs EXIT) ends the
 # runs still going.
 lasma_wait_runs() {
   local left=$1
@@ -200,4 +200,10 @@ lasma_kill_tree() {
   local child
   for child in $(pgrep -P "$1" || true); do lasma_kill_tree "$child"; done
   kill "$1" 2>/dev/null || true
+}
+
+# End every background job of this shell and all that each started, as an exit trap: trap lasma_kill_jobs EXIT
+lasma_kill_jobs() {
+  local pid
+  for pid in $(jobs -p); do lasma_kill_tree "$pid"; done
 }

@@ -88,7 +88,7 @@ law_part() {
   fi
   [ "$status" -eq 0 ] || lasma_fail "part $index of the law's code sets failed (exit $status)"
 }
-trap 'for pid in $(jobs -p); do lasma_kill_tree "$pid"; done' EXIT
+trap lasma_kill_jobs EXIT
 lasma_log "law code sets in ${#part_codes[@]} parts side by side at step $step s"
 for index in "${!part_codes[@]}"; do
   # shellcheck disable=SC2086 # a part's codes are words

@@ -97,16 +97,19 @@ yet.
 
 ### CPU time a corner
 
-CPU minutes of the ngspice runs of each bench, summed from the user and system time of every run in its run
-folder, in the three CI runs of this landing, with the benches sharing the eight cores (cf2eb46, a5fd20c, then
-3479615; the model bench's own lasma_model run is not counted). The three commits run the same decks, and every
-figure above was the same in all three runs. The run of cf2eb46 took 42.5 minutes (2549 s): build 39 s, sign-off's
-bench runs 36.9 minutes with the project's tests beside them (442 passed, 0 failed), its two planted faults 4.9
-minutes. The run of a5fd20c took 53.3 minutes (3200 s): bench runs 45.3 minutes, faults 7.1 minutes, tests 442
-passed. The run of 3479615, the last, took 37.4 minutes (2241 s): build 38 s, bench runs 32.4 minutes, faults 4.4
-minutes, tests 442 passed, 0 failed. All three ended SIGNOFF OPEN, with every failing item on the pending list, the
-ring fault caught and the logic fault listed. The run before them (0d573e2) took 45.2 minutes. CI is under 45
-minutes in the last run; the run of a5fd20c shows that its margin depends on how fast the machine runs that day.
+CPU minutes of the ngspice runs of each bench, summed from the user and system time of every run in its run folder,
+in the three CI runs of this landing, with the benches sharing the eight cores (cf2eb46, a5fd20c, then 3479615; the
+model bench's own lasma_model run is not counted). The three commits run the same decks, and every figure above was
+the same in all three runs. The run of cf2eb46 took 42.5 minutes (2549 s): build 39 s, sign-off's bench runs 36.9
+minutes with the project's tests beside them (442 passed, 0 failed), its two planted faults 4.9 minutes. The run of
+a5fd20c took 53.3 minutes (3200 s): bench runs 45.3 minutes, faults 7.1 minutes, tests 442 passed. The run of
+3479615, the last, took 37.4 minutes (2241 s): build 38 s, bench runs 32.4 minutes, faults 4.4 minutes, tests 442
+passed, 0 failed. All three ended SIGNOFF OPEN, with every failing item on the pending list, the ring fault caught
+and the logic fault listed. The run before them (0d573e2) took 45.2 minutes. CI is under 45 minutes in the last
+run; the run of a5fd20c shows that its margin depends on how fast the machine runs that day. A fourth run, of
+35ee6e3 (the same decks), took 39.8 minutes (2386 s: bench runs 34.3, faults 4.8, tests 442 passed, 0 failed) with
+247 CPU minutes over the benches and every figure equal; its CPU a corner was dco 22.4/21.6/22.5, phase 14.3, loop
+20.1/19.4/20.4, settle 13.6/14.0/14.5, model 7.3/7.6/7.1, tdc 6.7/6.6/6.4 and div 6.6/7.1/6.4 minutes at tt/ss/ff.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began, by reviewers who had no part in it and worked concrete cases through it.
 A second review of the plan added cases R2-1 and R2-2, and a review of the revised plan for the logic and the model
 added R3-1 to R3-5. A review of the landed loop found R4-1 to R4-5, and a review of the plan to repair them found F1
-to F5, each of which refines one of the R4 fixes. This table keeps each finding with its failing case, its severity, the fix, and the test or run
+to F5, each of which refines one of the R4 fixes. A review of the ring repairs found R5-1 to R5-5, and a review of
+that repair plan found G1 to G5. This table keeps each finding with its failing case, its severity, the fix, and the test or run
 that covers it. Where the part is not built yet, the cover is the key of its row in ``signoff/pending``.
 
 The logic bench named below is the sign-off bench ``logic``: the Verilated logic closed around the C++ loop model on
@@ -223,3 +224,72 @@ Its case names are those of ``tb/logic_bench.cpp``.
      - lock read as held
      - The flag must stay high, and the logic in TRACK, through the whole window.
      - Pending key ``settle-lock-flag``.
+   * - R5-1
+     - The phase bench drew 20 mV on every transistor instance, so splitting a device into units at the same fins
+       lowered its spread in the bench though not in silicon. The move from four to eight units a ring inverter
+       (5.21 to 3.41 ps) was that effect alone. Drawn as sigma = 56.6 mV over the root of the fins, the landed ring
+       reads 4.38 ps worst of 30 seeds at ss.
+     - blocks phase_spacing
+     - Every instance draws 56.6 mV / sqrt(nfin), never less than 20 mV, and the cure is area: more fins in the
+       ring and the phase buffers, with the banks scaled to keep the band and the fine step.
+     - Rows ``phase_spacing`` and ``phase_mismatch_sigma`` (phase bench at ss), the dco rows at every corner,
+       ``power`` and ``jitter``. The attempts are in the design-failure note on the ring's units.
+   * - G3
+     - Eight units at the same fins divide each ring share of the sigma by the square root of two, which predicts
+       1.54 ps against the 1.51 ps measured, so the per-instance draw explains the whole gain.
+     - phase row met on paper
+     - As R5-1. A test shows that four and eight units of one inverter at the same fins give the same inverter
+       sigma under the rule.
+     - The phase bench's rule tests in ``tests/``.
+   * - R5-2
+     - At ss the law's codes ran at 3.0045 GHz and the lock point fell at fine 56, outside TRACK's central half, so
+       the first update carried to the next middle code with the reset ratio, and ``model_agreement`` judged a
+       carry (16.7%).
+     - blocks model_agreement
+     - The loop bench accepts the law's codes only with the lock point within fine 18 to 45, and otherwise steps the
+       middle code one towards it and checks again.
+     - Row ``model_agreement`` at every corner. The step run prints its middle and coarse code changes and fails
+       on any.
+   * - G1
+     - Moving the middle code after the law check leaves the model's frequency, the gains and the lock-point
+       arithmetic one middle step (about 6 ps a cycle) off the codes that run.
+     - moves model_agreement
+     - The codes are centred where they are chosen, so every derived figure is measured on the codes that run.
+     - As R5-2.
+   * - G2
+     - A preset run skips NORM, so a carry in the step uses the reset ratio of 16 fine codes against about 20 at ss.
+     - moves model_agreement
+     - No carry in the step run, as R5-2.
+     - As R5-2.
+   * - R5-3
+     - ``lock_time`` judged one seed. On the committed fits other seeds lock later, 3.78 us at ff against 3.16 us
+       on the sign-off seed.
+     - lock_time margin 5.5%
+     - The row's figure is the worst over a fixed list of seeds a corner, with the distribution and the worst
+       run's cycles by state printed.
+     - Row ``lock_time`` at every corner.
+   * - R5-4
+     - The node-noise deck rebuilds p0's stage with a netlist reader of about 980 lines, a second description of
+       the ring.
+     - a second ring to keep right
+     - The deck instantiates ``lasma_dco`` with its nodes held and groups ngspice's per-device noise by instance.
+     - Pending key ``ring-noise-own-netlist``.
+   * - R5-5
+     - CI's benches spent about 245 CPU minutes, and on two cores the whole run took 163.9 minutes against CI's 120.
+     - no landing on two cores
+     - Cut CPU without dropping a measurement, and size the benches' time-outs and side-by-side runs for two cores.
+     - Pending key ``ci-two-cores``.
+   * - G4
+     - The named cuts fall far short of a two-core CI, and open work adds a longer settling run, the TDC flips with
+       their drivers, the flow and two faults.
+     - no landing on two cores
+     - Each bench's CPU over its whole process tree goes into a table with its cut and what open work adds. The dco
+       bench's cut comes from its coarse halves alone.
+     - Pending key ``ci-two-cores``.
+   * - G5
+     - Each bench's time-out is wall time set on eight cores, and on two cores the settling bench alone comes near
+       its 45 minutes.
+     - benches time out on two cores
+     - Set every time-out from the bench's two-core wall time with a factor of two, and size side-by-side runs from
+       the core count.
+     - Pending key ``ci-two-cores``.

@@ -20,6 +20,19 @@ The capacitance is the gate-drain overlap alone, since the kit's models carry no
 
 The leaker's noise is far below the resistor's. In its settled state it carries at most the off current, whose shot noise is under 0.01 pA/√Hz at ss against 0.13 pA/√Hz of thermal noise from a 1 MΩ resistor at 25 °C (both estimates from the currents above). The node's level noise is bounded by kT/C on about 100 fF, about 0.2 mV rms, and the runs below show that a change of 100 mV in the level moves the frequency by less than half a fine step, since the bank capacitors are linear.
 
+## Start in silicon
+
+A bench starts the ring from initial conditions, but in silicon the supply ramps with every bridged node centred on
+0 V. The leaker then conducts only on the part of each cycle when the node dips below ground, and from such a start
+that is a few nA. The middle nodes must rise by about half their swing, about 170 mV on some 100 fF, so the lift
+takes tens of microseconds or more, longer than lock from reset. These figures are estimates from the leaker's
+currents in the table above, and no run of the start was made.
+
+The lift does not disturb lock. The runs below bound the frequency's dependence on the level at under half a fine
+step for 100 mV of lift, and that drift is slow against the loop's bandwidth, so TRACK follows it as it follows any
+other drift. The leakers' shot noise at a few nA is about a third of the noise current of the 1 MΩ resistors that
+they replaced, and it falls as the lift ends.
+
 ## Levels and drift
 
 `make dco-levels CORNER=tt` (or ss, ff) runs benches/dco_levels.sh. It fits the corner's DCO law, takes the law's coarse code for 3.0 GHz, and holds the middle code at 31 for 150 ns from the start and at 32 for the next 150 ns, with the fine code at 32. The step from 31 to 32 changes every middle bit. The run uses one time step of 5.9 ps throughout, 56 steps a cycle. ngspice's `meas tran ... avg` gives the mean of the middle and fine nodes of the banks on p0 (`mid0`, `fine0`) and p180 (`mid180`, `fine180`) in 10 ns windows. p0 starts low and p180 starts high, so the two banks start from opposite ends of their swing. lasma_meas gives the frequency in the same windows, over each hold's two halves after its first window (10 to 80 ns and 80 to 150 ns after the start or the step), and in two-cycle windows about the step. The drift is the second half's frequency less the first half's. The bench writes its tables and figures to build/dco/CORNER/levels.txt.

@@ -483,7 +483,9 @@ model_part() {
   awk '$1 ~ /^(dco_noise_hz|dco_white_dbc_hz|dco_flicker_corner_hz|refrx_jitter_ps|tdc_jitter_ps|retime_jitter_ps|fb_delay_ps|code_delay_ps)$/ {
       print $1 " = " $2 }' "$WORK/lasma_fit.txt"
   [ -x "$model" ] || lasma_fail "missing $model (run make model-tools); the fit is in $WORK/lasma_fit.txt"
-  "$model" figures --fit "$WORK/lasma_fit.txt" --seed 1 >"$WORK/model_figures.txt" \
+  # Lock takes the worst of seeds 1 to 64, since its tail moves by a few hundred ns from seed to seed; bandwidth and
+  # jitter keep seed 1
+  "$model" figures --fit "$WORK/lasma_fit.txt" --seed 1 --lock-seeds 1-64 >"$WORK/model_figures.txt" \
     || lasma_fail "lasma_model failed on $WORK/lasma_fit.txt"
   grep -E '^[a-z_0-9]+ = ' "$WORK/model_figures.txt" || lasma_fail "lasma_model printed no figure"
 }

@@ -30,7 +30,14 @@ struct CodeChange {
     Codes codes;
 };
 
+const char* const state_names[state_count] = {"reset", "coarse", "middle", "norm", "track"};
+
 }  // namespace
+
+const char* state_name(int state)
+{
+    return state >= 0 && state < state_count ? state_names[state] : "unknown";
+}
 
 class Loop::Impl {
 public:

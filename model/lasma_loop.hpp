@@ -34,6 +34,8 @@ constexpr std::uint16_t dither = 1u << 8;
 }  // namespace control
 
 enum State { state_reset = 0, state_coarse = 1, state_middle = 2, state_norm = 3, state_track = 4 };
+constexpr int state_count = 5;
+const char* state_name(int state);
 
 struct LoopOptions {
     std::uint64_t seed = 1;

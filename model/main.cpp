@@ -23,10 +23,10 @@ namespace {
 
 const char* const usage_text =
     "usage: lasma_model check --fit FIT\n"
-    "       lasma_model lock --fit FIT --seed S\n"
+    "       lasma_model lock --fit FIT --lock-seeds LIST\n"
     "       lasma_model bandwidth --fit FIT --seed S\n"
     "       lasma_model jitter --fit FIT --seed S\n"
-    "       lasma_model figures --fit FIT --seed S\n"
+    "       lasma_model figures --fit FIT --seed S --lock-seeds LIST\n"
     "       lasma_model step --fit FIT --preset PRESET --step-ps X --cycles K\n"
     "       lasma_model search --fit FIT --n N\n"
     "       lasma_model search --law LAW --n N\n";
@@ -95,14 +95,27 @@ std::uint64_t seed_option(const std::map<std::string, std::string>& options)
     return static_cast<std::uint64_t>(number_option(options, "seed", 0, 4294967295.0, true));
 }
 
-void print_lock(const Fit& fit, std::uint64_t seed)
+void print_lock(const Fit& fit, const std::vector<std::uint64_t>& seeds)
 {
-    const LockFigures lock = lock_figures(fit, seed);
+    const LockFigures lock = lock_figures(fit, seeds);
     figure("lock_time_us", lock.worst_us);
     for (std::size_t i = 0; i < lock.worst_by_n_us.size(); ++i)
         figure("lock_time_n" + std::to_string(n_lowest + i) + "_us", lock.worst_by_n_us[i]);
+    figure("lock_seeds", static_cast<double>(lock.worst_by_seed_us.size()));
+    figure("lock_runs", lock.runs);
+    figure("lock_seed_median_us", lock.seed_median_us);
+    figure("lock_seed_p90_us", lock.seed_percentile_90_us);
+    figure("lock_late_seeds", lock.seeds_over_late);
+    std::printf("lock_worst_seed = %llu\n", static_cast<unsigned long long>(lock.worst_seed));
     figure("lock_worst_n", lock.worst_n);
     figure("lock_worst_phase", lock.worst_phase);
+    figure("lock_worst_attempts", lock.worst_run.attempts);
+    for (int state = 0; state < state_count; ++state)
+        figure(std::string("lock_worst_") + state_name(state) + "_cycles",
+               static_cast<double>(lock.worst_run.state_cycles[state]));
+    for (int state = 0; state < state_count; ++state)
+        figure(std::string("lock_longest_") + state_name(state) + "_cycles",
+               static_cast<double>(lock.longest_state_cycles[state]));
     figure("lock_missed", lock.missed);
     figure("fastest_visited_ghz", lock.fastest_hz / 1e9);
 }
@@ -328,23 +341,41 @@ int run(int argc, char** argv)
         return 0;
     }
 
-    allow(options, {"fit", "seed"});
+    if (command != "lock" && command != "bandwidth" && command != "jitter" && command != "figures")
+        throw UsageError("unknown command '" + command + "'");
+    const bool locks = command == "lock" || command == "figures";
+    const bool seeded = command != "lock";
+    if (command == "figures")
+        allow(options, {"fit", "seed", "lock-seeds"});
+    else
+        allow(options, {"fit", locks ? "lock-seeds" : "seed"});
     const Fit fit = read_fit(options.at("fit"));
-    const std::uint64_t seed = seed_option(options);
-    std::fprintf(stderr, "lasma_model: %s of %s, seed %llu; every figure is a model estimate\n", command.c_str(),
-                 options.at("fit").c_str(), static_cast<unsigned long long>(seed));
+    const std::uint64_t seed = seeded ? seed_option(options) : 0;
+    std::vector<std::uint64_t> lock_seeds;
+    if (locks) {
+        try {
+            lock_seeds = parse_seed_list(options.at("lock-seeds"));
+        } catch (const InputError& error) {
+            throw UsageError(std::string(error.what()) + " for --lock-seeds");
+        }
+    }
+    std::fprintf(stderr, "lasma_model: %s of %s", command.c_str(), options.at("fit").c_str());
+    if (seeded)
+        std::fprintf(stderr, ", seed %llu", static_cast<unsigned long long>(seed));
+    if (locks)
+        std::fprintf(stderr, ", lock on %zu seeds (%s)", lock_seeds.size(), options.at("lock-seeds").c_str());
+    std::fprintf(stderr, "; every figure is a model estimate\n");
     if (command == "lock")
-        print_lock(fit, seed);
+        print_lock(fit, lock_seeds);
     else if (command == "bandwidth")
         print_bandwidth(fit, seed);
     else if (command == "jitter")
         print_jitter(fit, seed);
-    else if (command == "figures") {
-        print_lock(fit, seed);
+    else {
+        print_lock(fit, lock_seeds);
         print_bandwidth(fit, seed);
         print_jitter(fit, seed);
-    } else
-        throw UsageError("unknown command '" + command + "'");
+    }
     return 0;
 }
 

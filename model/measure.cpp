@@ -265,4 +265,21 @@ Worst largest(const std::vector<double>& values)
     return worst;
 }
 
+double percentile(std::vector<double> values, double percent)
+{
+    if (values.empty())
+        throw MeasureError("no values to take a percentile of");
+    if (!(percent >= 0 && percent <= 100))
+        throw MeasureError("percentile outside 0 to 100");
+    for (double value : values)
+        if (std::isnan(value))
+            throw MeasureError("a value to take a percentile of is nan");
+    std::sort(values.begin(), values.end());
+    const double position = percent / 100 * (values.size() - 1);
+    const std::size_t below = static_cast<std::size_t>(std::floor(position));
+    if (below + 1 >= values.size())
+        return values.back();
+    return values[below] + (position - below) * (values[below + 1] - values[below]);
+}
+
 }  // namespace lasma

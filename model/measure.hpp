@@ -41,4 +41,7 @@ struct Worst {
 };
 Worst largest(const std::vector<double>& values);
 
+// Percentile by linear interpolation between the sorted values
+double percentile(std::vector<double> values, double percent);
+
 }  // namespace lasma

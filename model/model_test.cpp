@@ -9,7 +9,9 @@
 
 #include "../tools/mack/mack.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <functional>
 #include <string>
@@ -351,6 +353,158 @@ void test_library(const Fit& fit)
           text("no ref_clk edge for 10 cycles, next one %.1f periods after the last", resumed / period));
 }
 
+// Lock figures over seeds from unequal per-seed runs, in both orders
+void test_lock_summary()
+{
+    const double period = 4000;
+    const auto record = [](std::uint64_t seed, int n, int phase, double time_us) {
+        LockRecord item;
+        item.seed = seed;
+        item.n = n;
+        item.phase = phase;
+        item.run.locked = time_us > 0;
+        item.run.time_ps = time_us * 1e6;
+        item.run.state_cycles[state_coarse] = 409;
+        item.run.state_cycles[state_middle] = static_cast<long>(time_us * 100);
+        item.fastest_hz = 3e9 + seed * 1e6;
+        return item;
+    };
+
+    // Seeds 1 to 10 read 2.9 to 3.8 us at worst, seed 7 latest (N = 11, phase 5)
+    std::vector<LockRecord> records;
+    const double worst_of_seed[10] = {2.9, 3.0, 3.1, 3.3, 3.2, 3.4, 3.8, 2.95, 3.05, 3.5};
+    for (int seed = 1; seed <= 10; ++seed)
+        for (int n = n_lowest; n <= n_highest; ++n)
+            for (int phase = 0; phase < 2; ++phase) {
+                const bool worst = n == 11 && phase == (seed == 7 ? 1 : 0);
+                records.push_back(record(seed, n, seed == 7 && worst ? 5 : phase,
+                                         worst ? worst_of_seed[seed - 1] : 2.0 + 0.01 * n));
+            }
+    std::vector<LockRecord> reversed(records.rbegin(), records.rend());
+    const LockFigures forward = summarise_lock(records, period);
+    const LockFigures backward = summarise_lock(reversed, period);
+    bool same = true;
+    for (const LockFigures* figures : {&forward, &backward})
+        same = same && figures->worst_us == 3.8 && figures->worst_seed == 7 && figures->worst_n == 11 &&
+               figures->worst_phase == 5 && figures->worst_run.state_cycles[state_middle] == 380 &&
+               figures->runs == 100 && figures->missed == 0 && figures->worst_by_seed_us.size() == 10 &&
+               std::fabs(figures->fastest_hz - 3.01e9) < 1;
+    check("lock_worst_both_orders", same,
+          text("worst %.2f us on seed %.0f at N = %.0f, phase %.0f in record order", forward.worst_us,
+               double(forward.worst_seed), forward.worst_n, forward.worst_phase) +
+              text("; %.2f us on seed %.0f reversed", backward.worst_us, double(backward.worst_seed)));
+
+    // median of the ten worsts 3.15, 90th percentile 3.53, four over 3.2 us
+    bool spread = true;
+    for (const LockFigures* figures : {&forward, &backward})
+        spread = spread && std::fabs(figures->seed_median_us - 3.15) < 1e-9 &&
+                 std::fabs(figures->seed_percentile_90_us - 3.53) < 1e-9 && figures->seeds_over_late == 4 &&
+                 std::fabs(figures->worst_by_n_us[1] - 3.8) < 1e-9 && std::fabs(figures->worst_by_n_us[0] - 2.1) < 1e-9;
+    check("lock_seed_spread_both_orders", spread,
+          text("median %.4f us, 90th percentile %.4f us, %.0f seeds over 3.2 us, N = 10 worst %.3f us",
+               forward.seed_median_us, forward.seed_percentile_90_us, forward.seeds_over_late,
+               forward.worst_by_n_us[0]));
+
+    // a missed run counts as the 10000-cycle limit, whichever place it takes
+    std::vector<LockRecord> with_miss = records;
+    with_miss[1] = record(1, 10, 1, 0);
+    const LockFigures missed = summarise_lock(with_miss, period);
+    std::vector<LockRecord> miss_last(with_miss.rbegin(), with_miss.rend());
+    const LockFigures missed_last = summarise_lock(miss_last, period);
+    check("lock_missed_run", missed.worst_us == 40 && missed_last.worst_us == 40 && missed.worst_seed == 1 &&
+                                 missed_last.worst_seed == 1 && missed.missed == 1 && missed.worst_n == 10 &&
+                                 missed.worst_by_n_us[0] == 40 && missed.seeds_over_late == 5,
+          text("worst %.1f and %.1f us, %.0f missed, %.0f seeds over 3.2 us", missed.worst_us, missed_last.worst_us,
+               missed.missed, missed.seeds_over_late));
+
+    bool empty_refused = false;
+    try {
+        summarise_lock({}, period);
+    } catch (const RunError&) {
+        empty_refused = true;
+    }
+    check("lock_no_runs", empty_refused, "no lock runs refused");
+
+    const double p0 = percentile({5, 1, 3}, 0), p50 = percentile({5, 1, 3}, 50), p100 = percentile({1, 3, 5}, 100);
+    const double p75 = percentile({4, 1, 3, 2}, 75);
+    bool percentile_refused = false;
+    try {
+        percentile({}, 50);
+    } catch (const MeasureError&) {
+        percentile_refused = true;
+    }
+    check("percentile_known", p0 == 1 && p50 == 3 && p100 == 5 && std::fabs(p75 - 3.25) < 1e-12 && percentile_refused,
+          text("0th %.2f, 50th %.2f, 100th %.2f, 75th of 1 to 4 %.3f", p0, p50, p100, p75));
+}
+
+// Seed lists and their refusals
+void test_seed_lists()
+{
+    const std::vector<std::uint64_t> range = parse_seed_list("1-64");
+    const std::vector<std::uint64_t> mixed = parse_seed_list("7,3,10-12,0");
+    check("seed_list_range", range.size() == 64 && range.front() == 1 && range.back() == 64 && range[31] == 32,
+          text("%.0f seeds, %.0f to %.0f", double(range.size()), double(range.front()), double(range.back())));
+    check("seed_list_mixed", mixed == std::vector<std::uint64_t>{7, 3, 10, 11, 12, 0},
+          text("%.0f seeds from '7,3,10-12,0'", double(mixed.size())));
+
+    const struct {
+        const char* name;
+        const char* list;
+        const char* expected;
+    } bad[] = {
+        {"seed_list_empty", "", "no seeds"},
+        {"seed_list_empty_item", "1,,3", "is not a seed"},
+        {"seed_list_trailing_comma", "1-4,", "is not a seed"},
+        {"seed_list_garbled", "1-6x", "is not a seed"},
+        {"seed_list_sign", "-3", "is not a seed"},
+        {"seed_list_space", "1, 2", "is not a seed"},
+        {"seed_list_backwards", "64-1", "runs backwards"},
+        {"seed_list_twice", "1-8,5", "given twice"},
+        {"seed_list_too_large", "4294967296", "is not a seed"},
+        {"seed_list_too_many", "1-1025", "more than 1024 seeds"},
+    };
+    for (const auto& item : bad) {
+        std::string message;
+        const bool caught = refused([&] { parse_seed_list(item.list); }, item.expected, message);
+        check(item.name, caught, message);
+    }
+}
+
+// Sequencer cycles of whole calibrations, noiseless
+// The write of N takes one cycle to raise the restart, RESET then holds 16, and COARSE takes six decisions of
+// 4 + 64 cycles and one for its done flag. A ring that can't reach N = 14 fails at the end of each search, and the
+// third failure raises cal_fail 1276 cycles after the write.
+void test_lock_states(const Fit& fit)
+{
+    LoopOptions options;
+    options.noise = NoiseSources::none();
+    Loop loop(fit, options);
+    const LockRun run = run_to_lock(loop, 12, 10000);
+    long sum = 0;
+    for (long cycles : run.state_cycles)
+        sum += cycles;
+    check("lock_state_cycles",
+          run.locked && run.attempts == 1 && run.state_cycles[state_reset] == 17 &&
+              run.state_cycles[state_coarse] == 409 && run.state_cycles[state_middle] > 0 &&
+              run.state_cycles[state_norm] > 0 && run.state_cycles[state_track] > 0 && sum == run.cycles &&
+              run.time_ps == run.cycles * fit.reference_period_ps(),
+          text("RESET %.0f, COARSE %.0f, MIDDLE %.0f, NORM %.0f", run.state_cycles[state_reset],
+               run.state_cycles[state_coarse], run.state_cycles[state_middle], run.state_cycles[state_norm]) +
+              text(", TRACK %.0f cycles, %.0f in all, %.3f us", run.state_cycles[state_track], run.cycles,
+                   run.time_ps * 1e-6));
+
+    Fit slow = fit;
+    slow.dco_k_ps_per_ff *= 2;
+    Loop failing(slow, options);
+    const LockRun failed = run_to_lock(failing, 14, 10000);
+    check("lock_state_cycles_cal_fail",
+          !failed.locked && failed.attempts == 3 && failed.cycles == 1276 && failed.state_cycles[state_reset] == 49 &&
+              failed.state_cycles[state_coarse] == 3 * 409 && failed.state_cycles[state_middle] == 0 &&
+              failed.state_cycles[state_norm] == 0 && failed.state_cycles[state_track] == 0 && failing.status().cal_fail,
+          text("%.0f attempts, RESET %.0f, COARSE %.0f, %.0f cycles to cal_fail", failed.attempts,
+               failed.state_cycles[state_reset], failed.state_cycles[state_coarse], failed.cycles));
+}
+
 }  // namespace
 
 int main()
@@ -362,11 +516,14 @@ int main()
         guarded("tdc", [&] { test_tdc(fit); });
         guarded("ring_noise", [&] { test_ring_noise(fit); });
         guarded("library", [&] { test_library(fit); });
+        guarded("lock_states", [&] { test_lock_states(fit); });
     });
     guarded("refusals", test_refusals);
     guarded("tone", test_tone);
     guarded("band_jitter", test_band_jitter);
     guarded("response", test_response);
+    guarded("lock_summary", test_lock_summary);
+    guarded("seed_lists", test_seed_lists);
     guarded("linear_loop", test_linear_loop);
     return failures == 0 ? 0 : 1;
 }

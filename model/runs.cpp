@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <limits>
 #include <string>
 
 namespace lasma {
@@ -118,57 +119,165 @@ void start_manual(Loop& loop, const Fit& fit, const Preset& preset, bool dither)
     loop.start_dco(loop.reference_edge_ps() + preset.fb_start_ps - feedback_delay_ps(fit));
 }
 
-double run_to_lock(Loop& loop, int n, long limit_cycles)
+LockRun run_to_lock(Loop& loop, int n, long limit_cycles)
 {
     loop.write_register(address::divider, static_cast<std::uint16_t>(n - 8));
     const double start = loop.reference_edge_ps();
-    for (long cycle = 0; cycle < limit_cycles; ++cycle) {
+    LockRun run;
+    int state = loop.status().state;
+    while (run.cycles < limit_cycles) {
+        // count each cycle under the state that its opening edge set
+        if (state < 0 || state >= state_count)
+            throw RunError("the logic reported state " + std::to_string(state));
         loop.run_cycles(1);
+        ++run.state_cycles[state];
+        ++run.cycles;
+
         const Status status = loop.status();
-        if (status.lock)
-            return loop.reference_edge_ps() - start;
+        if (state == state_reset && status.state != state_reset)
+            ++run.attempts;
+        state = status.state;
+        if (status.lock) {
+            run.locked = true;
+            run.time_ps = loop.reference_edge_ps() - start;
+            return run;
+        }
         if (status.cal_fail)
-            return -1;
+            return run;
     }
-    return -1;
+    return run;
 }
 
-// Worst lock time over N and starting phases
-LockFigures lock_figures(const Fit& fit, std::uint64_t seed)
+std::vector<std::uint64_t> parse_seed_list(const std::string& text)
 {
-    LockFigures figures;
-    const double period = fit.reference_period_ps();
-    for (int n = n_lowest; n <= n_highest; ++n) {
-        double worst = 0;
-        for (int phase = 0; phase < starting_phases; ++phase) {
-            LoopOptions options;
-            options.seed = run_seed(seed, n, phase);
-            options.dco_start_ps = period * phase / starting_phases;
-            Loop loop(fit, options);
-            const double time = run_to_lock(loop, n, lock_limit_cycles);
-            figures.fastest_hz = std::max(figures.fastest_hz, loop.fastest_hz());
-            // A run that never locks counts as the whole limit, a bound that the true time exceeds
-            const double time_us = time < 0 ? lock_limit_cycles * period * 1e-6 : time * 1e-6;
-            if (time < 0) {
-                ++figures.missed;
-                progress("lock: N = " + std::to_string(n) + ", phase " + std::to_string(phase) +
-                         (loop.status().cal_fail ? " ended in cal_fail" : " did not lock") + " within " +
-                         std::to_string(lock_limit_cycles) + " cycles");
-            }
-            if (time_us > worst)
-                worst = time_us;
-            if (time_us > figures.worst_us) {
-                figures.worst_us = time_us;
-                figures.worst_n = n;
-                figures.worst_phase = phase;
-            }
+    const auto bad = [&](const std::string& why) {
+        return InputError("bad seed list '" + text + "': " + why);
+    };
+    const auto number = [&](const std::string& digits) {
+        if (digits.empty() || digits.size() > 10 || digits.find_first_not_of("0123456789") != std::string::npos)
+            throw bad("'" + digits + "' is not a seed from 0 to 4294967295");
+        const std::uint64_t value = std::stoull(digits);
+        if (value > 4294967295u)
+            throw bad("'" + digits + "' is not a seed from 0 to 4294967295");
+        return value;
+    };
+    if (text.empty())
+        throw bad("no seeds");
+
+    // read items, each a seed or an inclusive range
+    std::vector<std::uint64_t> seeds;
+    std::size_t begin = 0;
+    while (true) {
+        const std::size_t comma = text.find(',', begin);
+        const std::string item = text.substr(begin, comma == std::string::npos ? std::string::npos : comma - begin);
+        const std::size_t dash = item.find('-');
+        const std::uint64_t low = number(item.substr(0, dash));
+        const std::uint64_t high = dash == std::string::npos ? low : number(item.substr(dash + 1));
+        if (high < low)
+            throw bad("range '" + item + "' runs backwards");
+        if (high - low >= most_lock_seeds || seeds.size() + (high - low + 1) > most_lock_seeds)
+            throw bad("more than " + std::to_string(most_lock_seeds) + " seeds");
+        for (std::uint64_t seed = low; seed <= high; ++seed) {
+            if (std::find(seeds.begin(), seeds.end(), seed) != seeds.end())
+                throw bad("seed " + std::to_string(seed) + " given twice");
+            seeds.push_back(seed);
         }
-        figures.worst_by_n_us.push_back(worst);
-        char text[96];
-        std::snprintf(text, sizeof text, "lock: N = %d, worst of %d phases %.3f us", n, starting_phases, worst);
+        if (comma == std::string::npos)
+            return seeds;
+        begin = comma + 1;
+    }
+}
+
+LockFigures summarise_lock(const std::vector<LockRecord>& records, double reference_period_ps)
+{
+    if (records.empty())
+        throw RunError("no lock runs to summarise");
+    LockFigures figures;
+    figures.worst_by_n_us.assign(n_highest - n_lowest + 1, std::numeric_limits<double>::quiet_NaN());
+    std::vector<std::uint64_t> seeds;
+    bool first = true;
+    for (const LockRecord& record : records) {
+        if (record.n < n_lowest || record.n > n_highest)
+            throw RunError("a lock run at N = " + std::to_string(record.n));
+
+        // A run that never locks counts as the whole limit, a bound that the true time exceeds
+        const double time_us =
+            record.run.locked ? record.run.time_ps * 1e-6 : lock_limit_cycles * reference_period_ps * 1e-6;
+        if (first || time_us > figures.worst_us) {
+            figures.worst_us = time_us;
+            figures.worst_seed = record.seed;
+            figures.worst_n = record.n;
+            figures.worst_phase = record.phase;
+            figures.worst_run = record.run;
+            first = false;
+        }
+        double& by_n = figures.worst_by_n_us[record.n - n_lowest];
+        by_n = std::isnan(by_n) ? time_us : std::max(by_n, time_us);
+        const std::size_t at = std::find(seeds.begin(), seeds.end(), record.seed) - seeds.begin();
+        if (at == seeds.size()) {
+            seeds.push_back(record.seed);
+            figures.worst_by_seed_us.push_back(time_us);
+        } else {
+            figures.worst_by_seed_us[at] = std::max(figures.worst_by_seed_us[at], time_us);
+        }
+
+        ++figures.runs;
+        if (!record.run.locked)
+            ++figures.missed;
+        else
+            for (int state = 0; state < state_count; ++state)
+                figures.longest_state_cycles[state] =
+                    std::max(figures.longest_state_cycles[state], record.run.state_cycles[state]);
+        figures.fastest_hz = std::max(figures.fastest_hz, record.fastest_hz);
+    }
+
+    figures.seed_median_us = percentile(figures.worst_by_seed_us, 50);
+    figures.seed_percentile_90_us = percentile(figures.worst_by_seed_us, 90);
+    for (double time_us : figures.worst_by_seed_us)
+        if (time_us > lock_late_us)
+            ++figures.seeds_over_late;
+    return figures;
+}
+
+// Lock runs over seeds, N and starting phases
+LockFigures lock_figures(const Fit& fit, const std::vector<std::uint64_t>& seeds)
+{
+    if (seeds.empty())
+        throw InputError("no seeds for the lock runs");
+    const double period = fit.reference_period_ps();
+    std::vector<LockRecord> records;
+    for (std::uint64_t seed : seeds) {
+        double worst_us = 0;
+        int missed = 0;
+        for (int n = n_lowest; n <= n_highest; ++n)
+            for (int phase = 0; phase < starting_phases; ++phase) {
+                LoopOptions options;
+                options.seed = run_seed(seed, n, phase);
+                options.dco_start_ps = period * phase / starting_phases;
+                Loop loop(fit, options);
+                LockRecord record;
+                record.seed = seed;
+                record.n = n;
+                record.phase = phase;
+                record.run = run_to_lock(loop, n, lock_limit_cycles);
+                record.fastest_hz = loop.fastest_hz();
+                records.push_back(record);
+                if (record.run.locked) {
+                    worst_us = std::max(worst_us, record.run.time_ps * 1e-6);
+                } else {
+                    ++missed;
+                    progress("lock: seed " + std::to_string(seed) + ", N = " + std::to_string(n) + ", phase " +
+                             std::to_string(phase) + (loop.status().cal_fail ? " ended in cal_fail" : " did not lock") +
+                             " within " + std::to_string(lock_limit_cycles) + " cycles");
+                }
+            }
+        char text[128];
+        std::snprintf(text, sizeof text, "lock: seed %llu, worst of %d runs %.3f us, %d missed",
+                      static_cast<unsigned long long>(seed), (n_highest - n_lowest + 1) * starting_phases, worst_us,
+                      missed);
         progress(text);
     }
-    return figures;
+    return summarise_lock(records, period);
 }
 
 // Transfer from reference phase to DCO phase
@@ -274,7 +383,7 @@ BandwidthFigures bandwidth_figures(const Fit& fit, int n, std::uint64_t seed)
     Loop modulated(fit, options);
     Loop plain(fit, options);
     for (Loop* loop : {&modulated, &plain}) {
-        if (run_to_lock(*loop, n, lock_limit_cycles) < 0)
+        if (!run_to_lock(*loop, n, lock_limit_cycles).locked)
             throw NotLocked("bandwidth run at N = " + std::to_string(n) + " did not lock");
         loop->run_cycles(refinement_cycles);
     }
@@ -321,7 +430,7 @@ double locked_jitter_ps(const Fit& fit, int n, std::uint64_t seed, const NoiseSo
     options.seed = run_seed(seed, n, 200);
     options.noise = sources;
     Loop loop(fit, options);
-    if (run_to_lock(loop, n, lock_limit_cycles) < 0)
+    if (!run_to_lock(loop, n, lock_limit_cycles).locked)
         throw NotLocked("jitter run at N = " + std::to_string(n) + " did not lock");
     loop.run_cycles(refinement_cycles);
 

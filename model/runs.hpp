@@ -9,6 +9,7 @@
 #include <functional>
 #include <cstdint>
 #include <stdexcept>
+#include <string>
 #include <vector>
 
 namespace lasma {
@@ -43,20 +44,52 @@ void start_manual(Loop& loop, const Fit& fit, const Preset& preset, bool dither)
 std::uint16_t gain_register(double gain);
 
 // Calibrate from reset at one N
-// Returns the time from the clk_ref edge that writes N to the edge that
-// raises lock, or a negative number if lock never came within the limit or
-// the logic gave up with cal_fail (it then waits in RESET for a restart).
-double run_to_lock(Loop& loop, int n, long limit_cycles);
+// Times from the clk_ref edge that writes N to the edge that raises lock.
+// A run that has not locked within the limit, or whose logic gave up with
+// cal_fail (it then waits in RESET for a restart), is not locked.
+struct LockRun {
+    bool locked = false;
+    double time_ps = 0;
+    long cycles = 0;
+    long state_cycles[state_count] = {};
+    int attempts = 0;
+};
+LockRun run_to_lock(Loop& loop, int n, long limit_cycles);
+
+// Seed lists such as "1-64" or "3,7,10-12"
+constexpr std::size_t most_lock_seeds = 1024;
+std::vector<std::uint64_t> parse_seed_list(const std::string& text);
+
+struct LockRecord {
+    std::uint64_t seed = 0;
+    int n = 0;
+    int phase = 0;
+    LockRun run;
+    double fastest_hz = 0;
+};
 
 struct LockFigures {
     double worst_us = 0;
+    std::uint64_t worst_seed = 0;
     int worst_n = 0;
     int worst_phase = 0;
+    LockRun worst_run;
     std::vector<double> worst_by_n_us;
+    std::vector<double> worst_by_seed_us;
+    double seed_median_us = 0;
+    double seed_percentile_90_us = 0;
+    int seeds_over_late = 0;
+    long longest_state_cycles[state_count] = {};
+    int runs = 0;
     int missed = 0;
     double fastest_hz = 0;
 };
-LockFigures lock_figures(const Fit& fit, std::uint64_t seed);
+
+// Worst and spread over the runs, each seed's worst taken over its N and phases
+// A lock later than lock_late_us leaves less than a fifth of the 4 us bound.
+constexpr double lock_late_us = 3.2;
+LockFigures summarise_lock(const std::vector<LockRecord>& records, double reference_period_ps);
+LockFigures lock_figures(const Fit& fit, const std::vector<std::uint64_t>& seeds);
 
 // Reference-to-output transfer at one frequency, by correlation
 // The modulated loop and a plain twin with the same seed and history draw

@@ -46,7 +46,8 @@ while IFS= read -r line; do
   fi
 done <"$work/unit.out"
 for name in linear_loop_bandwidth linear_loop_peaking ring_white_fm_jitter ring_white_fm_1mhz fit_sign_period \
-  fit_sign_flips tone_transfer largest_both_orders tdc_falling_edge law_ring_capacitance_mack; do
+  fit_sign_flips tone_transfer largest_both_orders tdc_falling_edge law_ring_capacitance_mack lock_worst_both_orders \
+  lock_seed_spread_both_orders lock_state_cycles lock_state_cycles_cal_fail seed_list_empty seed_list_garbled; do
   grep -qx "PASS $name\|FAIL $name" "$work/unit.out" || fail "$name" "lasma_model_test printed no result"
 done
 if [[ $unit_status != 0 && $unit_failed == 0 ]]; then
@@ -75,11 +76,17 @@ refuse() {
 }
 refuse cli_fit_sign_period "period would fall" check --fit "$known/fit_sign_period.txt"
 refuse cli_fit_sign_flips "flip points must increase" check --fit "$known/fit_sign_flips.txt"
-refuse cli_fit_missing_key "missing key" lock --fit "$known/fit_missing_key.txt" --seed 1
+refuse cli_fit_missing_key "missing key" lock --fit "$known/fit_missing_key.txt" --lock-seeds 1
 refuse cli_fit_garbled "expected 'name value'" bandwidth --fit "$known/fit_garbled.txt" --seed 1
 refuse cli_fit_absent "can't read fit file" jitter --fit "$work/no_such_fit.txt" --seed 1
-refuse cli_no_seed "missing option --seed" figures --fit "$known/fit_tt_synthetic.txt"
-refuse cli_bad_seed "bad value" lock --fit "$known/fit_tt_synthetic.txt" --seed 1.5
+refuse cli_no_seed "missing option --seed" figures --fit "$known/fit_tt_synthetic.txt" --lock-seeds 1-64
+refuse cli_bad_seed "bad value" jitter --fit "$known/fit_tt_synthetic.txt" --seed 1.5
+refuse cli_no_lock_seeds "missing option --lock-seeds" figures --fit "$known/fit_tt_synthetic.txt" --seed 1
+refuse cli_lock_one_seed "unknown option --seed" lock --fit "$known/fit_tt_synthetic.txt" --seed 1
+refuse cli_lock_seeds_empty "bad seed list '': no seeds" lock --fit "$known/fit_tt_synthetic.txt" --lock-seeds ''
+refuse cli_lock_seeds_garbled "bad seed list '1-64;': '64;' is not a seed" lock --fit "$known/fit_tt_synthetic.txt" \
+  --lock-seeds '1-64;'
+refuse cli_lock_seeds_twice "seed 2 given twice" figures --fit "$known/fit_tt_synthetic.txt" --seed 1 --lock-seeds 1-3,2
 refuse cli_unknown_command "unknown command" wander --fit "$known/fit_tt_synthetic.txt" --seed 1
 printf 'coarse 17\nmiddle 28\nfine 33\nfraction 0\nn 12\nkp 1.9\nki 0.03\nkp_small 0.9\nki_small\n' >"$work/garbled_preset.txt"
 refuse cli_preset_garbled "expected 'name value'" step --fit "$known/fit_tt_synthetic.txt" \
@@ -105,13 +112,36 @@ refuse cli_law_sign "period would fall" search --law "$work/law_sign.txt" --n 12
 { cat "$work/law_ss.txt"; echo "tdc_flip0_ps 2.7"; } >"$work/law_extra.txt"
 refuse cli_law_extra_key "unknown key" search --law "$work/law_extra.txt" --n 12
 
+# The lock figures over three seeds are the worst of the three single-seed runs, and the worst run's state cycles add
+# up to its lock time in reference cycles
+progress "lock over seeds 1 to 3 on the ss fit, and each seed alone"
+: >"$work/lock_each.txt"
+for seed in 1 2 3; do
+  run lock --fit tests/cases/model/fit_ss.txt --lock-seeds "$seed"
+  [[ $status == 0 ]] || fail "lock_seed_$seed" "exit $status: $(tail -n 1 "$work/err")"
+  awk -v s="$seed" '$1 == "lock_time_us" { print $3, s }' "$work/out" >>"$work/lock_each.txt"
+done
+sort -g -r -s -k1,1 "$work/lock_each.txt" | head -n 1 >"$work/lock_alone.txt"
+run lock --fit tests/cases/model/fit_ss.txt --lock-seeds 1-3
+read -r alone_us alone_seed <"$work/lock_alone.txt"
+if [[ $status == 0 ]] && grep -qx "lock_time_us = $alone_us" "$work/out" && grep -qx 'lock_seeds = 3' "$work/out" \
+  && grep -qx 'lock_runs = 240' "$work/out" && grep -qx "lock_worst_seed = $alone_seed" "$work/out" \
+  && awk '$1 ~ /^lock_worst_(reset|coarse|middle|norm|track)_cycles$/ { cycles += $3; parts++ }
+          $1 == "lock_time_us" { us = $3 } END { exit !(parts == 5 && cycles * 0.004 > us - 5e-4 && cycles * 0.004 < us + 5e-4) }' "$work/out"; then
+  pass lock_seeds_worst
+else
+  fail lock_seeds_worst "alone $alone_us us on seed $alone_seed, together: $(grep '^lock_' "$work/out" | tr '\n' ' ')"
+fi
+
 # A DCO that can't reach 2.5 GHz (the ss fit with its k doubled): no N locks, every run ends in cal_fail, lock time
-# prints as the 10000-cycle limit (40 us), and bandwidth, peaking and jitter print nan, which no row accepts
+# prints as the 10000-cycle limit (40 us) on both seeds, and bandwidth, peaking and jitter print nan, which no row
+# accepts
 sed 's/^dco_k_ps_per_ff .*/dco_k_ps_per_ff 10.3/' tests/cases/model/fit_ss.txt >"$work/fit_slow.txt"
-run figures --fit "$work/fit_slow.txt" --seed 1
+run figures --fit "$work/fit_slow.txt" --seed 1 --lock-seeds 1-2
 if [[ $status != 0 ]]; then
   fail figures_unreachable "exit $status: $(tail -n 1 "$work/err")"
-elif ! grep -qx 'lock_time_us = 40' "$work/out" || ! grep -qx 'lock_missed = 80' "$work/out"; then
+elif ! grep -qx 'lock_time_us = 40' "$work/out" || ! grep -qx 'lock_missed = 160' "$work/out" \
+  || ! grep -qx 'lock_seed_median_us = 40' "$work/out" || ! grep -qx 'lock_late_seeds = 2' "$work/out"; then
   fail figures_unreachable "lock figures: $(grep '^lock_' "$work/out" | tr '\n' ' ')"
 elif [[ $(grep -cxE '(bandwidth_mhz|peaking_db) = nan' "$work/out") != 10 ]] || ! grep -qx 'jitter_ps = nan' "$work/out" \
   || grep -qE '^(bandwidth_mhz|peaking_db|jitter_ps) = [0-9-]' "$work/out"; then
@@ -125,7 +155,7 @@ fi
 for case in "6.0 14 16" "2.2 10 32"; do
   read -r k missed_n missed <<<"$case"
   sed "s/^dco_k_ps_per_ff .*/dco_k_ps_per_ff $k/" tests/cases/model/fit_ss.txt >"$work/fit_k$k.txt"
-  run lock --fit "$work/fit_k$k.txt" --seed 1
+  run lock --fit "$work/fit_k$k.txt" --lock-seeds 1
   if [[ $status == 0 ]] && grep -qx 'lock_time_us = 40' "$work/out" && grep -qx "lock_worst_n = $missed_n" "$work/out" \
     && grep -qx "lock_missed = $missed" "$work/out" && grep -qE '^lock_time_n12_us = [0-9.]+$' "$work/out" \
     && awk '$1 == "lock_time_n12_us" { exit !($3 < 40) }' "$work/out"; then
@@ -172,7 +202,7 @@ if [[ $status == 0 ]] && [[ -s $work/out ]] && cmp -s "$work/out" "$work/whole_s
 else
   fail step_noiseless_fit "exit $status, or the step on the noiseless fit differs from the whole fit's"
 fi
-refuse figures_noiseless_fit "missing key 'dco_noise_hz'" lock --fit "$work/noiseless_fit.txt" --seed 1
+refuse figures_noiseless_fit "missing key 'dco_noise_hz'" lock --fit "$work/noiseless_fit.txt" --lock-seeds 1
 refuse step_part_noise_fit "missing key 'tdc_jitter_ps'" step --fit "$work/part_noise_fit.txt" \
   --preset "$known/preset_tt_3ghz.txt" --step-ps 0 --cycles 4
 

@@ -6,7 +6,6 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <ctime>
 #include <functional>
 #include <limits>
 #include <map>
@@ -14,6 +13,7 @@
 #include <string>
 #include <vector>
 
+#include <sys/times.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -383,7 +383,12 @@ int run(int argc, char** argv)
 
 int main(int argc, char** argv)
 {
-    const std::clock_t start = std::clock();
+    // Count the child runs too, which the bandwidth waits for, so that the figure is the command's whole CPU
+    const auto cpu_s = [] {
+        struct tms used;
+        times(&used);
+        return double(used.tms_utime + used.tms_stime + used.tms_cutime + used.tms_cstime) / sysconf(_SC_CLK_TCK);
+    };
     int status = 0;
     try {
         status = run(argc, argv);
@@ -397,6 +402,6 @@ int main(int argc, char** argv)
         std::fprintf(stderr, "lasma_model: error: %s\n", error.what());
         return 2;
     }
-    std::fprintf(stderr, "lasma_model: %.1f s of CPU\n", double(std::clock() - start) / CLOCKS_PER_SEC);
+    std::fprintf(stderr, "lasma_model: %.1f s of CPU\n", cpu_s());
     return status;
 }

@@ -62,6 +62,22 @@ bool refused(const std::function<void()>& body, const std::string& expected, std
     return false;
 }
 
+struct Refusal {
+    const char* name;
+    const char* input;
+    const char* expected;
+};
+
+// Check that each input is refused with its reason
+void check_refusals(const std::vector<Refusal>& refusals, const std::function<void(const std::string&)>& read)
+{
+    for (const Refusal& item : refusals) {
+        std::string message;
+        const bool caught = refused([&] { read(item.input); }, item.expected, message);
+        check(item.name, caught, message);
+    }
+}
+
 // Laws against mack and the dco bench's band ends
 void test_laws(const Fit& fit)
 {
@@ -135,11 +151,7 @@ void test_tdc(const Fit& fit)
 // Fit and preset refusals
 void test_refusals()
 {
-    const struct {
-        const char* name;
-        const char* file;
-        const char* expected;
-    } fits[] = {
+    check_refusals({
         {"fit_missing_key", "fit_missing_key.txt", "missing key 'dco_d_ff'"},
         {"fit_garbled", "fit_garbled.txt", "expected 'name value'"},
         {"fit_not_number", "fit_not_number.txt", "is not a number"},
@@ -150,12 +162,7 @@ void test_refusals()
         {"fit_sign_flips", "fit_sign_flips.txt", "flip points must increase"},
         {"fit_empty", "fit_empty.txt", "missing key"},
         {"fit_no_file", "no_such_fit.txt", "can't read"},
-    };
-    for (const auto& item : fits) {
-        std::string message;
-        const bool caught = refused([&] { read_fit(cases + item.file); }, item.expected, message);
-        check(item.name, caught, message);
-    }
+    }, [](const std::string& file) { read_fit(cases + file); });
 
     std::string message;
     const bool preset_caught = refused(
@@ -447,11 +454,7 @@ void test_seed_lists()
     check("seed_list_mixed", mixed == std::vector<std::uint64_t>{7, 3, 10, 11, 12, 0},
           text("%.0f seeds from '7,3,10-12,0'", double(mixed.size())));
 
-    const struct {
-        const char* name;
-        const char* list;
-        const char* expected;
-    } bad[] = {
+    check_refusals({
         {"seed_list_empty", "", "no seeds"},
         {"seed_list_empty_item", "1,,3", "is not a seed"},
         {"seed_list_trailing_comma", "1-4,", "is not a seed"},
@@ -462,12 +465,7 @@ void test_seed_lists()
         {"seed_list_twice", "1-8,5", "given twice"},
         {"seed_list_too_large", "4294967296", "is not a seed"},
         {"seed_list_too_many", "1-1025", "more than 1024 seeds"},
-    };
-    for (const auto& item : bad) {
-        std::string message;
-        const bool caught = refused([&] { parse_seed_list(item.list); }, item.expected, message);
-        check(item.name, caught, message);
-    }
+    }, [](const std::string& list) { parse_seed_list(list); });
 }
 
 // Sequencer cycles of whole calibrations, noiseless

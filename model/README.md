@@ -76,19 +76,36 @@ The fit is written by benches/model.sh as "name value" lines, with # comments. E
 | Command | Prints |
 |---|---|
 | `lasma_model check --fit F` | dco_fastest_ghz, dco_slowest_ghz, tdc_tap_ps, tdc_lock_offset_ps |
-| `lasma_model lock --fit F --seed S` | lock_time_us (worst of all runs), lock_time_n10_us to lock_time_n14_us, lock_worst_n, lock_worst_phase, lock_missed, fastest_visited_ghz |
+| `lasma_model lock --fit F --lock-seeds LIST` | lock_time_us (worst of all runs), lock_time_n10_us to lock_time_n14_us, the spread over the seeds and the worst run (table below), lock_missed, fastest_visited_ghz |
 | `lasma_model bandwidth --fit F --seed S` | bandwidth_nN_mhz, peaking_nN_db, small_gain_nN and modulation_nN_ps for N = 10 to 14, then bandwidth_mhz and peaking_db once for each N, in the order 10 to 14, so that a row judges every N |
 | `lasma_model jitter --fit F --seed S` | jitter_nN_ps and jitter_nN_SOURCE_ps for N = 10, 12 and 14, jitter_ps and jitter_SOURCE_ps (largest over N), ring_pn_1mhz_dbc_hz, ring_pn_frequency_ghz |
-| `lasma_model figures --fit F --seed S` | lock, bandwidth and jitter in one run |
+| `lasma_model figures --fit F --seed S --lock-seeds LIST` | lock over the seed list, then bandwidth and jitter on seed S, in one run |
 | `lasma_model step --fit F --preset P --step-ps X --cycles K` | K lines "cycle phase_error_ps", noiseless |
 | `lasma_model search --fit F --n N` | coarse_visit_1 onwards, coarse_visits, final_coarse, fastest_visited_hz, noiseless |
 | `lasma_model search --law L --n N` | the same, on the DCO law alone (the lines that benches/lib/dco_law.sh writes); the reference is the specification's 250 MHz and the TDC, delays and noise take stated neutral values, which move no count of the search |
 
-Figures are "name = number" lines on stdout, and progress goes to stderr. A bad command line, fit or preset exits with status 1. A figure that needs lock at an N where the loop did not lock (a DCO that can't reach N·fref, say) prints as nan, with the reason on stderr: bandwidth, peaking, small gain and modulation at that N, the jitter figures at that N, and every worst-of figure that includes it. No row accepts nan, so the row fails rather than passing on the other N, and the command still prints the figures that it could measure. Any other run that can't give its figure (a lost count, a record too short) exits with status 2.
+A seed list holds seeds and inclusive ranges separated by commas, with no spaces, such as `1-64` or `3,7,10-12`. Each seed is from 0 to 4294967295 and may appear once, and a list holds at most 1024 seeds. The model bench judges lock over `1-64`.
+
+| Lock figure | Meaning |
+|---|---|
+| lock_time_us | worst lock time over every seed, N and starting phase |
+| lock_time_n10_us to lock_time_n14_us | worst at that N over every seed and phase |
+| lock_seeds, lock_runs | seeds in the list, and runs (80 a seed) |
+| lock_seed_median_us, lock_seed_p90_us | median and 90th percentile of the seeds' own worst times, interpolated between ranks |
+| lock_late_seeds | seeds whose worst run locks later than 3.2 µs, which leaves less than a fifth of the 4 µs bound |
+| lock_worst_seed, lock_worst_n, lock_worst_phase | the worst run; of equal times the first in the order seed list, N, phase |
+| lock_worst_attempts | calibrations that the worst run started (more than 1 when a step failed and the sequencer began again) |
+| lock_worst_reset_cycles to lock_worst_track_cycles | reference cycles that the worst run spent in RESET, COARSE, MIDDLE, NORM and TRACK, which add up to its lock time |
+| lock_longest_reset_cycles to lock_longest_track_cycles | longest stay in each state over the runs that locked |
+| lock_missed | runs over every seed that did not lock |
+
+Figures are "name = number" lines on stdout, and progress goes to stderr. A bad command line, fit, preset or seed list (empty, garbled, a seed twice) exits with status 1. A figure that needs lock at an N where the loop did not lock (a DCO that can't reach N·fref, say) prints as nan, with the reason on stderr: bandwidth, peaking, small gain and modulation at that N, the jitter figures at that N, and every worst-of figure that includes it. No row accepts nan, so the row fails rather than passing on the other N, and the command still prints the figures that it could measure. Any other run that can't give its figure (a lost count, a record too short) exits with status 2.
 
 ## How each figure is made
 
-Lock time. The loop starts from reset with the DCO's first edge at one of 16 phases spread over a reference period, and N is written to the DIVIDER register on the first clk_ref edge, which restarts the loop through RESET into a full calibration. The lock time runs from that edge to the clk_ref edge on which lock rises, with every noise source on. Each N from 10 to 14 runs all 16 phases, lock_time_us is the worst of the 80 runs, and a run that has not locked after 10000 cycles counts as 40 µs and adds one to lock_missed. A run whose logic raises cal_fail (it then waits in RESET for a restart, so lock can't come) stops there and counts the same. fastest_visited_ghz is the highest law frequency of every code set the logic drove in those runs.
+Lock time. The loop starts from reset with the DCO's first edge at one of 16 phases spread over a reference period, and N is written to the DIVIDER register on the first clk_ref edge, which restarts the loop through RESET into a full calibration. The lock time runs from that edge to the clk_ref edge on which lock rises, with every noise source on. Every seed of the list runs each N from 10 to 14 at all 16 phases, each run seeded by the seed, N and phase, and lock_time_us is the worst of all runs (5120 on seeds 1 to 64). One seed's worst over its 80 runs spread over 0.35 to 0.64 µs across seeds 1 to 64 on the committed fits, so a single seed does not bound the tail. A run that has not locked after 10000 cycles counts as 40 µs and adds one to lock_missed. A run whose logic raises cal_fail (it then waits in RESET for a restart, so lock can't come) stops there and counts the same. fastest_visited_ghz is the highest law frequency of every code set the logic drove in those runs.
+
+Each run counts its reference cycles by the sequencer state that the cycle's opening clk_ref edge set, so the counts add up to the lock time. A calibration from the write of N spends 17 cycles in RESET (one while the write raises the restart, then RESET's own 16) and 409 in COARSE (six decisions of 4 + 64 cycles, and one for the search's done flag). MIDDLE, NORM and TRACK until lock vary from run to run, and their counts in the worst run show which state made it late.
 
 Bandwidth and peaking. For each N the loop calibrates from reset with every source on, runs 16384 cycles for the background refinement of the small-signal gain, and then measures the rms of the TDC's input (stop minus start) over 4096 cycles. The reference is then phase-modulated by a sinusoid of half that sigma, at 12 frequencies spaced evenly in log from 0.4 to 32 MHz, and then at four more, 12% either side of the −3 dB point and 20% either side of the highest point. Each frequency is snapped to a whole number of periods in a window of 131072 cycles, settles for 1024 cycles, and its transfer is taken by correlation, with a Hann window, of the DCO edge that ends each count against the reference shift of that cycle. A plain twin of the loop, with the same seed and the same history but no modulation, runs beside it, and the correlation is taken of the difference of the two DCO phases, which removes the noise common to both without biasing the transfer. The −3 dB point is interpolated in log frequency between the first pair of points that brackets it, and the peaking is a parabola in log frequency through the highest point and its neighbours.
 
@@ -104,23 +121,24 @@ Search. The loop calibrates from reset at N, noiseless, and every coarse code dr
 
 ## CPU time and figures on the corner fits
 
-CPU time of each command on this machine, with the logic of this tree (run alone on the ss fit):
+CPU time of each command on this machine, with the logic of this tree, on the ss fit and one core (taskset), so the wall time is the CPU time. Every row but the first is from commit 2e51e81.
 
-| Command | CPU | Wall |
-|---|---|---|
-| check, step (60 cycles), search | under 0.1 s each | the same |
-| lock | 0.3 s | the same |
-| jitter | 5 to 7 s | the same |
-| bandwidth | about 120 s | about 28 s |
-| figures | about 130 s | about 36 s |
+| Command | CPU |
+|---|---|
+| check, step (60 cycles), search | under 0.1 s each |
+| lock, one seed | 0.1 s |
+| lock, seeds 1 to 64 | 7.9 s (10.3 s at tt, 8.7 s at ff) |
+| jitter | 2.9 s |
+| bandwidth | 51 s |
+| figures, lock on seeds 1 to 64 | 74 s |
 
-The bandwidth sweep takes most of it: 16 frequencies, two loops, 132,000 cycles each, for each of five N. The five N run side by side, each in a child process of its own, and each is seeded by its N, so the figures are those of a run one after another; a child that fails or answers short stops the model with an error. Every count is fixed in runs.cpp, so a run's length never depends on the machine's speed. The step command also reads a fit without the six noise keys (the loop bench's noiseless fit), and every other command refuses one.
+The lock runs go one after another. The bandwidth sweep takes most of the time: 16 frequencies, two loops, 132,000 cycles each, for each of five N. The five N run side by side, each in a child process of its own, and each is seeded by its N, so the figures are those of a run one after another; a child that fails or answers short stops the model with an error. Every count is fixed in runs.cpp, so a run's length never depends on the machine's speed. The step command also reads a fit without the six noise keys (the loop bench's noiseless fit), and every other command refuses one.
 
-These are model figures from `lasma_model figures --fit tests/cases/model/fit_CORNER.txt --seed 1`, on the fits that the model bench wrote from the schematic at each corner, as the model bench printed them in the CI run of this landing (its fits equal the committed ones). The jitter is an estimate from the ring's ISF and .noise and the blocks' edge noise.
+These are model figures from `lasma_model figures --fit tests/cases/model/fit_CORNER.txt --seed 1`, judged on seed 1 alone before lock took a seed list, on the fits that the model bench wrote from the schematic at each corner, as the model bench printed them in the CI run of this landing (its fits equal the committed ones). The jitter is an estimate from the ring's ISF and .noise and the blocks' edge noise.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock time, worst of 80 runs | 3.02 µs | 3.04 µs | 3.14 µs |
+| lock time, worst of 80 runs on seed 1 | 3.02 µs | 3.04 µs | 3.14 µs |
 | fastest frequency driven from reset to lock | 3.90 GHz | 3.73 GHz | 4.47 GHz |
 | bandwidth, N = 10 to 14 | 3.90 to 4.40 MHz | 3.98 to 4.74 MHz | 3.62 to 3.95 MHz |
 | peaking, largest | 1.17 dB | 1.24 dB | 1.13 dB |
@@ -131,6 +149,20 @@ These are model figures from `lasma_model figures --fit tests/cases/model/fit_CO
 | free-running ring near 3.0 GHz, L(1 MHz) | −87.7 dBc/Hz | −86.5 dBc/Hz | −89.1 dBc/Hz |
 
 The figures for one source alone do not add in rss, because each source dithers the TDC differently and the refinement then sets a different small-signal gain. Every figure, alone or total, includes the logic's own fine-code dither, which runs in every locked run.
+
+Lock over seeds 1 to 64 on the committed fits reads as follows (model, `lasma_model lock --fit tests/cases/model/fit_CORNER.txt --lock-seeds 1-64` at commit 2e51e81). No run missed lock. Seed 1 alone reads 3.04, 3.24 and 3.46 µs on these fits.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock time, worst of 5120 runs | 3.24 µs | 3.50 µs | 3.65 µs |
+| worst seed, N and phase | 24, 11, 8 | 7, 12, 4 | 26, 13, 9 |
+| least and most of the seeds' worst | 2.89, 3.24 µs | 2.92, 3.50 µs | 3.01, 3.65 µs |
+| median and 90th percentile of the seeds' worst | 3.02, 3.12 µs | 3.06, 3.23 µs | 3.19, 3.39 µs |
+| seeds whose worst is later than 3.2 µs | 3 of 64 | 9 of 64 | 29 of 64 |
+| worst run's cycles in RESET, COARSE, MIDDLE, NORM, TRACK | 17, 409, 135, 140, 110 | 17, 409, 255, 127, 66 | 17, 409, 310, 143, 33 |
+| longest MIDDLE, NORM, TRACK over all runs | 202, 170, 173 | 255, 155, 154 | 310, 194, 134 |
+
+At ss and ff the worst run is set by MIDDLE, which took 255 and 310 of its 320 allowed cycles, while COARSE's 409 cycles are the same in every run.
 
 ## Preset file
 
@@ -183,8 +215,14 @@ tests/suite_model.sh builds the model and runs build/bin/lasma_model_test and th
 | linear_loop_bandwidth, linear_loop_peaking | a linear TDC (uniform 8 ps taps dithered by half a tap, equal gains on both slopes) within 0.2 MHz and 0.2 dB of the discrete-time closed form with the logic's latency |
 | tone_amplitude, tone_transfer, jitter_band_inside, jitter_band_outside, jitter_short_record | known sinusoids through the measurements |
 | response_points, response_points_reversed, largest_both_orders | bandwidth and peaking from points given in either order, the worst of unequal values in both orders |
+| lock_worst_both_orders, lock_seed_spread_both_orders | the worst run (3.8 µs on seed 7 of ten), the median (3.15 µs), the 90th percentile (3.53 µs) and four seeds over 3.2 µs, from unequal per-seed runs given in both orders |
+| lock_missed_run, lock_no_runs | a missed run counts as 40 µs whether it comes first or last, and no runs at all are refused |
+| percentile_known | percentiles of short lists with known answers, and an empty list refused |
+| seed_list_* | `1-64` and a mixed list read in order; an empty list or item, a trailing comma, garbage, a sign, a space, a backwards range, a seed twice, a seed over 32 bits and more than 1024 seeds refused |
+| lock_state_cycles | a noiseless calibration at N = 12 on the synthetic fit spends 17 cycles in RESET and 409 in COARSE, and its counts add up to its lock time |
+| lock_state_cycles_cal_fail | the synthetic ring with its k doubled can't reach N = 14, fails three searches and raises cal_fail 1276 cycles after the write of N (RESET 49, COARSE 1227, no other state) |
 | fit_* , preset_out_of_range | each bad fit and preset refused with its reason, including the two sign errors |
 
-The suite also runs the command line on the good fit, on the bad fits (exit status 1 with the reason), and the noiseless step response of tests/cases/model/known/preset_tt_3ghz.txt, which must start at 47.58 ps and settle within a tap of the lock point.
+The suite also runs the command line on the good fit, on the bad fits and seed lists (exit status 1 with the reason), lock on the ss fit over seeds 1 to 3 against each seed alone (the same worst time and seed, with the worst run's state cycles adding up to it), and the noiseless step response of tests/cases/model/known/preset_tt_3ghz.txt, which must start at 47.58 ps and settle within a tap of the lock point.
 
 A TDC with uniform taps and no noise is not linear, because the loop cancels the modulation to well under a tap inside its bandwidth. The closed-loop check therefore dithers the TDC by half a tap (doc/failures/model-linear-tdc.md).

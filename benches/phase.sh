@@ -8,7 +8,8 @@ lasma_setup
 
 samples=30
 parallel=${LASMA_JOBS:-4}
-sigma_v=0.02
+per_fin_mv=56.6
+floor_mv=20
 target_hz=3.5e9
 step=2.5e-12
 settle=1.0e-9
@@ -20,6 +21,20 @@ vdda=$(lasma_param vdda)
 half=$(awk -v v="$vdda" 'BEGIN { printf "%.6g", v / 2 }')
 banks=$ROOT/spice/lasma_dco_banks.inc
 [ -e "$banks" ] || lasma_fail "missing $banks (run make banks)"
+
+# Copy the netlist with a threshold offset on every transistor
+# Mismatch follows area, so each device line draws its sigma from its own fins, per_fin_mv over the root of nfin
+# and never under floor_mv, and splitting a device into units at the same fins leaves its spread where it was. Each
+# line draws its own agauss at expansion, so every instance of a subcircuit, the kit cells' included, gets an
+# independent offset. The sample's seed option must come before the header's, since ngspice keeps the first seed
+# option that it reads and warns about the rest.
+rule=(--per-fin-mv "$per_fin_mv" --floor-mv "$floor_mv")
+"$MEAS" mismatch "${rule[@]}" --netlist "$NETLIST" --out "$WORK/cells_mismatch.sp" >"$WORK/cells_mismatch.txt" \
+  || lasma_fail "cannot add threshold offsets to $NETLIST"
+devices=$(lasma_get "$WORK/cells_mismatch.txt" devices)
+kit_devices=$(awk '/^\.subckt/ { kit = ($2 ~ /ASAP7/) } kit && /delvtrand=/ { n++ } END { print n + 0 }' "$WORK/cells_mismatch.sp")
+[ "$kit_devices" -gt 0 ] || lasma_fail "no kit cell transistors in $NETLIST"
+lasma_log "every instance of $devices transistor lines draws an offset by its fins, $kit_devices of the lines in kit cells"
 
 # Take the codes nearest 3.5 GHz from the corner's DCO law
 # No trim runs, so the ring stays where the codes put it, and the zero-offset sample must land within 1.5% of the
@@ -38,24 +53,6 @@ lasma_log "law codes for $target_hz Hz: $codes"
 ratio=14
 divide_bits=$((ratio - 8))
 
-# Copy the netlist with a threshold offset on every transistor
-# Each device line draws its own agauss at expansion, so every instance of a subcircuit, the kit cells' included,
-# gets an independent offset. The sample's seed option must come before the header's, since ngspice keeps the
-# first seed option that it reads and warns about the rest.
-awk '
-  toupper(substr($1, 1, 1)) == "N" {
-    if (NF < 6 || $6 !~ /^[np]mos/) { printf "device line without a BSIM-CMG model: %s\n", $0 > "/dev/stderr"; bad = 1; exit 1 }
-    $6 = $6 " delvtrand={agauss(0,mismatch_sigma,1)}"
-    n++
-  }
-  { print }
-  END { if (!bad && n == 0) { print "no transistors" > "/dev/stderr"; exit 1 } }' "$NETLIST" >"$WORK/cells_mismatch.sp" \
-  || lasma_fail "cannot add threshold offsets to $NETLIST"
-devices=$(grep -c 'delvtrand=' "$WORK/cells_mismatch.sp")
-kit_devices=$(awk '/^\.subckt/ { kit = ($2 ~ /ASAP7/) } kit && /delvtrand=/ { n++ } END { print n + 0 }' "$WORK/cells_mismatch.sp")
-[ "$kit_devices" -gt 0 ] || lasma_fail "no kit cell transistors in $NETLIST"
-lasma_log "every instance of $devices transistor lines draws an offset, $kit_devices of the lines in kit cells"
-
 # Derive the top level without the receiver and the TDC
 # The reference is held, so neither block moves or loads the ring. Everything else is lasma_top as drawn, the
 # divider and retiming flop on p180 and p45 included.
@@ -70,23 +67,14 @@ awk '
   END { exit !(dropped["lasma_refrx"] == 1 && dropped["lasma_tdc"] == 1) }' "$ROOT/spice/lasma_top.sp" \
   >"$WORK/lasma_top_phase.sp" || lasma_fail "spice/lasma_top.sp does not hold one receiver and one TDC to leave out"
 
-# Pick the transistors whose offsets every run prints
-probes=(
-  xtop.xdco.xa0_0.nn xtop.xdco.xa0_1.nn xtop.xdco.xb3_2.np xtop.xdco.xx0a_0.nn xtop.xdco.xx2b_3.np
-  xtop.xdco.xk0.xc0.ns xtop.xdco.xk45.xc0.ns xtop.xdco.xdc0.nm0 xtop.xdco.xdc1.nm0 xtop.xdco.xdf5.nm4
-  xtop.xb0.x0.nn xtop.xb0.x1.nn xtop.xb90.x2.np xtop.xo0a.x0.nn xtop.xo90b.x3.np
-  xtop.xdiv.x0.nqu1 xtop.xdiv.x1.nqu1 xtop.xrt.nb3
-)
-print_draws="print"
-for probe in "${probes[@]}"; do print_draws+=" @n.$probe[delvtrand]"; done
-
 # Write one sample's deck
-# usage: phase_deck NAME SEED SIGMA_V ANALYSIS
-# Seed 0 is the zero-offset sample, and ANALYSIS no only prints the draws.
-# A deck without an analysis quits with 0, since ngspice otherwise exits with 1 for running no simulation.
+# usage: phase_deck NAME SEED ANALYSIS
+# Seed 0 is the zero-offset sample, and ANALYSIS no only lists the draws.
+# Every deck lists its transistors as expanded, each with its fins and offset, for the draw check. A deck without
+# an analysis quits with 0, since ngspice otherwise exits with 1 for running no simulation.
 phase_deck() {
-  local name=$1 seed=$2 sigma=$3 analysis=$4 seed_line="" run_lines="" quit_line="quit 0"
-  [ "$seed" -eq 0 ] || seed_line=".option seed=$seed"
+  local name=$1 seed=$2 analysis=$3 seed_line="" scale=0 run_lines="" quit_line="quit 0"
+  [ "$seed" -eq 0 ] || { seed_line=".option seed=$seed"; scale=1; }
   if [ "$analysis" != no ]; then
     run_lines="tran $step $stop 0 $step uic
 wrdata ${name}_wave.txt v(clk0) v(clk90) v(xtop.p0) v(xtop.p90)"
@@ -99,7 +87,7 @@ $seed_line
 .include $WORK/cells_mismatch.sp
 .include $banks
 .include $WORK/lasma_top_phase.sp
-.param mismatch_sigma=$sigma
+.param mismatch_scale=$scale
 .option klu abstol=1e-10 method=trap
 
 * supplies through 1 ohm and 0.1 nH
@@ -132,7 +120,7 @@ Cclk90 clk90 0 {20f*cscale}
 .control
 set wr_singlescale
 set wr_vecnames
-$print_draws
+listing expand
 $run_lines
 echo phase_end
 $quit_line
@@ -141,23 +129,14 @@ $quit_line
 DECK
 }
 
-# Read a run's printed offsets, one 'name value' line a transistor
-draws_of() {
-  awk '$1 ~ /^@n\..*\[delvtrand\]$/ && $2 == "=" { sub(/^@n\./, "", $1); sub(/\[delvtrand\]$/, "", $1); print $1, $3 }' "$1"
-}
-
 # Run one sample and write its row
 # Each run settles for 1 ns, three and a half cycles, which brings the spacing within 0.05 ps of where it stays,
 # and measures the next four cycles. 2.5 ps is 114 steps a cycle at 3.5 GHz.
 run_sample() {
-  local sample=$1 name=phase_$1 sigma period_ps spacing_ps error_ps ring_error_ps
-  sigma=$([ "$sample" -eq 0 ] && echo 0 || echo "$sigma_v")
-  phase_deck "$name" "$sample" "$sigma" yes
+  local sample=$1 name=phase_$1 period_ps spacing_ps error_ps ring_error_ps
+  phase_deck "$name" "$sample" yes
   lasma_spice "$WORK/$name.sp" "$WORK/${name}_wave.txt" "$stop"
   grep -q '^phase_end' "$WORK/$name.log" || lasma_fail "ngspice did not reach the end of $name.sp; log in $WORK/$name.log"
-  draws_of "$WORK/$name.log" >"$WORK/${name}_draws.txt"
-  [ "$(wc -l <"$WORK/${name}_draws.txt")" -eq "${#probes[@]}" ] \
-    || lasma_fail "$name printed $(wc -l <"$WORK/${name}_draws.txt") of ${#probes[@]} offsets; log in $WORK/$name.log"
 
   # Measure the outputs and the ring nodes
   "$MEAS" spacing --wave "$WORK/${name}_wave.txt" --from-signal 'v(clk0)' --to-signal 'v(clk90)' --vth "$half" \
@@ -202,46 +181,42 @@ awk -v t="$target_hz" '
   !/^#/ { d = ($2 * 1e9 - t) / t; if (d < 0) d = -d; if (d > ($1 == 0 ? 0.015 : 0.05)) { print "sample " $1 " runs at " $2 " GHz"; bad = 1 } }
   END { exit bad }' "$table" >&2 || lasma_fail "the DCO is not near 3.5 GHz at codes $codes; samples in $table"
 
-# Check the draws
-# The zero-offset sample has no offset, every mismatch draw is a number of its own, and together they have the
-# stated sigma within 2 mV, about three standard errors for this count.
-for sample in $(seq 0 "$samples"); do sed "s/^/$sample /" "$WORK/phase_${sample}_draws.txt"; done >"$WORK/phase_draws.txt"
-drawn_mv=$(awk -v s="$sigma_v" '
-  $1 == 0 { if ($3 + 0 != 0) zero = 1; next }
-  { if ($3 in seen) twice = 1; seen[$3] = 1; n++; sum += $3 * $3 }
-  END {
-    if (zero) { print "the zero-offset sample drew an offset" > "/dev/stderr"; exit 1 }
-    if (twice) { print "two mismatch draws are equal" > "/dev/stderr"; exit 1 }
-    drawn = sqrt(sum / n)
-    if (drawn < s - 0.002 || drawn > s + 0.002) { printf "the draws have a sigma of %.4f V\n", drawn > "/dev/stderr"; exit 1 }
-    printf "%.3f\n", drawn * 1000
-  }' "$WORK/phase_draws.txt") || lasma_fail "the offsets are not independent draws of ${sigma_v} V; list in $WORK/phase_draws.txt"
-
-# Parse sample 1 again and check that it draws the same offsets
-phase_deck phase_repeat 1 "$sigma_v" no
+# Parse sample 1 again for the draw check
+phase_deck phase_repeat 1 no
 lasma_ngspice "$WORK/phase_repeat.sp"
 grep -q '^phase_end' "$WORK/phase_repeat.log" || lasma_fail "ngspice did not reach the end of phase_repeat.sp"
-draws_of "$WORK/phase_repeat.log" >"$WORK/phase_repeat_draws.txt"
-cmp -s "$WORK/phase_repeat_draws.txt" "$WORK/phase_1_draws.txt" \
-  || lasma_fail "seed 1 drew other offsets on a second parse; see $WORK/phase_repeat_draws.txt"
-lasma_log "offsets: sigma $drawn_mv mV over the ${#probes[@]} printed in each sample, seed 1 draws them again alike"
+
+# Check every transistor's draws against its own sigma
+# The zero-offset sample draws nothing, every mismatch draw is a number of its own, seed 1 draws alike on a second
+# parse, and the draws over each transistor's sigma have unit rms, for each fin count and for all together.
+listings=$(for sample in $(seq 1 "$samples"); do printf '%s,' "$WORK/phase_$sample.log"; done)
+draws=$WORK/phase_draws.txt
+"$MEAS" mismatch "${rule[@]}" --listings "${listings%,}" --zero "$WORK/phase_0.log" --repeat "$WORK/phase_repeat.log" \
+  >"$draws" || lasma_fail "the offsets are not independent draws by the fin rule; logs in $WORK"
+least_mv=$(lasma_get "$draws" sigma_min_mv)
+most_mv=$(lasma_get "$draws" sigma_max_mv)
+ratio=$(lasma_get "$draws" drawn_rms_ratio)
+lasma_log "offsets: $(lasma_get "$draws" draws) draws on $(lasma_get "$draws" devices) transistors, sigma $least_mv to" \
+  "$most_mv mV, rms $ratio of each one's sigma, seed 1 draws them again alike"
 
 # Print the figures
 lasma_show "$table"
 awk '!/^#/ { e = $4 < 0 ? -$4 : $4; printf "spacing_error_ps = %.4f\n", e }' "$table"
-awk -v s="$sigma_v" -v d="$drawn_mv" '
+awk -v least="$least_mv" -v most="$most_mv" -v per_fin="$per_fin_mv" -v ratio="$ratio" '
   /^#/ { next }
   $1 == 0 { systematic = $4; freq = $2; next }
   { n++; e += $4; ee += $4 * $4; r += $5; rr += $5 * $5; b += $6; bb += $6 * $6 }
   END {
-    printf "sigma_vth_mv = %g\n", s * 1000
+    printf "sigma_vth_mv = %.3f\n", least
+    printf "sigma_vth_max_mv = %.3f\n", most
+    printf "per_fin_mv = %g\n", per_fin
     printf "samples = %d\n", n
     printf "systematic_ps = %.4f\n", systematic
     printf "spacing_mean_ps = %.4f\n", e / n
     printf "spacing_sigma_ps = %.4f\n", sqrt((ee - e * e / n) / (n - 1))
     printf "ring_sigma_ps = %.4f\n", sqrt((rr - r * r / n) / (n - 1))
     printf "buffer_sigma_ps = %.4f\n", sqrt((bb - b * b / n) / (n - 1))
-    printf "drawn_sigma_mv = %s\n", d
+    printf "drawn_rms_ratio = %.4f\n", ratio
     printf "freq_ghz = %.4f\n", freq
   }' "$table"
 echo "cpu_s = $(lasma_cpu_total)"

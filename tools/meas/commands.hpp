@@ -37,4 +37,5 @@ void run_ringnoise(const Options& options, std::ostream& out);
 void run_stage(const Options& options, std::ostream& out);
 void run_fins(const Options& options, std::ostream& out);
 void run_edgenoise(const Options& options, std::ostream& out);
+void run_mismatch(const Options& options, std::ostream& out);
 void run_compare(const Options& options, std::ostream& out);

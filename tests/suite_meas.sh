@@ -595,6 +595,143 @@ refuse fins_instance_multiplier fins --netlist "$(variant multiplier 's/^Xm_0 p1
 refuse fins_no_transistor fins --netlist "$ring" --cell ring --node c0
 refuse_with 2 fins_two_files fins --netlist "$ring" --deck "$cases/stage_deck.sp" --node node
 
+echo "suite_meas: mismatch" >&2
+# tests/cases/meas/mismatch/units.sp: inverters of 4 units of 8 fins and 8 units of 4 fins, and a cell whose fins an
+# instance sets. Under the rule (56.6 mV / sqrt(nfin), at least 20 mV) both inverters' fin-weighted mean offsets
+# have a sigma of 56.6 / sqrt(32) = 10.006 mV; under a flat 20 mV they have 10.0 and 7.071 mV.
+mismatch_inputs=tests/cases/meas/mismatch
+units=$mismatch_inputs/units.sp
+rule=(--per-fin-mv 56.6 --floor-mv 20)
+flat=(--per-fin-mv 0 --floor-mv 20)
+expect mismatch_one_fin "sigma_mv:56.6:1e-9" mismatch "${rule[@]}" --fins 1
+expect mismatch_two_fins "sigma_mv:40.0222:0.0001" mismatch "${rule[@]}" --fins 2
+expect mismatch_eight_fins "sigma_mv:20.0111:0.0001" mismatch "${rule[@]}" --fins 8
+expect mismatch_sixteen_fins "sigma_mv:20:1e-9" mismatch "${rule[@]}" --fins 16
+expect mismatch_flat "sigma_mv:20:1e-9" mismatch "${flat[@]}" --fins 1
+refuse_with 2 mismatch_zero_fins mismatch "${rule[@]}" --fins 0
+refuse_with 2 mismatch_negative_rule mismatch --per-fin-mv -56.6 --floor-mv 20 --fins 1
+refuse_with 2 mismatch_two_modes mismatch "${rule[@]}" --fins 1 --netlist "$units" --out "$cases/x.sp"
+refuse_with 2 mismatch_zero_without_listings mismatch "${rule[@]}" --fins 1 --zero "$units"
+
+# Copy the netlist by each rule
+expect mismatch_netlist "devices:5:0 parameter_devices:1:0" \
+  mismatch "${rule[@]}" --netlist "$units" --out "$cases/units_rule.sp"
+if [ "$(grep -c '^+ delvtrand={agauss(0,mismatch_sigma(4),1)}$' "$cases/units_rule.sp")" -eq 2 ] &&
+  grep -q '^+ delvtrand={agauss(0,mismatch_sigma(nf),1)}$' "$cases/units_rule.sp" &&
+  grep -q '^\.func mismatch_sigma(fins) {mismatch_scale\*max(0\.0566/sqrt(fins),0\.02)}$' "$cases/units_rule.sp"; then
+  pass mismatch_netlist_file
+else
+  fail mismatch_netlist_file "$cases/units_rule.sp"
+fi
+expect mismatch_netlist_flat "devices:5:0" mismatch "${flat[@]}" --netlist "$units" --out "$cases/units_flat.sp"
+
+# Broken netlists
+units_variant() { sed "$2" "$units" >"$cases/units_$1.sp"; echo "$cases/units_$1.sp"; }
+netlist_refusal() {
+  refuse "mismatch_$1" mismatch "${rule[@]}" --netlist "$(units_variant "$1" "$2")" --out "$cases/units_out.sp"
+}
+netlist_refusal no_nfin '/^+ nfin=4$/d'
+netlist_refusal garbled_nfin 's/^Nn y a vss vss nmos_slvt nfin=8$/Nn y a vss vss nmos_slvt nfin=8x/'
+netlist_refusal zero_nfin 's/nfin=8$/nfin=0/'
+netlist_refusal open_brace 's/nfin={nf}/nfin={nf/'
+netlist_refusal empty_braces 's/nfin={nf}/nfin={}/'
+netlist_refusal bare_name 's/nfin={nf}/nfin=nf/'
+netlist_refusal nfin_twice 's/nfin=8$/nfin=8 nfin=2/'
+netlist_refusal device_multiplier 's/nfin={nf}/nfin={nf} m=2/'
+netlist_refusal instance_multiplier 's/^X3 a y vdd vss unit8$/& m=2/'
+netlist_refusal already_drawn 's/nfin={nf}/nfin={nf} delvtrand=0.01/'
+netlist_refusal no_model 's/ nmos_rvt nfin={nf}/ nfin={nf}/'
+netlist_refusal includes '1a .include other.sp'
+netlist_refusal no_transistors '/^N/d'
+refuse mismatch_missing_netlist mismatch "${rule[@]}" --netlist "$cases/none.sp" --out "$cases/units_out.sp"
+
+# List the draws of the inverters and the cells for a set of seeds
+# usage: mismatch_listings NAME COPY SEED..., prints the logs separated by commas; seed 0 draws nothing
+models=${PDK_ROOT:-/opt/pdk}/asap7/models
+mismatch_listings() {
+  local name=$1 copy=$2 seed logs=""
+  shift 2
+  for seed in "$@"; do
+    {
+      echo "* mismatch listing, seed $seed"
+      [ "$seed" -eq 0 ] || echo ".option seed=$seed"
+      echo ".include $models/ngspice/7nm_TT.pm"
+      echo ".include $PWD/$copy"
+      echo ".param mismatch_scale=$([ "$seed" -eq 0 ] && echo 0 || echo 1)"
+      echo "Xfour a y vdd 0 inverter_four"
+      echo "Xeight a y vdd 0 inverter_eight"
+      echo "Xc0 y a 0 cell"
+      echo "Xc1 y a 0 cell nf=1"
+      echo "Xc2 y a 0 cell nf=16"
+      echo "Xc3 y a 0 cell nf=16"
+      echo "Vdd vdd 0 0.7"
+      echo ".control"
+      echo "listing expand"
+      echo "quit 0"
+      echo ".endc"
+      echo ".end"
+    } >"$cases/${name}_$seed.sp"
+    (cd "$cases" && ngspice -b "${name}_$seed.sp" >"${name}_$seed.log" 2>&1) || return 1
+    logs+="$cases/${name}_$seed.log,"
+  done
+  echo "${logs%,}"
+}
+printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/osdi/bsimcmg.osdi\n' "$models" >"$cases/.spiceinit"
+seeds=$(seq 1 12)
+
+# Draw by each rule, and at twice and half the rule on the 4-fin units
+sed 's/mismatch_sigma(4)/2*mismatch_sigma(4)/' "$cases/units_rule.sp" >"$cases/units_twice.sp"
+sed 's/mismatch_sigma(4)/0.5*mismatch_sigma(4)/' "$cases/units_rule.sp" >"$cases/units_half.sp"
+if ! command -v ngspice >/dev/null 2>&1; then
+  fail mismatch_listings "ngspice is not on PATH"
+elif ! rule_logs=$(mismatch_listings rule "$cases/units_rule.sp" $seeds) ||
+  ! flat_logs=$(mismatch_listings flat "$cases/units_flat.sp" $seeds) ||
+  ! twice_logs=$(mismatch_listings twice "$cases/units_twice.sp" $seeds) ||
+  ! half_logs=$(mismatch_listings half "$cases/units_half.sp" $seeds) ||
+  ! zero_log=$(mismatch_listings zero "$cases/units_rule.sp" 0) ||
+  ! repeat_log=$(mismatch_listings repeat "$cases/units_rule.sp" 1) ||
+  ! other_log=$(mismatch_listings other "$cases/units_rule.sp" 13); then
+  fail mismatch_listings "ngspice failed on a deck in $cases"
+else
+  pass mismatch_listings
+
+  # Check the draws against each transistor's own sigma
+  expect mismatch_draws "samples:12:0 devices:28:0 draws:336:0 sigma_min_mv:20:1e-9 sigma_max_mv:56.6:1e-9 fin_counts:4:0" \
+    mismatch "${rule[@]}" --listings "$rule_logs" --zero "$zero_log" --repeat "$repeat_log"
+  expect mismatch_draws_flat "sigma_min_mv:20:1e-9 sigma_max_mv:20:1e-9" mismatch "${flat[@]}" --listings "$flat_logs"
+  refuse mismatch_draws_twice mismatch "${rule[@]}" --listings "$twice_logs"
+  refuse mismatch_draws_half mismatch "${rule[@]}" --listings "$half_logs"
+  refuse mismatch_draws_flat_as_rule mismatch "${rule[@]}" --listings "$flat_logs"
+  refuse mismatch_draws_rule_as_flat mismatch "${flat[@]}" --listings "$rule_logs"
+  refuse mismatch_zero_draws mismatch "${rule[@]}" --listings "$rule_logs" --zero "${rule_logs%%,*}"
+  refuse mismatch_repeat_other_seed mismatch "${rule[@]}" --listings "$rule_logs" --repeat "$other_log"
+  refuse mismatch_zero_as_sample mismatch "${rule[@]}" --listings "$zero_log,$rule_logs"
+  refuse mismatch_same_seed_twice mismatch "${rule[@]}" --listings "$rule_logs,$repeat_log"
+
+  # Weigh the units of each inverter by their fins
+  expect mismatch_four_units "group_devices:4:0 group_fins:32:0 group_sigma_mv:10.0056:0.0001" \
+    mismatch "${rule[@]}" --listings "$rule_logs" --group 'n.xfour.*.nn'
+  expect mismatch_eight_units "group_devices:8:0 group_fins:32:0 group_sigma_mv:10.0056:0.0001" \
+    mismatch "${rule[@]}" --listings "$rule_logs" --group 'n.xeight.*.nn'
+  expect mismatch_four_units_flat "group_sigma_mv:10:1e-9" mismatch "${flat[@]}" --listings "$flat_logs" --group 'n.xfour.*.nn'
+  expect mismatch_eight_units_flat "group_sigma_mv:7.0711:0.0001" \
+    mismatch "${flat[@]}" --listings "$flat_logs" --group 'n.xeight.*.nn'
+  refuse mismatch_group_empty mismatch "${rule[@]}" --listings "$rule_logs" --group 'n.xnone.*'
+
+  # Broken listings
+  first_log=${rule_logs%%,*}
+  listing_variant() { sed "$2" "$first_log" >"$cases/listing_$1.log"; echo "$cases/listing_$1.log"; }
+  refuse mismatch_listing_no_nfin mismatch "${rule[@]}" \
+    --listings "$(listing_variant no_nfin '/n\.xc2\.ns /s/nfin= *[^ ]*//')"
+  refuse mismatch_listing_garbled_draw mismatch "${rule[@]}" \
+    --listings "$(listing_variant garbled '/n\.xc2\.ns /s/delvtrand= *[^ ]*/delvtrand=0.01x/')"
+  refuse mismatch_listing_no_draw mismatch "${rule[@]}" \
+    --listings "$(listing_variant no_draw '/n\.xc2\.ns /s/delvtrand= *[^ ]*//')"
+  refuse mismatch_listing_lost_device mismatch "${rule[@]}" --listings "$rule_logs,$(listing_variant lost '/n\.xc2\.ns /d')"
+  refuse mismatch_listing_empty mismatch "${rule[@]}" --listings "$units"
+  refuse mismatch_listing_missing mismatch "${rule[@]}" --listings "$cases/none.log"
+fi
+
 echo "suite_meas: edgenoise" >&2
 # White 1e-16 V^2/Hz under a 10 GHz pole: 1.2493 mV rms, over 35 V/ns rising and 17.5 V/ns falling
 expect edgenoise_rise "jitter_ps:0.035695:0.0002 rising_noise_mv:1.2493:0.005" edgenoise --stages "$model_cases/edge_rise.stages"

@@ -11,7 +11,6 @@
 #include <fnmatch.h>
 #include <fstream>
 #include <map>
-#include <set>
 #include <sstream>
 
 namespace {
@@ -347,26 +346,18 @@ void check_listings(const Rule& rule, const Options& options, std::ostream& out)
         double fins = 0;
         double variance = 0;
         long members = 0;
-        std::vector<double> means(samples.size(), 0);
         for (const auto& [name, draw] : devices) {
             if (fnmatch(pattern.c_str(), name.c_str(), 0) != 0)
                 continue;
             ++members;
             fins += draw.fins;
             variance += std::pow(draw.fins * rule.sigma(draw.fins), 2);
-            for (std::size_t k = 0; k < samples.size(); ++k)
-                means[k] += draw.fins * samples[k].at(name).offset_v;
         }
         if (members == 0)
             throw InputError("no transistor matches --group " + pattern);
-        double drawn = 0;
-        for (double mean : means)
-            drawn += std::pow(mean / fins, 2);
         report << "group_devices = " << members << '\n';
         report << "group_fins = " << format_number(fins) << '\n';
         report << "group_sigma_mv = " << format_number(std::sqrt(variance) / fins * 1000) << '\n';
-        report << "group_drawn_mv = " << format_number(std::sqrt(drawn / static_cast<double>(samples.size())) * 1000)
-               << '\n';
     }
 
     double least = rule.sigma(devices.begin()->second.fins);

@@ -638,6 +638,7 @@ netlist_refusal empty_braces 's/nfin={nf}/nfin={}/'
 netlist_refusal bare_name 's/nfin={nf}/nfin=nf/'
 netlist_refusal nfin_twice 's/nfin=8$/nfin=8 nfin=2/'
 netlist_refusal device_multiplier 's/nfin={nf}/nfin={nf} m=2/'
+netlist_refusal device_fingers 's/nfin=8$/nfin=4 nf=2/'
 netlist_refusal instance_multiplier 's/^X3 a y vdd vss unit8$/& m=2/'
 netlist_refusal already_drawn 's/nfin={nf}/nfin={nf} delvtrand=0.01/'
 netlist_refusal no_model 's/ nmos_rvt nfin={nf}/ nfin={nf}/'
@@ -727,6 +728,8 @@ else
     --listings "$(listing_variant garbled '/n\.xc2\.ns /s/delvtrand= *[^ ]*/delvtrand=0.01x/')"
   refuse mismatch_listing_no_draw mismatch "${rule[@]}" \
     --listings "$(listing_variant no_draw '/n\.xc2\.ns /s/delvtrand= *[^ ]*//')"
+  refuse mismatch_listing_fingers mismatch "${rule[@]}" \
+    --listings "$(listing_variant fingers '/n\.xc2\.ns /s/nfin=/nf=2 nfin=/')"
   refuse mismatch_listing_lost_device mismatch "${rule[@]}" --listings "$rule_logs,$(listing_variant lost '/n\.xc2\.ns /d')"
   refuse mismatch_listing_empty mismatch "${rule[@]}" --listings "$units"
   refuse mismatch_listing_missing mismatch "${rule[@]}" --listings "$cases/none.log"

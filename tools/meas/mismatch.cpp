@@ -42,11 +42,15 @@ std::string lower(std::string text) {
     return text;
 }
 
-bool positive_number(const std::string& text, double& value) {
+bool finite_number(const std::string& text, double& value) {
     errno = 0;
     char* stop = nullptr;
     value = std::strtod(text.c_str(), &stop);
-    return !text.empty() && *stop == '\0' && errno != ERANGE && std::isfinite(value) && value > 0;
+    return !text.empty() && *stop == '\0' && errno != ERANGE && std::isfinite(value);
+}
+
+bool positive_number(const std::string& text, double& value) {
+    return finite_number(text, value) && value > 0;
 }
 
 // Drop a physical line's inline comment, which starts at a $ or ; after a blank
@@ -165,8 +169,8 @@ void write_netlist(const Rule& rule, const std::string& path, const std::string&
             if (words.size() < 6 || !(lower(words[5]).rfind("nmos", 0) == 0 || lower(words[5]).rfind("pmos", 0) == 0))
                 throw InputError(where + ": device line without a BSIM-CMG model");
             std::map<std::string, std::string> parameters = parameters_of(words, 6, where);
-            if (parameters.count("m"))
-                throw InputError(where + ": a multiplier m= hides fins from the rule");
+            if (parameters.count("m") || parameters.count("nf"))
+                throw InputError(where + ": a multiplier m= or fingers nf= hide fins from the rule");
             if (parameters.count("delvtrand"))
                 throw InputError(where + ": the line already draws an offset");
             std::string argument = fins_argument(parameters, where);
@@ -230,8 +234,8 @@ std::map<std::string, Draw> read_listing(const std::string& path) {
             continue;
         std::vector<std::string> words = words_of(text, where);
         std::map<std::string, std::string> parameters = parameters_of(words, 1, where);
-        if (parameters.count("m"))
-            throw InputError(where + ": a multiplier m= hides fins from the rule");
+        if (parameters.count("m") || parameters.count("nf"))
+            throw InputError(where + ": a multiplier m= or fingers nf= hide fins from the rule");
         Draw draw{0, 0};
         auto fins = parameters.find("nfin");
         if (fins == parameters.end() || !positive_number(fins->second, draw.fins))
@@ -239,10 +243,7 @@ std::map<std::string, Draw> read_listing(const std::string& path) {
         auto offset = parameters.find("delvtrand");
         if (offset == parameters.end())
             throw InputError(where + ": transistor " + words[0] + " draws no offset");
-        errno = 0;
-        char* stop = nullptr;
-        draw.offset_v = std::strtod(offset->second.c_str(), &stop);
-        if (offset->second.empty() || *stop != '\0' || errno == ERANGE || !std::isfinite(draw.offset_v))
+        if (!finite_number(offset->second, draw.offset_v))
             throw InputError(where + ": delvtrand=" + offset->second + " is not a number");
         if (!draws.emplace(lower(words[0]), draw).second)
             throw InputError(where + ": transistor " + words[0] + " listed twice");

@@ -10,4 +10,4 @@ The deck held `.option seed=1`, as the corner header from signoff does. That opt
 
 ## Fix
 
-The phase bench writes `.option seed=K` for samples 1 to 30 on the line after the title, before it includes the header. The zero-offset sample has no seed option and a sigma of 0. Every run prints the offsets of 18 transistors across the ring, the kit's bit drivers, the phase buffers, the divider and the retiming flop. The bench fails when the zero-offset sample has any offset other than zero, when two mismatch draws are equal, or when their spread is more than 2 mV from 20 mV. It also parses sample 1 a second time and fails unless the same offsets come back.
+The phase bench writes `.option seed=K` for samples 1 to 30 on the line after the title, before it includes the header. The zero-offset sample has no seed option and a mismatch scale of 0. Every run lists its deck expanded, with each transistor's fins and offset. The bench fails when the zero-offset sample has any offset other than zero, when two mismatch draws are equal, or when the draws divided by each transistor's own sigma do not have an rms of 1 within four standard errors, for each fin count and for all together. It also parses sample 1 a second time and fails unless the same offsets come back.

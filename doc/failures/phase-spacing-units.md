@@ -27,6 +27,7 @@ ngspice runs, the DCO law's included.
 | 2 | 8 units of 5 fins | 4 units of 16 fins | 2.04 ps | 4.59 ps (seed 24), one more over 4 ps | 444, 635 | 680 s |
 | 3 | 8 units of 5 fins | 8 units of 8 fins | 1.51 ps | 3.22 ps (seed 9) | 508, 699 | 745 s |
 | 3, with the bank leakers | 8 units of 5 fins | 8 units of 8 fins | 1.68 ps | 3.40 ps (seed 6) | 524, 715 | 836 s |
+| 4, per-fin rule | 8 units of 5 fins | 8 units of 8 fins | 2.08 ps | 4.38 ps (seed 17), the only one over 4 ps | 524, 715 | 429 s |
 
 Attempt 2's sigma did not move, within the 13% standard error of a sigma from 30 seeds, as the cross-coupling's
 share predicted. In attempt 3 the ring gives 1.39 ps of the sigma and the buffers 0.72 ps. The last row is the same
@@ -36,5 +37,23 @@ the seeds sample other offsets, and the ring gives 1.39 ps again and the buffers
 ## Fix
 
 The ring is built as attempt 3, with every main and cross-coupling inverter of eight units at the same total fins.
-The row is met with 0.60 ps to spare on the ring as built. The buffers stay at four units, because eight would add 96 transistors to
-every deck that holds the phase buffers for about 0.2 ps of sigma.
+With a flat 20 mV on every instance the row was met with 0.60 ps to spare on the ring as built. The buffers stay at
+four units, because eight would add 96 transistors to every deck that holds the phase buffers for about 0.2 ps of
+sigma. Under the per-fin rule below, splitting no longer helps, and the row misses on this ring.
+
+## Under the per-fin rule
+
+Mismatch follows area, but attempts 1 to 3 drew the same 20 mV on every transistor instance, so cutting a device
+into more units at the same fins lowered its spread in the bench and not in silicon. The move from attempt 1 to
+attempt 3 is that effect alone. The bench now draws each transistor's offset with a sigma of 56.6 mV over the root
+of its fins, never less than 20 mV. That is 20 mV at 8 fins, the largest ring and buffer unit, so no such unit draws
+less than before. A main inverter of 8 units of 5 fins then has the sigma of one 40-fin device, 8.9 mV for its
+fin-weighted mean offset, however it is cut.
+
+Attempt 4 is the landed ring of attempt 3 under this rule, run at commit 201d3c2 (`signoff sim signoff/lasma.toml
+phase --corner ss` on two cores, schematic). The codes were 2 35 32 and the zero-offset sample ran at 3.4811 GHz
+with an error of 0.07 ps. The spread over the 30 seeds is 2.08 ps, of which the ring nodes give 1.54 ps and the
+buffers 0.97 ps, and seed 17 reads 4.38 ps. The row misses its 4 ps limit under the rule. Every one of the 715
+transistors drew from its own sigma, 20 to 56.6 mV, and the 21450 draws divided by their sigma have an rms of 1.009.
+The ring is unchanged, so its power (2.50 mW at tt, schematic) and jitter (2.86 ps at ss, model) are those of the CI
+run of 35ee6e3. The bench's CPU was half that of attempt 3 on the same decks. The cause was not looked into.

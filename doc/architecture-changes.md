@@ -77,7 +77,10 @@ had a sigma of 2.04 ps at ss and one seed of 30 read 5.21 ps (phase bench). Runs
 devices at a time showed the cross-coupling inverters giving more of that sigma than the main ones, so both are
 now eight units at the same total fins, which brings the sigma to 1.68 ps and the worst seed to 3.40 ps (phase
 bench at ss, schematic). The ring's band, load and power stay, since the fins do not change, and the ring holds
-524 transistors (with its 108 in kit bit buffers and the 16 bank leakers), so the loop deck holds 903.
+524 transistors (with its 108 in kit bit buffers and the 16 bank leakers), so the loop deck holds 903. That gain came
+from a bench that drew the same 20 mV on every transistor instance. Mismatch follows area, and with each offset
+drawn at 56.6 mV over the root of the transistor's fins, at least 20 mV, the same ring reads a sigma of 2.08 ps and
+a worst seed of 4.38 ps, over the specification's 4 ps (phase bench at ss, schematic, commit 201d3c2).
 
 ## Bank node bias
 

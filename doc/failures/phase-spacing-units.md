@@ -56,4 +56,5 @@ with an error of 0.07 ps. The spread over the 30 seeds is 2.08 ps, of which the 
 buffers 0.97 ps, and seed 17 reads 4.38 ps. The row misses its 4 ps limit under the rule. Every one of the 715
 transistors drew from its own sigma, 20 to 56.6 mV, and the 21450 draws divided by their sigma have an rms of 1.009.
 The ring is unchanged, so its power (2.50 mW at tt, schematic) and jitter (2.86 ps at ss, model) are those of the CI
-run of 35ee6e3. The bench's CPU was half that of attempt 3 on the same decks. The cause was not looked into.
+run of 35ee6e3. The bench's CPU was half that of attempt 3 on the same decks, and the cause was not looked into. A
+second run at commit 0ddf077 printed the same figures in 375 s of CPU.

@@ -451,6 +451,14 @@ refuse dcolaw_code_set_twice dcolaw --table "$model_cases/law_twice.table" "${la
 refuse dcolaw_missing_table dcolaw --table "$model_cases/none.table" "${law_args[@]}"
 refuse dcolaw_missing_banks dcolaw --table "$model_cases/law.table" --banks "$model_cases/none.inc" --cscale 1 --wscale 1
 refuse_with 2 dcolaw_mixed_modes dcolaw --table "$model_cases/law.table" "${law_args[@]}" --target 3e9
+read -r codes_hz codes_fine codes_middle <"$model_cases/law_fit_codes.txt"
+expect dcolaw_given_codes "coarse:20:0 middle:31:0 fine:40:0 freq_hz:$codes_hz:1 hz_per_fine:$codes_fine:1 hz_per_middle:$codes_middle:1" \
+  dcolaw --fit "$model_cases/law_fit.txt" --codes 20,31,40
+refuse dcolaw_codes_missing_key dcolaw --fit "$model_cases/law_fit_missing.txt" --codes 20,31,40
+refuse_with 2 dcolaw_codes_two_codes dcolaw --fit "$model_cases/law_fit.txt" --codes 20,31
+refuse_with 2 dcolaw_codes_out_of_range dcolaw --fit "$model_cases/law_fit.txt" --codes 20,64,40
+refuse_with 2 dcolaw_codes_garbled dcolaw --fit "$model_cases/law_fit.txt" --codes 20,3x,40
+refuse_with 2 dcolaw_codes_and_target dcolaw --fit "$model_cases/law_fit.txt" --codes 20,31,40 --target 3e9
 
 echo "suite_meas: isf" >&2
 # h(x) = 1e13 (0.2 + cos 2 pi x) rad/C: rms 7.348e12, mean 2.0e12
@@ -594,6 +602,63 @@ refuse fins_without_nfin fins --netlist "$(variant no_nfin '/^+ nfin/d')" --cell
 refuse fins_instance_multiplier fins --netlist "$(variant multiplier 's/^Xm_0 p135 p0 vdda vss unit_main$/& m=2/')" --cell ring --node p0
 refuse fins_no_transistor fins --netlist "$ring" --cell ring --node c0
 refuse_with 2 fins_two_files fins --netlist "$ring" --deck "$cases/stage_deck.sp" --node node
+
+echo "suite_meas: lockpoint" >&2
+# Fine gain -200 kHz and middle gain -4.4 MHz a code: 3.00505 GHz at fine 30 puts 3.0 GHz at fine 55.25, and one
+# middle step up moves it 22 codes down to 33.25
+lock_inputs=tests/cases/meas/lockpoint
+lock_args=(--target 3.0e9 --window 18:45)
+measured() { echo --fine "$1" --freq-hz "$2" --hz-per-fine "$3"; }
+expect lockpoint_fast "lock_fine:55.25:1e-9 lock_code:55:0 lock_fraction_lsb:1024:0 in_window:0:0 middle_step:1:0 next_fine:33:0" \
+  lockpoint $(measured 30 3.00505e9 -200e3) "${lock_args[@]}" --hz-per-middle -4.4e6
+expect lockpoint_slow "lock_fine:4.75:1e-9 lock_code:4:0 lock_fraction_lsb:3072:0 in_window:0:0 middle_step:-1:0 next_fine:27:0" \
+  lockpoint $(measured 30 2.99495e9 -200e3) "${lock_args[@]}" --hz-per-middle -4.4e6
+expect lockpoint_inside "lock_fine:35.5:1e-9 lock_code:35:0 lock_fraction_lsb:2048:0 in_window:1:0 middle_step:0:0 next_fine:30:0" \
+  lockpoint $(measured 30 3.0011e9 -200e3) "${lock_args[@]}" --hz-per-middle -4.4e6
+expect lockpoint_rising_banks "lock_fine:55.25:1e-9 in_window:0:0 middle_step:1:0 next_fine:33:0" \
+  lockpoint $(measured 30 2.99495e9 200e3) "${lock_args[@]}" --hz-per-middle 4.4e6
+expect lockpoint_opposite_gains "lock_fine:55.25:1e-9 middle_step:-1:0 next_fine:33:0" \
+  lockpoint $(measured 30 3.00505e9 -200e3) "${lock_args[@]}" --hz-per-middle 4.4e6
+expect lockpoint_window_low_edge "lock_fine:18:1e-9 in_window:1:0" lockpoint $(measured 30 2.9976e9 -200e3) "${lock_args[@]}"
+expect lockpoint_window_high_edge "lock_fine:45:1e-9 in_window:1:0" lockpoint $(measured 30 3.003e9 -200e3) "${lock_args[@]}"
+expect lockpoint_past_high_edge "in_window:0:0 middle_step:1:0" \
+  lockpoint $(measured 30 3.0030002e9 -200e3) "${lock_args[@]}" --hz-per-middle -4.4e6
+expect lockpoint_below_low_edge "in_window:0:0 middle_step:-1:0" \
+  lockpoint $(measured 30 2.9975998e9 -200e3) "${lock_args[@]}" --hz-per-middle -4.4e6
+expect lockpoint_off_the_bank "lock_fine:70:1e-9 !lock_code !lock_fraction_lsb in_window:0:0 middle_step:1:0 next_fine:48:0" \
+  lockpoint $(measured 30 3.008e9 -200e3) "${lock_args[@]}" --hz-per-middle -4.4e6
+expect lockpoint_no_middle_gain "in_window:0:0 !middle_step !next_fine" lockpoint $(measured 30 3.00505e9 -200e3) "${lock_args[@]}"
+refuse lockpoint_step_over_window lockpoint $(measured 30 3.00505e9 -200e3) "${lock_args[@]}" --hz-per-middle -6e6
+expect lockpoint_check "fine:35:0 freq_hz:3.00505e9:1e-3 hz_per_fine:-200e3:1e-6 lock_fine:60.25:1e-9 middle_step:1:0 next_fine:38:0" \
+  lockpoint --check "$lock_inputs/check.table" "${lock_args[@]}" --hz-per-middle -4.4e6
+expect lockpoint_check_at_bank_end "fine:0:0 hz_per_fine:-200e3:1e-6 lock_fine:25.25:1e-9 in_window:1:0" \
+  lockpoint --check "$lock_inputs/bank_end.table" "${lock_args[@]}"
+for broken in high_first two_rows garbled two_middles flat no_frequency none; do
+  refuse "lockpoint_check_$broken" lockpoint --check "$lock_inputs/$broken.table" "${lock_args[@]}"
+done
+refuse_with 2 lockpoint_both_modes lockpoint --check "$lock_inputs/check.table" $(measured 30 3.00505e9 -200e3) "${lock_args[@]}"
+refuse_with 2 lockpoint_garbled_frequency lockpoint $(measured 30 3.00505e9x -200e3) "${lock_args[@]}"
+refuse_with 2 lockpoint_zero_gain lockpoint $(measured 30 3.00505e9 0) "${lock_args[@]}"
+refuse_with 2 lockpoint_fine_not_a_code lockpoint $(measured 30.5 3.00505e9 -200e3) "${lock_args[@]}"
+refuse_with 2 lockpoint_window_reversed lockpoint $(measured 30 3.00505e9 -200e3) --target 3.0e9 --window 45:18
+refuse_with 2 lockpoint_no_target lockpoint $(measured 30 3.00505e9 -200e3) --window 18:45
+
+echo "suite_meas: logiclog" >&2
+log_inputs=tests/cases/meas/logiclog
+expect logiclog_held "logged_cycles:10:0 cycles_out_of_track:0:0 coarse_changes:0:0 middle_changes:0:0" \
+  logiclog --log "$log_inputs/held.txt" --coarse 6 --middle 27
+expect logiclog_carry "middle_changes:1:0 coarse_changes:0:0" logiclog --log "$log_inputs/carry.txt" --coarse 6 --middle 27
+expect logiclog_first_cycle_off_preset "middle_changes:1:0 coarse_changes:0:0" \
+  logiclog --log "$log_inputs/first_off.txt" --coarse 6 --middle 27
+expect logiclog_preset_matches_log "middle_changes:0:0" logiclog --log "$log_inputs/first_off.txt" --coarse 6 --middle 28
+expect logiclog_coarse_and_back "coarse_changes:2:0 middle_changes:0:0" \
+  logiclog --log "$log_inputs/coarse_back.txt" --coarse 6 --middle 27
+expect logiclog_restart "logged_cycles:10:0 cycles_out_of_track:2:0" logiclog --log "$log_inputs/restart.txt" --coarse 6 --middle 27
+for broken in short_line bad_word time_back middle_out empty none; do
+  refuse "logiclog_$broken" logiclog --log "$log_inputs/$broken.txt" --coarse 6 --middle 27
+done
+refuse_with 2 logiclog_no_preset logiclog --log "$log_inputs/held.txt" --coarse 6
+refuse_with 2 logiclog_preset_out_of_range logiclog --log "$log_inputs/held.txt" --coarse 6 --middle 64
 
 echo "suite_meas: edgenoise" >&2
 # White 1e-16 V^2/Hz under a 10 GHz pole: 1.2493 mV rms, over 35 V/ns rising and 17.5 V/ns falling

@@ -37,4 +37,6 @@ void run_ringnoise(const Options& options, std::ostream& out);
 void run_stage(const Options& options, std::ostream& out);
 void run_fins(const Options& options, std::ostream& out);
 void run_edgenoise(const Options& options, std::ostream& out);
+void run_lockpoint(const Options& options, std::ostream& out);
+void run_logiclog(const Options& options, std::ostream& out);
 void run_compare(const Options& options, std::ostream& out);

@@ -238,8 +238,24 @@ double gain(int code, Frequency frequency) {
 
 void pick_codes(const Options& options, std::ostream& out) {
     std::string path = options.text("--fit");
-    double target = options.number("--target");
-    if (!(target > 0.0))
+    bool given = options.has("--codes");
+    if (given == options.has("--target"))
+        throw UsageError("give either --target or --codes with --fit");
+    int coarse = 0, middle = 0, fine = 0;
+    if (given) {
+        std::vector<std::string> words = split_list(options.text("--codes"), ',');
+        if (words.size() != 3)
+            throw UsageError("--codes must be C,M,F");
+        int* code[3] = {&coarse, &middle, &fine};
+        for (std::size_t i = 0; i < 3; ++i) {
+            long value = parse_integer(words[i], "--codes");
+            if (value < 0 || value > top_code)
+                throw UsageError("--codes: " + words[i] + " is not a code from 0 to 63");
+            *code[i] = static_cast<int>(value);
+        }
+    }
+    double target = given ? 0.0 : options.number("--target");
+    if (!given && !(target > 0.0))
         throw UsageError("--target must be a positive frequency in hertz");
     std::map<std::string, double> keys = read_keys(path);
     Law law{{key_of(keys, path, "cu_coarse_ff"), key_of(keys, path, "cb1_ff"), key_of(keys, path, "c_mid_ff"),
@@ -255,14 +271,16 @@ void pick_codes(const Options& options, std::ostream& out) {
     double fastest = law_frequency(law, 0, 0, 0);
     if (!(slowest > 0.0) || !(fastest > 0.0))
         throw InputError(path + ": the law gives no positive frequency");
-    if (target < slowest || target > fastest)
-        throw InputError("target " + format_number(target) + " Hz is outside the law's " + format_number(slowest) +
-                         " to " + format_number(fastest) + " Hz");
 
     // Search coarse, then middle, then fine, the others at mid code
-    int coarse = nearest(target, [&](int c) { return law_frequency(law, c, 32, 32); });
-    int middle = nearest(target, [&](int m) { return law_frequency(law, coarse, m, 32); });
-    int fine = nearest(target, [&](int f) { return law_frequency(law, coarse, middle, f); });
+    if (!given) {
+        if (target < slowest || target > fastest)
+            throw InputError("target " + format_number(target) + " Hz is outside the law's " +
+                             format_number(slowest) + " to " + format_number(fastest) + " Hz");
+        coarse = nearest(target, [&](int c) { return law_frequency(law, c, 32, 32); });
+        middle = nearest(target, [&](int m) { return law_frequency(law, coarse, m, 32); });
+        fine = nearest(target, [&](int f) { return law_frequency(law, coarse, middle, f); });
+    }
 
     figure(out, "coarse", coarse);
     figure(out, "middle", middle);
@@ -279,10 +297,10 @@ void run_dcolaw(const Options& options, std::ostream& out) {
     bool fitting = options.has("--table") || options.has("--banks") || options.has("--cscale") ||
                    options.has("--wscale");
     if (options.has("--fit") == fitting)
-        throw UsageError("give either --table, --banks, --cscale and --wscale, or --fit and --target");
+        throw UsageError("give either --table, --banks, --cscale and --wscale, or --fit with --target or --codes");
     if (fitting) {
-        if (options.has("--target"))
-            throw UsageError("--target goes with --fit");
+        if (options.has("--target") || options.has("--codes"))
+            throw UsageError("--target and --codes go with --fit");
         fit_law(options, out);
     } else {
         pick_codes(options, out);

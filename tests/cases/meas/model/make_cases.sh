@@ -34,6 +34,13 @@ awk -v k=3.8 -v d=21 '
   >"$out/law_fit_target.txt"
 grep -v '^cu_fine_ff' "$here/fit_law.txt" >"$out/law_fit_missing.txt"
 
+# Write the known law's frequency, fine gain and middle gain at codes 20 31 40, each gain over a code either side
+awk -v k=3.8 -v d=21 '
+  function series(a, b) { return a * b / (a + b) }
+  function f(c, m, x) { return 1e12 / (k * (d + c * 2.2 + series(60, 17 + m * 0.3 + series(24, 97 + x * 0.5)))) }
+  BEGIN { printf "%.9e %.9e %.9e\n", f(20, 31, 40), (f(20, 31, 41) - f(20, 31, 39)) / 2, (f(20, 32, 40) - f(20, 30, 40)) / 2 }' \
+  >"$out/law_fit_codes.txt"
+
 # Write a clock whose phase steps at each kick by h(x) q, h(x) = h0 (0.2 + cos 2 pi x)
 # The probe is a sine at 3 GHz sampled every 1 ps, and a second one lags it by 0.15 cycle. A kick at phase x (cycles after the probe's rising zero)
 # advances the phase, so its edges come early.

@@ -46,7 +46,9 @@ The reason is always printed on standard error. A subcommand builds all its figu
 | spur | `--wave F --signal S --vth V --fref HZ --cycles K` | `spur_dbc`, `spur_edges` |
 | lock | `--wave F --dco S --ref S --fb S --q q0,..,q7 --vth V --n N --step-sign +1\|-1` | `locked`, `count_ok`, `range_ok`, `shrink_ok`, `cycles`, `e_first_ps`, `e_last_ps` |
 | settle | `--wave F --ref S --fb S --q q0,..,q7 --vth V --n N --fref HZ --cycles K` | `locked`, `freq_error_pct`, `out_of_range`, `dco_freq_hz` |
-| dcolaw | `--table F --banks F --cscale C --wscale W`, or `--fit F --target HZ` | the DCO law's keys (`dco_k_ps_per_ff`, `dco_d_ff`, the bank values, `dco_fit_points`, `dco_residual_pct`); with `--target`, the codes nearest it with `freq_hz` and the gain of each bank a code |
+| dcolaw | `--table F --banks F --cscale C --wscale W`, or `--fit F --target HZ`, or `--fit F --codes C,M,F` | the DCO law's keys (`dco_k_ps_per_ff`, `dco_d_ff`, the bank values, `dco_fit_points`, `dco_residual_pct`); with `--target`, the codes nearest it with `freq_hz` and the gain of each bank a code; with `--codes`, the same figures at the given codes |
+| lockpoint | `--check F` or `--fine F --freq-hz HZ --hz-per-fine G`, with `--target HZ --window LOW:HIGH [--hz-per-middle G]` | `fine`, `freq_hz`, `hz_per_fine`, `lock_fine`, `lock_code`, `lock_fraction_lsb`, `in_window`, and with the middle gain `middle_step` and `next_fine` |
+| logiclog | `--log F --coarse C --middle M` | `logged_cycles`, `cycles_out_of_track`, `coarse_changes`, `middle_changes` |
 | isf | `--wave F --signal S[,S2,..] --vth V --kicks F --out F [--from T0] [--to T1] [--settle CYCLES] [--max-gap CYCLES]` | `isf_kicks`, `isf_freq_hz`, `isf_residual_ps`, `isf_gap_cycles`, `isf_rms_rad_per_c`, `isf_dc_rad_per_c`, and the ISF table in `--out` |
 | cycle | `--wave F --signal S --vth V --columns A,B,.. --points N [--before T]` | the named columns at N points evenly over the last whole cycle, one line a point |
 | ringnoise | `--isf F --spectra F --groups G1,G2,.. --nodes N [--offset HZ] [--band F0:F1] [--harmonic-groups G,.. --carrier HZ] [--total COLUMN]` | `dco_white_dbc_hz`, `dco_flicker_corner_hz`, `noise_points`, `node_white_a2_per_hz`, `node_flicker_corner_hz`, `noise_harmonics` with harmonic groups, and each group's `G_white_share_pct` and `G_flicker_share_pct` |
@@ -119,6 +121,24 @@ The phase error e_k is each rising crossing of fb minus the rising crossing of r
 ### Settle (settling run)
 
 `settle` looks at the last K reference periods, from the rising crossing of ref K periods before the last one to the last one. The DCO's mean frequency `dco_freq_hz` is N times the rate of the fb rising crossings in that window, measured as `freq` does, and `freq_error_pct` is its signed error from N·fref in percent. `out_of_range` counts the TDC words, sampled at the falling crossings of ref in the window, that are not in range. `locked = 1` when |freq_error_pct| ≤ 0.1 and out_of_range = 0. The file must hold at least K + 1 rising crossings of ref.
+
+### Lock point (lockpoint)
+
+`lockpoint` places the fine code at which the DCO reaches `--target`, from a frequency measured at one fine code and the fine gain about it. You give the three numbers with `--fine`, `--freq-hz` and `--hz-per-fine`, or the table of a code check with `--check`. That table holds three rows `coarse middle fine freq_hz` on one coarse and middle code, with the fine codes low, centre and high in that order (the low and centre codes may be equal at the bank's end). The centre row gives the frequency and code, and the end rows give the gain as (f_high − f_low)/(fine_high − fine_low).
+
+| Figure | Definition |
+|---|---|
+| `lock_fine` | fine + (target − freq_hz)/hz_per_fine, a real code |
+| `lock_code`, `lock_fraction_lsb` | the whole code below `lock_fine` and the rest in 1/4096 code, printed only for a lock point from 0 up to 63 |
+| `in_window` | 1 when LOW ≤ `lock_fine` ≤ HIGH |
+| `middle_step` | 0 in the window, otherwise +1 or −1, the middle step that moves the lock point towards the window |
+| `next_fine` | the lock point after that step, rounded and held to 0 to 63, or `fine` in the window |
+
+One middle step moves the lock point by hz_per_middle/hz_per_fine fine codes, so the step's sign follows the signs of both gains. A middle step that moves the lock point by more than the window's width could jump over it, and the command then fails. A zero gain, a table of another shape, rows on two middle codes or fine codes out of order fail too.
+
+### Logic log (logiclog)
+
+`logiclog` reads the cycle log that the co-simulated logic writes (lasma_logic_log.txt, twelve columns a line as benches/cosim/README.md lists them, `#` lines skipped). `logged_cycles` counts the lines and `cycles_out_of_track` those whose state is not TRACK (4). `coarse_changes` and `middle_changes` count the lines whose code differs from the line before, the first line compared with the preset codes `--coarse` and `--middle`. A line of another length, a word that is not 8 bits, a code out of range, time that does not increase or a log with no line fails the command.
 
 ### Ring noise (ringnoise)
 

@@ -44,12 +44,17 @@ checked_hz=$(lasma_get "$WORK/codes.txt" freq_hz)
 hz_per_fine=$(lasma_get "$WORK/codes.txt" hz_per_fine)
 
 # Find the fine code and fraction at which a DCO running at HZ on code FINE reaches 3.0 GHz
-# usage: lock_point FINE HZ, prints "fine fraction_lsb", the fraction in 1/4096 code
+# usage: lock_point FINE HZ NAME, prints "fine fraction_lsb", the fraction in 1/4096 code, and keeps NAME.txt
+# A lock point outside the window would make the step's first updates carry into the middle bank.
 lock_point() {
-  awk -v f="$1" -v hz="$2" -v g="$hz_per_fine" -v t="$target_hz" \
-    'BEGIN { x = f + (t - hz) / g; if (x < 0 || x >= 63) exit 1; c = int(x); printf "%d %d\n", c, int((x - c) * 4096) }'
+  "$MEAS" lockpoint --fine "$1" --freq-hz "$2" --hz-per-fine "$hz_per_fine" --target "$target_hz" \
+    --window "$LASMA_LOCK_WINDOW" >"$WORK/$3.txt" || lasma_fail "no lock point from fine $1 at $2 Hz"
+  [ "$(lasma_get "$WORK/$3.txt" in_window)" = 1 ] \
+    || lasma_fail "the lock point from fine $1 at $2 Hz lies at fine $(lasma_get "$WORK/$3.txt" lock_fine)," \
+      "outside fine ${LASMA_LOCK_WINDOW/:/ to }"
+  echo "$(lasma_get "$WORK/$3.txt" lock_code) $(lasma_get "$WORK/$3.txt" lock_fraction_lsb)"
 }
-placed=$(lock_point "$checked_fine" "$checked_hz") || lasma_fail "the lock point lies outside the fine bank"
+placed=$(lock_point "$checked_fine" "$checked_hz" lock_check) || exit 1
 read -r fine fraction_lsb <<<"$placed"
 
 # Read the TDC taps and lock offset
@@ -165,7 +170,7 @@ for attempt in 1 2 3; do
   probe_hz=$("$MEAS" freq --wave "$WORK/probe_wave.txt" --signal 'v(clk0)' --vth "$vth" --from 1.5e-9 --to 4.9e-9 \
     | awk '$1 == "freq_hz" { print $3 }')
   [ -n "$probe_hz" ] || lasma_fail "no DCO frequency in the probe run"
-  placed=$(lock_point "$fine" "$probe_hz") || lasma_fail "the lock point lies outside the fine bank"
+  placed=$(lock_point "$fine" "$probe_hz" "lock_probe_$attempt") || exit 1
   lasma_log "DCO at fine $fine in the loop deck: $probe_hz Hz, lock point $placed (fine, 1/4096)"
   probed_fine=$fine
   read -r fine fraction_lsb <<<"$placed"
@@ -204,10 +209,14 @@ wave=$WORK/loop_wave.txt
 "$MEAS" spur --wave "$wave" --signal 'v(clk0)' --vth "$vth" --fref "$fref" --cycles 8 >"$WORK/spur.txt"
 "$MEAS" power --wave "$wave" --supply "idda:$vdda" --supply "idd:$vdd" --from "$ref_delay" --to "$stop" >"$WORK/power.txt"
 
-# Count the logic's cycles out of TRACK
+# Count the logic's cycles out of TRACK and its coarse and middle code changes
 # A restart through RESET would reload the preset codes, which the lock test alone might not tell from tracking.
-read -r logged restarted <<<"$(awk '$1 ~ /^[0-9.]+$/ && NF >= 6 { n++; if ($4 != 4) out++ } END { printf "%d %d\n", n, out }' \
-  "$WORK/lasma_logic_log.txt")"
+"$MEAS" logiclog --log "$WORK/lasma_logic_log.txt" --coarse "$coarse" --middle "$middle" >"$WORK/logic_log.txt" \
+  || lasma_fail "cannot read the logic's log $WORK/lasma_logic_log.txt"
+logged=$(lasma_get "$WORK/logic_log.txt" logged_cycles)
+restarted=$(lasma_get "$WORK/logic_log.txt" cycles_out_of_track)
+coarse_changes=$(lasma_get "$WORK/logic_log.txt" coarse_changes)
+middle_changes=$(lasma_get "$WORK/logic_log.txt" middle_changes)
 [ "$logged" -ge $((cycles / 2)) ] || lasma_fail "the logic logged $logged of $cycles cycles"
 [ "$restarted" -eq 0 ] || lasma_log "the logic left TRACK in $restarted cycles"
 measured=$(lasma_get "$WORK/lock.txt" locked)
@@ -216,10 +225,18 @@ measured=$(lasma_get "$WORK/lock.txt" locked)
 lasma_show "$WORK/lock.txt"
 echo "locked = $((measured == 1 && restarted == 0 ? 1 : 0))"
 echo "cycles_out_of_track = $restarted"
+echo "coarse_changes = $coarse_changes"
+echo "middle_changes = $middle_changes"
 echo "spur_dbc = $(lasma_get "$WORK/spur.txt" spur_dbc)"
 echo "power_mw = $(lasma_get "$WORK/power.txt" power_mw)"
 echo "tap_ps = $tap_ps"
 echo "step_ps = $step_ps"
+
+# Stop on a coarse or middle change
+# The model comparison judges the filter's response to the step, and a carry would put the reset ratio in its place.
+[ "$coarse_changes" -eq 0 ] && [ "$middle_changes" -eq 0 ] \
+  || lasma_fail "the step run changed the coarse code $coarse_changes and the middle code $middle_changes times" \
+    "from $coarse $middle; log in $WORK/lasma_logic_log.txt"
 
 # Run the model on the transistor run's own codes, gains and step
 # The law is fitted at a coarser step and in another deck, so the model's copy of the fit scales k until the law

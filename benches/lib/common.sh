@@ -132,54 +132,81 @@ lasma_gains() {
     }'
 }
 
-# Take the codes nearest a frequency from the DCO law and check them on transistors at a run's time step
+# Fine codes that the lock point of a preset run must lie within
+# TRACK carries into the middle bank when its integrator leaves fine 16 to 47, and a preset run skips NORM, so a
+# carry there would use the reset ratio. Two codes each side leave room for the step's first updates.
+LASMA_LOCK_WINDOW=18:45
+
+# Take the codes for a frequency from the DCO law, centre its lock point on the fine bank and check them on
+# transistors at a run's time step
 # usage: lasma_law_codes LAW_FILE TARGET_HZ OUT_FILE STEP_S
-# OUT_FILE gets the checked codes with their measured frequency and fine gain (freq_hz, hz_per_fine), the law's
-# frequency and fine gain there (law_hz, law_hz_per_fine) and the law's coarse and middle gains. The law is fitted at a coarser step, which reads the
-# ring fast by a few tenths of a percent, so when the check puts 3.0 GHz outside the fine bank the codes are taken again
-# at the target scaled by the ratio the check found, and checked once more.
+# OUT_FILE gets the codes that run with their measured frequency and fine gain (freq_hz, hz_per_fine), the law's
+# frequency and gains at those codes (law_hz, law_hz_per_fine, hz_per_coarse, hz_per_middle) and the measured lock
+# point (lock_fine). The law is fitted at a coarser step, which reads the ring fast by a few tenths of a percent.
+# When the check puts the lock point outside LASMA_LOCK_WINDOW, the middle code steps one towards it, the fine code
+# moves to where the law's middle gain puts the lock point, and the new codes are checked again, up to three times.
 lasma_law_codes() {
-  local law=$1 target=$2 out=$3 step=$4 attempt aim=$2 coarse middle fine low high law_hz measured gain lock_point
-  for attempt in 1 2; do
-    bash "$ROOT/benches/lib/dco_law.sh" codes "$law" "$aim" >"$WORK/law_codes_$attempt.txt"
-    coarse=$(lasma_get "$WORK/law_codes_$attempt.txt" coarse)
-    middle=$(lasma_get "$WORK/law_codes_$attempt.txt" middle)
-    fine=$(lasma_get "$WORK/law_codes_$attempt.txt" fine)
-    law_hz=$(lasma_get "$WORK/law_codes_$attempt.txt" freq_hz)
+  local law=$1 target=$2 out=$3 step=$4 attempt coarse middle fine low high codes check decision lock
+  codes=$WORK/law_codes_1.txt
+  bash "$ROOT/benches/lib/dco_law.sh" codes "$law" "$target" >"$codes"
+  coarse=$(lasma_get "$codes" coarse)
+  middle=$(lasma_get "$codes" middle)
+  fine=$(lasma_get "$codes" fine)
+  for attempt in 1 2 3 4; do
+    if [ "$attempt" -gt 1 ]; then
+      codes=$WORK/law_codes_$attempt.txt
+      "$MEAS" dcolaw --fit "$law" --codes "$coarse,$middle,$fine" >"$codes" \
+        || lasma_fail "no law values at codes $coarse $middle $fine from $law"
+    fi
     low=$((fine < 8 ? 0 : fine - 8))
     high=$((fine > 55 ? 63 : fine + 8))
 
     # Measure the codes and the fine gain about them
-    lasma_log "checking the law's codes $coarse $middle $fine for $aim Hz at a ${step}s step"
+    lasma_log "checking codes $coarse $middle $fine for $target Hz at a ${step}s step"
+    check=$WORK/law_check_$attempt.txt
     DCO_CODES_STEP=$step DCO_CODES_PERIODS=2 \
       DCO_CODES_FIT="$(awk '$1 == "dco_k_ps_per_ff" { k = $2 } $1 == "dco_d_ff" { d = $2 } END { print k, d }' "$law")" \
-      bash "$ROOT/benches/dco_codes.sh" "$WORK/law_check_$attempt.txt" "$coarse" "$middle" "$low" \
+      bash "$ROOT/benches/dco_codes.sh" "$check" "$coarse" "$middle" "$low" \
       "$coarse" "$middle" "$fine" "$coarse" "$middle" "$high"
-    measured=$(awk 'NR == 2 { print $4 }' "$WORK/law_check_$attempt.txt")
-    gain=$(awk '{ f[NR] = $4; c[NR] = $3 } END { if (NR == 3) printf "%.6g\n", (f[3] - f[1]) / (c[3] - c[1]) }' \
-      "$WORK/law_check_$attempt.txt")
-    [ -n "$measured" ] && [ -n "$gain" ] || lasma_fail "the law check gave no usable rows"
-    lasma_log "law codes $coarse $middle $fine: law $law_hz Hz, measured $measured Hz, fine gain $gain Hz a code"
 
-    # Keep the codes when the target lies well inside the fine bank
-    if awk -v f="$fine" -v hz="$measured" -v g="$gain" -v t="$target" \
-      'BEGIN { x = f + (t - hz) / g; exit !(g < 0 && x >= 2 && x <= 61) }'; then
+    # Place the lock point
+    decision=$WORK/law_lock_$attempt.txt
+    "$MEAS" lockpoint --check "$check" --target "$target" --window "$LASMA_LOCK_WINDOW" \
+      --hz-per-middle "$(lasma_get "$codes" hz_per_middle)" >"$decision" \
+      || lasma_fail "no lock point from the law check in $check"
+    lock=$(lasma_get "$decision" lock_fine)
+    lasma_log "codes $coarse $middle $fine: law $(lasma_get "$codes" freq_hz) Hz, measured $(lasma_get "$decision" freq_hz) Hz," \
+      "fine gain $(lasma_get "$decision" hz_per_fine) Hz a code, lock point at fine $lock"
+    [[ $(lasma_get "$decision" hz_per_fine) == -* ]] \
+      || lasma_fail "the fine gain at codes $coarse $middle $fine is not negative; check in $check"
+
+    # Keep the codes when the lock point lies in the window
+    if [ "$(lasma_get "$decision" in_window)" = 1 ]; then
       cat >"$out" <<RESULT
 coarse = $coarse
 middle = $middle
 fine = $fine
-freq_hz = $measured
-hz_per_fine = $gain
-law_hz = $law_hz
-law_hz_per_fine = $(lasma_get "$WORK/law_codes_$attempt.txt" hz_per_fine)
-hz_per_coarse = $(lasma_get "$WORK/law_codes_$attempt.txt" hz_per_coarse)
-hz_per_middle = $(lasma_get "$WORK/law_codes_$attempt.txt" hz_per_middle)
+freq_hz = $(lasma_get "$decision" freq_hz)
+hz_per_fine = $(lasma_get "$decision" hz_per_fine)
+lock_fine = $lock
+law_hz = $(lasma_get "$codes" freq_hz)
+law_hz_per_fine = $(lasma_get "$codes" hz_per_fine)
+hz_per_coarse = $(lasma_get "$codes" hz_per_coarse)
+hz_per_middle = $(lasma_get "$codes" hz_per_middle)
+law_steps = $((attempt - 1))
 RESULT
       return 0
     fi
-    aim=$(awk -v t="$target" -v l="$law_hz" -v m="$measured" 'BEGIN { printf "%.6e\n", t * l / m }')
+
+    # Step the middle code towards the window
+    [ "$attempt" -lt 4 ] || break
+    middle=$((middle + $(lasma_get "$decision" middle_step)))
+    fine=$(lasma_get "$decision" next_fine)
+    [ "$middle" -ge 0 ] && [ "$middle" -le 63 ] \
+      || lasma_fail "the lock point at fine $lock needs middle code $middle, outside the bank"
+    lasma_log "lock point at fine $lock is outside fine ${LASMA_LOCK_WINDOW/:/ to }; middle code $middle, fine $fine next"
   done
-  lasma_fail "the law's codes for $target Hz missed the fine bank twice; checks in $WORK/law_check_*.txt"
+  lasma_fail "the lock point stayed outside fine ${LASMA_LOCK_WINDOW/:/ to } after three middle steps; checks in $WORK/law_check_*.txt"
 }
 
 # Wait for runs started in the background, in whatever order they end

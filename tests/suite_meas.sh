@@ -609,25 +609,25 @@ echo "suite_meas: lockpoint" >&2
 lock_inputs=tests/cases/meas/lockpoint
 lock_args=(--target 3.0e9 --window 18:45)
 measured() { echo --fine "$1" --freq-hz "$2" --hz-per-fine "$3"; }
-expect lockpoint_fast "lock_fine:55.25:1e-9 lock_code:55:0 lock_fraction_lsb:1024:0 in_window:0:0 middle_step:1:0 next_fine:33:0" \
-  lockpoint $(measured 30 3.00505e9 -200e3) "${lock_args[@]}" --hz-per-middle -4.4e6
-expect lockpoint_slow "lock_fine:4.75:1e-9 lock_code:4:0 lock_fraction_lsb:3072:0 in_window:0:0 middle_step:-1:0 next_fine:27:0" \
-  lockpoint $(measured 30 2.99495e9 -200e3) "${lock_args[@]}" --hz-per-middle -4.4e6
-expect lockpoint_inside "lock_fine:35.5:1e-9 lock_code:35:0 lock_fraction_lsb:2048:0 in_window:1:0 middle_step:0:0 next_fine:30:0" \
-  lockpoint $(measured 30 3.0011e9 -200e3) "${lock_args[@]}" --hz-per-middle -4.4e6
-expect lockpoint_rising_banks "lock_fine:55.25:1e-9 in_window:0:0 middle_step:1:0 next_fine:33:0" \
-  lockpoint $(measured 30 2.99495e9 200e3) "${lock_args[@]}" --hz-per-middle 4.4e6
-expect lockpoint_opposite_gains "lock_fine:55.25:1e-9 middle_step:-1:0 next_fine:33:0" \
-  lockpoint $(measured 30 3.00505e9 -200e3) "${lock_args[@]}" --hz-per-middle 4.4e6
-expect lockpoint_window_low_edge "lock_fine:18:1e-9 in_window:1:0" lockpoint $(measured 30 2.9976e9 -200e3) "${lock_args[@]}"
-expect lockpoint_window_high_edge "lock_fine:45:1e-9 in_window:1:0" lockpoint $(measured 30 3.003e9 -200e3) "${lock_args[@]}"
-expect lockpoint_past_high_edge "in_window:0:0 middle_step:1:0" \
-  lockpoint $(measured 30 3.0030002e9 -200e3) "${lock_args[@]}" --hz-per-middle -4.4e6
-expect lockpoint_below_low_edge "in_window:0:0 middle_step:-1:0" \
-  lockpoint $(measured 30 2.9975998e9 -200e3) "${lock_args[@]}" --hz-per-middle -4.4e6
-expect lockpoint_off_the_bank "lock_fine:70:1e-9 !lock_code !lock_fraction_lsb in_window:0:0 middle_step:1:0 next_fine:48:0" \
-  lockpoint $(measured 30 3.008e9 -200e3) "${lock_args[@]}" --hz-per-middle -4.4e6
-expect lockpoint_no_middle_gain "in_window:0:0 !middle_step !next_fine" lockpoint $(measured 30 3.00505e9 -200e3) "${lock_args[@]}"
+# usage: lock_case NAME CHECKS FINE HZ FINE_GAIN [MIDDLE_GAIN]
+lock_case() {
+  expect "lockpoint_$1" "$2" lockpoint $(measured "$3" "$4" "$5") "${lock_args[@]}" ${6:+--hz-per-middle "$6"}
+}
+lock_case fast "lock_fine:55.25:1e-9 lock_code:55:0 lock_fraction_lsb:1024:0 in_window:0:0 middle_step:1:0 next_fine:33:0" \
+  30 3.00505e9 -200e3 -4.4e6
+lock_case slow "lock_fine:4.75:1e-9 lock_code:4:0 lock_fraction_lsb:3072:0 in_window:0:0 middle_step:-1:0 next_fine:27:0" \
+  30 2.99495e9 -200e3 -4.4e6
+lock_case inside "lock_fine:35.5:1e-9 lock_code:35:0 lock_fraction_lsb:2048:0 in_window:1:0 middle_step:0:0 next_fine:30:0" \
+  30 3.0011e9 -200e3 -4.4e6
+lock_case rising_banks "lock_fine:55.25:1e-9 in_window:0:0 middle_step:1:0 next_fine:33:0" 30 2.99495e9 200e3 4.4e6
+lock_case opposite_gains "lock_fine:55.25:1e-9 middle_step:-1:0 next_fine:33:0" 30 3.00505e9 -200e3 4.4e6
+lock_case window_low_edge "lock_fine:18:1e-9 in_window:1:0" 30 2.9976e9 -200e3
+lock_case window_high_edge "lock_fine:45:1e-9 in_window:1:0" 30 3.003e9 -200e3
+lock_case past_high_edge "in_window:0:0 middle_step:1:0" 30 3.0030002e9 -200e3 -4.4e6
+lock_case below_low_edge "in_window:0:0 middle_step:-1:0" 30 2.9975998e9 -200e3 -4.4e6
+lock_case off_the_bank "lock_fine:70:1e-9 !lock_code !lock_fraction_lsb in_window:0:0 middle_step:1:0 next_fine:48:0" \
+  30 3.008e9 -200e3 -4.4e6
+lock_case no_middle_gain "in_window:0:0 !middle_step !next_fine" 30 3.00505e9 -200e3
 refuse lockpoint_step_over_window lockpoint $(measured 30 3.00505e9 -200e3) "${lock_args[@]}" --hz-per-middle -6e6
 expect lockpoint_check "fine:35:0 freq_hz:3.00505e9:1e-3 hz_per_fine:-200e3:1e-6 lock_fine:60.25:1e-9 middle_step:1:0 next_fine:38:0" \
   lockpoint --check "$lock_inputs/check.table" "${lock_args[@]}" --hz-per-middle -4.4e6

@@ -11,3 +11,6 @@ The law is fitted to ten code sets spread over the whole coarse range, at 50 ste
 ## Fix
 
 The loop bench checks the law's codes at its own step, with the fine code 8 below and above to measure the fine gain. When the lock point falls outside fine codes 2 to 61, it takes the codes again for the target scaled by the ratio that the check found, and checks those once. At tt the second set (17, 40, 24) read 3000.03 MHz. The loop deck's probe then read 3000.12 MHz on the same codes, so the integrator's fraction is taken from the probe, and the model's copy of the fit is scaled to the probe's frequency.
+
+A later fix replaced the retry at a scaled target by steps of the middle code towards a lock point at fine 18 to 45
+(note on a carry inside the loop bench's phase step).

@@ -26,3 +26,8 @@ In a `signoff sim` run of the loop bench at ss on b959538 (schematic, model for 
 probe placed it at fine 36.36. The step run changed neither code. The comparison read 13.05%, not the 1.4% of the run
 before. In that run the model's TDC word left +3 one cycle before the transistor loop's (the transistor error read
 +3 at 8.66 ps, the model's +1 at 8.89 ps), so the rest of the difference lies in the model's flip points.
+
+The same bench on b959538 at tt (schematic) stepped twice: the law's codes 17 37 34 put the lock point at fine 83.2,
+17 38 63 at 65.8 and 17 39 44 at 43.96, and the probe placed it at fine 43.63. The comparison read 3.54% with no code
+change. At ff the law's codes 37 31 29 were kept at the first check (lock point 18.4, probe 19.15), and the run read
+15.71% with no code change.

@@ -31,10 +31,10 @@ process=$(echo "$process" | tr '[:upper:]' '[:lower:]')
 # were fitted to transistor runs of this design; DCO_CODES_FIT="k_ps_per_ff d_ff" gives values fitted at
 # this corner instead, and the holds then need less margin.
 case $process in
-  tt) k=3.841 d=21.25 margin=1.12 ;;
-  ss) k=5.109 d=18.83 margin=1.12 ;;
-  ff) k=2.837 d=24.89 margin=1.12 ;;
-  *) k=3.841 d=21.25 margin=1.8 ;;
+  tt) k=1.921 d=42.50 margin=1.12 ;;
+  ss) k=2.555 d=37.66 margin=1.12 ;;
+  ff) k=1.419 d=49.78 margin=1.12 ;;
+  *) k=1.921 d=42.50 margin=1.8 ;;
 esac
 if [ -n "${DCO_CODES_FIT:-}" ]; then
   read -r k d <<<"$DCO_CODES_FIT"
@@ -80,9 +80,9 @@ printf '%s %s %s\n' "$@" | awk -v cs="$cscale" -v ws="$wscale" -v k="$k" -v d="$
     for (i in names) if (!(names[i] in p)) { print "missing " names[i] > "/dev/stderr"; exit 1 }
   }
   {
-    fine = 0.15 * ws + cs * 4 * p["cb2"] + bank($3, p["cu_fine"], "1 1 2 4 8 16")
-    mid = 0.15 * ws + cs * 0.3 * p["cb1"] + bank($2, p["cu_middle"], "1 1 2 4 8 16") + series(cs * p["cb2"], fine)
-    node = 0.15 * ws + bank($1, p["cu_coarse"], "4 8 16 32 64 128") + series(cs * p["cb1"], mid)
+    fine = 0.15 * ws + cs * 4 * p["cb2"] + bank($3, p["cu_fine"], "2 2 4 8 16 32")
+    mid = 0.15 * ws + cs * 0.3 * p["cb1"] + bank($2, p["cu_middle"], "2 2 4 8 16 32") + series(cs * p["cb2"], fine)
+    node = 0.15 * ws + bank($1, p["cu_coarse"], "8 16 32 64 128 256") + series(cs * p["cb1"], mid)
     printf "%d %d %d %.4f %.6e\n", $1, $2, $3, node, k * (d + node) * 1e-12
   }' >"$WORK/$name.est" || lasma_fail "cannot read the bank values in $banks"
 

@@ -15,7 +15,7 @@ Xdco p0 p45 p90 p135 p180 p225 p270 p315 c0 c1 c2 c3 c4 c5 m0 m1 m2 m3 m4 m5 f0 
 
 * first-stage buffers, loaded as in the top level
 * p0 and p90 drive two stages in parallel into the 20 fF tree loads; every other first stage drives the
-* 2.1 fF dummy that matches that load's delay at ss.
+* 4.2 fF dummy that matches that load's delay at ss.
 Xb0 p0 n0 vdda 0 lasma_buf
 Xb45 p45 n45 vdda 0 lasma_buf
 Xb90 p90 n90 vdda 0 lasma_buf
@@ -30,12 +30,12 @@ Xo90a n90 clk90 vdda 0 lasma_buf
 Xo90b n90 clk90 vdda 0 lasma_buf
 Cclk0 clk0 0 {20f*cscale}
 Cclk90 clk90 0 {20f*cscale}
-Cd45 n45 0 {2.1f*cscale}
-Cd135 n135 0 {2.1f*cscale}
-Cd180 n180 0 {2.1f*cscale}
-Cd225 n225 0 {2.1f*cscale}
-Cd270 n270 0 {2.1f*cscale}
-Cd315 n315 0 {2.1f*cscale}
+Cd45 n45 0 {4.2f*cscale}
+Cd135 n135 0 {4.2f*cscale}
+Cd180 n180 0 {4.2f*cscale}
+Cd225 n225 0 {4.2f*cscale}
+Cd270 n270 0 {4.2f*cscale}
+Cd315 n315 0 {4.2f*cscale}
 
 * wire loads, as in the top level
 Cwn0 n0 0 {0.15f*wscale}

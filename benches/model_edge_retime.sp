@@ -21,7 +21,7 @@ Vdiv div_out 0 dc 0 pwl(
 
 * first-stage buffer, retiming flop and their loads, as in the top level
 Xbuf p45 rt_clk vdda 0 lasma_buf
-Cd45 rt_clk 0 {1.8f*cscale}
+Cd45 rt_clk 0 {3.9f*cscale}
 Xrt div_out rt_clk fb_clk vdd 0 lasma_retime
 Cstop fb_clk 0 {3f*cscale}
 Clogic fb_clk 0 {0.5f*cscale}

@@ -28,12 +28,12 @@ Xo90a n90 clk90 vdda 0 lasma_buf
 Xo90b n90 clk90 vdda 0 lasma_buf
 Cclk0 clk0 0 {20f*cscale}
 Cclk90 clk90 0 {20f*cscale}
-Cd45 n45 0 {2.1f*cscale}
-Cd135 n135 0 {2.1f*cscale}
-Cd180 n180 0 {2.1f*cscale}
-Cd225 n225 0 {2.1f*cscale}
-Cd270 n270 0 {2.1f*cscale}
-Cd315 n315 0 {2.1f*cscale}
+Cd45 n45 0 {4.2f*cscale}
+Cd135 n135 0 {4.2f*cscale}
+Cd180 n180 0 {4.2f*cscale}
+Cd225 n225 0 {4.2f*cscale}
+Cd270 n270 0 {4.2f*cscale}
+Cd315 n315 0 {4.2f*cscale}
 
 * wire loads, as in the top level
 Cwn0 n0 0 {0.15f*wscale}

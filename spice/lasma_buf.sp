@@ -2,8 +2,8 @@
 
 * inverter unit
 .subckt lasma_buf_unit a y vdda vss
-Nn y a vss vss nmos_slvt nfin=3 $ small on the ring node; two stages in parallel drive 20 fF in 24 ps at ss
-Np y a vdda vdda pmos_slvt nfin=4 $ one fin over the pull-down evens rise and fall at ss
+Nn y a vss vss nmos_slvt nfin=6 $ twice the fins cut the stage's offset spread by the root of two; still light on the ring node
+Np y a vdda vdda pmos_slvt nfin=8 $ a third over the pull-down evens rise and fall at ss
 .ends lasma_buf_unit
 
 * One inverting stage of four units, so each transistor draws four mismatch offsets.

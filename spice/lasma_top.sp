@@ -35,14 +35,14 @@ Xo90a n90 clk90 vdda vss lasma_buf
 Xo90b n90 clk90 vdda vss lasma_buf
 
 * dummy loads
-* Every first stage sees the 2.1 fF that two output stages present. The retiming flop's and the divider's
-* clock pins (about 0.3 and 0.6 fF at tt) stand for part of it.
-Cd45 rt_clk vss {1.8f*cscale}
-Cd180 div_clk vss {1.5f*cscale}
-Cd135 n135 vss {2.1f*cscale}
-Cd225 n225 vss {2.1f*cscale}
-Cd270 n270 vss {2.1f*cscale}
-Cd315 n315 vss {2.1f*cscale}
+* Every first stage sees the 4.2 fF that two output stages of 6 and 8 fin units present. The retiming flop's and
+* the divider's clock pins (about 0.3 and 0.6 fF at tt) stand for part of it.
+Cd45 rt_clk vss {3.9f*cscale}
+Cd180 div_clk vss {3.6f*cscale}
+Cd135 n135 vss {4.2f*cscale}
+Cd225 n225 vss {4.2f*cscale}
+Cd270 n270 vss {4.2f*cscale}
+Cd315 n315 vss {4.2f*cscale}
 
 * divider and retiming flop
 Xdiv div_clk s0 s1 s2 div_out vdd vss lasma_div

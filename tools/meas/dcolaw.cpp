@@ -94,8 +94,8 @@ Banks banks_of(const std::string& path, double cscale, double wscale) {
     for (const char* name : {"cu_coarse", "cb1", "cu_middle", "cb2", "cu_fine"})
         if (!p.count(name))
             throw InputError(path + ": no .param " + name);
-    const std::array<int, 6> coarse_fins{4, 8, 16, 32, 64, 128};
-    const std::array<int, 6> bridged_fins{1, 1, 2, 4, 8, 16};
+    const std::array<int, 6> coarse_fins{8, 16, 32, 64, 128, 256};
+    const std::array<int, 6> bridged_fins{2, 2, 4, 8, 16, 32};
     auto [cu_coarse, coarse_open] = bank(p["cu_coarse"], coarse_fins, cscale, wscale);
     auto [cu_middle, middle_open] = bank(p["cu_middle"], bridged_fins, cscale, wscale);
     auto [cu_fine, fine_open] = bank(p["cu_fine"], bridged_fins, cscale, wscale);

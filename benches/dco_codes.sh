@@ -31,10 +31,10 @@ process=$(echo "$process" | tr '[:upper:]' '[:lower:]')
 # were fitted to transistor runs of this design; DCO_CODES_FIT="k_ps_per_ff d_ff" gives values fitted at
 # this corner instead, and the holds then need less margin.
 case $process in
-  tt) k=1.921 d=42.50 margin=1.12 ;;
-  ss) k=2.555 d=37.66 margin=1.12 ;;
-  ff) k=1.419 d=49.78 margin=1.12 ;;
-  *) k=1.921 d=42.50 margin=1.8 ;;
+  tt) k=1.923 d=42.45 margin=1.12 ;;
+  ss) k=2.559 d=37.68 margin=1.12 ;;
+  ff) k=1.419 d=49.72 margin=1.12 ;;
+  *) k=1.923 d=42.45 margin=1.8 ;;
 esac
 if [ -n "${DCO_CODES_FIT:-}" ]; then
   read -r k d <<<"$DCO_CODES_FIT"

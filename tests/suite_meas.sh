@@ -420,13 +420,13 @@ fi
 model_banks=tests/cases/meas/model/banks.inc
 
 echo "suite_meas: dcolaw" >&2
-# Bank values as tools/mack sizes them: steps equal the weights, fixed loads 16.88 and 97.32 fF
+# Bank values as tools/mack sizes them: steps equal the weights, fixed loads 32.87 and 193.71 fF
 law_args=(--banks "$model_banks" --cscale 1 --wscale 1)
-expect dcolaw_banks "cu_coarse_ff:2.168:1e-6 cb1_ff:52:1e-9 c_mid_ff:16.88:0.01 cu_middle_ff:0.28312:1e-5 cb2_ff:24:1e-9 c_fine_ff:97.32:0.01 cu_fine_ff:0.48698:1e-5" \
+expect dcolaw_banks "cu_coarse_ff:4.36:1e-6 cb1_ff:104:1e-9 c_mid_ff:32.87:0.01 cu_middle_ff:0.55053:1e-5 cb2_ff:48:1e-9 c_fine_ff:193.71:0.01 cu_fine_ff:0.93168:1e-5" \
   dcolaw --table "$model_cases/law.table" "${law_args[@]}"
-expect dcolaw_known_law "dco_k_ps_per_ff:3.8:0.002 dco_d_ff:21:0.02 dco_fit_points:9:0 dco_residual_pct<0.01" \
+expect dcolaw_known_law "dco_k_ps_per_ff:1.9:0.001 dco_d_ff:42:0.04 dco_fit_points:9:0 dco_residual_pct<0.01" \
   dcolaw --table "$model_cases/law.table" "${law_args[@]}"
-expect dcolaw_cscale_applied "cb1_ff:59.8:1e-9 cb2_ff:27.6:1e-9" \
+expect dcolaw_cscale_applied "cb1_ff:119.6:1e-9 cb2_ff:55.2:1e-9" \
   dcolaw --table "$model_cases/law.table" --banks "$model_banks" --cscale 1.15 --wscale 1
 run dcolaw --table "$model_cases/law_bump_first.table" "${law_args[@]}"
 law_first=$(value_of dco_residual_pct)

@@ -8,23 +8,23 @@ here=$(cd "$(dirname "$0")" && pwd)
 mkdir -p "$out"
 
 # Write a DCO table from the bridge law with the sizing tool's fixed loads
-# The loads are those of tools/mack/lasma_dco.cfg (16.88 and 97.32 fF), and every step is its weight, so this
+# The loads are those of tools/mack/lasma_dco.cfg (32.87 and 193.71 fF), and every step is its weight, so this
 # law is worked out apart from the one under test.
 law_table() {
   awk -v k="$1" -v d="$2" -v bump_row="${3:-0}" -v bump="${4:-0}" '
     function series(a, b) { return a * b / (a + b) }
-    function period(c, m, f) { return k * (d + c * 2.168 + series(52, 16.88 + m * 0.2831213216 + series(24, 97.32 + f * 0.4869763503))) }
+    function period(c, m, f) { return k * (d + c * 4.36 + series(104, 32.87 + m * 0.5505316422 + series(48, 193.71 + f * 0.9316838813))) }
     { p = period($1, $2, $3); if (NR == bump_row) p *= 1 + bump; printf "%d %d %d %.9e\n", $1, $2, $3, 1e12 / p }'
 }
 law_codes() {
   printf '%s\n' "2 32 32" "10 32 32" "20 0 32" "20 63 32" "20 32 0" "20 32 63" "30 32 32" "45 32 32" "63 32 32"
 }
-law_codes | law_table 3.8 21 >"$out/law.table"
-law_codes | law_table 3.8 21 1 0.01 >"$out/law_bump_first.table"
-law_codes | tac | law_table 3.8 21 9 0.01 >"$out/law_bump_last.table"
-law_codes | head -n 5 | law_table 3.8 21 >"$out/law_five.table"
-law_codes | law_table 3.8 21 | awk 'NR == 4 { $4 = "3.1e9x" } { print }' >"$out/law_garbled.table"
-{ law_codes; echo "20 32 32"; echo "20 32 32"; } | law_table 3.8 21 >"$out/law_twice.table"
+law_codes | law_table 1.9 42 >"$out/law.table"
+law_codes | law_table 1.9 42 1 0.01 >"$out/law_bump_first.table"
+law_codes | tac | law_table 1.9 42 9 0.01 >"$out/law_bump_last.table"
+law_codes | head -n 5 | law_table 1.9 42 >"$out/law_five.table"
+law_codes | law_table 1.9 42 | awk 'NR == 4 { $4 = "3.1e9x" } { print }' >"$out/law_garbled.table"
+{ law_codes; echo "20 32 32"; echo "20 32 32"; } | law_table 1.9 42 >"$out/law_twice.table"
 
 # Write a fit file of a known law and the frequency at codes 20 32 32
 awk '{ print }' "$here/fit_law.txt" >"$out/law_fit.txt"

@@ -79,6 +79,16 @@ now eight units at the same total fins, which brings the sigma to 1.68 ps and th
 bench at ss, schematic). The ring's band, load and power stay, since the fins do not change, and the ring holds
 524 transistors (with its 108 in kit bit buffers and the 16 bank leakers), so the loop deck holds 903.
 
+A phase bench that draws 56.6 mV / sqrt(nfin) on every transistor instance, never less than 20 mV, reads that ring
+at 4.38 ps worst of 30 seeds at ss, with a sigma of 2.01 ps (ring 1.49, buffers 0.94). Under that rule a unit of
+5 fins draws more offset than its share of the area. The spread falls as one over the root of the fins, so every
+main inverter is now ten units of 8 fins (80) and every cross-coupling inverter sixteen (128), twice the fins of
+before, and each phase buffer unit is 6n/8p fins. An 8-fin unit draws exactly the 20 mV floor, so it gives that
+area in the fewest instances, and ngspice's time goes with the instances. The banks double with the ring, so the
+band and the fine step hold their places: the coarse unit, both bridges and the middle and fine units about
+twice, and every switch at twice its fins to keep its RC. The leakers stay at one fin. The ring holds 684
+transistors (416 in its main and cross-coupling units) and the loop deck 1063.
+
 ## Bank node bias
 
 The plan holds the bridged middle and fine nodes with 1 MOhm resistors, which the kit does not have. Each of

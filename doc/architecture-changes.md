@@ -89,6 +89,30 @@ band and the fine step hold their places: the coarse unit, both bridges and the 
 twice, and every switch at twice its fins to keep its RC. The leakers stay at one fin. The ring holds 684
 transistors (416 in its main and cross-coupling units) and the loop deck 1063.
 
+The doubled ring runs slightly faster at the loaded end of the band, because the estimated wire loads did not
+double. The coarse unit is therefore 4.36 fF, 0.55% over twice the old one, and the middle span 2% larger, so
+that the band ends and the coarse overlaps keep their margins (design-failure note on the doubled ring's band
+end). The dco bench on commit 5825e04 (schematic) reads these figures.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lowest frequency | at most 2.3 GHz | 1.366 GHz | 0.913 GHz | 2.098 GHz |
+| highest frequency | at least 3.7 GHz | 5.632 GHz | 4.130 GHz | 7.595 GHz |
+| smallest coarse overlap | at least 0 | 25.5 MHz | 17.6 MHz | 36.7 MHz |
+| smallest middle overlap near 3.5 GHz | at least 0 | 6.1 MHz | 9.9 MHz | 2.7 MHz |
+| average fine step near 3.5 GHz | at most 500 kHz | 196 kHz | 279 kHz | 126 kHz |
+
+The middle overlap at ff is 0.4 MHz under the 3.1 MHz of the ring before. It is read at the step from middle 56
+to 57, which moves the least bit alone, while every other middle overflow of that run reads 3.76 MHz or more, and
+the run before the larger middle span read 3.43 MHz. That is within the megahertz by which an overlap moves with
+the place of its row in the transient.
+
+On the same commit the model bench at ss reads a jitter of 2.11 ps (model, against 2.86 ps on the ring before), a
+lock time of 2.88 us, a bandwidth of 3.67 to 4.63 MHz and a peaking of 1.34 dB, and the fine bits reach their
+switches 54 ps after the logic's edge. The loop bench at tt holds lock and reads 4.88 mW (against 2.50 mW), a
+reference spur of -80.8 dBc and a model agreement of 2.9% (schematic). The phase spacing under the per-fin rule
+has not been run on this ring.
+
 ## Bank node bias
 
 The plan holds the bridged middle and fine nodes with 1 MOhm resistors, which the kit does not have. Each of

@@ -82,6 +82,40 @@ from a bench that drew the same 20 mV on every transistor instance. Mismatch fol
 drawn at 56.6 mV over the root of the transistor's fins, at least 20 mV, the same ring reads a sigma of 2.08 ps and
 a worst seed of 4.38 ps, over the specification's 4 ps (phase bench at ss, schematic, commit 201d3c2).
 
+A phase bench that draws 56.6 mV / sqrt(nfin) on every transistor instance, never less than 20 mV, reads that ring
+at 4.38 ps worst of 30 seeds at ss, with a sigma of 2.01 ps (ring 1.49, buffers 0.94). Under that rule a unit of
+5 fins draws more offset than its share of the area. The spread falls as one over the root of the fins, so every
+main inverter is now ten units of 8 fins (80) and every cross-coupling inverter sixteen (128), twice the fins of
+before, and each phase buffer unit is 6n/8p fins. An 8-fin unit draws exactly the 20 mV floor, so it gives that
+area in the fewest instances, and ngspice's time goes with the instances. The banks double with the ring, so the
+band and the fine step hold their places: the coarse unit, both bridges and the middle and fine units about
+twice, and every switch at twice its fins to keep its RC. The leakers stay at one fin. The ring holds 684
+transistors (416 in its main and cross-coupling units) and the loop deck 1063.
+
+The doubled ring runs slightly faster at the loaded end of the band, because the estimated wire loads did not
+double. The coarse unit is therefore 4.36 fF, 0.55% over twice the old one, and the middle span 2% larger, so
+that the band ends and the coarse overlaps keep their margins (design-failure note on the doubled ring's band
+end). The dco bench on commit 5825e04 (schematic) reads these figures.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lowest frequency | at most 2.3 GHz | 1.366 GHz | 0.913 GHz | 2.098 GHz |
+| highest frequency | at least 3.7 GHz | 5.632 GHz | 4.130 GHz | 7.595 GHz |
+| smallest coarse overlap | at least 0 | 25.5 MHz | 17.6 MHz | 36.7 MHz |
+| smallest middle overlap near 3.5 GHz | at least 0 | 6.1 MHz | 9.9 MHz | 2.7 MHz |
+| average fine step near 3.5 GHz | at most 500 kHz | 196 kHz | 279 kHz | 126 kHz |
+
+The middle overlap at ff is 0.4 MHz under the 3.1 MHz of the ring before. It is read at the step from middle 56
+to 57, which moves the least bit alone, while every other middle overflow of that run reads 3.76 MHz or more, and
+the run before the larger middle span read 3.43 MHz. That is within the megahertz by which an overlap moves with
+the place of its row in the transient.
+
+On the same commit the model bench at ss reads a jitter of 2.11 ps (model, against 2.86 ps on the ring before), a
+lock time of 2.88 us, a bandwidth of 3.67 to 4.63 MHz and a peaking of 1.34 dB, and the fine bits reach their
+switches 54 ps after the logic's edge. The loop bench at tt holds lock and reads 4.88 mW (against 2.50 mW), a
+reference spur of -80.8 dBc and a model agreement of 2.9% (schematic). The phase spacing under the per-fin rule
+has not been run on this ring.
+
 ## Bank node bias
 
 The plan holds the bridged middle and fine nodes with 1 MOhm resistors, which the kit does not have. Each of

@@ -6,7 +6,7 @@ Nn y a vss vss nmos_slvt nfin=6 $ twice the fins cut the stage's offset spread b
 Np y a vdda vdda pmos_slvt nfin=8 $ a third over the pull-down evens rise and fall at ss
 .ends lasma_buf_unit
 
-* One inverting stage of four units, so each transistor draws four mismatch offsets.
+* one inverting stage of four units
 .subckt lasma_buf a y vdda vss
 X0 a y vdda vss lasma_buf_unit
 X1 a y vdda vss lasma_buf_unit

@@ -133,10 +133,17 @@ else
   fail lock_seeds_worst "alone $alone_us us on seed $alone_seed, together: $(grep '^lock_' "$work/out" | tr '\n' ' ')"
 fi
 
+# Scale the ss fit's DCO law
+# usage: scaled_fit FACTOR OUT; k times FACTOR scales every period of the law by FACTOR
+scaled_fit() {
+  awk -v f="$1" '$1 == "dco_k_ps_per_ff" { printf "dco_k_ps_per_ff %.8f\n", $2 * f; next } { print }' \
+    tests/cases/model/fit_ss.txt >"$2"
+}
+
 # A DCO that can't reach 2.5 GHz (the ss fit with its k doubled): no N locks, every run ends in cal_fail, lock time
 # prints as the 10000-cycle limit (40 us) on both seeds, and bandwidth, peaking and jitter print nan, which no row
 # accepts
-sed 's/^dco_k_ps_per_ff .*/dco_k_ps_per_ff 10.3/' tests/cases/model/fit_ss.txt >"$work/fit_slow.txt"
+scaled_fit 2 "$work/fit_slow.txt"
 run figures --fit "$work/fit_slow.txt" --seed 1 --lock-seeds 1-2
 if [[ $status != 0 ]]; then
   fail figures_unreachable "exit $status: $(tail -n 1 "$work/err")"
@@ -150,12 +157,12 @@ else
   pass figures_unreachable
 fi
 
-# The worst lock time counts a missed N whether it comes last or first: the ss fit with k at 6.0 can't reach
-# N = 14 (locks at 10 to 13), and with k at 2.2 it can't land at N = 10 and 11 (locks at 12 to 14)
-for case in "6.0 14 16" "2.2 10 32"; do
-  read -r k missed_n missed <<<"$case"
-  sed "s/^dco_k_ps_per_ff .*/dco_k_ps_per_ff $k/" tests/cases/model/fit_ss.txt >"$work/fit_k$k.txt"
-  run lock --fit "$work/fit_k$k.txt" --lock-seeds 1
+# The worst lock time counts a missed N whether it comes last or first: the ss fit with k times 1.168 can't reach
+# N = 14 (locks at 10 to 13), and with k times 0.42 it can't land at N = 10 and 11 (locks at 12 to 14)
+for case in "1.168 14 16" "0.42 10 32"; do
+  read -r factor missed_n missed <<<"$case"
+  scaled_fit "$factor" "$work/fit_k$factor.txt"
+  run lock --fit "$work/fit_k$factor.txt" --lock-seeds 1
   if [[ $status == 0 ]] && grep -qx 'lock_time_us = 40' "$work/out" && grep -qx "lock_worst_n = $missed_n" "$work/out" \
     && grep -qx "lock_missed = $missed" "$work/out" && grep -qE '^lock_time_n12_us = [0-9.]+$' "$work/out" \
     && awk '$1 == "lock_time_n12_us" { exit !($3 < 40) }' "$work/out"; then

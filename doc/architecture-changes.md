@@ -67,8 +67,10 @@ the sixth feedback edge after the last reference edge.
 ## Middle span
 
 The middle bank's half span still misses DR-3's landing-error target (ff, 2.5 GHz: 3.36% against 5.94%). MIDDLE's
-carry into the coarse bank absorbs the rest: lock from reset comes within 3.2 us at every corner, N and starting
-phase in the model, so the target is no longer an open item.
+carry into the coarse bank absorbs the rest: lock from reset comes within 4 us at every corner, N and starting
+phase, worst over seeds 1 to 64 (3.34, 3.16 and 3.45 us at tt, ss and ff on the fits of the ring of 8-fin units,
+model, commit 5825e04), so the target is no longer an open item. Those figures leave under 20% of the bound at tt
+and ff, and MIDDLE's cycles set the worst runs (design-failure note on the lock seed tail).
 
 ## Ring units
 
@@ -82,9 +84,7 @@ from a bench that drew the same 20 mV on every transistor instance. Mismatch fol
 drawn at 56.6 mV over the root of the transistor's fins, at least 20 mV, the same ring reads a sigma of 2.08 ps and
 a worst seed of 4.38 ps, over the specification's 4 ps (phase bench at ss, schematic, commit 201d3c2).
 
-A phase bench that draws 56.6 mV / sqrt(nfin) on every transistor instance, never less than 20 mV, reads that ring
-at 4.38 ps worst of 30 seeds at ss, with a sigma of 2.01 ps (ring 1.49, buffers 0.94). Under that rule a unit of
-5 fins draws more offset than its share of the area. The spread falls as one over the root of the fins, so every
+Under that rule a unit of 5 fins draws more offset than its share of the area. The spread falls as one over the root of the fins, so every
 main inverter is now ten units of 8 fins (80) and every cross-coupling inverter sixteen (128), twice the fins of
 before, and each phase buffer unit is 6n/8p fins. An 8-fin unit draws exactly the 20 mV floor, so it gives that
 area in the fewest instances, and ngspice's time goes with the instances. The banks double with the ring, so the
@@ -113,8 +113,9 @@ the place of its row in the transient.
 On the same commit the model bench at ss reads a jitter of 2.11 ps (model, against 2.86 ps on the ring before), a
 lock time of 2.88 us, a bandwidth of 3.67 to 4.63 MHz and a peaking of 1.34 dB, and the fine bits reach their
 switches 54 ps after the logic's edge. The loop bench at tt holds lock and reads 4.88 mW (against 2.50 mW), a
-reference spur of -80.8 dBc and a model agreement of 2.9% (schematic). The phase spacing under the per-fin rule
-has not been run on this ring.
+reference spur of -80.8 dBc and a model agreement of 2.9% (schematic). The phase bench at ss under the per-fin rule
+(commit 5825e04 with the bench of 201d3c2, schematic) reads a worst seed of 2.46 ps, a sigma of 1.11 ps (ring
+1.10, buffers 0.66) and a zero-offset error of 0.09 ps, so the row is met with 1.54 ps to spare.
 
 ## Bank node bias
 

@@ -28,6 +28,7 @@ ngspice runs, the DCO law's included.
 | 3 | 8 units of 5 fins | 8 units of 8 fins | 1.51 ps | 3.22 ps (seed 9) | 508, 699 | 745 s |
 | 3, with the bank leakers | 8 units of 5 fins | 8 units of 8 fins | 1.68 ps | 3.40 ps (seed 6) | 524, 715 | 836 s |
 | 4, per-fin rule | 8 units of 5 fins | 8 units of 8 fins | 2.08 ps | 4.38 ps (seed 17), the only one over 4 ps | 524, 715 | 429 s |
+| 5, per-fin rule, twice the fins | 10 units of 8 fins | 16 units of 8 fins | 1.11 ps | 2.46 ps | 684, 875 | 669 s |
 
 Attempt 2's sigma did not move, within the 13% standard error of a sigma from 30 seeds, as the cross-coupling's
 share predicted. In attempt 3 the ring gives 1.39 ps of the sigma and the buffers 0.72 ps. The last row is the same
@@ -58,3 +59,21 @@ transistors drew from its own sigma, 20 to 56.6 mV, and the 21450 draws divided 
 The ring is unchanged, so its power (2.50 mW at tt, schematic) and jitter (2.86 ps at ss, model) are those of the CI
 run of 35ee6e3. The bench's CPU was half that of attempt 3 on the same decks, and the cause was not looked into. A
 second run at commit 0ddf077 printed the same figures in 375 s of CPU.
+
+## Twice the fins
+
+The cure under the rule is area. Attempt 5 doubles the fins of every ring inverter, in units of 8 fins (main 10
+units, cross-coupling 16), and of every phase buffer unit (6n/8p fins), with the banks doubled so that the band
+and the fine step keep their places (changes to the plan, ring units). The phase bench at ss on commit 5825e04 with
+the per-fin draw (schematic, four samples side by side on four cores) reads a worst seed of 2.46 ps, a sigma of
+1.11 ps (ring nodes 1.10 ps, buffers 0.66 ps) and a zero-offset error of 0.09 ps at 3.4819 GHz. The row is met
+with 1.54 ps to spare. The power from both supplies in lock at 3.0 GHz rose from 2.50 to 4.88 mW at tt (loop bench,
+schematic), and the jitter at ss fell from 2.86 to 2.11 ps (model bench, model), both on the same commit.
+
+| Attempt | Ring fins, main and cross-coupling | Buffer unit | Sigma | Worst seed | Power at tt | Jitter at ss |
+|---|---|---|---|---|---|---|
+| 4 | 40, 64 | 3n/4p | 2.08 ps | 4.38 ps | 2.50 mW | 2.86 ps |
+| 5 | 80, 128 | 6n/8p | 1.11 ps | 2.46 ps | 4.88 mW | 2.11 ps |
+
+Under the rule, splitting a device into units at the same fins no longer moves its spread, so the units are sized
+for the fewest instances: 8 fins, where the rule draws its 20 mV floor.

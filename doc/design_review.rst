@@ -232,8 +232,10 @@ Its case names are those of ``tb/logic_bench.cpp``.
      - blocks phase_spacing
      - Every instance draws 56.6 mV / sqrt(nfin), never less than 20 mV, and the cure is area: more fins in the
        ring and the phase buffers, with the banks scaled to keep the band and the fine step.
-     - Rows ``phase_spacing`` and ``phase_mismatch_sigma`` (phase bench at ss), the dco rows at every corner,
-       ``power`` and ``jitter``. The attempts are in the design-failure note on the ring's units.
+     - Rows ``phase_spacing`` and ``phase_mismatch_sigma`` (phase bench at ss: 2.46 ps worst, sigma 1.11 ps, with
+       every ring inverter and buffer stage at twice the fins, in 8-fin units in the ring), the dco rows at every corner,
+       ``power`` (4.88 mW) and ``jitter`` (2.11 ps), all in the CI run of 0c5704b. The attempts are in the
+       design-failure note on the ring's units.
    * - G3
      - Eight units at the same fins divide each ring share of the sigma by the square root of two, which predicts
        1.54 ps against the 1.51 ps measured, so the per-instance draw explains the whole gain.
@@ -248,8 +250,9 @@ Its case names are those of ``tb/logic_bench.cpp``.
      - blocks model_agreement
      - The loop bench accepts the law's codes only with the lock point within fine 18 to 45, and otherwise steps the
        middle code one towards it and checks again.
-     - Row ``model_agreement`` at every corner. The step run prints its middle and coarse code changes and fails
-       on any.
+     - Row ``model_agreement`` at every corner (5.7, 8.3 and 12.5% at tt, ss and ff in the CI run of 0c5704b). The
+       step run prints its middle and coarse code changes and fails on any (none at any corner in that run). The
+       window's arithmetic is ``lasma_meas lockpoint``, with tests.
    * - G1
      - Moving the middle code after the law check leaves the model's frequency, the gains and the lock-point
        arithmetic one middle step (about 6 ps a cycle) off the codes that run.
@@ -267,7 +270,9 @@ Its case names are those of ``tb/logic_bench.cpp``.
      - lock_time margin 5.5%
      - The row's figure is the worst over a fixed list of seeds a corner, with the distribution and the worst
        run's cycles by state printed.
-     - Row ``lock_time`` at every corner.
+     - Row ``lock_time`` at every corner, worst over seeds 1 to 64 (3.34, 3.16 and 3.45 us at tt, ss and ff in the
+       CI run of 0c5704b). The margin under 20% at tt and ff, set by MIDDLE and NORM, is pending key
+       ``plan-middle-norm-cycles``.
    * - R5-4
      - The node-noise deck rebuilds p0's stage with a netlist reader of about 980 lines, a second description of
        the ring.

@@ -5,7 +5,7 @@ a 250 MHz reference and delivers N times its frequency, for N from 10 to 14, on 
 DCO is a four-stage pseudo-differential inverter ring with a 6-bit coarse bank on its nodes and 6-bit middle and
 fine banks behind series bridging capacitors, so that the fine step is shrunk twice.
 
-Every figure here names the bench that printed it in the landing's CI runs (cf2eb46, a5fd20c and 3479615, which printed the same figures, `signoff run signoff/lasma.toml` on a
+Every figure here names the bench that printed it in the CI run of 0c5704b (`signoff run signoff/lasma.toml` on a
 clean clone) and says whether it is from the schematic (hand-written SPICE on the kit's BSIM-CMG models, with ideal
 bank capacitors, estimated wire loads of 0.15 fF a net and no extraction) or from the model (the C++ loop model
 around the Verilated logic, fitted by the model bench to that corner's schematic block runs).
@@ -40,20 +40,21 @@ The reference arrives as a 0.7 V pulse with 100 ps edges through 100 ohm. clk0 a
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lowest frequency, codes 63 63 63 | at most 2.3 GHz | 1.369 GHz | 0.915 GHz | 2.099 GHz |
-| highest frequency, codes 0 0 0 | at least 3.7 GHz | 5.560 GHz | 4.076 GHz | 7.486 GHz |
-| smallest coarse overflow overlap | at least 0 | 24.6 MHz | 17.1 MHz | 36.6 MHz |
-| smallest middle overflow overlap near 3.5 GHz | at least 0 | 5.9 MHz | 9.2 MHz | 3.1 MHz |
-| average fine step near 3.5 GHz | at most 500 kHz | 213 kHz | 287 kHz | 130 kHz |
+| lowest frequency, codes 63 63 63 | at most 2.3 GHz | 1.366 GHz | 0.913 GHz | 2.098 GHz |
+| highest frequency, codes 0 0 0 | at least 3.7 GHz | 5.632 GHz | 4.130 GHz | 7.595 GHz |
+| smallest coarse overflow overlap | at least 0 | 25.5 MHz | 17.6 MHz | 36.7 MHz |
+| smallest middle overflow overlap near 3.5 GHz | at least 0 | 6.1 MHz | 9.9 MHz | 2.7 MHz |
+| average fine step near 3.5 GHz | at most 500 kHz | 196 kHz | 279 kHz | 126 kHz |
 
-Each main and cross-coupling inverter of the ring is eight units, so every transistor draws eight mismatch
-offsets. The bridged middle and fine nodes of each bank are held by an off one-fin nmos_rvt to ground, whose
+Every main inverter of the ring is ten units of 8 fins and every cross-coupling inverter sixteen, with the nmos and
+pmos alike, and each phase buffer stage is four units of 6n/8p fins. The banks are sized for that ring: coarse
+unit 4.36 fF, bridges 104 and 48 fF, and the switches sized for an RC under 5 ps at ss (10 ps for the fine bank's largest, behind two bridges). The bridged middle and fine nodes of each bank are held by an off one-fin nmos_rvt to ground, whose
 leakage sets their DC level, since the kit has no resistor device. The overlaps carry about a megahertz of scatter
 with the place of a row in its transient, so they move by that much between landings.
 
 The fine step is the fine bank's span divided by its 63 steps, the stricter of the two readings of a span over
-64 codes. At tt and 3.0 GHz the fine gain is 140 kHz a code (loop bench's search at a 1 ps step), so one fine
-code moves the feedback edge by 0.19 ps a reference cycle (both from the previous landing's loop bench). The DCO's frequencies read about 0.6% high at 50 steps a
+64 codes. At tt and 3.0 GHz the fine gain is 145 kHz a code at the loop's 2 ps step (loop bench's law check at codes
+17 44 42), so one fine code moves the feedback edge by 0.19 ps a reference cycle. The DCO's frequencies read about 0.6% high at 50 steps a
 cycle against a 1 ps step, which the band ends carry as margin and the loop bench corrects for.
 
 ## Closed loop at 3.0 GHz (loop and settle benches)
@@ -61,55 +62,59 @@ cycle against a 1 ps step, which the band ends carry as margin and the loop benc
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | transistor loop holds lock over 11 reference cycles (schematic) | 1 | 1 | 1 | 1 |
+| codes that ran, coarse, middle, fine (schematic) | | 17 44 41 | 6 33 40 | 37 34 28 |
+| coarse and middle code changes in the step run (schematic) | | 0, 0 | 0, 0 | 0, 0 |
 | phase step at the first sample, late of flop 4's flip (schematic) | | 12.4 ps | 16.6 ps | 9.5 ps |
-| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -71.8 dBc | -80.2 dBc | -74.9 dBc |
-| power from both supplies (schematic) | at most 12 mW at tt | 2.50 mW | 1.71 mW | 3.76 mW |
-| model against transistors on the step, largest difference (model and schematic) | at most 20% | 1.7% | 16.7% | 15.7% |
+| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -80.6 dBc | -74.4 dBc | -74.9 dBc |
+| power from both supplies (schematic) | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW |
+| model against transistors on the step, largest difference (model and schematic) | at most 20% | 5.7% | 8.3% | 12.5% |
 | settling run locked over its last 20 cycles (schematic, behavioural DCO) | 1 | 1 | 1 | 1 |
-| settling time to the lock flag (schematic, behavioural DCO) | | not within the run | 284 ns | not within the run |
+| settling time to the lock flag (schematic, behavioural DCO) | | not within the run | 284 ns | 292 ns |
 
-The transistor run starts in lock with codes taken from the corner's fitted DCO law and checked once at the loop's
-time step, and with the reference placed so that the first TDC sample reads error +3. The logic runs its own
+The transistor run starts in lock with codes taken from the corner's fitted DCO law and checked at the loop's time
+step, with the middle code stepped until the lock point lies at fine 18 to 45, so that the step's first updates do
+not carry. It starts with the reference placed so that the first TDC sample reads error +3. The logic runs its own
 decode and two-slope filter, with the gains that its normalisation would set from the measured fine gain and tap.
 The model runs on the same codes, gains and step, and its phase error is compared cycle by cycle. Its flip points
 come from the tdc bench, which drives start and stop with ramps as fast as the loop deck's edges; with the 20 ps
 ramps of an earlier landing the flips sat about 1.2 ps early and the difference reached 22.9% at ff. The settling
-run starts 10 taps late with the fine code 6 codes off. At tt and ff the flag had not risen when the run ended,
-though the row's criterion holds, because the run ends before the lock detector's 32 samples at one code can pass.
+run starts 10 taps late with the fine code 6 codes off. At tt the flag had not risen when the run ended, though
+the row's criterion holds, because the run ends before the lock detector's 32 samples at one code can pass.
 
-At ss the law's codes put the lock point at fine 55 to 56 in this run, about twenty codes from the codes about which
-the fine gain that the model uses was measured (27 to 43), and the agreement read 16.7%, against 1.4% in the run
-before; the transistor loop took the error from 16.7 to 12.9 ps over the ten cycles and the model to 10.1 ps. The
-cause is not yet shown by a run (design review R4-3).
+Before the lock point was centred, the law's codes at ss put it at fine 56, the first update carried to the next
+middle code with the reset ratio of 16 fine codes, and the agreement read 16.7%. With no carry it reads 8.3% at ss.
+The 12.5% at ff is within the limit, and the model's flip points, fitted from ramps and not from the receiver and
+retiming flop that drive the TDC in the loop, are the open item of design review R4-3.
 
 ## Calibration, loop dynamics and jitter (model bench)
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock from reset, worst of N = 10 to 14 and 16 starting phases | at most 4 us | 2.91 us | 2.91 us | 3.16 us |
-| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.79 to 4.36 MHz | 3.95 to 4.70 MHz | 3.66 to 4.15 MHz |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.13 dB | 1.21 dB | 1.13 dB |
-| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 2.23 ps | 2.86 ps | 1.89 ps |
-| fastest DCO frequency driven from reset to lock | | 3.90 GHz | 3.74 GHz | 4.47 GHz |
-| free-running ring near 3.0 GHz, L(1 MHz) | | -88.1 dBc/Hz | -85.8 dBc/Hz | -88.9 dBc/Hz |
+| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.34 us | 3.16 us | 3.45 us |
+| lock from reset, median of the seeds' worst runs | | 3.09 us | 2.93 us | 3.13 us |
+| seeds of 64 with a run later than 3.2 us | | 15 | 0 | 17 |
+| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.92 to 4.64 MHz | 3.67 to 4.63 MHz | 3.57 to 4.09 MHz |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.21 dB | 1.34 dB | 1.18 dB |
+| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 1.79 ps | 2.11 ps | 1.38 ps |
+| fastest DCO frequency driven from reset to lock | | 3.93 GHz | 3.78 GHz | 4.50 GHz |
+| free-running ring near 3.0 GHz, L(1 MHz) | | -90.9 dBc/Hz | -89.4 dBc/Hz | -91.6 dBc/Hz |
 
 Every figure in this table is from the model, fitted at the corner by the model bench: the DCO law from ten
 transistor code sets, the TDC's eight flip points, the block delays, the ring's ISF from 48 charge kicks and its
 node noise from .noise at 64 points of the cycle (every device on the node as the netlist builds it: all main
 and cross-coupling units, the bank's switches at the noise codes and the leakers), and the edge noise of the receiver, TDC line and retiming flop
 from .noise at their switching points. The jitter is an estimate from the ISF and .noise, since ngspice has no
-periodic noise analysis. At ss it breaks down (each source alone, largest over N) into 2.53 ps from the ring's
-white FM, 1.76 ps from its flicker FM, and 0.89, 0.89 and 0.87 ps from the receiver, the TDC line and the
-retiming flop. The banks' switches give 2.0% of the ring's white phase noise at ss, read at the carrier's
-harmonics, since their noise reaches the node through the bank's capacitors.
+periodic noise analysis. At ss it breaks down (each source alone, largest over N) into 1.93 ps from the ring's
+white FM, 1.75 ps from its flicker FM, and 0.70, 0.72 and 0.71 ps from the receiver, the TDC line and the
+retiming flop. The worst lock runs spent 409 cycles in COARSE, 215, 133 and 240 in MIDDLE and 162, 130 and 163 in
+NORM at tt, ss and ff.
 
 ## Logic (logic bench)
 
-The Verilated logic, closed around the model on the committed tt, ss and ff fits, failed 1 of 248 checks, and the
-Icarus testbench passed its 32 cases with no unknown output after reset, with and without clk_ref running (model
-and RTL). The miss is in the fast_crossing case at ff, N = 12, with 12 MHz added in MIDDLE: at one starting phase
-of 8 MIDDLE's first kick did not trap the phase, and calibration started again from the search. That is the open
-design review item R4-4, listed in `signoff/pending`. The cases and their figures are in the logic's user guide.
+The Verilated logic, closed around the model on the committed tt, ss and ff fits, failed none of its checks, and
+the Icarus testbench passed its cases with no unknown output after reset, with and without clk_ref running (model
+and RTL). The committed fits equal those that the model bench wrote in the same run. The cases and their figures
+are in the logic's user guide.
 
 ## Blocks
 
@@ -120,7 +125,7 @@ design review item R4-4, listed in `signoff/pending`. The cases and their figure
 | TDC words with the wrong decoded sign | 0 of 72 | 0 of 71 | 0 of 73 | tdc |
 | reference receiver delay | 31.4 ps | 37.8 ps | 27.0 ps | refrx |
 | reference receiver duty cycle | 50.04% | 50.11% | 49.96% | refrx |
-| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock (3.93, 3.56, 4.50 GHz) | yes | yes | yes | div |
+| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock (3.96, 3.59, 4.53 GHz) | yes | yes | yes | div |
 | retiming flop clock to output | 33.3 ps | 48.7 ps | 23.8 ps | retime |
 | retiming flop setup, hold margin at 3.5 GHz | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime |
 
@@ -132,12 +137,15 @@ which is as far from lock as late.
 
 | Figure | Limit | ss |
 |---|---|---|
-| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds of 20 mV threshold offset on every transistor, no trim | at most 4 ps | 3.41 ps |
-| spacing error with no offset (systematic) | | 0.07 ps |
-| spread of the spacing over the 30 seeds (ring nodes, buffers) | | 1.68 ps (1.39, 0.62) |
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds, no trim | at most 4 ps | 2.46 ps |
+| threshold-offset sigma drawn, least and greatest (56.6 mV / sqrt(nfin), at least 20 mV) | at least 20 mV | 20, 56.6 mV |
+| spacing error with no offset (systematic) | | 0.09 ps |
+| spread of the spacing over the 30 seeds (ring nodes, buffers) | | 1.11 ps (1.10, 0.66) |
 
 The ring, phase buffers, divider and retiming flop run as lasma_top connects them at the codes that the corner's
-DCO law puts nearest 3.5 GHz (3.481 GHz with no offset), each seed in an ngspice run of its own (schematic).
+DCO law puts nearest 3.5 GHz (3.482 GHz with no offset), each seed in an ngspice run of its own (schematic).
+Every transistor instance, kit cells included, draws its offset from its own fins, so a device's spread follows its
+area and not the number of units it is cut into, and each draw is checked against its own sigma.
 
 ## Not yet measured
 

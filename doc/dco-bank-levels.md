@@ -24,7 +24,7 @@ The leaker's noise is far below the resistor's. In its settled state it carries 
 
 A bench starts the ring from initial conditions, but in silicon the supply ramps with every bridged node centred on
 0 V. The leaker then conducts only on the part of each cycle when the node dips below ground, and from such a start
-that is a few nA. The middle nodes must rise by about half their swing, about 170 mV on some 100 fF, so the lift
+that is a few nA. The middle nodes must rise by about half their swing, about 170 mV on some 200 fF (the bank of the ring of 8-fin units), so the lift
 takes tens of microseconds or more, longer than lock from reset. These figures are estimates from the leaker's
 currents in the table above, and no run of the start was made.
 
@@ -90,3 +90,9 @@ the dco bench of the CI run of 0d573e2 (schematic) read at ss: fmin 0.9146 GHz, 
 17.11 MHz, middle overlap 9.22 MHz, fine step 287.4 kHz at 3.5 GHz; at tt 1.369 and 5.560 GHz, 24.6 MHz, 5.9 MHz,
 213 kHz; at ff 2.099 and 7.486 GHz, 36.6 MHz, 3.1 MHz, 130 kHz. Every dco row was met at every corner in that run.
 The levels and the drift after a start and after a middle step were not measured again on this ring.
+
+The ring of 8-fin units doubles every bank capacitor and switch with the ring's fins, and its leakers stay at one
+fin. Its dco bench in the CI run of 0c5704b (schematic) read fmin 1.366, 0.913 and 2.098 GHz, fmax 5.632, 4.130 and
+7.595 GHz, coarse overlaps 25.5, 17.6 and 36.7 MHz, middle overlaps 6.1, 9.9 and 2.7 MHz, and fine steps 196, 279
+and 126 kHz at tt, ss and ff. The levels were not recorded on this ring either. With twice the capacitance on each
+node and the same leaker, a node that starts off its settled level moves half as fast.

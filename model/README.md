@@ -103,7 +103,7 @@ Figures are "name = number" lines on stdout, and progress goes to stderr. A bad 
 
 ## How each figure is made
 
-Lock time. The loop starts from reset with the DCO's first edge at one of 16 phases spread over a reference period, and N is written to the DIVIDER register on the first clk_ref edge, which restarts the loop through RESET into a full calibration. The lock time runs from that edge to the clk_ref edge on which lock rises, with every noise source on. Every seed of the list runs each N from 10 to 14 at all 16 phases, each run seeded by the seed, N and phase, and lock_time_us is the worst of all runs (5120 on seeds 1 to 64). One seed's worst over its 80 runs spread over 0.35 to 0.64 µs across seeds 1 to 64 on the committed fits, so a single seed does not bound the tail. A run that has not locked after 10000 cycles counts as 40 µs and adds one to lock_missed. A run whose logic raises cal_fail (it then waits in RESET for a restart, so lock can't come) stops there and counts the same. fastest_visited_ghz is the highest law frequency of every code set the logic drove in those runs.
+Lock time. The loop starts from reset with the DCO's first edge at one of 16 phases spread over a reference period, and N is written to the DIVIDER register on the first clk_ref edge, which restarts the loop through RESET into a full calibration. The lock time runs from that edge to the clk_ref edge on which lock rises, with every noise source on. Every seed of the list runs each N from 10 to 14 at all 16 phases, each run seeded by the seed, N and phase, and lock_time_us is the worst of all runs (5120 on seeds 1 to 64). One seed's worst over its 80 runs spread over 0.35 to 0.64 µs across seeds 1 to 64 on the fits of commit 15c277e, so a single seed does not bound the tail. A run that has not locked after 10000 cycles counts as 40 µs and adds one to lock_missed. A run whose logic raises cal_fail (it then waits in RESET for a restart, so lock can't come) stops there and counts the same. fastest_visited_ghz is the highest law frequency of every code set the logic drove in those runs.
 
 Each run counts its reference cycles by the sequencer state that the cycle's opening clk_ref edge set, so the counts add up to the lock time. A calibration from the write of N spends 17 cycles in RESET (one while the write raises the restart, then RESET's own 16) and 409 in COARSE (six decisions of 4 + 64 cycles, and one for the search's done flag). MIDDLE, NORM and TRACK until lock vary from run to run, and their counts in the worst run show which state made it late.
 
@@ -134,19 +134,21 @@ CPU time of each command on this machine, with the logic of this tree, on the ss
 
 The lock runs go one after another. The bandwidth sweep takes most of the time: 16 frequencies, two loops, 132,000 cycles each, for each of five N. The five N run side by side, each in a child process of its own, and each is seeded by its N, so the figures are those of a run one after another; a child that fails or answers short stops the model with an error. Every count is fixed in runs.cpp, so a run's length never depends on the machine's speed. The step command also reads a fit without the six noise keys (the loop bench's noiseless fit), and every other command refuses one.
 
-These are model figures from `lasma_model figures --fit tests/cases/model/fit_CORNER.txt --seed 1`, judged on seed 1 alone before lock took a seed list, on the fits that the model bench wrote from the schematic at each corner, as the model bench printed them in the CI run of this landing (its fits equal the committed ones). The jitter is an estimate from the ring's ISF and .noise and the blocks' edge noise.
+These are model figures from `lasma_model figures --fit tests/cases/model/fit_CORNER.txt --seed 1 --lock-seeds 1-64`, on the fits that the model bench wrote from the schematic at each corner for the ring of 8-fin units, as the model bench printed them in the CI run of 0c5704b (its fits equal the committed ones). The jitter is an estimate from the ring's ISF and .noise and the blocks' edge noise.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock time, worst of 80 runs on seed 1 | 3.02 µs | 3.04 µs | 3.14 µs |
-| fastest frequency driven from reset to lock | 3.90 GHz | 3.73 GHz | 4.47 GHz |
-| bandwidth, N = 10 to 14 | 3.90 to 4.40 MHz | 3.98 to 4.74 MHz | 3.62 to 3.95 MHz |
-| peaking, largest | 1.17 dB | 1.24 dB | 1.13 dB |
-| refined KP_SMALL, N = 10 to 14 | 1.03 to 1.30 | 0.78 to 1.14 | 1.20 to 1.49 |
-| jitter 10 kHz to 100 MHz, N = 10, 12, 14 | 2.26, 2.20, 2.30 ps | 2.62, 2.66, 2.86 ps | 1.71, 1.83, 1.72 ps |
-| jitter with dco_white, dco_flicker alone (largest over N) | 1.98, 2.25 ps | 2.63, 2.13 ps | 1.45, 1.61 ps |
-| jitter with refrx, tdc, retime alone (largest over N) | 0.54, 0.55, 0.54 ps | 0.80, 0.82, 0.84 ps | 0.48, 0.49, 0.45 ps |
-| free-running ring near 3.0 GHz, L(1 MHz) | −87.7 dBc/Hz | −86.5 dBc/Hz | −89.1 dBc/Hz |
+| lock time, worst of 5120 runs on seeds 1 to 64 | 3.34 µs | 3.16 µs | 3.45 µs |
+| lock time, median of the seeds' worst runs, and seeds over 3.2 µs | 3.09 µs, 15 | 2.93 µs, 0 | 3.13 µs, 17 |
+| worst run's cycles in COARSE, MIDDLE, NORM | 409, 215, 162 | 409, 133, 130 | 409, 240, 163 |
+| fastest frequency driven from reset to lock | 3.93 GHz | 3.78 GHz | 4.50 GHz |
+| bandwidth, N = 10 to 14 | 3.92 to 4.64 MHz | 3.67 to 4.63 MHz | 3.57 to 4.09 MHz |
+| peaking, largest | 1.21 dB | 1.34 dB | 1.18 dB |
+| refined KP_SMALL, N = 10 to 14 | 0.66 to 1.11 | 0.67 to 0.88 | 1.01 to 1.25 |
+| jitter 10 kHz to 100 MHz, N = 10, 12, 14 | 1.70, 1.79, 1.65 ps | 2.06, 2.11, 2.08 ps | 1.38, 1.34, 1.37 ps |
+| jitter with dco_white, dco_flicker alone (largest over N) | 1.49, 1.46 ps | 1.93, 1.75 ps | 1.14, 1.28 ps |
+| jitter with refrx, tdc, retime alone (largest over N) | 0.62, 0.62, 0.61 ps | 0.70, 0.72, 0.71 ps | 0.46, 0.52, 0.50 ps |
+| free-running ring near 3.0 GHz, L(1 MHz) | −90.9 dBc/Hz | −89.4 dBc/Hz | −91.6 dBc/Hz |
 
 The figures for one source alone do not add in rss, because each source dithers the TDC differently and the refinement then sets a different small-signal gain. Every figure, alone or total, includes the logic's own fine-code dither, which runs in every locked run.
 

@@ -10,7 +10,7 @@ fref=250e6
 period_ps=4000
 fine_offset=6
 phase_taps=10
-cycles=80
+cycles=115
 window=20
 tmax=2p
 cosim=$ROOT/build/cosim/lasma_settle_cosim.inc
@@ -26,9 +26,9 @@ SIGNOFF_DIR=$WORK/tdc LASMA_WORK=$WORK/tdc LASMA_TDC_PART=taps bash "$ROOT/bench
 tdc_pid=$!
 trap 'lasma_kill_tree "$tdc_pid"' EXIT
 
-# Take the codes for 3.0 GHz and the DCO's slopes there from the law fitted to this corner's ring
-lasma_log "DCO law, with the TDC's flip points in the background"
-bash "$ROOT/benches/lib/dco_law.sh" fit "$WORK/law.txt"
+# Take the codes for 3.0 GHz and the DCO's slopes there from the law fitted to this corner's ring about 3.0 GHz
+lasma_log "DCO law about 3.0 GHz, with the TDC's flip points in the background"
+bash "$ROOT/benches/lib/dco_law.sh" near "$WORK/law.txt" 3.0e9
 bash "$ROOT/benches/lib/dco_law.sh" codes "$WORK/law.txt" 3.0e9 >"$WORK/codes.txt"
 coarse=$(lasma_get "$WORK/codes.txt" coarse)
 middle=$(lasma_get "$WORK/codes.txt" middle)
@@ -38,6 +38,12 @@ hz_per_fine=$(lasma_get "$WORK/codes.txt" hz_per_fine)
 hz_per_coarse=$(lasma_get "$WORK/codes.txt" hz_per_coarse)
 hz_per_middle=$(lasma_get "$WORK/codes.txt" hz_per_middle)
 lasma_log "law codes for 3.0 GHz: $coarse $middle $fine"
+
+# Check the lock point against the fine codes that TRACK holds without a carry
+"$MEAS" lockpoint --fine "$fine" --freq-hz "$freq" --hz-per-fine "$hz_per_fine" --target 3.0e9 \
+  --window "$LASMA_LOCK_WINDOW" >"$WORK/lock_point.txt" || lasma_fail "no lock point from $WORK/codes.txt"
+[ "$(lasma_get "$WORK/lock_point.txt" in_window)" = 1 ] \
+  || lasma_fail "the law's lock point at fine $(lasma_get "$WORK/lock_point.txt" lock_fine) is outside fine ${LASMA_LOCK_WINDOW/:/ to }"
 
 # Measure the receiver and retiming delays, then take the TDC's taps
 lasma_log "receiver and retiming flop delays"
@@ -72,7 +78,7 @@ hz_per_middle $hz_per_middle
 hz_per_fine $hz_per_fine
 hz_per_fine2 0
 t_fb_offset_ps $(awk -v c="$clk_q_ps" 'BEGIN { printf "%.3f\n", c + 40 }')
-t_bridge_ps 32
+t_bridge_ps 34
 t_code_ps 40
 FIT
 cat >"$WORK/lasma_preset.txt" <<PRESET
@@ -129,6 +135,9 @@ Cw_q6 q6 0 {0.15f*wscale}
 Cw_q7 q7 0 {0.15f*wscale}
 Cw_fb_clk fb_clk 0 {0.15f*wscale}
 
+* keep only the written nodes, which saves memory and a few percent of the run's CPU
+.save v(ref_clk) v(fb_clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -155,25 +164,23 @@ lasma_log "judging the last $window reference cycles"
   --q 'v(q0),v(q1),v(q2),v(q3),v(q4),v(q5),v(q6),v(q7)' --vth "$vth" --n "$n" --fref "$fref" --cycles "$window" >"$WORK/settle.txt"
 lasma_show "$WORK/settle.txt"
 
-# Find the settling time from the logic's log
-settle_ns=$(awk -v ref="$ref_delay_ps" '
-  $1 ~ /^[0-9.]+$/ && NF >= 6 { if ($5 == 1 && !t) t = $1; if ($5 != 1) t = 0 }
-  END { if (t) printf "%.1f\n", (t - ref) / 1000; else print "-1" }' "$WORK/lasma_logic_log.txt")
-
-# Count the logic's cycles out of TRACK in the judged window
+# Read the lock flag and the state from the logic's log
 # A restart through RESET leaves the DCO on the preset codes for 16 cycles, which can still read within 0.1% and
-# in range, so the run holds lock only when the logic stays in TRACK.
-read -r logged restarted <<<"$(awk -v from="$ref_delay_ps" -v c="$cycles" -v w="$window" -v p="$period_ps" '
-  $1 ~ /^[0-9.]+$/ && NF >= 6 && $1 >= from + (c - w) * p { n++; if ($4 != 4) out++ }
-  END { printf "%d %d\n", n, out }' "$WORK/lasma_logic_log.txt")"
-[ "$logged" -ge $((window / 2)) ] || lasma_fail "the logic logged $logged of the last $window cycles"
-[ "$restarted" -eq 0 ] || lasma_log "the logic left TRACK in $restarted of the last $window cycles"
+# in range, so the run holds lock only when the logic stays in TRACK with the flag high in every judged cycle.
+lasma_log "lock flag and state over the last $window of $cycles reference cycles"
+"$MEAS" locklog --log "$WORK/lasma_logic_log.txt" --start-ps "$ref_delay_ps" --period-ps "$period_ps" \
+  --cycles "$cycles" --window "$window" >"$WORK/lock_flag.txt" || lasma_fail "cannot read the logic's log $WORK/lasma_logic_log.txt"
+lasma_show "$WORK/lock_flag.txt"
 measured=$(lasma_get "$WORK/settle.txt" locked)
+held=$(lasma_get "$WORK/lock_flag.txt" lock_held)
 
 # Print the figures
-echo "locked = $((measured == 1 && restarted == 0 ? 1 : 0))"
-echo "cycles_out_of_track = $restarted"
+echo "locked = $((measured == 1 && held == 1 ? 1 : 0))"
+echo "lock_rise_cycle = $(lasma_get "$WORK/lock_flag.txt" lock_rise_cycle)"
+echo "lock_rise_ns = $(lasma_get "$WORK/lock_flag.txt" lock_rise_ns)"
+echo "lock_rises = $(lasma_get "$WORK/lock_flag.txt" lock_rises)"
+echo "cycles_lock_low = $(lasma_get "$WORK/lock_flag.txt" window_lock_low)"
+echo "cycles_out_of_track = $(lasma_get "$WORK/lock_flag.txt" window_out_of_track)"
 echo "freq_error_pct = $(lasma_get "$WORK/settle.txt" freq_error_pct)"
 echo "out_of_range = $(lasma_get "$WORK/settle.txt" out_of_range)"
-echo "lock_time_ns = $settle_ns"
 echo "cpu_s = $(lasma_cpu_total)"

@@ -799,6 +799,34 @@ done
 refuse_with 2 logiclog_no_preset logiclog --log "$log_inputs/held.txt" --coarse 6
 refuse_with 2 logiclog_preset_out_of_range logiclog --log "$log_inputs/held.txt" --coarse 6 --middle 64
 
+echo "suite_meas: locklog" >&2
+# Twelve reference cycles of 4000 ps from 1000 ps, each logged 76 ps late, judged over the last five (8 to 12)
+lock_inputs=tests/cases/meas/locklog
+lock_run=(--start-ps 1000 --period-ps 4000 --cycles 12)
+expect locklog_held \
+  "lock_rises:1:0 lock_rise_cycle:6:0 lock_rise_ns:24.076:1e-9 window_cycles:5:0 window_lock_low:0:0 window_out_of_track:0:0 lock_held:1:0" \
+  locklog --log "$lock_inputs/held.txt" "${lock_run[@]}" --window 5
+expect locklog_drop_in_window "lock_rises:2:0 lock_rise_cycle:10:0 lock_rise_ns:40.076:1e-9 window_lock_low:1:0 lock_held:0:0" \
+  locklog --log "$lock_inputs/drop_in_window.txt" "${lock_run[@]}" --window 5
+expect locklog_drop_before_short_window "window_lock_low:0:0 lock_held:1:0" \
+  locklog --log "$lock_inputs/drop_in_window.txt" "${lock_run[@]}" --window 3
+expect locklog_drop_before_window "lock_rises:2:0 lock_rise_cycle:6:0 window_lock_low:0:0 lock_held:1:0" \
+  locklog --log "$lock_inputs/drop_before_window.txt" "${lock_run[@]}" --window 5
+expect locklog_rise_in_window "lock_rises:1:0 lock_rise_cycle:10:0 window_lock_low:2:0 window_out_of_track:0:0 lock_held:0:0" \
+  locklog --log "$lock_inputs/rise_in_window.txt" "${lock_run[@]}" --window 5
+expect locklog_never "lock_rises:0:0 lock_rise_cycle:-1:0 lock_rise_ns:-1:0 window_lock_low:5:0 lock_held:0:0" \
+  locklog --log "$lock_inputs/never.txt" "${lock_run[@]}" --window 5
+expect locklog_track_left "window_lock_low:0:0 window_out_of_track:1:0 lock_held:0:0" \
+  locklog --log "$lock_inputs/track_left.txt" "${lock_run[@]}" --window 5
+refuse locklog_run_longer_than_log locklog --log "$lock_inputs/held.txt" --start-ps 1000 --period-ps 4000 --cycles 13 --window 5
+refuse locklog_period_doubled locklog --log "$lock_inputs/held.txt" --start-ps 1000 --period-ps 8000 --cycles 6 --window 3
+for broken in short gap starts_late off_grid bad_flag short_line empty none; do
+  refuse "locklog_$broken" locklog --log "$lock_inputs/$broken.txt" "${lock_run[@]}" --window 5
+done
+refuse_with 2 locklog_window_over_run locklog --log "$lock_inputs/held.txt" "${lock_run[@]}" --window 13
+refuse_with 2 locklog_no_window locklog --log "$lock_inputs/held.txt" "${lock_run[@]}"
+refuse_with 2 locklog_zero_period locklog --log "$lock_inputs/held.txt" --start-ps 1000 --period-ps 0 --cycles 12 --window 5
+
 echo "suite_meas: edgenoise" >&2
 # White 1e-16 V^2/Hz under a 10 GHz pole: 1.2493 mV rms, over 35 V/ns rising and 17.5 V/ns falling
 expect edgenoise_rise "jitter_ps:0.035695:0.0002 rising_noise_mv:1.2493:0.005" edgenoise --stages "$model_cases/edge_rise.stages"

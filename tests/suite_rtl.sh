@@ -32,11 +32,11 @@ for file in "$kit/models/ngspice/7nm_TT.pm" "$kit/models/osdi/bsimcmg.osdi" "$ki
 done
 
 # build everything
-progress "building testbench, gain tool and co-simulation models (run folder $work)"
+progress "building testbench, gain tool, co-simulation models and lasma_meas (run folder $work)"
 mkdir -p "$work"
-if ! make -s rtl-tb pi-gains cosim >"$work/make.log" 2>&1; then
+if ! make -s rtl-tb pi-gains cosim meas >"$work/make.log" 2>&1; then
     cat "$work/make.log" >&2
-    fail build "make rtl-tb pi-gains cosim failed"
+    fail build "make rtl-tb pi-gains cosim meas failed"
     exit 1
 fi
 pass build
@@ -277,6 +277,29 @@ if [ -s "$folder/lasma_settle_log.txt" ] && awk 'NR > 1 && NF != 8 { bad = 1 } E
     pass cosim_settle_log
 else
     fail cosim_settle_log "lasma_settle_log.txt missing, short or garbled"
+fi
+
+# run the settling co-simulation with the feedback edge drifting across the reference edge
+# The logic must see every reference edge, so its log holds all 40 cycles and lock rises on the 32nd qualifying one.
+progress "ngspice: lasma_settle_cosim with the feedback edge across the reference edge"
+folder=$work/cosim_crossing
+spice_folder "$folder"
+cp build/cosim/lasma_settle_cosim.inc "$cases/cosim_crossing.cir" "$folder/"
+cp "$cases/cosim_crossing_preset.txt" "$folder/lasma_preset.txt"
+cp "$cases/cosim_crossing_fit.txt" "$folder/lasma_fit.txt"
+run_spice "$folder" cosim_crossing.cir
+if [ $status -ne 0 ] || grep -q 'Timestep too small\|aborted\|LASMA_COSIM_ERROR' "$folder/run.log"; then
+    fail cosim_crossing "ngspice failed (status $status); log in $folder/run.log"
+elif ! reached_end "$folder/cosim_crossing.txt" 161.5e-9; then
+    fail cosim_crossing "run stopped before 161.5 ns"
+elif ! report=$(build/bin/lasma_meas locklog --log "$folder/lasma_logic_log.txt" --start-ps 1000 --period-ps 4000 \
+    --cycles 40 --window 5 2>&1); then
+    fail cosim_crossing "$report"
+elif ! awk '$1 == "lock_rise_cycle" && $3 == 35 { rise = 1 } $1 == "lock_rises" && $3 == 1 { once = 1 }
+    END { exit !(rise && once) }' <<<"$report"; then
+    fail cosim_crossing "lock did not rise once at cycle 35: $(tr '\n' ' ' <<<"$report")"
+else
+    pass cosim_crossing
 fi
 
 [ $failed -eq 0 ]

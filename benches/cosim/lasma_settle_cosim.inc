@@ -11,8 +11,11 @@ asense [%vd(ref_clk vss) %vd(q7 vss) %vd(q6 vss) %vd(q5 vss) %vd(q4 vss) %vd(q3 
 
 * run logic, DCO, divider and retiming flop in Icarus
 * The DCO's edges stay inside Icarus. Only fb_clk and lock cross over.
+* The output delay must exceed the deck's largest step (2 ps). With a shorter delay, an Icarus output that falls
+* less than a third of the delay before an input edge in the same step makes d_cosim drop that input, and the logic
+* lost three reference edges where the feedback edge crossed them at tt.
 aloop [ref_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] [fb_d lock_d] lasma_settle_core
-.model lasma_settle_core d_cosim simulation="ivlng" sim_args=["@COSIM_DIR@/lasma_settle_cosim.vvp"] delay=1p
+.model lasma_settle_core d_cosim simulation="ivlng" sim_args=["@COSIM_DIR@/lasma_settle_cosim.vvp"] delay=3p
 
 * drive fb_clk and lock with real edges
 adrive [fb_d lock_d] [%vd(fb_a vss) %vd(lock_a vss)] lasma_settle_drive

@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
 # DCO capacitance law
 # usage: dco_law.sh fit OUT_FILE         measure code sets over the coarse range and write the law's "name value" lines
+#        dco_law.sh near OUT_FILE HZ     measure code sets about a frequency and write the law fitted to them
 #        dco_law.sh codes LAW_FILE HZ    print the law's codes nearest a frequency, as "name = value" lines
 # Header, netlist and run folder as for benches/dco_codes.sh.
 set -euo pipefail
 source "$(dirname "$0")/common.sh"
 
-usage="usage: dco_law.sh fit OUT_FILE | dco_law.sh codes LAW_FILE TARGET_HZ"
+usage="usage: dco_law.sh fit OUT_FILE | dco_law.sh near OUT_FILE TARGET_HZ | dco_law.sh codes LAW_FILE TARGET_HZ"
 case "${1:-}" in
   codes)
     law=${2:?$usage}
@@ -17,11 +18,63 @@ case "${1:-}" in
     exit 0
     ;;
   fit) out=${2:?$usage} ;;
+  near)
+    out=${2:?$usage}
+    target=${3:?$usage}
+    ;;
   *) lasma_fail "$usage" ;;
 esac
 lasma_setup
 export LASMA_WORK=$WORK
 banks=$ROOT/spice/lasma_dco_banks.inc
+
+# Fit the law to the measured code sets of a table
+# usage: fit_table TABLE
+fit_table() {
+  "$MEAS" dcolaw --table "$1" --banks "$banks" --cscale "$(lasma_param cscale)" \
+    --wscale "$(lasma_param wscale)" >"$WORK/law_fit.txt" || lasma_fail "the law fit failed on $1"
+  awk '$2 == "=" && NF == 3 { print $1, $3 }' "$WORK/law_fit.txt" >"$out"
+  lasma_log "law: $(tr '\n' ' ' <"$WORK/law_fit.txt" | sed 's/ = /=/g')"
+}
+
+# Fit the law about one frequency
+# The ring's own constants place the coarse code nearest the target, with nothing run. One transistor run then
+# measures that code and its two neighbours at middle and fine 32, and the middle and fine ends at the code, at
+# the step of the fastest of them. The two constants of the law are fitted to those seven sets alone, so the codes
+# and gains taken from it hold where the run measured them.
+if [ "$1" = near ]; then
+  estimate=()
+  for coarse in $(seq 0 63); do estimate+=("$coarse" 0 0 "$coarse" 63 63); done
+  DCO_CODES_PLAN=1 bash "$ROOT/benches/dco_codes.sh" "$WORK/law_estimate.txt" "${estimate[@]}"
+  awk '{ printf "%d %d %d %.6f\n", $1, $2, $3, 1 / $5 }' "$WORK/dco_law_estimate.est" >"$WORK/law_estimate.table"
+  coarse=$("$MEAS" nearest --table "$WORK/law_estimate.table" --target "$target" --bank coarse | awk '$1 == "code" { print $3 }')
+  [[ $coarse =~ ^[0-9]+$ ]] || lasma_fail "no coarse code for $target Hz from the ring's constants in $WORK/law_estimate.table"
+  low=$((coarse > 0 ? coarse - 1 : coarse + 2))
+  high=$((coarse < 63 ? coarse + 1 : coarse - 2))
+  near_codes=("$low" 32 32 "$coarse" 32 32 "$high" 32 32 "$coarse" 32 0 "$coarse" 32 63 "$coarse" 0 32 "$coarse" 63 32)
+  lasma_log "code sets about coarse $coarse for $target Hz"
+
+  # Measure, once more with longer holds when a hold was short of cycles
+  status=0
+  DCO_CODES_RETRY=1 DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} \
+    bash "$ROOT/benches/dco_codes.sh" "$WORK/law_near.txt" "${near_codes[@]}" || status=$?
+  if [ "$status" -eq 3 ]; then
+    lasma_log "a hold was short of cycles; running the code sets again with margin 1.6"
+    status=0
+    DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_MARGIN=1.6 \
+      bash "$ROOT/benches/dco_codes.sh" "$WORK/law_near.txt" "${near_codes[@]}" || status=$?
+  fi
+  [ "$status" -eq 0 ] || lasma_fail "the code sets about coarse $coarse failed (exit $status)"
+  fit_table "$WORK/law_near.txt"
+
+  # Check that the law's codes lie among the measured ones
+  picked=$("$MEAS" dcolaw --fit "$out" --target "$target" | awk '$1 == "coarse" { print $3 }')
+  lowest=$(printf '%s\n' "$low" "$coarse" "$high" | sort -n | head -n 1)
+  highest=$(printf '%s\n' "$low" "$coarse" "$high" | sort -n | tail -n 1)
+  [[ $picked =~ ^[0-9]+$ ]] && [ "$picked" -ge "$lowest" ] && [ "$picked" -le "$highest" ] \
+    || lasma_fail "the law fitted about coarse $coarse puts $target Hz at coarse ${picked:-none}, outside the measured codes"
+  exit 0
+fi
 
 # Measure code sets over the coarse range, and the middle and fine ends near 3 GHz
 # Two periods a hold are enough for a noiseless ring; the first half cycle after each change is skipped.
@@ -102,7 +155,4 @@ for index in "${!part_codes[@]}"; do cat "$WORK/law_part_$((index + 1)).txt" >>"
   || lasma_fail "the law's parts gave $(wc -l <"$WORK/law_codes.txt") rows for $((${#codes[@]} / 3)) code sets"
 
 # Fit the law
-"$MEAS" dcolaw --table "$WORK/law_codes.txt" --banks "$banks" --cscale "$(lasma_param cscale)" \
-  --wscale "$(lasma_param wscale)" >"$WORK/law_fit.txt" || lasma_fail "the law fit failed on $WORK/law_codes.txt"
-awk '$2 == "=" && NF == 3 { print $1, $3 }' "$WORK/law_fit.txt" >"$out"
-lasma_log "law: $(tr '\n' ' ' <"$WORK/law_fit.txt" | sed 's/ = /=/g')"
+fit_table "$WORK/law_codes.txt"

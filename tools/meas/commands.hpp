@@ -40,4 +40,5 @@ void run_edgenoise(const Options& options, std::ostream& out);
 void run_mismatch(const Options& options, std::ostream& out);
 void run_lockpoint(const Options& options, std::ostream& out);
 void run_logiclog(const Options& options, std::ostream& out);
+void run_locklog(const Options& options, std::ostream& out);
 void run_compare(const Options& options, std::ostream& out);

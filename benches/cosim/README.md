@@ -28,9 +28,9 @@ benches/cosim/lasma_logic_cosim.inc and lasma_settle_cosim.inc are templates. be
 | s0..s2, lock | out | dac_bridge, then one BUFx2_ASAP7_75t_R on vdd |
 | fb_clk (settle) | out | dac_bridge, then one BUFx2_ASAP7_75t_R on vdd |
 
-The d_cosim output delay is 1 ps, the smallest it takes, and every bridge delay and edge is set. Each net between a dac_bridge and its buffer carries the 0.15 fF wire load, scaled by wscale. In both subcircuits fb_clk reaches the logic's clk_fb (edge counter and reference watchdog) as well as the cycle log.
+The d_cosim output delay is 1 ps in lasma_logic_cosim and 3 ps in lasma_settle_cosim, and every bridge delay and edge is set. d_cosim cuts a time step that ends more than its output delay after an Icarus output, and it drops the inputs of that step that fall within a third of the delay after the output. In the settling run the behavioural feedback edge leaves Icarus within a picosecond of the reference edge near the lock point at tt, and with a 1 ps delay the logic lost three reference edges there, which restarted its lock count (design-failure note "Settling run: reference edges lost in the co-simulation"). A delay above the settling deck's largest step (2 ps) sends every output without a cut, so no input is dropped. Each net between a dac_bridge and its buffer carries the 0.15 fF wire load, scaled by wscale. In both subcircuits fb_clk reaches the logic's clk_fb (edge counter and reference watchdog) as well as the cycle log.
 
-In lasma_settle_cosim, a digital fb_clk edge takes 31.9 ps to reach vdd/2 on the fb_clk pin (1 ps d_cosim delay, 9 ps to the middle of the 18 ps edge, 21.9 ps in the buffer), measured at tt into 2 fF by tests/cases/rtl/cosim_settle.cir (kit cell, schematic). Give that delay as t_bridge_ps in lasma_fit.txt, or measure it at the bench's corner and load.
+In lasma_settle_cosim, a digital fb_clk edge takes 33.9 ps to reach vdd/2 on the fb_clk pin (3 ps d_cosim delay, 9 ps to the middle of the 18 ps edge, 21.9 ps in the buffer), measured at tt into 2 fF by tests/cases/rtl/cosim_settle.cir (kit cell, schematic). Give that delay as t_bridge_ps in lasma_fit.txt, or measure it at the bench's corner and load.
 
 ## What a deck must provide
 
@@ -113,4 +113,4 @@ lasma_settle_cosim also writes lasma_settle_log.txt, one line for each fb_clk ed
 
 ## Checks
 
-tests/suite_rtl.sh runs both subcircuits at tt with ideal sources. The logic deck (tests/cases/rtl/cosim_logic.cir) drives a TDC word that reads −1 (ones = 4), then +3 for one cycle and early (−9) for another, with the small-signal gains at zero, and checks the pins cycle by cycle (fine 32, 29, 31, 40, 32), the preset coarse, middle and N, and lock rising on the 32nd qualifying cycle (173 ns). The settling deck (tests/cases/rtl/cosim_settle.cir) checks the first fb_clk crossing against fb_start_ps within 2 ps, a feedback period of 4000.0 ps at the preset, a shorter period while the word reads late, and 3999.6 ps at the fine code the filter settles on. Further cases feed a missing file, an unknown key, a missing key, an out-of-range value, a garbled number and a fine slope of the wrong sign, and each must end in an error line with no ready line.
+tests/suite_rtl.sh runs both subcircuits at tt with ideal sources. The logic deck (tests/cases/rtl/cosim_logic.cir) drives a TDC word that reads −1 (ones = 4), then +3 for one cycle and early (−9) for another, with the small-signal gains at zero, and checks the pins cycle by cycle (fine 32, 29, 31, 40, 32), the preset coarse, middle and N, and lock rising on the 32nd qualifying cycle (173 ns). The settling deck (tests/cases/rtl/cosim_settle.cir) checks the first fb_clk crossing against fb_start_ps within 2 ps, a feedback period of 4000.0 ps at the preset, a shorter period while the word reads late, and 3999.6 ps at the fine code the filter settles on. A third deck (tests/cases/rtl/cosim_crossing.cir) holds the filter and lets the feedback edge drift by 0.1 ps a cycle across the logic's reference edge: lasma_meas locklog must find every one of its 40 cycles in the log and the lock flag rising once, at cycle 35. With a 1 ps output delay the log skips cycles 7 to 9 and the check fails. Further cases feed a missing file, an unknown key, a missing key, an out-of-range value, a garbled number and a fine slope of the wrong sign, and each must end in an error line with no ready line.

@@ -49,6 +49,7 @@ The reason is always printed on standard error. A subcommand builds all its figu
 | dcolaw | `--table F --banks F --cscale C --wscale W`, or `--fit F --target HZ`, or `--fit F --codes C,M,F` | the DCO law's keys (`dco_k_ps_per_ff`, `dco_d_ff`, the bank values, `dco_fit_points`, `dco_residual_pct`); with `--target`, the codes nearest it with `freq_hz` and the gain of each bank a code; with `--codes`, the same figures at the given codes |
 | lockpoint | `--check F` or `--fine F --freq-hz HZ --hz-per-fine G`, with `--target HZ --window LOW:HIGH [--hz-per-middle G]` | `fine`, `freq_hz`, `hz_per_fine`, `lock_fine`, `lock_code`, `lock_fraction_lsb`, `in_window`, and with the middle gain `middle_step` and `next_fine` |
 | logiclog | `--log F --coarse C --middle M` | `logged_cycles`, `cycles_out_of_track`, `coarse_changes`, `middle_changes` |
+| locklog | `--log F --start-ps T0 --period-ps P --cycles K --window W` | `lock_rises`, `lock_rise_cycle`, `lock_rise_ns`, `window_cycles`, `window_lock_low`, `window_out_of_track`, `lock_held` |
 | isf | `--wave F --signal S[,S2,..] --vth V --kicks F --out F [--from T0] [--to T1] [--settle CYCLES] [--max-gap CYCLES]` | `isf_kicks`, `isf_freq_hz`, `isf_residual_ps`, `isf_gap_cycles`, `isf_rms_rad_per_c`, `isf_dc_rad_per_c`, and the ISF table in `--out` |
 | cycle | `--wave F --signal S --vth V --columns A,B,.. --points N [--before T]` | the named columns at N points evenly over the last whole cycle, one line a point |
 | ringnoise | `--isf F --spectra F --groups G1,G2,.. --nodes N [--offset HZ] [--band F0:F1] [--harmonic-groups G,.. --carrier HZ] [--total COLUMN]` | `dco_white_dbc_hz`, `dco_flicker_corner_hz`, `noise_points`, `node_white_a2_per_hz`, `node_flicker_corner_hz`, `noise_harmonics` with harmonic groups, and each group's `G_white_share_pct` and `G_flicker_share_pct` |
@@ -140,6 +141,19 @@ One middle step moves the lock point by hz_per_middle/hz_per_fine fine codes, so
 ### Logic log (logiclog)
 
 `logiclog` reads the cycle log that the co-simulated logic writes (lasma_logic_log.txt, twelve columns a line as benches/cosim/README.md lists them, `#` lines skipped). `logged_cycles` counts the lines and `cycles_out_of_track` those whose state is not TRACK (4). `coarse_changes` and `middle_changes` count the lines whose code differs from the line before, the first line compared with the preset codes `--coarse` and `--middle`. A line of another length, a word that is not 8 bits, a code out of range, time that does not increase or a log with no line fails the command.
+
+### Lock flag over a window (locklog)
+
+`locklog` reads the same cycle log and numbers each line by its reference edge, k = (time_ps − T0)/P rounded, where T0 is the first reference edge of the run and P its period. A line more than a quarter period from an edge, a cycle skipped or repeated, a log that does not end at cycle K or starts after the window, and every fault that `logiclog` refuses, fail the command. The window is the last W cycles, K − W + 1 to K.
+
+| Figure | Definition |
+|---|---|
+| `lock_rises` | the lines where the lock flag is 1 and the line before has it 0 (or there is none) |
+| `lock_rise_cycle`, `lock_rise_ns` | the cycle of the rise that holds to the log's end, and its time_ps less T0 in ns; −1 when the flag is 0 on the last line |
+| `window_cycles` | W |
+| `window_lock_low` | the window's lines with the flag 0 |
+| `window_out_of_track` | the window's lines whose state is not TRACK (4) |
+| `lock_held` | 1 when both counts are 0 |
 
 ### Ring noise (ringnoise)
 

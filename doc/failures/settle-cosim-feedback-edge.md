@@ -11,3 +11,5 @@ The behavioural retiming flop puts fb_clk out t_bridge_ps (32 ps) before the ana
 ## Fix
 
 benches/cosim/lasma_settle_cosim.sv feeds the logic's clk_fb through a transport delay of t_bridge_ps, so the logic sees the feedback edge when the TDC does, as on silicon. The settling runs after the fix are in the README's results.
+
+A later run found why the close edges restarted the logic: d_cosim dropped reference edges that came within 0.33 ps after an Icarus output (design-failure note "Settling run: reference edges lost in the co-simulation").

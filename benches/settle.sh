@@ -10,8 +10,12 @@ fref=250e6
 period_ps=4000
 fine_offset=6
 phase_taps=10
-cycles=115
 window=20
+
+# Run length
+# The lock flag rose at cycles 69, 69 and 65 at tt, ss and ff (115-cycle runs), so 100 cycles leave 12 cycles of
+# held lock, more than the detector's 8-cycle loss count, before the judged window starts.
+cycles=100
 tmax=2p
 cosim=$ROOT/build/cosim/lasma_settle_cosim.inc
 [ -e "$cosim" ] || lasma_fail "missing $cosim (run make tools first)"

@@ -16,7 +16,7 @@ the old bench at tt (signoff sim, schematic, 80 cycles) showed the same log gap 
 
 ## Fix
 
-The run lasts 115 reference cycles, and the row also needs the lock flag high and the logic in TRACK in every one
+The run lasts 100 reference cycles, so its judged window (cycles 81 to 100) starts 12 cycles after the latest rise of the flag measured at any corner (cycle 69 at tt and ss in 115-cycle runs), and the row also needs the lock flag high and the logic in TRACK in every one
 of the last 20, read from the logic's cycle log by lasma_meas locklog, which refuses a log that skips a cycle or
 ends early. The bench prints the flag's rise (cycle and ns), the cycles of the window with the flag low and the
 cycles out of TRACK. At tt the flag then rose at cycle 69 (276 ns) and held to the end of the run.

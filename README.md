@@ -99,9 +99,9 @@ NORM, so the margin at tt and ff, under 20%, is set by MIDDLE and NORM (pending 
 The jitter at ss breaks down (model, each source alone, largest over N) into 1.93 ps from the ring's white FM,
 1.75 ps from its flicker FM, and 0.70, 0.72 and 0.71 ps from the receiver, the TDC line and the retiming flop,
 each with the logic's own fine dither. The TDC's mean tap is a design target of 6 to 12 ps, not a limit: 8.29 ps
-at tt, 11.18 ps at ss and 6.43 ps at ff (tdc, schematic). In the settling run the logic raised lock 284 ns after
-the reference started at ss and 292 ns at ff. At tt the row's criterion is met, but the lock flag had not risen
-when the run ended (pending key settle-lock-flag).
+at tt, 11.18 ps at ss and 6.43 ps at ff (tdc, schematic). In the settling run of 100 reference cycles the logic raised
+lock at cycle 69 (276 ns after the reference started) at tt and ss and at cycle 65 (260 ns) at ff, and held it, in
+TRACK, through the judged last 20 cycles (signoff sim on two cores, schematic, behavioural DCO, after the CI run).
 
 The logic bench passed every check on the committed fits, which equal those that the model bench wrote for this
 ring in the same run, and the logic fault failed 12 checks of its drift case, so it is caught. The ring fault was

@@ -19,7 +19,7 @@ wall time from the start of its command to the end of its log, beside its time-o
 | dco | 17.7, 14.4 min | 17.6, 14.7 min | 17.9, 14.4 min | 30 min |
 | phase | | 10.6, 6.9 min | | 30 min |
 | loop | 17.0, 23.7 min | 15.3, 21.4 min | 16.9, 23.9 min | 90 min |
-| settle | 9.0, 12.8 min | 8.9, 10.6 min | 8.4, 9.1 min | 45 min |
+| settle | 7.2, 6.5 min | 7.8, 7.9 min | 7.3, 7.3 min | 16 min |
 | model | 5.5, 4.8 min | 5.7, 4.7 min | 5.5, 4.9 min | 40 min |
 | tdc | 3.4, 2.8 min | 3.4, 3.2 min | 3.2, 3.0 min | 20 min |
 | div | 3.8, 2.9 min | 3.8, 2.4 min | 3.6, 2.2 min | 20 min |
@@ -34,6 +34,16 @@ four cores, one on the ring of 35ee6e3 and one on the ring of twice the fins (co
 5825e04), took 1168 and 1231 s, so the doubled ring costs about 5% more CPU in the deck that holds the most of it.
 The loop bench's check of the law's codes now runs once more for every middle step that centres the lock point
 (two at tt and one at ss in this run, about half a CPU minute each).
+
+The settle row comes from later runs of `signoff sim` on two cores of the developers' machine (schematic,
+behavioural DCO), not from the CI run: tt alone, then ss and ff side by side. Those runs last 100 reference cycles
+instead of 80 and read the lock flag through the judged window. The cut that pays for the longer run is the DCO
+law. The bench used to fit it over the whole band (a probe and 18 code sets in three runs, 90.4 CPU s at tt) and
+now fits it to seven code sets about 3.0 GHz in one run (26.3 s). The deck keeps only the ten nodes it writes,
+which cut its CPU by about 4% in a 10-cycle trial. Back to back on the same two cores at tt, the old bench took
+421.7 s (deck 261.5 s, 5.8 min wall) and the new one 430.1 s (deck 333.7 s, 6.5 min wall). At ss and ff the new
+bench took 465.4 and 438.3 s. The CI run of 0c5704b read 9.0, 8.9 and 8.4 CPU minutes on its loaded eight cores,
+so those figures and these are not from the same machine.
 
 ## What remains
 

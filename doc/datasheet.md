@@ -68,8 +68,8 @@ cycle against a 1 ps step, which the band ends carry as margin and the loop benc
 | reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -80.6 dBc | -74.4 dBc | -74.9 dBc |
 | power from both supplies (schematic) | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW |
 | model against transistors on the step, largest difference (model and schematic) | at most 20% | 5.7% | 8.3% | 12.5% |
-| settling run locked over its last 20 cycles (schematic, behavioural DCO) | 1 | 1 | 1 | 1 |
-| settling time to the lock flag (schematic, behavioural DCO) | | not within the run | 284 ns | 292 ns |
+| settling run locked over its last 20 of 100 cycles, lock flag high and TRACK in each (schematic, behavioural DCO) | 1 | 1 | 1 | 1 |
+| settling time to the lock flag (schematic, behavioural DCO) | | 276 ns, cycle 69 | 276 ns, cycle 69 | 260 ns, cycle 65 |
 
 The transistor run starts in lock with codes taken from the corner's fitted DCO law and checked at the loop's time
 step, with the middle code stepped until the lock point lies at fine 18 to 45, so that the step's first updates do

@@ -218,12 +218,17 @@ Its case names are those of ``tb/logic_bench.cpp``.
        said.
      - settle row met without lock
      - The run lasts the slowest corner's lock plus the row's 20-cycle window, and the row reads the lock flag.
-     - Pending key ``settle-lock-flag``.
+       At tt the flag was also late because d_cosim dropped three reference edges next to a feedback edge; the
+       settling co-simulation's output delay is now 3 ps, above the deck's largest step.
+     - Row ``settle`` at every corner (100 cycles, lock rising at cycles 69, 69 and 65 at tt, ss and ff in
+       ``signoff sim`` runs of the settle bench, schematic), and the co-simulation case ``cosim_crossing`` of the
+       project's tests.
    * - F5
      - A run that ends when the flag rises holds it for less than the detector's 8-cycle loss count.
      - lock read as held
      - The flag must stay high, and the logic in TRACK, through the whole window.
-     - Pending key ``settle-lock-flag``.
+     - Row ``settle``, read by ``lasma_meas locklog`` (with tests), which starts its window 12 cycles after the
+       latest rise measured at any corner, past the detector's 8-cycle loss count.
    * - R5-1
      - The phase bench drew 20 mV on every transistor instance, so splitting a device into units at the same fins
        lowered its spread in the bench though not in silicon. The move from four to eight units a ring inverter

@@ -101,7 +101,7 @@ The jitter at ss breaks down (model, each source alone, largest over N) into 1.9
 each with the logic's own fine dither. The TDC's mean tap is a design target of 6 to 12 ps, not a limit: 8.29 ps
 at tt, 11.18 ps at ss and 6.43 ps at ff (tdc, schematic). In the settling run of 100 reference cycles the logic raised
 lock at cycle 69 (276 ns after the reference started) at tt and ss and at cycle 65 (260 ns) at ff, and held it, in
-TRACK, through the judged last 20 cycles (signoff sim on two cores, schematic, behavioural DCO, after the CI run).
+TRACK, through the judged last 20 cycles (CI run of 5e64b8f, schematic, behavioural DCO).
 
 The logic bench passed every check on the committed fits, which equal those that the model bench wrote for this
 ring in the same run, and the logic fault failed 12 checks of its drift case, so it is caught. The ring fault was
@@ -115,8 +115,8 @@ yet.
 
 ### CPU time
 
-The CI run of 0c5704b took 27.9 minutes on eight cores (`/usr/bin/time`: 12104 s user and 118 s system CPU for
-the whole run), and the benches' ngspice runs took 178 CPU minutes. Each bench's CPU and wall time a corner are
+The CI run of 5e64b8f took 27.4 minutes on eight cores (`/usr/bin/time`: 11774 s user and 113 s system CPU for
+the whole run), and the benches' ngspice runs took 174 CPU minutes. Each bench's CPU and wall time a corner are
 in the CPU table of doc/cpu.md.
 
 ## Running

@@ -6,9 +6,10 @@ side by side, so the cores are shared all through the run.
 
 ## Last CI run
 
-The CI run of 0c5704b took 27.9 minutes (1672 s) on eight cores, with 12104 s of user and 118 s of system CPU for
-the whole run as `/usr/bin/time -v` gave it, the build, the tests (564 passed, 0 failed) and the two planted faults
-(200 s) included. Its verdict was SIGNOFF OPEN, with every failing item on the pending list.
+The CI run of 5e64b8f took 27.4 minutes (1641 s) on eight cores, with 11774 s of user and 113 s of system CPU for
+the whole run as `/usr/bin/time -v` gave it, the build, the tests (585 passed, 0 failed) and the two planted faults
+(189 s) included. Its verdict was SIGNOFF OPEN, with every failing item on the pending list. The run before it, of
+0c5704b, took 27.9 minutes with 12104 s of user and 118 s of system CPU.
 
 The table gives each bench's cpu_s, the user and system time of its ngspice runs as the bench sums them, and its
 wall time from the start of its command to the end of its log, beside its time-out. The bench's other processes
@@ -16,17 +17,17 @@ wall time from the start of its command to the end of its log, beside its time-o
 
 | Bench | tt CPU, wall | ss CPU, wall | ff CPU, wall | Time-out |
 |---|---|---|---|---|
-| dco | 17.7, 14.4 min | 17.6, 14.7 min | 17.9, 14.4 min | 30 min |
-| phase | | 10.6, 6.9 min | | 30 min |
-| loop | 17.0, 23.7 min | 15.3, 21.4 min | 16.9, 23.9 min | 90 min |
-| settle | 7.2, 6.5 min | 7.8, 7.9 min | 7.3, 7.3 min | 16 min |
-| model | 5.5, 4.8 min | 5.7, 4.7 min | 5.5, 4.9 min | 40 min |
-| tdc | 3.4, 2.8 min | 3.4, 3.2 min | 3.2, 3.0 min | 20 min |
-| div | 3.8, 2.9 min | 3.8, 2.4 min | 3.6, 2.2 min | 20 min |
-| retime | 0.3, 0.5 min | 0.3, 0.6 min | 0.3, 0.5 min | 15 min |
-| refrx | 0.05, 0.05 min | 0.03, 0.05 min | 0.03, 0.03 min | 10 min |
+| dco | 17.6, 14.0 min | 17.9, 14.2 min | 18.2, 14.1 min | 30 min |
+| phase | | 11.4, 6.9 min | | 30 min |
+| loop | 16.3, 22.7 min | 14.4, 19.7 min | 16.0, 22.5 min | 90 min |
+| settle | 9.0, 14.1 min | 8.7, 11.6 min | 7.9, 9.7 min | 30 min |
+| model | 5.1, 4.2 min | 5.1, 4.2 min | 4.9, 4.7 min | 40 min |
+| tdc | 3.1, 2.8 min | 3.3, 3.1 min | 3.2, 2.7 min | 20 min |
+| div | 3.5, 2.7 min | 3.8, 2.8 min | 3.5, 1.8 min | 20 min |
+| retime | 0.3, 0.5 min | 0.3, 0.5 min | 0.3, 0.4 min | 15 min |
+| refrx | under 0.05, under 0.05 min | under 0.05, under 0.05 min | under 0.05, under 0.05 min | 10 min |
 
-The benches' ngspice runs took 178 CPU minutes in all. The CI run of 35ee6e3, on the ring of eight units of 5 and 8
+The benches' ngspice runs took 174 CPU minutes in all (178 in the CI run of 0c5704b). The CI run of 35ee6e3, on the ring of eight units of 5 and 8
 fins, took 247 CPU minutes over the same benches and 39.8 minutes of wall time. That drop does not come from the
 design. The same decks have taken from 238 to 323 CPU minutes in CI runs of three commits that changed no deck, so two
 runs measure the machine on the day as much as the decks. A back-to-back pair of dco bench runs at ss on the same
@@ -35,15 +36,13 @@ four cores, one on the ring of 35ee6e3 and one on the ring of twice the fins (co
 The loop bench's check of the law's codes now runs once more for every middle step that centres the lock point
 (two at tt and one at ss in this run, about half a CPU minute each).
 
-The settle row comes from later runs of `signoff sim` on two cores of the developers' machine (schematic,
-behavioural DCO), not from the CI run: tt alone, then ss and ff side by side. Those runs last 100 reference cycles
-instead of 80 and read the lock flag through the judged window. The cut that pays for the longer run is the DCO
-law. The bench used to fit it over the whole band (a probe and 18 code sets in three runs, 90.4 CPU s at tt) and
-now fits it to seven code sets about 3.0 GHz in one run (26.3 s). The deck keeps only the ten nodes it writes,
-which cut its CPU by about 4% in a 10-cycle trial. Back to back on the same two cores at tt, the old bench took
-421.7 s (deck 261.5 s, 5.8 min wall) and the new one 430.1 s (deck 333.7 s, 6.5 min wall). At ss and ff the new
-bench took 465.4 and 438.3 s. The CI run of 0c5704b read 9.0, 8.9 and 8.4 CPU minutes on its loaded eight cores,
-so those figures and these are not from the same machine.
+The settling run lasts 100 reference cycles instead of 80 and reads the lock flag through its window. The cut
+that pays for the longer run is the DCO law: the bench used to fit it over the whole band (a probe and 18 code sets
+in three runs, 90.4 CPU s at tt) and now fits it to seven code sets about 3.0 GHz in one run (26.3 s). Back to back
+on the same two cores at tt (`signoff sim`, schematic, behavioural DCO), the old bench took 421.7 s and the new one
+430.1 s. In CI the bench took 9.0, 8.7 and 7.9 CPU minutes against 9.0, 8.9 and 8.4 in the CI run of 0c5704b. Its
+wall time in CI reached 14.1 minutes at tt, so its time-out is 30 minutes; the 16 minutes first set from a run on
+two otherwise idle cores (7.9 minutes at ss) would have left under 2 minutes of margin in CI.
 
 ## What remains
 

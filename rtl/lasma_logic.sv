@@ -74,6 +74,7 @@ module lasma_logic (
     logic [5:0]        settle_middle_next;
     logic              settle_done;
     logic              settle_fail;
+    logic              settle_retry;
     logic signed [4:0] drift_change;
     logic [1:0]        drift_shift;
     logic              norm_load;
@@ -187,6 +188,7 @@ module lasma_logic (
         .cal_fail        (cal_fail),
         .ref_lost        (ref_lost),
         .attempts        (attempts),
+        .middle_retry    (settle_retry && state == STATE_MIDDLE),
         .tdc_sample      (tdc_sample),
         .in_range        (in_range),
         .early           (early),
@@ -265,6 +267,7 @@ module lasma_logic (
         .middle_next  (settle_middle_next),
         .done         (settle_done),
         .fail         (settle_fail),
+        .retry        (settle_retry),
         .drift_change (drift_change),
         .drift_shift  (drift_shift)
     );

@@ -1,7 +1,7 @@
 // Middle bank settle
 
 module lasma_middle_settle #(
-    parameter int LIMIT_CYCLES = 320
+    parameter int TRY_CYCLES = 256
 ) (
     input  logic              clk_ref,
     input  logic              rst_n,
@@ -17,6 +17,7 @@ module lasma_middle_settle #(
     output logic [5:0]        middle_next,
     output logic              done,
     output logic              fail,
+    output logic              retry,
     output logic signed [4:0] drift_change,
     output logic [1:0]        drift_shift
 );
@@ -63,9 +64,12 @@ module lasma_middle_settle #(
     logic               drift_late, drift_late_next;
     logic               drift_early, drift_early_next;
     logic               hold_again, hold_again_next;
+    logic [5:0]         again_code;
+    logic               second;
     logic [8:0]         cycle;
     logic               done_next;
     logic               fail_next;
+    logic               rail_next;
 
     // decisions
     logic               late;
@@ -90,6 +94,12 @@ module lasma_middle_settle #(
     logic signed [13:0] hold_step;
     logic signed [13:0] held_level;
     logic               rounds_back;
+    logic               repeat_here;
+    logic               try_over;
+    logic               retry_next;
+    logic [5:0]         level_code;
+    logic [5:0]         retry_coarse;
+    logic signed [13:0] retry_level;
     logic               hold_crossed;
     logic               evaluate;
     logic               freeze;
@@ -172,6 +182,7 @@ module lasma_middle_settle #(
                           : (hold_span == 4'd4) ? 14'(hold_change) <<< 4 : 14'(hold_change) <<< 5;
     assign held_level     = 14'({2'd0, hold_code, 6'd0});
     assign rounds_back    = (hold_change != 6'sd0) && (code_of(held_level - hold_step) == 14'(hold_code));
+    assign repeat_here    = hold_again && (again_code == hold_code);
     assign hold_crossed   = (hold_change > 0 && drift_early) || (hold_change < 0 && drift_late);
 
     assign evaluate = (mode == HOLD) && (hold_wait == 2'd3)
@@ -213,7 +224,7 @@ module lasma_middle_settle #(
         drift_early_next = drift_early;
         hold_again_next = hold_again;
         done_next       = 1'b0;
-        fail_next       = (cycle == 9'(LIMIT_CYCLES - 1));
+        rail_next       = 1'b0;
 
         case (mode)
             AVERAGE: begin
@@ -281,13 +292,13 @@ module lasma_middle_settle #(
                     done_next = 1'b1;
                 end else if (hold_valid >= 4'd2) begin
                     // A step that rounds back onto the held code for the
-                    // second hold running moves a whole code instead, so a
-                    // lock point about half a code away cannot keep the same
-                    // code held until MIDDLE's limit.
-                    level_next       = (rounds_back && hold_again)
+                    // second time on that code moves a whole code instead, so
+                    // a lock point about half a code away cannot keep the
+                    // same code held until the try's limit.
+                    level_next       = (rounds_back && repeat_here)
                                        ? held_level - ((hold_change > 0) ? 14'sd64 : -14'sd64)
                                        : held_level - hold_step;
-                    hold_again_next  = rounds_back && !hold_again;
+                    hold_again_next  = rounds_back && !repeat_here;
                     drift_late_next  = (hold_change > 0);
                     drift_early_next = (hold_change < 0);
                     if (in_range && hold_count == 4'd8) begin
@@ -319,15 +330,41 @@ module lasma_middle_settle #(
         // frozen middle code keeps half the bank on either side.
         if (code_of(level_next) < 14'sd16) begin
             level_next = level_next + CARRY_STEP;
-            if (base == 6'd0) fail_next = 1'b1;
+            if (base == 6'd0) rail_next = 1'b1;
             else              base_next = base - 6'd1;
         end else if (code_of(level_next) > 14'sd47) begin
             level_next = level_next - CARRY_STEP;
-            if (base == 6'd63) fail_next = 1'b1;
+            if (base == 6'd63) rail_next = 1'b1;
             else               base_next = base + 6'd1;
         end
         if (mode_next == HOLD && base_next != base)
             hold_code_next = 6'(code_of(level_next));
+    end
+
+    // give up the try
+    // A try that has not frozen within TRY_CYCLES, or carries past a coarse
+    // rail, starts once more from the held coarse code, or from the
+    // neighbour on the level's side when the level would land in the central
+    // half there. The second try keeps the level and starts with the medium
+    // kick, since the level already lies near the lock point; a kick that
+    // does not trap widens as in the first try. A failed second try fails
+    // the attempt.
+    assign try_over   = (cycle == 9'(TRY_CYCLES - 1)) || rail_next;
+    assign retry_next = try_over && !done_next && !second;
+    assign fail_next  = try_over && !done_next && second;
+    assign level_code = 6'(code_of(level));
+
+    always_comb begin
+        if (level_code <= 6'd21 && base != 6'd0) begin
+            retry_coarse = base - 6'd1;
+            retry_level  = level + CARRY_STEP;
+        end else if (level_code >= 6'd42 && base != 6'd63) begin
+            retry_coarse = base + 6'd1;
+            retry_level  = level - CARRY_STEP;
+        end else begin
+            retry_coarse = base;
+            retry_level  = level;
+        end
     end
 
     // place the code on the two banks
@@ -363,6 +400,9 @@ module lasma_middle_settle #(
         if (start) begin
             coarse_next = start_coarse;
             middle_next = 6'd32;
+        end else if (active && !done && !fail && retry_next) begin
+            coarse_next = retry_coarse;
+            middle_next = 6'(code_of(retry_level));
         end else if (active && !done && !fail) begin
             coarse_next = 6'(placed_coarse);
             middle_next = 6'(placed);
@@ -404,6 +444,9 @@ module lasma_middle_settle #(
             drift_late   <= 1'b0;
             drift_early  <= 1'b0;
             hold_again   <= 1'b0;
+            again_code   <= 6'd32;
+            second       <= 1'b0;
+            retry        <= 1'b0;
             cycle        <= 9'd0;
             done         <= 1'b0;
             fail         <= 1'b0;
@@ -411,11 +454,11 @@ module lasma_middle_settle #(
             drift_shift  <= 2'd0;
             coarse       <= 6'd32;
             middle       <= 6'd32;
-        end else if (start) begin
+        end else if (start || (active && !done && !fail && retry_next)) begin
             mode       <= AVERAGE;
-            level      <= START_LEVEL;
-            base       <= start_coarse;
-            kick_shift <= KICK_LARGE;
+            level      <= start ? START_LEVEL : retry_level;
+            base       <= start ? start_coarse : retry_coarse;
+            kick_shift <= start ? KICK_LARGE : KICK_MEDIUM;
             sign_valid <= 1'b0;
             previous_in_range <= 1'b0;
             slip_age   <= 3'd7;
@@ -428,12 +471,15 @@ module lasma_middle_settle #(
             drift_late <= 1'b0;
             drift_early <= 1'b0;
             hold_again <= 1'b0;
+            second     <= !start;
+            retry      <= !start;
             cycle      <= 9'd0;
             done       <= 1'b0;
             fail       <= 1'b0;
-            coarse     <= start_coarse;
-            middle     <= 6'd32;
+            coarse     <= start ? start_coarse : retry_coarse;
+            middle     <= start ? 6'd32 : 6'(code_of(retry_level));
         end else if (active && !done && !fail) begin
+            retry      <= 1'b0;
             mode       <= mode_next;
             level      <= level_next;
             base       <= base_next;
@@ -452,6 +498,8 @@ module lasma_middle_settle #(
             drift_late <= drift_late_next;
             drift_early <= drift_early_next;
             hold_again <= hold_again_next;
+            if (mode == HOLD && evaluate && !freeze && hold_valid >= 4'd2)
+                again_code <= hold_code;
             cycle      <= cycle + 9'd1;
             previous_in_range <= in_range;
             hold_slipped <= (mode == HOLD && hold_wait == 2'd3) && (hold_slipped || slip);

@@ -31,6 +31,7 @@ module lasma_regs (
     input  logic        cal_fail,
     input  logic        ref_lost,
     input  logic [1:0]  attempts,
+    input  logic        middle_retry,
     input  logic [7:0]  tdc_sample,
     input  logic        in_range,
     input  logic        early,
@@ -96,6 +97,7 @@ module lasma_regs (
 
     logic       lost_seen;
     logic [7:0] lost_count;
+    logic [1:0] retries;
 
     // write registers
     // A write of N restarts the loop through RESET, as does the restart bit.
@@ -118,8 +120,15 @@ module lasma_regs (
             override_small  <= 1'b0;
             lost_seen       <= 1'b0;
             lost_count      <= 8'd0;
+            retries         <= 2'd0;
         end else begin
             restart <= 1'b0;
+
+            // count MIDDLE's retries
+            if (restart)
+                retries <= 2'd0;
+            else if (middle_retry && retries != 2'd3)
+                retries <= retries + 2'd1;
 
             // note losses of lock
             if (lock_lost) begin
@@ -154,6 +163,7 @@ module lasma_regs (
                     ADDRESS_EVENTS: begin
                         if (reg_write_data[1]) lost_seen  <= 1'b0;
                         if (reg_write_data[1]) lost_count <= 8'd0;
+                        if (reg_write_data[1]) retries    <= 2'd0;
                     end
                     default: ;
                 endcase
@@ -175,7 +185,7 @@ module lasma_regs (
             ADDRESS_KP_SMALL:     reg_read_data = kp_small;
             ADDRESS_KI_SMALL:     reg_read_data = ki_small;
             ADDRESS_STATUS:       reg_read_data = {tdc_sample, cal_fail, late, early, in_range, lock, state};
-            ADDRESS_EVENTS:       reg_read_data = {lost_count, 2'd0, refined, attempts, cal_fail, lost_seen, ref_lost};
+            ADDRESS_EVENTS:       reg_read_data = {lost_count, retries, refined, attempts, cal_fail, lost_seen, ref_lost};
             ADDRESS_BANKS:        reg_read_data = {2'd0, middle, 2'd0, coarse};
             ADDRESS_FINE_CODE:    reg_read_data = {2'd0, lock_count, 2'd0, fine};
             ADDRESS_INTEGRATOR:   reg_read_data = integrator;

@@ -46,9 +46,11 @@ module lasma_logic_tb;
     localparam logic [2:0] STATE_MIDDLE = 3'd2;
     localparam logic [2:0] STATE_NORM   = 3'd3;
 
-    // cycles the user guide states: lock from a restart, cal_fail after three attempts
+    // cycles the user guide states: lock from a restart, one MIDDLE try, one attempt, cal_fail after three attempts
     localparam int LOCK_LIMIT_CYCLES     = 1000;
-    localparam int CAL_FAIL_LIMIT_CYCLES = 4440;
+    localparam int TRY_CYCLES            = 256;
+    localparam int ATTEMPT_CYCLES        = 16 + 408 + 2 * TRY_CYCLES + 224 + 512;
+    localparam int CAL_FAIL_LIMIT_CYCLES = 3 * ATTEMPT_CYCLES;
 
     logic        clk_ref;
     logic        clk_fb;
@@ -742,6 +744,215 @@ module lasma_logic_tb;
         ref_running = 1'b0;
     endtask
 
+    // fail MIDDLE's first try, or every try
+    // A word that reads early and out of range holds MIDDLE's kick and never
+    // crosses, so no try can freeze. With keep_failing clear the word is
+    // released at the retry, and the second try must settle and lock within
+    // the same attempt.
+    task automatic case_middle_retry(input bit keep_failing);
+        integer      middle_cycle;
+        integer      retry_cycle;
+        integer      leave_cycle;
+        integer      lock_cycle;
+        integer      fail_cycle;
+        integer      resets;
+        integer      lock_seen;
+        logic [2:0]  previous;
+        logic [2:0]  left_to;
+        logic [5:0]  held_coarse;
+        logic [15:0] events;
+        start_closed_loop("tt", 1000.0, keep_failing ? 9 : 8);
+        cycle_now    = 0;
+        middle_cycle = -1;
+        retry_cycle  = -1;
+        leave_cycle  = -1;
+        lock_cycle   = -1;
+        fail_cycle   = -1;
+        resets       = 0;
+        lock_seen    = 0;
+        left_to      = STATE_RESET;
+        held_coarse  = 6'd0;
+        write_register(ADDRESS_DIVIDER, 16'd4);
+        previous = state;
+        repeat (CAL_FAIL_LIMIT_CYCLES + 400) begin
+            @(posedge clk_ref); #200;
+            cycle_now = cycle_now + 1;
+
+            // force the word from MIDDLE's first cycle
+            if (state == STATE_MIDDLE && previous != STATE_MIDDLE && middle_cycle < 0) begin
+                middle_cycle = cycle_now;
+                force_word   = 1'b1;
+                forced_word  = 8'b0000_0000;
+            end
+            if (middle_cycle > 0 && state == STATE_RESET && previous != STATE_RESET)
+                resets = resets + 1;
+            if (middle_cycle > 0 && retry_cycle < 0)
+                held_coarse = dut.settle.base;
+
+            // note the retry and the end of the first attempt's MIDDLE
+            read_register(ADDRESS_EVENTS, events);
+            if (events[7:6] != 2'd0 && retry_cycle < 0) begin
+                retry_cycle = cycle_now;
+                check(state == STATE_MIDDLE, $sformatf("state %0d at the retry, not MIDDLE", state));
+                check(dut.settle.base == held_coarse,
+                      $sformatf("retry from coarse %0d, not the held %0d", dut.settle.base, held_coarse));
+                if (!keep_failing)
+                    force_word = 1'b0;
+            end
+            if (middle_cycle > 0 && leave_cycle < 0 && previous == STATE_MIDDLE && state != STATE_MIDDLE) begin
+                leave_cycle = cycle_now;
+                left_to     = state;
+            end
+            if (lock) lock_seen = lock_seen + 1;
+            if (lock && lock_cycle < 0) lock_cycle = cycle_now;
+            if (cal_fail && fail_cycle < 0) fail_cycle = cycle_now;
+            previous = state;
+            if (!keep_failing && lock_cycle > 0) break;
+        end
+        force_word = 1'b0;
+        read_register(ADDRESS_EVENTS, events);
+        $display("CASE %s MIDDLE from cycle %0d, retry at %0d, MIDDLE left at %0d to state %0d, lock at %0d, cal_fail at %0d, EVENTS %h",
+                 case_name, middle_cycle, retry_cycle, leave_cycle, left_to, lock_cycle, fail_cycle, events);
+        check(middle_cycle > 0, "MIDDLE not reached");
+        check(retry_cycle > middle_cycle && retry_cycle - middle_cycle <= TRY_CYCLES + 2,
+              $sformatf("retry %0d cycles into MIDDLE, limit %0d", retry_cycle - middle_cycle, TRY_CYCLES + 2));
+        if (keep_failing) begin
+            check(left_to == STATE_RESET && leave_cycle - middle_cycle <= 2 * TRY_CYCLES + 2,
+                  $sformatf("second try left MIDDLE after %0d cycles to state %0d, limit %0d to RESET",
+                            leave_cycle - middle_cycle, left_to, 2 * TRY_CYCLES + 2));
+            check(fail_cycle > 0 && fail_cycle <= CAL_FAIL_LIMIT_CYCLES,
+                  $sformatf("cal_fail at cycle %0d, limit %0d", fail_cycle, CAL_FAIL_LIMIT_CYCLES));
+            check(lock_seen == 0, $sformatf("lock high for %0d cycles", lock_seen));
+            check(state == STATE_RESET, $sformatf("state %0d after cal_fail, not RESET", state));
+            check(events[2] == 1'b1 && events[4:3] == 2'd3 && events[7:6] == 2'd3,
+                  $sformatf("EVENTS reads %h, not cal_fail with three failures and three retries", events));
+        end else begin
+            check(left_to == STATE_NORM, $sformatf("the retry left MIDDLE to state %0d, not NORM", left_to));
+            check(resets == 0, $sformatf("%0d passes through RESET after MIDDLE began", resets));
+            check(lock_cycle > 0 && lock_cycle <= ATTEMPT_CYCLES,
+                  $sformatf("lock at cycle %0d, limit %0d", lock_cycle, ATTEMPT_CYCLES));
+            check(events[7:6] == 2'd1 && events[4:3] == 2'd0,
+                  $sformatf("EVENTS reads %h, not one retry and no failure", events));
+            if (lock_cycle > 0) check_held(300);
+        end
+        check(dco.fault == 0, "behavioural DCO fault");
+        ref_running = 1'b0;
+    endtask
+
+    // repeat a hold on one middle code
+    // A settle block of its own, driven word by word: two holds on code 32
+    // that each leave the window with a change of +2 over four samples round
+    // back onto 32, so the second steps a whole code. A hold that rounds back
+    // on another code after a move steps only its half code.
+    logic              unit_start;
+    logic              unit_in_range;
+    logic signed [4:0] unit_error;
+    logic [5:0]        unit_coarse;
+    logic [5:0]        unit_middle;
+    logic [5:0]        unit_coarse_next;
+    logic [5:0]        unit_middle_next;
+    logic              unit_done;
+    logic              unit_fail;
+    logic              unit_retry;
+    logic signed [4:0] unit_drift_change;
+    logic [1:0]        unit_drift_shift;
+
+    lasma_middle_settle unit (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_n),
+        .start        (unit_start),
+        .active       (!unit_start),
+        .start_coarse (6'd30),
+        .in_range     (unit_in_range),
+        .error        (unit_error),
+        .edges        (4'd1),
+        .coarse       (unit_coarse),
+        .middle       (unit_middle),
+        .coarse_next  (unit_coarse_next),
+        .middle_next  (unit_middle_next),
+        .done         (unit_done),
+        .fail         (unit_fail),
+        .retry        (unit_retry),
+        .drift_change (unit_drift_change),
+        .drift_shift  (unit_drift_shift)
+    );
+
+    // drive one sample
+    task automatic unit_sample(input bit in_range, input integer error);
+        @(negedge clk_ref);
+        unit_in_range = in_range;
+        unit_error    = 5'(error);
+        @(posedge clk_ref); #100;
+    endtask
+
+    // hold once: wait, then samples 0 to 4 from a first error, then out of range
+    task automatic unit_hold(input integer first, input integer fourth);
+        integer guard;
+        guard = 0;
+        while (unit.mode != 2'd2 && guard < 64) begin
+            unit_sample(1'b1, first);
+            guard = guard + 1;
+        end
+        repeat (3) unit_sample(1'b1, first);
+        unit_sample(1'b1, first);
+        unit_sample(1'b1, first);
+        unit_sample(1'b1, first);
+        unit_sample(1'b1, fourth);
+        unit_sample(1'b1, fourth);
+        unit_sample(1'b0, 9);
+    endtask
+
+    task automatic case_middle_hold_again;
+        integer guard;
+        integer level_first;
+        integer level_second;
+        integer level_moved;
+        integer level_other;
+        force_word    = 1'b1;
+        forced_word   = 8'b0000_1111;
+        unit_start    = 1'b1;
+        unit_in_range = 1'b1;
+        unit_error    = 5'sd1;
+        start_reference(4000.0);
+        rst_n = 1'b0;
+        #1000;
+        rst_n = 1'b1;
+        @(posedge clk_ref); #100;
+        unit_start = 1'b0;
+
+        // cross the lock point until the block holds
+        guard = 0;
+        while (unit.mode != 2'd1 && guard < 400) begin
+            unit_sample(1'b1, ((guard / 8) % 2 == 0) ? 1 : -1);
+            guard = guard + 1;
+        end
+        check(unit.mode == 2'd1 && unit.level == 2048,
+              $sformatf("no capture at level 32.0 after %0d samples (mode %0d, level %0d)", guard, unit.mode, unit.level));
+
+        // hold twice on 32, each rounding back
+        unit_hold(-1, 1);
+        level_first = unit.level;
+        unit_hold(-3, -1);
+        level_second = unit.level;
+        $display("CASE %s levels after the holds on 32: %0.3f then %0.3f", case_name, level_first / 64.0,
+                 level_second / 64.0);
+        check(level_first == 2016, $sformatf("first hold on 32 left level %0.3f, not 31.500", level_first / 64.0));
+        check(level_second == 1984, $sformatf("second hold on 32 left level %0.3f, not 31.000", level_second / 64.0));
+
+        // move, then round back once on the new code
+        unit_hold(-5, 1);
+        level_moved = unit.level;
+        unit_hold(-5, -3);
+        level_other = unit.level;
+        $display("CASE %s levels after a move and a hold on %0d: %0.3f then %0.3f", case_name, (level_moved + 32) / 64,
+                 level_moved / 64.0, level_other / 64.0);
+        check((level_moved + 32) / 64 == 30, $sformatf("the move left level %0.3f, not code 30", level_moved / 64.0));
+        check(level_other == 30 * 64 - 32,
+              $sformatf("one rounding back on code 30 left level %0.3f, not 29.500", level_other / 64.0));
+        check(unit_done == 1'b0 && unit_fail == 1'b0, "unit froze or failed");
+        ref_running = 1'b0;
+    endtask
+
     // lose and regain the reference
     task automatic case_reference_lost;
         integer lock_cycle;
@@ -1151,6 +1362,9 @@ module lasma_logic_tb;
         force_word     = 1'b1;
         forced_word    = 8'b0000_1111;
         probe_word     = 8'b0000_1111;
+        unit_start     = 1'b1;
+        unit_in_range  = 1'b0;
+        unit_error     = 5'sd0;
         configure_dco;
         if (!$value$plusargs("case=%s", case_name))
             case_name = "";
@@ -1168,6 +1382,9 @@ module lasma_logic_tb;
         else if (case_name == "reset")                 case_reset;
         else if (case_name == "registers")             case_registers;
         else if (case_name == "calibration_fails")     case_calibration_fails;
+        else if (case_name == "middle_retry")          case_middle_retry(1'b0);
+        else if (case_name == "middle_fails")          case_middle_retry(1'b1);
+        else if (case_name == "middle_hold_again")     case_middle_hold_again;
         else if (case_name == "reference_lost")        case_reference_lost;
         else if (case_name == "lock_lost")             case_lock_lost;
         else if (case_name == "change_n")              case_change_n;

@@ -32,8 +32,9 @@ constexpr int central_high = 47;
 constexpr int synchroniser_edges = 2;
 constexpr int watchdog_edges = 4;
 constexpr int flag_edges = synchroniser_edges + watchdog_edges;
-// One attempt is at most RESET, COARSE, MIDDLE, NORM and TRACK's limits.
-constexpr long attempt_cycles = 16 + 6 * 68 + 320 + 224 + 512;
+// One attempt is at most RESET, COARSE, MIDDLE's two tries, NORM and TRACK's limits.
+constexpr long middle_try_cycles = 256;
+constexpr long attempt_cycles = 16 + 6 * 68 + 2 * middle_try_cycles + 224 + 512;
 constexpr int failed_attempts = 3;
 constexpr long cal_fail_limit_cycles = failed_attempts * attempt_cycles;
 constexpr double quarter_span_codes = 16;
@@ -46,6 +47,8 @@ constexpr double peaking_limit_db = 1.5;
 // Registers beyond the fixed set
 constexpr int events_address = 11;
 constexpr std::uint16_t events_refined = 1u << 5;
+constexpr std::uint16_t events_retries = 3u << 6;
+constexpr int events_retries_shift = 6;
 constexpr int integrator_address = 14;
 constexpr double integrator_scale = 1024;
 constexpr int override_address = 15;
@@ -72,6 +75,13 @@ constexpr long transfer_window = 65536;
 constexpr double modulation_of_sigma = 0.5;
 constexpr double target_alpha = 0.09;
 constexpr double pi = 3.14159265358979323846;
+
+// Population of DCO laws
+constexpr double population_scale_low = 0.99;
+constexpr double population_scale_high = 1.01;
+constexpr int population_scales = 21;
+constexpr int population_offsets = 4;
+constexpr int population_phases = 4;
 
 std::string format(const char* pattern, ...)
 {
@@ -1278,10 +1288,17 @@ void law_offsets(Context& context)
                         progress(format("%s %s law x%.4f N = %d phase %d: %d restarts", name.c_str(),
                                         file.corner.c_str(), scales[s], n, phase, calibration.restarts));
                     }
-                    if (!calibration.reached_lock())
+                    if (!calibration.reached_lock()) {
                         ++unlocked;
-                    else
+                        const int retries =
+                            (run->loop.read_register(events_address) & events_retries) >> events_retries_shift;
+                        progress(format("%s %s law x%.4f N = %d phase %d: no lock within %ld cycles, state %d, "
+                                        "%d MIDDLE retries",
+                                        name.c_str(), file.corner.c_str(), scales[s], n, phase, lock_limit_cycles,
+                                        run->now().state, retries));
+                    } else {
                         worst = std::max(worst, calibration.lock_cycles);
+                    }
                 }
             }
             context.report.check(name, unlocked == 0 && restarted == 0,
@@ -1291,6 +1308,140 @@ void law_offsets(Context& context)
                                         unlocked, restarted));
         }
     }
+}
+
+// Case 12: lock from reset over a population of DCO laws
+// Each corner's fit is scaled in gain and shifted by fractions of a coarse
+// step, so the lock point falls anywhere between middle and coarse codes.
+// A run above the lock limit is listed as a miss, not failed, since no
+// population of laws is expected to lock at the first try everywhere.
+struct PopulationRun {
+    std::string corner;
+    double scale = 1;
+    double offset = 0;
+    int n = 0;
+    int phase = 0;
+    long lock_cycles = -1;
+    int retries = 0;
+    int restarts = 0;
+    long middle_success = -1;
+};
+
+struct PopulationTally {
+    long runs = 0;
+    long retries = 0;
+    long restarts = 0;
+    long misses = 0;
+    long unlocked = 0;
+    long worst_lock = -1;
+    long longest_middle = -1;
+    std::vector<PopulationRun> missed;
+
+    void add(const PopulationRun& run)
+    {
+        ++runs;
+        retries += run.retries;
+        restarts += run.restarts;
+        if (run.lock_cycles < 0)
+            ++unlocked;
+        else
+            worst_lock = std::max(worst_lock, run.lock_cycles);
+        if (run.lock_cycles < 0 || run.lock_cycles > lock_limit_cycles) {
+            ++misses;
+            missed.push_back(run);
+        }
+        longest_middle = std::max(longest_middle, run.middle_success);
+    }
+};
+
+PopulationRun population_run(const Fit& fit, double offset, std::uint64_t seed, int n, int phase, int phases)
+{
+    PopulationRun result;
+    result.offset = offset;
+    result.n = n;
+    result.phase = phase;
+    auto run = new_run(fit, seed, phase, phases);
+    run->set_offset(Codes{offset, 0, 0});
+    const std::size_t write = run->write(address::divider, static_cast<std::uint16_t>(n - 8));
+    int previous = run->now().state;
+    int retries_seen = 0;
+    long try_start = -1;
+    while (static_cast<long>(run->samples.size() - 1 - write) < cal_fail_limit_cycles && !run->now().lock &&
+           !run->now().cal_fail) {
+        run->step();
+        const long cycle = static_cast<long>(run->samples.size() - 1 - write);
+        const int state = run->now().state;
+        if (state == state_reset && previous != state_reset)
+            ++result.restarts;
+        if (state == state_middle && previous != state_middle)
+            try_start = cycle;
+        if (state == state_middle) {
+            const int retries = (run->loop.read_register(events_address) & events_retries) >> events_retries_shift;
+            if (retries != retries_seen)
+                try_start = cycle;
+            retries_seen = retries;
+        }
+        if (previous == state_middle && state == state_norm)
+            result.middle_success = std::max(result.middle_success, cycle - try_start);
+        previous = state;
+    }
+    if (run->now().lock)
+        result.lock_cycles = static_cast<long>(run->samples.size() - 1 - write);
+    result.retries = (run->loop.read_register(events_address) & events_retries) >> events_retries_shift;
+    return result;
+}
+
+void population(Context& context)
+{
+    const std::string name = "population";
+    PopulationTally tally;
+    long planned = 0;
+    for (const FitFile& file : context.fits) {
+        int index = 0;
+        for (int s = 0; s < population_scales; ++s) {
+            const double scale = population_scale_low +
+                                 (population_scale_high - population_scale_low) * s / (population_scales - 1);
+            Fit fit = file.fit;
+            fit.dco_k_ps_per_ff *= scale;
+            for (int o = 0; o < population_offsets; ++o) {
+                const double offset = double(o) / population_offsets;
+                long worst = -1;
+                int retries = 0, restarts = 0, unlocked = 0;
+                for (int n = n_lowest; n <= n_highest; ++n)
+                    for (int phase = 0; phase < population_phases; ++phase, ++index) {
+                        ++planned;
+                        PopulationRun run = population_run(fit, offset, run_seed(context.case_index, file.corner, n, index),
+                                                           n, phase, population_phases);
+                        run.corner = file.corner;
+                        run.scale = scale;
+                        tally.add(run);
+                        worst = std::max(worst, run.lock_cycles);
+                        unlocked += run.lock_cycles < 0 ? 1 : 0;
+                        retries += run.retries;
+                        restarts += run.restarts;
+                    }
+                progress(format("%s %s law x%.4f coarse offset %.3f: worst lock %ld cycles, %d retries, %d restarts, "
+                                "%d without lock",
+                                name.c_str(), file.corner.c_str(), scale, offset, worst, retries, restarts, unlocked));
+            }
+        }
+    }
+    for (const PopulationRun& run : tally.missed)
+        progress(format("MISS %s %s law x%.4f coarse offset %.3f N = %d phase %d: lock at cycle %ld, %d retries, %d "
+                        "restarts",
+                        name.c_str(), run.corner.c_str(), run.scale, run.offset, run.n, run.phase, run.lock_cycles,
+                        run.retries, run.restarts));
+    context.report.check(name, tally.runs == planned && planned > 0,
+                         format("every run of the population done (%ld of %ld)", tally.runs, planned));
+    context.report.check(name, tally.unlocked == 0,
+                         format("every run locks before cal_fail (%ld without lock)", tally.unlocked));
+    std::printf("population_runs = %ld\n", tally.runs);
+    std::printf("population_retries = %ld\n", tally.retries);
+    std::printf("population_restarts = %ld\n", tally.restarts);
+    std::printf("population_worst_lock_cycles = %ld\n", tally.worst_lock);
+    std::printf("population_misses = %ld\n", tally.misses);
+    std::printf("population_unlocked = %ld\n", tally.unlocked);
+    std::printf("population_middle_longest_cycles = %ld\n", tally.longest_middle);
 }
 
 const Case cases[] = {
@@ -1305,6 +1456,7 @@ const Case cases[] = {
     {"gain_misread", gain_misread},
     {"refinement_jitter", refinement_jitter},
     {"law_offsets", law_offsets},
+    {"population", population},
 };
 
 // Known answers of the judges

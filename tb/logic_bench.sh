@@ -12,7 +12,8 @@ cases="decode_table decode_sweep pi_response lock_step_late lock_step_early lock
        lock_tt_n10 lock_tt_n11 lock_tt_n12 lock_tt_n13 lock_tt_n14
        lock_ss_n10 lock_ss_n11 lock_ss_n12 lock_ss_n13 lock_ss_n14
        lock_ff_n10 lock_ff_n11 lock_ff_n12 lock_ff_n13 lock_ff_n14
-       calibration_fails reference_lost lock_lost change_n drift refine"
+       calibration_fails middle_retry middle_fails middle_hold_again reference_lost lock_lost change_n
+       drift refine"
 
 # build both testbenches
 echo "logic_bench: building the Icarus testbench and the model bench" >&2
@@ -74,7 +75,18 @@ for name in $model_cases; do
 done
 echo "logic_bench: model cases $model_checks checks, $model_failures failures" >&2
 
+# pass the population's figures on
+population=""
+for figure in runs retries restarts worst_lock_cycles misses unlocked middle_longest_cycles; do
+    line=$(grep -E "^population_$figure = -?[0-9]+$" "$work/model_population.out" 2>/dev/null)
+    [ -n "$line" ] || { echo "logic_bench: the population case printed no population_$figure" >&2; exit 1; }
+    population="$population$line
+"
+done
+grep '^logic_bench: MISS population' "$work/model_population.log" >&2
+
 echo "failures = $((failures + model_failures))"
 echo "icarus_failures = $failures"
 echo "model_failures = $model_failures"
 echo "reset_unknowns = $unknowns"
+printf '%s' "$population"

@@ -79,9 +79,18 @@ constexpr double pi = 3.14159265358979323846;
 // Population of DCO laws
 constexpr double population_scale_low = 0.99;
 constexpr double population_scale_high = 1.01;
-constexpr int population_scales = 21;
-constexpr int population_offsets = 4;
-constexpr int population_phases = 4;
+constexpr int population_seed_step = 100;
+
+struct PopulationSize {
+    int scales;
+    int offsets;
+    int phases;
+    int seed_sets;
+};
+
+constexpr PopulationSize population_bench{21, 4, 4, 1};
+constexpr PopulationSize population_wide{41, 8, 8, 2};
+PopulationSize population_size = population_bench;
 
 std::string format(const char* pattern, ...)
 {
@@ -1396,22 +1405,31 @@ void population(Context& context)
     const std::string name = "population";
     PopulationTally tally;
     long planned = 0;
-    for (const FitFile& file : context.fits) {
+    const PopulationSize& size = population_size;
+
+    // list each fit once for every set of seeds
+    std::vector<std::pair<int, const FitFile*>> passes;
+    for (int set = 0; set < size.seed_sets; ++set)
+        for (const FitFile& file : context.fits)
+            passes.push_back({context.case_index + population_seed_step * set, &file});
+
+    for (const auto& [seed_index, fit_file] : passes) {
+        const FitFile& file = *fit_file;
         int index = 0;
-        for (int s = 0; s < population_scales; ++s) {
+        for (int s = 0; s < size.scales; ++s) {
             const double scale = population_scale_low +
-                                 (population_scale_high - population_scale_low) * s / (population_scales - 1);
+                                 (population_scale_high - population_scale_low) * s / (size.scales - 1);
             Fit fit = file.fit;
             fit.dco_k_ps_per_ff *= scale;
-            for (int o = 0; o < population_offsets; ++o) {
-                const double offset = double(o) / population_offsets;
+            for (int o = 0; o < size.offsets; ++o) {
+                const double offset = double(o) / size.offsets;
                 long worst = -1;
                 int retries = 0, restarts = 0, unlocked = 0;
                 for (int n = n_lowest; n <= n_highest; ++n)
-                    for (int phase = 0; phase < population_phases; ++phase, ++index) {
+                    for (int phase = 0; phase < size.phases; ++phase, ++index) {
                         ++planned;
-                        PopulationRun run = population_run(fit, offset, run_seed(context.case_index, file.corner, n, index),
-                                                           n, phase, population_phases);
+                        PopulationRun run = population_run(fit, offset, run_seed(seed_index, file.corner, n, index), n,
+                                                           phase, size.phases);
                         run.corner = file.corner;
                         run.scale = scale;
                         tally.add(run);
@@ -1575,6 +1593,33 @@ int self_test()
         expect("judge_watchdog_relapse", flags_edge(edges, 1500) == 7);
     }
 
+    // population tally in both orders, with a miss above the limit and a run without lock
+    {
+        const auto tallied = [](const std::vector<long>& locks) {
+            PopulationTally tally;
+            for (std::size_t i = 0; i < locks.size(); ++i) {
+                PopulationRun run;
+                run.lock_cycles = locks[i];
+                run.retries = locks[i] > 900 ? 1 : 0;
+                run.restarts = locks[i] > 1100 || locks[i] < 0 ? 2 : 0;
+                run.middle_success = 100 + 10 * static_cast<long>(i);
+                tally.add(run);
+            }
+            return tally;
+        };
+        const PopulationTally up = tallied({700, 950, 1200, -1});
+        const PopulationTally down = tallied({-1, 1200, 950, 700});
+        const auto known = [](const PopulationTally& tally) {
+            return tally.runs == 4 && tally.worst_lock == 1200 && tally.misses == 2 && tally.unlocked == 1 &&
+                   tally.retries == 2 && tally.restarts == 4 && tally.longest_middle == 130 &&
+                   tally.missed.size() == 2;
+        };
+        expect("population_tally_rising", known(up));
+        expect("population_tally_falling", known(down));
+        const PopulationTally edge = tallied({1000, 999});
+        expect("population_tally_limit", edge.misses == 0 && edge.worst_lock == 1000);
+    }
+
     // law helpers at the synthetic tt point
     {
         Fit law;
@@ -1603,7 +1648,7 @@ int self_test()
     return failed == 0 ? 0 : 1;
 }
 
-const char* const usage_text = "usage: lasma_logic_bench [--fits DIR] [--case NAME]\n"
+const char* const usage_text = "usage: lasma_logic_bench [--fits DIR] [--case NAME] [--wide]\n"
                                "       lasma_logic_bench --list\n"
                                "       lasma_logic_bench --self-test\n";
 
@@ -1621,6 +1666,10 @@ int main(int argc, char** argv)
             for (const Case& entry : cases)
                 std::printf("%s\n", entry.name);
             return 0;
+        }
+        if (option == "--wide") {
+            population_size = population_wide;
+            continue;
         }
         if ((option == "--fits" || option == "--case") && i + 1 < argc) {
             (option == "--fits" ? directory : only) = argv[++i];

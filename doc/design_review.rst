@@ -205,14 +205,25 @@ Its case names are those of ``tb/logic_bench.cpp``.
      - On the ff fit with the DCO gain scaled by 0.9985, MIDDLE's first kick does not trap the phase and the
        attempt starts again from the search (5.8 us).
      - blocks lock_time
-     - MIDDLE decides a failed kick early and retries once from the held coarse code or its neighbour.
-     - Pending key ``middle-first-kick``.
+     - A MIDDLE try that has not frozen within 256 cycles, or carries past a coarse rail, is retried once in the
+       same attempt, from the held coarse code or its neighbour on the level's side, keeping the level. Only a
+       failed second try fails the attempt. EVENTS counts the retries.
+     - The logic bench's case ``population``: each fit with the gain scaled by 0.99 to 1.01 and the law shifted by
+       quarters of a coarse code, N = 10 to 14, four phases, 5040 runs with 0 retries, 0 restarts and the slowest
+       lock at cycle 877 (run of ``bash tb/logic_bench.sh`` at 7acd061, model). Its wide form (``--wide``, 78720
+       runs) gave 15 retries, 0 restarts and 959 cycles at b7e01b2, against 1 restart and 1388 cycles (5.55 us)
+       with the logic of 9ad846e. The row ``lock_time`` read 3.344, 3.16 and 3.448 us at tt, ss and ff
+       (``lasma_model lock --lock-seeds 1-64`` at b7e01b2).
    * - F1
      - A retry that waits for MIDDLE's 320-cycle limit and skips only RESET and COARSE still ends near 4.2 us.
      - blocks lock_time
-     - Decide by about 240 cycles, clear MIDDLE's fail flag, restart the settle block from the retry's code, and
-       restate the attempt's and cal_fail's bounds.
-     - Pending key ``middle-first-kick``.
+     - The try's limit is 256 cycles, above the longest try that froze on the committed fits (239 cycles in the
+       population case, 240 in the model's lock runs at ff). The second try starts from the retry's code with the
+       first try's level and the 8-code kick, with MIDDLE's fail flag low. An attempt is at most 1672 cycles and
+       cal_fail rises within 5016 cycles (the logic's user guide, Restarts and cal_fail).
+     - The Icarus cases ``middle_retry`` (retry 257 cycles into MIDDLE, lock at cycle 953 in the same attempt),
+       ``middle_fails`` (the second try ends in RESET 513 cycles into MIDDLE, cal_fail at cycle 2815) and
+       ``calibration_fails``, and the retried runs of the case ``population --wide`` (slowest lock at cycle 959).
    * - R4-5
      - At tt the settling run ends with 26 samples at one code, short of the lock detector's 32, so lock is never
        said.

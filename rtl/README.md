@@ -31,7 +31,7 @@ The bank codes, div_s, state and cal_fail are flop outputs on clk_ref. ref_lost 
 |---|---|---|---|
 | 0 | RESET | banks at 32 (or the manual codes), integrator at 32.0, N loaded | 16 |
 | 1 | COARSE | binary search of the coarse bank, MSB first, six decisions | 408 |
-| 2 | MIDDLE | middle bank acquires frequency and phase, frozen in its central half | at most 320 |
+| 2 | MIDDLE | middle bank acquires frequency and phase, frozen in its central half | two tries of at most 256 |
 | 3 | NORM | match of the fine bank, middle-to-fine ratios, loop gain, by timed open-loop legs | at most 224 |
 | 4 | TRACK | two-slope PI filter on the fine bank, lock after 32 qualifying cycles | at most 512 until lock |
 
@@ -82,7 +82,17 @@ The landing error after the search can be a whole coarse step (26 middle codes),
 
 A crossing counts only when the phase passes the TDC's window (an in-range sample on either side) or the edge counter slips within three cycles, because the lock point lies 40 ps from the reference edge itself. The sign also flips at half a period, where the word carries the reference's falling edge, but no slip comes with that flip.
 
-MIDDLE freezes when 8 held samples move by at most 2 error units, or by 4 when the hold before, on the neighbouring middle code, moved the other way, or when 4 samples do not move at all, with the middle code in its central half (16 to 47) and exactly one feedback edge in every held cycle. Each sample reads to a unit either side, so a move of 2 over 8 samples is at most half a unit a cycle, a quarter of the fine span at ff and N = 10, where a middle code moves the phase least (0.63 units a cycle). A move of 4 whose drift has changed sign since the neighbouring code's hold marks one of the two nearest codes; a move of 4 without that steps a whole middle code and holds again. The last condition keeps MIDDLE from freezing on a feedback clock at half the rate, where each TDC word stands for two reference cycles and can read in range every cycle. The logic bench's runs leave at most 11.8 fine codes of drift at a freeze (design-failure note "MIDDLE's freeze rule without margin at ff, N = 10"). Whenever the rounded level leaves the central half, MIDDLE carries into the coarse bank: the coarse code moves by one and the level by 26 middle codes in the other direction. The capacitance law of the banks gives 25.2 to 26.3 middle codes a coarse step over the bands and corners, and the settle absorbs the difference. A carry beyond coarse 0 or 63, or no freeze within 320 cycles, fails the attempt. A hold's step that rounds back onto the held code for the second hold running moves a whole middle code instead, since with the lock point about half a code away the same hold would otherwise repeat until the limit (design-failure note "MIDDLE repeats a hold half a code from the lock point").
+MIDDLE freezes when 8 held samples move by at most 2 error units, or by 4 when the hold before, on the neighbouring middle code, moved the other way, or when 4 samples do not move at all, with the middle code in its central half (16 to 47) and exactly one feedback edge in every held cycle. Each sample reads to a unit either side, so a move of 2 over 8 samples is at most half a unit a cycle, a quarter of the fine span at ff and N = 10, where a middle code moves the phase least (0.63 units a cycle). A move of 4 whose drift has changed sign since the neighbouring code's hold marks one of the two nearest codes; a move of 4 without that steps a whole middle code and holds again. The last condition keeps MIDDLE from freezing on a feedback clock at half the rate, where each TDC word stands for two reference cycles and can read in range every cycle. The logic bench's runs leave at most 11.7 fine codes of drift at a freeze (design-failure note "MIDDLE's freeze rule without margin at ff, N = 10"). Whenever the rounded level leaves the central half, MIDDLE carries into the coarse bank: the coarse code moves by one and the level by 26 middle codes in the other direction. The capacitance law of the banks gives 25.2 to 26.3 middle codes a coarse step over the bands and corners, and the settle absorbs the difference. A hold's step that rounds back onto the held code moves a whole middle code instead when the hold before rounded back onto the same code, since with the lock point about half a code away the same hold would otherwise repeat until the limit (design-failure note "MIDDLE repeats a hold half a code from the lock point"). The rule is tied to the code that repeated, so a rounding back on another code counts as its first.
+
+A try that has not frozen within 256 cycles, or that carries beyond coarse 0 or 63, is given up, and MIDDLE tries once more within the same attempt, with no new search. Its fail flag stays low and EVENTS counts the retry. The second try runs from the coarse code that the first one held, or from its neighbour when the level lies on one side of the bank:
+
+| Level at the retry | Coarse code of the second try | Its starting level |
+|---|---|---|
+| 21 or below | held − 1 | level + 26 |
+| 22 to 41 | held | level |
+| 42 or above | held + 1 | level − 26 |
+
+The neighbour puts the lock point back in the central half with another fraction of a middle code, because a coarse step is not a whole number of middle codes (design-failure note "A MIDDLE that cannot freeze restarts the whole calibration"). The second try keeps the level, since it already lies near the lock point, and starts with the 8-code kick, which widens to 32 codes as in the first try if it does not trap the phase. Only a failed second try fails the attempt. The try's limit lies above the tries that froze on the committed fits: 239 cycles at most in the logic bench's population case and 240 in the model's lock runs (ff, seeds 1 to 64). A wider population (78720 runs, below) also froze tries of 241 to 316 cycles before the retry existed, 24 of them; with the 256-cycle limit 15 runs retry there and every run locks within 959 cycles (design-failure note "A slow MIDDLE try retried from scratch").
 
 The settled codes are readable in SETTLED, and the freeze's drift in DRIFT.
 
@@ -147,9 +157,9 @@ A TRACK cycle counts towards lock when its sample and the one before are both in
 
 ## Restarts and cal_fail
 
-Every restart passes through RESET and its 16 cycles: a loss of lock, the restart bit, a write of DIVIDER, a rising enable, and the return of a lost reference. An attempt fails when the search's last count is short, MIDDLE or NORM cannot finish, or TRACK does not lock within 512 cycles. The loop then restarts from RESET and EVENTS counts the failure. After three failures in a row cal_fail rises and the loop waits in RESET until the restart bit, a write of DIVIDER or a rising enable clears it. Lock clears the count of failures.
+Every restart passes through RESET and its 16 cycles: a loss of lock, the restart bit, a write of DIVIDER, a rising enable, and the return of a lost reference. An attempt fails when the search's last count is short, MIDDLE's second try or NORM cannot finish, or TRACK does not lock within 512 cycles. A failed first try of MIDDLE is not a failure of the attempt (see MIDDLE). The loop then restarts from RESET and EVENTS counts the failure. After three failures in a row cal_fail rises and the loop waits in RESET until the restart bit, a write of DIVIDER or a rising enable clears it. Lock clears the count of failures.
 
-An attempt takes at most 16 + 408 + 320 + 224 + 512 = 1480 cycles, so cal_fail rises at most 4440 cycles (17.8 µs) after a restart. When the DCO cannot reach N·fref the search ends at a coarse rail. A band far too slow fails at the end of the search (424 cycles an attempt). Otherwise MIDDLE either carries past the rail or cannot freeze and stops at its limit, so each attempt takes at most about 744 cycles.
+An attempt takes at most 16 + 408 + 2·256 + 224 + 512 = 1672 cycles, so cal_fail rises at most 5016 cycles (20.1 µs) after a restart. An attempt whose first MIDDLE try fails enters NORM at most 16 + 408 + 256 + 256 = 936 cycles after its start, and the testbench's and the population's retried runs locked within 953 and 959 cycles. When the DCO cannot reach N·fref the search ends at a coarse rail. A band far too slow fails at the end of the search (424 cycles an attempt). Otherwise both of MIDDLE's tries carry past the rail or cannot freeze, so each attempt takes at most about 936 cycles.
 
 ## Reference watchdog
 
@@ -172,7 +182,7 @@ Writes take effect on the rising edge of clk_ref that samples reg_write. Gains a
 | 8 | KP_SMALL | read/write | 15:0 small-signal proportional gain (\|e\| = 1) | 1843 (0.4500) |
 | 9 | KI_SMALL | read/write | 15:0 small-signal integral gain | 29 (0.00708) |
 | 10 | STATUS | read | 2:0 state, 3 lock, 4 in_range, 5 early, 6 late, 7 cal_fail, 15:8 TDC word in use | |
-| 11 | EVENTS | read, write 1 to bit 1 to clear | 0 ref_lost, 1 lock lost since cleared, 2 cal_fail, 4:3 failed attempts, 5 small gain refined, 15:8 losses of lock (saturating) | 0 |
+| 11 | EVENTS | read, write 1 to bit 1 to clear | 0 ref_lost, 1 lock lost since cleared, 2 cal_fail, 4:3 failed attempts, 5 small gain refined, 7:6 MIDDLE retries since the last restart bit, write of DIVIDER or clear (saturating at 3), 15:8 losses of lock (saturating) | 0 |
 | 12 | BANKS | read | 5:0 coarse, 13:8 middle (codes driven) | |
 | 13 | FINE_CODE | read | 5:0 fine (code driven), 13:8 lock count | |
 | 14 | INTEGRATOR | read | 15:0 fine integrator, Q6.10 | |
@@ -247,7 +257,10 @@ The middle and fine spans of the law match the dco bench's within 0.4 points of 
 | reset | no X or Z on any output or register read after reset, with only the feedback clock running (ref_lost must rise), with both clocks, between edges and with clk_ref stopped |
 | registers | reset values, write and read back, enable, restart bit, restart on a write of N, gains taken by a manual start, a start state that names no step |
 | lock_tt_n10 .. lock_ff_n14 | calibration from a write of N to lock at every corner and N = 10 to 14: lock within 1000 cycles, cal_fail low, middle frozen in 16 to 47, lock held for 300 cycles, the last 20 samples within ±1, mean feedback period 4 ns within 0.1% |
-| calibration_fails | with the band halved and N = 14: cal_fail within 4440 cycles, lock never high, RESET afterwards, EVENTS shows three failures, the restart bit clears cal_fail |
+| calibration_fails | with the band halved and N = 14: cal_fail within 5016 cycles, lock never high, RESET afterwards, EVENTS shows three failures, the restart bit clears cal_fail |
+| middle_retry | the TDC word forced early and out of range through MIDDLE's first try at tt, N = 12: the retry within 258 cycles of MIDDLE's start, from the held coarse code; with the word released, the second try goes on to NORM and lock comes within one attempt (1672 cycles) with no pass through RESET, EVENTS shows one retry and no failure, lock is held for 300 cycles |
+| middle_fails | the same word held for good: the second try ends MIDDLE in RESET within 514 cycles of its start, cal_fail within 5016 cycles, lock never high, EVENTS shows three failures and three retries |
+| middle_hold_again | a settle block of its own, driven word by word: two holds on middle code 32 that each round back leave the level at 31.5 and then 31.0; after a move to code 30, one rounding back there leaves 29.5 |
 | reference_lost | reference stopped in lock: ref_lost after the sixth feedback edge, lock low; the loop passes through RESET and relocks when the reference returns |
 | lock_lost | 8 saturated words in lock: lock falls after 8 to 11, EVENTS notes it, the loop relocks |
 | change_n | a write of N = 10 while locked at N = 12 passes through RESET and relocks |
@@ -264,6 +277,16 @@ Results of the suite's cases (Icarus, behavioural loop, model), cycles from the 
 | 13 | 679 | 638 | 687 |
 | 14 | 665 | 640 | 672 |
 
-The same cases run with the DCO's first edge at 16 phases 250 ps apart (`+phase=PS`) locked in 638 to 791 cycles at tt, 623 to 712 at ss and 653 to 796 at ff, with MIDDLE taking at most 179 cycles, NORM at most 193 and TRACK at most 73 until lock. With 0.3 ps of jitter (`+jitter=PS`) every run locked within 763 cycles and passed every check. With 2.5 ps every run locked within 794 cycles, and at ff 20 of the 80 runs read one sample of ±3 among the last 20, since 2.5 ps of jitter on 6.46 ps taps puts a few percent of the samples beyond a tap (17 of 80 before NORM and the dither were reworked). These sweeps were run by hand, not by the suite, before MIDDLE's freeze rule gained its neighbour check; they were not run again after it, and with it the logic bench's Icarus lock cases took at most 135 MIDDLE cycles. The other cases gave: cal_fail after 1276 cycles (three attempts that each end at the search), relock 662 cycles after the reference returned, lock lost 9 cycles after the first saturated word, six re-centrings over the drift with no error beyond ±1 unit, and a refined KP_SMALL of 0.35 of KP against 0.30 for a sign detector under the jitter alone (1 ps on 8.34 ps taps).
+The same cases run with the DCO's first edge at 16 phases 250 ps apart (`+phase=PS`) locked in 638 to 791 cycles at tt, 623 to 712 at ss and 653 to 796 at ff, with MIDDLE taking at most 179 cycles, NORM at most 193 and TRACK at most 73 until lock. With 0.3 ps of jitter (`+jitter=PS`) every run locked within 763 cycles and passed every check. With 2.5 ps every run locked within 794 cycles, and at ff 20 of the 80 runs read one sample of ±3 among the last 20, since 2.5 ps of jitter on 6.46 ps taps puts a few percent of the samples beyond a tap (17 of 80 before NORM and the dither were reworked). These sweeps were run by hand, not by the suite, before MIDDLE's freeze rule gained its neighbour check; they were not run again after it, and with it the logic bench's Icarus lock cases took at most 135 MIDDLE cycles. The other cases gave: cal_fail after 1276 cycles (three attempts that each end at the search), a retry 257 cycles into MIDDLE and lock at cycle 953 (middle_retry), cal_fail after 2815 cycles with the second try ending 513 cycles into MIDDLE (middle_fails), relock 662 cycles after the reference returned, lock lost 9 cycles after the first saturated word, six re-centrings over the drift with no error beyond ±1 unit, and a refined KP_SMALL of 0.35 of KP against 0.30 for a sign detector under the jitter alone (1 ps on 8.34 ps taps).
 
-On the model bench's fits (tests/cases/model, schematic), the Verilated logic around the loop model (build/bin/lasma_logic_bench) passed all 265 of its checks in the CI run of this landing. Lock from reset came within 714 cycles at tt, 755 at ss and 753 at ff (N = 10 to 14, eight starting phases each), and on each fit with the DCO gain scaled by 0.997 to 1.003 every run locked at its first attempt within 812 cycles (N = 10 to 14, 16 starting phases, case law_offsets). With MIDDLE frozen at the largest drift its rule allows, TRACK started within 1.6 and 1.8 fine codes of its settled code at tt, 1.6 and 1.9 at ss, and 2.0 and 1.9 at ff (N = 10 and 14). The refined KP_SMALL after 16384 cycles in lock (N = 12, four seeds) lay within 0.76 to 1.17 of a Gaussian sign detector's figure at 1 and 2.5 ps of TDC jitter at every corner, with means of 1.27 and 1.99 at tt, 0.91 and 1.31 at ss, and 1.70 and 3.01 at ff.
+On the model bench's fits (tests/cases/model, schematic), the Verilated logic around the loop model (build/bin/lasma_logic_bench) passed all 267 of its checks in a run of `bash tb/logic_bench.sh` on two cores at the commit that added MIDDLE's retry. Lock from reset came within 839 cycles at tt, 729 at ss and 760 at ff (N = 10 to 14, eight starting phases each), and on each fit with the DCO gain scaled by 0.997 to 1.003 every run locked at its first attempt within 912 cycles (N = 10 to 14, 16 starting phases, case law_offsets), the slowest after a retry at ff. With MIDDLE frozen at the largest drift its rule allows, TRACK started within 1.17 and 1.35 fine codes of its settled code at tt, 1.62 and 1.07 at ss, and 1.81 and 1.51 at ff (N = 10 and 14), the largest drift at a freeze being 11.7 fine codes. The refined KP_SMALL after 16384 cycles in lock (N = 12, four seeds) lay within 0.88 to 1.16 of a Gaussian sign detector's figure at 1 and 2.5 ps of TDC jitter at every corner, with means of 1.12 and 1.78 at tt, 0.89 and 1.28 at ss, and 1.58 and 2.59 at ff. A run of the logic bench at the commit before the retry gave the same figures for lock from reset, the drift at a freeze and the refined gain.
+
+The case population runs each fit with the DCO gain scaled from 0.99 to 1.01 (21 scales), the law shifted by 0, 1/4, 1/2 and 3/4 of a coarse code, N = 10 to 14 and four starting phases, 5040 runs with fixed seeds, each until lock or cal_fail. It prints its figures and lists every run above 1000 cycles (4 µs) as a MISS line with its fit, scale, offset, N and phase, without failing a check, since no population of laws need lock within the limit everywhere. Its only checks are that every run was made and that every run locked before cal_fail. `lasma_logic_bench --case population --wide` runs a larger population by hand (41 scales, eight offsets, eight phases and two sets of seeds, 78720 runs, about 2 CPU minutes), which the bench does not run. The table gives the case's figures from the logic bench run above, and the wide population's from runs with the logic of that commit and of the commit before the retry, which has no retry count (model, schematic fits).
+
+| Figure | Population case (5040 runs) | Wide population (78720 runs) | Wide population, logic before the retry |
+|---|---|---|---|
+| population_retries | 0 | 15 | |
+| population_restarts | 0 | 0 | 1 |
+| population_worst_lock_cycles | 877 | 959 | 1388 |
+| population_misses | 0 | 0 | 1 |
+| population_middle_longest_cycles | 239 | 256 | 316 |

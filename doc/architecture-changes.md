@@ -39,7 +39,8 @@ up to 179 cycles in the Icarus sweep over 16 starting phases and up to 234 in th
 offsets (model), and NORM up to 193 and 192, because NORM times seven-tap legs of the fine bank across the TDC's
 window, which shorter legs could not match in precision. Lock from reset still comes within 3.2 us at every corner
 and N in the model (lock time row), so the counts stand as the logic's user guide gives them, and the plan's cycle
-budgets stay open in `signoff/pending`.
+budgets stay open in `signoff/pending`. A MIDDLE that does not freeze within 256 cycles no longer fails the attempt:
+it tries once more from the held coarse code or its neighbour, so a failed first try costs no new search.
 
 ## TRACK's start and NORM
 

@@ -164,7 +164,7 @@ Lock over seeds 1 to 64 on the committed fits reads as follows (model, `lasma_mo
 | worst run's cycles in RESET, COARSE, MIDDLE, NORM, TRACK | 17, 409, 135, 140, 110 | 17, 409, 255, 127, 66 | 17, 409, 310, 143, 33 |
 | longest MIDDLE, NORM, TRACK over all runs | 202, 170, 173 | 255, 155, 154 | 310, 194, 134 |
 
-At ss and ff the worst run is set by MIDDLE, which took 255 and 310 of its 320 allowed cycles, while COARSE's 409 cycles are the same in every run.
+At ss and ff the worst run is set by MIDDLE, which took 255 and 310 of its 320 allowed cycles, while COARSE's 409 cycles are the same in every run. MIDDLE now gives up a try after 256 cycles and tries once more within the attempt (the logic's user guide, MIDDLE). On the fits committed since, the same command at b7e01b2 reads 3.344, 3.16 and 3.448 µs at tt, ss and ff, the worst run at its first attempt, and the longest MIDDLE of any run takes 215, 196 and 240 cycles, so no run retried; the figures equal those of the logic without the retry (9ad846e).
 
 ## Preset file
 

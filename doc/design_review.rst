@@ -222,7 +222,8 @@ Its case names are those of ``tb/logic_bench.cpp``.
        first try's level and the 8-code kick, with MIDDLE's fail flag low. An attempt is at most 1672 cycles and
        cal_fail rises within 5016 cycles (the logic's user guide, Restarts and cal_fail).
      - The Icarus cases ``middle_retry`` (retry 257 cycles into MIDDLE, lock at cycle 953 in the same attempt),
-       ``middle_fails`` (the second try ends in RESET 513 cycles into MIDDLE, cal_fail at cycle 2815) and
+       ``middle_fails`` (the second try ends in RESET 513 cycles into MIDDLE, cal_fail at cycle 2815),
+       ``middle_retry_code`` (the retry's coarse code and level on either side of the bank and in its middle) and
        ``calibration_fails``, and the retried runs of the case ``population --wide`` (slowest lock at cycle 959).
    * - R4-5
      - At tt the settling run ends with 26 samples at one code, short of the lock detector's 32, so lock is never

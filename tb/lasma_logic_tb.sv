@@ -902,12 +902,9 @@ module lasma_logic_tb;
         unit_sample(1'b0, 9);
     endtask
 
-    task automatic case_middle_hold_again;
+    // start the unit and cross the lock point until it captures at level 32
+    task automatic unit_capture;
         integer guard;
-        integer level_first;
-        integer level_second;
-        integer level_moved;
-        integer level_other;
         force_word    = 1'b1;
         forced_word   = 8'b0000_1111;
         unit_start    = 1'b1;
@@ -919,8 +916,6 @@ module lasma_logic_tb;
         rst_n = 1'b1;
         @(posedge clk_ref); #100;
         unit_start = 1'b0;
-
-        // cross the lock point until the block holds
         guard = 0;
         while (unit.mode != 2'd1 && guard < 400) begin
             unit_sample(1'b1, ((guard / 8) % 2 == 0) ? 1 : -1);
@@ -928,6 +923,14 @@ module lasma_logic_tb;
         end
         check(unit.mode == 2'd1 && unit.level == 2048,
               $sformatf("no capture at level 32.0 after %0d samples (mode %0d, level %0d)", guard, unit.mode, unit.level));
+    endtask
+
+    task automatic case_middle_hold_again;
+        integer level_first;
+        integer level_second;
+        integer level_moved;
+        integer level_other;
+        unit_capture;
 
         // hold twice on 32, each rounding back
         unit_hold(-1, 1);
@@ -950,6 +953,74 @@ module lasma_logic_tb;
         check(level_other == 30 * 64 - 32,
               $sformatf("one rounding back on code 30 left level %0.3f, not 29.500", level_other / 64.0));
         check(unit_done == 1'b0 && unit_fail == 1'b0, "unit froze or failed");
+        ref_running = 1'b0;
+    endtask
+
+    // hold once, leaving the window after two samples
+    // A change of six units over two samples steps the level by three codes.
+    task automatic unit_hold_short(input integer first, input integer second);
+        integer guard;
+        guard = 0;
+        while (unit.mode != 2'd2 && guard < 64) begin
+            unit_sample(1'b1, first);
+            guard = guard + 1;
+        end
+        repeat (3) unit_sample(1'b1, first);
+        unit_sample(1'b1, first);
+        unit_sample(1'b1, first);
+        unit_sample(1'b1, second);
+        unit_sample(1'b0, 9);
+    endtask
+
+    // choose the retry's coarse code
+    // The unit's level is walked to one side of the bank, or left at 32, and
+    // the words then stay out of range until each try's limit: the retry
+    // must take the neighbour on the level's side with the level moved by
+    // 26 codes, or the held code, and the second try's end must fail.
+    task automatic case_middle_retry_code;
+        integer side;
+        integer level_held;
+        integer retry_seen;
+        integer cycles;
+        for (side = -1; side <= 1; side++) begin
+            unit_capture;
+            cycles = 0;
+            while (((side < 0 && unit.level > 21 * 64) || (side > 0 && unit.level < 42 * 64)) && cycles < 8) begin
+                unit_hold_short(side < 0 ? -3 : 1, side < 0 ? 3 : -5);
+                cycles = cycles + 1;
+            end
+            level_held = unit.level;
+
+            // run out the first try
+            retry_seen = 0;
+            cycles     = 0;
+            while (!unit_retry && !unit_fail && cycles < TRY_CYCLES + 8) begin
+                unit_sample(1'b0, 9);
+                cycles = cycles + 1;
+            end
+            retry_seen = unit_retry;
+            $display("CASE %s level %0.3f on coarse 30: retry from coarse %0d at level %0.3f, kick %0d",
+                     case_name, level_held / 64.0, unit.base, unit.level / 64.0, unit.kick_shift);
+            check(retry_seen == 1 && unit_fail == 1'b0 && unit.second == 1'b1,
+                  $sformatf("level %0.3f: no retry at the first try's limit", level_held / 64.0));
+            check(unit.base == 6'(30 + side) && unit.level == level_held - 26 * 64 * side,
+                  $sformatf("level %0.3f: retry from coarse %0d at level %0.3f, not %0d at %0.3f",
+                            level_held / 64.0, unit.base, unit.level / 64.0, 30 + side,
+                            (level_held - 26 * 64 * side) / 64.0));
+            check(unit.kick_shift == 3'd3, $sformatf("second try's kick shift %0d, not 3", unit.kick_shift));
+
+            // run out the second try
+            cycles     = 0;
+            retry_seen = 0;
+            while (!unit_fail && cycles < TRY_CYCLES + 8) begin
+                unit_sample(1'b0, 9);
+                cycles = cycles + 1;
+                if (unit_retry && cycles > 1) retry_seen = retry_seen + 1;
+            end
+            check(retry_seen == 0, $sformatf("%0d retries in the second try", retry_seen));
+            check(unit_fail == 1'b1 && cycles >= TRY_CYCLES - 2,
+                  $sformatf("second try failed after %0d cycles (%b), limit %0d", cycles, unit_fail, TRY_CYCLES));
+        end
         ref_running = 1'b0;
     endtask
 
@@ -1385,6 +1456,7 @@ module lasma_logic_tb;
         else if (case_name == "middle_retry")          case_middle_retry(1'b0);
         else if (case_name == "middle_fails")          case_middle_retry(1'b1);
         else if (case_name == "middle_hold_again")     case_middle_hold_again;
+        else if (case_name == "middle_retry_code")     case_middle_retry_code;
         else if (case_name == "reference_lost")        case_reference_lost;
         else if (case_name == "lock_lost")             case_lock_lost;
         else if (case_name == "change_n")              case_change_n;

@@ -12,8 +12,8 @@ cases="decode_table decode_sweep pi_response lock_step_late lock_step_early lock
        lock_tt_n10 lock_tt_n11 lock_tt_n12 lock_tt_n13 lock_tt_n14
        lock_ss_n10 lock_ss_n11 lock_ss_n12 lock_ss_n13 lock_ss_n14
        lock_ff_n10 lock_ff_n11 lock_ff_n12 lock_ff_n13 lock_ff_n14
-       calibration_fails middle_retry middle_fails middle_hold_again reference_lost lock_lost change_n
-       drift refine"
+       calibration_fails middle_retry middle_fails middle_hold_again middle_retry_code
+       reference_lost lock_lost change_n drift refine"
 
 # build both testbenches
 echo "logic_bench: building the Icarus testbench and the model bench" >&2

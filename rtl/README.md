@@ -261,6 +261,7 @@ The middle and fine spans of the law match the dco bench's within 0.4 points of 
 | middle_retry | the TDC word forced early and out of range through MIDDLE's first try at tt, N = 12: the retry within 258 cycles of MIDDLE's start, from the held coarse code; with the word released, the second try goes on to NORM and lock comes within one attempt (1672 cycles) with no pass through RESET, EVENTS shows one retry and no failure, lock is held for 300 cycles |
 | middle_fails | the same word held for good: the second try ends MIDDLE in RESET within 514 cycles of its start, cal_fail within 5016 cycles, lock never high, EVENTS shows three failures and three retries |
 | middle_hold_again | a settle block of its own, driven word by word: two holds on middle code 32 that each round back leave the level at 31.5 and then 31.0; after a move to code 30, one rounding back there leaves 29.5 |
+| middle_retry_code | the same settle block, from coarse 30, with its level walked to 20, left at 32 or walked to 44 and the words then out of range: the retry at the try's limit runs from coarse 29 at level 46, from 30 at 32, and from 31 at 18, with the 8-code kick; the second try fails at its own limit with no further retry |
 | reference_lost | reference stopped in lock: ref_lost after the sixth feedback edge, lock low; the loop passes through RESET and relocks when the reference returns |
 | lock_lost | 8 saturated words in lock: lock falls after 8 to 11, EVENTS notes it, the loop relocks |
 | change_n | a write of N = 10 while locked at N = 12 passes through RESET and relocks |

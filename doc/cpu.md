@@ -45,8 +45,8 @@ wall time in CI reached 14.1 minutes at tt, so its time-out is 30 minutes; the 1
 two otherwise idle cores (7.9 minutes at ss) would have left under 2 minutes of margin in CI.
 
 The logic bench runs no ngspice, so it is not in the table. Run alone on two cores (`bash tb/logic_bench.sh` under
-`/usr/bin/time -v`), it took 43.0 s of user and system CPU and 30.5 s of wall time at 9ad846e, and 52.5 s and 34.5 s
-with MIDDLE's retry at 7acd061. The rise is the model case population (5040 runs, about 7 s) and three short Icarus
+`/usr/bin/time -v`), it took 43.0 s of user and system CPU and 30.5 s of wall time at 9ad846e, and 53.6 s and 35.9 s
+with MIDDLE's retry at c4cd9a1. The rise is the model case population (5040 runs, 8.1 s) and four short Icarus
 cases, against a time-out of 20 minutes. No cut elsewhere pays for it.
 
 ## What remains

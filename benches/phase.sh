@@ -55,16 +55,20 @@ divide_bits=$((ratio - 8))
 
 # Derive the top level without the receiver and the TDC
 # The reference is held, so neither block moves or loads the ring. Everything else is lasma_top as drawn, the
-# divider and retiming flop on p180 and p45 included.
+# divider and retiming flop on p180 and p45 included. The detector's copy keeps the retiming flop and its clock
+# buffer.
 awk '
   NR == 1 { print "* LASMA top level for the phase bench, less the receiver and the TDC"; next }
-  /^\.subckt lasma_top / { $2 = "lasma_top_phase"; inside = 1; print; next }
-  /^\.ends lasma_top/ { print ".ends lasma_top_phase"; inside = 0; next }
-  inside && /^[Xx]/ { skip = ($NF == "lasma_refrx" || $NF == "lasma_tdc"); if (skip) { dropped[$NF]++; next } }
+  /^\.subckt lasma_(top|detector) / { name = $2; $2 = name "_phase"; inside = 1; print; next }
+  /^\.ends lasma_(top|detector)/ { print ".ends " name "_phase"; inside = 0; next }
+  inside && /^[Xx]/ {
+    skip = ($NF == "lasma_refrx" || $NF == "lasma_tdc"); if (skip) { dropped[$NF]++; next }
+    if ($NF == "lasma_detector") { $NF = "lasma_detector_phase"; renamed++ }
+  }
   inside && /^\+/ && skip { next }
   /^[^+]/ { skip = 0 }
   { print }
-  END { exit !(dropped["lasma_refrx"] == 1 && dropped["lasma_tdc"] == 1) }' "$ROOT/spice/lasma_top.sp" \
+  END { exit !(dropped["lasma_refrx"] == 1 && dropped["lasma_tdc"] == 1 && renamed == 1) }' "$ROOT/spice/lasma_top.sp" \
   >"$WORK/lasma_top_phase.sp" || lasma_fail "spice/lasma_top.sp does not hold one receiver and one TDC to leave out"
 
 # Write one sample's deck

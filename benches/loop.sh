@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # LASMA closed loop on transistors
 # Outside signoff, set LASMA_HEADER and LASMA_NETLIST (LASMA_WORK optional, else a temporary folder).
+# LASMA_LOOP_STEP sets the loop deck's largest time step in seconds (2e-12 unless set), for a check at a finer step.
 set -euo pipefail
 source "$(dirname "$0")/lib/common.sh"
 lasma_setup
@@ -13,23 +14,24 @@ step_error=3
 cycles=10
 # A 2 ps step reads the ring about 0.05% fast and moves the TDC's flips by under a picosecond against 1 ps. The
 # codes are checked at this same step.
-tmax=2e-12
+tmax=${LASMA_LOOP_STEP:-2e-12}
 cosim=$ROOT/build/cosim/lasma_logic_cosim.inc
 model=$ROOT/build/bin/lasma_model
 [ -e "$cosim" ] || lasma_fail "missing $cosim (run make tools first)"
 [ -x "$model" ] || lasma_fail "missing $model (run make model-tools first)"
 
 # Fit the model to this corner's blocks
-# The model bench's parts run in their own folder and leave there the DCO law, the TDC's flip points and taps,
-# and the fit file, which this bench uses for its codes, its gains and the model's run. The comparison is noiseless,
+# The model bench's parts run in their own folder and leave there the DCO law, the TDC's flip points and taps (taken
+# with the receiver and retiming flop driving the TDC), and the fit file, which this bench uses for its codes, its
+# gains, its lock offset and step, and the model's run. The comparison is noiseless,
 # so the ring run has no kicks and the noise runs are left out (LASMA_NOISELESS).
 lasma_log "block benches at ${SIGNOFF_CORNER:-this corner}"
 fitted=$WORK/model
 mkdir -p "$fitted"
-SIGNOFF_DIR=$fitted LASMA_WORK=$fitted LASMA_NOISELESS=1 bash "$ROOT/benches/model.sh" law tdc refrx ring edges fit \
+SIGNOFF_DIR=$fitted LASMA_WORK=$fitted LASMA_NOISELESS=1 bash "$ROOT/benches/model.sh" law refrx ring flips edges fit \
   >"$fitted/out.txt" \
   || lasma_fail "the model bench's block runs failed; its run folder is $fitted"
-for needed in law.txt lasma_fit.txt tdc/out.txt tdc/tdc_flips.txt; do
+for needed in law.txt lasma_fit.txt flips/out.txt flips/tdc_flips.txt; do
   [ -s "$fitted/$needed" ] || lasma_fail "the model bench left no $fitted/$needed"
 done
 
@@ -58,15 +60,15 @@ placed=$(lock_point "$checked_fine" "$checked_hz" lock_check) || exit 1
 read -r fine fraction_lsb <<<"$placed"
 
 # Read the TDC taps and lock offset
-tap_ps=$(lasma_get "$fitted/tdc/out.txt" tap_ps)
-lock_offset_ps=$(lasma_get "$fitted/tdc/out.txt" lock_offset_ps)
+tap_ps=$(lasma_get "$fitted/flips/out.txt" tap_ps)
+lock_offset_ps=$(lasma_get "$fitted/flips/out.txt" lock_offset_ps)
 
 # Place the step in the middle of the code that decodes to step_error
 # A step of a whole number of taps would sit on a flip, where the first word reads either neighbouring code.
 ones=$(((step_error + 9) / 2))
 step_ps=$(awk -v ones="$ones" -v lock="$lock_offset_ps" '{ flip[$1] = $2 }
   END { if (!((ones - 1) in flip) || !(ones in flip)) exit 1; printf "%.3f\n", (flip[ones - 1] + flip[ones]) / 2 - lock }' \
-  "$fitted/tdc/tdc_flips.txt") || lasma_fail "no flip points in $fitted/tdc/tdc_flips.txt"
+  "$fitted/flips/tdc_flips.txt") || lasma_fail "no flip points in $fitted/flips/tdc_flips.txt"
 lasma_log "step $step_ps ps late of flop 4's flip (error $step_error)"
 
 # Size the filter gains

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # LASMA model bench: block runs, fit file and the model's figures
 # Outside signoff, set LASMA_HEADER and LASMA_NETLIST (LASMA_WORK optional, else a temporary folder); the netlist
-# must hold all six blocks and the kit cells they use. Given parts (law tdc refrx ring edges fit model), it runs
+# must hold all six blocks and the kit cells they use. Given parts (law refrx ring flips edges fit model), it runs
 # those alone in the same run folder, each reading what the parts before it left there. With LASMA_NOISELESS=1 (the
 # loop bench's comparison) the ring run has no kicks, the noise runs are left out, and the fit has no noise keys,
 # which only the model's step response accepts.
@@ -115,11 +115,11 @@ law_part() {
   lasma_log "law codes for $target_hz Hz: $(tr '\n' ' ' <"$WORK/noise_codes.txt")"
 }
 
-# TDC flip points
-tdc_part() {
-  LASMA_TDC_PART=taps sub_bench tdc tdc.sh
-  [ "$(awk 'NF == 2 && $1 ~ /^[0-7]$/' "$WORK/tdc/tdc_flips.txt" | wc -l)" -eq 8 ] \
-    || lasma_fail "no eight flip points in $WORK/tdc/tdc_flips.txt"
+# TDC flip points with the receiver and the retiming flop driving the TDC, p45 replayed from the ring run
+flips_part() {
+  sub_bench flips flips.sh "$WORK/model_ring.wave" "$(lasma_get "$WORK/noise_codes.txt" freq_hz)"
+  [ "$(awk 'NF == 2 && $1 ~ /^[0-7]$/' "$WORK/flips/tdc_flips.txt" | wc -l)" -eq 8 ] \
+    || lasma_fail "no eight flip points in $WORK/flips/tdc_flips.txt"
 }
 
 # Receiver delay and duty cycle
@@ -434,7 +434,7 @@ fit_part() {
   local fit=$WORK/lasma_fit.txt flips duty delay_ps
   duty=$(first_key "$WORK/refrx/out.txt" duty_pct refrx.duty_pct refrx_duty_pct)
   delay_ps=$(first_key "$WORK/refrx/out.txt" delay_ps refrx.delay_ps refrx_delay_ps)
-  flips=$(awk 'NF == 2 && $1 ~ /^[0-7]$/ { printf "tdc_flip%d_ps %s\n", $1, $2 }' "$WORK/tdc/tdc_flips.txt" | sort)
+  flips=$(awk 'NF == 2 && $1 ~ /^[0-7]$/ { printf "tdc_flip%d_ps %s\n", $1, $2 }' "$WORK/flips/tdc_flips.txt" | sort)
   {
     echo "# LASMA model fit, written by benches/model.sh at corner $corner from its block runs (schematic)"
     echo "# DCO law: period_ps = dco_k_ps_per_ff * (dco_d_ff + C_ring), C_ring = coarse cu_coarse + series(cb1,"
@@ -491,16 +491,16 @@ model_part() {
 }
 
 # Run the parts asked for
-# The TDC's flips, the receiver and the receiver's and TDC's edge noise read nothing of the other parts, and each
-# writes files of its own, so they start in the background (one ngspice run each) while the law, the ring run and
-# the retiming flop's edge noise, which each read the part before, go on in order; the fit and model parts, or the
-# end, wait for them. The bench's CPU is the same, and its wall time is about that of the law, ring and model.
+# The receiver and the receiver's and TDC's edge noise read nothing of the other parts, and each writes files of its
+# own, so they start in the background (one ngspice run each) while the law, the ring run and the retiming flop's
+# edge noise, which each read the part before, go on in order. The flips need the ring run's p45 and start beside
+# the edges. The fit and model parts, or the end, wait for them.
 parts=("$@")
-[ ${#parts[@]} -gt 0 ] || parts=(law tdc refrx ring edges fit model)
+[ ${#parts[@]} -gt 0 ] || parts=(law refrx ring flips edges fit model)
 for part in "${parts[@]}"; do
   case "$part" in
-    law | tdc | refrx | ring | edges | fit | model) ;;
-    *) lasma_fail "unknown part '$part': use law, tdc, refrx, ring, edges, fit or model" ;;
+    law | refrx | ring | flips | edges | fit | model) ;;
+    *) lasma_fail "unknown part '$part': use law, refrx, ring, flips, edges, fit or model" ;;
   esac
 done
 declare -A background=()
@@ -508,7 +508,7 @@ declare -A background=()
 trap lasma_kill_jobs EXIT
 for part in "${parts[@]}"; do
   case "$part" in
-    tdc | refrx) run=${part}_part ;;
+    refrx) run=${part}_part ;;
     edges) [ "$noiseless" = 0 ] || continue; run=edges_blocks_part ;;
     *) continue ;;
   esac
@@ -525,7 +525,13 @@ wait_background() {
 }
 for part in "${parts[@]}"; do
   case "$part" in
-    tdc | refrx) continue ;;
+    refrx) continue ;;
+    flips)
+      lasma_log "part flips_part, in the background"
+      flips_part &
+      background[flips_part]=$!
+      continue
+      ;;
     fit | model) wait_background ;;
   esac
   lasma_log "part $part"

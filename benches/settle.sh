@@ -24,6 +24,8 @@ vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
 # The TDC's flips need nothing of the other block runs, so they run in the background (one ngspice run, in a folder
 # of their own) while the law, receiver and retiming runs go on
+# The settling run keeps the TDC bench's ramp-driven taps. Its receiver and retiming flop are its own, and the model
+# bench's flips with those drivers would need the ring run's p45, which this bench does not make.
 lasma_log "block benches at ${SIGNOFF_CORNER:-this corner}"
 mkdir -p "$WORK/tdc"
 SIGNOFF_DIR=$WORK/tdc LASMA_WORK=$WORK/tdc LASMA_TDC_PART=taps bash "$ROOT/benches/tdc.sh" >"$WORK/tdc.txt" &

@@ -227,8 +227,8 @@ void print_bandwidth(const Fit& fit, std::uint64_t seed)
                     return std::vector<double>{1, figures.bandwidth_hz, figures.peaking_db, figures.small_gain,
                                                figures.amplitude_ps};
                 } catch (const NotLocked& error) {
-                    // an N that does not lock is an answer, not a failure of the run
-                    std::fprintf(stderr, "lasma_model: %s\n", error.what());
+                    // an N that does not lock is an answer, not a failure of the run; its reason is known here alone
+                    not_measured("bandwidth", n, error);
                     return std::vector<double>{0, 0, 0, 0, 0};
                 }
             });
@@ -248,7 +248,6 @@ void print_bandwidth(const Fit& fit, std::uint64_t seed)
             figures.small_gain = answer[3];
             figures.amplitude_ps = answer[4];
         } else {
-            not_measured("bandwidth", n, NotLocked("bandwidth run at N = " + std::to_string(n) + " did not lock"));
             figures.bandwidth_hz = figures.peaking_db = figures.small_gain = figures.amplitude_ps = not_a_number;
         }
         all.push_back(figures);

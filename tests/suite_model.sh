@@ -157,6 +157,16 @@ else
   pass figures_unreachable
 fi
 
+# Each N that does not lock is reported once on stderr
+for n in 10 11 12 13 14; do
+  count=$(grep -c "bandwidth at N = $n not measured" "$work/err")
+  if [[ $count != 1 ]]; then
+    fail "bandwidth_unlocked_once_n$n" "reported $count times"
+  else
+    pass "bandwidth_unlocked_once_n$n"
+  fi
+done
+
 # The worst lock time counts a missed N whether it comes last or first: the ss fit with k times 1.168 can't reach
 # N = 14 (locks at 10 to 13), and with k times 0.42 it can't land at N = 10 and 11 (locks at 12 to 14)
 for case in "1.168 14 16" "0.42 10 32"; do

@@ -1,0 +1,87 @@
+#!/usr/bin/env bash
+# TDC flip search suite
+set -u
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root" || exit 1
+cases=tests/cases/flips
+flips=benches/lib/flips.sh
+work=$(mktemp -d -t lasma_flips.XXXXXX)
+trap 'rm -rf "$work"' EXIT
+
+progress() { echo "suite_flips: $*" >&2; }
+pass() { echo "PASS $1"; }
+fail() {
+    echo "FAIL $1"
+    progress "$1: $2"
+}
+
+# Compare a command's output with the expected lines; the command must succeed
+expect() {
+    local name=$1 expected=$2
+    shift 2
+    if ! "$@" >"$work/$name.out" 2>"$work/$name.err"; then
+        fail "$name" "command failed: $(head -n 3 "$work/$name.err")"
+    elif [ "$(cat "$work/$name.out")" != "$expected" ]; then
+        fail "$name" "printed $(tr '\n' ';' <"$work/$name.out"), expected $(echo "$expected" | tr '\n' ';')"
+    else
+        pass "$name"
+    fi
+}
+
+# The command must fail
+refuse() {
+    local name=$1
+    shift
+    if "$@" >"$work/$name.out" 2>"$work/$name.err"; then
+        fail "$name" "accepted bad input"
+    else
+        pass "$name"
+    fi
+}
+
+# Read runs from the deck's log
+# ref_clk at 300 ps and fb_clk at 348 ps give +48 ps; the second run's fb_clk leads ref_clk by 12.5 ps.
+progress "reading runs from flip deck logs"
+expect runs_two $'40 48.0000 00001111\n-10.5 -12.5000 00000001' bash "$flips" runs "$cases/two.log"
+refuse runs_garbled bash "$flips" runs "$cases/garbled.log"
+refuse runs_short bash "$flips" runs "$cases/short.log"
+refuse runs_lost_q bash "$flips" runs "$cases/lost_q.log"
+refuse runs_undecided bash "$flips" runs "$cases/undecided.log"
+refuse runs_stop_before_sample bash "$flips" runs "$cases/early_stop.log"
+refuse runs_stopped bash "$flips" runs "$cases/stopped.log"
+refuse runs_none bash "$flips" runs "$cases/none.log"
+refuse runs_missing bash "$flips" runs "$cases/no_such.log"
+
+# Next round's offsets: one run a bracket middle, shared middles once, brackets within the resolution left
+progress "listing the next round"
+next_expected=$'0.000000\n16.000000\n32.000000\n64.000000'
+expect next_brackets "$next_expected" bash "$flips" next "$cases/brackets.txt" 0.03125
+expect next_reversed "$next_expected" bash "$flips" next "$cases/brackets_reversed.txt" 0.03125
+refuse next_empty_bracket bash "$flips" next "$cases/brackets_empty.txt" 0.03125
+refuse next_garbled bash "$flips" next "$cases/brackets_garbled.txt" 0.03125
+refuse next_missing bash "$flips" next "$cases/no_such.txt" 0.03125
+refuse next_zero_resolution bash "$flips" next "$cases/brackets.txt" 0
+
+# Place each flip halfway between its bracket's pin offsets
+progress "placing the flips"
+expect place_known $'0 3.5000\n1 15.3500\n2 15.3500\n3 31.1000\n4 31.1000\n5 55.0000\n6 55.0000\n7 55.0000' \
+    bash "$flips" place "$cases/place.runs" "$cases/place.brackets"
+refuse place_seven bash "$flips" place "$cases/place.runs" "$cases/place_seven.brackets"
+refuse place_no_run bash "$flips" place "$cases/place.runs" "$cases/place_norun.brackets"
+refuse place_out_of_order bash "$flips" place "$cases/place_order.runs" "$cases/place.brackets"
+refuse place_missing bash "$flips" place "$cases/no_such.runs" "$cases/place.brackets"
+
+# Compare flips at two steps, the largest move in either order and with the lines shuffled
+progress "comparing flips at two steps"
+expect compare_halved $'flip0_move_ps = 0.0200\nflip1_move_ps = -0.0500\nflip2_move_ps = 0.0000\nflip3_move_ps = 0.0300\nflip4_move_ps = 0.0000\nflip5_move_ps = 0.0800\nflip6_move_ps = 0.0000\nflip7_move_ps = -0.0100\nflip_move_max_ps = 0.0800\nflip_move_flop = 5' \
+    bash "$flips" compare "$cases/coarse.flips" "$cases/fine.flips" 0.1
+expect compare_swapped $'flip0_move_ps = -0.0200\nflip1_move_ps = 0.0500\nflip2_move_ps = 0.0000\nflip3_move_ps = -0.0300\nflip4_move_ps = 0.0000\nflip5_move_ps = -0.0800\nflip6_move_ps = 0.0000\nflip7_move_ps = 0.0100\nflip_move_max_ps = 0.0800\nflip_move_flop = 5' \
+    bash "$flips" compare "$cases/fine.flips" "$cases/coarse.flips" 0.1
+expect compare_shuffled "$(bash "$flips" compare "$cases/coarse.flips" "$cases/fine.flips" 0.1 2>/dev/null)" \
+    bash "$flips" compare "$cases/coarse.flips" "$cases/fine_shuffled.flips" 0.1
+refuse compare_moved bash "$flips" compare "$cases/coarse.flips" "$cases/moved.flips" 0.1
+refuse compare_moved_swapped bash "$flips" compare "$cases/moved.flips" "$cases/coarse.flips" 0.1
+refuse compare_seven bash "$flips" compare "$cases/coarse.flips" "$cases/seven.flips" 0.1
+refuse compare_garbled bash "$flips" compare "$cases/coarse.flips" "$cases/garbled.flips" 0.1
+refuse compare_missing bash "$flips" compare "$cases/coarse.flips" "$cases/no_such.flips" 0.1

@@ -2,8 +2,8 @@
 # LASMA TDC flip points with the TDC's own drivers
 # Run by the model bench: flips.sh RING_WAVE RING_HZ, in a run folder of its own. lasma_detector is driven as the
 # loop drives it: the receiver from a reference source, the retiming flop's clock buffer from p45 replayed from the
-# ring run's wave, and the flop's data from a divider-output source. LASMA_FLIPS_STEP_PS sets the time step (the
-# default is the bench's, chosen from the convergence runs of the design-failure note on the flips' time step).
+# ring run's wave, and the flop's data from a divider-output source. LASMA_FLIPS_STEP_PS sets the largest time step
+# in ps, for a convergence run.
 set -euo pipefail
 source "$(dirname "$0")/lib/common.sh"
 lasma_setup
@@ -11,7 +11,9 @@ lasma_setup
 wave=${1:?usage: flips.sh RING_WAVE RING_HZ}
 ring_hz=${2:?usage: flips.sh RING_WAVE RING_HZ}
 [ -s "$wave" ] || lasma_fail "no ring wave $wave"
-step_ps=${LASMA_FLIPS_STEP_PS:-0.25}
+# Halving the 0.5 ps step moved no flip by more than 0.034 ps at tt, ss or ff (the record of the flips' time step
+# in doc/tdc-flips.md). A check in every run would cost one and a half times the bench again, so the record stands.
+step_ps=${LASMA_FLIPS_STEP_PS:-0.5}
 # Brackets of 1/32 ps put every flip within 1/64 ps of its midpoint, so a move of 0.1 ps between two steps shows.
 resolution_ps=0.03125
 decks=4

@@ -11,8 +11,8 @@ lasma_setup
 wave=${1:?usage: flips.sh RING_WAVE RING_HZ}
 ring_hz=${2:?usage: flips.sh RING_WAVE RING_HZ}
 [ -s "$wave" ] || lasma_fail "no ring wave $wave"
-# Halving the 0.5 ps step moved no flip by more than 0.034 ps at tt, ss or ff (the record of the flips' time step
-# in doc/tdc-flips.md). A check in every run would cost one and a half times the bench again, so the record stands.
+# Halving the 0.5 ps step moved no flip by more than 0.034 ps at tt, ss or ff (the time-step section of the TDC
+# flip record). A check in every run would cost one and a half times the bench again, so the record stands.
 step_ps=${LASMA_FLIPS_STEP_PS:-0.5}
 # Brackets of 1/32 ps put every flip within 1/64 ps of its midpoint, so a move of 0.1 ps between two steps shows.
 resolution_ps=0.03125

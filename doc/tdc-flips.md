@@ -1,0 +1,51 @@
+# TDC flip points
+
+The model decides the TDC's word from eight flip points. Flop i reads 1 when the start pin (ref_clk at the TDC)
+rose more than flip i before the stop pin (fb_clk at the TDC), both taken at half the supply. The model bench's
+flips part measures these points with the TDC's own drivers, so that the fit sees the edges that the loop sees.
+
+## Bench
+
+`benches/flips.sh` drives `lasma_detector`, the part of `lasma_top` that holds the receiver, the TDC, the retiming
+flop and the flop's clock buffer on p45, with every load that the top level puts on their nets. Its sources are the
+following.
+
+| Pin | Source |
+|---|---|
+| ref_in | 0 to vdd in 100 ps through 100 ohm, as in the loop deck; its delay sets the nominal offset |
+| p45 | the ring run's p45, replayed for two ring periods from a quarter period after a rise |
+| div_out | high at the first fall of p45, low about the second, so fb_clk rises once, on the second |
+| vdd, vdda | through 1 ohm and 0.1 nH, with 10 pF and 20 pF of decoupling |
+
+Each run is one transient. The pin offset is read in every run from the crossings of fb_clk and ref_clk, and the
+word is read 218 ps after the sampling edge. A first run places a grid of pin offsets from -24 to 120 ps in 16 ps
+steps. Every later round runs once at the middle of each bracket wider than 1/32 ps, and a run serves every flop
+whose bracket holds it. Each flip is placed halfway between the pin offsets of its last bracket, so it lies within
+1/64 ps of the true crossing at that step. A search takes 78 to 81 runs in 11 rounds.
+
+The model bench starts the part beside its edge runs, after the ring run, and the loop bench reads its lock offset,
+mean tap and step placement from the same file. The TDC bench keeps its own ramp-driven search for its sign check,
+and so does the settling bench, which makes no ring run.
+
+## Time step
+
+You can set the bench's largest time step with `LASMA_FLIPS_STEP_PS`. Each corner was searched at 0.5 and at
+0.25 ps (schematic, commit 744d819, outside signoff: `benches/model.sh law ring` with `LASMA_NOISELESS=1` on the
+corner's header from `make dco-netlist`, then `benches/flips.sh` on that ring wave). Halving the step moved no flip
+by more than 0.034 ps, about one bracket, so the bench uses 0.5 ps.
+
+| Corner | Flips at 0.5 ps (flop 0 to 7), ps | Largest move at 0.25 ps | Mean tap | CPU at 0.5, 0.25 ps |
+|---|---|---|---|---|
+| tt | 2.564, 10.818, 19.206, 27.520, 35.802, 44.106, 52.399, 60.675 | -0.034 ps (flop 5) | 8.302 ps | 358, 541 s |
+| ss | 2.597, 13.783, 25.111, 36.271, 47.412, 58.585, 69.742, 80.898 | -0.033 ps (flop 2) | 11.186 ps | 474, 703 s |
+| ff | 2.530, 8.852, 15.332, 21.738, 28.146, 34.551, 40.958, 47.345 | -0.033 ps (flop 6) | 6.402 ps | 334, 541 s |
+
+The bench does not repeat this check in every run, because the run at half the step costs one and a half times the
+bench again. Rerun both steps at every corner after you change a block in the detector or the replay.
+
+## Against the ramp-driven flips
+
+The TDC bench drives its pins with 7 and 10 ps ramps. Its flop 4, the lock offset, sat at 36.24, 48.73 and
+28.02 ps at tt, ss and ff in the committed fits before this change, against 35.80, 47.41 and 28.15 ps with the
+receiver and the retiming flop. The ramps stand for the loop's edges at tt alone, so the gap is largest at ss, where
+the receiver's and the flop's edges are slowest.

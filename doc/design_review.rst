@@ -194,13 +194,19 @@ Its case names are those of ``tb/logic_bench.cpp``.
        so at ff flop 5 flips over 1.2 ps later than its fit and the model makes one correction too many (15.4%,
        20.26% at 2x wires).
      - blocks model_agreement
-     - Fit the flips with the TDC's own drivers.
-     - Pending key ``model-flips-drivers``.
+     - The model bench's flips part drives ``lasma_detector`` (receiver, TDC, retiming flop and its p45 buffer, with
+       the top level's loads) from a reference source, p45 replayed from the ring run and a divider-output source.
+       The fit and the loop bench's lock offset, taps and step take their flips from it.
+     - model_agreement 2.88, 0.88 and 6.12% at tt, ss and ff, and 6.61% at ff with doubled wires (loop bench,
+       ``signoff sim`` at c481c83, run folders h14_loop_tt, h14_loop_ss, h14_loop_ff and h14_loop_ff_w2).
    * - F4
      - Fitting the flips at the loop deck's 2 ps step would carry that step's error into every model row.
      - moves every model row
-     - Fit the flips at a step shown converged, and record a one-off 1 ps loop run at ff beside the agreement.
-     - Pending key ``model-flips-drivers``.
+     - The flips are searched to 1/32 ps at a 0.5 ps step. At 0.25 ps no flip moved by more than 0.034 ps at tt, ss
+       or ff. A one-off loop run at ff at a 1 ps step stands beside the agreement.
+     - The time-step section of the TDC flip record (schematic, commit 744d819), the model rows from the model
+       bench's ``signoff sim`` runs at c481c83 (h14_model_tt, h14_model_ss, h14_model_ff), and the 1 ps loop run at
+       ff (h14_loop_ff_1ps, 1.84%).
    * - R4-4
      - On the ff fit with the DCO gain scaled by 0.9985, MIDDLE's first kick does not trap the phase and the
        attempt starts again from the search (5.8 us).

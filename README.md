@@ -39,12 +39,12 @@ are the specification's.
 | closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic |
 | reference spur at 3.0 GHz | at most -33 dBc | -80.6 dBc | -74.4 dBc | -74.9 dBc | loop, schematic |
 | power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW | loop, schematic |
-| model against transistors on the phase step, largest difference | at most 20% of the step | 5.7% | 8.3% | 12.5% | loop, model and schematic |
+| model against transistors on the phase step, largest difference (ff: 6.61% at 2x wires, 1.84% with the loop deck at a 1 ps step) | at most 20% of the step | 2.88% | 0.88% | 6.12% | loop, model and schematic (signoff sim, c481c83) |
 | settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle, schematic and behavioural DCO |
-| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.34 us | 3.16 us | 3.45 us | model |
-| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.92 to 4.64 MHz | 3.67 to 4.63 MHz | 3.57 to 4.09 MHz | model |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.21 dB | 1.34 dB | 1.18 dB | model |
-| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.79 ps | 2.11 ps | 1.38 ps | model (ss is the row) |
+| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.48 us | 3.33 us | 3.41 us | model (signoff sim, c481c83) |
+| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.69 to 4.66 MHz | 3.85 to 4.60 MHz | 3.50 to 4.04 MHz | model (signoff sim, c481c83) |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.24 dB | 1.35 dB | 1.23 dB | model (signoff sim, c481c83) |
+| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.78 ps | 2.09 ps | 1.39 ps | model, ss is the row (signoff sim, c481c83) |
 | logic bench failed checks, and unknown outputs after reset | 0, 0 | 0, 0 | | | logic, model and Icarus |
 | TDC words decoded with the wrong sign over a reference period | 0 | 0 of 72 | 0 of 71 | 0 of 73 | tdc, schematic |
 | divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.96 GHz) | 1 (3.59 GHz) | 1 (4.53 GHz) | div, schematic |
@@ -53,6 +53,12 @@ are the specification's.
 
 The run ended SIGNOFF OPEN: 26 of the 29 rows met, the three rows of the logic's OpenROAD flow not built yet, and
 both planted faults caught. `signoff/pending` lists what is open.
+
+The rows marked c481c83 come from `signoff sim` runs of the loop and model benches at that commit, one corner a run
+(the wire-doubled run with `--at wscale=2`), after the model's TDC flip points were measured with the receiver and
+the retiming flop driving the TDC. Their run folders are build/signoff/h14_loop_CORNER and h14_model_CORNER, with
+h14_loop_ff_w2 and h14_loop_ff_1ps for the doubled wires and the 1 ps step (`LASMA_LOOP_STEP=1e-12`). The other
+rows are from the CI run of 0c5704b, before that change.
 
 ### Ring and phase buffers
 
@@ -88,15 +94,17 @@ In this run the law's codes 17 42 32 at tt put the lock point at fine 75, so the
 twice, and the loop ran at 17 44 41. At ss it stepped once, from 6 32 39 to 6 33 40, and at ff the law's 37 34 37
 were kept and the loop ran at 37 34 28. The step run changed no coarse or middle code at any corner. Before the centring, the lock point at ss sat at fine
 56 and the first update carried to the next middle code with the reset ratio, and the agreement read 16.7%
-(design-failure note on the step carry). The 12.5% at ff is within the limit, and its remaining part lies in the
-model's TDC flip points (pending key model-flips-drivers).
+(design-failure note on the step carry). With the model's flips taken from the ramp-driven TDC bench the agreement
+read 5.7, 8.3 and 12.5% at tt, ss and ff. Measured with the receiver and the retiming flop driving the TDC (the TDC
+flip record), the flips put the lock offset at 35.80, 47.41 and 28.15 ps, and the agreement reads 2.88, 0.88 and
+6.12%, and 6.61% at ff with the wire loads doubled.
 
 Lock from reset is judged over seeds 1 to 64, each with every N and starting phase (5120 runs a corner). The
-median of the seeds' worst runs is 3.09, 2.93 and 3.13 us at tt, ss and ff, and 15, 0 and 17 seeds have a run
-later than 3.2 us. The worst runs spent 409 cycles in COARSE, 215, 133 and 240 in MIDDLE and 162, 130 and 163 in
+median of the seeds' worst runs is 3.10, 2.94 and 3.12 us at tt, ss and ff, and 16, 1 and 13 seeds have a run
+later than 3.2 us (model runs of c481c83). In the CI run of 0c5704b the worst runs spent 409 cycles in COARSE, 215, 133 and 240 in MIDDLE and 162, 130 and 163 in
 NORM, so the margin at tt and ff, under 20%, is set by MIDDLE and NORM (pending key plan-middle-norm-cycles).
 
-The jitter at ss breaks down (model, each source alone, largest over N) into 1.93 ps from the ring's white FM,
+In the CI run of 0c5704b the jitter at ss broke down (model, each source alone, largest over N) into 1.93 ps from the ring's white FM,
 1.75 ps from its flicker FM, and 0.70, 0.72 and 0.71 ps from the receiver, the TDC line and the retiming flop,
 each with the logic's own fine dither. The TDC's mean tap is a design target of 6 to 12 ps, not a limit: 8.29 ps
 at tt, 11.18 ps at ss and 6.43 ps at ff (tdc, schematic). In the settling run of 100 reference cycles the logic raised

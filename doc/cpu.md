@@ -44,6 +44,23 @@ on the same two cores at tt (`signoff sim`, schematic, behavioural DCO), the old
 wall time in CI reached 14.1 minutes at tt, so its time-out is 30 minutes; the 16 minutes first set from a run on
 two otherwise idle cores (7.9 minutes at ss) would have left under 2 minutes of margin in CI.
 
+## Flips with the TDC's own drivers
+
+The model bench and the loop bench's block runs now search the TDC's flips with the receiver and the retiming flop
+driving the TDC (the TDC flip record), in about 80 runs of 640 ps at a 0.5 ps step, four decks side by side. In
+`signoff sim` runs of c481c83, eight benches at once on six cores, the benches read as follows.
+
+| Bench | tt CPU, wall | ss CPU, wall | ff CPU, wall | Of which the flips |
+|---|---|---|---|---|
+| model | 10.2, 15.1 min | 13.0, 15.9 min | 10.0, 15.1 min | 6.6, 9.4, 6.4 min |
+| loop | 20.4, 25.1 min | 21.0, 23.9 min | 20.0, 24.9 min | 6.5, 8.9, 6.2 min |
+| loop at ff, wires doubled | | | 19.9, 24.6 min | 6.5 min |
+
+The TDC bench's ramp-driven taps, which the flips replace in both benches, took 0.9 CPU minutes at tt. The two
+benches therefore grow by about 35 CPU minutes over the three corners, and no cut elsewhere pays for it yet
+(pending key flips-cpu-cut). Each flip run spends about half its time in the replay's first ring period, before the
+reference edge, which is where a cut can be looked for. The loop deck at ff at a 1 ps step took 26.5 CPU minutes and 31.5 minutes of wall time, and read 1.84%.
+
 ## What remains
 
 The time-outs are wall time set on eight cores, and a machine of two cores would need about twice the table's

@@ -67,7 +67,7 @@ cycle against a 1 ps step, which the band ends carry as margin and the loop benc
 | phase step at the first sample, late of flop 4's flip (schematic) | | 12.4 ps | 16.6 ps | 9.5 ps |
 | reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -80.6 dBc | -74.4 dBc | -74.9 dBc |
 | power from both supplies (schematic) | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW |
-| model against transistors on the step, largest difference (model and schematic) | at most 20% | 5.7% | 8.3% | 12.5% |
+| model against transistors on the step, largest difference (model and schematic, signoff sim runs of c481c83) | at most 20% | 2.88% | 0.88% | 6.12% |
 | settling run locked over its last 20 of 100 cycles, lock flag high and TRACK in each (schematic, behavioural DCO) | 1 | 1 | 1 | 1 |
 | settling time to the lock flag (schematic, behavioural DCO) | | 276 ns, cycle 69 | 276 ns, cycle 69 | 260 ns, cycle 65 |
 
@@ -76,37 +76,39 @@ step, with the middle code stepped until the lock point lies at fine 18 to 45, s
 not carry. It starts with the reference placed so that the first TDC sample reads error +3. The logic runs its own
 decode and two-slope filter, with the gains that its normalisation would set from the measured fine gain and tap.
 The model runs on the same codes, gains and step, and its phase error is compared cycle by cycle. Its flip points
-come from the tdc bench, which drives start and stop with ramps as fast as the loop deck's edges; with the 20 ps
-ramps of an earlier landing the flips sat about 1.2 ps early and the difference reached 22.9% at ff. The settling
+come from the model bench's flips part, which drives the TDC through the receiver and the retiming flop, as in the
+loop. With flips from ramps the difference read 5.7, 8.3 and 12.5% (CI run of 0c5704b), and with the 20 ps ramps of
+an earlier landing it reached 22.9% at ff. The settling
 run starts 10 taps late with the fine code 6 codes off. At tt the flag had not risen when the run ended, though
 the row's criterion holds, because the run ends before the lock detector's 32 samples at one code can pass.
 
 Before the lock point was centred, the law's codes at ss put it at fine 56, the first update carried to the next
-middle code with the reset ratio of 16 fine codes, and the agreement read 16.7%. With no carry it reads 8.3% at ss.
-The 12.5% at ff is within the limit, and the model's flip points, fitted from ramps and not from the receiver and
-retiming flop that drive the TDC in the loop, are the open item of design review R4-3.
+middle code with the reset ratio of 16 fine codes, and the agreement read 16.7%. With no carry it read 8.3% at ss
+on the ramp-driven flips. With the wire loads doubled the agreement at ff reads 6.61% (signoff sim with wscale=2 at
+c481c83).
 
 ## Calibration, loop dynamics and jitter (model bench)
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.34 us | 3.16 us | 3.45 us |
-| lock from reset, median of the seeds' worst runs | | 3.09 us | 2.93 us | 3.13 us |
-| seeds of 64 with a run later than 3.2 us | | 15 | 0 | 17 |
-| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.92 to 4.64 MHz | 3.67 to 4.63 MHz | 3.57 to 4.09 MHz |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.21 dB | 1.34 dB | 1.18 dB |
-| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 1.79 ps | 2.11 ps | 1.38 ps |
+| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.48 us | 3.33 us | 3.41 us |
+| lock from reset, median of the seeds' worst runs | | 3.10 us | 2.94 us | 3.12 us |
+| seeds of 64 with a run later than 3.2 us | | 16 | 1 | 13 |
+| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.69 to 4.66 MHz | 3.85 to 4.60 MHz | 3.50 to 4.04 MHz |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.24 dB | 1.35 dB | 1.23 dB |
+| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 1.78 ps | 2.09 ps | 1.39 ps |
 | fastest DCO frequency driven from reset to lock | | 3.93 GHz | 3.78 GHz | 4.50 GHz |
 | free-running ring near 3.0 GHz, L(1 MHz) | | -90.9 dBc/Hz | -89.4 dBc/Hz | -91.6 dBc/Hz |
 
-Every figure in this table is from the model, fitted at the corner by the model bench: the DCO law from ten
+Every figure in this table is from the model, fitted at the corner by the model bench (the first six rows from its
+signoff sim runs of c481c83, on flips taken with the TDC's own drivers, the rest from the CI run of 0c5704b): the DCO law from ten
 transistor code sets, the TDC's eight flip points, the block delays, the ring's ISF from 48 charge kicks and its
 node noise from .noise at 64 points of the cycle (every device on the node as the netlist builds it: all main
 and cross-coupling units, the bank's switches at the noise codes and the leakers), and the edge noise of the receiver, TDC line and retiming flop
 from .noise at their switching points. The jitter is an estimate from the ISF and .noise, since ngspice has no
-periodic noise analysis. At ss it breaks down (each source alone, largest over N) into 1.93 ps from the ring's
+periodic noise analysis. In the CI run of 0c5704b it broke down at ss (each source alone, largest over N) into 1.93 ps from the ring's
 white FM, 1.75 ps from its flicker FM, and 0.70, 0.72 and 0.71 ps from the receiver, the TDC line and the
-retiming flop. The worst lock runs spent 409 cycles in COARSE, 215, 133 and 240 in MIDDLE and 162, 130 and 163 in
+retiming flop, and the worst lock runs spent 409 cycles in COARSE, 215, 133 and 240 in MIDDLE and 162, 130 and 163 in
 NORM at tt, ss and ff.
 
 ## Logic (logic bench)
@@ -122,6 +124,7 @@ are in the logic's user guide.
 |---|---|---|---|---|
 | TDC tap, mean (least, greatest) | 8.29 (8.25, 8.50) ps | 11.18 (11.00, 11.25) ps | 6.43 (6.25, 6.50) ps | tdc |
 | TDC lock offset, stop after start at flop 4's flip | 36.2 ps | 48.7 ps | 28.0 ps | tdc |
+| TDC lock offset and mean tap with the receiver and retiming flop driving the TDC | 35.80, 8.30 ps | 47.41, 11.19 ps | 28.15, 6.40 ps | model (flips part, signoff sim of c481c83) |
 | TDC words with the wrong decoded sign | 0 of 72 | 0 of 71 | 0 of 73 | tdc |
 | reference receiver delay | 31.4 ps | 37.8 ps | 27.0 ps | refrx |
 | reference receiver duty cycle | 50.04% | 50.11% | 49.96% | refrx |

@@ -18,7 +18,8 @@ lasma_top's receiver and retiming flop.
 
 ## Fix
 
-The fourth attempt below: flip points measured with edges as fast as the loop deck's.
+The last attempt below: flip points measured with the receiver and the retiming flop driving the TDC, at a time
+step shown converged.
 
 ## Attempts
 
@@ -27,9 +28,17 @@ The fourth attempt below: flip points measured with edges as fast as the loop de
 | 2 ps step with KLU, flips from the tdc bench with 20 ps ramps | not run | 22.9% | 14.6 min at ff |
 | 1 ps step, flips from the tdc bench | 4.7% | 12.8% | 28.6 and 30.6 min |
 | tdc bench driving start and stop with 7 and 10 ps ramps, as fast as the loop deck's edges | lock offset 36.21 ps against 35.03, taps unchanged, no sign error | 15.1% | 21.3 min at ff |
+| flips from the model bench's flips part, lasma_detector driven by a reference source and p45 replayed from the ring run, 0.5 ps step (signoff sim at c481c83) | 2.88%, lock offset 35.80 ps | 6.12%, 6.61% at 2x wires, 1.84% at a 1 ps step | 20.4 min at tt, 20.0 at ff |
 
 In the loop deck at tt, ref_clk and fb_clk rise in 4.3 and 6.2 ps from 20 to 80%, while the tdc bench drove its
 pins with 20 ps ramps. With 7 and 10 ps ramps every flip point moved 1.0 to 1.4 ps later, and the loop bench's sim run
 at ff (2 ps step with KLU, schematic) then read 15.1%, within the specification's 20%. The TDC bench keeps these ramps
 (see the note on the TDC bench's edges); the tt and ss figures of the same change are in the README's results, from
 the whole CI run.
+
+With its own drivers the TDC's flop 4 flips 0.44 ps earlier at tt and 1.32 ps earlier at ss than with the ramps,
+and 0.13 ps later at ff. At ff the model still keeps the large-error gains one cycle longer than the transistors
+(from cycle 5 to 6 its phase error falls by 0.91 ps, the transistors' by 0.33 ps), and the largest difference is
+0.59 ps at cycle 8. In the same run at a 1 ps step (h14_loop_ff_1ps) the transistors' error also falls by about
+1 ps a cycle up to cycle 6, and the difference is 1.84%, so most of what remains at 2 ps is the loop deck's own step.
+The agreement at ss, 8.3% on the ramp-driven flips, reads 0.88%.

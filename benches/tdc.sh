@@ -257,7 +257,7 @@ awk 'NR == FNR { pin[$1 + 0] = $2; next } { printf "%d %.4f\n", $1, (pin[$2 + 0]
 tdc_taps "$WORK/tdc_flips.txt" >"$WORK/tdc_taps.txt" || lasma_fail "tap figures failed"
 cat "$WORK/tdc_taps.txt"
 
-# Stop here when only the taps are wanted (loop and settling benches)
+# Stop here when only the taps are wanted (settling bench)
 if [ "${LASMA_TDC_PART:-all}" = taps ]; then
   echo "cpu_s = $(lasma_cpu_total)"
   exit 0

@@ -11,3 +11,7 @@ The flip points came from the TDC bench, with 20 ps ramps and a 0.5 ps step. In 
 ## Fix
 
 The TDC bench now drives its pins with ramps as fast as the loop's edges. The loop bench keeps the 2 ps step, which holds it within its CPU budget. A run of the loop deck at 1 ps gave 4.7% at tt and 12.8% at ff with the old flip points, against 7.1% and 22.9% at 2 ps, and took about 10 CPU minutes more.
+
+The model's flips now come from the model bench's flips part, which drives the TDC through the receiver and the
+retiming flop at a 0.5 ps step shown converged (the TDC flip record). The loop bench at 2 ps then read 2.88, 0.88
+and 6.12% at tt, ss and ff, and 1.84% at ff at 1 ps (signoff sim runs of c481c83).

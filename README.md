@@ -35,7 +35,7 @@ are the specification's.
 | smallest overlap at a coarse overflow | at least 0 | 25.5 MHz | 17.6 MHz | 36.7 MHz | dco, schematic |
 | smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 6.1 MHz | 9.9 MHz | 2.7 MHz | dco, schematic |
 | average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 196 kHz | 279 kHz | 126 kHz | dco, schematic |
-| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (56.6 mV / sqrt(nfin), at least 20 mV), no trim | at most 4 ps at ss | | 2.46 ps | | phase, schematic |
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (56.6 mV / sqrt(nfin), at least 20 mV), no trim | at most 4 ps at ss | | 2.90 ps | | phase, schematic (signoff sim, ee6104a) |
 | closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic |
 | reference spur at 3.0 GHz | at most -33 dBc | -80.6 dBc | -74.4 dBc | -74.9 dBc | loop, schematic |
 | power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW | loop, schematic |
@@ -82,7 +82,12 @@ and the fine step keep their places (coarse unit 4.36 fF, bridges 104 and 48 fF,
 Under the per-fin rule the ring of the landing before read 4.38 ps worst of 30 seeds at ss, over the limit, and
 this ring reads 2.46 ps (seed 28), with a zero-offset error of 0.09 ps at 3.482 GHz and a spread of 1.11 ps (ring
 nodes 1.10 ps, buffers 0.66 ps). The attempts, each with its fins, sigma, worst seed, power and jitter, are in the
-design-failure note on the ring's units. The area doubled the ring's power (4.88 mW at tt against 2.50 mW) and
+design-failure note on the ring's units. The receiver, TDC, retiming flop and its clock buffer now sit in
+lasma_detector, so ngspice expands the top level's instances in another order and each seed draws its offsets onto
+other devices. The zero-offset sample is unchanged (0.094 ps), and the phase bench at ss reads 2.90 ps worst (seed
+23, spread 1.18 ps, ring nodes 1.03 ps, buffers 0.46 ps; signoff sim at ee6104a, run folder h14_phase_ss_idle)
+against 2.46 ps from the same bench on the top level before (commit 9ad846e). The 30 samples took 411 CPU s against
+372 s on the same idle cores, while the zero-offset sample took 11.8 s in both. The area doubled the ring's power (4.88 mW at tt against 2.50 mW) and
 lowered the jitter at ss from 2.86 to 2.11 ps. The DCO holds 684 transistors (416 in its main and cross-coupling
 units, 144 bank switches, 16 leakers and 108 in 18 kit bit buffers), and the loop deck 1063.
 

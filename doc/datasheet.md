@@ -140,7 +140,7 @@ which is as far from lock as late.
 
 | Figure | Limit | ss |
 |---|---|---|
-| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds, no trim | at most 4 ps | 2.46 ps |
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds, no trim (signoff sim of ee6104a, new instance order) | at most 4 ps | 2.90 ps |
 | threshold-offset sigma drawn, least and greatest (56.6 mV / sqrt(nfin), at least 20 mV) | at least 20 mV | 20, 56.6 mV |
 | spacing error with no offset (systematic) | | 0.09 ps |
 | spread of the spacing over the 30 seeds (ring nodes, buffers) | | 1.11 ps (1.10, 0.66) |

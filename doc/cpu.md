@@ -63,6 +63,10 @@ reference edge, which is where a cut can be looked for. KLU is no cut here: with
 fourth decimal, and the searches took 388, 494 and 369 CPU s at tt, ss and ff against 358, 474 and 334 s without
 it (runs outside signoff, beside other work). The loop deck at ff at a 1 ps step took 26.5 CPU minutes and 31.5 minutes of wall time, and read 1.84%.
 
+The phase bench's copy of the top level is derived from lasma_detector now. Its deck holds the same devices, and
+its zero-offset sample took 11.8 CPU s before and after, but the new instance order gives every seed other draws.
+On the same idle cores at ss the whole bench took 496 CPU s against 462 s on the top level before.
+
 ## What remains
 
 The time-outs are wall time set on eight cores, and a machine of two cores would need about twice the table's

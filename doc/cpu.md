@@ -49,6 +49,29 @@ The logic bench runs no ngspice, so it is not in the table. Run alone on two cor
 with MIDDLE's retry at c4cd9a1. The rise is the model case population (5040 runs, 8.1 s) and four short Icarus
 cases, against a time-out of 20 minutes. No cut elsewhere pays for it.
 
+## Flips with the TDC's own drivers
+
+The model bench and the loop bench's block runs now search the TDC's flips with the receiver and the retiming flop
+driving the TDC (the TDC flip record), in about 80 runs of 640 ps at a 0.5 ps step, four decks side by side. In
+`signoff sim` runs of c481c83, eight benches at once on six cores, the benches read as follows.
+
+| Bench | tt CPU, wall | ss CPU, wall | ff CPU, wall | Of which the flips |
+|---|---|---|---|---|
+| model | 10.2, 15.1 min | 13.0, 15.9 min | 10.0, 15.1 min | 6.6, 9.4, 6.4 min |
+| loop | 20.4, 25.1 min | 21.0, 23.9 min | 20.0, 24.9 min | 6.5, 8.9, 6.2 min |
+| loop at ff, wires doubled | | | 19.9, 24.6 min | 6.5 min |
+
+The TDC bench's ramp-driven taps, which the flips replace in both benches, took 0.9 CPU minutes at tt. The two
+benches therefore grow by about 35 CPU minutes over the three corners, and no cut elsewhere pays for it yet
+(pending key flips-cpu-cut). Each flip run spends about half its time in the replay's first ring period, before the
+reference edge, which is where a cut can be looked for. KLU is no cut here: with it the flips came out equal to the
+fourth decimal, and the searches took 388, 494 and 369 CPU s at tt, ss and ff against 358, 474 and 334 s without
+it (runs outside signoff, beside other work). The loop deck at ff at a 1 ps step took 26.5 CPU minutes and 31.5 minutes of wall time, and read 1.84%.
+
+The phase bench's copy of the top level is derived from lasma_detector now. Its deck holds the same devices, and
+its zero-offset sample took 11.8 CPU s before and after, but the new instance order gives every seed other draws.
+On the same idle cores at ss the whole bench took 496 CPU s against 462 s on the top level before.
+
 ## What remains
 
 The time-outs are wall time set on eight cores, and a machine of two cores would need about twice the table's

@@ -38,10 +38,11 @@ lasma_log "every instance of $devices transistor lines draws an offset by its fi
 
 # Take the codes nearest 3.5 GHz from the corner's DCO law
 # No trim runs, so the ring stays where the codes put it, and the zero-offset sample must land within 1.5% of the
-# target. The law is measured on this ring, so a change to the ring or its banks moves the codes with it.
+# target. The law is measured on this ring, so a change to the ring or its banks moves the codes with it. It is
+# fitted to seven code sets about 3.5 GHz alone, since no other code is used.
 export LASMA_WORK=$WORK
-lasma_log "DCO law"
-bash "$ROOT/benches/lib/dco_law.sh" fit "$WORK/law.txt"
+lasma_log "DCO law about $target_hz Hz"
+bash "$ROOT/benches/lib/dco_law.sh" near "$WORK/law.txt" "$target_hz"
 bash "$ROOT/benches/lib/dco_law.sh" codes "$WORK/law.txt" "$target_hz" >"$WORK/law_codes.txt"
 coarse=$(lasma_get "$WORK/law_codes.txt" coarse)
 middle=$(lasma_get "$WORK/law_codes.txt" middle)

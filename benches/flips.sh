@@ -3,7 +3,7 @@
 # Run by the model bench: flips.sh RING_WAVE RING_HZ, in a run folder of its own. lasma_detector is driven as the
 # loop drives it: the receiver from a reference source, the retiming flop's clock buffer from p45 replayed from the
 # ring run's wave, and the flop's data from a divider-output source. LASMA_FLIPS_STEP_PS sets the largest time step
-# in ps, for a convergence run.
+# in ps, for a convergence run, and LASMA_FLIPS_RESOLUTION_PS the bracket width (0.03125 for the time-step record).
 set -euo pipefail
 source "$(dirname "$0")/lib/common.sh"
 lasma_setup
@@ -14,8 +14,13 @@ ring_hz=${2:?usage: flips.sh RING_WAVE RING_HZ}
 # Halving the 0.5 ps step moved no flip by more than 0.034 ps at tt, ss or ff (the time-step section of the TDC
 # flip record). A check in every run would cost one and a half times the bench again, so the record stands.
 step_ps=${LASMA_FLIPS_STEP_PS:-0.5}
-# Brackets of 1/32 ps put every flip within 1/64 ps of its midpoint, so a move of 0.1 ps between two steps shows.
-resolution_ps=0.03125
+# Brackets of 1/16 ps put every flip within 1/32 ps of its midpoint. The time-step record used 1/32 ps.
+resolution_ps=${LASMA_FLIPS_RESOLUTION_PS:-0.0625}
+# The word is read twice after the sampling edge, and a flop that still moves between the reads fails the run.
+read_ps=120
+early_read_ps=100
+# Each deck starts this long before its earliest reference edge
+lead_ps=10
 decks=4
 vdd=$(lasma_param vdd)
 vdda=$(lasma_param vdda)
@@ -42,14 +47,30 @@ awk -v s="$start_s" -v p="$period_s" 'NR > 1 { t = $1 - s; if (t > 0 && t < 2.1 
 [ "$(wc -l <"$WORK/p45_replay_rises.txt")" -eq 2 ] || lasma_fail "the replay does not hold two rises of p45"
 read -r pulse_s pulse_end_s <<<"$(tr '\n' ' ' <"$WORK/p45_replay_rises.txt")"
 sample_s=$(awk -v a="$pulse_s" -v b="$pulse_end_s" 'BEGIN { printf "%.6e\n", (a + b) / 2 }')
-stop_s=$(awk -v s="$sample_s" 'BEGIN { printf "%.6e\n", s + 220e-12 }')
-read_s=$(awk -v s="$stop_s" 'BEGIN { printf "%.6e\n", s - 2e-12 }')
+
+# Times in the replay's frame
+# ref_delay puts the reference's edge for a nominal offset, and quiet is the latest start before the p45 rise and
+# the divider's fall that precede the sampling edge.
+ref_delay() { awk -v s="$sample_s" -v o="$1" 'BEGIN { printf "%.6e", s - 50e-12 - o * 1e-12 }'; }
+quiet_s=$(awk -v a="$pulse_s" 'BEGIN { printf "%.6e", a - 35e-12 }')
 
 # Write one round's deck, a transient for each nominal offset
 # The nominal offset moves the reference's edge against the sampling edge; the pin offset is measured in each run.
+# A deck starts shortly before its earliest reference edge, so every run skips the replay's first ring period. The
+# operating point then sets the retiming flop's state: its output stage r low, so fb_clk is low, and its precharged
+# stage y high, which floats while p45 is low. A start on the p45 rise or the divider's fall before the sampling
+# edge moves back before both.
 # usage: flip_deck NAME LIST
 flip_deck() {
-  local name=$1 list=$2 offset
+  local name=$1 list=$2 offset t0
+  t0=$(while read -r offset; do ref_delay "$offset"; echo; done <"$list" | awk -v l="$lead_ps" -v q="$quiet_s" -v a="$pulse_s" '
+    NR == 1 || $1 < m { m = $1 }
+    END { t = m - l * 1e-12; if (t > q && t < a + 25e-12) t = q; if (t < 0) t = 0; printf "%.6e", t }')
+  local sample_rel stop_rel read_rel early_rel
+  sample_rel=$(awk -v s="$sample_s" -v t="$t0" 'BEGIN { printf "%.6e", s - t }')
+  stop_rel=$(awk -v s="$sample_rel" -v r="$read_ps" 'BEGIN { printf "%.6e", s + (r + 2) * 1e-12 }')
+  read_rel=$(awk -v s="$sample_rel" -v r="$read_ps" 'BEGIN { printf "%.6e", s + r * 1e-12 }')
+  early_rel=$(awk -v s="$sample_rel" -v r="$early_read_ps" 'BEGIN { printf "%.6e", s + r * 1e-12 }')
   {
     cat <<DECK
 * LASMA TDC flips with the receiver and retiming flop, $name
@@ -75,27 +96,35 @@ Cdda vdda 0 {20p*cscale}
 Vref ref_s 0 pwl(0 0 'ref_delay' 0 'ref_delay+100p' {vdd})
 Rref ref_s ref_in 100
 
-* p45 as the ring drove it
+* p45 as the ring drove it, from the deck's start
 Vp45 p45 0 pwl(
-$(cat "$WORK/p45_replay.txt")
+$(awk -v t="$t0" '{ if ($2 - t >= 0) printf "+ %.6e %s\n", $2 - t, $3 }' "$WORK/p45_replay.txt")
 + )
 
-* divider output, high, then its active-low pulse about the second sampling edge
-Vdiv div_out 0 pwl(0 {vdd} $(awk -v a="$pulse_s" -v b="$pulse_end_s" 'BEGIN { printf "%.6e {vdd} %.6e 0 %.6e 0 %.6e {vdd}", a - 10e-12, a + 10e-12, b - 10e-12, b + 10e-12 }'))
+* divider output, high, then its active-low pulse about the sampling edge
+Vdiv div_out 0 pwl($(awk -v t="$t0" -v a="$pulse_s" -v b="$pulse_end_s" '
+  BEGIN {
+    n = split((a - 10e-12) " " (a + 10e-12) " " (b - 10e-12) " " (b + 10e-12), x, " ")
+    split("1 0 0 1", v, " ")
+    level = 1
+    for (i = 1; i <= n; i++) if (x[i] <= t) level = v[i]
+    printf "0 {vdd*%.6g}", level
+    for (i = 1; i <= n; i++) if (x[i] > t) printf " %.6e {vdd*%s}", x[i] - t, v[i]
+  }'))
 
 Xdet ref_in p45 div_out ref_clk fb_clk q0 q1 q2 q3 q4 q5 q6 q7 vdda vdd 0 lasma_detector
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
+.ic v(fb_clk)=0 v(xdet.xrt.r)=0 v(xdet.xrt.y)={vdd}
 
 .control
 DECK
-    # The receiver's input reaches half supply 50 ps after ref_delay, and the reference edge must come after
-    # the replay's start and before the stop.
+    # The receiver's input reaches half supply 50 ps after ref_delay
     while read -r offset; do
       cat <<DECK
 destroy all
-alterparam ref_delay=$(awk -v s="$sample_s" -v o="$offset" 'BEGIN { printf "%.6e", s - 50e-12 - o * 1e-12 }')
+alterparam ref_delay=$(awk -v d="$(ref_delay "$offset")" -v t="$t0" 'BEGIN { printf "%.6e", d - t }')
 reset
-tran ${step_ps}p $stop_s 0 ${step_ps}p
+tran ${step_ps}p $stop_rel 0 ${step_ps}p
 let last = 0
 let last = time[length(time)-1]
 let vth = v(vdd)[0]/2
@@ -106,9 +135,11 @@ meas tran tf when v(fb_clk)=\$&vth rise=1
 DECK
       for i in 0 1 2 3 4 5 6 7; do
         echo "let a$i = -9"
-        echo "meas tran a$i find v(q$i) at=$read_s"
+        echo "meas tran a$i find v(q$i) at=$read_rel"
+        echo "let e$i = -9"
+        echo "meas tran e$i find v(q$i) at=$early_rel"
       done
-      echo "echo \"FLIPRUN $offset $(awk -v s="$stop_s" 'BEGIN { printf "%.3f", s * 1e12 }') \$&last \$&vth \$&tr \$&tf $sample_s \$&a0 \$&a1 \$&a2 \$&a3 \$&a4 \$&a5 \$&a6 \$&a7\""
+      echo "echo \"FLIPRUN $offset $(awk -v s="$stop_rel" 'BEGIN { printf "%.3f", s * 1e12 }') \$&last \$&vth \$&tr \$&tf $sample_rel \$&a0 \$&a1 \$&a2 \$&a3 \$&a4 \$&a5 \$&a6 \$&a7 \$&e0 \$&e1 \$&e2 \$&e3 \$&e4 \$&e5 \$&e6 \$&e7\""
     done <"$list"
     echo "echo FLIPEND"
     echo ".endc"
@@ -116,14 +147,15 @@ DECK
   } >"$WORK/$name.sp"
 }
 
-# Run one round, its offsets dealt over up to four decks side by side
+# Run one round, its offsets in order and split over up to four decks side by side
+# Neighbouring offsets share a deck, so that each deck's start lies close to all of its reference edges.
 # usage: flip_round ROUND LIST; adds the round's 'nominal pin word' lines to flip_runs.txt
 flip_round() {
   local round=$1 list=$2 count parts part pids=()
   count=$(wc -l <"$list")
   parts=$((count < decks ? count : decks))
   for part in $(seq 1 "$parts"); do
-    awk -v p="$parts" -v k="$part" '(NR - 1) % p == k - 1' "$list" >"$WORK/flips_${round}_$part.list"
+    sort -g "$list" | awk -v c="$count" -v p="$parts" -v k="$part" 'int((NR - 1) * p / c) == k - 1' >"$WORK/flips_${round}_$part.list"
     flip_deck "flips_${round}_$part" "$WORK/flips_${round}_$part.list"
     lasma_ngspice "$WORK/flips_${round}_$part.sp" &
     pids+=($!)

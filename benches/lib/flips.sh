@@ -5,24 +5,31 @@ set -o pipefail
 
 usage="usage: flips.sh runs LOG | next BRACKETS RESOLUTION_PS | place RUNS BRACKETS | compare FLIPS FLIPS LIMIT_PS"
 
-# Turn the flip deck's 'FLIPRUN nominal stop_ps last_s vth ref_s fb_s after_s q0..q7' lines into 'nominal pin word'
+# Turn the flip deck's 'FLIPRUN nominal stop_ps last_s vth ref_s fb_s after_s q0..q7 e0..e7' lines into 'nominal
+# pin word'
 # The pin offset is fb_clk's rise less ref_clk's, both at vth, and the word is q7 first. fb_clk must rise after the
-# sampling edge's time (after_s), so that a rise on the wrong clock edge is never taken for the stop.
+# sampling edge's time (after_s), so that a rise on the wrong clock edge is never taken for the stop. e0..e7 are the
+# same flops read earlier, and a flop that was undecided then or read the other bit has not resolved.
 flip_runs() {
   awk '
     function fail(why) { print "error: " why > "/dev/stderr"; bad = 1; exit 1 }
+    function bit(value, flop, when) {
+      if (value <= -9) fail("run at " $2 " ps lost q" flop when)
+      if (value > 0.25 * vdd && value < 0.75 * vdd) fail("run at " $2 " ps: q" flop " undecided at " value " V" when)
+      return value >= 0.75 * vdd ? "1" : "0"
+    }
     /^FLIPRUN/ {
-      if (NF != 16) fail("FLIPRUN line " NR " has " NF " fields, need 16")
-      for (i = 2; i <= 16; i++) if ($i !~ /^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/) fail("FLIPRUN line " NR ": field " i " is no number")
+      if (NF != 24) fail("FLIPRUN line " NR " has " NF " fields, need 24")
+      for (i = 2; i <= 24; i++) if ($i !~ /^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/) fail("FLIPRUN line " NR ": field " i " is no number")
       if ($4 < $3 * 1e-12 * 0.999) fail("run at " $2 " ps stopped at " $4 " s")
       if ($6 <= 0 || $7 <= 0) fail("run at " $2 " ps: no rise of ref_clk or fb_clk")
       if ($7 < $8) fail("run at " $2 " ps: fb_clk rose before the sampling edge")
       vdd = 2 * $5
       word = ""
       for (i = 16; i >= 9; i--) {
-        if ($i <= -9) fail("run at " $2 " ps lost q" (i - 9))
-        if ($i > 0.25 * vdd && $i < 0.75 * vdd) fail("run at " $2 " ps: q" (i - 9) " undecided at " $i " V")
-        word = word ($i >= 0.75 * vdd ? "1" : "0")
+        b = bit($i, i - 9, "")
+        if (bit($(i + 8), i - 9, " at the early read") != b) fail("run at " $2 " ps: q" (i - 9) " moved after the early read")
+        word = word b
       }
       printf "%s %.4f %s\n", $2, ($7 - $6) * 1e12, word
       n++

@@ -17,10 +17,10 @@ step_ps=${LASMA_FLIPS_STEP_PS:-0.5}
 # Brackets of 1/16 ps put every flip within 1/32 ps of its midpoint. The time-step record used 1/32 ps.
 resolution_ps=${LASMA_FLIPS_RESOLUTION_PS:-0.0625}
 # The word is read twice after the sampling edge, and a flop that still moves between the reads fails the run.
-read_ps=120
-early_read_ps=100
+read_ps=100
+early_read_ps=80
 # Each deck starts this long before its earliest reference edge
-lead_ps=10
+lead_ps=2
 decks=4
 vdd=$(lasma_param vdd)
 vdda=$(lasma_param vdda)

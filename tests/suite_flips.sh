@@ -41,13 +41,17 @@ refuse() {
 }
 
 # Read runs from the deck's log
-# ref_clk at 300 ps and fb_clk at 348 ps give +48 ps; the second run's fb_clk leads ref_clk by 12.5 ps.
+# ref_clk at 300 ps and fb_clk at 348 ps give +48 ps; the second run's fb_clk leads ref_clk by 12.5 ps. The early
+# reads sit nearer mid-supply but on the same side, so they pass.
 progress "reading runs from flip deck logs"
 expect runs_two $'40 48.0000 00001111\n-10.5 -12.5000 00000001' bash "$flips" runs "$cases/two.log"
 refuse runs_garbled bash "$flips" runs "$cases/garbled.log"
 refuse runs_short bash "$flips" runs "$cases/short.log"
 refuse runs_lost_q bash "$flips" runs "$cases/lost_q.log"
 refuse runs_undecided bash "$flips" runs "$cases/undecided.log"
+refuse runs_moving bash "$flips" runs "$cases/moving.log"
+refuse runs_early_undecided bash "$flips" runs "$cases/early_undecided.log"
+refuse runs_early_lost bash "$flips" runs "$cases/early_lost.log"
 refuse runs_stop_before_sample bash "$flips" runs "$cases/early_stop.log"
 refuse runs_stopped bash "$flips" runs "$cases/stopped.log"
 refuse runs_none bash "$flips" runs "$cases/none.log"

@@ -17,8 +17,10 @@ step_ps=${LASMA_FLIPS_STEP_PS:-0.5}
 # Brackets of 1/16 ps put every flip within 1/32 ps of its midpoint. The time-step record used 1/32 ps.
 resolution_ps=${LASMA_FLIPS_RESOLUTION_PS:-0.0625}
 # The word is read twice after the sampling edge, and a flop that still moves between the reads fails the run.
-read_ps=100
-early_read_ps=80
+read_ps=140
+early_read_ps=115
+# Inner flops are bracketed this far either side of the line through flops 0 and 7
+predict_ps=0.25
 # Each deck starts this long before its earliest reference edge
 lead_ps=2
 decks=4
@@ -186,17 +188,32 @@ shift_ps=$(awk 'NR == 1 { printf "%.3f", $2 - $1 }' "$WORK/flip_runs.txt")
 awk -v s="$shift_ps" 'BEGIN { for (p = -24; p <= 120; p += 16) printf "%.3f\n", p - s }' >"$WORK/flips_list_1.txt"
 flip_round 1 "$WORK/flips_list_1.txt"
 
-# Halve every bracket until each is within the resolution
+# Halve the brackets of the given flops until each is within the resolution
+# usage: flip_halve PATTERN, a pattern on the flop number
 round=1
-while :; do
-  bash "$ROOT/benches/tdc.sh" brackets "$WORK/flip_runs.txt" >"$WORK/flip_brackets.txt" || lasma_fail "flip search failed"
-  bash "$flips" next "$WORK/flip_brackets.txt" "$resolution_ps" >"$WORK/flips_list.txt" || lasma_fail "no next round"
-  [ -s "$WORK/flips_list.txt" ] || break
+flip_halve() {
+  while :; do
+    bash "$ROOT/benches/tdc.sh" brackets "$WORK/flip_runs.txt" >"$WORK/flip_brackets.txt" || lasma_fail "flip search failed"
+    awk -v f="$1" '$1 ~ f' "$WORK/flip_brackets.txt" >"$WORK/flip_brackets_halved.txt"
+    bash "$flips" next "$WORK/flip_brackets_halved.txt" "$resolution_ps" >"$WORK/flips_list.txt" \
+      || lasma_fail "no next round"
+    [ -s "$WORK/flips_list.txt" ] || break
+    round=$((round + 1))
+    [ "$round" -le 24 ] || lasma_fail "flip search did not converge"
+    cp "$WORK/flips_list.txt" "$WORK/flips_list_$round.txt"
+    flip_round "$round" "$WORK/flips_list_$round.txt"
+  done
+}
+
+# Find flops 0 and 7, bracket the inner flops about the line through them, and halve every bracket
+flip_halve '^[07]$'
+bash "$flips" predict "$WORK/flip_brackets.txt" "$predict_ps" >"$WORK/flips_list.txt" || lasma_fail "no inner brackets"
+if [ -s "$WORK/flips_list.txt" ]; then
   round=$((round + 1))
-  [ "$round" -le 14 ] || lasma_fail "flip search did not converge"
   cp "$WORK/flips_list.txt" "$WORK/flips_list_$round.txt"
   flip_round "$round" "$WORK/flips_list_$round.txt"
-done
+fi
+flip_halve '^[0-7]$'
 
 # Place the flips and print the taps
 bash "$flips" place "$WORK/flip_runs.txt" "$WORK/flip_brackets.txt" >"$WORK/tdc_flips.txt" || lasma_fail "cannot place the flips"

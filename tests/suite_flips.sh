@@ -67,6 +67,18 @@ refuse next_garbled bash "$flips" next "$cases/brackets_garbled.txt" 0.03125
 refuse next_missing bash "$flips" next "$cases/no_such.txt" 0.03125
 refuse next_zero_resolution bash "$flips" next "$cases/brackets.txt" 0
 
+# Inner flops bracketed 0.25 ps either side of the line through flops 0 and 7 (2 ps plus 10 ps a flop), within
+# their brackets only
+progress "bracketing the inner flops"
+predict_expected=$'11.750000\n12.250000\n21.750000\n32.250000\n41.750000\n42.250000\n51.750000\n52.250000'
+expect predict_known "$predict_expected" bash "$flips" predict "$cases/predict.brackets" 0.25
+expect predict_reversed "$predict_expected" bash "$flips" predict "$cases/predict_reversed.brackets" 0.25
+refuse predict_seven bash "$flips" predict "$cases/predict_seven.brackets" 0.25
+refuse predict_swapped_ends bash "$flips" predict "$cases/predict_swapped.brackets" 0.25
+refuse predict_garbled bash "$flips" predict "$cases/predict_garbled.brackets" 0.25
+refuse predict_zero_width bash "$flips" predict "$cases/predict.brackets" 0
+refuse predict_missing bash "$flips" predict "$cases/no_such.brackets" 0.25
+
 # Place each flip halfway between its bracket's pin offsets
 progress "placing the flips"
 expect place_known $'0 3.5000\n1 15.3500\n2 15.3500\n3 31.1000\n4 31.1000\n5 55.0000\n6 55.0000\n7 55.0000' \

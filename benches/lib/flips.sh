@@ -3,7 +3,8 @@
 set -u
 set -o pipefail
 
-usage="usage: flips.sh runs LOG | next BRACKETS RESOLUTION_PS | place RUNS BRACKETS | compare FLIPS FLIPS LIMIT_PS"
+usage="usage: flips.sh runs LOG | next BRACKETS RESOLUTION_PS | predict BRACKETS HALF_WIDTH_PS | place RUNS BRACKETS
+  | compare FLIPS FLIPS LIMIT_PS"
 
 # Turn the flip deck's 'FLIPRUN nominal stop_ps last_s vth ref_s fb_s after_s q0..q7 e0..e7' lines into 'nominal
 # pin word'
@@ -54,6 +55,31 @@ flip_next() {
     | sort -g | awk -v r="$2" 'NR == 1 || $1 - last > r / 2 { print; last = $1 }'
 }
 
+# List the runs that bracket each inner flop about the line through flops 0 and 7
+# The taps differ by less than 0.15 ps at every corner, so a run half_width on either side of the line brackets
+# most inner flips. A run that would fall outside the flop's bracket is left out, and a missed flip is then found
+# by halving as before.
+flip_predict() {
+  awk -v w="$2" '
+    function fail(why) { print "error: " why > "/dev/stderr"; bad = 1; exit 1 }
+    BEGIN { if (!(w > 0)) fail("half width must be positive") }
+    NF != 3 || $1 !~ /^[0-7]$/ || $2 !~ /^-?[0-9.]+$/ || $3 !~ /^-?[0-9.]+$/ { fail("line " NR " is no flop bracket") }
+    $3 <= $2 { fail("flop " $1 ": bracket " $2 " to " $3 " is empty") }
+    { lo[$1] = $2; hi[$1] = $3 }
+    END {
+      if (bad) exit 1
+      for (i = 0; i < 8; i++) if (!(i in lo)) { print "error: flop " i " missing" > "/dev/stderr"; exit 1 }
+      first = (lo[0] + hi[0]) / 2
+      tap = ((lo[7] + hi[7]) / 2 - first) / 7
+      if (!(tap > 0)) { print "error: flop 7 does not lie above flop 0" > "/dev/stderr"; exit 1 }
+      for (i = 1; i < 7; i++) {
+        p = first + i * tap
+        if (p - w > lo[i] && p - w < hi[i]) printf "%.6f\n", p - w
+        if (p + w > lo[i] && p + w < hi[i]) printf "%.6f\n", p + w
+      }
+    }' "$1" | sort -g
+}
+
 # Place each flip halfway between the pin offsets of its bracketing runs
 flip_place() {
   awk '
@@ -99,6 +125,7 @@ flip_compare() {
 case "${1:-}" in
   runs) flip_runs "${2:?$usage}" ;;
   next) flip_next "${2:?$usage}" "${3:?$usage}" ;;
+  predict) flip_predict "${2:?$usage}" "${3:?$usage}" ;;
   place) flip_place "${2:?$usage}" "${3:?$usage}" ;;
   compare) flip_compare "${2:?$usage}" "${3:?$usage}" "${4:?$usage}" ;;
   *) echo "$usage" >&2; exit 2 ;;

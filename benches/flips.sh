@@ -16,9 +16,10 @@ ring_hz=${2:?usage: flips.sh RING_WAVE RING_HZ}
 step_ps=${LASMA_FLIPS_STEP_PS:-0.5}
 # Brackets of 1/16 ps put every flip within 1/32 ps of its midpoint. The time-step record used 1/32 ps.
 resolution_ps=${LASMA_FLIPS_RESOLUTION_PS:-0.0625}
-# The word is read twice after the sampling edge, and a flop that still moves between the reads fails the run.
-read_ps=140
-early_read_ps=115
+# The word is read twice after the sampling edge. A deck in which a flop still moved between the reads is run again
+# with the reads at 218 and 193 ps, and one that has not resolved then fails the search.
+read_ps=120
+early_read_ps=100
 # Inner flops are bracketed this far either side of the line through flops 0 and 7
 predict_ps=0.25
 # Each deck starts this long before its earliest reference edge
@@ -62,9 +63,9 @@ quiet_s=$(awk -v a="$pulse_s" 'BEGIN { printf "%.6e", a - 35e-12 }')
 # operating point then sets the retiming flop's state: its output stage r low, so fb_clk is low, and its precharged
 # stage y high, which floats while p45 is low. A start on the p45 rise or the divider's fall before the sampling
 # edge moves back before both.
-# usage: flip_deck NAME LIST
+# usage: flip_deck NAME LIST READ_PS EARLY_READ_PS
 flip_deck() {
-  local name=$1 list=$2 offset t0
+  local name=$1 list=$2 read_ps=$3 early_read_ps=$4 offset t0
   t0=$(while read -r offset; do ref_delay "$offset"; echo; done <"$list" | awk -v l="$lead_ps" -v q="$quiet_s" -v a="$pulse_s" '
     NR == 1 || $1 < m { m = $1 }
     END { t = m - l * 1e-12; if (t > q && t < a + 25e-12) t = q; if (t < 0) t = 0; printf "%.6e", t }')
@@ -149,17 +150,33 @@ DECK
   } >"$WORK/$name.sp"
 }
 
+# Check one deck's log and add its runs to flip_runs.txt
+# usage: flip_read NAME; returns 3 when a flop had not resolved
+flip_read() {
+  local name=$1 log=$WORK/$1.log status=0
+  grep -q '^FLIPEND' "$log" || lasma_fail "ngspice did not reach the end of $name.sp; log in $log"
+  if grep -qiE 'timestep too small|simulation\(s\) aborted|^ *meas .* failed|^error' "$log"; then
+    lasma_fail "ngspice failed in $name.sp; log in $log"
+  fi
+  [ "$(grep -c '^FLIPRUN' "$log")" -eq "$(wc -l <"$WORK/$name.list")" ] || lasma_fail "$name.sp printed too few runs; log in $log"
+  bash "$flips" runs "$log" >"$WORK/$name.runs" 2>"$WORK/$name.err" || status=$?
+  [ "$status" -eq 0 ] || [ "$status" -eq 3 ] || lasma_fail "runs of $name.sp unreadable: $(cat "$WORK/$name.err")"
+  [ "$status" -eq 0 ] && cat "$WORK/$name.runs" >>"$WORK/flip_runs.txt"
+  return "$status"
+}
+
 # Run one round, its offsets in order and split over up to four decks side by side
 # Neighbouring offsets share a deck, so that each deck's start lies close to all of its reference edges.
 # usage: flip_round ROUND LIST; adds the round's 'nominal pin word' lines to flip_runs.txt
 flip_round() {
-  local round=$1 list=$2 count parts part pids=()
+  local round=$1 list=$2 count parts part name pids=()
   count=$(wc -l <"$list")
   parts=$((count < decks ? count : decks))
   for part in $(seq 1 "$parts"); do
-    sort -g "$list" | awk -v c="$count" -v p="$parts" -v k="$part" 'int((NR - 1) * p / c) == k - 1' >"$WORK/flips_${round}_$part.list"
-    flip_deck "flips_${round}_$part" "$WORK/flips_${round}_$part.list"
-    lasma_ngspice "$WORK/flips_${round}_$part.sp" &
+    name=flips_${round}_$part
+    sort -g "$list" | awk -v c="$count" -v p="$parts" -v k="$part" 'int((NR - 1) * p / c) == k - 1' >"$WORK/$name.list"
+    flip_deck "$name" "$WORK/$name.list" "$read_ps" "$early_read_ps"
+    lasma_ngspice "$WORK/$name.sp" &
     pids+=($!)
   done
   lasma_log "round $round: $count runs in $parts decks"
@@ -167,14 +184,13 @@ flip_round() {
     wait "${pids[$((part - 1))]}" || lasma_fail "ngspice failed on flips_${round}_$part.sp"
   done
   for part in $(seq 1 "$parts"); do
-    local log=$WORK/flips_${round}_$part.log
-    grep -q '^FLIPEND' "$log" || lasma_fail "ngspice did not reach the end of flips_${round}_$part.sp; log in $log"
-    if grep -qiE 'timestep too small|simulation\(s\) aborted|^ *meas .* failed|^error' "$log"; then
-      lasma_fail "ngspice failed in flips_${round}_$part.sp; log in $log"
-    fi
-    [ "$(grep -c '^FLIPRUN' "$log")" -eq "$(wc -l <"$WORK/flips_${round}_$part.list")" ] \
-      || lasma_fail "flips_${round}_$part.sp printed too few runs; log in $log"
-    bash "$flips" runs "$log" >>"$WORK/flip_runs.txt" || lasma_fail "runs of flips_${round}_$part.sp unreadable"
+    name=flips_${round}_$part
+    flip_read "$name" && continue
+    lasma_log "$name: $(cat "$WORK/$name.err"); running it again with the long reads"
+    cp "$WORK/$name.list" "$WORK/${name}_long.list"
+    flip_deck "${name}_long" "$WORK/${name}_long.list" 218 193
+    lasma_ngspice "$WORK/${name}_long.sp" || lasma_fail "ngspice failed on ${name}_long.sp"
+    flip_read "${name}_long" || lasma_fail "${name}_long.sp: $(cat "$WORK/${name}_long.err")"
   done
 }
 

@@ -40,6 +40,18 @@ refuse() {
     fi
 }
 
+# The command must fail with the given status
+refuse_with() {
+    local name=$1 status=$2 code=0
+    shift 2
+    "$@" >"$work/$name.out" 2>"$work/$name.err" || code=$?
+    if [ "$code" -eq "$status" ]; then
+        pass "$name"
+    else
+        fail "$name" "exit status $code, expected $status"
+    fi
+}
+
 # Read runs from the deck's log
 # ref_clk at 300 ps and fb_clk at 348 ps give +48 ps; the second run's fb_clk leads ref_clk by 12.5 ps. The early
 # reads sit nearer mid-supply but on the same side, so they pass.
@@ -48,10 +60,12 @@ expect runs_two $'40 48.0000 00001111\n-10.5 -12.5000 00000001' bash "$flips" ru
 refuse runs_garbled bash "$flips" runs "$cases/garbled.log"
 refuse runs_short bash "$flips" runs "$cases/short.log"
 refuse runs_lost_q bash "$flips" runs "$cases/lost_q.log"
-refuse runs_undecided bash "$flips" runs "$cases/undecided.log"
-refuse runs_moving bash "$flips" runs "$cases/moving.log"
-refuse runs_early_undecided bash "$flips" runs "$cases/early_undecided.log"
-refuse runs_early_lost bash "$flips" runs "$cases/early_lost.log"
+refuse_with runs_lost_q_status 1 bash "$flips" runs "$cases/lost_q.log"
+refuse_with runs_undecided 3 bash "$flips" runs "$cases/undecided.log"
+refuse_with runs_moving 3 bash "$flips" runs "$cases/moving.log"
+refuse_with runs_early_undecided 3 bash "$flips" runs "$cases/early_undecided.log"
+refuse_with runs_early_lost 1 bash "$flips" runs "$cases/early_lost.log"
+refuse_with runs_garbled_status 1 bash "$flips" runs "$cases/garbled.log"
 refuse runs_stop_before_sample bash "$flips" runs "$cases/early_stop.log"
 refuse runs_stopped bash "$flips" runs "$cases/stopped.log"
 refuse runs_none bash "$flips" runs "$cases/none.log"

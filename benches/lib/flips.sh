@@ -10,13 +10,15 @@ usage="usage: flips.sh runs LOG | next BRACKETS RESOLUTION_PS | predict BRACKETS
 # pin word'
 # The pin offset is fb_clk's rise less ref_clk's, both at vth, and the word is q7 first. fb_clk must rise after the
 # sampling edge's time (after_s), so that a rise on the wrong clock edge is never taken for the stop. e0..e7 are the
-# same flops read earlier, and a flop that was undecided then or read the other bit has not resolved.
+# same flops read earlier, and a flop that was undecided then or read the other bit has not resolved. Such a run
+# exits with status 3, any other fault with 1.
 flip_runs() {
   awk '
     function fail(why) { print "error: " why > "/dev/stderr"; bad = 1; exit 1 }
+    function unresolved(why) { print "error: " why > "/dev/stderr"; bad = 3; exit 3 }
     function bit(value, flop, when) {
       if (value <= -9) fail("run at " $2 " ps lost q" flop when)
-      if (value > 0.25 * vdd && value < 0.75 * vdd) fail("run at " $2 " ps: q" flop " undecided at " value " V" when)
+      if (value > 0.25 * vdd && value < 0.75 * vdd) unresolved("run at " $2 " ps: q" flop " undecided at " value " V" when)
       return value >= 0.75 * vdd ? "1" : "0"
     }
     /^FLIPRUN/ {
@@ -29,14 +31,14 @@ flip_runs() {
       word = ""
       for (i = 16; i >= 9; i--) {
         b = bit($i, i - 9, "")
-        if (bit($(i + 8), i - 9, " at the early read") != b) fail("run at " $2 " ps: q" (i - 9) " moved after the early read")
+        if (bit($(i + 8), i - 9, " at the early read") != b) unresolved("run at " $2 " ps: q" (i - 9) " moved after the early read")
         word = word b
       }
       printf "%s %.4f %s\n", $2, ($7 - $6) * 1e12, word
       n++
     }
     END {
-      if (bad) exit 1
+      if (bad) exit bad
       if (n == 0) { print "error: no FLIPRUN line" > "/dev/stderr"; exit 1 }
     }' "$1"
 }

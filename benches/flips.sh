@@ -68,7 +68,7 @@ flip_deck() {
   local name=$1 list=$2 read_ps=$3 early_read_ps=$4 offset t0
   t0=$(while read -r offset; do ref_delay "$offset"; echo; done <"$list" | awk -v l="$lead_ps" -v q="$quiet_s" -v a="$pulse_s" '
     NR == 1 || $1 < m { m = $1 }
-    END { t = m - l * 1e-12; if (t > q && t < a + 25e-12) t = q; if (t < 0) t = 0; printf "%.6e", t }')
+    END { t = m - l * 1e-12; if (t > q) t = q; if (t < 0) t = 0; printf "%.6e", t }')
   local sample_rel stop_rel read_rel early_rel
   sample_rel=$(awk -v s="$sample_s" -v t="$t0" 'BEGIN { printf "%.6e", s - t }')
   stop_rel=$(awk -v s="$sample_rel" -v r="$read_ps" 'BEGIN { printf "%.6e", s + (r + 2) * 1e-12 }')

@@ -22,8 +22,6 @@ read_ps=120
 early_read_ps=100
 # Inner flops are bracketed this far either side of the line through flops 0 and 7
 predict_ps=0.25
-# Each deck starts this long before its earliest reference edge
-lead_ps=2
 decks=4
 vdd=$(lasma_param vdd)
 vdda=$(lasma_param vdda)
@@ -51,25 +49,20 @@ awk -v s="$start_s" -v p="$period_s" 'NR > 1 { t = $1 - s; if (t > 0 && t < 2.1 
 read -r pulse_s pulse_end_s <<<"$(tr '\n' ' ' <"$WORK/p45_replay_rises.txt")"
 sample_s=$(awk -v a="$pulse_s" -v b="$pulse_end_s" 'BEGIN { printf "%.6e\n", (a + b) / 2 }')
 
-# Times in the replay's frame
-# ref_delay puts the reference's edge for a nominal offset, and quiet is the latest start before the p45 rise and
-# the divider's fall that precede the sampling edge.
-ref_delay() { awk -v s="$sample_s" -v o="$1" 'BEGIN { printf "%.6e", s - 50e-12 - o * 1e-12 }'; }
-quiet_s=$(awk -v a="$pulse_s" 'BEGIN { printf "%.6e", a - 35e-12 }')
+
+# Start the decks 35 ps before the p45 rise that precedes the sampling edge
+# A start after that rise left fb_clk up to 0.9 ps late at ss, because the supplies still ring from the rise at the
+# sampling edge, and it moved every flip at ss by about 0.1 ps. The first fall of p45 does not matter.
+t0=$(awk -v a="$pulse_s" 'BEGIN { printf "%.6e", a - 35e-12 }')
+ref_delay() { awk -v s="$sample_s" -v o="$1" -v t="$t0" 'BEGIN { printf "%.6e", s - 50e-12 - o * 1e-12 - t }'; }
 
 # Write one round's deck, a transient for each nominal offset
 # The nominal offset moves the reference's edge against the sampling edge; the pin offset is measured in each run.
-# A deck starts shortly before its earliest reference edge, so every run skips the replay's first ring period. The
-# operating point then sets the retiming flop's state: its output stage r low, so fb_clk is low, and its precharged
-# stage y high, which floats while p45 is low. A start on the p45 rise or the divider's fall before the sampling
-# edge moves back before both.
+# The operating point sets the retiming flop's state: its output stage r low, so fb_clk is low, and its precharged
+# stage y high, which floats while p45 is low.
 # usage: flip_deck NAME LIST READ_PS EARLY_READ_PS
 flip_deck() {
-  local name=$1 list=$2 read_ps=$3 early_read_ps=$4 offset t0
-  t0=$(while read -r offset; do ref_delay "$offset"; echo; done <"$list" | awk -v l="$lead_ps" -v q="$quiet_s" -v a="$pulse_s" '
-    NR == 1 || $1 < m { m = $1 }
-    END { t = m - l * 1e-12; if (t > q) t = q; if (t < 0) t = 0; printf "%.6e", t }')
-  local sample_rel stop_rel read_rel early_rel
+  local name=$1 list=$2 read_ps=$3 early_read_ps=$4 offset sample_rel stop_rel read_rel early_rel
   sample_rel=$(awk -v s="$sample_s" -v t="$t0" 'BEGIN { printf "%.6e", s - t }')
   stop_rel=$(awk -v s="$sample_rel" -v r="$read_ps" 'BEGIN { printf "%.6e", s + (r + 2) * 1e-12 }')
   read_rel=$(awk -v s="$sample_rel" -v r="$read_ps" 'BEGIN { printf "%.6e", s + r * 1e-12 }')
@@ -121,11 +114,12 @@ Xdet ref_in p45 div_out ref_clk fb_clk q0 q1 q2 q3 q4 q5 q6 q7 vdda vdd 0 lasma_
 
 .control
 DECK
-    # The receiver's input reaches half supply 50 ps after ref_delay
+    # The receiver's input reaches half supply 50 ps after ref_delay, which must come after the deck's start
     while read -r offset; do
+      awk -v d="$(ref_delay "$offset")" 'BEGIN { exit !(d > 0) }' || lasma_fail "offset $offset ps starts before the deck"
       cat <<DECK
 destroy all
-alterparam ref_delay=$(awk -v d="$(ref_delay "$offset")" -v t="$t0" 'BEGIN { printf "%.6e", d - t }')
+alterparam ref_delay=$(ref_delay "$offset")
 reset
 tran ${step_ps}p $stop_rel 0 ${step_ps}p
 let last = 0
@@ -165,8 +159,7 @@ flip_read() {
   return "$status"
 }
 
-# Run one round, its offsets in order and split over up to four decks side by side
-# Neighbouring offsets share a deck, so that each deck's start lies close to all of its reference edges.
+# Run one round, its offsets dealt over up to four decks side by side
 # usage: flip_round ROUND LIST; adds the round's 'nominal pin word' lines to flip_runs.txt
 flip_round() {
   local round=$1 list=$2 count parts part name pids=()
@@ -174,7 +167,7 @@ flip_round() {
   parts=$((count < decks ? count : decks))
   for part in $(seq 1 "$parts"); do
     name=flips_${round}_$part
-    sort -g "$list" | awk -v c="$count" -v p="$parts" -v k="$part" 'int((NR - 1) * p / c) == k - 1' >"$WORK/$name.list"
+    awk -v p="$parts" -v k="$part" '(NR - 1) % p == k - 1' "$list" >"$WORK/$name.list"
     flip_deck "$name" "$WORK/$name.list" "$read_ps" "$early_read_ps"
     lasma_ngspice "$WORK/$name.sp" &
     pids+=($!)

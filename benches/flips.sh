@@ -50,16 +50,15 @@ read -r pulse_s pulse_end_s <<<"$(tr '\n' ' ' <"$WORK/p45_replay_rises.txt")"
 sample_s=$(awk -v a="$pulse_s" -v b="$pulse_end_s" 'BEGIN { printf "%.6e\n", (a + b) / 2 }')
 
 
-# Start the decks 35 ps before the p45 rise that precedes the sampling edge
-# A start after that rise left fb_clk up to 0.9 ps late at ss, because the supplies still ring from the rise at the
-# sampling edge, and it moved every flip at ss by about 0.1 ps. The first fall of p45 does not matter.
-t0=$(awk -v a="$pulse_s" 'BEGIN { printf "%.6e", a - 35e-12 }')
+# Replay from the start of the wave
+# A start 35 ps before the p45 rise that precedes the sampling edge, with the retiming flop's state set by .ic
+# (fb_clk and its output stage low, its precharged stage high), moved every flip at ss by about -0.11 ps, and the
+# same .ic moved them as much at the full replay. The TDC must see fb_clk driven low by the first fall of p45.
+t0=0
 ref_delay() { awk -v s="$sample_s" -v o="$1" -v t="$t0" 'BEGIN { printf "%.6e", s - 50e-12 - o * 1e-12 - t }'; }
 
 # Write one round's deck, a transient for each nominal offset
 # The nominal offset moves the reference's edge against the sampling edge; the pin offset is measured in each run.
-# The operating point sets the retiming flop's state: its output stage r low, so fb_clk is low, and its precharged
-# stage y high, which floats while p45 is low.
 # usage: flip_deck NAME LIST READ_PS EARLY_READ_PS
 flip_deck() {
   local name=$1 list=$2 read_ps=$3 early_read_ps=$4 offset sample_rel stop_rel read_rel early_rel
@@ -92,7 +91,7 @@ Cdda vdda 0 {20p*cscale}
 Vref ref_s 0 pwl(0 0 'ref_delay' 0 'ref_delay+100p' {vdd})
 Rref ref_s ref_in 100
 
-* p45 as the ring drove it, from the deck's start
+* p45 as the ring drove it
 Vp45 p45 0 pwl(
 $(awk -v t="$t0" '{ if ($2 - t >= 0) printf "+ %.6e %s\n", $2 - t, $3 }' "$WORK/p45_replay.txt")
 + )
@@ -110,7 +109,6 @@ Vdiv div_out 0 pwl($(awk -v t="$t0" -v a="$pulse_s" -v b="$pulse_end_s" '
 
 Xdet ref_in p45 div_out ref_clk fb_clk q0 q1 q2 q3 q4 q5 q6 q7 vdda vdd 0 lasma_detector
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
-.ic v(fb_clk)=0 v(xdet.xrt.r)=0 v(xdet.xrt.y)={vdd}
 
 .control
 DECK

@@ -63,8 +63,13 @@ driving the TDC (the TDC flip record), in about 80 runs of 640 ps at a 0.5 ps st
 
 The TDC bench's ramp-driven taps, which the flips replace in both benches, took 0.9 CPU minutes at tt. The two
 benches therefore grow by about 35 CPU minutes over the three corners, and no cut elsewhere pays for it yet
-(pending key flips-cpu-cut). Each flip run spends about half its time in the replay's first ring period, before the
-reference edge, which is where a cut can be looked for. KLU is no cut here: with it the flips came out equal to the
+(pending key flips-cpu-cut). The search now takes 57 runs instead of 80 and reads the word 120 ps after the
+sampling edge instead of 218 ps, running a deck again with the long reads when a flop had not resolved (the TDC
+flip record, CPU section). Outside signoff on the record's ring waves, three corners side by side on six cores, it
+took 264, 482 and 259 CPU s at tt, ss and ff against 358, 474 and 334 s before, schematic. Every flip stayed
+within 0.040 ps of the record. The replay's first ring period cannot be cut, because a start after it with the
+retiming flop set by `.ic` moved every flip at ss by about -0.11 ps, and at ss the decks run again cost as much as
+the cut saved. KLU is no cut here: with it the flips came out equal to the
 fourth decimal, and the searches took 388, 494 and 369 CPU s at tt, ss and ff against 358, 474 and 334 s without
 it (runs outside signoff, beside other work). The loop deck at ff at a 1 ps step took 26.5 CPU minutes and 31.5 minutes of wall time, and read 1.84%.
 

@@ -50,22 +50,20 @@ read -r pulse_s pulse_end_s <<<"$(tr '\n' ' ' <"$WORK/p45_replay_rises.txt")"
 sample_s=$(awk -v a="$pulse_s" -v b="$pulse_end_s" 'BEGIN { printf "%.6e\n", (a + b) / 2 }')
 
 
-# Replay from the start of the wave
-# A start 35 ps before the p45 rise that precedes the sampling edge, with the retiming flop's state set by .ic
-# (fb_clk and its output stage low, its precharged stage high), moved every flip at ss by about -0.11 ps, and the
-# same .ic moved them as much at the full replay. The TDC must see fb_clk driven low by the first fall of p45.
-t0=0
-ref_delay() { awk -v s="$sample_s" -v o="$1" -v t="$t0" 'BEGIN { printf "%.6e", s - 50e-12 - o * 1e-12 - t }'; }
+# Reference delay for a nominal offset
+# Every run replays the first ring period. A start just before the sampling edge's p45 rise, with fb_clk and the
+# retiming flop's nodes set by .ic, moved every flip at ss by about -0.11 ps, because the TDC must see fb_clk driven
+# low by the first fall of p45.
+ref_delay() { awk -v s="$sample_s" -v o="$1" 'BEGIN { printf "%.6e", s - 50e-12 - o * 1e-12 }'; }
 
 # Write one round's deck, a transient for each nominal offset
 # The nominal offset moves the reference's edge against the sampling edge; the pin offset is measured in each run.
 # usage: flip_deck NAME LIST READ_PS EARLY_READ_PS
 flip_deck() {
-  local name=$1 list=$2 read_ps=$3 early_read_ps=$4 offset sample_rel stop_rel read_rel early_rel
-  sample_rel=$(awk -v s="$sample_s" -v t="$t0" 'BEGIN { printf "%.6e", s - t }')
-  stop_rel=$(awk -v s="$sample_rel" -v r="$read_ps" 'BEGIN { printf "%.6e", s + (r + 2) * 1e-12 }')
-  read_rel=$(awk -v s="$sample_rel" -v r="$read_ps" 'BEGIN { printf "%.6e", s + r * 1e-12 }')
-  early_rel=$(awk -v s="$sample_rel" -v r="$early_read_ps" 'BEGIN { printf "%.6e", s + r * 1e-12 }')
+  local name=$1 list=$2 read_ps=$3 early_read_ps=$4 offset stop_s read_s early_s
+  stop_s=$(awk -v s="$sample_s" -v r="$read_ps" 'BEGIN { printf "%.6e", s + (r + 2) * 1e-12 }')
+  read_s=$(awk -v s="$sample_s" -v r="$read_ps" 'BEGIN { printf "%.6e", s + r * 1e-12 }')
+  early_s=$(awk -v s="$sample_s" -v r="$early_read_ps" 'BEGIN { printf "%.6e", s + r * 1e-12 }')
   {
     cat <<DECK
 * LASMA TDC flips with the receiver and retiming flop, $name
@@ -93,33 +91,25 @@ Rref ref_s ref_in 100
 
 * p45 as the ring drove it
 Vp45 p45 0 pwl(
-$(awk -v t="$t0" '{ if ($2 - t >= 0) printf "+ %.6e %s\n", $2 - t, $3 }' "$WORK/p45_replay.txt")
+$(cat "$WORK/p45_replay.txt")
 + )
 
-* divider output, high, then its active-low pulse about the sampling edge
-Vdiv div_out 0 pwl($(awk -v t="$t0" -v a="$pulse_s" -v b="$pulse_end_s" '
-  BEGIN {
-    n = split((a - 10e-12) " " (a + 10e-12) " " (b - 10e-12) " " (b + 10e-12), x, " ")
-    split("1 0 0 1", v, " ")
-    level = 1
-    for (i = 1; i <= n; i++) if (x[i] <= t) level = v[i]
-    printf "0 {vdd*%.6g}", level
-    for (i = 1; i <= n; i++) if (x[i] > t) printf " %.6e {vdd*%s}", x[i] - t, v[i]
-  }'))
+* divider output, high, then its active-low pulse about the second sampling edge
+Vdiv div_out 0 pwl(0 {vdd} $(awk -v a="$pulse_s" -v b="$pulse_end_s" 'BEGIN { printf "%.6e {vdd} %.6e 0 %.6e 0 %.6e {vdd}", a - 10e-12, a + 10e-12, b - 10e-12, b + 10e-12 }'))
 
 Xdet ref_in p45 div_out ref_clk fb_clk q0 q1 q2 q3 q4 q5 q6 q7 vdda vdd 0 lasma_detector
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
 
 .control
 DECK
-    # The receiver's input reaches half supply 50 ps after ref_delay, which must come after the deck's start
+    # The receiver's input reaches half supply 50 ps after ref_delay, which must come after the replay's start
     while read -r offset; do
-      awk -v d="$(ref_delay "$offset")" 'BEGIN { exit !(d > 0) }' || lasma_fail "offset $offset ps starts before the deck"
+      awk -v d="$(ref_delay "$offset")" 'BEGIN { exit !(d > 0) }' || lasma_fail "offset $offset ps starts before the replay"
       cat <<DECK
 destroy all
 alterparam ref_delay=$(ref_delay "$offset")
 reset
-tran ${step_ps}p $stop_rel 0 ${step_ps}p
+tran ${step_ps}p $stop_s 0 ${step_ps}p
 let last = 0
 let last = time[length(time)-1]
 let vth = v(vdd)[0]/2
@@ -130,11 +120,11 @@ meas tran tf when v(fb_clk)=\$&vth rise=1
 DECK
       for i in 0 1 2 3 4 5 6 7; do
         echo "let a$i = -9"
-        echo "meas tran a$i find v(q$i) at=$read_rel"
+        echo "meas tran a$i find v(q$i) at=$read_s"
         echo "let e$i = -9"
-        echo "meas tran e$i find v(q$i) at=$early_rel"
+        echo "meas tran e$i find v(q$i) at=$early_s"
       done
-      echo "echo \"FLIPRUN $offset $(awk -v s="$stop_rel" 'BEGIN { printf "%.3f", s * 1e12 }') \$&last \$&vth \$&tr \$&tf $sample_rel \$&a0 \$&a1 \$&a2 \$&a3 \$&a4 \$&a5 \$&a6 \$&a7 \$&e0 \$&e1 \$&e2 \$&e3 \$&e4 \$&e5 \$&e6 \$&e7\""
+      echo "echo \"FLIPRUN $offset $(awk -v s="$stop_s" 'BEGIN { printf "%.3f", s * 1e12 }') \$&last \$&vth \$&tr \$&tf $sample_s \$&a0 \$&a1 \$&a2 \$&a3 \$&a4 \$&a5 \$&a6 \$&a7 \$&e0 \$&e1 \$&e2 \$&e3 \$&e4 \$&e5 \$&e6 \$&e7\""
     done <"$list"
     echo "echo FLIPEND"
     echo ".endc"

@@ -49,7 +49,6 @@ awk -v s="$start_s" -v p="$period_s" 'NR > 1 { t = $1 - s; if (t > 0 && t < 2.1 
 read -r pulse_s pulse_end_s <<<"$(tr '\n' ' ' <"$WORK/p45_replay_rises.txt")"
 sample_s=$(awk -v a="$pulse_s" -v b="$pulse_end_s" 'BEGIN { printf "%.6e\n", (a + b) / 2 }')
 
-
 # Reference delay for a nominal offset
 # Every run replays the first ring period. A start just before the sampling edge's p45 rise, with fb_clk and the
 # retiming flop's nodes set by .ic, moved every flip at ss by about -0.11 ps, because the TDC must see fb_clk driven

@@ -62,7 +62,8 @@ bench again. Rerun both steps at every corner after you change a block in the de
 
 The search was rerun with the bench of commit 65c24cb on the time-step record's ring waves (schematic, outside
 signoff, 0.5 ps step) and compared flop by flop with the record's flips at 0.5 ps. The three corners ran side by
-side on six cores, twelve decks at once, which makes the CPU figures somewhat high.
+side on six cores, twelve decks at once. Run again alone on idle cores, tt and ff took 263 and 272 CPU s with the
+same flips, so the sharing moved the figures by about 5% at most.
 
 | Corner | CPU before, after | Runs before, after | Decks run again with the long reads | Largest move |
 |---|---|---|---|---|

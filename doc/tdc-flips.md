@@ -67,9 +67,9 @@ same flips, so the sharing moved the figures by about 5% at most.
 
 | Corner | CPU before, after | Runs before, after | Decks run again with the long reads | Largest move |
 |---|---|---|---|---|
-| tt | 358, 264 s | 80, 57 | 0 | 0.029 ps (flop 2) |
-| ss | 474, 482 s | 80, 57 | 13 of about 25 | 0.032 ps (flop 4) |
-| ff | 334, 259 s | 80, 57 | 0 | 0.040 ps (flop 1) |
+| tt | 358, 264 s | 80, 57 | 0 of 37 | 0.029 ps (flop 2) |
+| ss | 474, 482 s | 80, 57 | 13 of 37 | 0.032 ps (flop 4) |
+| ff | 334, 259 s | 80, 57 | 0 of 37 | 0.040 ps (flop 1) |
 
 The cut is short of the two thirds that was sought. The runs that the line through flops 0 and 7 saves pay at tt
 and ff, but a run is still 540 ps long because of the first ring period. At ss the flops near a flip often take

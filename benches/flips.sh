@@ -3,7 +3,7 @@
 # Run by the model bench: flips.sh RING_WAVE RING_HZ, in a run folder of its own. lasma_detector is driven as the
 # loop drives it: the receiver from a reference source, the retiming flop's clock buffer from p45 replayed from the
 # ring run's wave, and the flop's data from a divider-output source. LASMA_FLIPS_STEP_PS sets the largest time step
-# in ps, for a convergence run.
+# in ps, for a convergence run, and LASMA_FLIPS_RESOLUTION_PS the bracket width (0.03125 for the time-step record).
 set -euo pipefail
 source "$(dirname "$0")/lib/common.sh"
 lasma_setup
@@ -14,8 +14,14 @@ ring_hz=${2:?usage: flips.sh RING_WAVE RING_HZ}
 # Halving the 0.5 ps step moved no flip by more than 0.034 ps at tt, ss or ff (the time-step section of the TDC
 # flip record). A check in every run would cost one and a half times the bench again, so the record stands.
 step_ps=${LASMA_FLIPS_STEP_PS:-0.5}
-# Brackets of 1/32 ps put every flip within 1/64 ps of its midpoint, so a move of 0.1 ps between two steps shows.
-resolution_ps=0.03125
+# Brackets of 1/16 ps put every flip within 1/32 ps of its midpoint. The time-step record used 1/32 ps.
+resolution_ps=${LASMA_FLIPS_RESOLUTION_PS:-0.0625}
+# The word is read twice after the sampling edge. A deck in which a flop still moved between the reads is run again
+# with the reads at 218 and 193 ps, and one that has not resolved then fails the search.
+read_ps=120
+early_read_ps=100
+# Inner flops are bracketed this far either side of the line through flops 0 and 7
+predict_ps=0.25
 decks=4
 vdd=$(lasma_param vdd)
 vdda=$(lasma_param vdda)
@@ -42,14 +48,21 @@ awk -v s="$start_s" -v p="$period_s" 'NR > 1 { t = $1 - s; if (t > 0 && t < 2.1 
 [ "$(wc -l <"$WORK/p45_replay_rises.txt")" -eq 2 ] || lasma_fail "the replay does not hold two rises of p45"
 read -r pulse_s pulse_end_s <<<"$(tr '\n' ' ' <"$WORK/p45_replay_rises.txt")"
 sample_s=$(awk -v a="$pulse_s" -v b="$pulse_end_s" 'BEGIN { printf "%.6e\n", (a + b) / 2 }')
-stop_s=$(awk -v s="$sample_s" 'BEGIN { printf "%.6e\n", s + 220e-12 }')
-read_s=$(awk -v s="$stop_s" 'BEGIN { printf "%.6e\n", s - 2e-12 }')
+
+# Reference delay for a nominal offset
+# Every run replays the first ring period. A start just before the sampling edge's p45 rise, with fb_clk and the
+# retiming flop's nodes set by .ic, moved every flip at ss by about -0.11 ps, because the TDC must see fb_clk driven
+# low by the first fall of p45.
+ref_delay() { awk -v s="$sample_s" -v o="$1" 'BEGIN { printf "%.6e", s - 50e-12 - o * 1e-12 }'; }
 
 # Write one round's deck, a transient for each nominal offset
 # The nominal offset moves the reference's edge against the sampling edge; the pin offset is measured in each run.
-# usage: flip_deck NAME LIST
+# usage: flip_deck NAME LIST READ_PS EARLY_READ_PS
 flip_deck() {
-  local name=$1 list=$2 offset
+  local name=$1 list=$2 read_ps=$3 early_read_ps=$4 offset stop_s read_s early_s
+  stop_s=$(awk -v s="$sample_s" -v r="$read_ps" 'BEGIN { printf "%.6e", s + (r + 2) * 1e-12 }')
+  read_s=$(awk -v s="$sample_s" -v r="$read_ps" 'BEGIN { printf "%.6e", s + r * 1e-12 }')
+  early_s=$(awk -v s="$sample_s" -v r="$early_read_ps" 'BEGIN { printf "%.6e", s + r * 1e-12 }')
   {
     cat <<DECK
 * LASMA TDC flips with the receiver and retiming flop, $name
@@ -88,12 +101,12 @@ Xdet ref_in p45 div_out ref_clk fb_clk q0 q1 q2 q3 q4 q5 q6 q7 vdda vdd 0 lasma_
 
 .control
 DECK
-    # The receiver's input reaches half supply 50 ps after ref_delay, and the reference edge must come after
-    # the replay's start and before the stop.
+    # The receiver's input reaches half supply 50 ps after ref_delay, which must come after the replay's start
     while read -r offset; do
+      awk -v d="$(ref_delay "$offset")" 'BEGIN { exit !(d > 0) }' || lasma_fail "offset $offset ps starts before the replay"
       cat <<DECK
 destroy all
-alterparam ref_delay=$(awk -v s="$sample_s" -v o="$offset" 'BEGIN { printf "%.6e", s - 50e-12 - o * 1e-12 }')
+alterparam ref_delay=$(ref_delay "$offset")
 reset
 tran ${step_ps}p $stop_s 0 ${step_ps}p
 let last = 0
@@ -107,8 +120,10 @@ DECK
       for i in 0 1 2 3 4 5 6 7; do
         echo "let a$i = -9"
         echo "meas tran a$i find v(q$i) at=$read_s"
+        echo "let e$i = -9"
+        echo "meas tran e$i find v(q$i) at=$early_s"
       done
-      echo "echo \"FLIPRUN $offset $(awk -v s="$stop_s" 'BEGIN { printf "%.3f", s * 1e12 }') \$&last \$&vth \$&tr \$&tf $sample_s \$&a0 \$&a1 \$&a2 \$&a3 \$&a4 \$&a5 \$&a6 \$&a7\""
+      echo "echo \"FLIPRUN $offset $(awk -v s="$stop_s" 'BEGIN { printf "%.3f", s * 1e12 }') \$&last \$&vth \$&tr \$&tf $sample_s \$&a0 \$&a1 \$&a2 \$&a3 \$&a4 \$&a5 \$&a6 \$&a7 \$&e0 \$&e1 \$&e2 \$&e3 \$&e4 \$&e5 \$&e6 \$&e7\""
     done <"$list"
     echo "echo FLIPEND"
     echo ".endc"
@@ -116,16 +131,32 @@ DECK
   } >"$WORK/$name.sp"
 }
 
+# Check one deck's log and add its runs to flip_runs.txt
+# usage: flip_read NAME; returns 3 when a flop had not resolved
+flip_read() {
+  local name=$1 log=$WORK/$1.log status=0
+  grep -q '^FLIPEND' "$log" || lasma_fail "ngspice did not reach the end of $name.sp; log in $log"
+  if grep -qiE 'timestep too small|simulation\(s\) aborted|^ *meas .* failed|^error' "$log"; then
+    lasma_fail "ngspice failed in $name.sp; log in $log"
+  fi
+  [ "$(grep -c '^FLIPRUN' "$log")" -eq "$(wc -l <"$WORK/$name.list")" ] || lasma_fail "$name.sp printed too few runs; log in $log"
+  bash "$flips" runs "$log" >"$WORK/$name.runs" 2>"$WORK/$name.err" || status=$?
+  [ "$status" -eq 0 ] || [ "$status" -eq 3 ] || lasma_fail "runs of $name.sp unreadable: $(cat "$WORK/$name.err")"
+  [ "$status" -eq 0 ] && cat "$WORK/$name.runs" >>"$WORK/flip_runs.txt"
+  return "$status"
+}
+
 # Run one round, its offsets dealt over up to four decks side by side
 # usage: flip_round ROUND LIST; adds the round's 'nominal pin word' lines to flip_runs.txt
 flip_round() {
-  local round=$1 list=$2 count parts part pids=()
+  local round=$1 list=$2 count parts part name pids=()
   count=$(wc -l <"$list")
   parts=$((count < decks ? count : decks))
   for part in $(seq 1 "$parts"); do
-    awk -v p="$parts" -v k="$part" '(NR - 1) % p == k - 1' "$list" >"$WORK/flips_${round}_$part.list"
-    flip_deck "flips_${round}_$part" "$WORK/flips_${round}_$part.list"
-    lasma_ngspice "$WORK/flips_${round}_$part.sp" &
+    name=flips_${round}_$part
+    awk -v p="$parts" -v k="$part" '(NR - 1) % p == k - 1' "$list" >"$WORK/$name.list"
+    flip_deck "$name" "$WORK/$name.list" "$read_ps" "$early_read_ps"
+    lasma_ngspice "$WORK/$name.sp" &
     pids+=($!)
   done
   lasma_log "round $round: $count runs in $parts decks"
@@ -133,14 +164,13 @@ flip_round() {
     wait "${pids[$((part - 1))]}" || lasma_fail "ngspice failed on flips_${round}_$part.sp"
   done
   for part in $(seq 1 "$parts"); do
-    local log=$WORK/flips_${round}_$part.log
-    grep -q '^FLIPEND' "$log" || lasma_fail "ngspice did not reach the end of flips_${round}_$part.sp; log in $log"
-    if grep -qiE 'timestep too small|simulation\(s\) aborted|^ *meas .* failed|^error' "$log"; then
-      lasma_fail "ngspice failed in flips_${round}_$part.sp; log in $log"
-    fi
-    [ "$(grep -c '^FLIPRUN' "$log")" -eq "$(wc -l <"$WORK/flips_${round}_$part.list")" ] \
-      || lasma_fail "flips_${round}_$part.sp printed too few runs; log in $log"
-    bash "$flips" runs "$log" >>"$WORK/flip_runs.txt" || lasma_fail "runs of flips_${round}_$part.sp unreadable"
+    name=flips_${round}_$part
+    flip_read "$name" && continue
+    lasma_log "$name: $(cat "$WORK/$name.err"); running it again with the long reads"
+    cp "$WORK/$name.list" "$WORK/${name}_long.list"
+    flip_deck "${name}_long" "$WORK/${name}_long.list" 218 193
+    lasma_ngspice "$WORK/${name}_long.sp" || lasma_fail "ngspice failed on ${name}_long.sp"
+    flip_read "${name}_long" || lasma_fail "${name}_long.sp: $(cat "$WORK/${name}_long.err")"
   done
 }
 
@@ -154,17 +184,32 @@ shift_ps=$(awk 'NR == 1 { printf "%.3f", $2 - $1 }' "$WORK/flip_runs.txt")
 awk -v s="$shift_ps" 'BEGIN { for (p = -24; p <= 120; p += 16) printf "%.3f\n", p - s }' >"$WORK/flips_list_1.txt"
 flip_round 1 "$WORK/flips_list_1.txt"
 
-# Halve every bracket until each is within the resolution
+# Halve the brackets of the given flops until each is within the resolution
+# usage: flip_halve PATTERN, a pattern on the flop number
 round=1
-while :; do
-  bash "$ROOT/benches/tdc.sh" brackets "$WORK/flip_runs.txt" >"$WORK/flip_brackets.txt" || lasma_fail "flip search failed"
-  bash "$flips" next "$WORK/flip_brackets.txt" "$resolution_ps" >"$WORK/flips_list.txt" || lasma_fail "no next round"
-  [ -s "$WORK/flips_list.txt" ] || break
+flip_halve() {
+  while :; do
+    bash "$ROOT/benches/tdc.sh" brackets "$WORK/flip_runs.txt" >"$WORK/flip_brackets.txt" || lasma_fail "flip search failed"
+    awk -v f="$1" '$1 ~ f' "$WORK/flip_brackets.txt" >"$WORK/flip_brackets_halved.txt"
+    bash "$flips" next "$WORK/flip_brackets_halved.txt" "$resolution_ps" >"$WORK/flips_list.txt" \
+      || lasma_fail "no next round"
+    [ -s "$WORK/flips_list.txt" ] || break
+    round=$((round + 1))
+    [ "$round" -le 24 ] || lasma_fail "flip search did not converge"
+    cp "$WORK/flips_list.txt" "$WORK/flips_list_$round.txt"
+    flip_round "$round" "$WORK/flips_list_$round.txt"
+  done
+}
+
+# Find flops 0 and 7, bracket the inner flops about the line through them, and halve every bracket
+flip_halve '^[07]$'
+bash "$flips" predict "$WORK/flip_brackets.txt" "$predict_ps" >"$WORK/flips_list.txt" || lasma_fail "no inner brackets"
+if [ -s "$WORK/flips_list.txt" ]; then
   round=$((round + 1))
-  [ "$round" -le 14 ] || lasma_fail "flip search did not converge"
   cp "$WORK/flips_list.txt" "$WORK/flips_list_$round.txt"
   flip_round "$round" "$WORK/flips_list_$round.txt"
-done
+fi
+flip_halve '^[0-7]$'
 
 # Place the flips and print the taps
 bash "$flips" place "$WORK/flip_runs.txt" "$WORK/flip_brackets.txt" >"$WORK/tdc_flips.txt" || lasma_fail "cannot place the flips"

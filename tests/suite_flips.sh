@@ -40,14 +40,32 @@ refuse() {
     fi
 }
 
+# The command must fail with the given status
+refuse_with() {
+    local name=$1 status=$2 code=0
+    shift 2
+    "$@" >"$work/$name.out" 2>"$work/$name.err" || code=$?
+    if [ "$code" -eq "$status" ]; then
+        pass "$name"
+    else
+        fail "$name" "exit status $code, expected $status"
+    fi
+}
+
 # Read runs from the deck's log
-# ref_clk at 300 ps and fb_clk at 348 ps give +48 ps; the second run's fb_clk leads ref_clk by 12.5 ps.
+# ref_clk at 300 ps and fb_clk at 348 ps give +48 ps; the second run's fb_clk leads ref_clk by 12.5 ps. The early
+# reads sit nearer mid-supply but on the same side, so they pass.
 progress "reading runs from flip deck logs"
 expect runs_two $'40 48.0000 00001111\n-10.5 -12.5000 00000001' bash "$flips" runs "$cases/two.log"
 refuse runs_garbled bash "$flips" runs "$cases/garbled.log"
 refuse runs_short bash "$flips" runs "$cases/short.log"
 refuse runs_lost_q bash "$flips" runs "$cases/lost_q.log"
-refuse runs_undecided bash "$flips" runs "$cases/undecided.log"
+refuse_with runs_lost_q_status 1 bash "$flips" runs "$cases/lost_q.log"
+refuse_with runs_undecided 3 bash "$flips" runs "$cases/undecided.log"
+refuse_with runs_moving 3 bash "$flips" runs "$cases/moving.log"
+refuse_with runs_early_undecided 3 bash "$flips" runs "$cases/early_undecided.log"
+refuse_with runs_early_lost 1 bash "$flips" runs "$cases/early_lost.log"
+refuse_with runs_garbled_status 1 bash "$flips" runs "$cases/garbled.log"
 refuse runs_stop_before_sample bash "$flips" runs "$cases/early_stop.log"
 refuse runs_stopped bash "$flips" runs "$cases/stopped.log"
 refuse runs_none bash "$flips" runs "$cases/none.log"
@@ -62,6 +80,18 @@ refuse next_empty_bracket bash "$flips" next "$cases/brackets_empty.txt" 0.03125
 refuse next_garbled bash "$flips" next "$cases/brackets_garbled.txt" 0.03125
 refuse next_missing bash "$flips" next "$cases/no_such.txt" 0.03125
 refuse next_zero_resolution bash "$flips" next "$cases/brackets.txt" 0
+
+# Inner flops bracketed 0.25 ps either side of the line through flops 0 and 7 (2 ps plus 10 ps a flop), within
+# their brackets only
+progress "bracketing the inner flops"
+predict_expected=$'11.750000\n12.250000\n21.750000\n32.250000\n41.750000\n42.250000\n51.750000\n52.250000'
+expect predict_known "$predict_expected" bash "$flips" predict "$cases/predict.brackets" 0.25
+expect predict_reversed "$predict_expected" bash "$flips" predict "$cases/predict_reversed.brackets" 0.25
+refuse predict_seven bash "$flips" predict "$cases/predict_seven.brackets" 0.25
+refuse predict_swapped_ends bash "$flips" predict "$cases/predict_swapped.brackets" 0.25
+refuse predict_garbled bash "$flips" predict "$cases/predict_garbled.brackets" 0.25
+refuse predict_zero_width bash "$flips" predict "$cases/predict.brackets" 0
+refuse predict_missing bash "$flips" predict "$cases/no_such.brackets" 0.25
 
 # Place each flip halfway between its bracket's pin offsets
 progress "placing the flips"

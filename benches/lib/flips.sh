@@ -3,32 +3,42 @@
 set -u
 set -o pipefail
 
-usage="usage: flips.sh runs LOG | next BRACKETS RESOLUTION_PS | place RUNS BRACKETS | compare FLIPS FLIPS LIMIT_PS"
+usage="usage: flips.sh runs LOG | next BRACKETS RESOLUTION_PS | predict BRACKETS HALF_WIDTH_PS | place RUNS BRACKETS
+  | compare FLIPS FLIPS LIMIT_PS"
 
-# Turn the flip deck's 'FLIPRUN nominal stop_ps last_s vth ref_s fb_s after_s q0..q7' lines into 'nominal pin word'
+# Turn the flip deck's 'FLIPRUN nominal stop_ps last_s vth ref_s fb_s after_s q0..q7 e0..e7' lines into 'nominal
+# pin word'
 # The pin offset is fb_clk's rise less ref_clk's, both at vth, and the word is q7 first. fb_clk must rise after the
-# sampling edge's time (after_s), so that a rise on the wrong clock edge is never taken for the stop.
+# sampling edge's time (after_s), so that a rise on the wrong clock edge is never taken for the stop. e0..e7 are the
+# same flops read earlier, and a flop that was undecided then or read the other bit has not resolved. Such a run
+# exits with status 3, any other fault with 1.
 flip_runs() {
   awk '
     function fail(why) { print "error: " why > "/dev/stderr"; bad = 1; exit 1 }
+    function unresolved(why) { print "error: " why > "/dev/stderr"; bad = 3; exit 3 }
+    function bit(value, flop, when) {
+      if (value <= -9) fail("run at " $2 " ps lost q" flop when)
+      if (value > 0.25 * vdd && value < 0.75 * vdd) unresolved("run at " $2 " ps: q" flop " undecided at " value " V" when)
+      return value >= 0.75 * vdd ? "1" : "0"
+    }
     /^FLIPRUN/ {
-      if (NF != 16) fail("FLIPRUN line " NR " has " NF " fields, need 16")
-      for (i = 2; i <= 16; i++) if ($i !~ /^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/) fail("FLIPRUN line " NR ": field " i " is no number")
+      if (NF != 24) fail("FLIPRUN line " NR " has " NF " fields, need 24")
+      for (i = 2; i <= 24; i++) if ($i !~ /^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/) fail("FLIPRUN line " NR ": field " i " is no number")
       if ($4 < $3 * 1e-12 * 0.999) fail("run at " $2 " ps stopped at " $4 " s")
       if ($6 <= 0 || $7 <= 0) fail("run at " $2 " ps: no rise of ref_clk or fb_clk")
       if ($7 < $8) fail("run at " $2 " ps: fb_clk rose before the sampling edge")
       vdd = 2 * $5
       word = ""
       for (i = 16; i >= 9; i--) {
-        if ($i <= -9) fail("run at " $2 " ps lost q" (i - 9))
-        if ($i > 0.25 * vdd && $i < 0.75 * vdd) fail("run at " $2 " ps: q" (i - 9) " undecided at " $i " V")
-        word = word ($i >= 0.75 * vdd ? "1" : "0")
+        b = bit($i, i - 9, "")
+        if (bit($(i + 8), i - 9, " at the early read") != b) unresolved("run at " $2 " ps: q" (i - 9) " moved after the early read")
+        word = word b
       }
       printf "%s %.4f %s\n", $2, ($7 - $6) * 1e12, word
       n++
     }
     END {
-      if (bad) exit 1
+      if (bad) exit bad
       if (n == 0) { print "error: no FLIPRUN line" > "/dev/stderr"; exit 1 }
     }' "$1"
 }
@@ -45,6 +55,31 @@ flip_next() {
     $3 - $2 > r { printf "%.6f\n", ($2 + $3) / 2 }
     END { if (bad) exit 1 }' "$1" \
     | sort -g | awk -v r="$2" 'NR == 1 || $1 - last > r / 2 { print; last = $1 }'
+}
+
+# List the runs that bracket each inner flop about the line through flops 0 and 7
+# The taps differ by less than 0.15 ps at every corner, so a run half_width on either side of the line brackets
+# most inner flips. A run that would fall outside the flop's bracket is left out, and a missed flip is then found
+# by halving as before.
+flip_predict() {
+  awk -v w="$2" '
+    function fail(why) { print "error: " why > "/dev/stderr"; bad = 1; exit 1 }
+    BEGIN { if (!(w > 0)) fail("half width must be positive") }
+    NF != 3 || $1 !~ /^[0-7]$/ || $2 !~ /^-?[0-9.]+$/ || $3 !~ /^-?[0-9.]+$/ { fail("line " NR " is no flop bracket") }
+    $3 <= $2 { fail("flop " $1 ": bracket " $2 " to " $3 " is empty") }
+    { lo[$1] = $2; hi[$1] = $3 }
+    END {
+      if (bad) exit 1
+      for (i = 0; i < 8; i++) if (!(i in lo)) { print "error: flop " i " missing" > "/dev/stderr"; exit 1 }
+      first = (lo[0] + hi[0]) / 2
+      tap = ((lo[7] + hi[7]) / 2 - first) / 7
+      if (!(tap > 0)) { print "error: flop 7 does not lie above flop 0" > "/dev/stderr"; exit 1 }
+      for (i = 1; i < 7; i++) {
+        p = first + i * tap
+        if (p - w > lo[i] && p - w < hi[i]) printf "%.6f\n", p - w
+        if (p + w > lo[i] && p + w < hi[i]) printf "%.6f\n", p + w
+      }
+    }' "$1" | sort -g
 }
 
 # Place each flip halfway between the pin offsets of its bracketing runs
@@ -92,6 +127,7 @@ flip_compare() {
 case "${1:-}" in
   runs) flip_runs "${2:?$usage}" ;;
   next) flip_next "${2:?$usage}" "${3:?$usage}" ;;
+  predict) flip_predict "${2:?$usage}" "${3:?$usage}" ;;
   place) flip_place "${2:?$usage}" "${3:?$usage}" ;;
   compare) flip_compare "${2:?$usage}" "${3:?$usage}" "${4:?$usage}" ;;
   *) echo "$usage" >&2; exit 2 ;;

@@ -24,12 +24,11 @@ model=$ROOT/build/bin/lasma_model
 # The model bench's parts run in their own folder and leave there the DCO law, the TDC's flip points and taps (taken
 # with the receiver and retiming flop driving the TDC), and the fit file, which this bench uses for its codes, its
 # gains, its lock offset and step, and the model's run. The comparison is noiseless,
-# so the ring run has no kicks and the noise runs are left out (LASMA_NOISELESS). Every code of the comparison lies
-# about 3.0 GHz, so the law is fitted there alone (LASMA_LAW_NEAR).
+# so the ring run has no kicks and the noise runs are left out (LASMA_NOISELESS).
 lasma_log "block benches at ${SIGNOFF_CORNER:-this corner}"
 fitted=$WORK/model
 mkdir -p "$fitted"
-SIGNOFF_DIR=$fitted LASMA_WORK=$fitted LASMA_NOISELESS=1 LASMA_LAW_NEAR=1 bash "$ROOT/benches/model.sh" law refrx ring flips edges fit \
+SIGNOFF_DIR=$fitted LASMA_WORK=$fitted LASMA_NOISELESS=1 bash "$ROOT/benches/model.sh" law refrx ring flips edges fit \
   >"$fitted/out.txt" \
   || lasma_fail "the model bench's block runs failed; its run folder is $fitted"
 for needed in law.txt lasma_fit.txt flips/out.txt flips/tdc_flips.txt; do

@@ -4,7 +4,7 @@
 # must hold all six blocks and the kit cells they use. Given parts (law refrx ring flips edges fit model), it runs
 # those alone in the same run folder, each reading what the parts before it left there. With LASMA_NOISELESS=1 (the
 # loop bench's comparison) the ring run has no kicks, the noise runs are left out, and the fit has no noise keys,
-# which only the model's step response accepts. LASMA_LAW_NEAR=1 fits the law about 3.0 GHz alone (see law_part).
+# which only the model's step response accepts.
 set -euo pipefail
 source "$(dirname "$0")/lib/common.sh"
 lasma_setup
@@ -108,15 +108,9 @@ sub_bench() {
     >"$WORK/$name/out.txt" || lasma_fail "$script failed; its run folder is $WORK/$name"
 }
 
-# DCO law, and the codes for the noise runs
-# The model's figures need the law over the whole coarse range. The loop bench's comparison runs at one set of codes
-# about 3.0 GHz, so with LASMA_LAW_NEAR=1 the law is fitted to seven code sets there alone.
+# DCO law over the coarse range, and the codes for the noise runs
 law_part() {
-  if [ "${LASMA_LAW_NEAR:-0}" = 1 ]; then
-    bash "$ROOT/benches/lib/dco_law.sh" near "$WORK/law.txt" "$target_hz"
-  else
-    bash "$ROOT/benches/lib/dco_law.sh" fit "$WORK/law.txt"
-  fi
+  bash "$ROOT/benches/lib/dco_law.sh" fit "$WORK/law.txt"
   bash "$ROOT/benches/lib/dco_law.sh" codes "$WORK/law.txt" "$target_hz" >"$WORK/noise_codes.txt"
   lasma_log "law codes for $target_hz Hz: $(tr '\n' ' ' <"$WORK/noise_codes.txt")"
 }

@@ -197,16 +197,15 @@ Its case names are those of ``tb/logic_bench.cpp``.
      - The model bench's flips part drives ``lasma_detector`` (receiver, TDC, retiming flop and its p45 buffer, with
        the top level's loads) from a reference source, p45 replayed from the ring run and a divider-output source.
        The fit and the loop bench's lock offset, taps and step take their flips from it.
-     - model_agreement 2.88, 0.88 and 6.12% at tt, ss and ff, and 6.61% at ff with doubled wires (loop bench,
-       ``signoff sim`` at c481c83, run folders h14_loop_tt, h14_loop_ss, h14_loop_ff and h14_loop_ff_w2).
+     - model_agreement 2.86, 0.88 and 6.10% at tt, ss and ff (loop bench, CI run of 07ab60b), and 6.54% at ff with
+       doubled wires (``signoff sim`` of 07ab60b with ``--at wscale=2``).
    * - F4
      - Fitting the flips at the loop deck's 2 ps step would carry that step's error into every model row.
      - moves every model row
      - The flips are searched to 1/32 ps at a 0.5 ps step. At 0.25 ps no flip moved by more than 0.034 ps at tt, ss
        or ff. A one-off loop run at ff at a 1 ps step stands beside the agreement.
-     - The time-step section of the TDC flip record (schematic, commit 744d819), the model rows from the model
-       bench's ``signoff sim`` runs at c481c83 (h14_model_tt, h14_model_ss, h14_model_ff), and the 1 ps loop run at
-       ff (h14_loop_ff_1ps, 1.84%).
+     - The time-step section of the TDC flip record (schematic, commit 744d819), every model row in the CI run of
+       07ab60b, whose fits take these flips, and the 1 ps loop run at ff (``signoff sim`` at c481c83, 1.84%).
    * - R4-4
      - On the ff fit with the DCO gain scaled by 0.9985, MIDDLE's first kick does not trap the phase and the
        attempt starts again from the search (5.8 us).
@@ -218,8 +217,9 @@ Its case names are those of ``tb/logic_bench.cpp``.
        quarters of a coarse code, N = 10 to 14, four phases, 5040 runs with 0 retries, 0 restarts and the slowest
        lock at cycle 877 (run of ``bash tb/logic_bench.sh`` at 7acd061, model). Its wide form (``--wide``, 78720
        runs) gave 15 retries, 0 restarts and 959 cycles at b7e01b2, against 1 restart and 1388 cycles (5.55 us)
-       with the logic of 9ad846e. The row ``lock_time`` read 3.344, 3.16 and 3.448 us at tt, ss and ff
-       (``lasma_model lock --lock-seeds 1-64`` at b7e01b2).
+       with the logic of 9ad846e. On the fits of the CI run of 07ab60b the case gave 0 retries, 0 restarts and
+       862 cycles, and the wide form 11 retries, 0 restarts and 988 cycles. The row ``lock_time`` read 3.484, 3.332
+       and 3.412 us at tt, ss and ff in that CI run.
    * - F1
      - A retry that waits for MIDDLE's 320-cycle limit and skips only RESET and COARSE still ends near 4.2 us.
      - blocks lock_time

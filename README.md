@@ -22,7 +22,7 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the CI run of 0c5704b (`signoff run signoff/lasma.toml` on a
+Every figure below names the bench that printed it in the CI run of 07ab60b (`signoff run signoff/lasma.toml` on a
 clean clone with an empty HOME, with the project's tests beside it), and says whether it comes from the schematic
 (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or from the model (the C++
 loop model around the Verilated logic, fitted by the model bench to that corner's schematic block runs). The limits
@@ -35,16 +35,16 @@ are the specification's.
 | smallest overlap at a coarse overflow | at least 0 | 25.5 MHz | 17.6 MHz | 36.7 MHz | dco, schematic |
 | smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 6.1 MHz | 9.9 MHz | 2.7 MHz | dco, schematic |
 | average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 196 kHz | 279 kHz | 126 kHz | dco, schematic |
-| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (56.6 mV / sqrt(nfin), at least 20 mV), no trim | at most 4 ps at ss | | 2.90 ps | | phase, schematic (signoff sim, ee6104a) |
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (56.6 mV / sqrt(nfin), at least 20 mV), no trim | at most 4 ps at ss | | 2.88 ps | | phase, schematic |
 | closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic |
-| reference spur at 3.0 GHz | at most -33 dBc | -80.6 dBc | -74.4 dBc | -74.9 dBc | loop, schematic |
+| reference spur at 3.0 GHz | at most -33 dBc | -75.2 dBc | -68.9 dBc | -75.8 dBc | loop, schematic |
 | power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW | loop, schematic |
-| model against transistors on the phase step, largest difference (ff: 6.61% at 2x wires, 1.84% with the loop deck at a 1 ps step) | at most 20% of the step | 2.88% | 0.88% | 6.12% | loop, model and schematic (signoff sim, c481c83) |
+| model against transistors on the phase step, largest difference (ff: 6.54% at 2x wires, 1.84% with the loop deck at a 1 ps step, see below) | at most 20% of the step | 2.86% | 0.88% | 6.10% | loop, model and schematic |
 | settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle, schematic and behavioural DCO |
-| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.48 us | 3.33 us | 3.41 us | model (signoff sim, c481c83) |
-| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.69 to 4.66 MHz | 3.85 to 4.60 MHz | 3.50 to 4.04 MHz | model (signoff sim, c481c83) |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.24 dB | 1.35 dB | 1.23 dB | model (signoff sim, c481c83) |
-| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.78 ps | 2.09 ps | 1.39 ps | model, ss is the row (signoff sim, c481c83) |
+| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.48 us | 3.33 us | 3.41 us | model |
+| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.91 to 4.66 MHz | 3.96 to 4.65 MHz | 3.49 to 4.11 MHz | model |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.18 dB | 1.34 dB | 1.27 dB | model |
+| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.78 ps | 2.11 ps | 1.36 ps | model (ss is the row) |
 | logic bench failed checks, and unknown outputs after reset | 0, 0 | 0, 0 | | | logic, model and Icarus |
 | TDC words decoded with the wrong sign over a reference period | 0 | 0 of 72 | 0 of 71 | 0 of 73 | tdc, schematic |
 | divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.96 GHz) | 1 (3.59 GHz) | 1 (4.53 GHz) | div, schematic |
@@ -54,11 +54,10 @@ are the specification's.
 The run ended SIGNOFF OPEN: 26 of the 29 rows met, the three rows of the logic's OpenROAD flow not built yet, and
 both planted faults caught. `signoff/pending` lists what is open.
 
-The rows marked c481c83 come from `signoff sim` runs of the loop and model benches at that commit, one corner a run
-(the wire-doubled run with `--at wscale=2`), after the model's TDC flip points were measured with the receiver and
-the retiming flop driving the TDC. Their run folders are build/signoff/h14_loop_CORNER and h14_model_CORNER, with
-h14_loop_ff_w2 and h14_loop_ff_1ps for the doubled wires and the 1 ps step (`LASMA_LOOP_STEP=1e-12`). The other
-rows are from the CI run of 0c5704b, before that change.
+The two figures beside model_agreement at ff come from `signoff sim` runs of the loop bench outside CI: one of
+07ab60b with `--at wscale=2`, and the loop deck at a 1 ps step (`LASMA_LOOP_STEP=1e-12`) at c481c83, on flips
+searched to 1/32 ps before the search was cut to 1/16 ps (the TDC flip record gives the two searches within
+0.040 ps of each other).
 
 ### Ring and phase buffers
 
@@ -84,10 +83,11 @@ this ring reads 2.46 ps (seed 28), with a zero-offset error of 0.09 ps at 3.482 
 nodes 1.10 ps, buffers 0.66 ps). The attempts, each with its fins, sigma, worst seed, power and jitter, are in the
 design-failure note on the ring's units. The receiver, TDC, retiming flop and its clock buffer now sit in
 lasma_detector, so ngspice expands the top level's instances in another order and each seed draws its offsets onto
-other devices. The zero-offset sample is unchanged (0.094 ps), and the phase bench at ss reads 2.90 ps worst (seed
-23, spread 1.18 ps, ring nodes 1.03 ps, buffers 0.46 ps; signoff sim at ee6104a, run folder h14_phase_ss_idle)
-against 2.46 ps from the same bench on the top level before (commit 9ad846e). The 30 samples took 411 CPU s against
-372 s on the same idle cores, while the zero-offset sample took 11.8 s in both. The area doubled the ring's power (4.88 mW at tt against 2.50 mW) and
+other devices. The phase bench now takes its codes from a law fitted about 3.5 GHz alone. In the CI run of 07ab60b
+it read 2.88 ps worst at ss (seed 23), with a zero-offset error of 0.08 ps at 3.4905 GHz and a spread of 1.18 ps
+(ring nodes 1.03 ps, buffers 0.45 ps), against 2.46 ps from the same bench on the top level before (CI run of
+5e64b8f). The same seed was the worst in a `signoff sim` run of ee6104a with the law over the whole band (2.90 ps),
+so the rise comes from the new draws, not from the codes. The area doubled the ring's power (4.88 mW at tt against 2.50 mW) and
 lowered the jitter at ss from 2.86 to 2.11 ps. The DCO holds 684 transistors (416 in its main and cross-coupling
 units, 144 bank switches, 16 leakers and 108 in 18 kit bit buffers), and the loop deck 1063.
 
@@ -101,20 +101,22 @@ were kept and the loop ran at 37 34 28. The step run changed no coarse or middle
 56 and the first update carried to the next middle code with the reset ratio, and the agreement read 16.7%
 (design-failure note on the step carry). With the model's flips taken from the ramp-driven TDC bench the agreement
 read 5.7, 8.3 and 12.5% at tt, ss and ff. Measured with the receiver and the retiming flop driving the TDC (the TDC
-flip record), the flips put the lock offset at 35.80, 47.41 and 28.15 ps, and the agreement reads 2.88, 0.88 and
-6.12%, and 6.61% at ff with the wire loads doubled.
+flip record), the flips put the lock offset at 35.80, 47.41 and 28.15 ps, and the agreement reads 2.86, 0.88 and
+6.10%. The rest at ff is mostly the loop deck's own 2 ps step, since the same deck at 1 ps read 1.84%. A loop bench
+on a law fitted about 3.0 GHz alone was tried for its CPU and dropped (design-failure note on that law).
 
 Lock from reset is judged over seeds 1 to 64, each with every N and starting phase (5120 runs a corner). The
-median of the seeds' worst runs is 3.10, 2.94 and 3.12 us at tt, ss and ff, and 16, 1 and 13 seeds have a run
-later than 3.2 us (model runs of c481c83). In the CI run of 0c5704b the worst runs spent 409 cycles in COARSE, 215, 133 and 240 in MIDDLE and 162, 130 and 163 in
-NORM, so the margin at tt and ff, under 20%, is set by MIDDLE and NORM (pending key plan-middle-norm-cycles).
+median of the seeds' worst runs is 3.11, 2.94 and 3.12 us at tt, ss and ff. The worst runs spent 409 cycles in
+COARSE, 248, 246 and 182 in MIDDLE and 164, 128 and 152 in NORM, each in one attempt, and the longest MIDDLE of
+any run was 248, 246 and 216 cycles, under the 256 at which a MIDDLE try is retried. The margin at tt and ff, under
+20%, is set by MIDDLE and NORM (pending key plan-middle-norm-cycles).
 
-In the CI run of 0c5704b the jitter at ss broke down (model, each source alone, largest over N) into 1.93 ps from the ring's white FM,
-1.75 ps from its flicker FM, and 0.70, 0.72 and 0.71 ps from the receiver, the TDC line and the retiming flop,
+The jitter at ss breaks down (model, each source alone, largest over N) into 1.95 ps from the ring's white FM,
+1.56 ps from its flicker FM, and 0.70, 0.72 and 0.72 ps from the receiver, the TDC line and the retiming flop,
 each with the logic's own fine dither. The TDC's mean tap is a design target of 6 to 12 ps, not a limit: 8.29 ps
 at tt, 11.18 ps at ss and 6.43 ps at ff (tdc, schematic). In the settling run of 100 reference cycles the logic raised
 lock at cycle 69 (276 ns after the reference started) at tt and ss and at cycle 65 (260 ns) at ff, and held it, in
-TRACK, through the judged last 20 cycles (CI run of 5e64b8f, schematic, behavioural DCO).
+TRACK, through the judged last 20 cycles (schematic, behavioural DCO).
 
 The logic bench passed every check on the committed fits, which equal those that the model bench wrote for this
 ring in the same run, and the logic fault failed 12 checks of its drift case, so it is caught. The ring fault was
@@ -128,8 +130,8 @@ yet.
 
 ### CPU time
 
-The CI run of 5e64b8f took 27.4 minutes on eight cores (`/usr/bin/time`: 11774 s user and 113 s system CPU for
-the whole run), and the benches' ngspice runs took 174 CPU minutes. Each bench's CPU and wall time a corner are
+The CI run of 07ab60b took 35.5 minutes on eight cores (`/usr/bin/time`: 14569 s user and 128 s system CPU for
+the whole run), and the benches' ngspice runs took 205 CPU minutes. Each bench's CPU and wall time a corner are
 in the CPU table of doc/cpu.md.
 
 ## Running

@@ -6,10 +6,12 @@ side by side, so the cores are shared all through the run.
 
 ## Last CI run
 
-The CI run of 5e64b8f took 27.4 minutes (1641 s) on eight cores, with 11774 s of user and 113 s of system CPU for
-the whole run as `/usr/bin/time -v` gave it, the build, the tests (585 passed, 0 failed) and the two planted faults
-(189 s) included. Its verdict was SIGNOFF OPEN, with every failing item on the pending list. The run before it, of
-0c5704b, took 27.9 minutes with 12104 s of user and 118 s of system CPU.
+The CI run of 07ab60b took 35.5 minutes (2133 s) on eight cores, with 14569 s of user and 128 s of system CPU for
+the whole run as `/usr/bin/time -v` gave it, the build, the tests (637 passed, 0 failed) and the two planted faults
+(453 s) included. Its verdict was SIGNOFF OPEN, with every failing item on the pending list. The run before it, of
+5e64b8f, took 27.4 minutes with 11774 s of user and 113 s of system CPU. The rise is the TDC flip search with the
+TDC's own drivers in the model bench and in the loop bench's block runs (pending key flips-cpu-cut), the faults,
+whose rows rerun those benches, and the longer test suites.
 
 The table gives each bench's cpu_s, the user and system time of its ngspice runs as the bench sums them, and its
 wall time from the start of its command to the end of its log, beside its time-out. The bench's other processes
@@ -17,24 +19,31 @@ wall time from the start of its command to the end of its log, beside its time-o
 
 | Bench | tt CPU, wall | ss CPU, wall | ff CPU, wall | Time-out |
 |---|---|---|---|---|
-| dco | 17.6, 14.0 min | 17.9, 14.2 min | 18.2, 14.1 min | 30 min |
-| phase | | 11.4, 6.9 min | | 30 min |
-| loop | 16.3, 22.7 min | 14.4, 19.7 min | 16.0, 22.5 min | 90 min |
-| settle | 9.0, 14.1 min | 8.7, 11.6 min | 7.9, 9.7 min | 30 min |
-| model | 5.1, 4.2 min | 5.1, 4.2 min | 4.9, 4.7 min | 40 min |
-| tdc | 3.1, 2.8 min | 3.3, 3.1 min | 3.2, 2.7 min | 20 min |
-| div | 3.5, 2.7 min | 3.8, 2.8 min | 3.5, 1.8 min | 20 min |
-| retime | 0.3, 0.5 min | 0.3, 0.5 min | 0.3, 0.4 min | 15 min |
-| refrx | under 0.05, under 0.05 min | under 0.05, under 0.05 min | under 0.05, under 0.05 min | 10 min |
+| dco | 18.5, 15.1 min | 18.2, 15.3 min | 18.4, 14.8 min | 32 min |
+| phase | | 9.1, 6.1 min | | 30 min |
+| loop | 20.0, 26.1 min | 22.6, 27.4 min | 20.3, 26.3 min | 90 min |
+| settle | 9.3, 15.2 min | 9.5, 13.2 min | 8.3, 10.7 min | 32 min |
+| model | 8.0, 6.3 min | 12.3, 11.2 min | 8.1, 6.3 min | 40 min |
+| tdc | 3.4, 2.6 min | 3.5, 2.9 min | 3.3, 2.8 min | 20 min |
+| div | 4.0, 2.8 min | 3.7, 2.6 min | 3.4, 2.3 min | 20 min |
+| retime | 0.3, 0.4 min | 0.3, 0.5 min | 0.3, 0.4 min | 15 min |
+| refrx | under 0.05, 0.1 min | under 0.05, 0.1 min | under 0.05, 0.1 min | 10 min |
 
-The benches' ngspice runs took 174 CPU minutes in all (178 in the CI run of 0c5704b). The CI run of 35ee6e3, on the ring of eight units of 5 and 8
+The benches' ngspice runs took 205 CPU minutes in all (174 in the CI run of 5e64b8f). Of these the flip searches
+took 4.1, 8.3 and 4.1 minutes in the model bench and 4.8, 9.9 and 4.9 in the loop bench's block runs at tt, ss
+and ff, about 36 minutes against about 5 for the ramp-driven taps that they replaced. The dco and settle benches'
+wall times came within 2 minutes of half their former 30-minute time-outs, so both time-outs are 32 minutes now.
+
+### Earlier runs
+
+In the CI run of 5e64b8f the benches' ngspice runs took 174 CPU minutes in all (178 in that of 0c5704b). The CI run of 35ee6e3, on the ring of eight units of 5 and 8
 fins, took 247 CPU minutes over the same benches and 39.8 minutes of wall time. That drop does not come from the
 design. The same decks have taken from 238 to 323 CPU minutes in CI runs of three commits that changed no deck, so two
 runs measure the machine on the day as much as the decks. A back-to-back pair of dco bench runs at ss on the same
 four cores, one on the ring of 35ee6e3 and one on the ring of twice the fins (commit
 5825e04), took 1168 and 1231 s, so the doubled ring costs about 5% more CPU in the deck that holds the most of it.
 The loop bench's check of the law's codes now runs once more for every middle step that centres the lock point
-(two at tt and one at ss in this run, about half a CPU minute each).
+(two at tt and one at ss, about half a CPU minute each).
 
 The settling run lasts 100 reference cycles instead of 80 and reads the lock flag through its window. The cut
 that pays for the longer run is the DCO law: the bench used to fit it over the whole band (a probe and 18 code sets
@@ -62,8 +71,7 @@ driving the TDC (the TDC flip record), in about 80 runs of 640 ps at a 0.5 ps st
 | loop at ff, wires doubled | | | 19.9, 24.6 min | 6.5 min |
 
 The TDC bench's ramp-driven taps, which the flips replace in both benches, took 0.9 CPU minutes at tt. The two
-benches therefore grow by about 35 CPU minutes over the three corners, and no cut elsewhere pays for it yet
-(pending key flips-cpu-cut). The search now takes 57 runs instead of 80 and reads the word 120 ps after the
+benches therefore grew by about 35 CPU minutes over the three corners (pending key flips-cpu-cut). The search now takes 57 runs instead of 80 and reads the word 120 ps after the
 sampling edge instead of 218 ps, running a deck again with the long reads when a flop had not resolved (the TDC
 flip record, CPU section). Outside signoff on the record's ring waves, three corners side by side on six cores, it
 took 264, 482 and 259 CPU s at tt, ss and ff against 358, 474 and 334 s before, schematic. Every flip stayed
@@ -75,7 +83,11 @@ it (runs outside signoff, beside other work). The loop deck at ff at a 1 ps step
 
 The phase bench's copy of the top level is derived from lasma_detector now. Its deck holds the same devices, and
 its zero-offset sample took 11.8 CPU s before and after, but the new instance order gives every seed other draws.
-On the same idle cores at ss the whole bench took 496 CPU s against 462 s on the top level before.
+On the same idle cores at ss the whole bench took 496 CPU s against 462 s on the top level before. The phase bench
+then took its codes from a law fitted to seven code sets about 3.5 GHz instead of the whole band, which took 426.6 s
+on two cores at ss (`signoff sim` at ffd77f0) and 9.1 CPU minutes in the CI run of 07ab60b against 11.4 in that of
+5e64b8f. The same cut failed in the loop bench (design-failure note on the law about 3.0 GHz), which keeps the law
+over the whole band.
 
 ## What remains
 

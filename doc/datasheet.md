@@ -5,7 +5,7 @@ a 250 MHz reference and delivers N times its frequency, for N from 10 to 14, on 
 DCO is a four-stage pseudo-differential inverter ring with a 6-bit coarse bank on its nodes and 6-bit middle and
 fine banks behind series bridging capacitors, so that the fine step is shrunk twice.
 
-Every figure here names the bench that printed it in the CI run of 0c5704b (`signoff run signoff/lasma.toml` on a
+Every figure here names the bench that printed it in the CI run of 07ab60b (`signoff run signoff/lasma.toml` on a
 clean clone) and says whether it is from the schematic (hand-written SPICE on the kit's BSIM-CMG models, with ideal
 bank capacitors, estimated wire loads of 0.15 fF a net and no extraction) or from the model (the C++ loop model
 around the Verilated logic, fitted by the model bench to that corner's schematic block runs).
@@ -64,10 +64,10 @@ cycle against a 1 ps step, which the band ends carry as margin and the loop benc
 | transistor loop holds lock over 11 reference cycles (schematic) | 1 | 1 | 1 | 1 |
 | codes that ran, coarse, middle, fine (schematic) | | 17 44 41 | 6 33 40 | 37 34 28 |
 | coarse and middle code changes in the step run (schematic) | | 0, 0 | 0, 0 | 0, 0 |
-| phase step at the first sample, late of flop 4's flip (schematic) | | 12.4 ps | 16.6 ps | 9.5 ps |
-| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -80.6 dBc | -74.4 dBc | -74.9 dBc |
+| phase step at the first sample, late of flop 4's flip (schematic) | | 12.5 ps | 16.7 ps | 9.6 ps |
+| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -75.2 dBc | -68.9 dBc | -75.8 dBc |
 | power from both supplies (schematic) | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW |
-| model against transistors on the step, largest difference (model and schematic, signoff sim runs of c481c83) | at most 20% | 2.88% | 0.88% | 6.12% |
+| model against transistors on the step, largest difference (model and schematic) | at most 20% | 2.86% | 0.88% | 6.10% |
 | settling run locked over its last 20 of 100 cycles, lock flag high and TRACK in each (schematic, behavioural DCO) | 1 | 1 | 1 | 1 |
 | settling time to the lock flag (schematic, behavioural DCO) | | 276 ns, cycle 69 | 276 ns, cycle 69 | 260 ns, cycle 65 |
 
@@ -79,43 +79,43 @@ The model runs on the same codes, gains and step, and its phase error is compare
 come from the model bench's flips part, which drives the TDC through the receiver and the retiming flop, as in the
 loop. With flips from ramps the difference read 5.7, 8.3 and 12.5% (CI run of 0c5704b), and with the 20 ps ramps of
 an earlier landing it reached 22.9% at ff. The settling
-run starts 10 taps late with the fine code 6 codes off. At tt the flag had not risen when the run ended, though
-the row's criterion holds, because the run ends before the lock detector's 32 samples at one code can pass.
+run starts 10 taps late with the fine code 6 codes off, lasts 100 reference cycles, and must hold the lock flag and
+TRACK through its last 20.
 
 Before the lock point was centred, the law's codes at ss put it at fine 56, the first update carried to the next
 middle code with the reset ratio of 16 fine codes, and the agreement read 16.7%. With no carry it read 8.3% at ss
-on the ramp-driven flips. With the wire loads doubled the agreement at ff reads 6.61% (signoff sim with wscale=2 at
-c481c83).
+on the ramp-driven flips. With the wire loads doubled the agreement at ff reads 6.54% (`signoff sim` of 07ab60b with `--at wscale=2`), and with the
+loop deck at a 1 ps step 1.84% (`signoff sim` at c481c83).
 
 ## Calibration, loop dynamics and jitter (model bench)
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.48 us | 3.33 us | 3.41 us |
-| lock from reset, median of the seeds' worst runs | | 3.10 us | 2.94 us | 3.12 us |
-| seeds of 64 with a run later than 3.2 us | | 16 | 1 | 13 |
-| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.69 to 4.66 MHz | 3.85 to 4.60 MHz | 3.50 to 4.04 MHz |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.24 dB | 1.35 dB | 1.23 dB |
-| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 1.78 ps | 2.09 ps | 1.39 ps |
+| lock from reset, median of the seeds' worst runs | | 3.11 us | 2.94 us | 3.12 us |
+| lock from reset, 90th percentile of the seeds' worst runs | | 3.31 us | 3.11 us | 3.25 us |
+| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.91 to 4.66 MHz | 3.96 to 4.65 MHz | 3.49 to 4.11 MHz |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.18 dB | 1.34 dB | 1.27 dB |
+| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 1.78 ps | 2.11 ps | 1.36 ps |
 | fastest DCO frequency driven from reset to lock | | 3.93 GHz | 3.78 GHz | 4.50 GHz |
 | free-running ring near 3.0 GHz, L(1 MHz) | | -90.9 dBc/Hz | -89.4 dBc/Hz | -91.6 dBc/Hz |
 
-Every figure in this table is from the model, fitted at the corner by the model bench (the first six rows from its
-signoff sim runs of c481c83, on flips taken with the TDC's own drivers, the rest from the CI run of 0c5704b): the DCO law from ten
+Every figure in this table is from the model, fitted at the corner by the model bench: the DCO law from ten
 transistor code sets, the TDC's eight flip points, the block delays, the ring's ISF from 48 charge kicks and its
 node noise from .noise at 64 points of the cycle (every device on the node as the netlist builds it: all main
 and cross-coupling units, the bank's switches at the noise codes and the leakers), and the edge noise of the receiver, TDC line and retiming flop
 from .noise at their switching points. The jitter is an estimate from the ISF and .noise, since ngspice has no
-periodic noise analysis. In the CI run of 0c5704b it broke down at ss (each source alone, largest over N) into 1.93 ps from the ring's
-white FM, 1.75 ps from its flicker FM, and 0.70, 0.72 and 0.71 ps from the receiver, the TDC line and the
-retiming flop, and the worst lock runs spent 409 cycles in COARSE, 215, 133 and 240 in MIDDLE and 162, 130 and 163 in
-NORM at tt, ss and ff.
+periodic noise analysis. It breaks down at ss (each source alone, largest over N) into 1.95 ps from the ring's
+white FM, 1.56 ps from its flicker FM, and 0.70, 0.72 and 0.72 ps from the receiver, the TDC line and the
+retiming flop. The worst lock runs spent 409 cycles in COARSE, 248, 246 and 182 in MIDDLE and 164, 128 and 152 in
+NORM at tt, ss and ff, each in one attempt.
 
 ## Logic (logic bench)
 
 The Verilated logic, closed around the model on the committed tt, ss and ff fits, failed none of its checks, and
 the Icarus testbench passed its cases with no unknown output after reset, with and without clk_ref running (model
-and RTL). The committed fits equal those that the model bench wrote in the same run. The cases and their figures
+and RTL). The committed fits are those that the model bench wrote in this run, committed after it (its logic bench
+ran on the fits of c481c83, whose flips differ by up to 0.04 ps), and a run of the logic bench on them failed no check. The cases and their figures
 are in the logic's user guide.
 
 ## Blocks
@@ -124,7 +124,7 @@ are in the logic's user guide.
 |---|---|---|---|---|
 | TDC tap, mean (least, greatest) | 8.29 (8.25, 8.50) ps | 11.18 (11.00, 11.25) ps | 6.43 (6.25, 6.50) ps | tdc |
 | TDC lock offset, stop after start at flop 4's flip | 36.2 ps | 48.7 ps | 28.0 ps | tdc |
-| TDC lock offset and mean tap with the receiver and retiming flop driving the TDC | 35.80, 8.30 ps | 47.41, 11.19 ps | 28.15, 6.40 ps | model (flips part, signoff sim of c481c83) |
+| TDC lock offset and mean tap with the receiver and retiming flop driving the TDC | 35.78, 8.30 ps | 47.44, 11.19 ps | 28.17, 6.40 ps | model (flips part) |
 | TDC words with the wrong decoded sign | 0 of 72 | 0 of 71 | 0 of 73 | tdc |
 | reference receiver delay | 31.4 ps | 37.8 ps | 27.0 ps | refrx |
 | reference receiver duty cycle | 50.04% | 50.11% | 49.96% | refrx |
@@ -140,13 +140,13 @@ which is as far from lock as late.
 
 | Figure | Limit | ss |
 |---|---|---|
-| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds, no trim (signoff sim of ee6104a, new instance order) | at most 4 ps | 2.90 ps |
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds, no trim | at most 4 ps | 2.88 ps (seed 23) |
 | threshold-offset sigma drawn, least and greatest (56.6 mV / sqrt(nfin), at least 20 mV) | at least 20 mV | 20, 56.6 mV |
-| spacing error with no offset (systematic) | | 0.09 ps |
-| spread of the spacing over the 30 seeds (ring nodes, buffers) | | 1.11 ps (1.10, 0.66) |
+| spacing error with no offset (systematic) | | 0.08 ps |
+| spread of the spacing over the 30 seeds (ring nodes, buffers) | | 1.18 ps (1.03, 0.45) |
 
 The ring, phase buffers, divider and retiming flop run as lasma_top connects them at the codes that the corner's
-DCO law puts nearest 3.5 GHz (3.482 GHz with no offset), each seed in an ngspice run of its own (schematic).
+DCO law fitted about 3.5 GHz puts nearest it (3.4905 GHz with no offset), each seed in an ngspice run of its own (schematic).
 Every transistor instance, kit cells included, draws its offset from its own fins, so a device's spread follows its
 area and not the number of units it is cut into, and each draw is checked against its own sigma.
 

@@ -92,7 +92,7 @@ A try that has not frozen within 256 cycles, or that carries beyond coarse 0 or 
 | 22 to 41 | held | level |
 | 42 or above | held + 1 | level − 26 |
 
-The neighbour puts the lock point back in the central half with another fraction of a middle code, because a coarse step is not a whole number of middle codes (design-failure note "A MIDDLE that cannot freeze restarts the whole calibration"). The second try keeps the level, since it already lies near the lock point, and starts with the 8-code kick, which widens to 32 codes as in the first try if it does not trap the phase. Only a failed second try fails the attempt. The try's limit lies above the tries that froze on the committed fits: 239 cycles at most in the logic bench's population case and 240 in the model's lock runs (ff, seeds 1 to 64). A wider population (78720 runs, below) also froze tries of 241 to 316 cycles before the retry existed, 24 of them; with the 256-cycle limit 15 runs retry there and every run locks within 959 cycles (design-failure note "A slow MIDDLE try retried from scratch").
+The neighbour puts the lock point back in the central half with another fraction of a middle code, because a coarse step is not a whole number of middle codes (design-failure note "A MIDDLE that cannot freeze restarts the whole calibration"). The second try keeps the level, since it already lies near the lock point, and starts with the 8-code kick, which widens to 32 codes as in the first try if it does not trap the phase. Only a failed second try fails the attempt. The try's limit was set above the tries that froze on the fits of that time: 239 cycles at most in the logic bench's population case and 240 in the model's lock runs (ff, seeds 1 to 64). On the fits of the CI run of 07ab60b, whose TDC flips come with the TDC's own drivers, the longest try that froze took 254 cycles in the population case and 248 in the model's lock runs (tt), so the limit now sits only a few cycles above them. A try that needs longer is retried, which costs time but no new search. A wider population (78720 runs, below) also froze tries of 241 to 316 cycles before the retry existed, 24 of them; with the 256-cycle limit 15 runs retry there and every run locks within 959 cycles (design-failure note "A slow MIDDLE try retried from scratch").
 
 The settled codes are readable in SETTLED, and the freeze's drift in DRIFT.
 
@@ -284,10 +284,12 @@ On the model bench's fits (tests/cases/model, schematic), the Verilated logic ar
 
 The case population runs each fit with the DCO gain scaled from 0.99 to 1.01 (21 scales), the law shifted by 0, 1/4, 1/2 and 3/4 of a coarse code, N = 10 to 14 and four starting phases, 5040 runs with fixed seeds, each until lock or cal_fail. It prints its figures and lists every run above 1000 cycles (4 µs) as a MISS line with its fit, scale, offset, N and phase, without failing a check, since no population of laws need lock within the limit everywhere. Its only checks are that every run was made and that every run locked before cal_fail. `lasma_logic_bench --case population --wide` runs a larger population by hand (41 scales, eight offsets, eight phases and two sets of seeds, 78720 runs, about 2 CPU minutes), which the bench does not run. The table gives the case's figures from the logic bench run above, and the wide population's from runs with the logic of that commit and of the commit before the retry, which has no retry count (model, schematic fits).
 
-| Figure | Population case (5040 runs) | Wide population (78720 runs) | Wide population, logic before the retry |
-|---|---|---|---|
-| population_retries | 0 | 15 | |
-| population_restarts | 0 | 0 | 1 |
-| population_worst_lock_cycles | 877 | 959 | 1388 |
-| population_misses | 0 | 0 | 1 |
-| population_middle_longest_cycles | 239 | 256 | 316 |
+| Figure | Population case (5040 runs) | Wide population (78720 runs) | Wide population, logic before the retry | Population case, fits of 07ab60b | Wide population, fits of 07ab60b |
+|---|---|---|---|---|---|
+| population_retries | 0 | 15 | | 0 | 11 |
+| population_restarts | 0 | 0 | 1 | 0 | 0 |
+| population_worst_lock_cycles | 877 | 959 | 1388 | 862 | 988 |
+| population_misses | 0 | 0 | 1 | 0 | 0 |
+| population_middle_longest_cycles | 239 | 256 | 316 | 254 | 257 |
+
+The last two columns come from `bash tb/logic_bench.sh` and `lasma_logic_bench --case population --wide` on the fits that the model bench wrote in the CI run of 07ab60b, committed after that run; the logic bench gave 0 failures on them.

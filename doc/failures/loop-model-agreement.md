@@ -39,6 +39,6 @@ the whole CI run.
 With its own drivers the TDC's flop 4 flips 0.44 ps earlier at tt and 1.32 ps earlier at ss than with the ramps,
 and 0.13 ps later at ff. At ff the model still keeps the large-error gains one cycle longer than the transistors
 (from cycle 5 to 6 its phase error falls by 0.91 ps, the transistors' by 0.33 ps), and the largest difference is
-0.59 ps at cycle 8. In the same run at a 1 ps step (h14_loop_ff_1ps) the transistors' error also falls by about
+0.59 ps at cycle 8. In the loop bench at a 1 ps step (`signoff sim` of c481c83 with `LASMA_LOOP_STEP=1e-12`) the transistors' error also falls by about
 1 ps a cycle up to cycle 6, and the difference is 1.84%, so most of what remains at 2 ps is the loop deck's own step.
 The agreement at ss, 8.3% on the ramp-driven flips, reads 0.88%.

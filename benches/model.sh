@@ -197,7 +197,7 @@ ring_part() {
 }
 
 # Noise currents into node p0 at the bias points, from the stage that the ring's netlist builds on it
-# The stage is every unit of lasma_dco that drives p0, from p135 (main) or p180 (cross), and the bank on p0 with
+# The stage is every inverter of lasma_dco that drives p0, from p135 (main) or p180 (cross), and the bank on p0 with
 # its switch lines held at the noise codes. The fins of p0's drivers are counted in the ring and in the deck, and
 # the groups must sum to ngspice's whole output noise, so no device of the stage goes uncounted.
 # usage: node_part COARSE MIDDLE FINE; reads ring_bias.txt and ring_isf*.txt, leaves ring_noise.txt
@@ -395,7 +395,7 @@ edges_part() {
     BEGIN { print "+ 0 0"; level = 0 }
     { t = $1 - from; printf "+ %.6e %g %.6e %g\n", t - 10e-12, level * v, t + 10e-12, (1 - level) * v; level = 1 - level }' \
     "$WORK/retime_p45_rises.txt" >"$WORK/retime_div.txt"
-  columns=$(printf 'onoise_n.xbuf.x%d.nn,onoise_n.xbuf.x%d.np,' 0 0 1 1 2 2 3 3 | sed 's/,$//')
+  columns=onoise_n.xbuf.nn,onoise_n.xbuf.np
   if [ "$noiseless" != 0 ]; then
     # the slews run alone, for the delay from p45 to fb_clk
     edge_runs model_edge_retime.sp HEADER="$HEADER" NETLIST="$NETLIST" P45="@FILE:$WORK/retime_p45.txt" \

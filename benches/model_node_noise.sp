@@ -7,7 +7,7 @@
 * supply
 Vdda vdda 0 {vdda}
 
-* stage of node p0 as read from the ring's netlist: the units that drive it from p135 (main) and p180 (cross),
+* stage of node p0 as read from the ring's netlist: the inverters that drive it from p135 (main) and p180 (cross),
 * and its bank with the switch lines held at the noise codes
 @STAGE_LINES@
 

@@ -1,15 +1,15 @@
 * LASMA ring DCO
 
-* main ring inverter unit
+* main ring inverter
 .subckt lasma_dco_main a y vdda vss
-Nn y a vss vss nmos_slvt nfin=8 $ slvt: least ss-to-ff spread; 8 fins, the largest unit whose drawn offset still follows its area
-Np y a vdda vdda pmos_slvt nfin=8 $ equal to the pull-down, as in the kit inverters
+Nn y a vss vss nmos_slvt nfin=8 nf=10 $ slvt: least ss-to-ff spread; 80 fins, as the 0 to 90 degree spacing falls as one over the root of the ring's fins
+Np y a vdda vdda pmos_slvt nfin=8 nf=10 $ equal to the pull-down, as in the kit inverters
 .ends lasma_dco_main
 
-* cross-coupling inverter unit
+* cross-coupling inverter
 .subckt lasma_dco_cross a y vdda vss
-Nn y a vss vss nmos_slvt nfin=8 $ 16 units, 1.6 times the main inverter: no common-mode latch, still flipped by the main chain
-Np y a vdda vdda pmos_slvt nfin=8 $ equal to the pull-down
+Nn y a vss vss nmos_slvt nfin=8 nf=16 $ 1.6 times the main inverter: no common-mode latch, still flipped by the main chain
+Np y a vdda vdda pmos_slvt nfin=8 nf=16 $ equal to the pull-down
 .ends lasma_dco_cross
 
 * switched bank capacitor
@@ -63,229 +63,30 @@ Xf5 fine f5 vss lasma_dco_cell weight={32*cu_fine} nf=32 $ RC under 10 ps at ss,
 
 .subckt lasma_dco p0 p45 p90 p135 p180 p225 p270 p315 c0 c1 c2 c3 c4 c5 m0 m1 m2 m3 m4 m5 f0 f1 f2 f3 f4 f5 vdda vss
 
-* Every main inverter is ten units of 8 fins (80) and every cross-coupling inverter sixteen (128), twice the fins
-* of eight units of 5 and 8, since the 0 to 90 degree spacing falls as one over the root of the ring's fins. An
-* 8-fin unit draws the 20 mV floor of mismatch, so it gives that area in the fewest instances.
+* Each inverter is one device of 8-fin fingers. An 8-fin finger draws the 20 mV floor of mismatch, so it gives
+* the ring's area in the fewest fingers.
 
 * side a: p0 p225 p90 p315, into p180
-Xa0_0 p0 p225 vdda vss lasma_dco_main
-Xa0_1 p0 p225 vdda vss lasma_dco_main
-Xa0_2 p0 p225 vdda vss lasma_dco_main
-Xa0_3 p0 p225 vdda vss lasma_dco_main
-Xa0_4 p0 p225 vdda vss lasma_dco_main
-Xa0_5 p0 p225 vdda vss lasma_dco_main
-Xa0_6 p0 p225 vdda vss lasma_dco_main
-Xa0_7 p0 p225 vdda vss lasma_dco_main
-Xa0_8 p0 p225 vdda vss lasma_dco_main
-Xa0_9 p0 p225 vdda vss lasma_dco_main
-Xa1_0 p225 p90 vdda vss lasma_dco_main
-Xa1_1 p225 p90 vdda vss lasma_dco_main
-Xa1_2 p225 p90 vdda vss lasma_dco_main
-Xa1_3 p225 p90 vdda vss lasma_dco_main
-Xa1_4 p225 p90 vdda vss lasma_dco_main
-Xa1_5 p225 p90 vdda vss lasma_dco_main
-Xa1_6 p225 p90 vdda vss lasma_dco_main
-Xa1_7 p225 p90 vdda vss lasma_dco_main
-Xa1_8 p225 p90 vdda vss lasma_dco_main
-Xa1_9 p225 p90 vdda vss lasma_dco_main
-Xa2_0 p90 p315 vdda vss lasma_dco_main
-Xa2_1 p90 p315 vdda vss lasma_dco_main
-Xa2_2 p90 p315 vdda vss lasma_dco_main
-Xa2_3 p90 p315 vdda vss lasma_dco_main
-Xa2_4 p90 p315 vdda vss lasma_dco_main
-Xa2_5 p90 p315 vdda vss lasma_dco_main
-Xa2_6 p90 p315 vdda vss lasma_dco_main
-Xa2_7 p90 p315 vdda vss lasma_dco_main
-Xa2_8 p90 p315 vdda vss lasma_dco_main
-Xa2_9 p90 p315 vdda vss lasma_dco_main
-Xa3_0 p315 p180 vdda vss lasma_dco_main
-Xa3_1 p315 p180 vdda vss lasma_dco_main
-Xa3_2 p315 p180 vdda vss lasma_dco_main
-Xa3_3 p315 p180 vdda vss lasma_dco_main
-Xa3_4 p315 p180 vdda vss lasma_dco_main
-Xa3_5 p315 p180 vdda vss lasma_dco_main
-Xa3_6 p315 p180 vdda vss lasma_dco_main
-Xa3_7 p315 p180 vdda vss lasma_dco_main
-Xa3_8 p315 p180 vdda vss lasma_dco_main
-Xa3_9 p315 p180 vdda vss lasma_dco_main
+Xa0 p0 p225 vdda vss lasma_dco_main
+Xa1 p225 p90 vdda vss lasma_dco_main
+Xa2 p90 p315 vdda vss lasma_dco_main
+Xa3 p315 p180 vdda vss lasma_dco_main
 
 * side b: p180 p45 p270 p135, into p0
-Xb0_0 p180 p45 vdda vss lasma_dco_main
-Xb0_1 p180 p45 vdda vss lasma_dco_main
-Xb0_2 p180 p45 vdda vss lasma_dco_main
-Xb0_3 p180 p45 vdda vss lasma_dco_main
-Xb0_4 p180 p45 vdda vss lasma_dco_main
-Xb0_5 p180 p45 vdda vss lasma_dco_main
-Xb0_6 p180 p45 vdda vss lasma_dco_main
-Xb0_7 p180 p45 vdda vss lasma_dco_main
-Xb0_8 p180 p45 vdda vss lasma_dco_main
-Xb0_9 p180 p45 vdda vss lasma_dco_main
-Xb1_0 p45 p270 vdda vss lasma_dco_main
-Xb1_1 p45 p270 vdda vss lasma_dco_main
-Xb1_2 p45 p270 vdda vss lasma_dco_main
-Xb1_3 p45 p270 vdda vss lasma_dco_main
-Xb1_4 p45 p270 vdda vss lasma_dco_main
-Xb1_5 p45 p270 vdda vss lasma_dco_main
-Xb1_6 p45 p270 vdda vss lasma_dco_main
-Xb1_7 p45 p270 vdda vss lasma_dco_main
-Xb1_8 p45 p270 vdda vss lasma_dco_main
-Xb1_9 p45 p270 vdda vss lasma_dco_main
-Xb2_0 p270 p135 vdda vss lasma_dco_main
-Xb2_1 p270 p135 vdda vss lasma_dco_main
-Xb2_2 p270 p135 vdda vss lasma_dco_main
-Xb2_3 p270 p135 vdda vss lasma_dco_main
-Xb2_4 p270 p135 vdda vss lasma_dco_main
-Xb2_5 p270 p135 vdda vss lasma_dco_main
-Xb2_6 p270 p135 vdda vss lasma_dco_main
-Xb2_7 p270 p135 vdda vss lasma_dco_main
-Xb2_8 p270 p135 vdda vss lasma_dco_main
-Xb2_9 p270 p135 vdda vss lasma_dco_main
-Xb3_0 p135 p0 vdda vss lasma_dco_main
-Xb3_1 p135 p0 vdda vss lasma_dco_main
-Xb3_2 p135 p0 vdda vss lasma_dco_main
-Xb3_3 p135 p0 vdda vss lasma_dco_main
-Xb3_4 p135 p0 vdda vss lasma_dco_main
-Xb3_5 p135 p0 vdda vss lasma_dco_main
-Xb3_6 p135 p0 vdda vss lasma_dco_main
-Xb3_7 p135 p0 vdda vss lasma_dco_main
-Xb3_8 p135 p0 vdda vss lasma_dco_main
-Xb3_9 p135 p0 vdda vss lasma_dco_main
+Xb0 p180 p45 vdda vss lasma_dco_main
+Xb1 p45 p270 vdda vss lasma_dco_main
+Xb2 p270 p135 vdda vss lasma_dco_main
+Xb3 p135 p0 vdda vss lasma_dco_main
 
-* cross-coupling, stage 0
-Xx0a_0 p0 p180 vdda vss lasma_dco_cross
-Xx0a_1 p0 p180 vdda vss lasma_dco_cross
-Xx0a_2 p0 p180 vdda vss lasma_dco_cross
-Xx0a_3 p0 p180 vdda vss lasma_dco_cross
-Xx0a_4 p0 p180 vdda vss lasma_dco_cross
-Xx0a_5 p0 p180 vdda vss lasma_dco_cross
-Xx0a_6 p0 p180 vdda vss lasma_dco_cross
-Xx0a_7 p0 p180 vdda vss lasma_dco_cross
-Xx0a_8 p0 p180 vdda vss lasma_dco_cross
-Xx0a_9 p0 p180 vdda vss lasma_dco_cross
-Xx0a_10 p0 p180 vdda vss lasma_dco_cross
-Xx0a_11 p0 p180 vdda vss lasma_dco_cross
-Xx0a_12 p0 p180 vdda vss lasma_dco_cross
-Xx0a_13 p0 p180 vdda vss lasma_dco_cross
-Xx0a_14 p0 p180 vdda vss lasma_dco_cross
-Xx0a_15 p0 p180 vdda vss lasma_dco_cross
-Xx0b_0 p180 p0 vdda vss lasma_dco_cross
-Xx0b_1 p180 p0 vdda vss lasma_dco_cross
-Xx0b_2 p180 p0 vdda vss lasma_dco_cross
-Xx0b_3 p180 p0 vdda vss lasma_dco_cross
-Xx0b_4 p180 p0 vdda vss lasma_dco_cross
-Xx0b_5 p180 p0 vdda vss lasma_dco_cross
-Xx0b_6 p180 p0 vdda vss lasma_dco_cross
-Xx0b_7 p180 p0 vdda vss lasma_dco_cross
-Xx0b_8 p180 p0 vdda vss lasma_dco_cross
-Xx0b_9 p180 p0 vdda vss lasma_dco_cross
-Xx0b_10 p180 p0 vdda vss lasma_dco_cross
-Xx0b_11 p180 p0 vdda vss lasma_dco_cross
-Xx0b_12 p180 p0 vdda vss lasma_dco_cross
-Xx0b_13 p180 p0 vdda vss lasma_dco_cross
-Xx0b_14 p180 p0 vdda vss lasma_dco_cross
-Xx0b_15 p180 p0 vdda vss lasma_dco_cross
-
-* cross-coupling, stage 1
-Xx1a_0 p225 p45 vdda vss lasma_dco_cross
-Xx1a_1 p225 p45 vdda vss lasma_dco_cross
-Xx1a_2 p225 p45 vdda vss lasma_dco_cross
-Xx1a_3 p225 p45 vdda vss lasma_dco_cross
-Xx1a_4 p225 p45 vdda vss lasma_dco_cross
-Xx1a_5 p225 p45 vdda vss lasma_dco_cross
-Xx1a_6 p225 p45 vdda vss lasma_dco_cross
-Xx1a_7 p225 p45 vdda vss lasma_dco_cross
-Xx1a_8 p225 p45 vdda vss lasma_dco_cross
-Xx1a_9 p225 p45 vdda vss lasma_dco_cross
-Xx1a_10 p225 p45 vdda vss lasma_dco_cross
-Xx1a_11 p225 p45 vdda vss lasma_dco_cross
-Xx1a_12 p225 p45 vdda vss lasma_dco_cross
-Xx1a_13 p225 p45 vdda vss lasma_dco_cross
-Xx1a_14 p225 p45 vdda vss lasma_dco_cross
-Xx1a_15 p225 p45 vdda vss lasma_dco_cross
-Xx1b_0 p45 p225 vdda vss lasma_dco_cross
-Xx1b_1 p45 p225 vdda vss lasma_dco_cross
-Xx1b_2 p45 p225 vdda vss lasma_dco_cross
-Xx1b_3 p45 p225 vdda vss lasma_dco_cross
-Xx1b_4 p45 p225 vdda vss lasma_dco_cross
-Xx1b_5 p45 p225 vdda vss lasma_dco_cross
-Xx1b_6 p45 p225 vdda vss lasma_dco_cross
-Xx1b_7 p45 p225 vdda vss lasma_dco_cross
-Xx1b_8 p45 p225 vdda vss lasma_dco_cross
-Xx1b_9 p45 p225 vdda vss lasma_dco_cross
-Xx1b_10 p45 p225 vdda vss lasma_dco_cross
-Xx1b_11 p45 p225 vdda vss lasma_dco_cross
-Xx1b_12 p45 p225 vdda vss lasma_dco_cross
-Xx1b_13 p45 p225 vdda vss lasma_dco_cross
-Xx1b_14 p45 p225 vdda vss lasma_dco_cross
-Xx1b_15 p45 p225 vdda vss lasma_dco_cross
-
-* cross-coupling, stage 2
-Xx2a_0 p90 p270 vdda vss lasma_dco_cross
-Xx2a_1 p90 p270 vdda vss lasma_dco_cross
-Xx2a_2 p90 p270 vdda vss lasma_dco_cross
-Xx2a_3 p90 p270 vdda vss lasma_dco_cross
-Xx2a_4 p90 p270 vdda vss lasma_dco_cross
-Xx2a_5 p90 p270 vdda vss lasma_dco_cross
-Xx2a_6 p90 p270 vdda vss lasma_dco_cross
-Xx2a_7 p90 p270 vdda vss lasma_dco_cross
-Xx2a_8 p90 p270 vdda vss lasma_dco_cross
-Xx2a_9 p90 p270 vdda vss lasma_dco_cross
-Xx2a_10 p90 p270 vdda vss lasma_dco_cross
-Xx2a_11 p90 p270 vdda vss lasma_dco_cross
-Xx2a_12 p90 p270 vdda vss lasma_dco_cross
-Xx2a_13 p90 p270 vdda vss lasma_dco_cross
-Xx2a_14 p90 p270 vdda vss lasma_dco_cross
-Xx2a_15 p90 p270 vdda vss lasma_dco_cross
-Xx2b_0 p270 p90 vdda vss lasma_dco_cross
-Xx2b_1 p270 p90 vdda vss lasma_dco_cross
-Xx2b_2 p270 p90 vdda vss lasma_dco_cross
-Xx2b_3 p270 p90 vdda vss lasma_dco_cross
-Xx2b_4 p270 p90 vdda vss lasma_dco_cross
-Xx2b_5 p270 p90 vdda vss lasma_dco_cross
-Xx2b_6 p270 p90 vdda vss lasma_dco_cross
-Xx2b_7 p270 p90 vdda vss lasma_dco_cross
-Xx2b_8 p270 p90 vdda vss lasma_dco_cross
-Xx2b_9 p270 p90 vdda vss lasma_dco_cross
-Xx2b_10 p270 p90 vdda vss lasma_dco_cross
-Xx2b_11 p270 p90 vdda vss lasma_dco_cross
-Xx2b_12 p270 p90 vdda vss lasma_dco_cross
-Xx2b_13 p270 p90 vdda vss lasma_dco_cross
-Xx2b_14 p270 p90 vdda vss lasma_dco_cross
-Xx2b_15 p270 p90 vdda vss lasma_dco_cross
-
-* cross-coupling, stage 3
-Xx3a_0 p315 p135 vdda vss lasma_dco_cross
-Xx3a_1 p315 p135 vdda vss lasma_dco_cross
-Xx3a_2 p315 p135 vdda vss lasma_dco_cross
-Xx3a_3 p315 p135 vdda vss lasma_dco_cross
-Xx3a_4 p315 p135 vdda vss lasma_dco_cross
-Xx3a_5 p315 p135 vdda vss lasma_dco_cross
-Xx3a_6 p315 p135 vdda vss lasma_dco_cross
-Xx3a_7 p315 p135 vdda vss lasma_dco_cross
-Xx3a_8 p315 p135 vdda vss lasma_dco_cross
-Xx3a_9 p315 p135 vdda vss lasma_dco_cross
-Xx3a_10 p315 p135 vdda vss lasma_dco_cross
-Xx3a_11 p315 p135 vdda vss lasma_dco_cross
-Xx3a_12 p315 p135 vdda vss lasma_dco_cross
-Xx3a_13 p315 p135 vdda vss lasma_dco_cross
-Xx3a_14 p315 p135 vdda vss lasma_dco_cross
-Xx3a_15 p315 p135 vdda vss lasma_dco_cross
-Xx3b_0 p135 p315 vdda vss lasma_dco_cross
-Xx3b_1 p135 p315 vdda vss lasma_dco_cross
-Xx3b_2 p135 p315 vdda vss lasma_dco_cross
-Xx3b_3 p135 p315 vdda vss lasma_dco_cross
-Xx3b_4 p135 p315 vdda vss lasma_dco_cross
-Xx3b_5 p135 p315 vdda vss lasma_dco_cross
-Xx3b_6 p135 p315 vdda vss lasma_dco_cross
-Xx3b_7 p135 p315 vdda vss lasma_dco_cross
-Xx3b_8 p135 p315 vdda vss lasma_dco_cross
-Xx3b_9 p135 p315 vdda vss lasma_dco_cross
-Xx3b_10 p135 p315 vdda vss lasma_dco_cross
-Xx3b_11 p135 p315 vdda vss lasma_dco_cross
-Xx3b_12 p135 p315 vdda vss lasma_dco_cross
-Xx3b_13 p135 p315 vdda vss lasma_dco_cross
-Xx3b_14 p135 p315 vdda vss lasma_dco_cross
-Xx3b_15 p135 p315 vdda vss lasma_dco_cross
+* cross-coupling
+Xx0a p0 p180 vdda vss lasma_dco_cross
+Xx0b p180 p0 vdda vss lasma_dco_cross
+Xx1a p225 p45 vdda vss lasma_dco_cross
+Xx1b p45 p225 vdda vss lasma_dco_cross
+Xx2a p90 p270 vdda vss lasma_dco_cross
+Xx2b p270 p90 vdda vss lasma_dco_cross
+Xx3a p315 p135 vdda vss lasma_dco_cross
+Xx3b p135 p315 vdda vss lasma_dco_cross
 
 * bit drivers
 Xdc0 vss vdda c0 gc0 BUFx2_ASAP7_75t_R

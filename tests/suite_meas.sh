@@ -604,9 +604,10 @@ refuse fins_no_transistor fins --netlist "$ring" --cell ring --node c0
 refuse_with 2 fins_two_files fins --netlist "$ring" --deck "$cases/stage_deck.sp" --node node
 
 echo "suite_meas: mismatch" >&2
-# tests/cases/meas/mismatch/units.sp: inverters of 4 units of 8 fins and 8 units of 4 fins, and a cell whose fins an
-# instance sets. Under the rule (56.6 mV / sqrt(nfin), at least 20 mV) both inverters' fin-weighted mean offsets
-# have a sigma of 56.6 / sqrt(32) = 10.006 mV; under a flat 20 mV they have 10.0 and 7.071 mV.
+# tests/cases/meas/mismatch/units.sp: inverters of 4 units of 8 fins, 8 units of 4 fins and 4 fingers of 8 fins, and a
+# cell whose fins an instance sets. Under the rule (56.6 mV / sqrt(nfin), at least 20 mV) the three inverters'
+# fin-weighted mean offsets have a sigma of 56.6 / sqrt(32) = 10.006 mV; under a flat 20 mV the units have 10.0 and
+# 7.071 mV. The copy expands each finger into a transistor of its own.
 mismatch_inputs=tests/cases/meas/mismatch
 units=$mismatch_inputs/units.sp
 rule=(--per-fin-mv 56.6 --floor-mv 20)
@@ -622,16 +623,18 @@ refuse_with 2 mismatch_two_modes mismatch "${rule[@]}" --fins 1 --netlist "$unit
 refuse_with 2 mismatch_zero_without_listings mismatch "${rule[@]}" --fins 1 --zero "$units"
 
 # Copy the netlist by each rule
-expect mismatch_netlist "devices:5:0 parameter_devices:1:0" \
+expect mismatch_netlist "devices:7:0 parameter_devices:1:0 finger_devices:2:0 finger_transistors:8:0" \
   mismatch "${rule[@]}" --netlist "$units" --out "$cases/units_rule.sp"
 if [ "$(grep -c '^+ delvtrand={agauss(0,mismatch_sigma(4),1)}$' "$cases/units_rule.sp")" -eq 2 ] &&
   grep -q '^+ delvtrand={agauss(0,mismatch_sigma(nf),1)}$' "$cases/units_rule.sp" &&
+  [ "$(grep -c '^N[np]_f[0-3] y a v[sd][sd] v[sd][sd] [np]mos_slvt nfin=8$' "$cases/units_rule.sp")" -eq 8 ] &&
+  [ "$(grep -c 'nf=4' "$cases/units_rule.sp")" -eq 0 ] &&
   grep -q '^\.func mismatch_sigma(fins) {mismatch_scale\*max(0\.0566/sqrt(fins),0\.02)}$' "$cases/units_rule.sp"; then
   pass mismatch_netlist_file
 else
   fail mismatch_netlist_file "$cases/units_rule.sp"
 fi
-expect mismatch_netlist_flat "devices:5:0" mismatch "${flat[@]}" --netlist "$units" --out "$cases/units_flat.sp"
+expect mismatch_netlist_flat "devices:7:0" mismatch "${flat[@]}" --netlist "$units" --out "$cases/units_flat.sp"
 
 # Broken netlists
 units_variant() { sed "$2" "$units" >"$cases/units_$1.sp"; echo "$cases/units_$1.sp"; }
@@ -646,7 +649,9 @@ netlist_refusal empty_braces 's/nfin={nf}/nfin={}/'
 netlist_refusal bare_name 's/nfin={nf}/nfin=nf/'
 netlist_refusal nfin_twice 's/nfin=8$/nfin=8 nfin=2/'
 netlist_refusal device_multiplier 's/nfin={nf}/nfin={nf} m=2/'
-netlist_refusal device_fingers 's/nfin=8$/nfin=4 nf=2/'
+netlist_refusal fraction_fingers 's/^Nn y a vss vss nmos_slvt nfin=8 nf=4$/Nn y a vss vss nmos_slvt nfin=8 nf=2.5/'
+netlist_refusal expression_fingers 's/^Np y a vdd vdd pmos_slvt nfin=8 nf=4$/Np y a vdd vdd pmos_slvt nfin=8 nf={k}/'
+netlist_refusal zero_fingers 's/^Nn y a vss vss nmos_slvt nfin=8 nf=4$/Nn y a vss vss nmos_slvt nfin=8 nf=0/'
 netlist_refusal instance_multiplier 's/^X3 a y vdd vss unit8$/& m=2/'
 netlist_refusal already_drawn 's/nfin={nf}/nfin={nf} delvtrand=0.01/'
 netlist_refusal no_model 's/ nmos_rvt nfin={nf}/ nfin={nf}/'
@@ -669,6 +674,7 @@ mismatch_listings() {
       echo ".param mismatch_scale=$([ "$seed" -eq 0 ] && echo 0 || echo 1)"
       echo "Xfour a y vdd 0 inverter_four"
       echo "Xeight a y vdd 0 inverter_eight"
+      echo "Xfingers a y vdd 0 inverter_fingers"
       echo "Xc0 y a 0 cell"
       echo "Xc1 y a 0 cell nf=1"
       echo "Xc2 y a 0 cell nf=16"
@@ -705,7 +711,7 @@ else
   pass mismatch_listings
 
   # Check the draws against each transistor's own sigma
-  expect mismatch_draws "samples:12:0 devices:28:0 draws:336:0 sigma_min_mv:20:1e-9 sigma_max_mv:56.6:1e-9 fin_counts:4:0" \
+  expect mismatch_draws "samples:12:0 devices:36:0 draws:432:0 sigma_min_mv:20:1e-9 sigma_max_mv:56.6:1e-9 fin_counts:4:0" \
     mismatch "${rule[@]}" --listings "$rule_logs" --zero "$zero_log" --repeat "$repeat_log"
   expect mismatch_draws_flat "sigma_min_mv:20:1e-9 sigma_max_mv:20:1e-9" mismatch "${flat[@]}" --listings "$flat_logs"
   refuse mismatch_draws_twice mismatch "${rule[@]}" --listings "$twice_logs"
@@ -722,6 +728,8 @@ else
     mismatch "${rule[@]}" --listings "$rule_logs" --group 'n.xfour.*.nn'
   expect mismatch_eight_units "group_devices:8:0 group_fins:32:0 group_sigma_mv:10.0056:0.0001" \
     mismatch "${rule[@]}" --listings "$rule_logs" --group 'n.xeight.*.nn'
+  expect mismatch_four_fingers "group_devices:4:0 group_fins:32:0 group_sigma_mv:10.0056:0.0001" \
+    mismatch "${rule[@]}" --listings "$rule_logs" --group 'n.xfingers.nn_f*'
   expect mismatch_four_units_flat "group_sigma_mv:10:1e-9" mismatch "${flat[@]}" --listings "$flat_logs" --group 'n.xfour.*.nn'
   expect mismatch_eight_units_flat "group_sigma_mv:7.0711:0.0001" \
     mismatch "${flat[@]}" --listings "$flat_logs" --group 'n.xeight.*.nn'

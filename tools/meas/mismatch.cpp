@@ -128,6 +128,14 @@ std::string fins_argument(const std::map<std::string, std::string>& parameters, 
     throw InputError(where + ": nfin=" + value + " is neither a positive number nor a {expression}");
 }
 
+// Fingers of a device line, a whole number from 1 up
+long whole_fingers(const std::string& value, const std::string& where) {
+    double fingers = 0;
+    if (!positive_number(value, fingers) || fingers != std::floor(fingers) || fingers > 1024)
+        throw InputError(where + ": nf=" + value + " is not a whole number of fingers from 1 to 1024");
+    return static_cast<long>(fingers);
+}
+
 // Copy a netlist with an offset drawn by the rule on every transistor line
 void write_netlist(const Rule& rule, const std::string& path, const std::string& out_path, std::ostream& out) {
     std::ifstream in(path);
@@ -149,6 +157,8 @@ void write_netlist(const Rule& rule, const std::string& path, const std::string&
          << rule.function() << '\n';
     long devices = 0;
     long parameter_devices = 0;
+    long finger_devices = 0;
+    long expanded = 0;
     for (std::size_t i = 0; i < lines.size();) {
         std::size_t end = i + 1;
         while (end < lines.size() && !lines[end].empty() && lines[end][0] == '+')
@@ -169,17 +179,33 @@ void write_netlist(const Rule& rule, const std::string& path, const std::string&
             if (words.size() < 6 || !(lower(words[5]).rfind("nmos", 0) == 0 || lower(words[5]).rfind("pmos", 0) == 0))
                 throw InputError(where + ": device line without a BSIM-CMG model");
             std::map<std::string, std::string> parameters = parameters_of(words, 6, where);
-            if (parameters.count("m") || parameters.count("nf"))
-                throw InputError(where + ": a multiplier m= or fingers nf= hide fins from the rule");
+            if (parameters.count("m"))
+                throw InputError(where + ": a multiplier m= hides fins from the rule");
             if (parameters.count("delvtrand"))
                 throw InputError(where + ": the line already draws an offset");
             std::string argument = fins_argument(parameters, where);
             if (argument != parameters.at("nfin"))
                 ++parameter_devices;
             ++devices;
-            for (std::size_t k = i; k < end; ++k)
-                copy << lines[k] << '\n';
-            copy << "+ delvtrand={agauss(0,mismatch_sigma(" << argument << "),1)}\n";
+            if (!parameters.count("nf")) {
+                for (std::size_t k = i; k < end; ++k)
+                    copy << lines[k] << '\n';
+                copy << "+ delvtrand={agauss(0,mismatch_sigma(" << argument << "),1)}\n";
+                i = end;
+                continue;
+            }
+
+            // Expand fingers into one transistor each, so that every finger draws its own offset
+            long fingers = whole_fingers(parameters.at("nf"), where);
+            ++finger_devices;
+            for (long finger = 0; finger < fingers; ++finger) {
+                copy << words[0] << "_f" << finger;
+                for (std::size_t w = 1; w < words.size(); ++w)
+                    if (lower(words[w]).rfind("nf=", 0) != 0)
+                        copy << ' ' << words[w];
+                copy << "\n+ delvtrand={agauss(0,mismatch_sigma(" << argument << "),1)}\n";
+            }
+            expanded += fingers;
             i = end;
             continue;
         }
@@ -206,6 +232,8 @@ void write_netlist(const Rule& rule, const std::string& path, const std::string&
         throw InputError(out_path + ": cannot write");
     out << "devices = " << devices << '\n';
     out << "parameter_devices = " << parameter_devices << '\n';
+    out << "finger_devices = " << finger_devices << '\n';
+    out << "finger_transistors = " << expanded << '\n';
 }
 
 // One transistor of an expanded listing

@@ -1,4 +1,4 @@
-* Inverters of four and eight units at the same fins, and a bank cell
+* Inverters of four and eight units and of four fingers at the same fins, and a bank cell
 
 * unit of 8 fins
 .subckt unit8 a y vdd vss
@@ -37,3 +37,9 @@ X5 a y vdd vss unit4
 X6 a y vdd vss unit4
 X7 a y vdd vss unit4
 .ends inverter_eight
+
+* four fingers of 8 fins
+.subckt inverter_fingers a y vdd vss
+Nn y a vss vss nmos_slvt nfin=8 nf=4
+Np y a vdd vdd pmos_slvt nfin=8 nf=4
+.ends inverter_fingers

@@ -356,3 +356,4 @@ for part in "${parts[@]}"; do
   "${part}_part"
 done
 figure blocks cpu_s "$(lasma_cpu_total)"
+lasma_cpu_figures

@@ -137,3 +137,4 @@ for name in fmin_ghz fmax_ghz coarse_overlap_mhz middle_overlap_mhz fine_step_kh
   echo "$name = $(lasma_get "$WORK/dco_figures.txt" "$name")"
 done
 echo "cpu_s = $cpu"
+lasma_cpu_figures

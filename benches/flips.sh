@@ -131,8 +131,8 @@ DECK
   } >"$WORK/$name.sp"
 }
 
-# Check one deck's log and add its runs to flip_runs.txt
-# usage: flip_read NAME; returns 3 when a flop had not resolved
+# Check one deck's log and add its resolved runs to flip_runs.txt
+# usage: flip_read NAME; returns 3 when a flop had not resolved in some run, whose nominal offsets go to NAME.unresolved
 flip_read() {
   local name=$1 log=$WORK/$1.log status=0
   grep -q '^FLIPEND' "$log" || lasma_fail "ngspice did not reach the end of $name.sp; log in $log"
@@ -140,14 +140,16 @@ flip_read() {
     lasma_fail "ngspice failed in $name.sp; log in $log"
   fi
   [ "$(grep -c '^FLIPRUN' "$log")" -eq "$(wc -l <"$WORK/$name.list")" ] || lasma_fail "$name.sp printed too few runs; log in $log"
-  bash "$flips" runs "$log" >"$WORK/$name.runs" 2>"$WORK/$name.err" || status=$?
+  rm -f "$WORK/$name.unresolved"
+  bash "$flips" runs "$log" "$WORK/$name.unresolved" >"$WORK/$name.runs" 2>"$WORK/$name.err" || status=$?
   [ "$status" -eq 0 ] || [ "$status" -eq 3 ] || lasma_fail "runs of $name.sp unreadable: $(cat "$WORK/$name.err")"
-  [ "$status" -eq 0 ] && cat "$WORK/$name.runs" >>"$WORK/flip_runs.txt"
+  cat "$WORK/$name.runs" >>"$WORK/flip_runs.txt"
   return "$status"
 }
 
 # Run one round, its offsets dealt over up to four decks side by side
 # usage: flip_round ROUND LIST; adds the round's 'nominal pin word' lines to flip_runs.txt
+# A run in which a flop had not resolved is run again alone with the long reads, not its whole deck.
 flip_round() {
   local round=$1 list=$2 count parts part name pids=()
   count=$(wc -l <"$list")
@@ -166,8 +168,8 @@ flip_round() {
   for part in $(seq 1 "$parts"); do
     name=flips_${round}_$part
     flip_read "$name" && continue
-    lasma_log "$name: $(cat "$WORK/$name.err"); running it again with the long reads"
-    cp "$WORK/$name.list" "$WORK/${name}_long.list"
+    lasma_log "$name: $(tr '\n' ' ' <"$WORK/$name.err"); running $(wc -l <"$WORK/$name.unresolved") of its runs again with the long reads"
+    cp "$WORK/$name.unresolved" "$WORK/${name}_long.list"
     flip_deck "${name}_long" "$WORK/${name}_long.list" 218 193
     lasma_ngspice "$WORK/${name}_long.sp" || lasma_fail "ngspice failed on ${name}_long.sp"
     flip_read "${name}_long" || lasma_fail "${name}_long.sp: $(cat "$WORK/${name}_long.err")"

@@ -269,3 +269,4 @@ awk -v l="$lock_offset_ps" '{ printf "%s %.4f\n", $1, $2 - l }' "$WORK/model_ste
 lasma_show "$WORK/compare.txt" "$WORK/compare_figures.txt"
 echo "model_error_pct = $(lasma_get "$WORK/compare_figures.txt" model_error_pct)"
 echo "cpu_s = $(lasma_cpu_total)"
+lasma_cpu_figures

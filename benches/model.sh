@@ -538,3 +538,4 @@ for part in "${parts[@]}"; do
   "${part}_part"
 done
 wait_background
+[[ " ${parts[*]} " != *" model "* ]] || lasma_cpu_figures

@@ -225,3 +225,4 @@ awk -v least="$least_mv" -v most="$most_mv" -v per_fin="$per_fin_mv" -v ratio="$
     printf "freq_ghz = %.4f\n", freq
   }' "$table"
 echo "cpu_s = $(lasma_cpu_total)"
+lasma_cpu_figures

@@ -190,3 +190,4 @@ echo "cycles_out_of_track = $(lasma_get "$WORK/lock_flag.txt" window_out_of_trac
 echo "freq_error_pct = $(lasma_get "$WORK/settle.txt" freq_error_pct)"
 echo "out_of_range = $(lasma_get "$WORK/settle.txt" out_of_range)"
 echo "cpu_s = $(lasma_cpu_total)"
+lasma_cpu_figures

@@ -404,3 +404,4 @@ band=$(awk -v a="$flip0" -v l="$lock" -v t="$tap_max" 'BEGIN { printf "%.3f", l 
 tdc_check "$WORK/tdc_decoded.txt" "$lock" "$period_ps" "$span" "$band" "$resolution_ps" || lasma_fail "sign check failed"
 tdc_bubbles "$WORK/tdc_words.txt" || lasma_fail "bubble count failed"
 echo "cpu_s = $(lasma_cpu_total)"
+lasma_cpu_figures

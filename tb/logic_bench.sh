@@ -90,3 +90,8 @@ echo "icarus_failures = $failures"
 echo "model_failures = $model_failures"
 echo "reset_unknowns = $unknowns"
 printf '%s' "$population"
+
+# CPU over the bench's process tree
+WORK=$work
+source "$root/benches/lib/common.sh"
+lasma_cpu_figures

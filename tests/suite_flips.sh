@@ -65,6 +65,22 @@ refuse_with runs_undecided 3 bash "$flips" runs "$cases/undecided.log"
 refuse_with runs_moving 3 bash "$flips" runs "$cases/moving.log"
 refuse_with runs_early_undecided 3 bash "$flips" runs "$cases/early_undecided.log"
 refuse_with runs_early_lost 1 bash "$flips" runs "$cases/early_lost.log"
+
+# Keep the resolved runs of a log and list the unresolved ones
+# moving.log's first run resolves and its second (-10.5 ps) has q0 moving after the early read.
+refuse_with runs_mixed_status 3 bash "$flips" runs "$cases/moving.log" "$work/mixed.unresolved"
+if [ "$(cat "$work/runs_mixed_status.out")" = "40 48.0000 00001111" ] && [ "$(cat "$work/mixed.unresolved")" = "-10.5" ]; then
+    pass runs_mixed_lists
+else
+    fail runs_mixed_lists "printed $(tr '\n' ';' <"$work/runs_mixed_status.out"), listed $(tr '\n' ';' <"$work/mixed.unresolved" 2>/dev/null)"
+fi
+rm -f "$work/undecided.unresolved"
+refuse_with runs_undecided_listed 3 bash "$flips" runs "$cases/undecided.log" "$work/undecided.unresolved"
+if [ "$(cat "$work/undecided.unresolved" 2>/dev/null)" = "-10.5" ]; then
+    pass runs_undecided_lists
+else
+    fail runs_undecided_lists "listed $(tr '\n' ';' <"$work/undecided.unresolved" 2>/dev/null)"
+fi
 refuse_with runs_garbled_status 1 bash "$flips" runs "$cases/garbled.log"
 refuse runs_stop_before_sample bash "$flips" runs "$cases/early_stop.log"
 refuse runs_stopped bash "$flips" runs "$cases/stopped.log"

@@ -117,6 +117,29 @@ lasma_cpu_total() {
   find "$WORK" -name cpu_log.txt -exec cat {} + 2>/dev/null | awk '{ total += $1 + $2 } END { printf "%.1f\n", total }'
 }
 
+# Print the bench's CPU over its whole process tree and its wall time, as its last figures
+# The CPU is that of this shell and of every process that it and its children waited for. Call it in the bench's own
+# shell, never in a subshell or a command substitution, which would count itself alone.
+lasma_cpu_figures() {
+  local total
+  times >"$WORK/.times" || lasma_fail "cannot write in $WORK"
+  total=$(lasma_times_total "$WORK/.times") || lasma_fail "cannot read the shell's times in $WORK/.times"
+  echo "cpu_tree_s = $total"
+  echo "wall_s = $SECONDS"
+}
+
+# Add up the two lines of bash's times, the shell's and its children's user and system time, in seconds
+# usage: lasma_times_total FILE
+lasma_times_total() {
+  awk '
+    function seconds(text, part) { split(text, part, "m"); sub(/s$/, "", part[2]); return part[1] * 60 + part[2] }
+    NF == 2 && $1 ~ /^[0-9]+m[0-9]+(\.[0-9]+)?s$/ && $2 ~ /^[0-9]+m[0-9]+(\.[0-9]+)?s$/ {
+      total += seconds($1) + seconds($2); n++; next
+    }
+    { bad = 1 }
+    END { if (bad || n != 2) exit 1; printf "%.1f\n", total }' "$1"
+}
+
 # Size the filter gains from the measured plant
 # usage: lasma_gains CODES_FILE TAP_PS PERIOD_PS, prints "kp ki kp_small ki_small"
 # One fine code moves the feedback edge by PERIOD * |hz_per_fine| / freq a cycle, and one tap is two error units.

@@ -3,22 +3,23 @@
 set -u
 set -o pipefail
 
-usage="usage: flips.sh runs LOG | next BRACKETS RESOLUTION_PS | predict BRACKETS HALF_WIDTH_PS | place RUNS BRACKETS
+usage="usage: flips.sh runs LOG [UNRESOLVED] | next BRACKETS RESOLUTION_PS | predict BRACKETS HALF_WIDTH_PS | place RUNS BRACKETS
   | compare FLIPS FLIPS LIMIT_PS"
 
 # Turn the flip deck's 'FLIPRUN nominal stop_ps last_s vth ref_s fb_s after_s q0..q7 e0..e7' lines into 'nominal
 # pin word'
 # The pin offset is fb_clk's rise less ref_clk's, both at vth, and the word is q7 first. fb_clk must rise after the
 # sampling edge's time (after_s), so that a rise on the wrong clock edge is never taken for the stop. e0..e7 are the
-# same flops read earlier, and a flop that was undecided then or read the other bit has not resolved. Such a run
-# exits with status 3, any other fault with 1.
+# same flops read earlier, and a flop that was undecided then or read the other bit has not resolved. Such a run is
+# left out, its nominal offset goes to the file UNRESOLVED when one is given, and the command exits with status 3
+# after the other runs; any other fault exits with 1.
+# usage: flip_runs LOG [UNRESOLVED]
 flip_runs() {
-  awk '
+  awk -v unresolved_file="${2:-}" '
     function fail(why) { print "error: " why > "/dev/stderr"; bad = 1; exit 1 }
-    function unresolved(why) { print "error: " why > "/dev/stderr"; bad = 3; exit 3 }
     function bit(value, flop, when) {
       if (value <= -9) fail("run at " $2 " ps lost q" flop when)
-      if (value > 0.25 * vdd && value < 0.75 * vdd) unresolved("run at " $2 " ps: q" flop " undecided at " value " V" when)
+      if (value > 0.25 * vdd && value < 0.75 * vdd) { why = "q" flop " undecided at " value " V" when; return "?" }
       return value >= 0.75 * vdd ? "1" : "0"
     }
     /^FLIPRUN/ {
@@ -29,17 +30,26 @@ flip_runs() {
       if ($7 < $8) fail("run at " $2 " ps: fb_clk rose before the sampling edge")
       vdd = 2 * $5
       word = ""
+      why = ""
       for (i = 16; i >= 9; i--) {
         b = bit($i, i - 9, "")
-        if (bit($(i + 8), i - 9, " at the early read") != b) unresolved("run at " $2 " ps: q" (i - 9) " moved after the early read")
+        e = bit($(i + 8), i - 9, " at the early read")
+        if (why == "" && e != b) why = "q" (i - 9) " moved after the early read"
         word = word b
       }
-      printf "%s %.4f %s\n", $2, ($7 - $6) * 1e12, word
       n++
+      if (why != "") {
+        print "error: run at " $2 " ps: " why > "/dev/stderr"
+        if (unresolved_file != "") print $2 > unresolved_file
+        open = 1
+        next
+      }
+      printf "%s %.4f %s\n", $2, ($7 - $6) * 1e12, word
     }
     END {
       if (bad) exit bad
       if (n == 0) { print "error: no FLIPRUN line" > "/dev/stderr"; exit 1 }
+      if (open) exit 3
     }' "$1"
 }
 
@@ -125,7 +135,7 @@ flip_compare() {
 }
 
 case "${1:-}" in
-  runs) flip_runs "${2:?$usage}" ;;
+  runs) flip_runs "${2:?$usage}" "${3:-}" ;;
   next) flip_next "${2:?$usage}" "${3:?$usage}" ;;
   predict) flip_predict "${2:?$usage}" "${3:?$usage}" ;;
   place) flip_place "${2:?$usage}" "${3:?$usage}" ;;

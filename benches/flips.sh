@@ -16,13 +16,14 @@ ring_hz=${2:?usage: flips.sh RING_WAVE RING_HZ}
 step_ps=${LASMA_FLIPS_STEP_PS:-0.5}
 # Brackets of 1/16 ps put every flip within 1/32 ps of its midpoint. The time-step record used 1/32 ps.
 resolution_ps=${LASMA_FLIPS_RESOLUTION_PS:-0.0625}
-# The word is read twice after the sampling edge. A deck in which a flop still moved between the reads is run again
+# The word is read twice after the sampling edge. A run in which a flop still moved between the reads is run again
 # with the reads at 218 and 193 ps, and one that has not resolved then fails the search.
 read_ps=120
 early_read_ps=100
 # Inner flops are bracketed this far either side of the line through flops 0 and 7
 predict_ps=0.25
-decks=4
+# Each run resets the circuit, so the runs of a round can be dealt over any number of decks
+decks=$(lasma_jobs 4)
 vdd=$(lasma_param vdd)
 vdda=$(lasma_param vdda)
 half_ring=$(awk -v v="$vdda" 'BEGIN { printf "%.6g", v / 2 }')

@@ -25,10 +25,14 @@ model=$ROOT/build/bin/lasma_model
 # with the receiver and retiming flop driving the TDC), and the fit file, which this bench uses for its codes, its
 # gains, its lock offset and step, and the model's run. The comparison is noiseless,
 # so the ring run has no kicks and the noise runs are left out (LASMA_NOISELESS).
+# The flips are searched to brackets of 1/4 ps, not the model bench's 1/16 ps. The loop deck's own 2 ps step moves
+# its TDC's flips by tenths of a picosecond, which sets the comparison's floor, and the step lies 4 ps from either
+# of its flips.
 lasma_log "block benches at ${SIGNOFF_CORNER:-this corner}"
 fitted=$WORK/model
 mkdir -p "$fitted"
-SIGNOFF_DIR=$fitted LASMA_WORK=$fitted LASMA_NOISELESS=1 bash "$ROOT/benches/model.sh" law refrx ring flips edges fit \
+SIGNOFF_DIR=$fitted LASMA_WORK=$fitted LASMA_NOISELESS=1 LASMA_FLIPS_RESOLUTION_PS=0.25 \
+  bash "$ROOT/benches/model.sh" law refrx ring flips edges fit \
   >"$fitted/out.txt" \
   || lasma_fail "the model bench's block runs failed; its run folder is $fitted"
 for needed in law.txt lasma_fit.txt flips/out.txt flips/tdc_flips.txt; do

@@ -117,6 +117,14 @@ lasma_cpu_total() {
   find "$WORK" -name cpu_log.txt -exec cat {} + 2>/dev/null | awk '{ total += $1 + $2 } END { printf "%.1f\n", total }'
 }
 
+# Runs to start side by side: at most MOST, and no more than the machine's cores
+# usage: lasma_jobs MOST
+lasma_jobs() {
+  local cores
+  cores=$(nproc 2>/dev/null) || cores=1
+  echo $((cores < $1 ? cores : $1))
+}
+
 # Print the bench's CPU over its whole process tree and its wall time, as its last figures
 # The CPU is that of this shell and of every process that it and its children waited for. Call it in the bench's own
 # shell, never in a subshell or a command substitution, which would count itself alone.

@@ -13,7 +13,7 @@ floor_mv=20
 target_hz=3.5e9
 step=2.5e-12
 settle=1.0e-9
-stop=1.65e-9
+stop=2.2e-9
 
 # Read the corner
 vdd=$(lasma_param vdd)
@@ -136,8 +136,7 @@ DECK
 
 # Run one sample and write its row
 # Each run settles for 1 ns, three and a half cycles, which brings the spacing within 0.05 ps of where it stays,
-# and measures the next two cycles, since a noiseless ring repeats every cycle once settled. 2.5 ps is 114 steps a
-# cycle at 3.5 GHz.
+# and measures the next four cycles. 2.5 ps is 114 steps a cycle at 3.5 GHz.
 run_sample() {
   local sample=$1 name=phase_$1 period_ps spacing_ps error_ps ring_error_ps
   phase_deck "$name" "$sample" yes

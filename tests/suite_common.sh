@@ -71,5 +71,17 @@ else
   fail times_tree "the bench shell counted ${tree:-nothing} s against ${own:-nothing} s of its work"
 fi
 
+echo "suite_common: jobs" >&2
+# Side-by-side runs follow the cores that the process may use, whatever OMP_NUM_THREADS says
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+expect jobs_most_one 1 lasma_jobs 1
+expect jobs_omp_threads "$((cores < 4 ? cores : 4))" env OMP_NUM_THREADS=1 bash -c 'source benches/lib/common.sh; lasma_jobs 4'
+if command -v taskset >/dev/null 2>&1 && [ "$cores" -ge 2 ]; then
+  expect jobs_one_core 1 taskset -c 0 bash -c 'source benches/lib/common.sh; lasma_jobs 4'
+  expect jobs_two_cores 2 taskset -c 0,1 bash -c 'source benches/lib/common.sh; lasma_jobs 4'
+else
+  fail jobs_cores "taskset is missing or the machine has one core, so the core count cannot be checked"
+fi
+
 echo "suite_common: $failures failures" >&2
 [ "$failures" -eq 0 ]

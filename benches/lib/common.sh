@@ -117,11 +117,12 @@ lasma_cpu_total() {
   find "$WORK" -name cpu_log.txt -exec cat {} + 2>/dev/null | awk '{ total += $1 + $2 } END { printf "%.1f\n", total }'
 }
 
-# Runs to start side by side: at most MOST, and no more than the machine's cores
+# Runs to start side by side: at most MOST, and no more than the cores this process may use
+# nproc also obeys OMP_NUM_THREADS, which a caller may set to 1 for its own runs, so that is left out here.
 # usage: lasma_jobs MOST
 lasma_jobs() {
   local cores
-  cores=$(nproc 2>/dev/null) || cores=1
+  cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc 2>/dev/null) || cores=1
   echo $((cores < $1 ? cores : $1))
 }
 

@@ -181,7 +181,7 @@ The reader takes ngspice's syntax as the LASMA netlists use it: `+` continuation
 
 A transistor of n fins draws a threshold offset (BSIM-CMG's `delvtrand`) of sigma = max(`--per-fin-mv`/√n, `--floor-mv`). Mismatch follows a device's area, so a device cut into units at the same fins keeps the sigma of its fin-weighted mean offset, while every transistor still draws at least the floor. With `--fins N` the command prints that sigma as `sigma_mv`. A flat sigma for every instance is `--per-fin-mv 0` with the floor.
 
-With `--netlist`, the command copies a netlist into `--out` and adds `+ delvtrand={agauss(0,mismatch_sigma(NFIN),1)}` after every transistor line, where NFIN is the line's nfin, a positive number or the expression inside its braces, such as `nf` in a subcircuit with a parameter nf. The copy starts with the rule as the ngspice function `mismatch_sigma`, scaled by a parameter `mismatch_scale` that the deck must set (1 for a mismatch sample, 0 for the zero-offset one). It prints `devices`, the transistor lines, and `parameter_devices`, those whose nfin is an expression. A transistor line with no nfin, nfin given twice, an nfin that is neither a positive number nor a braced expression, no BSIM-CMG model (`nmos...` or `pmos...`) as its sixth word, a multiplier `m=` or fingers `nf=` on a transistor, an `m=` on a subcircuit instance, an offset already drawn, a `.include` or `.lib` line, or no transistor at all fails the command.
+With `--netlist`, the command copies a netlist into `--out` and adds `+ delvtrand={agauss(0,mismatch_sigma(NFIN),1)}` after every transistor line, where NFIN is the line's nfin, a positive number or the expression inside its braces, such as `nf` in a subcircuit with a parameter nf. A transistor with fingers (`nf=K` on its line) becomes K transistors of one finger each, named after it with `_f0` to `_fK-1`, so that every finger draws its own offset as a unit instance would. The copy starts with the rule as the ngspice function `mismatch_sigma`, scaled by a parameter `mismatch_scale` that the deck must set (1 for a mismatch sample, 0 for the zero-offset one). It prints `devices`, the transistor lines, `parameter_devices`, those whose nfin is an expression, `finger_devices`, those with fingers, and `finger_transistors`, the transistors written for them. A transistor line with no nfin, nfin given twice, an nfin that is neither a positive number nor a braced expression, fingers that are not a whole number from 1 to 1024, no BSIM-CMG model (`nmos...` or `pmos...`) as its sixth word, a multiplier `m=` on a transistor or on a subcircuit instance, an offset already drawn, a `.include` or `.lib` line, or no transistor at all fails the command. The subcircuit parameter nf of a bank cell sets its switch's fins, not fingers, and is left as it is.
 
 With `--listings`, the command reads ngspice logs that hold the deck's expanded listing (`listing expand` in the control block), one log a mismatch sample. Every transistor of the listing must carry a positive nfin and a numeric `delvtrand`, and every log must list the same transistors with the same fins. Each draw is divided by its own transistor's sigma, and the command fails unless these normalised draws have an rms of 1 within four standard errors, 4/√(2n) for n draws, for the transistors of each fin count and for all of them together. It also fails when a draw is zero or equals any other draw, when the `--zero` log has any offset other than zero, and when the `--repeat` log, a second parse of the first sample's seed, draws anything other than what the first log drew.
 
@@ -195,4 +195,4 @@ With `--listings`, the command reads ngspice logs that hold the deck's expanded 
 
 ## Tests
 
-`tests/suite_meas.sh` builds the program and the case generator `tests/cases/meas/generate_cases.cpp`, which writes synthetic waveforms and tables into `build/meas/cases` on every run. Those files are never committed. Their edges are linear ramps with a sample at each ramp's ends, so every crossing time is known exactly. The model bench's cases come from `tests/cases/meas/model/make_cases.sh`, and `stage` and `fins` read `tests/cases/meas/stage/ring.sp`, a small ring cell whose stage and fins are known, and broken copies that the suite makes of it. `mismatch` reads `tests/cases/meas/mismatch/units.sp`, an inverter of four units and one of eight at the same fins and a cell whose fins an instance sets, and runs ngspice with the kit's models on decks around it for the draw check's cases, so the suite needs ngspice and the kit. The suite prints one `PASS` or `FAIL` line a case and exits non-zero on any failure.
+`tests/suite_meas.sh` builds the program and the case generator `tests/cases/meas/generate_cases.cpp`, which writes synthetic waveforms and tables into `build/meas/cases` on every run. Those files are never committed. Their edges are linear ramps with a sample at each ramp's ends, so every crossing time is known exactly. The model bench's cases come from `tests/cases/meas/model/make_cases.sh`, and `stage` and `fins` read `tests/cases/meas/stage/ring.sp`, a small ring cell whose stage and fins are known, and broken copies that the suite makes of it. `mismatch` reads `tests/cases/meas/mismatch/units.sp`, an inverter of four units, one of eight and one of four fingers at the same fins and a cell whose fins an instance sets, and runs ngspice with the kit's models on decks around it for the draw check's cases, so the suite needs ngspice and the kit. The suite prints one `PASS` or `FAIL` line a case and exits non-zero on any failure.

@@ -118,6 +118,34 @@ reference spur of -80.8 dBc and a model agreement of 2.9% (schematic). The phase
 (commit 5825e04 with the bench of 201d3c2, schematic) reads a worst seed of 2.46 ps, a sigma of 1.11 ps (ring
 1.10, buffers 0.66) and a zero-offset error of 0.09 ps, so the row is met with 1.54 ps to spare.
 
+## Fingers
+
+Each ring inverter and phase buffer stage is now one device of 8-fin fingers (main `nf=10`, cross-coupling
+`nf=16`, buffers `nf=4` of 6n/8p fins) in place of as many unit instances, as the plan's revision asks. The fins
+and every figure stay (note on the ring as fingers), the ring holds 300 transistors and the loop deck 607, and the
+dco and loop benches take about half and three fifths of their CPU. The phase bench's mismatch copy writes each
+finger as a transistor of its own, so it still draws on 875 transistors.
+
+## Planted faults
+
+A fault reruns its row's bench at every corner. The ring fault (a regular-threshold pull-up in the main inverter)
+stays on lock_time, since the specification asks one circuit fault to move a row of the model, and every model
+row comes from the model bench, so each CI run pays that bench three times more (the CPU table in doc/cpu.md). The
+second circuit fault and the wire-load fault are aimed at rows whose benches take a few CPU minutes a corner. A
+short free-running ring bench suits both: the frequency at fixed codes, and the duty and swing of clk0 and clk90 at
+their 20 fF loads, which a DRAM clock needs in any case. Each fault is a slip that a designer could make, and no
+block is weakened so that it is caught.
+
+## CPU and time-outs
+
+The plan sizes CI by its wall time on eight cores. Hosts here differ by 1.8 times in speed, and a machine may have
+two cores, so every bench's time-out is at least 3.5 times its CPU a corner over its whole process tree in CI,
+which is twice that CPU on the slowest host on record. Side-by-side runs inside a bench (phase samples, flip decks)
+are sized from the cores that the process may use. The loop bench searches its TDC flips to 1/4 ps instead of
+1/16 ps, because its own deck's 2 ps step moves the flips by tenths of a picosecond, and the flip search runs again
+only the runs whose flops had not resolved. Each bench prints its CPU over its process tree (cpu_tree_s) and its
+wall time (wall_s), and doc/cpu.md keeps them with the two whole CI runs that measured the cut.
+
 ## Bank node bias
 
 The plan holds the bridged middle and fine nodes with 1 MOhm resistors, which the kit does not have. Each of

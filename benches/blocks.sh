@@ -201,18 +201,23 @@ fastest_visited() {
 
 # Divider: count at the fastest clock the search visits and at 3.0 GHz, and its delay at 3.0 GHz, N = 12
 # The delay is the later of out's two edges after the clock edge that moves it.
-# The count at 3.0 GHz needs no law, so it runs beside the law and the count at the fastest clock.
+# The count at 3.0 GHz needs no law, so where the thread budget allows it runs beside the law and the count at the
+# fastest clock.
 div_part() {
-  local count_ok start args fall_s rise_s fast_hz slow_pid
+  local count_ok start args fall_s rise_s fast_hz slow_pid=
   rm -f "$WORK/count_fast.ok" "$WORK/count_3g0.ok"
-  count_run count_3g0 3.0e9 &
-  slow_pid=$!
-  trap 'lasma_kill_tree "$slow_pid"' EXIT
+  if [ "$(lasma_jobs 2)" -gt 1 ]; then
+    count_run count_3g0 3.0e9 &
+    slow_pid=$!
+    trap 'lasma_kill_tree "$slow_pid"' EXIT
+  else
+    count_run count_3g0 3.0e9 || lasma_fail "the divider's count at 3.0 GHz failed; logs in $WORK"
+  fi
   fast_hz=$(fastest_visited) || lasma_fail "no fastest search frequency"
   lasma_log "fastest divider clock $fast_hz Hz"
   figure div fast_ghz "$(calc "$fast_hz / 1e9")"
   count_run count_fast "$fast_hz"
-  wait "$slow_pid" || lasma_fail "the divider's count at 3.0 GHz failed; logs in $WORK"
+  [ -z "$slow_pid" ] || wait "$slow_pid" || lasma_fail "the divider's count at 3.0 GHz failed; logs in $WORK"
   trap - EXIT
   count_ok=$(cat "$WORK/count_fast.ok" "$WORK/count_3g0.ok" | awk '$1 == 1 { n++ } END { print (n == 2 && NR == 2) ? 1 : 0 }')
   start=$(awk '$1 == 12 { print $2 }' "$WORK/count_3g0.segments")

@@ -61,15 +61,16 @@ coarse_rows() {
   done
 }
 
-# Run both halves of the coarse bank side by side
+# Run both halves of the coarse bank
 # One measured cycle a row is enough here: the overlaps are several percent of the frequency. With no fit yet,
 # both halves take their holds and step from the ring constants and their 12% margin. The slow half measures
 # (31,63,63) again, so the overflow from 31 to 32 is read in one transient at one time step.
-lasma_log "coarse codes 0 to 31 and 32 to 63, side by side"
+jobs=$(lasma_jobs 4)
+lasma_log "coarse codes 0 to 31 and 32 to 63, $jobs runs at a time"
 unset DCO_CODES_FIT
-measure coarse_fast 1 50 0.5 $(coarse_rows 0 31) &
-measure coarse_slow 1 50 0.5 31 63 63 $(coarse_rows 32 63) &
-lasma_wait_runs 2 "a DCO run"
+lasma_pool_start "$jobs" "a DCO run" measure coarse_fast 1 50 0.5 $(coarse_rows 0 31)
+lasma_pool_start "$jobs" "a DCO run" measure coarse_slow 1 50 0.5 31 63 63 $(coarse_rows 32 63)
+lasma_pool_wait "a DCO run"
 add_rows coarse_fast coarse_slow
 
 # Fit the period model to the fast half
@@ -87,8 +88,8 @@ lasma_log "coarse code nearest 3.5 GHz: $coarse"
 # Run every middle overflow at that coarse code
 # The middle overlaps are a few megahertz, so these rows take 100 steps a cycle. The small switches of
 # these banks settle within a quarter cycle, where the coarse bank's largest take half.
-# Four transients run side by side, all at the step that the whole list would take in one (the plan run measures
-# nothing). Every other change moves the middle bank alone, and a part ends between (m,0) and (m,63) of an even
+# Four transients, side by side where the thread budget allows, all at the step that the whole list would take in
+# one (the plan run measures nothing). Every other change moves the middle bank alone, and a part ends between (m,0) and (m,63) of an even
 # middle code m, so each overflow pair (m,63),(m+1,0) lies in one transient.
 part_rows=()
 part=0
@@ -104,13 +105,13 @@ done
 DCO_CODES_PLAN=1 measure middle 1 100 0.25 ${part_rows[*]}
 middle_step=$(awk '$1 == "step" { print $2 }' "$WORK/dco_middle.step")
 [ -n "$middle_step" ] || lasma_fail "no step in $WORK/dco_middle.step"
-lasma_log "middle codes at coarse $coarse, ${#part_rows[@]} parts side by side at step ${middle_step}s"
+lasma_log "middle codes at coarse $coarse, ${#part_rows[@]} parts at step ${middle_step}s"
 middle_stages=()
 for part in "${!part_rows[@]}"; do
-  measure "middle_$((part + 1))" 1 "=$middle_step" 0.25 ${part_rows[part]} &
+  lasma_pool_start "$jobs" "a DCO run" measure "middle_$((part + 1))" 1 "=$middle_step" 0.25 ${part_rows[part]}
   middle_stages+=("middle_$((part + 1))")
 done
-lasma_wait_runs "${#middle_stages[@]}" "a DCO run"
+lasma_pool_wait "a DCO run"
 add_rows "${middle_stages[@]}"
 
 # Run the fine curve at the middle code nearest the target

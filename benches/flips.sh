@@ -23,7 +23,7 @@ early_read_ps=100
 # Inner flops are bracketed this far either side of the line through flops 0 and 7
 predict_ps=0.25
 # Each run resets the circuit, so the runs of a round can be dealt over any number of decks
-decks=$(lasma_jobs 4)
+decks=$(lasma_jobs 4) || exit 1
 vdd=$(lasma_param vdd)
 vdda=$(lasma_param vdda)
 half_ring=$(awk -v v="$vdda" 'BEGIN { printf "%.6g", v / 2 }')

@@ -492,9 +492,9 @@ model_part() {
 
 # Run the parts asked for
 # The receiver and the receiver's and TDC's edge noise read nothing of the other parts, and each writes files of its
-# own, so they start in the background (one ngspice run each) while the law, the ring run and the retiming flop's
-# edge noise, which each read the part before, go on in order. The flips need the ring run's p45 and start beside
-# the edges. The fit and model parts, or the end, wait for them.
+# own, so where the thread budget allows they start in the background (one ngspice run each) while the law, the ring
+# run and the retiming flop's edge noise, which each read the part before, go on in order. The flips need the ring
+# run's p45 and start beside the edges. The fit and model parts, or the end, wait for them.
 parts=("$@")
 [ ${#parts[@]} -gt 0 ] || parts=(law refrx ring flips edges fit model)
 for part in "${parts[@]}"; do
@@ -506,15 +506,23 @@ done
 declare -A background=()
 # A part that fails ends the bench, and the background runs with it
 trap lasma_kill_jobs EXIT
+# Start a part in the background, or run it now when the thread budget is one
+jobs=$(lasma_jobs 4)
+start_part() {
+  if [ "$jobs" -gt 1 ]; then
+    lasma_log "part $1, in the background"
+    "$1" &
+    background[$1]=$!
+  else
+    lasma_log "part $1"
+    "$1"
+  fi
+}
 for part in "${parts[@]}"; do
   case "$part" in
-    refrx) run=${part}_part ;;
-    edges) [ "$noiseless" = 0 ] || continue; run=edges_blocks_part ;;
-    *) continue ;;
+    refrx) start_part refrx_part ;;
+    edges) [ "$noiseless" = 0 ] || continue; start_part edges_blocks_part ;;
   esac
-  lasma_log "part $run, in the background"
-  "$run" &
-  background[$run]=$!
 done
 wait_background() {
   local run
@@ -527,9 +535,7 @@ for part in "${parts[@]}"; do
   case "$part" in
     refrx) continue ;;
     flips)
-      lasma_log "part flips_part, in the background"
-      flips_part &
-      background[flips_part]=$!
+      start_part flips_part
       continue
       ;;
     fit | model) wait_background ;;

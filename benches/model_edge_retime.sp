@@ -2,8 +2,9 @@
 .include @HEADER@
 .include @NETLIST@
 * The flop's dynamic nodes float in some clock states, which leaves the sweeps without an operating point.
-* 10 Gohm from every node to ground defines them, far below any stage's output conductance at its switching point.
-.option rshunt=1e10
+* 1 Gohm from every node to ground defines them, far below any stage's output conductance at its switching point.
+* With 10 Gohm the sweep of y at ss started from an operating point of -13.8 V on y once the netlist changed.
+.option rshunt=1e9
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -7,7 +7,7 @@ source "$(dirname "$0")/lib/common.sh"
 lasma_setup
 
 samples=30
-parallel=${LASMA_JOBS:-$(lasma_jobs 4)}
+parallel=$(lasma_jobs 4) || exit 1
 per_fin_mv=56.6
 floor_mv=20
 target_hz=3.5e9

@@ -38,6 +38,9 @@ follow_stages() {
 }
 
 # Run the bench
+# signoff gives a bench one thread, as it would in a whole run with a bench on every core; a bench run alone may use
+# every core for its parts.
+export LASMA_JOBS=${LASMA_JOBS:-$(nproc)}
 args=(sim signoff/lasma.toml "$bench" --corner "$corner")
 if [ -n "$temp" ]; then
   args+=(--at "temp=$temp")

@@ -22,15 +22,23 @@ cosim=$ROOT/build/cosim/lasma_settle_cosim.inc
 vdd=$(lasma_param vdd)
 vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
-# The TDC's flips need nothing of the other block runs, so they run in the background (one ngspice run, in a folder
-# of their own) while the law, receiver and retiming runs go on
+# The TDC's flips need nothing of the other block runs, so where the thread budget allows they run in the background
+# (one ngspice run, in a folder of their own) while the law, receiver and retiming runs go on
 # The settling run keeps the TDC bench's ramp-driven taps. Its receiver and retiming flop are its own, and the model
 # bench's flips with those drivers would need the ring run's p45, which this bench does not make.
 lasma_log "block benches at ${SIGNOFF_CORNER:-this corner}"
 mkdir -p "$WORK/tdc"
-SIGNOFF_DIR=$WORK/tdc LASMA_WORK=$WORK/tdc LASMA_TDC_PART=taps bash "$ROOT/benches/tdc.sh" >"$WORK/tdc.txt" &
-tdc_pid=$!
-trap 'lasma_kill_tree "$tdc_pid"' EXIT
+tdc_taps() {
+  SIGNOFF_DIR=$WORK/tdc LASMA_WORK=$WORK/tdc LASMA_TDC_PART=taps bash "$ROOT/benches/tdc.sh" >"$WORK/tdc.txt"
+}
+tdc_pid=
+if [ "$(lasma_jobs 2)" -gt 1 ]; then
+  tdc_taps &
+  tdc_pid=$!
+  trap 'lasma_kill_tree "$tdc_pid"' EXIT
+else
+  tdc_taps || lasma_fail "the TDC bench failed; its run folder is $WORK/tdc"
+fi
 
 # Take the codes for 3.0 GHz and the DCO's slopes there from the law fitted to this corner's ring about 3.0 GHz
 lasma_log "DCO law about 3.0 GHz, with the TDC's flip points in the background"
@@ -56,7 +64,7 @@ lasma_log "receiver and retiming flop delays"
 bash "$ROOT/benches/blocks.sh" refrx >"$WORK/refrx.txt" || lasma_fail "the receiver bench failed"
 bash "$ROOT/benches/blocks.sh" retime >"$WORK/retime.txt" || lasma_fail "the retiming bench failed"
 lasma_log "waiting for the TDC's flip points"
-wait "$tdc_pid" || lasma_fail "the TDC bench failed; its run folder is $WORK/tdc"
+[ -z "$tdc_pid" ] || wait "$tdc_pid" || lasma_fail "the TDC bench failed; its run folder is $WORK/tdc"
 trap - EXIT
 tap_ps=$(lasma_get "$WORK/tdc.txt" tap_ps)
 lock_offset_ps=$(lasma_get "$WORK/tdc.txt" lock_offset_ps)

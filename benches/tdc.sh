@@ -298,7 +298,7 @@ awk -v T="$period_ps" -v gap="$gap_ps" -v first="$first_ps" '
 samples=$(wc -l <"$WORK/tdc_schedule.txt")
 lasma_log "sweep: $samples stop edges over $(awk 'END { print $1 + 1 }' "$WORK/tdc_schedule.txt") reference periods"
 
-# Run the sweep in three parts side by side
+# Run the sweep in three parts, side by side where the thread budget allows
 # Each part takes a third of the reference periods, its times moved back by whole periods, so that every stop edge
 # keeps its offset from the start edge and the flops start from the same held levels; the count is fixed, so the
 # words do not depend on the machine.
@@ -387,10 +387,11 @@ awk -v parts="$parts" -v T="$period_ps" -v dir="$WORK" '
     for (p = 1; p <= parts; p++) if (!n[p]) { print "error: sweep part " p " has no stop edge" > "/dev/stderr"; exit 1 }
   }' "$WORK/tdc_schedule.txt" || lasma_fail "cannot cut the sweep into $parts parts"
 trap lasma_kill_jobs EXIT
+jobs=$(lasma_jobs "$parts") || exit 1
 for index in $(seq 1 "$parts"); do
-  sweep_part "$index" &
+  lasma_pool_start "$jobs" "a sweep part" sweep_part "$index"
 done
-lasma_wait_runs "$parts" "a sweep part"
+lasma_pool_wait "a sweep part"
 trap - EXIT
 for index in $(seq 1 "$parts"); do cat "$WORK/tdc_words_$index.txt"; done >"$WORK/tdc_words.txt"
 [ "$(wc -l <"$WORK/tdc_words.txt")" -eq "$samples" ] || lasma_fail "sweep words missing"

@@ -5,7 +5,8 @@ The plan was reviewed before design work began, by reviewers who had no part in 
 A second review of the plan added cases R2-1 and R2-2, and a review of the revised plan for the logic and the model
 added R3-1 to R3-5. A review of the landed loop found R4-1 to R4-5, and a review of the plan to repair them found F1
 to F5, each of which refines one of the R4 fixes. A review of the ring repairs found R5-1 to R5-5, and a review of
-that repair plan found G1 to G5. This table keeps each finding with its failing case, its severity, the fix, and the test or run
+that repair plan found G1 to G5. A review of the quadrature, retry and flip repairs found R6-1 to R6-5, and a
+reading of its repair plan added H1 to H5. This table keeps each finding with its failing case, its severity, the fix, and the test or run
 that covers it. Where the part is not built yet, the cover is the key of its row in ``signoff/pending``.
 
 The logic bench named below is the sign-off bench ``logic``: the Verilated logic closed around the C++ loop model on

@@ -72,15 +72,53 @@ else
 fi
 
 echo "suite_common: jobs" >&2
-# Side-by-side runs follow the cores that the process may use, whatever OMP_NUM_THREADS says
+# Side-by-side runs follow the thread budget (LASMA_JOBS, else signoff's OMP_NUM_THREADS, else the cores), never
+# more than the cores that the process may use
 cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-expect jobs_most_one 1 lasma_jobs 1
-expect jobs_omp_threads "$((cores < 4 ? cores : 4))" env OMP_NUM_THREADS=1 bash -c 'source benches/lib/common.sh; lasma_jobs 4'
+least() { echo $(($1 < $2 ? $1 : $2)); }
+budget() { env -u OMP_NUM_THREADS -u LASMA_JOBS "$@" bash -c 'source benches/lib/common.sh; lasma_jobs 4'; }
+export -f budget
+expect jobs_most_one 1 env -u OMP_NUM_THREADS -u LASMA_JOBS bash -c 'source benches/lib/common.sh; lasma_jobs 1'
+expect jobs_cores "$(least "$cores" 4)" budget
+expect jobs_signoff_thread 1 budget OMP_NUM_THREADS=1
+expect jobs_omp_two "$(least "$cores" 2)" budget OMP_NUM_THREADS=2
+expect jobs_lasma_over_omp "$(least "$cores" 3)" budget OMP_NUM_THREADS=1 LASMA_JOBS=3
+expect jobs_over_cores "$(least "$cores" 4)" budget LASMA_JOBS=64
+refuse jobs_garbled budget LASMA_JOBS=two
+refuse jobs_zero budget OMP_NUM_THREADS=0
 if command -v taskset >/dev/null 2>&1 && [ "$cores" -ge 2 ]; then
-  expect jobs_one_core 1 taskset -c 0 bash -c 'source benches/lib/common.sh; lasma_jobs 4'
-  expect jobs_two_cores 2 taskset -c 0,1 bash -c 'source benches/lib/common.sh; lasma_jobs 4'
+  expect jobs_one_core 1 taskset -c 0 env -u OMP_NUM_THREADS -u LASMA_JOBS bash -c 'source benches/lib/common.sh; lasma_jobs 4'
+  expect jobs_two_cores 2 taskset -c 0,1 env -u OMP_NUM_THREADS -u LASMA_JOBS bash -c 'source benches/lib/common.sh; lasma_jobs 4'
 else
-  fail jobs_cores "taskset is missing or the machine has one core, so the core count cannot be checked"
+  fail jobs_taskset "taskset is missing or the machine has one core, so the core count cannot be checked"
+fi
+
+echo "suite_common: pool" >&2
+# Five runs in a pool of two: each logs its start and end, so the log's order gives the most that ran at once
+pool_case() {
+  local limit=$1 log=$2
+  : >"$log"
+  WORK=$work bash -c '
+    source benches/lib/common.sh
+    run() { echo "start $1" >>"$2"; sleep 0.2; echo "end $1" >>"$2"; }
+    for k in 1 2 3 4 5; do lasma_pool_start "$1" "a test run" run "$k" "$2"; done
+    lasma_pool_wait "a test run"' pool "$limit" "$log"
+}
+most_at_once() { awk '$1 == "start" { n++; if (n > m) m = n } $1 == "end" { n-- } END { print m + 0, NR }' "$1"; }
+for limit in 1 2; do
+  if pool_case "$limit" "$work/pool_$limit.log" && [ "$(most_at_once "$work/pool_$limit.log")" = "$limit 10" ]; then
+    pass "pool_limit_$limit"
+  else
+    fail "pool_limit_$limit" "most at once and log lines: $(most_at_once "$work/pool_$limit.log"), expected $limit 10"
+  fi
+done
+if WORK=$work bash -c 'source benches/lib/common.sh; lasma_pool_start 2 "a test run" false
+  lasma_pool_start 2 "a test run" true; lasma_pool_wait "a test run"; echo finished' >"$work/pool_fail.out" 2>&1; then
+  fail pool_failed_run "a failed run went unnoticed: $(tr '\n' ' ' <"$work/pool_fail.out")"
+elif grep -q '^error: a test run failed' "$work/pool_fail.out" && ! grep -q finished "$work/pool_fail.out"; then
+  pass pool_failed_run
+else
+  fail pool_failed_run "no error line: $(tr '\n' ' ' <"$work/pool_fail.out")"
 fi
 
 echo "suite_common: $failures failures" >&2

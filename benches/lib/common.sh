@@ -117,13 +117,40 @@ lasma_cpu_total() {
   find "$WORK" -name cpu_log.txt -exec cat {} + 2>/dev/null | awk '{ total += $1 + $2 } END { printf "%.1f\n", total }'
 }
 
-# Runs to start side by side: at most MOST, and no more than the cores this process may use
-# nproc also obeys OMP_NUM_THREADS, which a caller may set to 1 for its own runs, so that is left out here.
+# Runs to start side by side: at most MOST, within the bench's thread budget and the cores it may use
+# signoff starts as many bench runs at once as there are cores and gives each one thread (OMP_NUM_THREADS=1), so under
+# signoff a bench runs its parts one after another. More runs than cores cost CPU as well as time: the dco bench at
+# tt took 637 CPU s in the CI run of 59ad4b3 against 405 s alone. LASMA_JOBS sets the budget of a bench run alone.
 # usage: lasma_jobs MOST
 lasma_jobs() {
-  local cores
+  local cores budget
   cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc 2>/dev/null) || cores=1
-  echo $((cores < $1 ? cores : $1))
+  budget=${LASMA_JOBS:-${OMP_NUM_THREADS:-$cores}}
+  [[ $budget =~ ^[1-9][0-9]*$ ]] || lasma_fail "the thread budget '$budget' (LASMA_JOBS or OMP_NUM_THREADS) is no whole number"
+  [ "$budget" -le "$cores" ] || budget=$cores
+  echo $((budget < $1 ? budget : $1))
+}
+
+# Run a pool of background runs, at most LIMIT at once
+# usage: lasma_pool_start LIMIT WHAT COMMAND... for each run, then lasma_pool_wait WHAT
+# The pool waits with wait -n, so a script that pools its runs keeps no other background job. A run that fails ends
+# the bench with "WHAT failed"; the caller's exit trap (trap lasma_kill_jobs EXIT) ends the runs still going.
+LASMA_POOL=0
+lasma_pool_start() {
+  local limit=$1 what=$2
+  shift 2
+  while [ "$LASMA_POOL" -ge "$limit" ]; do
+    wait -n || lasma_fail "$what failed; logs in $WORK"
+    LASMA_POOL=$((LASMA_POOL - 1))
+  done
+  "$@" &
+  LASMA_POOL=$((LASMA_POOL + 1))
+}
+lasma_pool_wait() {
+  while [ "$LASMA_POOL" -gt 0 ]; do
+    wait -n || lasma_fail "$1 failed; logs in $WORK"
+    LASMA_POOL=$((LASMA_POOL - 1))
+  done
 }
 
 # Print the bench's CPU over its whole process tree and its wall time, as its last figures
@@ -239,18 +266,6 @@ RESULT
     lasma_log "lock point at fine $lock is outside fine ${LASMA_LOCK_WINDOW/:/ to }; middle code $middle, fine $fine next"
   done
   lasma_fail "the lock point stayed outside fine ${LASMA_LOCK_WINDOW/:/ to } after three middle steps; checks in $WORK/law_check_*.txt"
-}
-
-# Wait for runs started in the background, in whatever order they end
-# usage: lasma_wait_runs COUNT WHAT
-# A run that fails ends the bench with "WHAT failed"; the caller's exit trap (trap lasma_kill_jobs EXIT) ends the
-# runs still going.
-lasma_wait_runs() {
-  local left=$1
-  while [ "$left" -gt 0 ]; do
-    wait -n || lasma_fail "$2 failed; logs in $WORK"
-    left=$((left - 1))
-  done
 }
 
 # End a background run and everything it started, down to its ngspice

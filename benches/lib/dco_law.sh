@@ -103,7 +103,7 @@ else
   lasma_log "the ring runs at $ratio times its estimated period at codes 0 32 32; holds from the ring constants"
 fi
 
-# Run the code sets in three parts side by side, all at the step that the whole list would take in one (the plan
+# Run the code sets in three parts, side by side where the thread budget allows, all at the step that the whole list would take in one (the plan
 # run measures nothing), so each part's rows have the precision of one run over the list: the coarse sweep in two
 # parts of about equal length, and the middle and fine ends at coarse 17. Each part starts from its own start-up, so
 # no set is read right after the jump from coarse 63 to 17, which a half-cycle settle read 0.9% slow at ss (a run of
@@ -142,12 +142,13 @@ law_part() {
   [ "$status" -eq 0 ] || lasma_fail "part $index of the law's code sets failed (exit $status)"
 }
 trap lasma_kill_jobs EXIT
-lasma_log "law code sets in ${#part_codes[@]} parts side by side at step $step s"
+jobs=$(lasma_jobs 3)
+lasma_log "law code sets in ${#part_codes[@]} parts at step $step s, $jobs at a time"
 for index in "${!part_codes[@]}"; do
   # shellcheck disable=SC2086 # a part's codes are words
-  law_part "$((index + 1))" ${part_codes[index]} &
+  lasma_pool_start "$jobs" "a part of the law's code sets" law_part "$((index + 1))" ${part_codes[index]}
 done
-lasma_wait_runs "${#part_codes[@]}" "a part of the law's code sets"
+lasma_pool_wait "a part of the law's code sets"
 trap - EXIT
 : >"$WORK/law_codes.txt"
 for index in "${!part_codes[@]}"; do cat "$WORK/law_part_$((index + 1)).txt" >>"$WORK/law_codes.txt"; done

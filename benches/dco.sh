@@ -86,11 +86,11 @@ coarse=$("$ROOT/build/bin/lasma_meas" nearest --table "$table" --target "$target
 lasma_log "coarse code nearest 3.5 GHz: $coarse"
 
 # Run every middle overflow at that coarse code
-# The middle overlaps are a few megahertz, so these rows take 100 steps a cycle. The small switches of
-# these banks settle within a quarter cycle, where the coarse bank's largest take half.
-# Four transients, side by side where the thread budget allows, all at the step that the whole list would take in
-# one (the plan run measures nothing). Every other change moves the middle bank alone, and a part ends between (m,0) and (m,63) of an even
-# middle code m, so each overflow pair (m,63),(m+1,0) lies in one transient.
+# The middle overlaps are a few megahertz, so these rows take 100 steps a cycle. The small switches of these banks
+# settle within a quarter cycle, where the coarse bank's largest take half. Four transients, side by side where the
+# thread budget allows, all at the step that the whole list would take in one (the plan run measures nothing). Every
+# other change moves the middle bank alone, and a part ends between (m,0) and (m,63) of an even middle code m, so
+# each overflow pair (m,63),(m+1,0) lies in one transient.
 part_rows=()
 part=0
 for m in $(seq 0 63); do

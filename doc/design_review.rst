@@ -307,18 +307,90 @@ Its case names are those of ``tb/logic_bench.cpp``.
      - CI's benches spent about 245 CPU minutes, and on two cores the whole run took 163.9 minutes against CI's 120.
      - no landing on two cores
      - Cut CPU without dropping a measurement, and size the benches' time-outs and side-by-side runs for two cores.
-     - Pending key ``ci-two-cores``.
+     - The CPU table in ``doc/cpu.md``: two whole CI runs back to back on one host, c9ddba7 with 9382 CPU s and 2e86722 with 14227 s after it (65.9%; 62.8% of the 14938 s of an earlier run of 2e86722 on the same host), and every time-out at least 3.5 times its bench's CPU a corner. A two-core host one and three quarters times slower stays out of
+       reach (pending key ``ci-two-cores``).
    * - G4
      - The named cuts fall far short of a two-core CI, and open work adds a longer settling run, the TDC flips with
        their drivers, the flow and two faults.
      - no landing on two cores
      - Each bench's CPU over its whole process tree goes into a table with its cut and what open work adds. The dco
        bench's cut comes from its coarse halves alone.
-     - Pending key ``ci-two-cores``.
+     - Every bench prints ``cpu_tree_s`` and ``wall_s`` (``lasma_cpu_figures``, with tests), and the CPU table gives
+       them a corner with what the flow and the two faults to come add. The dco bench's cut came from fingers; its
+       coarse halves and middle overflows keep their steps.
    * - G5
      - Each bench's time-out is wall time set on eight cores, and on two cores the settling bench alone comes near
        its 45 minutes.
      - benches time out on two cores
      - Set every time-out from the bench's two-core wall time with a factor of two, and size side-by-side runs from
        the core count.
-     - Pending key ``ci-two-cores``.
+     - Every time-out is at least 3.5 times the bench's CPU a corner in CI (R6-1), and each bench runs its parts
+       within the thread budget that signoff gives it (``lasma_jobs`` and ``lasma_pool_start``, with tests).
+   * - R6-1
+     - The CI of 07ab60b took 35.5 minutes and 245 CPU minutes on its host, and the same benches 64.3 minutes and
+       427 CPU minutes on another, where the dco bench and the settling run used 24 of their 32-minute time-outs.
+     - CI lands on one host alone
+     - CI's CPU falls to at most three quarters of 2e86722's, judged by two whole CI runs on one host, and every
+       time-out is at least 3.5 times the bench's CPU a corner.
+     - The CPU table in ``doc/cpu.md``: two whole CI runs back to back on one host, c9ddba7 with 9382 CPU s and 2e86722 with 14227 s after it (65.9%; 62.8% of the 14938 s of an earlier run of 2e86722 on the same host), and every time-out at least 3.5 times its bench's CPU a corner.
+   * - H1
+     - Half of that CPU lies where fingers do not reach (flip searches, settling run, tdc and phase benches), and
+       pairs at tt flatter a cut, since the flips at ss cost twice those at tt.
+     - cut overstated
+     - The cut is judged on whole CI runs. Beside the fingers, the loop bench searches its flips to 1/4 ps, a flip
+       run that has not resolved runs again alone, and each bench runs its parts one after another under signoff,
+       whose eight runs at once already fill eight cores.
+     - As R6-1. The dco bench at tt took 637 CPU s in the CI run of 59ad4b3 with its parts side by side, against
+       385 s one after another alone (``signoff sim`` at c9ddba7).
+   * - H2
+     - On two cores a bench gets about one core, so a time-out taken from an eight-core wall time is too short.
+     - benches time out on two cores
+     - Time-outs from CPU, not wall time.
+     - The time-out column of the CPU table.
+   * - R6-2
+     - Each ring inverter is 10 or 16 instances of an 8-fin unit and each buffer stage 4, so the nominal benches
+       evaluate 416 ring and 96 buffer transistors that describe 32 and 24 devices.
+     - ring decks take twice their CPU
+     - Each inverter and buffer stage is one device of fingers; the phase bench's mismatch copy writes every finger
+       as a transistor of its own.
+     - The note on the ring as fingers (dco, loop and phase benches, units at 2e86722 against fingers at e012b80,
+       side by side), every row of the CI run of c9ddba7, and the mismatch cases of ``tests/suite_meas.sh``, in
+       which four fingers give the inverter the same sigma as four and eight units.
+   * - R6-3
+     - The ring fault is caught through ``lock_time``, so the model bench reruns at every corner, 1475 CPU s and
+       17 minutes of wall time on the review's host; two more faults are to come.
+     - faults rerun long benches
+     - The ring fault stays on ``lock_time``, its rerun is counted, and the faults to come are aimed at rows whose
+       benches take a few CPU minutes a corner.
+     - The faults' rows of the CPU table (1401 CPU s for its three model bench runs in the CI run of c9ddba7, where it was caught at ss with 40 us and at tt with 4.02 us), and the changes to the plan (planted faults). The second
+       circuit fault and the wire fault are not planted yet (pending keys ``fault-circuit`` and ``fault-wires``).
+   * - H4
+     - Moving the ring fault to a short bench would leave no circuit fault on a row of the model.
+     - fault coverage
+     - As R6-3.
+     - As R6-3.
+   * - R6-4
+     - Lock reads 3.48, 3.33 and 3.41 us over seeds 1 to 64, and 3.62 us at tt on other seeds with one MIDDLE
+       retry; the retry limit sits 2 cycles above the longest freeze, and COARSE spends a fixed 409 cycles.
+     - lock_time margin
+     - A coarse search that decides each bit but the last early, and counts the last over its whole window (H3).
+     - Pending keys ``lock-margin`` and ``plan-middle-norm-cycles``.
+   * - H3
+     - The last bit's count also refuses a band that falls short, which an early decision could not tell from a
+       reachable one at ss.
+     - false cal_fail
+     - As R6-4.
+     - As R6-4.
+   * - H5
+     - A margin shown on seeds 1 to 64 alone would rest on the seeds that read better.
+     - lock_time margin
+     - A second list of 256 seeds, run once and recorded.
+     - As R6-4.
+   * - R6-5
+     - ``make dco CORNER=ss TEMP=125`` on a fresh clone stopped in the tools' build, because make exports TEMP to
+       every recipe and iverilog takes it as its temporary folder.
+     - the first command fails
+     - TEMP is kept from make's recipes.
+     - ``tests/suite_build.sh`` (tools built into an empty folder with ``TEMP=125``, and the temperature still
+       reaching the bench), and ``make dco CORNER=ss TEMP=125`` on a fresh clone of f72311e with an empty HOME
+       (exit 0, dco rows met, 3.7 minutes).

@@ -103,13 +103,13 @@ else
   lasma_log "the ring runs at $ratio times its estimated period at codes 0 32 32; holds from the ring constants"
 fi
 
-# Run the code sets in three parts, side by side where the thread budget allows, all at the step that the whole list would take in one (the plan
-# run measures nothing), so each part's rows have the precision of one run over the list: the coarse sweep in two
-# parts of about equal length, and the middle and fine ends at coarse 17. Each part starts from its own start-up, so
-# no set is read right after the jump from coarse 63 to 17, which a half-cycle settle read 0.9% slow at ss (a run of
-# the three sets 63 32 32, 17 0 32, 17 0 32 read 2.171 and then 2.191 GHz; six cycles' settle, 2.190 and 2.191).
-# A ring whose shape differs from the estimate by more than the margin still leaves a hold short; that part is then
-# made again at the same step, with holds of 1.6 times the estimate.
+# Run the code sets in three parts, side by side where the thread budget allows, all at the step that the whole list
+# would take in one (the plan run measures nothing), so each part's rows have the precision of one run over the
+# list: the coarse sweep in two parts of about equal length, and the middle and fine ends at coarse 17. Each part
+# starts from its own start-up, so no set is read right after the jump from coarse 63 to 17, which a half-cycle
+# settle read 0.9% slow at ss (a run of the three sets 63 32 32, 17 0 32, 17 0 32 read 2.171 and then 2.191 GHz; six
+# cycles' settle, 2.190 and 2.191). A ring whose shape differs from the estimate by more than the margin still
+# leaves a hold short; that part is then made again at the same step, with holds of 1.6 times the estimate.
 DCO_CODES_PLAN=1 DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_FIT=$fit \
   bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" "${codes[@]}"
 step=$(awk '$1 == "step" { print $2 }' "$WORK/dco_law_codes.step")

@@ -22,7 +22,7 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the CI run of 07ab60b (`signoff run signoff/lasma.toml` on a
+Every figure below names the bench that printed it in the CI run of c9ddba7 (`signoff run signoff/lasma.toml` on a
 clean clone with an empty HOME, with the project's tests beside it), and says whether it comes from the schematic
 (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or from the model (the C++
 loop model around the Verilated logic, fitted by the model bench to that corner's schematic block runs). The limits
@@ -31,20 +31,20 @@ are the specification's.
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | DCO lowest frequency, all banks at most capacitance | at most 2.3 GHz | 1.366 GHz | 0.913 GHz | 2.098 GHz | dco, schematic |
-| DCO highest frequency, all banks at least capacitance | at least 3.7 GHz | 5.632 GHz | 4.130 GHz | 7.595 GHz | dco, schematic |
-| smallest overlap at a coarse overflow | at least 0 | 25.5 MHz | 17.6 MHz | 36.7 MHz | dco, schematic |
-| smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 6.1 MHz | 9.9 MHz | 2.7 MHz | dco, schematic |
+| DCO highest frequency, all banks at least capacitance | at least 3.7 GHz | 5.632 GHz | 4.130 GHz | 7.596 GHz | dco, schematic |
+| smallest overlap at a coarse overflow | at least 0 | 25.3 MHz | 17.4 MHz | 36.6 MHz | dco, schematic |
+| smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 6.2 MHz | 10.0 MHz | 2.6 MHz | dco, schematic |
 | average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 196 kHz | 279 kHz | 126 kHz | dco, schematic |
-| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (56.6 mV / sqrt(nfin), at least 20 mV), no trim | at most 4 ps at ss | | 2.88 ps | | phase, schematic |
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (56.6 mV / sqrt(nfin) a finger, at least 20 mV), no trim | at most 4 ps at ss | | 2.02 ps | | phase, schematic |
 | closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic |
-| reference spur at 3.0 GHz | at most -33 dBc | -75.2 dBc | -68.9 dBc | -75.8 dBc | loop, schematic |
+| reference spur at 3.0 GHz | at most -33 dBc | -79.9 dBc | -68.9 dBc | -76.2 dBc | loop, schematic |
 | power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW | loop, schematic |
-| model against transistors on the phase step, largest difference (ff: 6.54% at 2x wires, 1.84% with the loop deck at a 1 ps step, see below) | at most 20% of the step | 2.86% | 0.88% | 6.10% | loop, model and schematic |
+| model against transistors on the phase step, largest difference | at most 20% of the step | 3.94% | 0.88% | 5.89% | loop, model and schematic |
 | settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle, schematic and behavioural DCO |
-| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.48 us | 3.33 us | 3.41 us | model |
-| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.91 to 4.66 MHz | 3.96 to 4.65 MHz | 3.49 to 4.11 MHz | model |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.18 dB | 1.34 dB | 1.27 dB | model |
-| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.78 ps | 2.11 ps | 1.36 ps | model (ss is the row) |
+| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.57 us | 3.44 us | 3.49 us | model |
+| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.77 to 4.61 MHz | 3.91 to 4.49 MHz | 3.67 to 4.17 MHz | model |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.19 dB | 1.30 dB | 1.15 dB | model |
+| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.76 ps | 2.10 ps | 1.38 ps | model (ss is the row) |
 | logic bench failed checks, and unknown outputs after reset | 0, 0 | 0, 0 | | | logic, model and Icarus |
 | TDC words decoded with the wrong sign over a reference period | 0 | 0 of 72 | 0 of 71 | 0 of 73 | tdc, schematic |
 | divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.96 GHz) | 1 (3.59 GHz) | 1 (4.53 GHz) | div, schematic |
@@ -54,19 +54,19 @@ are the specification's.
 The run ended SIGNOFF OPEN: 26 of the 29 rows met, the three rows of the logic's OpenROAD flow not built yet, and
 both planted faults caught. `signoff/pending` lists what is open.
 
-The two figures beside model_agreement at ff come from `signoff sim` runs of the loop bench outside CI: one of
-07ab60b with `--at wscale=2`, and the loop deck at a 1 ps step (`LASMA_LOOP_STEP=1e-12`) at c481c83, on flips
-searched to 1/32 ps before the search was cut to 1/16 ps (the TDC flip record gives the two searches within
-0.040 ps of each other).
+Two earlier runs of the loop bench at ff, on the ring of unit instances and flips searched to 1/16 ps or finer,
+bound the agreement's floor: 6.54% with every wire load doubled (`signoff sim` of 07ab60b with `--at wscale=2`),
+and 1.84% with the loop deck at a 1 ps step (`LASMA_LOOP_STEP=1e-12`, `signoff sim` at c481c83). The loop deck's
+own 2 ps step moves its TDC's flips by tenths of a picosecond, so the loop bench now searches its flips to 1/4 ps.
 
 ### Ring and phase buffers
 
 Mismatch follows area, so the phase bench draws each transistor's threshold offset with a sigma of 56.6 mV over
 the root of its fins, never less than 20 mV. An 8-fin device draws the specification's 20 mV and a 1-fin device
 56.6 mV. Cutting a device into units at the same fins leaves the sigma of its fin-weighted mean offset where it was,
-so splitting no longer changes the spacing's spread, and the ring and the buffers are sized by their area.
+so the ring and the buffers are sized by their area.
 
-| Device | Units | Fins a unit (n, p) | Fins in all (n, p) | Offset sigma a unit |
+| Device | Fingers | Fins a finger (n, p) | Fins in all (n, p) | Offset sigma a finger |
 |---|---|---|---|---|
 | main ring inverter, eight in the ring | 10 | 8, 8 | 80, 80 | 20 mV |
 | cross-coupling inverter, eight in the ring | 16 | 8, 8 | 128, 128 | 20 mV |
@@ -75,53 +75,57 @@ so splitting no longer changes the spacing's spread, and the ring and the buffer
 | middle and fine bank switch, bits 0 to 5 | 1 | 2 to 32 | | 40.0 to 20 mV |
 | bank node leaker | 1 | 1 | | 56.6 mV |
 
-Every ring inverter and buffer stage has twice the fins of the landing before. The units are of 8 fins, where the
-rule reaches its 20 mV floor, so that area takes the fewest instances. The banks doubled with the ring, so the band
-and the fine step keep their places (coarse unit 4.36 fF, bridges 104 and 48 fF, every switch at twice its fins).
-Under the per-fin rule the ring of the landing before read 4.38 ps worst of 30 seeds at ss, over the limit, and
-this ring reads 2.46 ps (seed 28), with a zero-offset error of 0.09 ps at 3.482 GHz and a spread of 1.11 ps (ring
-nodes 1.10 ps, buffers 0.66 ps). The attempts, each with its fins, sigma, worst seed, power and jitter, are in the
-design-failure note on the ring's units. The receiver, TDC, retiming flop and its clock buffer now sit in
-lasma_detector, so ngspice expands the top level's instances in another order and each seed draws its offsets onto
-other devices. The phase bench now takes its codes from a law fitted about 3.5 GHz alone. In the CI run of 07ab60b
-it read 2.88 ps worst at ss (seed 23), with a zero-offset error of 0.08 ps at 3.4905 GHz and a spread of 1.18 ps
-(ring nodes 1.03 ps, buffers 0.45 ps), against 2.46 ps from the same bench on the top level before (CI run of
-5e64b8f). The same seed was the worst in a `signoff sim` run of ee6104a with the law over the whole band (2.90 ps),
-so the rise comes from the new draws, not from the codes. The area doubled the ring's power (4.88 mW at tt against 2.50 mW) and
-lowered the jitter at ss from 2.86 to 2.11 ps. The DCO holds 684 transistors (416 in its main and cross-coupling
-units, 144 bank switches, 16 leakers and 108 in 18 kit bit buffers), and the loop deck 1063.
+Each ring inverter and buffer stage is one device of fingers (`nfin=8 nf=10`, for example), as a layout draws it.
+The kit's BSIM-CMG model scales current, charge and noise with nf as it would for as many separate instances, so
+the figures are those of the unit instances before, and the DCO holds 300 transistors (32 in its ring, 144 bank
+switches, 16 leakers and 108 in 18 kit bit buffers) and the loop deck 607. The phase bench's mismatch copy writes
+every finger as a transistor of its own with its own offset, so it draws on the same 875 transistors as before.
+The comparison with the unit instances, bench by bench, is in the note on the ring as fingers (doc/ring-fingers.md).
+The 8-fin finger is where the rule reaches its 20 mV floor. The banks were sized with the ring (coarse unit
+4.36 fF, bridges 104 and 48 fF). The attempts that led to these fins are in the design-failure note on the ring's
+units.
+
+In the CI run of c9ddba7 the phase bench read 2.02 ps worst at ss (seed 16), with a zero-offset error of 0.08 ps at
+3.4905 GHz and a spread of 1.14 ps (ring nodes 0.81 ps, buffers 0.65 ps), against 2.88 ps (seed 23) and a spread of
+1.18 ps on the unit instances in the CI run of 07ab60b. The expanded fingers are named and ordered otherwise, so each
+seed draws its offsets onto other transistors, and the spread moved by 3%, inside its 13% standard error. The
+area doubled the ring's power at the landing before (4.88 mW at tt against 2.50 mW) and lowered the jitter at ss
+from 2.86 to 2.11 ps, and the fingers keep both (4.88 mW, 2.10 ps).
 
 ### Loop, lock and jitter
 
 The loop bench keeps the law's codes for 3.0 GHz only when its check at the loop's step puts the lock point at
 fine 18 to 45, inside TRACK's central half, and otherwise steps the middle code one towards it and checks again.
-In this run the law's codes 17 42 32 at tt put the lock point at fine 75, so the bench stepped the middle code
-twice, and the loop ran at 17 44 41. At ss it stepped once, from 6 32 39 to 6 33 40, and at ff the law's 37 34 37
-were kept and the loop ran at 37 34 28. The step run changed no coarse or middle code at any corner. Before the centring, the lock point at ss sat at fine
-56 and the first update carried to the next middle code with the reset ratio, and the agreement read 16.7%
-(design-failure note on the step carry). With the model's flips taken from the ramp-driven TDC bench the agreement
-read 5.7, 8.3 and 12.5% at tt, ss and ff. Measured with the receiver and the retiming flop driving the TDC (the TDC
-flip record), the flips put the lock offset at 35.80, 47.41 and 28.15 ps, and the agreement reads 2.86, 0.88 and
-6.10%. The rest at ff is mostly the loop deck's own 2 ps step, since the same deck at 1 ps read 1.84%. A loop bench
-on a law fitted about 3.0 GHz alone was tried for its CPU and dropped (design-failure note on that law).
+In this run the law's codes 17 42 32 at tt put the lock point at fine 76, so the bench stepped the middle code
+twice, and the loop ran at 17 44 41. At ss it stepped once, from 6 32 39 to 6 33 41, and the loop ran at 6 33 40,
+and at ff the law's 37 34 38 were kept and the loop ran at 37 34 29. The step run changed no coarse or middle code
+at any corner. Before the centring, the lock point at ss sat at fine 56 and the first update carried to the next
+middle code with the reset ratio, and the agreement read 16.7% (design-failure note on the step carry). With the
+model's flips taken from the ramp-driven TDC bench the agreement read 5.7, 8.3 and 12.5% at tt, ss and ff.
+Measured with the receiver and the retiming flop driving the TDC (the TDC flip record), to 1/4 ps in the loop bench,
+the flips put the lock offset at 35.90, 47.41 and 28.04 ps, and the agreement reads 3.94, 0.88 and 5.89%. The rest
+comes mostly from the loop deck's own 2 ps step: at tt the transistor loop's word changed at a phase 0.6 ps past the
+flip that the flip bench measures at 0.5 ps, a cycle before the model's (note on the ring as fingers), and at ff
+the same deck at 1 ps read 1.84% on the unit instances. A loop bench on a law fitted about 3.0 GHz alone was tried
+for its CPU and dropped (design-failure note on that law).
 
 Lock from reset is judged over seeds 1 to 64, each with every N and starting phase (5120 runs a corner). The
-median of the seeds' worst runs is 3.11, 2.94 and 3.12 us at tt, ss and ff. The worst runs spent 409 cycles in
-COARSE, 248, 246 and 182 in MIDDLE and 164, 128 and 152 in NORM, each in one attempt, and the longest MIDDLE of
-any run was 248, 246 and 216 cycles, under the 256 at which a MIDDLE try is retried. The margin at tt and ff, under
-20%, is set by MIDDLE and NORM (pending key plan-middle-norm-cycles).
+median of the seeds' worst runs is 3.10, 2.94 and 3.16 us at tt, ss and ff. The worst runs spent 409 cycles in
+COARSE, 183, 181 and 203 in MIDDLE and 164, 125 and 167 in NORM, each in one attempt, and the longest MIDDLE of
+any run was 250, 212 and 235 cycles, under the 256 at which a MIDDLE try is retried. The margin at tt and ff, under
+20%, is set by the fixed COARSE count and by MIDDLE and NORM (pending keys lock-margin and plan-middle-norm-cycles).
 
-The jitter at ss breaks down (model, each source alone, largest over N) into 1.95 ps from the ring's white FM,
-1.56 ps from its flicker FM, and 0.70, 0.72 and 0.72 ps from the receiver, the TDC line and the retiming flop,
+The jitter at ss breaks down (model, each source alone, largest over N) into 1.96 ps from the ring's white FM,
+1.55 ps from its flicker FM, and 0.71, 0.73 and 0.72 ps from the receiver, the TDC line and the retiming flop,
 each with the logic's own fine dither. The TDC's mean tap is a design target of 6 to 12 ps, not a limit: 8.29 ps
 at tt, 11.18 ps at ss and 6.43 ps at ff (tdc, schematic). In the settling run of 100 reference cycles the logic raised
-lock at cycle 69 (276 ns after the reference started) at tt and ss and at cycle 65 (260 ns) at ff, and held it, in
+lock at cycles 68, 70 and 66 (272, 280 and 264 ns after the reference started) at tt, ss and ff, and held it, in
 TRACK, through the judged last 20 cycles (schematic, behavioural DCO).
 
-The logic bench passed every check on the committed fits, which equal those that the model bench wrote for this
-ring in the same run, and the logic fault failed 12 checks of its drift case, so it is caught. The ring fault was
-caught at ss: on its slower ring the search visited up to 3.26 GHz, every run at N = 13 and 14 ended in cal_fail,
-and lock_time printed the 40 us bound (5.77 us at tt and 3.53 us at ff).
+The logic bench passed every check on the committed fits, which equal those that the model bench wrote in this run,
+and the logic fault failed 12 checks of its drift case, so it is caught. The ring fault was caught at ss: on its
+slower ring the search visited up to 3.26 GHz, every run at N = 13 and 14 ended in cal_fail (2048 runs), and
+lock_time printed the 40 us bound (4.02 us at tt and 3.76 us at ff).
 
 The plots `doc/dco_tuning_tt.png` and `doc/loop_lock_tt.png` show the DCO's bands and the transistor loop's
 response to its phase step at tt (schematic), from an earlier landing's runs of the four-unit ring;
@@ -130,9 +134,8 @@ yet.
 
 ### CPU time
 
-The CI run of 07ab60b took 35.5 minutes on eight cores (`/usr/bin/time`: 14569 s user and 128 s system CPU for
-the whole run), and the benches' ngspice runs took 205 CPU minutes. Each bench's CPU and wall time a corner are
-in the CPU table of doc/cpu.md.
+The CI run of c9ddba7 took 29.1 minutes on eight cores and 9382 s of user and system CPU (`/usr/bin/time`), 65.9% of
+the 14227 s of the CI run of 2e86722 run after it on the same host; doc/cpu.md gives each bench's CPU a corner.
 
 ## Running
 
@@ -162,7 +165,9 @@ The plots are remade with `python3 doc/plots/make_plots.py DCO_TABLE LOOP_RUN_FO
 matplotlib from PyPI (CI does not run it). `python3 doc/plots/wires_plot.py build/signoff/wires/margins.txt
 doc/wires_margins.png` draws the margins that make wires leaves.
 
-CORNER is tt, ss or ff, as the sign-off defines them. TEMP overrides the corner's temperature. A bad corner name,
+CORNER is tt, ss or ff, as the sign-off defines them. TEMP overrides the corner's temperature. A target runs its
+bench's ngspice parts side by side on every core, and LASMA_JOBS=1 runs them one after another, as `signoff run`
+does with a bench on every core. A bad corner name,
 a missing tool, or a simulation that did not reach its end stops with an error and a non-zero exit. The model and
 the logic bench are built with Verilator 5, which must be on PATH.
 While a bench runs, its target prints each stage line that the bench's scripts log (such as `[dco] coarse code

@@ -140,11 +140,13 @@ block is weakened so that it is caught.
 
 The plan sizes CI by its wall time on eight cores. Hosts here differ by 1.8 times in speed, and a machine may have
 two cores, so every bench's time-out is at least 3.5 times its CPU a corner over its whole process tree in CI,
-which is twice that CPU on the slowest host on record. Side-by-side runs inside a bench (phase samples, flip decks)
-are sized from the cores that the process may use. The loop bench searches its TDC flips to 1/4 ps instead of
-1/16 ps, because its own deck's 2 ps step moves the flips by tenths of a picosecond, and the flip search runs again
-only the runs whose flops had not resolved. Each bench prints its CPU over its process tree (cpu_tree_s) and its
-wall time (wall_s), and doc/cpu.md keeps them with the two whole CI runs that measured the cut.
+which is twice that CPU on the slowest host on record. signoff starts a bench run on every core and gives each one
+thread, so each bench runs its ngspice parts one after another under signoff and side by side only when run alone:
+more runs than cores cost CPU as well as time (the dco bench at tt took 637 CPU s with twenty runs on eight cores,
+405 s in the next CI run). The loop bench searches its TDC flips to 1/4 ps instead of 1/16 ps, because its own deck's
+2 ps step moves the flips by tenths of a picosecond, and the flip search runs again only the runs whose flops had not
+resolved. Each bench prints its CPU over its process tree (cpu_tree_s) and its wall time (wall_s), and doc/cpu.md
+keeps them with the whole CI runs that measured the cut.
 
 ## Bank node bias
 

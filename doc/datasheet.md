@@ -5,7 +5,7 @@ a 250 MHz reference and delivers N times its frequency, for N from 10 to 14, on 
 DCO is a four-stage pseudo-differential inverter ring with a 6-bit coarse bank on its nodes and 6-bit middle and
 fine banks behind series bridging capacitors, so that the fine step is shrunk twice.
 
-Every figure here names the bench that printed it in the CI run of 07ab60b (`signoff run signoff/lasma.toml` on a
+Every figure here names the bench that printed it in the CI run of c9ddba7 (`signoff run signoff/lasma.toml` on a
 clean clone) and says whether it is from the schematic (hand-written SPICE on the kit's BSIM-CMG models, with ideal
 bank capacitors, estimated wire loads of 0.15 fF a net and no extraction) or from the model (the C++ loop model
 around the Verilated logic, fitted by the model bench to that corner's schematic block runs).
@@ -41,13 +41,13 @@ The reference arrives as a 0.7 V pulse with 100 ps edges through 100 ohm. clk0 a
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | lowest frequency, codes 63 63 63 | at most 2.3 GHz | 1.366 GHz | 0.913 GHz | 2.098 GHz |
-| highest frequency, codes 0 0 0 | at least 3.7 GHz | 5.632 GHz | 4.130 GHz | 7.595 GHz |
-| smallest coarse overflow overlap | at least 0 | 25.5 MHz | 17.6 MHz | 36.7 MHz |
-| smallest middle overflow overlap near 3.5 GHz | at least 0 | 6.1 MHz | 9.9 MHz | 2.7 MHz |
+| highest frequency, codes 0 0 0 | at least 3.7 GHz | 5.632 GHz | 4.130 GHz | 7.596 GHz |
+| smallest coarse overflow overlap | at least 0 | 25.3 MHz | 17.4 MHz | 36.6 MHz |
+| smallest middle overflow overlap near 3.5 GHz | at least 0 | 6.2 MHz | 10.0 MHz | 2.6 MHz |
 | average fine step near 3.5 GHz | at most 500 kHz | 196 kHz | 279 kHz | 126 kHz |
 
-Every main inverter of the ring is ten units of 8 fins and every cross-coupling inverter sixteen, with the nmos and
-pmos alike, and each phase buffer stage is four units of 6n/8p fins. The banks are sized for that ring: coarse
+Every main inverter of the ring is one device of ten 8-fin fingers and every cross-coupling inverter one of
+sixteen, with the nmos and pmos alike, and each phase buffer stage is four fingers of 6n/8p fins. The banks are sized for that ring: coarse
 unit 4.36 fF, bridges 104 and 48 fF, and the switches sized for an RC under 5 ps at ss (10 ps for the fine bank's largest, behind two bridges). The bridged middle and fine nodes of each bank are held by an off one-fin nmos_rvt to ground, whose
 leakage sets their DC level, since the kit has no resistor device. The overlaps carry about a megahertz of scatter
 with the place of a row in its transient, so they move by that much between landings.
@@ -62,14 +62,14 @@ cycle against a 1 ps step, which the band ends carry as margin and the loop benc
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | transistor loop holds lock over 11 reference cycles (schematic) | 1 | 1 | 1 | 1 |
-| codes that ran, coarse, middle, fine (schematic) | | 17 44 41 | 6 33 40 | 37 34 28 |
+| codes that ran, coarse, middle, fine (schematic) | | 17 44 41 | 6 33 40 | 37 34 29 |
 | coarse and middle code changes in the step run (schematic) | | 0, 0 | 0, 0 | 0, 0 |
-| phase step at the first sample, late of flop 4's flip (schematic) | | 12.5 ps | 16.7 ps | 9.6 ps |
-| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -75.2 dBc | -68.9 dBc | -75.8 dBc |
+| phase step at the first sample, late of flop 4's flip (schematic) | | 12.4 ps | 16.8 ps | 9.8 ps |
+| reference spur, last eight cycles, trend removed (schematic) | at most -33 dBc | -79.9 dBc | -68.9 dBc | -76.2 dBc |
 | power from both supplies (schematic) | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW |
-| model against transistors on the step, largest difference (model and schematic) | at most 20% | 2.86% | 0.88% | 6.10% |
+| model against transistors on the step, largest difference (model and schematic) | at most 20% | 3.94% | 0.88% | 5.89% |
 | settling run locked over its last 20 of 100 cycles, lock flag high and TRACK in each (schematic, behavioural DCO) | 1 | 1 | 1 | 1 |
-| settling time to the lock flag (schematic, behavioural DCO) | | 276 ns, cycle 69 | 276 ns, cycle 69 | 260 ns, cycle 65 |
+| settling time to the lock flag (schematic, behavioural DCO) | | 272 ns, cycle 68 | 280 ns, cycle 70 | 264 ns, cycle 66 |
 
 The transistor run starts in lock with codes taken from the corner's fitted DCO law and checked at the loop's time
 step, with the middle code stepped until the lock point lies at fine 18 to 45, so that the step's first updates do
@@ -77,46 +77,47 @@ not carry. It starts with the reference placed so that the first TDC sample read
 decode and two-slope filter, with the gains that its normalisation would set from the measured fine gain and tap.
 The model runs on the same codes, gains and step, and its phase error is compared cycle by cycle. Its flip points
 come from the model bench's flips part, which drives the TDC through the receiver and the retiming flop, as in the
-loop. With flips from ramps the difference read 5.7, 8.3 and 12.5% (CI run of 0c5704b), and with the 20 ps ramps of
+loop, searched to 1/4 ps, since the loop deck's own 2 ps step moves its TDC's flips by tenths of a picosecond. With flips from ramps the difference read 5.7, 8.3 and 12.5% (CI run of 0c5704b), and with the 20 ps ramps of
 an earlier landing it reached 22.9% at ff. The settling
 run starts 10 taps late with the fine code 6 codes off, lasts 100 reference cycles, and must hold the lock flag and
 TRACK through its last 20.
 
 Before the lock point was centred, the law's codes at ss put it at fine 56, the first update carried to the next
-middle code with the reset ratio of 16 fine codes, and the agreement read 16.7%. With no carry it read 8.3% at ss
-on the ramp-driven flips. With the wire loads doubled the agreement at ff reads 6.54% (`signoff sim` of 07ab60b with `--at wscale=2`), and with the
-loop deck at a 1 ps step 1.84% (`signoff sim` at c481c83).
+middle code with the reset ratio of 16 fine codes, and the agreement read 16.7%. With no carry it read 8.3% at ss on
+the ramp-driven flips. On the ring of unit instances, with the wire loads doubled, the agreement at ff read 6.54%
+(`signoff sim` of 07ab60b with `--at wscale=2`), and with the loop deck at a 1 ps step 1.84% (`signoff sim` at
+c481c83).
 
 ## Calibration, loop dynamics and jitter (model bench)
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.48 us | 3.33 us | 3.41 us |
-| lock from reset, median of the seeds' worst runs | | 3.11 us | 2.94 us | 3.12 us |
-| lock from reset, 90th percentile of the seeds' worst runs | | 3.31 us | 3.11 us | 3.25 us |
-| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.91 to 4.66 MHz | 3.96 to 4.65 MHz | 3.49 to 4.11 MHz |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.18 dB | 1.34 dB | 1.27 dB |
-| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 1.78 ps | 2.11 ps | 1.36 ps |
+| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.57 us | 3.44 us | 3.49 us |
+| lock from reset, median of the seeds' worst runs | | 3.10 us | 2.94 us | 3.16 us |
+| lock from reset, 90th percentile of the seeds' worst runs | | 3.28 us | 3.08 us | 3.35 us |
+| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.77 to 4.61 MHz | 3.91 to 4.49 MHz | 3.67 to 4.17 MHz |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.19 dB | 1.30 dB | 1.15 dB |
+| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 1.76 ps | 2.10 ps | 1.38 ps |
 | fastest DCO frequency driven from reset to lock | | 3.93 GHz | 3.78 GHz | 4.50 GHz |
-| free-running ring near 3.0 GHz, L(1 MHz) | | -90.9 dBc/Hz | -89.4 dBc/Hz | -91.6 dBc/Hz |
+| free-running ring near 3.0 GHz, L(1 MHz) | | -90.9 dBc/Hz | -89.4 dBc/Hz | -91.5 dBc/Hz |
 
 Every figure in this table is from the model, fitted at the corner by the model bench: the DCO law from ten
 transistor code sets, the TDC's eight flip points, the block delays, the ring's ISF from 48 charge kicks and its
-node noise from .noise at 64 points of the cycle (every device on the node as the netlist builds it: all main
-and cross-coupling units, the bank's switches at the noise codes and the leakers), and the edge noise of the receiver, TDC line and retiming flop
+node noise from .noise at 64 points of the cycle (every device on the node as the netlist builds it: the main
+and cross-coupling inverters with all their fingers, the bank's switches at the noise codes and the leakers), and the edge noise of the receiver, TDC line and retiming flop
 from .noise at their switching points. The jitter is an estimate from the ISF and .noise, since ngspice has no
-periodic noise analysis. It breaks down at ss (each source alone, largest over N) into 1.95 ps from the ring's
-white FM, 1.56 ps from its flicker FM, and 0.70, 0.72 and 0.72 ps from the receiver, the TDC line and the
-retiming flop. The worst lock runs spent 409 cycles in COARSE, 248, 246 and 182 in MIDDLE and 164, 128 and 152 in
+periodic noise analysis. It breaks down at ss (each source alone, largest over N) into 1.96 ps from the ring's
+white FM, 1.55 ps from its flicker FM, and 0.71, 0.73 and 0.72 ps from the receiver, the TDC line and the
+retiming flop. The worst lock runs spent 409 cycles in COARSE, 183, 181 and 203 in MIDDLE and 164, 125 and 167 in
 NORM at tt, ss and ff, each in one attempt.
 
 ## Logic (logic bench)
 
-The Verilated logic, closed around the model on the committed tt, ss and ff fits, failed none of its checks, and
-the Icarus testbench passed its cases with no unknown output after reset, with and without clk_ref running (model
-and RTL). The committed fits are those that the model bench wrote in this run, committed after it (its logic bench
-ran on the fits of c481c83, whose flips differ by up to 0.04 ps), and a run of the logic bench on them failed no check. The cases and their figures
-are in the logic's user guide.
+The Verilated logic, closed around the model on the committed tt, ss and ff fits, failed none of its checks, and the
+Icarus testbench passed its cases with no unknown output after reset, with and without clk_ref running (model and
+RTL). The committed fits are those that the model bench wrote in this run, committed after it (its logic bench ran
+on the fits of 07ab60b, whose flips differ by up to 0.001 ps), and a run of the logic bench on them failed no check.
+The cases and their figures are in the logic's user guide.
 
 ## Blocks
 
@@ -124,7 +125,7 @@ are in the logic's user guide.
 |---|---|---|---|---|
 | TDC tap, mean (least, greatest) | 8.29 (8.25, 8.50) ps | 11.18 (11.00, 11.25) ps | 6.43 (6.25, 6.50) ps | tdc |
 | TDC lock offset, stop after start at flop 4's flip | 36.2 ps | 48.7 ps | 28.0 ps | tdc |
-| TDC lock offset and mean tap with the receiver and retiming flop driving the TDC | 35.78, 8.30 ps | 47.44, 11.19 ps | 28.17, 6.40 ps | model (flips part) |
+| TDC lock offset and mean tap with the receiver and retiming flop driving the TDC | 35.78, 8.30 ps | 47.45, 11.19 ps | 28.17, 6.40 ps | model (flips part) |
 | TDC words with the wrong decoded sign | 0 of 72 | 0 of 71 | 0 of 73 | tdc |
 | reference receiver delay | 31.4 ps | 37.8 ps | 27.0 ps | refrx |
 | reference receiver duty cycle | 50.04% | 50.11% | 49.96% | refrx |
@@ -140,15 +141,16 @@ which is as far from lock as late.
 
 | Figure | Limit | ss |
 |---|---|---|
-| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds, no trim | at most 4 ps | 2.88 ps (seed 23) |
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 30 seeds, no trim | at most 4 ps | 2.02 ps (seed 16) |
 | threshold-offset sigma drawn, least and greatest (56.6 mV / sqrt(nfin), at least 20 mV) | at least 20 mV | 20, 56.6 mV |
 | spacing error with no offset (systematic) | | 0.08 ps |
-| spread of the spacing over the 30 seeds (ring nodes, buffers) | | 1.18 ps (1.03, 0.45) |
+| spread of the spacing over the 30 seeds (ring nodes, buffers) | | 1.14 ps (0.81, 0.65) |
 
 The ring, phase buffers, divider and retiming flop run as lasma_top connects them at the codes that the corner's
 DCO law fitted about 3.5 GHz puts nearest it (3.4905 GHz with no offset), each seed in an ngspice run of its own (schematic).
-Every transistor instance, kit cells included, draws its offset from its own fins, so a device's spread follows its
-area and not the number of units it is cut into, and each draw is checked against its own sigma.
+Every transistor instance, kit cells included, and every finger of a device with fingers, draws its offset from its
+own fins, so a device's spread follows its area and not the number of units it is cut into, and each draw is
+checked against its own sigma.
 
 ## Not yet measured
 

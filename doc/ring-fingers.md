@@ -56,5 +56,7 @@ to 1/4 ps, the loop bench read 3.94% at tt at 89ceeb9 (`signoff sim`, 594 s of C
 
 The model bench at tt with fingers read lock 3.568 us (worst of seeds 1 to 64), bandwidth 3.87 to 4.66 MHz, peaking
 1.21 dB and jitter 1.75 ps, against 3.484 us, 3.91 to 4.66 MHz, 1.18 dB and 1.78 ps on units in the CI run of
-07ab60b. The lock figure moves with the fit by a few tenths of a microsecond from one ring run to another (design
-review R6-4).
+07ab60b. The CI run of c9ddba7 read lock 3.568, 3.444 and 3.492 us at tt, ss and ff, 0.08 to 0.11 us later than the
+CI run of 07ab60b, on fits whose law constants moved by a few parts in a million and whose flips by 0.001 ps. The
+worst run is one of 5120 a corner, and its MIDDLE and NORM cycles move with such changes by tens of cycles, as the
+review found on other seeds (design review R6-4, pending key lock-margin).

@@ -25,7 +25,8 @@ the loop. Without the p45 rise in the run, fb_clk also came 0.3 to 0.9 ps late.
 
 The pin offset is read in every run from the crossings of fb_clk and ref_clk. The word is read 120 ps after the
 sampling edge and again at 100 ps, and a run in which a flop is undecided at either read or changed between them
-is run again with the reads at 218 and 193 ps. A run that has not resolved then fails the search. Near a flip the
+is run again alone, not with the rest of its deck, with the reads at 218 and 193 ps. A run that has not resolved
+then fails the search. Near a flip the
 flops can take longer than 100 ps to resolve, mostly at ss. Note that a flop which has not begun to move at the
 early read is not caught. At ss the flops of a run 8 ps from any flip crossed half supply 81 to 85 ps after the
 sampling edge.
@@ -39,8 +40,11 @@ found by halving. Each flip is placed halfway between the pin offsets of its las
 `LASMA_FLIPS_RESOLUTION_PS` (0.03125 for the time-step record).
 
 The model bench starts the part beside its edge runs, after the ring run, and the loop bench reads its lock offset,
-mean tap and step placement from the same file. The TDC bench keeps its own ramp-driven search for its sign check,
-and so does the settling bench, which makes no ring run.
+mean tap and step placement from the same file. The loop bench searches to brackets of 1/4 ps, since the loop deck's
+own 2 ps step moves its TDC's flips by tenths of a picosecond (note on the ring as fingers), which takes 41 runs
+instead of 57 at tt (`signoff sim` at 89ceeb9). Each round's runs are dealt over as many decks as the bench's thread
+budget allows, one under signoff, and each run resets the circuit, so the deal moves no flip. The TDC bench keeps
+its own ramp-driven search for its sign check, and so does the settling bench, which makes no ring run.
 
 ## Time step
 
@@ -71,11 +75,14 @@ same flips, so the sharing moved the figures by about 5% at most.
 | ss | 474, 482 s | 80, 57 | 13 of 37 | 0.032 ps (flop 4) |
 | ff | 334, 259 s | 80, 57 | 0 of 37 | 0.040 ps (flop 1) |
 
-The cut is short of the two thirds that was sought. The runs that the line through flops 0 and 7 saves pay at tt
-and ff, but a run is still 540 ps long because of the first ring period. At ss the flops near a flip often take
-longer than 100 ps to resolve, and the decks run again with the long reads cost 139 CPU s, so the search at ss
-costs as much as before. A later early read at ss, or a start after the first fall of p45 with the TDC's state set
-without `.ic` on fb_clk, was not tried.
+The cut is short of the two thirds that was sought. The runs that the line through flops 0 and 7 saves pay at tt and
+ff, but a run is still 540 ps long because of the first ring period. At ss the flops near a flip often take longer
+than 100 ps to resolve, and the decks run again with the long reads cost 139 CPU s, so the search at ss costs as
+much as before. A later early read at ss, or a start after the first fall of p45 with the TDC's state set without
+`.ic` on fb_clk, was not tried. Running again only the runs that had not resolved, not their whole decks, found the
+same eight flips at ss to the fourth decimal on the ring wave of the fingers at e012b80 and took 482 against 493 CPU
+s (outside signoff, four decks, 13 runs again in both), since most of those decks held one or two runs; with one
+deck a round under signoff a deck holds up to twelve.
 
 ## Against the ramp-driven flips
 

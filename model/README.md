@@ -134,21 +134,21 @@ CPU time of each command on this machine, with the logic of this tree, on the ss
 
 The lock runs go one after another. The bandwidth sweep takes most of the time: 16 frequencies, two loops, 132,000 cycles each, for each of five N. The five N run side by side, each in a child process of its own, and each is seeded by its N, so the figures are those of a run one after another; a child that fails or answers short stops the model with an error. Every count is fixed in runs.cpp, so a run's length never depends on the machine's speed. The step command also reads a fit without the six noise keys (the loop bench's noiseless fit), and every other command refuses one.
 
-These are model figures from `lasma_model figures --fit tests/cases/model/fit_CORNER.txt --seed 1 --lock-seeds 1-64`, on the fits that the model bench wrote from the schematic at each corner for the ring of 8-fin units, as the model bench printed them in the CI run of 0c5704b (its fits equal the committed ones). The jitter is an estimate from the ring's ISF and .noise and the blocks' edge noise.
+These are model figures from `lasma_model figures --fit tests/cases/model/fit_CORNER.txt --seed 1 --lock-seeds 1-64`, on the fits that the model bench wrote from the schematic at each corner for the ring as fingers, as the model bench printed them in the CI run of c9ddba7 (its fits equal the committed ones). The jitter is an estimate from the ring's ISF and .noise and the blocks' edge noise.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock time, worst of 5120 runs on seeds 1 to 64 | 3.34 µs | 3.16 µs | 3.45 µs |
-| lock time, median of the seeds' worst runs, and seeds over 3.2 µs | 3.09 µs, 15 | 2.93 µs, 0 | 3.13 µs, 17 |
-| worst run's cycles in COARSE, MIDDLE, NORM | 409, 215, 162 | 409, 133, 130 | 409, 240, 163 |
+| lock time, worst of 5120 runs on seeds 1 to 64 | 3.57 µs | 3.44 µs | 3.49 µs |
+| lock time, median of the seeds' worst runs, and seeds over 3.2 µs | 3.10 µs, 17 | 2.94 µs, 2 | 3.16 µs, 21 |
+| worst run's cycles in COARSE, MIDDLE, NORM | 409, 183, 164 | 409, 181, 125 | 409, 203, 167 |
 | fastest frequency driven from reset to lock | 3.93 GHz | 3.78 GHz | 4.50 GHz |
-| bandwidth, N = 10 to 14 | 3.92 to 4.64 MHz | 3.67 to 4.63 MHz | 3.57 to 4.09 MHz |
-| peaking, largest | 1.21 dB | 1.34 dB | 1.18 dB |
-| refined KP_SMALL, N = 10 to 14 | 0.66 to 1.11 | 0.67 to 0.88 | 1.01 to 1.25 |
-| jitter 10 kHz to 100 MHz, N = 10, 12, 14 | 1.70, 1.79, 1.65 ps | 2.06, 2.11, 2.08 ps | 1.38, 1.34, 1.37 ps |
-| jitter with dco_white, dco_flicker alone (largest over N) | 1.49, 1.46 ps | 1.93, 1.75 ps | 1.14, 1.28 ps |
-| jitter with refrx, tdc, retime alone (largest over N) | 0.62, 0.62, 0.61 ps | 0.70, 0.72, 0.71 ps | 0.46, 0.52, 0.50 ps |
-| free-running ring near 3.0 GHz, L(1 MHz) | −90.9 dBc/Hz | −89.4 dBc/Hz | −91.6 dBc/Hz |
+| bandwidth, N = 10 to 14 | 3.77 to 4.61 MHz | 3.91 to 4.49 MHz | 3.67 to 4.17 MHz |
+| peaking, largest | 1.19 dB | 1.30 dB | 1.15 dB |
+| refined KP_SMALL, N = 10 to 14 | 0.66 to 1.11 | 0.67 to 0.87 | 1.01 to 1.24 |
+| jitter 10 kHz to 100 MHz, N = 10, 12, 14 | 1.69, 1.76, 1.65 ps | 2.10, 2.08, 2.06 ps | 1.38, 1.36, 1.34 ps |
+| jitter with dco_white, dco_flicker alone (largest over N) | 1.46, 1.46 ps | 1.96, 1.55 ps | 1.22, 1.30 ps |
+| jitter with refrx, tdc, retime alone (largest over N) | 0.66, 0.69, 0.65 ps | 0.71, 0.73, 0.72 ps | 0.38, 0.44, 0.38 ps |
+| free-running ring near 3.0 GHz, L(1 MHz) | −90.9 dBc/Hz | −89.4 dBc/Hz | −91.5 dBc/Hz |
 
 The figures for one source alone do not add in rss, because each source dithers the TDC differently and the refinement then sets a different small-signal gain. Every figure, alone or total, includes the logic's own fine-code dither, which runs in every locked run.
 

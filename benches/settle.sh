@@ -41,7 +41,7 @@ else
 fi
 
 # Take the codes for 3.0 GHz and the DCO's slopes there from the law fitted to this corner's ring about 3.0 GHz
-lasma_log "DCO law about 3.0 GHz, with the TDC's flip points in the background"
+lasma_log "DCO law about 3.0 GHz"
 bash "$ROOT/benches/lib/dco_law.sh" near "$WORK/law.txt" 3.0e9
 bash "$ROOT/benches/lib/dco_law.sh" codes "$WORK/law.txt" 3.0e9 >"$WORK/codes.txt"
 coarse=$(lasma_get "$WORK/codes.txt" coarse)

@@ -469,11 +469,16 @@ void test_seed_lists()
 }
 
 // Sequencer cycles of whole calibrations, noiseless
-// The write of N takes one cycle to raise the restart, RESET then holds 16, and COARSE takes six decisions of
-// 4 + 64 cycles and one for its done flag. A ring that can't reach N = 14 fails at the end of each search, and the
-// third failure raises cal_fail 1276 cycles after the write.
+// The write of N takes one cycle to raise the restart, and RESET then holds 16. COARSE takes six decisions and one
+// cycle for its done flag: the last decision counts its whole window (4 + 64 cycles), and each of the others at
+// least 4 + 1 and at most 4 + 64, so a search lasts 94 to 409 cycles, and less than 409 once a trial is far from the
+// target. A ring that can't reach N = 14 (the law's gain doubled, so every trial runs at about half the rate) fails
+// at the end of each search, and the third failure raises cal_fail; the cycles to it are those of RESET and
+// COARSE alone.
 void test_lock_states(const Fit& fit)
 {
+    const long shortest_search = 5 * (4 + 1) + 4 + 64 + 1;
+    const long longest_search = 6 * (4 + 64) + 1;
     LoopOptions options;
     options.noise = NoiseSources::none();
     Loop loop(fit, options);
@@ -483,7 +488,8 @@ void test_lock_states(const Fit& fit)
         sum += cycles;
     check("lock_state_cycles",
           run.locked && run.attempts == 1 && run.state_cycles[state_reset] == 17 &&
-              run.state_cycles[state_coarse] == 409 && run.state_cycles[state_middle] > 0 &&
+              run.state_cycles[state_coarse] >= shortest_search && run.state_cycles[state_coarse] < longest_search &&
+              run.state_cycles[state_middle] > 0 &&
               run.state_cycles[state_norm] > 0 && run.state_cycles[state_track] > 0 && sum == run.cycles &&
               run.time_ps == run.cycles * fit.reference_period_ps(),
           text("RESET %.0f, COARSE %.0f, MIDDLE %.0f, NORM %.0f", run.state_cycles[state_reset],
@@ -496,8 +502,10 @@ void test_lock_states(const Fit& fit)
     Loop failing(slow, options);
     const LockRun failed = run_to_lock(failing, 14, 10000);
     check("lock_state_cycles_cal_fail",
-          !failed.locked && failed.attempts == 3 && failed.cycles == 1276 && failed.state_cycles[state_reset] == 49 &&
-              failed.state_cycles[state_coarse] == 3 * 409 && failed.state_cycles[state_middle] == 0 &&
+          !failed.locked && failed.attempts == 3 && failed.state_cycles[state_reset] == 49 &&
+              failed.cycles == failed.state_cycles[state_reset] + failed.state_cycles[state_coarse] &&
+              failed.state_cycles[state_coarse] >= 3 * shortest_search &&
+              failed.state_cycles[state_coarse] < 3 * longest_search && failed.state_cycles[state_middle] == 0 &&
               failed.state_cycles[state_norm] == 0 && failed.state_cycles[state_track] == 0 && failing.status().cal_fail,
           text("%.0f attempts, RESET %.0f, COARSE %.0f, %.0f cycles to cal_fail", failed.attempts,
                failed.state_cycles[state_reset], failed.state_cycles[state_coarse], failed.cycles));

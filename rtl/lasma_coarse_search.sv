@@ -22,6 +22,10 @@ module lasma_coarse_search #(
     logic [6:0] cycle;
     logic [7:0] count;
     logic [8:0] count_sum;
+    logic [6:0] counted;
+    logic       counting;
+    logic       early_fast;
+    logic       early_slow;
     logic       deciding;
     logic       too_fast;
     logic [5:0] kept;
@@ -30,12 +34,25 @@ module lasma_coarse_search #(
     // The first cycles after a code change are skipped, since the
     // synchroniser and the divider's count in flight still carry the old code.
     assign count_sum = {1'b0, count} + {5'd0, edges};
-    assign deciding  = active && !done && (cycle == 7'(SETTLE_CYCLES + WINDOW_CYCLES - 1));
+    assign counting  = active && !done && (cycle >= 7'(SETTLE_CYCLES));
+    assign counted   = cycle - 7'(SETTLE_CYCLES) + 7'd1;
+
+    // decide a bit early
+    // Over n counted cycles the count lies within one edge of n times the
+    // ratio of the feedback rate to the reference rate, so a count two or more
+    // away from n already has the sign that the whole window would give. The
+    // last bit never decides early: its count is also judged against the short
+    // limit, which only the whole window can tell.
+    assign early_fast = counting && (bit_index != 3'd0) && (count_sum >= {2'b0, counted} + 9'd2);
+    assign early_slow = counting && (bit_index != 3'd0) && (count_sum + 9'd2 <= {2'b0, counted});
+    assign deciding   = active && !done &&
+                        (cycle == 7'(SETTLE_CYCLES + WINDOW_CYCLES - 1) || early_fast || early_slow);
 
     // compare with the window
-    // A count of 64 or more keeps the trial bit: the DCO was too fast, or the
-    // count cannot tell, so the trial's added capacitance stays.
-    assign too_fast = (count_sum >= 9'(WINDOW_CYCLES));
+    // A count of 64 or more over the whole window keeps the trial bit: the DCO
+    // was too fast, or the count cannot tell, so the trial's added capacitance
+    // stays. An early decision that reads fast keeps it too.
+    assign too_fast = early_fast || (count_sum >= 9'(WINDOW_CYCLES));
     assign kept     = too_fast ? coarse : result;
 
     always_comb begin

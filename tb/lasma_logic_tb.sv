@@ -744,6 +744,157 @@ module lasma_logic_tb;
         ref_running = 1'b0;
     endtask
 
+    // watch the coarse search
+    // Each decision is timed in reference cycles from its trial's first
+    // cycle, less the 4 skipped, and judged against the trial's frequency
+    // ratio r (trial code with middle and fine at 32, over N·fref). Over n
+    // counted cycles the count lies within one edge of n·r, and a bit but the
+    // last decides once the count is two away from n, so it decides after more
+    // than 1/|r − 1| cycles and by 2/|r − 1|, and within a count of the target
+    // it takes the whole window. The last bit always takes the whole window.
+    // Where r lies a count or more (1/64) from 1, the bit is kept when the
+    // trial runs fast and cleared when it runs slow, as the whole window decides.
+    localparam int SEARCH_SETTLE_CYCLES = 4;
+    localparam int SEARCH_WINDOW_CYCLES = 64;
+
+    integer search_counted [6];
+    real    search_ratio [6];
+    integer search_final;
+    integer search_cycles;
+
+    task automatic watch_search(input integer n, output bit ended);
+        integer since;
+        integer index;
+        integer trial;
+        integer counted;
+        integer latest;
+        bit     kept;
+        real    r;
+        real    off;
+
+        // restart and wait for COARSE
+        cycle_now  = 0;
+        state_seen = STATE_RESET;
+        for (int k = 0; k < 5; k++) state_entry[k] = -1;
+        write_register(ADDRESS_DIVIDER, 16'(n - 8));
+        cycle_now = 1;
+        while (state != STATE_COARSE && cycle_now < 40) run_cycles(1, 1'b0);
+
+        // time each decision
+        since         = 0;
+        index         = 0;
+        search_cycles = 1;
+        while (state == STATE_COARSE && search_cycles <= 6 * (SEARCH_SETTLE_CYCLES + SEARCH_WINDOW_CYCLES) + 1) begin
+            if (dut.search.deciding && index < 6) begin
+                counted = since - SEARCH_SETTLE_CYCLES + 1;
+                trial   = coarse;
+                kept    = dut.search.too_fast;
+                r       = dco.frequency(coarse, middle, fine) / (n * 1.0e12 / REF_PERIOD_PS);
+                off     = (r > 1.0) ? r - 1.0 : 1.0 - r;
+                latest  = (off > 2.0 / SEARCH_WINDOW_CYCLES) ? $rtoi($ceil(2.0 / off)) : SEARCH_WINDOW_CYCLES;
+                search_counted[index] = counted;
+                search_ratio[index]   = r;
+                check(middle == 6'd32 && fine == 6'd32, $sformatf("middle %0d fine %0d during the search", middle, fine));
+                check(counted == dut.search.counted,
+                      $sformatf("bit %0d: the testbench timed %0d counted cycles, the search %0d", 5 - index, counted,
+                                dut.search.counted));
+                if (index == 5) begin
+                    check(counted == SEARCH_WINDOW_CYCLES,
+                          $sformatf("last bit, trial %0d at r = %0.4f, decided after %0d counted cycles, not the whole window",
+                                    trial, r, counted));
+                end else begin
+                    check(counted == SEARCH_WINDOW_CYCLES || off * counted > 1.0,
+                          $sformatf("bit %0d, trial %0d at r = %0.4f, decided after %0d counted cycles, too soon for its count",
+                                    5 - index, trial, r, counted));
+                    check(counted <= latest,
+                          $sformatf("bit %0d, trial %0d at r = %0.4f, decided after %0d counted cycles, later than %0d",
+                                    5 - index, trial, r, counted, latest));
+                end
+                if (r >= 1.0 + 1.0 / SEARCH_WINDOW_CYCLES)
+                    check(kept, $sformatf("bit %0d, trial %0d at r = %0.4f runs fast but was cleared", 5 - index, trial, r));
+                if (r <= 1.0 - 1.0 / SEARCH_WINDOW_CYCLES)
+                    check(!kept, $sformatf("bit %0d, trial %0d at r = %0.4f runs slow but was kept", 5 - index, trial, r));
+                index = index + 1;
+                since = -1;
+            end
+            run_cycles(1, 1'b0);
+            since         = since + 1;
+            search_cycles = search_cycles + 1;
+        end
+        search_final = coarse;
+        ended        = (index == 6) && (state != STATE_COARSE);
+        check(ended, $sformatf("the search ended with %0d decisions in state %0d after %0d cycles", index, state,
+                               search_cycles));
+        $display("CASE %s search of %0d cycles ends on coarse %0d; counted cycles %0d %0d %0d %0d %0d %0d at r = %0.4f %0.4f %0.4f %0.4f %0.4f %0.4f",
+                 case_name, search_cycles, search_final, search_counted[0], search_counted[1], search_counted[2],
+                 search_counted[3], search_counted[4], search_counted[5], search_ratio[0], search_ratio[1],
+                 search_ratio[2], search_ratio[3], search_ratio[4], search_ratio[5]);
+    endtask
+
+    // scale the law so that one code, with middle and fine at 32, runs at a ratio of N·fref
+    task automatic place_code(input integer code, input integer n, input real ratio);
+        dco.scale = 1.0;
+        dco.scale = ratio * (n * 1.0e12 / REF_PERIOD_PS) / dco.frequency(6'(code), 6'd32, 6'd32);
+    endtask
+
+    // decide the first bit early
+    // At tt the first trial, code 32, runs near 2.17 GHz against 3 GHz at
+    // N = 12, so its count falls two behind within a few cycles.
+    task automatic case_coarse_early;
+        bit ended;
+        start_closed_loop("tt", 1000.0, 3);
+        watch_search(12, ended);
+        check(search_counted[0] < 16, $sformatf("the first bit took %0d counted cycles, not decided early",
+                                                 search_counted[0]));
+        check(search_cycles < 6 * (SEARCH_SETTLE_CYCLES + SEARCH_WINDOW_CYCLES),
+              $sformatf("the search took %0d cycles, as long as six whole windows", search_cycles));
+        ref_running = 1'b0;
+    endtask
+
+    // take the whole window on a bit but the last
+    // Code 32 runs 0.4% fast, within a count of the target, so the first bit
+    // can't decide early; its count of 64 or 65 keeps the bit.
+    task automatic case_coarse_full_window;
+        bit ended;
+        start_closed_loop("tt", 1000.0, 5);
+        place_code(32, 12, 1.004);
+        watch_search(12, ended);
+        check(search_counted[0] == SEARCH_WINDOW_CYCLES,
+              $sformatf("the first bit took %0d counted cycles, not the whole window", search_counted[0]));
+        check(search_final >= 32, $sformatf("the search cleared the first bit and ends on %0d", search_final));
+        ref_running = 1'b0;
+    endtask
+
+    // end a search with its last trial 4.5% slow
+    // At ss and N = 14 the law is scaled so that code 1 runs 4.5% below
+    // N·fref, and code 0 a coarse step faster (0.3% slow). The last bit's
+    // count over its whole window is 61 or 62, above the short limit of 56, so
+    // the attempt goes on and locks; a count stopped at a difference of 2
+    // would have read about 42 and failed it.
+    task automatic case_coarse_last_short;
+        bit          ended;
+        integer      lock_cycle;
+        logic [15:0] sweep;
+        logic [15:0] events;
+        start_closed_loop("ss", 1000.0, 9);
+        place_code(1, 14, 0.955);
+        watch_search(14, ended);
+        read_register(ADDRESS_SWEEP, sweep);
+        check(search_final == 0, $sformatf("the search ends on coarse %0d, not 0", search_final));
+        check(search_counted[5] == SEARCH_WINDOW_CYCLES,
+              $sformatf("the last bit took %0d counted cycles, not the whole window", search_counted[5]));
+        check(sweep[15:8] >= 8'd60 && sweep[15:8] <= 8'd62, $sformatf("last count %0d, not 61 or 62", sweep[15:8]));
+        run_cycles(LOCK_LIMIT_CYCLES + 200 - cycle_now, 1'b1);
+        lock_cycle = lock ? cycle_now : -1;
+        report_calibration(lock_cycle);
+        read_register(ADDRESS_EVENTS, events);
+        check(lock_cycle > 0 && lock_cycle <= LOCK_LIMIT_CYCLES,
+              $sformatf("lock at cycle %0d, limit %0d", lock_cycle, LOCK_LIMIT_CYCLES));
+        check(cal_fail == 1'b0 && events[4:3] == 2'd0, $sformatf("a failed attempt: cal_fail %b, EVENTS %h", cal_fail,
+                                                                 events));
+        ref_running = 1'b0;
+    endtask
+
     // fail MIDDLE's first try, or every try
     // A word that reads early and out of range holds MIDDLE's kick and never
     // crosses, so no try can freeze. With keep_failing clear the word is
@@ -1453,6 +1604,9 @@ module lasma_logic_tb;
         else if (case_name == "reset")                 case_reset;
         else if (case_name == "registers")             case_registers;
         else if (case_name == "calibration_fails")     case_calibration_fails;
+        else if (case_name == "coarse_early")          case_coarse_early;
+        else if (case_name == "coarse_full_window")    case_coarse_full_window;
+        else if (case_name == "coarse_last_short")     case_coarse_last_short;
         else if (case_name == "middle_retry")          case_middle_retry(1'b0);
         else if (case_name == "middle_fails")          case_middle_retry(1'b1);
         else if (case_name == "middle_hold_again")     case_middle_hold_again;

@@ -1319,6 +1319,46 @@ void law_offsets(Context& context)
     }
 }
 
+// Coarse search with the whole window at every bit
+// A count over the 64-cycle window lies within one edge of 64·r, r the
+// trial's rate over N·fref (middle and fine at 32). So a trial at r >= 1
+// keeps its bit, one at r <= 63/64 clears it, and one between can go either
+// way. The outcomes are every code on which such a search can end; a search
+// that decides a bit early, on a count two away from its cycles, must end on
+// one of them. The tolerance stands for the DCO's noise over a window.
+constexpr double window_counts = 64;
+constexpr double window_tolerance = 1e-4;
+
+void full_window_outcomes(const Fit& fit, const Codes& offset, double target_hz, int result, int bit,
+                          std::vector<int>& outcomes)
+{
+    if (bit < 0) {
+        if (std::find(outcomes.begin(), outcomes.end(), result) == outcomes.end())
+            outcomes.push_back(result);
+        return;
+    }
+    const int trial = result | (1 << bit);
+    const double r = law_hz(fit, Codes{double(trial), 32, 32}, offset, 0) / target_hz;
+    if (r > (window_counts - 1) / window_counts - window_tolerance)
+        full_window_outcomes(fit, offset, target_hz, trial, bit - 1, outcomes);
+    if (r < 1 + window_tolerance)
+        full_window_outcomes(fit, offset, target_hz, result, bit - 1, outcomes);
+}
+
+std::vector<int> full_window_search(const Fit& fit, const Codes& offset, double target_hz)
+{
+    std::vector<int> outcomes;
+    full_window_outcomes(fit, offset, target_hz, 0, 5, outcomes);
+    std::sort(outcomes.begin(), outcomes.end());
+    return outcomes;
+}
+
+// Frequency error of a search's code, middle and fine at 32, in percent of N·fref
+double search_error_pct(const Fit& fit, const Codes& offset, double target_hz, int code)
+{
+    return 100 * (law_hz(fit, Codes{double(code), 32, 32}, offset, 0) / target_hz - 1);
+}
+
 // Case 12: lock from reset over a population of DCO laws
 // Each corner's fit is scaled in gain and shifted by fractions of a coarse
 // step, so the lock point falls anywhere between middle and coarse codes.
@@ -1334,6 +1374,8 @@ struct PopulationRun {
     int retries = 0;
     int restarts = 0;
     long middle_success = -1;
+    int search_final = -1;
+    long coarse_cycles = -1;
 };
 
 struct PopulationTally {
@@ -1363,6 +1405,31 @@ struct PopulationTally {
     }
 };
 
+// The search's end over the population, against the whole-window search
+struct SearchTally {
+    long runs = 0;
+    long outside = 0;
+    long ambiguous = 0;
+    double worst_error_pct = 0;
+    double worst_full_window_error_pct = 0;
+    long longest_cycles = -1;
+
+    // outcomes: the whole-window search's codes; errors: theirs and the run's, in percent
+    void add(int final_code, const std::vector<int>& outcomes, double error_pct,
+             const std::vector<double>& outcome_errors_pct, long cycles)
+    {
+        ++runs;
+        if (std::find(outcomes.begin(), outcomes.end(), final_code) == outcomes.end())
+            ++outside;
+        if (outcomes.size() > 1)
+            ++ambiguous;
+        worst_error_pct = std::max(worst_error_pct, std::fabs(error_pct));
+        for (double error : outcome_errors_pct)
+            worst_full_window_error_pct = std::max(worst_full_window_error_pct, std::fabs(error));
+        longest_cycles = std::max(longest_cycles, cycles);
+    }
+};
+
 PopulationRun population_run(const Fit& fit, double offset, std::uint64_t seed, int n, int phase, int phases)
 {
     PopulationRun result;
@@ -1375,6 +1442,7 @@ PopulationRun population_run(const Fit& fit, double offset, std::uint64_t seed, 
     int previous = run->now().state;
     int retries_seen = 0;
     long try_start = -1;
+    long coarse_cycles = 0;
     while (static_cast<long>(run->samples.size() - 1 - write) < cal_fail_limit_cycles && !run->now().lock &&
            !run->now().cal_fail) {
         run->step();
@@ -1384,6 +1452,12 @@ PopulationRun population_run(const Fit& fit, double offset, std::uint64_t seed, 
             ++result.restarts;
         if (state == state_middle && previous != state_middle)
             try_start = cycle;
+        if (previous == state_coarse && state != state_coarse && result.search_final < 0) {
+            result.search_final = run->now().coarse;
+            result.coarse_cycles = coarse_cycles;
+        }
+        if (state == state_coarse)
+            ++coarse_cycles;
         if (state == state_middle) {
             const int retries = (run->loop.read_register(events_address) & events_retries) >> events_retries_shift;
             if (retries != retries_seen)
@@ -1404,6 +1478,7 @@ void population(Context& context)
 {
     const std::string name = "population";
     PopulationTally tally;
+    SearchTally search;
     long planned = 0;
     const PopulationSize& size = population_size;
 
@@ -1433,6 +1508,15 @@ void population(Context& context)
                         run.corner = file.corner;
                         run.scale = scale;
                         tally.add(run);
+                        const Codes shift{offset, 0, 0};
+                        const double target = n * fit.reference_hz;
+                        const std::vector<int> outcomes = full_window_search(fit, shift, target);
+                        std::vector<double> errors;
+                        for (int code : outcomes)
+                            errors.push_back(search_error_pct(fit, shift, target, code));
+                        if (run.search_final >= 0)
+                            search.add(run.search_final, outcomes, search_error_pct(fit, shift, target, run.search_final),
+                                       errors, run.coarse_cycles);
                         worst = std::max(worst, run.lock_cycles);
                         unlocked += run.lock_cycles < 0 ? 1 : 0;
                         retries += run.retries;
@@ -1453,6 +1537,10 @@ void population(Context& context)
                          format("every run of the population done (%ld of %ld)", tally.runs, planned));
     context.report.check(name, tally.unlocked == 0,
                          format("every run locks before cal_fail (%ld without lock)", tally.unlocked));
+    context.report.check(name, search.runs == tally.runs && search.outside == 0,
+                         format("every search ends where the whole-window search can (%ld of %ld runs outside, "
+                                "%ld searched)",
+                                search.outside, tally.runs, search.runs));
     std::printf("population_runs = %ld\n", tally.runs);
     std::printf("population_retries = %ld\n", tally.retries);
     std::printf("population_restarts = %ld\n", tally.restarts);
@@ -1460,6 +1548,82 @@ void population(Context& context)
     std::printf("population_misses = %ld\n", tally.misses);
     std::printf("population_unlocked = %ld\n", tally.unlocked);
     std::printf("population_middle_longest_cycles = %ld\n", tally.longest_middle);
+    std::printf("population_search_outside = %ld\n", search.outside);
+    std::printf("population_search_ambiguous = %ld\n", search.ambiguous);
+    std::printf("population_search_error_worst_pct = %.3f\n", search.worst_error_pct);
+    std::printf("population_full_window_error_worst_pct = %.3f\n", search.worst_full_window_error_pct);
+    std::printf("population_coarse_longest_cycles = %ld\n", search.longest_cycles);
+}
+
+// Case 13: the target within one count of a trial code
+// The law is shifted along the coarse bank so that a trial code, with middle
+// and fine at 32, runs 0.4 of a count (0.6%) fast or slow of N·fref: code 32,
+// the first bit's trial, code 30, the trial of bit 1, and code 31, the last
+// bit's. No such count can decide early. The whole window keeps a trial
+// that runs fast, and can go either way on one that runs slow, so the search
+// must end on a code where the whole-window search can (at ff, where a coarse
+// step is under 2%, that can be the code above the trial), and the run must
+// lock at its first attempt within the lock limit.
+constexpr double near_trial_counts = 0.4;
+
+double trial_offset(const Fit& fit, int code, double frequency_hz)
+{
+    double low = -32, high = 64;
+    for (int step = 0; step < 60; ++step) {
+        const double mid = (low + high) / 2;
+        if (law_hz(fit, Codes{double(code), 32, 32}, Codes{mid, 0, 0}, 0) > frequency_hz)
+            low = mid;
+        else
+            high = mid;
+    }
+    return (low + high) / 2;
+}
+
+void coarse_near_trial(Context& context)
+{
+    const std::string name = "coarse_near_trial";
+    const int trials[] = {32, 30, 31};
+    const int phases = 4;
+    for (const FitFile& file : context.fits) {
+        for (int trial : trials) {
+            for (int sign = -1; sign <= 1; sign += 2) {
+                const double ratio = 1 + sign * near_trial_counts / window_counts;
+                long worst = -1;
+                int outside = 0, unlocked = 0, restarted = 0, index = 0;
+                for (int n = n_lowest; n <= n_highest; ++n) {
+                    const double target = n * file.fit.reference_hz;
+                    const double offset = trial_offset(file.fit, trial, ratio * target);
+                    const double placed = law_hz(file.fit, Codes{double(trial), 32, 32}, Codes{offset, 0, 0}, 0);
+                    if (std::fabs(placed / target - ratio) > 1e-6)
+                        throw std::runtime_error(format("%s N = %d: no coarse offset puts code %d at %.4f of N·fref",
+                                                        file.corner.c_str(), n, trial, ratio));
+                    const std::vector<int> outcomes = full_window_search(file.fit, Codes{offset, 0, 0}, target);
+                    for (int phase = 0; phase < phases; ++phase, ++index) {
+                        const PopulationRun run =
+                            population_run(file.fit, offset,
+                                           run_seed(context.case_index, file.corner, n, index + 100 * (trial + sign)),
+                                           n, phase, phases);
+                        if (std::find(outcomes.begin(), outcomes.end(), run.search_final) == outcomes.end()) {
+                            ++outside;
+                            progress(format("%s %s code %d at %.4f, N = %d phase %d: the search ends on %d",
+                                            name.c_str(), file.corner.c_str(), trial, ratio, n, phase,
+                                            run.search_final));
+                        }
+                        if (run.lock_cycles < 0 || run.lock_cycles > lock_limit_cycles)
+                            ++unlocked;
+                        restarted += run.restarts > 0 ? 1 : 0;
+                        worst = std::max(worst, run.lock_cycles);
+                    }
+                }
+                context.report.check(name, outside == 0 && unlocked == 0 && restarted == 0,
+                                     format("%s code %d at %.4f of N·fref: the search ends where the whole-window "
+                                            "search can, lock at the first attempt within %ld cycles, N = 10 to 14 at "
+                                            "%d phases (%d ended elsewhere, %d without lock, %d restarted, worst %ld)",
+                                            file.corner.c_str(), trial, ratio, lock_limit_cycles, phases, outside,
+                                            unlocked, restarted, worst));
+            }
+        }
+    }
 }
 
 const Case cases[] = {
@@ -1475,6 +1639,7 @@ const Case cases[] = {
     {"refinement_jitter", refinement_jitter},
     {"law_offsets", law_offsets},
     {"population", population},
+    {"coarse_near_trial", coarse_near_trial},
 };
 
 // Known answers of the judges
@@ -1644,6 +1809,59 @@ int self_test()
                std::fabs(law_hz(law, Codes{0, 0, 0}, Codes{offset, 0, 0}, 0) - 0.97 * 3.5e9) < 1e5);
         expect("law_steps_signs", fine_step_hz(law, 17, 28) > 0 && middle_step_hz(law, 17, 28) > 0 &&
                                       middle_step_hz(law, 17, 28) > 5 * fine_step_hz(law, 17, 28));
+    }
+
+    // whole-window search: a target 0.2% below code 17 (code 18 runs 2.4% slower), one on code 18's own rate
+    {
+        Fit law;
+        law.reference_hz = 250e6;
+        law.cu_coarse_ff = 2.168;
+        law.cb1_ff = 52;
+        law.c_mid_ff = 16.88;
+        law.cu_middle_ff = 0.2831213216;
+        law.cb2_ff = 24;
+        law.c_fine_ff = 97.32;
+        law.cu_fine_ff = 0.4869763503;
+        law.dco_k_ps_per_ff = 3.87721;
+        law.dco_d_ff = 25.1026;
+        const Codes none{0, 0, 0};
+        const double f17 = law_hz(law, Codes{17, 32, 32}, none, 0);
+        const double f18 = law_hz(law, Codes{18, 32, 32}, none, 0);
+        const std::vector<int> between = full_window_search(law, none, 0.998 * f17);
+        const std::vector<int> on_code = full_window_search(law, none, f18);
+        const std::vector<int> faster = full_window_search(law, none, 1.2 * law_hz(law, Codes{0, 32, 32}, none, 0));
+        expect("search_between_codes", between == std::vector<int>{17});
+        expect("search_on_a_code", on_code == (std::vector<int>{17, 18}));
+        expect("search_beyond_band", faster == std::vector<int>{0});
+        expect("search_error_sign", search_error_pct(law, none, f18, 17) > 1 &&
+                                        search_error_pct(law, none, f17, 18) < -1 &&
+                                        std::fabs(search_error_pct(law, none, f17, 17)) < 1e-9);
+    }
+
+    // search tally in both orders: one run outside, one ambiguous, worst errors 3 and 4%
+    {
+        const auto tallied = [](bool reverse) {
+            SearchTally tally;
+            std::vector<int> order{0, 1, 2};
+            if (reverse)
+                std::reverse(order.begin(), order.end());
+            for (int i : order) {
+                if (i == 0)
+                    tally.add(17, {17}, 1.0, {1.0}, 200);
+                else if (i == 1)
+                    tally.add(18, {17, 18}, -3.0, {1.5, -4.0}, 260);
+                else
+                    tally.add(20, {19}, 2.0, {-0.5}, 150);
+            }
+            return tally;
+        };
+        for (bool reverse : {false, true}) {
+            const SearchTally tally = tallied(reverse);
+            expect(reverse ? "search_tally_falling" : "search_tally_rising",
+                   tally.runs == 3 && tally.outside == 1 && tally.ambiguous == 1 &&
+                       std::fabs(tally.worst_error_pct - 3.0) < 1e-12 &&
+                       std::fabs(tally.worst_full_window_error_pct - 4.0) < 1e-12 && tally.longest_cycles == 260);
+        }
     }
     return failed == 0 ? 0 : 1;
 }

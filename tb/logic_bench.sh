@@ -12,6 +12,7 @@ cases="decode_table decode_sweep pi_response lock_step_late lock_step_early lock
        lock_tt_n10 lock_tt_n11 lock_tt_n12 lock_tt_n13 lock_tt_n14
        lock_ss_n10 lock_ss_n11 lock_ss_n12 lock_ss_n13 lock_ss_n14
        lock_ff_n10 lock_ff_n11 lock_ff_n12 lock_ff_n13 lock_ff_n14
+       coarse_early coarse_full_window coarse_last_short
        calibration_fails middle_retry middle_fails middle_hold_again middle_retry_code
        reference_lost lock_lost change_n drift refine"
 
@@ -77,8 +78,9 @@ echo "logic_bench: model cases $model_checks checks, $model_failures failures" >
 
 # pass the population's figures on
 population=""
-for figure in runs retries restarts worst_lock_cycles misses unlocked middle_longest_cycles; do
-    line=$(grep -E "^population_$figure = -?[0-9]+$" "$work/model_population.out" 2>/dev/null)
+for figure in runs retries restarts worst_lock_cycles misses unlocked middle_longest_cycles search_outside \
+              search_ambiguous search_error_worst_pct full_window_error_worst_pct coarse_longest_cycles; do
+    line=$(grep -E "^population_$figure = -?[0-9]+(\.[0-9]+)?$" "$work/model_population.out" 2>/dev/null)
     [ -n "$line" ] || { echo "logic_bench: the population case printed no population_$figure" >&2; exit 1; }
     population="$population$line
 "

@@ -80,6 +80,7 @@ tb_cases="decode_table decode_sweep pi_response lock_step_late lock_step_early l
           lock_tt_n10 lock_tt_n11 lock_tt_n12 lock_tt_n13 lock_tt_n14
           lock_ss_n10 lock_ss_n11 lock_ss_n12 lock_ss_n13 lock_ss_n14
           lock_ff_n10 lock_ff_n11 lock_ff_n12 lock_ff_n13 lock_ff_n14
+          coarse_early coarse_full_window coarse_last_short
           calibration_fails middle_retry middle_fails middle_hold_again middle_retry_code
           reference_lost lock_lost change_n drift refine"
 progress "testbench cases, side by side"

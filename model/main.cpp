@@ -103,6 +103,7 @@ void print_lock(const Fit& fit, const std::vector<std::uint64_t>& seeds)
         figure("lock_time_n" + std::to_string(n_lowest + i) + "_us", lock.worst_by_n_us[i]);
     figure("lock_seeds", static_cast<double>(lock.worst_by_seed_us.size()));
     figure("lock_runs", lock.runs);
+    figure("lock_seed_best_us", lock.seed_best_us);
     figure("lock_seed_median_us", lock.seed_median_us);
     figure("lock_seed_p90_us", lock.seed_percentile_90_us);
     figure("lock_late_seeds", lock.seeds_over_late);
@@ -118,6 +119,11 @@ void print_lock(const Fit& fit, const std::vector<std::uint64_t>& seeds)
                static_cast<double>(lock.longest_state_cycles[state]));
     figure("lock_missed", lock.missed);
     figure("fastest_visited_ghz", lock.fastest_hz / 1e9);
+    std::string bins;
+    for (int count : lock.seed_histogram)
+        bins += " " + std::to_string(count);
+    std::fprintf(stderr, "lasma_model: seeds by their worst lock, in bins of %ld ns from %.1f us:%s\n", lock_bin_ns,
+                 lock.histogram_start_ns / 1000.0, bins.c_str());
 }
 
 // Say why an N's figures can't be measured: the loop did not lock there

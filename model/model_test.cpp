@@ -401,12 +401,17 @@ void test_lock_summary()
                double(forward.worst_seed), forward.worst_n, forward.worst_phase) +
               text("; %.2f us on seed %.0f reversed", backward.worst_us, double(backward.worst_seed)));
 
-    // median of the ten worsts 3.15, 90th percentile 3.53, four over 3.2 us
+    // median of the ten worsts 3.15, 90th percentile 3.53, four over 3.2 us, the best 2.9 us, and in 0.1 us bins
+    // from 2.9 us: 2.9 and 2.95, 3.0 and 3.05, then one each up to 3.5, and 3.8
     bool spread = true;
     for (const LockFigures* figures : {&forward, &backward})
         spread = spread && std::fabs(figures->seed_median_us - 3.15) < 1e-9 &&
                  std::fabs(figures->seed_percentile_90_us - 3.53) < 1e-9 && figures->seeds_over_late == 4 &&
                  std::fabs(figures->worst_by_n_us[1] - 3.8) < 1e-9 && std::fabs(figures->worst_by_n_us[0] - 2.1) < 1e-9;
+    const std::vector<int> histogram{2, 2, 1, 1, 1, 1, 1, 0, 0, 1};
+    for (const LockFigures* figures : {&forward, &backward})
+        spread = spread && figures->seed_best_us == 2.9 && figures->histogram_start_ns == 2900 &&
+                 figures->seed_histogram == histogram;
     check("lock_seed_spread_both_orders", spread,
           text("median %.4f us, 90th percentile %.4f us, %.0f seeds over 3.2 us, N = 10 worst %.3f us",
                forward.seed_median_us, forward.seed_percentile_90_us, forward.seeds_over_late,

@@ -231,6 +231,14 @@ LockFigures summarise_lock(const std::vector<LockRecord>& records, double refere
         figures.fastest_hz = std::max(figures.fastest_hz, record.fastest_hz);
     }
 
+    figures.seed_best_us = *std::min_element(figures.worst_by_seed_us.begin(), figures.worst_by_seed_us.end());
+    figures.histogram_start_ns = std::lround(figures.seed_best_us * 1000) / lock_bin_ns * lock_bin_ns;
+    for (double time_us : figures.worst_by_seed_us) {
+        const std::size_t bin = (std::lround(time_us * 1000) - figures.histogram_start_ns) / lock_bin_ns;
+        if (figures.seed_histogram.size() <= bin)
+            figures.seed_histogram.resize(bin + 1, 0);
+        ++figures.seed_histogram[bin];
+    }
     figures.seed_median_us = percentile(figures.worst_by_seed_us, 50);
     figures.seed_percentile_90_us = percentile(figures.worst_by_seed_us, 90);
     for (double time_us : figures.worst_by_seed_us)

@@ -76,8 +76,12 @@ struct LockFigures {
     LockRun worst_run;
     std::vector<double> worst_by_n_us;
     std::vector<double> worst_by_seed_us;
+    double seed_best_us = 0;
     double seed_median_us = 0;
     double seed_percentile_90_us = 0;
+    // Seeds by their worst lock in bins of lock_bin_ns, the first bin starting at histogram_start_ns
+    long histogram_start_ns = 0;
+    std::vector<int> seed_histogram;
     int seeds_over_late = 0;
     long longest_state_cycles[state_count] = {};
     int runs = 0;
@@ -88,6 +92,7 @@ struct LockFigures {
 // Worst and spread over the runs, each seed's worst taken over its N and phases
 // A lock later than lock_late_us leaves less than a fifth of the 4 us bound.
 constexpr double lock_late_us = 3.2;
+constexpr long lock_bin_ns = 100;
 LockFigures summarise_lock(const std::vector<LockRecord>& records, double reference_period_ps);
 LockFigures lock_figures(const Fit& fit, const std::vector<std::uint64_t>& seeds);
 

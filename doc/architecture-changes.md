@@ -34,7 +34,12 @@ and the retiming clock from the one on p45, so the retiming edge still follows t
 ## Calibration cycle counts
 
 The plan gives COARSE 384 cycles, MIDDLE at most 160 and NORM at most 128. Each search decision skips 4 cycles
-before its 64-cycle count, so that the count never spans a code change, which makes COARSE 408 cycles. MIDDLE took
+before its 64-cycle count, so that the count never spans a code change, which makes COARSE 408 cycles at the most.
+Each bit but the last decides as soon as its count stands two edges from its counted cycles, where the sign can no
+longer change, so a trial far from the target decides within a few cycles, and the longest COARSE in the model's lock runs over
+seeds 1 to 64 on the fits of c9ddba7 took 266, 220 and 301 cycles at tt, ss and ff instead of a fixed 408 (design
+review R6-4). The last bit counts its whole
+window, because only the whole count tells a band at most 10% short from a refused one 12.5% short. MIDDLE took
 up to 179 cycles in the Icarus sweep over 16 starting phases and up to 234 in the logic bench's runs with middle
 offsets (model), and NORM up to 193 and 192, because NORM times seven-tap legs of the fine bank across the TDC's
 window, which shorter legs could not match in precision. Lock from reset still comes within 3.2 us at every corner

@@ -91,7 +91,7 @@ A seed list holds seeds and inclusive ranges separated by commas, with no spaces
 | lock_time_us | worst lock time over every seed, N and starting phase |
 | lock_time_n10_us to lock_time_n14_us | worst at that N over every seed and phase |
 | lock_seeds, lock_runs | seeds in the list, and runs (80 a seed) |
-| lock_seed_median_us, lock_seed_p90_us | median and 90th percentile of the seeds' own worst times, interpolated between ranks |
+| lock_seed_best_us, lock_seed_median_us, lock_seed_p90_us | best, median and 90th percentile of the seeds' own worst times, interpolated between ranks; stderr also gives the seeds' worst times in bins of 100 ns |
 | lock_late_seeds | seeds whose worst run locks later than 3.2 µs, which leaves less than a fifth of the 4 µs bound |
 | lock_worst_seed, lock_worst_n, lock_worst_phase | the worst run; of equal times the first in the order seed list, N, phase |
 | lock_worst_attempts | calibrations that the worst run started (more than 1 when a step failed and the sequencer began again) |
@@ -105,7 +105,7 @@ Figures are "name = number" lines on stdout, and progress goes to stderr. A bad 
 
 Lock time. The loop starts from reset with the DCO's first edge at one of 16 phases spread over a reference period, and N is written to the DIVIDER register on the first clk_ref edge, which restarts the loop through RESET into a full calibration. The lock time runs from that edge to the clk_ref edge on which lock rises, with every noise source on. Every seed of the list runs each N from 10 to 14 at all 16 phases, each run seeded by the seed, N and phase, and lock_time_us is the worst of all runs (5120 on seeds 1 to 64). One seed's worst over its 80 runs spread over 0.35 to 0.64 µs across seeds 1 to 64 on the fits of commit 15c277e, so a single seed does not bound the tail. A run that has not locked after 10000 cycles counts as 40 µs and adds one to lock_missed. A run whose logic raises cal_fail (it then waits in RESET for a restart, so lock can't come) stops there and counts the same. fastest_visited_ghz is the highest law frequency of every code set the logic drove in those runs.
 
-Each run counts its reference cycles by the sequencer state that the cycle's opening clk_ref edge set, so the counts add up to the lock time. A calibration from the write of N spends 17 cycles in RESET (one while the write raises the restart, then RESET's own 16) and 409 in COARSE (six decisions of 4 + 64 cycles, and one for the search's done flag). MIDDLE, NORM and TRACK until lock vary from run to run, and their counts in the worst run show which state made it late.
+Each run counts its reference cycles by the sequencer state that the cycle's opening clk_ref edge set, so the counts add up to the lock time. A calibration from the write of N spends 17 cycles in RESET (one while the write raises the restart, then RESET's own 16) and 94 to 409 in COARSE (six decisions, each but the last ending as soon as its count shows the sign, and one cycle for the search's done flag). COARSE, MIDDLE, NORM and TRACK until lock vary from run to run, and their counts in the worst run show which state made it late.
 
 Bandwidth and peaking. For each N the loop calibrates from reset with every source on, runs 16384 cycles for the background refinement of the small-signal gain, and then measures the rms of the TDC's input (stop minus start) over 4096 cycles. The reference is then phase-modulated by a sinusoid of half that sigma, at 12 frequencies spaced evenly in log from 0.4 to 32 MHz, and then at four more, 12% either side of the −3 dB point and 20% either side of the highest point. Each frequency is snapped to a whole number of periods in a window of 131072 cycles, settles for 1024 cycles, and its transfer is taken by correlation, with a Hann window, of the DCO edge that ends each count against the reference shift of that cycle. A plain twin of the loop, with the same seed and the same history but no modulation, runs beside it, and the correlation is taken of the difference of the two DCO phases, which removes the noise common to both without biasing the transfer. The −3 dB point is interpolated in log frequency between the first pair of points that brackets it, and the peaking is a parabola in log frequency through the highest point and its neighbours.
 
@@ -217,12 +217,12 @@ tests/suite_model.sh builds the model and runs build/bin/lasma_model_test and th
 | linear_loop_bandwidth, linear_loop_peaking | a linear TDC (uniform 8 ps taps dithered by half a tap, equal gains on both slopes) within 0.2 MHz and 0.2 dB of the discrete-time closed form with the logic's latency |
 | tone_amplitude, tone_transfer, jitter_band_inside, jitter_band_outside, jitter_short_record | known sinusoids through the measurements |
 | response_points, response_points_reversed, largest_both_orders | bandwidth and peaking from points given in either order, the worst of unequal values in both orders |
-| lock_worst_both_orders, lock_seed_spread_both_orders | the worst run (3.8 µs on seed 7 of ten), the median (3.15 µs), the 90th percentile (3.53 µs) and four seeds over 3.2 µs, from unequal per-seed runs given in both orders |
+| lock_worst_both_orders, lock_seed_spread_both_orders | the worst run (3.8 µs on seed 7 of ten), the median (3.15 µs), the 90th percentile (3.53 µs), four seeds over 3.2 µs, the best seed (2.9 µs) and the bins of 100 ns from 2.9 µs (2, 2, 1, 1, 1, 1, 1, 0, 0, 1), from unequal per-seed runs given in both orders |
 | lock_missed_run, lock_no_runs | a missed run counts as 40 µs whether it comes first or last, and no runs at all are refused |
 | percentile_known | percentiles of short lists with known answers, and an empty list refused |
 | seed_list_* | `1-64` and a mixed list read in order; an empty list or item, a trailing comma, garbage, a sign, a space, a backwards range, a seed twice, a seed over 32 bits and more than 1024 seeds refused |
-| lock_state_cycles | a noiseless calibration at N = 12 on the synthetic fit spends 17 cycles in RESET and 409 in COARSE, and its counts add up to its lock time |
-| lock_state_cycles_cal_fail | the synthetic ring with its k doubled can't reach N = 14, fails three searches and raises cal_fail 1276 cycles after the write of N (RESET 49, COARSE 1227, no other state) |
+| lock_state_cycles | a noiseless calibration at N = 12 on the synthetic fit spends 17 cycles in RESET and 94 to 408 in COARSE, and its counts add up to its lock time |
+| lock_state_cycles_cal_fail | the synthetic ring with its k doubled can't reach N = 14, fails three searches and raises cal_fail after the write of N, the cycles being RESET's 49 and COARSE's 282 to 1227 alone |
 | fit_* , preset_out_of_range | each bad fit and preset refused with its reason, including the two sign errors |
 
 The suite also runs the command line on the good fit, on the bad fits and seed lists (exit status 1 with the reason), lock on the ss fit over seeds 1 to 3 against each seed alone (the same worst time and seed, with the worst run's state cycles adding up to it), and the noiseless step response of tests/cases/model/known/preset_tt_3ghz.txt, which must start at 47.58 ps and settle within a tap of the lock point.

@@ -30,14 +30,14 @@ The bank codes, div_s, state and cal_fail are flop outputs on clk_ref. ref_lost 
 | Code | State | Action | Cycles |
 |---|---|---|---|
 | 0 | RESET | banks at 32 (or the manual codes), integrator at 32.0, N loaded | 16 |
-| 1 | COARSE | binary search of the coarse bank, MSB first, six decisions | 408 |
+| 1 | COARSE | binary search of the coarse bank, MSB first, six decisions | 94 to 408 |
 | 2 | MIDDLE | middle bank acquires frequency and phase, frozen in its central half | two tries of at most 256 |
 | 3 | NORM | match of the fine bank, middle-to-fine ratios, loop gain, by timed open-loop legs | at most 224 |
 | 4 | TRACK | two-slope PI filter on the fine bank, lock after 32 qualifying cycles | at most 512 until lock |
 
 The start state in CONTROL selects where the loop goes after RESET: 1 runs the whole calibration, 2 starts MIDDLE from the coarse code in the COARSE register, 3 starts NORM from the COARSE and MIDDLE registers, and 4 starts TRACK from the manual codes and gains. Any other value keeps the loop in RESET.
 
-In the Icarus testbench the loop locks 623 to 796 cycles (2.5 to 3.2 µs) after a restart at every corner and N, against the 1000 cycles (4 µs) of the specification's lock-time row (see Verification).
+In the Icarus testbench the loop locks 424 to 578 cycles (1.7 to 2.3 µs) after a restart at every corner and N, against the 1000 cycles (4 µs) of the specification's lock-time row (see Verification).
 
 ## TDC decode
 
@@ -60,7 +60,7 @@ The TDC bench instantiates lasma_tdc_decode with this interface:
 
 A 4-bit Gray counter on clk_fb counts feedback edges. clk_ref reads it through two flops, converts it to binary and takes the difference of successive samples, so every reference cycle yields the number of feedback edges since the one before (normally 1).
 
-The search sets each bit from MSB to LSB as a trial, skips 4 cycles while the synchroniser and the divider's count in flight still carry the old code, and then adds the edge counts of 64 cycles. The compare rule is:
+The search sets each bit from MSB to LSB as a trial, skips 4 cycles while the synchroniser and the divider's count in flight still carry the old code, and then adds the edge counts of up to 64 cycles. Over the whole window the compare rule is:
 
 | Count over 64 cycles | Meaning | Trial bit |
 |---|---|---|
@@ -68,9 +68,13 @@ The search sets each bit from MSB to LSB as a trial, skips 4 cycles while the sy
 | 64 | within one count (1.6%) either way | kept |
 | 63 or less | DCO too slow | cleared |
 
-A count of 64 keeps the bit, so the search ends on a code whose frequency lies between 1.6% below N·fref and one coarse step above it. With the opposite rule the landing error would be entirely on the fast side. The last count is readable in SWEEP[15:8].
+A count of 64 keeps the bit, so the search ends on a code whose frequency lies between 1.6% below N·fref and one coarse step above it. With the opposite rule the landing error would be entirely on the fast side.
 
-Every code the search ends on, except 0, was itself measured at 64 or more on the way down, so a last count below 64 can only come from code 1 with code 0 to follow. A last count below 56 (12.5% short) fails the attempt at once, because one coarse step and half the middle span reach at most about 10% at any corner. A feedback clock at half the reference rate, which a DCO whose band holds only half of N·fref would give, counts 32.
+Each bit but the last decides early. After n counted cycles the count lies within one edge of n·r, where r is the feedback rate over the reference rate, so a count that stands two or more edges above n (kept) or below it (cleared) already has the sign that the whole window would give. A trial at r decides after more than 1/|r − 1| and at most 2/|r − 1| counted cycles, so a trial 30% off the target decides within 7, and one within about 3% of it takes the whole window. The search therefore ends on a code where the whole-window search can end, in 94 cycles at the least (five decisions of 4 + 1 cycles and the last of 4 + 64, and one for the done flag) and 408 at the most. In the model's lock runs over seeds 1 to 64 on the fits of c9ddba7 (model, schematic) the longest search took 266, 220 and 301 cycles at tt, ss and ff, against 408 before.
+
+The last bit always counts its whole window, because its count is also judged against the short limit below. At ss the last trial can sit a coarse step (about 4.5%) from the target. Over the whole window it counts 61, but a count stopped at a difference of two would read about 42.
+
+Every code the search ends on, except 0, was itself measured at 64 or more on the way down, or decided fast early. A last count below 56 (12.5% short) fails the attempt at once, because one coarse step and half the middle span reach at most about 10% at any corner. A feedback clock at half the reference rate, which a DCO whose band holds only half of N·fref would give, counts 32. The last count is readable in SWEEP[15:8].
 
 ## MIDDLE
 
@@ -159,7 +163,7 @@ A TRACK cycle counts towards lock when its sample and the one before are both in
 
 Every restart passes through RESET and its 16 cycles: a loss of lock, the restart bit, a write of DIVIDER, a rising enable, and the return of a lost reference. An attempt fails when the search's last count is short, MIDDLE's second try or NORM cannot finish, or TRACK does not lock within 512 cycles. A failed first try of MIDDLE is not a failure of the attempt (see MIDDLE). The loop then restarts from RESET and EVENTS counts the failure. After three failures in a row cal_fail rises and the loop waits in RESET until the restart bit, a write of DIVIDER or a rising enable clears it. Lock clears the count of failures.
 
-An attempt takes at most 16 + 408 + 2·256 + 224 + 512 = 1672 cycles, so cal_fail rises at most 5016 cycles (20.1 µs) after a restart. An attempt whose first MIDDLE try fails enters NORM at most 16 + 408 + 256 + 256 = 936 cycles after its start, and the testbench's and the population's retried runs locked within 953 and 959 cycles. When the DCO cannot reach N·fref the search ends at a coarse rail. A band far too slow fails at the end of the search (424 cycles an attempt). Otherwise both of MIDDLE's tries carry past the rail or cannot freeze, so each attempt takes at most about 936 cycles.
+An attempt takes at most 16 + 408 + 2·256 + 224 + 512 = 1672 cycles, since a search never takes more than six whole windows, so cal_fail rises at most 5016 cycles (20.1 µs) after a restart. These bounds hold whatever the law, and the testbench cases check against them. An attempt whose first MIDDLE try fails enters NORM at most 16 + 408 + 256 + 256 = 936 cycles after its start. When the DCO cannot reach N·fref the search ends at a coarse rail. A band far too slow fails at the end of the search, where the far trials decide within a few cycles each (125 cycles an attempt in the calibration_fails case, at most 16 + 408). Otherwise both of MIDDLE's tries carry past the rail or cannot freeze, so each attempt takes at most about 936 cycles.
 
 ## Reference watchdog
 
@@ -257,6 +261,9 @@ The middle and fine spans of the law match the dco bench's within 0.4 points of 
 | reset | no X or Z on any output or register read after reset, with only the feedback clock running (ref_lost must rise), with both clocks, between edges and with clk_ref stopped |
 | registers | reset values, write and read back, enable, restart bit, restart on a write of N, gains taken by a manual start, a start state that names no step |
 | lock_tt_n10 .. lock_ff_n14 | calibration from a write of N to lock at every corner and N = 10 to 14: lock within 1000 cycles, cal_fail low, middle frozen in 16 to 47, lock held for 300 cycles, the last 20 samples within ±1, mean feedback period 4 ns within 0.1% |
+| coarse_early | tt, N = 12: the first trial (code 32, 28% slow) decides within 16 counted cycles and the search takes less than six whole windows; in every coarse case each decision is timed and judged by its trial's rate r: a bit but the last after more than 1/|r − 1| and at most 2/|r − 1| counted cycles (or the whole window), the last bit over the whole window, kept when r ≥ 1 + 1/64 and cleared when r ≤ 1 − 1/64 |
+| coarse_full_window | tt, N = 12, the law scaled so that code 32 runs 0.4% fast: the first bit counts its whole window and is kept |
+| coarse_last_short | ss, N = 14, the law scaled so that code 1 runs 4.5% slow and code 0 0.3% slow: the search ends on 0 with the last bit over its whole window, the last count reads 60 to 62, and the attempt goes on to lock within 1000 cycles with no failure |
 | calibration_fails | with the band halved and N = 14: cal_fail within 5016 cycles, lock never high, RESET afterwards, EVENTS shows three failures, the restart bit clears cal_fail |
 | middle_retry | the TDC word forced early and out of range through MIDDLE's first try at tt, N = 12: the retry within 258 cycles of MIDDLE's start, from the held coarse code; with the word released, the second try goes on to NORM and lock comes within one attempt (1672 cycles) with no pass through RESET, EVENTS shows one retry and no failure, lock is held for 300 cycles |
 | middle_fails | the same word held for good: the second try ends MIDDLE in RESET within 514 cycles of its start, cal_fail within 5016 cycles, lock never high, EVENTS shows three failures and three retries |
@@ -272,15 +279,15 @@ Results of the suite's cases (Icarus, behavioural loop, model), cycles from the 
 
 | N | tt | ss | ff |
 |---|---|---|---|
-| 10 | 745 | 658 | 710 |
-| 11 | 672 | 648 | 686 |
-| 12 | 657 | 662 | 683 |
-| 13 | 679 | 638 | 687 |
-| 14 | 665 | 640 | 672 |
+| 10 | 557 | 462 | 578 |
+| 11 | 484 | 473 | 528 |
+| 12 | 500 | 429 | 543 |
+| 13 | 481 | 443 | 535 |
+| 14 | 482 | 424 | 498 |
 
-The same cases run with the DCO's first edge at 16 phases 250 ps apart (`+phase=PS`) locked in 638 to 791 cycles at tt, 623 to 712 at ss and 653 to 796 at ff, with MIDDLE taking at most 179 cycles, NORM at most 193 and TRACK at most 73 until lock. With 0.3 ps of jitter (`+jitter=PS`) every run locked within 763 cycles and passed every check. With 2.5 ps every run locked within 794 cycles, and at ff 20 of the 80 runs read one sample of ±3 among the last 20, since 2.5 ps of jitter on 6.46 ps taps puts a few percent of the samples beyond a tap (17 of 80 before NORM and the dither were reworked). These sweeps were run by hand, not by the suite, before MIDDLE's freeze rule gained its neighbour check; they were not run again after it, and with it the logic bench's Icarus lock cases took at most 135 MIDDLE cycles. The other cases gave: cal_fail after 1276 cycles (three attempts that each end at the search), a retry 257 cycles into MIDDLE and lock at cycle 953 (middle_retry), cal_fail after 2815 cycles with the second try ending 513 cycles into MIDDLE (middle_fails), relock 662 cycles after the reference returned, lock lost 9 cycles after the first saturated word, six re-centrings over the drift with no error beyond ±1 unit, and a refined KP_SMALL of 0.35 of KP against 0.30 for a sign detector under the jitter alone (1 ps on 8.34 ps taps).
+The same cases run by hand with the DCO's first edge at 16 phases 250 ps apart (`+phase=PS`, 240 runs at each jitter) locked in 452 to 595 cycles at tt, 401 to 495 at ss and 476 to 639 at ff with 1 ps of jitter, and every run passed every check. With 2.5 ps (`+jitter=2.5`) every run locked within 707 cycles, and 16 of the 80 runs at ff and 1 at tt read one sample of ±3 among the last 20, since 2.5 ps of jitter on 6.46 ps taps puts a few percent of the samples beyond a tap (20 of 80 at ff with the search of six whole windows). The other cases gave: cal_fail after 375 cycles (three attempts that each end at the search, 1276 with six whole windows), a retry 257 cycles into MIDDLE and lock at cycle 760 (middle_retry), cal_fail after 2348 cycles with the second try ending 513 cycles into MIDDLE (middle_fails), relock 513 cycles after the reference returned (662 before), lock lost 9 cycles after the first saturated word and back 436 cycles after the loss, six re-centrings over the drift with no error beyond ±1 unit, and a refined KP_SMALL of 0.36 of KP against 0.30 for a sign detector under the jitter alone (1 ps on 8.34 ps taps). These figures are from a run of `bash tb/logic_bench.sh` at 8d2c9bf (0 failures).
 
-On the model bench's fits (tests/cases/model, schematic), the Verilated logic around the loop model (build/bin/lasma_logic_bench) passed all 267 of its checks in a run of `bash tb/logic_bench.sh` on two cores at the commit that added MIDDLE's retry. Lock from reset came within 839 cycles at tt, 729 at ss and 760 at ff (N = 10 to 14, eight starting phases each), and on each fit with the DCO gain scaled by 0.997 to 1.003 every run locked at its first attempt within 912 cycles (N = 10 to 14, 16 starting phases, case law_offsets), the slowest after a retry at ff. With MIDDLE frozen at the largest drift its rule allows, TRACK started within 1.17 and 1.35 fine codes of its settled code at tt, 1.62 and 1.07 at ss, and 1.81 and 1.51 at ff (N = 10 and 14), the largest drift at a freeze being 11.7 fine codes. The refined KP_SMALL after 16384 cycles in lock (N = 12, four seeds) lay within 0.88 to 1.16 of a Gaussian sign detector's figure at 1 and 2.5 ps of TDC jitter at every corner, with means of 1.12 and 1.78 at tt, 0.89 and 1.28 at ss, and 1.58 and 2.59 at ff. A run of the logic bench at the commit before the retry gave the same figures for lock from reset, the drift at a freeze and the refined gain.
+On the model bench's fits (tests/cases/model, schematic, from the CI run of c9ddba7), the Verilated logic around the loop model (build/bin/lasma_logic_bench) passed all 286 of its checks in a run of `bash tb/logic_bench.sh` at 8d2c9bf, with the search that decides early. Lock from reset came within 597 cycles at tt, 521 at ss and 613 at ff (N = 10 to 14, eight starting phases each), and on each fit with the DCO gain scaled by 0.997 to 1.003 every run locked at its first attempt within 672 cycles (N = 10 to 14, 16 starting phases, case law_offsets). With MIDDLE frozen at the largest drift its rule allows, TRACK started within 2.38 and 2.07 fine codes of its settled code at tt, 1.73 and 1.89 at ss, and 2.41 and 2.05 at ff (N = 10 and 14), the largest drift at a freeze being 11.3 fine codes. The case coarse_near_trial shifts each fit's law so that code 32 (the first trial), 30 (bit 1's) or 31 (the last bit's) runs 0.4 of a count fast or slow of N·fref, where no count can decide early; every search ended where the whole-window search can, and every run locked at its first attempt within 749 cycles. The refined KP_SMALL figures were not read again at this commit.
 
 The case population runs each fit with the DCO gain scaled from 0.99 to 1.01 (21 scales), the law shifted by 0, 1/4, 1/2 and 3/4 of a coarse code, N = 10 to 14 and four starting phases, 5040 runs with fixed seeds, each until lock or cal_fail. It prints its figures and lists every run above 1000 cycles (4 µs) as a MISS line with its fit, scale, offset, N and phase, without failing a check, since no population of laws need lock within the limit everywhere. Its only checks are that every run was made and that every run locked before cal_fail. `lasma_logic_bench --case population --wide` runs a larger population by hand (41 scales, eight offsets, eight phases and two sets of seeds, 78720 runs, about 2 CPU minutes), which the bench does not run. The table gives the case's figures from the logic bench run above, and the wide population's from runs with the logic of that commit and of the commit before the retry, which has no retry count (model, schematic fits).
 

@@ -1642,6 +1642,23 @@ const Case cases[] = {
     {"coarse_near_trial", coarse_near_trial},
 };
 
+// Law of the synthetic tt fit, band 1.369 to 5.556 GHz
+Fit synthetic_law()
+{
+    Fit law;
+    law.reference_hz = 250e6;
+    law.cu_coarse_ff = 2.168;
+    law.cb1_ff = 52;
+    law.c_mid_ff = 16.88;
+    law.cu_middle_ff = 0.2831213216;
+    law.cb2_ff = 24;
+    law.c_fine_ff = 97.32;
+    law.cu_fine_ff = 0.4869763503;
+    law.dco_k_ps_per_ff = 3.87721;
+    law.dco_d_ff = 25.1026;
+    return law;
+}
+
 // Known answers of the judges
 int self_test()
 {
@@ -1787,17 +1804,7 @@ int self_test()
 
     // law helpers at the synthetic tt point
     {
-        Fit law;
-        law.reference_hz = 250e6;
-        law.cu_coarse_ff = 2.168;
-        law.cb1_ff = 52;
-        law.c_mid_ff = 16.88;
-        law.cu_middle_ff = 0.2831213216;
-        law.cb2_ff = 24;
-        law.c_fine_ff = 97.32;
-        law.cu_fine_ff = 0.4869763503;
-        law.dco_k_ps_per_ff = 3.87721;
-        law.dco_d_ff = 25.1026;
+        const Fit law = synthetic_law();
         const Codes none{0, 0, 0};
         const double fastest = law_hz(law, Codes{0, 0, 0}, none, 0);
         const double fine = settled_fine(law, 17, 28, none, 0, 3e9);
@@ -1813,17 +1820,7 @@ int self_test()
 
     // whole-window search: a target 0.2% below code 17 (code 18 runs 2.4% slower), one on code 18's own rate
     {
-        Fit law;
-        law.reference_hz = 250e6;
-        law.cu_coarse_ff = 2.168;
-        law.cb1_ff = 52;
-        law.c_mid_ff = 16.88;
-        law.cu_middle_ff = 0.2831213216;
-        law.cb2_ff = 24;
-        law.c_fine_ff = 97.32;
-        law.cu_fine_ff = 0.4869763503;
-        law.dco_k_ps_per_ff = 3.87721;
-        law.dco_d_ff = 25.1026;
+        const Fit law = synthetic_law();
         const Codes none{0, 0, 0};
         const double f17 = law_hz(law, Codes{17, 32, 32}, none, 0);
         const double f18 = law_hz(law, Codes{18, 32, 32}, none, 0);

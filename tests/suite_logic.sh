@@ -45,7 +45,8 @@ while IFS= read -r line; do
 done <"$work/out"
 for name in judge_first_lock judge_hold_dropped judge_hold_kept judge_rails judge_tdc_range judge_worst_hit_second \
   judge_worst_hit_first judge_hit_out_of_range judge_watchdog_edge law_band_end law_slow_offset \
-  population_tally_rising population_tally_falling population_tally_limit; do
+  population_tally_rising population_tally_falling population_tally_limit search_between_codes search_on_a_code \
+  search_beyond_band search_error_sign search_tally_rising search_tally_falling; do
   grep -qx "PASS $name\|FAIL $name" "$work/out" || fail "$name" "--self-test printed no result"
 done
 if [[ $status != 0 && $self_failed == 0 ]]; then

@@ -289,7 +289,24 @@ The same cases run by hand with the DCO's first edge at 16 phases 250 ps apart (
 
 On the model bench's fits (tests/cases/model, schematic, from the CI run of c9ddba7), the Verilated logic around the loop model (build/bin/lasma_logic_bench) passed all 286 of its checks in a run of `bash tb/logic_bench.sh` at 8d2c9bf, with the search that decides early. Lock from reset came within 597 cycles at tt, 521 at ss and 613 at ff (N = 10 to 14, eight starting phases each), and on each fit with the DCO gain scaled by 0.997 to 1.003 every run locked at its first attempt within 672 cycles (N = 10 to 14, 16 starting phases, case law_offsets). With MIDDLE frozen at the largest drift its rule allows, TRACK started within 2.38 and 2.07 fine codes of its settled code at tt, 1.73 and 1.89 at ss, and 2.41 and 2.05 at ff (N = 10 and 14), the largest drift at a freeze being 11.3 fine codes. The case coarse_near_trial shifts each fit's law so that code 32 (the first trial), 30 (bit 1's) or 31 (the last bit's) runs 0.4 of a count fast or slow of N·fref, where no count can decide early; every search ended where the whole-window search can, and every run locked at its first attempt within 749 cycles. The refined KP_SMALL figures were not read again at this commit.
 
-The case population runs each fit with the DCO gain scaled from 0.99 to 1.01 (21 scales), the law shifted by 0, 1/4, 1/2 and 3/4 of a coarse code, N = 10 to 14 and four starting phases, 5040 runs with fixed seeds, each until lock or cal_fail. It prints its figures and lists every run above 1000 cycles (4 µs) as a MISS line with its fit, scale, offset, N and phase, without failing a check, since no population of laws need lock within the limit everywhere. Its only checks are that every run was made and that every run locked before cal_fail. `lasma_logic_bench --case population --wide` runs a larger population by hand (41 scales, eight offsets, eight phases and two sets of seeds, 78720 runs, about 2 CPU minutes), which the bench does not run. The table gives the case's figures from the logic bench run above, and the wide population's from runs with the logic of that commit and of the commit before the retry, which has no retry count (model, schematic fits).
+The case population runs each fit with the DCO gain scaled from 0.99 to 1.01 (21 scales), the law shifted by 0, 1/4, 1/2 and 3/4 of a coarse code, N = 10 to 14 and four starting phases, 5040 runs with fixed seeds, each until lock or cal_fail. It prints its figures and lists every run above 1000 cycles (4 µs) as a MISS line with its fit, scale, offset, N and phase, without failing a check, since no population of laws need lock within the limit everywhere. Its only checks are that every run was made, that every run locked before cal_fail and that every search ended where the whole-window search can. `lasma_logic_bench --case population --wide` runs a larger population by hand (41 scales, eight offsets, eight phases and two sets of seeds, 78720 runs, about 3 CPU minutes), which the bench does not run.
+
+With the search that decides early, at 8d2c9bf on the fits of c9ddba7 (model, schematic fits), the case printed the first column below and `lasma_logic_bench --case population --wide` the second. The case also judges every run's search against the whole-window search on the same law: a trial a count or more from the target has one outcome there, and one nearer can go either way, so population_search_outside counts the runs whose search ended where no whole-window search could (a check that fails above 0), population_search_ambiguous the runs where the whole-window search had two or more outcomes, and the two error figures give the largest landing error of the searches made and of every whole-window outcome, in percent of N·fref with middle and fine at 32. On the same fits the search of six whole windows gave a worst lock of 858 cycles and a longest MIDDLE try of 239 in the population case.
+
+| Figure | Population case (5040 runs) | Wide population (78720 runs) |
+|---|---|---|
+| population_retries | 0 | 15 |
+| population_restarts | 0 | 0 |
+| population_worst_lock_cycles | 718 | 841 |
+| population_misses | 0 | 0 |
+| population_middle_longest_cycles | 224 | 256 |
+| population_search_outside | 0 | 0 |
+| population_search_ambiguous | 3416 | 53168 |
+| population_search_error_worst_pct | 3.674 | 4.268 |
+| population_full_window_error_worst_pct | 4.725 | 4.777 |
+| population_coarse_longest_cycles | 315 | 317 |
+
+The figures of the search of six whole windows on earlier fits, from runs with the logic of the commit that added MIDDLE's retry and of the commit before it, which has no retry count, were:
 
 | Figure | Population case (5040 runs) | Wide population (78720 runs) | Wide population, logic before the retry | Population case, fits of 07ab60b | Wide population, fits of 07ab60b |
 |---|---|---|---|---|---|

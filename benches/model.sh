@@ -28,6 +28,8 @@ kicks=48
 kick_charge=1e-15
 kick_sigma=2e-12
 bias_points=64
+ring_nodes="p0 p45 p90 p135 p180 p225 p270 p315"
+node_batch=8
 lasma_log "corner $corner, vdd $vdd V, vdda $vdda V, cscale $cscale, $temp C"
 
 # Fill a deck template's placeholders from NAME=VALUE pairs; a value of @FILE:path is that file's lines
@@ -189,99 +191,89 @@ ring_part() {
 
   [ "$noiseless" = 0 ] || return 0
 
-  # Bias points of node p0 over one cycle before the kicks
-  "$MEAS" cycle --wave "$WORK/model_ring.wave" --signal probe0 --vth 0 --columns 'v(p0),v(p135),v(p180)' \
-    --points "$bias_points" --before "$first" >"$WORK/ring_bias.txt" || lasma_fail "no bias points in $WORK/model_ring.wave"
+  # Bias points of every ring node over one cycle before the kicks
+  "$MEAS" cycle --wave "$WORK/model_ring.wave" --signal probe0 --vth 0 \
+    --columns "$(printf 'v(%s),' $ring_nodes | sed 's/,$//')" --points "$bias_points" --before "$first" \
+    >"$WORK/ring_bias.txt" || lasma_fail "no bias points in $WORK/model_ring.wave"
   node_part "$coarse" "$middle" "$fine"
   show "$WORK/ring_isf_figures.txt" "$WORK/ring_noise.txt"
 }
 
-# Noise currents into node p0 at the bias points, from the stage that the ring's netlist builds on it
-# The stage is every inverter of lasma_dco that drives p0, from p135 (main) or p180 (cross), and the bank on p0 with
-# its switch lines held at the noise codes. The fins of p0's drivers are counted in the ring and in the deck, and
-# the groups must sum to ngspice's whole output noise, so no device of the stage goes uncounted.
+# Noise currents into node p0 at the bias points, from the whole DCO with every ring node held
+# Each device's parts are summed from the vectors that ngspice writes, and the devices are grouped by their
+# first-level instance in the DCO, so the groups follow the netlist as it stands. The devices must sum to ngspice's
+# whole output noise.
 # usage: node_part COARSE MIDDLE FINE; reads ring_bias.txt and ring_isf*.txt, leaves ring_noise.txt
 node_part() {
-  local coarse=$1 middle=$2 fine=$3 ring_fins deck_fins polarity groups coupled at_carrier=()
-  "$MEAS" stage --netlist "$NETLIST" --cell lasma_dco --node p0 --inputs main=p135,cross=p180 --supplies vdda,vss \
-    --instance xstage --out "$WORK/node_stage.sp" --ports "$WORK/node_ports.txt" --groups "$WORK/node_groups.txt" \
-    >"$WORK/node_stage.txt" || lasma_fail "no stage of p0 in $NETLIST"
-  lasma_log "stage of p0: $(awk '{ printf "%s%s %s", (NR > 1 ? ", " : ""), $1, $3 }' "$WORK/node_stage.txt")"
+  local coarse=$1 middle=$2 fine=$3 batch first_point last_point point figures silent harmonic
 
-  # Connect the stage's ports, and hold each switch line at its bit of the noise codes
-  awk -v c="$coarse" -v m="$middle" -v f="$fine" -v v="$vdda" '
-    /^#/ { next }
-    $2 == "node" { net = "node" }
-    $2 == "input" && $3 == "main" { net = "main_in" }
-    $2 == "input" && $3 == "cross" { net = "cross_in" }
-    $2 == "supply" { net = $1 == "vss" ? "0" : $1 == "vdda" ? "vdda" : ""; if (net == "") { bad = $0; exit 1 } }
-    $2 == "control" {
-      bank = substr($3, 1, 1); bit = substr($3, 2)
-      code = bank == "c" ? c : bank == "m" ? m : bank == "f" ? f : -1
-      if (code < 0 || bit !~ /^[0-5]$/) { bad = $0; exit 1 }
-      sources = sources sprintf("V%s %s 0 %g\n", $1, $1, int(code / 2 ^ bit) % 2 * v)
-      net = $1
-    }
-    $2 !~ /^(node|input|supply|control)$/ { bad = $0; exit 1 }
-    { ports = ports " " net }
-    END {
-      if (bad != "") { print "error: no connection for the stage port line: " bad > "/dev/stderr"; exit 1 }
-      print "Xstage" ports " lasma_dco_p0_stage"
-      print "Vmain main_in 0 dc 0 ac 1"
-      print "Vcross cross_in 0 dc 0"
-      printf "%s", sources
-    }' "$WORK/node_ports.txt" >"$WORK/node_stage_lines.txt" || lasma_fail "cannot connect the stage of p0"
-
-  # One noise run a bias point, the devices summed by group, with ngspice's total beside them
-  awk -v groups_file="$WORK/node_groups.txt" '
-    BEGIN {
-      while ((getline line < groups_file) > 0) {
-        if (line ~ /^#/) continue
-        split(line, word, " ")
-        if (word[2] in sum) sum[word[2]] = sum[word[2]] " + " word[1]
-        else { order[++count] = word[2]; sum[word[2]] = word[1] }
+  # Hold each code pin at its bit of the noise codes
+  awk -v c="$coarse" -v m="$middle" -v f="$fine" -v v="$vdda" 'BEGIN {
+      for (b = 0; b < 6; b++) {
+        printf "Vc%d c%d 0 %g\n", b, b, int(c / 2 ^ b) % 2 * v
+        printf "Vm%d m%d 0 %g\n", b, b, int(m / 2 ^ b) % 2 * v
+        printf "Vf%d f%d 0 %g\n", b, b, int(f / 2 ^ b) % 2 * v
       }
-      for (g = 1; g <= count; g++) columns = columns " " order[g]
-    }
-    {
-      printf "alter vmain dc = %s\nalter vcross dc = %s\nalter vnode dc = %s\n", $3, $4, $2
-      print "noise v(sense) vmain dec 5 1k 10t 1"
-      print "setplot previous"
-      for (g = 1; g <= count; g++) print "let " order[g] " = " sum[order[g]]
-      print "let total = onoise_spectrum"
-      printf "wrdata model_node_%d.noise%s total\n", NR - 1, columns
-      print "destroy all"
-    }' "$WORK/ring_bias.txt" >"$WORK/node_points.txt"
-  {
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "set sqrnoise"
-    cat "$WORK/node_points.txt"
-  } >"$WORK/node_control.txt"
-  fill model_node_noise.sp "$WORK/model_node.sp" HEADER="$HEADER" NETLIST="$NETLIST" BANKS="$ROOT/spice/lasma_dco_banks.inc" \
-    STAGE="$WORK/node_stage.sp" STAGE_LINES="@FILE:$WORK/node_stage_lines.txt" POINTS="@FILE:$WORK/node_control.txt"
+    }' >"$WORK/node_codes.txt"
 
-  # The deck's node must carry the fins of the ring's p0
-  ring_fins=$("$MEAS" fins --netlist "$NETLIST" --cell lasma_dco --node p0) || lasma_fail "cannot count the fins on p0"
-  deck_fins=$("$MEAS" fins --deck "$WORK/model_node.sp" --node node) || lasma_fail "cannot count the fins of the noise deck"
-  for polarity in n p; do
-    [ "$(echo "$ring_fins" | awk -v k="fins_$polarity" '$1 == k { print $3 }')" = \
-      "$(echo "$deck_fins" | awk -v k="fins_$polarity" '$1 == k { print $3 }')" ] \
-      || lasma_fail "the noise deck's node has other fins than p0: ring $(echo $ring_fins), deck $(echo $deck_fins)"
+  # Run the bias points in decks of eight, each point's plot reduced to its groups as its deck ends
+  # A point's raw file holds every part of some 1800 devices, about 4 MB, so it is deleted once it is grouped.
+  for ((batch = 0; batch * node_batch < bias_points; batch++)); do
+    first_point=$((batch * node_batch))
+    last_point=$((first_point + node_batch - 1))
+    awk -v nodes="$ring_nodes" -v from="$first_point" -v to="$last_point" '
+      BEGIN { count = split(nodes, node, " ") }
+      NR - 1 < from || NR - 1 > to { next }
+      {
+        if (NF != count + 1) { print "error: ring_bias.txt line " NR " has " NF " columns" > "/dev/stderr"; exit 1 }
+        for (i = 1; i <= count; i++) printf "alter v%s dc = %s\n", node[i], $(i + 1)
+        print "noise v(sense) vp0 dec 5 1k 10t 1"
+        print "setplot previous"
+        printf "write model_node_%d.raw\n", NR - 1
+        print "destroy all"
+      }' "$WORK/ring_bias.txt" >"$WORK/node_points_$batch.txt" || lasma_fail "unreadable bias points in $WORK/ring_bias.txt"
+    fill model_node_noise.sp "$WORK/model_node_batch_$batch.sp" HEADER="$HEADER" NETLIST="$NETLIST" \
+      BANKS="$ROOT/spice/lasma_dco_banks.inc" CODES="@FILE:$WORK/node_codes.txt" POINTS="@FILE:$WORK/node_points_$batch.txt"
+    run_marked "$WORK/model_node_batch_$batch.sp" NODE_NOISE_END
+    for ((point = first_point; point <= last_point && point < bias_points; point++)); do
+      "$MEAS" noisegroups --raw "$WORK/model_node_$point.raw" --out "$WORK/model_node_$point.noise" \
+        --sources "$WORK/model_node_$point.sources" --instance xdco >"$WORK/model_node_$point.groups" \
+        || lasma_fail "cannot group the noise of bias point $point"
+      rm -f "$WORK/model_node_$point.raw"
+    done
   done
-  lasma_log "fins on p0, in the ring and in the noise deck: $(echo "$deck_fins" | awk '{ printf "%s %s ", $1, $3 }')"
+  awk -v dir="$WORK" '{ printf "%s %s/model_node_%d.sources\n", $1, dir, NR - 1 }' "$WORK/ring_bias.txt" \
+    >"$WORK/node_spectra.txt"
 
-  run_marked "$WORK/model_node.sp" NODE_NOISE_END
-  awk -v dir="$WORK" '{ printf "%s %s/model_node_%d.noise\n", $1, dir, NR - 1 }' "$WORK/ring_bias.txt" >"$WORK/node_spectra.txt"
+  # Every point must give the same devices
+  for ((point = 1; point < bias_points; point++)); do
+    [ "$(head -n 1 "$WORK/model_node_$point.sources")" = "$(head -n 1 "$WORK/model_node_0.sources")" ] \
+      || lasma_fail "bias point $point gives other devices than point 0 in $WORK/model_node_$point.sources"
+  done
+  lasma_log "noise of p0 in $(lasma_get "$WORK/model_node_0.groups" groups) groups by instance of xdco," \
+    "$(lasma_get "$WORK/model_node_0.groups" devices) devices, $(lasma_get "$WORK/model_node_0.groups" parts) parts," \
+    "$(lasma_get "$WORK/model_node_0.groups" parts_named_twice) names given twice"
 
-  # Drivers are fitted below the carrier, where their white density holds up to its harmonics; groups coupled through
-  # the bank's capacitors rise with frequency and are read at the carrier's harmonics
-  groups=$(awk '!/^#/ && !seen[$2]++ { printf "%s%s", n++ ? "," : "", $2 }' "$WORK/node_groups.txt")
-  coupled=$(awk '!/^#/ && $2 ~ /^(switches|bias)$/ && !seen[$2]++ { printf "%s%s", n++ ? "," : "", $2 }' "$WORK/node_groups.txt")
-  [ -z "$coupled" ] || at_carrier=(--harmonic-groups "$coupled" --carrier "$(lasma_get "$WORK/ring_isf_figures.txt" isf_freq_hz)")
-  "$MEAS" ringnoise --isf "$WORK/ring_isf.txt" --spectra "$WORK/node_spectra.txt" --groups "$groups" --nodes 8 \
-    --offset 1e6 --band 1e3:1e9 --total total "${at_carrier[@]}" >"$WORK/ring_noise.txt" \
+  # Take each device as a source of its own, and report the sources by instance
+  # Devices are independent, so their flicker adds after each goes through the ISF; summed first, the pull-down and
+  # pull-up of one inverter would cancel in the ISF's mean. A device whose density doubles over the fit band's top
+  # decade, as one coupled through capacitors does, is read at the carrier's harmonics, and a driver, flat there, is
+  # fitted below the carrier. Buffer and bank devices coupled through the switch lines still rise at the sweep's end,
+  # under a thousandth of the node's noise there, and are bounded by their density at that end.
+  "$MEAS" ringnoise --isf "$WORK/ring_isf.txt" --spectra "$WORK/node_spectra.txt" --every-column --by-instance \
+    --nodes 8 --offset 1e6 --band 1e3:1e9 --total total --faint-share 1e-3 --drop-silent --harmonic-rise 2 \
+    --carrier "$(lasma_get "$WORK/ring_isf_figures.txt" isf_freq_hz)" >"$WORK/ring_noise.txt" \
     || lasma_fail "ring noise arithmetic failed"
+  figures=$WORK/ring_noise.txt
+  silent=$(awk '$1 ~ /_silent$/ && $3 == 1 { sub(/_silent$/, "", $1); printf "%s ", $1 }' "$figures")
+  harmonic=$(awk '$1 ~ /_at_harmonics$/ && $3 > 0 { sub(/_at_harmonics$/, "", $1); printf "%s (%d) ", $1, $3 }' "$figures")
+  lasma_log "instances dropped as zero at every point and frequency, the held nodes isolating them: ${silent:-none}"
+  lasma_log "instances with devices read at the carrier's harmonics, and their count: ${harmonic:-none}"
+
+  # Keep the groups' tables, and drop the devices' (about 1.5 MB a point)
+  for ((point = 0; point < bias_points; point++)); do
+    rm -f "$WORK/model_node_$point.sources"
+  done
 }
 
 # Control lines that put one stage at its switching point and write its own devices' noise at its output

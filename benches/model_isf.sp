@@ -72,7 +72,7 @@ let probe90 = v(p90) - v(p270)
 let probe135 = v(p135) - v(p315)
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ probe0 probe45 probe90 probe135 v(p0) v(p45) v(p135) v(p180) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(xdco.gf0) v(xdco.gf1) v(xdco.gf2) v(xdco.gf3) v(xdco.gf4) v(xdco.gf5)
+wrdata @WAVE@ probe0 probe45 probe90 probe135 v(p0) v(p45) v(p90) v(p135) v(p180) v(p225) v(p270) v(p315) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(xdco.gf0) v(xdco.gf1) v(xdco.gf2) v(xdco.gf3) v(xdco.gf4) v(xdco.gf5)
 rusage all
 .endc
 .end

@@ -2,23 +2,32 @@
 .include @HEADER@
 .include @NETLIST@
 .include @BANKS@
-.include @STAGE@
 
 * supply
 Vdda vdda 0 {vdda}
 
-* stage of node p0 as read from the ring's netlist: the inverters that drive it from p135 (main) and p180 (cross),
-* and its bank with the switch lines held at the noise codes
-@STAGE_LINES@
+* ring, its code pins held at the noise codes
+Xdco p0 p45 p90 p135 p180 p225 p270 p315 c0 c1 c2 c3 c4 c5 m0 m1 m2 m3 m4 m5 f0 f1 f2 f3 f4 f5 vdda 0 lasma_dco
+@CODES@
 
-* node held at its level, its current read as a voltage
-Vnode node_level 0 dc 0
-Vsense node node_level dc 0
+* ring nodes held at their levels, p0's current read as a voltage
+Vp0 p0_level 0 dc 0 ac 1
+Vsense p0 p0_level dc 0
 Hsense sense 0 Vsense 1
+Vp45 p45 0 dc 0
+Vp90 p90 0 dc 0
+Vp135 p135 0 dc 0
+Vp180 p180 0 dc 0
+Vp225 p225 0 dc 0
+Vp270 p270 0 dc 0
+Vp315 p315 0 dc 0
 
-* one noise run a bias point, device groups summed
-* The default sparse solver is kept, because KLU gives wrong .noise results.
+* one noise run a bias point, its spectral plot written whole
+* The default sparse solver is kept, because KLU gives wrong .noise results. The plot is written to a raw file rather
+* than summed here, since ngspice names some parts twice and a reference by name reaches only one of them.
 .control
+set sqrnoise
+set filetype=binary
 @POINTS@
 echo NODE_NOISE_END
 .endc

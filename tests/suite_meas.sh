@@ -540,68 +540,107 @@ refuse_with 2 ringnoise_harmonic_without_carrier ringnoise --spectra "$model_cas
   --isf "$model_cases/ring.isf" --nodes 8 --groups bank --harmonic-groups bank
 refuse_with 2 ringnoise_harmonic_not_a_group ringnoise "${coupled_args[@]}" --groups n,p --harmonic-groups bank
 
-echo "suite_meas: stage and fins" >&2
-# tests/cases/meas/stage/ring.sp: node p0 has 12 n and 20 p fins from two main units and one cross unit, and a bank
-stage_inputs=tests/cases/meas/stage
-ring=$stage_inputs/ring.sp
-stage_args=(--cell ring --node p0 --inputs main=p135,cross=p180 --supplies vdda,vss --instance xstage)
-stage_outputs() { echo --out "$cases/$1.stage" --ports "$cases/$1.ports" --groups "$cases/$1.groups"; }
-expect stage_known "main_units:2:0 cross_units:1:0 coupled_elements:1:0 load_elements:2:0 main_n_devices:2:0 main_p_devices:2:0 cross_n_devices:1:0 cross_p_devices:1:0 switches_devices:3:0 bias_devices:1:0 stage_devices:10:0" \
-  stage --netlist "$ring" "${stage_args[@]}" $(stage_outputs ring)
-if [ "$(grep -c '^X' "$cases/ring.stage")" -eq 4 ] && grep -q '^\.subckt ring_p0_stage p0 p135 p180 gc0 gc1 gm0 vdda vss$' "$cases/ring.stage" &&
-  grep -q '^gm0 control m0$' "$cases/ring.ports" && grep -q '^onoise_r\.xstage\.xk0\.rmid bias$' "$cases/ring.groups" &&
-  grep -q '^onoise_n\.xstage\.xk0\.xm0\.ns switches$' "$cases/ring.groups"; then
-  pass stage_files
-else
-  fail stage_files "$cases/ring.stage, .ports, .groups"
-fi
-expect fins_ring "fins_n:12:0 fins_p:20:0 transistors:6:0" fins --netlist "$ring" --cell ring --node p0
+echo "suite_meas: ringnoise by device" >&2
+# The same n and p as one column each, named by their instance: the corner of the two half-cycle sources, 51550 Hz.
+# Lumped into one column they would cancel in the ISF's mean, 1 MHz 0.04 / 0.54 = 74074 Hz.
+expect ringnoise_sources_by_instance "dco_white_dbc_hz:-89.609:0.01 dco_flicker_corner_hz:51550:100 inv_white_share_pct:100:0.001 inv_flicker_share_pct:100:0.001 inv_sources:2:0 quiet_silent:1:0 !quiet_white_share_pct" \
+  ringnoise --spectra "$model_cases/ring_sources.txt" --isf "$model_cases/ring.isf" --nodes 8 --every-column --by-instance \
+  --drop-silent --total total
+expect ringnoise_lumped_inverter "dco_white_dbc_hz:-89.609:0.01 dco_flicker_corner_hz:74074:100" \
+  ringnoise --spectra "$model_cases/ring_lumped.txt" --isf "$model_cases/ring.isf" --nodes 8 --groups lumped
+expect ringnoise_sources_by_column "inv.n_flicker_share_pct:94.90:0.01 inv.p_flicker_share_pct:5.10:0.01 quiet.n_silent:1:0 !total_white_share_pct" \
+  ringnoise --spectra "$model_cases/ring_sources.txt" --isf "$model_cases/ring.isf" --nodes 8 --every-column --drop-silent \
+  --total total
+refuse_with 2 ringnoise_every_column_without_total ringnoise --spectra "$model_cases/ring_sources.txt" \
+  --isf "$model_cases/ring.isf" --nodes 8 --every-column --drop-silent
+refuse ringnoise_silent_kept ringnoise --spectra "$model_cases/ring_sources.txt" --isf "$model_cases/ring.isf" --nodes 8 \
+  --every-column --total total
+refuse ringnoise_sources_garbled ringnoise --spectra "$model_cases/ring_sources_garbled.txt" --isf "$model_cases/ring.isf" \
+  --nodes 8 --every-column --drop-silent --total total
+refuse ringnoise_sources_missing ringnoise --spectra "$model_cases/ring_sources_missing.txt" --isf "$model_cases/ring.isf" \
+  --nodes 8 --every-column --drop-silent --total total
+refuse_with 2 ringnoise_groups_and_every_column ringnoise --spectra "$model_cases/ring_sources.txt" \
+  --isf "$model_cases/ring.isf" --nodes 8 --every-column --groups inv.n --total total
 
-# A deck around the stage holds the ring's fins on its node, and a deck of one main unit does not
-{
-  echo "* stage deck"
-  echo ".include $PWD/$ring"
-  echo ".include $PWD/$cases/ring.stage"
-  echo "Xstage node a b g0 g1 g2 vdda 0 ring_p0_stage"
-  echo "Vnode node 0 0"
-  echo ".control"
-  echo "echo \$&x; noise v(node) vnode dec 5 1k 1g 1"
-  echo ".endc"
-  echo ".end"
-} >"$cases/stage_deck.sp"
-{
-  echo "* one-unit deck"
-  echo ".include $PWD/$ring"
-  echo "Xm0 a node vdda 0 unit_main"
-  echo "Xx0 b node vdda 0 unit_cross size=4"
-} >"$cases/unit_deck.sp"
-expect fins_stage_deck "fins_n:12:0 fins_p:20:0 transistors:6:0" fins --deck "$cases/stage_deck.sp" --node node
-expect fins_unit_deck "fins_n:8:0 fins_p:16:0" fins --deck "$cases/unit_deck.sp" --node node
+# The bank rises about 100 times over the band's top decade and n, p and flat not at all, so a rise of 2 reads the
+# bank at the harmonics, as naming it does, in either order of the groups; a rise of 200 fits it as the others
+rise_args=("${coupled_args[@]}" --band 1e3:1e9 --total total)
+expect ringnoise_rise_picks_bank "dco_white_dbc_hz:-86.599:0.01 dco_flicker_corner_hz:25775:100 bank_at_harmonics:1:0 n_at_harmonics:0:0 p_at_harmonics:0:0 bank_top_decade_rise:99.89:0.01" \
+  ringnoise "${rise_args[@]}" --groups n,p,bank --harmonic-rise 2
+expect ringnoise_rise_picks_bank_reversed "dco_white_dbc_hz:-86.599:0.01 dco_flicker_corner_hz:25775:100 bank_at_harmonics:1:0" \
+  ringnoise "${rise_args[@]}" --groups bank,p,n --harmonic-rise 2
+expect ringnoise_rise_above_bank "dco_white_dbc_hz:-89.609:0.01 bank_at_harmonics:0:0 bank_white_share_pct<0.001" \
+  ringnoise "${rise_args[@]}" --groups n,p,bank --harmonic-rise 200
+expect ringnoise_rise_flat "dco_white_dbc_hz:-89.609:0.01 flat_at_harmonics:0:0" \
+  ringnoise "${coupled_args[@]}" --band 1e3:1e9 --groups flat --harmonic-rise 2
 
-# The main units split in four of half the fins: the same fins, twice the units
-sed -e 's/^Xm_\([01]\) p135 p0 vdda vss unit_main$/Xm_\1a p135 p0 vdda vss unit_main\nXm_\1b p135 p0 vdda vss unit_main/' \
-  -e '/^\.subckt unit_main/,/^\.ends/ s/nfin=4/nfin=2/' "$ring" >"$cases/ring_split.sp"
-expect stage_split "main_units:4:0 main_n_devices:4:0 cross_units:1:0 stage_devices:14:0" \
-  stage --netlist "$cases/ring_split.sp" "${stage_args[@]}" $(stage_outputs split)
-expect fins_split "fins_n:12:0 fins_p:20:0 transistors:10:0" fins --netlist "$cases/ring_split.sp" --cell ring --node p0
+# The faint group ends at about 1.1e-9 of the total, so a faint share of 1e-10 refuses its rise and 1e-8 bounds it
+refuse ringnoise_faint_share_tight ringnoise "${coupled_args[@]}" --groups n,p,bank,faint --harmonic-groups bank,faint \
+  --band 1e3:1e9 --total total_faint --faint-share 1e-10
+expect ringnoise_faint_share_loose "dco_white_dbc_hz:-86.599:0.01" ringnoise "${coupled_args[@]}" --groups n,p,bank,faint \
+  --harmonic-groups bank,faint --band 1e3:1e9 --total total_faint --faint-share 1e-8
+refuse ringnoise_rise_garbled ringnoise --spectra "$model_cases/ring_coupled_garbled.txt" --isf "$model_cases/ring.isf" \
+  --nodes 8 --carrier 3e9 --band 1e3:1e9 --groups bank --harmonic-rise 2
+refuse_with 2 ringnoise_rise_at_one ringnoise "${rise_args[@]}" --groups n,p,bank --harmonic-rise 1
+refuse_with 2 ringnoise_rise_without_band ringnoise "${coupled_args[@]}" --groups n,p,bank --harmonic-rise 2
+refuse_with 2 ringnoise_rise_and_named ringnoise "${rise_args[@]}" --groups n,p,bank --harmonic-rise 2 --harmonic-groups bank
+refuse_with 2 ringnoise_faint_share_without_total ringnoise "${coupled_args[@]}" --band 1e3:1e9 --groups n,p,bank \
+  --harmonic-groups bank --faint-share 1e-3
 
-# Broken rings
-variant() { sed "$2" "$ring" >"$cases/ring_$1.sp"; echo "$cases/ring_$1.sp"; }
-refuse stage_no_cross stage --netlist "$(variant no_cross '/^Xx0b /d')" "${stage_args[@]}" $(stage_outputs x)
-refuse stage_stray_driver stage --netlist "$(variant stray '/^Xload /a Xstray p45 p0 vdda vss unit_main')" "${stage_args[@]}" $(stage_outputs x)
-refuse stage_line_on_resistor stage --netlist "$(variant bias_line 's/^Rmid mid vss/Rmid mid m0/')" "${stage_args[@]}" $(stage_outputs x)
-refuse stage_source_on_node stage --netlist "$(variant source '/^Xload /a Vhold p0 vss 0')" "${stage_args[@]}" $(stage_outputs x)
-refuse stage_garbled stage --netlist "$(variant garbled 's/nfin={size}/nfin={size/')" "${stage_args[@]}" $(stage_outputs x)
-refuse stage_missing_subcircuit stage --netlist "$(variant no_bank '/^\.subckt node_bank/,/^\.ends/d')" "${stage_args[@]}" $(stage_outputs x)
-refuse stage_missing_cell stage --netlist "$ring" --cell ring2 --node p0 --inputs main=p135,cross=p180 --supplies vdda,vss \
-  --instance xstage $(stage_outputs x)
-refuse stage_missing_netlist stage --netlist "$cases/none.sp" "${stage_args[@]}" $(stage_outputs x)
-refuse_with 2 stage_bad_inputs stage --netlist "$ring" --cell ring --node p0 --inputs main --supplies vdda,vss \
-  --instance xstage $(stage_outputs x)
-refuse fins_without_nfin fins --netlist "$(variant no_nfin '/^+ nfin/d')" --cell ring --node p0
-refuse fins_instance_multiplier fins --netlist "$(variant multiplier 's/^Xm_0 p135 p0 vdda vss unit_main$/& m=2/')" --cell ring --node p0
-refuse fins_no_transistor fins --netlist "$ring" --cell ring --node c0
-refuse_with 2 fins_two_files fins --netlist "$ring" --deck "$cases/stage_deck.sp" --node node
+echo "suite_meas: noisegroups" >&2
+# tests/cases/meas/noisegroups/plot.noiseplot, an ASCII raw file: x1.nn's parts sum to 4.0102e-20 and 1.0204e-22 at
+# 1 kHz and 1 GHz, counting both copies of its twice-named parts, and x2's two resistors to 8e-23; the own lines
+# (9e-18, 7e-18) are left out
+group_inputs=tests/cases/meas/noisegroups
+group_check() {
+  local name=$1 table=$2 expected=$3
+  if awk -v want="$expected" '
+      BEGIN { n = split(want, w, " ") }
+      { for (i = 1; i <= NF; i++) got[++m] = $i }
+      END {
+        if (m != n) exit 1
+        for (i = 1; i <= n; i++) {
+          if (w[i] ~ /^[0-9.e+-]+$/) { d = got[i] - w[i]; if (d < 0) d = -d; if (d > 1e-6 * w[i]) exit 1 }
+          else if (got[i] != w[i]) exit 1
+        }
+      }' "$table"; then
+    pass "$name"
+  else
+    fail "$name" "$table"
+  fi
+}
+group_figures="groups:2:0 devices:3:0 parts:8:0 parts_named_twice:2:0 own_lines_left_out:2:0 largest_total_error<1e-9"
+groups_table="frequency x1 x2 total 1e3 4.0102e-20 8e-23 4.0182e-20 1e9 1.0204e-22 8e-23 1.8204e-22"
+sources_table="frequency x1.nn x2.r2_thermal x2.x_a%y.r1 total 1e3 4.0102e-20 5e-23 3e-23 4.0182e-20 1e9 1.0204e-22 5e-23 3e-23 1.8204e-22"
+expect noisegroups_known "$group_figures" noisegroups --raw "$group_inputs/plot.noiseplot" --instance xdut \
+  --out "$cases/plot.groups" --sources "$cases/plot.sources"
+group_check noisegroups_known_groups "$cases/plot.groups" "$groups_table"
+group_check noisegroups_known_sources "$cases/plot.sources" "$sources_table"
+expect noisegroups_reversed "$group_figures" noisegroups --raw "$group_inputs/reversed.noiseplot" --instance xdut \
+  --out "$cases/reversed.groups" --sources "$cases/reversed.sources"
+group_check noisegroups_reversed_groups "$cases/reversed.groups" "$groups_table"
+group_check noisegroups_reversed_sources "$cases/reversed.sources" "$sources_table"
+
+# A total 1% high at either point
+raw_variant() { awk "$2" "$group_inputs/plot.noiseplot" >"$cases/plot_$1.raw"; echo "$cases/plot_$1.raw"; }
+expect noisegroups_total_off_first "largest_total_error:0.00990099:1e-7" noisegroups --instance xdut --out "$cases/x.groups" \
+  --raw "$(raw_variant off_first '/^Values:/ { v = 1 } v && ++k == 14 { $1 = sprintf("%.10e", 1.01 * $1) } { print }')"
+expect noisegroups_total_off_last "largest_total_error:0.00990099:1e-7" noisegroups --instance xdut --out "$cases/x.groups" \
+  --raw "$(raw_variant off_last '/^Values:/ { v = 1 } v && ++k == 27 { $1 = sprintf("%.10e", 1.01 * $1) } { print }')"
+
+# Broken plots
+refuse noisegroups_garbled noisegroups --instance xdut --out "$cases/x.groups" \
+  --raw "$(raw_variant garbled '/^Values:/ { v = 1 } v && ++k == 5 { $1 = $1 "x" } { print }')"
+refuse noisegroups_short noisegroups --instance xdut --out "$cases/x.groups" --raw "$(raw_variant short 'NR < 30')"
+refuse noisegroups_not_noise noisegroups --instance xdut --out "$cases/x.groups" \
+  --raw "$(raw_variant not_noise '{ sub(/onoise_r\.xdut\.x2\.r2_thermal/, "v(out)") } { print }')"
+refuse noisegroups_no_total noisegroups --instance xdut --out "$cases/x.groups" \
+  --raw "$(raw_variant no_total '{ sub(/\tonoise_spectrum/, "\tonoise_n.xdut.x3.nn_id") } { print }')"
+refuse noisegroups_complex noisegroups --instance xdut --out "$cases/x.groups" \
+  --raw "$(raw_variant complex '{ sub(/^Flags: real/, "Flags: complex") } { print }')"
+refuse noisegroups_outside_instance noisegroups --raw "$group_inputs/plot.noiseplot" --instance xother --out "$cases/x.groups"
+refuse noisegroups_missing noisegroups --raw "$group_inputs/none.noiseplot" --instance xdut --out "$cases/x.groups"
+refuse_with 2 noisegroups_dotted_instance noisegroups --raw "$group_inputs/plot.noiseplot" --instance xdut.x1 --out "$cases/x.groups"
 
 echo "suite_meas: mismatch" >&2
 # tests/cases/meas/mismatch/units.sp: inverters of 4 units of 8 fins, 8 units of 4 fins and 4 fingers of 8 fins, and a

@@ -110,6 +110,23 @@ awk 'NR == 10 { $2 = "nan" } { print }' "$out/ring_3.spectrum" >"$out/ring_garbl
 awk -v bad="$out/ring_garbled.spectrum" 'NR == 4 { $2 = bad } { print }' "$out/ring_spectra.txt" >"$out/ring_spectra_garbled.txt"
 awk -v bad="$out/none.spectrum" 'NR == 4 { $2 = bad } { print }' "$out/ring_spectra.txt" >"$out/ring_spectra_missing.txt"
 
+# Write the same bias points with each device a column of its own, named by its instance
+# inv.n and inv.p are n and p above, quiet.n is zero everywhere, and lumped holds n + p in one column.
+: >"$out/ring_sources.txt"
+: >"$out/ring_lumped.txt"
+for i in $(seq 0 15); do
+  awk 'NR == 1 { print "frequency inv.n inv.p quiet.n total"; next } { printf "%s %s %s 0 %.9e\n", $1, $2, $3, $2 + $3 }' \
+    "$out/ring_$i.spectrum" >"$out/ring_sources_$i.spectrum"
+  awk 'NR == 1 { print "frequency lumped"; next } { printf "%s %.9e\n", $1, $2 + $3 }' \
+    "$out/ring_$i.spectrum" >"$out/ring_lumped_$i.spectrum"
+  printf '%s %s\n' "$(awk -v i="$i" 'BEGIN { print i / 16 }')" "$out/ring_sources_$i.spectrum" >>"$out/ring_sources.txt"
+  printf '%s %s\n' "$(awk -v i="$i" 'BEGIN { print i / 16 }')" "$out/ring_lumped_$i.spectrum" >>"$out/ring_lumped.txt"
+done
+awk 'NR == 7 { $3 = "2e-22q" } { print }' "$out/ring_sources_3.spectrum" >"$out/ring_sources_garbled.spectrum"
+awk -v bad="$out/ring_sources_garbled.spectrum" 'NR == 4 { $2 = bad } { print }' "$out/ring_sources.txt" \
+  >"$out/ring_sources_garbled.txt"
+awk -v bad="$out/none.spectrum" 'NR == 1 { $2 = bad } { print }' "$out/ring_sources.txt" >"$out/ring_sources_missing.txt"
+
 # Write 16 bias points swept to 1 THz with a group coupled through a capacitor, and an ISF with a second harmonic
 # Columns n and p are those above. Group bank is stationary, A (f/fc)^2 / (1 + (f/fc)^2) with fc = 30 GHz, and
 # A is set so that at 3 GHz it is 1.08 A0: through h(x) = h0 (0.2 + cos 2 pi x) its phase noise equals that of n

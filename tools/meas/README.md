@@ -52,9 +52,8 @@ The reason is always printed on standard error. A subcommand builds all its figu
 | locklog | `--log F --start-ps T0 --period-ps P --cycles K --window W` | `lock_rises`, `lock_rise_cycle`, `lock_rise_ns`, `window_cycles`, `window_lock_low`, `window_out_of_track`, `lock_held` |
 | isf | `--wave F --signal S[,S2,..] --vth V --kicks F --out F [--from T0] [--to T1] [--settle CYCLES] [--max-gap CYCLES]` | `isf_kicks`, `isf_freq_hz`, `isf_residual_ps`, `isf_gap_cycles`, `isf_rms_rad_per_c`, `isf_dc_rad_per_c`, and the ISF table in `--out` |
 | cycle | `--wave F --signal S --vth V --columns A,B,.. --points N [--before T]` | the named columns at N points evenly over the last whole cycle, one line a point |
-| ringnoise | `--isf F --spectra F --groups G1,G2,.. --nodes N [--offset HZ] [--band F0:F1] [--harmonic-groups G,.. --carrier HZ] [--total COLUMN]` | `dco_white_dbc_hz`, `dco_flicker_corner_hz`, `noise_points`, `node_white_a2_per_hz`, `node_flicker_corner_hz`, `noise_harmonics` with harmonic groups, and each group's `G_white_share_pct` and `G_flicker_share_pct` |
-| stage | `--netlist F --cell C --node N --inputs NAME=NET,.. --supplies NET,.. --instance X --out F --ports F --groups F` | `NAME_units` for each input, `coupled_elements`, `load_elements`, `G_devices` for each group, `stage_devices`; the stage, its ports and its groups in the three files |
-| fins | `--netlist F \| --deck F --node N [--cell C]` | `fins_n`, `fins_p`, `transistors` |
+| ringnoise | `--isf F --spectra F` with `--groups G1,G2,..` or `--every-column [--by-instance]`, `--nodes N [--offset HZ] [--band F0:F1] [--harmonic-groups G,.. \| --harmonic-rise R] [--carrier HZ] [--total COLUMN [--faint-share S]] [--drop-silent]` | `dco_white_dbc_hz`, `dco_flicker_corner_hz`, `noise_points`, `node_white_a2_per_hz`, `node_flicker_corner_hz`, `noise_harmonics` with harmonic columns, and each group's `G_white_share_pct` and `G_flicker_share_pct` with the figures below |
+| noisegroups | `--raw F --out F [--sources F] [--instance X]` | `groups`, `devices`, `parts`, `parts_named_twice`, `own_lines_left_out`, `largest_total_error`; the groups' and the devices' tables |
 | edgenoise | `--stages F [--fit-to HZ]` | `jitter_ps` and each stage's share |
 | mismatch | `--per-fin-mv MV --floor-mv MV` with `--fins N`, `--netlist F --out F`, or `--listings F,.. [--zero F] [--repeat F] [--group PATTERN]` | `sigma_mv`; `devices`, `parameter_devices` and the copy in `--out`; or the draw check's figures below |
 
@@ -157,25 +156,37 @@ One middle step moves the lock point by hz_per_middle/hz_per_fine fine codes, so
 
 ### Ring noise (ringnoise)
 
-The spectra file lists one bias point a line as `phase_cycles spectrum_file`, with at least 16 points over the cycle. Each spectrum file is an ngspice `wrdata` file of the node's noise current density (A²/Hz, written with `sqrnoise` set) against frequency, one column for each device group. The ISF file holds `phase_cycles isf_rad_per_c` lines, as `isf` writes it, and h is that ISF interpolated at each bias point.
+The spectra file lists one bias point a line as `phase_cycles spectrum_file`, with at least 16 points over the cycle. Each spectrum file is an ngspice `wrdata` file of the node's noise current density (A²/Hz, written with `sqrnoise` set) against frequency, one column for each independent source. The columns are those named in `--groups`, or with `--every-column`, which needs `--total`, every column of the first file but its frequency and the total. The ISF file holds `phase_cycles isf_rad_per_c` lines, as `isf` writes it, and h is that ISF interpolated at each bias point.
 
-A group is fitted by default as S(f) = white + flicker/f over `--band` (the whole sweep without it). Its white part goes through h² and its flicker part through the mean of h·√flicker over the cycle, and the sums over the groups, times `--nodes`, give L(`--offset`) as `dco_white_dbc_hz` and the corner as `dco_flicker_corner_hz`. This holds for a source that is white up to the carrier's harmonics, as a driver's channel noise is.
+A column is fitted by default as S(f) = white + flicker/f over `--band` (the whole sweep without it). Its white part goes through h² and its flicker part through the mean of h·√flicker over the cycle, and the sums over the columns, times `--nodes`, give L(`--offset`) as `dco_white_dbc_hz` and the corner as `dco_flicker_corner_hz`. This holds for a source that is white up to the carrier's harmonics, as a driver's channel noise is. Since flicker goes through the ISF's mean before the columns add, a column must hold one source or sources that share a bias waveform. The pull-down and pull-up of one inverter summed in one column would cancel in that mean.
 
-A group given in `--harmonic-groups` is read at the carrier's harmonics instead, which is right for noise that reaches the node through a capacitor and so rises with frequency: a current at k times the carrier `--carrier` moves the phase through the ISF's k-th Fourier coefficient. For each k from 1 to K, the group's density is interpolated at k·carrier on log scales at every bias point, and the squared magnitude of the k-th coefficient of h·√S over the cycle counts twice, once for each sideband. Its density at the offset goes through the coefficient at k = 0. K, printed as `noise_harmonics`, is the largest harmonic below the Nyquist limit of both the ISF's phases and the bias points. The harmonics above K take the group's highest density above (K + ½)·carrier, which bounds them from above because the command refuses a sweep that ends below (K + ½)·carrier or whose density still rises by more than a quarter over its last decade. With `--total`, a group whose density at the sweep's end is below a millionth of the total there is exempt from that refusal, since it can't move a figure. A harmonic group adds no flicker. For white noise the reading equals the fit's.
+A column read at the carrier's harmonics is right for noise that reaches the node through a capacitor and so rises with frequency: a current at k times the carrier `--carrier` moves the phase through the ISF's k-th Fourier coefficient. The columns named in `--harmonic-groups` are read so, or with `--harmonic-rise R` (which needs `--band`) each column whose density, averaged over the cycle, rises more than R times from a tenth of the band's top to its top. For each k from 1 to K, the column's density is interpolated at k·carrier on log scales at every bias point, and the squared magnitude of the k-th coefficient of h·√S over the cycle counts twice, once for each sideband. Its density at the offset goes through the coefficient at k = 0. K, printed as `noise_harmonics`, is the largest harmonic below the Nyquist limit of both the ISF's phases and the bias points. The harmonics above K take the column's highest density above (K + ½)·carrier, which bounds them from above because the command refuses a sweep that ends below (K + ½)·carrier or whose density still rises by more than a quarter over its last decade. With `--total`, a column whose density at the sweep's end is below `--faint-share` of the total there (a millionth unless given) is exempt from that refusal, and is bounded by its highest density in the sweep. A harmonic column adds no flicker. For white noise the reading equals the fit's.
 
-With `--total COLUMN`, the groups must sum to that column (for example ngspice's `onoise_spectrum`) within 1e-4 of it at every frequency of every file, so that a device left out of every group, or put in two, fails the command.
+With `--total COLUMN`, the columns must sum to that column (for example ngspice's `onoise_spectrum`) within 1e-4 of it at every frequency of every file, so that a device left out, or counted twice, fails the command. With `--drop-silent`, a column that is zero at every frequency of every bias point is left out, since a fit needs a positive density.
 
-`node_white_a2_per_hz` is the cycle's mean of the groups' white densities, where a harmonic group counts as the white density that gives its phase noise through the whole ISF. `G_white_share_pct` and `G_flicker_share_pct` are each group's part of the white and flicker phase noise, in percent.
+`node_white_a2_per_hz` is the cycle's mean of the columns' white densities, where a harmonic column counts as the white density that gives its phase noise through the whole ISF. `G_white_share_pct` and `G_flicker_share_pct` are each column's part of the white and flicker phase noise, in percent. With `--by-instance` they are summed over the columns named `G` or `G.` followed by anything, so that `xb3.nn` and `xb3.np` report as `xb3`.
 
-### Stage and fins (stage, fins)
+| Figure | Meaning |
+|---|---|
+| `G_silent` | 1 for a column or instance whose every column was left out by `--drop-silent`; it has no shares |
+| `G_sources`, `G_silent_sources` | with `--by-instance`, the instance's columns read and left out |
+| `G_top_decade_rise` | with `--harmonic-rise`, the rise over the band's top decade, the largest of the instance's columns |
+| `G_at_harmonics` | with `--harmonic-rise`, the columns read at the carrier's harmonics |
 
-`stage` reads the netlist, following `.include`, and finds the stage of node N in cell C: every element of C that drives N through a transistor's drain or source, and every element that reaches N through anything else, such as a bank through its capacitors. Elements that reach N only through gates are loads and are left out. Each driver's gates must see exactly one net of C other than N and the supplies, and it must be one of `--inputs`, which names it. An input that drives nothing, a source on N, or a device of a kind that is not handled fails the command.
+### Noise groups (noisegroups)
 
-It writes the stage as a subcircuit named `C_N_stage` whose lines are those of C, in `--out`. Its ports are N, the inputs, the lines that the run must hold and the supplies used, listed in `--ports` as `net role detail`, with the role `node`, `input` (the input's name), `control` (the port of the stage's element that the line reaches, for example a bank's `c0`) or `supply`. A line must reach only gates and capacitors. `--groups` lists every noise source of the stage as `vector group`, where the vector is ngspice's noise vector of the device inside instance X, for example `onoise_n.xstage.xb3_0.nn`. A driver's transistors go to `NAME_n` or `NAME_p` by their model's first letter, and its resistors or diodes to `NAME_resistors` or `NAME_diodes`. In the other elements, a transistor whose gate is on a held line goes to `switches`, and every other noise source goes to `bias`.
+`noisegroups` reads the spectral plot of one ngspice `.noise` run, written whole by `write` after `setplot` of that plot, as a raw file (binary or ASCII, real). The plot holds `frequency`, `inoise_spectrum`, `onoise_spectrum` and, for each noisy device, its own line `onoise_DEVICE` and its parts `onoise_DEVICE_PART` (`_1overf`, `_id`, `_rd`, `_thermal` and others). Any other vector fails the command.
 
-`fins` counts the fins (nfin times nf times m) of the transistors whose drain or source is on N, in cell C or at the file's top level. With `--deck` the file's first line is its title. A transistor without nfin, an m= on a subcircuit instance, which ngspice can drop, or no transistor on N fails the command.
+A vector is a device's own line when another vector's name is its name, an underscore and more. Own lines are left out and every other vector is a part, summed into its device. With the kit's OSDI devices ngspice gives some parts one name twice, and a reference by name in ngspice reaches one of the two, so both copies are read by their place in the file. A device outside `--instance` fails the command.
 
-The reader takes ngspice's syntax as the LASMA netlists use it: `+` continuations, `*`, `$` and `;` comments, `.subckt` with default parameters, `.param`, `.include`, and parameter expressions of numbers with scale letters, names, + - * / ^ and parentheses. It skips `.control` blocks and refuses `.lib`. Only nfin, nf and m are evaluated, when they are needed, and a function in them fails the command.
+The device's path is its name less its letter prefix (`n.` in `n.xdco.xb3.nn`) and less the instance, `xb3.nn`, and its group is the first part of that path, `xb3`, the first-level instance inside `--instance`. `--out` gets a `wrdata` table of the groups' densities and `onoise_spectrum` as `total`, and `--sources` one of every device's density, with the path as its column name, for `ringnoise --every-column --by-instance`.
+
+| Figure | Meaning |
+|---|---|
+| `groups`, `devices`, `parts` | groups, devices and part vectors summed |
+| `parts_named_twice` | part names that the file gives more than once |
+| `own_lines_left_out` | devices' own lines |
+| `largest_total_error` | the largest relative difference between the groups' sum and `onoise_spectrum` over the sweep |
 
 ### Threshold offsets by fins (mismatch)
 
@@ -195,4 +206,4 @@ With `--listings`, the command reads ngspice logs that hold the deck's expanded 
 
 ## Tests
 
-`tests/suite_meas.sh` builds the program and the case generator `tests/cases/meas/generate_cases.cpp`, which writes synthetic waveforms and tables into `build/meas/cases` on every run. Those files are never committed. Their edges are linear ramps with a sample at each ramp's ends, so every crossing time is known exactly. The model bench's cases come from `tests/cases/meas/model/make_cases.sh`, and `stage` and `fins` read `tests/cases/meas/stage/ring.sp`, a small ring cell whose stage and fins are known, and broken copies that the suite makes of it. `mismatch` reads `tests/cases/meas/mismatch/units.sp`, an inverter of four units, one of eight and one of four fingers at the same fins and a cell whose fins an instance sets, and runs ngspice with the kit's models on decks around it for the draw check's cases, so the suite needs ngspice and the kit. The suite prints one `PASS` or `FAIL` line a case and exits non-zero on any failure.
+`tests/suite_meas.sh` builds the program and the case generator `tests/cases/meas/generate_cases.cpp`, which writes synthetic waveforms and tables into `build/meas/cases` on every run. Those files are never committed. Their edges are linear ramps with a sample at each ramp's ends, so every crossing time is known exactly. The model bench's cases come from `tests/cases/meas/model/make_cases.sh`, and `noisegroups` reads the ASCII raw files in `tests/cases/meas/noisegroups` (named `.noiseplot`, since the repository ignores `.raw`), a plot whose groups are known, and broken copies that the suite makes of it. `tests/suite_noise.sh` runs ngspice with the kit's models on a small deck of known noise and groups it as the model bench does. `mismatch` reads `tests/cases/meas/mismatch/units.sp`, an inverter of four units, one of eight and one of four fingers at the same fins and a cell whose fins an instance sets, and runs ngspice with the kit's models on decks around it for the draw check's cases, so the suite needs ngspice and the kit. The suite prints one `PASS` or `FAIL` line a case and exits non-zero on any failure.

@@ -11,3 +11,7 @@ The deck copied the ring's stage instead of reading it, so its four main units h
 ## Fix
 
 `lasma_meas stage` takes the stage of p0 from the netlist that the bench is given: every unit of lasma_dco that drives p0 from p135 or p180, whatever their count, and the bank on p0 with its switch lines held at the noise codes. It puts every noise source of the stage in one group. The bench fails when p0 has no main or no cross units, when `lasma_meas fins` finds other fins on the deck's node than on p0 in the ring, or when the groups do not sum to ngspice's `onoise_spectrum`. On the split copy the new ring part read -88.156 dBc/Hz and a node white density of 2.64652e-22 A²/Hz, and the signoff run at ss on the ring as built -88.157 dBc/Hz and 2.64653e-22 A²/Hz (schematic).
+
+## Later change
+
+The stage reader has since been removed. The deck now instantiates the whole DCO with its eight ring nodes held, so no stage is copied or read from the netlist and the fins check has nothing left to compare (design note "Ring noise from the DCO's own netlist").

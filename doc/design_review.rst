@@ -302,7 +302,11 @@ Its case names are those of ``tb/logic_bench.cpp``.
        the ring.
      - a second ring to keep right
      - The deck instantiates ``lasma_dco`` with its nodes held and groups ngspice's per-device noise by instance.
-     - Pending key ``ring-noise-own-netlist``.
+     - The model bench in the CI run of 656a484: at every corner the DCO's white phase noise within 0.0006 dB of the
+       old deck's in the CI run of 1ff1b1b and its flicker power within 1e-5, jitter 1.81, 2.13 and 1.38 ps (design
+       note on the ring noise from the DCO's own netlist). ``tests/suite_noise.sh`` groups a kit deck of known
+       resistors and a transistor, and ``tests/suite_meas.sh`` tests ``noisegroups`` and ``ringnoise``. The stage
+       reader is removed.
    * - R5-5
      - CI's benches spent about 245 CPU minutes, and on two cores the whole run took 163.9 minutes against CI's 120.
      - no landing on two cores
@@ -374,18 +378,27 @@ Its case names are those of ``tb/logic_bench.cpp``.
        retry; the retry limit sits 2 cycles above the longest freeze, and COARSE spends a fixed 409 cycles.
      - lock_time margin
      - A coarse search that decides each bit but the last early, and counts the last over its whole window (H3).
-     - Pending keys ``lock-margin`` and ``plan-middle-norm-cycles``.
+     - Row ``lock_time`` in the CI run of 656a484: 2.70, 2.39 and 2.85 us at tt, ss and ff over seeds 1 to 64, with
+       the seeds' spread printed (best, median, 90th percentile and bins of 100 ns), COARSE at most 266, 220 and 301
+       cycles. The logic bench's population case judges every search against the whole-window search on its law
+       (0 outside), case ``coarse_near_trial`` puts the target within a count of a trial code, and the Icarus cases
+       ``coarse_early`` and ``coarse_full_window`` time each decision against its trial's rate. The wide population
+       (78720 runs, by hand at 8d2c9bf) locked within 841 cycles (3.36 us), 15 runs after a retry.
    * - H3
      - The last bit's count also refuses a band that falls short, which an early decision could not tell from a
        reachable one at ss.
      - false cal_fail
      - As R6-4.
-     - As R6-4.
+     - Icarus case ``coarse_last_short``: code 1 4.5% slow at ss, N = 14, the last bit counts its whole window (61),
+       and the attempt locks with no failure. The logic with the last bit also deciding early, run once by hand on a
+       copy, decided it after 38 cycles with a count of 36 and failed the case.
    * - H5
      - A margin shown on seeds 1 to 64 alone would rest on the seeds that read better.
      - lock_time margin
      - A second list of 256 seeds, run once and recorded.
-     - As R6-4.
+     - Seeds 1001 to 1256 on the fits of the CI run of 656a484, run once outside CI with ``lasma_model lock --fit
+       FIT --lock-seeds 1001-1256``: 2.81, 2.83 and 3.12 us at tt, ss and ff, no seed over 3.2 us (README, loop,
+       lock and jitter).
    * - R6-5
      - ``make dco CORNER=ss TEMP=125`` on a fresh clone stopped in the tools' build, because make exports TEMP to
        every recipe and iverilog takes it as its temporary folder.

@@ -22,7 +22,7 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the CI run of c9ddba7 (`signoff run signoff/lasma.toml` on a
+Every figure below names the bench that printed it in the CI run of 656a484 (`signoff run signoff/lasma.toml` on a
 clean clone with an empty HOME, with the project's tests beside it), and says whether it comes from the schematic
 (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or from the model (the C++
 loop model around the Verilated logic, fitted by the model bench to that corner's schematic block runs). The limits
@@ -41,10 +41,10 @@ are the specification's.
 | power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW | loop, schematic |
 | model against transistors on the phase step, largest difference | at most 20% of the step | 3.94% | 0.88% | 5.89% | loop, model and schematic |
 | settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle, schematic and behavioural DCO |
-| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.57 us | 3.44 us | 3.49 us | model |
-| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.77 to 4.61 MHz | 3.91 to 4.49 MHz | 3.67 to 4.17 MHz | model |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.19 dB | 1.30 dB | 1.15 dB | model |
-| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.76 ps | 2.10 ps | 1.38 ps | model (ss is the row) |
+| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 2.70 us | 2.39 us | 2.85 us | model |
+| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.77 to 4.81 MHz | 3.89 to 4.74 MHz | 3.58 to 4.12 MHz | model |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.26 dB | 1.36 dB | 1.17 dB | model |
+| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.81 ps | 2.13 ps | 1.38 ps | model (ss is the row) |
 | logic bench failed checks, and unknown outputs after reset | 0, 0 | 0, 0 | | | logic, model and Icarus |
 | TDC words decoded with the wrong sign over a reference period | 0 | 0 of 72 | 0 of 71 | 0 of 73 | tdc, schematic |
 | divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.96 GHz) | 1 (3.59 GHz) | 1 (4.53 GHz) | div, schematic |
@@ -85,7 +85,7 @@ The 8-fin finger is where the rule reaches its 20 mV floor. The banks were sized
 4.36 fF, bridges 104 and 48 fF). The attempts that led to these fins are in the design-failure note on the ring's
 units.
 
-In the CI run of c9ddba7 the phase bench read 2.02 ps worst at ss (seed 16), with a zero-offset error of 0.08 ps at
+In the CI runs of c9ddba7 and 656a484 the phase bench read 2.02 ps worst at ss (seed 16), with a zero-offset error of 0.08 ps at
 3.4905 GHz and a spread of 1.14 ps (ring nodes 0.81 ps, buffers 0.65 ps), against 2.88 ps (seed 23) and a spread of
 1.18 ps on the unit instances in the CI run of 07ab60b. The expanded fingers are named and ordered otherwise, so each
 seed draws its offsets onto other transistors, and the spread moved by 3%, inside its 13% standard error. The
@@ -110,22 +110,35 @@ the same deck at 1 ps read 1.84% on the unit instances. A loop bench on a law fi
 for its CPU and dropped (design-failure note on that law).
 
 Lock from reset is judged over seeds 1 to 64, each with every N and starting phase (5120 runs a corner). The
-median of the seeds' worst runs is 3.10, 2.94 and 3.16 us at tt, ss and ff. The worst runs spent 409 cycles in
-COARSE, 183, 181 and 203 in MIDDLE and 164, 125 and 167 in NORM, each in one attempt, and the longest MIDDLE of
-any run was 250, 212 and 235 cycles, under the 256 at which a MIDDLE try is retried. The margin at tt and ff, under
-20%, is set by the fixed COARSE count and by MIDDLE and NORM (pending keys lock-margin and plan-middle-norm-cycles).
+seeds' worst runs lie between 2.22 and 2.70 us at tt (median 2.36 us), 1.99 and 2.39 us at ss (2.07 us) and 2.48 and
+2.85 us at ff (2.57 us), so every corner keeps more than 20% of the 4 us. The worst runs spent 261, 204 and 298
+cycles in COARSE, 200, 170 and 100 in MIDDLE and 163, 130 and 174 in NORM, each in one attempt, and the longest
+MIDDLE of any run was 200, 212 and 209 cycles. The coarse search decides each bit but the last as soon as its count
+shows the sign, and counts the last bit over its whole window (logic's user guide, COARSE), which took COARSE from a
+fixed 409 cycles to at most 266, 220 and 301. Seeds 1001 to 1256, run once outside CI on this run's fits
+(`build/bin/lasma_model lock --fit build/signoff/lasma/spec/model/CORNER/lasma_fit.txt --lock-seeds 1001-1256`,
+20480 runs a corner), read 2.81, 2.83 and 3.12 us at tt, ss and ff, with no seed over 3.2 us and no run missed; the
+worst at ss came after a MIDDLE retry within its first attempt. The logic bench's wide population (78720 runs)
+locked within 841 cycles (3.36 us), 15 runs after a retry.
 
-The jitter at ss breaks down (model, each source alone, largest over N) into 1.96 ps from the ring's white FM,
-1.55 ps from its flicker FM, and 0.71, 0.73 and 0.72 ps from the receiver, the TDC line and the retiming flop,
+The jitter at ss breaks down (model, each source alone, largest over N) into 1.93 ps from the ring's white FM,
+1.68 ps from its flicker FM, and 0.72, 0.73 and 0.71 ps from the receiver, the TDC line and the retiming flop,
 each with the logic's own fine dither. The TDC's mean tap is a design target of 6 to 12 ps, not a limit: 8.29 ps
 at tt, 11.18 ps at ss and 6.43 ps at ff (tdc, schematic). In the settling run of 100 reference cycles the logic raised
 lock at cycles 68, 70 and 66 (272, 280 and 264 ns after the reference started) at tt, ss and ff, and held it, in
 TRACK, through the judged last 20 cycles (schematic, behavioural DCO).
 
-The logic bench passed every check on the committed fits, which equal those that the model bench wrote in this run,
-and the logic fault failed 12 checks of its drift case, so it is caught. The ring fault was caught at ss: on its
-slower ring the search visited up to 3.26 GHz, every run at N = 13 and 14 ended in cal_fail (2048 runs), and
-lock_time printed the 40 us bound (4.02 us at tt and 3.76 us at ff).
+The ring's noise comes from the whole DCO as the netlist draws it, with its eight nodes held at their levels at 64
+points of the cycle, and ngspice's noise of every device summed by instance (note on the ring noise from the DCO's
+own netlist). Against the deck that rebuilt p0's stage, the DCO's white phase noise rose by 0.0003 to 0.0006 dB and
+its flicker power stayed within 1e-5 at every corner (CI runs of 1ff1b1b and 656a484). The jitter rose from 2.10
+to 2.13 ps at ss with the coarse search's change, not with the noise.
+
+The logic bench passed every check on the committed fits, which the model bench wrote in the CI run of c9ddba7;
+this run's fits differ from them only in the ring's two noise figures. The logic fault failed 12 checks of its drift
+case, so it is caught. The ring fault was caught at ss: on its slower ring the search visited up to 3.26 GHz, every
+run at N = 13 and 14 ended in cal_fail (2048 runs), and lock_time printed the 40 us bound (2.92 us at tt and
+2.99 us at ff).
 
 The plots `doc/dco_tuning_tt.png` and `doc/loop_lock_tt.png` show the DCO's bands and the transistor loop's
 response to its phase step at tt (schematic), from an earlier landing's runs of the four-unit ring;

@@ -5,7 +5,7 @@ a 250 MHz reference and delivers N times its frequency, for N from 10 to 14, on 
 DCO is a four-stage pseudo-differential inverter ring with a 6-bit coarse bank on its nodes and 6-bit middle and
 fine banks behind series bridging capacitors, so that the fine step is shrunk twice.
 
-Every figure here names the bench that printed it in the CI run of c9ddba7 (`signoff run signoff/lasma.toml` on a
+Every figure here names the bench that printed it in the CI run of 656a484 (`signoff run signoff/lasma.toml` on a
 clean clone) and says whether it is from the schematic (hand-written SPICE on the kit's BSIM-CMG models, with ideal
 bank capacitors, estimated wire loads of 0.15 fF a net and no extraction) or from the model (the C++ loop model
 around the Verilated logic, fitted by the model bench to that corner's schematic block runs).
@@ -92,31 +92,34 @@ c481c83).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 3.57 us | 3.44 us | 3.49 us |
-| lock from reset, median of the seeds' worst runs | | 3.10 us | 2.94 us | 3.16 us |
-| lock from reset, 90th percentile of the seeds' worst runs | | 3.28 us | 3.08 us | 3.35 us |
-| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.77 to 4.61 MHz | 3.91 to 4.49 MHz | 3.67 to 4.17 MHz |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.19 dB | 1.30 dB | 1.15 dB |
-| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 1.76 ps | 2.10 ps | 1.38 ps |
+| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 2.70 us | 2.39 us | 2.85 us |
+| lock from reset, median of the seeds' worst runs | | 2.36 us | 2.07 us | 2.57 us |
+| lock from reset, 90th percentile of the seeds' worst runs | | 2.48 us | 2.24 us | 2.68 us |
+| lock from reset, worst of seeds 1001 to 1256, run once outside CI on this run's fits | | 2.81 us | 2.83 us | 3.12 us |
+| bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.77 to 4.81 MHz | 3.89 to 4.74 MHz | 3.58 to 4.12 MHz |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.26 dB | 1.36 dB | 1.17 dB |
+| random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 1.81 ps | 2.13 ps | 1.38 ps |
 | fastest DCO frequency driven from reset to lock | | 3.93 GHz | 3.78 GHz | 4.50 GHz |
 | free-running ring near 3.0 GHz, L(1 MHz) | | -90.9 dBc/Hz | -89.4 dBc/Hz | -91.5 dBc/Hz |
 
 Every figure in this table is from the model, fitted at the corner by the model bench: the DCO law from ten
 transistor code sets, the TDC's eight flip points, the block delays, the ring's ISF from 48 charge kicks and its
-node noise from .noise at 64 points of the cycle (every device on the node as the netlist builds it: the main
-and cross-coupling inverters with all their fingers, the bank's switches at the noise codes and the leakers), and the edge noise of the receiver, TDC line and retiming flop
+node noise from .noise at 64 points of the cycle (the whole DCO as the netlist draws it, its eight ring nodes held
+at their levels and the current into one node read, every device a source of its own), and the edge noise of the
+receiver, TDC line and retiming flop
 from .noise at their switching points. The jitter is an estimate from the ISF and .noise, since ngspice has no
-periodic noise analysis. It breaks down at ss (each source alone, largest over N) into 1.96 ps from the ring's
-white FM, 1.55 ps from its flicker FM, and 0.71, 0.73 and 0.72 ps from the receiver, the TDC line and the
-retiming flop. The worst lock runs spent 409 cycles in COARSE, 183, 181 and 203 in MIDDLE and 164, 125 and 167 in
-NORM at tt, ss and ff, each in one attempt.
+periodic noise analysis. It breaks down at ss (each source alone, largest over N) into 1.93 ps from the ring's
+white FM, 1.68 ps from its flicker FM, and 0.72, 0.73 and 0.71 ps from the receiver, the TDC line and the
+retiming flop. The coarse search decides each bit but the last as soon as its count shows the sign. The worst lock
+runs spent 261, 204 and 298 cycles in COARSE, 200, 170 and 100 in MIDDLE and 163, 130 and 174 in NORM at tt, ss and
+ff, each in one attempt.
 
 ## Logic (logic bench)
 
 The Verilated logic, closed around the model on the committed tt, ss and ff fits, failed none of its checks, and the
 Icarus testbench passed its cases with no unknown output after reset, with and without clk_ref running (model and
-RTL). The committed fits are those that the model bench wrote in this run, committed after it (its logic bench ran
-on the fits of 07ab60b, whose flips differ by up to 0.001 ps), and a run of the logic bench on them failed no check.
+RTL). The committed fits are those that the model bench wrote in the CI run of c9ddba7; this run's fits differ from
+them only in the ring's two noise figures.
 The cases and their figures are in the logic's user guide.
 
 ## Blocks

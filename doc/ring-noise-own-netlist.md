@@ -84,8 +84,23 @@ amplitude change of 0.007%, which only a new sample path through the loop's quan
 The node-noise decks now cost about 30 s of CPU at tt, against 1 s for the stage alone. The flips took 291 s against
 228 s, since this run went with three threads and the CI run with one. The flips are not part of this change.
 
+## Every corner
+
+The whole CI run of 656a484 ran the new deck at every corner. Beside the CI run of 1ff1b1b (model, schematic), the
+DCO's white phase noise rose by a few ten-thousandths of a dB and the flicker power held to 1e-5. The jitter rose at
+every corner with the coarse search's change, as at tt.
+
+| Corner | dco_white_dbc_hz, old | new | dco_flicker_corner_hz, old | new | jitter_ps, old | new |
+|---|---|---|---|---|---|---|
+| tt | -93.0359 | -93.0353 | 922009 | 921884 | 1.757 | 1.809 |
+| ss | -90.7635 | -90.7633 | 525387 | 525356 | 2.099 | 2.129 |
+| ff | -95.3663 | -95.3659 | 1467790 | 1467652 | 1.375 | 1.382 |
+
+At ss the shares by instance read 41.0% (xb3), 57.1% (xx0b) and 1.9% (xk0) of the white noise and 92.7% and 7.3% of
+the flicker, against 41.0%, 57.1% and 1.9%, and 92.7% and 7.3%, for the old deck's groups taken together.
+
 ## What was not run
 
-Only tt was run. The ss and ff corners are left to the next whole CI run, and no fault run was made. The whole test
-set (`tests/run.sh`) passed at 64b0d27 with 699 cases and the one listed miss of the model's suite, and the noise
-suite's deck runs the kit's models through the same grouping as the bench.
+The ring fault's model bench ran the new deck at every corner in the same CI run and was caught at ss as before. The
+whole test set passed there with 699 cases and the one listed miss of the model's suite, and the noise suite's deck
+runs the kit's models through the same grouping as the bench.

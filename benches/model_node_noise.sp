@@ -22,6 +22,11 @@ Vp225 p225 0 dc 0
 Vp270 p270 0 dc 0
 Vp315 p315 0 dc 0
 
+* start each operating point with gmin stepping
+* Newton iteration from zero never converges on the held DCO, so every point went to gmin stepping after a full
+* direct attempt; skipping that attempt gives the same solution (the groups within 2e-7) at a quarter less CPU.
+.option noopiter
+
 * one noise run a bias point, its spectral plot written whole
 * The default sparse solver is kept, because KLU gives wrong .noise results. The plot is written to a raw file rather
 * than summed here, since ngspice names some parts twice and a reference by name reaches only one of them.

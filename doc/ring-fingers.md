@@ -59,4 +59,4 @@ The model bench at tt with fingers read lock 3.568 us (worst of seeds 1 to 64), 
 07ab60b. The CI run of c9ddba7 read lock 3.568, 3.444 and 3.492 us at tt, ss and ff, 0.08 to 0.11 us later than the
 CI run of 07ab60b, on fits whose law constants moved by a few parts in a million and whose flips by 0.001 ps. The
 worst run is one of 5120 a corner, and its MIDDLE and NORM cycles move with such changes by tens of cycles, as the
-review found on other seeds (design review R6-4, pending key lock-margin).
+review found on other seeds (design review R6-4). The coarse search that decides early has since taken lock to 2.70, 2.39 and 2.85 us (CI run of 656a484).

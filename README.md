@@ -22,7 +22,7 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the CI run of 656a484 (`signoff run signoff/lasma.toml` on a
+Every figure below names the bench that printed it in the CI run of 4d94ae0 (`signoff run signoff/lasma.toml` on a
 clean clone with an empty HOME, with the project's tests beside it), and says whether it comes from the schematic
 (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or from the model (the C++
 loop model around the Verilated logic, fitted by the model bench to that corner's schematic block runs). The limits
@@ -43,7 +43,7 @@ are the specification's.
 | settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle, schematic and behavioural DCO |
 | lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 2.70 us | 2.39 us | 2.85 us | model |
 | bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.77 to 4.81 MHz | 3.89 to 4.74 MHz | 3.58 to 4.12 MHz | model |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.26 dB | 1.36 dB | 1.17 dB | model |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.34 dB | 1.36 dB | 1.17 dB | model |
 | random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.81 ps | 2.13 ps | 1.38 ps | model (ss is the row) |
 | logic bench failed checks, and unknown outputs after reset | 0, 0 | 0, 0 | | | logic, model and Icarus |
 | TDC words decoded with the wrong sign over a reference period | 0 | 0 of 72 | 0 of 71 | 0 of 73 | tdc, schematic |
@@ -85,7 +85,7 @@ The 8-fin finger is where the rule reaches its 20 mV floor. The banks were sized
 4.36 fF, bridges 104 and 48 fF). The attempts that led to these fins are in the design-failure note on the ring's
 units.
 
-In the CI runs of c9ddba7 and 656a484 the phase bench read 2.02 ps worst at ss (seed 16), with a zero-offset error of 0.08 ps at
+In the CI runs of c9ddba7 and 4d94ae0 the phase bench read 2.02 ps worst at ss (seed 16), with a zero-offset error of 0.08 ps at
 3.4905 GHz and a spread of 1.14 ps (ring nodes 0.81 ps, buffers 0.65 ps), against 2.88 ps (seed 23) and a spread of
 1.18 ps on the unit instances in the CI run of 07ab60b. The expanded fingers are named and ordered otherwise, so each
 seed draws its offsets onto other transistors, and the spread moved by 3%, inside its 13% standard error. The
@@ -115,11 +115,16 @@ seeds' worst runs lie between 2.22 and 2.70 us at tt (median 2.36 us), 1.99 and 
 cycles in COARSE, 200, 170 and 100 in MIDDLE and 163, 130 and 174 in NORM, each in one attempt, and the longest
 MIDDLE of any run was 200, 212 and 209 cycles. The coarse search decides each bit but the last as soon as its count
 shows the sign, and counts the last bit over its whole window (logic's user guide, COARSE), which took COARSE from a
-fixed 409 cycles to at most 266, 220 and 301. Seeds 1001 to 1256, run once outside CI on this run's fits
+fixed 409 cycles to at most 266, 220 and 301. Seeds 1001 to 1256, run once outside CI on the fits of the CI run of 656a484
 (`build/bin/lasma_model lock --fit build/signoff/lasma/spec/model/CORNER/lasma_fit.txt --lock-seeds 1001-1256`,
 20480 runs a corner), read 2.81, 2.83 and 3.12 us at tt, ss and ff, with no seed over 3.2 us and no run missed; the
 worst at ss came after a MIDDLE retry within its first attempt. The logic bench's wide population (78720 runs)
 locked within 841 cycles (3.36 us), 15 runs after a retry.
+
+The peaking at tt read 1.26 dB in the CI run of 656a484 and 1.34 dB in this run, on fits whose ring noise figures
+differ by a part in 10^11 (the node-noise deck's operating points now start at gmin stepping). A change that small
+sends the seeded loop down another path through its quantized decisions, so one seed's peaking scatters by about
+0.1 dB, and the row's margin at ss, 0.14 dB, is about that scatter.
 
 The jitter at ss breaks down (model, each source alone, largest over N) into 1.93 ps from the ring's white FM,
 1.68 ps from its flicker FM, and 0.72, 0.73 and 0.71 ps from the receiver, the TDC line and the retiming flop,
@@ -147,8 +152,11 @@ yet.
 
 ### CPU time
 
-The CI run of c9ddba7 took 29.1 minutes on eight cores and 9382 s of user and system CPU (`/usr/bin/time`), 65.9% of
-the 14227 s of the CI run of 2e86722 run after it on the same host; doc/cpu.md gives each bench's CPU a corner.
+The CI run of 4d94ae0 took 31.8 minutes on eight cores and 10238 s of user and system CPU (`/usr/bin/time`). The CI
+run of 229fd05, before the coarse search that decides early and the node-noise deck of the whole DCO, took 9576 s
+right after the CI run of 656a484 (10364 s) on the same host, but the benches that neither change touches moved by
+up to 12.8% between these runs. Measured on their parts, the two changes add about 160 s, 1.7%, most of it in the
+node-noise decks. doc/cpu.md gives each bench's CPU a corner.
 
 ## Running
 

@@ -31,36 +31,61 @@ as each seed draws onto other transistors), the model agreement at tt (3.94 agai
 halve the dco bench and take two fifths off the loop deck; the loop bench's flips searched to 1/4 ps; and the
 benches' parts kept to signoff's thread budget.
 
-## Each bench, CI run of c9ddba7
+## The coarse search and the node-noise deck, three more whole CI runs
+
+| Run | Commit | Wall | User CPU | System CPU | CPU in all | Against run 6 |
+|---|---|---|---|---|---|---|
+| 5 | 656a484 | 31.0 min | 10216 s | 148 s | 10364 s | 108.2% |
+| 6 | 229fd05 | 29.7 min | 9444 s | 132 s | 9576 s | 100% |
+| 7 | 4d94ae0 | 31.8 min | 10089 s | 150 s | 10238 s | 106.9% |
+
+Run 6 is the commit before the coarse search that decides early and the node-noise deck of the whole DCO, run right
+after run 5 on the same host. Run 7 adds the node-noise deck's start at gmin stepping and docs. The host's speed
+moved more between these runs than the work did. The dco, phase, loop, settle and tdc benches, which this work does
+not touch, took 6298 CPU s in run 5, 5584 s in run 6 and 5926 s in run 7, up to 12.8% apart.
+
+The work's own cost was therefore measured on its parts. The node-noise decks of the whole DCO take 23.2 s of
+ngspice CPU at tt alone on the host (`signoff sim signoff/lasma.toml model --corner tt` at fe22634), and 31.7,
+38.6 and 39.7 s at tt, ss and ff under run 7's load, against about 1 s for the stage that the bench built before.
+The bench's own tools around them add about 8 s a corner. `lasma_model figures` takes 64.8 CPU s at tt on the
+committed fit against 68.5 s with the search of six whole windows, since every calibration ends its search sooner.
+The model bench runs six times in CI with the ring fault's reruns, so the work adds about 6 × (23 + 8 − 4) = 160 s
+on an unloaded host, 1.7% of run 6. No cut elsewhere that keeps every measurement as it is was found. Two were
+tried and not taken: 32 bias points instead of 64 in the node-noise deck (half its CPU, with the white noise
+0.023 dB lower at tt, which would lower the jitter on paper), and the flip decks started at gmin stepping (no
+saving, since their direct iteration converges).
+
+## Each bench, CI run of 4d94ae0
 
 CPU and wall time a corner, in seconds, for tt, ss and ff. The time-out is signoff's, for one run of the bench at a
-corner, and is at least 3.5 times the largest CPU a corner: twice that CPU on a host 1.74 times slower, the slowest
-on record. A bench gets one core under signoff, so its wall time is its CPU.
+corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 7: twice that CPU on a host 1.74 times
+slower, the slowest on record. A bench gets one core under signoff, so its wall time is its CPU.
 
-| Bench | CPU a corner | Wall a corner | Time-out | 3.5 times the largest CPU | ngspice CPU a corner in run 1 |
+| Bench | CPU a corner | Wall a corner | Largest CPU a corner, runs 5 to 7 | Time-out | 3.5 times that CPU |
 |---|---|---|---|---|---|
-| dco | 405, 394, 393 | 427, 413, 411 | 35 min | 23.6 min | 1061, 1049, 1067 |
-| phase | ss: 468 | 487 | 35 min | 27.3 min | ss: 646 |
-| loop | 624, 721, 619 | 646, 742, 643 | 50 min | 42.0 min | 1209, 1334, 1197 |
-| settle | 479, 478, 458 | 503, 493, 476 | 40 min | 27.9 min | 535, 487, 501 |
-| model | 409, 647, 409 | 383, 617, 386 | 45 min | 37.7 min | 481, 746, 472 |
-| tdc | 190, 198, 187 | 195, 209, 201 | 20 min | 11.6 min | 211, 219, 206 |
-| div | 152, 157, 149 | 156, 164, 149 | 20 min | 9.2 min | 267, 273, 264 |
-| retime | 19, 20, 24 | 19, 20, 24 | 15 min | 1.4 min | 22, 22, 19 |
-| refrx | 2, 2, 2 | 2, 2, 2 | 10 min | 0.1 min | 2, 2, 3 |
-| logic (no corners) | 62 | 61 | 20 min | 3.6 min | |
-| fault ring_pullup_flavour (model bench on the faulty ring) | 384, 627, 390 | 344, 606, 350 | 45 min | | |
-| fault recentre_offset_sign (logic bench) | 86 | 71 | 20 min | | |
+| dco | 420, 433, 434 | 440, 448, 452 | 468 | 35 min | 27.3 min |
+| phase | ss: 526 | 548 | 564 | 35 min | 32.9 min |
+| loop | 675, 747, 661 | 694, 771, 682 | 787 | 50 min | 45.9 min |
+| settle | 486, 507, 504 | 512, 517, 515 | 524 | 40 min | 30.6 min |
+| model | 477, 771, 471 | 440, 734, 454 | 771 | 50 min | 45.0 min |
+| tdc | 235, 222, 207 | 245, 228, 220 | 235 | 20 min | 13.7 min |
+| div | 169, 169, 152 | 173, 172, 156 | 180 | 20 min | 10.5 min |
+| retime | 21, 19, 22 | 24, 23, 25 | 26 | 15 min | 1.5 min |
+| refrx | 4, 4, 4 | 5, 4, 5 | 4 | 10 min | 0.2 min |
+| logic (no corners) | 68 | 68 | 72 | 20 min | 4.2 min |
+| fault ring_pullup_flavour (model bench on the faulty ring) | 432, 650, 430 | 395, 630, 390 | 650 | 50 min | |
+| fault recentre_offset_sign (logic bench) | 94 | 77 | 97 | 20 min | |
 
 The model bench's wall time at tt and ff is below its CPU, since the model's bandwidth runs its five N in child
-processes side by side. Run 1's column counts only each bench's ngspice runs, as its benches printed them (cpu_s).
-In run 3 the benches took 7667 CPU s, the two faults 1487 s, and the build, the tests and signoff itself about
-230 s. The ring fault reruns the model bench at every corner, since its row is lock_time, and costs 1401 CPU s, 15%
-of the run.
+processes side by side. In run 7 the benches took 8408 CPU s, the two faults 1606 s, and the build, the tests and
+signoff itself about 225 s. The model bench at ss reached 771 s in run 7 (705 s in run 5 and 682 s in run 6), which
+put 3.5 times its CPU at the 45 minutes that it had, so its time-out is now 50 minutes. The ring fault reruns the
+model bench at every corner, since its row is lock_time, and costs 1512 CPU s, 15% of the run.
 
-The model bench's flip search is its largest part: 238, 471 and 230 CPU s at tt, ss and ff, against 180, 345 and
-181 s for the loop bench's search to 1/4 ps. At ss the flops near a flip take longer than 100 ps to resolve, and
-those runs go again with the long reads (the TDC flip record).
+The model bench's flip search is its largest part: 526 CPU s at ss in run 7. At ss the flops near a flip take
+longer than 100 ps to resolve, and those runs go again with the long reads (the TDC flip record).
+
+The per-bench CPU of the CI run of c9ddba7 and the ngspice CPU of run 1 are in this file's history.
 
 ## What open work adds
 
@@ -68,12 +93,11 @@ those runs go again with the long reads (the TDC flip record).
 |---|---|
 | the logic's OpenROAD flow, one run with no corners | up to 10 min (the plan's budget, not measured) |
 | the second circuit fault and the wire-load fault, each on a short ring bench of a few CPU minutes a corner, rerun at three corners | about 20 min for both |
-| a coarse search that decides its bits early (lock margin) | a little less in the model's lock runs |
 | make wires and the crossings | none in CI; they run outside it |
 
 ## Two cores
 
-On two cores signoff runs two bench runs at once, each on its own core, so CI takes at least half its CPU. Run 3's
-9382 s would take at least 78 minutes on two cores of this host, and about 90 with the work above, within CI's 120
-minutes. A host 1.74 times slower needs at least 136 minutes for run 3 alone, so a two-core host of that speed
+On two cores signoff runs two bench runs at once, each on its own core, so CI takes at least half its CPU. Run 7's
+10238 s would take at least 85 minutes on two cores of this host, and about 100 with the work above, within CI's 120
+minutes. A host 1.74 times slower needs at least 148 minutes for run 7 alone, so a two-core host of that speed
 stays out of reach (pending key ci-two-cores). No run was made on two cores.

@@ -5,7 +5,7 @@ a 250 MHz reference and delivers N times its frequency, for N from 10 to 14, on 
 DCO is a four-stage pseudo-differential inverter ring with a 6-bit coarse bank on its nodes and 6-bit middle and
 fine banks behind series bridging capacitors, so that the fine step is shrunk twice.
 
-Every figure here names the bench that printed it in the CI run of 656a484 (`signoff run signoff/lasma.toml` on a
+Every figure here names the bench that printed it in the CI run of 4d94ae0 (`signoff run signoff/lasma.toml` on a
 clean clone) and says whether it is from the schematic (hand-written SPICE on the kit's BSIM-CMG models, with ideal
 bank capacitors, estimated wire loads of 0.15 fF a net and no extraction) or from the model (the C++ loop model
 around the Verilated logic, fitted by the model bench to that corner's schematic block runs).
@@ -95,9 +95,9 @@ c481c83).
 | lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 2.70 us | 2.39 us | 2.85 us |
 | lock from reset, median of the seeds' worst runs | | 2.36 us | 2.07 us | 2.57 us |
 | lock from reset, 90th percentile of the seeds' worst runs | | 2.48 us | 2.24 us | 2.68 us |
-| lock from reset, worst of seeds 1001 to 1256, run once outside CI on this run's fits | | 2.81 us | 2.83 us | 3.12 us |
+| lock from reset, worst of seeds 1001 to 1256, run once outside CI on the fits of the CI run of 656a484 | | 2.81 us | 2.83 us | 3.12 us |
 | bandwidth after the refinement, N = 10 to 14 | 3 to 8 MHz | 3.77 to 4.81 MHz | 3.89 to 4.74 MHz | 3.58 to 4.12 MHz |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.26 dB | 1.36 dB | 1.17 dB |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.34 dB | 1.36 dB | 1.17 dB |
 | random jitter 10 kHz to 100 MHz, worst of N = 10, 12, 14 | at most 5 ps at ss | 1.81 ps | 2.13 ps | 1.38 ps |
 | fastest DCO frequency driven from reset to lock | | 3.93 GHz | 3.78 GHz | 4.50 GHz |
 | free-running ring near 3.0 GHz, L(1 MHz) | | -90.9 dBc/Hz | -89.4 dBc/Hz | -91.5 dBc/Hz |

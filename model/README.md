@@ -134,7 +134,7 @@ CPU time of each command on this machine, with the logic of this tree, on the ss
 
 The lock runs go one after another. The bandwidth sweep takes most of the time: 16 frequencies, two loops, 132,000 cycles each, for each of five N. The five N run side by side, each in a child process of its own, and each is seeded by its N, so the figures are those of a run one after another; a child that fails or answers short stops the model with an error. Every count is fixed in runs.cpp, so a run's length never depends on the machine's speed. The step command also reads a fit without the six noise keys (the loop bench's noiseless fit), and every other command refuses one.
 
-These are model figures from `lasma_model figures --fit FIT --seed 1 --lock-seeds 1-64`, on the fits that the model bench wrote from the schematic at each corner, as the model bench printed them in the CI run of 656a484 (its fits differ from the committed ones, those of the CI run of c9ddba7, only in the ring's two noise figures). The jitter is an estimate from the ring's ISF and .noise and the blocks' edge noise.
+These are model figures from `lasma_model figures --fit FIT --seed 1 --lock-seeds 1-64`, on the fits that the model bench wrote from the schematic at each corner, as the model bench printed them in the CI run of 4d94ae0 (its fits differ from the committed ones, those of the CI run of c9ddba7, only in the ring's two noise figures). The jitter is an estimate from the ring's ISF and .noise and the blocks' edge noise.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -145,14 +145,14 @@ These are model figures from `lasma_model figures --fit FIT --seed 1 --lock-seed
 | longest COARSE, MIDDLE, NORM of any run | 266, 200, 174 | 220, 212, 158 | 301, 209, 199 |
 | fastest frequency driven from reset to lock | 3.93 GHz | 3.78 GHz | 4.50 GHz |
 | bandwidth, N = 10 to 14 | 3.77 to 4.81 MHz | 3.89 to 4.74 MHz | 3.58 to 4.12 MHz |
-| peaking, largest | 1.26 dB | 1.36 dB | 1.17 dB |
+| peaking, largest | 1.34 dB | 1.36 dB | 1.17 dB |
 | refined KP_SMALL, N = 10 to 14 | 0.66 to 1.12 | 0.67 to 0.99 | 1.02 to 1.26 |
 | jitter 10 kHz to 100 MHz, N = 10, 12, 14 | 1.66, 1.81, 1.64 ps | 2.08, 2.13, 2.07 ps | 1.38, 1.33, 1.38 ps |
 | jitter with dco_white, dco_flicker alone (largest over N) | 1.47, 1.49 ps | 1.93, 1.68 ps | 1.22, 1.28 ps |
 | jitter with refrx, tdc, retime alone (largest over N) | 0.65, 0.67, 0.66 ps | 0.72, 0.73, 0.71 ps | 0.38, 0.44, 0.38 ps |
 | free-running ring near 3.0 GHz, L(1 MHz) | −90.9 dBc/Hz | −89.4 dBc/Hz | −91.5 dBc/Hz |
 
-The bins of 100 ns held 11, 39, 7, 6 and 1 of the seeds' worst runs from 2.2 µs at tt, 4, 35, 15, 6 and 4 from 1.9 µs at ss, and 8, 33, 18, 4 and 1 from 2.4 µs at ff. On seeds 1001 to 1256, run once outside CI on the same fits (`lasma_model lock --fit FIT --lock-seeds 1001-1256`), the worst of 20480 runs a corner read 2.81, 2.83 and 3.12 µs, no seed's worst passed 3.2 µs and no run missed; the worst at ss took a MIDDLE retry (329 cycles in MIDDLE) within its first attempt. Before the search decided early, the CI run of c9ddba7 read 3.57, 3.44 and 3.49 µs over seeds 1 to 64, with COARSE at 409 cycles in every run.
+The bins of 100 ns held 11, 39, 7, 6 and 1 of the seeds' worst runs from 2.2 µs at tt, 4, 35, 15, 6 and 4 from 1.9 µs at ss, and 8, 33, 18, 4 and 1 from 2.4 µs at ff. On seeds 1001 to 1256, run once outside CI on the fits of the CI run of 656a484 (`lasma_model lock --fit FIT --lock-seeds 1001-1256`), the worst of 20480 runs a corner read 2.81, 2.83 and 3.12 µs, no seed's worst passed 3.2 µs and no run missed; the worst at ss took a MIDDLE retry (329 cycles in MIDDLE) within its first attempt. Before the search decided early, the CI run of c9ddba7 read 3.57, 3.44 and 3.49 µs over seeds 1 to 64, with COARSE at 409 cycles in every run. The CI run of 656a484, whose fits differ from these by a part in 10^11 in the ring's noise figures, gave the same figures except the peaking at tt, 1.26 dB, so one seed's peaking scatters by about 0.1 dB.
 
 The figures for one source alone do not add in rss, because each source dithers the TDC differently and the refinement then sets a different small-signal gain. Every figure, alone or total, includes the logic's own fine-code dither, which runs in every locked run.
 

@@ -38,9 +38,11 @@ benches' parts kept to signoff's thread budget.
 | 5 | 656a484 | 31.0 min | 10216 s | 148 s | 10364 s | 108.2% |
 | 6 | 229fd05 | 29.7 min | 9444 s | 132 s | 9576 s | 100% |
 | 7 | 4d94ae0 | 31.8 min | 10089 s | 150 s | 10238 s | 106.9% |
+| 8 | 8449e9c | 32.9 min | 10246 s | 151 s | 10398 s | 108.6% |
 
 Run 6 is the commit before the coarse search that decides early and the node-noise deck of the whole DCO, run right
-after run 5 on the same host. Run 7 adds the node-noise deck's start at gmin stepping and docs. The host's speed
+after run 5 on the same host. Run 7 adds the node-noise deck's start at gmin stepping and docs, and run 8 the model
+bench's longer time-out and docs, with every figure as in run 7. The host's speed
 moved more between these runs than the work did. The dco, phase, loop, settle and tdc benches, which this work does
 not touch, took 6298 CPU s in run 5, 5584 s in run 6 and 5926 s in run 7, up to 12.8% apart.
 
@@ -58,23 +60,23 @@ saving, since their direct iteration converges).
 ## Each bench, CI run of 4d94ae0
 
 CPU and wall time a corner, in seconds, for tt, ss and ff. The time-out is signoff's, for one run of the bench at a
-corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 7: twice that CPU on a host 1.74 times
+corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 8: twice that CPU on a host 1.74 times
 slower, the slowest on record. A bench gets one core under signoff, so its wall time is its CPU.
 
-| Bench | CPU a corner | Wall a corner | Largest CPU a corner, runs 5 to 7 | Time-out | 3.5 times that CPU |
+| Bench | CPU a corner, run 7 | Wall a corner, run 7 | Largest CPU a corner, runs 5 to 8 | Time-out | 3.5 times that CPU |
 |---|---|---|---|---|---|
 | dco | 420, 433, 434 | 440, 448, 452 | 468 | 35 min | 27.3 min |
 | phase | ss: 526 | 548 | 564 | 35 min | 32.9 min |
 | loop | 675, 747, 661 | 694, 771, 682 | 787 | 50 min | 45.9 min |
 | settle | 486, 507, 504 | 512, 517, 515 | 524 | 40 min | 30.6 min |
 | model | 477, 771, 471 | 440, 734, 454 | 771 | 50 min | 45.0 min |
-| tdc | 235, 222, 207 | 245, 228, 220 | 235 | 20 min | 13.7 min |
+| tdc | 235, 222, 207 | 245, 228, 220 | 238 | 20 min | 13.9 min |
 | div | 169, 169, 152 | 173, 172, 156 | 180 | 20 min | 10.5 min |
 | retime | 21, 19, 22 | 24, 23, 25 | 26 | 15 min | 1.5 min |
 | refrx | 4, 4, 4 | 5, 4, 5 | 4 | 10 min | 0.2 min |
-| logic (no corners) | 68 | 68 | 72 | 20 min | 4.2 min |
-| fault ring_pullup_flavour (model bench on the faulty ring) | 432, 650, 430 | 395, 630, 390 | 650 | 50 min | |
-| fault recentre_offset_sign (logic bench) | 94 | 77 | 97 | 20 min | |
+| logic (no corners) | 68 | 68 | 80 | 20 min | 4.7 min |
+| fault ring_pullup_flavour (model bench on the faulty ring) | 432, 650, 430 | 395, 630, 390 | 769 | 50 min | 44.9 min |
+| fault recentre_offset_sign (logic bench) | 94 | 77 | 100 | 20 min | 5.8 min |
 
 The model bench's wall time at tt and ff is below its CPU, since the model's bandwidth runs its five N in child
 processes side by side. In run 7 the benches took 8408 CPU s, the two faults 1606 s, and the build, the tests and

@@ -1500,7 +1500,15 @@ void population(Context& context)
                 const double offset = double(o) / size.offsets;
                 long worst = -1;
                 int retries = 0, restarts = 0, unlocked = 0;
-                for (int n = n_lowest; n <= n_highest; ++n)
+                for (int n = n_lowest; n <= n_highest; ++n) {
+                    // whole-window search on this law, the same at every phase
+                    const Codes shift{offset, 0, 0};
+                    const double target = n * fit.reference_hz;
+                    const std::vector<int> outcomes = full_window_search(fit, shift, target);
+                    std::vector<double> errors;
+                    for (int code : outcomes)
+                        errors.push_back(search_error_pct(fit, shift, target, code));
+
                     for (int phase = 0; phase < size.phases; ++phase, ++index) {
                         ++planned;
                         PopulationRun run = population_run(fit, offset, run_seed(seed_index, file.corner, n, index), n,
@@ -1508,12 +1516,6 @@ void population(Context& context)
                         run.corner = file.corner;
                         run.scale = scale;
                         tally.add(run);
-                        const Codes shift{offset, 0, 0};
-                        const double target = n * fit.reference_hz;
-                        const std::vector<int> outcomes = full_window_search(fit, shift, target);
-                        std::vector<double> errors;
-                        for (int code : outcomes)
-                            errors.push_back(search_error_pct(fit, shift, target, code));
                         if (run.search_final >= 0)
                             search.add(run.search_final, outcomes, search_error_pct(fit, shift, target, run.search_final),
                                        errors, run.coarse_cycles);
@@ -1522,6 +1524,7 @@ void population(Context& context)
                         retries += run.retries;
                         restarts += run.restarts;
                     }
+                }
                 progress(format("%s %s law x%.4f coarse offset %.3f: worst lock %ld cycles, %d retries, %d restarts, "
                                 "%d without lock",
                                 name.c_str(), file.corner.c_str(), scale, offset, worst, retries, restarts, unlocked));

@@ -152,7 +152,8 @@ yet.
 
 ### CPU time
 
-The CI run of 4d94ae0 took 31.8 minutes on eight cores and 10238 s of user and system CPU (`/usr/bin/time`). The CI
+The CI run of d4cf21a took 32.3 minutes on eight cores and 10496 s of user and system CPU (`/usr/bin/time`), with
+every figure as in the CI run of 4d94ae0 (31.8 minutes, 10238 s). The CI
 run of 229fd05, before the coarse search that decides early and the node-noise deck of the whole DCO, took 9576 s
 right after the CI run of 656a484 (10364 s) on the same host, but the benches that neither change touches moved by
 up to 12.8% between these runs. Measured on their parts, the two changes add about 160 s, 1.7%, most of it in the

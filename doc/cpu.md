@@ -39,10 +39,11 @@ benches' parts kept to signoff's thread budget.
 | 6 | 229fd05 | 29.7 min | 9444 s | 132 s | 9576 s | 100% |
 | 7 | 4d94ae0 | 31.8 min | 10089 s | 150 s | 10238 s | 106.9% |
 | 8 | 8449e9c | 32.9 min | 10246 s | 151 s | 10398 s | 108.6% |
+| 9 | d4cf21a | 32.3 min | 10338 s | 158 s | 10496 s | 109.6% |
 
 Run 6 is the commit before the coarse search that decides early and the node-noise deck of the whole DCO, run right
 after run 5 on the same host. Run 7 adds the node-noise deck's start at gmin stepping and docs, and run 8 the model
-bench's longer time-out and docs, with every figure as in run 7. The host's speed
+bench's longer time-out and docs, and run 9 a logic-bench cleanup and docs, each with every figure as in run 7. The host's speed
 moved more between these runs than the work did. The dco, phase, loop, settle and tdc benches, which this work does
 not touch, took 6298 CPU s in run 5, 5584 s in run 6 and 5926 s in run 7, up to 12.8% apart.
 
@@ -57,32 +58,32 @@ tried and not taken: 32 bias points instead of 64 in the node-noise deck (half i
 0.023 dB lower at tt, which would lower the jitter on paper), and the flip decks started at gmin stepping (no
 saving, since their direct iteration converges).
 
-## Each bench, CI run of 4d94ae0
+## Each bench, CI run of d4cf21a
 
 CPU and wall time a corner, in seconds, for tt, ss and ff. The time-out is signoff's, for one run of the bench at a
-corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 8: twice that CPU on a host 1.74 times
+corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 9: twice that CPU on a host 1.74 times
 slower, the slowest on record. A bench gets one core under signoff, so its wall time is its CPU.
 
-| Bench | CPU a corner, run 7 | Wall a corner, run 7 | Largest CPU a corner, runs 5 to 8 | Time-out | 3.5 times that CPU |
+| Bench | CPU a corner, run 9 | Wall a corner, run 9 | Largest CPU a corner, runs 5 to 9 | Time-out | 3.5 times that CPU |
 |---|---|---|---|---|---|
-| dco | 420, 433, 434 | 440, 448, 452 | 468 | 35 min | 27.3 min |
-| phase | ss: 526 | 548 | 564 | 35 min | 32.9 min |
-| loop | 675, 747, 661 | 694, 771, 682 | 787 | 50 min | 45.9 min |
-| settle | 486, 507, 504 | 512, 517, 515 | 524 | 40 min | 30.6 min |
-| model | 477, 771, 471 | 440, 734, 454 | 771 | 50 min | 45.0 min |
-| tdc | 235, 222, 207 | 245, 228, 220 | 238 | 20 min | 13.9 min |
-| div | 169, 169, 152 | 173, 172, 156 | 180 | 20 min | 10.5 min |
-| retime | 21, 19, 22 | 24, 23, 25 | 26 | 15 min | 1.5 min |
-| refrx | 4, 4, 4 | 5, 4, 5 | 4 | 10 min | 0.2 min |
-| logic (no corners) | 68 | 68 | 80 | 20 min | 4.7 min |
-| fault ring_pullup_flavour (model bench on the faulty ring) | 432, 650, 430 | 395, 630, 390 | 769 | 50 min | 44.9 min |
-| fault recentre_offset_sign (logic bench) | 94 | 77 | 100 | 20 min | 5.8 min |
+| dco | 435, 411, 438 | 455, 430, 458 | 468 | 35 min | 27.3 min |
+| phase | ss: 500 | 520 | 564 | 35 min | 32.9 min |
+| loop | 647, 766, 655 | 668, 791, 680 | 787 | 50 min | 45.9 min |
+| settle | 477, 535, 511 | 502, 547, 524 | 535 | 40 min | 31.2 min |
+| model | 490, 737, 509 | 454, 703, 490 | 771 | 50 min | 45.0 min |
+| tdc | 244, 241, 230 | 253, 249, 243 | 244 | 20 min | 14.2 min |
+| div | 160, 167, 157 | 166, 172, 163 | 180 | 20 min | 10.5 min |
+| retime | 21, 23, 21 | 25, 28, 22 | 26 | 15 min | 1.5 min |
+| refrx | 4, 4, 3 | 3, 4, 3 | 4 | 10 min | 0.2 min |
+| logic (no corners) | 69 | 68 | 80 | 20 min | 4.7 min |
+| fault ring_pullup_flavour (model bench on the faulty ring) | 482, 713, 491 | 443, 692, 448 | 769 | 50 min | 44.9 min |
+| fault recentre_offset_sign (logic bench) | 102 | 86 | 102 | 20 min | 6.0 min |
 
 The model bench's wall time at tt and ff is below its CPU, since the model's bandwidth runs its five N in child
-processes side by side. In run 7 the benches took 8408 CPU s, the two faults 1606 s, and the build, the tests and
-signoff itself about 225 s. The model bench at ss reached 771 s in run 7 (705 s in run 5 and 682 s in run 6), which
+processes side by side. In run 9 the benches took 8453 CPU s, the two faults 1788 s, and the build, the tests and
+signoff itself about 255 s. The model bench at ss reached 771 s in run 7 (705 s in run 5 and 682 s in run 6), which
 put 3.5 times its CPU at the 45 minutes that it had, so its time-out is now 50 minutes. The ring fault reruns the
-model bench at every corner, since its row is lock_time, and costs 1512 CPU s, 15% of the run.
+model bench at every corner, since its row is lock_time, and costs 1686 CPU s in run 9, 16% of the run.
 
 The model bench's flip search is its largest part: 526 CPU s at ss in run 7. At ss the flops near a flip take
 longer than 100 ps to resolve, and those runs go again with the long reads (the TDC flip record).
@@ -99,7 +100,7 @@ The per-bench CPU of the CI run of c9ddba7 and the ngspice CPU of run 1 are in t
 
 ## Two cores
 
-On two cores signoff runs two bench runs at once, each on its own core, so CI takes at least half its CPU. Run 7's
-10238 s would take at least 85 minutes on two cores of this host, and about 100 with the work above, within CI's 120
-minutes. A host 1.74 times slower needs at least 148 minutes for run 7 alone, so a two-core host of that speed
+On two cores signoff runs two bench runs at once, each on its own core, so CI takes at least half its CPU. Run 9's
+10496 s would take at least 87 minutes on two cores of this host, and about 102 with the work above, within CI's 120
+minutes. A host 1.74 times slower needs at least 152 minutes for run 9 alone, so a two-core host of that speed
 stays out of reach (pending key ci-two-cores). No run was made on two cores.

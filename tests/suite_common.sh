@@ -59,13 +59,17 @@ printf '0m1.5s 0m0.5s\n1m2.000s 0m0.3s\n0m0.1s 0m0.1s\n' >"$work/times_three_lin
 refuse times_three_lines lasma_times_total "$work/times_three_lines.txt"
 refuse times_missing lasma_times_total "$work/none.txt"
 
-# Count a child's and a grandchild's CPU, against bash's own time of the same work
-# The work is a fixed count of loop steps, so its CPU does not depend on how busy the machine is.
+# Count a child's and a grandchild's CPU, against bash's own time of the same processes in the same shell
+# Both figures read one run of the work, so a busy host moves them together; the shell's own part is the sourcing of
+# the helpers, a few milliseconds. Missing the grandchild would read half, counting it twice would read double.
 burn='awk "BEGIN { for (i = 0; i < 2e7; i++) s += i }"'
-own=$( { TIMEFORMAT='%U %S'; time bash -c "$burn; bash -c '$burn & wait'"; } 2>&1 | awk '{ print $1 + $2 }')
-tree=$(WORK=$work bash -c "source benches/lib/common.sh; $burn; bash -c '$burn & wait'; lasma_cpu_figures" \
-  | awk '$1 == "cpu_tree_s" { print $3 }')
-if [ -n "$tree" ] && awk -v a="$own" -v b="$tree" 'BEGIN { exit !(a > 0.2 && b > 0.75 * a && b < 1.25 * a) }'; then
+tree=$(WORK=$work bash -c "source benches/lib/common.sh
+  TIMEFORMAT='%U %S'
+  { time { $burn; bash -c '$burn & wait'; }; } 2>\"\$WORK/times_tree_own.txt\"
+  lasma_cpu_figures" | awk '$1 == "cpu_tree_s" { print $3 }')
+own=$(awk 'NF == 2 { print $1 + $2 }' "$work/times_tree_own.txt" 2>/dev/null)
+if [ -n "$tree" ] && [ -n "$own" ] &&
+  awk -v a="$own" -v b="$tree" 'BEGIN { exit !(a > 0.2 && b > 0.95 * a - 0.05 && b < 1.1 * a + 0.1) }'; then
   pass times_tree
 else
   fail times_tree "the bench shell counted ${tree:-nothing} s against ${own:-nothing} s of its work"

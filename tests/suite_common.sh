@@ -98,13 +98,14 @@ else
 fi
 
 echo "suite_common: pool" >&2
-# Five runs in a pool of two: each logs its start and end, so the log's order gives the most that ran at once
+# Five runs in a pool of two: each logs its start and end, so the log's order gives the most that ran at once. A run
+# lasts a second, so that a busy host still starts the second run before the first ends (the test reads order).
 pool_case() {
   local limit=$1 log=$2
   : >"$log"
   WORK=$work bash -c '
     source benches/lib/common.sh
-    run() { echo "start $1" >>"$2"; sleep 0.2; echo "end $1" >>"$2"; }
+    run() { echo "start $1" >>"$2"; sleep 1; echo "end $1" >>"$2"; }
     for k in 1 2 3 4 5; do lasma_pool_start "$1" "a test run" run "$k" "$2"; done
     lasma_pool_wait "a test run"' pool "$limit" "$log"
 }

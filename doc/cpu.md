@@ -40,10 +40,14 @@ benches' parts kept to signoff's thread budget.
 | 7 | 4d94ae0 | 31.8 min | 10089 s | 150 s | 10238 s | 106.9% |
 | 8 | 8449e9c | 32.9 min | 10246 s | 151 s | 10398 s | 108.6% |
 | 9 | d4cf21a | 32.3 min | 10338 s | 158 s | 10496 s | 109.6% |
+| 10 | 0ca50c1 | 27.4 min | 8533 s | 129 s | 8661 s | 90.4% |
 
 Run 6 is the commit before the coarse search that decides early and the node-noise deck of the whole DCO, run right
 after run 5 on the same host. Run 7 adds the node-noise deck's start at gmin stepping and docs, and run 8 the model
-bench's longer time-out and docs, and run 9 a logic-bench cleanup and docs, each with every figure as in run 7. The host's speed
+bench's longer time-out and docs, and run 9 a logic-bench cleanup and docs, each with every figure as in run 7.
+Run 10 changes two tests of the bench helpers over run 9 (design-failure note on the CPU-tree test) and has every
+worst figure of run 7; every bench took 12% to 25% less CPU a corner than in run 9 (dco 371 to 387 s, loop 556 to
+642 s, model 378 to 611 s), so its host ran faster, and it sets no new largest CPU a corner. The host's speed
 moved more between these runs than the work did. The dco, phase, loop, settle and tdc benches, which this work does
 not touch, took 6298 CPU s in run 5, 5584 s in run 6 and 5926 s in run 7, up to 12.8% apart.
 

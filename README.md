@@ -157,7 +157,9 @@ every figure as in the CI run of 4d94ae0 (31.8 minutes, 10238 s). The CI
 run of 229fd05, before the coarse search that decides early and the node-noise deck of the whole DCO, took 9576 s
 right after the CI run of 656a484 (10364 s) on the same host, but the benches that neither change touches moved by
 up to 12.8% between these runs. Measured on their parts, the two changes add about 160 s, 1.7%, most of it in the
-node-noise decks. doc/cpu.md gives each bench's CPU a corner.
+node-noise decks. The CI run of 0ca50c1, which changes two tests of the bench helpers, took 27.4 minutes and
+8661 s on a faster host, with every worst figure as in the CI run of 4d94ae0. doc/cpu.md gives each bench's CPU a
+corner.
 
 ## Running
 

@@ -62,26 +62,27 @@ tried and not taken: 32 bias points instead of 64 in the node-noise deck (half i
 0.023 dB lower at tt, which would lower the jitter on paper), and the flip decks started at gmin stepping (no
 saving, since their direct iteration converges).
 
-## Each bench, CI run of d4cf21a
+## Each bench, CI runs of d4cf21a and 0ca50c1
 
-CPU and wall time a corner, in seconds, for tt, ss and ff. The time-out is signoff's, for one run of the bench at a
-corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 9: twice that CPU on a host 1.74 times
+CPU and wall time a corner, in seconds, for tt, ss and ff, in runs 9 and 10, run 10's read from the last
+figures of each bench's command log, the faults' reruns among them. The time-out is signoff's, for one run of the bench at a
+corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 10: twice that CPU on a host 1.74 times
 slower, the slowest on record. A bench gets one core under signoff, so its wall time is its CPU.
 
-| Bench | CPU a corner, run 9 | Wall a corner, run 9 | Largest CPU a corner, runs 5 to 9 | Time-out | 3.5 times that CPU |
-|---|---|---|---|---|---|
-| dco | 435, 411, 438 | 455, 430, 458 | 468 | 35 min | 27.3 min |
-| phase | ss: 500 | 520 | 564 | 35 min | 32.9 min |
-| loop | 647, 766, 655 | 668, 791, 680 | 787 | 50 min | 45.9 min |
-| settle | 477, 535, 511 | 502, 547, 524 | 535 | 40 min | 31.2 min |
-| model | 490, 737, 509 | 454, 703, 490 | 771 | 50 min | 45.0 min |
-| tdc | 244, 241, 230 | 253, 249, 243 | 244 | 20 min | 14.2 min |
-| div | 160, 167, 157 | 166, 172, 163 | 180 | 20 min | 10.5 min |
-| retime | 21, 23, 21 | 25, 28, 22 | 26 | 15 min | 1.5 min |
-| refrx | 4, 4, 3 | 3, 4, 3 | 4 | 10 min | 0.2 min |
-| logic (no corners) | 69 | 68 | 80 | 20 min | 4.7 min |
-| fault ring_pullup_flavour (model bench on the faulty ring) | 482, 713, 491 | 443, 692, 448 | 769 | 50 min | 44.9 min |
-| fault recentre_offset_sign (logic bench) | 102 | 86 | 102 | 20 min | 6.0 min |
+| Bench | CPU a corner, run 9 | Wall a corner, run 9 | CPU a corner, run 10 | Largest CPU a corner, runs 5 to 10 | Time-out | 3.5 times that CPU |
+|---|---|---|---|---|---|---|
+| dco | 435, 411, 438 | 455, 430, 458 | 378, 371, 387 | 468 | 35 min | 27.3 min |
+| phase | ss: 500 | 520 | ss: 437 | 564 | 35 min | 32.9 min |
+| loop | 647, 766, 655 | 668, 791, 680 | 556, 642, 571 | 787 | 50 min | 45.9 min |
+| settle | 477, 535, 511 | 502, 547, 524 | 447, 411, 394 | 535 | 40 min | 31.2 min |
+| model | 490, 737, 509 | 454, 703, 490 | 378, 611, 385 | 771 | 50 min | 45.0 min |
+| tdc | 244, 241, 230 | 253, 249, 243 | 168, 169, 159 | 244 | 20 min | 14.2 min |
+| div | 160, 167, 157 | 166, 172, 163 | 135, 139, 132 | 180 | 20 min | 10.5 min |
+| retime | 21, 23, 21 | 25, 28, 22 | 17, 17, 17 | 26 | 15 min | 1.5 min |
+| refrx | 4, 4, 3 | 3, 4, 3 | 2, 2, 2 | 4 | 10 min | 0.2 min |
+| logic (no corners) | 69 | 68 | 56 | 80 | 20 min | 4.7 min |
+| fault ring_pullup_flavour (model bench on the faulty ring) | 482, 713, 491 | 443, 692, 448 | 382, 588, 388 | 769 | 50 min | 44.9 min |
+| fault recentre_offset_sign (logic bench) | 102 | 86 | 81 | 102 | 20 min | 6.0 min |
 
 The model bench's wall time at tt and ff is below its CPU, since the model's bandwidth runs its five N in child
 processes side by side. In run 9 the benches took 8453 CPU s, the two faults 1788 s, and the build, the tests and

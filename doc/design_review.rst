@@ -226,8 +226,8 @@ Its case names are those of ``tb/logic_bench.cpp``.
      - blocks lock_time
      - The try's limit is 256 cycles, above the longest try that froze on the committed fits (239 cycles in the
        population case, 240 in the model's lock runs at ff). The second try starts from the retry's code with the
-       first try's level and the 8-code kick, with MIDDLE's fail flag low. An attempt is at most 1672 cycles and
-       cal_fail rises within 5016 cycles (the logic's user guide, Restarts and cal_fail).
+       first try's level and the 8-code kick, with MIDDLE's fail flag low. An attempt is at most 1672 cycles (1832 with NORM's limit of 384, W1) and
+       cal_fail rises within 5016 cycles (5496 with W1; the logic's user guide, Restarts and cal_fail).
      - The Icarus cases ``middle_retry`` (retry 257 cycles into MIDDLE, lock at cycle 953 in the same attempt),
        ``middle_fails`` (the second try ends in RESET 513 cycles into MIDDLE, cal_fail at cycle 2815),
        ``middle_retry_code`` (the retry's coarse code and level on either side of the bank and in its middle) and

@@ -1,7 +1,7 @@
 // Loop gain normalisation
 
 module lasma_normaliser #(
-    parameter int LIMIT_CYCLES = 224
+    parameter int LIMIT_CYCLES = 384
 ) (
     input  logic              clk_ref,
     input  logic              rst_n,
@@ -45,7 +45,7 @@ module lasma_normaliser #(
     } phase_t;
 
     phase_t      phase;
-    logic [7:0]  total;
+    logic [8:0]  total;
     logic [5:0]  high_code;
     logic [5:0]  low_code;
     logic        timing;
@@ -292,7 +292,7 @@ module lasma_normaliser #(
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             phase        <= TO_EARLY;
-            total        <= 8'd0;
+            total        <= 9'd0;
             high_code    <= 6'd63;
             low_code     <= 6'd0;
             timing       <= 1'b0;
@@ -312,7 +312,7 @@ module lasma_normaliser #(
             sweep_cycles <= 6'd0;
         end else if (start) begin
             phase      <= TO_EARLY;
-            total      <= 8'd0;
+            total      <= 9'd0;
             high_code  <= 6'd63;
             low_code   <= 6'd0;
             timing     <= 1'b0;
@@ -322,8 +322,8 @@ module lasma_normaliser #(
             done       <= 1'b0;
             fail       <= 1'b0;
         end else if (active && !done && !fail) begin
-            total <= total + 8'd1;
-            if (total == 8'(LIMIT_CYCLES - 1))
+            total <= total + 9'd1;
+            if (total == 9'(LIMIT_CYCLES - 1))
                 fail <= 1'b1;
             if (divide_up_done)
                 up_ready <= 1'b1;

@@ -49,7 +49,7 @@ module lasma_logic_tb;
     // cycles the user guide states: lock from a restart, one MIDDLE try, one attempt, cal_fail after three attempts
     localparam int LOCK_LIMIT_CYCLES     = 1000;
     localparam int TRY_CYCLES            = 256;
-    localparam int ATTEMPT_CYCLES        = 16 + 408 + 2 * TRY_CYCLES + 224 + 512;
+    localparam int ATTEMPT_CYCLES        = 16 + 408 + 2 * TRY_CYCLES + 384 + 512;
     localparam int CAL_FAIL_LIMIT_CYCLES = 3 * ATTEMPT_CYCLES;
 
     logic        clk_ref;

@@ -34,7 +34,7 @@ constexpr int watchdog_edges = 4;
 constexpr int flag_edges = synchroniser_edges + watchdog_edges;
 // One attempt is at most RESET, COARSE, MIDDLE's two tries, NORM and TRACK's limits.
 constexpr long middle_try_cycles = 256;
-constexpr long attempt_cycles = 16 + 6 * 68 + 2 * middle_try_cycles + 224 + 512;
+constexpr long attempt_cycles = 16 + 6 * 68 + 2 * middle_try_cycles + 384 + 512;
 constexpr int failed_attempts = 3;
 constexpr long cal_fail_limit_cycles = failed_attempts * attempt_cycles;
 constexpr double quarter_span_codes = 16;

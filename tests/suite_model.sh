@@ -168,12 +168,8 @@ for n in 10 11 12 13 14; do
 done
 
 # The worst lock time counts a missed N whether it comes last or first: the ss fit with k times 1.168 can't reach
-# N = 14 (locks at 10 to 13), and with k times 0.42 it can't land at N = 10 and 11 (locks at 12 to 14)
-# The second law's DCO gain is 0.42 of the ss fit's, far outside the corners, and since the coarse search decides
-# early one of its 16 runs at N = 12 fails NORM's 224-cycle limit in all three attempts (before, one needed three);
-# that case stays in and prints as a listed miss, which does not fail the run (pending key norm-low-gain). The
-# worst-N figures, which are what the case tests, are judged apart and fail as before.
-for case in "1.168 14 16" "0.42 10 32"; do
+# N = 14 (locks at 10 to 13), and with k times 0.35 it can't reach N = 10 (locks at 11 to 14)
+for case in "1.168 14 16" "0.35 10 16"; do
   read -r factor missed_n missed <<<"$case"
   scaled_fit "$factor" "$work/fit_k$factor.txt"
   run lock --fit "$work/fit_k$factor.txt" --lock-seeds 1
@@ -181,14 +177,23 @@ for case in "1.168 14 16" "0.42 10 32"; do
     && grep -qx "lock_missed = $missed" "$work/out" && grep -qE '^lock_time_n12_us = [0-9.]+$' "$work/out" \
     && awk '$1 == "lock_time_n12_us" { exit !($3 < 40) }' "$work/out"; then
     pass "lock_worst_missed_n$missed_n"
-  elif [[ $factor == 0.42 && $status == 0 ]] && grep -qx 'lock_time_us = 40' "$work/out" \
-    && grep -qx "lock_worst_n = $missed_n" "$work/out" && grep -qE '^lock_time_n12_us = [0-9.]+$' "$work/out"; then
-    echo "MISS lock_worst_missed_n$missed_n"
-    progress "lock_worst_missed_n$missed_n: listed miss (norm-low-gain): $(grep -E '^lock_(missed|time_n1[0-4]_us) ' "$work/out" | tr '\n' ' ')"
   else
     fail "lock_worst_missed_n$missed_n" "exit $status: $(grep '^lock_' "$work/out" | tr '\n' ' ')"
   fi
 done
+
+# A low DCO gain slows NORM's legs: the ss fit with k times 0.42, far outside the corners, locks at every N, with
+# NORM's longest run over 224 cycles and within its limit of 384
+scaled_fit 0.42 "$work/fit_k0.42.txt"
+run lock --fit "$work/fit_k0.42.txt" --lock-seeds 1
+if [[ $status == 0 ]] && grep -qx 'lock_missed = 0' "$work/out" \
+  && awk '$1 == "lock_longest_norm_cycles" { found = 1; bad = !($3 > 224 && $3 <= 384) }
+          $1 ~ /^lock_time_n1[0-4]_us$/ { times++; if (!($3 < 4)) bad = 1 }
+          END { exit !(found && times == 5 && !bad) }' "$work/out"; then
+  pass lock_low_gain_norm
+else
+  fail lock_low_gain_norm "exit $status: $(grep -E '^lock_(missed|longest_norm_cycles|time_n1[0-4]_us) ' "$work/out" | tr '\n' ' ')"
+fi
 
 # Run a step from two taps late, noiseless
 # The first sample is the preset's start, and the loop must pull the edge

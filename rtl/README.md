@@ -32,7 +32,7 @@ The bank codes, div_s, state and cal_fail are flop outputs on clk_ref. ref_lost 
 | 0 | RESET | banks at 32 (or the manual codes), integrator at 32.0, N loaded | 16 |
 | 1 | COARSE | binary search of the coarse bank, MSB first, six decisions | 94 to 408 |
 | 2 | MIDDLE | middle bank acquires frequency and phase, frozen in its central half | two tries of at most 256 |
-| 3 | NORM | match of the fine bank, middle-to-fine ratios, loop gain, by timed open-loop legs | at most 224 |
+| 3 | NORM | match of the fine bank, middle-to-fine ratios, loop gain, by timed open-loop legs | at most 384 |
 | 4 | TRACK | two-slope PI filter on the fine bank, lock after 32 qualifying cycles | at most 512 until lock |
 
 The start state in CONTROL selects where the loop goes after RESET: 1 runs the whole calibration, 2 starts MIDDLE from the coarse code in the COARSE register, 3 starts NORM from the COARSE and MIDDLE registers, and 4 starts TRACK from the manual codes and gains. Any other value keeps the loop in RESET.
@@ -133,7 +133,7 @@ in fine codes per middle step above and below the frozen code, clamped to 8 to 4
 | KI | α²/(4ζ²G) = KP/64 | KP >> 6 | 0.0068 to 0.071 |
 | KP_SMALL, KI_SMALL at TRACK entry | KP/2, KI/2 | | |
 
-NORM fails the attempt when its legs do not finish within 224 cycles. With OVERRIDE bit 0 set, TRACK takes KP and KI from registers 6 and 7 instead, and with bit 1 set, KP_SMALL and KI_SMALL from registers 8 and 9.
+NORM fails the attempt when its legs do not finish within 384 cycles. The legs' times grow with the TDC's tap and fall with the fine gain, so the limit stands well above the longest NORM of the model's lock runs over seeds 1 to 64: 199 cycles at ff on the corner fits, 238 with every estimated wire load doubled (the tap 31% longer), and 309 on the ss fit with the DCO's gain times 0.42 (model, schematic fits). With OVERRIDE bit 0 set, TRACK takes KP and KI from registers 6 and 7 instead, and with bit 1 set, KP_SMALL and KI_SMALL from registers 8 and 9.
 
 ## TRACK
 
@@ -163,7 +163,7 @@ A TRACK cycle counts towards lock when its sample and the one before are both in
 
 Every restart passes through RESET and its 16 cycles: a loss of lock, the restart bit, a write of DIVIDER, a rising enable, and the return of a lost reference. An attempt fails when the search's last count is short, MIDDLE's second try or NORM cannot finish, or TRACK does not lock within 512 cycles. A failed first try of MIDDLE is not a failure of the attempt (see MIDDLE). The loop then restarts from RESET and EVENTS counts the failure. After three failures in a row cal_fail rises and the loop waits in RESET until the restart bit, a write of DIVIDER or a rising enable clears it. Lock clears the count of failures.
 
-An attempt takes at most 16 + 408 + 2·256 + 224 + 512 = 1672 cycles, since a search never takes more than six whole windows, so cal_fail rises at most 5016 cycles (20.1 µs) after a restart. These bounds hold whatever the law, and the testbench cases check against them. An attempt whose first MIDDLE try fails enters NORM at most 16 + 408 + 256 + 256 = 936 cycles after its start. When the DCO cannot reach N·fref the search ends at a coarse rail. A band far too slow fails at the end of the search, where the far trials decide within a few cycles each (125 cycles an attempt in the calibration_fails case, at most 16 + 408). Otherwise both of MIDDLE's tries carry past the rail or cannot freeze, so each attempt takes at most about 936 cycles.
+An attempt takes at most 16 + 408 + 2·256 + 384 + 512 = 1832 cycles, since a search never takes more than six whole windows, so cal_fail rises at most 5496 cycles (22.0 µs) after a restart. These bounds hold whatever the law, and the testbench cases check against them. An attempt whose first MIDDLE try fails enters NORM at most 16 + 408 + 256 + 256 = 936 cycles after its start. When the DCO cannot reach N·fref the search ends at a coarse rail. A band far too slow fails at the end of the search, where the far trials decide within a few cycles each (125 cycles an attempt in the calibration_fails case, at most 16 + 408). Otherwise both of MIDDLE's tries carry past the rail or cannot freeze, so each attempt takes at most about 936 cycles.
 
 ## Reference watchdog
 
@@ -264,9 +264,9 @@ The middle and fine spans of the law match the dco bench's within 0.4 points of 
 | coarse_early | tt, N = 12: the first trial (code 32, 28% slow) decides within 16 counted cycles and the search takes less than six whole windows; in every coarse case each decision is timed and judged by its trial's rate r: a bit but the last after more than 1/|r − 1| and at most 2/|r − 1| counted cycles (or the whole window), the last bit over the whole window, kept when r ≥ 1 + 1/64 and cleared when r ≤ 1 − 1/64 |
 | coarse_full_window | tt, N = 12, the law scaled so that code 32 runs 0.4% fast: the first bit counts its whole window and is kept |
 | coarse_last_short | ss, N = 14, the law scaled so that code 1 runs 4.5% slow and code 0 0.3% slow: the search ends on 0 with the last bit over its whole window, the last count reads 60 to 62, and the attempt goes on to lock within 1000 cycles with no failure |
-| calibration_fails | with the band halved and N = 14: cal_fail within 5016 cycles, lock never high, RESET afterwards, EVENTS shows three failures, the restart bit clears cal_fail |
-| middle_retry | the TDC word forced early and out of range through MIDDLE's first try at tt, N = 12: the retry within 258 cycles of MIDDLE's start, from the held coarse code; with the word released, the second try goes on to NORM and lock comes within one attempt (1672 cycles) with no pass through RESET, EVENTS shows one retry and no failure, lock is held for 300 cycles |
-| middle_fails | the same word held for good: the second try ends MIDDLE in RESET within 514 cycles of its start, cal_fail within 5016 cycles, lock never high, EVENTS shows three failures and three retries |
+| calibration_fails | with the band halved and N = 14: cal_fail within 5496 cycles, lock never high, RESET afterwards, EVENTS shows three failures, the restart bit clears cal_fail |
+| middle_retry | the TDC word forced early and out of range through MIDDLE's first try at tt, N = 12: the retry within 258 cycles of MIDDLE's start, from the held coarse code; with the word released, the second try goes on to NORM and lock comes within one attempt (1832 cycles) with no pass through RESET, EVENTS shows one retry and no failure, lock is held for 300 cycles |
+| middle_fails | the same word held for good: the second try ends MIDDLE in RESET within 514 cycles of its start, cal_fail within 5496 cycles, lock never high, EVENTS shows three failures and three retries |
 | middle_hold_again | a settle block of its own, driven word by word: two holds on middle code 32 that each round back leave the level at 31.5 and then 31.0; after a move to code 30, one rounding back there leaves 29.5 |
 | middle_retry_code | the same settle block, from coarse 30, with its level walked to 20, left at 32 or walked to 44 and the words then out of range: the retry at the try's limit runs from coarse 29 at level 46, from 30 at 32, and from 31 at 18, with the 8-code kick; the second try fails at its own limit with no further retry |
 | reference_lost | reference stopped in lock: ref_lost after the sixth feedback edge, lock low; the loop passes through RESET and relocks when the reference returns |

@@ -6,8 +6,13 @@ The model suite's case that reports a missed N takes the ss fit with its DCO gai
 
 ## Cause
 
-Not traced further. The law lies far outside the corners (the ss, tt and ff fits and the population's 1% in gain), and the search's new timing only moved the phase at which each attempt enters MIDDLE and NORM. NORM's 224-cycle limit was set on the corners' laws.
+NORM's 224-cycle limit was set on the corners' laws. A lower gain moves the phase more slowly at each of NORM's
+fixed codes, so its legs take longer: with the limit out of the way, NORM's longest run on this law took 309 cycles.
+The law's N = 10 and 11 had failed for the same reason, not for want of range. With the gain times 0.35 the band
+no longer reaches N = 10, and every NORM finishes.
 
 ## Fix
 
-None yet. The case stays in `tests/suite_model.sh` and prints as a listed miss, and the pending key norm-low-gain keeps it open.
+NORM's limit is 384 cycles (note on NORM's limit without margin for a slower TDC). The law with the gain times 0.42
+locks at every N and is a case of its own in `tests/suite_model.sh` (`lock_low_gain_norm`), and the case of a
+missed first N takes the gain times 0.35.

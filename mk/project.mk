@@ -1,5 +1,5 @@
 # Project targets
-.PHONY: test tools dco loop settle tdc blocks model logic check-corner wires
+.PHONY: test tools dco loop settle tdc blocks model logic check-corner wires wire-check crossings plot-env
 
 CORNERS := tt ss ff
 
@@ -34,6 +34,23 @@ model: check-corner tools
 logic: tools
 	bash benches/run_bench.sh logic tt
 
-# Rerun the sign-off benches with every estimated wire load doubled, and write doc/wires.md
-wires: tools
-	bash tools/wires/make_wires.sh
+# Python with matplotlib for the plots, from PyPI
+PLOT_VENV := $(BUILD)/venv
+PLOT_PYTHON := $(PLOT_VENV)/bin/python
+$(PLOT_PYTHON):
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib
+
+plot-env: $(PLOT_PYTHON)
+
+# Rerun the sign-off benches with every estimated wire load doubled, and write doc/wires.md and its plot
+wires: tools $(PLOT_PYTHON)
+	PLOT_PYTHON=$(abspath $(PLOT_PYTHON)) bash tools/wires/make_wires.sh
+
+# Check that every inner net of every block carries one estimated wire load
+wire-check:
+	python3 tools/wires/wire_check.py spice/*.sp
+
+# Run each block's bench at the crossings of the corners' ranges, and write doc/crossings.md
+crossings: tools
+	bash tools/crossings/make_crossings.sh

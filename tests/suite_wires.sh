@@ -69,5 +69,29 @@ tail -n +2 "$cases/double.csv" >"$work/headless.csv"
 report headless "$work/headless.csv"
 if [ "$status" -ne 0 ] && grep -q 'header' "$work/headless.err"; then pass wires_no_header; else fail wires_no_header "exit $status"; fi
 
+# Wire-load check of netlists
+# usage: wire_check NAME EXIT TEXT; runs the check on tests/cases/wires/check_NAME.sp
+wire_check() {
+  local output status
+  output=$(python3 tools/wires/wire_check.py "$cases/check_$1.sp" 2>&1)
+  status=$?
+  if [ "$status" -eq "$2" ] && grep -qF "$3" <<<"$output"; then pass "wire_check_$1"; else fail "wire_check_$1" "exit $status: $output"; fi
+}
+echo "suite_wires: wire-load check" >&2
+wire_check good 0 "2 subcircuits, 2 inner nets, 3 wire loads"
+wire_check copied 1 "pair: no wire load on m (first used on line 4)"
+wire_check misspelt 1 "top: wire load cmid sits on mdi, which no device uses (line 17)"
+wire_check twice 1 "pair: 2 wire loads on m (cm, cy)"
+wire_check unit 1 "wire load cm is '{0.15a*wscale}', not {N f*wscale}"
+wire_check small 1 "wire load cm on m is 0.015 fF, under the 0.15 fF of a local net"
+wire_check open 1 "top has no .ends"
+wire_check unknown 1 "unknown device qp1"
+wire_check no_such_file 1 "can't read"
+if output=$(python3 tools/wires/wire_check.py spice/*.sp 2>&1); then
+  pass wire_check_blocks
+else
+  fail wire_check_blocks "$output"
+fi
+
 echo "suite_wires: $failures failures" >&2
 [ "$failures" -eq 0 ]

@@ -9,24 +9,34 @@ single=build/signoff/lasma/spec/values.csv
 out=build/signoff/wires
 benches=dco,loop,settle,model,tdc,refrx,div,retime,phase
 jobs=$(nproc)
+: "${PLOT_PYTHON:?set PLOT_PYTHON to a Python with matplotlib (make wires sets it)}"
 
 # Check the run at the estimated loads
 [ -s "$single" ] || { echo "error: no $single; run 'signoff run $config' first" >&2; exit 1; }
 single_name=${WIRES_SINGLE_NAME:-"the sign-off run in build/signoff/lasma of $(date -u -r "$single" "+%Y-%m-%d %H:%M UTC")"}
 mkdir -p "$out"
 
-# Run every corner's benches, then the phase bench at ss alone, as its rows are set there
+# Run every corner's benches, and beside them the phase bench at ss alone, as its rows are set there
 # signoff sim exits 1 when a row misses, which the report shows, so only a missing figure fails this target.
-echo "[wires] benches at tt, ss and ff with wscale = 2" >&2
-signoff sim "$config" dco loop settle model tdc refrx div retime --corner tt,ss,ff --at wscale=2 -j "$jobs" \
-  --out "$out/corners" >"$out.corners.log" 2>&1 || true
-echo "[wires] phase bench at ss with wscale = 2" >&2
-signoff sim "$config" phase --corner ss --at wscale=2 -j "$jobs" --out "$out/phase" >"$out.phase.log" 2>&1 || true
+echo "[wires] benches at tt, ss and ff, and the phase bench at ss, with wscale = 2" >&2
+corner_jobs=$((jobs > 1 ? jobs - 1 : 1))
+signoff sim "$config" dco loop settle model tdc refrx div retime --corner tt,ss,ff --at wscale=2 -j "$corner_jobs" \
+  --out "$out/corners" >"$out.corners.log" 2>&1 &
+corners_pid=$!
+signoff sim "$config" phase --corner ss --at wscale=2 -j 1 --out "$out/phase" >"$out.phase.log" 2>&1 || true
+wait "$corners_pid" || true
 
-# Join the two runs' values
+# Check that every bench ran to its end
+# signoff names each run that gave no value, a crash or a time-out among them, on a line of its own.
 for part in corners phase; do
   [ -s "$out/$part/spec/values.csv" ] || { echo "error: the $part run wrote no values; log in $out.$part.log" >&2; exit 1; }
+  if grep -E '^row [a-z0-9_]+, not measured' "$out.$part.log" >&2; then
+    echo "error: a bench of the $part run did not run to its end; log in $out.$part.log" >&2
+    exit 1
+  fi
 done
+
+# Join the two runs' values
 { head -n 1 "$out/corners/spec/values.csv"; tail -n +2 "$out/corners/spec/values.csv"; tail -n +2 "$out/phase/spec/values.csv"; } \
   >"$out/values.csv"
 
@@ -36,3 +46,7 @@ python3 tools/wires/wires_report.py --config "$config" --single "$single" --sing
   --benches "$benches" --table "$out/margins.txt" >doc/wires.md.new
 mv doc/wires.md.new doc/wires.md
 echo "[wires] wrote doc/wires.md; margins in $out/margins.txt" >&2
+
+# Plot the margins
+"$PLOT_PYTHON" doc/plots/wires_plot.py "$out/margins.txt" doc/wires_margins.png
+echo "[wires] wrote doc/wires_margins.png" >&2

@@ -2,110 +2,12 @@
 """Wire-load margins of the sign-off rows"""
 
 import argparse
-import csv
-import math
 import sys
-import tomllib
 from pathlib import Path
 
-
-class ReportError(Exception):
-    pass
-
-
-# Read the rows and their limits
-# The configuration includes the locked limits, and the project's own rows follow in the configuration itself.
-def read_rows(config_path):
-    try:
-        with open(config_path, "rb") as stream:
-            data = tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ReportError(f"can't read {config_path}: {error}")
-
-    # Included paths are relative to the project's root, where the report runs
-    rows = read_rows(data["include"]) if data.get("include") else []
-    seen = {row["name"] for row in rows}
-    for spec in data.get("spec", []):
-        name = spec.get("name")
-        if not name or "figure" not in spec or ("min" not in spec and "max" not in spec):
-            raise ReportError(f"{config_path}: a [[spec]] row without a name, figure or limit")
-        if name in seen:
-            raise ReportError(f"{config_path}: row {name} given twice")
-        seen.add(name)
-        rows.append({
-            "name": name,
-            "bench": spec["figure"].split(".")[0],
-            "min": spec.get("min"),
-            "max": spec.get("max"),
-            "unit": spec.get("unit", ""),
-            "corners": spec.get("corners"),
-            "stretch": spec.get("stretch", False),
-        })
-    return rows
-
-
-# Read a run's values, every value printed under a row at a corner
-def read_values(values_path):
-    values = {}
-    try:
-        with open(values_path, newline="") as stream:
-            reader = csv.reader(stream)
-            header = next(reader, None)
-            if header is None or header[:3] != ["row", "where", "value"]:
-                raise ReportError(f"{values_path}: no 'row,where,value' header")
-            for number, fields in enumerate(reader, start=2):
-                if len(fields) < 3:
-                    raise ReportError(f"{values_path}:{number}: expected row, where and value")
-                try:
-                    value = float(fields[2])
-                except ValueError:
-                    raise ReportError(f"{values_path}:{number}: '{fields[2]}' is not a number")
-                if not math.isfinite(value):
-                    raise ReportError(f"{values_path}:{number}: {fields[0]} at {fields[1]} is not a finite number")
-                # signoff sim names a point of --at after the corner ("tt wscale=2.0")
-                where = fields[1].split()
-                if not where:
-                    raise ReportError(f"{values_path}:{number}: no corner for {fields[0]}")
-                values.setdefault((fields[0], where[0]), []).append(value)
-    except OSError as error:
-        raise ReportError(f"can't read {values_path}: {error}")
-    return values
-
-
-# Margin of one value against the row's limits, as a share of the limit, or in the row's unit at a zero limit
-# The worst of several values is the one with the least margin.
-def margin(row, value):
-    margins = []
-    if row["max"] is not None:
-        margins.append((row["max"] - value, row["max"]))
-    if row["min"] is not None:
-        margins.append((value - row["min"], row["min"]))
-    return min(margins, key=lambda item: item[0] / abs(item[1]) if item[1] else item[0])
-
-
-def worst(row, values):
-    return min(values, key=lambda value: relative(row, value))
-
-
-def relative(row, value):
-    room, limit = margin(row, value)
-    return room / abs(limit) if limit else room
-
-
-def limit_text(row):
-    parts = []
-    if row["min"] is not None:
-        parts.append(f"at least {row['min']:g}")
-    if row["max"] is not None:
-        parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts) + (f" {row['unit']}" if row["unit"] else "")
-
-
-def margin_text(row, value):
-    room, limit = margin(row, value)
-    if limit:
-        return f"{100 * room / abs(limit):.1f}%"
-    return f"{room:g} {row['unit']}".strip()
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "lib"))
+from signoff_values import (ReportError, at_corner, limit_text, margin_text, read_rows, read_values,  # noqa: E402
+                            relative, worst)
 
 
 def main():
@@ -133,8 +35,8 @@ def main():
         if row["bench"] not in benches or row["stretch"]:
             continue
         for corner in row["corners"] or corners:
-            one = single.get((row["name"], corner))
-            two = double.get((row["name"], corner))
+            one = at_corner(single, row["name"], corner)
+            two = at_corner(double, row["name"], corner)
             if not one or not two:
                 missing.append(f"{row['name']} at {corner} ({'1x' if not one else '2x'})")
                 continue

@@ -42,13 +42,9 @@ fit_table() {
 # measures that code and its two neighbours at middle and fine 32, and the middle and fine ends at the code, at
 # the step of the fastest of them. The two constants of the law are fitted to those seven sets alone, so the codes
 # and gains taken from it hold where the run measured them.
-if [ "$1" = near ]; then
-  estimate=()
-  for coarse in $(seq 0 63); do estimate+=("$coarse" 0 0 "$coarse" 63 63); done
-  DCO_CODES_PLAN=1 bash "$ROOT/benches/dco_codes.sh" "$WORK/law_estimate.txt" "${estimate[@]}"
-  awk '{ printf "%d %d %d %.6f\n", $1, $2, $3, 1 / $5 }' "$WORK/dco_law_estimate.est" >"$WORK/law_estimate.table"
-  coarse=$("$MEAS" nearest --table "$WORK/law_estimate.table" --target "$target" --bank coarse | awk '$1 == "code" { print $3 }')
-  [[ $coarse =~ ^[0-9]+$ ]] || lasma_fail "no coarse code for $target Hz from the ring's constants in $WORK/law_estimate.table"
+# usage: near_sets COARSE; measures the sets about COARSE, fits the law and leaves the law's pick in $picked
+near_sets() {
+  local coarse=$1 low high status lowest highest
   low=$((coarse > 0 ? coarse - 1 : coarse + 2))
   high=$((coarse < 63 ? coarse + 1 : coarse - 2))
   near_codes=("$low" 32 32 "$coarse" 32 32 "$high" 32 32 "$coarse" 32 0 "$coarse" 32 63 "$coarse" 0 32 "$coarse" 63 32)
@@ -69,10 +65,28 @@ if [ "$1" = near ]; then
 
   # Check that the law's codes lie among the measured ones
   picked=$("$MEAS" dcolaw --fit "$out" --target "$target" | awk '$1 == "coarse" { print $3 }')
+  [[ $picked =~ ^[0-9]+$ ]] || lasma_fail "the law fitted about coarse $coarse gives no coarse code for $target Hz"
   lowest=$(printf '%s\n' "$low" "$coarse" "$high" | sort -n | head -n 1)
   highest=$(printf '%s\n' "$low" "$coarse" "$high" | sort -n | tail -n 1)
-  [[ $picked =~ ^[0-9]+$ ]] && [ "$picked" -ge "$lowest" ] && [ "$picked" -le "$highest" ] \
-    || lasma_fail "the law fitted about coarse $coarse puts $target Hz at coarse ${picked:-none}, outside the measured codes"
+  [ "$picked" -ge "$lowest" ] && [ "$picked" -le "$highest" ]
+}
+
+if [ "$1" = near ]; then
+  estimate=()
+  for coarse in $(seq 0 63); do estimate+=("$coarse" 0 0 "$coarse" 63 63); done
+  DCO_CODES_PLAN=1 bash "$ROOT/benches/dco_codes.sh" "$WORK/law_estimate.txt" "${estimate[@]}"
+  awk '{ printf "%d %d %d %.6f\n", $1, $2, $3, 1 / $5 }' "$WORK/dco_law_estimate.est" >"$WORK/law_estimate.table"
+  coarse=$("$MEAS" nearest --table "$WORK/law_estimate.table" --target "$target" --bank coarse | awk '$1 == "code" { print $3 }')
+  [[ $coarse =~ ^[0-9]+$ ]] || lasma_fail "no coarse code for $target Hz from the ring's constants in $WORK/law_estimate.table"
+
+  # Measure about the law's own pick once more when it lies outside the sets
+  # The ring's constants follow the process alone, so away from a corner's temperature and supply (a crossing) the
+  # estimate can sit several coarse codes off. The second fit must then hold its pick among its own sets.
+  near_sets "$coarse" && exit 0
+  first=$coarse
+  lasma_log "the law fitted about coarse $first puts $target Hz at coarse $picked; measuring about coarse $picked"
+  near_sets "$picked" \
+    || lasma_fail "the law fitted about coarse $first, then about its pick, puts $target Hz at coarse $picked, outside the measured codes"
   exit 0
 fi
 

@@ -183,11 +183,15 @@ Other targets:
 | `make tdc CORNER=tt` | TDC taps and the decoded sign over a whole reference period |
 | `make tools` | the measurement program, the sizing tool, the co-simulation models, the model and the logic bench |
 | `make banks` | regenerates the bank capacitor values from the sizing tool's configuration |
-| `make wires` | reruns the sign-off benches at tt, ss and ff with every estimated wire load doubled, and writes doc/wires.md against the last `signoff run` in this tree |
+| `make wires` | reruns the sign-off benches at tt, ss and ff with every estimated wire load doubled (`--at wscale=2`), and writes doc/wires.md and doc/wires_margins.png against the last `signoff run` in this tree |
+| `make crossings` | runs the dco, phase, tdc, refrx, div and retime benches at the four crossings of the corners' ranges, and writes doc/crossings.md against the last `signoff run` in this tree |
+| `make wire-check` | checks that every inner net of every block netlist carries one estimated wire load of at least 0.15 fF times wscale |
 
-The plots are remade with `python3 doc/plots/make_plots.py DCO_TABLE LOOP_RUN_FOLDER doc tt`, which needs
-matplotlib from PyPI (CI does not run it). `python3 doc/plots/wires_plot.py build/signoff/wires/margins.txt
-doc/wires_margins.png` draws the margins that make wires leaves.
+The plots need matplotlib from PyPI, which `make plot-env` installs into build/venv (python3-venv must be
+installed), and CI does not draw them. `make wires` draws its own plot. The others are remade with
+`build/venv/bin/python doc/plots/make_plots.py DCO_TABLE LOOP_RUN_FOLDER doc tt`. `make wires` and
+`make crossings` each take about half an hour on eight cores and are not part of CI. Both need a sign-off run in
+build/signoff/lasma first; WIRES_SINGLE_NAME and CROSSINGS_BASE_NAME name that run in their documents.
 
 CORNER is tt, ss or ff, as the sign-off defines them. TEMP overrides the corner's temperature. A target runs its
 bench's ngspice parts side by side on every core, and LASMA_JOBS=1 runs them one after another, as `signoff run`
@@ -202,8 +206,8 @@ end.
 
 The project needs the `signoff` command, which is installed on the machine, and its configuration
 `signoff/lasma.toml`. `signoff run signoff/lasma.toml` runs every bench at every corner, judges each figure
-against the specification's limits, and plants each fault of `tests/faults` in a copy to check that a row catches
-it. Only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built yet,
+against the specification's limits, and plants each fault of `tests/faults` in a copy to check that a row or the
+project's own test named with it catches it. Only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Layout of the work tree
@@ -214,7 +218,7 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 | benches/ | the ngspice decks and bench scripts, the co-simulation wrappers and the behavioural models |
 | rtl/, tb/ | the logic (user guide in rtl/README.md), its Icarus testbench and the logic bench around the model |
 | model/ | the event-driven loop model around the Verilated logic (user guide in model/README.md) |
-| tools/ | mack (bank sizing) and lasma_meas (the benches' measurements) |
+| tools/ | mack (bank sizing), lasma_meas (the benches' measurements), the wire-load check, and the reports of make wires and make crossings |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | tests/ | the project's test suites, cases (the model's corner fits among them), fixtures and planted faults |
 | doc/ | the datasheet, the design review, the changes to the plan, the CPU table, design-failure notes and plots |

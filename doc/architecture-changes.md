@@ -47,6 +47,12 @@ and N in the model (lock time row), so the counts stand as the logic's user guid
 budgets stay open in `signoff/pending`. A MIDDLE that does not freeze within 256 cycles no longer fails the attempt:
 it tries once more from the held coarse code or its neighbour, so a failed first try costs no new search.
 
+NORM fails its attempt when its legs do not finish within 384 cycles, no longer 224. `make wires` showed that the
+TDC's tap grows by about a third when every estimated wire load doubles, and NORM's legs, timed across the TDC's
+window, grow with it: at ff NORM then needed 238 cycles, lock from reset read 7.31 us on the 224-cycle limit, and
+2.89 us on the new one (model, fits from the schematic at twice the wire loads, design-failure note on NORM's
+limit). An attempt is now at most 1832 cycles and cal_fail rises within 5496 cycles.
+
 ## TRACK's start and NORM
 
 The plan presets the fine integrator from MIDDLE's residual drift, converted by one middle step (R3-3). MIDDLE's
@@ -136,10 +142,14 @@ finger as a transistor of its own, so it still draws on 875 transistors.
 A fault reruns its row's bench at every corner. The ring fault (a regular-threshold pull-up in the main inverter)
 stays on lock_time, since the specification asks one circuit fault to move a row of the model, and every model
 row comes from the model bench, so each CI run pays that bench three times more (the CPU table in doc/cpu.md). The
-second circuit fault and the wire-load fault are aimed at rows whose benches take a few CPU minutes a corner. A
-short free-running ring bench suits both: the frequency at fixed codes, and the duty and swing of clk0 and clk90 at
-their 20 fF loads, which a DRAM clock needs in any case. Each fault is a slip that a designer could make, and no
-block is weakened so that it is caught.
+wire-load fault is caught by a check of the project's own, `make wire-check`, which reads the block netlists and
+needs no simulation: every inner net of a subcircuit must carry exactly one estimated wire load of at least
+0.15 fF times wscale, and every wire load must sit on a net that a device uses. Its slip is a wire-load line in the
+divider copied with its neighbour's net, so one net carries two estimates and the next none. Its effect on the
+divider's rows was not simulated. The second circuit fault is aimed at a row whose bench takes a few CPU
+minutes a corner, such as a short free-running ring bench: the frequency at fixed codes, and the duty and swing of
+clk0 and clk90 at their 20 fF loads, which a DRAM clock needs in any case. Each fault is a slip that a designer
+could make, and no block is weakened so that it is caught.
 
 ## CPU and time-outs
 

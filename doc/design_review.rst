@@ -6,7 +6,8 @@ A second review of the plan added cases R2-1 and R2-2, and a review of the revis
 added R3-1 to R3-5. A review of the landed loop found R4-1 to R4-5, and a review of the plan to repair them found F1
 to F5, each of which refines one of the R4 fixes. A review of the ring repairs found R5-1 to R5-5, and a review of
 that repair plan found G1 to G5. A review of the quadrature, retry and flip repairs found R6-1 to R6-5, and a
-reading of its repair plan added H1 to H5. This table keeps each finding with its failing case, its severity, the fix, and the test or run
+reading of its repair plan added H1 to H5. The runs with every estimated wire load doubled and at the crossings of
+the corners' ranges found W1 to W4. This table keeps each finding with its failing case, its severity, the fix, and the test or run
 that covers it. Where the part is not built yet, the cover is the key of its row in ``signoff/pending``.
 
 The logic bench named below is the sign-off bench ``logic``: the Verilated logic closed around the C++ loop model on
@@ -407,3 +408,33 @@ Its case names are those of ``tb/logic_bench.cpp``.
      - ``tests/suite_build.sh`` (tools built into an empty folder with ``TEMP=125``, and the temperature still
        reaching the bench), and ``make dco CORNER=ss TEMP=125`` on a fresh clone of f72311e with an empty HOME
        (exit 0, dco rows met, 3.7 minutes).
+   * - W1
+     - With every estimated wire load doubled (make wires of 4d4e4eb), lock from reset reads 7.31 us at ff: the TDC's tap grows from 6.43
+       to 8.43 ps, NORM's legs across the TDC's window grow with it to 238 cycles, and NORM's 224-cycle limit fails
+       27 of 64 seeds' first attempt at N = 10.
+     - blocks lock_time at 2x wires
+     - NORM's limit is 384 cycles, with a 9-bit count. Nothing moves at the estimated loads, where no NORM comes
+       near 224.
+     - ``make wires`` of ff65bed (doc/wires.md: 3.59, 2.56 and 2.89 us at 2x), row ``lock_time`` in CI, and the model suite's case ``lock_low_gain_norm``
+       (the ss fit with the DCO's gain times 0.42 locks at every N, NORM within 224 to 384 cycles).
+   * - W2
+     - With every estimated wire load doubled (make wires of 4d4e4eb and of ff65bed), the settling run at ff holds 3.0 GHz and every TDC sample in range,
+       but lock does not rise within its 100 cycles: the gains sized on the longer tap rail the fine code at 0
+       through the saturated pull-in while KI winds the integrator about 11 codes below the match.
+     - settle at 2x wires
+     - Not mended yet.
+     - ``make wires``, pending key ``wires-settle-ff``.
+   * - W3
+     - At ff, 125 C and 0.665 V the phase bench's law about 3.5 GHz, placed by the ring's constants of the process
+       corner, measured its code sets four coarse codes from the target and stopped.
+     - phase rows not measured at a crossing
+     - The law is measured once more about its own pick when that lies outside its sets.
+     - ``make crossings`` (doc/crossings.md), design-failure note on the law at a crossing.
+   * - W4
+     - A wire-load line copied with its neighbour's net leaves a net with no estimate and another with two, and
+       nothing read the netlists for it.
+     - the estimate stops standing for the layout
+     - ``make wire-check`` reads every block netlist: each inner net carries exactly one estimate of at least
+       0.15 fF times wscale, on a net that a device uses.
+     - ``tests/suite_wires.sh`` (the block netlists, eight case netlists and a missing file), and the planted fault
+       ``wire_load_copied_net`` in the faults' section of signoff run.

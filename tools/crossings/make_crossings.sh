@@ -23,6 +23,9 @@ base_name=${CROSSINGS_BASE_NAME:-"the sign-off run in $base of $(date -u -r "$ba
 rm -rf "$out"
 mkdir -p "$out"
 
+# Record the tree that the benches run on, since the document is written a quarter of an hour later
+revision=$(git rev-parse --short HEAD 2>/dev/null || echo "this tree")
+
 # Run the crossings side by side, sharing the cores
 # signoff sim exits 1 when a row misses, which the report shows, so only a missing figure fails this target.
 cores=$(nproc)
@@ -50,7 +53,7 @@ for crossing in "${crossings[@]}"; do
 done
 status=0
 python3 tools/crossings/crossings_report.py --config "$config" --benches "$benches" --base "$base" \
-  --base-name "$base_name" --name "make crossings of $(git rev-parse --short HEAD 2>/dev/null || echo 'this tree')" \
+  --base-name "$base_name" --name "make crossings of $revision" \
   "${arguments[@]}" >doc/crossings.md.new || status=$?
 [ -s doc/crossings.md.new ] || { rm -f doc/crossings.md.new; echo "error: the crossings report failed" >&2; exit 1; }
 mv doc/crossings.md.new doc/crossings.md

@@ -16,15 +16,25 @@ jobs=$(nproc)
 single_name=${WIRES_SINGLE_NAME:-"the sign-off run in build/signoff/lasma of $(date -u -r "$single" "+%Y-%m-%d %H:%M UTC")"}
 mkdir -p "$out"
 
+# Record the tree that the benches run on, since the document is written half an hour later
+# WIRES_REPORT_ONLY=1 writes the document and the plot again from the last run's folders.
+if [ "${WIRES_REPORT_ONLY:-0}" != 1 ]; then
+  git rev-parse --short HEAD >"$out/revision" 2>/dev/null || echo "this tree" >"$out/revision"
+fi
+[ -s "$out/revision" ] || { echo "error: no $out/revision; run make wires first" >&2; exit 1; }
+revision=$(cat "$out/revision")
+
 # Run every corner's benches, and beside them the phase bench at ss alone, as its rows are set there
 # signoff sim exits 1 when a row misses, which the report shows, so only a missing figure fails this target.
-echo "[wires] benches at tt, ss and ff, and the phase bench at ss, with wscale = 2" >&2
-corner_jobs=$((jobs > 1 ? jobs - 1 : 1))
-signoff sim "$config" dco loop settle model tdc refrx div retime --corner tt,ss,ff --at wscale=2 -j "$corner_jobs" \
-  --out "$out/corners" >"$out.corners.log" 2>&1 &
-corners_pid=$!
-signoff sim "$config" phase --corner ss --at wscale=2 -j 1 --out "$out/phase" >"$out.phase.log" 2>&1 || true
-wait "$corners_pid" || true
+if [ "${WIRES_REPORT_ONLY:-0}" != 1 ]; then
+  echo "[wires] benches at tt, ss and ff, and the phase bench at ss, with wscale = 2" >&2
+  corner_jobs=$((jobs > 1 ? jobs - 1 : 1))
+  signoff sim "$config" dco loop settle model tdc refrx div retime --corner tt,ss,ff --at wscale=2 -j "$corner_jobs" \
+    --out "$out/corners" >"$out.corners.log" 2>&1 &
+  corners_pid=$!
+  signoff sim "$config" phase --corner ss --at wscale=2 -j 1 --out "$out/phase" >"$out.phase.log" 2>&1 || true
+  wait "$corners_pid" || true
+fi
 
 # Check that every bench ran to its end
 # signoff names each run that gave no value, a crash or a time-out among them, on a line of its own.
@@ -42,7 +52,7 @@ done
 
 # Write the document
 python3 tools/wires/wires_report.py --config "$config" --single "$single" --single-name "$single_name" \
-  --double "$out/values.csv" --double-name "make wires of $(git rev-parse --short HEAD 2>/dev/null || echo 'this tree')" \
+  --double "$out/values.csv" --double-name "make wires of $revision" \
   --benches "$benches" --table "$out/margins.txt" >doc/wires.md.new
 mv doc/wires.md.new doc/wires.md
 echo "[wires] wrote doc/wires.md; margins in $out/margins.txt" >&2

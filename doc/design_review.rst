@@ -422,7 +422,8 @@ Its case names are those of ``tb/logic_bench.cpp``.
        but lock does not rise within its 100 cycles: the gains sized on the longer tap rail the fine code at 0
        through the saturated pull-in while KI winds the integrator about 11 codes below the match.
      - settle at 2x wires
-     - Not mended yet.
+     - Not mended yet. Integrating a saturated error as 3 units locked the 2x run but made lock too late at every
+       corner at the estimated loads, and was taken out (design-failure note on the settling run at 2x wires).
      - ``make wires``, pending key ``wires-settle-ff``.
    * - W3
      - At ff, 125 C and 0.665 V the phase bench's law about 3.5 GHz, placed by the ring's constants of the process

@@ -28,28 +28,30 @@ clean clone with an empty HOME, with the project's tests beside it), and says wh
 loop model around the Verilated logic, fitted by the model bench to that corner's schematic block runs). The limits
 are the specification's.
 
-| Figure | Limit | tt | ss | ff | Bench, source |
-|---|---|---|---|---|---|
-| DCO lowest frequency, all banks at most capacitance | at most 2.3 GHz | 1.366 GHz | 0.913 GHz | 2.098 GHz | dco, schematic |
-| DCO highest frequency, all banks at least capacitance | at least 3.7 GHz | 5.632 GHz | 4.130 GHz | 7.596 GHz | dco, schematic |
-| smallest overlap at a coarse overflow | at least 0 | 25.3 MHz | 17.4 MHz | 36.6 MHz | dco, schematic |
-| smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 6.2 MHz | 10.0 MHz | 2.6 MHz | dco, schematic |
-| average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 196 kHz | 279 kHz | 126 kHz | dco, schematic |
-| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (56.6 mV / sqrt(nfin) a finger, at least 20 mV), no trim | at most 4 ps at ss | | 2.02 ps | | phase, schematic |
-| closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic |
-| reference spur at 3.0 GHz | at most -33 dBc | -79.9 dBc | -68.9 dBc | -76.2 dBc | loop, schematic |
-| power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW | loop, schematic |
-| model against transistors on the phase step, largest difference | at most 20% of the step | 3.94% | 0.88% | 5.89% | loop, model and schematic |
-| settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle, schematic and behavioural DCO |
-| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 2.70 us | 2.39 us | 2.85 us | model |
-| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.77 to 4.81 MHz | 3.89 to 4.74 MHz | 3.58 to 4.12 MHz | model |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.34 dB | 1.36 dB | 1.17 dB | model |
-| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.81 ps | 2.13 ps | 1.38 ps | model (ss is the row) |
-| logic bench failed checks, and unknown outputs after reset | 0, 0 | 0, 0 | | | logic, model and Icarus |
-| TDC words decoded with the wrong sign over a reference period | 0 | 0 of 72 | 0 of 71 | 0 of 73 | tdc, schematic |
-| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.96 GHz) | 1 (3.59 GHz) | 1 (4.53 GHz) | div, schematic |
-| reference receiver duty cycle | 45 to 55% | 50.04% | 50.11% | 49.96% | refrx, schematic |
-| retiming flop setup and hold margins at 3.5 GHz | at least 0 | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime, schematic |
+| Figure | Limit | tt | ss | ff | Bench, source | Holds at 2x wires |
+|---|---|---|---|---|---|---|
+| DCO lowest frequency, all banks at most capacitance | at most 2.3 GHz | 1.366 GHz | 0.913 GHz | 2.098 GHz | dco, schematic | yes |
+| DCO highest frequency, all banks at least capacitance | at least 3.7 GHz | 5.632 GHz | 4.130 GHz | 7.596 GHz | dco, schematic | yes |
+| smallest overlap at a coarse overflow | at least 0 | 25.3 MHz | 17.4 MHz | 36.6 MHz | dco, schematic | yes |
+| smallest overlap at a middle overflow near 3.5 GHz | at least 0 | 6.2 MHz | 10.0 MHz | 2.6 MHz | dco, schematic | yes (2.77 MHz at ff) |
+| average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 196 kHz | 279 kHz | 126 kHz | dco, schematic | yes |
+| largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (56.6 mV / sqrt(nfin) a finger, at least 20 mV), no trim | at most 4 ps at ss | | 2.02 ps | | phase, schematic | yes (2.00 ps) |
+| closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic | yes |
+| reference spur at 3.0 GHz | at most -33 dBc | -79.9 dBc | -68.9 dBc | -76.2 dBc | loop, schematic | yes |
+| power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW | loop, schematic | yes |
+| model against transistors on the phase step, largest difference | at most 20% of the step | 3.94% | 0.88% | 5.89% | loop, model and schematic | yes (10.3% at ff) |
+| settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle, schematic and behavioural DCO | no at ff: locked 0 (pending wires-settle-ff) |
+| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 2.70 us | 2.39 us | 2.85 us | model | yes (3.59 us at tt) |
+| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.77 to 4.81 MHz | 3.89 to 4.74 MHz | 3.58 to 4.12 MHz | model | yes |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.34 dB | 1.36 dB | 1.17 dB | model | yes |
+| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.81 ps | 2.13 ps | 1.38 ps | model (ss is the row) | yes (2.09 ps) |
+| logic bench failed checks, and unknown outputs after reset | 0, 0 | 0, 0 | | | logic, model and Icarus | not rerun: the logic has no wire loads |
+| TDC words decoded with the wrong sign over a reference period | 0 | 0 of 72 | 0 of 71 | 0 of 73 | tdc, schematic | yes |
+| divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.96 GHz) | 1 (3.59 GHz) | 1 (4.53 GHz) | div, schematic | yes |
+| reference receiver duty cycle | 45 to 55% | 50.04% | 50.11% | 49.96% | refrx, schematic | yes |
+| retiming flop setup and hold margins at 3.5 GHz | at least 0 | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime, schematic | yes |
+
+The last column comes from `make wires` of ff65bed (doc/wires.md, with each row's margin at 1x and 2x and the plot doc/wires_margins.png), schematic and model as in the column before it. Every row also held at the four crossings of `make crossings` of ff65bed (doc/crossings.md): ss at -40 C, ff at 125 C with 0.665 V on both supplies, ss with the capacitors 15% small and ff with them 15% large, on the dco, phase, tdc, refrx, div and retime benches. Doubling the wire loads lengthens the TDC's tap by about a third, which NORM's limit now allows for (design-failure note on NORM's limit), and leaves the settling run at ff unlocked at its end (design-failure note on the settling run at 2x wires).
 
 The run ended SIGNOFF OPEN: 26 of the 29 rows met, the three rows of the logic's OpenROAD flow not built yet, and
 both planted faults caught. `signoff/pending` lists what is open.

@@ -54,7 +54,8 @@ are the specification's.
 The last column comes from `make wires` of ff65bed (doc/wires.md, with each row's margin at 1x and 2x and the plot doc/wires_margins.png), schematic and model as in the column before it. Every row also held at the four crossings of `make crossings` of ff65bed (doc/crossings.md): ss at -40 C, ff at 125 C with 0.665 V on both supplies, ss with the capacitors 15% small and ff with them 15% large, on the dco, phase, tdc, refrx, div and retime benches. Doubling the wire loads lengthens the TDC's tap by about a third, which NORM's limit now allows for (design-failure note on NORM's limit), and leaves the settling run at ff unlocked at its end (design-failure note on the settling run at 2x wires).
 
 The run ended SIGNOFF OPEN: 26 of the 29 rows met, the three rows of the logic's OpenROAD flow not built yet, and
-both planted faults caught. `signoff/pending` lists what is open.
+both planted faults caught. The CI run of 6dccd55, with NORM's new limit and the wire fault, gave every figure
+above again, and caught all three planted faults. `signoff/pending` lists what is open.
 
 Two earlier runs of the loop bench at ff, on the ring of unit instances and flips searched to 1/16 ps or finer,
 bound the agreement's floor: 6.54% with every wire load doubled (`signoff sim` of 07ab60b with `--at wscale=2`),
@@ -160,8 +161,8 @@ run of 229fd05, before the coarse search that decides early and the node-noise d
 right after the CI run of 656a484 (10364 s) on the same host, but the benches that neither change touches moved by
 up to 12.8% between these runs. Measured on their parts, the two changes add about 160 s, 1.7%, most of it in the
 node-noise decks. The CI run of 0ca50c1, which changes two tests of the bench helpers, took 27.4 minutes and
-8661 s on a faster host, with every worst figure as in the CI run of 4d94ae0. doc/cpu.md gives each bench's CPU a
-corner.
+8661 s on a faster host, with every worst figure as in the CI run of 4d94ae0, and the CI run of 6dccd55 took
+28.4 minutes and 8162 s. doc/cpu.md gives each bench's CPU a corner.
 
 ## Running
 

@@ -41,6 +41,7 @@ benches' parts kept to signoff's thread budget.
 | 8 | 8449e9c | 32.9 min | 10246 s | 151 s | 10398 s | 108.6% |
 | 9 | d4cf21a | 32.3 min | 10338 s | 158 s | 10496 s | 109.6% |
 | 10 | 0ca50c1 | 27.4 min | 8533 s | 129 s | 8661 s | 90.4% |
+| 11 | 6dccd55 | 28.4 min | 8035 s | 127 s | 8162 s | 85.2% |
 
 Run 6 is the commit before the coarse search that decides early and the node-noise deck of the whole DCO, run right
 after run 5 on the same host. Run 7 adds the node-noise deck's start at gmin stepping and docs, and run 8 the model
@@ -48,7 +49,10 @@ bench's longer time-out and docs, and run 9 a logic-bench cleanup and docs, each
 Run 10 changes two tests of the bench helpers over run 9 (design-failure note on the CPU-tree test) and has every
 worst figure of run 7; every bench took 12% to 25% less CPU a corner than in run 9 (dco 371 to 387 s, loop 556 to
 642 s, model 378 to 611 s), so its host ran faster, and it sets no new largest CPU a corner. The host's speed
-moved more between these runs than the work did. The dco, phase, loop, settle and tdc benches, which this work does
+moved more between these runs than the work did. Run 11 adds NORM's 384-cycle limit, which moves no figure at the
+corners, the wire-load check with its planted fault (the fault's rerun is a copy of the tree and the check, a few
+seconds), and the tests of the wire-load check and of the crossings report (under 2 s); every worst figure is that
+of run 7, and no bench set a new largest CPU a corner. The dco, phase, loop, settle and tdc benches, which this work does
 not touch, took 6298 CPU s in run 5, 5584 s in run 6 and 5926 s in run 7, up to 12.8% apart.
 
 The work's own cost was therefore measured on its parts. The node-noise decks of the whole DCO take 23.2 s of
@@ -62,27 +66,28 @@ tried and not taken: 32 bias points instead of 64 in the node-noise deck (half i
 0.023 dB lower at tt, which would lower the jitter on paper), and the flip decks started at gmin stepping (no
 saving, since their direct iteration converges).
 
-## Each bench, CI runs of d4cf21a and 0ca50c1
+## Each bench, CI runs of d4cf21a, 0ca50c1 and 6dccd55
 
-CPU and wall time a corner, in seconds, for tt, ss and ff, in runs 9 and 10, run 10's read from the last
+CPU and wall time a corner, in seconds, for tt, ss and ff, in runs 9 to 11, runs 10 and 11 read from the last
 figures of each bench's command log, the faults' reruns among them. The time-out is signoff's, for one run of the bench at a
-corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 10: twice that CPU on a host 1.74 times
+corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 11: twice that CPU on a host 1.74 times
 slower, the slowest on record. A bench gets one core under signoff, so its wall time is its CPU.
 
-| Bench | CPU a corner, run 9 | Wall a corner, run 9 | CPU a corner, run 10 | Largest CPU a corner, runs 5 to 10 | Time-out | 3.5 times that CPU |
-|---|---|---|---|---|---|---|
-| dco | 435, 411, 438 | 455, 430, 458 | 378, 371, 387 | 468 | 35 min | 27.3 min |
-| phase | ss: 500 | 520 | ss: 437 | 564 | 35 min | 32.9 min |
-| loop | 647, 766, 655 | 668, 791, 680 | 556, 642, 571 | 787 | 50 min | 45.9 min |
-| settle | 477, 535, 511 | 502, 547, 524 | 447, 411, 394 | 535 | 40 min | 31.2 min |
-| model | 490, 737, 509 | 454, 703, 490 | 378, 611, 385 | 771 | 50 min | 45.0 min |
-| tdc | 244, 241, 230 | 253, 249, 243 | 168, 169, 159 | 244 | 20 min | 14.2 min |
-| div | 160, 167, 157 | 166, 172, 163 | 135, 139, 132 | 180 | 20 min | 10.5 min |
-| retime | 21, 23, 21 | 25, 28, 22 | 17, 17, 17 | 26 | 15 min | 1.5 min |
-| refrx | 4, 4, 3 | 3, 4, 3 | 2, 2, 2 | 4 | 10 min | 0.2 min |
-| logic (no corners) | 69 | 68 | 56 | 80 | 20 min | 4.7 min |
-| fault ring_pullup_flavour (model bench on the faulty ring) | 482, 713, 491 | 443, 692, 448 | 382, 588, 388 | 769 | 50 min | 44.9 min |
-| fault recentre_offset_sign (logic bench) | 102 | 86 | 81 | 102 | 20 min | 6.0 min |
+| Bench | CPU a corner, run 9 | Wall a corner, run 9 | CPU a corner, run 10 | CPU a corner, run 11 | Largest CPU a corner, runs 5 to 11 | Time-out | 3.5 times that CPU |
+|---|---|---|---|---|---|---|---|
+| dco | 435, 411, 438 | 455, 430, 458 | 378, 371, 387 | 323, 322, 325 | 468 | 35 min | 27.3 min |
+| phase | ss: 500 | 520 | ss: 437 | ss: 371 | 564 | 35 min | 32.9 min |
+| loop | 647, 766, 655 | 668, 791, 680 | 556, 642, 571 | 499, 580, 503 | 787 | 50 min | 45.9 min |
+| settle | 477, 535, 511 | 502, 547, 524 | 447, 411, 394 | 402, 405, 389 | 535 | 40 min | 31.2 min |
+| model | 490, 737, 509 | 454, 703, 490 | 378, 611, 385 | 376, 608, 383 | 771 | 50 min | 45.0 min |
+| tdc | 244, 241, 230 | 253, 249, 243 | 168, 169, 159 | 170, 172, 161 | 244 | 20 min | 14.2 min |
+| div | 160, 167, 157 | 166, 172, 163 | 135, 139, 132 | 136, 139, 132 | 180 | 20 min | 10.5 min |
+| retime | 21, 23, 21 | 25, 28, 22 | 17, 17, 17 | 17, 17, 17 | 26 | 15 min | 1.5 min |
+| refrx | 4, 4, 3 | 3, 4, 3 | 2, 2, 2 | 2, 2, 2 | 4 | 10 min | 0.2 min |
+| logic (no corners) | 69 | 68 | 56 | 56 | 80 | 20 min | 4.7 min |
+| fault ring_pullup_flavour (model bench on the faulty ring) | 482, 713, 491 | 443, 692, 448 | 382, 588, 388 | 380, 586, 413 | 769 | 50 min | 44.9 min |
+| fault recentre_offset_sign (logic bench) | 102 | 86 | 81 | 80 | 102 | 20 min | 6.0 min |
+| fault wire_load_copied_net (make wire-check on the copy, no simulation) | | | | not timed | | signoff's own | |
 
 The model bench's wall time at tt and ff is below its CPU, since the model's bandwidth runs its five N in child
 processes side by side. In run 9 the benches took 8453 CPU s, the two faults 1788 s, and the build, the tests and
@@ -100,8 +105,8 @@ The per-bench CPU of the CI run of c9ddba7 and the ngspice CPU of run 1 are in t
 | Work | CPU it adds, estimate |
 |---|---|
 | the logic's OpenROAD flow, one run with no corners | up to 10 min (the plan's budget, not measured) |
-| the second circuit fault and the wire-load fault, each on a short ring bench of a few CPU minutes a corner, rerun at three corners | about 20 min for both |
-| make wires and the crossings | none in CI; they run outside it |
+| the second circuit fault, on a short ring bench of a few CPU minutes a corner, rerun at three corners | about 10 min |
+| make wires and make crossings | none in CI; outside it, make wires of ff65bed took 7401 CPU s and 28.7 minutes on eight cores, with make crossings (4367 CPU s, 15.9 minutes) beside it; make wires of 4d4e4eb alone took 7066 s and 26.0 minutes |
 
 ## Two cores
 

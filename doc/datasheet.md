@@ -157,5 +157,12 @@ checked against its own sigma.
 
 ## Not yet measured
 
-The logic's timing and power need the OpenROAD flow, and the crossing runs are later work. The wire-load run (make
-wires) is built and its record follows in doc/wires.md once made. `signoff/pending` lists each with its reason.
+The logic's timing and power need the OpenROAD flow. `signoff/pending` lists it with its reason.
+
+## Wire loads and crossings
+
+With every estimated wire load doubled (`make wires` of ff65bed, doc/wires.md), every row holds but the settling
+run at ff, which holds 3.0 GHz with every TDC sample in range but does not raise lock within its 100 cycles
+(pending key wires-settle-ff). The TDC's tap lengthens by about a third at 2x, and lock from reset reads 3.59, 2.56
+and 2.89 us at tt, ss and ff (model). At the four crossings of `make crossings` of ff65bed (doc/crossings.md), every
+row of the dco, phase, tdc, refrx, div and retime benches holds, all on the schematic.

@@ -16,17 +16,12 @@ jobs=$(nproc)
 single_name=${WIRES_SINGLE_NAME:-"the sign-off run in build/signoff/lasma of $(date -u -r "$single" "+%Y-%m-%d %H:%M UTC")"}
 mkdir -p "$out"
 
-# Record the tree that the benches run on, since the document is written half an hour later
-# WIRES_REPORT_ONLY=1 writes the document and the plot again from the last run's folders.
+# Run every corner's benches, and beside them the phase bench at ss alone, as its rows are set there
+# The tree that the benches run on is recorded first, since the document is written half an hour later, and
+# WIRES_REPORT_ONLY=1 writes the document and the plot again from the last run's folders. signoff sim exits 1 when
+# a row misses, which the report shows, so only a missing figure fails this target.
 if [ "${WIRES_REPORT_ONLY:-0}" != 1 ]; then
   git rev-parse --short HEAD >"$out/revision" 2>/dev/null || echo "this tree" >"$out/revision"
-fi
-[ -s "$out/revision" ] || { echo "error: no $out/revision; run make wires first" >&2; exit 1; }
-revision=$(cat "$out/revision")
-
-# Run every corner's benches, and beside them the phase bench at ss alone, as its rows are set there
-# signoff sim exits 1 when a row misses, which the report shows, so only a missing figure fails this target.
-if [ "${WIRES_REPORT_ONLY:-0}" != 1 ]; then
   echo "[wires] benches at tt, ss and ff, and the phase bench at ss, with wscale = 2" >&2
   corner_jobs=$((jobs > 1 ? jobs - 1 : 1))
   signoff sim "$config" dco loop settle model tdc refrx div retime --corner tt,ss,ff --at wscale=2 -j "$corner_jobs" \
@@ -35,6 +30,8 @@ if [ "${WIRES_REPORT_ONLY:-0}" != 1 ]; then
   signoff sim "$config" phase --corner ss --at wscale=2 -j 1 --out "$out/phase" >"$out.phase.log" 2>&1 || true
   wait "$corners_pid" || true
 fi
+[ -s "$out/revision" ] || { echo "error: no $out/revision; run make wires first" >&2; exit 1; }
+revision=$(cat "$out/revision")
 
 # Check that every bench ran to its end
 # signoff names each run that gave no value, a crash or a time-out among them, on a line of its own.

@@ -194,7 +194,8 @@ The plots need matplotlib from PyPI, which `make plot-env` installs into build/v
 installed), and CI does not draw them. `make wires` draws its own plot. The others are remade with
 `build/venv/bin/python doc/plots/make_plots.py DCO_TABLE LOOP_RUN_FOLDER doc tt`. `make wires` and
 `make crossings` each take about half an hour on eight cores and are not part of CI. Both need a sign-off run in
-build/signoff/lasma first; WIRES_SINGLE_NAME and CROSSINGS_BASE_NAME name that run in their documents.
+build/signoff/lasma first; WIRES_SINGLE_NAME and CROSSINGS_BASE_NAME name that run in their documents, and
+`WIRES_REPORT_ONLY=1 make wires` writes doc/wires.md and its plot again from the last run's folders.
 
 CORNER is tt, ss or ff, as the sign-off defines them. TEMP overrides the corner's temperature. A target runs its
 bench's ngspice parts side by side on every core, and LASMA_JOBS=1 runs them one after another, as `signoff run`

@@ -29,7 +29,9 @@ const char* const usage_text =
     "       lasma_model figures --fit FIT --seed S --lock-seeds LIST\n"
     "       lasma_model step --fit FIT --preset PRESET --step-ps X --cycles K\n"
     "       lasma_model search --fit FIT --n N\n"
-    "       lasma_model search --law LAW --n N\n";
+    "       lasma_model search --law LAW --n N\n"
+    "       lasma_model trace --fit FIT --n N --seed S\n"
+    "       lasma_model spectrum --fit FIT --n N --seed S\n";
 
 class UsageError : public InputError {
 public:
@@ -304,6 +306,41 @@ void print_jitter(const Fit& fit, std::uint64_t seed)
     figure("ring_pn_frequency_ghz", ring.frequency_hz / 1e9);
 }
 
+// Print one lock run's cycles as a table
+void print_trace(const Fit& fit, int n, std::uint64_t seed)
+{
+    const LockTrace trace = lock_trace(fit, n, seed, 0);
+    std::printf("# lasma_model trace, N = %d, seed %llu, starting phase 0 (model)\n", n,
+                static_cast<unsigned long long>(seed));
+    std::printf("# lock after %ld cycles, %.4f us, %d attempts\n", trace.run.cycles, trace.run.time_ps * 1e-6,
+                trace.run.attempts);
+    std::printf("cycle time_ns state coarse middle fine lock frequency_ghz\n");
+    for (const TraceSample& sample : trace.samples)
+        std::printf("%ld %.3f %s %d %d %d %d %.6f\n", sample.cycle, sample.time_ps * 1e-3,
+                    state_name(sample.state), sample.status.coarse, sample.status.middle, sample.status.fine,
+                    sample.status.lock ? 1 : 0, sample.frequency_hz * 1e-9);
+}
+
+// Print the output spectrum by source as L(f) in each band
+void print_spectrum(const Fit& fit, int n, std::uint64_t seed)
+{
+    const JitterSpectrum spectrum = jitter_spectrum(fit, n, seed);
+    const double radians_per_ps = 2 * 3.14159265358979323846 * spectrum.rate_hz * 1e-12;
+    std::printf("# lasma_model spectrum, N = %d, seed %llu, output at %.6e Hz (model)\n", n,
+                static_cast<unsigned long long>(seed), spectrum.rate_hz);
+    std::printf("# L(f) in dBc/Hz, each band's mean; 'total' has every source on, each other column one source alone\n");
+    std::printf("low_hz high_hz total");
+    for (int i = 0; i < source_count; ++i)
+        std::printf(" %s", source_name(static_cast<Source>(i)));
+    std::printf(" none\n");
+    for (const SpectrumBand& band : spectrum.bands) {
+        std::printf("%.6e %.6e", band.low_hz, band.high_hz);
+        for (double density : band.density_ps2_hz)
+            std::printf(" %.4f", 10 * std::log10(radians_per_ps * radians_per_ps * density / 2));
+        std::printf("\n");
+    }
+}
+
 int run(int argc, char** argv)
 {
     if (argc < 2)
@@ -343,6 +380,18 @@ int run(int argc, char** argv)
         figure("coarse_visits", static_cast<double>(search.coarse_visited.size()));
         figure("final_coarse", search.final_coarse);
         figure("fastest_visited_hz", search.fastest_hz);
+        return 0;
+    }
+
+    if (command == "trace" || command == "spectrum") {
+        allow(options, {"fit", "n", "seed"});
+        const Fit fit = read_fit(options.at("fit"));
+        const int n = static_cast<int>(number_option(options, "n", n_lowest, n_highest, true));
+        const std::uint64_t seed = seed_option(options);
+        if (command == "trace")
+            print_trace(fit, n, seed);
+        else
+            print_spectrum(fit, n, seed);
         return 0;
     }
 

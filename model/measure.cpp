@@ -128,9 +128,9 @@ EdgeDeviation edge_deviation(const std::vector<double>& edges_ps)
     return result;
 }
 
-// Integrated jitter of an edge train over a band
+// Density of an edge train's time deviation over a band
 // The last power-of-two edges are used, and the record must span 1/low_hz.
-double band_jitter_ps(const std::vector<double>& edges_ps, double low_hz, double high_hz)
+BandSpectrum band_spectrum(const std::vector<double>& edges_ps, double low_hz, double high_hz)
 {
     if (!(low_hz > 0) || !(high_hz > low_hz))
         throw MeasureError("bad jitter band");
@@ -145,12 +145,27 @@ double band_jitter_ps(const std::vector<double>& edges_ps, double low_hz, double
         throw MeasureError("band's high end is above half the edge rate");
 
     const std::vector<double> spectrum = density(deviation.deviation_ps, deviation.rate_hz);
-    double variance = 0;
+    BandSpectrum band;
+    band.rate_hz = deviation.rate_hz;
+    band.resolution_hz = resolution_hz;
     for (std::size_t k = 1; k < spectrum.size(); ++k) {
         const double frequency = k * resolution_hz;
-        if (frequency >= low_hz && frequency <= high_hz)
-            variance += spectrum[k] * resolution_hz;
+        if (frequency < low_hz || frequency > high_hz)
+            continue;
+        if (band.density_ps2_hz.empty())
+            band.first_bin = k;
+        band.density_ps2_hz.push_back(spectrum[k]);
     }
+    return band;
+}
+
+// Integrated jitter of an edge train over a band
+double band_jitter_ps(const std::vector<double>& edges_ps, double low_hz, double high_hz)
+{
+    const BandSpectrum band = band_spectrum(edges_ps, low_hz, high_hz);
+    double variance = 0;
+    for (double density : band.density_ps2_hz)
+        variance += density * band.resolution_hz;
     return std::sqrt(variance);
 }
 

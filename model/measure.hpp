@@ -23,6 +23,14 @@ struct EdgeDeviation {
 };
 EdgeDeviation edge_deviation(const std::vector<double>& edges_ps);
 
+// One-sided density of the time deviation in ps^2/Hz, bin by bin over a band, first_bin counting from 0 Hz
+struct BandSpectrum {
+    std::vector<double> density_ps2_hz;
+    std::size_t first_bin = 0;
+    double resolution_hz = 0;
+    double rate_hz = 0;
+};
+BandSpectrum band_spectrum(const std::vector<double>& edges_ps, double low_hz, double high_hz);
 double band_jitter_ps(const std::vector<double>& edges_ps, double low_hz, double high_hz);
 double phase_noise_dbc_hz(const std::vector<double>& edges_ps, double offset_hz);
 

@@ -119,7 +119,7 @@ void start_manual(Loop& loop, const Fit& fit, const Preset& preset, bool dither)
     loop.start_dco(loop.reference_edge_ps() + preset.fb_start_ps - feedback_delay_ps(fit));
 }
 
-LockRun run_to_lock(Loop& loop, int n, long limit_cycles)
+LockRun run_to_lock(Loop& loop, int n, long limit_cycles, const CycleObserver& observe)
 {
     loop.write_register(address::divider, static_cast<std::uint16_t>(n - 8));
     const double start = loop.reference_edge_ps();
@@ -134,6 +134,8 @@ LockRun run_to_lock(Loop& loop, int n, long limit_cycles)
         ++run.cycles;
 
         const Status status = loop.status();
+        if (observe)
+            observe(run.cycles, loop.reference_edge_ps() - start, state, status);
         if (state == state_reset && status.state != state_reset)
             ++run.attempts;
         state = status.state;
@@ -247,6 +249,15 @@ LockFigures summarise_lock(const std::vector<LockRecord>& records, double refere
     return figures;
 }
 
+// One lock run, as the lock figures start it
+LoopOptions lock_options(const Fit& fit, std::uint64_t seed, int n, int phase)
+{
+    LoopOptions options;
+    options.seed = run_seed(seed, n, phase);
+    options.dco_start_ps = fit.reference_period_ps() * phase / starting_phases;
+    return options;
+}
+
 // Lock runs over seeds, N and starting phases
 LockFigures lock_figures(const Fit& fit, const std::vector<std::uint64_t>& seeds)
 {
@@ -259,10 +270,7 @@ LockFigures lock_figures(const Fit& fit, const std::vector<std::uint64_t>& seeds
         int missed = 0;
         for (int n = n_lowest; n <= n_highest; ++n)
             for (int phase = 0; phase < starting_phases; ++phase) {
-                LoopOptions options;
-                options.seed = run_seed(seed, n, phase);
-                options.dco_start_ps = period * phase / starting_phases;
-                Loop loop(fit, options);
+                Loop loop(fit, lock_options(fit, seed, n, phase));
                 LockRecord record;
                 record.seed = seed;
                 record.n = n;
@@ -431,8 +439,8 @@ BandwidthFigures bandwidth_figures(const Fit& fit, int n, std::uint64_t seed)
     return figures;
 }
 
-// Output jitter of a locked run with chosen sources
-double locked_jitter_ps(const Fit& fit, int n, std::uint64_t seed, const NoiseSources& sources)
+// DCO edges of a locked run with chosen sources, after the refinement
+std::vector<double> locked_edges(const Fit& fit, int n, std::uint64_t seed, const NoiseSources& sources)
 {
     LoopOptions options;
     options.seed = run_seed(seed, n, 200);
@@ -450,7 +458,12 @@ double locked_jitter_ps(const Fit& fit, int n, std::uint64_t seed, const NoiseSo
     loop.record_dco_edges(nullptr);
     if (!loop.status().lock)
         throw NotLocked("jitter run at N = " + std::to_string(n) + " lost lock while recording");
-    return band_jitter_ps(edges, jitter_low_hz, jitter_high_hz);
+    return edges;
+}
+
+double locked_jitter_ps(const Fit& fit, int n, std::uint64_t seed, const NoiseSources& sources)
+{
+    return band_jitter_ps(locked_edges(fit, n, seed, sources), jitter_low_hz, jitter_high_hz);
 }
 
 JitterFigures jitter_figures(const Fit& fit, int n, std::uint64_t seed)
@@ -469,6 +482,63 @@ JitterFigures jitter_figures(const Fit& fit, int n, std::uint64_t seed)
         progress(text);
     }
     return figures;
+}
+
+// Output spectrum of the jitter runs at one N, in bands a tenth of a decade wide
+// Each band holds whole bins of the jitter's band, so the bands' powers add up to the printed jitter.
+JitterSpectrum jitter_spectrum(const Fit& fit, int n, std::uint64_t seed)
+{
+    std::vector<BandSpectrum> runs;
+    runs.push_back(band_spectrum(locked_edges(fit, n, seed, NoiseSources()), jitter_low_hz, jitter_high_hz));
+    for (int i = 0; i < source_count; ++i)
+        runs.push_back(band_spectrum(locked_edges(fit, n, seed, NoiseSources::only(static_cast<Source>(i))),
+                                     jitter_low_hz, jitter_high_hz));
+    runs.push_back(band_spectrum(locked_edges(fit, n, seed, NoiseSources::none()), jitter_low_hz, jitter_high_hz));
+    progress("spectrum: N = " + std::to_string(n) + ", all sources, each alone and none");
+    const BandSpectrum& total = runs.front();
+    for (const BandSpectrum& run : runs)
+        if (run.first_bin != total.first_bin || run.density_ps2_hz.size() != total.density_ps2_hz.size())
+            throw RunError("the jitter runs at N = " + std::to_string(n) + " resolve different bins");
+
+    // group the bins by tenth of a decade
+    JitterSpectrum spectrum;
+    spectrum.n = n;
+    spectrum.rate_hz = total.rate_hz;
+    const auto band_of = [&](std::size_t k) {
+        return static_cast<long>(std::floor(10 * std::log10((total.first_bin + k) * total.resolution_hz)));
+    };
+    for (std::size_t k = 0; k < total.density_ps2_hz.size();) {
+        std::size_t end = k;
+        while (end < total.density_ps2_hz.size() && band_of(end) == band_of(k))
+            ++end;
+        SpectrumBand band;
+        band.low_hz = (total.first_bin + k - 0.5) * total.resolution_hz;
+        band.high_hz = (total.first_bin + end - 0.5) * total.resolution_hz;
+        for (const BandSpectrum& run : runs) {
+            double sum = 0;
+            for (std::size_t i = k; i < end; ++i)
+                sum += run.density_ps2_hz[i];
+            band.density_ps2_hz.push_back(sum / (end - k));
+        }
+        spectrum.bands.push_back(band);
+        k = end;
+    }
+    return spectrum;
+}
+
+// Cycle by cycle record of one lock run
+LockTrace lock_trace(const Fit& fit, int n, std::uint64_t seed, int phase)
+{
+    Loop loop(fit, lock_options(fit, seed, n, phase));
+    LockTrace trace;
+    trace.run = run_to_lock(loop, n, lock_limit_cycles, [&](long cycle, double time_ps, int state, const Status& status) {
+        const Codes codes{double(status.coarse), double(status.middle), double(status.fine)};
+        trace.samples.push_back({cycle, time_ps, state, status, 1e12 / dco_period_ps(fit, codes)});
+    });
+    if (!trace.run.locked)
+        throw NotLocked("the lock run at N = " + std::to_string(n) + ", seed " + std::to_string(seed) +
+                        " did not lock within " + std::to_string(lock_limit_cycles) + " cycles");
+    return trace;
 }
 
 std::vector<double> free_running_edges(const Fit& fit, const Codes& codes, std::uint64_t seed,

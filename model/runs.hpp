@@ -54,7 +54,10 @@ struct LockRun {
     long state_cycles[state_count] = {};
     int attempts = 0;
 };
-LockRun run_to_lock(Loop& loop, int n, long limit_cycles);
+// observe, if given, sees every cycle counted, with its time from the write of N, the state it is counted under and
+// the logic's status after it
+using CycleObserver = std::function<void(long cycle, double time_ps, int state, const Status& status)>;
+LockRun run_to_lock(Loop& loop, int n, long limit_cycles, const CycleObserver& observe = nullptr);
 
 // Seed lists such as "1-64" or "3,7,10-12"
 constexpr std::size_t most_lock_seeds = 1024;
@@ -95,6 +98,22 @@ constexpr double lock_late_us = 3.2;
 constexpr long lock_bin_ns = 100;
 LockFigures summarise_lock(const std::vector<LockRecord>& records, double reference_period_ps);
 LockFigures lock_figures(const Fit& fit, const std::vector<std::uint64_t>& seeds);
+LoopOptions lock_options(const Fit& fit, std::uint64_t seed, int n, int phase);
+
+// One lock run of the lock figures, cycle by cycle: the state that each cycle is counted under, and the codes and
+// their law frequency at its end
+struct TraceSample {
+    long cycle = 0;
+    double time_ps = 0;
+    int state = 0;
+    Status status;
+    double frequency_hz = 0;
+};
+struct LockTrace {
+    LockRun run;
+    std::vector<TraceSample> samples;
+};
+LockTrace lock_trace(const Fit& fit, int n, std::uint64_t seed, int phase);
 
 // Reference-to-output transfer at one frequency, by correlation
 // The modulated loop and a plain twin with the same seed and history draw
@@ -124,7 +143,21 @@ struct JitterFigures {
     double total_ps = 0;
     double source_ps[source_count] = {};
 };
+std::vector<double> locked_edges(const Fit& fit, int n, std::uint64_t seed, const NoiseSources& sources);
 double locked_jitter_ps(const Fit& fit, int n, std::uint64_t seed, const NoiseSources& sources);
+
+// Mean density of the output's time deviation in each band, all sources first, then each source alone
+struct SpectrumBand {
+    double low_hz = 0;
+    double high_hz = 0;
+    std::vector<double> density_ps2_hz;
+};
+struct JitterSpectrum {
+    int n = 0;
+    double rate_hz = 0;
+    std::vector<SpectrumBand> bands;
+};
+JitterSpectrum jitter_spectrum(const Fit& fit, int n, std::uint64_t seed);
 JitterFigures jitter_figures(const Fit& fit, int n, std::uint64_t seed);
 
 struct RingNoise {

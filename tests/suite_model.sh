@@ -236,5 +236,74 @@ refuse figures_noiseless_fit "missing key 'dco_noise_hz'" lock --fit "$work/nois
 refuse step_part_noise_fit "missing key 'tdc_jitter_ps'" step --fit "$work/part_noise_fit.txt" \
   --preset "$known/preset_tt_3ghz.txt" --step-ps 0 --cycles 4
 
+# Trace one lock run: consecutive cycles whose states come in the sequencer's order, lock on the last line alone, and
+# codes that end at N times the reference (3.0 GHz at N = 12) by the law
+progress "trace and spectrum"
+run trace --fit "$known/fit_tt_synthetic.txt" --n 12 --seed 1
+if [[ $status != 0 ]]; then
+  fail trace_lock_order "exit $status: $(tail -n 1 "$work/err")"
+elif awk 'BEGIN { order["reset"] = 0; order["coarse"] = 1; order["middle"] = 2; order["norm"] = 3; order["track"] = 4 }
+    /^#/ { next }
+    $1 == "cycle" { header = 1; next }
+    { rows++
+      if (NF != 8 || !($3 in order) || $1 != rows || (rows > 1 && order[$3] < last)) bad = 1
+      if ($7 != (rows == total ? 1 : 0) && $7 == 1) early = 1
+      last = order[$3]; lock = $7; state = $3; ghz = $8 }
+    END { exit !(bad || early || !header || lock != 1 || state != "track" || ghz < 2.985 || ghz > 3.015) }' \
+    total="$(grep -c '^[0-9]' "$work/out")" "$work/out"; then
+  fail trace_lock_order "states out of order, lock before the end or codes off 3.0 GHz: $(grep -v '^#' "$work/out" | awk '{ print $3 }' | uniq | tr '\n' ' ')$(tail -n 1 "$work/out")"
+else
+  pass trace_lock_order
+fi
+refuse trace_fit_absent "can't read fit file" trace --fit "$work/no_such_fit.txt" --n 12 --seed 1
+refuse trace_fit_garbled "expected 'name value'" trace --fit "$known/fit_garbled.txt" --n 12 --seed 1
+refuse trace_bad_n "bad value" trace --fit "$known/fit_tt_synthetic.txt" --n 16 --seed 1
+
+# Spectrum at N = 12: each column's power over its bands equals the printed jitter of the same run, within 0.2%
+# L(f) = (2 pi f0)^2 S_x / 2, so S_x = 2 L / (2 pi f0)^2 in ps^2/Hz with f0 from the header.
+run jitter --fit "$known/fit_tt_synthetic.txt" --seed 1
+cp "$work/out" "$work/jitter_seed1.txt"
+jitter_status=$status
+run spectrum --fit "$known/fit_tt_synthetic.txt" --n 12 --seed 1
+cp "$work/out" "$work/spectrum_n12.txt"
+band_jitter() {
+  awk -v column="$2" -v low="${3:-0}" -v high="${4:-1e300}" '
+    /^# lasma_model spectrum/ { for (i = 1; i <= NF; i++) if ($i == "at") f0 = $(i + 1) }
+    /^#/ { next }
+    $1 == "low_hz" { for (i = 1; i <= NF; i++) if ($i == column) c = i; next }
+    c && $1 >= low && $2 <= high { w = 2 * 3.14159265358979 * f0 * 1e-12; p += 2 * 10 ^ ($c / 10) / (w * w) * ($2 - $1) }
+    END { if (!c || !f0) exit 1; printf "%.6g\n", sqrt(p) }' "$1"
+}
+spectrum_failed=""
+for column in total dco_white dco_flicker refrx tdc retime; do
+  name=jitter_n12_${column}_ps
+  [[ $column == total ]] && name=jitter_n12_ps
+  printed=$(awk -v k="$name" '$1 == k { print $3 }' "$work/jitter_seed1.txt")
+  integral=$(band_jitter "$work/spectrum_n12.txt" "$column")
+  awk -v a="$printed" -v b="$integral" 'BEGIN { exit !(a > 0 && b > 0.998 * a && b < 1.002 * a) }' \
+    || spectrum_failed+="$column ${integral:-none} against ${printed:-none} ps; "
+done
+if [[ $status == 0 && $jitter_status == 0 && -z $spectrum_failed ]]; then
+  pass spectrum_integral
+else
+  fail spectrum_integral "exit $status and $jitter_status: $spectrum_failed"
+fi
+
+# Above five times the bandwidth (20 to 100 MHz) the loop leaves each source alone, so the sources' powers, each less
+# the run with no source, plus that run, add up to the total within 10%. Below the bandwidth each source alone runs
+# the loop at a gain of its own, and they do not add.
+sum_ratio=$(
+  for column in total dco_white dco_flicker refrx tdc retime none; do
+    band_jitter "$work/spectrum_n12.txt" "$column" 20e6 100e6
+  done | awk '{ p[NR] = $1 * $1 } END { if (NR != 7) exit 1; printf "%.4f\n", (p[2] + p[3] + p[4] + p[5] + p[6] - 4 * p[7]) / p[1] }')
+if [[ $status == 0 ]] && awk -v r="$sum_ratio" 'BEGIN { exit !(r > 0.9 && r < 1.1) }'; then
+  pass spectrum_sources_sum
+else
+  fail spectrum_sources_sum "sources against the total from 20 to 100 MHz: ${sum_ratio:-not read}"
+fi
+refuse spectrum_fit_absent "can't read fit file" spectrum --fit "$work/no_such_fit.txt" --n 12 --seed 1
+refuse spectrum_fit_garbled "expected 'name value'" spectrum --fit "$known/fit_garbled.txt" --n 12 --seed 1
+refuse spectrum_fit_missing_key "missing key" spectrum --fit "$known/fit_missing_key.txt" --n 12 --seed 1
+
 progress "$failures failures"
 [[ $failures == 0 ]]

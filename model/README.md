@@ -82,6 +82,8 @@ The fit is written by benches/model.sh as "name value" lines, with # comments. E
 | `lasma_model figures --fit F --seed S --lock-seeds LIST` | lock over the seed list, then bandwidth and jitter on seed S, in one run |
 | `lasma_model step --fit F --preset P --step-ps X --cycles K` | K lines "cycle phase_error_ps", noiseless |
 | `lasma_model search --fit F --n N` | coarse_visit_1 onwards, coarse_visits, final_coarse, fastest_visited_hz, noiseless |
+| `lasma_model trace --fit F --n N --seed S` | the lock run of seed S at N and starting phase 0 (one of the runs of `lock`), a line a reference cycle from the write of N to lock: cycle, time_ns, state, coarse, middle, fine, lock, frequency_ghz |
+| `lasma_model spectrum --fit F --n N --seed S` | the output's L(f) in dBc/Hz from 10 kHz to 100 MHz in bands of a tenth of a decade, from the jitter runs at N: all sources (total), each source alone, and none |
 | `lasma_model search --law L --n N` | the same, on the DCO law alone (the lines that benches/lib/dco_law.sh writes); the reference is the specification's 250 MHz and the TDC, delays and noise take stated neutral values, which move no count of the search |
 
 A seed list holds seeds and inclusive ranges separated by commas, with no spaces, such as `1-64` or `3,7,10-12`. Each seed is from 0 to 4294967295 and may appear once, and a list holds at most 1024 seeds. The model bench judges lock over `1-64`.
@@ -113,6 +115,8 @@ Jitter. For N = 10, 12 and 14 the loop calibrates from reset, runs 16384 cycles 
 
 The sources do not add in rss. Near the lock point the TDC is a sign detector whose gain is set by the jitter that dithers it, and the refinement follows that gain, so each source alone runs the loop at a different small-signal gain. A DCO source alone can therefore read more than all sources together, because with less dither the loop tracks the DCO's wander less well below the bandwidth.
 
+Trace and spectrum. The trace counts each cycle under the state that its opening clk_ref edge set, as the lock figures do, and gives the codes at the cycle's end with their law frequency. The spectrum repeats the jitter runs at one N, on the same seeds, and adds a run with no source, which holds the loop's own dither and quantisation. Each band is the mean of the whole bins that it holds, so the bands' powers add up to the printed jitter of the same run. The sources add up to the total above a few times the bandwidth, each less the run with no source, since there the loop leaves them alone; below it they do not, for the reason above.
+
 Ring phase noise. The DCO runs free, with no logic, at the codes nearest dco_noise_hz, for 2^20 edges with both DCO sources on. The spectrum of its period deviations, divided by the difference's gain 4·sin²(πf/f_edge), gives the phase noise, averaged as f²·L(f) from 0.8 to 1.25 MHz.
 
 Step response. The preset's codes, fraction, N and gains are written to the registers with the start state TRACK and dither off, and the loop restarts through RESET with the DCO held. On the clk_ref edge that enters TRACK the DCO starts so that its first feedback edge comes fb_start_ps after that edge. From the next reference cycle on, every ref_in edge is shifted by X ps (a positive X delays the reference, so the feedback edge reads early by X). Each line is a feedback edge, numbered from 0, with its fb_clk edge minus the ref_clk rising edge before it, as the transistor loop bench measures it. No noise is on.
@@ -125,7 +129,8 @@ CPU time of each command on this machine, with the logic of this tree, on the ss
 
 | Command | CPU |
 |---|---|
-| check, step (60 cycles), search | under 0.1 s each |
+| check, step (60 cycles), search, trace | under 0.1 s each |
+| spectrum, one N (synthetic tt fit, this tree) | 0.8 s |
 | lock, one seed | 0.1 s |
 | lock, seeds 1 to 64 | 7.9 s (10.3 s at tt, 8.7 s at ff) |
 | jitter | 2.9 s |
@@ -229,6 +234,6 @@ tests/suite_model.sh builds the model and runs build/bin/lasma_model_test and th
 | lock_state_cycles_cal_fail | the synthetic ring with its k doubled can't reach N = 14, fails three searches and raises cal_fail after the write of N, the cycles being RESET's 49 and COARSE's 282 to 1227 alone |
 | fit_* , preset_out_of_range | each bad fit and preset refused with its reason, including the two sign errors |
 
-The suite also runs the command line on the good fit, on the bad fits and seed lists (exit status 1 with the reason), lock on the ss fit over seeds 1 to 3 against each seed alone (the same worst time and seed, with the worst run's state cycles adding up to it), and the noiseless step response of tests/cases/model/known/preset_tt_3ghz.txt, which must start at 47.58 ps and settle within a tap of the lock point.
+The suite also runs the command line on the good fit, on the bad fits and seed lists (exit status 1 with the reason), lock on the ss fit over seeds 1 to 3 against each seed alone (the same worst time and seed, with the worst run's state cycles adding up to it), and the noiseless step response of tests/cases/model/known/preset_tt_3ghz.txt, which must start at 47.58 ps and settle within a tap of the lock point. It runs the trace on the synthetic fit at N = 12 (consecutive cycles, states in the sequencer's order, lock on the last line alone, codes at 3.0 GHz within 0.5%), the spectrum at N = 12 against the jitter command (each column's power within 0.2% of its printed jitter, and the sources' powers from 20 to 100 MHz, each less the run with no source, within 10% of the total), and both on a missing, garbled and incomplete fit.
 
 A TDC with uniform taps and no noise is not linear, because the loop cancels the modulation to well under a tap inside its bandwidth. The closed-loop check therefore dithers the TDC by half a tap (doc/failures/model-linear-tdc.md).

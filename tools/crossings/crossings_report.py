@@ -2,38 +2,14 @@
 """Block benches at the crossings of the corners' ranges"""
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "lib"))
-from signoff_values import (ReportError, at_corner, limit_text, margin_text, read_rows, read_values,  # noqa: E402
-                            relative, worst)
+from signoff_values import (ReportError, at_corner, limit_text, margin_text, read_printed, read_rows,  # noqa: E402
+                            read_values, relative, worst)
 
-FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 RUN_FIGURES = {"cpu_s", "cpu_tree_s", "wall_s"}
-
-
-# Read the figures that one bench run printed, every value under its name
-def read_printed(log_path):
-    figures = {}
-    try:
-        lines = Path(log_path).read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise ReportError(f"can't read {log_path}: {error}")
-    for number, line in enumerate(lines, start=1):
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ReportError(f"{log_path}:{number}: '{match.group(2)}' is not a number")
-        if not math.isfinite(value):
-            raise ReportError(f"{log_path}:{number}: {match.group(1)} is not a finite number")
-        figures.setdefault(match.group(1), []).append(value)
-    return figures
 
 
 # Find a bench's run folder in a signoff output folder

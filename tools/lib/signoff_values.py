@@ -2,7 +2,11 @@
 
 import csv
 import math
+import re
 import tomllib
+from pathlib import Path
+
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 
 class ReportError(Exception):
@@ -66,6 +70,27 @@ def read_values(values_path):
     except OSError as error:
         raise ReportError(f"can't read {values_path}: {error}")
     return values
+
+
+# Read the figures that one bench run printed, every value under its name
+def read_printed(log_path):
+    figures = {}
+    try:
+        lines = Path(log_path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise ReportError(f"can't read {log_path}: {error}")
+    for number, line in enumerate(lines, start=1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ReportError(f"{log_path}:{number}: '{match.group(2)}' is not a number")
+        if not math.isfinite(value):
+            raise ReportError(f"{log_path}:{number}: {match.group(1)} is not a finite number")
+        figures.setdefault(match.group(1), []).append(value)
+    return figures
 
 
 # Values of a row at one corner, whatever point of --at the run was at

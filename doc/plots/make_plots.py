@@ -98,21 +98,21 @@ def tuning_curves(run, out):
 # Draw the transistor loop's step response against the model's, with the fine code that the logic drove
 def step_response(run, out, corner):
     folder = f"{run}/spec/loop/{corner}"
-    header, rows = read_named(f"{folder}/compare.txt")
-    for name in ("cycle", "transistor_ps", "model_ps"):
-        if name not in header:
-            sys.exit(f"error: {folder}/compare.txt has no column {name}")
+    with open(f"{folder}/compare.txt") as handle:
+        if handle.readline().split() != ["#", "cycle", "transistor_ps", "model_ps"]:
+            sys.exit(f"error: {folder}/compare.txt does not begin '# cycle transistor_ps model_ps'")
+    rows = read_rows(f"{folder}/compare.txt", 3)
     log = read_rows(f"{folder}/lasma_logic_log.txt", 11)
     figure, (error_axis, fine_axis) = plt.subplots(2, 1, figsize=(6, 4.2))
 
     # plot phase error per reference cycle
-    cycles = [float(row["cycle"]) for row in rows]
-    error_axis.plot(cycles, [float(row["transistor_ps"]) for row in rows], marker="o", label="transistors")
-    error_axis.plot(cycles, [float(row["model_ps"]) for row in rows], marker="x", linestyle="--", label="model")
-    error_axis.set_ylabel("phase error less lock offset (ps)")
+    cycles = [row[0] for row in rows]
+    error_axis.plot(cycles, [row[1] for row in rows], marker="o", label="transistors")
+    error_axis.plot(cycles, [row[2] for row in rows], marker="x", linestyle="--", label="model")
+    error_axis.set_ylabel("phase error (ps)")
     error_axis.set_xlabel("reference cycle after the step")
     error_axis.legend(fontsize=7)
-    error_axis.set_title(f"loop step response, {corner} (schematic and model)", fontsize=9)
+    error_axis.set_title(f"loop step response less the lock offset, {corner} (schematic and model)", fontsize=9)
 
     # plot the fine code of the transistor run
     times = [(r[0] - log[0][0]) / 1000 for r in log]
@@ -122,15 +122,18 @@ def step_response(run, out, corner):
     save(figure, f"{out}/loop_step_{corner}.png")
 
 
+# Read a table of lasma_model trace or spectrum, named COMMAND_CORNER.txt, with its N and seed
+def model_table(path, command):
+    match = re.search(rf"^# lasma_model {command}, N = (\d+), seed (\d+)", open(path).read(), re.M)
+    if not match:
+        sys.exit(f"error: {path} is not a lasma_model {command} table")
+    corner = re.search(rf"{command}_(\w+)\.txt$", path)
+    return (int(match.group(1)), int(match.group(2)), corner.group(1) if corner else "model", *read_named(path))
+
+
 # Draw one lock run's states and codes over time
 def lock_trace(path, out):
-    text = open(path).read()
-    match = re.search(r"^# lasma_model trace, N = (\d+), seed (\d+)", text, re.M)
-    if not match:
-        sys.exit(f"error: {path} is not a lasma_model trace")
-    header, rows = read_named(path)
-    corner = re.search(r"trace_(\w+)\.txt$", path)
-    corner = corner.group(1) if corner else "model"
+    n, seed, corner, header, rows = model_table(path, "trace")
     times = [float(row["time_ns"]) / 1000 for row in rows]
     figure, (state_axis, code_axis) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
 
@@ -138,8 +141,7 @@ def lock_trace(path, out):
     state_axis.step(times, [STATES.index(row["state"]) for row in rows], where="post")
     state_axis.set_yticks(range(len(STATES)))
     state_axis.set_yticklabels([state.upper() for state in STATES], fontsize=7)
-    state_axis.set_title(f"lock from reset, {corner}, N = {match.group(1)}, seed {match.group(2)} (model)",
-                         fontsize=9)
+    state_axis.set_title(f"lock from reset, {corner}, N = {n}, seed {seed} (model)", fontsize=9)
 
     # plot the codes
     for name in ("coarse", "middle", "fine"):
@@ -152,13 +154,7 @@ def lock_trace(path, out):
 
 # Draw the output's phase noise with every source on and each alone
 def phase_noise(path, out):
-    text = open(path).read()
-    match = re.search(r"^# lasma_model spectrum, N = (\d+), seed (\d+)", text, re.M)
-    if not match:
-        sys.exit(f"error: {path} is not a lasma_model spectrum")
-    header, rows = read_named(path)
-    corner = re.search(r"spectrum_(\w+)\.txt$", path)
-    corner = corner.group(1) if corner else "model"
+    n, seed, corner, header, rows = model_table(path, "spectrum")
     centres = [(float(row["low_hz"]) * float(row["high_hz"])) ** 0.5 for row in rows]
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for column in header[2:]:
@@ -171,7 +167,7 @@ def phase_noise(path, out):
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6, ncol=2)
-    axis.set_title(f"output phase noise by source, {corner}, N = {match.group(1)} (model)", fontsize=9)
+    axis.set_title(f"output phase noise by source, {corner}, N = {n}, seed {seed} (model)", fontsize=9)
     save(figure, f"{out}/phase_noise_{corner}.png")
 
 

@@ -81,13 +81,17 @@ def read_report(path):
     return report
 
 
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReportError(f"can't read {path}: {error}")
+
+
 # Read "name value" or "name = value" lines, skipping comments
 def read_keys(path):
     keys = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ReportError(f"can't read {path}: {error}")
+    lines = read_text(path).splitlines()
     for number, line in enumerate(lines, start=1):
         fields = line.replace(" = ", " ").split()
         if not fields or fields[0].startswith("#"):
@@ -111,10 +115,7 @@ def key(keys, name, path):
 
 # Read a whitespace table with a header line of names and # comments
 def read_table(path):
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines()]
-    except OSError as error:
-        raise ReportError(f"can't read {path}: {error}")
+    lines = [line.split() for line in read_text(path).splitlines()]
     lines = [fields for fields in lines if fields and not fields[0].startswith("#")]
     if not lines:
         raise ReportError(f"{path}: no header line")
@@ -401,10 +402,7 @@ reached the first tap and the word reads early, which is as far from lock as lat
 # Read the phase bench's samples: sample, frequency, spacing, spacing error, ring part, buffer part
 def phase_samples(path):
     errors = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ReportError(f"can't read {path}: {error}")
+    lines = read_text(path).splitlines()
     for number_, line in enumerate(lines, start=1):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
@@ -450,10 +448,7 @@ cut into, and each draw is checked against its own sigma."""
 
 # Items still open, as signoff/pending lists them
 def pending_section(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ReportError(f"can't read {path}: {error}")
+    lines = read_text(path).splitlines()
     rows = []
     for number, line in enumerate(lines, start=1):
         if not line.strip() or line.startswith("#"):
@@ -469,10 +464,7 @@ def pending_section(path):
 
 # Wire loads and crossings, from the documents that make wires and make crossings wrote
 def read_document_table(path, first_column):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ReportError(f"can't read {path}: {error}")
+    lines = read_text(path).splitlines()
     header, rows = None, []
     for line in lines:
         if not line.startswith("|"):
@@ -491,7 +483,7 @@ def read_document_table(path, first_column):
 
 
 def named_run(path, pattern):
-    text = Path(path).read_text()
+    text = read_text(path)
     match = re.search(pattern, text)
     if not match:
         raise ReportError(f"{path}: names no run ('{pattern}')")
@@ -534,10 +526,7 @@ below, as `{wire_run}` drew them.
 
 # Read a model table of lasma_model trace or spectrum, with its "N = n, seed s" header
 def model_table(path, command):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ReportError(f"can't read {path}: {error}")
+    text = read_text(path)
     match = re.search(rf"^# lasma_model {command}, N = (\d+), seed (\d+)", text, re.M)
     if not match:
         raise ReportError(f"{path}: no '# lasma_model {command}, N = ..., seed ...' line")

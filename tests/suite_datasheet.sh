@@ -103,6 +103,7 @@ expect_prose prose_fine_gain 'the fine gain is 145 kHz a code at the loop'"'"'s 
 expect_prose prose_trace_states "$(grep -c ' reset ' "$cases/trace_tt.txt") cycles in RESET"
 expect_prose prose_wires_miss 'every row holds but `settle` at ff.'
 expect_prose prose_wires_lock '3.59, 2.56 and 2.89 us at tt, ss and ff at 2x'
+expect_prose prose_fit_points 'the DCO law from 9 to 10 transistor code sets'
 expect_prose prose_fits_differ 'differ from them in dco_flicker_corner_hz.'
 
 # Every item of the pending list, in its order

@@ -305,8 +305,9 @@ def model_section(run):
     attempts = [run.one("model", "lock_worst_attempts", corner) for corner in CORNERS]
     attempt_text = "each in one attempt" if all(count == 1 for count in attempts) else \
         "in " + ", ".join(f"{count:.0f}" for count in attempts) + " attempts"
-    text = f"""Every figure in this table is from the model, fitted at the corner by the model bench: the DCO law from ten
-transistor code sets, the TDC's eight flip points, the block delays, the ring's ISF from 48 charge kicks and its
+    points = span([run.one("model", "dco_fit_points", corner) for corner in CORNERS], 0, "").strip()
+    text = f"""Every figure in this table is from the model, fitted at the corner by the model bench: the DCO law from
+{points} transistor code sets, the TDC's eight flip points, the block delays, the ring's ISF from 48 charge kicks and its
 node noise from .noise at 64 points of the cycle (the whole DCO as the netlist draws it, its eight ring nodes held
 at their levels and the current into one node read, every device a source of its own), and the edge noise of the
 receiver, TDC line and retiming flop from .noise at their switching points. The jitter is an estimate from the ISF

@@ -119,16 +119,7 @@ divider_deck() {
 # Check that a one-period pulse repeats every N periods within a window
 # usage: pulse_check WAVE SIGNAL high|low N FCLK FROM TO; prints 1 or 0
 pulse_check() {
-  local wave=$1 signal=$2 level=$3 n=$4 fclk=$5 from=$6 to=$7 pulse rest pulse_min pulse_max rest_min rest_max
-  local args=(--wave "$wave" --from-signal "$signal" --to-signal "$signal" --vth "$vth" --from "$from" --to "$to")
-  if [ "$level" = high ]; then pulse=--to-fall rest=--from-fall; else pulse=--from-fall rest=--to-fall; fi
-  if pulse_min=$(meas delay_min_s delay "${args[@]}" $pulse) && pulse_max=$(meas delay_max_s delay "${args[@]}" $pulse) &&
-    rest_min=$(meas delay_min_s delay "${args[@]}" $rest) && rest_max=$(meas delay_max_s delay "${args[@]}" $rest); then
-    awk -v f="$fclk" -v n="$n" -v a="$pulse_min" -v b="$pulse_max" -v c="$rest_min" -v d="$rest_max" \
-      'BEGIN { print (a * f > 0.7 && b * f < 1.3 && c * f > n - 1.3 && d * f < n - 0.7) ? 1 : 0 }'
-  else
-    echo 0
-  fi
+  meas pulse_ok pulse --wave "$1" --signal "$2" --vth "$vth" --level "$3" --n "$4" --fclk "$5" --from "$6" --to "$7"
 }
 
 # Count through N = 10 to 14 at one clock
@@ -136,29 +127,20 @@ pulse_check() {
 # Two output periods are checked in each segment. The first segment starts from power-up, so its window opens later.
 # usage: count_run NAME FCLK; writes 1 or 0 to NAME.ok
 count_run() {
-  local name=$1 fclk=$2 n start from to ok=1
+  local name=$1 fclk=$2 n start from to pulse ok=1
   lasma_log "divider counts N = 10 to 14 at $fclk Hz"
   divider_deck "$name" "$fclk" "$(calc "0.02 / $fclk < 3e-12 ? 0.02 / $fclk : 3e-12")" 10 70 11 55 12 60 13 65 14 70
   while read -r n start; do
     from=$(calc "$start + ($n == 10 ? 4 : 2) * $n / $fclk")
     to=$(calc "$from + 2 * $n / $fclk")
-    if [ "$(pulse_check "$WORK/$name.wave" "v(out)" low "$n" "$fclk" "$from" "$to")" != 1 ]; then
+    pulse=$(pulse_check "$WORK/$name.wave" "v(out)" low "$n" "$fclk" "$from" "$to") \
+      || lasma_fail "cannot judge the divider's output at N = $n in $WORK/$name.wave"
+    if [ "$pulse" != 1 ]; then
       ok=0
       lasma_log "the divider miscounts N = $n at $fclk Hz"
     fi
   done <"$WORK/$name.segments"
   echo "$ok" >"$WORK/$name.ok"
-}
-
-# Find the least offset at which clock to q stays within 1 ps of its value at the first offset
-# usage: requirement SWEEP; reads 'offset_s clk_q_s' lines (clk_q_s is 'none' for no edge) from SWEEP.table
-requirement() {
-  awk -v name="$1" '
-    NR == 1 && $2 == "none" { print "error: the retiming flop fails at the loosest " name " point" > "/dev/stderr"; exit 1 }
-    NR == 1 { reference = $2 }
-    $2 == "none" || $2 - reference > 1e-12 || reference - $2 > 1e-12 { exit }
-    { least = $1 }
-    END { if (least == "") exit 1; printf "%.9g\n", least }' "$WORK/$1.table"
 }
 
 # Reference receiver: delay from ref_in's 50 % point to ref_clk's, and duty cycle
@@ -231,12 +213,14 @@ div_part() {
 
 # Retiming flop: clock to q, its own setup and hold, and the margins left by the divider at 3.5 GHz, N = 12
 retime_part() {
-  local fclk=3.5e9 window args count_ok=1 clk_q_s setup_fall_s setup_rise_s hold_rise_s hold_fall_s
+  local fclk=3.5e9 window args pulse count_ok=1 clk_q_s setup_fall_s setup_rise_s hold_rise_s hold_fall_s
   lasma_log "divider and retiming flop at $fclk Hz"
   divider_deck retime_3g5 "$fclk" 2p 12 50
   window=(--from "$(calc "24 / $fclk")" --to "$(calc "36 / $fclk")")
   args=(--wave "$WORK/retime_3g5.wave" --vth "$vth" "${window[@]}")
-  if [ "$(pulse_check "$WORK/retime_3g5.wave" "v(fb_clk)" high 12 "$fclk" "${window[1]}" "${window[3]}")" != 1 ]; then
+  pulse=$(pulse_check "$WORK/retime_3g5.wave" "v(fb_clk)" high 12 "$fclk" "${window[1]}" "${window[3]}") \
+    || lasma_fail "cannot judge fb_clk's pulses in $WORK/retime_3g5.wave"
+  if [ "$pulse" != 1 ]; then
     count_ok=0
     lasma_log "fb_clk is not high for one period in 12 at $fclk Hz"
   fi
@@ -257,7 +241,6 @@ retime_part() {
   # Sweep the flop's data edges against its clock
   # Sweeps: d falls before edge 2 (q rises), d rises before edge 3 (q falls), d rises after edge 2, d falls after edge 3.
   local period_ps loose sweeps sweep offset flop_stop control last edge2 edge3 quarter wave edge near before measured clk_q
-  local setup_fall_need setup_rise_need hold_rise_need hold_fall_need
   period_ps=$(calc "1e12 / $fclk")
   loose=$(calc "0.4 * $period_ps")p
   sweeps=(setup_fall setup_rise hold_rise hold_fall)
@@ -315,24 +298,23 @@ retime_part() {
         setup_fall | hold_rise) clk_q=$(meas delay_s delay "${near[@]}" --from-signal "v(clk)" --to-signal "v(fb_clk)") ;;
         *) clk_q=$(meas delay_s delay "${near[@]}" --from-signal "v(clk)" --to-signal "v(fb_clk)" --to-fall) ;;
       esac
-      # A missed or late edge shows as a delay past the window
-      awk -v q="${clk_q:-none}" -v limit="$(calc "2 * $quarter")" 'BEGIN { exit !(q == "none" || q > limit) }' && clk_q=none
-      echo "$measured $clk_q" >>"$WORK/$sweep.table"
+      echo "$measured ${clk_q:-none}" >>"$WORK/$sweep.table"
     done
   done
-  setup_fall_need=$(requirement setup_fall) || lasma_fail "no setup requirement for a falling d"
-  setup_rise_need=$(requirement setup_rise) || lasma_fail "no setup requirement for a rising d"
-  hold_rise_need=$(requirement hold_rise) || lasma_fail "no hold requirement for a rising d"
-  hold_fall_need=$(requirement hold_fall) || lasma_fail "no hold requirement for a falling d"
+
+  # Find each requirement, the least offset at which clock to q stays within 1 ps of its loosest value
+  # A missed edge, or one later than half a period after the clock, ends the passing points.
+  "$MEAS" requirement --tables "$WORK/setup_fall.table,$WORK/setup_rise.table" --late "$(calc "2 * $quarter")" \
+    --slacks "$setup_fall_s,$setup_rise_s" >"$WORK/setup.txt" || lasma_fail "no setup requirement from the flop sweeps"
+  "$MEAS" requirement --tables "$WORK/hold_rise.table,$WORK/hold_fall.table" --late "$(calc "2 * $quarter")" \
+    --slacks "$hold_rise_s,$hold_fall_s" >"$WORK/hold.txt" || lasma_fail "no hold requirement from the flop sweeps"
 
   figure retime count_ok "$count_ok"
   figure retime clk_q_ps "$(calc "$clk_q_s * 1e12")"
-  figure retime setup_ps "$(calc "($setup_fall_need > $setup_rise_need ? $setup_fall_need : $setup_rise_need) * 1e12")"
-  figure retime hold_ps "$(calc "($hold_rise_need > $hold_fall_need ? $hold_rise_need : $hold_fall_need) * 1e12")"
-  figure retime setup_margin_ps "$(calc "($setup_fall_s - $setup_fall_need < $setup_rise_s - $setup_rise_need ? \
-    $setup_fall_s - $setup_fall_need : $setup_rise_s - $setup_rise_need) * 1e12")"
-  figure retime hold_margin_ps "$(calc "($hold_rise_s - $hold_rise_need < $hold_fall_s - $hold_fall_need ? \
-    $hold_rise_s - $hold_rise_need : $hold_fall_s - $hold_fall_need) * 1e12")"
+  figure retime setup_ps "$(calc "$(lasma_get "$WORK/setup.txt" need_s) * 1e12")"
+  figure retime hold_ps "$(calc "$(lasma_get "$WORK/hold.txt" need_s) * 1e12")"
+  figure retime setup_margin_ps "$(calc "$(lasma_get "$WORK/setup.txt" margin_s) * 1e12")"
+  figure retime hold_margin_ps "$(calc "$(lasma_get "$WORK/hold.txt" margin_s) * 1e12")"
 }
 
 # Print a figure, with its part's name when every part runs

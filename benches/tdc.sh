@@ -371,21 +371,8 @@ sweep_part() {
 }
 
 # Cut the schedule into parts of whole periods
-awk -v parts="$parts" -v T="$period_ps" -v dir="$WORK" '
-  { k[NR] = $1; line[NR] = $0; if ($1 + 1 > periods) periods = $1 + 1 }
-  END {
-    for (i = 1; i <= NR; i++) {
-      part = int(k[i] * parts / periods) + 1
-      if (!(part in first) || k[i] < first[part]) first[part] = k[i]
-    }
-    for (i = 1; i <= NR; i++) {
-      part = int(k[i] * parts / periods) + 1
-      split(line[i], f, " ")
-      printf "%d %s %.3f\n", f[1] - first[part], f[2], f[3] - first[part] * T > (dir "/tdc_sweep_" part ".schedule")
-      n[part]++
-    }
-    for (p = 1; p <= parts; p++) if (!n[p]) { print "error: sweep part " p " has no stop edge" > "/dev/stderr"; exit 1 }
-  }' "$WORK/tdc_schedule.txt" || lasma_fail "cannot cut the sweep into $parts parts"
+"$MEAS" sweepparts --schedule "$WORK/tdc_schedule.txt" --parts "$parts" --period-ps "$period_ps" \
+  --out-prefix "$WORK/tdc_sweep_" >"$WORK/tdc_sweep_parts.txt" || lasma_fail "cannot cut the sweep into $parts parts"
 trap lasma_kill_jobs EXIT
 jobs=$(lasma_jobs "$parts") || exit 1
 for index in $(seq 1 "$parts"); do

@@ -162,7 +162,7 @@ spoil() {
   head -n 6 "$good" >"$cases/$stem.truncated"
   head -n 1 "$good" >"$cases/$stem.header_only"
 }
-for stem in clock3g edges sweep delay spacing duty power spur_2ps lock_clean settle_in; do
+for stem in clock3g edges sweep delay spacing duty power spur_2ps lock_clean settle_in divider; do
   spoil "$cases/$stem.wave" "$stem"
 done
 
@@ -885,6 +885,133 @@ refuse edgenoise_bad_direction edgenoise --stages "$model_cases/edge_direction.s
 refuse edgenoise_missing_wave edgenoise --stages "$model_cases/edge_missing.stages"
 refuse edgenoise_missing_column edgenoise --stages "$model_cases/edge_column.stages"
 refuse edgenoise_missing_stages edgenoise --stages "$model_cases/none.stages"
+
+echo "suite_meas: pulse" >&2
+# One period in twelve at 3 GHz: out low, fb high; wide's fourth pulse lasts two periods, short_rest's comes a period early
+divider=(--wave "$cases/divider.wave" --vth 0.35 --fclk 3.0e9)
+expect pulse_low "pulse_ok:1:0 pulse_count:6:0 pulse_min_cycles:1:1e-6 pulse_max_cycles:1:1e-6 rest_min_cycles:11:1e-6 rest_max_cycles:11:1e-6" \
+  pulse "${divider[@]}" --signal out --level low --n 12
+expect pulse_high "pulse_ok:1:0 pulse_count:6:0 pulse_min_cycles:1:1e-6 rest_min_cycles:11:1e-6" \
+  pulse "${divider[@]}" --signal fb --level high --n 12
+expect pulse_level_swapped "pulse_ok:0:0 pulse_min_cycles:11:1e-6 rest_max_cycles:1:1e-6" \
+  pulse "${divider[@]}" --signal out --level high --n 12
+expect pulse_other_count "pulse_ok:0:0" pulse "${divider[@]}" --signal out --level low --n 11
+expect pulse_double_width "pulse_ok:0:0 pulse_min_cycles:1:1e-6 pulse_max_cycles:2:1e-6 rest_min_cycles:10:1e-6" \
+  pulse "${divider[@]}" --signal wide --level low --n 12
+expect pulse_short_rest "pulse_ok:0:0 pulse_max_cycles:1:1e-6 rest_min_cycles:10:1e-6 rest_max_cycles:11:1e-6" \
+  pulse "${divider[@]}" --signal short_rest --level low --n 12
+expect pulse_window_before_wide "pulse_ok:1:0 pulse_count:2:0" \
+  pulse "${divider[@]}" --signal wide --level low --n 12 --from 1e-9 --to 11e-9
+expect pulse_stuck "pulse_ok:0:0 pulse_count:0:0 !pulse_min_cycles" pulse "${divider[@]}" --signal stuck --level low --n 12
+refuse pulse_missing_file pulse --wave "$cases/none.wave" --vth 0.35 --fclk 3.0e9 --signal out --level low --n 12
+refuse pulse_garbled pulse --wave "$cases/divider.garbled" --vth 0.35 --fclk 3.0e9 --signal out --level low --n 12
+refuse pulse_missing_column pulse "${divider[@]}" --signal other --level low --n 12
+refuse_with 2 pulse_bad_level pulse "${divider[@]}" --signal out --level middle --n 12
+refuse_with 2 pulse_no_count pulse "${divider[@]}" --signal out --level low
+
+echo "suite_meas: requirement" >&2
+# Falling d needs 22 ps (the 15 ps point passes again after a slow one), rising d 15 ps (no edge at 13 ps)
+need_inputs=tests/cases/meas/requirement
+falling=$need_inputs/falling.table
+rising=$need_inputs/rising.table
+late=(--late 142.857e-12)
+expect requirement_falling "need_s:22e-12:1e-18 !margin_s" requirement --tables "$falling" "${late[@]}"
+expect requirement_rising "need_s:15e-12:1e-18" requirement --tables "$rising" "${late[@]}"
+expect requirement_largest "need_s:22e-12:1e-18" requirement --tables "$falling,$rising" "${late[@]}"
+expect requirement_largest_swapped "need_s:22e-12:1e-18" requirement --tables "$rising,$falling" "${late[@]}"
+expect requirement_margin_of_smaller_need "need_s:22e-12:1e-18 margin_s:75e-12:1e-18" \
+  requirement --tables "$falling,$rising" "${late[@]}" --slacks 120e-12,90e-12
+expect requirement_margin_swapped "margin_s:75e-12:1e-18" \
+  requirement --tables "$rising,$falling" "${late[@]}" --slacks 90e-12,120e-12
+expect requirement_margin_of_larger_need "margin_s:68e-12:1e-18" \
+  requirement --tables "$falling,$rising" "${late[@]}" --slacks 90e-12,120e-12
+expect requirement_tight_tolerance "need_s:30e-12:1e-18" requirement --tables "$falling" "${late[@]}" --tolerance 0.5e-12
+expect requirement_late_edge "need_s:25e-12:1e-18" requirement --tables "$need_inputs/late_inside.table" "${late[@]}"
+refuse requirement_late_at_loosest requirement --tables "$need_inputs/late.table" "${late[@]}"
+expect requirement_slow_flop_in_limit "need_s:9e-12:1e-18" requirement --tables "$need_inputs/late.table" --late 200e-12
+for broken in first_none garbled three_words empty none; do
+  refuse "requirement_$broken" requirement --tables "$need_inputs/$broken.table" "${late[@]}"
+done
+refuse requirement_second_table_broken requirement --tables "$falling,$need_inputs/garbled.table" "${late[@]}"
+refuse_with 2 requirement_slack_count requirement --tables "$falling,$rising" "${late[@]}" --slacks 90e-12
+refuse_with 2 requirement_no_late requirement --tables "$falling"
+
+echo "suite_meas: lawprobe" >&2
+# The estimate holds 187.3419 ps at codes 0 32 32 from k 1.923 ps/fF and d 42.45 fF
+law_inputs=tests/cases/meas/lawplan
+probe() { echo --estimate "$law_inputs/probe.est" --probe "$law_inputs/probe_$1.table" --constants "$law_inputs/probe.constants"; }
+expect lawprobe_tt "ratio:1.00384:1e-9 scaled:0:0 k_ps_per_ff:1.923:1e-9 d_ff:42.45:1e-9" lawprobe $(probe tt)
+expect lawprobe_slow "ratio:1.1:1e-9 scaled:1:0 k_ps_per_ff:2.1153:1e-9 d_ff:42.45:1e-9" lawprobe $(probe slow)
+expect lawprobe_fast "ratio:0.9:1e-9 scaled:1:0 k_ps_per_ff:1.7307:1e-9" lawprobe $(probe fast)
+expect lawprobe_inside_tolerance "ratio:1.05:1e-9 scaled:0:0 k_ps_per_ff:1.923:1e-9" lawprobe $(probe inside)
+expect lawprobe_outside_tolerance "ratio:1.07:1e-9 scaled:1:0 k_ps_per_ff:2.05761:1e-9" lawprobe $(probe outside)
+expect lawprobe_wide_tolerance "scaled:0:0" lawprobe $(probe outside) --tolerance 0.08
+for broken in other_codes two_rows garbled zero none; do
+  refuse "lawprobe_$broken" lawprobe $(probe "$broken")
+done
+refuse lawprobe_one_constant lawprobe --estimate "$law_inputs/probe.est" --probe "$law_inputs/probe_slow.table" \
+  --constants "$law_inputs/probe_one_word.constants"
+refuse lawprobe_estimate_as_probe lawprobe --estimate "$law_inputs/probe_slow.table" --probe "$law_inputs/probe_slow.table" \
+  --constants "$law_inputs/probe.constants"
+refuse_with 2 lawprobe_tolerance_over_one lawprobe $(probe slow) --tolerance 1.5
+
+echo "suite_meas: lawsets" >&2
+expect lawsets_middle "low:29:0 high:31:0 lowest:29:0 highest:31:0 !in_sets" lawsets --coarse 30
+expect lawsets_bottom "low:2:0 high:1:0 lowest:0:0 highest:2:0" lawsets --coarse 0
+expect lawsets_top "low:62:0 high:61:0 lowest:61:0 highest:63:0" lawsets --coarse 63
+expect lawsets_pick_below "in_sets:0:0" lawsets --coarse 30 --pick 28
+expect lawsets_pick_lowest "in_sets:1:0" lawsets --coarse 30 --pick 29
+expect lawsets_pick_highest "in_sets:1:0" lawsets --coarse 30 --pick 31
+expect lawsets_pick_above "in_sets:0:0" lawsets --coarse 30 --pick 32
+expect lawsets_bottom_pick_inner "in_sets:1:0" lawsets --coarse 0 --pick 2
+expect lawsets_bottom_pick_past "in_sets:0:0" lawsets --coarse 0 --pick 3
+expect lawsets_top_pick_past "in_sets:0:0" lawsets --coarse 63 --pick 60
+refuse_with 2 lawsets_code_64 lawsets --coarse 64
+refuse_with 2 lawsets_garbled_pick lawsets --coarse 30 --pick 3x
+refuse_with 2 lawsets_no_coarse lawsets --pick 30
+
+echo "suite_meas: lawparts" >&2
+# The sweep's sets go to the first part until half its hold time has gone, the ends to the third
+parts_of() { printf 'part = %s
+part = %s
+part = 17 0 32 17 63 32 17 32 0 17 32 63' "$1" "$2"; }
+expect_lines lawparts_even "$(parts_of "0 32 32 12 32 32 24 32 32" "36 32 32 48 32 32 63 32 32")" \
+  lawparts --rows "$law_inputs/even.rows" --sweep 6
+expect_lines lawparts_first_long "$(parts_of "0 32 32 12 32 32" "24 32 32 36 32 32 48 32 32 63 32 32")" \
+  lawparts --rows "$law_inputs/first_long.rows" --sweep 6
+expect_lines lawparts_last_long "$(parts_of "0 32 32 12 32 32 24 32 32 36 32 32 48 32 32" "63 32 32")" \
+  lawparts --rows "$law_inputs/last_long.rows" --sweep 6
+refuse lawparts_last_over_half lawparts --rows "$law_inputs/last_half.rows" --sweep 6
+for broken in garbled seven_columns code_64 hold_reversed; do
+  refuse "lawparts_$broken" lawparts --rows "$law_inputs/$broken.rows" --sweep 6
+done
+refuse lawparts_no_ends lawparts --rows "$law_inputs/even.rows" --sweep 10
+refuse lawparts_sweep_of_one lawparts --rows "$law_inputs/even.rows" --sweep 1
+refuse lawparts_missing lawparts --rows "$law_inputs/none.rows" --sweep 6
+
+echo "suite_meas: sweepparts" >&2
+# Seven periods in three parts: periods 0 to 2, 3 and 4, 5 and 6, each moved back by its first period
+sweep_inputs=tests/cases/meas/sweepparts
+sweep_out=build/meas/sweepparts
+rm -rf "$sweep_out"
+mkdir -p "$sweep_out"
+expect sweepparts_counts "part_1_edges:4:0 part_2_edges:2:0 part_3_edges:2:0 part_1_first_period:0:0 part_2_first_period:3:0 part_3_first_period:5:0" \
+  sweepparts --schedule "$sweep_inputs/seven.schedule" --parts 3 --period-ps 4000 --out-prefix "$sweep_out/seven_"
+expected_parts=$'0 -10.000 390.000\n0 20.000 720.000\n1 5.000 4405.000\n2 -3.000 8397.000|0 12.500 412.500\n1 -7.000 4393.000|0 30.000 430.000\n1 1.000 4401.000'
+got_parts="$(cat "$sweep_out/seven_1.schedule" 2>/dev/null)|$(cat "$sweep_out/seven_2.schedule" 2>/dev/null)|$(cat "$sweep_out/seven_3.schedule" 2>/dev/null)"
+if [ "$got_parts" = "$expected_parts" ]; then
+  pass sweepparts_schedules
+else
+  fail sweepparts_schedules "got '$got_parts'"
+fi
+expect sweepparts_one_part "part_1_edges:8:0 part_1_first_period:0:0 !part_2_edges" \
+  sweepparts --schedule "$sweep_inputs/seven.schedule" --parts 1 --period-ps 4000 --out-prefix "$sweep_out/whole_"
+for broken in gap garbled half_period negative_period two_words empty none; do
+  refuse "sweepparts_$broken" sweepparts --schedule "$sweep_inputs/$broken.schedule" --parts 3 --period-ps 4000 \
+    --out-prefix "$sweep_out/${broken}_"
+done
+refuse_with 2 sweepparts_zero_period sweepparts --schedule "$sweep_inputs/seven.schedule" --parts 3 --period-ps 0 \
+  --out-prefix "$sweep_out/zero_"
 
 if [ "$failures" -ne 0 ]; then
   echo "suite_meas: $failures cases failed" >&2

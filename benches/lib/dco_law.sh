@@ -44,9 +44,10 @@ fit_table() {
 # and gains taken from it hold where the run measured them.
 # usage: near_sets COARSE; measures the sets about COARSE, fits the law and leaves the law's pick in $picked
 near_sets() {
-  local coarse=$1 low high status lowest highest
-  low=$((coarse > 0 ? coarse - 1 : coarse + 2))
-  high=$((coarse < 63 ? coarse + 1 : coarse - 2))
+  local coarse=$1 low high status
+  "$MEAS" lawsets --coarse "$coarse" >"$WORK/law_sets.txt" || lasma_fail "no code sets about coarse $coarse"
+  low=$(lasma_get "$WORK/law_sets.txt" low)
+  high=$(lasma_get "$WORK/law_sets.txt" high)
   near_codes=("$low" 32 32 "$coarse" 32 32 "$high" 32 32 "$coarse" 32 0 "$coarse" 32 63 "$coarse" 0 32 "$coarse" 63 32)
   lasma_log "code sets about coarse $coarse for $target Hz"
 
@@ -66,9 +67,9 @@ near_sets() {
   # Check that the law's codes lie among the measured ones
   picked=$("$MEAS" dcolaw --fit "$out" --target "$target" | awk '$1 == "coarse" { print $3 }')
   [[ $picked =~ ^[0-9]+$ ]] || lasma_fail "the law fitted about coarse $coarse gives no coarse code for $target Hz"
-  lowest=$(printf '%s\n' "$low" "$coarse" "$high" | sort -n | head -n 1)
-  highest=$(printf '%s\n' "$low" "$coarse" "$high" | sort -n | tail -n 1)
-  [ "$picked" -ge "$lowest" ] && [ "$picked" -le "$highest" ]
+  "$MEAS" lawsets --coarse "$coarse" --pick "$picked" >"$WORK/law_sets.txt" \
+    || lasma_fail "cannot judge coarse $picked against the sets about coarse $coarse"
+  [ "$(lasma_get "$WORK/law_sets.txt" in_sets)" = 1 ]
 }
 
 if [ "$1" = near ]; then
@@ -104,14 +105,13 @@ codes=("${sweep[@]}" "${ends[@]}")
 # constants' k is scaled by the probe, and the run takes holds of the fitted margin (8%), so a slow ring needs no
 # second run. The probe takes 25 steps a cycle of twice the estimated period, a step of 50 a cycle of the estimate.
 DCO_CODES_PERIODS=1 DCO_CODES_MARGIN=2 DCO_CODES_STEPS=25 bash "$ROOT/benches/dco_codes.sh" "$WORK/law_probe.txt" 0 32 32
-ratio=$(awk 'NR == FNR { est = $5; next } { if (est > 0 && $4 > 0) printf "%.6g\n", 1 / $4 / est }' \
-  "$WORK/dco_law_probe.est" "$WORK/law_probe.txt")
-[ -n "$ratio" ] || lasma_fail "no period from the law's probe in $WORK/law_probe.txt"
+"$MEAS" lawprobe --estimate "$WORK/dco_law_probe.est" --probe "$WORK/law_probe.txt" \
+  --constants "$WORK/dco_law_probe.constants" >"$WORK/law_probe_scale.txt" \
+  || lasma_fail "no period from the law's probe in $WORK/law_probe.txt"
+ratio=$(lasma_get "$WORK/law_probe_scale.txt" ratio)
 fit=
-if awk -v r="$ratio" 'BEGIN { exit !(r > 1.06 || r < 0.94) }'; then
-  read -r k d <"$WORK/dco_law_probe.constants"
-  [ -n "${d:-}" ] || lasma_fail "no ring constants in $WORK/dco_law_probe.constants"
-  fit=$(awk -v k="$k" -v d="$d" -v r="$ratio" 'BEGIN { printf "%.6g %.6g\n", k * r, d }')
+if [ "$(lasma_get "$WORK/law_probe_scale.txt" scaled)" = 1 ]; then
+  fit="$(lasma_get "$WORK/law_probe_scale.txt" k_ps_per_ff) $(lasma_get "$WORK/law_probe_scale.txt" d_ff)"
   lasma_log "the ring runs at $ratio times its estimated period at codes 0 32 32; holds sized from k, d = $fit"
 else
   lasma_log "the ring runs at $ratio times its estimated period at codes 0 32 32; holds from the ring constants"
@@ -128,18 +128,10 @@ DCO_CODES_PLAN=1 DCO_CODES_PERIODS=${DCO_LAW_PERIODS:-2} DCO_CODES_FIT=$fit \
   bash "$ROOT/benches/dco_codes.sh" "$WORK/law_codes.txt" "${codes[@]}"
 step=$(awk '$1 == "step" { print $2 }' "$WORK/dco_law_codes.step")
 [ -n "$step" ] || lasma_fail "no step in $WORK/dco_law_codes.step"
-mapfile -t part_codes < <(awk -v sweep=$((${#sweep[@]} / 3)) '
-  NR <= sweep { codes[NR] = $1 " " $2 " " $3; hold[NR] = $7 - $6; total += hold[NR]; next }
-  { ends = ends (ends == "" ? "" : " ") $1 " " $2 " " $3 }
-  END {
-    for (i = 1; i <= sweep; i++) {
-      part = (sum < total / 2 || i == 1) ? 1 : 2
-      line[part] = line[part] (line[part] == "" ? "" : " ") codes[i]; sum += hold[i]
-    }
-    print line[1]; print line[2]; print ends
-  }' "$WORK/dco_law_codes.rows")
-[ "${#part_codes[@]}" -eq 3 ] && [ -n "${part_codes[1]}" ] && [ -n "${part_codes[2]}" ] \
+"$MEAS" lawparts --rows "$WORK/dco_law_codes.rows" --sweep $((${#sweep[@]} / 3)) >"$WORK/law_parts.txt" \
   || lasma_fail "cannot split the code sets of $WORK/dco_law_codes.rows in three parts"
+mapfile -t part_codes < <(awk '$1 == "part" && $2 == "=" { $1 = $2 = ""; sub(/^ +/, ""); print }' "$WORK/law_parts.txt")
+[ "${#part_codes[@]}" -eq 3 ] || lasma_fail "no three parts in $WORK/law_parts.txt"
 
 # usage: law_part INDEX CODES...; leaves law_part_INDEX.txt
 law_part() {

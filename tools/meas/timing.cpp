@@ -22,6 +22,22 @@ bool blank_or_comment(const std::string& line) {
 
 }  // namespace
 
+std::vector<double> paired_delays(const Wave& wave, const SignalEdge& from, const SignalEdge& to, double threshold,
+                                  const Window& window) {
+    std::vector<double> starts = inside(crossings(wave, from.signal, threshold, from.edge), window);
+    std::vector<double> stops = crossings(wave, to.signal, threshold, to.edge);
+    std::vector<double> delays;
+    for (double start : starts) {
+        auto next = std::lower_bound(stops.begin(), stops.end(), start);
+        if (next != stops.end())
+            delays.push_back(*next - start);
+    }
+    if (delays.empty())
+        throw InputError(wave.path + ": no crossing of '" + from.signal + "' in the window is followed by one of '" +
+                         to.signal + "'");
+    return delays;
+}
+
 void run_edges(const Options& options, std::ostream& out) {
     std::string signal = options.text("--signal");
     double threshold = options.number("--vth");
@@ -110,17 +126,7 @@ void run_delay(const Options& options, std::ostream& out) {
     // Pair each start with the next stop
     Edge from_edge = options.has("--from-fall") ? Edge::falling : Edge::rising;
     Edge to_edge = options.has("--to-fall") ? Edge::falling : Edge::rising;
-    std::vector<double> starts = inside(crossings(wave, from_signal, threshold, from_edge), window);
-    std::vector<double> stops = crossings(wave, to_signal, threshold, to_edge);
-    std::vector<double> delays;
-    for (double start : starts) {
-        auto next = std::lower_bound(stops.begin(), stops.end(), start);
-        if (next != stops.end())
-            delays.push_back(*next - start);
-    }
-    if (delays.empty())
-        throw InputError(wave.path + ": no crossing of '" + from_signal + "' in the window is followed by one of '" +
-                         to_signal + "'");
+    std::vector<double> delays = paired_delays(wave, {from_signal, from_edge}, {to_signal, to_edge}, threshold, window);
 
     // Report mean and extremes
     double sum = 0.0;

@@ -21,6 +21,11 @@ struct Window {
     double to;
 };
 
+struct SignalEdge {
+    std::string signal;
+    Edge edge;
+};
+
 Wave read_wave(const std::string& path, const std::vector<std::string>& signals);
 
 std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
@@ -30,4 +35,8 @@ std::vector<double> inside(const std::vector<double>& times, const Window& windo
 double value_at(const std::vector<double>& time, const std::vector<double>& value, double at);
 double edge_rate(const std::vector<double>& rising);
 void check_window(const Wave& wave, const Window& window);
+
+// Delay from each crossing of one signal in the window to the next crossing of another, at or after it
+std::vector<double> paired_delays(const Wave& wave, const SignalEdge& from, const SignalEdge& to, double threshold,
+                                  const Window& window);
 std::string format_number(double value);

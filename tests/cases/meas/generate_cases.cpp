@@ -396,6 +396,30 @@ void loop_cases() {
     write_wave("settle_early_word.wave", loop_signals(word_early, 250e6), {}, settle_stop, 20e-12);
 }
 
+// Divider outputs at 3 GHz, N = 12
+// out goes low for one period in twelve, fb goes high for one, wide's fourth pulse lasts two periods, short_rest's
+// fourth pulse comes a period early, and stuck stays high.
+void divider_cases() {
+    double period = 1.0 / 3.0e9;
+    double stop = 80 * period;
+    Logic out{"out", true, 10e-12, {}};
+    Logic fb{"fb", false, 10e-12, {}};
+    Logic wide{"wide", true, 10e-12, {}};
+    Logic short_rest{"short_rest", true, 10e-12, {}};
+    for (int k = 0; k < 6; ++k) {
+        double start = (2.5 + 12 * k) * period;
+        add_pulse(out, start, start + period);
+        add_pulse(fb, start, start + period);
+        add_pulse(wide, start, start + (k == 3 ? 2 : 1) * period);
+        double early = k >= 3 ? start - period : start;
+        add_pulse(short_rest, early, early + period);
+    }
+    Logic stuck{"stuck", true, 10e-12, {}};
+    for (Logic* logic : {&out, &fb, &wide, &short_rest})
+        finish(*logic);
+    write_wave("divider.wave", {out, fb, wide, short_rest, stuck}, {}, stop, period / 20);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -411,5 +435,6 @@ int main(int argc, char** argv) {
     dco_cases();
     spur_cases();
     loop_cases();
+    divider_cases();
     return 0;
 }

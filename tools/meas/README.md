@@ -50,6 +50,12 @@ The reason is always printed on standard error. A subcommand builds all its figu
 | lockpoint | `--check F` or `--fine F --freq-hz HZ --hz-per-fine G`, with `--target HZ --window LOW:HIGH [--hz-per-middle G]` | `fine`, `freq_hz`, `hz_per_fine`, `lock_fine`, `lock_code`, `lock_fraction_lsb`, `in_window`, and with the middle gain `middle_step` and `next_fine` |
 | logiclog | `--log F --coarse C --middle M` | `logged_cycles`, `cycles_out_of_track`, `coarse_changes`, `middle_changes` |
 | locklog | `--log F --start-ps T0 --period-ps P --cycles K --window W` | `lock_rises`, `lock_rise_cycle`, `lock_rise_ns`, `window_cycles`, `window_lock_low`, `window_out_of_track`, `lock_held` |
+| pulse | `--wave F --signal S --vth V --level high\|low --n N --fclk HZ [--from T0] [--to T1]` | `pulse_ok`, `pulse_count`, `pulse_min_cycles`, `pulse_max_cycles`, `rest_min_cycles`, `rest_max_cycles` |
+| requirement | `--tables F[,F2,..] --late S [--tolerance S] [--slacks S[,S2,..]]` | `need_s`, and with the slacks `margin_s` |
+| lawprobe | `--estimate F --probe F --constants F [--tolerance R]` | `ratio`, `scaled`, `k_ps_per_ff`, `d_ff` |
+| lawsets | `--coarse C [--pick P]` | `low`, `high`, `lowest`, `highest`, and with the pick `in_sets` |
+| lawparts | `--rows F --sweep K` | three lines `part = c m f ...` |
+| sweepparts | `--schedule F --parts K --period-ps T --out-prefix P` | `part_K_edges` and `part_K_first_period` for each part, and a schedule file for each |
 | isf | `--wave F --signal S[,S2,..] --vth V --kicks F --out F [--from T0] [--to T1] [--settle CYCLES] [--max-gap CYCLES]` | `isf_kicks`, `isf_freq_hz`, `isf_residual_ps`, `isf_gap_cycles`, `isf_rms_rad_per_c`, `isf_dc_rad_per_c`, and the ISF table in `--out` |
 | cycle | `--wave F --signal S --vth V --columns A,B,.. --points N [--before T]` | the named columns at N points evenly over the last whole cycle, one line a point |
 | ringnoise | `--isf F --spectra F` with `--groups G1,G2,..` or `--every-column [--by-instance]`, `--nodes N [--offset HZ] [--band F0:F1] [--harmonic-groups G,.. \| --harmonic-rise R] [--carrier HZ] [--total COLUMN [--faint-share S]] [--drop-silent]` | `dco_white_dbc_hz`, `dco_flicker_corner_hz`, `noise_points`, `node_white_a2_per_hz`, `node_flicker_corner_hz`, `noise_harmonics` with harmonic columns, and each group's `G_white_share_pct` and `G_flicker_share_pct` with the figures below |
@@ -153,6 +159,26 @@ One middle step moves the lock point by hz_per_middle/hz_per_fine fine codes, so
 | `window_lock_low` | the window's lines with the flag 0 |
 | `window_out_of_track` | the window's lines whose state is not TRACK (4) |
 | `lock_held` | 1 when both counts are 0 |
+
+### Divider pulses (pulse)
+
+`pulse` pairs every crossing into the pulse (falling for `--level low`, rising for `high`) in the window with the next crossing out of it, and every crossing out of it with the next one into it, as `delay` pairs them, and gives the widths in periods of `--fclk`. `pulse_ok` is 1 when every pulse lies between 0.7 and 1.3 periods and every rest between N − 1.3 and N − 0.7, so the signal is a one-period pulse every N periods. A signal that makes no pulse in the window reads `pulse_ok = 0` and `pulse_count = 0`, since a stuck divider is a failed count and not an unreadable run.
+
+### Setup and hold requirements (requirement)
+
+Each table is one sweep of a flop's data edge against its clock, loosest first, as `offset_s clk_q_s` lines, with `none` for a run that gave no output edge. An edge later than `--late` counts as none. A sweep's requirement is the offset of the last point, in the file's order, before the first one whose clock to q is none or differs from the first point's by more than `--tolerance` (1 ps unless given), so a point that passes again after a failure does not count. `need_s` is the largest requirement of the tables. With `--slacks`, one slack a table in the same order, `margin_s` is the least of each slack less its own table's requirement. A sweep that fails at its first point, an empty table or a line of another shape fails the command.
+
+### DCO law's probe and code sets (lawprobe, lawsets, lawparts)
+
+`lawprobe` compares the period that a probe run measured at one code set, `coarse middle fine freq_hz` in `--probe`, with the period that the ring constants estimated there, the fifth column of the one row of `--estimate` (as dco_codes.sh writes its `.est` file). `ratio` is the measured period over the estimate, at six significant digits. When it lies outside 1 ± `--tolerance` (0.06 unless given), `scaled` is 1 and `k_ps_per_ff` is k of `--constants` (a line `k_ps_per_ff d_ff`) times `ratio`. Otherwise `k_ps_per_ff` is k. `d_ff` is always the file's d. Both print at six significant digits, as dco_codes.sh takes them. Codes that differ between the two files, more than one row or a frequency that is not positive fail the command.
+
+`lawsets` gives the coarse codes measured about a coarse code C: `low` = C − 1 and `high` = C + 1, or at the bank's ends C + 2 for `low` at 0 and C − 2 for `high` at 63. `lowest` and `highest` bound the three codes, and with `--pick`, `in_sets` is 1 when the pick lies between them, ends included.
+
+`lawparts` reads the `.rows` file of a plan run of dco_codes.sh (eight columns, the hold's start and stop in the sixth and seventh). The first K rows are the coarse sweep. They go to the first part until the holds before a row add up to half the sweep's hold time, and the rest to the second, the first row always in the first part. The rows after the sweep make the third part. A second part left empty, because the sweep's last row holds more than half its time, fails the command.
+
+### Sweep in parts (sweepparts)
+
+`sweepparts` reads `period target_ps time_ps` lines, with periods counted from 0, and splits them into K parts of whole periods: a line of period k, with P periods in all (the largest k plus one), goes to part floor(k·K/P) + 1. Each part's periods and times are moved back by its first period, so the times stay the same within a period, and the part is written to `PREFIX` followed by the part's number and `.schedule`, target unchanged and time at three decimals. A part with no line, a period that is not a whole number from 0 or a line of another shape fails the command, and then nothing is written.
 
 ### Ring noise (ringnoise)
 

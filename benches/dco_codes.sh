@@ -188,20 +188,15 @@ half=$(awk -v v="$vdda" 'BEGIN { printf "%.6g", v / 2 }')
 
 # Pick a window of whole cycles in every hold
 # With DCO_CODES_RETRY=1 the caller runs again on a short hold, so the line is a note and not an error.
-awk -v periods="$periods" -v settle="$settle" -v retry="${DCO_CODES_RETRY:-0}" '
-  NR == FNR { edge[++n] = $1; next }
-  {
-    settled = $6 + settle * $8
-    first = 0
-    for (i = 1; i <= n; i++) if (edge[i] >= settled) { first = i; break }
-    last = first + 2 * periods
-    if (first == 0 || last > n || edge[last] > $7) {
-      printf "%s: code set %d %d %d: fewer than %d cycles in its hold; raise DCO_CODES_MARGIN\n", \
-        retry == 1 ? "[dco_codes] short hold" : "error", $1, $2, $3, periods > "/dev/stderr"
-      exit 1
-    }
-    printf "%.9e %.9e %d %d %d\n", edge[first] - 1e-12, edge[last] + 1e-12, $1, $2, $3
-  }' "$WORK/$name.edges" "$WORK/$name.rows" >"$WORK/$name.schedule" || exit 3
+"$MEAS" holdwindows --edges "$WORK/$name.edges" --rows "$WORK/$name.rows" --periods "$periods" --settle "$settle" \
+  --out "$WORK/$name.schedule" >"$WORK/$name.windows" || lasma_fail "cannot place the windows of $WORK/$name.rows"
+if [ "$(lasma_get "$WORK/$name.windows" short_holds)" != 0 ]; then
+  short=$(awk '$1 ~ /^short_(coarse|middle|fine)$/ { printf " %s", $3 }' "$WORK/$name.windows")
+  note=error
+  [ "${DCO_CODES_RETRY:-0}" != 1 ] || note="[dco_codes] short hold"
+  echo "$note: code set$short: fewer than $periods cycles in its hold; raise DCO_CODES_MARGIN" >&2
+  exit 3
+fi
 
 # Measure and halve the probe's rate
 "$MEAS" windows --wave "$wave" --signal probe --vth "$half" --schedule "$WORK/$name.schedule" >"$WORK/$name.rate" \

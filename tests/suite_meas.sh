@@ -1013,6 +1013,64 @@ done
 refuse_with 2 sweepparts_zero_period sweepparts --schedule "$sweep_inputs/seven.schedule" --parts 3 --period-ps 0 \
   --out-prefix "$sweep_out/zero_"
 
+echo "suite_meas: gains" >&2
+# -150 kHz a code at 3 GHz, 4 ns periods and 10 ps taps: 0.2 ps a code a cycle over 5 ps an error unit, 0.04 units
+gain_plant=(--freq-hz 3e9 --period-ps 4000)
+expect gains_known "plant_units_per_code:0.04:1e-12 kp:2.25:1e-9 ki:0.03515625:1e-12 kp_small:1.125:1e-9 ki_small:0.017578125:1e-12" \
+  gains --hz-per-fine -150e3 "${gain_plant[@]}" --tap-ps 10
+expect gains_rising_fine "kp:2.25:1e-9 ki:0.03515625:1e-12" gains --hz-per-fine 150e3 "${gain_plant[@]}" --tap-ps 10
+expect gains_wider_tap "plant_units_per_code:0.02:1e-12 kp:4.5:1e-9 ki_small:0.03515625:1e-12" \
+  gains --hz-per-fine -150e3 "${gain_plant[@]}" --tap-ps 20
+refuse_with 2 gains_zero_gain gains --hz-per-fine 0 "${gain_plant[@]}" --tap-ps 10
+refuse_with 2 gains_garbled_tap gains --hz-per-fine -150e3 "${gain_plant[@]}" --tap-ps 1x0
+refuse_with 2 gains_negative_period gains --hz-per-fine -150e3 --freq-hz 3e9 --period-ps -4000 --tap-ps 10
+refuse_with 2 gains_no_tap gains --hz-per-fine -150e3 "${gain_plant[@]}"
+
+echo "suite_meas: holdwindows" >&2
+# Crossings every 50 ps from 30 ps, holds of 100 ps periods: a window opens at the first crossing after the hold's
+# start and half a period, and closes 2 x periods crossings later, which must come by the hold's stop
+hold_inputs=tests/cases/meas/holdwindows
+hold_out=build/meas/holdwindows
+rm -rf "$hold_out"
+mkdir -p "$hold_out"
+# usage: hold_case NAME ROWS PERIODS SETTLE CHECKS [EXPECTED_SCHEDULE]
+hold_case() {
+  expect "holdwindows_$1" "$5" holdwindows --edges "$hold_inputs/edges.txt" --rows "$hold_inputs/$2.rows" \
+    --periods "$3" --settle "$4" --out "$hold_out/$1.schedule"
+  [ $# -ge 6 ] || return 0
+  if [ "$(cat "$hold_out/$1.schedule" 2>/dev/null)" = "$6" ]; then
+    pass "holdwindows_$1_schedule"
+  else
+    fail "holdwindows_$1_schedule" "got '$(tr '\n' '|' <"$hold_out/$1.schedule" 2>/dev/null)'"
+  fi
+}
+hold_case whole whole 2 0.5 "windows:3:0 short_holds:0:0 !short_coarse" \
+  $'2.790000000e-10 4.810000000e-10 10 32 32\n1.079000000e-09 1.281000000e-09 30 0 63\n1.779000000e-09 1.981000000e-09 40 63 0'
+hold_case no_settling whole 2 0 "windows:3:0" \
+  $'2.290000000e-10 4.310000000e-10 10 32 32\n1.029000000e-09 1.231000000e-09 30 0 63\n1.729000000e-09 1.931000000e-09 40 63 0'
+hold_case one_period whole 1 0.5 "windows:3:0" \
+  $'2.790000000e-10 3.810000000e-10 10 32 32\n1.079000000e-09 1.181000000e-09 30 0 63\n1.779000000e-09 1.881000000e-09 40 63 0'
+hold_case short short 2 0.5 "windows:2:0 short_holds:1:0 short_coarse:20:0 short_middle:32:0 short_fine:32:0"
+if [ -e "$hold_out/short.schedule" ]; then
+  fail holdwindows_short_writes_nothing "a schedule was written"
+else
+  pass holdwindows_short_writes_nothing
+fi
+hold_case short_one_period short 1 0.5 "windows:3:0 short_holds:0:0"
+hold_case past_last_crossing past_end 2 0.5 "windows:1:0 short_holds:1:0 short_coarse:50:0 short_middle:1:0 short_fine:2:0"
+hold_case up_to_last_crossing past_end 1.5 0.5 "short_holds:0:0" \
+  $'2.790000000e-10 4.310000000e-10 10 32 32\n1.829000000e-09 1.981000000e-09 50 1 2'
+for broken in seven_columns garbled empty none; do
+  refuse "holdwindows_$broken" holdwindows --edges "$hold_inputs/edges.txt" --rows "$hold_inputs/$broken.rows" \
+    --periods 2 --settle 0.5 --out "$hold_out/$broken.schedule"
+done
+for broken in garbled_edges swapped_edges; do
+  refuse "holdwindows_$broken" holdwindows --edges "$hold_inputs/$broken.txt" --rows "$hold_inputs/whole.rows" \
+    --periods 2 --settle 0.5 --out "$hold_out/$broken.schedule"
+done
+refuse_with 2 holdwindows_quarter_periods holdwindows --edges "$hold_inputs/edges.txt" --rows "$hold_inputs/whole.rows" \
+  --periods 1.25 --settle 0.5 --out "$hold_out/quarter.schedule"
+
 if [ "$failures" -ne 0 ]; then
   echo "suite_meas: $failures cases failed" >&2
   exit 1

@@ -178,17 +178,16 @@ lasma_times_total() {
 
 # Size the filter gains from the measured plant
 # usage: lasma_gains CODES_FILE TAP_PS PERIOD_PS, prints "kp ki kp_small ki_small"
-# One fine code moves the feedback edge by PERIOD * |hz_per_fine| / freq a cycle, and one tap is two error units.
-# The large-error gains give alpha 0.09 and zeta 1.2 on that plant (KP = alpha/G, KI = alpha^2/(4 zeta^2 G)), and the
-# small-signal gains start at half of them, as tb/pi_gains.cpp sizes the logic's registers.
 lasma_gains() {
-  awk -v g="$(lasma_get "$1" hz_per_fine)" -v f="$(lasma_get "$1" freq_hz)" -v tap="$2" -v p="$3" '
-    BEGIN {
-      plant = (g < 0 ? -g : g) / f * p / (tap / 2)
-      if (!(plant > 0)) exit 1
-      kp = 0.09 / plant; ki = 0.09 * 0.09 / (4 * 1.2 * 1.2) / plant
-      printf "%.6f %.6f %.6f %.6f\n", kp, ki, kp / 2, ki / 2
-    }'
+  local hz_per_fine freq_hz gains
+  hz_per_fine=$(lasma_get "$1" hz_per_fine) || return 1
+  freq_hz=$(lasma_get "$1" freq_hz) || return 1
+  gains=$("$MEAS" gains --hz-per-fine "$hz_per_fine" --freq-hz "$freq_hz" --tap-ps "$2" --period-ps "$3") || return 1
+  awk '$2 == "=" { value[$1] = $3 }
+    END {
+      if (!("kp" in value && "ki" in value && "kp_small" in value && "ki_small" in value)) exit 1
+      printf "%.6f %.6f %.6f %.6f\n", value["kp"], value["ki"], value["kp_small"], value["ki_small"]
+    }' <<<"$gains"
 }
 
 # Fine codes that the lock point of a preset run must lie within

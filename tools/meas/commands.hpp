@@ -47,3 +47,5 @@ void run_lawprobe(const Options& options, std::ostream& out);
 void run_lawsets(const Options& options, std::ostream& out);
 void run_lawparts(const Options& options, std::ostream& out);
 void run_sweepparts(const Options& options, std::ostream& out);
+void run_gains(const Options& options, std::ostream& out);
+void run_holdwindows(const Options& options, std::ostream& out);

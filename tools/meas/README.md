@@ -56,6 +56,8 @@ The reason is always printed on standard error. A subcommand builds all its figu
 | lawsets | `--coarse C [--pick P]` | `low`, `high`, `lowest`, `highest`, and with the pick `in_sets` |
 | lawparts | `--rows F --sweep K` | three lines `part = c m f ...` |
 | sweepparts | `--schedule F --parts K --period-ps T --out-prefix P` | `part_K_edges` and `part_K_first_period` for each part, and a schedule file for each |
+| gains | `--hz-per-fine G --freq-hz HZ --tap-ps T --period-ps P` | `plant_units_per_code`, `kp`, `ki`, `kp_small`, `ki_small` |
+| holdwindows | `--edges F --rows F --periods N --settle CYCLES --out F` | `windows`, `short_holds`, and for the first short hold `short_coarse`, `short_middle`, `short_fine`; the schedule in `--out` |
 | isf | `--wave F --signal S[,S2,..] --vth V --kicks F --out F [--from T0] [--to T1] [--settle CYCLES] [--max-gap CYCLES]` | `isf_kicks`, `isf_freq_hz`, `isf_residual_ps`, `isf_gap_cycles`, `isf_rms_rad_per_c`, `isf_dc_rad_per_c`, and the ISF table in `--out` |
 | cycle | `--wave F --signal S --vth V --columns A,B,.. --points N [--before T]` | the named columns at N points evenly over the last whole cycle, one line a point |
 | ringnoise | `--isf F --spectra F` with `--groups G1,G2,..` or `--every-column [--by-instance]`, `--nodes N [--offset HZ] [--band F0:F1] [--harmonic-groups G,.. \| --harmonic-rise R] [--carrier HZ] [--total COLUMN [--faint-share S]] [--drop-silent]` | `dco_white_dbc_hz`, `dco_flicker_corner_hz`, `noise_points`, `node_white_a2_per_hz`, `node_flicker_corner_hz`, `noise_harmonics` with harmonic columns, and each group's `G_white_share_pct` and `G_flicker_share_pct` with the figures below |
@@ -176,9 +178,17 @@ Each table is one sweep of a flop's data edge against its clock, loosest first, 
 
 `lawparts` reads the `.rows` file of a plan run of dco_codes.sh (eight columns, the hold's start and stop in the sixth and seventh). The first K rows are the coarse sweep. They go to the first part until the holds before a row add up to half the sweep's hold time, and the rest to the second, the first row always in the first part. The rows after the sweep make the third part. A second part left empty, because the sweep's last row holds more than half its time, fails the command.
 
+### Windows of whole cycles (holdwindows)
+
+`holdwindows` places a measuring window in each hold of a code sweep. The edges file holds the probe's crossings, one time a line, as `edges` prints them, two a cycle of the ring, and the rows file is the sweep's `.rows` file from dco_codes.sh. A hold's window opens at the first crossing at or after its start plus `--settle` times its estimated period (the eighth column), and closes 2·N crossings later, N being `--periods`, so it spans N whole cycles. A hold whose closing crossing is missing or lies after its stop is short. Each window is written to `--out` as `t_start t_stop coarse middle fine`, 1 ps wider than its crossings on either side, for `windows`. The schedule is written only when no hold is short, and `short_holds` counts the short ones. A period count that is not a whole number of half cycles, crossing times that do not increase or a row of another shape fail the command.
+
 ### Sweep in parts (sweepparts)
 
 `sweepparts` reads `period target_ps time_ps` lines, with periods counted from 0, and splits them into K parts of whole periods: a line of period k, with P periods in all (the largest k plus one), goes to part floor(k·K/P) + 1. Each part's periods and times are moved back by its first period, so the times stay the same within a period, and the part is written to `PREFIX` followed by the part's number and `.schedule`, target unchanged and time at three decimals. A part with no line, a period that is not a whole number from 0 or a line of another shape fails the command, and then nothing is written.
+
+### Filter gains (gains)
+
+One fine code moves the feedback edge by P·|G|/HZ a reference cycle, and one TDC tap T is two error units, so the plant is `plant_units_per_code` = (P·|G|/HZ)/(T/2) error units a code a cycle. The large-error gains are `kp` = α/plant and `ki` = α²/(4ζ²)/plant with α = 0.09 and ζ = 1.2, and `kp_small` and `ki_small` are half of them. A zero fine gain, or a frequency, tap or period that is not positive, fails the command.
 
 ### Ring noise (ringnoise)
 

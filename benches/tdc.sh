@@ -269,34 +269,13 @@ flip0=$(awk '$1 == 0 { print $2 }' "$WORK/tdc_flips.txt")
 flip7=$(awk '$1 == 7 { print $2 }' "$WORK/tdc_flips.txt")
 shift_ps=$(awk '{ s += $2 - $1; n++ } END { printf "%.4f", s / n }' "$WORK/tdc_runs.txt")
 
-# Place sweep targets, fine where either start edge crosses the line
-awk -v f0="$flip0" -v f7="$flip7" -v tmin="$tap_min" -v tmax="$tap_max" -v T="$period_ps" -v sh="$shift_ps" 'BEGIN {
-    if (tmin <= 0) { print "error: tap_min is not positive" > "/dev/stderr"; exit 1 }
-    step = 0.8 * tmin
-    a = f0 - 2 * tmax; b = f7 + 2 * tmax
-    c = T / 2 + f0 - 4 * tmax; d = T / 2 + f7 + 4 * tmax
-    for (o = a; o <= b; o += step) printf "%.3f\n", o - sh
-    for (o = c; o <= d; o += step) printf "%.3f\n", o - sh
-    for (o = -200; o < T - 200; o += 100) if ((o < a || o > b) && (o < c || o > d)) printf "%.3f\n", o - sh
-  }' | sort -g >"$WORK/tdc_targets.txt" || lasma_fail "sweep targets failed"
-
-# Schedule a stop pulse for each target, one gap apart
+# Place sweep targets, fine where either start edge crosses the line, and schedule a stop pulse for each, one gap apart
 first_ps=400
-awk -v T="$period_ps" -v gap="$gap_ps" -v first="$first_ps" '
-  { target[n++] = $1 }
-  END {
-    cursor = 100; k = 0; left = n
-    while (left > 0) {
-      for (i = 0; i < n; i++) {
-        if (used[i]) continue
-        t = first + k * T + target[i]
-        if (t >= cursor) { printf "%d %s %.3f\n", k, target[i], t; used[i] = 1; left--; cursor = t + gap }
-      }
-      k++
-    }
-  }' "$WORK/tdc_targets.txt" | sort -k3,3g >"$WORK/tdc_schedule.txt"
-samples=$(wc -l <"$WORK/tdc_schedule.txt")
-lasma_log "sweep: $samples stop edges over $(awk 'END { print $1 + 1 }' "$WORK/tdc_schedule.txt") reference periods"
+"$MEAS" tdcschedule --flip-first-ps "$flip0" --flip-last-ps "$flip7" --tap-min-ps "$tap_min" --tap-max-ps "$tap_max" \
+  --period-ps "$period_ps" --shift-ps "$shift_ps" --gap-ps "$gap_ps" --first-ps "$first_ps" \
+  --out "$WORK/tdc_schedule.txt" >"$WORK/tdc_schedule_figures.txt" || lasma_fail "cannot schedule the sweep's stop edges"
+samples=$(lasma_get "$WORK/tdc_schedule_figures.txt" stops)
+lasma_log "sweep: $samples stop edges over $(lasma_get "$WORK/tdc_schedule_figures.txt" periods) reference periods"
 
 # Run the sweep in three parts, side by side where the thread budget allows
 # Each part takes a third of the reference periods, its times moved back by whole periods, so that every stop edge

@@ -1026,6 +1026,54 @@ refuse_with 2 gains_garbled_tap gains --hz-per-fine -150e3 "${gain_plant[@]}" --
 refuse_with 2 gains_negative_period gains --hz-per-fine -150e3 --freq-hz 3e9 --period-ps -4000 --tap-ps 10
 refuse_with 2 gains_no_tap gains --hz-per-fine -150e3 "${gain_plant[@]}"
 
+echo "suite_meas: tdcschedule" >&2
+# Flips at 10 and 30 ps, taps of 10 ps, 1000 ps periods: targets every 8 ps from -10 to 50 ps (two taps beyond the
+# flips) and from 470 to 570 ps (four taps beyond them a half period later), and every 100 ps elsewhere
+tdc_plan=(--flip-first-ps 10 --flip-last-ps 30 --tap-min-ps 10 --period-ps 1000 --gap-ps 300 --first-ps 400)
+tdc_targets="-200.000 -100.000 -10.000 -2.000 6.000 14.000 22.000 30.000 38.000 46.000 100.000 200.000 300.000 400.000"
+tdc_targets="$tdc_targets 470.000 478.000 486.000 494.000 502.000 510.000 518.000 526.000 534.000 542.000 550.000 558.000"
+tdc_targets="$tdc_targets 566.000 600.000 700.000"
+# usage: tdc_schedule_case NAME TARGETS FIRST_LINES OPTION...; the stops must come a gap apart, each at its target
+tdc_schedule_case() {
+  local name=$1 targets=$2 lines=$3 file=$tdc_out/$1.schedule got
+  shift 3
+  run tdcschedule "${tdc_plan[@]}" --out "$file" "$@"
+  if [ "$status" -ne 0 ]; then
+    fail "tdcschedule_$name" "exit $status: $(head -n 1 "$errors_file")"
+    return
+  fi
+  got=$(awk '{ print $2 }' "$file" | sort -g | tr '\n' ' ')
+  if [ "$got" != "$targets " ]; then
+    fail "tdcschedule_$name" "targets '$got'"
+  elif [ "$(head -n 6 "$file")" != "$lines" ]; then
+    fail "tdcschedule_$name" "first stops '$(head -n 6 "$file" | tr '\n' '|')'"
+  elif ! awk -v first=400 -v period=1000 -v gap=300 '
+      { if (NR > 1 && $3 < last + gap) exit 1; if ($3 != sprintf("%.3f", first + $1 * period + $2)) exit 1; last = $3 }
+      END { if (NR == 0) exit 1 }' "$file"; then
+    fail "tdcschedule_$name" "a stop less than a gap after the one before, or off its target"
+  else
+    pass "tdcschedule_$name"
+  fi
+}
+tdc_out=build/meas/tdcschedule
+rm -rf "$tdc_out"
+mkdir -p "$tdc_out"
+tdc_schedule_case known "$tdc_targets" $'0 -200.000 200.000\n0 100.000 500.000\n0 400.000 800.000\n0 700.000 1100.000\n1 6.000 1406.000\n1 470.000 1870.000' \
+  --tap-max-ps 10 --shift-ps 0
+expect tdcschedule_counts "stops:29:0 periods:15:0" tdcschedule "${tdc_plan[@]}" --tap-max-ps 10 --shift-ps 0 --out "$tdc_out/counts.schedule"
+tdc_schedule_case shifted "$(tr ' ' '\n' <<<"$tdc_targets" | awk '{ printf "%.3f ", $1 - 5 }' | sed 's/ $//')" \
+  $'0 -205.000 195.000\n0 95.000 495.000\n0 395.000 795.000\n0 695.000 1095.000\n1 1.000 1401.000\n1 465.000 1865.000' \
+  --tap-max-ps 10 --shift-ps 5
+# Taps up to 20 ps widen the fine spans to -30 to 70 ps and 430 to 610 ps
+expect tdcschedule_wider_taps "stops:43:0" tdcschedule "${tdc_plan[@]}" --tap-max-ps 20 --shift-ps 0 --out "$tdc_out/wide.schedule"
+refuse_with 2 tdcschedule_zero_tap tdcschedule --flip-first-ps 10 --flip-last-ps 30 --tap-min-ps 0 --tap-max-ps 10 \
+  --period-ps 1000 --gap-ps 300 --first-ps 400 --shift-ps 0 --out "$tdc_out/zero.schedule"
+refuse_with 2 tdcschedule_flips_reversed tdcschedule --flip-first-ps 30 --flip-last-ps 10 --tap-min-ps 10 --tap-max-ps 10 \
+  --period-ps 1000 --gap-ps 300 --first-ps 400 --shift-ps 0 --out "$tdc_out/reversed.schedule"
+refuse_with 2 tdcschedule_tiny_taps tdcschedule --flip-first-ps 10 --flip-last-ps 30 --tap-min-ps 1e-6 --tap-max-ps 10 \
+  --period-ps 1000 --gap-ps 300 --first-ps 400 --shift-ps 0 --out "$tdc_out/tiny.schedule"
+refuse_with 2 tdcschedule_garbled_shift tdcschedule "${tdc_plan[@]}" --tap-max-ps 10 --shift-ps 1x --out "$tdc_out/garbled.schedule"
+
 echo "suite_meas: holdwindows" >&2
 # Crossings every 50 ps from 30 ps, holds of 100 ps periods: a window opens at the first crossing after the hold's
 # start and half a period, and closes 2 x periods crossings later, which must come by the hold's stop

@@ -49,3 +49,4 @@ void run_lawparts(const Options& options, std::ostream& out);
 void run_sweepparts(const Options& options, std::ostream& out);
 void run_gains(const Options& options, std::ostream& out);
 void run_holdwindows(const Options& options, std::ostream& out);
+void run_tdcschedule(const Options& options, std::ostream& out);

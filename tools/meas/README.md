@@ -55,6 +55,7 @@ The reason is always printed on standard error. A subcommand builds all its figu
 | lawprobe | `--estimate F --probe F --constants F [--tolerance R]` | `ratio`, `scaled`, `k_ps_per_ff`, `d_ff` |
 | lawsets | `--coarse C [--pick P]` | `low`, `high`, `lowest`, `highest`, and with the pick `in_sets` |
 | lawparts | `--rows F --sweep K` | three lines `part = c m f ...` |
+| tdcschedule | `--flip-first-ps F0 --flip-last-ps F7 --tap-min-ps T --tap-max-ps T --period-ps P --shift-ps S --gap-ps G --first-ps T0 --out F` | `stops`, `periods`; the schedule in `--out` |
 | sweepparts | `--schedule F --parts K --period-ps T --out-prefix P` | `part_K_edges` and `part_K_first_period` for each part, and a schedule file for each |
 | gains | `--hz-per-fine G --freq-hz HZ --tap-ps T --period-ps P` | `plant_units_per_code`, `kp`, `ki`, `kp_small`, `ki_small` |
 | holdwindows | `--edges F --rows F --periods N --settle CYCLES --out F` | `windows`, `short_holds`, and for the first short hold `short_coarse`, `short_middle`, `short_fine`; the schedule in `--out` |
@@ -181,6 +182,10 @@ Each table is one sweep of a flop's data edge against its clock, loosest first, 
 ### Windows of whole cycles (holdwindows)
 
 `holdwindows` places a measuring window in each hold of a code sweep. The edges file holds the probe's crossings, one time a line, as `edges` prints them, two a cycle of the ring, and the rows file is the sweep's `.rows` file from dco_codes.sh. A hold's window opens at the first crossing at or after its start plus `--settle` times its estimated period (the eighth column), and closes 2·N crossings later, N being `--periods`, so it spans N whole cycles. A hold whose closing crossing is missing or lies after its stop is short. Each window is written to `--out` as `t_start t_stop coarse middle fine`, 1 ps wider than its crossings on either side, for `windows`. The schedule is written only when no hold is short, and `short_holds` counts the short ones. A period count that is not a whole number of half cycles, crossing times that do not increase or a row of another shape fail the command.
+
+### TDC sweep schedule (tdcschedule)
+
+`tdcschedule` places the stop edges of the TDC's sweep over one reference period. Targets, offsets of the stop from the start edge, lie 0.8 of the smallest tap apart from two largest taps before the first flip F0 to two after the last flip F7, and from four largest taps before P/2 + F0 to four after P/2 + F7, where the falling start edge crosses the line. Every 100 ps from −200 ps up to P − 200 ps, a target is added where neither span lies. Each target is less the shift S (the mean of the pin offset less the nominal one) and rounded to 0.001 ps. The targets are taken in rising order, period after period, and each gets the stop time T0 + k·P + target in the first period k where that falls at least `--gap-ps` after the stop placed before it, the first stop at 100 ps or later. The file holds `period target_ps time_ps` lines in time order, `stops` counts them and `periods` is the last line's period plus one. A tap that is not positive, flips out of order or more than 100000 targets fail the command.
 
 ### Sweep in parts (sweepparts)
 

@@ -126,5 +126,20 @@ else
   fail pool_failed_run "no error line: $(tr '\n' ' ' <"$work/pool_fail.out")"
 fi
 
+echo "suite_common: gains" >&2
+# -150 kHz a code at 3 GHz, 4 ns periods and 10 ps taps: kp 2.25 and ki 0.03515625, the small-signal gains half
+if make -s meas >&2; then
+  printf 'freq_hz = 3.0e9\nhz_per_fine = -150e3\n' >"$work/gains_codes.txt"
+  printf 'freq_hz = 3.0e9\n' >"$work/gains_no_gain.txt"
+  expect gains_known "2.250000 0.035156 1.125000 0.017578" env MEAS=build/bin/lasma_meas \
+    bash -c 'source benches/lib/common.sh; lasma_gains "$@"' gains "$work/gains_codes.txt" 10 4000
+  refuse gains_no_fine_gain env MEAS=build/bin/lasma_meas \
+    bash -c 'source benches/lib/common.sh; lasma_gains "$@"' gains "$work/gains_no_gain.txt" 10 4000
+  refuse gains_garbled_tap env MEAS=build/bin/lasma_meas \
+    bash -c 'source benches/lib/common.sh; lasma_gains "$@"' gains "$work/gains_codes.txt" 1x0 4000
+else
+  fail gains_build "lasma_meas does not build"
+fi
+
 echo "suite_common: $failures failures" >&2
 [ "$failures" -eq 0 ]

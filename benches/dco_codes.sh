@@ -51,40 +51,9 @@ extra=${DCO_CODES_EXTRA:-}
 [ -z "$extra" ] || [ -f "$extra" ] || lasma_fail "missing $extra (DCO_CODES_EXTRA)"
 
 # Estimate each code set's period
-# The model mirrors spice/lasma_dco.sp: drawn cells, fixed loads of 0.3 cb1 and 4 cb2, switch fins per bit.
-printf '%s %s %s\n' "$@" | awk -v cs="$cscale" -v ws="$wscale" -v k="$k" -v d="$d" -v banks="$banks" '
-  function cell(w, nf, on,   b, c) {
-    b = 0.15 + 0.0113 * nf
-    c = cs * 0.5 * (w + sqrt(w * w + 4 * w * b))
-    if (on) return c
-    b = 0.15 * ws + 0.0113 * nf
-    return c * b / (c + b)
-  }
-  function bank(code, cu, fins,   i, n, s) {
-    split(fins, n, " ")
-    s = 0
-    for (i = 0; i < 6; i++) s += cell(2 ^ i * cu, n[i + 1], int(code / 2 ^ i) % 2)
-    return s
-  }
-  function series(a, b) { return a * b / (a + b) }
-  BEGIN {
-    while ((getline line < banks) > 0) {
-      if (line !~ /^\.param/) continue
-      sub(/^\.param[ \t]+/, "", line)
-      split(line, kv, "=")
-      value = kv[2]
-      if (value ~ /f$/) sub(/f$/, "", value)
-      p[kv[1]] = value + 0
-    }
-    split("cu_coarse cb1 cu_middle cb2 cu_fine", names, " ")
-    for (i in names) if (!(names[i] in p)) { print "missing " names[i] > "/dev/stderr"; exit 1 }
-  }
-  {
-    fine = 0.15 * ws + cs * 4 * p["cb2"] + bank($3, p["cu_fine"], "2 2 4 8 16 32")
-    mid = 0.15 * ws + cs * 0.3 * p["cb1"] + bank($2, p["cu_middle"], "2 2 4 8 16 32") + series(cs * p["cb2"], fine)
-    node = 0.15 * ws + bank($1, p["cu_coarse"], "8 16 32 64 128 256") + series(cs * p["cb1"], mid)
-    printf "%d %d %d %.4f %.6e\n", $1, $2, $3, node, k * (d + node) * 1e-12
-  }' >"$WORK/$name.est" || lasma_fail "cannot read the bank values in $banks"
+printf '%s %s %s\n' "$@" >"$WORK/$name.codes"
+"$MEAS" ringestimate --codes "$WORK/$name.codes" --banks "$banks" --cscale "$cscale" --wscale "$wscale" --k "$k" --d "$d" \
+  >"$WORK/$name.est" || lasma_fail "cannot estimate the periods from the bank values in $banks"
 
 # Lay out the holds
 # Each hold gives DCO_CODES_SETTLE cycles to settle (half a cycle unless set), half a cycle for the probe's
@@ -93,17 +62,8 @@ printf '%s %s %s\n' "$@" | awk -v cs="$cscale" -v ws="$wscale" -v k="$k" -v d="$
 # the script then exits with 3, so that a caller (with DCO_CODES_RETRY=1) can run it again with a larger
 # DCO_CODES_MARGIN. DCO_CODES_HOLD gives every hold a length in seconds instead, and the first hold then starts at
 # time zero, so that the codes change at whole multiples of it.
-awk -v periods="$periods" -v margin="$margin" -v steps="$steps" -v settle="$settle" -v fixed="$hold" '
-  { t[NR] = $5; if (NR == 1 || $5 < shortest) shortest = $5 }
-  END {
-    start = fixed > 0 ? 0 : 0.5e-9 + 6 * t[1]
-    for (i = 1; i <= NR; i++) {
-      hold = fixed > 0 ? fixed : t[i] * (settle + 0.5 + periods) * margin
-      printf "%.6e %.6e %.6e\n", start, start + hold, t[i]
-      start += hold
-    }
-    printf "step %.4e\n", shortest / margin / steps
-  }' "$WORK/$name.est" >"$WORK/$name.holds"
+"$MEAS" codeholds --estimate "$WORK/$name.est" --periods "$periods" --margin "$margin" --steps "$steps" \
+  --settle "$settle" --hold "$hold" >"$WORK/$name.holds" || lasma_fail "cannot lay out the holds of $WORK/$name.est"
 # DCO_CODES_STEP sets the step in seconds instead, to match another run's.
 step=${DCO_CODES_STEP:-}
 [ -n "$step" ] || step=$(awk '$1 == "step" { print $2 }' "$WORK/$name.holds")

@@ -1074,6 +1074,38 @@ refuse_with 2 tdcschedule_tiny_taps tdcschedule --flip-first-ps 10 --flip-last-p
   --period-ps 1000 --gap-ps 300 --first-ps 400 --shift-ps 0 --out "$tdc_out/tiny.schedule"
 refuse_with 2 tdcschedule_garbled_shift tdcschedule "${tdc_plan[@]}" --tap-max-ps 10 --shift-ps 1x --out "$tdc_out/garbled.schedule"
 
+echo "suite_meas: ringestimate and codeholds" >&2
+# Round banks (cu_coarse 4, cb1 100, cu_middle 0.5, cb2 50, cu_fine 1 fF), k 2 ps/fF and d 40 fF; the node loads
+# are the cell formula evaluated apart in double precision, so a swapped bit or bank reads off by fF
+ring_inputs=tests/cases/meas/ringplan
+ring_args=(--banks "$ring_inputs/banks.inc" --k 2 --d 40)
+expect_lines ringestimate_known $'0 0 0 48.3418 1.766836e-10\n63 63 63 309.8447 6.996894e-10\n1 0 0 52.3418 1.846836e-10\n32 0 0 176.3418 4.326836e-10\n0 0 1 48.3551 1.767103e-10\n0 0 32 48.7192 1.774385e-10' \
+  ringestimate --codes "$ring_inputs/codes.txt" "${ring_args[@]}" --cscale 1 --wscale 1
+expect_lines ringestimate_scaled $'0 0 0 52.7412 1.854825e-10\n63 63 63 340.8478 7.616957e-10' \
+  ringestimate --codes "$ring_inputs/ends.codes" "${ring_args[@]}" --cscale 1.1 --wscale 1.2
+for broken in two_words code_64 empty; do
+  refuse "ringestimate_$broken" ringestimate --codes "$ring_inputs/$broken.codes" "${ring_args[@]}" --cscale 1 --wscale 1
+done
+refuse ringestimate_no_cb2 ringestimate --codes "$ring_inputs/codes.txt" --banks "$ring_inputs/no_cb2.inc" --k 2 --d 40 \
+  --cscale 1 --wscale 1
+refuse ringestimate_garbled_bank ringestimate --codes "$ring_inputs/codes.txt" --banks "$ring_inputs/garbled.inc" --k 2 \
+  --d 40 --cscale 1 --wscale 1
+refuse ringestimate_missing_banks ringestimate --codes "$ring_inputs/codes.txt" --banks "$ring_inputs/none.inc" --k 2 \
+  --d 40 --cscale 1 --wscale 1
+# Periods of 100, 200 and 50 ps: holds of 3 x 1.12 periods after 1.1 ns, and a step of 50 ps / 1.12 / 50
+expect_lines codeholds_known $'1.100000e-09 1.436000e-09 1.000000e-10\n1.436000e-09 2.108000e-09 2.000000e-10\n2.108000e-09 2.276000e-09 5.000000e-11\nstep 8.9286e-13' \
+  codeholds --estimate "$ring_inputs/periods.est" --periods 2 --margin 1.12 --steps 50 --settle 0.5
+expect_lines codeholds_reversed $'8.000000e-10 9.680000e-10 5.000000e-11\n9.680000e-10 1.640000e-09 2.000000e-10\n1.640000e-09 1.976000e-09 1.000000e-10\nstep 8.9286e-13' \
+  codeholds --estimate "$ring_inputs/reversed.est" --periods 2 --margin 1.12 --steps 50 --settle 0.5
+expect_lines codeholds_longer $'1.100000e-09 1.694000e-09 1.000000e-10\n1.694000e-09 2.882000e-09 2.000000e-10\n2.882000e-09 3.179000e-09 5.000000e-11\nstep 1.8519e-12' \
+  codeholds --estimate "$ring_inputs/periods.est" --periods 4 --margin 1.08 --steps 25 --settle 1
+expect_lines codeholds_fixed $'0.000000e+00 2.000000e-09 1.000000e-10\n2.000000e-09 4.000000e-09 2.000000e-10\n4.000000e-09 6.000000e-09 5.000000e-11\nstep 8.9286e-13' \
+  codeholds --estimate "$ring_inputs/periods.est" --periods 2 --margin 1.12 --steps 50 --settle 0.5 --hold 2e-9
+for broken in four_columns zero_period empty none; do
+  refuse "codeholds_$broken" codeholds --estimate "$ring_inputs/$broken.est" --periods 2 --margin 1.12 --steps 50 --settle 0.5
+done
+refuse_with 2 codeholds_zero_margin codeholds --estimate "$ring_inputs/periods.est" --periods 2 --margin 0 --steps 50 --settle 0.5
+
 echo "suite_meas: holdwindows" >&2
 # Crossings every 50 ps from 30 ps, holds of 100 ps periods: a window opens at the first crossing after the hold's
 # start and half a period, and closes 2 x periods crossings later, which must come by the hold's stop

@@ -50,3 +50,5 @@ void run_sweepparts(const Options& options, std::ostream& out);
 void run_gains(const Options& options, std::ostream& out);
 void run_holdwindows(const Options& options, std::ostream& out);
 void run_tdcschedule(const Options& options, std::ostream& out);
+void run_ringestimate(const Options& options, std::ostream& out);
+void run_codeholds(const Options& options, std::ostream& out);

@@ -1,0 +1,6 @@
+* Round bank values for lasma_meas ringestimate
+.param cu_coarse=4f
+.param cb1=100f
+.param cu_middle=0.5f
+.param cb2=50f
+.param cu_fine=1f

@@ -58,6 +58,8 @@ The reason is always printed on standard error. A subcommand builds all its figu
 | tdcschedule | `--flip-first-ps F0 --flip-last-ps F7 --tap-min-ps T --tap-max-ps T --period-ps P --shift-ps S --gap-ps G --first-ps T0 --out F` | `stops`, `periods`; the schedule in `--out` |
 | sweepparts | `--schedule F --parts K --period-ps T --out-prefix P` | `part_K_edges` and `part_K_first_period` for each part, and a schedule file for each |
 | gains | `--hz-per-fine G --freq-hz HZ --tap-ps T --period-ps P` | `plant_units_per_code`, `kp`, `ki`, `kp_small`, `ki_small` |
+| ringestimate | `--codes F --banks F --cscale C --wscale W --k K_PS_PER_FF --d D_FF` | one line `coarse middle fine node_ff period_s` for each code set |
+| codeholds | `--estimate F --periods N --margin M --steps S --settle CYCLES [--hold S]` | one line `start_s stop_s period_s` for each code set, then `step S` |
 | holdwindows | `--edges F --rows F --periods N --settle CYCLES --out F` | `windows`, `short_holds`, and for the first short hold `short_coarse`, `short_middle`, `short_fine`; the schedule in `--out` |
 | isf | `--wave F --signal S[,S2,..] --vth V --kicks F --out F [--from T0] [--to T1] [--settle CYCLES] [--max-gap CYCLES]` | `isf_kicks`, `isf_freq_hz`, `isf_residual_ps`, `isf_gap_cycles`, `isf_rms_rad_per_c`, `isf_dc_rad_per_c`, and the ISF table in `--out` |
 | cycle | `--wave F --signal S --vth V --columns A,B,.. --points N [--before T]` | the named columns at N points evenly over the last whole cycle, one line a point |
@@ -178,6 +180,12 @@ Each table is one sweep of a flop's data edge against its clock, loosest first, 
 `lawsets` gives the coarse codes measured about a coarse code C: `low` = C − 1 and `high` = C + 1, or at the bank's ends C + 2 for `low` at 0 and C − 2 for `high` at 63. `lowest` and `highest` bound the three codes, and with `--pick`, `in_sets` is 1 when the pick lies between them, ends included.
 
 `lawparts` reads the `.rows` file of a plan run of dco_codes.sh (eight columns, the hold's start and stop in the sixth and seventh). The first K rows are the coarse sweep. They go to the first part until the holds before a row add up to half the sweep's hold time, and the rest to the second, the first row always in the first part. The rows after the sweep make the third part. A second part left empty, because the sweep's last row holds more than half its time, fails the command.
+
+### Ring period estimate and holds (ringestimate, codeholds)
+
+`ringestimate` estimates the ring's period at each code set of `--codes` (`coarse middle fine` lines) as k·(d + C), with C the load in fF at the ring's node. A bank cell of unit capacitance w (2^i times the bank's unit for bit i) and n switch fins has a bottom-plate capacitance b = 0.15 + 0.0113·n and presents c = cscale·(w + √(w² + 4wb))/2 when on, and c·b′/(c + b′) with b′ = 0.15·wscale + 0.0113·n when off. The switch fins are 2, 2, 4, 8, 16 and 32 in the middle and fine banks and 8 to 256 in the coarse bank. The fine node holds 0.15·wscale, 4·cb2·cscale and its bank, the middle node 0.15·wscale, 0.3·cb1·cscale, its bank and the fine node through cb2·cscale in series, and the ring's node 0.15·wscale, the coarse bank and the middle node through cb1·cscale in series. The bank values come from the `.param` lines of `--banks` in fF (a trailing `f` is dropped), and each of cu_coarse, cb1, cu_middle, cb2 and cu_fine is needed. The load prints at four decimals and the period in seconds at seven digits.
+
+`codeholds` lays the holds of a code sweep end to end from an estimate file as `ringestimate` writes it. The first hold starts after six cycles of the first code set and 0.5 ns, and each hold lasts its estimated period times (`--settle` + 0.5 + `--periods`) times `--margin`. With `--hold S` above zero every hold lasts S and the first starts at zero. The last line is the time step that gives the shortest period `--steps` steps a cycle less the margin, its period over margin and steps.
 
 ### Windows of whole cycles (holdwindows)
 

@@ -162,7 +162,7 @@ spoil() {
   head -n 6 "$good" >"$cases/$stem.truncated"
   head -n 1 "$good" >"$cases/$stem.header_only"
 }
-for stem in clock3g edges sweep delay spacing duty power spur_2ps lock_clean settle_in; do
+for stem in clock3g edges sweep delay spacing duty power spur_2ps lock_clean settle_in divider; do
   spoil "$cases/$stem.wave" "$stem"
 done
 
@@ -885,6 +885,271 @@ refuse edgenoise_bad_direction edgenoise --stages "$model_cases/edge_direction.s
 refuse edgenoise_missing_wave edgenoise --stages "$model_cases/edge_missing.stages"
 refuse edgenoise_missing_column edgenoise --stages "$model_cases/edge_column.stages"
 refuse edgenoise_missing_stages edgenoise --stages "$model_cases/none.stages"
+
+echo "suite_meas: pulse" >&2
+# One period in twelve at 3 GHz: out low, fb high; wide's fourth pulse lasts two periods, short_rest's comes a period early
+divider=(--wave "$cases/divider.wave" --vth 0.35 --fclk 3.0e9)
+expect pulse_low "pulse_ok:1:0 pulse_count:6:0 pulse_min_cycles:1:1e-6 pulse_max_cycles:1:1e-6 rest_min_cycles:11:1e-6 rest_max_cycles:11:1e-6" \
+  pulse "${divider[@]}" --signal out --level low --n 12
+expect pulse_high "pulse_ok:1:0 pulse_count:6:0 pulse_min_cycles:1:1e-6 rest_min_cycles:11:1e-6" \
+  pulse "${divider[@]}" --signal fb --level high --n 12
+expect pulse_level_swapped "pulse_ok:0:0 pulse_min_cycles:11:1e-6 rest_max_cycles:1:1e-6" \
+  pulse "${divider[@]}" --signal out --level high --n 12
+expect pulse_other_count "pulse_ok:0:0" pulse "${divider[@]}" --signal out --level low --n 11
+expect pulse_double_width "pulse_ok:0:0 pulse_min_cycles:1:1e-6 pulse_max_cycles:2:1e-6 rest_min_cycles:10:1e-6" \
+  pulse "${divider[@]}" --signal wide --level low --n 12
+expect pulse_short_rest "pulse_ok:0:0 pulse_max_cycles:1:1e-6 rest_min_cycles:10:1e-6 rest_max_cycles:11:1e-6" \
+  pulse "${divider[@]}" --signal short_rest --level low --n 12
+expect pulse_window_before_wide "pulse_ok:1:0 pulse_count:2:0" \
+  pulse "${divider[@]}" --signal wide --level low --n 12 --from 1e-9 --to 11e-9
+expect pulse_stuck "pulse_ok:0:0 pulse_count:0:0 !pulse_min_cycles" pulse "${divider[@]}" --signal stuck --level low --n 12
+refuse pulse_missing_file pulse --wave "$cases/none.wave" --vth 0.35 --fclk 3.0e9 --signal out --level low --n 12
+refuse pulse_garbled pulse --wave "$cases/divider.garbled" --vth 0.35 --fclk 3.0e9 --signal out --level low --n 12
+refuse pulse_missing_column pulse "${divider[@]}" --signal other --level low --n 12
+refuse_with 2 pulse_bad_level pulse "${divider[@]}" --signal out --level middle --n 12
+refuse_with 2 pulse_no_count pulse "${divider[@]}" --signal out --level low
+
+echo "suite_meas: requirement" >&2
+# Falling d needs 22 ps (the 15 ps point passes again after a slow one), rising d 15 ps (no edge at 13 ps)
+need_inputs=tests/cases/meas/requirement
+falling=$need_inputs/falling.table
+rising=$need_inputs/rising.table
+late=(--late 142.857e-12)
+expect requirement_falling "need_s:22e-12:1e-18 !margin_s" requirement --tables "$falling" "${late[@]}"
+expect requirement_rising "need_s:15e-12:1e-18" requirement --tables "$rising" "${late[@]}"
+expect requirement_largest "need_s:22e-12:1e-18" requirement --tables "$falling,$rising" "${late[@]}"
+expect requirement_largest_swapped "need_s:22e-12:1e-18" requirement --tables "$rising,$falling" "${late[@]}"
+expect requirement_margin_of_smaller_need "need_s:22e-12:1e-18 margin_s:75e-12:1e-18" \
+  requirement --tables "$falling,$rising" "${late[@]}" --slacks 120e-12,90e-12
+expect requirement_margin_swapped "margin_s:75e-12:1e-18" \
+  requirement --tables "$rising,$falling" "${late[@]}" --slacks 90e-12,120e-12
+expect requirement_margin_of_larger_need "margin_s:68e-12:1e-18" \
+  requirement --tables "$falling,$rising" "${late[@]}" --slacks 90e-12,120e-12
+expect requirement_tight_tolerance "need_s:30e-12:1e-18" requirement --tables "$falling" "${late[@]}" --tolerance 0.5e-12
+expect requirement_late_edge "need_s:25e-12:1e-18" requirement --tables "$need_inputs/late_inside.table" "${late[@]}"
+refuse requirement_late_at_loosest requirement --tables "$need_inputs/late.table" "${late[@]}"
+expect requirement_slow_flop_in_limit "need_s:9e-12:1e-18" requirement --tables "$need_inputs/late.table" --late 200e-12
+for broken in first_none garbled three_words empty none; do
+  refuse "requirement_$broken" requirement --tables "$need_inputs/$broken.table" "${late[@]}"
+done
+refuse requirement_second_table_broken requirement --tables "$falling,$need_inputs/garbled.table" "${late[@]}"
+refuse_with 2 requirement_slack_count requirement --tables "$falling,$rising" "${late[@]}" --slacks 90e-12
+refuse_with 2 requirement_no_late requirement --tables "$falling"
+
+echo "suite_meas: lawprobe" >&2
+# The estimate holds 187.3419 ps at codes 0 32 32 from k 1.923 ps/fF and d 42.45 fF
+law_inputs=tests/cases/meas/lawplan
+probe() { echo --estimate "$law_inputs/probe.est" --probe "$law_inputs/probe_$1.table" --constants "$law_inputs/probe.constants"; }
+expect lawprobe_tt "ratio:1.00384:1e-9 scaled:0:0 k_ps_per_ff:1.923:1e-9 d_ff:42.45:1e-9" lawprobe $(probe tt)
+expect lawprobe_slow "ratio:1.1:1e-9 scaled:1:0 k_ps_per_ff:2.1153:1e-9 d_ff:42.45:1e-9" lawprobe $(probe slow)
+expect lawprobe_fast "ratio:0.9:1e-9 scaled:1:0 k_ps_per_ff:1.7307:1e-9" lawprobe $(probe fast)
+expect lawprobe_inside_tolerance "ratio:1.05:1e-9 scaled:0:0 k_ps_per_ff:1.923:1e-9" lawprobe $(probe inside)
+expect lawprobe_outside_tolerance "ratio:1.07:1e-9 scaled:1:0 k_ps_per_ff:2.05761:1e-9" lawprobe $(probe outside)
+expect lawprobe_wide_tolerance "scaled:0:0" lawprobe $(probe outside) --tolerance 0.08
+for broken in other_codes two_rows garbled zero none; do
+  refuse "lawprobe_$broken" lawprobe $(probe "$broken")
+done
+refuse lawprobe_one_constant lawprobe --estimate "$law_inputs/probe.est" --probe "$law_inputs/probe_slow.table" \
+  --constants "$law_inputs/probe_one_word.constants"
+refuse lawprobe_estimate_as_probe lawprobe --estimate "$law_inputs/probe_slow.table" --probe "$law_inputs/probe_slow.table" \
+  --constants "$law_inputs/probe.constants"
+refuse_with 2 lawprobe_tolerance_over_one lawprobe $(probe slow) --tolerance 1.5
+
+echo "suite_meas: lawsets" >&2
+expect lawsets_middle "low:29:0 high:31:0 lowest:29:0 highest:31:0 !in_sets" lawsets --coarse 30
+expect lawsets_bottom "low:2:0 high:1:0 lowest:0:0 highest:2:0" lawsets --coarse 0
+expect lawsets_top "low:62:0 high:61:0 lowest:61:0 highest:63:0" lawsets --coarse 63
+expect lawsets_pick_below "in_sets:0:0" lawsets --coarse 30 --pick 28
+expect lawsets_pick_lowest "in_sets:1:0" lawsets --coarse 30 --pick 29
+expect lawsets_pick_highest "in_sets:1:0" lawsets --coarse 30 --pick 31
+expect lawsets_pick_above "in_sets:0:0" lawsets --coarse 30 --pick 32
+expect lawsets_bottom_pick_inner "in_sets:1:0" lawsets --coarse 0 --pick 2
+expect lawsets_bottom_pick_past "in_sets:0:0" lawsets --coarse 0 --pick 3
+expect lawsets_top_pick_past "in_sets:0:0" lawsets --coarse 63 --pick 60
+refuse_with 2 lawsets_code_64 lawsets --coarse 64
+refuse_with 2 lawsets_garbled_pick lawsets --coarse 30 --pick 3x
+refuse_with 2 lawsets_no_coarse lawsets --pick 30
+
+echo "suite_meas: lawparts" >&2
+# The sweep's sets go to the first part until half its hold time has gone, the ends to the third
+parts_of() { printf 'part = %s
+part = %s
+part = 17 0 32 17 63 32 17 32 0 17 32 63' "$1" "$2"; }
+expect_lines lawparts_even "$(parts_of "0 32 32 12 32 32 24 32 32" "36 32 32 48 32 32 63 32 32")" \
+  lawparts --rows "$law_inputs/even.rows" --sweep 6
+expect_lines lawparts_first_long "$(parts_of "0 32 32 12 32 32" "24 32 32 36 32 32 48 32 32 63 32 32")" \
+  lawparts --rows "$law_inputs/first_long.rows" --sweep 6
+expect_lines lawparts_last_long "$(parts_of "0 32 32 12 32 32 24 32 32 36 32 32 48 32 32" "63 32 32")" \
+  lawparts --rows "$law_inputs/last_long.rows" --sweep 6
+refuse lawparts_last_over_half lawparts --rows "$law_inputs/last_half.rows" --sweep 6
+for broken in garbled seven_columns code_64 hold_reversed; do
+  refuse "lawparts_$broken" lawparts --rows "$law_inputs/$broken.rows" --sweep 6
+done
+refuse lawparts_no_ends lawparts --rows "$law_inputs/even.rows" --sweep 10
+refuse lawparts_sweep_of_one lawparts --rows "$law_inputs/even.rows" --sweep 1
+refuse lawparts_missing lawparts --rows "$law_inputs/none.rows" --sweep 6
+
+echo "suite_meas: sweepparts" >&2
+# Seven periods in three parts: periods 0 to 2, 3 and 4, 5 and 6, each moved back by its first period
+sweep_inputs=tests/cases/meas/sweepparts
+sweep_out=build/meas/sweepparts
+rm -rf "$sweep_out"
+mkdir -p "$sweep_out"
+expect sweepparts_counts "part_1_edges:4:0 part_2_edges:2:0 part_3_edges:2:0 part_1_first_period:0:0 part_2_first_period:3:0 part_3_first_period:5:0" \
+  sweepparts --schedule "$sweep_inputs/seven.schedule" --parts 3 --period-ps 4000 --out-prefix "$sweep_out/seven_"
+expected_parts=$'0 -10.000 390.000\n0 20.000 720.000\n1 5.000 4405.000\n2 -3.000 8397.000|0 12.500 412.500\n1 -7.000 4393.000|0 30.000 430.000\n1 1.000 4401.000'
+got_parts="$(cat "$sweep_out/seven_1.schedule" 2>/dev/null)|$(cat "$sweep_out/seven_2.schedule" 2>/dev/null)|$(cat "$sweep_out/seven_3.schedule" 2>/dev/null)"
+if [ "$got_parts" = "$expected_parts" ]; then
+  pass sweepparts_schedules
+else
+  fail sweepparts_schedules "got '$got_parts'"
+fi
+expect sweepparts_one_part "part_1_edges:8:0 part_1_first_period:0:0 !part_2_edges" \
+  sweepparts --schedule "$sweep_inputs/seven.schedule" --parts 1 --period-ps 4000 --out-prefix "$sweep_out/whole_"
+for broken in gap garbled half_period negative_period two_words empty none; do
+  refuse "sweepparts_$broken" sweepparts --schedule "$sweep_inputs/$broken.schedule" --parts 3 --period-ps 4000 \
+    --out-prefix "$sweep_out/${broken}_"
+done
+refuse_with 2 sweepparts_zero_period sweepparts --schedule "$sweep_inputs/seven.schedule" --parts 3 --period-ps 0 \
+  --out-prefix "$sweep_out/zero_"
+
+echo "suite_meas: gains" >&2
+# -150 kHz a code at 3 GHz, 4 ns periods and 10 ps taps: 0.2 ps a code a cycle over 5 ps an error unit, 0.04 units
+gain_plant=(--freq-hz 3e9 --period-ps 4000)
+expect gains_known "plant_units_per_code:0.04:1e-12 kp:2.25:1e-9 ki:0.03515625:1e-12 kp_small:1.125:1e-9 ki_small:0.017578125:1e-12" \
+  gains --hz-per-fine -150e3 "${gain_plant[@]}" --tap-ps 10
+expect gains_rising_fine "kp:2.25:1e-9 ki:0.03515625:1e-12" gains --hz-per-fine 150e3 "${gain_plant[@]}" --tap-ps 10
+expect gains_wider_tap "plant_units_per_code:0.02:1e-12 kp:4.5:1e-9 ki_small:0.03515625:1e-12" \
+  gains --hz-per-fine -150e3 "${gain_plant[@]}" --tap-ps 20
+refuse_with 2 gains_zero_gain gains --hz-per-fine 0 "${gain_plant[@]}" --tap-ps 10
+refuse_with 2 gains_garbled_tap gains --hz-per-fine -150e3 "${gain_plant[@]}" --tap-ps 1x0
+refuse_with 2 gains_negative_period gains --hz-per-fine -150e3 --freq-hz 3e9 --period-ps -4000 --tap-ps 10
+refuse_with 2 gains_no_tap gains --hz-per-fine -150e3 "${gain_plant[@]}"
+
+echo "suite_meas: tdcschedule" >&2
+# Flips at 10 and 30 ps, taps of 10 ps, 1000 ps periods: targets every 8 ps from -10 to 50 ps (two taps beyond the
+# flips) and from 470 to 570 ps (four taps beyond them a half period later), and every 100 ps elsewhere
+tdc_plan=(--flip-first-ps 10 --flip-last-ps 30 --tap-min-ps 10 --period-ps 1000 --gap-ps 300 --first-ps 400)
+tdc_targets="-200.000 -100.000 -10.000 -2.000 6.000 14.000 22.000 30.000 38.000 46.000 100.000 200.000 300.000 400.000"
+tdc_targets="$tdc_targets 470.000 478.000 486.000 494.000 502.000 510.000 518.000 526.000 534.000 542.000 550.000 558.000"
+tdc_targets="$tdc_targets 566.000 600.000 700.000"
+# usage: tdc_schedule_case NAME TARGETS FIRST_LINES OPTION...; the stops must come a gap apart, each at its target
+tdc_schedule_case() {
+  local name=$1 targets=$2 lines=$3 file=$tdc_out/$1.schedule got
+  shift 3
+  run tdcschedule "${tdc_plan[@]}" --out "$file" "$@"
+  if [ "$status" -ne 0 ]; then
+    fail "tdcschedule_$name" "exit $status: $(head -n 1 "$errors_file")"
+    return
+  fi
+  got=$(awk '{ print $2 }' "$file" | sort -g | tr '\n' ' ')
+  if [ "$got" != "$targets " ]; then
+    fail "tdcschedule_$name" "targets '$got'"
+  elif [ "$(head -n 6 "$file")" != "$lines" ]; then
+    fail "tdcschedule_$name" "first stops '$(head -n 6 "$file" | tr '\n' '|')'"
+  elif ! awk -v first=400 -v period=1000 -v gap=300 '
+      { if (NR > 1 && $3 < last + gap) exit 1; if ($3 != sprintf("%.3f", first + $1 * period + $2)) exit 1; last = $3 }
+      END { if (NR == 0) exit 1 }' "$file"; then
+    fail "tdcschedule_$name" "a stop less than a gap after the one before, or off its target"
+  else
+    pass "tdcschedule_$name"
+  fi
+}
+tdc_out=build/meas/tdcschedule
+rm -rf "$tdc_out"
+mkdir -p "$tdc_out"
+tdc_schedule_case known "$tdc_targets" $'0 -200.000 200.000\n0 100.000 500.000\n0 400.000 800.000\n0 700.000 1100.000\n1 6.000 1406.000\n1 470.000 1870.000' \
+  --tap-max-ps 10 --shift-ps 0
+expect tdcschedule_counts "stops:29:0 periods:15:0" tdcschedule "${tdc_plan[@]}" --tap-max-ps 10 --shift-ps 0 --out "$tdc_out/counts.schedule"
+tdc_schedule_case shifted "$(tr ' ' '\n' <<<"$tdc_targets" | awk '{ printf "%.3f ", $1 - 5 }' | sed 's/ $//')" \
+  $'0 -205.000 195.000\n0 95.000 495.000\n0 395.000 795.000\n0 695.000 1095.000\n1 1.000 1401.000\n1 465.000 1865.000' \
+  --tap-max-ps 10 --shift-ps 5
+# Taps up to 20 ps widen the fine spans to -30 to 70 ps and 430 to 610 ps
+expect tdcschedule_wider_taps "stops:43:0" tdcschedule "${tdc_plan[@]}" --tap-max-ps 20 --shift-ps 0 --out "$tdc_out/wide.schedule"
+refuse_with 2 tdcschedule_zero_tap tdcschedule --flip-first-ps 10 --flip-last-ps 30 --tap-min-ps 0 --tap-max-ps 10 \
+  --period-ps 1000 --gap-ps 300 --first-ps 400 --shift-ps 0 --out "$tdc_out/zero.schedule"
+refuse_with 2 tdcschedule_flips_reversed tdcschedule --flip-first-ps 30 --flip-last-ps 10 --tap-min-ps 10 --tap-max-ps 10 \
+  --period-ps 1000 --gap-ps 300 --first-ps 400 --shift-ps 0 --out "$tdc_out/reversed.schedule"
+refuse_with 2 tdcschedule_tiny_taps tdcschedule --flip-first-ps 10 --flip-last-ps 30 --tap-min-ps 1e-6 --tap-max-ps 10 \
+  --period-ps 1000 --gap-ps 300 --first-ps 400 --shift-ps 0 --out "$tdc_out/tiny.schedule"
+refuse_with 2 tdcschedule_garbled_shift tdcschedule "${tdc_plan[@]}" --tap-max-ps 10 --shift-ps 1x --out "$tdc_out/garbled.schedule"
+
+echo "suite_meas: ringestimate and codeholds" >&2
+# Round banks (cu_coarse 4, cb1 100, cu_middle 0.5, cb2 50, cu_fine 1 fF), k 2 ps/fF and d 40 fF; the node loads
+# are the cell formula evaluated apart in double precision, so a swapped bit or bank reads off by fF
+ring_inputs=tests/cases/meas/ringplan
+ring_args=(--banks "$ring_inputs/banks.inc" --k 2 --d 40)
+expect_lines ringestimate_known $'0 0 0 48.3418 1.766836e-10\n63 63 63 309.8447 6.996894e-10\n1 0 0 52.3418 1.846836e-10\n32 0 0 176.3418 4.326836e-10\n0 0 1 48.3551 1.767103e-10\n0 0 32 48.7192 1.774385e-10' \
+  ringestimate --codes "$ring_inputs/codes.txt" "${ring_args[@]}" --cscale 1 --wscale 1
+expect_lines ringestimate_scaled $'0 0 0 52.7412 1.854825e-10\n63 63 63 340.8478 7.616957e-10' \
+  ringestimate --codes "$ring_inputs/ends.codes" "${ring_args[@]}" --cscale 1.1 --wscale 1.2
+for broken in two_words code_64 empty; do
+  refuse "ringestimate_$broken" ringestimate --codes "$ring_inputs/$broken.codes" "${ring_args[@]}" --cscale 1 --wscale 1
+done
+refuse ringestimate_no_cb2 ringestimate --codes "$ring_inputs/codes.txt" --banks "$ring_inputs/no_cb2.inc" --k 2 --d 40 \
+  --cscale 1 --wscale 1
+refuse ringestimate_garbled_bank ringestimate --codes "$ring_inputs/codes.txt" --banks "$ring_inputs/garbled.inc" --k 2 \
+  --d 40 --cscale 1 --wscale 1
+refuse ringestimate_missing_banks ringestimate --codes "$ring_inputs/codes.txt" --banks "$ring_inputs/none.inc" --k 2 \
+  --d 40 --cscale 1 --wscale 1
+# Periods of 100, 200 and 50 ps: holds of 3 x 1.12 periods after 1.1 ns, and a step of 50 ps / 1.12 / 50
+expect_lines codeholds_known $'1.100000e-09 1.436000e-09 1.000000e-10\n1.436000e-09 2.108000e-09 2.000000e-10\n2.108000e-09 2.276000e-09 5.000000e-11\nstep 8.9286e-13' \
+  codeholds --estimate "$ring_inputs/periods.est" --periods 2 --margin 1.12 --steps 50 --settle 0.5
+expect_lines codeholds_reversed $'8.000000e-10 9.680000e-10 5.000000e-11\n9.680000e-10 1.640000e-09 2.000000e-10\n1.640000e-09 1.976000e-09 1.000000e-10\nstep 8.9286e-13' \
+  codeholds --estimate "$ring_inputs/reversed.est" --periods 2 --margin 1.12 --steps 50 --settle 0.5
+expect_lines codeholds_longer $'1.100000e-09 1.694000e-09 1.000000e-10\n1.694000e-09 2.882000e-09 2.000000e-10\n2.882000e-09 3.179000e-09 5.000000e-11\nstep 1.8519e-12' \
+  codeholds --estimate "$ring_inputs/periods.est" --periods 4 --margin 1.08 --steps 25 --settle 1
+expect_lines codeholds_fixed $'0.000000e+00 2.000000e-09 1.000000e-10\n2.000000e-09 4.000000e-09 2.000000e-10\n4.000000e-09 6.000000e-09 5.000000e-11\nstep 8.9286e-13' \
+  codeholds --estimate "$ring_inputs/periods.est" --periods 2 --margin 1.12 --steps 50 --settle 0.5 --hold 2e-9
+for broken in four_columns zero_period empty none; do
+  refuse "codeholds_$broken" codeholds --estimate "$ring_inputs/$broken.est" --periods 2 --margin 1.12 --steps 50 --settle 0.5
+done
+refuse_with 2 codeholds_zero_margin codeholds --estimate "$ring_inputs/periods.est" --periods 2 --margin 0 --steps 50 --settle 0.5
+
+echo "suite_meas: holdwindows" >&2
+# Crossings every 50 ps from 30 ps, holds of 100 ps periods: a window opens at the first crossing after the hold's
+# start and half a period, and closes 2 x periods crossings later, which must come by the hold's stop
+hold_inputs=tests/cases/meas/holdwindows
+hold_out=build/meas/holdwindows
+rm -rf "$hold_out"
+mkdir -p "$hold_out"
+# usage: hold_case NAME ROWS PERIODS SETTLE CHECKS [EXPECTED_SCHEDULE]
+hold_case() {
+  expect "holdwindows_$1" "$5" holdwindows --edges "$hold_inputs/edges.txt" --rows "$hold_inputs/$2.rows" \
+    --periods "$3" --settle "$4" --out "$hold_out/$1.schedule"
+  [ $# -ge 6 ] || return 0
+  if [ "$(cat "$hold_out/$1.schedule" 2>/dev/null)" = "$6" ]; then
+    pass "holdwindows_$1_schedule"
+  else
+    fail "holdwindows_$1_schedule" "got '$(tr '\n' '|' <"$hold_out/$1.schedule" 2>/dev/null)'"
+  fi
+}
+hold_case whole whole 2 0.5 "windows:3:0 short_holds:0:0 !short_coarse" \
+  $'2.790000000e-10 4.810000000e-10 10 32 32\n1.079000000e-09 1.281000000e-09 30 0 63\n1.779000000e-09 1.981000000e-09 40 63 0'
+hold_case no_settling whole 2 0 "windows:3:0" \
+  $'2.290000000e-10 4.310000000e-10 10 32 32\n1.029000000e-09 1.231000000e-09 30 0 63\n1.729000000e-09 1.931000000e-09 40 63 0'
+hold_case one_period whole 1 0.5 "windows:3:0" \
+  $'2.790000000e-10 3.810000000e-10 10 32 32\n1.079000000e-09 1.181000000e-09 30 0 63\n1.779000000e-09 1.881000000e-09 40 63 0'
+hold_case short short 2 0.5 "windows:2:0 short_holds:1:0 short_coarse:20:0 short_middle:32:0 short_fine:32:0"
+if [ -e "$hold_out/short.schedule" ]; then
+  fail holdwindows_short_writes_nothing "a schedule was written"
+else
+  pass holdwindows_short_writes_nothing
+fi
+hold_case short_one_period short 1 0.5 "windows:3:0 short_holds:0:0"
+hold_case past_last_crossing past_end 2 0.5 "windows:1:0 short_holds:1:0 short_coarse:50:0 short_middle:1:0 short_fine:2:0"
+hold_case up_to_last_crossing past_end 1.5 0.5 "short_holds:0:0" \
+  $'2.790000000e-10 4.310000000e-10 10 32 32\n1.829000000e-09 1.981000000e-09 50 1 2'
+for broken in seven_columns garbled empty none; do
+  refuse "holdwindows_$broken" holdwindows --edges "$hold_inputs/edges.txt" --rows "$hold_inputs/$broken.rows" \
+    --periods 2 --settle 0.5 --out "$hold_out/$broken.schedule"
+done
+for broken in garbled_edges swapped_edges; do
+  refuse "holdwindows_$broken" holdwindows --edges "$hold_inputs/$broken.txt" --rows "$hold_inputs/whole.rows" \
+    --periods 2 --settle 0.5 --out "$hold_out/$broken.schedule"
+done
+refuse_with 2 holdwindows_quarter_periods holdwindows --edges "$hold_inputs/edges.txt" --rows "$hold_inputs/whole.rows" \
+  --periods 1.25 --settle 0.5 --out "$hold_out/quarter.schedule"
 
 if [ "$failures" -ne 0 ]; then
   echo "suite_meas: $failures cases failed" >&2

@@ -50,6 +50,17 @@ The reason is always printed on standard error. A subcommand builds all its figu
 | lockpoint | `--check F` or `--fine F --freq-hz HZ --hz-per-fine G`, with `--target HZ --window LOW:HIGH [--hz-per-middle G]` | `fine`, `freq_hz`, `hz_per_fine`, `lock_fine`, `lock_code`, `lock_fraction_lsb`, `in_window`, and with the middle gain `middle_step` and `next_fine` |
 | logiclog | `--log F --coarse C --middle M` | `logged_cycles`, `cycles_out_of_track`, `coarse_changes`, `middle_changes` |
 | locklog | `--log F --start-ps T0 --period-ps P --cycles K --window W` | `lock_rises`, `lock_rise_cycle`, `lock_rise_ns`, `window_cycles`, `window_lock_low`, `window_out_of_track`, `lock_held` |
+| pulse | `--wave F --signal S --vth V --level high\|low --n N --fclk HZ [--from T0] [--to T1]` | `pulse_ok`, `pulse_count`, `pulse_min_cycles`, `pulse_max_cycles`, `rest_min_cycles`, `rest_max_cycles` |
+| requirement | `--tables F[,F2,..] --late S [--tolerance S] [--slacks S[,S2,..]]` | `need_s`, and with the slacks `margin_s` |
+| lawprobe | `--estimate F --probe F --constants F [--tolerance R]` | `ratio`, `scaled`, `k_ps_per_ff`, `d_ff` |
+| lawsets | `--coarse C [--pick P]` | `low`, `high`, `lowest`, `highest`, and with the pick `in_sets` |
+| lawparts | `--rows F --sweep K` | three lines `part = c m f ...` |
+| tdcschedule | `--flip-first-ps F0 --flip-last-ps F7 --tap-min-ps T --tap-max-ps T --period-ps P --shift-ps S --gap-ps G --first-ps T0 --out F` | `stops`, `periods`; the schedule in `--out` |
+| sweepparts | `--schedule F --parts K --period-ps T --out-prefix P` | `part_K_edges` and `part_K_first_period` for each part, and a schedule file for each |
+| gains | `--hz-per-fine G --freq-hz HZ --tap-ps T --period-ps P` | `plant_units_per_code`, `kp`, `ki`, `kp_small`, `ki_small` |
+| ringestimate | `--codes F --banks F --cscale C --wscale W --k K_PS_PER_FF --d D_FF` | one line `coarse middle fine node_ff period_s` for each code set |
+| codeholds | `--estimate F --periods N --margin M --steps S --settle CYCLES [--hold S]` | one line `start_s stop_s period_s` for each code set, then `step S` |
+| holdwindows | `--edges F --rows F --periods N --settle CYCLES --out F` | `windows`, `short_holds`, and for the first short hold `short_coarse`, `short_middle`, `short_fine`; the schedule in `--out` |
 | isf | `--wave F --signal S[,S2,..] --vth V --kicks F --out F [--from T0] [--to T1] [--settle CYCLES] [--max-gap CYCLES]` | `isf_kicks`, `isf_freq_hz`, `isf_residual_ps`, `isf_gap_cycles`, `isf_rms_rad_per_c`, `isf_dc_rad_per_c`, and the ISF table in `--out` |
 | cycle | `--wave F --signal S --vth V --columns A,B,.. --points N [--before T]` | the named columns at N points evenly over the last whole cycle, one line a point |
 | ringnoise | `--isf F --spectra F` with `--groups G1,G2,..` or `--every-column [--by-instance]`, `--nodes N [--offset HZ] [--band F0:F1] [--harmonic-groups G,.. \| --harmonic-rise R] [--carrier HZ] [--total COLUMN [--faint-share S]] [--drop-silent]` | `dco_white_dbc_hz`, `dco_flicker_corner_hz`, `noise_points`, `node_white_a2_per_hz`, `node_flicker_corner_hz`, `noise_harmonics` with harmonic columns, and each group's `G_white_share_pct` and `G_flicker_share_pct` with the figures below |
@@ -153,6 +164,44 @@ One middle step moves the lock point by hz_per_middle/hz_per_fine fine codes, so
 | `window_lock_low` | the window's lines with the flag 0 |
 | `window_out_of_track` | the window's lines whose state is not TRACK (4) |
 | `lock_held` | 1 when both counts are 0 |
+
+### Divider pulses (pulse)
+
+`pulse` pairs every crossing into the pulse (falling for `--level low`, rising for `high`) in the window with the next crossing out of it, and every crossing out of it with the next one into it, as `delay` pairs them, and gives the widths in periods of `--fclk`. `pulse_ok` is 1 when every pulse lies between 0.7 and 1.3 periods and every rest between N − 1.3 and N − 0.7, so the signal is a one-period pulse every N periods. A signal that makes no pulse in the window reads `pulse_ok = 0` and `pulse_count = 0`, since a stuck divider is a failed count and not an unreadable run.
+
+### Setup and hold requirements (requirement)
+
+Each table is one sweep of a flop's data edge against its clock, loosest first, as `offset_s clk_q_s` lines, with `none` for a run that gave no output edge. An edge later than `--late` counts as none. A sweep's requirement is the offset of the last point, in the file's order, before the first one whose clock to q is none or differs from the first point's by more than `--tolerance` (1 ps unless given), so a point that passes again after a failure does not count. `need_s` is the largest requirement of the tables. With `--slacks`, one slack a table in the same order, `margin_s` is the least of each slack less its own table's requirement. A sweep that fails at its first point, an empty table or a line of another shape fails the command.
+
+### DCO law's probe and code sets (lawprobe, lawsets, lawparts)
+
+`lawprobe` compares the period that a probe run measured at one code set, `coarse middle fine freq_hz` in `--probe`, with the period that the ring constants estimated there, the fifth column of the one row of `--estimate` (as dco_codes.sh writes its `.est` file). `ratio` is the measured period over the estimate, at six significant digits. When it lies outside 1 ± `--tolerance` (0.06 unless given), `scaled` is 1 and `k_ps_per_ff` is k of `--constants` (a line `k_ps_per_ff d_ff`) times `ratio`. Otherwise `k_ps_per_ff` is k. `d_ff` is always the file's d. Both print at six significant digits, as dco_codes.sh takes them. Codes that differ between the two files, more than one row or a frequency that is not positive fail the command.
+
+`lawsets` gives the coarse codes measured about a coarse code C: `low` = C − 1 and `high` = C + 1, or at the bank's ends C + 2 for `low` at 0 and C − 2 for `high` at 63. `lowest` and `highest` bound the three codes, and with `--pick`, `in_sets` is 1 when the pick lies between them, ends included.
+
+`lawparts` reads the `.rows` file of a plan run of dco_codes.sh (eight columns, the hold's start and stop in the sixth and seventh). The first K rows are the coarse sweep. They go to the first part until the holds before a row add up to half the sweep's hold time, and the rest to the second, the first row always in the first part. The rows after the sweep make the third part. A second part left empty, because the sweep's last row holds more than half its time, fails the command.
+
+### Ring period estimate and holds (ringestimate, codeholds)
+
+`ringestimate` estimates the ring's period at each code set of `--codes` (`coarse middle fine` lines) as k·(d + C), with C the load in fF at the ring's node. A bank cell of unit capacitance w (2^i times the bank's unit for bit i) and n switch fins has a bottom-plate capacitance b = 0.15 + 0.0113·n and presents c = cscale·(w + √(w² + 4wb))/2 when on, and c·b′/(c + b′) with b′ = 0.15·wscale + 0.0113·n when off. The switch fins are 2, 2, 4, 8, 16 and 32 in the middle and fine banks and 8 to 256 in the coarse bank. The fine node holds 0.15·wscale, 4·cb2·cscale and its bank, the middle node 0.15·wscale, 0.3·cb1·cscale, its bank and the fine node through cb2·cscale in series, and the ring's node 0.15·wscale, the coarse bank and the middle node through cb1·cscale in series. The bank values come from the `.param` lines of `--banks` in fF (a trailing `f` is dropped), and each of cu_coarse, cb1, cu_middle, cb2 and cu_fine is needed. The load prints at four decimals and the period in seconds at seven digits.
+
+`codeholds` lays the holds of a code sweep end to end from an estimate file as `ringestimate` writes it. The first hold starts after six cycles of the first code set and 0.5 ns, and each hold lasts its estimated period times (`--settle` + 0.5 + `--periods`) times `--margin`. With `--hold S` above zero every hold lasts S and the first starts at zero. The last line is the time step that gives the shortest period `--steps` steps a cycle less the margin, its period over margin and steps.
+
+### Windows of whole cycles (holdwindows)
+
+`holdwindows` places a measuring window in each hold of a code sweep. The edges file holds the probe's crossings, one time a line, as `edges` prints them, two a cycle of the ring, and the rows file is the sweep's `.rows` file from dco_codes.sh. A hold's window opens at the first crossing at or after its start plus `--settle` times its estimated period (the eighth column), and closes 2·N crossings later, N being `--periods`, so it spans N whole cycles. A hold whose closing crossing is missing or lies after its stop is short. Each window is written to `--out` as `t_start t_stop coarse middle fine`, 1 ps wider than its crossings on either side, for `windows`. The schedule is written only when no hold is short, and `short_holds` counts the short ones. A period count that is not a whole number of half cycles, crossing times that do not increase or a row of another shape fail the command.
+
+### TDC sweep schedule (tdcschedule)
+
+`tdcschedule` places the stop edges of the TDC's sweep over one reference period. Targets, offsets of the stop from the start edge, lie 0.8 of the smallest tap apart from two largest taps before the first flip F0 to two after the last flip F7, and from four largest taps before P/2 + F0 to four after P/2 + F7, where the falling start edge crosses the line. Every 100 ps from −200 ps up to P − 200 ps, a target is added where neither span lies. Each target is less the shift S (the mean of the pin offset less the nominal one) and rounded to 0.001 ps. The targets are taken in rising order, period after period, and each gets the stop time T0 + k·P + target in the first period k where that falls at least `--gap-ps` after the stop placed before it, the first stop at 100 ps or later. The file holds `period target_ps time_ps` lines in time order, `stops` counts them and `periods` is the last line's period plus one. A tap that is not positive, flips out of order or more than 100000 targets fail the command.
+
+### Sweep in parts (sweepparts)
+
+`sweepparts` reads `period target_ps time_ps` lines, with periods counted from 0, and splits them into K parts of whole periods: a line of period k, with P periods in all (the largest k plus one), goes to part floor(k·K/P) + 1. Each part's periods and times are moved back by its first period, so the times stay the same within a period, and the part is written to `PREFIX` followed by the part's number and `.schedule`, target unchanged and time at three decimals. A part with no line, a period that is not a whole number from 0 or a line of another shape fails the command, and then nothing is written.
+
+### Filter gains (gains)
+
+One fine code moves the feedback edge by P·|G|/HZ a reference cycle, and one TDC tap T is two error units, so the plant is `plant_units_per_code` = (P·|G|/HZ)/(T/2) error units a code a cycle. The large-error gains are `kp` = α/plant and `ki` = α²/(4ζ²)/plant with α = 0.09 and ζ = 1.2, and `kp_small` and `ki_small` are half of them. A zero fine gain, or a frequency, tap or period that is not positive, fails the command.
 
 ### Ring noise (ringnoise)
 

@@ -232,6 +232,14 @@ refused_case cosim_preset_garbled lasma_logic_cosim.inc cosim_logic.cir preset_g
 refused_case cosim_settle_no_start lasma_settle_cosim.inc cosim_settle.cir cosim_logic_preset.txt cosim_settle_fit.txt "has no fb_start_ps" "$settle_ready"
 refused_case cosim_fit_missing lasma_settle_cosim.inc cosim_settle.cir cosim_settle_preset.txt "" "cannot open lasma_fit.txt" "$settle_ready"
 refused_case cosim_fit_sign lasma_settle_cosim.inc cosim_settle.cir cosim_settle_preset.txt fit_positive_slope.txt "hz_per_fine = 300e3 is outside" "$settle_ready"
+refused_case cosim_preset_repeated lasma_logic_cosim.inc cosim_logic.cir preset_repeated_key.txt "" "lasma_preset.txt line 7: n given twice" "$logic_ready"
+refused_case cosim_preset_whole lasma_logic_cosim.inc cosim_logic.cir preset_fractional_n.txt "" "lasma_preset.txt line 6: n = 11.5 is not a whole number" "$logic_ready"
+refused_case cosim_preset_two_values lasma_logic_cosim.inc cosim_logic.cir preset_two_values.txt "" "lasma_preset.txt line 7: expected 'key value'" "$logic_ready"
+refused_case cosim_fit_unknown_key lasma_settle_cosim.inc cosim_settle.cir cosim_settle_preset.txt fit_unknown_key.txt "lasma_fit.txt line 8: unknown key 'hz_per_fin'" "$settle_ready"
+refused_case cosim_fit_repeated lasma_settle_cosim.inc cosim_settle.cir cosim_settle_preset.txt fit_repeated_key.txt "lasma_fit.txt line 13: t_code_ps given twice" "$settle_ready"
+refused_case cosim_fit_garbled lasma_settle_cosim.inc cosim_settle.cir cosim_settle_preset.txt fit_garbled.txt "f_hz value '3.0e9Hz' is not a number" "$settle_ready"
+refused_case cosim_fit_no_key lasma_settle_cosim.inc cosim_settle.cir cosim_settle_preset.txt fit_no_bridge.txt "lasma_fit.txt has no t_bridge_ps" "$settle_ready"
+refused_case cosim_fit_bridge lasma_settle_cosim.inc cosim_settle.cir cosim_settle_preset.txt fit_bridge_late.txt "t_fb_offset_ps 150 must exceed t_bridge_ps 160" "$settle_ready"
 
 # run the settling co-simulation
 progress "ngspice: lasma_settle_cosim with an ideal reference"

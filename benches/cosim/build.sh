@@ -9,7 +9,8 @@ out=$(cd "$out" && pwd)
 cd "$root"
 
 rtl=(rtl/*.sv)
-shared=(benches/cosim/lasma_cosim_boot.sv benches/cosim/lasma_cosim_log.sv)
+shared=(benches/cosim/lasma_cosim_core.sv benches/cosim/lasma_cosim_boot.sv benches/cosim/lasma_cosim_keys.sv
+    benches/cosim/lasma_cosim_log.sv)
 behav=(benches/behav/lasma_behav_dco.sv benches/behav/lasma_behav_div.sv benches/behav/lasma_behav_retime.sv)
 
 # compile models

@@ -2,98 +2,41 @@
 `timescale 1ps/1fs
 
 module lasma_logic_cosim (
-    input  logic       ref_clk,
-    input  logic       fb_clk,
-    input  logic [7:0] q,
-    output logic [5:0] coarse,
-    output logic [5:0] middle,
-    output logic [5:0] fine,
-    output logic [2:0] div_s,
-    output logic       lock
+    input  logic [9:0]  sense,
+    output bit   [21:0] drive
 );
 
-    logic        logic_clock;
-    logic        rst_n;
-    logic        reg_write;
-    logic [4:0]  reg_address;
-    logic [15:0] reg_write_data;
-    logic [15:0] reg_read_data;
-    logic        loaded;
-    logic        booted;
-    logic        failed;
-    logic [5:0]  logic_coarse;
-    logic [5:0]  logic_middle;
-    logic [5:0]  logic_fine;
-    logic [2:0]  logic_div_s;
-    logic        logic_lock;
-    logic        cal_fail;
-    logic        ref_lost;
-    logic [2:0]  state;
+    logic       ref_clk;
+    logic       fb_clk;
+    logic [7:0] q;
+    logic [5:0] coarse;
+    logic [5:0] middle;
+    logic [5:0] fine;
+    logic [2:0] div_s;
+    logic       lock;
+    logic       failed;
 
-    // load presets
-    lasma_cosim_boot #(.NAME("lasma_logic_cosim"), .SETTLE(0)) boot (
-        .ref_clk        (ref_clk),
-        .state          (state),
-        .logic_clock    (logic_clock),
-        .rst_n          (rst_n),
-        .reg_write      (reg_write),
-        .reg_address    (reg_address),
-        .reg_write_data (reg_write_data),
-        .loaded         (loaded),
-        .booted         (booted),
-        .failed         (failed)
-    );
+    // split the bridge vectors
+    // Verilator's vlnggen reorders ports, so the model has one input and one
+    // output vector. Their bits run MSB first in the order of the bridges.
+    // The output is 2-state, so the logic's unknown outputs before the presets
+    // load (one boot step) never reach a pin. In a 4-state vector, a bit that
+    // changes at time zero would carry them out with it.
+    assign {ref_clk, fb_clk, q} = sense;
+    assign drive = {coarse, middle, fine, div_s, lock};
 
     // run the logic
-    lasma_logic logic_core (
-        .clk_ref        (logic_clock),
-        .clk_fb         (fb_clk),
-        .rst_n          (rst_n),
-        .tdc_q          (q),
-        .reg_write      (reg_write),
-        .reg_address    (reg_address),
-        .reg_write_data (reg_write_data),
-        .reg_read_data  (reg_read_data),
-        .coarse         (logic_coarse),
-        .middle         (logic_middle),
-        .fine           (logic_fine),
-        .div_s          (logic_div_s),
-        .lock           (logic_lock),
-        .cal_fail       (cal_fail),
-        .ref_lost       (ref_lost),
-        .state          (state)
-    );
-
-    // drive presets until booted
-    // The preset codes reach the pins from time zero, so the boot pulses
-    // never show on them.
-    always_comb begin
-        if (loaded && !booted) begin
-            coarse = 6'(boot.coarse);
-            middle = 6'(boot.middle);
-            fine   = 6'(boot.fine);
-            div_s  = 3'(boot.n - 8);
-            lock   = 1'b0;
-        end else begin
-            coarse = logic_coarse;
-            middle = logic_middle;
-            fine   = logic_fine;
-            div_s  = logic_div_s;
-            lock   = logic_lock;
-        end
-    end
-
-    // log cycles
-    lasma_cosim_log #(.FILE("lasma_logic_log.txt")) cycle_log (
-        .ref_clk (logic_clock),
-        .fb_clk  (fb_clk),
-        .booted  (booted),
-        .status  (reg_read_data),
-        .coarse  (coarse),
-        .middle  (middle),
-        .fine    (fine),
-        .div_s   (div_s),
-        .lock    (lock)
+    lasma_cosim_core #(.NAME("lasma_logic_cosim"), .SETTLE(0)) core (
+        .ref_clk   (ref_clk),
+        .fb_at_pin (fb_clk),
+        .fb_clk    (fb_clk),
+        .q         (q),
+        .coarse    (coarse),
+        .middle    (middle),
+        .fine      (fine),
+        .div_s     (div_s),
+        .lock      (lock),
+        .failed    (failed)
     );
 
 endmodule

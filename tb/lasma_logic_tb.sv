@@ -69,8 +69,6 @@ module lasma_logic_tb;
     logic        ref_lost;
     logic [2:0]  state;
 
-    logic        dco_clk;
-    logic        divider_out;
     logic        fb_clk;
     logic [7:0]  tdc_word;
     logic        force_word;
@@ -107,22 +105,12 @@ module lasma_logic_tb;
     );
 
     // close the loop
-    lasma_behav_dco dco (
+    lasma_behav_feedback feedback (
         .coarse (coarse),
         .middle (middle),
         .fine   (fine),
-        .clk    (dco_clk)
-    );
-
-    lasma_behav_div divider (
-        .clk (dco_clk),
-        .s   (div_s),
-        .out (divider_out)
-    );
-
-    lasma_behav_retime retime (
-        .d (divider_out),
-        .q (fb_clk)
+        .div_s  (div_s),
+        .fb_clk (fb_clk)
     );
 
     lasma_behav_tdc #(.TAP_PS(TAP_PS)) tdc (
@@ -179,16 +167,16 @@ module lasma_logic_tb;
 
     // configure DCO law
     task automatic configure_dco;
-        dco.f_hz          = 3.0e9;
-        dco.coarse_ref    = 32.0;
-        dco.middle_ref    = 32.0;
-        dco.fine_ref      = 32.0;
-        dco.hz_per_coarse = -60.0e6;
-        dco.hz_per_middle = -2.0e6;
-        dco.hz_per_fine   = FINE_STEP_HZ;
-        dco.hz_per_fine2  = -400.0;
-        dco.code_delay_ps = CODE_DELAY_PS;
-        retime.delay_ps   = FB_OFFSET_PS;
+        feedback.dco.f_hz          = 3.0e9;
+        feedback.dco.coarse_ref    = 32.0;
+        feedback.dco.middle_ref    = 32.0;
+        feedback.dco.fine_ref      = 32.0;
+        feedback.dco.hz_per_coarse = -60.0e6;
+        feedback.dco.hz_per_middle = -2.0e6;
+        feedback.dco.hz_per_fine   = FINE_STEP_HZ;
+        feedback.dco.hz_per_fine2  = -400.0;
+        feedback.dco.code_delay_ps = CODE_DELAY_PS;
+        feedback.retime.delay_ps   = FB_OFFSET_PS;
     endtask
 
     // write one register
@@ -524,8 +512,8 @@ module lasma_logic_tb;
         // start the DCO with the phase error
         // The law gives exactly 3.0 GHz at fine 32, so the error holds
         // through RESET and TRACK starts from it.
-        dco.start(REF_PERIOD_PS * ($floor($realtime / REF_PERIOD_PS) + 2.0) + LOCK_CENTRE_PS + phase_error_ps
-                  - FB_OFFSET_PS);
+        feedback.dco.start(REF_PERIOD_PS * ($floor($realtime / REF_PERIOD_PS) + 2.0) + LOCK_CENTRE_PS + phase_error_ps
+                           - FB_OFFSET_PS);
 
         cycle = 0;
         while (state != STATE_TRACK && cycle < 64) begin
@@ -574,7 +562,7 @@ module lasma_logic_tb;
             check(first_move < 0, "late start did not lower the fine code first");
         if (phase_error_ps < 0.0 && fine_offset == 0)
             check(first_move > 0, "early start did not raise the fine code first");
-        check(dco.fault == 0, "behavioural DCO fault");
+        check(feedback.dco.fault == 0, "behavioural DCO fault");
         ref_running = 1'b0;
     endtask
 
@@ -584,19 +572,19 @@ module lasma_logic_tb;
     task automatic configure_corner(input string corner, input integer seed);
         configure_dco;
         if (corner == "ss") begin
-            dco.set_band(1.15, 0.915e9, 4.077e9);
+            feedback.dco.set_band(1.15, 0.915e9, 4.077e9);
             tdc.tap_ps = 11.2;
         end else if (corner == "ff") begin
-            dco.set_band(0.85, 2.100e9, 7.488e9);
+            feedback.dco.set_band(0.85, 2.100e9, 7.488e9);
             tdc.tap_ps = 6.46;
         end else begin
-            dco.set_band(1.0, 1.369e9, 5.556e9);
+            feedback.dco.set_band(1.0, 1.369e9, 5.556e9);
             tdc.tap_ps = 8.34;
         end
-        dco.scale        = 1.0;
-        retime.seed      = seed;
-        if (!$value$plusargs("jitter=%f", retime.jitter_ps))
-            retime.jitter_ps = 1.0;
+        feedback.dco.scale        = 1.0;
+        feedback.retime.seed      = seed;
+        if (!$value$plusargs("jitter=%f", feedback.retime.jitter_ps))
+            feedback.retime.jitter_ps = 1.0;
     endtask
 
     // follow the loop for a number of cycles
@@ -686,7 +674,7 @@ module lasma_logic_tb;
         configure_corner(corner, seed);
         rst_n = 1'b0;
         start_reference(4000.0);
-        dco.start(2.0 * REF_PERIOD_PS + phase_ps - FB_OFFSET_PS);
+        feedback.dco.start(2.0 * REF_PERIOD_PS + phase_ps - FB_OFFSET_PS);
         #1000;
         rst_n = 1'b1;
     endtask
@@ -704,7 +692,7 @@ module lasma_logic_tb;
         read_register(ADDRESS_SETTLED, frozen);
         check(frozen[13:8] >= 6'd16 && frozen[13:8] <= 6'd47, $sformatf("middle frozen at %0d", frozen[13:8]));
         if (lock_cycle > 0) check_held(300);
-        check(dco.fault == 0, "behavioural DCO fault");
+        check(feedback.dco.fault == 0, "behavioural DCO fault");
         ref_running = 1'b0;
     endtask
 
@@ -716,7 +704,7 @@ module lasma_logic_tb;
         integer      lock_seen;
         logic [15:0] events;
         start_closed_loop("tt", 1000.0, 7);
-        dco.scale  = 0.5;
+        feedback.dco.scale = 0.5;
         cycle_now  = 0;
         state_seen = STATE_RESET;
         lock_seen  = 0;
@@ -789,7 +777,7 @@ module lasma_logic_tb;
                 counted = since - SEARCH_SETTLE_CYCLES + 1;
                 trial   = coarse;
                 kept    = dut.search.too_fast;
-                r       = dco.frequency(coarse, middle, fine) / (n * 1.0e12 / REF_PERIOD_PS);
+                r       = feedback.dco.frequency(coarse, middle, fine) / (n * 1.0e12 / REF_PERIOD_PS);
                 off     = (r > 1.0) ? r - 1.0 : 1.0 - r;
                 latest  = (off > 2.0 / SEARCH_WINDOW_CYCLES) ? $rtoi($ceil(2.0 / off)) : SEARCH_WINDOW_CYCLES;
                 search_counted[index] = counted;
@@ -833,8 +821,8 @@ module lasma_logic_tb;
 
     // scale the law so that one code, with middle and fine at 32, runs at a ratio of N·fref
     task automatic place_code(input integer code, input integer n, input real ratio);
-        dco.scale = 1.0;
-        dco.scale = ratio * (n * 1.0e12 / REF_PERIOD_PS) / dco.frequency(6'(code), 6'd32, 6'd32);
+        feedback.dco.scale = 1.0;
+        feedback.dco.scale = ratio * (n * 1.0e12 / REF_PERIOD_PS) / feedback.dco.frequency(6'(code), 6'd32, 6'd32);
     endtask
 
     // decide the first bit early
@@ -986,7 +974,7 @@ module lasma_logic_tb;
                   $sformatf("EVENTS reads %h, not one retry and no failure", events));
             if (lock_cycle > 0) check_held(300);
         end
-        check(dco.fault == 0, "behavioural DCO fault");
+        check(feedback.dco.fault == 0, "behavioural DCO fault");
         ref_running = 1'b0;
     endtask
 
@@ -1278,7 +1266,7 @@ module lasma_logic_tb;
         worst = 0;
         for (int c = 0; c < 16000; c++) begin
             @(posedge clk_ref); #200;
-            dco.scale = 1.0 - 0.006 * (c + 1) / 16000.0;
+            feedback.dco.scale = 1.0 - 0.006 * (c + 1) / 16000.0;
             if (!lock) drops = drops + 1;
             magnitude = dut.in_range ? ((dut.tdc_error < 0) ? -dut.tdc_error : dut.tdc_error) : 9;
             if (magnitude > worst) worst = magnitude;
@@ -1368,7 +1356,7 @@ module lasma_logic_tb;
         // The DCO runs, so clk_fb does, and the watchdog must flag the
         // missing reference after four feedback edges.
         configure_corner("tt", 3);
-        dco.start(2000.0);
+        feedback.dco.start(2000.0);
         #5000;
         check_known("in reset, feedback clock only");
         check_reset_values("in reset, feedback clock only");

@@ -11,7 +11,8 @@ cd "$root"
 rtl=(rtl/*.sv)
 shared=(benches/cosim/lasma_cosim_core.sv benches/cosim/lasma_cosim_boot.sv benches/cosim/lasma_cosim_keys.sv
     benches/cosim/lasma_cosim_log.sv)
-behav=(benches/behav/lasma_behav_dco.sv benches/behav/lasma_behav_div.sv benches/behav/lasma_behav_retime.sv)
+behav=(benches/behav/lasma_behav_feedback.sv benches/behav/lasma_behav_dco.sv benches/behav/lasma_behav_div.sv
+    benches/behav/lasma_behav_retime.sv)
 
 # compile models
 # The wrapper goes first, so its timescale covers the RTL files after it.

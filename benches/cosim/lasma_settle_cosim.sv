@@ -18,8 +18,6 @@ module lasma_settle_cosim (
     logic [5:0] middle;
     logic [5:0] fine;
     logic [2:0] div_s;
-    logic       dco_clk;
-    logic       divider_out;
 
     // split the bridge vectors
     // Verilator's vlnggen reorders ports, so the model has one input and one
@@ -58,22 +56,12 @@ module lasma_settle_cosim (
     always @(fb_clk) fb_at_pin <= #(fit.t_bridge_ps) fb_clk;
 
     // model DCO, divider and retiming flop
-    lasma_behav_dco dco (
+    lasma_behav_feedback feedback (
         .coarse (coarse),
         .middle (middle),
         .fine   (fine),
-        .clk    (dco_clk)
-    );
-
-    lasma_behav_div divider (
-        .clk (dco_clk),
-        .s   (div_s),
-        .out (divider_out)
-    );
-
-    lasma_behav_retime retime (
-        .d (divider_out),
-        .q (fb_clk)
+        .div_s  (div_s),
+        .fb_clk (fb_clk)
     );
 
     // start the DCO
@@ -84,22 +72,22 @@ module lasma_settle_cosim (
 
         #0.001;
         if (!failed && !fit_failed) begin
-            dco.f_hz          = fit.f_hz;
-            dco.coarse_ref    = fit.coarse_ref;
-            dco.middle_ref    = fit.middle_ref;
-            dco.fine_ref      = fit.fine_ref;
-            dco.hz_per_coarse = fit.hz_per_coarse;
-            dco.hz_per_middle = fit.hz_per_middle;
-            dco.hz_per_fine   = fit.hz_per_fine;
-            dco.hz_per_fine2  = fit.hz_per_fine2;
-            dco.code_delay_ps = fit.t_code_ps;
-            retime.delay_ps   = fit.t_fb_offset_ps - fit.t_bridge_ps;
+            feedback.dco.f_hz          = fit.f_hz;
+            feedback.dco.coarse_ref    = fit.coarse_ref;
+            feedback.dco.middle_ref    = fit.middle_ref;
+            feedback.dco.fine_ref      = fit.fine_ref;
+            feedback.dco.hz_per_coarse = fit.hz_per_coarse;
+            feedback.dco.hz_per_middle = fit.hz_per_middle;
+            feedback.dco.hz_per_fine   = fit.hz_per_fine;
+            feedback.dco.hz_per_fine2  = fit.hz_per_fine2;
+            feedback.dco.code_delay_ps = fit.t_code_ps;
+            feedback.retime.delay_ps   = fit.t_fb_offset_ps - fit.t_bridge_ps;
             first_edge_ps     = core.boot.fb_start_ps - fit.t_fb_offset_ps;
             if (first_edge_ps < 1.0) begin
                 $display("LASMA_COSIM_ERROR: lasma_settle_cosim: fb_start_ps %0g leaves the first DCO edge at %0g ps, before 1 ps",
                          core.boot.fb_start_ps, first_edge_ps);
             end else begin
-                dco.start(first_edge_ps);
+                feedback.dco.start(first_edge_ps);
                 $display("LASMA_COSIM_READY: lasma_settle_cosim DCO %0.6g Hz at codes %0g %0g %0g, first DCO edge %0.3f ps, fb offset %0.3f ps",
                          fit.f_hz, fit.coarse_ref, fit.middle_ref, fit.fine_ref, first_edge_ps, fit.t_fb_offset_ps);
             end
@@ -122,11 +110,11 @@ module lasma_settle_cosim (
 
     always @(posedge fb_clk) begin
         if (file != 0) begin
-            modulus = divider.modulus;
+            modulus = feedback.divider.modulus;
             $fdisplay(file, "%0.3f %0.3f %0d %0.1f %0d %0d %0d %0d",
-                      $realtime + fit.t_bridge_ps, $realtime + fit.t_bridge_ps - fit.t_fb_offset_ps, dco.cycles,
+                      $realtime + fit.t_bridge_ps, $realtime + fit.t_bridge_ps - fit.t_fb_offset_ps, feedback.dco.cycles,
                       fb_previous_ps < 0.0 ? 0.0 : modulus * 1.0e12 / ($realtime - fb_previous_ps),
-                      dco.coarse_active, dco.middle_active, dco.fine_active, modulus);
+                      feedback.dco.coarse_active, feedback.dco.middle_active, feedback.dco.fine_active, modulus);
             $fflush(file);
         end
         fb_previous_ps = $realtime;

@@ -14,6 +14,22 @@ The logic of rtl/ runs inside ngspice through the XSPICE d_cosim model, with Ica
 
 benches/cosim/lasma_logic_cosim.inc and lasma_settle_cosim.inc are templates. benches/cosim/build.sh writes the absolute path of build/cosim into the generated copies, so a deck finds its model from any working folder. Run `make cosim` again after the tree moves.
 
+## Models
+
+Both models are built from the same Verilog, so a change to the logic's boot, its pins or its log reaches both.
+
+| File | Contents |
+|---|---|
+| lasma_logic_cosim.sv, lasma_settle_cosim.sv | the d_cosim modules |
+| lasma_cosim_core.sv | the logic, its boot, the preset codes on the pins until the boot ends, and the cycle log |
+| lasma_cosim_boot.sv | the preset loader and the boot clock |
+| lasma_cosim_fit.sv | the loader of the DCO law (settling run) |
+| lasma_cosim_keys.sv | the reader of `key value` files and the error lines of both loaders |
+| lasma_cosim_log.sv | the cycle log |
+| benches/behav/lasma_behav_feedback.sv | the behavioural DCO, divider and retiming flop (settling run), shared with the logic testbench |
+
+Each d_cosim module has one input vector and one output vector, whose bits run MSB first in the order of the bridges in its include, because Verilator's vlnggen reorders separate ports. The output vector is 2-state. The logic's outputs are unknown until the presets load, one boot step (0.01 ps) after time zero, and in a 4-state vector of lasma_settle_cosim the unknown lock bit left with fb_clk's first change at time zero and added an event at 3 ps that moved every later time step of the deck.
+
 ## Subcircuits
 
     .subckt lasma_logic_cosim ref_clk fb_clk q0 q1 q2 q3 q4 q5 q6 q7
@@ -113,4 +129,4 @@ lasma_settle_cosim also writes lasma_settle_log.txt, one line for each fb_clk ed
 
 ## Checks
 
-tests/suite_rtl.sh runs both subcircuits at tt with ideal sources. The logic deck (tests/cases/rtl/cosim_logic.cir) drives a TDC word that reads −1 (ones = 4), then +3 for one cycle and early (−9) for another, with the small-signal gains at zero, and checks the pins cycle by cycle (fine 32, 29, 31, 40, 32), the preset coarse, middle and N, and lock rising on the 32nd qualifying cycle (173 ns). The settling deck (tests/cases/rtl/cosim_settle.cir) checks the first fb_clk crossing against fb_start_ps within 2 ps, a feedback period of 4000.0 ps at the preset, a shorter period while the word reads late, and 3999.6 ps at the fine code the filter settles on. A third deck (tests/cases/rtl/cosim_crossing.cir) holds the filter and lets the feedback edge drift by 0.1 ps a cycle across the logic's reference edge: lasma_meas locklog must find every one of its 40 cycles in the log and the lock flag rising once, at cycle 35. With a 1 ps output delay the log skips cycles 7 to 9 and the check fails. Further cases feed a missing file, an unknown key, a missing key, an out-of-range value, a garbled number and a fine slope of the wrong sign, and each must end in an error line with no ready line.
+tests/suite_rtl.sh runs both subcircuits at tt with ideal sources. The logic deck (tests/cases/rtl/cosim_logic.cir) drives a TDC word that reads −1 (ones = 4), then +3 for one cycle and early (−9) for another, with the small-signal gains at zero, and checks the pins cycle by cycle (fine 32, 29, 31, 40, 32), the preset coarse, middle and N, and lock rising on the 32nd qualifying cycle (173 ns). The settling deck (tests/cases/rtl/cosim_settle.cir) checks the first fb_clk crossing against fb_start_ps within 2 ps, a feedback period of 4000.0 ps at the preset, a shorter period while the word reads late, and 3999.6 ps at the fine code the filter settles on. A third deck (tests/cases/rtl/cosim_crossing.cir) holds the filter and lets the feedback edge drift by 0.1 ps a cycle across the logic's reference edge: lasma_meas locklog must find every one of its 40 cycles in the log and the lock flag rising once, at cycle 35. With a 1 ps output delay the log skips cycles 7 to 9 and the check fails. Further cases feed each file missing, with an unknown, a missing or a repeated key, a garbled value, a value out of range, two values on a line, a fractional N, a fine slope of the wrong sign and a bridge delay above t_fb_offset_ps, and each must end in an error line with no ready line.

@@ -14,7 +14,6 @@ module lasma_logic_cosim (
     logic [5:0] fine;
     logic [2:0] div_s;
     logic       lock;
-    logic       failed;
 
     // split the bridge vectors
     // Verilator's vlnggen reorders ports, so the model has one input and one
@@ -36,7 +35,7 @@ module lasma_logic_cosim (
         .fine      (fine),
         .div_s     (div_s),
         .lock      (lock),
-        .failed    (failed)
+        .failed    ()
     );
 
 endmodule

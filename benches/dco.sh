@@ -85,6 +85,15 @@ coarse=$("$ROOT/build/bin/lasma_meas" nearest --table "$table" --target "$target
 [[ $coarse =~ ^[0-9]+$ ]] || lasma_fail "lasma_meas nearest gave no coarse code"
 lasma_log "coarse code nearest 3.5 GHz: $coarse"
 
+# Stop at the coarse pick when asked
+# DCO_COARSE_ONLY=1 prints the code and the fitted constants alone, for a bench that measures at that code.
+if [ "${DCO_COARSE_ONLY:-0}" = 1 ]; then
+  echo "coarse_near = $coarse"
+  echo "fit_k_ps_per_ff = ${DCO_CODES_FIT% *}"
+  echo "fit_d_ff = ${DCO_CODES_FIT#* }"
+  exit 0
+fi
+
 # Run every middle overflow at that coarse code
 # The middle overlaps are a few megahertz, so these rows take 100 steps a cycle. The small switches of these banks
 # settle within a quarter cycle, where the coarse bank's largest take half. Four transients, side by side where the

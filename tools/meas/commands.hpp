@@ -41,3 +41,4 @@ void run_lockpoint(const Options& options, std::ostream& out);
 void run_logiclog(const Options& options, std::ostream& out);
 void run_locklog(const Options& options, std::ostream& out);
 void run_compare(const Options& options, std::ostream& out);
+void run_finespan(const Options& options, std::ostream& out);

@@ -50,6 +50,7 @@ The reason is always printed on standard error. A subcommand builds all its figu
 | lockpoint | `--check F` or `--fine F --freq-hz HZ --hz-per-fine G`, with `--target HZ --window LOW:HIGH [--hz-per-middle G]` | `fine`, `freq_hz`, `hz_per_fine`, `lock_fine`, `lock_code`, `lock_fraction_lsb`, `in_window`, and with the middle gain `middle_step` and `next_fine` |
 | logiclog | `--log F --coarse C --middle M` | `logged_cycles`, `cycles_out_of_track`, `coarse_changes`, `middle_changes` |
 | locklog | `--log F --start-ps T0 --period-ps P --cycles K --window W` | `lock_rises`, `lock_rise_cycle`, `lock_rise_ns`, `window_cycles`, `window_lock_low`, `window_out_of_track`, `lock_held` |
+| finespan | `--table F --step-fine F --minimum R [--repeat F] [--check F]` | the fine-span figures below |
 | isf | `--wave F --signal S[,S2,..] --vth V --kicks F --out F [--from T0] [--to T1] [--settle CYCLES] [--max-gap CYCLES]` | `isf_kicks`, `isf_freq_hz`, `isf_residual_ps`, `isf_gap_cycles`, `isf_rms_rad_per_c`, `isf_dc_rad_per_c`, and the ISF table in `--out` |
 | cycle | `--wave F --signal S --vth V --columns A,B,.. --points N [--before T]` | the named columns at N points evenly over the last whole cycle, one line a point |
 | ringnoise | `--isf F --spectra F` with `--groups G1,G2,..` or `--every-column [--by-instance]`, `--nodes N [--offset HZ] [--band F0:F1] [--harmonic-groups G,.. \| --harmonic-rise R] [--carrier HZ] [--total COLUMN [--faint-share S]] [--drop-silent]` | `dco_white_dbc_hz`, `dco_flicker_corner_hz`, `noise_points`, `node_white_a2_per_hz`, `node_flicker_corner_hz`, `noise_harmonics` with harmonic columns, and each group's `G_white_share_pct` and `G_flicker_share_pct` with the figures below |
@@ -204,6 +205,21 @@ With `--listings`, the command reads ngspice logs that hold the deck's expanded 
 | `fin_counts` | distinct fin counts, and `rms_ratio_N_fins` for each |
 | `group_devices`, `group_fins`, `group_sigma_mv` | with `--group`, the transistors whose names (lowercase, as ngspice lists them) match the shell pattern, their fins, and the rule's sigma of their fin-weighted mean offset, √(Σ(n·sigma)²)/Σn |
 
+### Fine span (finespan)
+
+The table holds rows `coarse middle fine freq_hz` of one coarse code, as the DCO table does, for a run of middle codes from its lowest to its highest, each at fine 0, fine 63 and the `--step-fine` code. The span at m is f(m, 0) - f(m, 63), the middle step from m to m + 1 is f(m, F) - f(m + 1, F) at F = `--step-fine`, and each must be positive. Each span is divided by the step on either side, and `ratio_min` is the smallest of these ratios, at the first code in the table's order on a tie. `--repeat` names rows read again, each of which the table must hold, and `--check` a table of the same coarse code at a finer step, whose run of middle codes must include the step of `ratio_min`. A missing row, two coarse codes, a code set given twice or a row of other than four fields fails the command.
+
+| Figure | Meaning |
+|---|---|
+| `span_min_mhz`, `span_max_mhz`, `middle_step_min_mhz`, `middle_step_max_mhz` | the least and greatest span and middle step |
+| `ratio_of_means` | the mean span over the mean middle step |
+| `ratio_min`, `ratio_min_middle`, `ratio_min_towards` | the smallest ratio, its middle code m and the neighbour of its step |
+| `codes_below_minimum` | middle codes with a ratio under `--minimum` on either side |
+| `repeat_rows`, `repeat_change_mhz` | rows read again and their largest change |
+| `check_codes`, `check_span_change_mhz`, `check_step_change_mhz`, `check_ratio_change` | middle codes of `--check` and the largest change of a span, a step and a ratio at the codes of both |
+| `check_ratio_at_min` | the ratio of `--check` at the step of `ratio_min` |
+| `scatter_steps` | the largest repeat, span or step change over the smallest middle step |
+
 ## Tests
 
-`tests/suite_meas.sh` builds the program and the case generator `tests/cases/meas/generate_cases.cpp`, which writes synthetic waveforms and tables into `build/meas/cases` on every run. Those files are never committed. Their edges are linear ramps with a sample at each ramp's ends, so every crossing time is known exactly. The model bench's cases come from `tests/cases/meas/model/make_cases.sh`, and `noisegroups` reads the ASCII raw files in `tests/cases/meas/noisegroups` (named `.noiseplot`, since the repository ignores `.raw`), a plot whose groups are known, and broken copies that the suite makes of it. `tests/suite_noise.sh` runs ngspice with the kit's models on a small deck of known noise and groups it as the model bench does. `mismatch` reads `tests/cases/meas/mismatch/units.sp`, an inverter of four units, one of eight and one of four fingers at the same fins and a cell whose fins an instance sets, and runs ngspice with the kit's models on decks around it for the draw check's cases, so the suite needs ngspice and the kit. The suite prints one `PASS` or `FAIL` line a case and exits non-zero on any failure.
+`tests/suite_meas.sh` builds the program and the case generator `tests/cases/meas/generate_cases.cpp`, which writes synthetic waveforms and tables into `build/meas/cases` on every run. Those files are never committed. Their edges are linear ramps with a sample at each ramp's ends, so every crossing time is known exactly. The model bench's cases come from `tests/cases/meas/model/make_cases.sh`, and `noisegroups` reads the ASCII raw files in `tests/cases/meas/noisegroups` (named `.noiseplot`, since the repository ignores `.raw`), a plot whose groups are known, and broken copies that the suite makes of it. `tests/suite_noise.sh` runs ngspice with the kit's models on a small deck of known noise and groups it as the model bench does. `mismatch` reads `tests/cases/meas/mismatch/units.sp`, an inverter of four units, one of eight and one of four fingers at the same fins and a cell whose fins an instance sets, and runs ngspice with the kit's models on decks around it for the draw check's cases, so the suite needs ngspice and the kit. The suite prints one `PASS` or `FAIL` line a case and exits non-zero on any failure. `tests/suite_finespan.sh` runs `finespan` on the tables in `tests/cases/meas/finespan`.

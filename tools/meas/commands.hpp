@@ -52,3 +52,4 @@ void run_holdwindows(const Options& options, std::ostream& out);
 void run_tdcschedule(const Options& options, std::ostream& out);
 void run_ringestimate(const Options& options, std::ostream& out);
 void run_codeholds(const Options& options, std::ostream& out);
+void run_finespan(const Options& options, std::ostream& out);

@@ -70,25 +70,21 @@ expect other_order setup_slack_ns=-0.1250 hold_slack_ns=-0.0300 setup_slack_slow
 report route_last route_dirty.log slow.rpt fast.rpt typical.rpt
 expect route_last route_violations=3
 
-# Missing and garbled inputs
-report missing_route no_such.log slow.rpt fast.rpt typical.rpt
-refuse missing_route
-report missing_corner route_clean.log slow.rpt no_such.rpt typical.rpt
-refuse missing_corner
-report route_unfinished route_unfinished.log slow.rpt fast.rpt typical.rpt
-refuse route_unfinished
-report route_garbled route_garbled.log slow.rpt fast.rpt typical.rpt
-refuse route_garbled
-report slack_unconstrained route_clean.log slow_unconstrained.rpt fast.rpt typical.rpt
-refuse slack_unconstrained
-report slow_truncated route_clean.log slow_truncated.rpt fast.rpt typical.rpt
-refuse slow_truncated
-report power_missing route_clean.log slow.rpt fast.rpt typical_no_total.rpt
-refuse power_missing
-report corners_swapped route_clean.log fast.rpt slow.rpt typical.rpt
-refuse corners_swapped
-report other_layout route_clean.log slow.rpt fast_other_layout.rpt typical.rpt
-refuse other_layout
+# Missing and garbled inputs, each of which must fail: name, route log and the slow, fast and typical reports
+while read -r name route slow fast typical; do
+  report "$name" "$route" "$slow" "$fast" "$typical"
+  refuse "$name"
+done <<'CASES'
+missing_route no_such.log slow.rpt fast.rpt typical.rpt
+missing_corner route_clean.log slow.rpt no_such.rpt typical.rpt
+route_unfinished route_unfinished.log slow.rpt fast.rpt typical.rpt
+route_garbled route_garbled.log slow.rpt fast.rpt typical.rpt
+slack_unconstrained route_clean.log slow_unconstrained.rpt fast.rpt typical.rpt
+slow_truncated route_clean.log slow_truncated.rpt fast.rpt typical.rpt
+power_missing route_clean.log slow.rpt fast.rpt typical_no_total.rpt
+corners_swapped route_clean.log fast.rpt slow.rpt typical.rpt
+other_layout route_clean.log slow.rpt fast_other_layout.rpt typical.rpt
+CASES
 
 echo "suite_flow: $failures failures" >&2
 [ "$failures" -eq 0 ]

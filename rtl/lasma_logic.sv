@@ -62,6 +62,10 @@ module lasma_logic (
     logic              late;
     logic signed [4:0] tdc_error;
     logic [3:0]        edges;
+    logic [7:0]        status_sample;
+    logic              status_in_range;
+    logic              status_early;
+    logic              status_late;
 
     // calibration blocks
     logic [5:0]        search_coarse_next;
@@ -141,6 +145,23 @@ module lasma_logic (
         .error    (tdc_error)
     );
 
+    // hold the word for the register bus
+    // The bus is read in the rising-edge domain, so STATUS shows the word and
+    // its decode as they stood at the last rising edge of clk_ref.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            status_sample   <= 8'd0;
+            status_in_range <= 1'b0;
+            status_early    <= 1'b1;
+            status_late     <= 1'b0;
+        end else begin
+            status_sample   <= tdc_sample;
+            status_in_range <= in_range;
+            status_early    <= early;
+            status_late     <= late;
+        end
+    end
+
     // count feedback edges
     lasma_edge_counter edge_counter (
         .clk_ref (clk_ref),
@@ -189,10 +210,10 @@ module lasma_logic (
         .ref_lost        (ref_lost),
         .attempts        (attempts),
         .middle_retry    (settle_retry && state == STATE_MIDDLE),
-        .tdc_sample      (tdc_sample),
-        .in_range        (in_range),
-        .early           (early),
-        .late            (late),
+        .tdc_sample      (status_sample),
+        .in_range        (status_in_range),
+        .early           (status_early),
+        .late            (status_late),
         .coarse          (coarse),
         .middle          (middle),
         .fine            (fine),
@@ -258,9 +279,9 @@ module lasma_logic (
         .start        (state != STATE_MIDDLE),
         .active       (state == STATE_MIDDLE),
         .start_coarse ((state == STATE_COARSE) ? search_coarse_next : manual_coarse),
-        .in_range     (in_range),
-        .error        (tdc_error),
-        .edges        (edges),
+        .word_in_range (in_range),
+        .word_error   (tdc_error),
+        .word_edges   (edges),
         .coarse       (settle_coarse),
         .middle       (settle_middle),
         .coarse_next  (settle_coarse_next),

@@ -8,9 +8,9 @@ module lasma_middle_settle #(
     input  logic              start,
     input  logic              active,
     input  logic [5:0]        start_coarse,
-    input  logic              in_range,
-    input  logic signed [4:0] error,
-    input  logic [3:0]        edges,
+    input  logic              word_in_range,
+    input  logic signed [4:0] word_error,
+    input  logic [3:0]        word_edges,
     output logic [5:0]        coarse,
     output logic [5:0]        middle,
     output logic [5:0]        coarse_next,
@@ -34,7 +34,15 @@ module lasma_middle_settle #(
     localparam logic [2:0]         KICK_MEDIUM  = 3'd3;
     localparam logic [2:0]         KICK_SMALL   = 3'd1;
 
+    // cycles that a held code takes to reach the samples that MIDDLE reads
+    localparam logic [2:0]         HOLD_WAIT    = 3'd4;
+
     typedef enum logic [1:0] {AVERAGE, CAPTURE, HOLD} mode_t;
+
+    // the decoded word and the edge count, a cycle late
+    logic               in_range;
+    logic signed [4:0]  error;
+    logic [3:0]         edges;
 
     // state
     mode_t              mode, mode_next;
@@ -56,7 +64,7 @@ module lasma_middle_settle #(
     logic [5:0]         samples, samples_next;
     logic [6:0]         wait_count, wait_next;
     logic [5:0]         hold_code, hold_code_next;
-    logic [1:0]         hold_wait, hold_wait_next;
+    logic [2:0]         hold_wait, hold_wait_next;
     logic [3:0]         hold_count, hold_count_next;
     logic signed [4:0]  hold_first, hold_second, hold_fourth;
     logic               hold_slipped;
@@ -70,6 +78,7 @@ module lasma_middle_settle #(
     logic               done_next;
     logic               fail_next;
     logic               rail_next;
+    logic signed [13:0] code_next;
 
     // decisions
     logic               late;
@@ -85,6 +94,12 @@ module lasma_middle_settle #(
     logic [5:0]         samples_in;
     logic               hold_central;
     logic [6:0]         fraction;
+    logic [6:0]         fraction_now;
+    logic signed [6:0]  sum_up;
+    logic signed [6:0]  sum_down;
+    logic [6:0]         fraction_up;
+    logic [6:0]         fraction_down;
+    logic [6:0]         fraction_pending;
     logic signed [13:0] average_step;
     logic [3:0]         hold_valid;
     logic [3:0]         hold_span;
@@ -106,6 +121,24 @@ module lasma_middle_settle #(
     logic signed [8:0]  target;
     logic signed [8:0]  placed;
     logic signed [7:0]  placed_coarse;
+
+    // take the word a cycle late
+    // The word is captured on the falling edge of clk_ref, and MIDDLE's
+    // arithmetic needs about a whole reference period at the slow corner,
+    // so MIDDLE reads the word and the edge count that came with it through
+    // one more register. Its kicks then act a cycle later than before, and
+    // a hold waits one cycle more (HOLD_WAIT) before its first sample.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            in_range <= 1'b0;
+            error    <= -5'sd9;
+            edges    <= 4'd1;
+        end else begin
+            in_range <= word_in_range;
+            error    <= word_error;
+            edges    <= word_edges;
+        end
+    end
 
     // round a level to a code
     function automatic logic signed [13:0] code_of(input logic signed [13:0] value);
@@ -155,7 +188,27 @@ module lasma_middle_settle #(
     // average over whole crossing periods
     // Between two crossings in the same direction the phase has come back,
     // so the mean code over them is the one that matches N times fref.
-    assign fraction     = ratio((confirmed_sum < 0) ? 6'(-confirmed_sum) : 6'(confirmed_sum), confirmed_samples);
+    // The division takes most of a reference period at the slow corner, so
+    // it is done a cycle ahead. A sum is averaged only in a window that was
+    // open in the cycle before, where the sum moved by one towards the side
+    // of that cycle's sample and the count by one, so both outcomes are
+    // divided then and the side (sign_late) picks one. A pending crossing
+    // keeps the division of the cycle that set it.
+    assign sum_up   = sum + 7'sd1;
+    assign sum_down = sum - 7'sd1;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            fraction_up   <= 7'd0;
+            fraction_down <= 7'd0;
+        end else begin
+            fraction_up   <= ratio((sum_up < 0) ? 6'(-sum_up) : 6'(sum_up), samples_in);
+            fraction_down <= ratio((sum_down < 0) ? 6'(-sum_down) : 6'(sum_down), samples_in);
+        end
+    end
+
+    assign fraction_now = sign_late ? fraction_up : fraction_down;
+    assign fraction     = confirm_now ? fraction_now : fraction_pending;
     assign average_step = 14'({7'd0, fraction} << kick_shift);
 
     // measure drift while held
@@ -185,7 +238,7 @@ module lasma_middle_settle #(
     assign repeat_here    = hold_again && (again_code == hold_code);
     assign hold_crossed   = (hold_change > 0 && drift_early) || (hold_change < 0 && drift_late);
 
-    assign evaluate = (mode == HOLD) && (hold_wait == 2'd3)
+    assign evaluate = (mode == HOLD) && (hold_wait == HOLD_WAIT)
                       && (!in_range || hold_count == 4'd8
                           || (hold_count == 4'd4 && hold_central && hold_magnitude == 6'd0));
 
@@ -278,14 +331,14 @@ module lasma_middle_settle #(
                     // hold from the side the last drift leaves room on
                     mode_next       = HOLD;
                     hold_code_next  = 6'(code_of(level));
-                    hold_wait_next  = 2'd0;
+                    hold_wait_next  = 3'd0;
                     hold_count_next = 4'd0;
                 end
             end
 
             HOLD: begin
-                if (hold_wait != 2'd3) begin
-                    hold_wait_next = hold_wait + 2'd1;
+                if (hold_wait != HOLD_WAIT) begin
+                    hold_wait_next = hold_wait + 3'd1;
                 end else if (!evaluate) begin
                     hold_count_next = hold_count + 4'd1;
                 end else if (freeze) begin
@@ -303,7 +356,7 @@ module lasma_middle_settle #(
                     drift_early_next = (hold_change < 0);
                     if (in_range && hold_count == 4'd8) begin
                         hold_code_next  = 6'(code_of(level_next));
-                        hold_wait_next  = 2'd0;
+                        hold_wait_next  = 3'd0;
                         hold_count_next = 4'd0;
                     end else begin
                         mode_next = CAPTURE;
@@ -327,18 +380,24 @@ module lasma_middle_settle #(
 
         // carry into coarse
         // A level outside the central half moves one coarse step, so the
-        // frozen middle code keeps half the bank on either side.
-        if (code_of(level_next) < 14'sd16) begin
+        // frozen middle code keeps half the bank on either side. A carry
+        // step is 26 whole codes, so the carried level's code is the code
+        // before the carry moved by 26, which keeps the carry's adder off
+        // the path to the banks.
+        code_next = code_of(level_next);
+        if (code_next < 14'sd16) begin
             level_next = level_next + CARRY_STEP;
+            code_next  = code_next + 14'sd26;
             if (base == 6'd0) rail_next = 1'b1;
             else              base_next = base - 6'd1;
-        end else if (code_of(level_next) > 14'sd47) begin
+        end else if (code_next > 14'sd47) begin
             level_next = level_next - CARRY_STEP;
+            code_next  = code_next - 14'sd26;
             if (base == 6'd63) rail_next = 1'b1;
             else               base_next = base + 6'd1;
         end
         if (mode_next == HOLD && base_next != base)
-            hold_code_next = 6'(code_of(level_next));
+            hold_code_next = 6'(code_next);
     end
 
     // give up the try
@@ -369,25 +428,33 @@ module lasma_middle_settle #(
 
     // place the code on the two banks
     // The kick moves the code by 2, 8 or 32 codes towards the phase error,
-    // and a code outside the middle bank borrows whole coarse steps.
+    // and a code outside the middle bank borrows whole coarse steps, at
+    // most two: each borrow moves the code by 26, and the two ranges that
+    // need one or two are told apart at once rather than one after the
+    // other.
     always_comb begin
         if (mode_next == HOLD)
             target = {3'd0, hold_code_next};
         else if (late)
-            target = 9'(code_of(level_next)) - (9'sd1 <<< kick_next);
+            target = 9'(code_next) - (9'sd1 <<< kick_next);
         else
-            target = 9'(code_of(level_next)) + (9'sd1 <<< kick_next);
+            target = 9'(code_next) + (9'sd1 <<< kick_next);
 
-        placed_coarse = {2'd0, base_next};
-        placed        = target;
-        for (int i = 0; i < 2; i++) begin
-            if (placed < 0) begin
-                placed        = placed + 9'sd26;
-                placed_coarse = placed_coarse - 8'sd1;
-            end else if (placed > 9'sd63) begin
-                placed        = placed - 9'sd26;
-                placed_coarse = placed_coarse + 8'sd1;
-            end
+        if (target < -9'sd26) begin
+            placed        = target + 9'sd52;
+            placed_coarse = {2'd0, base_next} - 8'sd2;
+        end else if (target < 9'sd0) begin
+            placed        = target + 9'sd26;
+            placed_coarse = {2'd0, base_next} - 8'sd1;
+        end else if (target <= 9'sd63) begin
+            placed        = target;
+            placed_coarse = {2'd0, base_next};
+        end else if (target <= 9'sd89) begin
+            placed        = target - 9'sd26;
+            placed_coarse = {2'd0, base_next} + 8'sd1;
+        end else begin
+            placed        = target - 9'sd52;
+            placed_coarse = {2'd0, base_next} + 8'sd2;
         end
         if (placed < 0)               placed = 9'sd0;
         if (placed > 9'sd63)          placed = 9'sd63;
@@ -427,6 +494,7 @@ module lasma_middle_settle #(
             pending_late <= 1'b0;
             pending_sum  <= 7'sd0;
             pending_samples <= 6'd0;
+            fraction_pending <= 7'd0;
             pending_wait <= 2'd0;
             started      <= 1'b0;
             start_late   <= 1'b0;
@@ -434,7 +502,7 @@ module lasma_middle_settle #(
             samples      <= 6'd0;
             wait_count   <= 7'd0;
             hold_code    <= 6'd32;
-            hold_wait    <= 2'd0;
+            hold_wait    <= 3'd0;
             hold_count   <= 4'd0;
             hold_first   <= 5'sd0;
             hold_second  <= 5'sd0;
@@ -502,13 +570,14 @@ module lasma_middle_settle #(
                 again_code <= hold_code;
             cycle      <= cycle + 9'd1;
             previous_in_range <= in_range;
-            hold_slipped <= (mode == HOLD && hold_wait == 2'd3) && (hold_slipped || slip);
+            hold_slipped <= (mode == HOLD && hold_wait == HOLD_WAIT) && (hold_slipped || slip);
             slip_age   <= slip ? 3'd0 : (slip_age == 3'd7) ? slip_age : slip_age + 3'd1;
             if (crossing && !confirm_now) begin
                 pending         <= 1'b1;
                 pending_late    <= late;
                 pending_sum     <= sum;
                 pending_samples <= samples;
+                fraction_pending <= fraction_now;
                 pending_wait    <= 2'd0;
             end else if (confirm_late || (pending && pending_wait == 2'd3) || mode_next != AVERAGE
                          || samples_next == 6'd0) begin
@@ -520,7 +589,7 @@ module lasma_middle_settle #(
             fail       <= fail_next;
             coarse     <= 6'(placed_coarse);
             middle     <= 6'(placed);
-            if (mode == HOLD && hold_wait == 2'd3 && in_range) begin
+            if (mode == HOLD && hold_wait == HOLD_WAIT && in_range) begin
                 if (hold_count == 4'd0) hold_first  <= error;
                 if (hold_count == 4'd2) hold_second <= error;
                 if (hold_count == 4'd4) hold_fourth <= error;

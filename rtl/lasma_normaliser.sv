@@ -102,6 +102,21 @@ module lasma_normaliser #(
     logic        ready;
     logic [17:0] centre;
 
+    // arithmetic pipeline
+    logic [2:0]  fresh;
+    logic [7:0]  legs_total_q;
+    logic [7:0]  middle_total_q;
+    logic [7:0]  middle_apart;
+    logic [7:0]  middle_apart_q;
+    logic        solved;
+    logic        legs_written;
+    logic [7:0]  share_q;
+    logic [7:0]  middle_share_q;
+    logic [13:0] mean_q;
+    logic [13:0] match_q;
+    logic [15:0] gain_q;
+    logic [5:0]  mean_code_q;
+
     // split a pair of legs
     // Returns a/b in Q0.8 for a < b, one compare and subtract a bit.
     function automatic logic [7:0] fraction(input logic [7:0] a, input logic [7:0] b);
@@ -162,9 +177,9 @@ module lasma_normaliser #(
     // started, so the fine code averaged over their cycles is the one at
     // which the DCO runs at N times the reference.
     assign legs_total = {1'b0, time_high} + {1'b0, time_low};
-    assign share      = (legs_total == 8'd0) ? 8'd128 : fraction({1'b0, time_high}, legs_total);
+    assign share      = (legs_total_q == 8'd0) ? 8'd128 : fraction({1'b0, time_high}, legs_total_q);
     assign span       = high_code - low_code;
-    assign mean       = {low_code, 8'd0} + 14'(span) * 14'(share);
+    assign mean       = {low_code, 8'd0} + 14'(span) * 14'(share_q);
     assign mean_code  = 6'((mean + 14'd128) >> 8);
 
     // aim the fine legs again from the middle legs
@@ -174,10 +189,9 @@ module lasma_normaliser #(
     // steps above and below (up to a fifth at the bank's major carry) leaves
     // a few codes, well inside the fine legs' 16.
     assign middle_total = {1'b0, time_up} + {1'b0, time_down};
-    assign middle_share = (middle_total == 8'd0) ? 8'd0
-                        : fraction((time_down > time_up) ? {1'b0, time_down - time_up} : {1'b0, time_up - time_down},
-                                   middle_total);
-    assign lean         = 6'((14'(STEP_GUESS) * 14'(middle_share) + 14'd128) >> 8);
+    assign middle_apart = (time_down > time_up) ? {1'b0, time_down - time_up} : {1'b0, time_up - time_down};
+    assign middle_share = (middle_total_q == 8'd0) ? 8'd0 : fraction(middle_apart_q, middle_total_q);
+    assign lean         = 6'((14'(STEP_GUESS) * 14'(middle_share_q) + 14'd128) >> 8);
 
     always_comb begin
         if (time_down > time_up)
@@ -192,24 +206,65 @@ module lasma_normaliser #(
     // every capacitor alike. The upper leg is then the slower one, and the
     // mean lies kappa a b / 2 above the match for legs a codes above and b
     // codes below it: 0.9 codes for 16 each, 3.5 for the whole bank.
-    assign above      = high_code - mean_code;
-    assign below      = mean_code - low_code;
+    assign above      = high_code - mean_code_q;
+    assign below      = mean_code_q - low_code;
     assign bow        = (16'(above) * 16'(below) * 16'(BOW)) >> 8;
-    assign match      = (mean > 14'(bow)) ? mean - 14'(bow) : 14'd0;
-    assign match_code = 6'((15'(match) + 15'd128) >> 8);
-    assign offset     = $signed({1'b0, aim_code, 4'd0}) - $signed({1'b0, match[13:4]});
+    assign match      = (mean_q > 14'(bow)) ? mean_q - 14'(bow) : 14'd0;
+    assign match_code = 6'((15'(match_q) + 15'd128) >> 8);
+    assign offset     = $signed({1'b0, aim_code, 4'd0}) - $signed({1'b0, match_q[13:4]});
 
     // measure the fine gain
     // K = span t_high t_low / (t_high + t_low) is in codes times cycles for
     // 14 error units, so G = 14 / K error units a cycle per fine code. Both
     // products are taken and added, which cancels the share's rounding.
-    assign gain_time_high = 16'(time_high) * (16'd256 - 16'(share));
-    assign gain_time_low  = 16'(time_low) * 16'(share);
+    assign gain_time_high = 16'(time_high) * (16'd256 - 16'(share_q));
+    assign gain_time_low  = 16'(time_low) * 16'(share_q);
     assign gain_sum       = {1'b0, gain_time_high} + {1'b0, gain_time_low};
     assign gain_k         = 16'((22'(span) * 22'(gain_sum)) >> 5);
     assign gain_clamped   = (gain_k < K_LOW) ? K_LOW : (gain_k > K_HIGH) ? K_HIGH : gain_k;
-    assign kp_product     = 28'(gain_clamped) * 28'(KP_PER_K);
-    assign gain_narrow    = 13'((24'(gain_clamped) * 24'(NARROW)) >> 8);
+    assign kp_product     = 28'(gain_q) * 28'(KP_PER_K);
+    assign gain_narrow    = 13'((24'(gain_q) * 24'(NARROW)) >> 8);
+
+    // work the legs out over four cycles
+    // The sums of the legs' times, their shares, the mean and the gain, and
+    // then the match less the bow, each take a register, since together they
+    // need about twice a reference period at the slow corner. Every stage
+    // reads the legs' registers or the stage before, so all are right four
+    // cycles after the last leg, code or time was written, and every step
+    // that reads them waits for that (solved).
+    assign legs_written = active && !done && !fail
+                          && ((leg_done && (leg_late || leg_early)) || phase == AIM && solved
+                              || phase == TURN && saturated_early && solved);
+    assign solved       = (fresh == 3'd4);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            fresh          <= 3'd0;
+            legs_total_q   <= 8'd0;
+            middle_total_q <= 8'd0;
+            middle_apart_q <= 8'd0;
+            share_q        <= 8'd128;
+            middle_share_q <= 8'd0;
+            mean_q         <= 14'd0;
+            mean_code_q    <= 6'd0;
+            match_q        <= 14'd0;
+            gain_q         <= K_LOW;
+        end else begin
+            if (start || legs_written)
+                fresh <= 3'd0;
+            else if (!solved)
+                fresh <= fresh + 3'd1;
+            legs_total_q   <= legs_total;
+            middle_total_q <= middle_total;
+            middle_apart_q <= middle_apart;
+            share_q        <= share;
+            middle_share_q <= middle_share;
+            mean_q         <= mean;
+            mean_code_q    <= mean_code;
+            gain_q         <= gain_clamped;
+            match_q        <= match;
+        end
+    end
 
     // time the middle legs against K
     // A leg one middle code up (or down) moves the phase by one middle step
@@ -219,7 +274,7 @@ module lasma_normaliser #(
     lasma_divider #(.WIDTH(13)) divide_up (
         .clk_ref  (clk_ref),
         .rst_n    (rst_n),
-        .start    (active && phase == HOME && !up_ready && !divide_up_busy && !divide_up_done),
+        .start    (active && phase == HOME && solved && !up_ready && !divide_up_busy && !divide_up_done),
         .dividend (gain_narrow),
         .divisor  ({6'd0, time_up}),
         .quotient (quotient_up),
@@ -230,7 +285,7 @@ module lasma_normaliser #(
     lasma_divider #(.WIDTH(13)) divide_down (
         .clk_ref  (clk_ref),
         .rst_n    (rst_n),
-        .start    (active && phase == HOME && !down_ready && !divide_down_busy && !divide_down_done),
+        .start    (active && phase == HOME && solved && !down_ready && !divide_down_busy && !divide_down_done),
         .dividend (gain_narrow),
         .divisor  ({6'd0, time_down}),
         .quotient (quotient_down),
@@ -243,7 +298,7 @@ module lasma_normaliser #(
     assign ready           = active && phase == FINISH && up_ready && down_ready;
 
     // hand over the integrator
-    assign centre       = {match, 4'd0};
+    assign centre       = {match_q, 4'd0};
     assign filter_load  = ready;
     assign filter_value = centre;
 
@@ -254,7 +309,7 @@ module lasma_normaliser #(
     // middle step, the other way.
     always_comb begin
         middle_shift = 2'sd0;
-        if (active && phase == AIM) begin
+        if (active && phase == AIM && solved) begin
             if (match_code > AIM_HIGH)
                 middle_shift = 2'sd1;
             else if (match_code < AIM_LOW)
@@ -276,7 +331,7 @@ module lasma_normaliser #(
             TURN:                      sweep_code = aim_code;
             FINE_LATE:                 sweep_code = high_code;
             FINE_EARLY:                sweep_code = low_code;
-            HOME:                      sweep_code = raised(match_code);
+            HOME:                      sweep_code = solved ? raised(match_code) : high_code;
             FINISH:                    sweep_code = match_code;
             default:                   sweep_code = 6'd0;
         endcase
@@ -356,7 +411,7 @@ module lasma_normaliser #(
                 end
 
                 // aim the other legs at the coarse legs' match
-                AIM: begin
+                AIM: if (solved) begin
                     if (match_code > AIM_HIGH) begin
                         aim_code  <= match_code - STEP_GUESS;
                         high_code <= raised(match_code - STEP_GUESS);
@@ -384,7 +439,7 @@ module lasma_normaliser #(
                 end
 
                 // run on until the window's early end, where the fine legs start
-                TURN: if (saturated_early) begin
+                TURN: if (saturated_early && solved) begin
                     high_code <= raised(fine_aim);
                     low_code  <= lowered(fine_aim);
                     phase     <= FINE_LATE;
@@ -403,7 +458,7 @@ module lasma_normaliser #(
                 // return to the lock point
                 // The codes act two samples after the one that reads the
                 // crossing, so the phase is turned one tap early.
-                HOME: if (in_range && error >= -5'sd1) phase <= FINISH;
+                HOME: if (solved && in_range && error >= -5'sd1) phase <= FINISH;
 
                 FINISH: if (ready) begin
                     done         <= 1'b1;

@@ -21,22 +21,21 @@ module lasma_pi_filter (
     // so a product of a gain and an error (at most 9) stays under 2^20.
     localparam logic signed [21:0] INTEGRATOR_MAX = 22'sd262143;
 
-    logic signed [21:0] integral_term;
-    logic signed [21:0] proportional_term;
-    logic signed [21:0] integrator_sum;
-    logic signed [21:0] integrator_next;
-    logic signed [21:0] output_sum;
-    logic signed [21:0] output_code;
-    logic               small_error;
-    logic [15:0]        kp_active;
-    logic [15:0]        ki_active;
+    // The decode gives nine error values, and the TDC word arrives half a
+    // reference period before the filter's registers take its result. The
+    // filter's next state is therefore worked out for each of the nine from
+    // registers alone, a whole period ahead, and the word only selects one.
+    // The values are -9, -7 to 5 in steps of 2, and 9: value v is 2v - 9,
+    // but for the last, 9.
+    localparam int VALUES = 9;
 
-    // pick slope
-    // Within one error unit of the boundary the TDC acts as a sign detector,
-    // whose gain is set by the jitter, so it has gains of its own.
-    assign small_error = (error >= -5'sd1) && (error <= 5'sd1);
-    assign kp_active   = small_error ? kp_small : kp;
-    assign ki_active   = small_error ? ki_small : ki;
+    function automatic logic signed [4:0] error_value(input int v);
+        return (v == VALUES - 1) ? 5'sd9 : 5'(2 * v - 9);
+    endfunction
+
+    logic signed [21:0] integrator_base;
+    logic [17:0]        integrator_choice [VALUES];
+    logic [5:0]         fine_choice [VALUES];
 
     // scale error
     // The error is at most 9 in magnitude, so a gain times it is four
@@ -52,33 +51,68 @@ module lasma_pi_filter (
         return (value < 0) ? -$signed(product) : $signed(product);
     endfunction
 
-    assign integral_term     = scale(ki_active, error);
-    assign proportional_term = scale(kp_active, error);
+    // The integrator and the re-centring offset are the same for every value.
+    assign integrator_base = $signed({4'd0, integrator}) + 22'(offset);
 
-    // integrate with clamp
-    // A late edge (positive error) must lower the code, because a larger
-    // code adds capacitance and slows the DCO.
-    always_comb begin
-        integrator_sum = $signed({4'd0, integrator}) - integral_term + 22'(offset);
-        if (integrator_sum < 0)
-            integrator_next = 22'sd0;
-        else if (integrator_sum > INTEGRATOR_MAX)
-            integrator_next = INTEGRATOR_MAX;
-        else
-            integrator_next = integrator_sum;
+    for (genvar v = 0; v < VALUES; v++) begin : by_error
+        logic signed [21:0] integral_term;
+        logic signed [21:0] proportional_term;
+        logic signed [21:0] integrator_sum;
+        logic signed [21:0] integrator_next;
+        logic signed [21:0] output_sum;
+        logic signed [21:0] output_code;
+
+        // pick slope
+        // Within one error unit of the boundary the TDC acts as a sign
+        // detector, whose gain is set by the jitter, so it has gains of its own.
+        localparam logic signed [4:0] VALUE = error_value(v);
+        localparam logic SMALL = (VALUE >= -5'sd1) && (VALUE <= 5'sd1);
+
+        assign integral_term     = scale(SMALL ? ki_small : ki, VALUE);
+        assign proportional_term = scale(SMALL ? kp_small : kp, VALUE);
+
+        // integrate with clamp
+        // A late edge (positive error) must lower the code, because a larger
+        // code adds capacitance and slows the DCO.
+        always_comb begin
+            integrator_sum = integrator_base - integral_term;
+            if (integrator_sum < 0)
+                integrator_next = 22'sd0;
+            else if (integrator_sum > INTEGRATOR_MAX)
+                integrator_next = INTEGRATOR_MAX;
+            else
+                integrator_next = integrator_sum;
+        end
+
+        // add proportional path and dither, floor to a code
+        assign output_sum  = integrator_next - proportional_term;
+        assign output_code = (output_sum >>> 12) + 22'(dither);
+
+        always_comb begin
+            if (output_code < 0)
+                fine_choice[v] = 6'd0;
+            else if (output_code > 22'sd63)
+                fine_choice[v] = 6'd63;
+            else
+                fine_choice[v] = output_code[5:0];
+        end
+        assign integrator_choice[v] = integrator_next[17:0];
     end
 
-    // add proportional path and dither, floor to a code
-    assign output_sum  = integrator_next - proportional_term;
-    assign output_code = (output_sum >>> 12) + 22'(dither);
+    // select by the word
+    // An error outside the nine (none that the decode gives) takes the
+    // integrator as it stands and its code.
+    logic [17:0] integrator_selected;
 
     always_comb begin
-        if (output_code < 0)
-            fine_next = 6'd0;
-        else if (output_code > 22'sd63)
-            fine_next = 6'd63;
-        else
-            fine_next = output_code[5:0];
+        integrator_selected = integrator;
+        fine_next           = integrator[17:12];
+        for (int v = 0; v < VALUES; v++) begin
+            if (error == error_value(v)) begin
+                integrator_selected = integrator_choice[v];
+                fine_next           = fine_choice[v];
+            end
+        end
     end
 
     // register the integrator
@@ -90,7 +124,7 @@ module lasma_pi_filter (
         else if (load)
             integrator <= load_value;
         else if (update)
-            integrator <= integrator_next[17:0];
+            integrator <= integrator_selected;
     end
 
 endmodule

@@ -1002,9 +1002,9 @@ module lasma_logic_tb;
         .start        (unit_start),
         .active       (!unit_start),
         .start_coarse (6'd30),
-        .in_range     (unit_in_range),
-        .error        (unit_error),
-        .edges        (4'd1),
+        .word_in_range (unit_in_range),
+        .word_error   (unit_error),
+        .word_edges   (4'd1),
         .coarse       (unit_coarse),
         .middle       (unit_middle),
         .coarse_next  (unit_coarse_next),
@@ -1038,6 +1038,8 @@ module lasma_logic_tb;
         unit_sample(1'b1, first);
         unit_sample(1'b1, fourth);
         unit_sample(1'b1, fourth);
+        unit_sample(1'b0, 9);
+        // the unit reads each word a cycle after it is driven
         unit_sample(1'b0, 9);
     endtask
 
@@ -1109,10 +1111,12 @@ module lasma_logic_tb;
         unit_sample(1'b1, first);
         unit_sample(1'b1, second);
         unit_sample(1'b0, 9);
+        // the unit reads each word a cycle after it is driven
+        unit_sample(1'b0, 9);
     endtask
 
     // choose the retry's coarse code
-    // The unit's level is walked to one side of the bank, or left at 32, and
+    // The unit's level is walked to one side of the bank, or left near 32, and
     // the words then stay out of range until each try's limit: the retry
     // must take the neighbour on the level's side with the level moved by
     // 26 codes, or the held code, and the second try's end must fail.
@@ -1131,9 +1135,13 @@ module lasma_logic_tb;
             level_held = unit.level;
 
             // run out the first try
+            // The unit reads each word a cycle after it is driven, so the
+            // word before these may still start a hold and move the level;
+            // the level judged is the one that the retry reads.
             retry_seen = 0;
             cycles     = 0;
             while (!unit_retry && !unit_fail && cycles < TRY_CYCLES + 8) begin
+                level_held = unit.level;
                 unit_sample(1'b0, 9);
                 cycles = cycles + 1;
             end

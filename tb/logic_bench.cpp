@@ -852,10 +852,11 @@ void drift(Context& context)
             judge_drift(context, name, where, *run, from, ready, 2 * ramp_steps, false);
         }
 
-        // freeze at the major carry and drift across it
+        // track from the major carry and drift across it
         // The 31 to 32 middle step is set to 15/19.25 of its neighbours, the
         // bank's own figure at that carry, by an offset that follows the
-        // driven middle code.
+        // driven middle code. NORM can move the frozen middle code by one
+        // before TRACK, so the code judged is the one TRACK starts from.
         {
             const int n = 12;
             const double carry_error = carry_step_ratio - 1;
@@ -873,23 +874,27 @@ void drift(Context& context)
                 calibration = calibrate(*run, n);
                 if (calibration.freeze < 0)
                     break;
-                progress(format("%s %s: middle offset %.2f froze %d %d", name.c_str(), file.corner.c_str(),
-                                middle_offset, calibration.frozen.coarse, calibration.frozen.middle));
-                if (calibration.frozen.middle == 31 || calibration.frozen.middle == 32)
+                progress(format("%s %s: middle offset %.2f froze %d %d, TRACK from %d %d", name.c_str(),
+                                file.corner.c_str(), middle_offset, calibration.frozen.coarse,
+                                calibration.frozen.middle, calibration.track_codes.coarse,
+                                calibration.track_codes.middle));
+                if (calibration.track < 0 || calibration.track_codes.middle == 31 ||
+                    calibration.track_codes.middle == 32)
                     break;
-                middle_offset += calibration.frozen.middle - 31.5;
+                middle_offset += calibration.track_codes.middle - 31.5;
             }
+            const Status& start = calibration.track_codes;
             const bool at_carry =
-                calibration.freeze >= 0 && (calibration.frozen.middle == 31 || calibration.frozen.middle == 32);
+                calibration.track >= 0 && (start.middle == 31 || start.middle == 32);
             const bool ready = calibration.reached_lock() && at_carry;
             const std::string where = format("%s N = %d carry", file.corner.c_str(), n);
             context.report.check(name, ready,
-                                 format("%s MIDDLE froze at 31 or 32 and locked (frozen %d %d)", where.c_str(),
-                                        calibration.frozen.coarse, calibration.frozen.middle));
+                                 format("%s TRACK started at middle 31 or 32 and locked (from %d %d)",
+                                        where.c_str(), start.coarse, start.middle));
             const std::size_t from = run->samples.size();
             if (ready) {
-                const double step = middle_step_hz(file.fit, calibration.frozen.coarse, 32);
-                const double sign = calibration.frozen.middle == 32 ? -1 : 1;
+                const double step = middle_step_hz(file.fit, start.coarse, 32);
+                const double sign = start.middle == 32 ? -1 : 1;
                 ramp(*run, {0, sign * carry_steps * step, -sign * carry_steps * step},
                      carry_steps * ramp_cycles_a_step);
             } else {

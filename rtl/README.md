@@ -37,11 +37,13 @@ The bank codes, div_s, state and cal_fail are flop outputs on clk_ref. ref_lost 
 
 The start state in CONTROL selects where the loop goes after RESET: 1 runs the whole calibration, 2 starts MIDDLE from the coarse code in the COARSE register, 3 starts NORM from the COARSE and MIDDLE registers, and 4 starts TRACK from the manual codes and gains. Any other value keeps the loop in RESET.
 
-In the Icarus testbench the loop locks 424 to 578 cycles (1.7 to 2.3 µs) after a restart at every corner and N, against the 1000 cycles (4 µs) of the specification's lock-time row (see Verification).
+In the Icarus testbench the loop locks 482 to 654 cycles (1.9 to 2.6 µs) after a restart at every corner and N, against the 1000 cycles (4 µs) of the specification's lock-time row (see Verification).
 
 ## TDC decode
 
 The TDC word is captured on the falling edge of clk_ref and used on the next rising edge, so it has half a reference period to settle after fb_clk. A word sampled at reference edge k sets the codes at edge k+1, and those codes move the feedback edge seen at edge k+2. The gain analysis below uses exactly this latency.
+
+Only short logic reads the word within that half period: TRACK's filter, the lock detector, the dither's correlation and NORM's leg timing. The filter works out its next integrator and fine code for each of the decode's nine error values (−9, −7 to 5, 9) from its registers over the whole period before, and the word only selects one, which gives the same codes as one adder chain after the word. MIDDLE reads the decoded word a cycle later (see MIDDLE), NORM's arithmetic runs over four cycles (see NORM), and STATUS shows the word as it stood at the last rising edge. These keep every path of the logic within its clock's period at the flow's slow corner (Timing in the stock flow, below).
 
 | q0 | q7 | in_range | early | late | error |
 |---|---|---|---|---|---|
@@ -100,6 +102,8 @@ The neighbour puts the lock point back in the central half with another fraction
 
 The settled codes are readable in SETTLED, and the freeze's drift in DRIFT.
 
+MIDDLE reads the decoded word, and the edge count that came with it, through one more register on the rising edge. Its arithmetic (the division of the crossing's sum, the level, the carry into coarse and the placing of the kicked code on both banks) needs most of a reference period at the flow's slow corner, against the half period that the word leaves. Its kick therefore acts a cycle later, and a hold waits four cycles instead of three before its first sample, so each hold's samples see the held code as before. The division is taken a cycle ahead: a window is averaged only when it was open in the cycle before, where the sum moved by one towards that cycle's side, so both sums are divided then and the side picks one. The carry and the placing are worked out in parallel rather than one after the other, with the same codes. The extra cycle lengthens MIDDLE: in the Icarus lock cases MIDDLE took 74 to 183 cycles against 57 to 97 before (Icarus, suite_rtl at 7b9872e and after), and in the logic bench's population case 9 of 5040 runs retried a try against none, and the longest try that froze took 249 cycles against 224 (model around the RTL, logic bench at tt; design-failure note on the logic's timing at the slow corner).
+
 ## NORM
 
 NORM runs the fine and middle banks open loop and times the phase as it crosses the TDC's window, so every figure it hands to TRACK comes from the phase's own speed. At each code the phase moves by G·(c − m) error units a cycle, where m is the fine code at which the DCO runs at N·fref (the match) and G the fine gain in error units a cycle per fine code. A late leg runs at a code above the match and an early leg at a code below it. Over a late leg and an early leg across the same stretch of the window the phase comes back to where it started, so the fine code averaged over the cycles of both legs is the match, whatever the gain.
@@ -126,6 +130,8 @@ The coarse legs only aim the others. When m0 lies outside 20 to 43, the middle c
     RATIO_DOWN = (10/14)·K/t_down + (m0 − m)
 
 in fine codes per middle step above and below the frozen code, clamped to 8 to 40. The fine legs come last, closest to TRACK, because the ring's own frequency wander is the largest error of the match. The home leg turns the phase a tap early, since the codes act two samples after the one that reads the crossing, and the match code holds the phase until the two divisions of the ratios finish. TRACK then starts with the integrator at m and the phase at the lock point.
+
+The share of the legs' times, the mean and the gain, and the match less the bow need about twice a reference period at the flow's slow corner, so they run over four cycles with a register between steps: the legs' sums, their shares, the mean and the gain, then the match. Every step that reads them waits until four cycles after the last leg's time or code was written. AIM waits with the coarse early leg's fine code 0, TURN with the middle early leg's codes, and the home leg runs at the fine late leg's code, 16 above the aim, until the match is ready and then at 16 above the match. Each wait lets the phase run on in the direction it was going, so NORM takes 15 to 25 cycles more than before in the Icarus lock cases (Icarus, suite_rtl).
 
 | Gain | Formula | Register | Range |
 |---|---|---|---|
@@ -185,7 +191,7 @@ Writes take effect on the rising edge of clk_ref that samples reg_write. Gains a
 | 7 | KI | read/write | 15:0 large-error integral gain | 58 (0.01416) |
 | 8 | KP_SMALL | read/write | 15:0 small-signal proportional gain (\|e\| = 1) | 1843 (0.4500) |
 | 9 | KI_SMALL | read/write | 15:0 small-signal integral gain | 29 (0.00708) |
-| 10 | STATUS | read | 2:0 state, 3 lock, 4 in_range, 5 early, 6 late, 7 cal_fail, 15:8 TDC word in use | |
+| 10 | STATUS | read | 2:0 state, 3 lock, 4 in_range, 5 early, 6 late, 7 cal_fail, 15:8 TDC word; bits 4 to 6 and 15:8 as at the last rising edge of clk_ref | |
 | 11 | EVENTS | read, write 1 to bit 1 to clear | 0 ref_lost, 1 lock lost since cleared, 2 cal_fail, 4:3 failed attempts, 5 small gain refined, 7:6 MIDDLE retries since the last restart bit, write of DIVIDER or clear (saturating at 3), 15:8 losses of lock (saturating) | 0 |
 | 12 | BANKS | read | 5:0 coarse, 13:8 middle (codes driven) | |
 | 13 | FINE_CODE | read | 5:0 fine (code driven), 13:8 lock count | |

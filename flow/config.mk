@@ -14,10 +14,12 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # Floorplan and placement
-export CORE_UTILIZATION  = 45
+# At 45% and a density of 0.60 the detailed router took 1774 CPU s; at 30% and 0.45 it took 1478 s with the same
+# slacks within 6 ps (flow runs of 92be46e, design-failure note on the logic's timing at the slow corner).
+export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.45
 
 # Repair the tree's timing once the SDC's port budgets follow the tree
 # The SDC is sourced again after the tree with clock_tree_built set, so that every port delay counts from the

@@ -21,17 +21,23 @@ foreach instance [[ord::get_db_block] getInsts] {
   if {[[$instance getMaster] getType] eq "CORE"} { incr cells }
 }
 
-# Write the report
+# Log the worst paths
 set_cmd_units -time ns
+report_checks -path_delay max -format full_clock_expanded -digits 1
+report_checks -path_delay min -format full_clock_expanded -digits 1
+
+# Write the report
 sta::redirect_file_begin $::env(LASMA_REPORT)
 puts "corner $::env(LASMA_CORNER)"
 report_units
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+# Power at the loop's own rates: in lock clk_fb runs at N times the reference over N, 250 MHz like clk_ref, where
+# the SDC gives it the fastest rate that the coarse search can visit, so it is created again at 4 ns for the power
+# report alone, after the slacks, in the command units of ns set above. The activity is OpenSTA's default for the
+# inputs, propagated.
+create_clock -name clk_fb -period 4 [get_ports clk_fb]
+set_propagated_clock [get_clocks clk_fb]
 report_power -digits 6
 puts "cells $cells"
 sta::redirect_file_end
-
-# Log the worst paths
-report_checks -path_delay max -format full_clock_expanded -digits 1
-report_checks -path_delay min -format full_clock_expanded -digits 1

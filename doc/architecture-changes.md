@@ -146,10 +146,21 @@ wire-load fault is caught by a check of the project's own, `make wire-check`, wh
 needs no simulation: every inner net of a subcircuit must carry exactly one estimated wire load of at least
 0.15 fF times wscale, and every wire load must sit on a net that a device uses. Its slip is a wire-load line in the
 divider copied with its neighbour's net, so one net carries two estimates and the next none. Its effect on the
-divider's rows was not simulated. The second circuit fault is aimed at a row whose bench takes a few CPU
-minutes a corner, such as a short free-running ring bench: the frequency at fixed codes, and the duty and swing of
-clk0 and clk90 at their 20 fF loads, which a DRAM clock needs in any case. Each fault is a slip that a designer
-could make, and no block is weakened so that it is caught.
+divider's rows was not simulated. The second circuit fault, div_stack_order, is aimed at
+div_count, whose div bench takes about 140 CPU s a corner: the last divider cell's swallow-flop pull-down is drawn
+with its gate nets swapped, the m device next to qx, so that charge sharing fires q with no clock edge while s2 is
+low, and the divider miscounts N = 10 and 11 at every corner. The short free-running ring bench that the plan named
+for it was not built, since the div bench already shows the slip in a few CPU minutes. Each fault is a slip that a
+designer could make, and no block is weakened so that it is caught.
+
+## The logic's timing
+
+The plan gave the logic one reference period for every step, with the TDC word read on the falling edge. At the
+stock flow's slow corner MIDDLE and NORM needed about twice that and TRACK's filter more than the half period
+(design-failure note on the logic's timing at the slow corner). TRACK keeps its latency: its filter works out its
+next state for each of the nine error values ahead of the word. MIDDLE now reads the word a cycle later, which
+lengthens calibration, and NORM's arithmetic runs over four registered cycles (logic's user guide, TDC decode,
+MIDDLE and NORM). The plan's MIDDLE counts (two tries of at most 256 cycles) and NORM's limit (384) stand.
 
 ## CPU and time-outs
 

@@ -102,7 +102,7 @@ The neighbour puts the lock point back in the central half with another fraction
 
 The settled codes are readable in SETTLED, and the freeze's drift in DRIFT.
 
-MIDDLE reads the decoded word, and the edge count that came with it, through one more register on the rising edge. Its arithmetic (the division of the crossing's sum, the level, the carry into coarse and the placing of the kicked code on both banks) needs most of a reference period at the flow's slow corner, against the half period that the word leaves. Its kick therefore acts a cycle later, and a hold waits four cycles instead of three before its first sample, so each hold's samples see the held code as before. The division is taken a cycle ahead: a window is averaged only when it was open in the cycle before, where the sum moved by one towards that cycle's side, so both sums are divided then and the side picks one. The carry and the placing are worked out in parallel rather than one after the other, with the same codes. The extra cycle lengthens MIDDLE: in the Icarus lock cases MIDDLE took 74 to 183 cycles against 57 to 97 before (Icarus, suite_rtl at 7b9872e and after), and in the logic bench's population case 9 of 5040 runs retried a try against none, and the longest try that froze took 249 cycles against 224 (model around the RTL, logic bench at tt; design-failure note on the logic's timing at the slow corner).
+MIDDLE reads the decoded word, and the edge count that came with it, through one more register on the rising edge. Its arithmetic (the division of the crossing's sum, the level, the carry into coarse and the placing of the kicked code on both banks) needs most of a reference period at the flow's slow corner, against the half period that the word leaves. Its kick therefore acts a cycle later, and a hold waits four cycles instead of three before its first sample, so each hold's samples see the held code as before. The division is taken a cycle ahead: a window is averaged only when it was open in the cycle before, where the sum moved by one towards that cycle's side, so both sums are divided then and the side picks one. The carry and the placing are worked out in parallel rather than one after the other, with the same codes. The extra cycle lengthens MIDDLE: in the Icarus lock cases MIDDLE took 74 to 183 cycles against 57 to 97 before (Icarus, the lock cases of tests/suite_rtl.sh at 7b9872e and at 92be46e), and in the logic bench's population case 9 of 5040 runs retried a try against none, and the longest try that froze took 249 cycles against 224 (model around the RTL, `signoff sim` of the logic bench at 7b9872e and 92be46e; design-failure note on the logic's timing at the slow corner).
 
 ## NORM
 
@@ -131,7 +131,7 @@ The coarse legs only aim the others. When m0 lies outside 20 to 43, the middle c
 
 in fine codes per middle step above and below the frozen code, clamped to 8 to 40. The fine legs come last, closest to TRACK, because the ring's own frequency wander is the largest error of the match. The home leg turns the phase a tap early, since the codes act two samples after the one that reads the crossing, and the match code holds the phase until the two divisions of the ratios finish. TRACK then starts with the integrator at m and the phase at the lock point.
 
-The share of the legs' times, the mean and the gain, and the match less the bow need about twice a reference period at the flow's slow corner, so they run over four cycles with a register between steps: the legs' sums, their shares, the mean and the gain, then the match. Every step that reads them waits until four cycles after the last leg's time or code was written. AIM waits with the coarse early leg's fine code 0, TURN with the middle early leg's codes, and the home leg runs at the fine late leg's code, 16 above the aim, until the match is ready and then at 16 above the match. Each wait lets the phase run on in the direction it was going, so NORM takes 15 to 25 cycles more than before in the Icarus lock cases (Icarus, suite_rtl).
+The share of the legs' times, the mean and the gain, and the match less the bow need about twice a reference period at the flow's slow corner, so they run over four cycles with a register between steps: the legs' sums, their shares, the mean and the gain, then the match. Every step that reads them waits until four cycles after the last leg's time or code was written. AIM waits with the coarse early leg's fine code 0, TURN with the middle early leg's codes, and the home leg runs at the fine late leg's code, 16 above the aim, until the match is ready and then at 16 above the match. Each wait lets the phase run on in the direction it was going, so NORM takes 15 to 25 cycles more than before in the Icarus lock cases (Icarus, the lock cases of tests/suite_rtl.sh at 7b9872e and at 92be46e).
 
 | Gain | Formula | Register | Range |
 |---|---|---|---|

@@ -189,10 +189,14 @@ Other targets:
 | `make wires` | reruns the sign-off benches at tt, ss and ff with every estimated wire load doubled (`--at wscale=2`), and writes doc/wires.md and doc/wires_margins.png against the last `signoff run` in this tree |
 | `make crossings` | runs the dco, phase, tdc, refrx, div and retime benches at the four crossings of the corners' ranges, and writes doc/crossings.md against the last `signoff run` in this tree |
 | `make wire-check` | checks that every inner net of every block netlist carries one estimated wire load of at least 0.15 fF times wscale |
+| `make flow` | the stock OpenROAD flow on the logic in build/flow, then its slacks at the slow and fast corners and its power (rtl/README.md, Timing in the stock flow) |
+| `make logic-layout` | draws doc/logic_layout.png from the last `make flow` with the klayout module of $PYTHON_EXE |
+| `make fine-span CORNER=ss` | the fine span against the middle steps on either side at every middle code (doc/fine-span.md), outside CI |
+| `make datasheet` | writes doc/datasheet.md and its plots from a sign-off run's folder (DATASHEET_RUN, by default build/signoff/lasma, named in the document by DATASHEET_RUN_NAME), and fails on any missing input; DATASHEET_TRACE_CORNER, DATASHEET_SPECTRUM_CORNER, DATASHEET_N and DATASHEET_SEED pick the lock trace and the phase-noise plot (tools/datasheet/README.md) |
 
 The plots need matplotlib from PyPI, which `make plot-env` installs into build/venv (python3-venv must be
-installed), and CI does not draw them. `make wires` draws its own plot. The others are remade with
-`build/venv/bin/python doc/plots/make_plots.py DCO_TABLE LOOP_RUN_FOLDER doc tt`. `make wires` and
+installed), and CI does not draw them. `make wires` draws its own plot, and `make datasheet` the others through
+doc/plots/make_plots.py. `make wires` and
 `make crossings` each take about half an hour on eight cores and are not part of CI. Both need a sign-off run in
 build/signoff/lasma first; WIRES_SINGLE_NAME and CROSSINGS_BASE_NAME name that run in their documents, and
 `WIRES_REPORT_ONLY=1 make wires` writes doc/wires.md and its plot again from the last run's folders.
@@ -222,6 +226,7 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 | benches/ | the ngspice decks and bench scripts, the co-simulation wrappers and the behavioural models |
 | rtl/, tb/ | the logic (user guide in rtl/README.md), its Icarus testbench and the logic bench around the model |
 | model/ | the event-driven loop model around the Verilated logic (user guide in model/README.md) |
+| flow/ | the stock OpenROAD flow's configuration, SDC and scripts for the logic, and the layout picture's script |
 | tools/ | mack (bank sizing), lasma_meas (the benches' measurements), the wire-load check, and the reports of make wires and make crossings |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | tests/ | the project's test suites, cases (the model's corner fits among them), fixtures and planted faults |

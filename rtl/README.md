@@ -274,22 +274,24 @@ The middle and fine spans of the law match the dco bench's within 0.4 points of 
 | middle_retry | the TDC word forced early and out of range through MIDDLE's first try at tt, N = 12: the retry within 258 cycles of MIDDLE's start, from the held coarse code; with the word released, the second try goes on to NORM and lock comes within one attempt (1832 cycles) with no pass through RESET, EVENTS shows one retry and no failure, lock is held for 300 cycles |
 | middle_fails | the same word held for good: the second try ends MIDDLE in RESET within 514 cycles of its start, cal_fail within 5496 cycles, lock never high, EVENTS shows three failures and three retries |
 | middle_hold_again | a settle block of its own, driven word by word: two holds on middle code 32 that each round back leave the level at 31.5 and then 31.0; after a move to code 30, one rounding back there leaves 29.5 |
-| middle_retry_code | the same settle block, from coarse 30, with its level walked to 20, left at 32 or walked to 44 and the words then out of range: the retry at the try's limit runs from coarse 29 at level 46, from 30 at 32, and from 31 at 18, with the 8-code kick; the second try fails at its own limit with no further retry |
+| middle_retry_code | the same settle block, from coarse 30, with its level walked to 20, left near 32 or walked to 44 and the words then out of range: the retry at the try's limit runs from coarse 29 at level 46, from 30 at the level it reads (31 in the run below, where the word before the run starts one more hold), and from 31 at 18, with the 8-code kick; the second try fails at its own limit with no further retry |
 | reference_lost | reference stopped in lock: ref_lost after the sixth feedback edge, lock low; the loop passes through RESET and relocks when the reference returns |
 | lock_lost | 8 saturated words in lock: lock falls after 8 to 11, EVENTS notes it, the loop relocks |
 | change_n | a write of N = 10 while locked at N = 12 passes through RESET and relocks |
 | drift | the DCO slows by 0.6% over 16000 cycles in lock: at least three re-centrings, lock never low |
 | refine | five dither blocks in lock at tt: the refined KP_SMALL between 0.15 and 0.60 of KP, KI_SMALL = KP_SMALL/64 |
 
-Results of the suite's cases (Icarus, behavioural loop, model), cycles from the write of N to lock:
+Results of the suite's cases (Icarus, behavioural loop, model), cycles from the write of N to lock, at 92be46e, with MIDDLE reading the word a cycle later and NORM's arithmetic over four cycles (the figures before, at 7b9872e, in brackets):
 
 | N | tt | ss | ff |
 |---|---|---|---|
-| 10 | 557 | 462 | 578 |
-| 11 | 484 | 473 | 528 |
-| 12 | 500 | 429 | 543 |
-| 13 | 481 | 443 | 535 |
-| 14 | 482 | 424 | 498 |
+| 10 | 569 (557) | 482 (462) | 654 (578) |
+| 11 | 520 (484) | 518 (473) | 570 (528) |
+| 12 | 539 (500) | 485 (429) | 591 (543) |
+| 13 | 610 (481) | 485 (443) | 566 (535) |
+| 14 | 525 (482) | 508 (424) | 513 (498) |
+
+The paragraphs below that name 8d2c9bf, c9ddba7 or 07ab60b give the logic before that change; they were not run again, except the logic bench's own run at 92be46e: 0 failures, and in the population case 9 retries, a worst lock of 840 cycles and a longest MIDDLE try of 249 cycles, against 0, 718 and 224 in the first column of the table below (model around the RTL, `signoff sim signoff/lasma.toml logic` on the committed fits). The wide population was not run at 92be46e.
 
 The same cases run by hand with the DCO's first edge at 16 phases 250 ps apart (`+phase=PS`, 240 runs at each jitter) locked in 452 to 595 cycles at tt, 401 to 495 at ss and 476 to 639 at ff with 1 ps of jitter, and every run passed every check. With 2.5 ps (`+jitter=2.5`) every run locked within 707 cycles, and 16 of the 80 runs at ff and 1 at tt read one sample of ±3 among the last 20, since 2.5 ps of jitter on 6.46 ps taps puts a few percent of the samples beyond a tap (20 of 80 at ff with the search of six whole windows). The other cases gave: cal_fail after 375 cycles (three attempts that each end at the search, 1276 with six whole windows), a retry 257 cycles into MIDDLE and lock at cycle 760 (middle_retry), cal_fail after 2348 cycles with the second try ending 513 cycles into MIDDLE (middle_fails), relock 513 cycles after the reference returned (662 before), lock lost 9 cycles after the first saturated word and back 436 cycles after the loss, six re-centrings over the drift with no error beyond ±1 unit, and a refined KP_SMALL of 0.36 of KP against 0.30 for a sign detector under the jitter alone (1 ps on 8.34 ps taps). These figures are from a run of `bash tb/logic_bench.sh` at 8d2c9bf (0 failures).
 
@@ -323,3 +325,7 @@ The figures of the search of six whole windows on earlier fits, from runs with t
 | population_middle_longest_cycles | 239 | 256 | 316 | 254 | 257 |
 
 The last two columns come from `bash tb/logic_bench.sh` and `lasma_logic_bench --case population --wide` on the fits that the model bench wrote in the CI run of 07ab60b, committed after that run; the logic bench gave 0 failures on them.
+
+## Timing in the stock flow
+
+flow/run_flow.sh runs the kit's stock OpenROAD flow on lasma_logic (flow/config.mk, platform asap7): synthesis at the slow corner, repair at the slow and fast corners together, the timing repair after the tree with the SDC read again so that every port budget counts from the mean clock arrival (flow/post_cts.tcl), and routing at 30% utilisation. flow/lasma_logic.sdc sets clk_ref at 4 ns and clk_fb at 2 ns, below the 2208 ps of the fastest code that the coarse search visits at N = 10 (4.53 GHz at ff, div bench, schematic), declares the two clocks asynchronous, since only Gray counts and two-flop synchronisers cross, and derates every cell and net by 5%. benches/flow.sh times the routed layout with its parasitics at the slow, fast and typical corners, each in an OpenSTA session with that corner's Liberty alone, and prints the route's violations, the worst setup and hold slacks at the slow and fast corners, and the typical corner's power at 250 MHz on both clocks, with OpenSTA's default input activity. The flow bench's own figures are in the README's results; the attempts that brought MIDDLE, NORM and the filter within a period are in the design-failure note on the logic's timing at the slow corner. `make flow` runs the bench in build/flow, and `make logic-layout` draws doc/logic_layout.png from its final GDS with the klayout module.

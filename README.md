@@ -22,7 +22,7 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the CI run of 4d94ae0 (`signoff run signoff/lasma.toml` on a
+Every figure below names the bench that printed it in the CI run of dcfc76d (`signoff run signoff/lasma.toml` on a
 clean clone with an empty HOME, with the project's tests beside it), and says whether it comes from the schematic
 (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or from the model (the C++
 loop model around the Verilated logic, fitted by the model bench to that corner's schematic block runs). The limits
@@ -41,21 +41,36 @@ are the specification's.
 | power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW | loop, schematic | yes |
 | model against transistors on the phase step, largest difference | at most 20% of the step | 3.94% | 0.88% | 5.89% | loop, model and schematic | yes (10.3% at ff) |
 | settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle, schematic and behavioural DCO | no at ff: locked 0 (pending wires-settle-ff) |
-| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 2.70 us | 2.39 us | 2.85 us | model | yes (3.59 us at tt) |
-| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.77 to 4.81 MHz | 3.89 to 4.74 MHz | 3.58 to 4.12 MHz | model | yes |
-| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.34 dB | 1.36 dB | 1.17 dB | model | yes |
-| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.81 ps | 2.13 ps | 1.38 ps | model (ss is the row) | yes (2.09 ps) |
+| lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 2.60 us | 2.80 us | 3.02 us | model | yes at ff65bed (3.59 us at tt), not rerun since |
+| bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.59 to 4.54 MHz | 3.90 to 4.50 MHz | 3.57 to 4.13 MHz | model | yes at ff65bed |
+| peaking, largest of N = 10 to 14 | at most 1.5 dB | 1.36 dB | 1.19 dB | 1.25 dB | model | yes at ff65bed |
+| random jitter, 10 kHz to 100 MHz, worst of N = 10, 12, 14 (estimate from ISF and .noise) | at most 5 ps, stretch 3.5 ps | 1.70 ps | 2.13 ps | 1.40 ps | model (ss is the row) | yes at ff65bed (2.09 ps) |
 | logic bench failed checks, and unknown outputs after reset | 0, 0 | 0, 0 | | | logic, model and Icarus | not rerun: the logic has no wire loads |
 | TDC words decoded with the wrong sign over a reference period | 0 | 0 of 72 | 0 of 71 | 0 of 73 | tdc, schematic | yes |
 | divider counts right, N = 10 to 14, at 3.0 GHz and at the search's fastest clock | 1 | 1 (3.96 GHz) | 1 (3.59 GHz) | 1 (4.53 GHz) | div, schematic | yes |
 | reference receiver duty cycle | 45 to 55% | 50.04% | 50.11% | 49.96% | refrx, schematic | yes |
 | retiming flop setup and hold margins at 3.5 GHz | at least 0 | 145, 114 ps | 120, 114 ps | 154, 112 ps | retime, schematic | yes |
+| logic routed in the stock OpenROAD flow: violations after detailed routing | 0 | 0 | | | flow, the flow's own corners | not run: the flow has no wire-load scale |
+| worst setup slack with a 5% derate, routed, at the flow's slow and fast corners | at least 0 | | 0.144 ns (slow) | 0.479 ns (fast) | flow, the flow's own corners | not run |
+| worst hold slack with a 5% derate, routed, at the flow's slow and fast corners | at least 0 | | 0.064 ns (slow) | 0.019 ns (fast) | flow, the flow's own corners | not run |
 
-The last column comes from `make wires` of ff65bed (doc/wires.md, with each row's margin at 1x and 2x and the plot doc/wires_margins.png), schematic and model as in the column before it. Every row also held at the four crossings of `make crossings` of ff65bed (doc/crossings.md): ss at -40 C, ff at 125 C with 0.665 V on both supplies, ss with the capacitors 15% small and ff with them 15% large, on the dco, phase, tdc, refrx, div and retime benches. Doubling the wire loads lengthens the TDC's tap by about a third, which NORM's limit now allows for (design-failure note on NORM's limit), and leaves the settling run at ff unlocked at its end (design-failure note on the settling run at 2x wires).
+The last column comes from `make wires` of ff65bed (doc/wires.md, with each row's margin at 1x and 2x and the plot doc/wires_margins.png), schematic and model as in the column before it. Every row also held at the four crossings of `make crossings` of ff65bed (doc/crossings.md): ss at -40 C, ff at 125 C with 0.665 V on both supplies, ss with the capacitors 15% small and ff with them 15% large, on the dco, phase, tdc, refrx, div and retime benches. Doubling the wire loads lengthens the TDC's tap by about a third, which NORM's limit now allows for (design-failure note on NORM's limit), and leaves the settling run at ff unlocked at its end (design-failure note on the settling run at 2x wires). Neither
+was run again after 92be46e, which gave MIDDLE and NORM more cycles (logic's user guide, MIDDLE and NORM): the last
+column's rows of the loop, settle and model benches are those of the logic before that change, and the crossings
+do not run the logic.
 
-The run ended SIGNOFF OPEN: 26 of the 29 rows met, the three rows of the logic's OpenROAD flow not built yet, and
-both planted faults caught. The CI run of 6dccd55, with NORM's new limit and the wire fault, gave every figure
-above again, and caught all three planted faults. `signoff/pending` lists what is open.
+The flow rows come from the flow bench in the same run: the kit's stock OpenROAD flow on lasma_logic, timed on its
+routed parasitics at the flow's own slow and fast Liberty corners (rtl/README.md, Timing in the stock flow). Its
+estimate of the logic's power at 250 MHz on both clocks, at the typical corner with OpenSTA's default activity, is
+3.22 mW, beside the 4.88 mW that the loop bench measures on the transistors, where the logic runs in co-simulation
+and draws nothing; the two together keep 3.90 mW of the 12 mW at tt. The logic routes as 13767 cells at 30%
+utilisation; `doc/logic_layout.png` shows its layout.
+
+The run ended SIGNOFF OPEN: 29 of the 36 rows met, and the seven rows of the fractional-N mode not built yet (the
+specification's later work, listed in `signoff/pending`). All four planted faults were caught: the ring fault by
+lock_time (40 us at ss, where 2048 runs ended in cal_fail, and 5.33 us at tt), the divider fault by div_count (0 at
+every corner), the logic fault by the logic bench (12 failed checks) and the wire fault by the wire-load check (no
+wire load on qu2). `signoff/pending` lists what is open.
 
 Two earlier runs of the loop bench at ff, on the ring of unit instances and flips searched to 1/16 ps or finer,
 bound the agreement's floor: 6.54% with every wire load doubled (`signoff sim` of 07ab60b with `--at wscale=2`),
@@ -113,24 +128,30 @@ the same deck at 1 ps read 1.84% on the unit instances. A loop bench on a law fi
 for its CPU and dropped (design-failure note on that law).
 
 Lock from reset is judged over seeds 1 to 64, each with every N and starting phase (5120 runs a corner). The
-seeds' worst runs lie between 2.22 and 2.70 us at tt (median 2.36 us), 1.99 and 2.39 us at ss (2.07 us) and 2.48 and
-2.85 us at ff (2.57 us), so every corner keeps more than 20% of the 4 us. The worst runs spent 261, 204 and 298
-cycles in COARSE, 200, 170 and 100 in MIDDLE and 163, 130 and 174 in NORM, each in one attempt, and the longest
-MIDDLE of any run was 200, 212 and 209 cycles. The coarse search decides each bit but the last as soon as its count
-shows the sign, and counts the last bit over its whole window (logic's user guide, COARSE), which took COARSE from a
-fixed 409 cycles to at most 266, 220 and 301. Seeds 1001 to 1256, run once outside CI on the fits of the CI run of 656a484
+seeds' worst runs lie between 2.34 and 2.60 us at tt (median 2.42 us), 2.15 and 2.80 us at ss (2.29 us) and 2.59 and
+3.02 us at ff (2.75 us), so every corner keeps more than 20% of the 4 us, ff 24%. The worst runs spent 207, 192 and
+299 cycles in COARSE, 247, 306 and 188 in MIDDLE and 147, 151 and 186 in NORM, each in one attempt, and the longest
+MIDDLE of any run was 247, 306 and 218 cycles, the longest NORM 192, 184 and 208. A MIDDLE of 306 cycles is longer
+than one try's 256, so the worst run at ss retried MIDDLE within its attempt. These figures come from the logic of
+92be46e, whose MIDDLE reads the word a cycle later and whose NORM works over four registered cycles; in the CI run
+of 4d94ae0, before that change, the worst runs read 2.70, 2.39 and 2.85 us and the longest MIDDLE 200, 212 and 209
+cycles. The coarse search decides each bit but the last as soon as its count shows the sign, and counts the last bit
+over its whole window (logic's user guide, COARSE), which took COARSE from a fixed 409 cycles to at most 266, 220
+and 301. Seeds 1001 to 1256, run once outside CI on the fits of the CI run of 656a484 with the logic before 92be46e
 (`build/bin/lasma_model lock --fit build/signoff/lasma/spec/model/CORNER/lasma_fit.txt --lock-seeds 1001-1256`,
 20480 runs a corner), read 2.81, 2.83 and 3.12 us at tt, ss and ff, with no seed over 3.2 us and no run missed; the
 worst at ss came after a MIDDLE retry within its first attempt. The logic bench's wide population (78720 runs)
-locked within 841 cycles (3.36 us), 15 runs after a retry.
+locked within 841 cycles (3.36 us), 15 runs after a retry, on that logic too. Neither was run on the logic of
+92be46e.
 
-The peaking at tt read 1.26 dB in the CI run of 656a484 and 1.34 dB in this run, on fits whose ring noise figures
-differ by a part in 10^11 (the node-noise deck's operating points now start at gmin stepping). A change that small
-sends the seeded loop down another path through its quantized decisions, so one seed's peaking scatters by about
-0.1 dB, and the row's margin at ss, 0.14 dB, is about that scatter.
+The peaking at tt read 1.26 dB in the CI run of 656a484, 1.34 dB in the CI run of 4d94ae0 and 1.36 dB (N = 13) in
+this run. Fits whose ring noise figures differ by a part in 10^11 (the node-noise deck's operating points now start
+at gmin stepping), or a logic that decides a cycle later, send the seeded loop down another path through its
+quantized decisions, so one seed's peaking scatters by about 0.1 dB, and the row's margin at tt, 0.14 dB, is about
+that scatter.
 
-The jitter at ss breaks down (model, each source alone, largest over N) into 1.93 ps from the ring's white FM,
-1.68 ps from its flicker FM, and 0.72, 0.73 and 0.71 ps from the receiver, the TDC line and the retiming flop,
+The jitter at ss breaks down (model, each source alone, largest over N) into 1.95 ps from the ring's white FM,
+1.57 ps from its flicker FM, and 0.71, 0.72 and 0.71 ps from the receiver, the TDC line and the retiming flop,
 each with the logic's own fine dither. The TDC's mean tap is a design target of 6 to 12 ps, not a limit: 8.29 ps
 at tt, 11.18 ps at ss and 6.43 ps at ff (tdc, schematic). In the settling run of 100 reference cycles the logic raised
 lock at cycles 68, 70 and 66 (272, 280 and 264 ns after the reference started) at tt, ss and ff, and held it, in
@@ -145,24 +166,23 @@ to 2.13 ps at ss with the coarse search's change, not with the noise.
 The logic bench passed every check on the committed fits, which the model bench wrote in the CI run of c9ddba7;
 this run's fits differ from them only in the ring's two noise figures. The logic fault failed 12 checks of its drift
 case, so it is caught. The ring fault was caught at ss: on its slower ring the search visited up to 3.26 GHz, every
-run at N = 13 and 14 ended in cal_fail (2048 runs), and lock_time printed the 40 us bound (2.92 us at tt and
-2.99 us at ff).
+run at N = 13 and 14 ended in cal_fail (2048 runs), and lock_time printed the 40 us bound; at tt it read 5.33 us,
+also over the limit, and at ff 3.20 us. The divider fault's div bench read div_count 0 at tt, ss and ff.
 
-The plots `doc/dco_tuning_tt.png` and `doc/loop_lock_tt.png` show the DCO's bands and the transistor loop's
-response to its phase step at tt (schematic), from an earlier landing's runs of the four-unit ring;
-`doc/plots/make_plots.py` generated both. A plot of lock from reset and one of phase noise by source are not made
-yet.
+The plots, drawn by `make datasheet` (doc/plots/make_plots.py) from the run that doc/datasheet.md names, are the
+DCO's tuning curves at every corner (`doc/dco_tuning.png`, schematic), the transistor loop's response to its phase
+step (`doc/loop_step_tt.png`, schematic), lock from reset in the model with its states and codes
+(`doc/lock_trace_tt.png`) and phase noise by source (`doc/phase_noise_ss.png`, model). `make wires` drew the
+margins at 1x and 2x wire loads (`doc/wires_margins.png`) and `make logic-layout` the routed logic
+(`doc/logic_layout.png`).
 
 ### CPU time
 
-The CI run of d4cf21a took 32.3 minutes on eight cores and 10496 s of user and system CPU (`/usr/bin/time`), with
-every figure as in the CI run of 4d94ae0 (31.8 minutes, 10238 s). The CI
-run of 229fd05, before the coarse search that decides early and the node-noise deck of the whole DCO, took 9576 s
-right after the CI run of 656a484 (10364 s) on the same host, but the benches that neither change touches moved by
-up to 12.8% between these runs. Measured on their parts, the two changes add about 160 s, 1.7%, most of it in the
-node-noise decks. The CI run of 0ca50c1, which changes two tests of the bench helpers, took 27.4 minutes and
-8661 s on a faster host, with every worst figure as in the CI run of 4d94ae0, and the CI run of 6dccd55 took
-28.4 minutes and 8162 s. doc/cpu.md gives each bench's CPU a corner.
+The CI run of dcfc76d took 50.9 minutes on eight cores and 13498 s of user and system CPU (`/usr/bin/time`), over
+the 45 minutes, since its flow ran on two threads and the faults' reruns waited for it; the flow adds 2517 s and the
+divider fault 523 s to the 10496 s of the CI run of d4cf21a (32.3 minutes), and the other benches took what they
+took then. The flow bench now takes every core, with the same figures on one, two and eight threads. doc/cpu.md
+gives each bench's CPU a corner, and the runs before.
 
 ## Running
 

@@ -66,28 +66,65 @@ tried and not taken: 32 bias points instead of 64 in the node-noise deck (half i
 0.023 dB lower at tt, which would lower the jitter on paper), and the flip decks started at gmin stepping (no
 saving, since their direct iteration converges).
 
-## Each bench, CI runs of d4cf21a, 0ca50c1 and 6dccd55
+## The flow and the fourth fault, CI runs of dcfc76d and after
 
-CPU and wall time a corner, in seconds, for tt, ss and ff, in runs 9 to 11, runs 10 and 11 read from the last
-figures of each bench's command log, the faults' reruns among them. The time-out is signoff's, for one run of the bench at a
-corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 11: twice that CPU on a host 1.74 times
-slower, the slowest on record. A bench gets one core under signoff, so its wall time is its CPU.
+| Run | Commit | Wall | User CPU | System CPU | CPU in all |
+|---|---|---|---|---|---|
+| 12 | 88977c8 | not whole: the machine stopped at about 50 minutes | | | |
+| 13 | f8d4028 | stopped by hand after 15 minutes, since its flow ran on one thread (below) | | | |
+| 14 | dcfc76d | 50.9 min | 13182 s | 317 s | 13498 s |
 
-| Bench | CPU a corner, run 9 | Wall a corner, run 9 | CPU a corner, run 10 | CPU a corner, run 11 | Largest CPU a corner, runs 5 to 11 | Time-out | 3.5 times that CPU |
-|---|---|---|---|---|---|---|---|
-| dco | 435, 411, 438 | 455, 430, 458 | 378, 371, 387 | 323, 322, 325 | 468 | 35 min | 27.3 min |
-| phase | ss: 500 | 520 | ss: 437 | ss: 371 | 564 | 35 min | 32.9 min |
-| loop | 647, 766, 655 | 668, 791, 680 | 556, 642, 571 | 499, 580, 503 | 787 | 50 min | 45.9 min |
-| settle | 477, 535, 511 | 502, 547, 524 | 447, 411, 394 | 402, 405, 389 | 535 | 40 min | 31.2 min |
-| model | 490, 737, 509 | 454, 703, 490 | 378, 611, 385 | 376, 608, 383 | 771 | 50 min | 45.0 min |
-| tdc | 244, 241, 230 | 253, 249, 243 | 168, 169, 159 | 170, 172, 161 | 244 | 20 min | 14.2 min |
-| div | 160, 167, 157 | 166, 172, 163 | 135, 139, 132 | 136, 139, 132 | 180 | 20 min | 10.5 min |
-| retime | 21, 23, 21 | 25, 28, 22 | 17, 17, 17 | 17, 17, 17 | 26 | 15 min | 1.5 min |
-| refrx | 4, 4, 3 | 3, 4, 3 | 2, 2, 2 | 2, 2, 2 | 4 | 10 min | 0.2 min |
-| logic (no corners) | 69 | 68 | 56 | 56 | 80 | 20 min | 4.7 min |
-| fault ring_pullup_flavour (model bench on the faulty ring) | 482, 713, 491 | 443, 692, 448 | 382, 588, 388 | 380, 586, 413 | 769 | 50 min | 44.9 min |
-| fault recentre_offset_sign (logic bench) | 102 | 86 | 81 | 80 | 102 | 20 min | 6.0 min |
-| fault wire_load_copied_net (make wire-check on the copy, no simulation) | | | | not timed | | signoff's own | |
+These runs add the flow bench and the divider fault (div_stack_order). Run 12 reached its faults, and every bench
+printed its figures (its flow on one thread: 1950.6 CPU s and 1964 s of wall time over its tree, with the same
+slacks, power and cells as runs 14 and after), but its logs were lost with the machine, so it has no row of figures
+below. Its flow started about ten minutes into the sign-off, signoff starts the bench runs in the order of the
+specification's rows, and the faults' reruns start only when every bench has ended, so the flow on one thread put
+the faults 43 minutes in. The flow bench then took two threads; under signoff, nproc answers the OMP_NUM_THREADS of 1
+that signoff sets, so run 13 still ran the flow on one thread and was stopped. Run 14 ran it on two: every other
+bench had ended 20.7 minutes into the sign-off, the flow ended at 35.2 minutes, alone on two of the eight cores for
+its last 14.5, and the faults took another 14.5 minutes. signoff gives each of the four faults two cores, so the
+ring fault's three model bench runs take two rounds (tt and ff side by side, 437 s, then ss, 700 s), and the fault
+phase cannot be shorter than that.
+
+The flow's figures are the same on one, two and eight threads: route violations 0, setup slacks 0.1437 and 0.4790 ns,
+hold slacks 0.0637 and 0.0192 ns, typical setup slack 0.3595 ns, 3.2219 mW and 13767 cells, in run 12 (one thread),
+run 14 (two) and `make flow` at dcfc76d alone on eight (2655 CPU s, 609 s wall, 1868 CPU s of it in detailed
+routing on two threads in run 14). The flow bench therefore takes every core: under signoff it shares them with the
+other runs until they end, and then has the machine alone.
+
+CI's CPU grew from 10496 s (run 9) to 13498 s (run 14): the flow adds 2517 s and the divider fault 523 s. The
+other benches took 8366 s against 8453 s in run 9, the ring and logic faults 1788 s as in run 9, and the build,
+the tests and signoff itself about 304 s. The architecture plan's budget for the flow, up to
+10 minutes, was wrong by four times (changes to the plan, CPU and time-outs). No cut elsewhere that keeps every
+measurement was found in this work; the model bench's flip search (about 500 CPU s a corner) and the ring fault's
+three reruns of the model bench (1680 CPU s) are its largest parts, and the ring fault stays on lock_time (design
+review, H4).
+
+## Each bench, CI runs of d4cf21a, 0ca50c1, 6dccd55 and dcfc76d
+
+CPU and wall time a corner, in seconds, for tt, ss and ff, in runs 9 to 11 and 14, runs 10, 11 and 14 read from the
+last figures of each bench's command log, the faults' reruns among them. The time-out is signoff's, for one run of
+the bench at a corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 14: twice that CPU on a host
+1.74 times slower, the slowest on record. A bench gets one core under signoff, so its wall time is its CPU; the flow
+alone takes more threads, and its time-out is 3.5 times its CPU over all of them.
+
+| Bench | CPU a corner, run 9 | Wall a corner, run 9 | CPU a corner, run 10 | CPU a corner, run 11 | CPU a corner, run 14 | Largest CPU a corner, runs 5 to 14 | Time-out | 3.5 times that CPU |
+|---|---|---|---|---|---|---|---|---|
+| dco | 435, 411, 438 | 455, 430, 458 | 378, 371, 387 | 323, 322, 325 | 425, 408, 420 | 468 | 35 min | 27.3 min |
+| phase | ss: 500 | 520 | ss: 437 | ss: 371 | ss: 503 | 564 | 35 min | 32.9 min |
+| loop | 647, 766, 655 | 668, 791, 680 | 556, 642, 571 | 499, 580, 503 | 663, 769, 651 | 787 | 50 min | 45.9 min |
+| settle | 477, 535, 511 | 502, 547, 524 | 447, 411, 394 | 402, 405, 389 | 486, 518, 510 | 535 | 40 min | 31.2 min |
+| model | 490, 737, 509 | 454, 703, 490 | 378, 611, 385 | 376, 608, 383 | 485, 765, 499 | 771 | 50 min | 45.0 min |
+| tdc | 244, 241, 230 | 253, 249, 243 | 168, 169, 159 | 170, 172, 161 | 231, 229, 199 | 244 | 20 min | 14.2 min |
+| div | 160, 167, 157 | 166, 172, 163 | 135, 139, 132 | 136, 139, 132 | 152, 160, 149 | 180 | 20 min | 10.5 min |
+| retime | 21, 23, 21 | 25, 28, 22 | 17, 17, 17 | 17, 17, 17 | 19, 19, 17 | 26 | 15 min | 1.5 min |
+| refrx | 4, 4, 3 | 3, 4, 3 | 2, 2, 2 | 2, 2, 2 | 4, 2, 3 | 4 | 10 min | 0.2 min |
+| logic (no corners) | 69 | 68 | 56 | 56 | 79 | 80 | 20 min | 4.7 min |
+| flow (no corners; every core from run 15, two threads in run 14, one in run 12) |  |  |  |  | 2517 (1452 s wall) | 2655 (alone on eight threads, 609 s wall) | 160 min | 154.9 min |
+| fault ring_pullup_flavour (model bench on the faulty ring) | 482, 713, 491 | 443, 692, 448 | 382, 588, 388 | 380, 586, 413 | 483, 722, 475 | 769 | 50 min | 44.9 min |
+| fault recentre_offset_sign (logic bench) | 102 | 86 | 81 | 80 | 108 | 108 | 20 min | 6.3 min |
+| fault div_stack_order (div bench on the faulty divider) |  |  |  |  | 167, 177, 179 | 179 | 20 min | 10.4 min |
+| fault wire_load_copied_net (make wire-check on the copy, no simulation) |  |  |  | not timed | not timed |  | signoff's own |  |
 
 The model bench's wall time at tt and ff is below its CPU, since the model's bandwidth runs its five N in child
 processes side by side. In run 9 the benches took 8453 CPU s, the two faults 1788 s, and the build, the tests and
@@ -104,13 +141,15 @@ The per-bench CPU of the CI run of c9ddba7 and the ngspice CPU of run 1 are in t
 
 | Work | CPU it adds, estimate |
 |---|---|
-| the logic's OpenROAD flow, one run with no corners | up to 10 min (the plan's budget, not measured) |
-| the second circuit fault, on a short ring bench of a few CPU minutes a corner, rerun at three corners | about 10 min |
+| the logic's OpenROAD flow, one run with no corners | measured: 2517 CPU s in run 14 (the plan's budget was up to 10 minutes) |
+| the second circuit fault, div_stack_order, on the div bench at three corners | measured: 523 CPU s in run 14 |
+| the fractional-N mode: a dtc bench at three corners, the loop bench's fractional run at tt, the model's fractional runs at three corners | not estimated yet; the model's fractional lock runs over 64 seeds and the word list are the largest part |
 | make wires and make crossings | none in CI; outside it, make wires of ff65bed took 7401 CPU s and 28.7 minutes on eight cores, with make crossings (4367 CPU s, 15.9 minutes) beside it; make wires of 4d4e4eb alone took 7066 s and 26.0 minutes |
 
 ## Two cores
 
-On two cores signoff runs two bench runs at once, each on its own core, so CI takes at least half its CPU. Run 9's
-10496 s would take at least 87 minutes on two cores of this host, and about 102 with the work above, within CI's 120
-minutes. A host 1.74 times slower needs at least 152 minutes for run 9 alone, so a two-core host of that speed
-stays out of reach (pending key ci-two-cores). No run was made on two cores.
+On two cores signoff runs two bench runs at once, each on its own core, and the flow takes both, so CI takes at
+least half its CPU. Run 14's 13498 s would take at least 112 minutes on two cores of this host, within CI's 120
+minutes only if no core ever waits, and the fault phase, where the ring fault's three model bench runs go one after
+another on two cores, adds waiting. A host 1.74 times slower needs at least 196 minutes, so a two-core host stays out
+of reach (pending key ci-two-cores). No run was made on two cores.

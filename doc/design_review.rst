@@ -369,7 +369,7 @@ Its case names are those of ``tb/logic_bench.cpp``.
        benches take a few CPU minutes a corner.
      - The faults' rows of the CPU table (1401 CPU s for its three model bench runs in the CI run of c9ddba7, where it was caught at ss with 40 us and at tt with 4.02 us), and the changes to the plan (planted faults). The wire fault
        is caught by ``make wire-check`` in seconds, and the second circuit fault, ``div_stack_order``, by the div
-       bench's ``div_count`` at every corner, about 140 CPU s a corner (the faults' rows of the CPU table).
+       bench's ``div_count`` at every corner, 167 to 179 CPU s a corner in the CI run of dcfc76d (the faults' rows of the CPU table).
    * - H4
      - Moving the ring fault to a short bench would leave no circuit fault on a row of the model.
      - fault coverage

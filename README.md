@@ -22,8 +22,8 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the CI run of dcfc76d (`signoff run signoff/lasma.toml` on a
-clean clone with an empty HOME, with the project's tests beside it), and says whether it comes from the schematic
+Every figure below names the bench that printed it in the CI run of 75d8957, which gave those of the CI run of
+dcfc76d line for line (`signoff run signoff/lasma.toml` on a clean clone with an empty HOME, with the project's tests beside it), and says whether it comes from the schematic
 (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or from the model (the C++
 loop model around the Verilated logic, fitted by the model bench to that corner's schematic block runs). The limits
 are the specification's.
@@ -71,6 +71,12 @@ specification's later work, listed in `signoff/pending`). All four planted fault
 lock_time (40 us at ss, where 2048 runs ended in cal_fail, and 5.33 us at tt), the divider fault by div_count (0 at
 every corner), the logic fault by the logic bench (12 failed checks) and the wire fault by the wire-load check (no
 wire load on qu2). `signoff/pending` lists what is open.
+
+The release check, `signoff run signoff/lasma.toml --release`, was run once after the CI run of 75d8957, in that
+run's clean clone (36.8 minutes). It ended SIGNOFF FAIL (exit 1): the lock check and all four faults passed, and
+spec met 29 of its 36 rows with every figure as in the CI run, line for line; the seven rows of the fractional-N mode
+failed, since a release allows nothing open and their DTC, bench and model runs are not built yet. Only SIGNOFF PASS
+is signed off, so LASMA is not signed off for release.
 
 Two earlier runs of the loop bench at ff, on the ring of unit instances and flips searched to 1/16 ps or finer,
 bound the agreement's floor: 6.54% with every wire load doubled (`signoff sim` of 07ab60b with `--at wscale=2`),
@@ -178,11 +184,13 @@ margins at 1x and 2x wire loads (`doc/wires_margins.png`) and `make logic-layout
 
 ### CPU time
 
-The CI run of dcfc76d took 50.9 minutes on eight cores and 13498 s of user and system CPU (`/usr/bin/time`), over
-the 45 minutes, since its flow ran on two threads and the faults' reruns waited for it; the flow adds 2517 s and the
-divider fault 523 s to the 10496 s of the CI run of d4cf21a (32.3 minutes), and the other benches took what they
-took then. The flow bench now takes every core, with the same figures on one, two and eight threads. doc/cpu.md
-gives each bench's CPU a corner, and the runs before.
+The CI run of 75d8957 took 41.8 minutes on eight cores and 14335 s of user and system CPU (`/usr/bin/time`), and
+gave every figure of the CI run of dcfc76d again, line for line, with the same four faults caught. The CI run of
+dcfc76d took 50.9 minutes and 13498 s, over the 45 minutes, since its flow ran on two threads and the faults'
+reruns wait for every bench; the flow bench now takes every core, with the same figures on one, two and eight
+threads (design-failure note on CI with the flow on one thread). The flow adds about 2500 to 3200 s and the divider
+fault about 500 s to the 10496 s of the CI run of d4cf21a (32.3 minutes). doc/cpu.md gives each bench's CPU a
+corner, and the runs before.
 
 ## Running
 

@@ -147,7 +147,7 @@ needs no simulation: every inner net of a subcircuit must carry exactly one esti
 0.15 fF times wscale, and every wire load must sit on a net that a device uses. Its slip is a wire-load line in the
 divider copied with its neighbour's net, so one net carries two estimates and the next none. Its effect on the
 divider's rows was not simulated. The second circuit fault, div_stack_order, is aimed at
-div_count, whose div bench takes about 140 CPU s a corner: the last divider cell's swallow-flop pull-down is drawn
+div_count, whose div bench takes 149 to 160 CPU s a corner (CI run of dcfc76d): the last divider cell's swallow-flop pull-down is drawn
 with its gate nets swapped, the m device next to qx, so that charge sharing fires q with no clock edge while s2 is
 low, and the divider miscounts N = 10 and 11 at every corner. The short free-running ring bench that the plan named
 for it was not built, since the div bench already shows the slip in a few CPU minutes. Each fault is a slip that a

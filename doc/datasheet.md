@@ -7,7 +7,7 @@ LASMA is an all-digital clock multiplier for the clock and strobe timing of a DR
 a four-stage pseudo-differential inverter ring with a 6-bit coarse bank on its nodes and 6-bit middle and fine banks
 behind series bridging capacitors, so that the fine step is shrunk twice.
 
-Every figure here is from the CI run of dcfc76d (`signoff run signoff/lasma.toml`, verdict SIGNOFF OPEN) unless its
+Every figure here is from the CI run of 75d8957 (`signoff run signoff/lasma.toml`, verdict SIGNOFF OPEN) unless its
 line names another run. Its bench is named beside it, with whether it is from the schematic (hand-written SPICE on the
 kit's BSIM-CMG models, with ideal bank capacitors, estimated wire loads of 0.15 fF a net and no extraction) or from
 the model (the C++ loop model around the Verilated logic, fitted by the model bench to that corner's schematic block
@@ -164,23 +164,23 @@ draw is checked against its own sigma.
 ## Plots
 
 The DCO's coarse bands and its fine spans over the middle bank at each corner, from the dco bench's tables (schematic,
-the CI run of dcfc76d):
+the CI run of 75d8957):
 
 ![DCO tuning curves](dco_tuning.png)
 
 The transistor loop's phase error and fine code after the step at tt, against the model's step response on the same
-codes, gains and step, from the loop bench's run folder (schematic and model, the CI run of dcfc76d):
+codes, gains and step, from the loop bench's run folder (schematic and model, the CI run of 75d8957):
 
 ![Step response of the transistor loop and the model](loop_step_tt.png)
 
 One lock run from reset in the model at tt, N = 12, seed 1, starting phase 0 (`lasma_model trace` on the tt fit of the
-CI run of dcfc76d): 17 cycles in RESET, 248 cycles in COARSE, 86 cycles in MIDDLE, 165 cycles in NORM, 33 cycles in
+CI run of 75d8957): 17 cycles in RESET, 248 cycles in COARSE, 86 cycles in MIDDLE, 165 cycles in NORM, 33 cycles in
 TRACK, lock at 2.20 us with codes 17 42 32 (3.000 GHz by the law):
 
 ![Lock from reset in the model](lock_trace_tt.png)
 
 The output's phase noise at ss, N = 12, seed 1, with every source on and each alone (`lasma_model spectrum` on the ss
-fit of the CI run of dcfc76d, model). The bands integrate to 2.13 ps in total, 1.95 and 1.33 ps from the ring's white
+fit of the CI run of 75d8957, model). The bands integrate to 2.13 ps in total, 1.95 and 1.33 ps from the ring's white
 and flicker FM, and 0.58, 0.59 and 0.57 ps from the receiver, the TDC line and the retiming flop, against 0.59 ps with
 no source, the loop's own dither. Above a few times the bandwidth the sources add up to the total, each less the run
 with no source; below it they do not, because each source alone sets the TDC's gain by its own dither.
@@ -212,9 +212,8 @@ Every item that signoff/pending lists, with its reason:
 | `lasma:spec:frac_lock_time` | the logic's fractional sequence (DTCCAL and the second acquisition) and the model's fractional lock runs are not built yet; the model bench prints no model.frac_lock_time_us |
 | `lasma:spec:frac_frequency` | the model's fractional runs are not built yet; the model bench prints no model.frac_freq_error_ppm |
 | `fractional-stretch-rows` | the stretch rows frac_spur_stretch and frac_jitter_stretch are not measured, since no bench prints model.frac_spur_dbc or model.frac_jitter_ps yet |
-| `make-datasheet` | make datasheet: collect every figure, labelled model or schematic |
 | `wires-settle-ff` | with every estimated wire load doubled the settling run at ff reads locked 0 (make wires of ff65bed, schematic and behavioural DCO): the loop holds 3.0 GHz within 0.0008% and every TDC sample in range over the last 20 reference cycles, but lock does not rise within the 100-cycle run. The TDC's tap grows from 6.43 to 8.43 ps, the gains sized on it rise by the same 1.45 times, and KP times the saturated error holds the fine code at 0 through the 25 saturated cycles of the pull-in while KI winds the integrator about 11 codes down (about 8 at 1x), so the phase then rides between errors -1 and -3 while the integrator climbs back at under 0.1 code a cycle; attempt 1, integrating a saturated error as 3 units, locked the 2x run at cycle 70 but delayed lock at the estimated loads to cycles 87, 92 and 100 at tt, ss and ff, failing the row there, and was taken out (design-failure note on the settling run at 2x wires) |
 | `fine-span-every-code` | the fine span falls short of three middle steps at ss: make fine-span at c888121 (schematic, every middle code 0 to 63 at the coarse code nearest 3.5 GHz, 12 periods a code set, the codes about the smallest ratio again at half the step) reads a smallest ratio of 2.87 (middle 1 towards 0, 2.92 at half the step), 63 of 64 codes under 3 on either side, and a ratio of means of 3.13; the steps that turn the least middle bit on average 6.39 MHz against 5.58 MHz, and their cause was not studied; a re-centring still lands 10 codes inside the central half (doc/fine-span.md); tt and ff were not run |
-| `plan-middle-norm-cycles` | MIDDLE takes up to 212 cycles in the model's lock runs over seeds 1 to 64 (longest of any run at ss, CI run of 656a484) and 329 with a retry within the attempt on seeds 1001 to 1256, against the plan's 160, and NORM up to 199 (ff) against 128 (238 at ff with every wire load doubled, within NORM's limit of 384); lock from reset still reads 2.70, 2.39 and 2.85 us at tt, ss and ff over seeds 1 to 64, more than 20% inside the 4 us, so the counts stand as the logic's user guide gives them; the logic bench's population case froze every try within 224 cycles, and the wide population (78720 runs, 8d2c9bf) retried 15 runs and locked every run within 841 cycles |
+| `plan-middle-norm-cycles` | MIDDLE takes up to 306 cycles in the model's lock runs over seeds 1 to 64 (ss, a run that retried within its attempt; 247 at tt and 218 at ff; CI run of dcfc76d, on the logic of 92be46e, which reads the word a cycle later) against the plan's 160, and NORM up to 208 (ff) against 128 (238 at ff with every wire load doubled, make wires of ff65bed on the logic before, within NORM's limit of 384); lock from reset still reads 2.60, 2.80 and 3.02 us at tt, ss and ff over seeds 1 to 64, more than 20% inside the 4 us, so the counts stand as the logic's user guide gives them; before 92be46e MIDDLE took up to 212 cycles (CI run of 656a484) and 329 with a retry on seeds 1001 to 1256; the logic bench's population case at 92be46e froze its longest try in 249 cycles with 9 retries and locked every run within 840 cycles, and the wide population (78720 runs) was last run at 8d2c9bf, where it retried 15 runs and locked every run within 841 cycles |
 | `middle-freeze-margin` | MIDDLE freezes on a move of 2 units over 8 samples or none over 4, which bounds the drift at half a unit a cycle; that is within a quarter of the fine span only while a middle code moves the phase by at least 0.58 units a cycle, and on fits from a DCO law measured with one period a hold a freeze at tt, N = 10 left 16.2 fine codes of drift against 16 (model, logic bench case middle_drift_freeze); holds of 10 and 5 samples met it there but restarted at ss, N = 14, before MIDDLE could retry within an attempt, and were not run again with the retry; the committed fits leave at most 11.3 (logic bench at 8d2c9bf, with the search that decides early) |
-| `ci-two-cores` | CI's CPU is 10496 s in the CI run of d4cf21a on eight cores (9576 s for 229fd05, the commit before the coarse search that decides early and the node-noise deck of the whole DCO, which add about 160 s measured on their parts), so two cores of that host need at least 87 minutes and about 97 with the flow and the circuit fault to come (8162 s in the CI run of 6dccd55 on a faster host), but a host 1.74 times slower, the slowest on record, needs at least 152 minutes on two cores against CI's 120; no CI run was made on two cores (doc/cpu.md, design review R5-5, R6-1) |
+| `ci-two-cores` | CI's CPU is 14335 s in the CI run of 75d8957 on eight cores (13498 s in the CI run of dcfc76d, whose flow ran on two threads), with the flow (3222 s on every core beside the other benches) and the divider fault (483 s), so two cores of that host need at least 119 minutes if no core ever waits, and the ring fault's three model bench runs on two cores add waiting; a host 1.74 times slower, the slowest on record, needs at least 196 minutes on two cores (208 on the CPU of the CI run of 75d8957) against CI's 120; no CI run was made on two cores (doc/cpu.md, design review R5-5, R6-1) |

@@ -13,14 +13,11 @@ logs=$WORK/logs/asap7/lasma_logic/base
 
 # Run the flow afresh
 # Under signoff every run gets one thread, but the flow is the sign-off's longest run and the faults' reruns wait for
-# it, so it takes every core (LASMA_FLOW_THREADS, at most the machine's cores), as it does when make runs it alone:
-# its figures are the same on 1, 2 and 8 threads, and 8 take it from 33 minutes to 10 (doc/cpu.md).
+# it, so it takes every core unless LASMA_JOBS sets fewer, as it does when make runs it alone: its figures are the
+# same on 1, 2 and 8 threads, and 8 take it from 33 minutes to 10 (doc/cpu.md).
 rm -rf "$WORK/results" "$WORK/logs" "$WORK/reports" "$WORK/objects"
-# nproc answers OMP_NUM_THREADS, which signoff sets to 1, so ask it without
-cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-threads=${LASMA_FLOW_THREADS:-$cores}
-[[ $threads =~ ^[1-9][0-9]*$ ]] || lasma_fail "LASMA_FLOW_THREADS '$threads' is no whole number"
-[ "$threads" -le "$cores" ] || threads=$cores
+cores=$(lasma_cores)
+threads=$(LASMA_JOBS=${LASMA_JOBS:-$cores} lasma_jobs "$cores") || exit 1
 OMP_NUM_THREADS=$threads bash "$root/flow/run_flow.sh" "$WORK" || lasma_fail "the flow failed; log in $WORK/flow.log"
 for needed in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.log"; do
   [ -s "$needed" ] || lasma_fail "the flow wrote no $needed"

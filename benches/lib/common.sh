@@ -117,6 +117,11 @@ lasma_cpu_total() {
   find "$WORK" -name cpu_log.txt -exec cat {} + 2>/dev/null | awk '{ total += $1 + $2 } END { printf "%.1f\n", total }'
 }
 
+# The machine's cores: nproc answers OMP_NUM_THREADS, which signoff sets to 1, so ask it without
+lasma_cores() {
+  env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc 2>/dev/null || echo 1
+}
+
 # Runs to start side by side: at most MOST, within the bench's thread budget and the cores it may use
 # signoff starts as many bench runs at once as there are cores and gives each one thread (OMP_NUM_THREADS=1), so under
 # signoff a bench runs its parts one after another. More runs than cores cost CPU as well as time: the dco bench at
@@ -124,7 +129,7 @@ lasma_cpu_total() {
 # usage: lasma_jobs MOST
 lasma_jobs() {
   local cores budget
-  cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc 2>/dev/null) || cores=1
+  cores=$(lasma_cores)
   budget=${LASMA_JOBS:-${OMP_NUM_THREADS:-$cores}}
   [[ $budget =~ ^[1-9][0-9]*$ ]] || lasma_fail "the thread budget '$budget' (LASMA_JOBS or OMP_NUM_THREADS) is no whole number"
   [ "$budget" -le "$cores" ] || budget=$cores

@@ -20,7 +20,7 @@ to 1 for every run, so the cap was 1.
 ## Fix
 
 The flow bench asks nproc for the cores with OMP_NUM_THREADS and OMP_THREAD_LIMIT unset, and runs the flow on every
-core (LASMA_FLOW_THREADS sets fewer). Its figures are the same on one, two and eight threads (route violations,
+core (LASMA_JOBS sets fewer). Its figures are the same on one, two and eight threads (route violations,
 slacks, power and cells; doc/cpu.md), so the thread count moves its time and not its result. Alone on eight threads
 it takes 609 s of wall time and 2655 CPU s; beside the other benches in the CI run of 75d8957 it took 887 s and
 3222 CPU s, and its time-out is 3.5 times that CPU. That run took 41.8 minutes, with every figure as in the CI run of

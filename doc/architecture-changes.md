@@ -181,7 +181,7 @@ those nodes now carries an off one-fin nmos_rvt to ground, whose leakage sets th
 of its swing.
 
 The plan gave the flow bench up to 10 minutes. In the CI run of dcfc76d it took 2517 CPU s over its tree, 1868 s of
-them in detailed routing, for 13767 cells at 30% utilisation, and on one thread it took 1964 s of wall time. Since
+them in detailed routing, for 13767 cells at 30% utilisation, and on one thread (CI run of 88977c8) it took 1964 s of wall time. Since
 signoff starts the faults' reruns only after every bench, and the flow starts about ten minutes into the sign-off,
 one thread would put CI over its 45 minutes on eight cores; the flow bench therefore takes every core, and its
 figures are the same on one, two and eight threads (doc/cpu.md, the flow and the fourth fault).

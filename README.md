@@ -22,8 +22,8 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the CI run of 75d8957, which gave those of the CI run of
-dcfc76d line for line (`signoff run signoff/lasma.toml` on a clean clone with an empty HOME, with the project's tests beside it), and says whether it comes from the schematic
+Every figure below names the bench that printed it in the CI run of e93f421, which gave those of the CI runs of
+75d8957 and dcfc76d line for line (`signoff run signoff/lasma.toml` on a clean clone with an empty HOME, with the project's tests beside it), and says whether it comes from the schematic
 (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or from the model (the C++
 loop model around the Verilated logic, fitted by the model bench to that corner's schematic block runs). The limits
 are the specification's.
@@ -184,8 +184,9 @@ margins at 1x and 2x wire loads (`doc/wires_margins.png`) and `make logic-layout
 
 ### CPU time
 
-The CI run of 75d8957 took 41.8 minutes on eight cores and 14335 s of user and system CPU (`/usr/bin/time`), and
-gave every figure of the CI run of dcfc76d again, line for line, with the same four faults caught. The CI run of
+The CI run of e93f421 took 37.6 minutes on eight cores and 13163 s of user and system CPU (`/usr/bin/time`), and
+the CI run of 75d8957 41.8 minutes and 14335 s on a slower host; both gave every figure of the CI run of dcfc76d
+again, line for line, with the same four faults caught. The CI run of
 dcfc76d took 50.9 minutes and 13498 s, over the 45 minutes, since its flow ran on two threads and the faults'
 reruns wait for every bench; the flow bench now takes every core, with the same figures on one, two and eight
 threads (design-failure note on CI with the flow on one thread). The flow adds about 2500 to 3200 s and the divider

@@ -66,7 +66,7 @@ tried and not taken: 32 bias points instead of 64 in the node-noise deck (half i
 0.023 dB lower at tt, which would lower the jitter on paper), and the flip decks started at gmin stepping (no
 saving, since their direct iteration converges).
 
-## The flow and the fourth fault, CI runs of dcfc76d and 75d8957
+## The flow and the fourth fault, CI runs of dcfc76d, 75d8957 and e93f421
 
 | Run | Commit | Wall | User CPU | System CPU | CPU in all |
 |---|---|---|---|---|---|
@@ -74,6 +74,7 @@ saving, since their direct iteration converges).
 | 13 | f8d4028 | stopped by hand after 15 minutes, since its flow ran on one thread (below) | | | |
 | 14 | dcfc76d | 50.9 min | 13182 s | 317 s | 13498 s |
 | 15 | 75d8957 | 41.8 min | 14004 s | 331 s | 14335 s |
+| 16 | e93f421 | 37.6 min | 12863 s | 299 s | 13163 s |
 
 These runs add the flow bench and the divider fault (div_stack_order). Run 12 reached its faults, and every bench
 printed its figures (its flow on one thread: 1950.6 CPU s and 1964 s of wall time over its tree, with the same
@@ -98,7 +99,10 @@ same line for line) and caught the same four faults. The flow started 11.7 minut
 26.4 minutes, 2.9 minutes after the last other bench, and the faults took 14.1 minutes. Its eight threads beside
 eight single-thread runs cost CPU: the flow took 3222 CPU s (887 s wall) against 2655 s alone, and the benches that
 ran beside it took more wall time than CPU (tdc 304 s wall on 219 s CPU at tt, div 267 on 173 s), so run 15's CPU is
-837 s above run 14's. Its time-out is 190 minutes, 3.5 times those 3222 s.
+837 s above run 14's. Its time-out is 190 minutes, 3.5 times those 3222 s. Run 16 takes the flow's thread count
+from the benches' shared budget helper, with the same count; it took 37.6 minutes and 13163 CPU s, every figure as
+in runs 14 and 15, the same four faults caught, and no bench or fault above its largest CPU a corner before (the flow
+2949 s, 804 s wall), so its host ran faster than that of run 15.
 
 CI's CPU grew from 10496 s (run 9) to 13498 s (run 14): the flow adds 2517 s and the divider fault 523 s. The
 other benches took 8366 s against 8453 s in run 9, the ring and logic faults 1788 s as in run 9, and the build,
@@ -108,31 +112,31 @@ measurement was found in this work; the model bench's flip search (about 500 CPU
 three reruns of the model bench (1680 CPU s) are its largest parts, and the ring fault stays on lock_time (design
 review, H4).
 
-## Each bench, CI runs of d4cf21a, 0ca50c1, 6dccd55, dcfc76d and 75d8957
+## Each bench, CI runs of d4cf21a, 0ca50c1, 6dccd55, dcfc76d, 75d8957 and e93f421
 
-CPU and wall time a corner, in seconds, for tt, ss and ff, in runs 9 to 11, 14 and 15, runs 10, 11, 14 and 15 read from
-the last figures of each bench's command log, the faults' reruns among them. The time-out is signoff's, for one run of
-the bench at a corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 15: twice that CPU on a host
+CPU and wall time a corner, in seconds, for tt, ss and ff, in runs 9 to 11 and 14 to 16, runs 10, 11 and 14 to 16 read
+from the last figures of each bench's command log, the faults' reruns among them. The time-out is signoff's, for one run of
+the bench at a corner, and is at least 3.5 times the largest CPU a corner in runs 5 to 16: twice that CPU on a host
 1.74 times slower, the slowest on record. A bench gets one core under signoff, so its wall time is its CPU; the flow
 alone takes more threads, and its time-out is 3.5 times its CPU over all of them.
 
-| Bench | CPU a corner, run 9 | Wall a corner, run 9 | CPU a corner, run 10 | CPU a corner, run 11 | CPU a corner, run 14 | CPU a corner, run 15 | Largest CPU a corner, runs 5 to 15 | Time-out | 3.5 times that CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| dco | 435, 411, 438 | 455, 430, 458 | 378, 371, 387 | 323, 322, 325 | 425, 408, 420 | 440, 485, 437 | 485 | 35 min | 28.3 min |
-| phase | ss: 500 | 520 | ss: 437 | ss: 371 | ss: 503 | ss: 540 | 564 | 35 min | 32.9 min |
-| loop | 647, 766, 655 | 668, 791, 680 | 556, 642, 571 | 499, 580, 503 | 663, 769, 651 | 708, 772, 698 | 787 | 50 min | 45.9 min |
-| settle | 477, 535, 511 | 502, 547, 524 | 447, 411, 394 | 402, 405, 389 | 486, 518, 510 | 509, 500, 488 | 535 | 40 min | 31.2 min |
-| model | 490, 737, 509 | 454, 703, 490 | 378, 611, 385 | 376, 608, 383 | 485, 765, 499 | 467, 767, 478 | 771 | 50 min | 45.0 min |
-| tdc | 244, 241, 230 | 253, 249, 243 | 168, 169, 159 | 170, 172, 161 | 231, 229, 199 | 219, 223, 206 | 244 | 20 min | 14.2 min |
-| div | 160, 167, 157 | 166, 172, 163 | 135, 139, 132 | 136, 139, 132 | 152, 160, 149 | 173, 180, 158 | 180 | 20 min | 10.5 min |
-| retime | 21, 23, 21 | 25, 28, 22 | 17, 17, 17 | 17, 17, 17 | 19, 19, 17 | 19, 21, 21 | 26 | 15 min | 1.5 min |
-| refrx | 4, 4, 3 | 3, 4, 3 | 2, 2, 2 | 2, 2, 2 | 4, 2, 3 | 3, 3, 2 | 4 | 10 min | 0.2 min |
-| logic (no corners) | 69 | 68 | 56 | 56 | 79 | 71 | 80 | 20 min | 4.7 min |
-| flow (no corners; every core from run 15, two threads in run 14, one in run 12) |  |  |  |  | 2517 (1452 s wall) | 3222 (887 s wall) | 3222 | 190 min | 187.9 min |
-| fault ring_pullup_flavour (model bench on the faulty ring) | 482, 713, 491 | 443, 692, 448 | 382, 588, 388 | 380, 586, 413 | 483, 722, 475 | 466, 706, 462 | 769 | 50 min | 44.9 min |
-| fault recentre_offset_sign (logic bench) | 102 | 86 | 81 | 80 | 108 | 99 | 108 | 20 min | 6.3 min |
-| fault div_stack_order (div bench on the faulty divider) |  |  |  |  | 167, 177, 179 | 161, 165, 157 | 179 | 20 min | 10.4 min |
-| fault wire_load_copied_net (make wire-check on the copy, no simulation) |  |  |  | not timed | not timed | not timed |  | signoff's own |  |
+| Bench | CPU a corner, run 9 | Wall a corner, run 9 | CPU a corner, run 10 | CPU a corner, run 11 | CPU a corner, run 14 | CPU a corner, run 15 | CPU a corner, run 16 | Largest CPU a corner, runs 5 to 16 | Time-out | 3.5 times that CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dco | 435, 411, 438 | 455, 430, 458 | 378, 371, 387 | 323, 322, 325 | 425, 408, 420 | 440, 485, 437 | 422, 419, 432 | 485 | 35 min | 28.3 min |
+| phase | ss: 500 | 520 | ss: 437 | ss: 371 | ss: 503 | ss: 540 | ss: 480 | 564 | 35 min | 32.9 min |
+| loop | 647, 766, 655 | 668, 791, 680 | 556, 642, 571 | 499, 580, 503 | 663, 769, 651 | 708, 772, 698 | 655, 725, 634 | 787 | 50 min | 45.9 min |
+| settle | 477, 535, 511 | 502, 547, 524 | 447, 411, 394 | 402, 405, 389 | 486, 518, 510 | 509, 500, 488 | 494, 475, 451 | 535 | 40 min | 31.2 min |
+| model | 490, 737, 509 | 454, 703, 490 | 378, 611, 385 | 376, 608, 383 | 485, 765, 499 | 467, 767, 478 | 436, 692, 423 | 771 | 50 min | 45.0 min |
+| tdc | 244, 241, 230 | 253, 249, 243 | 168, 169, 159 | 170, 172, 161 | 231, 229, 199 | 219, 223, 206 | 193, 191, 195 | 244 | 20 min | 14.2 min |
+| div | 160, 167, 157 | 166, 172, 163 | 135, 139, 132 | 136, 139, 132 | 152, 160, 149 | 173, 180, 158 | 166, 177, 164 | 180 | 20 min | 10.5 min |
+| retime | 21, 23, 21 | 25, 28, 22 | 17, 17, 17 | 17, 17, 17 | 19, 19, 17 | 19, 21, 21 | 22, 20, 20 | 26 | 15 min | 1.5 min |
+| refrx | 4, 4, 3 | 3, 4, 3 | 2, 2, 2 | 2, 2, 2 | 4, 2, 3 | 3, 3, 2 | 2, 2, 2 | 4 | 10 min | 0.2 min |
+| logic (no corners) | 69 | 68 | 56 | 56 | 79 | 71 | 73 | 80 | 20 min | 4.7 min |
+| flow (no corners; every core from run 15, two threads in run 14, one in run 12) |  |  |  |  | 2517 (1452 s wall) | 3222 (887 s wall) | 2949 (804 s wall) | 3222 | 190 min | 187.9 min |
+| fault ring_pullup_flavour (model bench on the faulty ring) | 482, 713, 491 | 443, 692, 448 | 382, 588, 388 | 380, 586, 413 | 483, 722, 475 | 466, 706, 462 | 416, 615, 395 | 769 | 50 min | 44.9 min |
+| fault recentre_offset_sign (logic bench) | 102 | 86 | 81 | 80 | 108 | 99 | 87 | 108 | 20 min | 6.3 min |
+| fault div_stack_order (div bench on the faulty divider) |  |  |  |  | 167, 177, 179 | 161, 165, 157 | 146, 153, 149 | 179 | 20 min | 10.4 min |
+| fault wire_load_copied_net (make wire-check on the copy, no simulation) |  |  |  | not timed | not timed | not timed | not timed |  | signoff's own |  |
 
 The model bench's wall time at tt and ff is below its CPU, since the model's bandwidth runs its five N in child
 processes side by side. In run 9 the benches took 8453 CPU s, the two faults 1788 s, and the build, the tests and

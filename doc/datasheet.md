@@ -7,7 +7,7 @@ LASMA is an all-digital clock multiplier for the clock and strobe timing of a DR
 a four-stage pseudo-differential inverter ring with a 6-bit coarse bank on its nodes and 6-bit middle and fine banks
 behind series bridging capacitors, so that the fine step is shrunk twice.
 
-Every figure here is from the CI run of 75d8957 (`signoff run signoff/lasma.toml`, verdict SIGNOFF OPEN) unless its
+Every figure here is from the CI run of e93f421 (`signoff run signoff/lasma.toml`, verdict SIGNOFF OPEN) unless its
 line names another run. Its bench is named beside it, with whether it is from the schematic (hand-written SPICE on the
 kit's BSIM-CMG models, with ideal bank capacitors, estimated wire loads of 0.15 fF a net and no extraction) or from
 the model (the C++ loop model around the Verilated logic, fitted by the model bench to that corner's schematic block
@@ -164,23 +164,23 @@ draw is checked against its own sigma.
 ## Plots
 
 The DCO's coarse bands and its fine spans over the middle bank at each corner, from the dco bench's tables (schematic,
-the CI run of 75d8957):
+the CI run of e93f421):
 
 ![DCO tuning curves](dco_tuning.png)
 
 The transistor loop's phase error and fine code after the step at tt, against the model's step response on the same
-codes, gains and step, from the loop bench's run folder (schematic and model, the CI run of 75d8957):
+codes, gains and step, from the loop bench's run folder (schematic and model, the CI run of e93f421):
 
 ![Step response of the transistor loop and the model](loop_step_tt.png)
 
 One lock run from reset in the model at tt, N = 12, seed 1, starting phase 0 (`lasma_model trace` on the tt fit of the
-CI run of 75d8957): 17 cycles in RESET, 248 cycles in COARSE, 86 cycles in MIDDLE, 165 cycles in NORM, 33 cycles in
+CI run of e93f421): 17 cycles in RESET, 248 cycles in COARSE, 86 cycles in MIDDLE, 165 cycles in NORM, 33 cycles in
 TRACK, lock at 2.20 us with codes 17 42 32 (3.000 GHz by the law):
 
 ![Lock from reset in the model](lock_trace_tt.png)
 
 The output's phase noise at ss, N = 12, seed 1, with every source on and each alone (`lasma_model spectrum` on the ss
-fit of the CI run of 75d8957, model). The bands integrate to 2.13 ps in total, 1.95 and 1.33 ps from the ring's white
+fit of the CI run of e93f421, model). The bands integrate to 2.13 ps in total, 1.95 and 1.33 ps from the ring's white
 and flicker FM, and 0.58, 0.59 and 0.57 ps from the receiver, the TDC line and the retiming flop, against 0.59 ps with
 no source, the loop's own dither. Above a few times the bandwidth the sources add up to the total, each less the run
 with no source; below it they do not, because each source alone sets the TDC's gain by its own dither.

@@ -78,7 +78,8 @@ lasma_log "gains: kp $kp ki $ki kp_small $kp_small ki_small $ki_small"
 
 # Write the fitted law and the presets
 # The first feedback edge comes phase_taps taps late of flop 4's flip against the third reference edge, with the
-# fine code off by fine_offset codes, so the loop must pull in both phase and frequency.
+# fine code off by fine_offset codes, so the loop must pull in both phase and frequency. The dither is on, as
+# CONTROL leaves reset.
 ref_delay_ps=1000
 fb_start=$(awk -v d="$ref_delay_ps" -v r="$refrx_ps" -v p="$period_ps" -v l="$lock_offset_ps" -v t="$tap_ps" -v c="$phase_taps" \
   'BEGIN { printf "%.3f\n", d + 50 + r + 2 * p + l + c * t }')
@@ -106,6 +107,7 @@ ki $ki
 kp_small $kp_small
 ki_small $ki_small
 fb_start_ps $fb_start
+dither 1
 PRESET
 
 # Write the settling deck

@@ -273,7 +273,7 @@ Fit read_noiseless_fit(const std::string& path)
 
 Preset parse_preset(const std::string& text, const std::string& source)
 {
-    double coarse = 0, middle = 0, fine = 0, fraction = 0, n = 0;
+    double coarse = 0, middle = 0, fine = 0, fraction = 0, n = 0, dither = 0;
     Preset preset;
     const double gain_max = 65535.0 / 4096.0;
     const std::vector<Key> keys = {
@@ -287,6 +287,7 @@ Preset parse_preset(const std::string& text, const std::string& source)
         {"kp_small", &preset.kp_small, 0, gain_max, false},
         {"ki_small", &preset.ki_small, 0, gain_max, false},
         {"fb_start_ps", &preset.fb_start_ps, 0, 1e6, false},
+        {"dither", &dither, 0, 1, true},
     };
     read_keys(text, source, keys);
     preset.coarse = static_cast<int>(coarse);
@@ -294,6 +295,7 @@ Preset parse_preset(const std::string& text, const std::string& source)
     preset.fine = static_cast<int>(fine);
     preset.fraction = static_cast<int>(fraction);
     preset.n = static_cast<int>(n);
+    preset.dither = dither != 0;
     return preset;
 }
 

@@ -68,6 +68,7 @@ struct Preset {
     double kp_small = 0;
     double ki_small = 0;
     double fb_start_ps = 0;
+    bool dither = false;
 };
 
 Fit parse_fit(const std::string& text, const std::string& source);

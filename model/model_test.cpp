@@ -167,7 +167,7 @@ void test_refusals()
     std::string message;
     const bool preset_caught = refused(
         [&] { parse_preset("coarse 17\nmiddle 28\nfine 64\nfraction 0\nn 12\nkp 1\nki 0.01\nkp_small 1\n"
-                           "ki_small 0.01\nfb_start_ps 30\n", "preset"); },
+                           "ki_small 0.01\nfb_start_ps 30\ndither 0\n", "preset"); },
         "fine = 64 is outside", message);
     check("preset_out_of_range", preset_caught, message);
 }

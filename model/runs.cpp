@@ -570,7 +570,7 @@ std::vector<StepSample> step_response(const Fit& fit, const Preset& preset, doub
     options.noise = NoiseSources::none();
     options.dco_held = true;
     Loop loop(fit, options);
-    start_manual(loop, fit, preset, false);
+    start_manual(loop, fit, preset, preset.dither);
 
     // step the reference from the next cycle on
     const long base = loop.reference_slot() + 1;

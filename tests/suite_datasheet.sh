@@ -75,6 +75,7 @@ expect_line conditions_ss '| ss | slow | 0.665 V, 0.665 V | 125 C | 1.15 |'
 expect_line dco_fmin '| lowest frequency, codes 63 63 63 | at most 2.3 GHz | 1.366 GHz | 0.913 GHz | 2.098 GHz | dco bench, schematic |'
 expect_line dco_fine_step '| average fine step near 3.5 GHz | at most 500 kHz | 196 kHz | 279 kHz | 126 kHz | dco bench, schematic |'
 expect_line loop_codes '| codes that ran, coarse, middle, fine |  | 17 44 41 | 6 33 40 | 37 34 29 | loop bench, schematic |'
+expect_line loop_dither "| the logic's fine-code dither (CONTROL bit 8) |  | on | on | off | loop bench, schematic |"
 expect_line loop_changes '| coarse and middle code changes in the step run |  | 0, 0 | 0, 1 | 0, 0 | loop bench, schematic |'
 expect_line loop_power_with_logic "| power from both supplies, the logic in co-simulation drawing none (the flow estimates the logic's 0.73 mW at tt, 5.62 mW in all) | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW | loop bench, schematic; flow bench, estimate |"
 expect_line settle_locked '| settling run locked over its last 20 of 100 cycles, lock flag high and TRACK in each | at least 1 | 1 | 1 | 0 | settle bench, schematic with a behavioural DCO |'
@@ -144,6 +145,12 @@ refuse garbled_row_value "'7.5g6' is not a number" "$work/garbled_values"
 copy_run garbled_preset
 sed -i 's/^middle .*/middle 3 3/' "$work/garbled_preset/spec/loop/ss/lasma_preset.txt"
 refuse garbled_preset "expected 'name value'" "$work/garbled_preset"
+copy_run no_dither
+sed -i '/^dither /d' "$work/no_dither/spec/loop/ss/lasma_preset.txt"
+refuse preset_no_dither "no dither in the loop bench's preset at ss" "$work/no_dither"
+copy_run dither_two
+sed -i 's/^dither .*/dither 2/' "$work/dither_two/spec/loop/tt/lasma_preset.txt"
+refuse preset_dither_two "2 is neither 0 nor 1" "$work/dither_two"
 copy_run twice
 echo "step_ps = 12.5" >>"$work/twice/spec/loop/tt/command.log"
 refuse figure_printed_twice "printed step_ps 2 times at tt" "$work/twice"

@@ -233,6 +233,7 @@ refused_case cosim_settle_no_start lasma_settle_cosim.inc cosim_settle.cir cosim
 refused_case cosim_fit_missing lasma_settle_cosim.inc cosim_settle.cir cosim_settle_preset.txt "" "cannot open lasma_fit.txt" "$settle_ready"
 refused_case cosim_fit_sign lasma_settle_cosim.inc cosim_settle.cir cosim_settle_preset.txt fit_positive_slope.txt "hz_per_fine = 300e3 is outside" "$settle_ready"
 refused_case cosim_preset_repeated lasma_logic_cosim.inc cosim_logic.cir preset_repeated_key.txt "" "lasma_preset.txt line 7: n given twice" "$logic_ready"
+refused_case cosim_preset_dither lasma_logic_cosim.inc cosim_logic.cir preset_dither_range.txt "" "dither = 2 is outside" "$logic_ready"
 refused_case cosim_preset_whole lasma_logic_cosim.inc cosim_logic.cir preset_fractional_n.txt "" "lasma_preset.txt line 6: n = 11.5 is not a whole number" "$logic_ready"
 refused_case cosim_preset_two_values lasma_logic_cosim.inc cosim_logic.cir preset_two_values.txt "" "lasma_preset.txt line 7: expected 'key value'" "$logic_ready"
 refused_case cosim_fit_unknown_key lasma_settle_cosim.inc cosim_settle.cir cosim_settle_preset.txt fit_unknown_key.txt "lasma_fit.txt line 8: unknown key 'hz_per_fin'" "$settle_ready"

@@ -44,6 +44,7 @@ module lasma_cosim_boot #(
     real    kp_small;
     real    ki_small;
     real    fb_start_ps;
+    integer dither;
 
     logic boot_clock;
     logic use_ref;
@@ -68,6 +69,7 @@ module lasma_cosim_boot #(
         keys.add("kp_small",    0.0, 65535.0 / SCALE, 1'b0, 1'b1);
         keys.add("ki_small",    0.0, 65535.0 / SCALE, 1'b0, 1'b1);
         keys.add("fb_start_ps", 0.0, 1.0e9,           1'b0, SETTLE != 0);
+        keys.add("dither",      0.0, 1.0,             1'b1, 1'b1);
         keys.read;
 
         coarse      = $rtoi(keys.value("coarse"));
@@ -80,6 +82,7 @@ module lasma_cosim_boot #(
         kp_small    = keys.value("kp_small");
         ki_small    = keys.value("ki_small");
         fb_start_ps = keys.value("fb_start_ps");
+        dither      = $rtoi(keys.value("dither"));
     endtask
 
     // write one register
@@ -128,7 +131,7 @@ module lasma_cosim_boot #(
             write_register(ADDRESS_KI, 16'($rtoi(ki * SCALE + 0.5)));
             write_register(ADDRESS_KP_SMALL, 16'($rtoi(kp_small * SCALE + 0.5)));
             write_register(ADDRESS_KI_SMALL, 16'($rtoi(ki_small * SCALE + 0.5)));
-            write_register(ADDRESS_CONTROL, {9'd0, STATE_TRACK, 4'd1});
+            write_register(ADDRESS_CONTROL, {7'd0, 1'(dither), 1'b0, STATE_TRACK, 4'd1});
             reg_address = ADDRESS_STATUS;
 
             // run RESET to TRACK
@@ -144,8 +147,8 @@ module lasma_cosim_boot #(
                 keys.fault($sformatf("logic did not reach TRACK in %0d boot cycles", BOOT_PULSES));
             end else begin
                 booted = 1'b1;
-                $display("LASMA_COSIM_READY: %0s coarse %0d middle %0d fine %0d fraction %0.6f n %0d kp %0.6f ki %0.6f kp_small %0.6f ki_small %0.6f",
-                         NAME, coarse, middle, fine, fraction, n, kp, ki, kp_small, ki_small);
+                $display("LASMA_COSIM_READY: %0s coarse %0d middle %0d fine %0d fraction %0.6f n %0d kp %0.6f ki %0.6f kp_small %0.6f ki_small %0.6f dither %0d",
+                         NAME, coarse, middle, fine, fraction, n, kp, ki, kp_small, ki_small, dither);
                 @(posedge ref_clk);
                 use_ref = 1'b1;
             end

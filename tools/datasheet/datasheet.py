@@ -227,6 +227,11 @@ def loop_section(run):
         where = f"the loop bench's preset at {corner}"
         return " ".join(f"{key(found, name, where):.0f}" for name in ("coarse", "middle", "fine"))
 
+    def dither(corner):
+        where = f"the loop bench's preset at {corner}"
+        found = read_keys(run.file("loop", corner, "lasma_preset.txt"))
+        return "on" if flag(key(found, "dither", where), f"dither in {where}") else "off"
+
     def each(function):
         return [function(corner) for corner in CORNERS]
 
@@ -244,6 +249,7 @@ def loop_section(run):
         corner_row("transistor loop holds lock over 11 reference cycles", run.limit("lock"),
                    each(lambda corner: locked("loop", "lock", corner)), "loop bench, schematic"),
         corner_row("codes that ran, coarse, middle, fine", "", each(codes), "loop bench, schematic"),
+        corner_row("the logic's fine-code dither (CONTROL bit 8)", "", each(dither), "loop bench, schematic"),
         corner_row("coarse and middle code changes in the step run", "",
                    each(lambda corner: f"{run.one('loop', 'coarse_changes', corner):.0f}, "
                                        f"{run.one('loop', 'middle_changes', corner):.0f}"), "loop bench, schematic"),
@@ -692,8 +698,10 @@ The reference arrives as a 0.7 V pulse with 100 ps edges through 100 ohm. clk0 a
 The transistor run starts in lock with codes taken from the corner's fitted DCO law and checked at the loop's time
 step, with the middle code stepped until the lock point lies at fine 18 to 45, so that the step's first updates do
 not carry. It starts with the reference placed so that the first TDC sample reads error +3. The logic runs its own
-decode and two-slope filter, with the gains that its normalisation would set from the measured fine gain and tap.
-The model runs on the same codes, gains and step, and its phase error is compared cycle by cycle. Its flip points
+decode, two-slope filter and fine-code dither, with the gains that its normalisation would set from the measured fine
+gain and tap. The dither row gives CONTROL bit 8 as the co-simulation's boot wrote it from the preset, and the
+settling run sets it on as well. The model runs on the same codes, gains, dither and step, and its phase error is
+compared cycle by cycle. Its flip points
 come from the model bench's flips part, which drives the TDC through the receiver and the retiming flop, as in the
 loop, searched to 1/4 ps, since the loop deck's own 2 ps step moves its TDC's flips by tenths of a picosecond. With
 flips from ramps the difference read 5.7, 8.3 and 12.5% (CI run of 0c5704b). The settling run starts 10 taps late

@@ -220,6 +220,7 @@ Other targets:
 | `make wire-check` | checks that every inner net of every block netlist carries one estimated wire load of at least 0.15 fF times wscale |
 | `make flow` | the stock OpenROAD flow on the logic in build/flow, then its slacks at the slow and fast corners and its power (rtl/README.md, Timing in the stock flow) |
 | `make logic-layout` | draws doc/logic_layout.png from the last `make flow` with the klayout module of $PYTHON_EXE |
+| `make track CORNER=ss` | the closed loop on transistors with the dither on, from the match with a first error of +3 and from 6 fine codes below it, each until lock and 64 held cycles or TRACK's 512-cycle limit (doc/track.md), outside CI |
 | `make fine-span CORNER=ss` | the fine span against the middle steps on either side at every middle code (doc/fine-span.md), outside CI |
 | `make datasheet` | writes doc/datasheet.md and its plots from a sign-off run's folder (DATASHEET_RUN, by default build/signoff/lasma, named in the document by DATASHEET_RUN_NAME), and fails on any missing input; DATASHEET_TRACE_CORNER, DATASHEET_SPECTRUM_CORNER, DATASHEET_N and DATASHEET_SEED pick the lock trace and the phase-noise plot (tools/datasheet/README.md) |
 

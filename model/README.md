@@ -119,7 +119,7 @@ Trace and spectrum. The trace counts each cycle under the state that its opening
 
 Ring phase noise. The DCO runs free, with no logic, at the codes nearest dco_noise_hz, for 2^20 edges with both DCO sources on. The spectrum of its period deviations, divided by the difference's gain 4·sin²(πf/f_edge), gives the phase noise, averaged as f²·L(f) from 0.8 to 1.25 MHz.
 
-Step response. The preset's codes, fraction, N and gains are written to the registers with the start state TRACK and dither off, and the loop restarts through RESET with the DCO held. On the clk_ref edge that enters TRACK the DCO starts so that its first feedback edge comes fb_start_ps after that edge. From the next reference cycle on, every ref_in edge is shifted by X ps (a positive X delays the reference, so the feedback edge reads early by X). Each line is a feedback edge, numbered from 0, with its fb_clk edge minus the ref_clk rising edge before it, as the transistor loop bench measures it. No noise is on.
+Step response. The preset's codes, fraction, N and gains are written to the registers with the start state TRACK and the dither bit from the preset, and the loop restarts through RESET with the DCO held. On the clk_ref edge that enters TRACK the DCO starts so that its first feedback edge comes fb_start_ps after that edge. From the next reference cycle on, every ref_in edge is shifted by X ps (a positive X delays the reference, so the feedback edge reads early by X). Each line is a feedback edge, numbered from 0, with its fb_clk edge minus the ref_clk rising edge before it, as the transistor loop bench measures it. No noise is on.
 
 Search. The loop calibrates from reset at N, noiseless, and every coarse code driven while the state is COARSE is listed in order, with the highest law frequency among those code sets.
 
@@ -177,7 +177,7 @@ At ss and ff the worst run is set by MIDDLE, which took 255 and 310 of its 320 a
 
 ## Preset file
 
-The step command reads lasma_preset.txt, "key value" lines with every key once: coarse, middle, fine (0 to 63), fraction (0 to 4095, in 1/4096 code), n (8 to 15), kp, ki, kp_small, ki_small (fine codes per error unit, 0 to 15.9998, written to the registers rounded to Q4.12) and fb_start_ps (from 0 to below the reference period).
+The step command reads lasma_preset.txt, "key value" lines with every key once: coarse, middle, fine (0 to 63), fraction (0 to 4095, in 1/4096 code), n (8 to 15), kp, ki, kp_small, ki_small (fine codes per error unit, 0 to 15.9998, written to the registers rounded to Q4.12), fb_start_ps (from 0 to below the reference period) and dither (0 or 1, CONTROL bit 8).
 
 ## Library
 

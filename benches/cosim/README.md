@@ -81,8 +81,9 @@ One `key value` pair a line. Blank lines and lines starting with `#` are skipped
 | kp_small | 0 to 16 | small-signal proportional gain (errors of ±1), same units |
 | ki_small | 0 to 16 | small-signal integral gain, same units |
 | fb_start_ps | 0 to 1e9 | settling run only: time of the first fb_clk crossing of vdd/2, in ps; lasma_logic_cosim accepts and ignores it |
+| dither | 0 or 1 | CONTROL bit 8, the fine-code dither; 1 as CONTROL leaves reset |
 
-An error unit is half a TDC tap (the logic's error is 2·ones − 9). The boot writes the start state TRACK with the dither off, so the loop runs from exactly these codes and gains. The integrator starts at fine + fraction, so a fraction that matches the fitted law starts the loop in lock. The logic's reset gains are kp 0.8999, ki 0.01416, kp_small 0.4500 and ki_small 0.00708 (registers 3686, 58, 1843 and 29).
+An error unit is half a TDC tap (the logic's error is 2·ones − 9). The boot writes CONTROL with the start state TRACK and the dither bit from the dither key, so the loop runs from exactly these codes and gains. The loop, settle and track benches set the dither on, as a chip leaves reset. The integrator starts at fine + fraction, so a fraction that matches the fitted law starts the loop in lock. The logic's reset gains are kp 0.8999, ki 0.01416, kp_small 0.4500 and ki_small 0.00708 (registers 3686, 58, 1843 and 29).
 
 ## lasma_fit.txt (settling run)
 
@@ -129,4 +130,4 @@ lasma_settle_cosim also writes lasma_settle_log.txt, one line for each fb_clk ed
 
 ## Checks
 
-tests/suite_rtl.sh runs both subcircuits at tt with ideal sources. The logic deck (tests/cases/rtl/cosim_logic.cir) drives a TDC word that reads −1 (ones = 4), then +3 for one cycle and early (−9) for another, with the small-signal gains at zero, and checks the pins cycle by cycle (fine 32, 29, 31, 40, 32), the preset coarse, middle and N, and lock rising on the 32nd qualifying cycle (173 ns). The settling deck (tests/cases/rtl/cosim_settle.cir) checks the first fb_clk crossing against fb_start_ps within 2 ps, a feedback period of 4000.0 ps at the preset, a shorter period while the word reads late, and 3999.6 ps at the fine code the filter settles on. A third deck (tests/cases/rtl/cosim_crossing.cir) holds the filter and lets the feedback edge drift by 0.1 ps a cycle across the logic's reference edge: lasma_meas locklog must find every one of its 40 cycles in the log and the lock flag rising once, at cycle 35. With a 1 ps output delay the log skips cycles 7 to 9 and the check fails. Further cases feed each file missing, with an unknown, a missing or a repeated key, a garbled value, a value out of range, two values on a line, a fractional N, a fine slope of the wrong sign and a bridge delay above t_fb_offset_ps, and each must end in an error line with no ready line.
+tests/suite_rtl.sh runs both subcircuits at tt with ideal sources. The logic deck (tests/cases/rtl/cosim_logic.cir) drives a TDC word that reads −1 (ones = 4), then +3 for one cycle and early (−9) for another, with the small-signal gains at zero, and checks the pins cycle by cycle (fine 32, 29, 31, 40, 32), the preset coarse, middle and N, and lock rising on the 32nd qualifying cycle (173 ns). The settling deck (tests/cases/rtl/cosim_settle.cir) checks the first fb_clk crossing against fb_start_ps within 2 ps, a feedback period of 4000.0 ps at the preset, a shorter period while the word reads late, and 3999.6 ps at the fine code the filter settles on. A third deck (tests/cases/rtl/cosim_crossing.cir) holds the filter and lets the feedback edge drift by 0.1 ps a cycle across the logic's reference edge: lasma_meas locklog must find every one of its 40 cycles in the log and the lock flag rising once, at cycle 35. With a 1 ps output delay the log skips cycles 7 to 9 and the check fails. Further cases feed each file missing, with an unknown, a missing or a repeated key, a garbled value, a value out of range, a dither flag of 2, two values on a line, a fractional N, a fine slope of the wrong sign and a bridge delay above t_fb_offset_ps, and each must end in an error line with no ready line.

@@ -9,8 +9,8 @@ source "$(dirname "$0")/lib/loop.sh"
 # TRACK restarts through RESET when it has not locked within 512 cycles, so a run ends there at the latest. A run
 # that locks goes on for hold_cycles more, and the spur is taken over the last spur_cycles of those.
 track_limit=512
-hold_cycles=64
-spur_cycles=32
+hold_cycles=32
+spur_cycles=24
 fine_offset=-6
 
 loop_fit
@@ -19,17 +19,19 @@ loop_probe
 
 # Run the loop from one start until lock and its hold, or TRACK's limit
 # usage: track_run NAME FINE_OFFSET
-# The run stops hold_cycles after lock rises. Only the nodes that the figures need are kept, since a whole run holds
-# up to a million time points.
+# The run stops hold_cycles after lock rises. The stop is armed 16 cycles into the run, since the lock pin's buffer
+# passes vdd/2 in the first picosecond of the start from zero (uic), and lock needs 32 cycles. Only the nodes
+# that the figures need are kept, since a whole run holds up to a million time points.
 track_run() {
-  local name=$1 offset=$2 folder stop hold_s
+  local name=$1 offset=$2 folder stop hold_s armed
   folder=$WORK/$name
   mkdir -p "$folder"
   cp "$WORK/.spiceinit" "$folder/.spiceinit"
   write_preset "$folder" "$offset"
   stop=$(awk -v d="$ref_delay" -v c="$track_limit" -v p="$period_ps" 'BEGIN { printf "%.6e\n", d + (c + 2) * p * 1e-12 }')
   hold_s=$(awk -v c="$hold_cycles" -v p="$period_ps" 'BEGIN { printf "%.6e\n", (c + 0.6) * p * 1e-12 }')
-  loop_deck "$folder/$name.sp" "$ref_delay" "$stop" ".save v(ref_clk) v(fb_clk) v(clk0) v(lock)" "stop when v(lock) > $vth
+  armed=$(awk -v d="$ref_delay" -v p="$period_ps" 'BEGIN { printf "%.6e\n", d + 16 * p * 1e-12 }')
+  loop_deck "$folder/$name.sp" "$ref_delay" "$stop" ".save v(ref_clk) v(fb_clk) v(clk0) v(lock)" "stop when time > $armed when v(lock) > $vth
 tran 1p $stop 0 $tmax uic
 let rise = time[length(time) - 1]
 if rise < $stop * 0.999

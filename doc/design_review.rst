@@ -440,3 +440,9 @@ Its case names are those of ``tb/logic_bench.cpp``.
        0.15 fF times wscale, on a net that a device uses.
      - ``tests/suite_wires.sh`` (the block netlists, eight case netlists and a missing file), and the planted fault
        ``wire_load_copied_net`` in the faults' section of signoff run.
+   * - T1
+     - Transistor loop runs lasted ten cycles from the match, dither off; none started off the match with the
+       dither on.
+     - lock unshown
+     - Loop benches run with the dither on; ``make track`` runs until lock.
+     - ``make track`` at ss and ff

@@ -706,6 +706,8 @@ come from the model bench's flips part, which drives the TDC through the receive
 loop, searched to 1/4 ps, since the loop deck's own 2 ps step moves its TDC's flips by tenths of a picosecond. With
 flips from ramps the difference read 5.7, 8.3 and 12.5% (CI run of 0c5704b). The settling run starts 10 taps late
 with the fine code 6 codes off, lasts 100 reference cycles, and must hold the lock flag and TRACK through its last 20.
+The track bench (`make track`, outside CI) runs the transistor loop with the dither on until lock and its hold, from the
+match and from 6 fine codes below it, and doc/track.md records its runs.
 
 On the ring of unit instances, with the wire loads doubled, the agreement at ff read 6.54% (`signoff sim` of 07ab60b
 with `--at wscale=2`), and with the loop deck at a 1 ps step 1.84% (`signoff sim` at c481c83).

@@ -22,11 +22,13 @@ ref_in -> lasma_refrx -> ref_clk -----------------> lasma_tdc start      +------
 
 ## Results
 
-Every figure below names the bench that printed it in the CI run of e93f421, which gave those of the CI runs of
-75d8957 and dcfc76d line for line (`signoff run signoff/lasma.toml` on a clean clone with an empty HOME, with the project's tests beside it), and says whether it comes from the schematic
+Every figure below names the bench that printed it in the CI run of acc2a0a (`signoff run signoff/lasma.toml` on a
+clean clone with an empty HOME, with the project's tests beside it), and says whether it comes from the schematic
 (hand-written SPICE on the kit's models, with estimated wire loads and no extraction) or from the model (the C++
 loop model around the Verilated logic, fitted by the model bench to that corner's schematic block runs). The limits
-are the specification's.
+are the specification's. The loop and settle benches of that run drive the logic with its fine-code dither on, as
+CONTROL leaves reset; every figure of the other benches is that of the CI runs of e93f421, 75d8957 and dcfc76d, line
+for line.
 
 | Figure | Limit | tt | ss | ff | Bench, source | Holds at 2x wires |
 |---|---|---|---|---|---|---|
@@ -37,9 +39,10 @@ are the specification's.
 | average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 196 kHz | 279 kHz | 126 kHz | dco, schematic | yes |
 | largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (56.6 mV / sqrt(nfin) a finger, at least 20 mV), no trim | at most 4 ps at ss | | 2.02 ps | | phase, schematic | yes (2.00 ps) |
 | closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic | yes |
-| reference spur at 3.0 GHz | at most -33 dBc | -79.9 dBc | -68.9 dBc | -76.2 dBc | loop, schematic | yes |
+| closed loop on transistors with the dither on, until lock: TRACK cycle of the rise from the match (first error +3), and from 6 fine codes below it, each held 32 cycles | lock within TRACK's 512 cycles | not run | 37, 137 | 37, 129 | track (`make track`, outside CI), schematic | not run |
+| reference spur at 3.0 GHz | at most -33 dBc | -76.4 dBc | -69.4 dBc | -75.9 dBc | loop, schematic | yes |
 | power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW | loop, schematic | yes |
-| model against transistors on the phase step, largest difference | at most 20% of the step | 3.94% | 0.88% | 5.89% | loop, model and schematic | yes (10.3% at ff) |
+| model against transistors on the phase step, largest difference | at most 20% of the step | 4.24% | 1.21% | 1.32% | loop, model and schematic | yes (10.3% at ff) |
 | settling run reaches and holds lock | 1 | 1 | 1 | 1 | settle, schematic and behavioural DCO | no at ff: locked 0 (pending wires-settle-ff) |
 | lock from reset, worst of seeds 1 to 64, N = 10 to 14 and 16 starting phases | at most 4 us | 2.60 us | 2.80 us | 3.02 us | model | yes at ff65bed (3.59 us at tt), not rerun since |
 | bandwidth, N = 10 to 14 | 3 to 8 MHz | 3.59 to 4.54 MHz | 3.90 to 4.50 MHz | 3.57 to 4.13 MHz | model | yes at ff65bed |
@@ -56,8 +59,8 @@ are the specification's.
 
 The last column comes from `make wires` of ff65bed (doc/wires.md, with each row's margin at 1x and 2x and the plot doc/wires_margins.png), schematic and model as in the column before it. Every row also held at the four crossings of `make crossings` of ff65bed (doc/crossings.md): ss at -40 C, ff at 125 C with 0.665 V on both supplies, ss with the capacitors 15% small and ff with them 15% large, on the dco, phase, tdc, refrx, div and retime benches. Doubling the wire loads lengthens the TDC's tap by about a third, which NORM's limit now allows for (design-failure note on NORM's limit), and leaves the settling run at ff unlocked at its end (design-failure note on the settling run at 2x wires). Neither
 was run again after 92be46e, which gave MIDDLE and NORM more cycles (logic's user guide, MIDDLE and NORM): the last
-column's rows of the loop, settle and model benches are those of the logic before that change, and the crossings
-do not run the logic.
+column's rows of the loop, settle and model benches are those of the logic before that change, with the dither off
+in the loop and settle runs, and the crossings do not run the logic.
 
 The flow rows come from the flow bench in the same run: the kit's stock OpenROAD flow on lasma_logic, timed on its
 routed parasitics at the flow's own slow and fast Liberty corners (rtl/README.md, Timing in the stock flow). Its
@@ -127,10 +130,11 @@ at any corner. Before the centring, the lock point at ss sat at fine 56 and the 
 middle code with the reset ratio, and the agreement read 16.7% (design-failure note on the step carry). With the
 model's flips taken from the ramp-driven TDC bench the agreement read 5.7, 8.3 and 12.5% at tt, ss and ff.
 Measured with the receiver and the retiming flop driving the TDC (the TDC flip record), to 1/4 ps in the loop bench,
-the flips put the lock offset at 35.90, 47.41 and 28.04 ps, and the agreement reads 3.94, 0.88 and 5.89%. The rest
-comes mostly from the loop deck's own 2 ps step: at tt the transistor loop's word changed at a phase 0.6 ps past the
-flip that the flip bench measures at 0.5 ps, a cycle before the model's (note on the ring as fingers), and at ff
-the same deck at 1 ps read 1.84% on the unit instances. A loop bench on a law fitted about 3.0 GHz alone was tried
+the flips put the lock offset at 35.90, 47.41 and 28.04 ps, and the agreement reads 4.24, 1.21 and 1.32% with the
+dither on in both the transistor loop and the model (3.94, 0.88 and 5.89% with it off, in the CI run of e93f421). The
+rest comes mostly from the loop deck's own 2 ps step: at tt the transistor loop's word changed at a phase 0.6 ps past
+the flip that the flip bench measures at 0.5 ps, a cycle before the model's (note on the ring as fingers), and at ff
+the same deck at 1 ps read 1.84% on the unit instances, with the dither off. A loop bench on a law fitted about 3.0 GHz alone was tried
 for its CPU and dropped (design-failure note on that law).
 
 Lock from reset is judged over seeds 1 to 64, each with every N and starting phase (5120 runs a corner). The
@@ -159,9 +163,16 @@ that scatter.
 The jitter at ss breaks down (model, each source alone, largest over N) into 1.95 ps from the ring's white FM,
 1.57 ps from its flicker FM, and 0.71, 0.72 and 0.71 ps from the receiver, the TDC line and the retiming flop,
 each with the logic's own fine dither. The TDC's mean tap is a design target of 6 to 12 ps, not a limit: 8.29 ps
-at tt, 11.18 ps at ss and 6.43 ps at ff (tdc, schematic). In the settling run of 100 reference cycles the logic raised
-lock at cycles 68, 70 and 66 (272, 280 and 264 ns after the reference started) at tt, ss and ff, and held it, in
+at tt, 11.18 ps at ss and 6.43 ps at ff (tdc, schematic). In the settling run of 100 reference cycles, with the dither on, the logic raised
+lock at cycles 68, 69 and 66 (272, 276 and 264 ns after the reference started) at tt, ss and ff, and held it, in
 TRACK, through the judged last 20 cycles (schematic, behavioural DCO).
+
+The track bench (`make track`, outside CI, doc/track.md) runs the transistor loop with the dither on for as long as
+lock takes. At ss and ff, from the match with a first error of +3, the lock flag rose at TRACK cycle 37, and from 6
+fine codes below the match at cycles 137 and 129. From below the match the phase first sat at error -3 for about 27
+cycles, and then between errors -1 and -3 while the integrator climbed towards the match, since an error of -1
+moves it by KI_SMALL, half of KI. Every run held lock through the 32 cycles after the rise, with reference spurs of -89.8 and -84.9 dBc from the match and -85.7 and -97.6 dBc from below it, at ss and ff, over the
+last 24 of them. The runs at tt were not made to their end (design-failure note on the track bench's stop).
 
 The ring's noise comes from the whole DCO as the netlist draws it, with its eight nodes held at their levels at 64
 points of the cycle, and ngspice's noise of every device summed by instance (note on the ring noise from the DCO's
@@ -183,6 +194,12 @@ margins at 1x and 2x wire loads (`doc/wires_margins.png`) and `make logic-layout
 (`doc/logic_layout.png`).
 
 ### CPU time
+
+The CI run of acc2a0a took 100.7 minutes and 24402 s of user and system CPU (`/usr/bin/time`), since it ran under
+nice beside the track bench at ss and ff (four ngspice runs for its first hour, two after); every bench took
+1.6 to 2.2 times its CPU of the CI run of e93f421, and the model bench at ss ended 44.6 minutes into its 50-minute
+time-out. The dither changes no deck's length, so the CPU of CI on a machine of its own is that of
+the runs below (doc/cpu.md).
 
 The CI run of e93f421 took 37.6 minutes on eight cores and 13163 s of user and system CPU (`/usr/bin/time`), and
 the CI run of 75d8957 41.8 minutes and 14335 s on a slower host; both gave every figure of the CI run of dcfc76d
@@ -220,7 +237,7 @@ Other targets:
 | `make wire-check` | checks that every inner net of every block netlist carries one estimated wire load of at least 0.15 fF times wscale |
 | `make flow` | the stock OpenROAD flow on the logic in build/flow, then its slacks at the slow and fast corners and its power (rtl/README.md, Timing in the stock flow) |
 | `make logic-layout` | draws doc/logic_layout.png from the last `make flow` with the klayout module of $PYTHON_EXE |
-| `make track CORNER=ss` | the closed loop on transistors with the dither on, from the match with a first error of +3 and from 6 fine codes below it, each until lock and 64 held cycles or TRACK's 512-cycle limit (doc/track.md), outside CI |
+| `make track CORNER=ss` | the closed loop on transistors with the dither on, from the match with a first error of +3 and from 6 fine codes below it, each until lock and 32 held cycles or TRACK's 512-cycle limit (doc/track.md), outside CI |
 | `make fine-span CORNER=ss` | the fine span against the middle steps on either side at every middle code (doc/fine-span.md), outside CI |
 | `make datasheet` | writes doc/datasheet.md and its plots from a sign-off run's folder (DATASHEET_RUN, by default build/signoff/lasma, named in the document by DATASHEET_RUN_NAME), and fails on any missing input; DATASHEET_TRACE_CORNER, DATASHEET_SPECTRUM_CORNER, DATASHEET_N and DATASHEET_SEED pick the lock trace and the phase-noise plot (tools/datasheet/README.md) |
 

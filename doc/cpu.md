@@ -112,6 +112,21 @@ measurement was found in this work; the model bench's flip search (about 500 CPU
 three reruns of the model bench (1680 CPU s) are its largest parts, and the ring fault stays on lock_time (design
 review, H4).
 
+## The dither in the transistor runs, CI run of acc2a0a
+
+| Run | Commit | Wall | User CPU | System CPU | CPU in all |
+|---|---|---|---|---|---|
+| 17 | acc2a0a | 100.7 min | 23998 s | 404 s | 24402 s |
+
+Run 17 sets the logic's dither on in the loop and settle benches, which changes no deck's length. It ran under nice
+19 beside the track bench at ss and ff (`make track`, four ngspice runs for its first hour and two after), so it is
+not a measure of CI on a machine of its own: every bench took 1.6 to 2.2 times its CPU a corner of run 16 (dco 738
+to 760 s against 419 to 432 s, loop 1138 to 1315 s against 634 to 725 s, model 819 to 1371 s against 423 to 692 s,
+flow 5471 s against 2949 s), and the model bench at ss ended 44.6 minutes into its 50-minute time-out. Every figure
+of the other benches is that of run 16, its four faults were caught as in run 16, and `make test`
+passed. The time-outs therefore stay at 3.5 times the largest CPU a corner of runs 5 to 16, each of which had the
+machine to itself, and run 17 is left out of the table below.
+
 ## Each bench, CI runs of d4cf21a, 0ca50c1, 6dccd55, dcfc76d, 75d8957 and e93f421
 
 CPU and wall time a corner, in seconds, for tt, ss and ff, in runs 9 to 11 and 14 to 16, runs 10, 11 and 14 to 16 read
@@ -156,6 +171,7 @@ The per-bench CPU of the CI run of c9ddba7 and the ngspice CPU of run 1 are in t
 | the logic's OpenROAD flow, one run with no corners | measured: 2517 CPU s in run 14 (the plan's budget was up to 10 minutes) |
 | the second circuit fault, div_stack_order, on the div bench at three corners | measured: 523 CPU s in run 14 |
 | the fractional-N mode: a dtc bench at three corners, the loop bench's fractional run at tt, the model's fractional runs at three corners | not estimated yet; the model's fractional lock runs over 64 seeds and the word list are the largest part |
+| make track, outside CI | about 40 CPU s a reference cycle of the transistor loop; 10268 CPU s at ss and 11201 s at ff, two runs side by side in 126 and 132 minutes, beside run 17 (doc/track.md) |
 | make wires and make crossings | none in CI; outside it, make wires of ff65bed took 7401 CPU s and 28.7 minutes on eight cores, with make crossings (4367 CPU s, 15.9 minutes) beside it; make wires of 4d4e4eb alone took 7066 s and 26.0 minutes |
 
 ## Two cores

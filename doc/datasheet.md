@@ -7,7 +7,7 @@ LASMA is an all-digital clock multiplier for the clock and strobe timing of a DR
 a four-stage pseudo-differential inverter ring with a 6-bit coarse bank on its nodes and 6-bit middle and fine banks
 behind series bridging capacitors, so that the fine step is shrunk twice.
 
-Every figure here is from the CI run of e93f421 (`signoff run signoff/lasma.toml`, verdict SIGNOFF OPEN) unless its
+Every figure here is from the CI run of acc2a0a (`signoff run signoff/lasma.toml`, verdict SIGNOFF OPEN) unless its
 line names another run. Its bench is named beside it, with whether it is from the schematic (hand-written SPICE on the
 kit's BSIM-CMG models, with ideal bank capacitors, estimated wire loads of 0.15 fF a net and no extraction) or from
 the model (the C++ loop model around the Verilated logic, fitted by the model bench to that corner's schematic block
@@ -68,23 +68,27 @@ high at 50 steps a cycle against a 1 ps step, which the band ends carry as margi
 |---|---|---|---|---|---|
 | transistor loop holds lock over 11 reference cycles | at least 1 | 1 | 1 | 1 | loop bench, schematic |
 | codes that ran, coarse, middle, fine |  | 17 44 41 | 6 33 40 | 37 34 29 | loop bench, schematic |
+| the logic's fine-code dither (CONTROL bit 8) |  | on | on | on | loop bench, schematic |
 | coarse and middle code changes in the step run |  | 0, 0 | 0, 0 | 0, 0 | loop bench, schematic |
 | phase step at the first sample, late of flop 4's flip |  | 12.4 ps | 16.8 ps | 9.8 ps | loop bench, schematic |
-| reference spur, last eight cycles, trend removed | at most -33 dBc | -79.9 dBc | -68.9 dBc | -76.2 dBc | loop bench, schematic |
+| reference spur, last eight cycles, trend removed | at most -33 dBc | -76.4 dBc | -69.4 dBc | -75.9 dBc | loop bench, schematic |
 | power from both supplies, the logic in co-simulation drawing none (the flow estimates the logic's 3.22 mW at tt, 8.10 mW in all) | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW | loop bench, schematic; flow bench, estimate |
-| model against transistors on the step, largest difference | at most 20 % | 3.94% | 0.88% | 5.89% | loop bench, model and schematic |
+| model against transistors on the step, largest difference | at most 20 % | 4.24% | 1.21% | 1.32% | loop bench, model and schematic |
 | settling run locked over its last 20 of 100 cycles, lock flag high and TRACK in each | at least 1 | 1 | 1 | 1 | settle bench, schematic with a behavioural DCO |
-| settling time to the lock flag |  | 272 ns, cycle 68 | 280 ns, cycle 70 | 264 ns, cycle 66 | settle bench, schematic with a behavioural DCO |
+| settling time to the lock flag |  | 272 ns, cycle 68 | 276 ns, cycle 69 | 264 ns, cycle 66 | settle bench, schematic with a behavioural DCO |
 
 The transistor run starts in lock with codes taken from the corner's fitted DCO law and checked at the loop's time
 step, with the middle code stepped until the lock point lies at fine 18 to 45, so that the step's first updates do not
-carry. It starts with the reference placed so that the first TDC sample reads error +3. The logic runs its own decode
-and two-slope filter, with the gains that its normalisation would set from the measured fine gain and tap. The model
-runs on the same codes, gains and step, and its phase error is compared cycle by cycle. Its flip points come from the
-model bench's flips part, which drives the TDC through the receiver and the retiming flop, as in the loop, searched to
-1/4 ps, since the loop deck's own 2 ps step moves its TDC's flips by tenths of a picosecond. With flips from ramps the
-difference read 5.7, 8.3 and 12.5% (CI run of 0c5704b). The settling run starts 10 taps late with the fine code 6
-codes off, lasts 100 reference cycles, and must hold the lock flag and TRACK through its last 20.
+carry. It starts with the reference placed so that the first TDC sample reads error +3. The logic runs its own decode,
+two-slope filter and fine-code dither, with the gains that its normalisation would set from the measured fine gain and
+tap. The dither row gives CONTROL bit 8 as the co-simulation's boot wrote it from the preset, and the settling run
+sets it on as well. The model runs on the same codes, gains, dither and step, and its phase error is compared cycle by
+cycle. Its flip points come from the model bench's flips part, which drives the TDC through the receiver and the
+retiming flop, as in the loop, searched to 1/4 ps, since the loop deck's own 2 ps step moves its TDC's flips by tenths
+of a picosecond. With flips from ramps the difference read 5.7, 8.3 and 12.5% (CI run of 0c5704b). The settling run
+starts 10 taps late with the fine code 6 codes off, lasts 100 reference cycles, and must hold the lock flag and TRACK
+through its last 20. The track bench (`make track`, outside CI) runs the transistor loop with the dither on until lock
+and its hold, from the match and from 6 fine codes below it, and doc/track.md records its runs.
 
 On the ring of unit instances, with the wire loads doubled, the agreement at ff read 6.54% (`signoff sim` of 07ab60b
 with `--at wscale=2`), and with the loop deck at a 1 ps step 1.84% (`signoff sim` at c481c83).
@@ -164,23 +168,23 @@ draw is checked against its own sigma.
 ## Plots
 
 The DCO's coarse bands and its fine spans over the middle bank at each corner, from the dco bench's tables (schematic,
-the CI run of e93f421):
+the CI run of acc2a0a):
 
 ![DCO tuning curves](dco_tuning.png)
 
 The transistor loop's phase error and fine code after the step at tt, against the model's step response on the same
-codes, gains and step, from the loop bench's run folder (schematic and model, the CI run of e93f421):
+codes, gains and step, from the loop bench's run folder (schematic and model, the CI run of acc2a0a):
 
 ![Step response of the transistor loop and the model](loop_step_tt.png)
 
 One lock run from reset in the model at tt, N = 12, seed 1, starting phase 0 (`lasma_model trace` on the tt fit of the
-CI run of e93f421): 17 cycles in RESET, 248 cycles in COARSE, 86 cycles in MIDDLE, 165 cycles in NORM, 33 cycles in
+CI run of acc2a0a): 17 cycles in RESET, 248 cycles in COARSE, 86 cycles in MIDDLE, 165 cycles in NORM, 33 cycles in
 TRACK, lock at 2.20 us with codes 17 42 32 (3.000 GHz by the law):
 
 ![Lock from reset in the model](lock_trace_tt.png)
 
 The output's phase noise at ss, N = 12, seed 1, with every source on and each alone (`lasma_model spectrum` on the ss
-fit of the CI run of e93f421, model). The bands integrate to 2.13 ps in total, 1.95 and 1.33 ps from the ring's white
+fit of the CI run of acc2a0a, model). The bands integrate to 2.13 ps in total, 1.95 and 1.33 ps from the ring's white
 and flicker FM, and 0.58, 0.59 and 0.57 ps from the receiver, the TDC line and the retiming flop, against 0.59 ps with
 no source, the loop's own dither. Above a few times the bandwidth the sources add up to the total, each less the run
 with no source; below it they do not, because each source alone sets the TDC's gain by its own dither.

@@ -16,6 +16,9 @@ fine_offset=-6
 loop_fit
 loop_codes
 loop_probe
+stop=$(awk -v d="$ref_delay" -v c="$track_limit" -v p="$period_ps" 'BEGIN { printf "%.6e\n", d + (c + 2) * p * 1e-12 }')
+hold_s=$(awk -v c="$hold_cycles" -v p="$period_ps" 'BEGIN { printf "%.6e\n", (c + 0.6) * p * 1e-12 }')
+armed=$(awk -v d="$ref_delay" -v p="$period_ps" 'BEGIN { printf "%.6e\n", d + 16 * p * 1e-12 }')
 
 # Run the loop from one start until lock and its hold, or TRACK's limit
 # usage: track_run NAME FINE_OFFSET
@@ -23,14 +26,11 @@ loop_probe
 # passes vdd/2 in the first picosecond of the start from zero (uic), and lock needs 32 cycles. Only the nodes
 # that the figures need are kept, since a whole run holds up to a million time points.
 track_run() {
-  local name=$1 offset=$2 folder stop hold_s armed
+  local name=$1 offset=$2 folder
   folder=$WORK/$name
   mkdir -p "$folder"
   cp "$WORK/.spiceinit" "$folder/.spiceinit"
   write_preset "$folder" "$offset"
-  stop=$(awk -v d="$ref_delay" -v c="$track_limit" -v p="$period_ps" 'BEGIN { printf "%.6e\n", d + (c + 2) * p * 1e-12 }')
-  hold_s=$(awk -v c="$hold_cycles" -v p="$period_ps" 'BEGIN { printf "%.6e\n", (c + 0.6) * p * 1e-12 }')
-  armed=$(awk -v d="$ref_delay" -v p="$period_ps" 'BEGIN { printf "%.6e\n", d + 16 * p * 1e-12 }')
   loop_deck "$folder/$name.sp" "$ref_delay" "$stop" ".save v(ref_clk) v(fb_clk) v(clk0) v(lock)" "stop when time > $armed when v(lock) > $vth
 tran 1p $stop 0 $tmax uic
 let rise = time[length(time) - 1]
@@ -62,7 +62,7 @@ trap - EXIT
 # usage: track_figures NAME FINE_OFFSET
 # A run holds lock when the flag rose and stayed high, with the logic in TRACK, through the hold_cycles after it.
 track_figures() {
-  local name=$1 folder=$WORK/$1 logged first end stop rise rises locked=0 spur=nan
+  local name=$1 folder=$WORK/$1 logged first end rise rises locked=0 spur=nan
   logged=$(grep -vc '^#' "$folder/lasma_logic_log.txt") || lasma_fail "no cycle in $folder/lasma_logic_log.txt"
   first=$(awk '!/^#/ { print $1; exit }' "$folder/lasma_logic_log.txt")
   end=$(awk 'NR > 1 { last = $1 } END { print last }' "$folder/${name}_wave.txt")
@@ -76,7 +76,6 @@ track_figures() {
   rises=$(lasma_get "$folder/lock_flag.txt" lock_rises)
 
   # take the spur over the held cycles, and fail a run that stopped early with no rise
-  stop=$(awk -v d="$ref_delay" -v c="$track_limit" -v p="$period_ps" 'BEGIN { printf "%.6e\n", d + (c + 2) * p * 1e-12 }')
   if [ "$rise" != -1 ] && [ "$(lasma_get "$folder/lock_flag.txt" lock_held)" = 1 ] \
     && [ "$((logged - rise))" -ge "$hold_cycles" ]; then
     locked=1

@@ -39,7 +39,7 @@ for line.
 | average fine step near 3.5 GHz (span over 63 steps) | at most 500 kHz | 196 kHz | 279 kHz | 126 kHz | dco, schematic | yes |
 | largest \|0 to 90 degree spacing - T/4\| at the 20 fF loads, 3.5 GHz, 30 mismatch seeds (56.6 mV / sqrt(nfin) a finger, at least 20 mV), no trim | at most 4 ps at ss | | 2.02 ps | | phase, schematic | yes (2.00 ps) |
 | closed loop on transistors holds lock, 3.0 GHz | 1 | 1 | 1 | 1 | loop, schematic | yes |
-| closed loop on transistors with the dither on, until lock: TRACK cycle of the rise from the match (first error +3), and from 6 fine codes below it, each held 32 cycles | lock within TRACK's 512 cycles | not run | 37, 137 | 37, 129 | track (`make track`, outside CI), schematic | not run |
+| closed loop on transistors with the dither on, until lock: TRACK cycle of the rise from the match (first error +3), and from 6 fine codes below it, each held 32 cycles | lock within TRACK's 512 cycles | not run | 37, 137 | 37, 129 | track (`make track` at acc2a0a, outside CI), schematic | not run |
 | reference spur at 3.0 GHz | at most -33 dBc | -76.4 dBc | -69.4 dBc | -75.9 dBc | loop, schematic | yes |
 | power from both supplies, in lock at 3.0 GHz | at most 12 mW at tt | 4.88 mW | 3.32 mW | 7.36 mW | loop, schematic | yes |
 | model against transistors on the phase step, largest difference | at most 20% of the step | 4.24% | 1.21% | 1.32% | loop, model and schematic | yes (10.3% at ff) |

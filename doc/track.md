@@ -36,7 +36,7 @@ of one core.
 
 ## Results
 
-Schematic, `make track` at each corner.
+Schematic, `make track` at ss and ff with the bench of acc2a0a.
 
 | Corner | Run | Fine code at the start | Lock at TRACK cycle | Held 32 cycles | Spur, last 24 cycles | ngspice CPU of the run |
 |---|---|---|---|---|---|---|

@@ -198,8 +198,9 @@ margins at 1x and 2x wire loads (`doc/wires_margins.png`) and `make logic-layout
 The CI run of acc2a0a took 100.7 minutes and 24402 s of user and system CPU (`/usr/bin/time`), since it ran under
 nice beside the track bench at ss and ff (four ngspice runs for its first hour, two after); every bench took
 1.6 to 2.2 times its CPU of the CI run of e93f421, and the model bench at ss ended 44.6 minutes into its 50-minute
-time-out. The dither changes no deck's length, so the CPU of CI on a machine of its own is that of
-the runs below (doc/cpu.md).
+time-out. A second CI run, of 872fb7f with the machine to itself, gave the same CPU a corner for every bench that had
+ended when this was written, so the host, not the load, made the difference, and the time-outs are now at least 3.5
+times those figures (doc/cpu.md).
 
 The CI run of e93f421 took 37.6 minutes on eight cores and 13163 s of user and system CPU (`/usr/bin/time`), and
 the CI run of 75d8957 41.8 minutes and 14335 s on a slower host; both gave every figure of the CI run of dcfc76d

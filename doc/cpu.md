@@ -119,13 +119,22 @@ review, H4).
 | 17 | acc2a0a | 100.7 min | 23998 s | 404 s | 24402 s |
 
 Run 17 sets the logic's dither on in the loop and settle benches, which changes no deck's length. It ran under nice
-19 beside the track bench at ss and ff (`make track`, four ngspice runs for its first hour and two after), so it is
-not a measure of CI on a machine of its own: every bench took 1.6 to 2.2 times its CPU a corner of run 16 (dco 738
-to 760 s against 419 to 432 s, loop 1138 to 1315 s against 634 to 725 s, model 819 to 1371 s against 423 to 692 s,
-flow 5471 s against 2949 s), and the model bench at ss ended 44.6 minutes into its 50-minute time-out. Every figure
-of the other benches is that of run 16, its four faults were caught as in run 16, and `make test`
-passed. The time-outs therefore stay at 3.5 times the largest CPU a corner of runs 5 to 16, each of which had the
-machine to itself, and run 17 is left out of the table below.
+19 beside the track bench at ss and ff (`make track`, four ngspice runs for its first hour and two after). Every bench
+took 1.6 to 2.2 times its CPU a corner of run 16 (dco 738 to 760 s against 419 to 432 s, loop 1138 to 1315 s against
+634 to 725 s, model 819 to 1371 s against 423 to 692 s, flow 5471 s against 2949 s), and the model bench at ss ended
+44.6 minutes into its 50-minute time-out. Every figure of the other benches is that of run 16, its four faults were
+caught as in run 16, and `make test` passed.
+
+Run 18, on a clean clone of 872fb7f with the machine to itself, gave the same CPU a corner as run 17 for every bench
+that had ended when this was written (dco 748 to 775 s, phase 852 s, loop 1125 to 1295 s, settle 803 to 846 s,
+model 768 and 837 s at tt and ff, tdc 350 and 363 s at tt and ss), so the load beside run 17 was not the cause: this
+host runs these benches about 1.8 times slower than that of run 16, as the known spread of hosts here allows. Run 18
+had not ended when this was written, and its wall time, its total CPU, its faults and its remaining benches are not
+recorded. The time-outs are now at least 3.5 times the largest CPU a corner of runs 5 to 18: dco 46, phase 50, loop
+77, settle 54, model 80, tdc 25 and div 22 minutes, and the flow 320 minutes, 3.5 times its 5471 s of run 17, which
+is more than CI's own 120 minutes. The ring fault's model bench reruns (750 to 1165 s in run 17) and the divider
+fault's div bench (226 to 321 s) stay within the model's and the div bench's time-outs. At this host's speed CI's
+CPU is about 24400 s, so CI on two cores of it needs at least 203 minutes (pending key ci-two-cores).
 
 ## Each bench, CI runs of d4cf21a, 0ca50c1, 6dccd55, dcfc76d, 75d8957 and e93f421
 
